@@ -1,0 +1,82 @@
+# Ordith: blocks, ports and figures
+
+One page that fixes names, so that blocks, benches and logic can be built side by side. The
+project keeps its own copy (docs/blocks.md) and may add ports a design needs; it states each change there.
+Supplies are VDD (1.8 V, the corner's {vdd}) and VSS. Signals are 0/VDD CMOS unless said.
+Every block's enable (EN, or EN_B active low) turns its static current off for standby.
+
+## Signal path
+
+    REF pin -> ord_line: T0 .. T10 (ten ord_dcell; B0,B1 set the band; VN,VP from ord_vcvt)
+       T6..T10 -> ord_tmux5 (SEL4..0, one-hot) -> ord_obuf -> TREE pin -> [replica tree] -> FB pin
+       T0, T1  -> ord_dmux2 (D from ord_dsm) -> R input of ord_pfd
+       FB pin  -> matched path (copies of the line's input stage and of ord_dmux2, plus half a stage) -> F input
+                  of ord_pfd, so that the span T0..T1 is centred on REF: K = 16 aligns FB with REF at zero offset
+       ord_pfd -> ord_cp -> VC node = ord_lpf -> ord_vcvt -> line
+       ord_bbpd (REF against FB, each through the same buffer) -> logic;   ord_ahd (taps against REF) -> logic
+       ord_div4 (REF/4) clocks the logic ord_ctrl, which sets band, tap, fine code K, HOLD and EN
+
+## Analog and transistor blocks (leaf cells: xschem schematics)
+
+| Cell | Ports, in order | What it is |
+|---|---|---|
+| ord_bias | EN VBN VBNC VBP VBPC VDD VSS | Constant-gm (beta-multiplier) bias with start-up; gate voltages for the pump's sources and cascodes |
+| ord_vcvt | VC EN VN VP VDD VSS | Control converter: VC to the line's NMOS and PMOS starving gates |
+| ord_dcell | IN OUT VN VP B0 B1 VDD VSS | One current-starved inverter stage with a 2-bit switched load (four bands) |
+| ord_tmux5 | T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 OUT VDD VSS | 5:1 transmission-gate tree mux; retimes each select change into the window where old and new taps are both low |
+| ord_dmux2 | T0 T1 D OUT VDD VSS | 2:1 transmission-gate dither mux to the detector's reference input; D=1 picks T1; switches only while both taps are low |
+| ord_dsm | CK RST_B K0 K1 K2 K3 K4 D VDD VSS | First-order 5-bit delta-sigma modulator at the reference rate: D is the accumulator's carry, mean K/32 (transistors; kit cells' transistor netlists may serve) |
+| ord_pfd | R F UP UP_B DN DN_B VDD VSS | Phase-frequency detector with a delay in its reset |
+| ord_cp | UP UP_B DN DN_B OUT EN VBN VBNC VBP VBPC VDD VSS | Cascoded charge pump |
+| ord_lpf | VC HOLD VDD VSS | Second-order passive filter of res_high_po and cap_mim_m3_1; HOLD ties VC to mid-range through a switch |
+| ord_bbpd | CK D Q VDD VSS | Bang-bang flop: samples D (the returned clock) at CK (the reference); Q=1 when the returned clock leads |
+| ord_ahd | CK RST_B T2 T4 T6 T8 T10 HARM VDD VSS | Anti-harmonic detector: samples taps at the reference; HARM=1 when the line spans two periods |
+| ord_div4 | CK RST_B Q VDD VSS | TSPC divide-by-4 of the reference: the logic's clock |
+| ord_obuf | IN EN OUT VDD VSS | Output buffer that drives the tree; OUT low when EN is low |
+
+Levels above, hand-written SPICE that instantiate nothing but leaves: `ord_line` (ord_vcvt, ten ord_dcell,
+ord_tmux5, ord_dmux2, the matched feedback path and dummy loads; the one drawn block), `ord_core` (every analog
+block), `ordith` (the IP). A leaf that the matched path needs (a half stage, say) is added to docs/blocks.md.
+
+## The IP and its logic
+
+`ordith` pins: REF FB STBY_REQ RST_B, register port REG_EN REG_WE REG_ADDR[2:0] REG_WDATA[7:0] REG_RDATA[7:0]
+(synchronous to the logic clock), TREE LOCK LOL STATUS[9:0] (band[1:0], coarse tap[2:0] as 0..4 for taps 6..10,
+fine code[4:0]), VDD VSS. The replica tree is a bench fixture, not part of the IP: six sky130_fd_sc_hd clock
+buffers with stated wire loads, on its own supply VDDT so that power excludes it.
+
+`ord_ctrl` (SystemVerilog, clocked by ord_div4): band and coarse search with HOLD set, successive-approximation
+search of K on ord_bbpd, revalidation, lock and loss-of-lock detection, restart on HARM, standby entry and exit
+with kept codes, the register block, and a FAIL status when the returned clock is beyond reach.
+
+## Benches and their figures (printed as `name = value`)
+
+| Bench | Figure | Definition |
+|---|---|---|
+| line | stage_min_ps, stage_max_ps | (t(T10) - t(T0))/10 at 50% crossings, least over bands at the fast end of the control range, greatest at the slow end; the range is the one over which ord_cp's up and down currents match within 10% |
+| line | band_overlap_pct | for adjacent bands, the delay range that both reach over the narrower band's range, x100; the worst pair |
+| loop | hold_err_ps | FB rising edge minus REF rising edge (pins, 50%), wrapped to one period, as a 32-cycle running mean; the largest magnitude over the last 64 cycles before the step |
+| loop | power_mw | mean power from VDD over the same 64 cycles (the tree's VDDT excluded) |
+| loop | step_err_pct | after a 100 ps step in REF's phase, the same running mean of the response, transistors against the model with this corner's block figures, largest difference over the 300 cycles after the step, as % of the step |
+| spe | static_err_ps | signed mean FB minus REF after the trim on ord_bbpd, for one mismatch sample |
+| model | fref_over_bw, pm_deg | f_ref over the closed-loop -3 dB bandwidth; phase margin (z-domain model) |
+| model | dj_pp_ps | peak-to-peak returned-clock deviation from the dither in steady state, worst of the 32 codes |
+| model | cold_lock_us, relock_us | reset, or standby exit, to LOCK; the logic's RTL in Icarus around the model; relock worst over standby lengths |
+| model | rj_rms_ps | random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise |
+| standby | current_ua | VDD current in standby, codes kept, REF stopped, the logic's leakage included |
+| logic | failures, cases | the logic's self-checking cocotb bench around the model |
+| reset | unknown_outputs | outputs still X or Z after reset in Icarus |
+| flow | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on ord_ctrl, slow and fast corners with a 5% derate, worst of both |
+
+The reference frequency reaches benches as {fref_mhz} in decks and $SIGNOFF_FREF_MHZ in commands.
+
+## Changes made by the project
+
+Leaves that the matched feedback path and the line need, added to the table above:
+
+| Cell | Ports, in order | What it is |
+|---|---|---|
+| ord_ibuf | IN OUT VDD VSS | The line's input stage: a plain CMOS buffer from the REF pin to T0. The matched path and the bang-bang flop's inputs use copies of it, so that REF and FB see the same delay |
+| ord_hcell | IN OUT VN VP B0 B1 VDD VSS | Half a stage: a non-inverting starved cell with half of ord_dcell's delay at every band and VC, closing the matched path to the detector's F input |
+
+Each leaf also has a block deck, benches/blocks/CELL.sp, run as the signoff bench `blk_CELL` (no row judges them).
