@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists lock line loop block test unit signoff clean
+.PHONY: all deps netlists lock line loop plots block test unit signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -22,12 +22,50 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist of $* has no subckt $*"; rm -f $@; exit 1; }
 
+# What the project uses: the tools of this machine's kind (checked, as they come with no package), and the
+# Python packages from PyPI.
+TOOLS := xschem ngspice signoff
+deps:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# The main job: the transistor loop at tt and 400 MHz through signoff sim, printing its figures.
+lock: deps netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The README's test command: the project's own unit tests, then signoff run whole on each configuration.
+test: deps unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -o pipefail; status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-run.log || status=$$?; \
+	  last=$$(grep -E '^SIGNOFF ' build/signoff-run.log | tail -n 1); \
+	  case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "sign-off failed: $${last:-no verdict}"; status=1;; esac; \
+	done; \
+	echo "== signoff/pending (what is not met or not built)"; cat signoff/pending; \
+	exit $$status
+
 # One block deck at one corner, e.g. make block CELL=ord_dcell CORNER=ss
 block: netlists
 	signoff sim $(CONFIG) blk_$(CELL) --corner $(CORNER)
 
 line: netlists
 	signoff sim $(CONFIG) line --corner $(CORNER)
+
+loop: netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The committed plots, each from a named run (schematic netlists, typical corner).
+plots: netlists
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) docs/plots/lock.py build/signoff/ordith.sim.loop/spec/loop/tt tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole transistor IP (ord_core, every analog block) closing the loop at {fref_mhz}.
+
+A signoff command bench. It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and the leaf
+netlists ($SIGNOFF_NETLIST), the hand-written levels (ord_line, ord_core) and the replica tree fixture, runs it
+by cycle count, and prints, as docs/blocks.md defines them:
+
+  hold_err_ps   the largest |32-cycle running mean of FB - REF| over the 64 cycles before the step
+  power_mw      mean power from VDD over the same 64 cycles (the tree's VDDT and the bench's drivers excluded)
+  init_err_ps   the phase error the run starts from (the mean of cycles 2..5); it must be 150 ps or more
+  step_*        the response to a 100 ps step in REF's phase (32-cycle running means at some cycles after it);
+                the whole response is written to step.csv in the run folder, for the model's comparison
+
+The logic is not in this deck: its outputs (band, tap select, fine code, HOLD, EN, RST_B) are static codes driven
+through sky130_fd_sc_hd buffers on VDD, as its registers would. The codes and the starting VC are preset for each
+corner in PRESET below; the starting VC is chosen off the lock point so that the run starts at least 150 ps away.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+import rawfile  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Preset codes a corner: band (B1 B0), tap (6..10), fine code K, starting VC (V). The band and tap are those at
+# which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range; the
+# starting VC lies off the lock VC by enough for 150 ps or more of phase error.
+PRESET = {
+    "tt": {"band": 1, "tap": 7, "k": 16, "vc0": 0.70},
+    "ss": {"band": 0, "tap": 7, "k": 16, "vc0": 0.80},
+    "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.70},
+}
+
+SETTLE_CYCLES = 160   # from the preset start to the hold window: the loop's time constant is about 20 cycles
+HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
+STEP_CYCLES = 300     # after the 100 ps REF phase step
+STEP_PS = 100.0
+EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
+RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
+
+
+def fail(message):
+    print(f"loop bench error: {message}", file=sys.stderr)
+    print(f"Error: loop bench: {message}")
+    sys.exit(1)
+
+
+def ref_pwl(period, edge, n_cycles, step_cycle, step):
+    """A 50% clock as PWL points: n_cycles rising edges, each from step_cycle on delayed by `step`."""
+    points = [(0.0, 0.0)]
+    t_first = 2e-9
+    for k in range(n_cycles):
+        t = t_first + k * period + (step if k >= step_cycle else 0.0)
+        for start, v0, v1 in ((t - edge / 2, 0, 1), (t + period / 2 - edge / 2, 1, 0)):
+            points.append((start, v0))
+            points.append((start + edge, v1))
+    return points, t_first
+
+
+def deck_text(env, preset, fref_hz):
+    period = 1.0 / fref_hz
+    vdd = float(env["SIGNOFF_VDD"])
+    n_cycles = SETTLE_CYCLES + HOLD_CYCLES + STEP_CYCLES + 4
+    step_cycle = SETTLE_CYCLES + HOLD_CYCLES
+    points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles, step_cycle, STEP_PS * 1e-12)
+    pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
+    stop = t_first + (n_cycles - 1) * period + STEP_PS * 1e-12 + period / 2
+    band, tap, k = preset["band"], preset["tap"], preset["k"]
+    bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
+    bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
+    bits |= {f"k{j}": k >> j & 1 for j in range(5)}
+    drivers = "\n".join(
+        f"x_{name} {'hi' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name, value in bits.items())
+    ports = "ref fb b0 b1 sel0 sel1 sel2 sel3 sel4 k0 k1 k2 k3 k4 hold en rst_b tree bbq harm lclk vdd 0"
+    return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: band {band}, tap {tap}, K {k}
+.include "{env['SIGNOFF_HEADER']}"
+.include "{env['SIGNOFF_NETLIST']}"
+.include "{ROOT}/cells/ord_line.spice"
+.include "{ROOT}/cells/ord_core.spice"
+.include "{ROOT}/benches/fixtures/tree.spice"
+* Supplies: VDD feeds the IP alone; the tree (VDDT) and the bench's REF driver (VDRV) have their own.
+vdd vdd 0 {vdd}
+vddt vddt 0 {vdd}
+vdrv vdrv 0 {vdd}
+vhi hi 0 {vdd}
+* REF: a real-edge source through a kit clock buffer, as the reference's own driver would be.
+vrefsrc refs 0 PWL({pwl})
+xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
+* The logic's outputs, static here, through kit buffers on VDD as its registers would drive them.
+{drivers}
+vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
+x_rst rsts 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
+xcore {ports} ord_core
+xtree tree fb vddt 0 ord_tree
+* The logic's inputs, as loads: a flop's D for the bang-bang and harmonic flags, a clock pin for LCLK.
+xlbb lclk bbq 0 0 vdd vdd qbb sky130_fd_sc_hd__dfxtp_1
+xlha lclk harm 0 0 vdd vdd qha sky130_fd_sc_hd__dfxtp_1
+.ic v(xcore.vc)={preset['vc0']}
+.tran 2p {stop:.6e} 0 {period / 100:.4e}
+.control
+run
+write loop.raw v(ref) v(fb) i(vdd) v(xcore.vc)
+quit
+.endc
+.end
+""", period, step_cycle, t_first
+
+
+def measure(raw, period, step_cycle, vdd):
+    t = raw["time"]
+    half = vdd / 2
+    ref_edges = edges.rising_crossings(t, raw["v(ref)"], half)
+    fb_edges = edges.rising_crossings(t, raw["v(fb)"], half)
+    if ref_edges.size < step_cycle + STEP_CYCLES:
+        raise edges.MeasureError(f"only {ref_edges.size} REF edges, {step_cycle + STEP_CYCLES} needed")
+    err = edges.phase_errors(ref_edges, fb_edges, period) * 1e12
+    init = err[2:6]
+    if not np.all(np.isfinite(init)):
+        raise edges.MeasureError("no returned edges at the start of the run")
+    hold = edges.hold_error(err, step_cycle, HOLD_CYCLES, 32)
+    t0, t1 = ref_edges[step_cycle - HOLD_CYCLES], ref_edges[step_cycle]
+    power = edges.mean_power(t, raw["i(vdd)"], vdd, t0, t1)
+    after = err[step_cycle - 31:step_cycle + STEP_CYCLES]
+    if not np.all(np.isfinite(after)):
+        raise edges.MeasureError("a cycle after the step has no returned edge near its reference edge")
+    mean32 = edges.running_mean(after, 32)  # mean32[i] ends at cycle step_cycle + i
+    return {
+        "init_err_ps": float(np.mean(init)),
+        "hold_err_ps": hold,
+        "power_mw": power * 1e3,
+        "errors": err,
+        "mean32_after": mean32,
+        "vc": raw["v(xcore.vc)"],
+    }
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        if not env.get(key):
+            fail(f"{key} is not set: run this as signoff's command bench")
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in PRESET:
+        fail(f"no preset codes for corner {corner}")
+    fref_hz = float(env.get("SIGNOFF_FREF_MHZ") or 400) * 1e6
+    folder = Path(env["SIGNOFF_DIR"])
+    text, period, step_cycle, _ = deck_text(env, PRESET[corner], fref_hz)
+    deck = folder / "loop.sp"
+    deck.write_text(text)
+    log = folder / "loop.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace")
+    bad = [line for line in log_text.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
+    if done.returncode != 0 or bad:
+        fail(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {log}")
+    try:
+        raw = rawfile.read(folder / "loop.raw")
+        got = measure(raw, period, step_cycle, float(env["SIGNOFF_VDD"]))
+    except (rawfile.RawError, edges.MeasureError) as error:
+        fail(str(error))
+    if abs(got["init_err_ps"]) < 150:
+        fail(f"the run starts only {got['init_err_ps']:.1f} ps from lock; the bench needs 150 ps or more")
+    with open(folder / "step.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle_after_step", "mean32_err_ps"])
+        for i, value in enumerate(got["mean32_after"]):
+            table.writerow([i, f"{value:.4f}"])
+    np.savetxt(folder / "errors_ps.txt", got["errors"], fmt="%.4f",
+               header="FB - REF (ps) a reference cycle, wrapped to one period")
+    m = got["mean32_after"]
+    print(f"init_err_ps = {got['init_err_ps']:.4f}")
+    print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
+    print(f"power_mw = {got['power_mw']:.5f}")
+    for n in (0, 16, 32, 64, 128, 256):
+        print(f"step_mean_c{n}_ps = {m[n]:.4f}")
+
+
+if __name__ == "__main__":
+    main()
