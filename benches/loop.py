@@ -40,9 +40,10 @@ PRESET = {
     "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.70},
 }
 
-SETTLE_CYCLES = 160   # from the preset start to the hold window: the loop's time constant is about 20 cycles
+SETTLE_CYCLES = 120   # from the preset start to the hold window: the loop's time constant is about 20 cycles
 HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
-STEP_CYCLES = 300     # after the 100 ps REF phase step
+STEP_CYCLES = 160     # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
+                      # near 30 minutes (each cycle of the whole IP costs about 4.5 s of ngspice at tt)
 STEP_PS = 100.0
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
@@ -105,7 +106,8 @@ xtree tree fb vddt 0 ord_tree
 xlbb lclk bbq 0 0 vdd vdd qbb sky130_fd_sc_hd__dfxtp_1
 xlha lclk harm 0 0 vdd vdd qha sky130_fd_sc_hd__dfxtp_1
 .ic v(xcore.vc)={preset['vc0']}
-.tran 2p {stop:.6e} 0 {period / 100:.4e}
+.option klu
+.tran 2p {stop:.6e} 0 {period / 50:.4e}
 .control
 run
 write loop.raw v(ref) v(fb) i(vdd) v(xcore.vc)

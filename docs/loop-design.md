@@ -1,0 +1,270 @@
+# Loop design: pump current, filter and delay gain
+
+This page sizes the loop's charge pump current Icp, the filter's R, C1 and C2, and states the delay
+gain Kd that those sizes assume. The equations are checked on a behavioural loop
+(benches/behavioural/loop.sp, a design aid, not a sign-off bench; section 8). Nothing here is a
+sign-off figure: the specification's bandwidth and phase-margin rows are judged by the z-domain
+model with the gains that the transistor block benches measure at each corner. Where this page gives
+a number, it says whether it comes from the equations or from the behavioural run.
+
+## 1. The loop and its names
+
+    REF -> ord_ibuf -> T0 -> N stages of ord_dcell -> tap N (ord_tmux5) -> ord_obuf -> tree -> FB
+    R = T0 or T1 (ord_dmux2, D from ord_dsm);  F = FB through the matched path (input stage copy,
+    ord_dmux2 copy, half stage);  ord_pfd(R, F) -> ord_cp (Icp) -> VC = ord_lpf -> ord_vcvt -> line
+
+- T = 1/f_ref, the reference period (2.5 ns at 400 MHz).
+- td(VC), the stage delay; kd = -d td/dVC > 0, the stage's delay slope (the line is faster as VC rises).
+- Kd = N*kd, the delay gain from T0 to the selected tap, in s/V.
+- C = C1 + C2, the filter's total capacitance; R in series with C1, both from VC to VSS; C2 from VC
+  to VSS.
+- e[n] = t(F) - t(R) at the n-th comparison. With the dither, e = (FB - REF) + td/2 - D*td, so the mean
+  over the modulator's pattern is (FB - REF) + td*(1/2 - K/32): K = 16 aligns FB with REF.
+
+## 2. The loop is first order
+
+A DLL's line does not integrate phase: a change of VC changes the delay, not the frequency. The only
+integrator in the loop is the filter's capacitance. Per reference cycle:
+
+- the detector and pump put the charge Q[n] = Icp*e[n] on the VC node (UP while R leads, that is
+  while F is late; UP raises VC);
+- VC moves by dVC = Q/C once the R-C1 branch has settled (section 5: within about 0.1 ns);
+- the next edge through the line is earlier by Kd*dVC.
+
+So e[n+1] = e[n] - a*e[n] + (disturbance), with the loop gain per cycle
+
+    a = Icp*Kd/C.
+
+The open loop is L(z) = a/(z - 1), the closed loop H(z) = a/(z - (1 - a)): one real pole at
+z = 1 - a. The step response is (1 - a)^n: no ringing for 0 < a < 1, stable for a < 2. The
+closed-loop bandwidth is close to
+
+    BW = a*f_ref/(2*pi),   so   f_ref/BW = 2*pi/a = 2*pi*C/(Icp*Kd),
+
+which does not depend on f_ref for a fixed Kd. (This is the dominant-pole relation of the reference
+thesis "50-250MHz ΔΣ DLL for Clock Synchronization", Section 5.3, equations 5.6 and 5.9, written per
+cycle.) The exact -3 dB point of H(z) is a little higher: f_ref/BW = 122.5 at a = 0.050 against
+2*pi/a = 125.7.
+
+Phase margin. Crossover is where |L| = 1, at w_c = 2*asin(a/2) rad a sample; the phase of L there is
+-(90 deg + w_c/2), so
+
+    PM = 90 deg - asin(a/2)                      (correction lands on the next comparison)
+    PM = 90 deg - 3*asin(a/2)                    (with one more cycle of latency: L = a/(z(z - 1)))
+
+At 400 MHz the line's delay to tap 6 (about 1.5 ns) is less than a period, so a correction made at
+comparison n reaches the edge compared at n + 1: the first form applies, and the behavioural run agrees
+with it (section 8: the measured per-cycle gain is a, not the a + a^2 of the second form). Either
+way the margin is above 78 deg over the whole range of Kd below: the specification's 55 deg does not
+bind; the bandwidth window does.
+
+## 3. The specification's window
+
+Bandwidth between f_ref/200 and f_ref/80 means 0.0314 <= a <= 0.0785 (from 2*pi/a). The design target is
+the geometric middle, f_ref/BW = 125, a = 0.050. The window is a factor of 2.5 wide in a, so in
+Icp*Kd/C.
+
+Two more limits bound a from above, both above the window's top:
+- the dither's deterministic jitter (section 6) is about a*td peak to peak at the worst code: the
+  specification's 50 ps at 200 MHz, where td is up to 500 ps, needs a <= 0.1;
+- no ringing needs a < 1.
+
+## 4. The delay gain Kd
+
+The stage delay slope is assumed to lie between 200 and 800 ps/V a stage, and 6 to 10 stages lie
+between T0 and the selected tap, so
+
+    Kd from 1.2 ns/V (6 x 200 ps/V) to 8.0 ns/V (10 x 800 ps/V).
+
+The nominal design point is Kd = 3.0 ns/V (6 stages x 500 ps/V). Reason for six stages at 400 MHz: the
+replica tree delays 853 ps at tt (bench blk_tree), and with about 190 ps of fixed path (input stage,
+tap mux, output buffer; an estimate until those cells are measured) the line from T0 to the tap must
+give 2.5 - 0.853 - 0.19 = 1.46 ns, that is tap 6 at 243 ps a stage (tap 7 would need 208 ps, at the
+fast end of the line's range). A stage slope of 500 ps/V at 243 ps is a relative gain
+g = kd/td = 2 /V, typical of a starved inverter at mid control range.
+
+A useful relation: with g the relative gain, Kd = g*(N*td), and at lock N*td is fixed by the period,
+T minus the fixed path. So Kd at lock depends on g and the frequency much more than on the tap or the
+band. At 200 MHz the line must give 5 - 1.04 = 3.96 ns (taps 8 to 10 at 495 to 396 ps), and with the
+same g that is Kd of about 8 ns/V, 2.7 times the 400 MHz value (section 7).
+
+## 5. Sizing
+
+### C and Icp
+
+With Icp = 20 uA and the target a = 0.050 at Kd = 3.0 ns/V: C = Icp*Kd/a = 1.19 pF; C = 1.2 pF is used.
+
+f_ref/BW and phase margin across the assumed Kd range, with Icp = 20 uA and C = 1.2 pF (from the
+equations of section 2, the bandwidth as the exact -3 dB point of H(z); "+1 cycle" is the second form):
+
+| Kd (ns/V) | a | 2*pi/a | f_ref/BW | PM (deg) | f_ref/BW, +1 cycle | PM, +1 cycle |
+|---|---|---|---|---|---|---|
+| 1.20 | 0.020 | 314 | 311 | 89.4 | 305 | 88.3 |
+| 1.88 | 0.031 | 200 | 197 | 89.1 | 191 | 87.3 |
+| 2.40 | 0.040 | 157 | 154 | 88.9 | 147 | 86.6 |
+| 3.00 | 0.050 | 126 | 122 | 88.6 | 116 | 85.7 |
+| 3.77 | 0.063 | 100 | 97 | 88.2 | 90 | 84.6 |
+| 4.70 | 0.078 | 80 | 77 | 87.8 | 70 | 83.3 |
+| 6.00 | 0.100 | 63 | 60 | 87.1 | 53 | 81.4 |
+| 8.00 | 0.133 | 47 | 44 | 86.2 | 37 | 78.5 |
+
+With fixed Icp and C the window holds for Kd from about 1.9 to 4.7 ns/V only (1.86 to 4.53 ns/V on
+the exact -3 dB point). The assumed range is 6.7 times wide, so one setting cannot cover it. To
+keep f_ref/BW in range, Icp*Kd/C must stay within a factor of 2.5:
+
+- Icp scaled as 1/Kd: Icp = 20 uA x (3.0 ns/V)/Kd, from 50 uA at 1.2 ns/V to 7.5 uA at 8 ns/V; or
+- three pump settings, 10, 20 and 40 uA (ord_bias scaling the pump's mirror), each covering a 2.5x
+  window of Kd: 3.8 to 9.4, 1.9 to 4.7 and 0.94 to 2.4 ns/V, together 0.94 to 9.4 ns/V with overlaps.
+  The logic would choose the setting from the band and the frequency (or from the delay gain that the
+  model measures on the line bench at that corner); or
+- C switched in the same ratios (area: each pF of cap_mim_m3_1 is about 500 um^2).
+
+The reference thesis tracks the delay gain the same way, by mirroring the pump current from the delay
+cell's bias (Section 5.3, the discussion of equations 5.9 and 5.10).
+
+The corners move C by about +-11% (cap_mim_m3_1 area capacitance 2 fF/um^2 nominal, 2.23 and 1.78 at
+cap high and low, libs.tech/combined/continuous/parameters_cap_*.spice), so they move a by about 11%
+the other way, well inside the window's factor of 2.5.
+
+### R, C1 and C2: the ripple that R adds
+
+In a first-order DLL, R adds nothing the loop needs; the specification's second-order filter is kept,
+and R and C2 are placed so that they do no harm. What R does: while the pump drives its pulse, part of
+the charge sits on C2 before it has flowed through R into C1, so VC overshoots its final step for a
+short time. For a charge Q the excess of VC over the final Q/C, integrated over time, is (from
+Z(s) - 1/(sC) at s = 0, whatever the pulse's shape)
+
+    integral of (VC - Q/C) dt = Q*R*(C1/C)^2,
+
+and it decays with tau = R*C1*C2/C. The pulse comes while the edge being corrected is in the line's
+first stage or two (R is T0 or T1), and an edge in a starved stage moves by g times the integral of
+the VC change it sees, g = kd/td. So R moves that edge by
+
+    dt_R = g*Icp*w*R*(C1/C)^2,   with w the pulse width, |e|.
+
+Near lock w is the dither's error, up to one stage (w <= td at the extreme codes, td/2 at K = 16), so
+g*w <= kd, and
+
+    dt_R <= kd*Icp*R*(C1/C)^2.
+
+This is a proportional path: it acts on the edge in flight, in proportion to e, with no integration.
+Its gain per cycle is a_R = g*Icp*R*(C1/C)^2.
+
+Keeping dt_R below 0.1 ps at the worst case (kd = 800 ps/V, w = td) needs R*(C1/C)^2 <= 6.3 ohm.
+
+The first guess, R = 2 kohm, C1 = 1 pF, C2 = 100 fF, gives R*(C1/C)^2 = 1653 ohm: dt_R = 8.3 ps a cycle
+at kd = 500 ps/V, td = 243 ps, K = 16 (w = td/2), and 26 ps at the worst case; a_R = 0.068, larger than
+the integral path's a. Its VC step during a long pulse is Icp*R*C1/C = 36 mV. That is far from a
+fraction of a picosecond (section 8, pass 3, shows it).
+
+Chosen: the capacitance sits on C2, and R*C1 is a small branch.
+
+| | value | why |
+|---|---|---|
+| Icp | 20 uA | the pump current that ord_bias and ord_cp are designed for |
+| C2 | 1.1 pF | most of C = 1.2 pF, directly on VC: it takes the pump's charge (and its switching charge) with little overshoot |
+| C1 | 0.1 pF | small, so that (C1/C)^2 = 1/144 |
+| R | 1 kohm | R*(C1/C)^2 = 6.9 ohm: dt_R = 0.035 ps at kd = 500 ps/V and K = 16, 0.11 ps at the worst case (kd = 800 ps/V, w = td) |
+
+Its poles and zero, for the record: zero 1/(2*pi*R*C1) = 1.59 GHz, pole 1/(2*pi*R*C1*C2/C) = 1.74 GHz,
+tau = 92 ps. Both are far above the loop's bandwidth (3.3 MHz at 400 MHz) and above f_ref; in the
+sampled loop the branch has settled within each cycle, so it changes L(z) only through the
+proportional term a_R = 0.0003 (kd = 500 ps/V) to 0.0005 (800 ps/V), against a = 0.05. The VC step
+during a long pulse is Icp*R*C1/C = 1.7 mV. The R branch's thermal noise on VC,
+sqrt(kT*C1/(C2*C)), is 18 uV rms (194 uV for the first guess), against 59 uV of kT/C on the whole
+filter.
+
+An equivalent choice keeps C1 as the main capacitor (C1 = 1.1 pF, C2 = 0.1 pF) with R <= 7.5 ohm. It
+is not taken: res_high_po has a head resistance of about 345.8 ohm*um/(w + 0.156 um) in the kit's
+model (libs.tech/combined/continuous/models_resistors.spice, rhead_ps), so 7.5 ohm takes many wide
+devices in parallel, and C2 = 0.1 pF alone on VC would take the pump's switching spikes at 11 times
+the voltage.
+
+Sizes for ord_lpf, from the kit's figures (nominal): cap_mim_m3_1 at 2 fF/um^2 with 0.15 um added
+to each side: C2 = 1.1 pF is about 23.3 um x 23.3 um, C1 = 0.1 pF about 6.9 um x 6.9 um; res_high_po
+at 325 ohm a square of body: at w = 0.69 um the head is about 409 ohm and 1 kohm needs a body of about
+1.25 um (l of about 1.0 um). These are for the cell's designer to confirm on its block deck.
+
+A different topology would filter more. The reference thesis (Section 5.3, equations 5.3 to 5.8)
+drives C1 from the pump and controls the line from C2 through R, a low-pass with no zero, whose pole
+(there at about 2.2 times the bandwidth) smooths the dither's per-cycle steps at a cost of about
+24 deg of margin. Here ord_lpf has one VC node for the pump and the line (docs/blocks.md), so that
+option would need a second port; it is noted, not taken.
+
+## 6. The dither's ripple through the integral path
+
+Each cycle the pump corrects the dithered error (D - K/32)*td as well as the real one. The running sum
+of a first-order modulator's output minus its mean, sum of (D - K/32), is the change of its
+accumulator over 32, so it stays within an interval of width 1, and the VC ripple
+moves FB by at most about a*td peak to peak (at the worst codes), and a*td/2 at K = 16, where D
+alternates. At 400 MHz (td = 243 ps, a = 0.05) that is 6.1 ps at K = 16 and up to 12 ps at the worst
+code; at 200 MHz with td up to 500 ps it is 25 ps at a = 0.05 and about 67 ps at a = 0.133 (Kd = 8 ns/V with
+20 uA): the latter would break the specification's 50 ps, one more reason to lower Icp at 200 MHz.
+
+## 7. 200 MHz and the corners (estimates, not run)
+
+f_ref/BW = 2*pi*C/(Icp*Kd) holds at 200 MHz too, but Kd at lock grows with the line's delay
+(section 4): about 8 ns/V at 200 MHz if g stays at 2 /V. With 20 uA that is f_ref/BW = 47, below the
+window; with 10 uA it is about 94 (2*pi/a), and dither jitter drops to about 33 ps at the worst code. So the
+specification's window at both frequencies needs Icp (or C) set per frequency, as in section 5. The
+corners move g (the starving transistors), C (+-11%) and the tree's delay (853 ps tt, 1170 ps ss,
+677 ps ff, bench blk_tree), which moves the tap and td at lock. The model's corner runs, with Kd
+measured on the line bench, are what decide; this page only sets the nominal.
+
+## 8. Behavioural check (benches/behavioural/loop.sp, tt, 400 MHz)
+
+The deck closes the loop on behavioural blocks: six ramp stages with td = 250 ps at 0.9 V and
+kd = 500 ps/V (Kd = 3.0 ns/V), 190 ps of fixed path, the tree's 853.5 ps (blk_tree at tt), the dither
+mux on T0/T1 with K = 16 from a first-order modulator's carry, the half stage in the matched path, a
+PFD of two edge-triggered flops with a 100 ps reset delay, the pump at 20 uA and the filter. It runs
+300 reference cycles by count, three passes. Run with `ngspice -b benches/behavioural/loop.sp`
+(plain ngspice, one thread).
+
+Printed by the deck (ngspice-45, tt, 400 MHz; the whole run took 4 min 15 s):
+
+| figure | pass 1: chosen filter, FB late | pass 2: chosen filter, FB early | pass 3: first guess, FB late |
+|---|---|---|---|
+| filter | R 1 k, C1 0.1 p, C2 1.1 p | R 1 k, C1 0.1 p, C2 1.1 p | R 2 k, C1 1 p, C2 0.1 p |
+| a = Icp*Kd/C (equation) | 0.050 | 0.050 | 0.0545 |
+| err_c1_ps (start) | 193.6 | -181.2 | 193.7 |
+| mean32_c32_ps | 99.6 | -90.0 | 93.9 |
+| mean32_c64_ps | 19.2 | -17.3 | 19.4 |
+| mean32_c96_ps | 3.81 | -3.18 | 5.89 |
+| mean32_c128_ps | 0.84 | -0.49 | 3.42 |
+| mean32_c192_ps | 0.41 | 0.19 | 3.02 |
+| mean32_c256_ps | 0.43 | 0.35 | 2.97 |
+| mean32_c300_ps | 0.42 | 0.44 | 2.97 |
+| lock_cycle | 110 | 105 | -1 (never within +-2 ps) |
+| a_meas | 0.0507 | 0.0496 | 0.0519 |
+| fref_over_bw_est (2*pi/a_meas) | 123.9 | 126.8 | 121.1 |
+| dj_pp_ps (last 64 cycles) | 5.46 | 5.50 | 24.47 |
+| vc_final_v | 0.9154 | 0.9154 | 0.9147 |
+
+(The lock VC that the stage delays give is 0.9145 V; the runs end within 1 mV of it. The starting
+errors that the stage delays add up to are 193.5 ps and -181.5 ps.)
+
+Reading:
+- The settling is first order with the predicted gain: a_meas is within 1% of a = Icp*Kd/C = 0.050,
+  from either side, and f_ref/BW read off it (2*pi/a_meas) is 124 to 127. Lock (the 32-cycle mean within
+  +-2 ps to the end) comes 105 to 110 cycles after a start of 181 to 194 ps: (1 - a)^n takes 88 to 89
+  cycles to bring such an error down to 2 ps, and the 32-cycle mean, which lags a decaying error, some
+  18 more.
+- With the chosen filter the residual mean is 0.4 ps and the dither ripple 5.5 ps peak to peak, close
+  to a*td/2 = 6.1 ps: R adds nothing visible, as dt_R = 0.035 ps says.
+- With the first guess (pass 3) the ripple is 24.5 ps peak to peak: the 6.6 ps of the integral path
+  (a*td/2 at a = 0.0545) plus twice the 8.3 ps that dt_R predicts make 23.2 ps. R's kick is also not
+  symmetric between D = 0 and D = 1 (the pulse falls in different stages), and it leaves a static
+  offset of 3.0 ps, so that pass never meets the +-2 ps lock window. Its a_meas (0.0519 against
+  0.0545) is off because the proportional kick makes the settling other than a pure (1 - a)^n.
+- The residual means of 0.2 to 0.4 ps in passes 1 and 2 still drift by a few tenths of a picosecond
+  between cycles 192 and 300; at that level the deck's own accuracy (stage timing and the integrated
+  detector output) is what is seen, not a property of the loop.
+
+## 9. Open points
+
+- Kd is assumed. The line bench's measured stage slopes, at each band and corner, replace it; if the
+  slope at lock lies outside 1.9 to 4.7 ns/V at 400 MHz, Icp or C must change as in section 5.
+- ord_vcvt sits between VC and the line; if it low-passes VC, the R ripple is smaller still, and its
+  own delay adds loop latency (the second PM form).
+- The 190 ps of fixed path is an estimate until ord_ibuf, ord_tmux5 and ord_obuf are measured.
+- Nothing here was run at 200 MHz or at ss and ff.
