@@ -32,18 +32,22 @@ import rawfile  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 # Preset codes a corner: band (B1 B0), tap (6..10), fine code K, starting VC (V). The band and tap are those at
-# which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range; the
-# starting VC lies off the lock VC by enough for 150 ps or more of phase error.
+# which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range (line bench,
+# schematic: band 0 spans 141-334 ps a stage at tt, 189-495 at ss, 106-222 at ff; band 1 155-359 at ff), with the
+# fixed path (input buffer, tree mux, output buffer, tree) taken from the block decks. The starting VC lies below
+# the lock VC (the line slower, FB late) by enough for 150 ps or more of phase error. At ss the lock needs tap 6
+# near the band's fast end, where the line's delay gain is small, so the loop there is slow.
 PRESET = {
-    "tt": {"band": 1, "tap": 7, "k": 16, "vc0": 0.70},
-    "ss": {"band": 0, "tap": 7, "k": 16, "vc0": 0.80},
-    "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.70},
+    "tt": {"band": 0, "tap": 7, "k": 16, "vc0": 0.80},
+    "ss": {"band": 0, "tap": 6, "k": 16, "vc0": 0.85},
+    "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
 }
 
-SETTLE_CYCLES = 120   # from the preset start to the hold window: the loop's time constant is about 20 cycles
+SETTLE_CYCLES = 64    # from the preset start to the hold window: the loop's gain is about 0.18 a cycle at tt
 HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
-STEP_CYCLES = 160     # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
-                      # near 30 minutes (each cycle of the whole IP costs about 4.5 s of ngspice at tt)
+STEP_CYCLES = 40      # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
+                      # near 30 minutes (each cycle of the whole IP costs about 10 s of ngspice at tt). In a DLL the
+                      # step passes through the line to FB one period later, so the error lasts about one cycle.
 STEP_PS = 100.0
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
@@ -183,7 +187,7 @@ def main():
     print(f"init_err_ps = {got['init_err_ps']:.4f}")
     print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
     print(f"power_mw = {got['power_mw']:.5f}")
-    for n in (0, 16, 32, 64, 128, 256):
+    for n in (0, 8, 16, 32, STEP_CYCLES - 1):
         print(f"step_mean_c{n}_ps = {m[n]:.4f}")
 
 

@@ -1,4 +1,84 @@
 # Design failures
 
-Each design failure met while building Ordith: what failed, its cause, its fix. Figures name the run that gave them.
+Each design failure met while building Ordith: what failed, its cause, its fix. Figures are from the block decks
+(`signoff sim signoff/ordith.toml blk_CELL --corner C`, schematic netlists) unless another run is named.
 
+## Loop and filter
+- **The first filter put an 8 ps kick on every cycle.** With R = 2 kohm, C1 = 1 pF, C2 = 100 fF, the behavioural loop
+  (benches/behavioural/loop.sp) showed 24.5 ps of ripple peak to peak and a 3.0 ps static offset. Cause: R's step,
+  about Kd x Icp x R x (C1/C)^2, lands on the edge in flight. Fix: the capacitance moved to C2 (R = 1 kohm,
+  C1 = 0.1 pF, C2 = 1.1 pF): 5.5 ps of ripple, lock in 105 to 110 cycles (docs/loop-design.md).
+- **The transistor loop's gain is 3.6 times the design's.** The loop bench at tt (band 0, tap 7) converges by about
+  18% a cycle for small errors (170, 135, 113, 93 ps on cycles 2 to 5), against the 5% that docs/loop-design.md
+  sets. Cause: the line's delay gain at the lock point is larger than the 3 ns/V assumed. Not fixed yet: f_ref/BW is
+  then about 35, below the specification's 80; the pump current or the filter must follow the measured gain
+  (this is the bandwidth row's work, with the model).
+- **The first replica tree was too slow for the line.** A tree of a 1 mm x 1 mm cluster (1024 flops, met2)
+  delayed 853.5 ps at tt and 1170.1 ps at ss (bench blk_tree): the 400 MHz lock would have needed tap 6 at under
+  200 ps at tt. Fix: the fixture stands for a 0.25 mm x 0.25 mm cluster of 128 flops on met3 (547.5 ps at tt,
+  791.4 ps at ss, 407.7 ps at ff). Even six clkbuf_16 with almost no load take 712.8 ps at ss, so at ss the line
+  has only about 1 ns for six stages (see signoff/pending, lock_every_corner).
+- **The behavioural detector stuck in reset**: its internal time constant was 2 ns, not 2 ps (0.5 mA into 1 pF).
+  Fix: 0.5 mS into 1 fF.
+- **The behavioural loop was slow and inexact**: with transmission-line delays 100 cycles took over 9.5 minutes
+  (fix: ramp-based delays, about 30 s); the default reltol of 1e-3 put the edges 7 ps off over the path (fix:
+  reltol 1e-5, 193.6 ps against 193.5 ps expected).
+- **The whole-IP transient is costly**: about 10 s of ngspice a reference cycle at tt (about 1,800 BSIM4 devices,
+  some 80 time points a cycle). KLU cut the time by a third against SPARSE; the loop bench runs by a fixed count of
+  cycles (64 to settle, 64 held, 40 after the step) to keep CI near 30 minutes.
+
+## Bias and pump
+- **The start-up circuit stayed on at ff**: its sense node sat at 1.78 V while the bias ran, and Icp was 8.8 uA.
+  Cause: the pull-down MS3 (W = 1, L = 0.5) was too weak against the pull-up MS2. Fix: MS3 W = 4, L = 0.15; MS2
+  L = 20, then 8 for a faster start-up.
+- **The source-switched pump disturbed its own bias.** With five pumps on one bias, VBP was kicked from 0.687 to
+  about 0.84 V, and the source nodes released about 3 uA for a nanosecond after each pulse: +1.58 uA net at zero
+  offset and +1.66 uA at +100 ps, not monotonic. Fix: current steering, with a follower holding the dummy node at OUT.
+- **The follower was too weak** (1.25 uA tail): with one side on, the dummy node fell to 6 mV, and a .dc sweep needed
+  gmin stepping at every point (9 minutes). Fix: a 25 uA tail, and a slow transient ramp for the range sweep.
+- **Unlike edges on the pump's switches**: UP_B came from an inverter but DN from a transmission gate, giving
+  +560 nA net at lock (1.4 fC a cycle, about 70 ps). Fix: DN from an inverter too, then matched switch sizes: -5 nA.
+- **Low-threshold PMOS switches** (least L 0.35 um) cut the top of the control range to 1.49 V. Fix: plain pfet
+  W = 1, L = 0.15: 1.57 V.
+- **A zero-amplitude pulse source still cut the time step at its edges** (9224 points for a 1 us ramp). Fix: the deck
+  alters it into a single step a second away (522 points).
+- **The hold divider's midpoint sat at 0.880 V** with its PMOS switch at W = 4. Fix: W = 8: 0.900 V.
+
+## Logic-facing blocks
+- **Output buffer rise and fall differed by 38 ps** at tt with the NAND's PMOS at W = 1. Cause: the series NMOS won,
+  putting the switching point low on a slow input edge. Fix: PMOS W = 2: 0.7 ps.
+- **The divider's reset did not clear its state**: with reset only on the output, Q rose 0.23 ns after RST_B at
+  200 MHz, since an internal node was undefined during reset. Fix: reset also forces each flop's first node high.
+- **Bench time**: the divider's first deck took 7 minutes with 40 real flop loads; real pins on one copy, 63 s.
+- **The bang-bang deck stopped with "Timestep too small"** where two falling edges lay 3 ps apart. Fix: the deck's
+  FB high time is 1.1 ns, so only the rising edges come close.
+- **An anti-harmonic stand-in line slowed across corners**: the "one-period" copy spanned 0.92 T at tt but 1.22 T at
+  ss and was flagged. Cause: the kit delay cells used as a stand-in slow by about 1.33 times; not a detector fault.
+  Fix: spans that stay on their side at every corner. The decode flags spans above about 1.25 T (the rule "two
+  transitions of the same sign" would flag only above 1.5 T and miss a two-period lock on tap 10 at ss).
+
+## Muxes and modulator
+- **Taps wired straight to the dither mux's gates**: T1 moved about 20 ps whenever it was selected, which would move
+  every later tap and the tree drive with D. Fix: an inverter on each mux input, so a tap's load never depends on D.
+- **The dither mux's deck stopped with "Timestep too small"** at 17.7 ns, on a REF pulse edge. Moving the pulse by
+  1 ps cleared it; the cause was not isolated.
+- **The first tree mux switched too late**: a one-hot register of five flops clocked from the lookahead, a priority
+  decode and a majority gate put the switch only 2 to 48 ps before the earlier tap rose (d about 360 ps at tt).
+  Cause: about 300 ps of clock to output, the decode and 220 ps of majority gate in series. Fix: a Gray-coded
+  register of the selected tap (every one of its 8 states selects exactly one tap, so no power-up state leaves OUT
+  undriven), select drivers that bypass the register, and custom clock gates.
+- **T10's path through the tree mux was 55 ps slower** (its inverter drove both mux nodes). Fix: a separate inverter
+  on T10 (11 ps), then T10's lookahead taken from M (under 3 ps).
+- **The tree mux locked up from power-up at ss** with CKA = NOT maj(MK, NK, UP): OUT ran on the next tap while the
+  lookahead followed the registered tap two taps away, so CKA stayed high. Fix: CKA = NOT(MK OR (UP AND NK)); OUT
+  high forces CKA low.
+- **Two lookahead gates conducted at once at ss**, tying two taps together; OUT came 58 ps late and later steps
+  failed. Fix: the lookahead gates are cut while CKA is high, and MPNU holds N.
+- **The tree mux's request was sampled too late at ss**: a step-down request arrived after CKA had risen (7 bad
+  cycles with d = 435 ps). Fix: the request register samples on OUT's rising edge.
+- **Block-deck time steps**: the tree mux's edges scattered by 15 ps a cycle at a 100 ps maximum step (25 ps is used);
+  the modulator's deck ran over 10 minutes at 10 ps (50 ps is used; 200 ps moved its settling figure by 40-80 ps).
+- **The dither span is not exactly centred**: ord_dmux2's delay from T1 is 49 ps longer than from T0 at tt (78 at
+  ss, 28 at ff), from ord_dcell's slower T1 edge against ord_ibuf's T0 edge, so at K = 16 R's mean sits about 25 ps
+  off the matched path. The fine-code trim absorbs it; not yet fixed in the line (the matched path's mux input
+  could be given a T1-like edge).
