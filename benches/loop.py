@@ -43,11 +43,13 @@ PRESET = {
     "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
 }
 
-SETTLE_CYCLES = 64    # from the preset start to the hold window: the loop's gain is about 0.18 a cycle at tt
+SETTLE_CYCLES = 56    # from the preset start to the hold window: the loop's gain is about 0.18 a cycle at tt, so
+                      # the error is within a few ps after 25 cycles, before the first running mean of the window
 HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
-STEP_CYCLES = 40      # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
-                      # near 30 minutes (each cycle of the whole IP costs about 10 s of ngspice at tt). In a DLL the
-                      # step passes through the line to FB one period later, so the error lasts about one cycle.
+STEP_CYCLES = 8       # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
+                      # near 30 minutes (each cycle of the whole IP costs about 10 s of ngspice at tt, 17 s at ff).
+                      # In a DLL the step passes through the line to FB one period later, so the error lasts about
+                      # one cycle (the loop bench at tt: -108 ps on the step's cycle, back within 10 ps the next).
 STEP_PS = 100.0
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
@@ -187,7 +189,7 @@ def main():
     print(f"init_err_ps = {got['init_err_ps']:.4f}")
     print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
     print(f"power_mw = {got['power_mw']:.5f}")
-    for n in (0, 8, 16, 32, STEP_CYCLES - 1):
+    for n in sorted({0, 1, 2, STEP_CYCLES - 1}):
         print(f"step_mean_c{n}_ps = {m[n]:.4f}")
 
 
