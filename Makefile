@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all deps netlists lock line loop plots block test unit signoff clean
+.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -65,7 +65,16 @@ loop: netlists
 plots: netlists
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) docs/plots/lock.py build/signoff/ordith.sim.loop/spec/loop/tt tt
+	$(PYTHON) docs/plots/lock.py build/signoff/ordith.sim.loop/spec/loop/tt_fref_mhz_400 tt
+	signoff sim $(CONFIG) tuning --corner tt
+	$(PYTHON) docs/plots/tuning.py build/signoff/ordith.sim.tuning/spec/tuning/tt/run.log
+
+# Design aids, not sign-off benches: the replica tree at one corner, and the behavioural loop (plain ngspice).
+tree: build/netlists/ord_obuf.spice
+	signoff sim $(CONFIG) blk_tree --corner $(CORNER)
+
+behavioural:
+	ngspice -b benches/behavioural/loop.sp
 
 clean:
 	rm -rf build

@@ -43,8 +43,8 @@ PRESET = {
     "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
 }
 
-SETTLE_CYCLES = 56    # from the preset start to the hold window: the loop's gain is about 0.18 a cycle at tt, so
-                      # the error is within a few ps after 25 cycles, before the first running mean of the window
+SETTLE_CYCLES = 56    # from the preset start to the hold window: at tt the error falls within a few ps in about
+                      # 25 cycles, before the first running mean of the window begins
 HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
 STEP_CYCLES = 8       # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
                       # near 30 minutes (each cycle of the whole IP costs about 10 s of ngspice at tt, 17 s at ff).

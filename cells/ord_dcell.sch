@@ -26,14 +26,15 @@ VC = 0.5 V at least about 700 ps; adjacent bands overlapping by 15% or more of t
 MPS1, MPS2 W=2 L=0.3 mult=4 (8 um): PMOS starving devices, four copies of ord_vcvt's PMOS diode unit (W=2 L=0.3),
 so the mirror ratio is exact (same W, same L: the kit's models are binned by W and L). L twice the minimum against
 flicker noise. Light starving: at VC = 0.5 V their VSG is still about 1.2 V, some 0.5 V over threshold, so the
-current is well above subthreshold; at VC = 1.3 V they are nearly switches and band 00 reaches about 117 ps.
+current is well above subthreshold; at VC = 1.3 V they are nearly switches and band 00 reaches about 104 ps.
 MNS1, MNS2 W=1 L=0.3 mult=4 (4 um): NMOS starving devices, four copies of ord_vcvt's NMOS diode unit (W=1 L=0.3);
 at VC = 0.5 V their VGS is about 0.85 V.
 MP1, MP2 W=2 L=0.15, MN1, MN2 W=1 L=0.15: switching devices at minimum length, P = 2N for equal drive; wider
 speeds band 00 little (tried 1.3/2.6: 130 against 127 ps in the line's context) and loads the previous stage more.
-MB0X, MB0Y NMOS W=0.7 with MB0XP, MB0YP PMOS W=0.42 (L=0.15): B0's transmission gates, about 2 kohm on:
-RC with 5.4 fF = 11 ps, small against one unit's 70 to 270 ps. MB1X, MB1Y W=1.4 with MB1XP, MB1YP W=0.84:
-B1's, twice B0's so that both units see the same RC. Small switches: their junctions load band 00 when off.
+MB0X, MB0Y NMOS W=0.5 with MB0XP, MB0YP PMOS W=0.42 (L=0.15): B0's transmission gates, about 3 kohm on:
+RC with 5.4 fF = 16 ps, small against one unit's 55 to 255 ps. MB1X, MB1Y W=1.0 with MB1XP, MB1YP W=0.84:
+B1's, twice B0's so that both units see the same RC. Small switches, since their junctions load band 00 when
+off: NMOS 0.5/1.0 instead of 0.7/1.4 made band 00's fast end 5% faster (tried).
 Why transmission gates: an NMOS switch alone passes only 0 to about 1.2 V, so the cap takes part in the whole of a
 rising edge but only the last part of a falling one; the stage then ran 9% slower on rising than on falling edges in
 band 11 (1062 against 963 ps, block deck), and in the line, where each tap also drives a mux input, each stage
@@ -41,9 +42,9 @@ narrowed the high pulse by about 160 ps, so that at VC = 0.5 V band 11 lost the 
 (tried). With full swing on the cap the two edges differ by 4% at most, and the other way round.
 MIB0P, MIB1P W=0.42, MIB0N, MIB1N W=0.42 (L=0.15): inverters for B0B, B1B, static, minimum size.
 CB0X, CB0Y cap_mim_m3_1 W=L=1.5 (5.4 fF with the model's 0.15 um edge growth), one unit; CB1X, CB1Y the same
-with MF=2, two units. One unit adds about 70 to 90 ps a stage at VC = 1.3 V and 225 to 275 ps at VC = 0.5 V
-(block deck): the four bands span about 117 to 1020 ps here and 141 to 1085 ps in the line bench (tt), each band's
-range (2.2 to 2.8x from fast to slow end) overlapping the next by 60% or more of the narrower one.
+with MF=2, two units. One unit adds about 55 to 80 ps a stage at VC = 1.3 V and 205 to 255 ps at VC = 0.5 V
+(block deck): the four bands span about 104 to 944 ps here and 127 to 1012 ps in the line bench (tt), each band's
+range (2.3 to 3.0x from fast to slow end) overlapping the next by 58% or more of the narrower one.
 Why MIM and not a MOS gate: over the 0 to 1.8 V swing a MOS gate goes from depletion to inversion (its
 capacitance changes by about 2x near threshold), so the band step would depend on the edge and on VC; the MIM cap
 is linear, sits in metal 3/4 above the switches (no device area of its own), and follows the kit's capacitor

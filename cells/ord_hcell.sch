@@ -16,9 +16,9 @@ C {iopin.sym} -600 -720 0 0 {name=p8 lab=VSS}
 T {ord_hcell: half a stage, non-inverting, IN -> X -> OUT, closing the matched feedback path to ord_pfd's F input.
 It stands for half of the dither's step (T0 to T1, one ord_dcell fed by the input stage) at every band and VC, so
 that with the fine code at 16 the detector's F input lines up with R's mean. Block deck ord_hcell.sp (schematic):
-at tt 0.43 to 0.57 of the T0-T1 stage over the four bands at VC = 0.5 and 1.3 V, and the matched path's error at
-code 16 between -1 and +79 ps (at most 0.09 of a stage); at ss up to +253 ps in band 11 at VC = 0.5 V (0.24 of a
-stage: there the first stage, fed by a steep edge, is far faster than the others); the fine code's trim takes it.
+at tt 0.42 to 0.55 of the T0-T1 stage over the four bands at VC = 0.5 and 1.3 V, and the matched path's error at
+code 16 between -2 and +62 ps (at most 0.08 of a stage); line bench at tt: -40 to +12 ps. The fine code's trim
+takes what is left (16 codes either way are half a stage).
 Topology: two inverters, each starved on one side only. Only the rising edge at OUT reaches the detector (ord_pfd
 acts on rising edges), and a rising OUT is a falling X (the NMOS path of the first inverter) then a rising OUT (the
 PMOS path of the second). So the first inverter is MN1 over the NMOS starving device MNS1, with an unstarved PMOS
@@ -37,7 +37,7 @@ faster than a stage fed by a starved stage, so 1.5x the starved current, not 2x,
 end, and 2.3x switching devices about half at the fast end (2.0x tried: band 00 at VC = 0.5 V fell to 0.44).
 MPW1 W=0.7, MNW2 W=0.5 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
 but F must be back low well within half a period: at W=0.42 the falling F took 1.3 ns at ss in band 11 and did not
-return low at 333 MHz (tried); at 0.7/0.5 it takes at most 0.73 ns at ss (0.50 ns at tt). Wider adds fixed load.
+return low at 333 MHz (tried); at 0.7/0.5 it takes at most 0.48 ns at tt. Wider adds fixed load.
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 0.7, PMOS 0.42), MB1X/MB1XP, MB1Y/MB1YP (1.4, 0.84), MIB0P/N, MIB1P/N (0.42): the
 transmission gates and control inverters of ord_dcell (L=0.15), for the reasons given there.
 CB0X, CB0Y, CB1X, CB1Y cap_mim_m3_1 W=L=1.55 (5.7 fF a unit; B1's with MF=2): 6% more than ord_dcell's units

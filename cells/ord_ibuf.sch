@@ -18,7 +18,8 @@ same delay; a copy with its output left open also serves in ord_line as a dummy 
 MP1 W=1.3 L=0.15, MN1 W=0.65 L=0.15: first inverter, the same sizes as ord_dmux2's input inverters, so that a
 copy of ord_ibuf presents the load of one mux input where ord_line needs a dummy; P/N = 2 for equal rise and fall.
 MP2 W=2.6 L=0.15, MN2 W=1.3 L=0.15: output inverter, fan-out 2 from the first; it drives T0's 12 to 15 fF
-with edges of about 40 ps, steeper than any starved stage, so T0's edge does not set the first stage's delay.
+with 10-90% edges of 56 ps rising and 38 ps falling, 71 and 75 ps from REF (block deck ord_ibuf.sp, tt), steeper
+than any starved stage's, so T0's edge adds little to the first stage's delay.
 All at minimum length: this stage is not starved and its delay is common to REF and FB paths.
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1

@@ -15,25 +15,30 @@ T {ord_vcvt: control converter, a replica bias. VC drives only the gate of MNC, 
 MNC (through the enable switch MNE) and the floor device MNF sink a current I from the PMOS diode MPD, whose gate is
 VP; MPM mirrors I into the NMOS diode MND, whose gate is VN. The line's starving devices are copies of the diode
 units (same W and L; four per inverter in ord_dcell, six in ord_hcell), so the NMOS and PMOS starving currents of
-every stage match and follow VC: line-sized probes read 49 uA at VC = 0.5 V to 242 uA at 1.3 V (NMOS), the PMOS
-within 2 to 5% of it (block deck ord_vcvt.sp, tt). Supply current 24 uA at VC = 0.5 V to 129 uA at 1.3 V.
-Standby: EN low opens MNE and turns MNF off (no current path left: 11 pA from VDD), MPU pulls VP to VDD and MNO
+every stage match and follow VC: line-sized probes read 49 uA at VC = 0.5 V to 320 uA at 1.3 V (NMOS), the PMOS
+within 2% of it at 0.5 V and 8% at 1.3 V (block deck ord_vcvt.sp, tt; 10% at 1.3 V at ss, where the diodes'
+drain voltages differ most). Supply current 25 uA at VC = 0.5 V to 175 uA at 1.3 V (tt).
+Standby: EN low opens MNE and turns MNF off (no current path left: 11 pA from VDD at tt), MPU pulls VP to VDD and MNO
 pulls VN to VSS, which turns every starving device of the line off; MPI/MNI make ENB for MNO.
-Exit from standby: VN reaches 0.7 V 27 ns after EN rises (VC = 0.5 V, the slowest case, line gates loaded).
+Exit from standby: VN reaches 0.7 V 27 ns after EN rises (VC = 0.5 V, the slowest case, line gates loaded; 41 ns
+at ss).
 
-MNC W=1 L=0.5: the VC device; from under 1 uA at VC = 0.5 V to about 52 uA at 1.3 V per branch, above MNF's floor;
-L = 0.5 keeps its gain modest and its threshold less sensitive to the drawn length.
+MNC W=2 L=0.5: the VC device; from under 1 uA at VC = 0.5 V to about 75 uA at 1.3 V per branch, above MNF's floor;
+L = 0.5 keeps its threshold less sensitive to the drawn length. W=1 gave 10% less speed at the fast end of band
+00 (line's context: 128 against 120 ps at tt, 174 against 161 ps at ss, tried), too little margin at ss for the
+drawn line; W=3 adds only 2% more.
 MNF W=0.84 L=8: floor current of about 12 uA a branch, with its gate on EN (so it is off in standby); it holds the
 slow end of each band at 2.2 to 2.8x its fast end, instead of a steep subthreshold tail below VC = 0.6 V, so the
 line is starved lightly (flicker) and the range is set by the bands. With L = 5 the slow end of band 00 came too
 close to the fast end of band 01 (overlap 5%, tried); L = 8 gives 40% or more in the block deck.
-MNE W=4 L=0.15: enable switch, about 0.3 kohm on: 20 mV at 64 uA, negligible against MNC.
+MNE W=4 L=0.15: enable switch, about 0.3 kohm on: 25 mV at 75 uA, negligible against MNC.
 MPD, MPM W=2 L=0.3: PMOS diode and mirror, 1:1; the unit of the line's PMOS starving devices (same W and L,
 since the kit's models are binned by W: with W=1 diodes for W=8 line devices the match was off by 18%, tried).
 MND W=1 L=0.3: NMOS diode, the unit of the line's NMOS starving devices.
 The diodes' current sets the speed of VN and VP: with the whole line's gates on them (about 0.3 and 0.5 pF) their
-time constants are 3.9 ns (VN) and 2.7 ns (VP) for a small VC step, a pole near 40 MHz, well above the loop's
-bandwidth (at most f_ref/80, 5 MHz at 400 MHz); half the current (W=1 diodes) doubled them (tried).
+time constants are 3.2 ns (VN) and 2.2 ns (VP) for a small VC step at VC = 0.9 V (4.0 and 2.7 ns at ss, 2.6 and
+1.8 ns at ff), a pole near 50 MHz, well above the loop's bandwidth (at most f_ref/80, 5 MHz at 400 MHz) but worth its few
+degrees of phase in the loop's model; half the current (W=1 diodes) doubled them (tried).
 MPU W=0.42 L=0.15 (gate EN) and MNO W=0.42 L=0.15 (gate ENB): standby clamps, off in operation; minimum size,
 they only hold the starving gates at the rails.
 MPI W=0.84, MNI W=0.42 L=0.15: inverter EN -> ENB, minimum.

@@ -2,8 +2,8 @@ ord_vcvt block deck: VN, VP and the mirrored current over VC = 0.5 .. 1.3 V, wit
 * The converter under test drives the gates of ten ord_dcell and one ord_hcell (the whole line's starving gates;
 * their inputs held low, band 11 so that every switch is on). VC comes through 2 kohm (the loop filter's resistor)
 * as a staircase, 0.5 to 1.3 V in 0.1 V steps held 40 ns each (the converter settles in about 5 ns), read at the
-* end of each step. The mirrored current is read as the current of line-sized starving devices (NMOS W=4 L=0.3
-* at VN, PMOS W=8 L=0.3 at VP, each at |VDS| = 0.9 V), which ord_vcvt sets as 4x its branch current:
+* end of each step. The mirrored current is read as the current of line-sized starving devices (NMOS 4 x W=1 L=0.3
+* at VN, PMOS 4 x W=2 L=0.3 at VP, each at |VDS| = 0.9 V), which ord_vcvt sets as 4x its branch current:
 * in_line_<vc>_ua and ip_line_<vc>_ua, and their ratio nmatch_<vc> (1 is a match); ivdd_<vc>_ua is the
 * converter's own supply current (both branches), vn_<vc>_mv and vp_<vc>_mv its outputs.
 * Then VC steps from 0.9 to 0.95 V: tau_vn_ns and tau_vp_ns are the time constants of VN and VP (area between

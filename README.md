@@ -39,6 +39,23 @@ signoff/ordith.limits.toml.
 - One bench at one corner while designing: `make block CELL=ord_dcell`, `make line CORNER=ss`,
   `make lock` (the transistor loop at tt and 400 MHz).
 
+## What is built, and what is not
+
+Built: every analog leaf as a first-cut transistor schematic (13 blocks of the specification, plus ord_ibuf, the
+line's input stage, and ord_hcell, the matched path's half stage), each with a block deck; the hand-written levels
+ord_line and ord_core; the replica clock tree fixture; a behavioural loop (a design aid, not a sign-off bench); the
+line bench and the closed-loop bench on transistors. The logic's outputs (band, tap select, fine code, HOLD, EN)
+are static codes in the loop bench, driven through kit buffers as the logic's registers would drive them.
+
+Not built yet, each listed in signoff/pending: the logic ord_ctrl and its benches (cocotb, Icarus reset, OpenROAD
+flow), the sampled z-domain model and its benches, the static phase error bench with mismatch and trim, the standby
+bench, the drawn line and its extraction, the IP level `ordith` (it waits for the logic), and the four planted faults.
+
+Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop`
+(`signoff sim signoff/ordith.toml loop --corner tt`, drawn by docs/plots/lock.py from that run's errors_ps.txt), and
+docs/plots/tuning.png, the line's stage delay against VC for each band (benches/tuning.sp, drawn by
+docs/plots/tuning.py).
+
 ## Results
 
 <!-- results:begin -->

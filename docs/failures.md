@@ -8,11 +8,14 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   (benches/behavioural/loop.sp) showed 24.5 ps of ripple peak to peak and a 3.0 ps static offset. Cause: R's step,
   about Kd x Icp x R x (C1/C)^2, lands on the edge in flight. Fix: the capacitance moved to C2 (R = 1 kohm,
   C1 = 0.1 pF, C2 = 1.1 pF): 5.5 ps of ripple, lock in 105 to 110 cycles (docs/loop-design.md).
-- **The transistor loop's gain is 3.6 times the design's.** The loop bench at tt (band 0, tap 7) converges by about
-  18% a cycle for small errors (170, 135, 113, 93 ps on cycles 2 to 5), against the 5% that docs/loop-design.md
-  sets. Cause: the line's delay gain at the lock point is larger than the 3 ns/V assumed. Not fixed yet: f_ref/BW is
-  then about 35, below the specification's 80; the pump current or the filter must follow the measured gain
-  (this is the bandwidth row's work, with the model).
+- **The transistor loop settles faster than the design's 5% a cycle, and ss barely moves.** From its preset start the
+  loop bench at tt falls from 174 ps to within a few ps in about 25 cycles; ord_bias starts up in the same 110 to
+  140 ns (its block deck), so part of that is start-up and not the loop's small-signal gain. At ss (band 0, tap 6)
+  the lock VC lies near the band's fast end, where the tuning curve is flat: the error fell from 411 ps to about
+  50 ps and was still falling at the end of the run (hold_err_ps 123.9 ps, lock_every_corner missed). Cause: the
+  line's delay gain differs by an order of magnitude across its curve (docs/plots/tuning.png). Not fixed yet: the
+  pump current or the band must follow the delay gain (the bandwidth row's work, with the model), and at ss the
+  fixed path leaves the line too little delay to sit mid-band.
 - **The first replica tree was too slow for the line.** A tree of a 1 mm x 1 mm cluster (1024 flops, met2)
   delayed 853.5 ps at tt and 1170.1 ps at ss (bench blk_tree): the 400 MHz lock would have needed tap 6 at under
   200 ps at tt. Fix: the fixture stands for a 0.25 mm x 0.25 mm cluster of 128 flops on met3 (547.5 ps at tt,
@@ -23,9 +26,11 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
 - **The behavioural loop was slow and inexact**: with transmission-line delays 100 cycles took over 9.5 minutes
   (fix: ramp-based delays, about 30 s); the default reltol of 1e-3 put the edges 7 ps off over the path (fix:
   reltol 1e-5, 193.6 ps against 193.5 ps expected).
-- **The whole-IP transient is costly**: about 10 s of ngspice a reference cycle at tt (about 1,800 BSIM4 devices,
-  some 80 time points a cycle). KLU cut the time by a third against SPARSE; the loop bench runs by a fixed count of
-  cycles (64 to settle, 64 held, 40 after the step) to keep CI near 30 minutes.
+- **The whole-IP transient is costly**: about 10 s of ngspice a reference cycle at tt and 17 s at ff (about 1,800
+  BSIM4 devices, some 80 to 100 time points a cycle; ord_tmux5 holds 499 transistors and ord_dsm 298). KLU cut the
+  time by a third against SPARSE; the loop bench runs by a fixed count of cycles (56 to settle, 64 held, 8 after
+  the step), cut from 120/64/160 to bring CI towards 30 minutes. Not fixed yet: the ff run still takes about
+  40 minutes; leaner tree-mux and modulator cells are the next step.
 
 ## Bias and pump
 - **The start-up circuit stayed on at ff**: its sense node sat at 1.78 V while the bias ran, and Icp was 8.8 uA.
