@@ -19,9 +19,15 @@ docs/blocks.md.
   `ad = as = 0.29*W`, `pd = ps = 2*(W + 0.29)`; for nf fingers the shared diffusions are counted
   (`ad = int((nf+1)/2)*W/nf*0.29`, `as = int((nf+2)/2)*W/nf*0.29`, perimeters likewise), written as numbers.
 - A long net carries its estimated wire load as a `capa.sym` named `CW_net`, with its length, layer and the
-  capacitance a micron used written in the text (sky130 met1 over field: about 0.045 fF/um with fringe, li1 0.05).
+  capacitance a micron used written in the text. The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) gives, for an
+  isolated wire over field, area plus both edges: met1 about 0.085 fF/um and met2 about 0.080 fF/um at twice the
+  least width. The first estimates in ord_line and ord_core used 0.045 fF/um (one edge only), half of that; they
+  are to be redone (docs/failures.md).
 - The schematic's text (`T {...}`) gives the topology first, then every device's size and its reason, e.g.
   "MN2 W=2 L=0.3: 20 uA at VC = 0.9 V keeps the stage at 350 ps in band 2; L twice the minimum for flicker".
+
+Some schematics and decks were first written out by one-off scripts that are not kept; the files here are the
+sources and are edited by hand.
 
 ## The block deck
 

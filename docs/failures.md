@@ -87,3 +87,10 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   ss, 28 at ff), from ord_dcell's slower T1 edge against ord_ibuf's T0 edge, so at K = 16 R's mean sits about 25 ps
   off the matched path. The fine-code trim absorbs it; not yet fixed in the line (the matched path's mux input
   could be given a T1-like edge).
+
+## Estimates
+- **The first wire-load estimates are half the kit's figure.** The leaf guide first gave 0.045 fF/um for met1 (area
+  and one edge); the kit's technology LEF gives about 0.085 fF/um for met1 and 0.080 fF/um for met2 with both edges
+  (found while sizing the replica tree). The estimates in ord_line (VN, VP, taps) and ord_core (VC, REFB) still use
+  the lower figure: not fixed yet; their nets are short (1 to 9 fF), next to gate loads of hundreds of fF on VN
+  and VP.
