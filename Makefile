@@ -46,7 +46,7 @@ signoff: netlists
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/signoff-run.log || status=$$?; \
 	  last=$$(grep -E '^SIGNOFF ' build/signoff-run.log | tail -n 1); \
-	  case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "sign-off failed: $${last:-no verdict}"; status=1;; esac; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $${last:-no verdict}"; status=1;; esac; \
 	done; \
 	echo "== signoff/pending (what is not met or not built)"; cat signoff/pending; \
 	exit $$status

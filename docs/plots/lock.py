@@ -2,8 +2,9 @@
 """Draws docs/plots/lock.png, the lock transient of the transistor loop, from a run of bench `loop`.
 
 Usage: python3 docs/plots/lock.py RUN_FOLDER [CORNER]
-RUN_FOLDER is the folder where `signoff sim signoff/ordith.toml loop --corner tt` left the corner's run
-(build/signoff/ordith.sim.loop/spec/loop/tt); it holds errors_ps.txt, written by benches/loop.py.
+RUN_FOLDER is the folder where a run of bench loop left the corner's run: build/signoff/ordith.sim.loop/spec/loop/
+tt_fref_mhz_400 after `signoff sim signoff/ordith.toml loop --corner tt`, or build/signoff/ordith/spec/loop/
+tt_fref_mhz_400 after `signoff run`; it holds errors_ps.txt, written by benches/loop.py.
 The figure is from the schematic netlists (no layout is extracted yet), and its title says so.
 """
 

@@ -51,13 +51,45 @@ Not built yet, each listed in signoff/pending: the logic ord_ctrl and its benche
 flow), the sampled z-domain model and its benches, the static phase error bench with mismatch and trim, the standby
 bench, the drawn line and its extraction, the IP level `ordith` (it waits for the logic), and the four planted faults.
 
-Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop`
-(`signoff sim signoff/ordith.toml loop --corner tt`, drawn by docs/plots/lock.py from that run's errors_ps.txt), and
-docs/plots/tuning.png, the line's stage delay against VC for each band (benches/tuning.sp, drawn by
-docs/plots/tuning.py).
+Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop` at
+tt and 400 MHz from the clean-clone CI run named under Results (drawn by docs/plots/lock.py from that run's
+errors_ps.txt), and docs/plots/tuning.png, the line's stage delay against VC for each band (a run of bench `tuning`,
+benches/tuning.sp, drawn by docs/plots/tuning.py).
+
+![lock transient at tt](docs/plots/lock.png)
+![tuning curves at tt](docs/plots/tuning.png)
+
+CI time: 36 min 46 s on 8 cores in the clean-clone run named under Results, above the 30 minutes it aims at; the loop bench at ff (about 17 s of ngspice
+a reference cycle) sets it, after its cycles were cut by count to 56 to settle, 64 held and 8 after the step.
 
 ## Results
 
 <!-- results:begin -->
-No run yet.
+From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN) on 2026-12-19 at commit 07265a1. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 167 | ps | ss | 96.73 | 167 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 609.8 | ps | ff | 609.8 | 2124 | met on the schematic |
+| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 63.94 | % | ff | 63.94 | 71.2 | met on the schematic |
+| Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -16.988 | ps | tt fref_mhz=400 | -16.988 | -16.988 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 144.01 | ps | ss fref_mhz=400 | -16.988 | 144.01 | missed on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.3982 | mW | tt fref_mhz=400 | 1.3982 | 1.3982 | met on the schematic |
+| Model against transistors on the response to a 100 ps reference phase step: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
+| Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 |  |  |  |  |  | not measured |
+| Phase margin of the loop (model) | at least 55 |  | deg |  |  |  | not measured |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 |  | ps |  |  |  | not measured |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 |  | us |  |  |  | not measured |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 |  | us |  |  |  | not measured |
+| Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
+| Supply current in standby with codes kept, clocks stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
+| Failed cases of the logic's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 |  |  |  |  |  | not measured |
+| Outputs of the logic that are unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 <!-- results:end -->

@@ -94,3 +94,10 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   (found while sizing the replica tree). The estimates in ord_line (VN, VP, taps) and ord_core (VC, REFB) still use
   the lower figure: not fixed yet; their nets are short (1 to 9 fF), next to gate loads of hundreds of fF on VN
   and VP.
+
+## Project tooling
+- **CI read SIGNOFF OPEN as a failure.** The first clean-clone run of .ci/run (2026-12-19, commit 07265a1) ended in
+  SIGNOFF OPEN with every miss pending, but `make signoff` matched the verdict line against the bare words and the
+  line carries more text after them, so .ci/run exited 2. Fix: the Makefile matches the verdict's first words
+  (checked against that run's log, with OPEN, PASS, FAIL, ERROR and no verdict); the whole run was not repeated
+  after the fix.
