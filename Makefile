@@ -2,7 +2,9 @@
 # Leaf netlists come from the xschem schematics in cells/, with the kit's xschemrc.
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ordith.toml
 CORNER ?= tt
