@@ -33,7 +33,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Preset codes a corner: band (B1 B0), tap (6..10), fine code K, starting VC (V). The band and tap are those at
 # which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range (line bench,
-# schematic: band 0 spans 141-334 ps a stage at tt, 189-495 at ss, 106-222 at ff; band 1 155-359 at ff), with the
+# schematic, clean-clone run of 2026-12-19: band 0 spans 127-313 ps a stage at tt, 167-458 at ss, 97-209 at ff;
+# band 1 137-331 at ff), with the
 # fixed path (input buffer, tree mux, output buffer, tree) taken from the block decks. The starting VC lies below
 # the lock VC (the line slower, FB late) by enough for 150 ps or more of phase error. At ss the lock needs tap 6
 # near the band's fast end, where the line's delay gain is small, so the loop there is slow.
