@@ -13,7 +13,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean
+.PHONY: all deps netlists lock line loop plots tree behavioural swaps block test unit signoff clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -77,6 +77,10 @@ tree: build/netlists/ord_obuf.spice
 
 behavioural:
 	ngspice -b benches/behavioural/loop.sp
+
+# The swap study at one corner: the behavioural loop with its blocks put back as transistors one at a time.
+swaps: netlists
+	signoff sim $(CONFIG) swaps --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 """Edge timing and supply power from a transient, as docs/blocks.md defines the loop bench's figures.
 
 hold_err_ps: FB rising edge minus REF rising edge (pins, 50%), wrapped to one period, as a 32-cycle running
-mean; the largest magnitude over the last 64 cycles before the step.
+mean; the largest magnitude over the 64-cycle hold window at the end of the run.
+hold_drift_ps: that running mean at the hold window's end minus at its start.
 power_mw: mean power from VDD over the same 64 cycles.
 """
 
@@ -62,21 +63,36 @@ def running_mean(x, n):
     return (c[n:] - c[:-n]) / n
 
 
-def hold_error(errors, end, window=64, n=32):
-    """Largest |running mean of n| over the `window` cycles ending before index `end` (exclusive).
-
-    errors holds one phase error a cycle; the running mean at cycle i covers cycles i-n+1..i.
-    Returns the signed value of largest magnitude.
-    """
+def _window_means(errors, end, window, n):
+    """The running means of n that end at each of the `window` cycles before index `end` (exclusive)."""
     e = np.asarray(errors, dtype=float)
-    if end > e.size or end - window - n + 1 < 0:
+    if window < 1 or end > e.size or end - window - n + 1 < 0:
         raise MeasureError(f"the hold window of {window} cycles before cycle {end} needs {window + n - 1} cycles of data")
     part = e[end - window - n + 1:end]
     if not np.all(np.isfinite(part)):
         raise MeasureError("a cycle in the hold window has no returned edge near its reference edge")
     means = running_mean(part, n)
     assert means.size == window
+    return means
+
+
+def hold_error(errors, end, window=64, n=32):
+    """Largest |running mean of n| over the `window` cycles ending before index `end` (exclusive).
+
+    errors holds one phase error a cycle; the running mean at cycle i covers cycles i-n+1..i.
+    Returns the signed value of largest magnitude.
+    """
+    means = _window_means(errors, end, window, n)
     return float(means[np.argmax(np.abs(means))])
+
+
+def hold_drift(errors, end, window=64, n=32):
+    """The running mean of n at the hold window's last cycle (end - 1) minus at its first (end - window).
+
+    Positive when FB moves later across the window.
+    """
+    means = _window_means(errors, end, window, n)
+    return float(means[-1] - means[0])
 
 
 def mean_power(t, i_supply, volts, t0, t1):

@@ -5,18 +5,19 @@ A signoff command bench. It writes one ngspice deck with the corner's header ($S
 netlists ($SIGNOFF_NETLIST), the hand-written levels (ord_line, ord_core) and the replica tree fixture, runs it
 by cycle count, and prints, as docs/blocks.md defines them:
 
-  hold_err_ps   the largest |32-cycle running mean of FB - REF| over the 64 cycles before the step
-  power_mw      mean power from VDD over the same 64 cycles (the tree's VDDT and the bench's drivers excluded)
-  init_err_ps   the phase error the run starts from (the mean of cycles 2..5); it must be 150 ps or more
-  step_*        the response to a 100 ps step in REF's phase (32-cycle running means at some cycles after it);
-                the whole response is written to step.csv in the run folder, for the model's comparison
+  hold_err_ps    the largest |32-cycle running mean of FB - REF| over the 64-cycle hold window at the end of the run
+  hold_drift_ps  that running mean at the hold window's end minus at its start (small once the loop has settled)
+  power_mw       mean power from VDD over the same 64 cycles (the tree's VDDT and the bench's drivers excluded)
+  init_err_ps    the phase error the run starts from (the mean of cycles 2..5); it must be 150 ps or more
+
+The response to a phase step is not this bench's: docs/blocks.md defines it on a step in the returned clock's
+phase, for bench `agree`, which compares it with the model (not built yet; signoff/pending).
 
 The logic is not in this deck: its outputs (band, tap select, fine code, HOLD, EN, RST_B) are static codes driven
 through sky130_fd_sc_hd buffers on VDD, as its registers would. The codes and the starting VC are preset for each
 corner in PRESET below; the starting VC is chosen off the lock point so that the run starts at least 150 ps away.
 """
 
-import csv
 import os
 import re
 import subprocess
@@ -46,12 +47,9 @@ PRESET = {
 
 SETTLE_CYCLES = 56    # from the preset start to the hold window: at tt the error falls within a few ps in about
                       # 25 cycles, before the first running mean of the window begins
-HOLD_CYCLES = 64      # the hold window of hold_err_ps and power_mw
-STEP_CYCLES = 8       # after the 100 ps REF phase step; the figure step_err_pct wants 300, cut by count to keep CI
-                      # near 30 minutes (each cycle of the whole IP costs about 10 s of ngspice at tt, 17 s at ff).
-                      # In a DLL the step passes through the line to FB one period later, so the error lasts about
-                      # one cycle (the loop bench at tt: -108 ps on the step's cycle, back within 10 ps the next).
-STEP_PS = 100.0
+HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw
+TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
+START_PS = 150.0      # the least phase error the run starts from
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
 
@@ -62,26 +60,32 @@ def fail(message):
     sys.exit(1)
 
 
-def ref_pwl(period, edge, n_cycles, step_cycle, step):
-    """A 50% clock as PWL points: n_cycles rising edges, each from step_cycle on delayed by `step`."""
+def ref_pwl(period, edge, n_cycles):
+    """A 50% clock as PWL points: n_cycles rising edges, the first (at its 50% point) at t_first."""
     points = [(0.0, 0.0)]
     t_first = 2e-9
     for k in range(n_cycles):
-        t = t_first + k * period + (step if k >= step_cycle else 0.0)
+        t = t_first + k * period
         for start, v0, v1 in ((t - edge / 2, 0, 1), (t + period / 2 - edge / 2, 1, 0)):
             points.append((start, v0))
             points.append((start + edge, v1))
     return points, t_first
 
 
+def check_start(init_err_ps):
+    """The run must start at least START_PS from lock (docs/blocks.md's loop bench: 150 ps of phase error)."""
+    if not abs(init_err_ps) >= START_PS:
+        raise edges.MeasureError(f"the run starts only {init_err_ps:.1f} ps from lock; the bench needs {START_PS:g} ps or more")
+
+
 def deck_text(env, preset, fref_hz):
     period = 1.0 / fref_hz
     vdd = float(env["SIGNOFF_VDD"])
-    n_cycles = SETTLE_CYCLES + HOLD_CYCLES + STEP_CYCLES + 4
-    step_cycle = SETTLE_CYCLES + HOLD_CYCLES
-    points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles, step_cycle, STEP_PS * 1e-12)
+    end_cycle = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles end_cycle - HOLD_CYCLES .. end_cycle - 1
+    n_cycles = end_cycle + TAIL_CYCLES + 1
+    points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles)
     pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    stop = t_first + (n_cycles - 1) * period + STEP_PS * 1e-12 + period / 2
+    stop = t_first + (n_cycles - 1) * period + period / 2
     band, tap, k = preset["band"], preset["tap"], preset["k"]
     bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
     bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
@@ -121,33 +125,31 @@ write loop.raw v(ref) v(fb) i(vdd) v(xcore.vc)
 quit
 .endc
 .end
-""", period, step_cycle, t_first
+""", period, end_cycle, t_first
 
 
-def measure(raw, period, step_cycle, vdd):
+def measure(raw, period, end_cycle, vdd):
+    """The loop bench's figures from a run: the hold window is the HOLD_CYCLES cycles before index end_cycle."""
     t = raw["time"]
     half = vdd / 2
     ref_edges = edges.rising_crossings(t, raw["v(ref)"], half)
     fb_edges = edges.rising_crossings(t, raw["v(fb)"], half)
-    if ref_edges.size < step_cycle + STEP_CYCLES:
-        raise edges.MeasureError(f"only {ref_edges.size} REF edges, {step_cycle + STEP_CYCLES} needed")
+    if ref_edges.size < end_cycle + TAIL_CYCLES:
+        raise edges.MeasureError(f"only {ref_edges.size} REF edges, {end_cycle + TAIL_CYCLES} needed")
     err = edges.phase_errors(ref_edges, fb_edges, period) * 1e12
     init = err[2:6]
     if not np.all(np.isfinite(init)):
         raise edges.MeasureError("no returned edges at the start of the run")
-    hold = edges.hold_error(err, step_cycle, HOLD_CYCLES, 32)
-    t0, t1 = ref_edges[step_cycle - HOLD_CYCLES], ref_edges[step_cycle]
+    hold = edges.hold_error(err, end_cycle, HOLD_CYCLES, 32)
+    drift = edges.hold_drift(err, end_cycle, HOLD_CYCLES, 32)
+    t0, t1 = ref_edges[end_cycle - HOLD_CYCLES], ref_edges[end_cycle]
     power = edges.mean_power(t, raw["i(vdd)"], vdd, t0, t1)
-    after = err[step_cycle - 31:step_cycle + STEP_CYCLES]
-    if not np.all(np.isfinite(after)):
-        raise edges.MeasureError("a cycle after the step has no returned edge near its reference edge")
-    mean32 = edges.running_mean(after, 32)  # mean32[i] ends at cycle step_cycle + i
     return {
         "init_err_ps": float(np.mean(init)),
         "hold_err_ps": hold,
+        "hold_drift_ps": drift,
         "power_mw": power * 1e3,
         "errors": err,
-        "mean32_after": mean32,
         "vc": raw["v(xcore.vc)"],
     }
 
@@ -162,7 +164,7 @@ def main():
         fail(f"no preset codes for corner {corner}")
     fref_hz = float(env.get("SIGNOFF_FREF_MHZ") or 400) * 1e6
     folder = Path(env["SIGNOFF_DIR"])
-    text, period, step_cycle, _ = deck_text(env, PRESET[corner], fref_hz)
+    text, period, end_cycle, _ = deck_text(env, PRESET[corner], fref_hz)
     deck = folder / "loop.sp"
     deck.write_text(text)
     log = folder / "loop.log"
@@ -174,25 +176,19 @@ def main():
         fail(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {log}")
     try:
         raw = rawfile.read(folder / "loop.raw")
-        got = measure(raw, period, step_cycle, float(env["SIGNOFF_VDD"]))
+        got = measure(raw, period, end_cycle, float(env["SIGNOFF_VDD"]))
     except (rawfile.RawError, edges.MeasureError) as error:
         fail(str(error))
-    if abs(got["init_err_ps"]) < 150:
-        fail(f"the run starts only {got['init_err_ps']:.1f} ps from lock; the bench needs 150 ps or more")
-    with open(folder / "step.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["cycle_after_step", "mean32_err_ps"])
-        for i, value in enumerate(got["mean32_after"]):
-            table.writerow([i, f"{value:.4f}"])
+    try:
+        check_start(got["init_err_ps"])
+    except edges.MeasureError as error:
+        fail(str(error))
     np.savetxt(folder / "errors_ps.txt", got["errors"], fmt="%.4f",
                header="FB - REF (ps) a reference cycle, wrapped to one period")
-    m = got["mean32_after"]
     print(f"init_err_ps = {got['init_err_ps']:.4f}")
     print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
+    print(f"hold_drift_ps = {got['hold_drift_ps']:.4f}")
     print(f"power_mw = {got['power_mw']:.5f}")
-    for n in sorted({0, 1, 2, STEP_CYCLES - 1}):
-        print(f"step_mean_c{n}_ps = {m[n]:.4f}")
-
 
 if __name__ == "__main__":
     main()

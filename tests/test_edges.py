@@ -89,6 +89,30 @@ def test_hold_error_needs_data_and_finite():
         edges.hold_error(e, end=200)
 
 
+def test_hold_drift_known_ramp_and_sign():
+    # FB - REF rising 0.1 ps a cycle: the 32-cycle mean moves 0.1 ps a cycle, so across a 64-cycle window
+    # (its first and last means 63 cycles apart) the drift is +6.3 ps; a window of half the length gives 3.1.
+    e = 0.1 * np.arange(300)
+    assert edges.hold_drift(e, end=250) == pytest.approx(6.3)
+    assert edges.hold_drift(e, end=250, window=32) == pytest.approx(3.1)
+    assert edges.hold_drift(-e, end=250) == pytest.approx(-6.3)
+    # A flat error has no drift, whatever its level; a step inside the window shows as its size.
+    assert edges.hold_drift(np.full(300, -17.0), end=250) == pytest.approx(0.0)
+    s = np.zeros(300)
+    s[200:] = 8.0  # the means at 186 (first) and 249 (last): 0 and 8
+    assert edges.hold_drift(s, end=250) == pytest.approx(8.0)
+    assert edges.hold_drift(s, end=200) == pytest.approx(0.0)  # the step after the window
+
+
+def test_hold_drift_needs_data_and_finite():
+    with pytest.raises(edges.MeasureError):
+        edges.hold_drift(np.zeros(90), end=90)  # 64 + 31 = 95 cycles needed
+    e = np.zeros(200)
+    e[150] = np.inf
+    with pytest.raises(edges.MeasureError):
+        edges.hold_drift(e, end=200)
+
+
 def test_mean_power_known():
     t = np.linspace(0, 10e-9, 1001)
     i = -1e-3 * np.ones_like(t)  # the source delivers 1 mA

@@ -30,14 +30,13 @@ def main():
     err = np.loadtxt(folder / "errors_ps.txt")
     if err.ndim != 1 or err.size < 64:
         sys.exit(f"{folder}/errors_ps.txt holds too few cycles")
-    step = loop.SETTLE_CYCLES + loop.HOLD_CYCLES
+    end = loop.SETTLE_CYCLES + loop.HOLD_CYCLES  # the hold window is the HOLD_CYCLES cycles before this one
     first = int(np.argmax(np.isfinite(err)))  # the first cycle has no returned edge yet
     mean = edges.running_mean(err[first:], 32)
     fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
     ax.plot(np.arange(err.size), err, lw=0.6, color="0.6", label="FB - REF, each cycle")
     ax.plot(np.arange(first + 31, err.size), mean, lw=1.6, color="C0", label="32-cycle running mean")
-    ax.axvspan(step - loop.HOLD_CYCLES, step, color="C2", alpha=0.15, label="hold window")
-    ax.axvline(step, color="C3", lw=0.8, ls="--", label=f"{loop.STEP_PS:g} ps REF step")
+    ax.axvspan(end - loop.HOLD_CYCLES, end, color="C2", alpha=0.15, label="hold window")
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("reference cycle")
     ax.set_ylabel("phase error (ps)")
