@@ -87,6 +87,27 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   ss, 28 at ff), from ord_dcell's slower T1 edge against ord_ibuf's T0 edge, so at K = 16 R's mean sits about 25 ps
   off the matched path. The fine-code trim absorbs it; not yet fixed in the line (the matched path's mux input
   could be given a T1-like edge).
+- **The modulator's kit cells cost a quarter of the whole-IP transient.** ord_dsm was 298 transistors of kit cells
+  (six dfrtp_1, four fa_1, a ha_1, a clkbuf_1), all switching every cycle; a loop deck at tt with the modulator cut
+  out ran about 25% faster. Fix: 189 transistors of its own: six static master-slave flops on one local clock pair,
+  pass-gate adders (block deck blk_ord_dsm: every count right at tt, ss and ff, D settles 383, 500 and 310 ps after
+  CK, against 437, 590 and 360 ps before).
+- **The modulator's first clock pair was too slow**: a 1.0 um NAND PMOS raised CKP 124 ps after CKB and CKN lagged
+  by 98 ps, so the slave's feedback fought its input gate and D took 487 ps at tt (437 before). Cause: a weak driver
+  for about 26 fF of clock load. Fix: NAND PMOS W = 3.0 (NMOS 1.5), CKN inverter 1.0/2.0: 383 ps.
+- **Opening the slave dragged the master's node MB towards the other rail** (1.8 V to 0.94 V at tt): the adder used
+  the slave's storage node as A's complement, so that node carried the pass network. Fix: the slave's feedback goes
+  through an inverter (AB, which the adder uses) and a gate, for the same 18 transistors; the master's NAND went to
+  0.65 um, as MB still dipped to 1.28 V at 0.42 um.
+- **Code pins used as pass-gate data sagged**: at ss one shared kit buffer driving ten K pins fell to 1.07 V at each
+  edge and the sums reached only 1.3 to 1.5 V. Fix: K drives gates only, through a local inverter each bit, and the
+  carry generate takes A (10 transistors more: 179 to 189).
+- **The first edge after reset was lost at ss**: one clkbuf_1 drove RST_B of four modulators in the deck and rose in
+  about 1.5 ns, so the release came just before the first edge (every count one short). The masters stay closed
+  during reset, so the release must come a master's load time before the next edge. Fix: each modulator in the deck
+  has its own driver, as in the IP; the schematic's text states the recovery requirement.
+- **Standard-threshold PMOS leaked 150 times more than the kit cells in standby at ss** (67 nA a stopped modulator
+  at 125 C against 0.42 nA). Fix: pfet_01v8_hvt, as the kit cells use: 1.6 nA; D at ss went from 452 to 500 ps.
 
 ## Estimates
 - **The first wire-load estimates are half the kit's figure.** The leaf guide first gave 0.045 fF/um for met1 (area
