@@ -87,6 +87,38 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   ss, 28 at ff), from ord_dcell's slower T1 edge against ord_ibuf's T0 edge, so at K = 16 R's mean sits about 25 ps
   off the matched path. The fine-code trim absorbs it; not yet fixed in the line (the matched path's mux input
   could be given a T1-like edge).
+- **The tree mux's kit flops and Gray logic cost about 40% of the whole-IP transient.** ord_tmux5 was 499
+  transistors (384 in kit flops and logic, the request register clocked on every OUT edge); a loop deck at tt with
+  the mux cut down to its path ran about 40% faster. Fix: 228 transistors of its own: three latches hold the Gray
+  code of the selected tap, a two-level gate tree, window gates from the taps, a two-latch synchroniser; with SEL
+  steady no latch node moves (blocks blk_ord_tmux5 and blk_ord_tmux5_200: every switch in its window at tt, ss and
+  ff at 400 and 200 MHz, least 258 ps before the earlier tap's rise at ss and 400 MHz). Tap to OUT is about 26 ps
+  longer than the first design's (314 against 288 ps at tt): the loop's fixed path grows by that much.
+- **The second tree mux's first synchroniser resolved inside the window**: a request latch that shut at the window's
+  start, opening the state latch, put the switch up to 270 ps late when SEL changed near that instant (ss, 400 MHz:
+  75 ps left before the earlier tap's rise, in a sweep of the request time). Cause: the latch had only the window's
+  own margin to settle. Fix: a sampling latch that takes the request at the window's end and settles during the
+  taps' high time (about 1.5 ns at 400 MHz), then a latch that holds it through the next window.
+- **Six gate stages from the later tap's fall to the mux gates** put the switch 500 to 730 ps after that fall at ss,
+  only 150 to 250 ps before the earlier tap's rise. Fix: the fire gate folded into the state latch's input stacks
+  (window rail, held request and target in series); tree gates cut from 0.65/1.0 to 0.5/0.84.
+- **Decoded tree gates timed by the wrong rails**: X9 and X10 are switched by S9 and S10, decoded from two state
+  bits, but the deck first timed only the bit's own rails, so steps 8-9 and 9-10 read about 150 ps better than they
+  were (152 ps of margin at ss with NOR decoders). Fix: the deck times every gate rail a step moves, and S9B, S10B
+  are NANDs of the rail that moves first.
+- **A three-level tree without decoders** took 365 ps tap to OUT at tt (308 with two levels) with a 10 ps spread
+  (30 at ss). Not kept.
+- **Unequal loads on the taps' inverters**: X7, X8 and X9 each drive two window gates, X6 and X10 one, and node A had
+  one gate side fewer than C: 24 ps of tap-to-OUT spread at tt. Fix: dummy window-gate inputs on X6 and X10 and an
+  off gate pair on A (about 3 ps left).
+- **Weak window-gate pull-ups** (0.42 um PMOS): WB rose 250 ps after the window's end at ss, and that slow edge moved
+  the next tap's delay by up to 8 ps in the cycle after a step. Fix: 0.84 um.
+- **A keeper in place of clocked feedback in the state latches** (12 transistors fewer) put the 8-9 switch 50 to
+  90 ps later at ss, the input stack fighting the keeper. The clocked feedback was kept.
+- **The tree mux's deck sampled into the next step**: delays sampled two cycles after a step read the next tap when a
+  step had waited a cycle (T8 read 609 ps); a fixed check interval ended on an OUT edge at ss (one fall short); at
+  200 MHz a cycle-index slip put two steps 1.2 ns apart. Fix: steps 2 or 3 cycles apart, delays sampled in the second
+  cycle after each switch, the check interval placed from the measured T6 edge and delay.
 - **The modulator's kit cells cost a quarter of the whole-IP transient.** ord_dsm was 298 transistors of kit cells
   (six dfrtp_1, four fa_1, a ha_1, a clkbuf_1), all switching every cycle; a loop deck at tt with the modulator cut
   out ran about 25% faster. Fix: 189 transistors of its own: six static master-slave flops on one local clock pair,
