@@ -268,3 +268,111 @@ Reading:
   own delay adds loop latency (the second PM form).
 - The 190 ps of fixed path is an estimate until ord_ibuf, ord_tmux5 and ord_obuf are measured.
 - Nothing here was run at 200 MHz or at ss and ff.
+
+## 10. Putting the transistors back, one block at a time
+
+Bench `swaps` (benches/behavioural/swaps.py, a design aid, not a sign-off bench: no row reads it) closes the
+loop of section 8 at 400 MHz with bench `loop`'s preset codes (tt: band 0, tap 7, K = 16), its REF driver and
+its static codes, and puts the transistor leaves back one block at a time, cumulatively. Blocks not yet swapped
+are B-sources with ideal R and C, in the deck only. The steps:
+
+- S0: every block behavioural. The line is seven ramp stages (T0 to tap 7) fitted to the transistor line at the
+  lock point of band 0, and the input stage, tree mux, output buffer and replica tree are fixed delays equal to
+  the transistor path's, all measured in the same run (below). The dither muxes are ideal muxes with ord_dmux2's
+  delay from T0, the half stage is exactly half the fitted stage, the modulator is a 5-bit accumulator clocked
+  by T0, the detector two edge-triggered flops with a 100 ps reset, the pump 20 uA, the filter R = 1 kohm,
+  C1 = 0.1 pF, C2 = 1.1 pF.
+- S1: the detector as ord_pfd. S2: the pump as ord_cp with ord_bias. S3: the filter as ord_lpf. S4: the dither
+  as ord_dsm and ord_dmux2, with the matched path's ord_dmux2 copy.
+- S5: the line as ord_line (input stage, converter, ten stages, tree mux, matched path) with ord_obuf and the
+  replica tree: bench `loop` without ord_bbpd, ord_ahd, ord_div4 and the two ord_ibuf copies that feed ord_bbpd,
+  which do not act on the loop while the codes are static.
+- S6, the whole ord_core, is bench `loop` itself; it was not rerun.
+
+The fit. Decks of ord_line with ord_obuf and the tree fed back to FB (a real ord_pfd on R and F, a kit
+clkbuf_1 on T0 for ord_dsm's clock input) at fixed VC, timed on REF edges 7 to 12 once the line has settled:
+first at 0.72 to 0.88 V in 40 mV steps (REF to FB against VC: the lock point, FB aligned with REF, and the VC
+that starts S5 180 ps late), then at the lock point +-20 mV (the stage delay and its slope there, and the fixed
+delays that S0 uses). Every step starts from FB 180 ps late: a 10 ohm bench clamp holds VC for 8 cycles at the
+VC that gives that error on the step's own line and releases it mid-cycle; each step then runs 120 cycles.
+
+The run: `signoff sim signoff/ordith.toml swaps --corner tt --out build/h_swaps`, corner tt, 2026-12-19,
+ngspice-45, schematic netlists of the cells at commit 4c5d839: in a tree made by
+`git archive 4c5d839 | tar -x`, with benches/behavioural/swaps.py (not in that commit) copied in and
+`make netlists`. The decks with the behavioural line (S0 to S4) run at reltol = 1e-5 with a 5 ps largest step
+(as section 8); the fit and S5 at bench `loop`'s settings (KLU, default reltol, a largest step of T/50). The
+whole run took 33 min 52 s with three decks at a time.
+
+Fit (printed by the run):
+
+| figure | value |
+|---|---|
+| lock point, VC (fit_vc_lock_v) | 0.79577 V |
+| stage delay T0 to tap 7, per stage, at lock (fit_stage_ps) | 200.4 ps |
+| its slope kd, -d td/dVC (fit_kd_ps_per_v) | 601.8 ps/V a stage: Kd = 7 kd = 4.21 ns/V |
+| T0 to T1 (fit_step1_ps, the dither's step) | 184.6 ps |
+| ord_ibuf, REF to T0 (fit_ibuf_ps) | 76.3 ps |
+| ord_tmux5, tap 7 to TM (fit_tmux_ps) | 298.2 ps |
+| ord_obuf, TM to TREE (fit_obuf_ps) | 171.4 ps |
+| replica tree, TREE to FB (fit_tree_ps) | 551.3 ps (bench blk_tree, with its 200 um route: 547.5 ps) |
+| ord_dmux2 to R from T0, from T1 (fit_dmux_t0_ps, fit_dmux_t1_ps) | 105.8 ps, 144.9 ps |
+| matched path's centring, F after FB less R's mean after REF (fit_match_ps) | +2.8 ps |
+| starting VC, S5 and S0 to S4 (fit_vc_start_v, fit_vc_start_b_v) | 0.7577 V, 0.7531 V |
+| largest REF-to-FB spread over one fit deck's six edges at fixed VC (fit_edge_spread_ps) | 26.5 ps |
+
+The equations' gain with these figures is a = Icp*Kd/C = 20 uA x 4.21 ns/V / 1.203 pF = 0.070 (C with the
+3 fF of VC's wire).
+
+Steps (printed by the run; deck time is wall time, three decks at a time):
+
+| step | transistors | init_err_ps | hold_err_ps | a | vc_lock_v | dj_pp_ps | drift_ps | deck time |
+|---|---|---|---|---|---|---|---|---|
+| S0 | none | 180.32 | -0.23 | 0.0706 | 0.79594 | 5.39 | -1.11 | 245 s |
+| S1 | ord_pfd | 180.33 | -2.95 | 0.0731 | 0.79653 | 2.77 | -0.93 | 345 s |
+| S2 | + ord_cp, ord_bias | 180.33 | -9.21 | 0.0752 | 0.79801 | 2.39 | -0.85 | 432 s |
+| S3 | + ord_lpf | 180.31 | -9.22 | 0.0749 | 0.79801 | 2.37 | -0.86 | 424 s |
+| S4 | + ord_dsm, ord_dmux2, its copy | 180.33 | -0.24 | 0.0747 | 0.79588 | 2.49 | -0.82 | 1911 s |
+| S5 | + ord_line, ord_obuf, tree | 175.19 | -11.22 | 0.0841 | 0.79824 | 27.07 | +4.61 | 590 s |
+| S6 | ord_core (bench `loop`, cited) | | -17.0 | | | | | |
+
+S6 is bench `loop`'s hold_err_ps at tt from the clean-clone run of 2026-12-19 at commit 07265a1 (its start is
+not clamped and its hold window is cycles 56 to 120; it was not rerun here). The eight fit decks took 35 to 43 s
+each. hold_err_ps here is the mean of the last 32 of 120 cycles (bench `loop`'s is the largest running mean over
+its hold window); drift_ps is that mean less the 32 cycles' before, and -0.8 to -1.1 ps in S0 to S4 is the
+first-order tail still decaying, as (1 - a)^n gives. The loop held in every step.
+
+What each swap moved, and why (from the circuits, and from the side checks named):
+
+| swap | hold_err_ps | a | VC | dj_pp_ps | why |
+|---|---|---|---|---|---|
+| S0 | | 0.0706 against 0.070 | 0.79594 V against 0.79577 V | 5.4 | The behavioural loop does what the fit and the equations say: lock within 0.2 mV and 0.3 ps of the fit's lock point, a within 1% of Icp*Kd/C; the ripple is section 6's a*td/2 = 7.1 ps, read low as in section 8. |
+| S1 ord_pfd | -2.7 | +3.5% | +0.6 mV | -2.6 | The flops' clock to Q and the output gates move the pulses later in the cycle and change their widths at zero error: the loop settles where ord_pfd's pulses, as the behavioural pump reads them (UP_B and DN, unloaded), give no net charge, 2.7 ps from zero. In its block deck (clkbuf_2 drivers, the real pump as load) ord_pfd's widths at zero offset differ by -1.1 ps (up_w_z_ps 273.7, dn_w_z_ps 274.9), so the figure depends on the outputs' load; S2 puts that load back. The lower ripple and the higher a are consistent with the later kick reaching the edge in flight at a later stage; not separated by a run. |
+| S2 ord_cp, ord_bias | -6.3 | +2.9% | +1.5 mV | -0.4 | The pump's up current exceeds its down current at VC = 0.798 V: the loop holds F early by enough DN width to cancel it. 6.3 ps of 20 uA a period is about 50 nA net up; blk_ord_pfd (run here: the real detector into the real pump held at 0.9 V) gives +12.3 nA (icp_net_z_na), so the mismatch is about four times larger at 0.798 V, consistent with the down side's cascode losing headroom as VC falls (not swept here). The higher a is, by the equations, a mean pump current about 3% above 20 uA. |
+| S3 ord_lpf | 0.0 | -0.4% | 0 | 0.0 | At tt its res_high_po and cap_mim_m3_1 give the design's R, C1 and C2, and the HOLD switch is off: the loop sees the ideal filter. |
+| S4 ord_dsm, ord_dmux2 | +9.0 | -0.3% | -2.1 mV | +0.1 | The transistor mux pair, on the behavioural taps' ideal 50 ps edges, does not centre: with VC held at the lock point (a side check, S4's deck with the clamp never released), ord_dmux2 passes T0 in 95.7 ps and T1 in 100.2 ps, and its copy passes FI in 87.8 ps, so F leads R's mean by 9.6 ps and the loop moves FB 9 ps later. The behavioural half stage is exactly half a stage and takes none of that up. The modulator gives the same K = 16 pattern as the behavioural one (the ripple is unchanged). |
+| S5 ord_line, ord_obuf, tree | -11.0 | +12.6% | +2.4 mV | +24.6 | The real line's matched path, sized in its own context, centres to +2.8 ps (fit_match_ps): ord_dmux2's T1 path is 39 ps slower than its T0 path with the line's real T1 edge, and the copies on the FB side take that up (from the fit decks' waveforms at the lock point +-20 mV: the ord_ibuf copy 7 to 13 ps and the mux copy 12 to 16 ps slower than their R-side counterparts, ord_hcell within 3 ps of half the T0-to-T1 stage). S4's +9.6 ps of mux mismatch goes and the line's -2.8 ps comes in: S3's -9.2 ps less 2.8 gives -12.0 ps, against -11.2 ps run. The ripple is the transistor decks' own cycle-to-cycle scatter at bench `loop`'s settings (the fit decks spread by 11 to 27 ps at fixed VC), not the dither's. a and drift carry that scatter too (below). |
+| S6 ord_core | -5.8 (cited) | | | | ord_bbpd, ord_ahd, ord_div4 and the ord_ibuf copies load REF, FB and the even taps, and bench `loop` starts unclamped from 0.80 V with another window: not separated, since S6 was not rerun. |
+
+So the static error of the transistor loop at tt is mostly the detector and pump (-9 ps, S1 and S2), with the
+line's matched path adding -3 ps; the filter and the modulator move nothing, and the muxes on ideal edges
+(S4) show a mismatch that the real line's sizing removes. The per-cycle gain stays 0.070 to 0.075 through S4,
+the equations' value within 8%; S5's 0.084 is not resolved from it (below).
+
+Repeat and accuracy:
+- An earlier run the same day, the same steps with the fit read on REF edges 3 to 5 (before the line had
+  settled, which put S5's start at 188 ps), gave S0 to S4 within 0.3 ps of hold_err_ps and 2% of a (its kd was
+  614 ps/V), and S5 -11.75 ps, a = 0.0756, 25.6 ps of ripple and -3.3 ps of drift. S5's a (0.076 and 0.084) and
+  drift (-3.3 and +4.6 ps) are therefore not resolved at these numerics, and its hold_err_ps carries some 1 ps.
+- Side check of the numerics (the bench's own fit deck at VC = 0.7945 V, run once as the bench writes it and
+  once with reltol = 1e-4 and a 5 ps largest step): REF to FB was 2499.8 ps with 9.6 ps of spread over edges 7
+  to 12 at bench `loop`'s settings, and 2453.6 ps with 0.5 ps of spread at the finer ones (ord_ibuf 71.5 ps,
+  ord_tmux5 288.2 ps, ord_obuf 164.9 ps, the tree 534.0 ps, the centring -5.7 ps). The same deck at bench `loop`'s settings
+  read ord_ibuf 79.9 ps, ord_tmux5 297.6 ps, ord_obuf 178.4 ps and the tree 542.2 ps: each fixed delay 2 to 12% long,
+  and each edge scattering by several ps; S0 to S4 are fitted to the line as
+  those settings simulate it, which is what S5 and bench `loop` run. A finer S5 costs about twice the time (the
+  fit deck: 120 s against 252 s) and was not run.
+- Bench `loop`'s preset start at tt, VC = 0.80 V, holds FB 23 ps early on this fit (REF to FB 2476.8 ps), not late:
+  that bench's 174 ps starting error comes from its unclamped first cycles.
+
+Not run: other corners (the script takes bench `loop`'s presets for ss and ff, but its fit range is set about
+the preset's VC and was checked at tt only), 200 MHz, S6, S5 at finer numerics, mismatch samples, noise.
