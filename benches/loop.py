@@ -15,7 +15,11 @@ phase, for bench `agree`, which compares it with the model (not built yet; signo
 
 The logic is not in this deck: its outputs (band, tap select, fine code, HOLD, EN, RST_B) are static codes driven
 through sky130_fd_sc_hd buffers on VDD, as its registers would. The codes and the starting VC are preset for each
-corner in PRESET below; the starting VC is chosen off the lock point so that the run starts at least 150 ps away.
+corner in PRESET below. The error the run starts from is measured (init_err_ps, cycles 2 to 5) and must be 150 ps
+or more, else the bench fails. It is not the error that the preset VC gives on its own: the swap study
+(docs/loop-design.md, section 10) found that at tt VC = 0.80 V held steady puts FB 23 ps early; the run's first
+cycles, while ord_bias starts up and the detector pumps before the first FB edge has come round, move VC and give
+the starting error (docs/failures.md).
 """
 
 import os
@@ -36,9 +40,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range (line bench,
 # schematic, clean-clone run of 2026-12-19: band 0 spans 127-313 ps a stage at tt, 167-458 at ss, 97-209 at ff;
 # band 1 137-331 at ff), with the
-# fixed path (input buffer, tree mux, output buffer, tree) taken from the block decks. The starting VC lies below
-# the lock VC (the line slower, FB late) by enough for 150 ps or more of phase error. At ss the lock needs tap 6
-# near the band's fast end, where the line's delay gain is small, so the loop there is slow.
+# fixed path (input buffer, tree mux, output buffer, tree) taken from the block decks. The starting VC was chosen
+# from runs of this bench so that the error it starts from (the first cycles included, see above) is 150 ps or
+# more. At ss the lock needs tap 6 near the band's fast end, where the line's delay gain is small, so the loop
+# there is slow.
 PRESET = {
     "tt": {"band": 0, "tap": 7, "k": 16, "vc0": 0.80},
     "ss": {"band": 0, "tap": 6, "k": 16, "vc0": 0.85},

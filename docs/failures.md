@@ -31,6 +31,30 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   time by a third against SPARSE; the loop bench runs by a fixed count of cycles (56 to settle, 64 held, 8 after
   the step), cut from 120/64/160 to bring CI towards 30 minutes. Not fixed yet: the ff run still takes about
   40 minutes; leaner tree-mux and modulator cells are the next step.
+- **The loop bench's time step puts several ps of scatter on each returned edge and reads delays long.** At bench
+  `loop`'s settings (KLU, default reltol, a largest step of T/50), the swap study's fit decks (ord_line, ord_obuf
+  and the tree at a fixed VC) gave REF-to-FB delays that spread by 11 to 27 ps over six consecutive cycles; at
+  VC = 0.7945 V the path read 2499.8 ps against 2453.6 ps (0.5 ps of spread) at reltol = 1e-4 with a 5 ps largest
+  step, each fixed delay 2 to 12% long. Cause: too few time points on each edge. Effect: the per-cycle scatter in
+  the lock plot and the swap study's S5 ripple (27 ps, against 2.4 ps of dither in S4) are this scatter, not the
+  loop's. Not fixed yet: the finer step costs about twice the time (a fit deck 252 s against 120 s), and the
+  dither-jitter and model-agreement figures will need it.
+- **The loop bench's preset start at tt is not FB late at the preset VC.** Held at VC = 0.80 V the transistor path
+  has FB 23 ps early (swap study's fit: REF to FB 2476.8 ps, lock at 0.796 V); the 174 ps starting error that the
+  loop bench reports over cycles 2 to 5 comes from its first cycles, while ord_bias starts up and the detector
+  pumps before the first FB edge has come round. Not fixed yet: the bench still checks that the error it starts
+  from is 150 ps or more, and its text says where the error comes from; the swap study holds VC for 8 cycles at
+  the VC that gives 180 ps (0.758 V) and then releases it.
+- **A line at fixed VC settles over its first few cycles**: the swap study's first fit read REF edges 3 to 5, 10 to
+  30 ps short at low VC, so its S5 started at 188 ps instead of 180 ps. Fix: the fit reads edges 7 to 12.
+- **The dither muxes do not centre on ideal edges**: on equal 50 ps input edges ord_dmux2's copy (FI on both
+  inputs) passes 7.9 ps faster than ord_dmux2 does from T0, and its T1 path is 4.5 ps slower than its T0 path, so
+  the hold error moves +9 ps (swap study, S4). In ord_line the real edges and the copies' context bring the
+  matched path to +2.8 ps (S5): nothing to fix in the IP, but a mux deck with ideal drivers will not show the
+  line's centring.
+- **The swap study's dither step is its slowest**: the S4 deck (ord_dsm and the muxes with the behavioural line, at
+  reltol 1e-5 and 5 ps steps) costs about 14 s a cycle, 32 minutes for 128 cycles, against about 4.5 s a cycle for
+  S5, the transistor loop at bench `loop`'s settings.
 
 ## Bias and pump
 - **The start-up circuit stayed on at ff**: its sense node sat at 1.78 V while the bias ran, and Icp was 8.8 uA.
