@@ -54,6 +54,11 @@ SETTLE_CYCLES = 56    # from the preset start to the hold window: at tt the erro
                       # 25 cycles, before the first running mean of the window begins
 HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw
 TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
+MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Runs of the first 16 cycles of this
+                         # deck (ngspice's rusage, the cells of this commit): at ff T/150 took 121 s of analysis
+                         # against 190 s at T/50, with 70 rejected time points against 415, as the step no longer
+                         # grows past an edge between two edges; at tt 87 s against 77 s. It also puts more points
+                         # on each edge, where T/50 scattered the returned edge by several ps (docs/failures.md).
 START_PS = 150.0      # the least phase error the run starts from
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
@@ -123,8 +128,9 @@ xlbb lclk bbq 0 0 vdd vdd qbb sky130_fd_sc_hd__dfxtp_1
 xlha lclk harm 0 0 vdd vdd qha sky130_fd_sc_hd__dfxtp_1
 .ic v(xcore.vc)={preset['vc0']}
 .option klu
-.tran 2p {stop:.6e} 0 {period / 50:.4e}
+.tran 2p {stop:.6e} 0 {period / MAXSTEP_PER_CYCLE:.4e}
 .control
+set num_threads=1
 run
 write loop.raw v(ref) v(fb) i(vdd) v(xcore.vc)
 quit
