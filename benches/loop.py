@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # more. At ss the lock needs tap 6 near the band's fast end, where the line's delay gain is small, so the loop
 # there is slow.
 PRESET = {
-    "tt": {"band": 0, "tap": 7, "k": 16, "vc0": 0.80},
+    "tt": {"band": 0, "tap": 7, "k": 16, "vc0": 0.78},
     "ss": {"band": 0, "tap": 6, "k": 16, "vc0": 0.85},
     "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
 }

@@ -41,15 +41,21 @@ signoff/ordith.limits.toml.
 
 ## What is built, and what is not
 
-Built: every analog leaf as a first-cut transistor schematic (13 blocks of the specification, plus ord_ibuf, the
-line's input stage, and ord_hcell, the matched path's half stage), each with a block deck; the hand-written levels
-ord_line and ord_core; the replica clock tree fixture; a behavioural loop (a design aid, not a sign-off bench); the
-line bench and the closed-loop bench on transistors. The logic's outputs (band, tap select, fine code, HOLD, EN)
-are static codes in the loop bench, driven through kit buffers as the logic's registers would drive them.
+Built: every analog leaf as a transistor schematic (13 blocks of the specification, plus ord_ibuf, the line's
+input stage, and ord_hcell, the matched path's half stage), each with a block deck; the hand-written levels
+ord_line and ord_core; the replica clock tree fixture; a behavioural loop (a design aid, not a sign-off bench) and
+the swap study (bench `swaps`, `make swaps`: that loop with its blocks put back as transistors one at a time at tt,
+recorded in docs/loop-design.md, section 10); the line bench and the closed-loop bench on transistors. The tree mux
+ord_tmux5 (228 transistors) and the modulator ord_dsm (189) are of their own devices, in place of first cuts of 499
+and 298 in kit cells that set most of the loop bench's time (docs/failures.md). The logic's outputs (band, tap
+select, fine code, HOLD, EN) are static codes in the loop bench, driven through kit buffers as the logic's
+registers would drive them.
 
 Not built yet, each listed in signoff/pending: the logic ord_ctrl and its benches (cocotb, Icarus reset, OpenROAD
-flow), the sampled z-domain model and its benches, the static phase error bench with mismatch and trim, the standby
-bench, the drawn line and its extraction, the IP level `ordith` (it waits for the logic), and the four planted faults.
+flow), the sampled z-domain model and its benches (`model`, and `agree`, the model against the transistor loop on a
+step in the returned clock's phase), the static phase error bench with mismatch and trim, the standby bench, the
+drawn line with its extraction and its own configuration (signoff/ord_line.limits.toml is kept, byte-equal, for
+it), the IP level `ordith` (it waits for the logic), and the four planted faults.
 
 Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop` at
 tt and 400 MHz from the clean-clone CI run named under Results (drawn by docs/plots/lock.py from that run's

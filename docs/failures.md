@@ -26,11 +26,17 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
 - **The behavioural loop was slow and inexact**: with transmission-line delays 100 cycles took over 9.5 minutes
   (fix: ramp-based delays, about 30 s); the default reltol of 1e-3 put the edges 7 ps off over the path (fix:
   reltol 1e-5, 193.6 ps against 193.5 ps expected).
-- **The whole-IP transient is costly**: about 10 s of ngspice a reference cycle at tt and 17 s at ff (about 1,800
-  BSIM4 devices, some 80 to 100 time points a cycle; ord_tmux5 holds 499 transistors and ord_dsm 298). KLU cut the
-  time by a third against SPARSE; the loop bench runs by a fixed count of cycles (56 to settle, 64 held, 8 after
-  the step), cut from 120/64/160 to bring CI towards 30 minutes. Not fixed yet: the ff run still takes about
-  40 minutes; leaner tree-mux and modulator cells are the next step.
+- **The whole-IP transient is costly**: about 10 s of ngspice a reference cycle at tt and 17 s at ff in the first
+  clean-clone CI run (about 1,900 BSIM4 devices, some 80 to 100 time points a cycle; ord_tmux5 held 499 transistors
+  and ord_dsm 298), so the ff run alone took 37 minutes and CI 36 min 46 s. KLU had cut the time by a third
+  against SPARSE, and the cycles had been cut by count (56 to settle, 64 held, 8 after the step, from 120/64/160).
+  Fixes: ord_tmux5 and ord_dsm of their own devices (228 and 189 transistors, above); the REF step left the bench
+  (the step response is bench agree's); and a largest time step of T/150 in place of T/50. ngspice's rusage on the
+  first 16 cycles at ff: 20,576 Newton iterations on 2,148 time points with 415 rejected at T/50, against 14,993 on
+  2,840 with 70 rejected at T/150 (121 s of analysis against 190 s): at T/50 the step grew past the next edge
+  between edges and was rejected there. At tt T/150 cost 13% more than T/50 and T/100 16% less; T/150 was kept
+  for ff, the run that sets CI's time. Runs of the 122-cycle bench, the three corners at once: 826 s at ff,
+  654 s at ss, 695 s at tt (a snapshot of this commit's cells, 2026-12-19).
 - **The loop bench's time step puts several ps of scatter on each returned edge and reads delays long.** At bench
   `loop`'s settings (KLU, default reltol, a largest step of T/50), the swap study's fit decks (ord_line, ord_obuf
   and the tree at a fixed VC) gave REF-to-FB delays that spread by 11 to 27 ps over six consecutive cycles; at
@@ -45,6 +51,9 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   pumps before the first FB edge has come round. Not fixed yet: the bench still checks that the error it starts
   from is 150 ps or more, and its text says where the error comes from; the swap study holds VC for 8 cycles at
   the VC that gives 180 ps (0.758 V) and then releases it.
+- **At T/150 the loop bench at tt started only 140 ps from lock** (from VC = 0.80 V, against 174 ps at T/50): the
+  finer step reads the path's delays shorter (above), so FB starts less late. Fix: the tt preset starts from
+  VC = 0.78 V: 234 ps (hold_err_ps -11.6 ps, a snapshot of this commit's cells, 2026-12-19).
 - **A line at fixed VC settles over its first few cycles**: the swap study's first fit read REF edges 3 to 5, 10 to
   30 ps short at low VC, so its S5 started at 188 ps instead of 180 ps. Fix: the fit reads edges 7 to 12.
 - **The dither muxes do not centre on ideal edges**: on equal 50 ps input edges ord_dmux2's copy (FI on both
