@@ -20,7 +20,7 @@ def log_text(ranges, fmt="{:.6e}"):
     return "\n".join(lines) + "\n"
 
 
-# Worked by hand. Bands (fast, slow): (100, 250), (180, 450), (300, 700), (400, 900).
+# The expected figures, from the definitions. Bands (fast, slow): (100, 250), (180, 450), (300, 700), (400, 900).
 #   stage_min = 100 (band 0, fast end), stage_max = 900 (band 3, slow end).
 #   0-1: both reach 180..250 = 70, narrower is band 0 (150): 46.667 %
 #   1-2: both reach 300..450 = 150, narrower is band 1 (270): 55.556 %

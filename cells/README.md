@@ -27,7 +27,7 @@ docs/blocks.md.
   "MN2 W=2 L=0.3: 20 uA at VC = 0.9 V keeps the stage at 350 ps in band 2; L twice the minimum for flicker".
 
 Some schematics and decks were first written out by one-off scripts that are not kept; the files here are the
-sources and are edited by hand.
+sources and are edited as they are (no generator is kept).
 
 ## The block deck
 
