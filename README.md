@@ -60,29 +60,33 @@ it), the IP level `ordith` (it waits for the logic), and the four planted faults
 Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop` at
 tt and 400 MHz from the clean-clone CI run named under Results (drawn by docs/plots/lock.py from that run's
 errors_ps.txt), and docs/plots/tuning.png, the line's stage delay against VC for each band (a run of bench `tuning`,
-benches/tuning.sp, drawn by docs/plots/tuning.py).
+benches/tuning.sp, at commit 07265a1, drawn by docs/plots/tuning.py; the stages, the converter and the input stage
+have not changed since).
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
 
-CI time: 36 min 46 s on 8 cores in the clean-clone run named under Results, above the 30 minutes it aims at; the loop bench at ff (about 17 s of ngspice
-a reference cycle) sets it, after its cycles were cut by count to 56 to settle, 64 held and 8 after the step.
+CI time: 16 min 38 s on 8 cores in the clean-clone run named under Results (36 min 46 s in the run before). The loop
+bench at ff sets it: 16.6 minutes for its 122 cycles (56 to settle, 64 held, 2 after) in that run, against 14.0 at
+tt and 12.9 at ss (the line bench: 2.9 to 4.0 minutes a corner), after the leaner tree mux and modulator, the REF
+step's removal and a largest time step of T/150 (docs/failures.md). On a 2-core machine those runs, about 54
+minutes of ngspice in all, share two cores: an estimate of 30 to 45 minutes, inside CI's 120; it was not run on
+2 cores.
 
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN) on 2026-12-19 at commit 07265a1. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN) on 2026-12-19 at commit e637a23, 16 min 38 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 167 | ps | ss | 96.73 | 167 | met on the schematic |
-| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 609.8 | ps | ff | 609.8 | 2124 | met on the schematic |
-| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 63.94 | % | ff | 63.94 | 71.2 | met on the schematic |
-| Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -16.988 | ps | tt fref_mhz=400 | -16.988 | -16.988 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 144.01 | ps | ss fref_mhz=400 | -16.988 | 144.01 | missed on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.3982 | mW | tt fref_mhz=400 | 1.3982 | 1.3982 | met on the schematic |
-| Model against transistors on the response to a 100 ps reference phase step: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 166.7 | ps | ss | 96.53 | 166.7 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 609.6 | ps | ff | 609.6 | 2572 | met on the schematic |
+| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 63.97 | % | ff | 63.97 | 71.15 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -11.603 | ps | tt fref_mhz=400 | -11.603 | -11.603 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 136.76 | ps | ss fref_mhz=400 | -15.941 | 136.76 | missed on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.3024 | mW | tt fref_mhz=400 | 1.3024 | 1.3024 | met on the schematic |
+| Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
 | Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 |  |  |  |  |  | not measured |
