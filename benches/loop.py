@@ -50,8 +50,9 @@ PRESET = {
     "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
 }
 
-SETTLE_CYCLES = 56    # from the preset start to the hold window: at tt the error falls within a few ps in about
-                      # 25 cycles, before the first running mean of the window begins
+SETTLE_CYCLES = 56    # from the preset start to the hold window: the 8-cycle mean of the error comes within 10 ps
+                      # of its final value by cycle 42 at tt and 28 at ff, and only by cycle 90 at ss (clean-clone
+                      # run at e637a23), so the hold window's first running means still see the settling's tail
 HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw
 TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
 MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Runs of the first 16 cycles of this
@@ -88,28 +89,23 @@ def check_start(init_err_ps):
         raise edges.MeasureError(f"the run starts only {init_err_ps:.1f} ps from lock; the bench needs {START_PS:g} ps or more")
 
 
-def deck_text(env, preset, fref_hz):
-    period = 1.0 / fref_hz
+def frame_text(env, preset, period, n_cycles):
+    """The bench's frame around the IP: supplies, REF's driver and the logic's static codes with RST_B.
+
+    REF is n_cycles rising edges of a real-edge source through a kit clock buffer; the codes are the preset's
+    (band, tap, fine code K; HOLD low, EN high), each through a kit buffer as the logic's registers would drive it.
+    Returns the SPICE lines and the first REF edge's time (its 50% point).
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    end_cycle = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles end_cycle - HOLD_CYCLES .. end_cycle - 1
-    n_cycles = end_cycle + TAIL_CYCLES + 1
     points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles)
     pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    stop = t_first + (n_cycles - 1) * period + period / 2
     band, tap, k = preset["band"], preset["tap"], preset["k"]
     bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
     bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
     bits |= {f"k{j}": k >> j & 1 for j in range(5)}
     drivers = "\n".join(
         f"x_{name} {'hi' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name, value in bits.items())
-    ports = "ref fb b0 b1 sel0 sel1 sel2 sel3 sel4 k0 k1 k2 k3 k4 hold en rst_b tree bbq harm lclk vdd 0"
-    return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: band {band}, tap {tap}, K {k}
-.include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
-.include "{ROOT}/cells/ord_line.spice"
-.include "{ROOT}/cells/ord_core.spice"
-.include "{ROOT}/benches/fixtures/tree.spice"
-* Supplies: VDD feeds the IP alone; the tree (VDDT) and the bench's REF driver (VDRV) have their own.
+    return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT) and the bench's REF driver (VDRV) have their own.
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -121,7 +117,24 @@ xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
 {drivers}
 vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
 x_rst rsts 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
-xcore {ports} ord_core
+""", t_first
+
+
+def deck_text(env, preset, fref_hz):
+    period = 1.0 / fref_hz
+    end_cycle = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles end_cycle - HOLD_CYCLES .. end_cycle - 1
+    n_cycles = end_cycle + TAIL_CYCLES + 1
+    frame, t_first = frame_text(env, preset, period, n_cycles)
+    stop = t_first + (n_cycles - 1) * period + period / 2
+    band, tap, k = preset["band"], preset["tap"], preset["k"]
+    ports = "ref fb b0 b1 sel0 sel1 sel2 sel3 sel4 k0 k1 k2 k3 k4 hold en rst_b tree bbq harm lclk vdd 0"
+    return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: band {band}, tap {tap}, K {k}
+.include "{env['SIGNOFF_HEADER']}"
+.include "{env['SIGNOFF_NETLIST']}"
+.include "{ROOT}/cells/ord_line.spice"
+.include "{ROOT}/cells/ord_core.spice"
+.include "{ROOT}/benches/fixtures/tree.spice"
+{frame}xcore {ports} ord_core
 xtree tree fb vddt 0 ord_tree
 * The logic's inputs, as loads: a flop's D for the bang-bang and harmonic flags, a clock pin for LCLK.
 xlbb lclk bbq 0 0 vdd vdd qbb sky130_fd_sc_hd__dfxtp_1
@@ -200,6 +213,7 @@ def main():
     print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
     print(f"hold_drift_ps = {got['hold_drift_ps']:.4f}")
     print(f"power_mw = {got['power_mw']:.5f}")
+
 
 if __name__ == "__main__":
     main()

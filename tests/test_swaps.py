@@ -217,3 +217,32 @@ def test_edge_width():
     w = swaps.edge_width(td)
     assert 2 * np.arctanh(0.8) * w * 2 * td == pytest.approx(swaps.BEH_EDGE, rel=1e-3)
     assert swaps.edge_width(20e-12) == 0.1
+
+
+# ---- the decks are built on bench loop's frame ----
+
+ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "SIGNOFF_VDD": "1.8",
+       "SIGNOFF_CORNER": "tt"}
+FIT = {"vc_lock": 0.796, "stage": 200e-12, "kd": 600e-12, "ibuf": 76e-12, "tmux": 298e-12, "obuf": 171e-12,
+       "tree": 551e-12, "dmux_t0": 106e-12, "dmux_t1": 145e-12, "match": 2.8e-12, "vc_start": 0.758,
+       "vc_start_b": 0.753, "step1": 185e-12, "spread": 10e-12}
+
+
+def test_step_and_fit_decks_carry_bench_loops_frame():
+    preset = swaps.loop.PRESET["tt"]
+    frame, _ = swaps.loop.frame_text(ENV, preset, T, swaps.PRE_CYCLES + swaps.RUN_CYCLES + 2)
+    for step in swaps.STEPS:
+        text, t_release, period = swaps.step_deck(ENV, preset, step, FIT)
+        assert frame in text
+        assert period == pytest.approx(T)
+        transistor_line = any(line.startswith("xline ") and line.endswith(" ord_line") for line in text.splitlines())
+        assert transistor_line == (step == "s5")
+        step_line = [line for line in text.splitlines() if line.startswith(".tran")][0]
+        largest = step_line.split()[-1]
+        if step == "s5":
+            assert float(largest) == pytest.approx(T / 50, rel=1e-3)
+        else:
+            assert largest == "5p"
+    text, _, _ = swaps.fit_deck(ENV, preset, 0.79)
+    assert swaps.loop.frame_text(ENV, preset, T, swaps.FIT_CYCLES)[0] in text
+    assert "vc vc 0 0.79000" in text

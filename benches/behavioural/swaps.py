@@ -80,7 +80,7 @@ BENCHES = Path(__file__).resolve().parents[1]
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 import edges  # noqa: E402
-import loop  # noqa: E402  (PRESET, ref_pwl and the REF edge of bench loop)
+import loop  # noqa: E402  (PRESET and frame_text: bench loop's codes, REF driver and static codes)
 import rawfile  # noqa: E402
 
 START_ERR_PS = 180.0    # every step starts with FB this late (at least 150 ps)
@@ -100,6 +100,8 @@ ICP = 20e-6             # behavioural pump current (docs/loop-design.md)
 RF, C1F, C2F = 1e3, 0.1e-12, 1.1e-12  # behavioural filter
 PFD_TRST = 100e-12      # behavioural detector's reset delay
 STEPS = ("s0", "s1", "s2", "s3", "s4", "s5")
+TRANSISTOR_STEPS = 50   # the fit's and S5's largest time step is a period over this: T/50, bench loop's setting when
+                        # the study was recorded (docs/loop-design.md, section 10); bench loop now runs at T/150
 
 
 class BenchError(Exception):
@@ -284,34 +286,15 @@ def edge_width(td):
 
 
 def common_text(env, preset, n_cycles, title):
-    """Includes, supplies, the REF driver and the logic's static codes; the same in every deck."""
+    """Includes, then bench loop's own frame (supplies, REF's driver, the logic's static codes): every deck's."""
     period = 1.0 / fref_hz(env)
-    vdd = float(env["SIGNOFF_VDD"])
-    points, t_first = loop.ref_pwl(period, loop.EDGE_PS * 1e-12 / 0.8, n_cycles, n_cycles + 1, 0.0)
-    pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    band, tap, k = preset["band"], preset["tap"], preset["k"]
-    bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
-    bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
-    bits |= {f"k{j}": k >> j & 1 for j in range(5)}
-    drivers = "\n".join(
-        f"x_{name} {'hi' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name, value in bits.items())
+    frame, t_first = loop.frame_text(env, preset, period, n_cycles)
     text = f"""* {title}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
 .include "{ROOT}/cells/ord_line.spice"
 .include "{ROOT}/benches/fixtures/tree.spice"
-vdd vdd 0 {vdd}
-vddt vddt 0 {vdd}
-vdrv vdrv 0 {vdd}
-vhi hi 0 {vdd}
-* REF: bench loop's driver, a real-edge source through a kit clock buffer
-vrefsrc refs 0 PWL({pwl})
-xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-* the logic's outputs, static, through kit buffers on VDD
-{drivers}
-vrst rsts 0 PWL(0 0 {loop.RESET_NS}n 0 {loop.RESET_NS + 0.1}n {vdd})
-x_rst rsts 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
-"""
+{frame}"""
     return text, t_first, period
 
 
@@ -340,7 +323,7 @@ xpfd r f up upb dn dnb vdd 0 ord_pfd
 xobuf tm en tree vdd 0 ord_obuf
 xtree tree fb vddt 0 ord_tree
 .option klu
-.tran 2p {stop:.6e} 0 {period / 50:.4e}
+.tran 2p {stop:.6e} 0 {period / TRANSISTOR_STEPS:.4e}
 .control
 set num_threads=1
 run
@@ -454,7 +437,7 @@ def step_deck(env, preset, step, fit):
         b.append(f"xlpf vc hold vdd 0 bh_lpf rf={RF:g} c1f={C1F:g} c2f={C2F:g}")
     if n >= 5:
         opts = ".option klu"
-        tran = f".tran 2p {stop:.6e} 0 {period / 50:.4e}"
+        tran = f".tran 2p {stop:.6e} 0 {period / TRANSISTOR_STEPS:.4e}"
     else:
         opts = ".options reltol=1e-5"
         tran = f".tran 2p {stop:.6e} 0 5p"

@@ -374,5 +374,9 @@ Repeat and accuracy:
 - Bench `loop`'s preset start at tt, VC = 0.80 V, holds FB 23 ps early on this fit (REF to FB 2476.8 ps), not late:
   that bench's 174 ps starting error comes from its unclamped first cycles.
 
+Since the run: bench `loop`'s tt preset now starts from VC = 0.78 V (it was 0.80 V), and the fit's first pass is
+centred on that preset, so a rerun of the script scans 0.70 to 0.86 V rather than the 0.72 to 0.88 V of the run
+above; its transistor decks keep the T/50 step of the run (TRANSISTOR_STEPS), while bench `loop` now runs at T/150.
+
 Not run: other corners (the script takes bench `loop`'s presets for ss and ff, but its fit range is set about
 the preset's VC and was checked at tt only), 200 MHz, S6, S5 at finer numerics, mismatch samples, noise.
