@@ -56,7 +56,7 @@ SETTLE_CYCLES = 56    # from the preset start to the hold window: the 8-cycle me
 HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw
 TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
 MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Runs of the first 16 cycles of this
-                         # deck (ngspice's rusage, the cells of this commit): at ff T/150 took 121 s of analysis
+                         # deck (ngspice's rusage, the cells of commit 855799b): at ff T/150 took 121 s of analysis
                          # against 190 s at T/50, with 70 rejected time points against 415, as the step no longer
                          # grows past an edge between two edges; at tt 87 s against 77 s. It also puts more points
                          # on each edge, where T/50 scattered the returned edge by several ps (docs/failures.md).

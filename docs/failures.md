@@ -35,8 +35,8 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   first 16 cycles at ff: 20,576 Newton iterations on 2,148 time points with 415 rejected at T/50, against 14,993 on
   2,840 with 70 rejected at T/150 (121 s of analysis against 190 s): at T/50 the step grew past the next edge
   between edges and was rejected there. At tt T/150 cost 13% more than T/50 and T/100 16% less; T/150 was kept
-  for ff, the run that sets CI's time. Runs of the 122-cycle bench, the three corners at once: 826 s at ff,
-  654 s at ss, 695 s at tt (a snapshot of this commit's cells, 2026-12-19).
+  for ff, the run that sets CI's time. In the clean-clone CI run at e637a23 the 122-cycle bench took 993 s at
+  ff, 772 s at ss and 838 s at tt, and CI 16 min 38 s.
 - **The loop bench's time step puts several ps of scatter on each returned edge and reads delays long.** At bench
   `loop`'s settings (KLU, default reltol, a largest step of T/50), the swap study's fit decks (ord_line, ord_obuf
   and the tree at a fixed VC) gave REF-to-FB delays that spread by 11 to 27 ps over six consecutive cycles; at
@@ -53,7 +53,7 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   the VC that gives 180 ps (0.758 V) and then releases it.
 - **At T/150 the loop bench at tt started only 140 ps from lock** (from VC = 0.80 V, against 174 ps at T/50): the
   finer step reads the path's delays shorter (above), so FB starts less late. Fix: the tt preset starts from
-  VC = 0.78 V: 234 ps (hold_err_ps -11.6 ps, a snapshot of this commit's cells, 2026-12-19).
+  VC = 0.78 V: 234 ps, and hold_err_ps -11.6 ps (clean-clone CI run at e637a23).
 - **A line at fixed VC settles over its first few cycles**: the swap study's first fit read REF edges 3 to 5, 10 to
   30 ps short at low VC, so its S5 started at 188 ps instead of 180 ps. Fix: the fit reads edges 7 to 12.
 - **The dither muxes do not centre on ideal edges**: on equal 50 ps input edges ord_dmux2's copy (FI on both
