@@ -378,5 +378,14 @@ Since the run: bench `loop`'s tt preset now starts from VC = 0.78 V (it was 0.80
 centred on that preset, so a rerun of the script scans 0.70 to 0.86 V rather than the 0.72 to 0.88 V of the run
 above; its transistor decks keep the T/50 step of the run (TRANSISTOR_STEPS), while bench `loop` now runs at T/150.
 
+A check run on the cells of commit 6cebd92 (the new ord_tmux5 and ord_dsm, the fit centred on VC = 0.78 V):
+`signoff sim signoff/ordith.toml swaps --corner tt`, 2026-12-19, in a tree made by `git archive 6cebd92`. It ran
+every step to the end. Fit: lock at 0.80186 V, stage 196.5 ps, kd 573.4 ps/V, ord_tmux5 321.8 ps (298.2 above:
+the new mux is slower), matched-path centring +0.6 ps. Steps, hold_err_ps and a: S0 -0.14 ps and 0.0675, S1 -2.95
+and 0.0693, S2 -8.78 and 0.0714, S3 -8.77 and 0.0712, S4 +0.40 and 0.0708, S5 -23.46 and 0.0471 (dj_pp 31.5 ps,
+drift +3.8 ps). S0 to S4 move as in the run above within 0.6 ps. S5 does not: -23.5 ps against -11.2 ps, and a
+of 0.047 against 0.084 and 0.076 in the two runs above. S5's hold error and gain are not resolved at the T/50
+step, and the new mux's slower path moves the lock point; the two are not separated by a run.
+
 Not run: other corners (the script takes bench `loop`'s presets for ss and ff, but its fit range is set about
 the preset's VC and was checked at tt only), 200 MHz, S6, S5 at finer numerics, mismatch samples, noise.
