@@ -13,7 +13,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all deps netlists lock line loop plots tree behavioural swaps block test unit signoff clean
+.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean cycle-cost
 all: netlists
 
 netlists: $(NETLISTS)
@@ -26,7 +26,7 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 
 # What the project uses: the tools of this machine's kind (checked, as they come with no package), and the
 # Python packages from PyPI.
-TOOLS := xschem ngspice signoff
+TOOLS := xschem ngspice iverilog vvp signoff
 deps:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: $(PDK_ROOT)/sky130A"; exit 1; }
@@ -78,9 +78,9 @@ tree: build/netlists/ord_obuf.spice
 behavioural:
 	ngspice -b benches/behavioural/loop.sp
 
-# The swap study at one corner: the behavioural loop with its blocks put back as transistors one at a time.
-swaps: netlists
-	signoff sim $(CONFIG) swaps --corner $(CORNER)
-
 clean:
 	rm -rf build
+
+# Seconds of ngspice a reference cycle of bench loop, from the logs its runs left (make loop or lock, signoff run)
+cycle-cost:
+	$(PYTHON) benches/cycle_cost.py $(wildcard build/signoff/ordith.sim.loop/spec/loop/*/loop.log build/signoff/ordith/spec/loop/*/loop.log)

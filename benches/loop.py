@@ -3,23 +3,29 @@
 
 A signoff command bench. It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and the leaf
 netlists ($SIGNOFF_NETLIST), the hand-written levels (ord_line, ord_core) and the replica tree fixture, runs it
-by cycle count, and prints, as docs/blocks.md defines them:
+for SETTLE_CYCLES + HOLD_CYCLES reference cycles (and a tail), and prints, as docs/blocks.md defines them:
 
   hold_err_ps    the largest |32-cycle running mean of FB - REF| over the 64-cycle hold window at the end of the run
   hold_drift_ps  that running mean at the hold window's end minus at its start (small once the loop has settled)
-  power_mw       mean power from VDD over the same 64 cycles (the tree's VDDT and the bench's drivers excluded)
+  power_mw       mean power from VDD over the same 64 cycles: VDD feeds ord_core alone
   init_err_ps    the phase error the run starts from (the mean of cycles 2..5); it must be 150 ps or more
 
 The response to a phase step is not this bench's: docs/blocks.md defines it on a step in the returned clock's
-phase, for bench `agree`, which compares it with the model (not built yet; signoff/pending).
+phase, for bench `agree`, which compares it with the model.
 
-The logic is not in this deck: its outputs (band, tap select, fine code, HOLD, EN, RST_B) are static codes driven
-through sky130_fd_sc_hd buffers on VDD, as its registers would. The codes and the starting VC are preset for each
-corner in PRESET below. The error the run starts from is measured (init_err_ps, cycles 2 to 5) and must be 150 ps
-or more, else the bench fails. It is not the error that the preset VC gives on its own: the swap study
-(docs/loop-design.md, section 10) found that at tt VC = 0.80 V held steady puts FB 23 ps early; the run's first
-cycles, while ord_bias starts up and the detector pumps before the first FB edge has come round, move VC and give
-the starting error (docs/failures.md).
+Supplies. VDD feeds ord_core, the IP, and nothing else, so that power_mw is the IP's. The bench's own parts have
+supplies of their own: the replica tree VDDT, REF's clock buffer VDRV, and the logic's stand-ins VDDL (the kit
+buffers that drive its static codes and RST_B, and the kit flops that load BBQ, HARM and LCLK).
+
+The logic is not in this deck: its outputs (band, tap select, fine code K, pump code IP, HOLD, EN, RST_B) are
+static codes driven by sky130_fd_sc_hd buffers (frame_text), as its registers would drive them. The codes and the
+starting VC are preset for each corner in PRESET below; the run starts with VCP and VC (ord_lpf's two nodes) at
+the preset VC. The error the run starts from is measured (init_err_ps, cycles 2 to 5) and must be 150 ps or more,
+else the bench fails. It is not the error that the preset VC gives on its own: the run's first cycles, while the
+blocks start up and the detector pumps before the first FB edge has come round, move VC (docs/failures.md).
+
+ord_core is instantiated by port name: the bench reads the port list from the cell file and fails unless it is
+CORE_PORTS, the list of docs/blocks.md.
 """
 
 import os
@@ -35,34 +41,64 @@ import edges  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+CORE_SPICE = ROOT / "cells" / "ord_core.spice"
+LINE_SPICE = ROOT / "cells" / "ord_line.spice"
+TREE_SPICE = ROOT / "benches" / "fixtures" / "tree.spice"
 
-# Preset codes a corner: band (B1 B0), tap (6..10), fine code K, starting VC (V). The band and tap are those at
-# which the line bench puts the stage delay that a 400 MHz lock needs inside the band's control range (line bench,
-# schematic, clean-clone run of 2026-12-19: band 0 spans 127-313 ps a stage at tt, 167-458 at ss, 97-209 at ff;
-# band 1 137-331 at ff), with the
-# fixed path (input buffer, tree mux, output buffer, tree) taken from the block decks. The starting VC was chosen
-# from runs of this bench so that the error it starts from (the first cycles included, see above) is 150 ps or
-# more. At ss the lock needs tap 6 near the band's fast end, where the line's delay gain is small, so the loop
-# there is slow.
+# ord_core's ports (docs/blocks.md); the deck connects each to the bench net of the same name in lower case
+# (VSS to ground).
+CORE_PORTS = ("REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 HOLD EN RST_B TREE BBQ HARM "
+              "LCLK VDD VSS").split()
+# ord_core's filter nodes that start at the preset VC: the pump's node VCP (C1) and the converter's gate VC (C2).
+IC_NETS = ("vcp", "vc")
+
+# Preset codes a corner at PRESET_FREF_MHZ: band (B1 B0, 0..3), tap (6..10), fine code K (0..31), pump code IP
+# (IP3..IP0, 0..15) and the starting VC (V). Plain data: change a corner's line to move its start.
+# Band and tap: pairs whose stage delay for a 400 MHz lock lies near VC mid-range on the line's tuning curves (bench
+# tuning, schematic, 2026-12-19): the transistor loop locked on them at VC 0.80 (tt), 0.85 (ss) and 0.84 V (ff) in
+# runs of this bench on 2026-12-19 (private runs of today's cells, hold_err_ps -24.2, -5.6 and -12.4). The logic's
+# coarse search may pick a neighbouring pair (the model's cold lock at tt 400 MHz ends on band 1, tap 7).
+# Pump code: the pump current is (2 + IP)/48 of four starving units' current (a stage's inverter has eight). Each
+# preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from bench model's tt figures)
+# for its pair; a test holds the two together.
+# Starting VC: from those runs, so that the error the run starts from is 150 ps or more (init_err_ps 176, 345 and
+# 299 ps at tt, ss and ff).
+PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 0, "tap": 7, "k": 16, "vc0": 0.78},
-    "ss": {"band": 0, "tap": 6, "k": 16, "vc0": 0.85},
-    "ff": {"band": 1, "tap": 8, "k": 16, "vc0": 0.75},
+    "tt": {"band": 1, "tap": 6, "k": 16, "ip": 9, "vc0": 0.70},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 15, "vc0": 0.65},
+    "ff": {"band": 1, "tap": 10, "k": 16, "ip": 4, "vc0": 0.70},
 }
 
-SETTLE_CYCLES = 56    # from the preset start to the hold window: the 8-cycle mean of the error comes within 10 ps
-                      # of its final value by cycle 42 at tt and 28 at ff, and only by cycle 90 at ss (clean-clone
-                      # run at e637a23), so the hold window's first running means still see the settling's tail
-HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw
+SETTLE_CYCLES = 80    # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles
+                      # SETTLE - 31 .. SETTLE) must not still hold the settling. In the runs named above (112 settling
+                      # cycles) the error came within 3 ps of its final value by cycle 40 at tt, 64 at ss and 48 at ff;
+                      # what moves after that is a slow creep at ss (about -0.04 ps a cycle, hold_drift_ps -2.1), which
+                      # does not depend on the settling length. With a = 0.035, the loop design's lowest aim, a 250 ps
+                      # error would still leave 18 ps at cycle 48 (equations): the project's row hold_settled
+                      # (hold_drift_ps within 5 ps) is what catches a start that has not settled.
+HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw (docs/blocks.md)
+MEAN_CYCLES = 32      # the running mean of hold_err_ps and hold_drift_ps (docs/blocks.md)
 TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
+RUN_CYCLES = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles RUN_CYCLES - HOLD_CYCLES .. RUN_CYCLES - 1
+INIT_CYCLES = (2, 6)  # init_err_ps is the mean over cycles 2..5
 MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Runs of the first 16 cycles of this
                          # deck (ngspice's rusage, the cells of commit 855799b): at ff T/150 took 121 s of analysis
                          # against 190 s at T/50, with 70 rejected time points against 415, as the step no longer
                          # grows past an edge between two edges; at tt 87 s against 77 s. It also puts more points
                          # on each edge, where T/50 scattered the returned edge by several ps (docs/failures.md).
+                         # 14-cycle runs of this deck at tt (the cells of a730df4, 2026-12-19) against one at T/300
+                         # (11.8 s of analysis a cycle): T/150 6.2 s a cycle, FB - REF within 10 ps of T/300's on
+                         # every cycle; T/75 3.5 s, off by up to 34 ps; T/50 with trtol=3 5.9 s, off by up to 26 ps;
+                         # T/50 with trtol=1 10.0 s, within 5 ps; gear at T/150 8.1 s, off by up to 24 ps; device
+                         # bypass (option bypass=1) 4.3 s, but the error wrong by up to 330 ps. abstol 1e-10 with
+                         # vntol 1e-5 saved nothing. The step stays at T/150 with ngspice's default tolerances.
 START_PS = 150.0      # the least phase error the run starts from
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
+CYCLES_LINE = "loop bench: reference cycles ="  # the deck echoes its cycle count into the log (benches/cycle_cost.py)
+# ngspice log lines that void a run: errors, a step failure, and an initial condition on a net the deck lacks.
+LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node"
 
 
 def fail(message):
@@ -86,66 +122,115 @@ def ref_pwl(period, edge, n_cycles):
 def check_start(init_err_ps):
     """The run must start at least START_PS from lock (docs/blocks.md's loop bench: 150 ps of phase error)."""
     if not abs(init_err_ps) >= START_PS:
-        raise edges.MeasureError(f"the run starts only {init_err_ps:.1f} ps from lock; the bench needs {START_PS:g} ps or more")
+        raise edges.MeasureError(f"the run starts only {init_err_ps:.1f} ps from lock; "
+                                 f"the bench needs {START_PS:g} ps or more")
+
+
+def code_bits(preset):
+    """The logic's static outputs for a preset, as {bench net: 0 or 1}: B1 B0 the band, SEL0..SEL4 one-hot for taps
+    6..10, K4..K0 the fine code, IP3..IP0 the pump code; HOLD low, EN high."""
+    band, tap, k, ip = preset["band"], preset["tap"], preset["k"], preset["ip"]
+    for name, value, low, high in (("band", band, 0, 3), ("tap", tap, 6, 10), ("k", k, 0, 31), ("ip", ip, 0, 15)):
+        if not (isinstance(value, int) and low <= value <= high):
+            raise ValueError(f"preset {name} = {value!r} is not an integer in {low}..{high}")
+    bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
+    bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
+    bits |= {f"k{j}": k >> j & 1 for j in range(5)}
+    bits |= {f"ip{j}": ip >> j & 1 for j in range(4)}
+    return bits
 
 
 def frame_text(env, preset, period, n_cycles):
     """The bench's frame around the IP: supplies, REF's driver and the logic's static codes with RST_B.
 
-    REF is n_cycles rising edges of a real-edge source through a kit clock buffer; the codes are the preset's
-    (band, tap, fine code K; HOLD low, EN high), each through a kit buffer as the logic's registers would drive it.
-    Returns the SPICE lines and the first REF edge's time (its 50% point).
+    REF is n_cycles rising edges of a real-edge source through a kit clock buffer on VDRV. The codes are the
+    preset's (code_bits), each through a kit buffer on VDDL as the logic's registers would drive it. VDD is
+    defined here and feeds the IP alone; VDDT is the tree's. Returns the SPICE lines and the first REF edge's time
+    (its 50% point).
     """
     vdd = float(env["SIGNOFF_VDD"])
     points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles)
     pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    band, tap, k = preset["band"], preset["tap"], preset["k"]
-    bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
-    bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
-    bits |= {f"k{j}": k >> j & 1 for j in range(5)}
-    drivers = "\n".join(
-        f"x_{name} {'hi' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name, value in bits.items())
-    return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT) and the bench's REF driver (VDRV) have their own.
+    drivers = "\n".join(f"x_{name} {'vddl' if value else '0'} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2"
+                         for name, value in code_bits(preset).items())
+    return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT), REF's driver (VDRV) and the logic's stand-ins (VDDL)
+* have their own.
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 vdrv vdrv 0 {vdd}
-vhi hi 0 {vdd}
+vddl vddl 0 {vdd}
 * REF: a real-edge source through a kit clock buffer, as the reference's own driver would be.
 vrefsrc refs 0 PWL({pwl})
 xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-* The logic's outputs, static here, through kit buffers on VDD as its registers would drive them.
+* The logic's outputs, static here, through kit buffers on VDDL as its registers would drive them.
 {drivers}
 vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
-x_rst rsts 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
+x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
 """, t_first
 
 
+def subckt_ports(path, name):
+    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), in upper case."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise edges.MeasureError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [line.split() for line in lines if re.match(rf"^\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if len(heads) != 1:
+        raise edges.MeasureError(f"{path} defines subckt {name} {len(heads)} times, once needed")
+    return [word.upper() for word in heads[0][2:] if "=" not in word]
+
+
+def core_instance(path=None):
+    """ord_core's instance line, each port on the bench net of its name (VSS on ground); fails unless the cell's
+    ports are CORE_PORTS."""
+    ports = subckt_ports(path or CORE_SPICE, "ord_core")
+    if sorted(ports) != sorted(CORE_PORTS) or len(set(ports)) != len(ports):
+        missing = [p for p in CORE_PORTS if p not in ports]
+        extra = [p for p in ports if p not in CORE_PORTS]
+        raise edges.MeasureError(f"ord_core's ports are not the bench's: missing {missing}, unknown {extra}")
+    nets = ["0" if port == "VSS" else port.lower() for port in ports]
+    return "xcore " + " ".join(nets) + " ord_core"
+
+
 def deck_text(env, preset, fref_hz):
+    """The whole deck; returns it with the period, the hold window's end cycle and the first REF edge's time."""
     period = 1.0 / fref_hz
-    end_cycle = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles end_cycle - HOLD_CYCLES .. end_cycle - 1
+    end_cycle = RUN_CYCLES
     n_cycles = end_cycle + TAIL_CYCLES + 1
     frame, t_first = frame_text(env, preset, period, n_cycles)
     stop = t_first + (n_cycles - 1) * period + period / 2
-    band, tap, k = preset["band"], preset["tap"], preset["k"]
-    ports = "ref fb b0 b1 sel0 sel1 sel2 sel3 sel4 k0 k1 k2 k3 k4 hold en rst_b tree bbq harm lclk vdd 0"
-    return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: band {band}, tap {tap}, K {k}
+    codes = ", ".join(f"{key} {preset[key]}" for key in ("band", "tap", "k", "ip"))
+    ic = " ".join(f"v(xcore.{net})={preset['vc0']}" for net in IC_NETS)
+    saved = "v(ref) v(fb) i(vdd) " + " ".join(f"v(xcore.{net})" for net in IC_NETS)
+    return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
-.include "{ROOT}/cells/ord_line.spice"
-.include "{ROOT}/cells/ord_core.spice"
-.include "{ROOT}/benches/fixtures/tree.spice"
-{frame}xcore {ports} ord_core
+.include "{LINE_SPICE}"
+.include "{CORE_SPICE}"
+.include "{TREE_SPICE}"
+{frame}{core_instance()}
 xtree tree fb vddt 0 ord_tree
-* The logic's inputs, as loads: a flop's D for the bang-bang and harmonic flags, a clock pin for LCLK.
-xlbb lclk bbq 0 0 vdd vdd qbb sky130_fd_sc_hd__dfxtp_1
-xlha lclk harm 0 0 vdd vdd qha sky130_fd_sc_hd__dfxtp_1
-.ic v(xcore.vc)={preset['vc0']}
+* The logic's inputs, as loads on VDDL: a flop's D for the bang-bang and harmonic flags, a clock pin for LCLK.
+xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
+xlha lclk harm 0 0 vddl vddl qha sky130_fd_sc_hd__dfxtp_1
+.ic {ic}
+* Only the vectors the bench reads are kept: ngspice otherwise stores every node of the IP at every time point.
+.save {saved}
 .option klu
 .tran 2p {stop:.6e} 0 {period / MAXSTEP_PER_CYCLE:.4e}
 .control
 set num_threads=1
 run
-write loop.raw v(ref) v(fb) i(vdd) v(xcore.vc)
+rusage all
+echo "{CYCLES_LINE} {n_cycles}"
+write loop.raw {saved}
 quit
 .endc
 .end
@@ -153,7 +238,15 @@ quit
 
 
 def measure(raw, period, end_cycle, vdd):
-    """The loop bench's figures from a run: the hold window is the HOLD_CYCLES cycles before index end_cycle."""
+    """The loop bench's figures from a run: the hold window is the HOLD_CYCLES cycles before index end_cycle.
+
+    raw is {vector: array} with time, v(ref), v(fb) and i(vdd); REF's rising edge k is cycle k. Fails (MeasureError)
+    on a missing vector, too few edges, a cycle of the start or of the hold window with no returned edge within
+    half a period, or a start less than START_PS from lock.
+    """
+    for name in ("time", "v(ref)", "v(fb)", "i(vdd)"):
+        if name not in raw:
+            raise edges.MeasureError(f"the run has no vector {name}")
     t = raw["time"]
     half = vdd / 2
     ref_edges = edges.rising_crossings(t, raw["v(ref)"], half)
@@ -161,21 +254,29 @@ def measure(raw, period, end_cycle, vdd):
     if ref_edges.size < end_cycle + TAIL_CYCLES:
         raise edges.MeasureError(f"only {ref_edges.size} REF edges, {end_cycle + TAIL_CYCLES} needed")
     err = edges.phase_errors(ref_edges, fb_edges, period) * 1e12
-    init = err[2:6]
+    init = err[INIT_CYCLES[0]:INIT_CYCLES[1]]
     if not np.all(np.isfinite(init)):
         raise edges.MeasureError("no returned edges at the start of the run")
-    hold = edges.hold_error(err, end_cycle, HOLD_CYCLES, 32)
-    drift = edges.hold_drift(err, end_cycle, HOLD_CYCLES, 32)
+    init_err = float(np.mean(init))
+    check_start(init_err)
+    hold = edges.hold_error(err, end_cycle, HOLD_CYCLES, MEAN_CYCLES)
+    drift = edges.hold_drift(err, end_cycle, HOLD_CYCLES, MEAN_CYCLES)
     t0, t1 = ref_edges[end_cycle - HOLD_CYCLES], ref_edges[end_cycle]
     power = edges.mean_power(t, raw["i(vdd)"], vdd, t0, t1)
     return {
-        "init_err_ps": float(np.mean(init)),
+        "init_err_ps": init_err,
         "hold_err_ps": hold,
         "hold_drift_ps": drift,
         "power_mw": power * 1e3,
         "errors": err,
-        "vc": raw["v(xcore.vc)"],
     }
+
+
+def check_log(log_text, returncode):
+    """Fails (MeasureError) when ngspice exited non-zero or its log holds a line of LOG_FAILURES."""
+    bad = [line for line in log_text.splitlines() if re.search(LOG_FAILURES, line)]
+    if returncode != 0 or bad:
+        raise edges.MeasureError(f"ngspice failed (exit {returncode}): {bad[:2]}")
 
 
 def main():
@@ -186,27 +287,25 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     if corner not in PRESET:
         fail(f"no preset codes for corner {corner}")
-    fref_hz = float(env.get("SIGNOFF_FREF_MHZ") or 400) * 1e6
+    fref_mhz = float(env.get("SIGNOFF_FREF_MHZ") or PRESET_FREF_MHZ)
+    if fref_mhz != PRESET_FREF_MHZ:
+        fail(f"the preset codes are for {PRESET_FREF_MHZ} MHz, not {fref_mhz:g} MHz")
     folder = Path(env["SIGNOFF_DIR"])
-    text, period, end_cycle, _ = deck_text(env, PRESET[corner], fref_hz)
+    try:
+        text, period, end_cycle, _ = deck_text(env, PRESET[corner], fref_mhz * 1e6)
+    except (edges.MeasureError, ValueError) as error:
+        fail(str(error))
     deck = folder / "loop.sp"
     deck.write_text(text)
     log = folder / "loop.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log_text = log.read_text(errors="replace")
-    bad = [line for line in log_text.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|aborted", line)]
-    if done.returncode != 0 or bad:
-        fail(f"ngspice failed (exit {done.returncode}): {bad[:2]}; see {log}")
     try:
+        check_log(log.read_text(errors="replace"), done.returncode)
         raw = rawfile.read(folder / "loop.raw")
         got = measure(raw, period, end_cycle, float(env["SIGNOFF_VDD"]))
     except (rawfile.RawError, edges.MeasureError) as error:
-        fail(str(error))
-    try:
-        check_start(got["init_err_ps"])
-    except edges.MeasureError as error:
-        fail(str(error))
+        fail(f"{error}; see {log}")
     np.savetxt(folder / "errors_ps.txt", got["errors"], fmt="%.4f",
                header="FB - REF (ps) a reference cycle, wrapped to one period")
     print(f"init_err_ps = {got['init_err_ps']:.4f}")

@@ -4,110 +4,118 @@ K {}
 V {}
 S {}
 E {}
-T {ord_ahd: anti-harmonic detector. HARM = 1 when the line's span from T0 to T10 exceeds about 1.2 to 1.25 reference periods.
-Topology: four kit flops sample T2, T4, T6, T8 at CK's rising edge (the reference) into W1..W4 (XS1, XS2:
-sky130_fd_sc_hd__dfxtp_1; XS3, XS4: sky130_fd_sc_hd__dfxbp_1, which also give W3B = not W3 and W4B = not W4).
-The kit gate XDEC (sky130_fd_sc_hd__a221o_1) forms HRAW = W1 + W2 W3B + W3 W4B. The kit flop XR
-(sky130_fd_sc_hd__dfrtn_1, negative edge, reset low) registers HRAW at CK's falling edge, half a period after
-sampling: HARM changes mid-cycle, away from the rising reference edges where the logic's clock (ord_div4)
-samples it. RST_B low clears HARM at once. T10 drives only MPD/MND, a dummy inverter equal to a kit flop's D
-input (W = 0.42 um each, L = 0.15 um), so that every even tap carries the same load.
-Why this decode: CK and the line's input T0 come from the reference through equal ord_ibuf copies, so CK rises
-with T0. A tap delayed by d from T0 then reads the reference as it was d earlier: 0 for d within half a period
-T/2, 1 from T/2 to T, 0 again from T to 1.5 T, and so on. With the line spanning L from T0 to T10, the samples lie at
-d = 0.2 L, 0.4 L, 0.6 L, 0.8 L. Walking along W1..W4 from T0 (which reads 0), the first change is 0 to 1 (a tap
-past T/2) and a later 1 to 0 means a tap past a whole period. HRAW flags such a fall (W2 W3B: T4 past T/2 and T6
-past T; W3 W4B: T6 past T/2 and T8 past T; W1 then W2 low is covered by W1), and W1 itself (T2 past T/2, so
-L > 2.5 T). So HRAW = 1 once T8 lies beyond one period: L > 1.25 T.
-Checked by counting sample positions for L / T from 0.3 to 3.0, with the sampling instant from 75 ps before to
-25 ps after T0's edge at 400 MHz (the flops' setup time moves it earlier) and tap duty from 45% to 55%: no flag
-up to L = 1.2 T; a flag in every case from 1.28 T to 2.42 T, and at 50% duty up to 3.0 T; from 2.44 T to 2.6 T
-the samples sit half a period apart and some cases read all zeros (an alias that no five samples avoid). One
-sample taken on an edge (either value) gives no false flag below 1.16 T. In simulation (blk_ord_ahd, an earlier
-run at ss) a kit-cell line spanning 1.22 T was already flagged: the bound is 1.2 T to 1.25 T.
-Harmonic lock (two periods from T0 through the selected tap, mux, ord_obuf and the tree) spans
-L = (10 / tap)(2 T - t_x), at least 2 T - t_x: flagged while the path after the tap, t_x, stays under 0.72 T.
-A lock on one period spans (10 / tap)(T - t_x), under 1.2 T for taps 8 to 10 (t_x above 0.04 T), for tap 7 when
-t_x > 0.16 T and for tap 6 when t_x > 0.28 T. At 400 MHz t_x (ord_ibuf, mux, ord_obuf 0.22 ns, tree 0.67 ns: an estimated 1.1 ns at tt)
-is near 0.45 T, so both hold. At 200 MHz t_x is near 0.2 T: a lock there on tap 6 (stages near 670 ps, span
-1.33 T) would be flagged, while a two-period lock at 200 MHz is out of the line's reach (stages near 900 ps).
-Counting three transitions in five samples (T2 to T10) would set the bound at 1.5 T instead and would miss a
-harmonic lock on tap 10 once t_x exceeds half a period (likely at ss, 400 MHz).
-Sizes: kit cells at their smallest drive (_1): the detector runs at the reference rate and has half a period
-(1.25 ns at 400 MHz) from the sampling edge to the registering edge for a clock-to-output and one gate.
-Loads: each of T2..T10 sees about 1.7 fF, CK five flop clock pins (about 9 fF), RST_B one reset pin (3.6 fF).
+T {ord_ahd: anti-harmonic detector. HARM = 1 when the line from T0 to the selected tap spans more than one reference
+period: a lock on two periods (or more) is flagged, a lock on one period never is.
+
+Topology. Five kit flops sample T2, T4, T6, T8, T10 at CK's rising edge (CK is the reference through an ord_ibuf
+copy, so it rises with T0): XS2 (sky130_fd_sc_hd__dfxtp_1) gives S2; XS4, XS6, XS8, XS10
+(sky130_fd_sc_hd__dfxbp_1) give S4 .. S10 and their complements S4N .. S10N. Three kit gates decode them with the
+tap selects: XP1 (a22o_1) P1 = S2.S4N + S4.S6N; XP2 (o311a_1) P2 = (SEL2 + SEL3 + SEL4).S6.S8N; XDEC (a311o_1)
+HRAW = SEL4.S8.S10N + P1 + P2. The kit flop XR (sky130_fd_sc_hd__dfrtn_1, negative edge, reset low) registers HRAW
+at CK's falling edge, half a period after the sampling edge, so HARM changes mid-cycle, away from the rising
+reference edges where the logic's clock (ord_div4) samples it; RST_B low clears HARM at once.
+
+The rule. HARM = 1 when the samples from T2 up to tap M show a 1 followed (further along the line) by a 0, where
+M is the selected tap rounded down to an even one: T6 for taps 6 and 7 (SEL0, SEL1), T8 for taps 8 and 9 (SEL2,
+SEL3), T10 for tap 10 (SEL4). That is: HARM = 1 when the span s_M from T0 to tap M (same edge) exceeds one period T.
+Why: at CK's rising edge a tap whose rising edge comes s after T0's reads 1 when its last edge was a rise. While
+s < T the previous rise has passed the tap, and the tap reads 1 just when its fall lags T0's by more than half a
+period; those lags grow along the line, so the samples up to any tap with s < T read 0..0 1..1 and never 1 then 0,
+whatever the duty. A tap with s between T and about 1.5 T has not yet seen the previous rise and reads 0, while a
+tap half a period or less before it reads 1: a 1 then a 0. Two sampled taps are two stages apart, under half a
+period (2 x 610 ps < 1.25 ns for the line's slowest stage at 400 MHz), so no span beyond T hides between samples.
+T2 is read for the taps 6 and 7 with a span of T6 between 1.5 T and 2 T, where T6 reads 1 again and T4 reads 0:
+T2 then reads 1. Without it (a decode of T4 .. T10 only) blk_ord_ahd missed case c at ss on the line of the time
+(stages of 684 ps, T6 at 1.64 T).
+Why it separates the two locks with margin. At a lock on k periods the path from the REF pin to FB is k T: T0 to
+tap N (s_N) plus the fixed part tx (input stage, tree mux, output buffer, wire, tree), which does not depend on the
+frequency. A one-period lock has s_N = T - tx, so s_M <= s_N lies at least tx below one period, on any tap, band
+and frequency. A two-period lock has s_N = 2T - tx and s_M = (M/N)(2T - tx): T - tx above one period on an even
+tap, least on tap 7, (6/7)(2T - tx) - T. With stages of about 110 to 610 ps, 2T - tx <= 6.1 ns needs f_ref above
+about 270 MHz (tx 0.9 to 1.7 ns): a two-period lock exists only in the upper part of the range, not at 200 MHz.
+No rule on the taps alone can do this: a one-period lock on tap 6 near 220 MHz (stages near the slowest, 610 ps)
+and a two-period lock on tap 10 at 400 MHz (stages near 340 ps) put every tap at nearly the same fraction of a
+period, so the detector takes the selects and reads the line only up to the selected tap. The first decode of
+this cell read T2..T8 whatever the tap (HRAW = W1 + W2.W3B + W3.W4B, flagging once T8 lay beyond one period) and so
+flagged one-period locks on tap 6 at 200 MHz, where the slow stages put T8 near or beyond a period.
+Figures (blk_ord_ahd: the real line, tree mux, output buffer and replica tree, static VC and codes near each lock;
+tt / ss / ff). Fixed part tx: 1.15 to 1.22 / 1.59 to 1.71 / 0.87 to 0.90 ns. Margin at an exact lock, from each
+run's tx: one period, tap 6 at 400 MHz 1148 / 1588 / 871 ps and at 200 MHz 1199 / 1677 / 895 ps (the least, tx, at
+ff); two periods at 400 MHz, tap 10 1333 / 886 / 1623 ps and tap 7 785 / 389 / 1032 ps (the least, at ss); at
+200 MHz, tap 10, 3783 / 3292 / 4100 ps, a lock that needs stages near 880 ps at tt. In the runs themselves the
+detector decided as the rule says in every case at every corner (rule_X = 1), and HARM was steady over the last
+three periods: 0 for the one-period cases, 1 for the two-period ones, except case c at ff, where the static
+setting put T6 at 0.96 T (not a lock there) and HARM read 0 as the rule says.
+Timing: HRAW must settle within half a period of CK's rise (1.25 ns at 400 MHz): a flop's clock-to-output and two
+gates; HARM is steady over each case's last three periods in blk_ord_ahd at tt, ss and ff.
+Sizes: kit cells at their smallest drive (_1, and2_0): the detector runs at the reference rate with half a period
+for a clock-to-output and two gates.
+Loads: each of T2..T10 sees a flop's D pin (about 1.7 fF), CK six flop clock pins (about 11 fF), SEL2 and SEL3
+one gate input each, SEL4 two, RST_B one reset pin.
+Transistors: 24 + 4 x 28 + 10 + 12 + 12 + 28 = 198 (146 in the first decode).
+Standby: static CMOS throughout (kit cells): with CK stopped every node is held and the cell draws
+leakage only, within 1 nA at tt and ss, in a transient with its inputs held in each of four states for 300 ns
+(a trial, not a bench of the project).
 } -1400 -2600 0 0 0.3 0.3 {}
-C {ipin.sym} -1300 -1200 0 0 {name=p1 lab=CK}
-C {ipin.sym} -1300 -1100 0 0 {name=p2 lab=RST_B}
-C {ipin.sym} -1300 -1000 0 0 {name=p3 lab=T2}
-C {ipin.sym} -1300 -900 0 0 {name=p4 lab=T4}
-C {ipin.sym} -1300 -800 0 0 {name=p5 lab=T6}
-C {ipin.sym} -1300 -700 0 0 {name=p6 lab=T8}
-C {ipin.sym} -1300 -600 0 0 {name=p7 lab=T10}
-C {opin.sym} -1300 -500 0 0 {name=p8 lab=HARM}
-C {iopin.sym} -1300 -400 0 0 {name=p9 lab=VDD}
-C {iopin.sym} -1300 -300 0 0 {name=p10 lab=VSS}
-C {sky130_stdcells/dfxtp_1.sym} 0 0 0 0 {name=XS1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -90 -10 0 0 {name=l1 sig_type=std_logic lab=CK}
-C {lab_pin.sym} -90 10 0 0 {name=l2 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 90 -10 0 0 {name=l3 sig_type=std_logic lab=W1}
-C {sky130_stdcells/dfxtp_1.sym} 400 0 0 0 {name=XS2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 310 -10 0 0 {name=l4 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 310 10 0 0 {name=l5 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 490 -10 0 0 {name=l6 sig_type=std_logic lab=W2}
-C {sky130_stdcells/dfxbp_1.sym} 800 0 0 0 {name=XS3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 710 -10 0 0 {name=l7 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 710 10 0 0 {name=l8 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 890 -10 0 0 {name=l9 sig_type=std_logic lab=W3}
-C {lab_pin.sym} 890 10 0 0 {name=l10 sig_type=std_logic lab=W3B}
-C {sky130_stdcells/dfxbp_1.sym} 1200 0 0 0 {name=XS4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1110 -10 0 0 {name=l11 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 1110 10 0 0 {name=l12 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 1290 -10 0 0 {name=l13 sig_type=std_logic lab=W4}
-C {lab_pin.sym} 1290 10 0 0 {name=l14 sig_type=std_logic lab=W4B}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPD
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l15 sig_type=std_logic lab=DUM10}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 sig_type=std_logic lab=T10}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 0 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MND
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=DUM10}
-C {lab_pin.sym} 1980 0 0 0 {name=l20 sig_type=std_logic lab=T10}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/a221o_1.sym} 0 300 0 0 {name=XDEC VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -80 220 0 0 {name=l23 sig_type=std_logic lab=W2}
-C {lab_pin.sym} -80 260 0 0 {name=l24 sig_type=std_logic lab=W3B}
-C {lab_pin.sym} -80 300 0 0 {name=l25 sig_type=std_logic lab=W3}
-C {lab_pin.sym} -80 340 0 0 {name=l26 sig_type=std_logic lab=W4B}
-C {lab_pin.sym} -80 380 0 0 {name=l27 sig_type=std_logic lab=W1}
-C {lab_pin.sym} 80 300 0 0 {name=l28 sig_type=std_logic lab=HRAW}
-C {sky130_stdcells/dfrtn_1.sym} 400 300 0 0 {name=XR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 310 280 0 0 {name=l29 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 310 300 0 0 {name=l30 sig_type=std_logic lab=HRAW}
-C {lab_pin.sym} 310 320 0 0 {name=l31 sig_type=std_logic lab=RST_B}
-C {lab_pin.sym} 490 280 0 0 {name=l32 sig_type=std_logic lab=HARM}
+C {ipin.sym} -1300 -1400 0 0 {name=p1 lab=CK}
+C {ipin.sym} -1300 -1320 0 0 {name=p2 lab=RST_B}
+C {ipin.sym} -1300 -1240 0 0 {name=p3 lab=T2}
+C {ipin.sym} -1300 -1160 0 0 {name=p4 lab=T4}
+C {ipin.sym} -1300 -1080 0 0 {name=p5 lab=T6}
+C {ipin.sym} -1300 -1000 0 0 {name=p6 lab=T8}
+C {ipin.sym} -1300 -920 0 0 {name=p7 lab=T10}
+C {ipin.sym} -1300 -840 0 0 {name=p8 lab=SEL2}
+C {ipin.sym} -1300 -760 0 0 {name=p9 lab=SEL3}
+C {ipin.sym} -1300 -680 0 0 {name=p10 lab=SEL4}
+C {opin.sym} -1300 -600 0 0 {name=p11 lab=HARM}
+C {iopin.sym} -1300 -520 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -1300 -440 0 0 {name=p13 lab=VSS}
+C {sky130_stdcells/dfxtp_1.sym} -400 0 0 0 {name=XS2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -490 -10 0 0 {name=l1 sig_type=std_logic lab=CK}
+C {lab_pin.sym} -490 10 0 0 {name=l2 sig_type=std_logic lab=T2}
+C {lab_pin.sym} -310 -10 0 0 {name=l3 sig_type=std_logic lab=S2}
+C {sky130_stdcells/dfxbp_1.sym} 0 0 0 0 {name=XS4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -90 -10 0 0 {name=l4 sig_type=std_logic lab=CK}
+C {lab_pin.sym} -90 10 0 0 {name=l5 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 90 -10 0 0 {name=l6 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 90 10 0 0 {name=l7 sig_type=std_logic lab=S4N}
+C {sky130_stdcells/dfxbp_1.sym} 400 0 0 0 {name=XS6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 310 -10 0 0 {name=l8 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 310 10 0 0 {name=l9 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 490 -10 0 0 {name=l10 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 490 10 0 0 {name=l11 sig_type=std_logic lab=S6N}
+C {sky130_stdcells/dfxbp_1.sym} 800 0 0 0 {name=XS8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 710 -10 0 0 {name=l12 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 710 10 0 0 {name=l13 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 890 -10 0 0 {name=l14 sig_type=std_logic lab=S8}
+C {lab_pin.sym} 890 10 0 0 {name=l15 sig_type=std_logic lab=S8N}
+C {sky130_stdcells/dfxbp_1.sym} 1200 0 0 0 {name=XS10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1110 -10 0 0 {name=l16 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1110 10 0 0 {name=l17 sig_type=std_logic lab=T10}
+C {lab_pin.sym} 1290 -10 0 0 {name=l18 sig_type=std_logic lab=S10}
+C {lab_pin.sym} 1290 10 0 0 {name=l19 sig_type=std_logic lab=S10N}
+C {sky130_stdcells/a22o_1.sym} 0 400 0 0 {name=XP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -80 340 0 0 {name=l20 sig_type=std_logic lab=S2}
+C {lab_pin.sym} -80 380 0 0 {name=l21 sig_type=std_logic lab=S4N}
+C {lab_pin.sym} -80 420 0 0 {name=l22 sig_type=std_logic lab=S4}
+C {lab_pin.sym} -80 460 0 0 {name=l23 sig_type=std_logic lab=S6N}
+C {lab_pin.sym} 80 400 0 0 {name=l24 sig_type=std_logic lab=P1}
+C {sky130_stdcells/o311a_1.sym} 400 400 0 0 {name=XP2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 320 320 0 0 {name=l25 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 320 360 0 0 {name=l26 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 320 400 0 0 {name=l27 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 320 440 0 0 {name=l28 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 320 480 0 0 {name=l29 sig_type=std_logic lab=S8N}
+C {lab_pin.sym} 480 400 0 0 {name=l30 sig_type=std_logic lab=P2}
+C {sky130_stdcells/a311o_1.sym} 800 400 0 0 {name=XDEC VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 720 320 0 0 {name=l31 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 720 360 0 0 {name=l32 sig_type=std_logic lab=S8}
+C {lab_pin.sym} 720 400 0 0 {name=l33 sig_type=std_logic lab=S10N}
+C {lab_pin.sym} 720 440 0 0 {name=l34 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 720 480 0 0 {name=l35 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 880 400 0 0 {name=l36 sig_type=std_logic lab=HRAW}
+C {sky130_stdcells/dfrtn_1.sym} 1200 400 0 0 {name=XR VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1110 380 0 0 {name=l37 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1110 400 0 0 {name=l38 sig_type=std_logic lab=HRAW}
+C {lab_pin.sym} 1110 420 0 0 {name=l39 sig_type=std_logic lab=RST_B}
+C {lab_pin.sym} 1290 380 0 0 {name=l40 sig_type=std_logic lab=HARM}

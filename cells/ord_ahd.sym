@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 200 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CK dir=in}
 T {CK} -75 -6 0 0 0.2 0.2 {}
@@ -29,6 +29,15 @@ T {T8} -75 94 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=T10 dir=in}
 T {T10} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=SEL2 dir=in}
+T {SEL2} -75 134 0 0 0.2 0.2 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=SEL3 dir=in}
+T {SEL3} -75 154 0 0 0.2 0.2 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=SEL4 dir=in}
+T {SEL4} -75 174 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=HARM dir=out}
 T {HARM} 75 -6 0 1 0.2 0.2 {}
@@ -39,4 +48,4 @@ L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 T {VSS} 75 34 0 1 0.2 0.2 {}
 T {@symname} -80 -40 0 0 0.25 0.25 {}
-T {@name} -80 145 0 0 0.2 0.2 {}
+T {@name} -80 205 0 0 0.2 0.2 {}

@@ -34,6 +34,9 @@ Inverters 3, 4: NMOS 0.5, PMOS 1.0: light loads on the arbiter nodes, equal on b
 Gating NAND2 (5, 6): NMOS 0.6, PMOS 0.6. SR latch NAND2 (7, 8): NMOS 0.5, PMOS 0.5: minimum-like, not timing-critical.
 Inverters 9 (CKB) and 10 (dummy): NMOS 0.42, PMOS 0.84: CKB drives one kit flop clock pin (1.8 fF).
 Each input pin loads 4.5 um of gate (arbiter NAND, gating NAND, inverter), about 7 fF.
+Standby: static CMOS throughout (NAND latches, inverters, a kit flop): with CK and D stopped every node is driven
+and the cell draws leakage only: 0.6 to 1.7 nA at tt, 15 to 36 nA at ss, in a transient with CK and D held in each
+of the four states for 300 ns after a few edges (a trial, not a bench of the project).
 } -1400 -2600 0 0 0.3 0.3 {}
 C {ipin.sym} -1300 -700 0 0 {name=p1 lab=CK}
 C {ipin.sym} -1300 -600 0 0 {name=p2 lab=D}

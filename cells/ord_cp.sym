@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 200 130 200 {}
-L 4 -130 -20 -130 200 {}
-L 4 130 -20 130 200 {}
+L 4 -130 240 130 240 {}
+L 4 -130 -20 -130 240 {}
+L 4 130 -20 130 240 {}
 L 4 -150 0 -130 0 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=UP dir=in}
 T {UP} -125 -4 0 0 0.2 0.2 {}
@@ -30,22 +30,34 @@ L 4 -150 80 -130 80 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=EN dir=in}
 T {EN} -125 76 0 0 0.2 0.2 {}
 L 4 -150 100 -130 100 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=VBN dir=in}
-T {VBN} -125 96 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=VN dir=in}
+T {VN} -125 96 0 0 0.2 0.2 {}
 L 4 -150 120 -130 120 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=VBNC dir=in}
-T {VBNC} -125 116 0 0 0.2 0.2 {}
+B 5 -152.5 117.5 -147.5 122.5 {name=VP dir=in}
+T {VP} -125 116 0 0 0.2 0.2 {}
 L 4 -150 140 -130 140 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=VBP dir=in}
-T {VBP} -125 136 0 0 0.2 0.2 {}
+B 5 -152.5 137.5 -147.5 142.5 {name=IP0 dir=in}
+T {IP0} -125 136 0 0 0.2 0.2 {}
 L 4 -150 160 -130 160 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=VBPC dir=in}
-T {VBPC} -125 156 0 0 0.2 0.2 {}
+B 5 -152.5 157.5 -147.5 162.5 {name=IP1 dir=in}
+T {IP1} -125 156 0 0 0.2 0.2 {}
+L 4 -150 180 -130 180 {}
+B 5 -152.5 177.5 -147.5 182.5 {name=IP2 dir=in}
+T {IP2} -125 176 0 0 0.2 0.2 {}
+L 4 -150 200 -130 200 {}
+B 5 -152.5 197.5 -147.5 202.5 {name=IP3 dir=in}
+T {IP3} -125 196 0 0 0.2 0.2 {}
 L 4 130 20 150 20 {}
-B 5 147.5 17.5 152.5 22.5 {name=VDD dir=inout}
-T {VDD} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=VBNC dir=out}
+T {VBNC} 125 16 0 1 0.2 0.2 {}
 L 4 130 40 150 40 {}
-B 5 147.5 37.5 152.5 42.5 {name=VSS dir=inout}
-T {VSS} 125 36 0 1 0.2 0.2 {}
-T {@symname} -60 90 0 0 0.3 0.3 {}
+B 5 147.5 37.5 152.5 42.5 {name=VBPC dir=out}
+T {VBPC} 125 36 0 1 0.2 0.2 {}
+L 4 130 60 150 60 {}
+B 5 147.5 57.5 152.5 62.5 {name=VDD dir=inout}
+T {VDD} 125 56 0 1 0.2 0.2 {}
+L 4 130 80 150 80 {}
+B 5 147.5 77.5 152.5 82.5 {name=VSS dir=inout}
+T {VSS} 125 76 0 1 0.2 0.2 {}
+T {@symname} -60 120 0 0 0.3 0.3 {}
 T {@name} 135 -35 0 0 0.2 0.2 {}

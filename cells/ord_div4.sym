@@ -14,6 +14,9 @@ T {CK} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=RST_B dir=in}
 T {RST_B} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
+T {EN} -75 34 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
 T {Q} 75 -6 0 1 0.2 0.2 {}

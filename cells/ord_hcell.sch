@@ -11,49 +11,54 @@ C {ipin.sym} -600 -920 0 0 {name=p3 lab=VN}
 C {ipin.sym} -600 -880 0 0 {name=p4 lab=VP}
 C {ipin.sym} -600 -840 0 0 {name=p5 lab=B0}
 C {ipin.sym} -600 -800 0 0 {name=p6 lab=B1}
-C {iopin.sym} -600 -760 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -600 -720 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -600 -760 0 0 {name=p7 lab=EN}
+C {ipin.sym} -600 -720 0 0 {name=p8 lab=ENB}
+C {iopin.sym} -600 -680 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -600 -640 0 0 {name=p10 lab=VSS}
 T {ord_hcell: half a stage, non-inverting, IN -> X -> OUT, closing the matched feedback path to ord_pfd's F input.
 It stands for half of the dither's step (T0 to T1, one ord_dcell fed by the input stage) at every band and VC, so
 that with the fine code at 16 the detector's F input lines up with R's mean. Block deck ord_hcell.sp (schematic):
-at tt 0.42 to 0.55 of the T0-T1 stage over the four bands at VC = 0.5 and 1.3 V, and the matched path's error at
-code 16 between -2 and +62 ps (at most 0.08 of a stage); line bench at tt: -40 to +12 ps. The fine code's trim
-takes what is left (16 codes either way are half a stage).
+at tt 0.41 to 0.59 of the T0-T1 stage over the four bands at VC = 0.5 and 1.3 V, and the matched path's error at
+code 16 between +7 and +109 ps (at most 0.13 of a stage, band 11 at VC = 0.5 V); line bench: -26 to +59 ps at tt,
+-26 to +28 ps at ss. The fine code's trim takes what is left (16 codes either way are half a stage).
 Topology: two inverters, each starved on one side only. Only the rising edge at OUT reaches the detector (ord_pfd
 acts on rising edges), and a rising OUT is a falling X (the NMOS path of the first inverter) then a rising OUT (the
 PMOS path of the second). So the first inverter is MN1 over the NMOS starving device MNS1, with an unstarved PMOS
 MPW1, and the second is MP2 under the PMOS starving device MPS2, with an unstarved NMOS MNW2. X and OUT carry
-switched loads of ord_dcell's kind (B0: one unit, B1: two units), so the band step tracks ord_dcell's.
+switched loads of ord_dcell's kind (B0: CB0, B1: CB1), so the band step tracks ord_dcell's.
 Why not ord_dcell with twice the current: the fixed part of a stage's delay (its own drains and the next gate)
 scales with the devices, so a plain copy at 2x current stays near 0.8 to 0.9 of a stage in band 00 (tried: ratio
 0.51 to 0.90 over the bands); dropping the starved device of the unused side cuts the fixed capacitance per unit
 of current to about half.
+Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low (a high X also turns MNW2
+on): the cell rests as ord_dcell does, with no static current.
 
-MNS1 W=1 L=0.3 mult=6, MPS2 W=2 L=0.3 mult=6: starving devices, six copies of ord_vcvt's diode units (ord_dcell
-has four), so their current is 1.5x a stage's and matches by construction; L twice the minimum as in ord_dcell.
-MN1 W=2.3 L=0.15, MP2 W=4.6 L=0.15: switching devices, 2.3x ord_dcell's. The two ratios were set in the real
-context (driven by an ord_dmux2 copy, loaded by ord_pfd's flop clock): the steep edge from the mux makes this cell
-faster than a stage fed by a starved stage, so 1.5x the starved current, not 2x, gives half the delay at the slow
-end, and 2.3x switching devices about half at the fast end (2.0x tried: band 00 at VC = 0.5 V fell to 0.44).
-MPW1 W=0.7, MNW2 W=0.5 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
-but F must be back low well within half a period: at W=0.42 the falling F took 1.3 ns at ss in band 11 and did not
-return low at 333 MHz (tried); at 0.7/0.5 it takes at most 0.48 ns at tt. Wider adds fixed load.
-MB0X/MB0XP, MB0Y/MB0YP (NMOS 0.7, PMOS 0.42), MB1X/MB1XP, MB1Y/MB1YP (1.4, 0.84), MIB0P/N, MIB1P/N (0.42): the
-transmission gates and control inverters of ord_dcell (L=0.15), for the reasons given there.
-CB0X, CB0Y, CB1X, CB1Y cap_mim_m3_1 W=L=1.55 (5.7 fF a unit; B1's with MF=2): 6% more than ord_dcell's units
-(W=L=1.5), because this cell's current per unit of load is higher; equal units left the loaded bands at 0.43 to
-0.46 of a stage at the fast end (tried), 1.65 put band 11 at VC = 0.5 V at 0.63 with the wider MPW1 and MNW2.
+MNS1 W=1 L=0.3 mult=12, MPS2 W=2 L=0.3 mult=12: starving devices, twelve copies of ord_vcvt's diode units (ord_dcell
+has eight), so their current is 1.5x a stage inverter's and matches by construction; L twice the minimum as in
+ord_dcell.
+MN1 W=3.7 L=0.15, MP2 W=7.4 L=0.15: switching devices, 1.85x ord_dcell's (4/2). The ratios come from the former
+sizing in the real context (1.5x the starved current and 2.3x the switches of a stage of four units, 2/1), scaled
+with ord_dcell's move to eight units and 4/2 switches; the steep edge from the mux makes this cell faster than a
+stage fed by a starved stage, so 1.5x the starved current, not 2x, gives about half the delay.
+MPW1 W=1.05, MNW2 W=0.75 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
+but F must be back low well within half a period (at W=0.42 the falling F once took 1.3 ns at ss in band 11 and did
+not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads.
+MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
+transmission gates and control inverters of ord_dcell's kind (L=0.15), the NMOS 1.4x ord_dcell's as before.
+MPK W=0.42, MNK W=0.42 (L=0.15): standby parking, minimum size.
+CB0X, CB0Y cap_mim_m3_1 W=L=2.7 (about 16.6 fF); CB1X, CB1Y W=5.2 L=4.0 (about 45 fF): 6 to 7% more than ord_dcell's
+CB0 and CB1, because this cell's current per unit of load is higher (the former units were 1.55 against 1.5 um).
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW1
 L=0.15
-W=0.7
+W=1.05
 nf=1
-ad=0.203
-as=0.203
-pd=1.98
-ps=1.98
-nrd=0.4143
-nrs=0.4143
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
+nrd=0.2762
+nrs=0.2762
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -65,14 +70,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1
 L=0.15
-W=2.3
+W=3.7
 nf=1
-ad=0.667
-as=0.667
-pd=5.18
-ps=5.18
-nrd=0.1261
-nrs=0.1261
+ad=1.073
+as=1.073
+pd=7.98
+ps=7.98
+nrd=0.0784
+nrs=0.0784
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -93,7 +98,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=6
+mult=12
 model=nfet_01v8
 spiceprefix=X
 }
@@ -112,7 +117,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=6
+mult=12
 model=pfet_01v8
 spiceprefix=X
 }
@@ -122,14 +127,14 @@ C {lab_pin.sym} 620 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2
 L=0.15
-W=4.6
+W=7.4
 nf=1
-ad=1.334
-as=1.334
-pd=9.78
-ps=9.78
-nrd=0.063
-nrs=0.063
+ad=2.146
+as=2.146
+pd=15.38
+ps=15.38
+nrd=0.0392
+nrs=0.0392
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -141,14 +146,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNW2
 L=0.15
-W=0.5
+W=0.75
 nf=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58
-nrd=0.58
-nrs=0.58
+ad=0.2175
+as=0.2175
+pd=2.08
+ps=2.08
+nrd=0.3867
+nrs=0.3867
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -236,14 +241,14 @@ C {lab_pin.sym} 220 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MB0X
 L=0.15
-W=0.5
+W=1.4
 nf=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58
-nrd=0.58
-nrs=0.58
+ad=0.406
+as=0.406
+pd=3.38
+ps=3.38
+nrd=0.2071
+nrs=0.2071
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -255,14 +260,14 @@ C {lab_pin.sym} 420 230 0 0 {name=l43 sig_type=std_logic lab=C0X}
 C {lab_pin.sym} 420 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MB0XP
 L=0.15
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905
-nrs=0.6905
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+nrd=0.3452
+nrs=0.3452
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -272,19 +277,19 @@ C {lab_pin.sym} 620 230 0 0 {name=l45 sig_type=std_logic lab=X}
 C {lab_pin.sym} 580 200 0 0 {name=l46 sig_type=std_logic lab=B0B}
 C {lab_pin.sym} 620 170 0 0 {name=l47 sig_type=std_logic lab=C0X}
 C {lab_pin.sym} 620 200 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB0X model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CB0X model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l49 sig_type=std_logic lab=C0X}
 C {lab_pin.sym} 800 230 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MB1X
 L=0.15
-W=1
+W=2.1
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
+nrd=0.1381
+nrs=0.1381
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -296,6 +301,47 @@ C {lab_pin.sym} 1020 230 0 0 {name=l53 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 1020 200 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MB1XP
 L=0.15
+W=1.25
+nf=1
+ad=0.3625
+as=0.3625
+pd=3.08
+ps=3.08
+nrd=0.232
+nrs=0.232
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 230 0 0 {name=l55 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l56 sig_type=std_logic lab=B1B}
+C {lab_pin.sym} 1220 170 0 0 {name=l57 sig_type=std_logic lab=C1X}
+C {lab_pin.sym} 1220 200 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CB1X model=cap_mim_m3_1 W=5.2 L=4.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l59 sig_type=std_logic lab=C1X}
+C {lab_pin.sym} 1400 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0Y
+L=0.15
+W=1.4
+nf=1
+ad=0.406
+as=0.406
+pd=3.38
+ps=3.38
+nrd=0.2071
+nrs=0.2071
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=l61 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 400 0 0 {name=l62 sig_type=std_logic lab=B0}
+C {lab_pin.sym} 20 430 0 0 {name=l63 sig_type=std_logic lab=C0Y}
+C {lab_pin.sym} 20 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MB0YP
+L=0.15
 W=0.84
 nf=1
 ad=0.2436
@@ -309,33 +355,55 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 230 0 0 {name=l55 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l56 sig_type=std_logic lab=B1B}
-C {lab_pin.sym} 1220 170 0 0 {name=l57 sig_type=std_logic lab=C1X}
-C {lab_pin.sym} 1220 200 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CB1X model=cap_mim_m3_1 W=1.55 L=1.55 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l59 sig_type=std_logic lab=C1X}
-C {lab_pin.sym} 1400 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0Y
+C {lab_pin.sym} 220 430 0 0 {name=l65 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 180 400 0 0 {name=l66 sig_type=std_logic lab=B0B}
+C {lab_pin.sym} 220 370 0 0 {name=l67 sig_type=std_logic lab=C0Y}
+C {lab_pin.sym} 220 400 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CB0Y model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=l69 sig_type=std_logic lab=C0Y}
+C {lab_pin.sym} 400 430 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MB1Y
 L=0.15
-W=0.5
+W=2.1
 nf=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58
-nrd=0.58
-nrs=0.58
+ad=0.609
+as=0.609
+pd=4.78
+ps=4.78
+nrd=0.1381
+nrs=0.1381
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 370 0 0 {name=l61 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -20 400 0 0 {name=l62 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 20 430 0 0 {name=l63 sig_type=std_logic lab=C0Y}
-C {lab_pin.sym} 20 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MB0YP
+C {lab_pin.sym} 620 370 0 0 {name=l71 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 580 400 0 0 {name=l72 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 620 430 0 0 {name=l73 sig_type=std_logic lab=C1Y}
+C {lab_pin.sym} 620 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MB1YP
+L=0.15
+W=1.25
+nf=1
+ad=0.3625
+as=0.3625
+pd=3.08
+ps=3.08
+nrd=0.232
+nrs=0.232
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 430 0 0 {name=l75 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 780 400 0 0 {name=l76 sig_type=std_logic lab=B1B}
+C {lab_pin.sym} 820 370 0 0 {name=l77 sig_type=std_logic lab=C1Y}
+C {lab_pin.sym} 820 400 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5.2 L=4.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=l79 sig_type=std_logic lab=C1Y}
+C {lab_pin.sym} 1000 430 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPK
 L=0.15
 W=0.42
 nf=1
@@ -350,51 +418,26 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 430 0 0 {name=l65 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 180 400 0 0 {name=l66 sig_type=std_logic lab=B0B}
-C {lab_pin.sym} 220 370 0 0 {name=l67 sig_type=std_logic lab=C0Y}
-C {lab_pin.sym} 220 400 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=CB0Y model=cap_mim_m3_1 W=1.55 L=1.55 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l69 sig_type=std_logic lab=C0Y}
-C {lab_pin.sym} 400 430 0 0 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MB1Y
+C {lab_pin.sym} 20 630 0 0 {name=l201 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 600 0 0 {name=l202 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 570 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNK
 L=0.15
-W=1
+W=0.42
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 370 0 0 {name=l71 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 580 400 0 0 {name=l72 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 620 430 0 0 {name=l73 sig_type=std_logic lab=C1Y}
-C {lab_pin.sym} 620 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MB1YP
-L=0.15
-W=0.84
-nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 430 0 0 {name=l75 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 400 0 0 {name=l76 sig_type=std_logic lab=B1B}
-C {lab_pin.sym} 820 370 0 0 {name=l77 sig_type=std_logic lab=C1Y}
-C {lab_pin.sym} 820 400 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=1.55 L=1.55 MF=2 spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l79 sig_type=std_logic lab=C1Y}
-C {lab_pin.sym} 1000 430 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 570 0 0 {name=l205 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 180 600 0 0 {name=l206 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 220 630 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 600 0 0 {name=l208 sig_type=std_logic lab=VSS}

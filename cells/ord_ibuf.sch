@@ -11,15 +11,16 @@ C {iopin.sym} -600 -920 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -880 0 0 {name=p4 lab=VSS}
 T {ord_ibuf: the line's input stage, a plain CMOS buffer of two inverters, IN -> X -> OUT.
 IN is the REF pin (or the FB pin in the matched path's copy); OUT is T0, which drives the first ord_dcell,
-ord_dmux2's T0 input and ord_dsm's clock buffer (about 12 fF of gates plus wire).
+ord_dmux2's T0 input and ord_dsm's clock input (about 15 fF of gates plus 1.7 fF of wire).
 Copies of this cell stand in the matched feedback path and before the bang-bang flop, so REF and FB see the
 same delay; a copy with its output left open also serves in ord_line as a dummy mux input (see MP1, MN1).
 
 MP1 W=1.3 L=0.15, MN1 W=0.65 L=0.15: first inverter, the same sizes as ord_dmux2's input inverters, so that a
 copy of ord_ibuf presents the load of one mux input where ord_line needs a dummy; P/N = 2 for equal rise and fall.
-MP2 W=2.6 L=0.15, MN2 W=1.3 L=0.15: output inverter, fan-out 2 from the first; it drives T0's 12 to 15 fF
-with 10-90% edges of 56 ps rising and 38 ps falling, 71 and 75 ps from REF (block deck ord_ibuf.sp, tt), steeper
-than any starved stage's, so T0's edge adds little to the first stage's delay.
+MP2 W=2.6 L=0.15, MN2 W=1.3 L=0.15: output inverter, fan-out 2 from the first; it drives T0's about 17 fF
+(the first stage's switching gates are 4/2 um) with 10-90% edges of 83 ps rising and 52 ps falling, 84 ps from REF
+either way (block deck ord_ibuf.sp, tt), steeper than any starved stage's, so T0's edge adds little to the first
+stage's delay (the first two-stage segment of the line runs 3 to 10% faster than the others, line bench, ss).
 All at minimum length: this stage is not starved and its delay is common to REF and FB paths.
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1

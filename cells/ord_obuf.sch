@@ -23,6 +23,8 @@ MP5 W = 12 (2 fingers), MN5 W = 4.5 (2 fingers): the driver. OUT's 10-90% edges 
   rising and 54 ps falling at tt (limit 80 ps); the PMOS is 2.7 times the NMOS so that the two edges stay close.
 Figures of blk_ord_obuf at tt: delay IN to OUT 220 ps rising, 222 ps falling (difference under 2 ps), supply
 current 67 uA at 400 MHz (switching only).
+Standby (EN low, IN held low or high for 300 ns each after a few edges, a trial, not a bench of the project): OUT
+stays within 8 uV of VSS and the cell draws 1.6 to 1.8 nA at tt, 27 nA at ss.
 } -1400 -2600 0 0 0.3 0.3 {}
 C {ipin.sym} -1300 -700 0 0 {name=p1 lab=IN}
 C {ipin.sym} -1300 -600 0 0 {name=p2 lab=EN}

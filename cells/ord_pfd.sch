@@ -30,7 +30,12 @@ MIAN W=0.84, MIAP W=1.68 L=0.15: DN's first inverter, twice the output inverter,
 DN_B gate.
 MTUN, MTUP, MTDN, MTDP W=0.42 L=0.15: the transmission gates, minimum size; UP against UP_B and DN against DN_B
 differ by at most 15 ps at 50% crossings (ord_pfd block deck, tt).
-Junction areas: one finger each, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -1400 -1200 0 0 0.25 0.25 {}
+Junction areas: one finger each, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+Standby: every node is static CMOS (kit flops, gates, inverters, always-on transmission gates), so with R and F
+stopped each node is driven and the cell draws leakage only: 0.56 to 0.75 nA at tt, 5.0 to 9.9 nA at ss, in a
+transient with R and F held in each of the four states for 300 ns after a few edges (a trial, not a bench of the
+project). A flop left set by the last edge before the stop keeps UP (or DN) high through standby; the pump is off
+then, but the first comparison after the restart starts from that state.} -1400 -1200 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=R}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=F}
 C {opin.sym} -200 80 0 0 {name=p3 lab=UP}

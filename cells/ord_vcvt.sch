@@ -11,134 +11,199 @@ C {opin.sym} -600 -920 0 0 {name=p3 lab=VN}
 C {opin.sym} -600 -880 0 0 {name=p4 lab=VP}
 C {iopin.sym} -600 -840 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -800 0 0 {name=p6 lab=VSS}
-T {ord_vcvt: control converter, a replica bias. VC drives only the gate of MNC, so the loop filter sees no load.
-MNC (through the enable switch MNE) and the floor device MNF sink a current I from the PMOS diode MPD, whose gate is
-VP; MPM mirrors I into the NMOS diode MND, whose gate is VN. The line's starving devices are copies of the diode
-units (same W and L; four per inverter in ord_dcell, six in ord_hcell), so the NMOS and PMOS starving currents of
-every stage match and follow VC: line-sized probes read 49 uA at VC = 0.5 V to 320 uA at 1.3 V (NMOS), the PMOS
-within 2% of it at 0.5 V and 8% at 1.3 V (block deck ord_vcvt.sp, tt; 10% at 1.3 V at ss, where the diodes'
-drain voltages differ most). Supply current 25 uA at VC = 0.5 V to 175 uA at 1.3 V (tt).
-Standby: EN low opens MNE and turns MNF off (no current path left: 11 pA from VDD at tt), MPU pulls VP to VDD and MNO
-pulls VN to VSS, which turns every starving device of the line off; MPI/MNI make ENB for MNO.
-Exit from standby: VN reaches 0.7 V 27 ns after EN rises (VC = 0.5 V, the slowest case, line gates loaded; 41 ns
-at ss).
+T {ord_vcvt: control converter, a degenerated VC device and mirrored diode units. VC drives only the gate of MNC, so
+the loop filter sees no load.
+Topology: MNC (nfet_01v8_lvt) with the res_high_po RS in its source (to VSS through the enable switch MNE) sinks
+I_c = (VC - VGS)/RS from the lvt PMOS diode MPA (node NA). RS sets the slope: VGS moves little over the range, so
+I_c rises about linearly with VC. MPA's low VSG (lvt, wide) leaves NA high, so MNC stays saturated over the whole
+control range (at VC = 1.3 V its VDS is 0.51 V against a VGS of 0.73 V, tt; 0.47 and 0.72 V at ss). Two lvt
+mirrors copy I_c: MPB (4x) into the NMOS diode unit MND, whose gate is VN; MPB2 (1x) into the wide NMOS diode MNX,
+and MNY (4x MNX) sinks the copy from the PMOS diode unit MPD, whose gate is VP. So both diode units carry
+I_unit = 4*I_c, and the line's starving devices, eight copies of each unit per inverter (ord_dcell; twelve in
+ord_hcell), carry 8*I_unit while saturated; ord_cp mirrors the same units.
+Why not MNC straight into the PMOS diode unit: the unit's VSG is 1.5 to 1.6 V at the top of the range, so its drain
+sits near 0.3 V, below MNC's source; MNC went into triode and the current flattened from VC = 1.1 V (tried: the
+slope fell more than fivefold). Why MNY and not a PMOS mirror into MND: a PMOS unit mirror at that VSG with VN = 1.2 V on its
+drain is in triode too (tried: the slope over 0.5 to 1.3 V varied 3.0x at tt, 3.8x at ss); MNY, wide at L = 0.5,
+stays saturated with VP down to 0.16 V.
+Keep-alive: MNF1 - MNF2 - MNF3 (W=0.42 L=8 each, the first two gated by NA, the last by EN) sink a small current
+from NA, so that VN and VP stay defined below the range; as I_c rises NA falls and the keep-alive fades. It gives
+about 60 uA of the line's 8-unit current at VC = 0.3 V (tt; 46 at ss, 91 at ff), against about 100 uA with all
+three gates on EN (tried) or from the former floor device (W=0.84 L=8, 12 uA a branch). It fades as NA falls: it
+is under a tenth of the current from VC = 0.8 V up.
+Figures (block deck ord_vcvt.sp, schematic; I = the 8-unit NMOS probe, uA, at VC = 0.5, 0.7, 0.9, 1.1, 1.3 V):
+tt 103, 257, 439, 625, 806; ss 106, 239, 389, 538, 677; ff 124, 300, 520, 746, 968. dI/dVC over the four 0.2 V
+steps: tt 767, 913, 928, 907 uA/V (largest over least 1.21); ss 660, 751, 748, 693 (1.14); ff 884, 1101, 1125,
+1114 (1.27). The PMOS probe matches within 5% at tt (7% at ss). Supply current 33 uA at VC = 0.5 V to 265 uA at
+1.3 V (tt; 317 uA at ff).
+Lag: with the whole line's gates on them (twelve ord_dcell and ord_hcell: about 0.6 pF on VN, 1 pF on VP) the time
+constants for a small VC step at 0.9 V are 2.9 ns (VN) and 6.1 ns (VP) at tt (3.7 and 7.3 ns at ss), a pole near
+26 MHz, above the loop's bandwidth (at most f_ref/80, 5 MHz at 400 MHz) but worth its degrees in the loop's model.
+Standby: EN low opens MNE and MNF3 (no current path left: 1.7 nA from VDD at tt, 59 nA at ss, 125 C), MPU1 pulls
+NA and MPU2 pulls VP to VDD, MNO1 pulls VN and MNO2 pulls NX to VSS, which turns every mirror and every starving
+device of the line off; MPI/MNI make ENB. Exit from standby: VN reaches 0.7 V 22 ns after EN rises (VC = 0.5 V,
+line gates loaded; 23 ns at ss).
 
-MNC W=2 L=0.5: the VC device; from under 1 uA at VC = 0.5 V to about 75 uA at 1.3 V per branch, above MNF's floor;
-L = 0.5 keeps its threshold less sensitive to the drawn length. W=1 gave 10% less speed at the fast end of band
-00 (line's context: 128 against 120 ps at tt, 174 against 161 ps at ss, tried), too little margin at ss for the
-drawn line; W=3 adds only 2% more.
-MNF W=0.84 L=8: floor current of about 12 uA a branch, with its gate on EN (so it is off in standby); it holds the
-slow end of each band at 2.2 to 2.8x its fast end, instead of a steep subthreshold tail below VC = 0.6 V, so the
-line is starved lightly (flicker) and the range is set by the bands. With L = 5 the slow end of band 00 came too
-close to the fast end of band 01 (overlap 5%, tried); L = 8 gives 40% or more in the block deck.
-MNE W=4 L=0.15: enable switch, about 0.3 kohm on: 25 mV at 75 uA, negligible against MNC.
-MPD, MPM W=2 L=0.3: PMOS diode and mirror, 1:1; the unit of the line's PMOS starving devices (same W and L,
-since the kit's models are binned by W: with W=1 diodes for W=8 line devices the match was off by 18%, tried).
-MND W=1 L=0.3: NMOS diode, the unit of the line's NMOS starving devices.
-The diodes' current sets the speed of VN and VP: with the whole line's gates on them (about 0.3 and 0.5 pF) their
-time constants are 3.2 ns (VN) and 2.2 ns (VP) for a small VC step at VC = 0.9 V (4.0 and 2.7 ns at ss, 2.6 and
-1.8 ns at ff), a pole near 50 MHz, well above the loop's bandwidth (at most f_ref/80, 5 MHz at 400 MHz) but worth its few
-degrees of phase in the loop's model; half the current (W=1 diodes) doubled them (tried).
-MPU W=0.42 L=0.15 (gate EN) and MNO W=0.42 L=0.15 (gate ENB): standby clamps, off in operation; minimum size,
-they only hold the starving gates at the rails.
+MNC nfet_01v8_lvt W=5 L=0.5: the VC device; lvt so that it conducts well at VC = 0.5 V (a standard nfet's
+threshold left the bottom of the range in subthreshold), wide so that its VGS moves little with the current.
+RS res_high_po W=0.35 L=20: the degeneration, about 20 kohm; it sets dI/dVC (about 900 uA/V of line current at
+tt). It follows the kit's resistor corner (res high at ss), which holds the slope within 1.5x over the corners (748 uA/V at ss, 1125 at ff,
+at VC = 0.9 to 1.1 V).
+MNE W=2 L=0.15: enable switch, on in operation (a few mV at the 25 uA of I_c).
+MPA pfet_01v8_lvt W=5 L=0.5: MNC's load, low VSG (0.9 V or less) so that NA stays high.
+MPB pfet_01v8_lvt W=5 L=0.5 mult=4, MPB2 the same mult=1: mirrors of MPA (4x to VN's diode, 1x to NX); their drains
+(VN at most 1.24 V) leave them saturated. MNC's branch carries a quarter of a unit's current, to save supply current.
+MND nfet_01v8 W=1 L=0.3: NMOS diode, the unit of the line's NMOS starving devices (same W and L).
+MPD pfet_01v8 W=2 L=0.3: PMOS diode, the unit of the line's PMOS starving devices (same W and L).
+MNX nfet_01v8 W=3 L=0.5 mult=2, MNY the same mult=8: a 1:4 NMOS mirror at low current density (VDS down to 0.16 V
+at VC = 1.3 V stays above its saturation voltage).
+MNF1, MNF2, MNF3 nfet_01v8 W=0.42 L=8: keep-alive, as above.
+MPU1, MPU2 W=0.42 L=0.15 (gate EN) and MNO1, MNO2 W=0.42 L=0.15 (gate ENB): standby clamps, off in operation.
 MPI W=0.84, MNI W=0.42 L=0.15: inverter EN -> ENB, minimum.
-Junction areas: one finger each, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNC
+Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA
 L=0.5
-W=2
+W=5
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNE
-L=0.15
-W=4
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=NA}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNC
+L=0.5
+W=5
 nf=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
-nrd=0.0725
-nrs=0.0725
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNF
-L=8
-W=0.84
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RS
+W=0.35
+L=20.0
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 400 30 0 0 {name=l10 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 380 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNE
+L=0.15
+W=2
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-nrd=0.3452
-nrs=0.3452
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPD
-L=0.3
-W=2
+C {lab_pin.sym} 620 -30 0 0 {name=l12 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 620 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNF1
+L=8
+W=0.42
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 30 0 0 {name=l13 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 620 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPM
-L=0.3
-W=2
+C {lab_pin.sym} 820 -30 0 0 {name=l16 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 820 30 0 0 {name=l18 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 820 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNF2
+L=8
+W=0.42
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MND
+C {lab_pin.sym} 1020 -30 0 0 {name=l20 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1020 30 0 0 {name=l22 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1020 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNF3
+L=8
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 0 {name=l24 sig_type=std_logic lab=F2}
+C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1220 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPB
+L=0.5
+W=5
+nf=1
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
+sa=0 sb=0 sd=0
+mult=4
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 230 0 0 {name=l28 sig_type=std_logic lab=VN}
+C {lab_pin.sym} -20 200 0 0 {name=l29 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 170 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 200 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MND
 L=0.3
 W=1
 nf=1
@@ -153,11 +218,87 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPU
+C {lab_pin.sym} 220 170 0 0 {name=l32 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 180 200 0 0 {name=l33 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 220 230 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MPB2
+L=0.5
+W=5
+nf=1
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058
+nrs=0.058
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 230 0 0 {name=l36 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 380 200 0 0 {name=l37 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 420 170 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 200 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNX
+L=0.5
+W=3
+nf=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0.0967
+nrs=0.0967
+sa=0 sb=0 sd=0
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 0 {name=l40 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 580 200 0 0 {name=l41 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 620 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNY
+L=0.5
+W=3
+nf=1
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
+nrd=0.0967
+nrs=0.0967
+sa=0 sb=0 sd=0
+mult=8
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 0 {name=l44 sig_type=std_logic lab=VP}
+C {lab_pin.sym} 780 200 0 0 {name=l45 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 820 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPD
+L=0.3
+W=2
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 230 0 0 {name=l48 sig_type=std_logic lab=VP}
+C {lab_pin.sym} 980 200 0 0 {name=l49 sig_type=std_logic lab=VP}
+C {lab_pin.sym} 1020 170 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 200 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPU1
 L=0.15
 W=0.42
 nf=1
@@ -172,11 +313,30 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=VP}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNO
+C {lab_pin.sym} 20 430 0 0 {name=l52 sig_type=std_logic lab=NA}
+C {lab_pin.sym} -20 400 0 0 {name=l53 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 370 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 400 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPU2
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 430 0 0 {name=l56 sig_type=std_logic lab=VP}
+C {lab_pin.sym} 180 400 0 0 {name=l57 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 220 370 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 400 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNO1
 L=0.15
 W=0.42
 nf=1
@@ -191,11 +351,30 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=VN}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPI
+C {lab_pin.sym} 420 370 0 0 {name=l60 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 380 400 0 0 {name=l61 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 420 430 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 400 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNO2
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905
+nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 370 0 0 {name=l64 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 580 400 0 0 {name=l65 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 620 430 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 400 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPI
 L=0.15
 W=0.84
 nf=1
@@ -210,11 +389,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 170 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNI
+C {lab_pin.sym} 820 430 0 0 {name=l68 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 780 400 0 0 {name=l69 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 820 370 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 400 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNI
 L=0.15
 W=0.42
 nf=1
@@ -229,7 +408,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 170 0 0 {name=l37 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 180 200 0 0 {name=l38 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 220 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 370 0 0 {name=l72 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 980 400 0 0 {name=l73 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1020 430 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 400 0 0 {name=l75 sig_type=std_logic lab=VSS}

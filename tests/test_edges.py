@@ -52,6 +52,18 @@ def test_phase_error_unequal_both_orders():
     assert np.allclose(got_rev, [5e-12, -50e-12, 30e-12, -20e-12, 10e-12])
 
 
+def test_phase_error_pairs_within_half_a_period_only():
+    # one FB edge missing (cycle 5): its REF edge has no partner; its neighbours a period away must not stand in
+    ref = 1e-9 + T * np.arange(10)
+    fb = np.delete(ref + 20e-12, 5)
+    got = edges.phase_errors(ref, fb, T)
+    assert np.isnan(got[5])
+    assert np.allclose(np.delete(got, 5), 20e-12)
+    # FB 0.6 of a period after each REF edge is 0.4 of a period before the next: the nearer edge is taken
+    got = edges.phase_errors(ref[1:], ref + 0.6 * T, T)
+    assert np.allclose(got, -0.4 * T)
+
+
 def test_running_mean_known():
     assert np.allclose(edges.running_mean([1, 2, 3, 4, 5], 2), [1.5, 2.5, 3.5, 4.5])
     with pytest.raises(edges.MeasureError):

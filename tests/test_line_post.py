@@ -9,14 +9,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import line_post  # noqa: E402
 
 
-def log_text(ranges, fmt="{:.6e}"):
-    """An ngspice-style log holding d<b>_fast_ps and d<b>_slow_ps for the given (fast, slow) pairs."""
+def log_text(ranges, fmt="{:.6e}", guard=True, segments=None, width=1.0):
+    """An ngspice-style log holding d<b>_fast_ps and d<b>_slow_ps for the given (fast, slow) pairs, and (unless
+    guard is False) the swallowed-pulse guard's figures: each edge's five two-stage segments (2*d each, or the
+    given segments) and its width ratio at T10."""
     lines = ["Circuit: line bench", "Measurements for Transient Analysis", ""]
     for b, (fast, slow) in enumerate(ranges):
         lines.append(f"ab_{b}_fast            =  1.100000e-08")
         lines.append(f"d{b}_fast_ps          =  " + fmt.format(fast))
         lines.append(f"d{b}_slow_ps          =  " + fmt.format(slow))
         lines.append(f"s{b}_fast_ps          =  1.000000e+02")
+        if guard:
+            for end, d in (("fast", fast), ("slow", slow)):
+                segs = segments if segments is not None else [2 * d] * 5
+                for k, s in enumerate(segs, start=1):
+                    lines.append(f"s{b}_{end}_{k}_ps        =  " + fmt.format(s))
+                lines.append(f"w{b}_{end}_ratio        =  " + fmt.format(width))
     return "\n".join(lines) + "\n"
 
 
@@ -138,3 +146,127 @@ def test_main_fails_without_log(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR")
     assert line_post.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ---- the guard against a swallowed pulse ----
+
+def test_guard_passes_a_clean_edge_with_a_short_first_segment():
+    # the first segment (driven by ord_ibuf's sharp edge) is a little faster: no error
+    fig = dict(line_post.figures(log_text(CASE_A, segments=[180, 200, 200, 205, 200], width=0.93)))
+    assert fig["stage_min_ps"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("where", [0, 2, 4])
+def test_guard_fails_on_a_pulse_lost_in_any_segment(where):
+    # a pulse lost in one segment adds a whole 5 ns period to that segment alone, wherever it is
+    segs = [400.0] * 5
+    segs[where] += 5000.0
+    with pytest.raises(line_post.LineFigureError, match=f"segment {where + 1}"):
+        line_post.figures(log_text(CASE_A, segments=segs))
+
+
+def test_guard_fails_on_crossings_out_of_order():
+    with pytest.raises(line_post.LineFigureError, match="not positive"):
+        line_post.figures(log_text(CASE_A, segments=[400, 400, -50, 400, 400]))
+
+
+@pytest.mark.parametrize("width", [0.3, 1.9])
+def test_guard_fails_on_a_narrowed_or_stretched_pulse(width):
+    with pytest.raises(line_post.LineFigureError, match="width"):
+        line_post.figures(log_text(CASE_A, width=width))
+
+
+def test_guard_figures_missing_is_an_error():
+    with pytest.raises(line_post.LineFigureError, match="s0_fast_1_ps"):
+        line_post.figures(log_text(CASE_A, guard=False))
+    text = log_text(CASE_A).replace("w2_slow_ratio", "x2_slow_ratio")
+    with pytest.raises(line_post.LineFigureError, match="w2_slow_ratio"):
+        line_post.figures(text)
+
+
+def test_main_fails_on_a_swallowed_pulse(tmp_path, capsys):
+    segs = [400.0, 400.0, 400.0, 5400.0, 400.0]
+    (tmp_path / "run.log").write_text(log_text(CASE_A, segments=segs))
+    assert line_post.main([str(tmp_path / "run.log")]) == 1
+    assert "segment 4" in capsys.readouterr().err
+
+
+# ---- the tuning bench ----
+
+VCS = (5, 7, 9, 11, 13)
+CUR = {5: 50.0, 7: 125.0, 9: 200.0, 11: 275.0, 13: 350.0}  # uA: a straight line, 375 uA/V
+T0 = (40.0, 60.0, 90.0, 100.0)  # ps
+Q = (10000.0, 20000.0, 45000.0, 60000.0)  # ps*uA: 10, 20, 45 and 60 fC
+
+
+def tuning_text(cur=CUR, t0=T0, q=Q, drop=None):
+    lines = ["tuning curves", ""]
+    for v in VCS:
+        if drop != f"i_{v:02d}_ua":
+            lines.append(f"i_{v:02d}_ua = {cur[v]:.6e}")
+        for b in range(4):
+            name = f"d{b}_{v:02d}_ps"
+            if name != drop:
+                lines.append(f"{name} = {t0[b] + q[b] / cur[v]:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_tuning_fit_recovers_t0_and_q():
+    fig = dict(line_post.tuning_figures(tuning_text()))
+    for b in range(4):
+        assert fig[f"t0_{b}_ps"] == pytest.approx(T0[b], abs=1e-3)
+        assert fig[f"q_{b}_fc"] == pytest.approx(Q[b] / 1000.0, rel=1e-5)
+
+
+def test_tuning_current_slope_straight_and_bent():
+    fig = dict(line_post.tuning_figures(tuning_text()))
+    assert fig["islope_ratio"] == pytest.approx(1.0)
+    assert fig["di_05_07_ua_per_v"] == pytest.approx(375.0)
+    # bent at the top: slopes 375, 375, 375, 125 uA/V -> ratio 3, wherever the least slope sits
+    bent = {**CUR, 13: 300.0}
+    assert dict(line_post.tuning_figures(tuning_text(cur=bent)))["islope_ratio"] == pytest.approx(3.0)
+    low = {5: 100.0, 7: 125.0, 9: 200.0, 11: 275.0, 13: 350.0}  # least slope at the bottom
+    assert dict(line_post.tuning_figures(tuning_text(cur=low)))["islope_ratio"] == pytest.approx(3.0)
+
+
+def test_tuning_current_that_falls_is_an_error():
+    falling = {**CUR, 11: 190.0}
+    with pytest.raises(line_post.LineFigureError, match="does not rise"):
+        line_post.tuning_figures(tuning_text(cur=falling))
+
+
+def test_grid_known_answer_and_largest_gap_in_either_place():
+    # td(band, 0.9 V) of 100, 200, 300, 400 ps: points N*td in ns, N = 6..10:
+    # 0.6 0.7 0.8 0.9 1.0 | 1.2 1.4 1.6 1.8 1.8(3x0.6) ... the largest gap is 1.0 -> 1.2, 20 %
+    tds = {(b, 9): 100.0 * (b + 1) for b in range(4)}
+    grid = line_post.coarse_grid(tds)
+    assert len(grid) == 20
+    assert grid[0][0] == pytest.approx(0.6) and grid[-1][0] == pytest.approx(4.0)
+    assert line_post.grid_gap_pct(grid) == pytest.approx(20.0)
+    # the same gap at the top instead: the worst is picked wherever it is
+    pts = [(1.0, 0, 6), (1.1, 0, 7), (1.2, 0, 8), (1.5, 0, 9)]
+    assert line_post.grid_gap_pct(pts) == pytest.approx(25.0)
+    pts = [(1.0, 0, 6), (1.25, 0, 7), (1.3, 0, 8), (1.35, 0, 9)]
+    assert line_post.grid_gap_pct(pts) == pytest.approx(25.0)
+
+
+def test_tuning_grid_from_a_log():
+    fig = dict(line_post.tuning_figures(tuning_text()))
+    td09 = [T0[b] + Q[b] / CUR[9] for b in range(4)]  # 90, 160, 315, 400 ps
+    assert fig["grid_min_ns"] == pytest.approx(6 * td09[0] / 1000.0)
+    assert fig["grid_max_ns"] == pytest.approx(10 * td09[3] / 1000.0)
+
+
+@pytest.mark.parametrize("drop", ["i_09_ua", "d3_13_ps", "d0_05_ps"])
+def test_tuning_missing_point_is_an_error(drop):
+    with pytest.raises(line_post.LineFigureError, match=drop):
+        line_post.tuning_figures(tuning_text(drop=drop))
+
+
+def test_tuning_main(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(tuning_text())
+    assert line_post.main(["--tuning", str(tmp_path / "run.log")]) == 0
+    out = capsys.readouterr().out
+    assert "t0_0_ps = 40" in out and "grid_gap_pct" in out
+    (tmp_path / "bad.log").write_text("ngspice: fatal error\n")
+    assert line_post.main(["--tuning", str(tmp_path / "bad.log")]) == 1

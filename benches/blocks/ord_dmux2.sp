@@ -1,12 +1,13 @@
 ord_dmux2 block deck: T0/T1 at 400 MHz from the real line's cells, D toggling at fixed irregular times;
 * R's delay from each tap, the switching instant against the both-low window, and a glitch count.
 * Taps: REF (60 ps edges) -> sky130_fd_sc_hd__clkinv_2 -> ord_ibuf -> T0 -> ord_dcell -> T1 -> ord_dcell (load),
-* VN, VP from ord_vcvt at VC = 0.9 V (through 2 kohm), band B1 B0 = 01: a stage of about 320 ps, the slow end
-* of the lock range at 400 MHz. T0 also drives a sky130_fd_sc_hd__clkbuf_1 (ord_dsm's clock input), as in
-* ord_line; each tap has 1 fF of wire.
+* VN, VP from ord_vcvt at VC = 0.9 V (through 2 kohm), band B1 B0 = 01: a stage of about 230 ps at tt (285 at
+* ss, 180 at ff), inside the lock range at 400 MHz. T0 also drives a sky130_fd_sc_hd__clkbuf_1 (ord_dsm's
+* clock input), as in ord_line; each tap has 1.7 fF of wire (20 um of met1 at 0.085 fF/um).
 * D: a fixed PWL (80 ps edges) through sky130_fd_sc_hd__clkbuf_1, as the modulator's flop would drive it; its
 * toggles sweep the retiming flop's aperture in steps down to 2 ps, and land at other phases too.
-* R (OUT) is loaded by a sky130_fd_sc_hd__dfrtp_1 CLK pin (ord_pfd's R input is such a pin) and 2 fF of wire.
+* R (OUT) is loaded by a sky130_fd_sc_hd__dfrtp_1 CLK pin (ord_pfd's R input is such a pin) and 3.4 fF of wire
+* (40 um of met1 at 0.085 fF/um).
 * Printed: dly_t0_ps, dly_t1_ps (tap to R, 50% rising), dly_diff_ps, dly_t1_swapped_ps and asym_ps (the cell's
 * own path difference), stage_ps, the 10-90% edges of the taps and of R, glitches (bad cycles, must be 0),
 * cycles_t1 and switches (how often D took effect), win_lo_min_ps and win_hi_min_ps (the switching instants'
@@ -19,11 +20,11 @@ xib ref t0 vdd vss ord_ibuf
 vc vcs 0 0.9
 rc vcs vc 2k
 xvc vc vdd vn vp vdd vss ord_vcvt
-xd1 t0 t1 vn vp vdd vss vdd vss ord_dcell
-xd2 t1 t2 vn vp vdd vss vdd vss ord_dcell
+xd1 t0 t1 vn vp vdd vss vdd vss vdd vss ord_dcell
+xd2 t1 t2 vn vp vdd vss vdd vss vdd vss ord_dcell
 xck t0 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
-cw_t0 t0 0 1f
-cw_t1 t1 0 1f
+cw_t0 t0 0 1.7f
+cw_t1 t1 0 1.7f
 vd dsrc 0 pwl(0 0 5.708n 0 5.788n {vdd} 12.008n {vdd} 12.088n 0 14.438n 0 14.518n {vdd} 16.878n {vdd} 16.958n 0 19.418n 0 19.498n {vdd} 21.898n {vdd} 21.978n 0 24.413n 0 24.493n {vdd} 26.903n {vdd} 26.983n 0 29.428n 0 29.508n {vdd} 31.888n {vdd} 31.968n 0 35.258n 0 35.338n {vdd} 37.858n {vdd} 37.938n 0 38.808n 0 38.888n {vdd} 41.908n {vdd} 41.988n 0 44.410n 0 44.490n {vdd} 46.906n {vdd} 46.986n 0 49.416n 0 49.496n {vdd} 51.900n {vdd} 51.980n 0 55.908n 0 55.988n {vdd} 59.423n {vdd} 59.503n 0 61.893n 0 61.973n {vdd} 65.308n {vdd} 65.388n 0 69.908n 0 69.988n {vdd})
 xdb dsrc vss vss vdd vdd d sky130_fd_sc_hd__clkbuf_1
 xdut t0 t1 d r vdd vss ord_dmux2
@@ -31,9 +32,9 @@ xdut t0 t1 d r vdd vss ord_dmux2
 * the first copy's T1 delay is the cell's own asymmetry (the two taps' different edges cancel out).
 xsym t1 t0 vss r2 vdd vss ord_dmux2
 xld2 r2 vdd vdd vss vss vdd vdd qld2 sky130_fd_sc_hd__dfrtp_1
-cw_r2 r2 0 2f
+cw_r2 r2 0 3.4f
 xld r vdd vdd vss vss vdd vdd qld sky130_fd_sc_hd__dfrtp_1
-cw_r r 0 2f
+cw_r r 0 3.4f
 * Both copies start with their flop's output low (T0 selected), so that cycle 2 is a T0 cycle.
 .ic v(xdut.q)=0 v(xsym.q)=0
 .tran 10p 78.75n

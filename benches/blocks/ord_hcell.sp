@@ -6,7 +6,7 @@ ord_hcell block deck: the half stage against the line's first stage, each band, 
 *   FB -> ord_ibuf copy -> FI, loaded as T0 is: a dummy ord_dcell and an ord_dmux2 copy (D low, T1 tied to FI)
 *   -> FM -> ord_hcell -> F -> the clock of a sky130_fd_sc_hd__dfrtp_1 (ord_pfd's F input).
 * The stage that the half stage must halve is the dither's step, T0 to T1 (D1, driven by the input stage and
-* loaded as every tap in the line); T1 also carries 1 fF of wire as in ord_line. VN, VP from a real ord_vcvt,
+* loaded as every tap in the line); T1 also carries 1.7 fF of wire as in ord_line. VN, VP from a real ord_vcvt,
 * VC through 2 kohm. REF runs at 333 MHz; the second edge is timed (the first sets ord_dmux2's flop to D = 0).
 * Rising edges at VDD/2. Printed, for band b and vc = 05, 13:
 *   s<b>_<vc>_ps   the stage T0 -> T1;
@@ -24,15 +24,15 @@ vc0_05 vcs0_05 0 0.5
 rc0_05 vcs0_05 vc0_05 2k
 xv0_05 vc0_05 vdd vn0_05 vp0_05 vdd 0 ord_vcvt
 xi0_05 ref t0_0_05 vdd 0 ord_ibuf
-xs1_0_05 t0_0_05 t1_0_05 vn0_05 vp0_05 0 0 vdd 0 ord_dcell
-xs2_0_05 t1_0_05 t2_0_05 vn0_05 vp0_05 0 0 vdd 0 ord_dcell
-cw_t1_0_05 t1_0_05 0 1f
+xs1_0_05 t0_0_05 t1_0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
+xs2_0_05 t1_0_05 t2_0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
+cw_t1_0_05 t1_0_05 0 1.7f
 xm0_05 t0_0_05 t1_0_05 0 r0_05 vdd 0 ord_dmux2
 xlr0_05 r0_05 vdd vdd 0 0 vdd vdd qr0_05 sky130_fd_sc_hd__dfrtp_1
 xif0_05 fb fi0_05 vdd 0 ord_ibuf
-xdf0_05 fi0_05 lf0_05 vn0_05 vp0_05 0 0 vdd 0 ord_dcell
+xdf0_05 fi0_05 lf0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
 xmf0_05 fi0_05 fi0_05 0 fm0_05 vdd 0 ord_dmux2
-xh0_05 fm0_05 f0_05 vn0_05 vp0_05 0 0 vdd 0 ord_hcell
+xh0_05 fm0_05 f0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_hcell
 xlf0_05 f0_05 vdd vdd 0 0 vdd vdd qf0_05 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta0_05 when v(t0_0_05)={vdd/2} rise=2
 .meas tran tb0_05 when v(t1_0_05)={vdd/2} rise=2
@@ -51,15 +51,15 @@ vc0_13 vcs0_13 0 1.3
 rc0_13 vcs0_13 vc0_13 2k
 xv0_13 vc0_13 vdd vn0_13 vp0_13 vdd 0 ord_vcvt
 xi0_13 ref t0_0_13 vdd 0 ord_ibuf
-xs1_0_13 t0_0_13 t1_0_13 vn0_13 vp0_13 0 0 vdd 0 ord_dcell
-xs2_0_13 t1_0_13 t2_0_13 vn0_13 vp0_13 0 0 vdd 0 ord_dcell
-cw_t1_0_13 t1_0_13 0 1f
+xs1_0_13 t0_0_13 t1_0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
+xs2_0_13 t1_0_13 t2_0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
+cw_t1_0_13 t1_0_13 0 1.7f
 xm0_13 t0_0_13 t1_0_13 0 r0_13 vdd 0 ord_dmux2
 xlr0_13 r0_13 vdd vdd 0 0 vdd vdd qr0_13 sky130_fd_sc_hd__dfrtp_1
 xif0_13 fb fi0_13 vdd 0 ord_ibuf
-xdf0_13 fi0_13 lf0_13 vn0_13 vp0_13 0 0 vdd 0 ord_dcell
+xdf0_13 fi0_13 lf0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
 xmf0_13 fi0_13 fi0_13 0 fm0_13 vdd 0 ord_dmux2
-xh0_13 fm0_13 f0_13 vn0_13 vp0_13 0 0 vdd 0 ord_hcell
+xh0_13 fm0_13 f0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_hcell
 xlf0_13 f0_13 vdd vdd 0 0 vdd vdd qf0_13 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta0_13 when v(t0_0_13)={vdd/2} rise=2
 .meas tran tb0_13 when v(t1_0_13)={vdd/2} rise=2
@@ -78,15 +78,15 @@ vc1_05 vcs1_05 0 0.5
 rc1_05 vcs1_05 vc1_05 2k
 xv1_05 vc1_05 vdd vn1_05 vp1_05 vdd 0 ord_vcvt
 xi1_05 ref t0_1_05 vdd 0 ord_ibuf
-xs1_1_05 t0_1_05 t1_1_05 vn1_05 vp1_05 vdd 0 vdd 0 ord_dcell
-xs2_1_05 t1_1_05 t2_1_05 vn1_05 vp1_05 vdd 0 vdd 0 ord_dcell
-cw_t1_1_05 t1_1_05 0 1f
+xs1_1_05 t0_1_05 t1_1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
+xs2_1_05 t1_1_05 t2_1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
+cw_t1_1_05 t1_1_05 0 1.7f
 xm1_05 t0_1_05 t1_1_05 0 r1_05 vdd 0 ord_dmux2
 xlr1_05 r1_05 vdd vdd 0 0 vdd vdd qr1_05 sky130_fd_sc_hd__dfrtp_1
 xif1_05 fb fi1_05 vdd 0 ord_ibuf
-xdf1_05 fi1_05 lf1_05 vn1_05 vp1_05 vdd 0 vdd 0 ord_dcell
+xdf1_05 fi1_05 lf1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
 xmf1_05 fi1_05 fi1_05 0 fm1_05 vdd 0 ord_dmux2
-xh1_05 fm1_05 f1_05 vn1_05 vp1_05 vdd 0 vdd 0 ord_hcell
+xh1_05 fm1_05 f1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_hcell
 xlf1_05 f1_05 vdd vdd 0 0 vdd vdd qf1_05 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta1_05 when v(t0_1_05)={vdd/2} rise=2
 .meas tran tb1_05 when v(t1_1_05)={vdd/2} rise=2
@@ -105,15 +105,15 @@ vc1_13 vcs1_13 0 1.3
 rc1_13 vcs1_13 vc1_13 2k
 xv1_13 vc1_13 vdd vn1_13 vp1_13 vdd 0 ord_vcvt
 xi1_13 ref t0_1_13 vdd 0 ord_ibuf
-xs1_1_13 t0_1_13 t1_1_13 vn1_13 vp1_13 vdd 0 vdd 0 ord_dcell
-xs2_1_13 t1_1_13 t2_1_13 vn1_13 vp1_13 vdd 0 vdd 0 ord_dcell
-cw_t1_1_13 t1_1_13 0 1f
+xs1_1_13 t0_1_13 t1_1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
+xs2_1_13 t1_1_13 t2_1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
+cw_t1_1_13 t1_1_13 0 1.7f
 xm1_13 t0_1_13 t1_1_13 0 r1_13 vdd 0 ord_dmux2
 xlr1_13 r1_13 vdd vdd 0 0 vdd vdd qr1_13 sky130_fd_sc_hd__dfrtp_1
 xif1_13 fb fi1_13 vdd 0 ord_ibuf
-xdf1_13 fi1_13 lf1_13 vn1_13 vp1_13 vdd 0 vdd 0 ord_dcell
+xdf1_13 fi1_13 lf1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
 xmf1_13 fi1_13 fi1_13 0 fm1_13 vdd 0 ord_dmux2
-xh1_13 fm1_13 f1_13 vn1_13 vp1_13 vdd 0 vdd 0 ord_hcell
+xh1_13 fm1_13 f1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_hcell
 xlf1_13 f1_13 vdd vdd 0 0 vdd vdd qf1_13 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta1_13 when v(t0_1_13)={vdd/2} rise=2
 .meas tran tb1_13 when v(t1_1_13)={vdd/2} rise=2
@@ -132,15 +132,15 @@ vc2_05 vcs2_05 0 0.5
 rc2_05 vcs2_05 vc2_05 2k
 xv2_05 vc2_05 vdd vn2_05 vp2_05 vdd 0 ord_vcvt
 xi2_05 ref t0_2_05 vdd 0 ord_ibuf
-xs1_2_05 t0_2_05 t1_2_05 vn2_05 vp2_05 0 vdd vdd 0 ord_dcell
-xs2_2_05 t1_2_05 t2_2_05 vn2_05 vp2_05 0 vdd vdd 0 ord_dcell
-cw_t1_2_05 t1_2_05 0 1f
+xs1_2_05 t0_2_05 t1_2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
+xs2_2_05 t1_2_05 t2_2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
+cw_t1_2_05 t1_2_05 0 1.7f
 xm2_05 t0_2_05 t1_2_05 0 r2_05 vdd 0 ord_dmux2
 xlr2_05 r2_05 vdd vdd 0 0 vdd vdd qr2_05 sky130_fd_sc_hd__dfrtp_1
 xif2_05 fb fi2_05 vdd 0 ord_ibuf
-xdf2_05 fi2_05 lf2_05 vn2_05 vp2_05 0 vdd vdd 0 ord_dcell
+xdf2_05 fi2_05 lf2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
 xmf2_05 fi2_05 fi2_05 0 fm2_05 vdd 0 ord_dmux2
-xh2_05 fm2_05 f2_05 vn2_05 vp2_05 0 vdd vdd 0 ord_hcell
+xh2_05 fm2_05 f2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_hcell
 xlf2_05 f2_05 vdd vdd 0 0 vdd vdd qf2_05 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta2_05 when v(t0_2_05)={vdd/2} rise=2
 .meas tran tb2_05 when v(t1_2_05)={vdd/2} rise=2
@@ -159,15 +159,15 @@ vc2_13 vcs2_13 0 1.3
 rc2_13 vcs2_13 vc2_13 2k
 xv2_13 vc2_13 vdd vn2_13 vp2_13 vdd 0 ord_vcvt
 xi2_13 ref t0_2_13 vdd 0 ord_ibuf
-xs1_2_13 t0_2_13 t1_2_13 vn2_13 vp2_13 0 vdd vdd 0 ord_dcell
-xs2_2_13 t1_2_13 t2_2_13 vn2_13 vp2_13 0 vdd vdd 0 ord_dcell
-cw_t1_2_13 t1_2_13 0 1f
+xs1_2_13 t0_2_13 t1_2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
+xs2_2_13 t1_2_13 t2_2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
+cw_t1_2_13 t1_2_13 0 1.7f
 xm2_13 t0_2_13 t1_2_13 0 r2_13 vdd 0 ord_dmux2
 xlr2_13 r2_13 vdd vdd 0 0 vdd vdd qr2_13 sky130_fd_sc_hd__dfrtp_1
 xif2_13 fb fi2_13 vdd 0 ord_ibuf
-xdf2_13 fi2_13 lf2_13 vn2_13 vp2_13 0 vdd vdd 0 ord_dcell
+xdf2_13 fi2_13 lf2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
 xmf2_13 fi2_13 fi2_13 0 fm2_13 vdd 0 ord_dmux2
-xh2_13 fm2_13 f2_13 vn2_13 vp2_13 0 vdd vdd 0 ord_hcell
+xh2_13 fm2_13 f2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_hcell
 xlf2_13 f2_13 vdd vdd 0 0 vdd vdd qf2_13 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta2_13 when v(t0_2_13)={vdd/2} rise=2
 .meas tran tb2_13 when v(t1_2_13)={vdd/2} rise=2
@@ -186,15 +186,15 @@ vc3_05 vcs3_05 0 0.5
 rc3_05 vcs3_05 vc3_05 2k
 xv3_05 vc3_05 vdd vn3_05 vp3_05 vdd 0 ord_vcvt
 xi3_05 ref t0_3_05 vdd 0 ord_ibuf
-xs1_3_05 t0_3_05 t1_3_05 vn3_05 vp3_05 vdd vdd vdd 0 ord_dcell
-xs2_3_05 t1_3_05 t2_3_05 vn3_05 vp3_05 vdd vdd vdd 0 ord_dcell
-cw_t1_3_05 t1_3_05 0 1f
+xs1_3_05 t0_3_05 t1_3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
+xs2_3_05 t1_3_05 t2_3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
+cw_t1_3_05 t1_3_05 0 1.7f
 xm3_05 t0_3_05 t1_3_05 0 r3_05 vdd 0 ord_dmux2
 xlr3_05 r3_05 vdd vdd 0 0 vdd vdd qr3_05 sky130_fd_sc_hd__dfrtp_1
 xif3_05 fb fi3_05 vdd 0 ord_ibuf
-xdf3_05 fi3_05 lf3_05 vn3_05 vp3_05 vdd vdd vdd 0 ord_dcell
+xdf3_05 fi3_05 lf3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
 xmf3_05 fi3_05 fi3_05 0 fm3_05 vdd 0 ord_dmux2
-xh3_05 fm3_05 f3_05 vn3_05 vp3_05 vdd vdd vdd 0 ord_hcell
+xh3_05 fm3_05 f3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_hcell
 xlf3_05 f3_05 vdd vdd 0 0 vdd vdd qf3_05 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta3_05 when v(t0_3_05)={vdd/2} rise=2
 .meas tran tb3_05 when v(t1_3_05)={vdd/2} rise=2
@@ -213,15 +213,15 @@ vc3_13 vcs3_13 0 1.3
 rc3_13 vcs3_13 vc3_13 2k
 xv3_13 vc3_13 vdd vn3_13 vp3_13 vdd 0 ord_vcvt
 xi3_13 ref t0_3_13 vdd 0 ord_ibuf
-xs1_3_13 t0_3_13 t1_3_13 vn3_13 vp3_13 vdd vdd vdd 0 ord_dcell
-xs2_3_13 t1_3_13 t2_3_13 vn3_13 vp3_13 vdd vdd vdd 0 ord_dcell
-cw_t1_3_13 t1_3_13 0 1f
+xs1_3_13 t0_3_13 t1_3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
+xs2_3_13 t1_3_13 t2_3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
+cw_t1_3_13 t1_3_13 0 1.7f
 xm3_13 t0_3_13 t1_3_13 0 r3_13 vdd 0 ord_dmux2
 xlr3_13 r3_13 vdd vdd 0 0 vdd vdd qr3_13 sky130_fd_sc_hd__dfrtp_1
 xif3_13 fb fi3_13 vdd 0 ord_ibuf
-xdf3_13 fi3_13 lf3_13 vn3_13 vp3_13 vdd vdd vdd 0 ord_dcell
+xdf3_13 fi3_13 lf3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
 xmf3_13 fi3_13 fi3_13 0 fm3_13 vdd 0 ord_dmux2
-xh3_13 fm3_13 f3_13 vn3_13 vp3_13 vdd vdd vdd 0 ord_hcell
+xh3_13 fm3_13 f3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_hcell
 xlf3_13 f3_13 vdd vdd 0 0 vdd vdd qf3_13 sky130_fd_sc_hd__dfrtp_1
 .meas tran ta3_13 when v(t0_3_13)={vdd/2} rise=2
 .meas tran tb3_13 when v(t1_3_13)={vdd/2} rise=2

@@ -1,17 +1,19 @@
 ord_ibuf block deck: the line's input stage from the REF pin to T0, with T0's real loads
 * REF comes as a 60 ps edge through a kit clock buffer (the pin's driver in the benches). T0 is loaded as in
 * ord_line: the first ord_dcell (band 00, VC = 0.9 V through a real ord_vcvt), ord_dmux2's T0 input, and ord_dsm's
-* clock input, which is a sky130_fd_sc_hd__clkbuf_1 (the first cell ord_dsm's CK meets).
+* clock input (the same devices as the input of a sky130_fd_sc_hd__clkbuf_1, which stands for it here), and 1.7 fF
+* of wire (20 um of met1 at 0.085 fF/um).
 vdd vdd 0 {vdd}
 vin a 0 pulse(0 {vdd} 200p 60p 60p 1.2n 2.5n)
 xdrv a 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xdut ref t0 vdd 0 ord_ibuf
 vc vc 0 0.9
 xv vc vdd vn vp vdd 0 ord_vcvt
-xs1 t0 t1 vn vp 0 0 vdd 0 ord_dcell
-xs2 t1 t2 vn vp 0 0 vdd 0 ord_dcell
+xs1 t0 t1 vn vp 0 0 vdd 0 vdd 0 ord_dcell
+xs2 t1 t2 vn vp 0 0 vdd 0 vdd 0 ord_dcell
 xm t0 t1 0 r vdd 0 ord_dmux2
 xck t0 0 0 vdd vdd cki sky130_fd_sc_hd__clkbuf_1
+cw_t0 t0 0 1.7f
 .options klu
 .tran 2p 3.2n
 .meas tran tr trig v(ref) val={vdd/2} rise=1 targ v(t0) val={vdd/2} rise=1

@@ -1,105 +1,167 @@
-ord_lpf block deck: impedance against R, C1, C2, and HOLD pulling VC to mid-range
-* Intended sizes (cells/ord_lpf.sch): R = 1 kohm, C1 = 0.1 pF, C2 = 1.1 pF.
+ord_lpf block deck: C1, C2, R and the ripple pole; HOLD's settling and current; leakage and VC's decay in standby
+* Loads as in ord_core: VCP carries ord_cp's OUT (idle: UP and DN off, code 15) and 3.2 fF of wire, VC carries
+* ord_vcvt's VC input and 3.2 fF of wire; the pump's VN and VP come from that converter. HOLD and EN come from kit
+* clkinv_1 inverters, as from the logic.
+* AC: a unit AC current into VCP, HOLD low, EN high. Case a is the cell alone, case l the loaded node. From the
+* admittance Y = I/V(VCP): c_tot_ff = Im(Y)/w at 100 kHz. pole_mhz is where |V(VC)/V(VCP)| falls to 0.707,
+* 1/(2 pi R C2); r_kohm comes from a DC case (case r: VCP at 0.95 V, VC at 0.85 V, each from a source, HOLD low:
+* R = 0.1 V over the current); c2_ff = 1/(2 pi R pole) and c1_ff = c_tot - c2. pole_i_mhz is where the phase of
+* V(VC)/I reaches -135 degrees: the pole from the pump's current to VC, 1/(2 pi R C1 C2/(C1 + C2)).
+* HOLD: VCP and VC start at 0.5 V (case lo) and 1.3 V (case hi), HOLD rises at 20 ns; t_hold5_lo_ns and
+* t_hold1_lo_ns are the times from HOLD's edge until VC stays within 5 mV and 1 mV of its value at 1.5 us (likewise
+* _hi); hold_err_mv = VC at 1.5 us (case hi) minus VDD/2; idd_hold_ua the filter's supply current while HOLD is high. Case j adds
+* 1 uA from a bench current source into VCP while held: r_hold_kohm = (V(VC) with it - without)/1 uA, the held
+* node's resistance that a pump current would work against.
+* Standby: EN low for filter, pump and converter, HOLD high: VCP and VC held by sources at 0.5, 0.9 and 1.3 V;
+* leak_VV_pa is the current the node loses (positive: VC falls), decay_VV_v_per_ms = leak / C_tot (loaded), the
+* droop of VC in standby; idd_sby_na the filter's supply current with HOLD high and EN low.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vlo lo 0 0
 vhi hi 0 {vdd}
-* The VC node's real loads: ord_cp's OUT (enabled, idle: UP and DN low from kit inverters, gates from
-* ord_bias) and ord_vcvt's VC input (enabled), on the AC and HOLD cases.
-* EN of the bias, pump and converter from a kit inverter, as from the logic
 xen lo vss vss vdd vdd en sky130_fd_sc_hd__clkinv_1
-xb en vbn vbnc vbp vbpc vdd vss ord_bias
+xenb hi vss vss vdd vdd enl sky130_fd_sc_hd__clkinv_1
+xh0 hi vss vss vdd vdd hold0 sky130_fd_sc_hd__clkinv_1
+xh1 lo vss vss vdd vdd hold1 sky130_fd_sc_hd__clkinv_1
 xd1 hi vss vss vdd vdd up_i sky130_fd_sc_hd__clkinv_1
 xd2 lo vss vss vdd vdd upb_i sky130_fd_sc_hd__clkinv_1
 xd3 hi vss vss vdd vdd dn_i sky130_fd_sc_hd__clkinv_1
 xd4 lo vss vss vdd vdd dnb_i sky130_fd_sc_hd__clkinv_1
+xc1 lo vss vss vdd vdd c1h sky130_fd_sc_hd__clkinv_1
 
-* ---- Impedance: an AC current into VC, HOLD low (kit inverter from a high level); case a is the cell
-* alone, against the intended R, C1, C2; case 0 carries the VC node's loads ----
-vh0 hin0 0 {vdd}
-xh0 hin0 vss vss vdd vdd hold0 sky130_fd_sc_hd__clkinv_1
-xf0 vc0 hold0 vdd vss ord_lpf
-xc0 up_i upb_i dn_i dnb_i vc0 en vbn vbnc vbp vbpc vdd vss ord_cp
-xv0 vc0 en vn0 vp0 vdd vss ord_vcvt
-* DC path for the operating point only: 1 Gohm from 0.9 V (0.015% of |Z| at 1 MHz)
-vdc0 dc0 0 0.9
-rdc0 dc0 vc0 1e9
-iac0 0 vc0 dc 0 ac 1
-xfa vca hold0 vdd vss ord_lpf
-rdca dc0 vca 1e9
-iaca 0 vca dc 0 ac 1
+* ---- AC: case a, the cell alone; case l, loaded ----
+vdc dc0 0 0.9
+xfa vcpa vca hold0 en vdd vss ord_lpf
+rdca dc0 vcpa 1e9
+iaca 0 vcpa dc 0 ac 1
+xfl vcpl vcl hold0 en vdd vss ord_lpf
+rdcl dc0 vcpl 1e9
+iacl 0 vcpl dc 0 ac 1
+xcl up_i upb_i dn_i dnb_i vcpl en vnl vpl c1h c1h c1h c1h bnl bpl vdd vss ord_cp
+xvl vcl en vnl vpl vdd vss ord_vcvt
+cwl1 vcpl 0 3.2f
+cwl2 vcl 0 3.2f
 
-* ---- HOLD: VC from 0.4 V and from 1.4 V, HOLD rises at 5 ns through a kit inverter ----
-vhp hinp 0 pulse({vdd} 0 5n 80p 80p 1 2)
+* ---- R: case r, the cell alone with VCP and VC from sources ----
+vr1 vr1 0 0.95
+vr2 vr2 0 0.85
+var1 vr1 vcpr 0
+var2 vr2 vcr 0
+xfr vcpr vcr hold0 en vdd vss ord_lpf
+
+* ---- HOLD: from 0.5 V and from 1.3 V; HOLD rises at 20 ns through a kit inverter ----
+vhp hinp 0 pulse({vdd} 0 20n 80p 80p 1 2)
 xhp hinp vss vss vdd vdd holdp sky130_fd_sc_hd__clkinv_1
-xflo vclo holdp vddh vss ord_lpf
 vddh vddh 0 {vdd}
-xclo up_i upb_i dn_i dnb_i vclo en vbn vbnc vbp vbpc vdd vss ord_cp
+xflo vcplo vclo holdp en vddh vss ord_lpf
+xclo up_i upb_i dn_i dnb_i vcplo en vnlo vplo c1h c1h c1h c1h bnlo bplo vdd vss ord_cp
 xvlo vclo en vnlo vplo vdd vss ord_vcvt
-xfhi vchi holdp vddh vss ord_lpf
-xchi up_i upb_i dn_i dnb_i vchi en vbn vbnc vbp vbpc vdd vss ord_cp
+cwlo1 vcplo 0 3.2f
+cwlo2 vclo 0 3.2f
+xfhi vcphi vchi holdp en vdd vss ord_lpf
+xchi up_i upb_i dn_i dnb_i vcphi en vnhi vphi c1h c1h c1h c1h bnhi bphi vdd vss ord_cp
 xvhi vchi en vnhi vphi vdd vss ord_vcvt
-.ic v(vclo)=0.4 v(xflo.nz)=0.4 v(vchi)=1.4 v(xfhi.nz)=1.4
+cwhi1 vcphi 0 3.2f
+cwhi2 vchi 0 3.2f
+* case j: held, with 1 uA into VCP
+xfj vcpj vcj holdp en vdd vss ord_lpf
+xcj up_i upb_i dn_i dnb_i vcpj en vnj vpj c1h c1h c1h c1h bnj bpj vdd vss ord_cp
+xvj vcj en vnj vpj vdd vss ord_vcvt
+cwj1 vcpj 0 3.2f
+cwj2 vcj 0 3.2f
+ij 0 vcpj 1u
+.ic v(vcplo)=0.5 v(vclo)=0.5 v(xflo.rs1)=0.5 v(xflo.rs2)=0.5 v(xflo.rs3)=0.5
++ v(vcphi)=1.3 v(vchi)=1.3 v(xfhi.rs1)=1.3 v(xfhi.rs2)=1.3 v(xfhi.rs3)=1.3
++ v(vcpj)=1.3 v(vcj)=1.3 v(xfj.rs1)=1.3 v(xfj.rs2)=1.3 v(xfj.rs3)=1.3
 
-* ---- Leakage of the filter alone with HOLD low: VC held at 1.4 V and 0.4 V by sources; its supply apart ----
-xfl1 vl1 hold0 vddl vss ord_lpf
-vddl vddl 0 {vdd}
-vl1 vl1 0 1.4
-xfl2 vl2 hold0 vddl vss ord_lpf
-vl2 vl2 0 0.4
+* ---- Standby: EN low everywhere, HOLD high; the nodes held at 0.5, 0.9, 1.3 V; filters on their own supply ----
+vdds vdds 0 {vdd}
+vs05 vs05 0 0.5
+vs09 vs09 0 0.9
+vs13 vs13 0 1.3
+vp05 vs05 vcp05 0
+vq05 vs05 vc05 0
+xfs05 vcp05 vc05 hold1 enl vdds vss ord_lpf
+xcs05 up_i upb_i dn_i dnb_i vcp05 enl vns05 vps05 c1h c1h c1h c1h bns05 bps05 vdd vss ord_cp
+xvs05 vc05 enl vns05 vps05 vdd vss ord_vcvt
+vp09 vs09 vcp09 0
+vq09 vs09 vc09 0
+xfs09 vcp09 vc09 hold1 enl vdds vss ord_lpf
+xcs09 up_i upb_i dn_i dnb_i vcp09 enl vns09 vps09 c1h c1h c1h c1h bns09 bps09 vdd vss ord_cp
+xvs09 vc09 enl vns09 vps09 vdd vss ord_vcvt
+vp13 vs13 vcp13 0
+vq13 vs13 vc13 0
+xfs13 vcp13 vc13 hold1 enl vdds vss ord_lpf
+xcs13 up_i upb_i dn_i dnb_i vcp13 enl vns13 vps13 c1h c1h c1h c1h bns13 bps13 vdd vss ord_cp
+xvs13 vc13 enl vns13 vps13 vdd vss ord_vcvt
 
+.options klu
 .control
 set num_threads=1
 op
-let leak_hi_pa = -i(vl1)*1e12
-let leak_lo_pa = -i(vl2)*1e12
-* the supply current of one filter with HOLD low
-let idd_hold_off_na = -i(vddl)*1e9/2
-print leak_hi_pa leak_lo_pa idd_hold_off_na
-ac dec 20 1e5 1e11
-let y = 1/v(vca)
-let cim = imag(y)/(2*pi*frequency)
-let rre = 1/real(y)
-meas ac ctot_1mhz find cim at=1e6
-meas ac c2_20ghz find cim at=2e10
-meas ac r_20ghz find rre at=2e10
-let c_tot_ff = ctot_1mhz*1e15
-let c2_ff = c2_20ghz*1e15
-let c1_ff = (ctot_1mhz - c2_20ghz)*1e15
-let r_ohm = r_20ghz
-let zmag = abs(v(vca))
-let yl = 1/v(vc0)
-let ciml = imag(yl)/(2*pi*frequency)
-meas ac ctot_l_1mhz find ciml at=1e6
-meas ac c2_l_20ghz find ciml at=2e10
-let c_tot_loaded_ff = ctot_l_1mhz*1e15
-let c2_loaded_ff = c2_l_20ghz*1e15
-let zl = abs(v(vc0))
-meas ac z_loaded_80mhz find zl at=8e7
-meas ac z_loaded_875mhz find zl at=8.75e8
-meas ac z_80mhz find zmag at=8e7
-meas ac z_875mhz find zmag at=8.75e8
-* Ideal |Z| of C2 || (R + C1) for the intended R = 1 kohm, C1 = 0.1 pF, C2 = 1.1 pF:
-* Y = R/(R^2+X1^2) + j(w C2 + X1/(R^2+X1^2)), X1 = 1/(w C1)
-let x80 = 1/(2*pi*8e7*1e-13)
-let z_80mhz_ideal = 1/sqrt((1e3/(1e6+x80^2))^2 + (2*pi*8e7*1.1e-12 + x80/(1e6+x80^2))^2)
-let x875 = 1/(2*pi*8.75e8*1e-13)
-let z_875mhz_ideal = 1/sqrt((1e3/(1e6+x875^2))^2 + (2*pi*8.75e8*1.1e-12 + x875/(1e6+x875^2))^2)
-print c_tot_ff c1_ff c2_ff r_ohm z_80mhz z_80mhz_ideal z_875mhz z_875mhz_ideal c_tot_loaded_ff c2_loaded_ff z_loaded_80mhz z_loaded_875mhz
-tran 20p 150n
-let vfin_lo = v(vclo)[length(v(vclo))-1]
-let vfin_hi = v(vchi)[length(v(vchi))-1]
-let vlo63 = 0.4 + 0.632*(vfin_lo - 0.4)
-let vhi63 = 1.4 + 0.632*(vfin_hi - 1.4)
-meas tran t63_lo when v(vclo)=vlo63 cross=1
-meas tran t63_hi when v(vchi)=vhi63 cross=1
-let vhalf = v(vdd)[0]/2
-meas tran t_edge when v(holdp)=vhalf rise=1
-let tau_lo_ns = (t63_lo - t_edge)*1e9
-let tau_hi_ns = (t63_hi - t_edge)*1e9
-meas tran idd_hold_ua avg i(vddh) from=120n to=150n
-let idd_hold_on_ua = -idd_hold_ua*1e6/2
-* vfin: VC at the end (145 ns after HOLD rose); tau: HOLD's edge to 63% of the way to vfin
-print vfin_lo vfin_hi tau_lo_ns tau_hi_ns idd_hold_on_ua
+let idd_sby_na = -i(vdds)*1e9/3
+let leak_05_pa = (i(vp05) + i(vq05))*1e12
+let leak_09_pa = (i(vp09) + i(vq09))*1e12
+let leak_13_pa = (i(vp13) + i(vq13))*1e12
+print idd_sby_na leak_05_pa leak_09_pa leak_13_pa
+set leak05 = "$&leak_05_pa"
+set leak09 = "$&leak_09_pa"
+set leak13 = "$&leak_13_pa"
+let r_kohm = 0.1/i(var2)/1e3*(-1)
+set rk = "$&r_kohm"
+print r_kohm
+ac dec 40 1e4 1e10
+let ya = 1/v(vcpa)
+let yl = 1/v(vcpl)
+let w = 2*pi*frequency
+let cima = imag(ya)/w
+let ciml = imag(yl)/w
+meas ac ca_lo find cima at=1e5
+meas ac cl_lo find ciml at=1e5
+let hva = abs(v(vca)/v(vcpa))
+let hvl = abs(v(vcl)/v(vcpl))
+let pha = 180/pi*cph(v(vca))
+let phl = 180/pi*cph(v(vcl))
+meas ac fpa when hva=0.7071 fall=1
+meas ac fpl when hvl=0.7071 fall=1
+meas ac fia when pha=-135 fall=1
+meas ac fil when phl=-135 fall=1
+let c_tot_ff = ca_lo*1e15
+let pole_mhz = fpa/1e6
+let c2_ff = 1/(2*pi*$rk*1e3*fpa)*1e15
+let c1_ff = c_tot_ff - c2_ff
+let pole_i_mhz = fia/1e6
+let c_tot_loaded_ff = cl_lo*1e15
+let pole_loaded_mhz = fpl/1e6
+let c2_loaded_ff = 1/(2*pi*$rk*1e3*fpl)*1e15
+let c1_loaded_ff = c_tot_loaded_ff - c2_loaded_ff
+let pole_i_loaded_mhz = fil/1e6
+print c_tot_ff c1_ff c2_ff pole_mhz pole_i_mhz
+print c_tot_loaded_ff c1_loaded_ff c2_loaded_ff pole_loaded_mhz pole_i_loaded_mhz
+let decay_05_v_per_ms = $leak05*1e-12/cl_lo*1e-3
+let decay_09_v_per_ms = $leak09*1e-12/cl_lo*1e-3
+let decay_13_v_per_ms = $leak13*1e-12/cl_lo*1e-3
+print decay_05_v_per_ms decay_09_v_per_ms decay_13_v_per_ms
+tran 0.2n 1.5u 0 1n
+let vmid = v(vddh)[0]/2
+meas tran t_edge when v(holdp)=vmid rise=1
+meas tran vflo find v(vclo) at=1.5u
+meas tran vfhi find v(vchi) at=1.5u
+let elo = abs(v(vclo) - vflo)
+let ehi = abs(v(vchi) - vfhi)
+meas tran t5lo when elo=5e-3 fall=last
+meas tran t1lo when elo=1e-3 fall=last
+meas tran t5hi when ehi=5e-3 fall=last
+meas tran t1hi when ehi=1e-3 fall=last
+let t_hold5_lo_ns = (t5lo - t_edge)*1e9
+let t_hold1_lo_ns = (t1lo - t_edge)*1e9
+let t_hold5_hi_ns = (t5hi - t_edge)*1e9
+let t_hold1_hi_ns = (t1hi - t_edge)*1e9
+meas tran vfj find v(vcj) at=1.5u
+let hold_err_mv = (vfhi - vmid)*1e3
+let r_hold_kohm = (vfj - vfhi)/1e-6/1e3
+meas tran idh avg i(vddh) from=1.2u to=1.5u
+let idd_hold_ua = -idh*1e6
+print t_hold5_lo_ns t_hold1_lo_ns t_hold5_hi_ns t_hold1_hi_ns hold_err_mv r_hold_kohm idd_hold_ua
 .endc
 .end

@@ -34,19 +34,19 @@ rc vcs vc 2k
 xvc vc vdd vn vp vdd vss ord_vcvt
 cw_vn vn 0 9f
 cw_vp vp 0 9f
-xd5 t4 t5 vn vp vdd vss vdd vss ord_dcell
+xd5 t4 t5 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t5 t5 0 1f
-xd6 t5 t6 vn vp vdd vss vdd vss ord_dcell
+xd6 t5 t6 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t6 t6 0 1f
-xd7 t6 t7 vn vp vdd vss vdd vss ord_dcell
+xd7 t6 t7 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t7 t7 0 1f
-xd8 t7 t8 vn vp vdd vss vdd vss ord_dcell
+xd8 t7 t8 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t8 t8 0 1f
-xd9 t8 t9 vn vp vdd vss vdd vss ord_dcell
+xd9 t8 t9 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t9 t9 0 1f
-xd10 t9 t10 vn vp vdd vss vdd vss ord_dcell
+xd10 t9 t10 vn vp vdd vss vdd vss vdd vss ord_dcell
 cw_t10 t10 0 1f
-xd11 t10 t11 vn vp vdd vss vdd vss ord_dcell
+xd11 t10 t11 vn vp vdd vss vdd vss vdd vss ord_dcell
 vs6 ss6 0 pwl(0 {vdd} 9.868n {vdd} 9.948n 0 50.819n 0 50.899n {vdd})
 xsb6 ss6 vss vss vdd vdd sel0 sky130_fd_sc_hd__clkbuf_1
 vs7 ss7 0 pwl(0 0 9.918n 0 9.998n {vdd} 15.698n {vdd} 15.778n 0 45.678n 0 45.758n {vdd} 50.869n {vdd} 50.949n 0)

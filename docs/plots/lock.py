@@ -30,12 +30,17 @@ def main():
     err = np.loadtxt(folder / "errors_ps.txt")
     if err.ndim != 1 or err.size < 64:
         sys.exit(f"{folder}/errors_ps.txt holds too few cycles")
-    end = loop.SETTLE_CYCLES + loop.HOLD_CYCLES  # the hold window is the HOLD_CYCLES cycles before this one
+    end = loop.RUN_CYCLES  # the hold window is the HOLD_CYCLES cycles before this one
+    if err.size < end:
+        sys.exit(f"{folder}/errors_ps.txt holds {err.size} cycles, the bench runs {end}")
     first = int(np.argmax(np.isfinite(err)))  # the first cycle has no returned edge yet
-    mean = edges.running_mean(err[first:], 32)
+    if not np.all(np.isfinite(err[first:end])):
+        sys.exit(f"{folder}/errors_ps.txt has a cycle with no returned edge")
+    n = loop.MEAN_CYCLES
+    mean = edges.running_mean(err[first:], n)
     fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
     ax.plot(np.arange(err.size), err, lw=0.6, color="0.6", label="FB - REF, each cycle")
-    ax.plot(np.arange(first + 31, err.size), mean, lw=1.6, color="C0", label="32-cycle running mean")
+    ax.plot(np.arange(first + n - 1, err.size), mean, lw=1.6, color="C0", label=f"{n}-cycle running mean")
     ax.axvspan(end - loop.HOLD_CYCLES, end, color="C2", alpha=0.15, label="hold window")
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("reference cycle")

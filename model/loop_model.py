@@ -1,0 +1,483 @@
+"""Sampled z-domain model of the Ordith loop: one update per reference cycle.
+
+The loop (docs/loop-design.md, sections 1 and 2; docs/model.md gives the equations used here):
+
+    REF -> input stage -> T0 -> N stages (band, VC) -> tap N -> mux, output buffer, tree -> FB
+    R = T0 + D*td (the dither mux, D from the first-order 5-bit modulator)
+    F = FB + the matched path (copies of the input stage and the dither mux, plus half a stage)
+    PFD(R, F) -> pump into VCP (C1) -> R -> VC (C2) -> converter -> line
+
+Per reference cycle n, with VC[n] the control voltage while the cycle's edge runs through the line:
+
+    delay[n] = t_fix + step + N*td(band, VC[n])            FB - REF before wrapping to a period
+    e[n]     = (delay[n] - m*T) + half_stage*td            the detector's error, F minus R; m is the
+               - D[n]*dither_step*td                      PFD's pairing of edges (kept between cycles)
+    Q[n]     = Iup*(max(e, 0) + t_rst) - Idn*(max(-e, 0) + t_rst)
+               Iup = (2 + ip)*icp_unit_up(VC), Idn = (2 + ip)*icp_unit_dn(VC); t_rst the PFD's reset pulse
+    VCP     += Q/C1, then VCP and VC relax through R for one period (exact two-node solution)
+    D[n+1]   = carry(acc + K), acc = (acc + K) mod 32      (registered: D applies to the next cycle)
+
+The bang-bang flop samples FB at REF's edge: bbq = 1 when FB - REF (wrapped to one period) is below bb_offset.
+The anti-harmonic flag reads the even taps 2, 4, .. M (M the selected tap rounded down to even) at delays 2*td,
+4*td, ... after T0 against the reference's level (cells/ord_ahd.sch): a tap delayed by d reads 1 when d mod T lies
+in [T/2, T) (50% duty), and HARM = 1 when a sample reads 1 and the next even tap's 0 (the span from T0 to tap M
+exceeds one period); the rule's figures are Params.harm_rule.
+
+Units are SI throughout (s, V, A, F, ohm).
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+
+import numpy as np
+
+N_BANDS = 4
+TAPS = (6, 7, 8, 9, 10)
+MOD_BITS = 5
+MOD_SIZE = 1 << MOD_BITS  # 32
+
+
+def pump_ratio(ip):
+    """p(c): the pump's current as a share of one stage's starving current, (2 + c)/48."""
+    return (2 + ip) / 48.0
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------------------------------------------
+
+DEFAULT_HARM_RULE = {
+    # cells/ord_ahd.sch: flops sample T2, T4, T6, T8, T10 at the reference's rising edge (CK rises with T0: equal
+    # input-stage copies); a tap at delay d from T0 reads the reference as it was d earlier. The decode reads the
+    # samples from T2 up to the selected tap rounded down to an even one (M: T6 for taps 6 and 7, T8 for 8 and 9,
+    # T10 for 10) and flags a 1 followed further along the line by a 0: the span from T0 to tap M exceeds a period.
+    "sample_taps": [2, 4, 6, 8, 10],
+    "sample_offset_s": 0.0,  # sampling instant minus T0's edge
+    "duty": 0.5,  # the reference's high share of a period
+    "rule": "HARM = OR over even k from 2 to M - 2 of (S_k & ~S_(k+2)), M = the selected tap rounded down to even",
+}
+
+
+OPTIONAL_FIELDS = ("dither_step",)  # fields added after the shared interface was fixed; a JSON set may omit them
+
+
+@dataclass
+class Params:
+    """One corner's block figures, SI units, with the runs that measured them."""
+
+    corner: str
+    vdd: float
+    vc_grid: list  # V, ascending: the control range
+    td: list  # td[band][i]: stage delay (s) at vc_grid[i], band 0 fastest
+    t_fix: float  # s: FB - REF = t_fix + N*td(VC) at the pins, N = 6..10 the selected tap
+    t_tree: float  # s: the replica tree's delay (inside t_fix)
+    icp_unit_up: list  # A at vc_grid: the pump's source current per code unit, Icp = (2 + c)*unit
+    icp_unit_dn: list  # A at vc_grid: the pump's sink current per code unit
+    t_pfd_reset: float  # s: the PFD's reset pulse (UP and DN both on)
+    c1: float  # F: the pump's node VCP
+    c2: float  # F: the line's node VC
+    r: float  # ohm: between VCP and VC
+    v_mid: float  # V: the hold level
+    i_leak: float  # A: leakage off VC in standby (positive discharges), at v_mid
+    bb_offset: float  # s: FB - REF at which ord_bbpd's Q changes
+    half_stage: float  # the matched path's half stage as a share of td
+    harm_rule: dict = field(default_factory=lambda: dict(DEFAULT_HARM_RULE))
+    source: str = ""
+    # added to the shared interface (optional in a JSON set):
+    dither_step: float = 1.0  # R(D = 1) - R(D = 0) as a share of td (the dither mux's T1 path against its T0 path)
+
+    def __post_init__(self):
+        self.validate()
+
+    def validate(self):
+        """Raises ValueError on a missing, garbled or inconsistent figure (a check that cannot run fails)."""
+        for f in fields(self):
+            if getattr(self, f.name) is None:
+                raise ValueError(f"Params.{f.name} is missing")
+        if self.corner not in ("tt", "ss", "ff"):
+            raise ValueError(f"Params.corner must be tt, ss or ff, not {self.corner!r}")
+        scalars = ("vdd", "t_fix", "t_tree", "t_pfd_reset", "c1", "c2", "r", "v_mid", "i_leak", "bb_offset",
+                   "half_stage", "dither_step")
+        for name in scalars:
+            v = getattr(self, name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ValueError(f"Params.{name} must be a finite number, not {v!r}")
+        for name in ("vdd", "t_fix", "c1", "c2", "v_mid"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"Params.{name} must be positive")
+        for name in ("r", "t_pfd_reset", "t_tree", "half_stage", "dither_step"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"Params.{name} must not be negative")
+        grid = _as_vector("vc_grid", self.vc_grid)
+        if len(grid) < 2 or np.any(np.diff(grid) <= 0):
+            raise ValueError("Params.vc_grid must hold at least two ascending voltages")
+        if not isinstance(self.td, (list, tuple)) or len(self.td) != N_BANDS:
+            raise ValueError(f"Params.td must hold {N_BANDS} bands")
+        for b, row in enumerate(self.td):
+            v = _as_vector(f"td[{b}]", row)
+            if len(v) != len(grid):
+                raise ValueError(f"Params.td[{b}] has {len(v)} points, vc_grid {len(grid)}")
+            if np.any(v <= 0):
+                raise ValueError(f"Params.td[{b}] must be positive")
+        for name in ("icp_unit_up", "icp_unit_dn"):
+            v = _as_vector(name, getattr(self, name))
+            if len(v) != len(grid):
+                raise ValueError(f"Params.{name} has {len(v)} points, vc_grid {len(grid)}")
+            if np.any(v <= 0):
+                raise ValueError(f"Params.{name} must be positive")
+        if not isinstance(self.harm_rule, dict):
+            raise ValueError("Params.harm_rule must be a dict")
+        taps = self.harm_rule.get("sample_taps")
+        if taps is None or list(taps) != [2, 4, 6, 8, 10]:
+            raise ValueError("Params.harm_rule.sample_taps must be [2, 4, 6, 8, 10] (the detector's decode)")
+        for key in ("sample_offset_s", "duty"):
+            v = self.harm_rule.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ValueError(f"Params.harm_rule.{key} must be a finite number")
+        if not 0 < self.harm_rule["duty"] < 1:
+            raise ValueError("Params.harm_rule.duty must lie between 0 and 1")
+        if not isinstance(self.source, str) or not self.source.strip():
+            raise ValueError("Params.source must name the runs the figures come from")
+
+    @staticmethod
+    def from_json(path) -> "Params":
+        with open(path) as fh:
+            data = json.load(fh)
+        if not isinstance(data, dict):
+            raise ValueError(f"{path}: not a JSON object")
+        names = {f.name for f in fields(Params)}
+        unknown = sorted(set(data) - names - {"comment"})
+        if unknown:
+            raise ValueError(f"{path}: unknown fields {unknown}")
+        missing = sorted(n for n in names if n not in data and n not in OPTIONAL_FIELDS)
+        if missing:
+            raise ValueError(f"{path}: missing fields {missing}")
+        return Params(**{n: data[n] for n in names if n in data})
+
+    def to_json(self, path):
+        self.validate()
+        with open(path, "w") as fh:
+            json.dump(asdict(self), fh, indent=1)
+            fh.write("\n")
+
+
+def _as_vector(name, values):
+    try:
+        v = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"Params.{name} is not a list of numbers") from None
+    if v.ndim != 1 or not np.all(np.isfinite(v)):
+        raise ValueError(f"Params.{name} must be a flat list of finite numbers")
+    return v
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Interpolation: monotone piecewise cubic (Fritsch-Carlson), so that the slope d td/dVC is continuous
+# ---------------------------------------------------------------------------------------------------------------
+
+class Curve:
+    """y(x) through measured points, monotone cubic between them, held flat beyond the ends."""
+
+    def __init__(self, x, y):
+        self.x = np.asarray(x, dtype=float)
+        self.y = np.asarray(y, dtype=float)
+        h = np.diff(self.x)
+        s = np.diff(self.y) / h
+        m = np.empty_like(self.y)
+        m[0], m[-1] = s[0], s[-1]
+        for i in range(1, len(self.x) - 1):
+            if s[i - 1] * s[i] <= 0:
+                m[i] = 0.0
+            else:  # weighted harmonic mean (Fritsch and Butland)
+                w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+                m[i] = (w1 + w2) / (w1 / s[i - 1] + w2 / s[i])
+        self.m = m
+
+    def _locate(self, x):
+        xc = min(max(x, self.x[0]), self.x[-1])
+        i = int(np.clip(np.searchsorted(self.x, xc) - 1, 0, len(self.x) - 2))
+        h = self.x[i + 1] - self.x[i]
+        return xc, i, h, (xc - self.x[i]) / h
+
+    def __call__(self, x):
+        _, i, h, t = self._locate(x)
+        h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
+        h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
+        return float(h00 * self.y[i] + h10 * h * self.m[i] + h01 * self.y[i + 1] + h11 * h * self.m[i + 1])
+
+    def slope(self, x):
+        """dy/dx; zero beyond the ends (the curve is held flat there)."""
+        if x < self.x[0] or x > self.x[-1]:
+            return 0.0
+        _, i, h, t = self._locate(x)
+        d00, d10 = 6 * t**2 - 6 * t, 3 * t**2 - 4 * t + 1
+        d01, d11 = -6 * t**2 + 6 * t, 3 * t**2 - 2 * t
+        return float((d00 * self.y[i] + d01 * self.y[i + 1]) / h + d10 * self.m[i] + d11 * self.m[i + 1])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The loop
+# ---------------------------------------------------------------------------------------------------------------
+
+def _bit(x):
+    return 1 if x else 0
+
+
+class LoopModel:
+    """The loop at one corner and one reference frequency, stepped one reference cycle at a time."""
+
+    def __init__(self, params: Params, fref_hz: float, seed: int = 1):
+        if not (isinstance(fref_hz, (int, float)) and math.isfinite(fref_hz) and fref_hz > 0):
+            raise ValueError(f"fref_hz must be a positive frequency, not {fref_hz!r}")
+        params.validate()
+        self.p = params
+        self.fref = float(fref_hz)
+        self.T = 1.0 / self.fref
+        self.seed = seed  # the model is deterministic; kept for the interface (noise is not modelled)
+        self.rng = np.random.default_rng(seed)
+        self.td_curve = [Curve(params.vc_grid, row) for row in params.td]
+        self.up_curve = Curve(params.vc_grid, params.icp_unit_up)
+        self.dn_curve = Curve(params.vc_grid, params.icp_unit_dn)
+        c1, c2, r = params.c1, params.c2, params.r
+        self.c_total = c1 + c2
+        self.tau_rc = r * c1 * c2 / self.c_total  # the filter's internal time constant (VCP against VC)
+        self.relax = math.exp(-self.T / self.tau_rc) if self.tau_rc > 0 else 0.0
+        self.reset()
+
+    # ---- state ----
+    def reset(self):
+        """Analog state at power-up: VCP = VC = v_mid, modulator and flags cleared, no FB step."""
+        self.vcp = self.p.v_mid
+        self.vc = self.p.v_mid
+        self.acc = 0
+        self.d = 0
+        self.harm = 0
+        self.bbq = 0
+        self.fb_step = 0.0
+        self.pairing = None  # the PFD's edge pairing m, set by the first cycle after power-up or standby
+        self.n = 0
+
+    def set_fb_step(self, seconds):
+        """Adds a step to the returned clock's delay (the tree's): FB moves later by `seconds`."""
+        if not math.isfinite(seconds):
+            raise ValueError("the step must be a finite number of seconds")
+        self.fb_step += float(seconds)
+
+    # ---- block figures at a state ----
+    def td(self, band, vc):
+        return self.td_curve[band](vc)
+
+    def kd(self, band, vc):
+        """The stage's delay slope -d td/dVC (s/V, positive when the line is faster as VC rises)."""
+        return -self.td_curve[band].slope(vc)
+
+    def icp(self, ip, vc):
+        """(Iup, Idn) in A for pump code ip at VC."""
+        return (2 + ip) * self.up_curve(vc), (2 + ip) * self.dn_curve(vc)
+
+    def delay(self, band, tap, vc):
+        """FB - REF at the pins before wrapping: t_fix + step + N*td(band, VC)."""
+        return self.p.t_fix + self.fb_step + TAPS[tap] * self.td(band, vc)
+
+    def wrap(self, t):
+        """t wrapped into [-T/2, T/2)."""
+        return (t + self.T / 2) % self.T - self.T / 2
+
+    def n_eff(self, tap, k=16):
+        """The stages whose delay the detector sees move with VC: the N of the tap, plus the matched path's half
+        stage on F, less the dither's mean share K/32 of the first stage on R (N itself at K = 16 when the half
+        stage is 0.5 and the dither step 1)."""
+        return TAPS[tap] + self.p.half_stage - self.p.dither_step * k / MOD_SIZE
+
+    def loop_gain(self, band, tap, ip, vc, k=16):
+        """The per-cycle gain a = Icp*Kd/C at a state, Icp the mean of the up and down currents, Kd = N_eff*kd."""
+        iup, idn = self.icp(ip, vc)
+        return 0.5 * (iup + idn) * self.n_eff(tap, k) * self.kd(band, vc) / self.c_total
+
+    def harm_flag(self, band, vc, tap=len(TAPS) - 1):
+        """The anti-harmonic decode (cells/ord_ahd.sch) at this cycle's stage delay: the even taps T2 .. TM are
+        sampled (M the selected tap rounded down to an even one), and HARM = 1 when a sample reads 1 and the next
+        even tap's reads 0. A tap at delay d after T0 reads 1 when d mod T lies in [(1 - duty)*T, T). With no tap
+        given, the whole line up to T10 is read (tap 10)."""
+        rule = self.p.harm_rule
+        td = self.td(band, vc)
+        last = TAPS[tap] // 2 * 2
+        s = {}
+        for k in rule["sample_taps"]:
+            if k > last:
+                break
+            d = k * td - rule["sample_offset_s"]
+            phase = (d % self.T) / self.T
+            s[k] = _bit(phase >= 1.0 - rule["duty"])
+        return _bit(any(s[k] and not s[k + 2] for k in s if k + 2 in s))
+
+    # ---- one reference cycle ----
+    def cycle(self, band, tap, k, hold, en, ip, rst_b=1) -> dict:
+        """One reference cycle with the logic's outputs. Returns bbq, harm, err_s (FB - REF at the pins,
+        wrapped to one period), vc, vcp, d (the dither bit used in this cycle's comparison), e_s (the
+        detector's error F - R), q (the pump's charge, C)."""
+        _check_code("band", band, N_BANDS - 1)
+        _check_code("tap", tap, len(TAPS) - 1)
+        _check_code("k", k, MOD_SIZE - 1)
+        _check_code("ip", ip, 15)
+        for name, v in (("hold", hold), ("en", en), ("rst_b", rst_b)):
+            _check_code(name, v, 1)
+        self.n += 1
+        if not en:
+            # EN low: the line, pump and detectors are parked; the cycle is a period of standby.
+            self.standby(self.T)
+            self.bbq = 0
+            if not rst_b:
+                self.acc, self.d, self.harm = 0, 0, 0
+            return {"bbq": 0, "harm": self.harm, "err_s": float("nan"), "vc": self.vc, "vcp": self.vcp,
+                    "d": self.d, "e_s": float("nan"), "q": 0.0}
+
+        p = self.p
+        vc = self.vc
+        td = self.td(band, vc)
+        total = self.delay(band, tap, vc)
+        err_pins = self.wrap(total)
+
+        # The PFD pairs each R edge with an F edge (e = F - R). For a fixed offset both pairings are stable, so
+        # the pairing is kept from cycle to cycle. After power-up or standby the first R edge precedes every F
+        # edge: UP rises with it and falls with the first F edge, which the same REF edge launched, so the first
+        # pulse lasts the whole delay (e = delay + offset, often more than a period). From the next cycle the
+        # pairing slips by a period when e leaves (-(T - t_rst), T - t_rst): an R edge that comes during the
+        # reset pulse is lost, and the F edge after it comes first.
+        d_bit = self.d
+        offset = self._offset(td, d_bit)
+        fresh = self.pairing is None
+        if fresh:  # the first R edge pairs with the first F edge, which the same REF edge launched
+            self.pairing = 0
+        e = total + offset - self.pairing * self.T
+        reach = self.T - p.t_pfd_reset
+        if not fresh:  # the first pulse after a restart is whole (UP from R until F); the slip comes after it
+            while e >= reach:
+                self.pairing += 1
+                e -= self.T
+            while e <= -reach:
+                self.pairing -= 1
+                e += self.T
+
+        iup, idn = self.icp(ip, vc)
+        q = iup * (max(e, 0.0) + p.t_pfd_reset) - idn * (max(-e, 0.0) + p.t_pfd_reset)
+        self.vcp += q / p.c1
+        self._relax()
+        if hold:
+            self.vcp = self.vc = p.v_mid
+
+        self.bbq = _bit(self.wrap(err_pins - p.bb_offset) < 0)
+        self.harm = self.harm_flag(band, vc, tap) if rst_b else 0
+
+        # The modulator: registered carry, applied to the next cycle's comparison.
+        if rst_b:
+            s = self.acc + k
+            self.d = _bit(s >= MOD_SIZE)
+            self.acc = s % MOD_SIZE
+        else:
+            self.acc, self.d = 0, 0
+
+        self.vcp = min(max(self.vcp, 0.0), p.vdd)
+        self.vc = min(max(self.vc, 0.0), p.vdd)
+        return {"bbq": self.bbq, "harm": self.harm, "err_s": err_pins, "vc": self.vc, "vcp": self.vcp,
+                "d": d_bit, "e_s": e, "q": q}
+
+    def _offset(self, td, d_bit):
+        """F - R beyond FB - REF: the matched path's half stage less the dither's step when D = 1."""
+        return self.p.half_stage * td - d_bit * self.p.dither_step * td
+
+    def start_locked(self, band, tap, vc):
+        """Presets VCP = VC = vc and the PFD's pairing that a loop locked near vc has (e nearest zero)."""
+        self.vc = self.vcp = float(vc)
+        total = self.delay(band, tap, self.vc)
+        self.pairing = round((total + self._offset(self.td(band, self.vc), self.d)) / self.T)
+
+    def _relax(self):
+        """VCP and VC share their charge through R over one period: the mean stays, the difference decays."""
+        c1, c2 = self.p.c1, self.p.c2
+        mean = (c1 * self.vcp + c2 * self.vc) / self.c_total
+        diff = (self.vcp - self.vc) * self.relax
+        self.vcp = mean + diff * c2 / self.c_total
+        self.vc = mean - diff * c1 / self.c_total
+
+    def standby(self, seconds):
+        """EN low with REF stopped: VCP and VC decay through the leakage. The leakage i_leak is taken at v_mid
+        as a conductance i_leak/v_mid to VSS (or, when negative, |i_leak|/(vdd - v_mid) to VDD), so the nodes
+        approach a rail exponentially and never pass it. The PFD restarts its pairing afterwards."""
+        if not (math.isfinite(seconds) and seconds >= 0):
+            raise ValueError("standby length must be a finite, non-negative number of seconds")
+        p = self.p
+        self._relax_for(seconds)
+        if p.i_leak != 0:
+            if p.i_leak > 0:
+                g, rail = p.i_leak / p.v_mid, 0.0
+            else:
+                g, rail = -p.i_leak / (p.vdd - p.v_mid), p.vdd
+            f = math.exp(-g * seconds / self.c_total)
+            self.vcp = rail + (self.vcp - rail) * f
+            self.vc = rail + (self.vc - rail) * f
+        self.pairing = None
+
+    def _relax_for(self, seconds):
+        c1, c2 = self.p.c1, self.p.c2
+        f = math.exp(-seconds / self.tau_rc) if self.tau_rc > 0 else 0.0
+        mean = (c1 * self.vcp + c2 * self.vc) / self.c_total
+        diff = (self.vcp - self.vc) * f
+        self.vcp = mean + diff * c2 / self.c_total
+        self.vc = mean - diff * c1 / self.c_total
+
+    # ---- small-signal view at a lock point ----
+    def open_loop(self, band, tap, ip, vc, z, k=16):
+        """L(z) at a state: from the detector's error to the line's correction of the next cycle's error.
+        The charge Icp*e lands on C1 at the cycle's start; VC follows through R over the period; the line
+        moves FB earlier by Kd*dVC. Exact for the two-node filter sampled at the period."""
+        iup, idn = self.icp(ip, vc)
+        icp = 0.5 * (iup + idn)
+        kdl = self.n_eff(tap, k) * self.kd(band, vc)
+        c1, c2, ct = self.p.c1, self.p.c2, self.c_total
+        r = self.relax
+        # State (mean voltage M, difference D = VCP - VC): an impulse Q gives M += Q/C, D += Q/C1; over a period
+        # M holds and D scales by r. VC = M - D*C1/C. The error of the next cycle sees VC after the relaxation.
+        z = np.asarray(z, dtype=complex)
+        vc_per_q = 1.0 / ct / (z - 1.0) - (c1 / ct) * (r / c1) / (z - r)
+        return icp * kdl * vc_per_q
+
+
+def _check_code(name, v, top):
+    if isinstance(v, bool):
+        v = int(v)
+    if not isinstance(v, (int, np.integer)) or not 0 <= v <= top:
+        raise ValueError(f"{name} must be an integer 0..{top}, not {v!r}")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Loop figures from the small-signal view
+# ---------------------------------------------------------------------------------------------------------------
+
+def loop_figures(model: LoopModel, band, tap, ip, vc, k=16, points=200001):
+    """fref_over_bw (f_ref over the closed-loop -3 dB frequency) and pm_deg (180 deg plus L's phase where
+    |L| = 1) at a lock point, from L(z) on the unit circle, and a, the per-cycle gain Icp*Kd/C.
+    Raises ValueError when the loop has no crossover or no -3 dB point below f_ref/2."""
+    w = np.logspace(-9, math.log10(math.pi), points)
+    z = np.exp(1j * w)
+    L = model.open_loop(band, tap, ip, vc, z, k)
+    H = L / (1.0 + L)
+    l_dc = model.open_loop(band, tap, ip, vc, np.exp(1j * 1e-13), k)
+    h0 = abs(l_dc / (1.0 + l_dc))  # the closed loop's gain at (nearly) zero frequency
+    mag_l = np.abs(L)
+    cross = np.nonzero(mag_l < 1.0)[0]
+    if mag_l[0] < 1.0 or len(cross) == 0:
+        raise ValueError("the open loop has no unity-gain crossover")
+    i = cross[0]
+    pm = 180.0 + math.degrees(np.angle(L[i]))
+    below = np.nonzero(np.abs(H) < h0 / math.sqrt(2.0))[0]
+    if len(below) == 0:
+        raise ValueError("the closed loop has no -3 dB point below f_ref/2")
+    j = below[0]
+    # linear interpolation between the two samples that bracket the -3 dB level
+    h_a, h_b = abs(H[j - 1]), abs(H[j])
+    wj = w[j - 1] + (w[j] - w[j - 1]) * (h_a - h0 / math.sqrt(2.0)) / (h_a - h_b)
+    return {"fref_over_bw": 2 * math.pi / wj, "pm_deg": pm, "a": model.loop_gain(band, tap, ip, vc, k)}

@@ -1,0 +1,204 @@
+"""Tests of bench `logic` (benches/logic/cosim.py and its cocotb cases, benches/logic/tb_cases.py)."""
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+sys.path.insert(0, str(ROOT / "model"))
+import cosim  # noqa: E402
+import loop_model as lm  # noqa: E402
+
+import tb_cases  # noqa: E402  (imports cocotb: without it these tests fail, as they cannot run)
+
+PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
+TABLE = ROOT / "rtl" / "ord_ctrl_table.svh"
+
+
+# ---- the records' summary ----
+
+def rec(case, ok, **fig):
+    return {"case": case, "name": case.rsplit("_", 1)[0], "ok": ok, "message": "" if ok else "why",
+            "figures": fig}
+
+
+def test_summarize_counts_failures_by_name():
+    records = [rec("cold_lock_200", True), rec("manual_400", False), rec("registers_200", True)]
+    assert cosim.summarize(records) == (1, 3, ["manual_400"])
+    records = [rec("a_1", False), rec("b_1", False)]
+    assert cosim.summarize(records) == (2, 2, ["a_1", "b_1"])
+
+
+@pytest.mark.parametrize("records", [[], [{"case": "x_1"}], [{"ok": True}], [{"case": "x_1", "ok": "yes"}]])
+def test_summarize_refuses_empty_or_garbled(records):
+    with pytest.raises(ValueError):
+        cosim.summarize(records)
+
+
+def test_figures_read_cold_lock_relock_and_state():
+    records = [rec("cold_lock_200", True, cold_lock_us=7.5, lock_state={"band": 3, "tap": 4}),
+               rec("relock_200", True, cold_lock_us=7.4, relock_us={"1e-06": 2.0, "0.01": 2.5})]
+    out = cosim.figures(records)
+    assert out["cold_lock_us"] == 7.5
+    assert out["relock_us"] == {1e-06: 2.0, 0.01: 2.5}
+    assert out["lock_state"] == {"band": 3, "tap": 4}
+
+
+def test_figures_without_a_lock_give_none():
+    out = cosim.figures([rec("beyond_reach_200", True)])
+    assert out["cold_lock_us"] is None and out["relock_us"] == {}
+
+
+# ---- pieces of the cases ----
+
+def test_one_hot_tap():
+    assert tb_cases.one_hot_tap(0b00001) == 0
+    assert tb_cases.one_hot_tap(0b00100) == 2
+    assert tb_cases.one_hot_tap(0b10000) == 4
+    for bad in (0, 0b00110, 0b11111):
+        with pytest.raises(tb_cases.CaseFailed):
+            tb_cases.one_hot_tap(bad)
+
+
+def test_read_table_gives_the_twenty_pairs():
+    table = tb_cases.read_table(TABLE)
+    assert len(table) == 20
+    assert sorted((b, t) for b, t, _ in table) == [(b, t) for b in range(4) for t in range(5)]
+    assert all(0 <= ip <= 15 for _, _, ip in table)
+
+
+def garbled_tables(text):
+    """Three broken copies of the table's text: an index given twice, an entry missing, a pair given twice."""
+    table = tb_cases.read_table(TABLE)
+    yield text.replace("5'd7: cand_tap", "5'd8: cand_tap", 1)
+    yield re.sub(r"\n\s*5'd19: cand_band = 2'd\d;[^\n]*", "", text, count=1)
+    band4, tap4, _ = table[4]
+    other = next(b for b, t, _ in table if t == tap4 and b != band4)  # pair (other, tap4) is elsewhere too
+    yield re.sub(r"5'd4: cand_band = 2'd\d;", f"5'd4: cand_band = 2'd{other};", text, count=1)
+
+
+def test_read_table_refuses_a_garbled_table(tmp_path):
+    text = TABLE.read_text()
+    for n, bad_text in enumerate(garbled_tables(text)):
+        assert bad_text != text
+        bad = tmp_path / f"t{n}.svh"
+        bad.write_text(bad_text)
+        with pytest.raises(ValueError):
+            tb_cases.read_table(bad)
+
+
+def test_parse_cases():
+    assert tb_cases.parse_cases("cold_lock:200, manual:400") == [("cold_lock", 200.0), ("manual", 400.0)]
+    for bad in ("", "nosuch:200", "cold_lock:0", "cold_lock:x"):
+        with pytest.raises(ValueError):
+            tb_cases.parse_cases(bad)
+
+
+class FakeHarness:
+    def __init__(self, fref_mhz):
+        self.p = lm.Params.from_json(PARAMS)
+        self.model = lm.LoopModel(self.p, fref_mhz * 1e6)
+        self.T = self.model.T
+
+
+def nominal_table(params):
+    """The 20 pairs sorted by N*td(band, VC mid), as the table orders them (pump codes not used here)."""
+    m = lm.LoopModel(params, 400e6)
+    rows = sorted((lm.TAPS[t] * m.td(b, params.v_mid), b, t) for b in range(4) for t in range(5))
+    return [(b, t, 0) for _, b, t in rows]
+
+
+def test_expected_search_known_answers(monkeypatch):
+    """With the tt figures of tests/cases/params_tt.json (t_fix 1.107 ns, bench model at tt, 2026-12-19) at 400 MHz
+    the total delay at VC mid-range, t_fix + N*td, is 2.392 and 2.424 ns on the fifth and sixth pairs (band 1 tap 6,
+    band 0 tap 10: under a period, they lead) and 2.606 ns on the seventh, band 1 tap 7, which lags. At 200 MHz the
+    first six pairs (totals under 2.5 ns, half a period) lag, the next twelve (2.606 to 4.774 ns) lead, and band 3
+    tap 9 (5.232 ns), the nineteenth, is the first lag after a lead."""
+    h = FakeHarness(400)
+    table = nominal_table(h.p)
+    monkeypatch.setattr(tb_cases, "TABLE", table)
+    i = tb_cases.expected_search(h, 0.0)
+    assert table[i][:2] == (1, 1) and i == 6
+    h = FakeHarness(200)
+    i = tb_cases.expected_search(h, 0.0)
+    assert table[i][:2] == (3, 3) and i == 18
+    # half a period more delay at 200 MHz: the crossing moves, a different pair is found
+    assert tb_cases.expected_search(h, 2.5e-9) != 18
+
+
+# ---- the bench itself ----
+
+def test_bench_interface_run(tmp_path):
+    out = cosim.run(PARAMS, 200, ["cold_lock", "relock"], tmp_path)
+    assert out["failures"] == 0, [r["message"] for r in out["cases"]]
+    assert 1.0 < out["cold_lock_us"] < 20.0
+    assert sorted(out["relock_us"]) == [1e-06, 1e-04, 1e-02]
+    assert all(0.2 < v < 4.0 for v in out["relock_us"].values())
+    assert set(out["lock_state"]) == {"band", "tap", "k", "ip", "vc", "a"}
+    assert 0.01 < out["lock_state"]["a"] < 0.2
+
+
+def test_bench_script_prints_its_figures(tmp_path):
+    res = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "cosim.py"), "--workdir",
+                          str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr[-2000:]
+    lines = res.stdout.strip().splitlines()
+    # The count of failed cases is the row logic_bench's figure, judged by signoff (a failing case stays in and is
+    # listed in signoff/pending); here: the figures are printed, and they agree with the cases' own lines.
+    failed = [line for line in lines if line.startswith("failed case: ")]
+    assert lines[-2] == f"failures = {len(failed)}", res.stdout
+    assert lines[-1] == f"cases = {len(cosim.LOGIC_CASES)}"
+    assert any(line.startswith("case beyond_reach_200: ok") for line in lines)
+
+
+def fault_copy(tmp_path, old=None, new=None, patch=None):
+    dst = tmp_path / "proj"
+    shutil.copytree(ROOT / "rtl", dst / "rtl")
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=dst, check=True)
+    else:
+        f = dst / "rtl" / "ord_ctrl.sv"
+        text = f.read_text()
+        assert old in text
+        f.write_text(text.replace(old, new))
+    return dst / "rtl"
+
+
+def test_planted_logic_fault_is_caught(tmp_path):
+    """The planted fault (tests/faults/logic_sar_polarity.patch) makes the cold lock fail."""
+    rtl = fault_copy(tmp_path, patch=ROOT / "tests" / "faults" / "logic_sar_polarity.patch")
+    records = cosim.simulate(PARAMS, [("cold_lock", 200), ("cold_lock", 400)], tmp_path / "sim", rtl)
+    failures, cases, failed = cosim.summarize(records)
+    assert (failures, cases) == (2, 2)
+
+
+def test_dropped_harm_restart_is_caught(tmp_path):
+    """HARM ignored with the loop closed: the two-period start must fail, and that case only needs HARM."""
+    rtl = fault_copy(tmp_path, "if (HARM) do_harm = 1'b1;", "if (1'b0) do_harm = 1'b1;")
+    records = cosim.simulate(PARAMS, [("two_period_start", 400)], tmp_path / "sim", rtl)
+    assert cosim.summarize(records)[0] == 1
+    assert "restart" in records[0]["message"]
+
+
+def test_missing_figures_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        cosim.simulate(tmp_path / "none.json", [("cold_lock", 200)], tmp_path / "sim")
+    res = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "cosim.py"), "--params",
+                          str(tmp_path / "none.json"), "--workdir", str(tmp_path)], capture_output=True, text=True)
+    assert res.returncode != 0
+    assert "failures =" not in res.stdout
+
+
+def test_garbled_figures_fail(tmp_path):
+    data = json.loads(PARAMS.read_text())
+    data["td"] = data["td"][:3]
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(data))
+    with pytest.raises(RuntimeError):
+        cosim.simulate(bad, [("cold_lock", 200)], tmp_path / "sim")

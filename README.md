@@ -2,11 +2,13 @@
 
 Ordith is a deskew delay-locked loop IP for SKY130 (sky130A), designed at transistor level. At each core cluster of a
 many-core accelerator it delays a 200-400 MHz reference through a ten-stage current-starved line so that the clock
-returning from the cluster's tree aligns with the reference. A PFD and cascoded charge pump steer the line through a
+returning from the cluster's tree aligns with the reference. A PFD and a cascoded charge pump steer the line through a
 passive second-order filter; a first-order 5-bit delta-sigma modulator dithers the detector's reference input between
 the line's first two taps, so that the loop aligns to the average tap in steps of a thirty-second of a stage and the
-detector's and pump's offset of either sign can be trimmed away on a bang-bang flop. It calibrates itself, sleeps in
-standby with its codes kept, and is held to the specification's jitter, range and power over corners.
+detector's and pump's offset of either sign can be trimmed away on a bang-bang flop. The pump's current is mirrored
+from the line's own starving current and scaled by a code that the logic picks with the band and tap, so that the
+loop's gain holds over bands, taps, 200 to 400 MHz and corners. The SystemVerilog logic (rtl/ord_ctrl.sv) calibrates
+it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 
 ## Block diagram
 
@@ -16,62 +18,13 @@ standby with its codes kept, and is held to the specification's jitter, range an
         |   |             |      ^ VN VP from ord_vcvt(VC)        T6..T10 -> ord_tmux5 (SEL) -> TM|--> ord_obuf --> TREE
         |   |             +----> T0,T1 -> ord_dmux2 (D) -------------------------------------> R |         |
         |   | FB -> ord_ibuf -> ord_dmux2 copy -> ord_hcell (half a stage) -------------------> F |   [clock tree]
-        |   +----------------------------------------------------------------------------------+         |
-        |        T0 clocks ord_dsm (fine code K) -> D            R, F -> ord_pfd -> ord_cp -> VC = ord_lpf |
-        +--> ord_ibuf -> ord_bbpd (REF vs FB) -> logic           taps -> ord_ahd (harmonic lock) -> logic  |
-        +--> ord_ibuf -> ord_div4 -> logic clock                 ord_bias -> pump gate voltages            |
- FB  <------------------------------------------------------------------------------------------------------+
+        |   +-------------------------------------------------------------- VN (out) ----------+         |
+        |        T0 clocks ord_dsm (fine code K) -> D     R, F -> ord_pfd -> ord_cp (mirrors VN, code IP) -> VCP |
+        |                                                 VCP = ord_lpf (C1, R, C2) = VC -> ord_vcvt             |
+        +--> ord_ibuf -> ord_bbpd (REF vs FB) -> BBQ      taps -> ord_ahd (two-period lock) -> HARM              |
+        +--> ord_ibuf -> ord_div4 -> LCLK                 ord_ctrl (LCLK): band, tap, K, IP, HOLD, EN, LOCK, LOL |
+ FB  <------------------------------------------------------------------------------------------------------------+
 ```
-
-Leaves are xschem schematics in cells/ (each with its topology and the reason for every size in its text); the
-levels above (cells/ord_line.spice, cells/ord_core.spice) are hand-written SPICE. Ports and figure definitions are in
-docs/blocks.md; design failures met on the way are in docs/failures.md; the loop's equations in docs/loop-design.md.
-
-## Sign-off
-
-The project needs `signoff`, this machine's sign-off command (`signoff help`), with ngspice, xschem and the sky130A
-kit under $PDK_ROOT. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-is on the pending list, signoff/pending, which CI prints. The corners and rows are the specification's, locked in
-signoff/ordith.limits.toml.
-
-- Build and test (the CI command): `make test`: the project's unit tests, then `signoff run` on each configuration
-  in signoff/. `.ci/run` installs what it uses and runs it.
-- One bench at one corner while designing: `make block CELL=ord_dcell`, `make line CORNER=ss`,
-  `make lock` (the transistor loop at tt and 400 MHz).
-
-## What is built, and what is not
-
-Built: every analog leaf as a transistor schematic (13 blocks of the specification, plus ord_ibuf, the line's
-input stage, and ord_hcell, the matched path's half stage), each with a block deck; the hand-written levels
-ord_line and ord_core; the replica clock tree fixture; a behavioural loop (a design aid, not a sign-off bench) and
-the swap study (bench `swaps`, `make swaps`: that loop with its blocks put back as transistors one at a time at tt,
-recorded in docs/loop-design.md, section 10); the line bench and the closed-loop bench on transistors. The tree mux
-ord_tmux5 (228 transistors) and the modulator ord_dsm (189) are of their own devices, in place of first cuts of 499
-and 298 in kit cells that set most of the loop bench's time (docs/failures.md). The logic's outputs (band, tap
-select, fine code, HOLD, EN) are static codes in the loop bench, driven through kit buffers as the logic's
-registers would drive them.
-
-Not built yet, each listed in signoff/pending: the logic ord_ctrl and its benches (cocotb, Icarus reset, OpenROAD
-flow), the sampled z-domain model and its benches (`model`, and `agree`, the model against the transistor loop on a
-step in the returned clock's phase), the static phase error bench with mismatch and trim, the standby bench, the
-drawn line with its extraction and its own configuration (signoff/ord_line.limits.toml is kept, byte-equal, for
-it), the IP level `ordith` (it waits for the logic), and the four planted faults.
-
-Plots (both from the schematic netlists, typical corner): docs/plots/lock.png, the lock transient of bench `loop` at
-tt and 400 MHz from the clean-clone CI run named under Results (drawn by docs/plots/lock.py from that run's
-errors_ps.txt), and docs/plots/tuning.png, the line's stage delay against VC for each band (a run of bench `tuning`,
-benches/tuning.sp, at commit 07265a1, drawn by docs/plots/tuning.py; the stages, the converter and the input stage
-have not changed since).
-
-![lock transient at tt](docs/plots/lock.png)
-![tuning curves at tt](docs/plots/tuning.png)
-
-CI time: 16 min 38 s on 8 cores in the clean-clone run named under Results (36 min 46 s in the run before). The loop
-bench at ff sets it: 16.6 minutes for its 122 cycles (56 to settle, 64 held, 2 after) in that run, against 14.0 at
-tt and 12.9 at ss (the line bench: 2.9 to 4.0 minutes a corner), after the leaner tree mux and modulator, the REF
-step's removal and a largest time step of T/150 (docs/failures.md). On a 2-core machine those runs, about 54
-minutes of ngspice in all, share two cores: an estimate of 30 to 45 minutes, inside CI's 120; it was not run on
-2 cores.
 
 ## Results
 
@@ -103,3 +56,63 @@ From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml,
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 <!-- results:end -->
+
+## Two commands
+
+- `make lock`: the main job, the closed transistor loop at tt and 400 MHz (bench `loop` through `signoff sim`),
+  printing its hold error, drift and power.
+- `make test`: the tests: the project's unit tests, then `signoff run` whole on each configuration in signoff/.
+  `.ci/run` runs it.
+
+Each installs what it uses on a fresh machine (`make deps`: the Python packages of requirements.txt from PyPI; the
+tools of this machine's kind, which come with no package, are checked: ngspice, xschem, iverilog and `signoff`).
+The project needs `signoff`, this machine's sign-off command (`signoff help`), with the sky130A kit under $PDK_ROOT.
+Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list, signoff/pending, which CI prints. The corners and rows are the specification's, locked in
+signoff/ordith.limits.toml; bench `loop` also holds a row of the project's own (hold_settled, the drift across the
+hold window within 5 ps). While designing: `make block CELL=ord_dcell`, `make line CORNER=ss`, `make loop CORNER=ff`,
+`make cycle-cost` (seconds of ngspice a reference cycle of the loop bench runs found in build/).
+
+## What the schematic figures leave out
+
+Every transistor figure here is from the schematic netlists: no layout is extracted yet (the line is to be drawn).
+The project's own devices carry junction areas and perimeters and the long nets carry estimated wire loads at the
+kit's figure (met1 0.085 fF/um, met2 0.080 fF/um), but the kit's standard-cell SPICE (sky130_fd_sc_hd.spice) carries
+no junction areas: the kit cells inside leaves (the flops of ord_ahd and ord_bbpd, the logic's stand-ins, the tree)
+simulate with no junction capacitance. Left out too: the coupling between wires, the wells' and the substrate's
+resistance, mismatch (except in the static phase error bench, not built yet) and device noise (ngspice's devices are
+silent in transient).
+
+## What is built, and what is not
+
+Leaves are xschem schematics in cells/ (each with its topology and the reason for every size in its text); the
+levels above (cells/ord_line.spice, cells/ord_core.spice) are hand-written SPICE. Ports and figure definitions are in
+docs/blocks.md (the project's changes at its end); design failures in docs/failures.md; the loop's equations in
+docs/loop-design.md; the model's in docs/model.md.
+
+Built: every analog leaf as a transistor schematic, each with a block deck; ord_line and ord_core; the replica tree
+fixture; the line bench and the closed-loop bench on transistors (the logic's outputs are static codes there, driven
+through kit buffers on a supply of their own as its registers would drive them); the logic ord_ctrl with its Icarus
+reset bench and its cocotb bench around the model (bench `logic`); the z-domain model (model/) with bench `model`
+(block figures measured at the corner, then bandwidth, phase margin, dither jitter, and cold lock and relock with the
+logic's RTL in Icarus) and bench `agree` (the model against the whole transistor loop on a 100 ps step in the
+returned clock's phase); a logic fault and a circuit fault that moves a model row.
+
+Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
+bench, the logic's OpenROAD flow, the drawn line with its extraction and its own configuration
+(signoff/ord_line.limits.toml is kept, byte-equal, for it), the IP level `ordith` with the logic, the random jitter
+estimate, and the last two faults. The specification's constant-gm bias has no load left in this design (the pump
+mirrors the line's current and makes its own cascode gates), so there is no ord_bias (pending key ord_bias).
+
+## Plots
+
+docs/plots/lock.png, the lock transient of bench `loop` at tt and 400 MHz (schematic), and docs/plots/tuning.png,
+the line's stage delay against VC for each band (bench `tuning`, schematic); each plot's run is named in the text
+below it.
+
+![lock transient at tt](docs/plots/lock.png)
+![tuning curves at tt](docs/plots/tuning.png)
+
+## CI time
+
+The time of the last clean-clone CI run is given with its results above.

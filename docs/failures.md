@@ -187,3 +187,130 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
   line carries more text after them, so .ci/run exited 2. Fix: the Makefile matches the verdict's first words
   (checked against that run's log, with OPEN, PASS, FAIL, ERROR and no verdict); the whole run was not repeated
   after the fix.
+
+## The loop gain that holds (converter, line, pump, filter)
+Runs of this step: block decks, bench line and bench tuning through `signoff sim` on the schematic netlists,
+2026-12-19, each at the corner named.
+- **The converter's VC device straight into the PMOS diode unit had no headroom.** The unit's VSG of 1.5 V put VP at
+  0.31 V, below MNC's source; the slope fell from 465 to 70 uA/V above 1.1 V (design run of ord_vcvt, tt). Fix: MNC
+  (lvt, W=5 L=0.5) with a 20 kohm res_high_po in its source works into an lvt PMOS diode, mirrored to the units.
+- **The PMOS unit mirror into the NMOS diode went into triode.** The slope dI/dVC varied 3.0x (tt) and 3.8x (ss) over
+  0.5 to 1.3 V. Fix: an lvt mirror feeds the NMOS diode and a wide NMOS pair sinks the PMOS diode: largest over least
+  slope 1.35, 1.23, 1.47 at tt, ss, ff per 0.1 V step (blk_ord_vcvt).
+- **The converter's floor was too large.** Three EN-gated L=8 devices still gave about 100 uA (eight-unit probe) at
+  VC = 0.3 V (tt). Fix: the first two gated by the converter's own diode node, about 60 uA.
+- **Four starving units an inverter were too few for band 00 at ss.** 195 ps at VC 0.9 V and 171 ps at 1.3 V (ss).
+  Fix: eight units and 4/2 switches: 160 and 145 ps (bench tuning, ss); stage_min 144.1 ps at ss (bench line).
+- **Low-threshold band switches were slower.** pfet_01v8_lvt starts at L = 0.35: band 00 went to 217 ps against
+  174 ps (ss). Not used.
+- **Large band-1 switch gates loaded band 00.** At 3/2.5 um, 165.6 ps against 150.1 ps (ss). Fix: smaller switches.
+- **A pulse was lost in band 11 at VC = 0.5 V.** The stage took 1.7 ns, falling edges were about 0.3 ns faster than
+  rising, and the pulse died between T2 and T4 (bench line, tt); the new swallowed-pulse guard caught it. Fix: smaller
+  band capacitors; at ss the narrowest pulse keeps 0.56 of its width (band 11, slow end), little margin for the drawn
+  line.
+- **Wide band steps against overlap.** Steps of 1.87/3.5/4.6x left 12% overlap at ss (bench tuning, ss); a stiffer
+  converter left none. Fix: steps of 1.67/2.70/3.64x (tt): overlap 30.3% at ss. The cost: the coarse grid reaches
+  3.33 ns at ff, short of the 4.1 ns that a 200 MHz lock at ff needs at VC mid-range (not fixed).
+- **The untuned part of the stage delay was not cut.** t0 (from td = t0 + Q/I) is 87 ps at tt in band 00 (64 ff,
+  119 ss), against about 89 ps before; lvt switches, 5/2.5 switches and twelve units each moved it 3% or less. Not
+  fixed: it keeps the fast bands' tuning gain low (docs/loop-design.md).
+- **Standby read at a DC operating point.** One case gave 16.6 uA against 13 nA in the others (bench line, tt),
+  presumably a flop settled at its metastable point. Fix: short transients after EN falls.
+- **The pump's follower was off at the range ends.** Low-threshold, L = 0.5 input pairs left DUM 13 mV off OUT at
+  0.5 and 1.3 V (design run, tt). Fix: regular pairs with L = 1 and mirrors with L = 2: 3 to 5 mV.
+- **Code-scaled follower tails starved the NMOS amplifier** at c = 15, 1.3 V (DUM 39 mV low, ss). Fix: a fixed tail.
+- **The pump's up switches were too small.** W = 2 gave -7.2% match at ss, c = 15, 1.3 V. Fix: W = 4: -2.2%.
+- **The lone NMOS down switch acted as a source follower** at high OUT: -2.3 uA net at lock (tt, c = 15, 1.3 V).
+  Fix: PMOS halves on the down switches: -1.25 uA.
+- **The NMOS cascode bias was too low.** With its diode at L = 2 the NMOS source units sat at 62 mV VDS at
+  VC = 0.5 V (tt). Fix: L = 4: 105 to 310 mV (blk_ord_cp_bias).
+- **The filter's pole was too low at ss.** R = 4 x L 20 gave 14.7 MHz at ss. Fix: L = 17: 16.3 MHz loaded
+  (blk_ord_lpf, ss), 22 MHz at tt.
+- **The hold level was off and slow.** Divider switches of W = 0.84/0.42 held VC 7.4 mV below VDD/2 (tt); a
+  128 kohm-a-side divider took 693 ns to settle to 1 mV at ss. Fix: W = 4/1.5 (-1.3 mV) and 104 kohm (578 ns, 6.5 uA,
+  only while HOLD and EN are high).
+- **The pump's output capacitance was not counted.** It adds about 110 fF to VCP. Fix: C1 cut from 1.0 pF to 881 fF,
+  so that the loaded total stays 1.2 pF (tt).
+- **The held VC sits behind the divider.** At 50 to 67 kohm, any net pump current during HOLD moves the held VC by
+  about 60 mV a microampere, and the coarse search runs with large phase errors. Fix: ord_core turns the pump off while
+  HOLD is high (its EN is EN and not HOLD).
+- **VC rises in standby at ss.** About 0.6 V/ms with EN low (the PMOS drains on VCP and VC leak at 125 C); a few
+  mV/ms at tt and ff (blk_ord_lpf). The logic presets VC with HOLD on every standby exit, so relock does not depend on
+  where VC drifted.
+
+## Detectors, dither mux and divider (this step)
+- **The anti-harmonic detector flagged a legal lock on tap 6 at 200 MHz.** It read T2 to T8 whatever tap was
+  selected, and no rule on the taps alone separates a one-period lock on tap 6 near 220 MHz (stages near 610 ps) from
+  a two-period lock on tap 10 at 400 MHz. Fix: ord_ahd takes SEL2..SEL4 and reads only up to the selected tap
+  (blk_ord_ahd, tt, ss, ff: one-period margin at least 871 ps, two-period margin at least 389 ps, tap 7 at ss).
+- **A decode of T4..T10 missed a two-period span on tap 7 at ss** (684 ps stages put T6 at 1.64 T). Fix: T2 sampled
+  too.
+- **ord_dmux2's T1 path was slower than its T0 path** (+36.0/+55.5/+21.6 ps at tt/ss/ff; the slow starved edge of T1
+  read by an inverter that also drove the gate, the output inverter and the window gate). Fix: lightly loaded input
+  inverters and a shared output drive after the join: -1.0/+6.1/-7.1 ps (blk_ord_dmux2). The specification's design
+  aims at 5 ps; ss and ff miss it by 1 to 2 ps (+18.4 ps at VC 0.6 V, ss), not fixed.
+- **Taking R straight from the transmission gates slowed R's rising edge to 289 ps** (tt). Fix: two inverters after
+  the join (61 ps), as F comes through ord_hcell.
+- **ord_div4's dynamic nodes floated once the reference stopped** (0.46 and 0.62 V after 60 us, tt). Fix: EN and an
+  internal reset RST_B and EN: 0.94 nA with CK stopped for 1 ms at tt, every node within 11 mV of a rail.
+- **The divider deck's stopped clock kept ngspice busy** (a gated pulse source kept its breakpoints; stopped unfinished
+  after 24 minutes). Fix: pulse sources with a pulse count, and a 100 ns largest step.
+- **Operating points of latches read as static current** (ord_bbpd and ord_pfd showed 17 to 93 uA at balanced latch
+  solutions). Fix: standby checks use a transient with held inputs (0.3 to 1.7 nA at tt).
+- **`let x = a > b` in an ngspice control block redirects output to a file.** Fix: the `gt` operator.
+
+## Logic (bench logic, typical figures)
+- **The coarse search stopped on the first pair at 200 MHz.** Ending on the first pair that lags stopped on pair 0,
+  whose delay is under half a period: FAIL after 1055 logic cycles. Fix: end on the first lag after a lead.
+- **No pair reaches the lock below every pair's mid-range delay** (the typical figures scaled towards ss, 400 MHz).
+  Fix: the first pair tried once with the loop closed (locked in 3.8 us, case first_pair_400).
+- **No pair reaches the lock above every pair's mid-range delay** (figures scaled towards ff, 200 MHz): the slowest
+  pair tried with the loop closed ran VC to the top rail. Not fixed in the logic: the line's slowest band at VC
+  mid-range must reach the delay (see the line entry above).
+- **Yosys read_slang refused a flop with both an asynchronous set and reset.** Fix: one asynchronous control.
+- **A 96-sample loss-of-lock threshold was one sample from a false LOL** on a 150 ps step at 400 MHz. Fix: 120.
+
+## Loop bench (this step)
+- **The loop bench counted the logic's stand-ins in the IP's power** (18 code buffers, RST_B's buffer, two load
+  flops on VDD). Fix: their own supply VDDL; the share was about 3 uW (bench loop, tt, a730df4's cells).
+- **Device bypass makes the loop deck fast and wrong.** `.option bypass=1` cut 6.2 to 4.3 s a cycle but moved FB - REF
+  by up to 330 ps (bench loop, tt, 14 cycles). Not used.
+- **A coarser step or looser step control moves the returned edge by tens of ps** (T/75: 34 ps; T/50 with trtol 3:
+  26 ps; gear: 24 ps, against T/300; bench loop, tt, 14 cycles). T/150 kept.
+- **One shared buffer a level for the static codes broke the ff operating point** (gmin and source stepping failed:
+  94 s against 30 s). Reverted to a buffer a code.
+- **With the pump mirrored from the line, the filter's 1.2 pF left the loop gain low.** The z-domain model with this
+  step's tt block figures gave a = 0.026 to 0.034 at 400 MHz even at pump code 15, and 0.031 at 200 MHz (bench
+  model's block decks, tt, a private run before C1 changed); the transistor loop at ss settled with a about 0.027
+  (bench loop, ss, 2026-12-19: its drift of -0.07 ps a cycle at a 2.6 ps detector error). Cause: in the fast bands
+  87 of 127 ps of each stage's delay does not tune (tt, band 00), so the delay slope at lock is small. Fix: C1 from
+  881 to 437 fF (0.75 pF loaded at tt, blk_ord_lpf), 1.6 times the gain at every code.
+
+## The model's block decks (bench model)
+- **The bang-bang flop read +55 to +58 ps of offset.** In ord_core REFB carried ord_ahd, ord_div4 and 9.6 fF of wire
+  and FBB only ord_bbpd: REFB landed 114.7 ps after REF, FBB 70.2 ps after FB (bench model's bbpd deck, tt). The fine
+  search then ended at K = 24 to 30. Fix: a third input-stage copy, REFA, clocks ord_ahd and ord_div4; REFB and FBB
+  each carry the flop's input and 3.2 fF.
+- **The deck read Q too early.** Reading Q half a period after REF always gave 1, as Q changes after CK falls. Now
+  read at 0.92 T (tt).
+- **Nine ord_line instances in one deck used 5 GB of memory** (pump deck, tt). Fix: one instance a deck, rerun with
+  alter from the control block.
+- **ord_tmux5 passes the selected tap only from the third edge**: the first two FB edges came 500 ps early (12-edge
+  line run, tt, band 1, VC 0.9 V). Fix: the decks read edges 4 and 5 and pair each FB edge with its T8 edge.
+- **A slow line loses pulses at 400 MHz** (band 3 at VC 0.5 V, tt: one edge of six reached T10; band 3 at ss, 4 of 5).
+  Fix: the stage delay is read with REF at 100 MHz, and a band that loses pulses in a mid-VC run is left out and
+  counted (mid_bands_lost).
+- **At 0.2 V steps the interpolated delay slope was off by about two** (a_model 0.040 against 0.019 from the
+  equations, agree trial on the earlier cells, tt); a 5-point table was still 44 ps off at 0.6 V (bench model, tt
+  400, with the full 9-point grid for comparison). Fix: 8 points (0.5, 0.6, 0.7, 0.9 ... 1.3 V) and 1/(td - t0)
+  fitted per band: a at the tt lock 0.0342 against 0.0342 on the 9-point grid.
+- **The model bench was slow**: the line deck on the default sparse solver, 11.5 minutes at tt 400. Fix: KLU,
+  one-edge runs stopped at T10's edge, 8 VC points and a lighter pump deck: 8.0 minutes. At ff every line run's
+  operating point fails dynamic gmin stepping (about 35 s a run), and a run takes about 25 minutes; not fixed.
+- **The 200 MHz mid-VC figures were wrong**: D rose 0.6 of a period after edge 4, after ord_dmux2's window on bands 0
+  and 1, so the dither step read 0.44 of a stage, and the logic did not lock (bench model, tt 200). Fix: D at 0.3 of a
+  period and a step of at most 25 ps: it locks (band 3, tap 9).
+- **The filter's R could not be solved at low frequency** (VC follows VCP within 0.02% at 0.3 MHz; R spread 63.9%,
+  bench model, ss 200). Fix: only the points with |VC/VCP| < 0.995 are used (R 38.7 to 39.4 kohm at ss).
+- **The first PFD pulse after power-up or standby lasts the whole loop delay**: it gave the transistor loop a 24 mV
+  kick in VC in the agree trial (tt). The model now carries that first pulse.

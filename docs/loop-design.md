@@ -271,6 +271,9 @@ Reading:
 
 ## 10. Putting the transistors back, one block at a time
 
+(A record of the cells before the pump came to mirror the line's current. The script no longer fits the design and
+was removed; it is in the history at commit a730df4. Section 11 gives the loop gain's redesign.)
+
 Bench `swaps` (benches/behavioural/swaps.py, a design aid, not a sign-off bench: no row reads it) closes the
 loop of section 8 at 400 MHz with bench `loop`'s preset codes (tt: band 0, tap 7, K = 16), its REF driver and
 its static codes, and puts the transistor leaves back one block at a time, cumulatively. Blocks not yet swapped
@@ -389,3 +392,30 @@ step, and the new mux's slower path moves the lock point; the two are not separa
 
 Not run: other corners (the script takes bench `loop`'s presets for ss and ff, but its fit range is set about
 the preset's VC and was checked at tt only), 200 MHz, S6, S5 at finer numerics, mismatch samples, noise.
+
+## 11. A loop gain that holds over bands, taps, frequencies and corners
+
+Section 5's fixed pump gave a that followed the line's delay slope, which the first converter made swing about
+tenfold along the curve (its floor device flattened the slow end, its VC device's triode the fast end). The
+redesign, from the equations of section 2:
+
+- The stage delay is td = t0 + Q/I, with I the stage's starving current, Q the charge a transition moves (set by
+  the band) and t0 the part that does not tune. Its slope is kd = (Q/I^2)*gm, gm = dI/dVC.
+- ord_vcvt is degenerated (a res_high_po in its VC device's source, which stays saturated), so that I is about
+  linear in VC and gm nearly constant over 0.5 to 1.3 V (largest over least slope 1.35, 1.23 and 1.47 at tt, ss,
+  ff per 0.1 V step, blk_ord_vcvt).
+- ord_cp mirrors the line's starving gate VN, so Icp = p*I with p = (2 + c)/48 of four units' current, c the pump
+  code (with eight units an inverter in ord_dcell, p is half of that against a whole inverter's current).
+- Then a = N*kd*Icp/C = N*(td - t0)*gm*p/C. At lock N*td is fixed by the period (T minus the input stage, the tree
+  mux, the output buffer and the tree), so a no longer depends on where the curve is steep or flat, but on the
+  tunable delay N*(td - t0) that the lock needs: the logic sets p from the (band, tap) pair that its coarse search
+  found with VC held at mid-range, p about 1/(N*(td(band, VC mid) - t0)) (rtl/ord_ctrl_table.svh, written by
+  model/gen_table.py). With a linear curve Q*gm/I_mid = Q/(VC_mid - V_x), so to first order the corner drops out
+  (the band loads and the filter are both MIM and move together).
+- What is left: the grid of 20 pairs has gaps of up to 16.7% (bench tuning, every corner), so the lock can sit up
+  to one gap away from VC mid-range, and with t0 about 70% of td in the fast bands (87 of 127 ps at tt in band 00)
+  the tunable part, and a with it, moves by much more than the gap there. The model's corner runs are what decide
+  (bench `model`).
+- ord_lpf gets a real ripple pole: the pump drives VCP (C1 = 881 fF, about 0.98 pF loaded), R = 34 kohm (tt) to VC,
+  C2 = 200 fF on VC: 22 MHz at tt, 16.3 MHz at ss, 29.7 MHz at ff loaded (blk_ord_lpf), at least 5x the
+  bandwidth at 400 MHz (f_ref/125 = 3.2 MHz), so it costs at most atan(3.2/16.3) = 11 deg of margin at ss.
