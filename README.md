@@ -29,16 +29,16 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN) on 2026-12-19 at commit e637a23, 16 min 38 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0) on 2026-12-19 at commit 46be15d, 59 min 20 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 166.7 | ps | ss | 96.53 | 166.7 | met on the schematic |
-| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 609.6 | ps | ff | 609.6 | 2572 | met on the schematic |
-| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 63.97 | % | ff | 63.97 | 71.15 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -11.603 | ps | tt fref_mhz=400 | -11.603 | -11.603 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 136.76 | ps | ss fref_mhz=400 | -15.941 | 136.76 | missed on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.3024 | mW | tt fref_mhz=400 | 1.3024 | 1.3024 | met on the schematic |
+| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 144.3 | ps | ss | 86.07 | 144.3 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 961.3 | ps | ff | 961.3 | 1267 | met on the schematic |
+| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 30.27 | % | ss | 30.27 | 63.46 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -22.789 | ps | tt fref_mhz=400 | -22.789 | -22.789 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -4.9707 | ps | ss fref_mhz=400 | -22.789 | -4.9707 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.4462 | mW | tt fref_mhz=400 | 2.4462 | 2.4462 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
@@ -49,13 +49,18 @@ From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml,
 | Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 |  | us |  |  |  | not measured |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, clocks stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
-| Failed cases of the logic's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 |  |  |  |  |  | not measured |
-| Outputs of the logic that are unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Failed cases of the logic's self-checking bench around the model | at most 0 | 3 |  | tt | 3 | 3 | missed |
+| Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 | 19 |  | tt | 19 | 19 | met |
+| Outputs of the logic that are unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -0.5732 | ps | tt fref_mhz=400 | -0.5732 | 0.5119 | met on the schematic |
 <!-- results:end -->
+
+A row that reads "not measured" had at least one run that gave no value (the model rows: the logic does not lock
+in the model at ff and 200 MHz); the figures of its other runs are in signoff/pending and docs/loop-design.md,
+section 11.
 
 ## Two commands
 
@@ -106,13 +111,19 @@ mirrors the line's current and makes its own cascode gates), so there is no ord_
 
 ## Plots
 
-docs/plots/lock.png, the lock transient of bench `loop` at tt and 400 MHz (schematic), and docs/plots/tuning.png,
-the line's stage delay against VC for each band (bench `tuning`, schematic); each plot's run is named in the text
-below it.
+docs/plots/lock.png: the lock transient of bench `loop` at tt and 400 MHz, schematic netlists, from the clean-clone
+CI run of commit 46be15d on 2026-12-19 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
+docs/plots/tuning.png: the line's stage delay against VC for each band, schematic netlists, from a run of bench
+`tuning` at tt on the cells of commit 46be15d (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-19; drawn by
+docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
 
 ## CI time
 
-The time of the last clean-clone CI run is given with its results above.
+59 min 20 s on 8 cores in the clean-clone run named under Results, against an aim of 30: benches agree and model at
+ff set it (their block decks' line runs at ff each fall back from gmin stepping, about 35 s a run, and bench model
+takes about 25 minutes there), beside the loop bench at ff (about 10 s of ngspice a reference cycle, 146 cycles).
+On a 2-core machine the same work is estimated above CI's 120-minute limit; it was not run on 2 cores
+(signoff/pending, key ci_budget).

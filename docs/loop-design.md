@@ -419,3 +419,22 @@ redesign, from the equations of section 2:
 - ord_lpf gets a real ripple pole: the pump drives VCP (C1 = 881 fF, about 0.98 pF loaded), R = 34 kohm (tt) to VC,
   C2 = 200 fF on VC: 22 MHz at tt, 16.3 MHz at ss, 29.7 MHz at ff loaded (blk_ord_lpf), at least 5x the
   bandwidth at 400 MHz (f_ref/125 = 3.2 MHz), so it costs at most atan(3.2/16.3) = 11 deg of margin at ss.
+
+Figures of the clean-clone CI run of commit 46be15d (2026-12-19; schematic netlists; bench `model` from its block
+decks at each corner, bench `loop` and bench `agree` on the whole transistor loop at 400 MHz):
+
+| corner, f_ref | lock (model, the logic's cold lock) | a (model) | f_ref/BW | PM (deg) |
+|---|---|---|---|---|
+| tt, 400 MHz | band 1, tap 7, K 22, code 8, VC 1.036 V | about 0.049 | 116.1 | 84.2 |
+| tt, 200 MHz | band 3, tap 9, K 22, code 1, VC 0.989 V | about 0.047 | 125.8 | 87.0 |
+| ss, 400 MHz | band 0, tap 6, code 15 | about 0.023 | 255.9 | 86.3 |
+| ss, 200 MHz | | | 128.5 | 86.2 |
+| ff, 400 MHz | band 2 | | 93.7 | 84.6 |
+| ff, 200 MHz | no lock: the slowest pair at VC mid gives 3.33 ns, short of about 4.1 ns | | not measured | |
+
+At ss and 400 MHz the lock needs tap 6 in band 0, whose tunable part is small, and even the top pump code leaves a
+at about half of the aim: the pump code's range (p up to 0.354 of four units) or the line's untuned delay must
+change (signoff/pending, bandwidth). The transistor loop (bench loop, static codes, K = 16) held -22.8 ps (tt),
+-5.0 ps (ss) and -10.3 ps (ff) with drifts of -0.6, +0.5 and -0.3 ps across the hold window. Bench agree at tt gave
+a = 0.0402 on transistors against 0.0410 in the model, and a largest difference of 19.1% of the step; at ff 12.5% (a = 0.0417 against 0.0375); at ss the bench stopped (the
+model's gain at the preset lock came out 0).
