@@ -56,13 +56,15 @@ IC_NETS = ("vcp", "vc")
 # (IP3..IP0, 0..15) and the starting VC (V). Plain data: change a corner's line to move its start.
 # Band and tap: pairs whose stage delay for a 400 MHz lock lies near VC mid-range on the line's tuning curves (bench
 # tuning, schematic, 2026-12-19): the transistor loop locked on them at VC 0.80 (tt), 0.85 (ss) and 0.84 V (ff) in
-# runs of this bench on 2026-12-19 (private runs of today's cells, hold_err_ps -24.2, -5.6 and -12.4). The logic's
+# runs of this bench on 2026-12-19 (private runs of the cells of 46be15d with pump codes 10, 15 and 5 and 112
+# settling cycles: hold_err_ps -24.2, -5.6 and -12.4; the clean-clone CI run of 46be15d, with these presets and 80
+# settling cycles, gave -22.8, -5.0 and -10.3). The logic's
 # coarse search may pick a neighbouring pair (the model's cold lock at tt 400 MHz ends on band 1, tap 7).
 # Pump code: the pump current is (2 + IP)/48 of four starving units' current (a stage's inverter has eight). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from bench model's tt figures)
 # for its pair; a test holds the two together.
 # Starting VC: from those runs, so that the error the run starts from is 150 ps or more (init_err_ps 176, 345 and
-# 299 ps at tt, ss and ff).
+# 299 ps at tt, ss and ff in those runs; 182, 345 and 315 ps in the CI run).
 PRESET_FREF_MHZ = 400
 PRESET = {
     "tt": {"band": 1, "tap": 6, "k": 16, "ip": 9, "vc0": 0.70},
@@ -170,7 +172,8 @@ x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
 
 
 def subckt_ports(path, name):
-    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), in upper case."""
+    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), in upper case; fails unless
+    the file defines it exactly once. model/blocks.py uses it too."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
@@ -181,7 +184,7 @@ def subckt_ports(path, name):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    heads = [line.split() for line in lines if re.match(rf"^\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    heads = [line.split() for line in lines if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
     if len(heads) != 1:
         raise edges.MeasureError(f"{path} defines subckt {name} {len(heads)} times, once needed")
     return [word.upper() for word in heads[0][2:] if "=" not in word]

@@ -92,23 +92,7 @@ EDGE_S = 50e-12  # 10-90% edge of the bench's sources before the kit drivers
 T_FIRST = 1e-9  # the first REF edge (50% of the source)
 
 
-def subckt_ports(path, name):
-    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), upper case; fails unless
-    the file defines it exactly once."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    heads = [line.split() for line in lines if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
-    if len(heads) != 1:
-        raise MeasureError(f"{path} defines subckt {name} {len(heads)} times, once needed")
-    return [word.upper() for word in heads[0][2:] if "=" not in word]
+from loop import subckt_ports  # noqa: E402  (benches/loop.py: one reader of a subcircuit's ports)
 
 
 def inst(path, cell, iname, nets, tie=None):
