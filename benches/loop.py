@@ -47,37 +47,41 @@ TREE_SPICE = ROOT / "benches" / "fixtures" / "tree.spice"
 
 # ord_core's ports (docs/blocks.md); the deck connects each to the bench net of the same name in lower case
 # (VSS to ground).
-CORE_PORTS = ("REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 HOLD EN RST_B TREE BBQ HARM "
+CORE_PORTS = ("REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM "
               "LCLK VDD VSS").split()
 # ord_core's filter nodes that start at the preset VC: the pump's node VCP (C1) and the converter's gate VC (C2).
 IC_NETS = ("vcp", "vc")
 
 # Preset codes a corner at PRESET_FREF_MHZ: band (B1 B0, 0..3), tap (6..10), fine code K (0..31), pump code IP
-# (IP3..IP0, 0..15) and the starting VC (V). Plain data: change a corner's line to move its start.
-# Band and tap: pairs whose stage delay for a 400 MHz lock lies near VC mid-range on the line's tuning curves (bench
-# tuning, schematic, 2026-12-19): the transistor loop locked on them at VC 0.80 (tt), 0.85 (ss) and 0.84 V (ff) in
-# runs of this bench on 2026-12-19 (private runs of the cells of 46be15d with pump codes 10, 15 and 5 and 112
-# settling cycles: hold_err_ps -24.2, -5.6 and -12.4; the clean-clone CI run of 46be15d, with these presets and 80
-# settling cycles, gave -22.8, -5.0 and -10.3). The logic's
-# coarse search may pick a neighbouring pair (the model's cold lock at tt 400 MHz ends on band 1, tap 7).
-# Pump code: the pump current is (2 + IP)/48 of four starving units' current (a stage's inverter has eight). Each
-# preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from bench model's tt figures)
-# for its pair; a test holds the two together.
-# Starting VC: from those runs, so that the error the run starts from is 150 ps or more (init_err_ps 176, 345 and
-# 299 ps at tt, ss and ff in those runs; 182, 345 and 315 ps in the CI run).
+# (IP4..IP0, 0..31) and the starting VC (V). Plain data: change a corner's line to move its start.
+# Band and tap: the pair on which the logic's coarse search ends at 400 MHz at that corner, worked on the model with
+# bench model's block figures (tests/cases/params_{tt,ss,ff}.json, from bench model at tt, ss and ff, 400 MHz,
+# schematic netlists, 2026-12-19, by model/gen_table.py's search rule): tt band 0, tap 10 (the rule's crossing,
+# model lock at VC 0.745 V); ss band 0, tap 6 (the first pair's trial, VC 0.757 V); ff band 1, tap 9 (VC 0.747 V).
+# Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
+# preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
+# pair; a test holds the two together. The model's a at those locks: 0.053, 0.042, 0.055.
+# Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
+# already taken 15 to 40% off) is 150 ps or more. A private run of this bench on these cells (2026-12-19) from VC
+# 0.66 (tt), 0.60 (ss) and 0.69 V (ff) gave init_err_ps 135.4, 374.7 and 145.7, FB on cycle 2 158, 635 and 173 ps
+# late, where the model put 209, 227 and 210 ps. 12-cycle private runs of the same cells from 0.62 (tt), 0.64 (ss)
+# and 0.66 V (ff) gave init_err_ps 404.4, 238.4 and 297.1; tt starts from 0.64 V, between its two runs (135 and 404
+# ps at 0.66 and 0.62 V), where a 12-cycle run gave 316.3 ps.
 PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 1, "tap": 6, "k": 16, "ip": 9, "vc0": 0.70},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 15, "vc0": 0.65},
-    "ff": {"band": 1, "tap": 10, "k": 16, "ip": 4, "vc0": 0.70},
+    "tt": {"band": 0, "tap": 10, "k": 16, "ip": 10, "vc0": 0.64},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 23, "vc0": 0.64},
+    "ff": {"band": 1, "tap": 9, "k": 16, "ip": 4, "vc0": 0.66},
 }
 
-SETTLE_CYCLES = 80    # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles
-                      # SETTLE - 31 .. SETTLE) must not still hold the settling. In the runs named above (112 settling
-                      # cycles) the error came within 3 ps of its final value by cycle 40 at tt, 64 at ss and 48 at ff;
-                      # what moves after that is a slow creep at ss (about -0.04 ps a cycle, hold_drift_ps -2.1), which
-                      # does not depend on the settling length. With a = 0.035, the loop design's lowest aim, a 250 ps
-                      # error would still leave 18 ps at cycle 48 (equations): the project's row hold_settled
+SETTLE_CYCLES = 100   # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles
+                      # SETTLE - 31 .. SETTLE) must not still hold the settling. In the private run named above (80
+                      # settling cycles) the error at ff alternated by 2 to 5 ps from cycle to cycle up to cycle 102
+                      # (the dither's two-cycle pattern at K = 16 as the loop came in) and sat within 0.3 ps of -0.6 ps
+                      # after it: hold_drift_ps -4.37 from that change alone; at ss the start's overshoot to -170 ps
+                      # (cycle 20) came back within 2 ps of its final value by cycle 80 (drift +4.30). 100 cycles put
+                      # the hold window past both. With a = 0.035, the loop design's lowest aim, a 250 ps error
+                      # would still leave 8 ps at cycle 70 (equations): the project's row hold_settled
                       # (hold_drift_ps within 5 ps) is what catches a start that has not settled.
 HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw (docs/blocks.md)
 MEAN_CYCLES = 32      # the running mean of hold_err_ps and hold_drift_ps (docs/blocks.md)
@@ -130,15 +134,15 @@ def check_start(init_err_ps):
 
 def code_bits(preset):
     """The logic's static outputs for a preset, as {bench net: 0 or 1}: B1 B0 the band, SEL0..SEL4 one-hot for taps
-    6..10, K4..K0 the fine code, IP3..IP0 the pump code; HOLD low, EN high."""
+    6..10, K4..K0 the fine code, IP4..IP0 the pump code; HOLD low, EN high."""
     band, tap, k, ip = preset["band"], preset["tap"], preset["k"], preset["ip"]
-    for name, value, low, high in (("band", band, 0, 3), ("tap", tap, 6, 10), ("k", k, 0, 31), ("ip", ip, 0, 15)):
+    for name, value, low, high in (("band", band, 0, 3), ("tap", tap, 6, 10), ("k", k, 0, 31), ("ip", ip, 0, 31)):
         if not (isinstance(value, int) and low <= value <= high):
             raise ValueError(f"preset {name} = {value!r} is not an integer in {low}..{high}")
     bits = {"b0": band & 1, "b1": band >> 1 & 1, "hold": 0, "en": 1}
     bits |= {f"sel{j}": int(tap - 6 == j) for j in range(5)}
     bits |= {f"k{j}": k >> j & 1 for j in range(5)}
-    bits |= {f"ip{j}": ip >> j & 1 for j in range(4)}
+    bits |= {f"ip{j}": ip >> j & 1 for j in range(5)}
     return bits
 
 

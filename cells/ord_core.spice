@@ -10,14 +10,14 @@
 *   clocks the anti-harmonic detector ord_ahd and the divider ord_div4. (With those two on REFB as well, REFB came
 *   44.5 ps later than FBB and the flop's offset was +57.7 ps: the model's bang-bang deck, tt.)
 *   ord_cp mirrors its currents from the line's starving gates VN and VP (ord_line's outputs), scaled by the pump
-*   code IP3..IP0 that the logic chooses with the band and tap, so that the loop gain holds over bands, taps,
+*   code IP4..IP0 that the logic chooses with the band and tap, so that the loop gain holds over bands, taps,
 *   frequencies and corners (docs/loop-design.md); the pump makes its own cascode gates VBNC and VBPC from the same
 *   reference (there is no ord_bias: a fixed bias could not suit pump currents from about 1 to 170 uA).
 *   The pump is off while HOLD is high (PEN = EN and not HOLD, a kit and2b_1): the held VC sits behind ord_lpf's
 *   divider of some 50 to 67 kohm, and the pump's net current during the coarse search's large errors would move it
 *   by about 60 mV a microampere.
 *   ord_lpf: the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole).
-* The logic's signals (B0 B1 SEL0..4 K0..4 IP0..3 HOLD EN RST_B in; BBQ HARM LCLK out) are ports: the logic ord_ctrl drives
+* The logic's signals (B0 B1 SEL0..4 K0..4 IP0..4 HOLD EN RST_B in; BBQ HARM LCLK out) are ports: the logic ord_ctrl drives
 * and reads them in ordith; a bench drives them through kit buffers as its registers would.
 *
 * Wire-load estimates on the long nets of this level (met2 at the kit's 0.080 fF/um, area and both edges over field,
@@ -26,12 +26,12 @@
 *   REFA: to ord_ahd and ord_div4, about 120 um: 9.6 fF. REFB and FBB: each to ord_bbpd, about 40 um: 3.2 fF each.
 *   TREE is the IP's output pin; its load is the tree's.
 
-.subckt ord_core REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS
+.subckt ord_core REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS
 xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS ord_line
 xdsm T0 RST_B K0 K1 K2 K3 K4 D VDD VSS ord_dsm
 xpfd R F UP UP_B DN DN_B VDD VSS ord_pfd
 xpen HOLD EN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2b_1
-xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 VBNC VBPC VDD VSS ord_cp
+xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS ord_cp
 xlpf VCP VC HOLD EN VDD VSS ord_lpf
 xobuf TM EN TREE VDD VSS ord_obuf
 xbref REF REFB VDD VSS ord_ibuf

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 240 130 240 {}
-L 4 -130 -20 -130 240 {}
-L 4 130 -20 130 240 {}
+L 4 -130 260 130 260 {}
+L 4 -130 -20 -130 260 {}
+L 4 130 -20 130 260 {}
 L 4 -150 0 -130 0 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=UP dir=in}
 T {UP} -125 -4 0 0 0.2 0.2 {}
@@ -47,6 +47,9 @@ T {IP2} -125 176 0 0 0.2 0.2 {}
 L 4 -150 200 -130 200 {}
 B 5 -152.5 197.5 -147.5 202.5 {name=IP3 dir=in}
 T {IP3} -125 196 0 0 0.2 0.2 {}
+L 4 -150 220 -130 220 {}
+B 5 -152.5 217.5 -147.5 222.5 {name=IP4 dir=in}
+T {IP4} -125 216 0 0 0.2 0.2 {}
 L 4 130 20 150 20 {}
 B 5 147.5 17.5 152.5 22.5 {name=VBNC dir=out}
 T {VBNC} 125 16 0 1 0.2 0.2 {}

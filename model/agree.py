@@ -34,6 +34,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 import edges  # noqa: E402
+import gen_table  # noqa: E402
 import loop  # noqa: E402
 import loop_model as lm  # noqa: E402
 import rawfile  # noqa: E402
@@ -223,6 +224,32 @@ def measure_step(raw, vdd, step_cycle, period):
     return float(np.mean(before[-16:])), float(np.mean(after) - np.mean(before[-16:]))
 
 
+def logic_pair(model, table, extra):
+    """(band, tap index, pump code) of the pair on which the logic's coarse search ends (model/gen_table.py's rule:
+    the first lag after a lead at the hold level, else the first pair's trial) when FB runs extra seconds later."""
+    model.reset()
+    model.set_fb_step(extra)
+    found = gen_table.search(model, [(0.0, b, t) for b, t, _ in table])
+    model.reset()
+    if found is None:
+        raise MeasureError("the logic's search finds no pair for this deck's returned clock")
+    return table[found[0]]
+
+
+def run_length(a_lock, period_k, where):
+    """(cycles after the step, cycles in all) for TIME_CONSTANTS loop time constants at gain a_lock, rounded up to
+    whole modulator patterns of period_k cycles. Fails for a gain that is not positive (a lock where the measured
+    tuning curve is flat, or beyond the control range) and for a run over MAX_CYCLES."""
+    if not (isinstance(a_lock, float | int) and math.isfinite(a_lock) and a_lock > 0):
+        raise MeasureError(f"the model's loop gain at the preset's lock ({where}) is {a_lock!r}: the lock lies where "
+                           "the measured tuning curve is flat or beyond the control range, so no run length follows")
+    post = int(math.ceil(TIME_CONSTANTS / a_lock / period_k) * period_k) + period_k
+    n_cycles = STEP_CYCLE + 1 + post + 1
+    if n_cycles > MAX_CYCLES:
+        raise MeasureError(f"three time constants at a = {a_lock:.4f} need {n_cycles} cycles, more than {MAX_CYCLES}")
+    return post, n_cycles
+
+
 def run(env, folder, params, fref_mhz):
     corner = env["SIGNOFF_CORNER"]
     if corner not in loop.PRESET:
@@ -230,17 +257,18 @@ def run(env, folder, params, fref_mhz):
     preset = dict(loop.PRESET[corner])
     fref = fref_mhz * 1e6
     period = 1.0 / fref
-    codes = (preset["band"], preset["tap"] - 6, preset["k"], preset["ip"])
     model = lm.LoopModel(params, fref)
+    # The pair: the one the logic's search ends on for this deck's returned clock, which runs through the step's
+    # short path and mux after the tree (BASE_GUESS later than bench loop's), with the table's pump code.
+    band, tap, ip = logic_pair(model, gen_table.read_svh(), BASE_GUESS)
+    preset.update(band=band, tap=lm.TAPS[tap], ip=ip)
+    codes = (band, tap, preset["k"], ip)
     a_model_eq = model.loop_gain(codes[0], codes[1], codes[3], params.v_mid, codes[2])
     base_guess = BASE_GUESS  # the short path and the mux, for the start only; the run measures it
     vc0 = model_lock_vc(model, *codes, base_guess)
     a_lock = model.loop_gain(codes[0], codes[1], codes[3], vc0, codes[2])
     period_k = pattern_period(codes[2])
-    post = int(math.ceil(TIME_CONSTANTS / a_lock / period_k) * period_k) + period_k
-    n_cycles = STEP_CYCLE + 1 + post + 1
-    if n_cycles > MAX_CYCLES:
-        raise MeasureError(f"three time constants at a = {a_lock:.4f} need {n_cycles} cycles, more than {MAX_CYCLES}")
+    post, n_cycles = run_length(a_lock, period_k, f"band {codes[0]}, tap {preset['tap']}, VC {vc0:.3f} V")
     preset["vc0"] = vc0
     text, _ = deck_text(env, preset, period, n_cycles, STEP_CYCLE, vc0)
     deck = folder / "agree.sp"

@@ -252,7 +252,7 @@ def lock_state(result):
         band, tap, k, ip, vc = (s["band"], s["tap"], s["k"], s["ip"], float(s["vc"]))
     except (KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"the cold-lock run gives no lock state: {error}") from None
-    if not (0 <= band <= 3 and 0 <= tap <= 4 and 0 <= k <= 31 and 0 <= ip <= 15 and math.isfinite(vc)):
+    if not (0 <= band <= 3 and 0 <= tap <= 4 and 0 <= k <= 31 and 0 <= ip <= 31 and math.isfinite(vc)):
         raise MeasureError(f"the cold-lock run's lock state is out of range: {s}")
     return int(band), int(tap), int(k), int(ip), vc
 

@@ -77,7 +77,7 @@ LINE_STOP_MARGIN = 1e-9  # after the last REF edge, plus this margin
 LINE_MID_STOP = 2.5e-9  # s after the last REF edge in the mid-VC runs, plus 10 times that band's td at VC mid
                         # (the last F edge comes t_fix, 1.2 to 1.8 ns, plus 8.5 stages and the matched path's
                         # input stage and mux after its REF edge)
-PUMP_CODE = 8  # the pump code of the pump deck: unit current = I/(2 + 8)
+PUMP_CODE = 8  # the pump code of the pump deck: unit current = I/(1 + 8)
 PUMP_OFFSET = 400e-12  # s: the detector offset of the pump deck, R leading (UP) then F leading (DN)
 PUMP_PERIOD = 2.5e-9  # s: the pump deck's period at every bench frequency (400 MHz, the shorter run): the unit
                       # currents are mirror ratios and the reset pulse the PFD's own, neither set by the period
@@ -93,6 +93,7 @@ T_FIRST = 1e-9  # the first REF edge (50% of the source)
 
 
 from loop import subckt_ports  # noqa: E402  (benches/loop.py: one reader of a subcircuit's ports)
+from loop_model import PUMP_FIXED  # noqa: E402  (ord_cp's always-on segments)
 
 
 def inst(path, cell, iname, nets, tie=None):
@@ -462,7 +463,7 @@ def pump_deck(env, period, vc_grid=PUMP_VC):
              "* the pump's enable as in ord_core: EN and not HOLD (a kit and2b_1), HOLD low",
              "xpen lo en 0 0 vdd vdd pen sky130_fd_sc_hd__and2b_1"]
     net = env["SIGNOFF_NETLIST"]
-    for j in range(4):
+    for j in range(5):
         lines.append(_kit_static(f"ip{j}", PUMP_CODE >> j & 1))
     lines.append(f"""vvc vcs 0 {vc_grid[0]}
 rvc vcs vc 1k
@@ -472,7 +473,7 @@ xrd rs 0 0 vdrv vdrv r sky130_fd_sc_hd__clkbuf_1
 xfd fs 0 0 vdrv vdrv f sky130_fd_sc_hd__clkbuf_1
 {inst(net, "ord_pfd", "xpd", _ports("R=r F=f UP=up UP_B=upb DN=dn DN_B=dnb VDD=vdd VSS=0"))}
 * the pump makes its own cascode gates VBNC and VBPC (outputs, nets of their own)
-{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 VBNC=vbnc VBPC=vbpc VDD=vdd VSS=0"))}
+{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VDD=vdd VSS=0"))}
 * the pump's output held at VC (VCP equals VC at rest); its current is the pump's
 vout out 0 {vc_grid[0]}""")
     runs = [(name, [f"alter vvc {vc_grid[i]}", f"alter vout {vc_grid[i]}"], stop, [])
@@ -514,13 +515,13 @@ def pump_charges(t, i_out, r_edges, period):
 
 def pump_currents(q0, q_up, q_dn, offset=PUMP_OFFSET, code=PUMP_CODE):
     """Unit currents (A per code unit) from the charges at offsets 0, +offset (UP longer) and -offset (DN longer):
-    Iup = (q_up - q0)/offset, Idn = (q0 - q_dn)/offset, each over (2 + code). Fails on a wrong sign."""
+    Iup = (q_up - q0)/offset, Idn = (q0 - q_dn)/offset, each over (PUMP_FIXED + code). Fails on a wrong sign."""
     iup = (q_up - q0) / offset
     idn = (q0 - q_dn) / offset
     if not (iup > 0 and idn > 0):
         raise MeasureError(f"the pump's charge does not follow the detector: Iup {iup:.3e} A, Idn {idn:.3e} A "
                            "(UP must raise VC and DN lower it)")
-    return iup / (2 + code), idn / (2 + code)
+    return iup / (PUMP_FIXED + code), idn / (PUMP_FIXED + code)
 
 
 def pump_figures(raws, vdd, period, vc_grid=PUMP_VC):
@@ -581,7 +582,7 @@ def filter_deck(env):
     def I(cell, name, spec):  # noqa: E743
         return inst(net, cell, name, _ports(spec))
 
-    pump = ("UP=lo UP_B=hi DN=lo DN_B=hi OUT={out} EN={en} VN={vn} VP={vp} IP0=lo IP1=lo IP2=lo IP3=ip3 "
+    pump = ("UP=lo UP_B=hi DN=lo DN_B=hi OUT={out} EN={en} VN={vn} VP={vp} IP0=lo IP1=lo IP2=lo IP3=ip3 IP4=lo "
             "VBNC={bn} VBPC={bp} VDD=vdd VSS=0")
     return f"""{_head("model bench, filter deck: ord_lpf with the pump on VCP and the converter on VC", env)}vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}

@@ -1,29 +1,36 @@
 #!/usr/bin/env python3
-"""Writes rtl/ord_ctrl_table.svh, the logic's coarse search order and pump codes, from the line's tt figures.
+"""Writes rtl/ord_ctrl_table.svh, the logic's coarse search order and pump codes, from the line's corner figures.
 
-Usage: python3 model/gen_table.py PARAMS_JSON [OUT] [--cases CASES_JSON --run RUN]
-  OUT defaults to rtl/ord_ctrl_table.svh. With --cases, the same Params set is also written to CASES_JSON (the logic
-  bench's figures, tests/cases/params_tt.json), its source saying that it is generated, by this script, from which
-  run (RUN, e.g. "bench model, tt, fref_mhz 400, 2026-12-19").
+Usage: python3 model/gen_table.py TT_PARAMS [--corner PARAMS ...] [--out OUT] [--cases DIR --run RUN]
+  TT_PARAMS is the Params set of the tt corner (model/loop_model.py) as bench `model` writes it to params.json in
+  its run folder; each --corner adds the set of another corner (ss, ff). OUT defaults to rtl/ord_ctrl_table.svh.
+  With --cases, every set given is also written to DIR/params_CORNER.json (tests/cases/: params_tt.json is the
+  logic bench's figures; all of them are this table's inputs), its source naming this generator and the run
+  (RUN, e.g. "bench model at tt, ss and ff, fref_mhz 400, 2026-12-19").
 
-PARAMS_JSON is a Params set of the tt corner (model/loop_model.py), as bench `model` writes it to params.json in
-its run folder at tt. For each of the 20 (band, tap) pairs, at VC mid-range (the hold level v_mid, where the
-coarse search leaves VC):
-  nominal delay  N*td(band, v_mid), N = 6..10 the tap; the pairs are sorted by it, i = 0 the least delay
-  lock interval  the logic's coarse search stops at the first pair that lags after one that led, so a lock on
-                 pair i sits where its delay N*td(band, VC) lies between the previous pair's nominal delay and its
-                 own (VC at or above v_mid); the code is chosen at the middle of that interval, the VC where
-                 N*td(band, VC) is the mean of the two nominal delays (for pair 0, the mean of its own nominal delay
-                 and its least, at the top of the control range; a middle below the pair's least delay is taken at
-                 the top of the range)
-  loop gain      a(c) = Icp(c)*Kd/C at that VC, Icp(c) = (2 + c)*unit (the mean of the pump's up and down unit
-                 currents), Kd = N_eff*kd(band, VC) and C = C1 + C2: on a line with td = t0 + Q/I and I linear in
-                 VC this is the architecture's a = N*(td - t0)*gm*p(c)/C, p(c) = (2 + c)/48
-  pump code      the c in 0..15 whose a(c) is nearest 0.05
+Order. The 20 (band, tap) pairs sorted by their nominal delay N*td(band, v_mid) at tt, N = 6..10 the tap, v_mid
+the hold level where the coarse search leaves VC; i = 0 the least delay. The logic visits them in this order.
+
+Lock points. For each corner given and each reference frequency from 200 to 400 MHz in 10 MHz steps, the coarse
+search's rule (rtl/ord_ctrl.sv) is worked on the model at v_mid: the first pair that lags after one that led,
+HARM low; or, when none does and the first pair lagged, the first pair's trial. The lock then lies on that pair
+at the VC above v_mid where FB - REF reaches the bang-bang threshold (wrapped to a period):
+  lock VC    wrap(t_fix + N*td(band, VC) - bb_offset) = 0, VC in [v_mid, top of the control range]
+A point whose crossing lies beyond the top of the range is listed as out of reach.
+
+Pump code. a(c) = Icp(c)*Kd/C at a point, Icp(c) = (1 + c)*unit (the mean of the pump's up and down unit
+currents), Kd = N_eff*kd(band, VC) and C = C1 + C2; on a line with td = t0 + Q/I and I linear in VC this is the
+architecture's a = N*(td - t0)*gm*p(c)/C, p(c) = (1 + c)/80. A pair with lock points takes the c in 0..31 with
+the least worst |ln(a/0.05)| over its points at every corner (0.05 a cycle is f_ref/BW near 126, the geometric
+middle of the specification's 80 to 200). A pair with none (no corner locks on it between 200 and 400 MHz) takes
+the c whose a at tt is nearest 0.05 at the middle of its tt lock interval: between the previous pair's nominal
+delay and its own (for pair 0, its least delay at the top of the control range and its nominal one).
 """
 
 from __future__ import annotations
 
+import argparse
+import math
 import sys
 import textwrap
 from pathlib import Path
@@ -34,6 +41,8 @@ sys.path.insert(0, str(HERE))
 import loop_model as lm  # noqa: E402
 
 A_TARGET = 0.05
+CODES = range(32)  # IP4..IP0
+FREQS_MHZ = tuple(range(200, 401, 10))
 OUT = ROOT / "rtl" / "ord_ctrl_table.svh"
 
 
@@ -53,48 +62,162 @@ def vc_for_delay(m, band, tap, delay, lo, hi):
     return 0.5 * (lo + hi)
 
 
-def table(params: lm.Params):
-    """[(nominal delay s, band, tap index, code, a at that code, VC at the interval's middle)] sorted by the
-    nominal delay."""
+def order(params: lm.Params):
+    """[(nominal delay s, band, tap index)] sorted by N*td(band, v_mid) at tt."""
     if params.corner != "tt":
-        raise ValueError(f"the table is set from the tt figures, not {params.corner}")
-    m = lm.LoopModel(params, 400e6)  # the frequency does not enter the figures used here
-    vmid, vtop = params.v_mid, params.vc_grid[-1]
-    pairs = sorted(((lm.TAPS[tap] * m.td(band, vmid), band, tap) for band in range(4) for tap in range(5)))
+        raise ValueError(f"the search order is set from the tt figures, not {params.corner}")
+    m = lm.LoopModel(params, 400e6)  # the frequency does not enter the delays
+    return sorted((lm.TAPS[tap] * m.td(band, params.v_mid), band, tap) for band in range(4) for tap in range(5))
+
+
+def search(m, pairs):
+    """The coarse search's rule on the model at v_mid: (index, "found" or "trial"), or None."""
+    v = m.p.v_mid
+    lead_seen = first_lagged = False
+    for i, (_, band, tap) in enumerate(pairs):
+        lead = m.wrap(m.delay(band, tap, v) - m.p.bb_offset) < 0
+        harm = m.harm_flag(band, v, tap)
+        if lead:
+            lead_seen = True
+        elif i == 0 and not harm:
+            first_lagged = True
+        if not lead and lead_seen and not harm:
+            return i, "found"
+    return (0, "trial") if first_lagged else None
+
+
+def lock_vc(m, band, tap):
+    """The VC in [v_mid, top] where the wrapped FB - REF falls through the threshold, or None beyond the top."""
+    lo, hi = m.p.v_mid, m.p.vc_grid[-1]
+
+    def err(v):
+        return m.wrap(m.delay(band, tap, v) - m.p.bb_offset)
+
+    if err(lo) < 0:
+        return None
+    # the wrapped error falls with VC from lo; find its first sign change (a jump from -T/2 to T/2 is not one)
+    n = 400
+    prev_v, prev_e = lo, err(lo)
+    for j in range(1, n + 1):
+        v = lo + (hi - lo) * j / n
+        e = err(v)
+        if e < 0 <= prev_e and prev_e - e < m.T / 2:
+            a, b = prev_v, v
+            for _ in range(50):
+                mid = 0.5 * (a + b)
+                if err(mid) >= 0:
+                    a = mid
+                else:
+                    b = mid
+            return 0.5 * (a + b)
+        prev_v, prev_e = v, e
+    return None
+
+
+def lock_points(params_list, pairs):
+    """{pair index: [(corner, f_mhz, vc)]} and [(corner, f_mhz, reason)] for the points out of reach."""
+    points, missed = {}, []
+    for params in params_list:
+        for f in FREQS_MHZ:
+            m = lm.LoopModel(params, f * 1e6)
+            found = search(m, pairs)
+            if found is None:
+                missed.append((params.corner, f, "the search finds no pair"))
+                continue
+            i, how = found
+            _, band, tap = pairs[i]
+            vc = lock_vc(m, band, tap)
+            if vc is None:
+                missed.append((params.corner, f, f"pair {i} ({how}): the lock lies beyond the top of the range"))
+                continue
+            points.setdefault(i, []).append((params.corner, f, vc))
+    return points, missed
+
+
+def best_code(models, band, tap, pts):
+    """The code with the least worst |ln(a/A_TARGET)| over the points; (code, [a at each point])."""
+    def gains(c):
+        return [models[corner].loop_gain(band, tap, c, vc) for corner, _, vc in pts]
+
+    def cost(c):
+        g = gains(c)
+        return max(abs(math.log(x / A_TARGET)) if x > 0 else math.inf for x in g)
+
+    code = min(CODES, key=lambda c: (cost(c), c))
+    return code, gains(code)
+
+
+def table(tt: lm.Params, others=()):
+    """(rows, missed). rows: [(nominal delay s, band, tap index, code, a_lo, a_hi, how)] in search order, a_lo and
+    a_hi the least and largest a over the pair's lock points at that code ("points": from the corners' lock
+    points; "tt middle": from the tt interval middle, a_lo = a_hi)."""
+    pairs = order(tt)
+    params_list = [tt, *others]
+    corners = [p.corner for p in params_list]
+    if len(set(corners)) != len(corners):
+        raise ValueError(f"a corner is given twice: {corners}")
+    models = {p.corner: lm.LoopModel(p, 400e6) for p in params_list}
+    points, missed = lock_points(params_list, pairs)
+    m = models["tt"]
+    vmid, vtop = tt.v_mid, tt.vc_grid[-1]
     rows = []
     for i, (delay, band, tap) in enumerate(pairs):
+        if i in points:
+            code, g = best_code(models, band, tap, points[i])
+            if not all(x > 0 for x in g):
+                raise ValueError(f"band {band} tap {lm.TAPS[tap]}: no loop gain at a lock point")
+            rows.append((delay, band, tap, code, min(g), max(g), "points"))
+            continue
         before = pairs[i - 1][0] if i else lm.TAPS[tap] * m.td(band, vtop)
         vc = vc_for_delay(m, band, tap, 0.5 * (before + delay), vmid, vtop)
-        gains = [m.loop_gain(band, tap, c, vc) for c in range(16)]
+        gains = [m.loop_gain(band, tap, c, vc) for c in CODES]
         if not all(g > 0 for g in gains):
             raise ValueError(f"band {band} tap {lm.TAPS[tap]}: no loop gain at VC {vc:g} V (the delay does not fall "
                              "with VC)")
-        code = min(range(16), key=lambda c: (abs(gains[c] - A_TARGET), c))
-        rows.append((delay, band, tap, code, gains[code], vc))
-    return rows
+        code = min(CODES, key=lambda c: (abs(gains[c] - A_TARGET), c))
+        rows.append((delay, band, tap, code, gains[code], gains[code], f"tt middle, VC {vc:.3f} V"))
+    return rows, missed, points
 
 
-def svh_text(rows, params: lm.Params, params_path):
-    said = f"Generated by model/gen_table.py from {Path(params_path).name}, whose figures are: {params.source}"
+def svh_text(rows, missed, points, params_list, paths):
+    said = ("Generated by model/gen_table.py from " + ", ".join(Path(x).name for x in paths) + "; their figures: "
+            + "; ".join(f"{p.corner}: {p.source}" for p in params_list))
     wrapped = "\n".join("// " + line for line in textwrap.wrap(said, 114))
+    tt = params_list[0]
+    used = ", ".join(p.corner for p in params_list)
+    miss = ("\n".join("//   " + line for c, f, why in missed for line in textwrap.wrap(f"{c} {f} MHz: {why}", 110))
+            or "//   none")
     head = f"""// ord_ctrl_table.svh: the coarse search order and the pump code of each (band, tap) pair, included by ord_ctrl.
 //
 {wrapped}
-// Do not edit: rerun the generator on the tt figures of bench model.
+// Do not edit: rerun the generator on the figures of bench model.
 //
-// Order: the 20 pairs sorted by their nominal delay N*td(band, VC mid), VC mid = {params.v_mid:.4f} V (the hold level),
-// N = 6..10 the tap (tap code 0..4), i = 0 the least delay. The coarse search stops at the first pair that lags
-// after one that led, so a lock on pair i sits where its delay lies between pair i - 1's nominal delay and its own.
-// Pump code: the c in 0..15 whose loop gain a = (2 + c)*unit*Kd/C is nearest {A_TARGET} at the middle of that
-// interval (for pair 0, between its least delay, at the top of the control range, and its nominal one); the
-// comments give the nominal delay, that a and the VC where it is taken.
+// Order: the 20 pairs sorted by their nominal delay N*td(band, VC mid) at tt, VC mid = {tt.v_mid:.4f} V (the hold
+// level), N = 6..10 the tap (tap code 0..4), i = 0 the least delay. The coarse search stops at the first pair that
+// lags after one that led, so a lock on pair i sits where its delay lies between pair i - 1's nominal delay and
+// its own (the first pair's trial: below its nominal delay).
+// Pump code: the c in 0..31 (Icp = (1 + c)*unit) with the least worst |ln(a/{A_TARGET})| over the pair's lock points
+// from 200 to 400 MHz in 10 MHz steps at the corners {used} (the model's search rule and lock VC); a pair on
+// which no corner locks takes the c whose a at tt is nearest {A_TARGET} at the middle of its tt lock interval.
+// The comments give the nominal delay, and the range of a at that code with where it was taken.
+// Lock points out of reach (no code helps these):
+{miss}
 
 localparam int NCAND = 20;
 """
-    band_lines = "\n".join(f"    5'd{i}: cand_band = 2'd{b};  // {d * 1e12:.0f} ps" for i, (d, b, t, c, a, v) in enumerate(rows))
-    tap_lines = "\n".join(f"    5'd{i}: cand_tap = 3'd{t};  // tap {lm.TAPS[t]}" for i, (d, b, t, c, a, v) in enumerate(rows))
-    ip_lines = "\n".join(f"    5'd{i}: cand_ip = 4'd{c};  // a = {a:.4f} at VC {v:.3f} V" for i, (d, b, t, c, a, v) in enumerate(rows))
-    index = {(b, t): i for i, (d, b, t, c, a, v) in enumerate(rows)}
+
+    def where(i, how):
+        if how != "points":
+            return how
+        pts = points[i]
+        return ", ".join(f"{c} {min(f for cc, f, _ in pts if cc == c)}-{max(f for cc, f, _ in pts if cc == c)} MHz"
+                         for c in dict.fromkeys(c for c, _, _ in pts))
+
+    band_lines = "\n".join(f"    5'd{i}: cand_band = 2'd{b};  // {d * 1e12:.0f} ps" for i, (d, b, *_) in enumerate(rows))
+    tap_lines = "\n".join(f"    5'd{i}: cand_tap = 3'd{t};  // tap {lm.TAPS[t]}" for i, (d, b, t, *_) in enumerate(rows))
+    ip_lines = "\n".join(f"    5'd{i}: cand_ip = 5'd{c};  // a = {lo:.4f} .. {hi:.4f} ({where(i, how)})"
+                         for i, (d, b, t, c, lo, hi, how) in enumerate(rows))
+    index = {(b, t): i for i, (d, b, t, *_) in enumerate(rows)}
     idx_lines = "\n".join(f"    {{2'd{b}, 3'd{t}}}: cand_index = 5'd{index[(b, t)]};" for b in range(4) for t in range(5))
     return head + f"""
 function automatic logic [1:0] cand_band(input logic [4:0] i);
@@ -111,10 +234,10 @@ function automatic logic [2:0] cand_tap(input logic [4:0] i);  // 0..4 = taps 6.
   endcase
 endfunction
 
-function automatic logic [3:0] cand_ip(input logic [4:0] i);  // pump code for that pair
+function automatic logic [4:0] cand_ip(input logic [4:0] i);  // pump code for that pair
   unique case (i)
 {ip_lines}
-    default: cand_ip = 4'd0;
+    default: cand_ip = 5'd0;
   endcase
 endfunction
 
@@ -127,6 +250,28 @@ endfunction
 """
 
 
+def read_svh(path=OUT):
+    """The table a generated include holds: [(band, tap index, pump code)] in search order. Fails on a table that is
+    not the 20 pairs, each once."""
+    import re  # noqa: PLC0415
+
+    text = Path(path).read_text()
+    got = {}
+    for fn, width in (("cand_band", 2), ("cand_tap", 3), ("cand_ip", 5)):
+        part = text.split(f"function automatic logic [{width - 1}:0] {fn}(", 1)
+        if len(part) != 2:
+            raise ValueError(f"{path}: no function {fn}")
+        rows = re.findall(r"5'd(\d+)\s*:\s*" + fn + r"\s*=\s*\d+'d(\d+)\s*;", part[1].split("endfunction", 1)[0])
+        vals = dict((int(i), int(v)) for i, v in rows)
+        if len(rows) != 20 or sorted(vals) != list(range(20)):
+            raise ValueError(f"{path}: {fn} does not give the 20 entries 0..19 once each")
+        got[fn] = vals
+    table = [(got["cand_band"][i], got["cand_tap"][i], got["cand_ip"][i]) for i in range(20)]
+    if sorted((b, t) for b, t, _ in table) != [(b, t) for b in range(4) for t in range(5)]:
+        raise ValueError(f"{path}: the entries are not the 20 (band, tap) pairs")
+    return table
+
+
 def cases_params(params: lm.Params, params_path, run):
     """The Params set for the logic bench: the same figures, its source naming this generator and the run."""
     out = lm.Params(**{f: getattr(params, f) for f in params.__dataclass_fields__})
@@ -137,31 +282,27 @@ def cases_params(params: lm.Params, params_path, run):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    cases = run = None
-    if "--cases" in argv:
-        i = argv.index("--cases")
-        if "--run" not in argv or i + 1 >= len(argv):
-            print("usage: gen_table.py PARAMS_JSON [OUT] [--cases CASES_JSON --run RUN]", file=sys.stderr)
-            return 2
-        cases = argv[i + 1]
-        del argv[i:i + 2]
-        j = argv.index("--run")
-        if j + 1 >= len(argv) or not argv[j + 1].strip():
-            print("--run needs the run's name", file=sys.stderr)
-            return 2
-        run = argv[j + 1]
-        del argv[j:j + 2]
-    if len(argv) not in (1, 2):
-        print("usage: gen_table.py PARAMS_JSON [OUT] [--cases CASES_JSON --run RUN]", file=sys.stderr)
-        return 2
-    params = lm.Params.from_json(argv[0])
-    out = Path(argv[1]) if len(argv) == 2 else OUT
-    out.write_text(svh_text(table(params), params, argv[0]))
-    print(f"wrote {out}")
-    if cases:
-        cases_params(params, argv[0], run).to_json(cases)
-        print(f"wrote {cases}")
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("tt")
+    ap.add_argument("--corner", action="append", default=[])
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--cases")
+    ap.add_argument("--run")
+    args = ap.parse_args(argv)
+    if args.cases and not (args.run and args.run.strip()):
+        ap.error("--cases needs --run with the run's name")
+    tt = lm.Params.from_json(args.tt)
+    others = [lm.Params.from_json(x) for x in args.corner]
+    rows, missed, points = table(tt, others)
+    Path(args.out).write_text(svh_text(rows, missed, points, [tt, *others], [args.tt, *args.corner]))
+    print(f"wrote {args.out}")
+    for c, f, why in missed:
+        print(f"out of reach: {c} {f} MHz: {why}")
+    if args.cases:
+        for params, path in zip([tt, *others], [args.tt, *args.corner]):
+            out = Path(args.cases) / f"params_{params.corner}.json"
+            cases_params(params, path, args.run).to_json(out)
+            print(f"wrote {out}")
     return 0
 
 

@@ -13,7 +13,7 @@ Per reference cycle n, with VC[n] the control voltage while the cycle's edge run
     e[n]     = (delay[n] - m*T) + half_stage*td            the detector's error, F minus R; m is the
                - D[n]*dither_step*td                      PFD's pairing of edges (kept between cycles)
     Q[n]     = Iup*(max(e, 0) + t_rst) - Idn*(max(-e, 0) + t_rst)
-               Iup = (2 + ip)*icp_unit_up(VC), Idn = (2 + ip)*icp_unit_dn(VC); t_rst the PFD's reset pulse
+               Iup = (1 + ip)*icp_unit_up(VC), Idn = (1 + ip)*icp_unit_dn(VC); t_rst the PFD's reset pulse
     VCP     += Q/C1, then VCP and VC relax through R for one period (exact two-node solution)
     D[n+1]   = carry(acc + K), acc = (acc + K) mod 32      (registered: D applies to the next cycle)
 
@@ -38,11 +38,12 @@ N_BANDS = 4
 TAPS = (6, 7, 8, 9, 10)
 MOD_BITS = 5
 MOD_SIZE = 1 << MOD_BITS  # 32
+PUMP_FIXED = 1  # ord_cp's always-on segments: Icp = (PUMP_FIXED + c)*unit, c = IP4..IP0 = 0..31
 
 
 def pump_ratio(ip):
-    """p(c): the pump's current as a share of one stage's starving current, (2 + c)/48."""
-    return (2 + ip) / 48.0
+    """p(c): the pump's current as a share of one stage's starving current, (1 + c)/80."""
+    return (PUMP_FIXED + ip) / 80.0
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -74,7 +75,7 @@ class Params:
     td: list  # td[band][i]: stage delay (s) at vc_grid[i], band 0 fastest
     t_fix: float  # s: FB - REF = t_fix + N*td(VC) at the pins, N = 6..10 the selected tap
     t_tree: float  # s: the replica tree's delay (inside t_fix)
-    icp_unit_up: list  # A at vc_grid: the pump's source current per code unit, Icp = (2 + c)*unit
+    icp_unit_up: list  # A at vc_grid: the pump's source current per code unit, Icp = (1 + c)*unit
     icp_unit_dn: list  # A at vc_grid: the pump's sink current per code unit
     t_pfd_reset: float  # s: the PFD's reset pulse (UP and DN both on)
     c1: float  # F: the pump's node VCP
@@ -276,7 +277,7 @@ class LoopModel:
 
     def icp(self, ip, vc):
         """(Iup, Idn) in A for pump code ip at VC."""
-        return (2 + ip) * self.up_curve(vc), (2 + ip) * self.dn_curve(vc)
+        return (PUMP_FIXED + ip) * self.up_curve(vc), (PUMP_FIXED + ip) * self.dn_curve(vc)
 
     def delay(self, band, tap, vc):
         """FB - REF at the pins before wrapping: t_fix + step + N*td(band, VC)."""
@@ -322,7 +323,7 @@ class LoopModel:
         _check_code("band", band, N_BANDS - 1)
         _check_code("tap", tap, len(TAPS) - 1)
         _check_code("k", k, MOD_SIZE - 1)
-        _check_code("ip", ip, 15)
+        _check_code("ip", ip, 31)
         for name, v in (("hold", hold), ("en", en), ("rst_b", rst_b)):
             _check_code(name, v, 1)
         self.n += 1

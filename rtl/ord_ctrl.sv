@@ -12,8 +12,9 @@
 // Ports (the page of blocks and ports, section "The IP and its logic"):
 //   BAND[1:0]  the line's band (B1 B0), 0 the fastest.   SEL[4:0]  one-hot tap select, SEL0 = tap 6 .. SEL4 = tap 10.
 //   K[4:0]     fine code of ord_dsm (mean dither K/32; K = 16 aligns FB with REF at zero offset).
-//   IP[3:0]    pump code c: Icp = (2 + c)/48 of four starving units' current (a stage inverter has eight).
-//   HOLD       ties VCP and VC to mid-range.   EN  enables every analog block (low in standby).
+//   IP[4:0]    pump code c: Icp = (1 + c)/80 of four starving units' current (a stage inverter has eight).
+//   HOLD       ties VCP and VC to the hold level, 3/8 VDD (called mid-range below).   EN  enables every analog
+//              block (low in standby).
 //   LOCK, LOL  lock flag; loss-of-lock flag (sticky).   FAIL  calibration found no candidate.
 //   STATUS     {band[1:0], tap[2:0] as 0..4, K[4:0]}.
 //   BBQ = 1 when the returned clock leads the reference (more delay is needed); HARM = 1 when the line spans
@@ -71,7 +72,9 @@
 // lags takes 1 (a tie keeps it), so K sits on the code pair around the bang-bang flop's threshold and BBQ toggles
 // in lock. VERIFY sets LOCK at the first BBQ change. A run of RUN_LOL equal samples means lost lock (the loop can
 // no longer bring FB to REF, e.g. VC at a rail after a jump in the returned clock's phase, or K at a rail): in
-// LOCK it sets LOL and restarts the search; in VERIFY it restarts without LOL (there was no lock to lose).
+// LOCK it sets LOL and restarts the search; in VERIFY it restarts without LOL (there was no lock to lose). With
+// TRACK_OFF set (K frozen) the count is held at zero in LOCK, so LOL is not detected there: BBQ then rests at one
+// value in a good lock whenever the frozen code's residue exceeds the loop's wander.
 //
 // Standby. EN = not STBY_REQ, at once and with no clock: the reference may stop as soon as STBY_REQ rises, and
 // ord_div4 must run as soon as it falls. A flag set by STBY_REQ itself (asynchronous set; cleared by the clock
@@ -87,7 +90,7 @@
 // kept for figures where the detector does not slip back.) Then WSETTLE (HOLD low, K
 // kept, no tracking) and VERIFY. The relock takes about 4 (synchronisers) + WAKE_HOLD + WAKE_SETTLE + up to
 // 2*TRK_PERIOD logic cycles, about 108 (2.2 us at 200 MHz; the specification's 4 us is 200 logic cycles),
-// whatever the standby's length: bench logic measured 111 cycles (2.22 us) at 200 MHz after 1 us to 1 s.
+// whatever the standby's length: bench logic measured 81 cycles (1.62 us) at 200 MHz after 1 us to 1 s.
 //
 // Counts (logic cycles unless said):
 //   INIT_HOLD   = 48  HOLD after reset before the search: the divider's 0.5 us to mid-range is 50 cycles at 400 MHz
@@ -106,19 +109,19 @@
 //   TRK_PERIOD  = 16  samples a tracking decision: 64 reference cycles, 3.2 time constants, so each code step has
 //                     settled before the next decision (a tracking loop slower than the analog one).
 //   RUN_LOL     = 120 equal BBQ samples that mean lost lock. In lock BBQ changes within a few tracking decisions:
-//                     bench logic saw runs of 19 to 32 samples in lock with the typical figures. A jump that the
-//                     analog loop follows gives a run while it settles: 36 samples for 150 ps at 200 MHz, but 95
-//                     for 150 ps at 400 MHz, where the lock sits at band 0's fast end and the stage's delay slope
-//                     is a sixth of its mid-range value (today's converter). 120 keeps such a jump in lock and
-//                     still sets LOL about 1.2 us (400 MHz) to 2.4 us (200 MHz) after a jump the line cannot follow.
+//                     bench logic saw runs of 16 to 27 samples in lock with the typical figures (tests/cases/
+//                     params_tt.json, 2026-12-19). A jump that the analog loop follows gives a run while it
+//                     settles: 25 samples for 150 ps at 200 MHz and 60 at 400 MHz (an earlier line, whose 400 MHz
+//                     lock sat on band 0's flat top, gave 95). 120 keeps such a jump in lock and still sets LOL
+//                     about 1.2 us (400 MHz) to 2.4 us (200 MHz) after a jump the line cannot follow.
 //   WAKE_HOLD   = 48  HOLD at standby exit: as INIT_HOLD (VC from anywhere to mid-range).
 //   WAKE_SETTLE = 24  as REL_SETTLE: VC from mid-range back to its lock value is at most one pair's gap.
 //   MAX_RETRY   = 4   restarts without a lock before FAIL: a pair barred by HARM or a lost lock may need a new
 //                     search; four in a row without a lock means the loop cannot hold one.
 // Cold lock: INIT_HOLD + 20 pairs x (2 + 4 + tap steps) + 24 + 5 x 20 + VERIFY, about 360 cycles (7.2 us at
 // 200 MHz; the specification's 20 us is 1000 logic cycles), plus about 150 when the first pair's trial is needed.
-// Bench logic with the typical figures: 354 cycles (7.08 us) at 200 MHz, where the search runs to the last pair,
-// 254 cycles (2.54 us) at 400 MHz, and 380 (3.8 us) at 400 MHz when the lock needs the first pair's trial.
+// Bench logic with the typical figures (2026-12-19): 6.50 us (325 cycles) at 200 MHz, 2.32 us (232 cycles) at
+// 400 MHz, and 3.74 us (374 cycles) at 400 MHz when the lock needs the first pair's trial.
 //
 // Register block (REG_EN high: a read or, with REG_WE, a write at LCLK's edge; REG_RDATA is registered, valid
 // the cycle after a read and held until the next read):
@@ -130,11 +133,11 @@
 //                         bit5 CLR_LOL (write 1: clear LOL; reads 0), bits 7:6 read 0.
 //   addr 1 FORCE_BT (r/w) bits 4:3 band, bits 2:0 tap 0..4 (a larger value is taken as 4).
 //   addr 2 FORCE_K  (r/w) bits 4:0.
-//   addr 3 FORCE_IP (r/w) bits 3:0.
+//   addr 3 FORCE_IP (r/w) bits 4:0.
 //   addr 4 STAT0    (r)   {LOCK, LOL, FAIL, HARM_SEEN (a HARM restart happened), state[3:0]}.
 //   addr 5 STAT_BT  (r)   {3'b0, band[1:0], tap[2:0]}.
 //   addr 6 STAT_K   (r)   {3'b0, K[4:0]}.
-//   addr 7 STAT_IP  (r)   {restarts[3:0] (HARM, LOL and failed verifies since reset or RESTART, held at 15), IP}.
+//   addr 7 STAT_IP  (r)   {restarts[2:0] (HARM, LOL and failed verifies since reset or RESTART, held at 7), IP[4:0]}.
 //   Writes to addresses 4..7 are ignored.
 //
 // After reset: EN = not STBY_REQ, HOLD = 1, BAND, SEL and IP of the first pair, K = 16, LOCK = LOL = FAIL = 0,
@@ -154,7 +157,7 @@ module ord_ctrl (
     output logic [1:0] BAND,
     output logic [4:0] SEL,
     output logic [4:0] K,
-    output logic [3:0] IP,
+    output logic [4:0] IP,
     output logic       HOLD,
     output logic       EN,
     output logic       LOCK,
@@ -206,7 +209,7 @@ module ord_ctrl (
   logic [2:0]  tap_q, tap_d;          // the select's position (0..4), stepped towards tapt
   logic [2:0]  tapt_q, tapt_d;        // the tap asked for
   logic [4:0]  k_q, k_d;
-  logic [3:0]  ip_q, ip_d;
+  logic [4:0]  ip_q, ip_d;
   logic        hold_q, hold_d;
   logic        lock_q, lock_d;
   logic        lol_q, lol_d;
@@ -223,14 +226,14 @@ module ord_ctrl (
   logic [4:0]  tones_q, tones_d;      // tracking: ones in this decision
   logic        valid_q, valid_d;      // band, tap, K and IP are those of a lock
   logic [2:0]  retry_q, retry_d;      // restarts since the last lock
-  logic [3:0]  nrst_q, nrst_d;        // restarts since reset or RESTART (held at 15)
+  logic [2:0]  nrst_q, nrst_d;        // restarts since reset or RESTART (held at 7)
 
   // ---- register block ----
   logic        manual_q, manhold_q, trkoff_q;
   logic [1:0]  fband_q;
   logic [2:0]  ftap_q;
   logic [4:0]  fk_q;
-  logic [3:0]  fip_q;
+  logic [4:0]  fip_q;
   logic        restart_p_q, start_p_q, clrlol_p_q;   // one-cycle strobes from CTRL writes
   logic [7:0]  rdata_q;
 
@@ -286,7 +289,7 @@ module ord_ctrl (
       fband_q     <= 2'd0;
       ftap_q      <= 3'd0;
       fk_q        <= K_MID;
-      fip_q       <= 4'd0;
+      fip_q       <= 5'd0;
       restart_p_q <= 1'b0;
       start_p_q   <= 1'b0;
       clrlol_p_q  <= 1'b0;
@@ -306,7 +309,7 @@ module ord_ctrl (
             ftap_q  <= (REG_WDATA[2:0] > 3'd4) ? 3'd4 : REG_WDATA[2:0];
           end
           3'd2: fk_q <= REG_WDATA[4:0];
-          3'd3: fip_q <= REG_WDATA[3:0];
+          3'd3: fip_q <= REG_WDATA[4:0];
           default: ;
         endcase
       end
@@ -319,7 +322,7 @@ module ord_ctrl (
       3'd0: rmux = {3'b000, trkoff_q, 1'b0, manhold_q, manual_q, 1'b0};
       3'd1: rmux = {3'b000, fband_q, ftap_q};
       3'd2: rmux = {3'b000, fk_q};
-      3'd3: rmux = {4'b0000, fip_q};
+      3'd3: rmux = {3'b000, fip_q};
       3'd4: rmux = {LOCK, lol_q, fail_q, hseen_q, state_q};
       3'd5: rmux = {3'b000, band_q, tap_q};
       3'd6: rmux = {3'b000, k_q};
@@ -428,7 +431,7 @@ module ord_ctrl (
       lol_d   = 1'b0;
       hseen_d = 1'b0;
       bar_d   = 20'd0;
-      nrst_d  = 4'd0;
+      nrst_d  = 3'd0;
     end else if (start_p_q) begin
       state_d = S_FMOVE;
       cnt_d   = 7'd0;
@@ -536,7 +539,9 @@ module ord_ctrl (
         S_VERIFY, S_LOCK: begin
           if (HARM) do_harm = 1'b1;
           else begin
-            run_d   = run_next;
+            // TRACK_OFF holds the run count in LOCK at zero: with K frozen, BBQ may rest at one value in a good
+            // lock (the residue of the last code step), so a run no longer means a lost lock.
+            run_d   = (state_q == S_LOCK && trkoff_q) ? 7'd0 : run_next;
             prev_d  = BBQ;
             first_d = 1'b0;
             k_d     = k_trk;
@@ -613,7 +618,7 @@ module ord_ctrl (
     if (do_restart) begin
       lock_d  = 1'b0;
       valid_d = 1'b0;
-      nrst_d  = (nrst_q == 4'd15) ? nrst_q : nrst_q + 4'd1;
+      nrst_d  = (nrst_q == 3'd7) ? nrst_q : nrst_q + 3'd1;
       if (retry_q == 3'(MAX_RETRY - 1)) do_fail = 1'b1;
       else begin
         retry_d   = retry_q + 3'd1;
@@ -697,7 +702,7 @@ module ord_ctrl (
       tones_q <= 5'd0;
       valid_q <= 1'b0;
       retry_q <= 3'd0;
-      nrst_q  <= 4'd0;
+      nrst_q  <= 3'd0;
     end else begin
       state_q <= state_d;
       cnt_q   <= cnt_d;

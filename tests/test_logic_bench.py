@@ -70,7 +70,7 @@ def test_read_table_gives_the_twenty_pairs():
     table = tb_cases.read_table(TABLE)
     assert len(table) == 20
     assert sorted((b, t) for b, t, _ in table) == [(b, t) for b in range(4) for t in range(5)]
-    assert all(0 <= ip <= 15 for _, _, ip in table)
+    assert all(0 <= ip <= 31 for _, _, ip in table)
 
 
 def garbled_tables(text):
@@ -115,21 +115,21 @@ def nominal_table(params):
 
 
 def test_expected_search_known_answers(monkeypatch):
-    """With the tt figures of tests/cases/params_tt.json (t_fix 1.107 ns, bench model at tt, 2026-12-19) at 400 MHz
-    the total delay at VC mid-range, t_fix + N*td, is 2.392 and 2.424 ns on the fifth and sixth pairs (band 1 tap 6,
-    band 0 tap 10: under a period, they lead) and 2.606 ns on the seventh, band 1 tap 7, which lags. At 200 MHz the
-    first six pairs (totals under 2.5 ns, half a period) lag, the next twelve (2.606 to 4.774 ns) lead, and band 3
-    tap 9 (5.232 ns), the nineteenth, is the first lag after a lead."""
+    """With the tt figures of tests/cases/params_tt.json (t_fix 1.028 ns, hold level 0.675 V, bench model at tt,
+    2026-12-19) at 400 MHz the total delay at the hold level, t_fix + N*td, is 2.009 to 2.499 ns on the first four
+    pairs (band 0, taps 6 to 9: under a period, they lead) and 2.663 ns on the fifth, band 0 tap 10, which lags. At
+    200 MHz the first four pairs (totals under 2.5 ns, half a period) lag, the next ten (2.663 to 4.850 ns) lead, and
+    band 2 tap 9 (5.276 ns), the fifteenth, is the first lag after a lead."""
     h = FakeHarness(400)
     table = nominal_table(h.p)
     monkeypatch.setattr(tb_cases, "TABLE", table)
     i = tb_cases.expected_search(h, 0.0)
-    assert table[i][:2] == (1, 1) and i == 6
+    assert table[i][:2] == (0, 4) and i == 4
     h = FakeHarness(200)
     i = tb_cases.expected_search(h, 0.0)
-    assert table[i][:2] == (3, 3) and i == 18
+    assert table[i][:2] == (2, 3) and i == 14
     # half a period more delay at 200 MHz: the crossing moves, a different pair is found
-    assert tb_cases.expected_search(h, 2.5e-9) != 18
+    assert tb_cases.expected_search(h, 2.5e-9) != 14
 
 
 # ---- the bench itself ----

@@ -25,7 +25,7 @@ END = loop.RUN_CYCLES
 N = END + loop.TAIL_CYCLES + 1
 ENV = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "/h/header.spice", "SIGNOFF_NETLIST": "/h/cells.spice",
        "SIGNOFF_CORNER": "tt"}
-PORTS_OF_BLOCKS_MD = ("REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 HOLD EN RST_B TREE BBQ "
+PORTS_OF_BLOCKS_MD = ("REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ "
                       "HARM LCLK VDD VSS")
 
 
@@ -193,17 +193,18 @@ def preset(**codes):
     ({"band": 2, "tap": 10, "k": 16, "ip": 8}, {"b1", "sel4", "k4", "ip3"}),
     ({"band": 3, "tap": 8, "k": 6, "ip": 6}, {"b0", "b1", "sel2", "k1", "k2", "ip1", "ip2"}),
     ({"band": 0, "tap": 9, "k": 25, "ip": 13}, {"sel3", "k0", "k3", "k4", "ip0", "ip2", "ip3"}),
+    ({"band": 1, "tap": 6, "k": 0, "ip": 20}, {"b0", "sel0", "ip2", "ip4"}),
 ])
 def test_code_drive_known_bits(codes, high):
     frame, _ = loop.frame_text(ENV, preset(**codes), T, 4)
     levels = code_levels(frame)
     names = {"b0", "b1", "hold", "en"} | {f"sel{j}" for j in range(5)} | {f"k{j}" for j in range(5)} | \
-        {f"ip{j}" for j in range(4)}
+        {f"ip{j}" for j in range(5)}
     assert set(levels) == names
     assert {name for name, level in levels.items() if level} == high | {"en"}  # HOLD low, EN high
 
 
-@pytest.mark.parametrize("codes", [{"band": 4}, {"tap": 5}, {"tap": 11}, {"k": 32}, {"ip": 16}, {"ip": -1},
+@pytest.mark.parametrize("codes", [{"band": 4}, {"tap": 5}, {"tap": 11}, {"k": 32}, {"ip": 32}, {"ip": -1},
                                    {"k": 1.5}])
 def test_code_drive_rejects_out_of_range(codes):
     with pytest.raises(ValueError):
@@ -220,13 +221,13 @@ def table_codes(text):
     """{(band, tap): pump code} from the logic's table (cand_index and cand_ip of rtl/ord_ctrl_table.svh)."""
     index = {(int(b), int(t) + 6): int(i) for b, t, i in
              re.findall(r"\{2'd(\d), 3'd(\d)\}: cand_index = 5'd(\d+);", text)}
-    code = {int(i): int(c) for i, c in re.findall(r"5'd(\d+): cand_ip = 4'd(\d+);", text)}
+    code = {int(i): int(c) for i, c in re.findall(r"5'd(\d+): cand_ip = 5'd(\d+);", text)}
     assert len(index) == 20 and sorted(code) == list(range(20)), "the table is not 20 pairs"
     return {pair: code[i] for pair, i in index.items()}
 
 
 def test_table_codes_known():
-    text = "{2'd0, 3'd1}: cand_index = 5'd1;\n5'd1: cand_ip = 4'd10;\n"
+    text = "{2'd0, 3'd1}: cand_index = 5'd1;\n5'd1: cand_ip = 5'd10;\n"
     with pytest.raises(AssertionError):  # a table of one pair is not the logic's
         table_codes(text)
 

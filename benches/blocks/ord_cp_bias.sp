@@ -1,5 +1,5 @@
 ord_cp cascode deck: the pump's own cascode gates and its source units' headroom over VC
-* The pump makes its cascode gates itself (ord_cp's text; there is no separate bias cell): a pump (code 15, UP on alone,
+* The pump makes its cascode gates itself (ord_cp's text; there is no separate bias cell): a pump (code 31, UP on alone,
 * OUT held at VC) is fed by a real ord_vcvt loaded with the line's starving gates (80 NMOS units W=1 L=0.3 on VN, 80 PMOS units
 * W=2 L=0.3 on VP: the line of four units an inverter; the line now has eight, so this load is about half the line's), VC swept 0.5 .. 1.3 V by .dc. Printed at VC = 0.5, 0.9, 1.3 V:
 * vbnc_VV_v and vbpc_VV_v, the gates; vds_n_VV_mv, the drain-source voltage of the pump's NMOS source units (node
@@ -23,7 +23,7 @@ xd2 hi vss vss vdd vdd upb sky130_fd_sc_hd__clkinv_1
 xd3 hi vss vss vdd vdd dn sky130_fd_sc_hd__clkinv_1
 xd4 lo vss vss vdd vdd dnb sky130_fd_sc_hd__clkinv_1
 xk lo vss vss vdd vdd k1 sky130_fd_sc_hd__clkinv_1
-xcp up upb dn dnb o en vn vp k1 k1 k1 k1 vbnc vbpc vdd vss ord_cp
+xcp up upb dn dnb o en vn vp k1 k1 k1 k1 k1 vbnc vbpc vdd vss ord_cp
 vo vc o 0
 .options klu
 .control

@@ -1,5 +1,5 @@
 ord_lpf block deck: C1, C2, R and the ripple pole; HOLD's settling and current; leakage and VC's decay in standby
-* Loads as in ord_core: VCP carries ord_cp's OUT (idle: UP and DN off, code 15) and 3.2 fF of wire, VC carries
+* Loads as in ord_core: VCP carries ord_cp's OUT (idle: UP and DN off, code 31) and 3.2 fF of wire, VC carries
 * ord_vcvt's VC input and 3.2 fF of wire; the pump's VN and VP come from that converter. HOLD and EN come from kit
 * clkinv_1 inverters, as from the logic.
 * AC: a unit AC current into VCP, HOLD low, EN high. Case a is the cell alone, case l the loaded node. From the
@@ -9,7 +9,8 @@ ord_lpf block deck: C1, C2, R and the ripple pole; HOLD's settling and current; 
 * V(VC)/I reaches -135 degrees: the pole from the pump's current to VC, 1/(2 pi R C1 C2/(C1 + C2)).
 * HOLD: VCP and VC start at 0.5 V (case lo) and 1.3 V (case hi), HOLD rises at 20 ns; t_hold5_lo_ns and
 * t_hold1_lo_ns are the times from HOLD's edge until VC stays within 5 mV and 1 mV of its value at 1.5 us (likewise
-* _hi); hold_err_mv = VC at 1.5 us (case hi) minus VDD/2; idd_hold_ua the filter's supply current while HOLD is high. Case j adds
+* _hi); hold_err_mv = VC at 1.5 us (case hi) minus 3/8 of the deck's VDD (the divider's MID: five pieces above, three
+* below); idd_hold_ua the filter's supply current while HOLD is high. Case j adds
 * 1 uA from a bench current source into VCP while held: r_hold_kohm = (V(VC) with it - without)/1 uA, the held
 * node's resistance that a pump current would work against.
 * Standby: EN low for filter, pump and converter, HOLD high: VCP and VC held by sources at 0.5, 0.9 and 1.3 V;
@@ -37,7 +38,7 @@ iaca 0 vcpa dc 0 ac 1
 xfl vcpl vcl hold0 en vdd vss ord_lpf
 rdcl dc0 vcpl 1e9
 iacl 0 vcpl dc 0 ac 1
-xcl up_i upb_i dn_i dnb_i vcpl en vnl vpl c1h c1h c1h c1h bnl bpl vdd vss ord_cp
+xcl up_i upb_i dn_i dnb_i vcpl en vnl vpl c1h c1h c1h c1h c1h bnl bpl vdd vss ord_cp
 xvl vcl en vnl vpl vdd vss ord_vcvt
 cwl1 vcpl 0 3.2f
 cwl2 vcl 0 3.2f
@@ -54,18 +55,18 @@ vhp hinp 0 pulse({vdd} 0 20n 80p 80p 1 2)
 xhp hinp vss vss vdd vdd holdp sky130_fd_sc_hd__clkinv_1
 vddh vddh 0 {vdd}
 xflo vcplo vclo holdp en vddh vss ord_lpf
-xclo up_i upb_i dn_i dnb_i vcplo en vnlo vplo c1h c1h c1h c1h bnlo bplo vdd vss ord_cp
+xclo up_i upb_i dn_i dnb_i vcplo en vnlo vplo c1h c1h c1h c1h c1h bnlo bplo vdd vss ord_cp
 xvlo vclo en vnlo vplo vdd vss ord_vcvt
 cwlo1 vcplo 0 3.2f
 cwlo2 vclo 0 3.2f
 xfhi vcphi vchi holdp en vdd vss ord_lpf
-xchi up_i upb_i dn_i dnb_i vcphi en vnhi vphi c1h c1h c1h c1h bnhi bphi vdd vss ord_cp
+xchi up_i upb_i dn_i dnb_i vcphi en vnhi vphi c1h c1h c1h c1h c1h bnhi bphi vdd vss ord_cp
 xvhi vchi en vnhi vphi vdd vss ord_vcvt
 cwhi1 vcphi 0 3.2f
 cwhi2 vchi 0 3.2f
 * case j: held, with 1 uA into VCP
 xfj vcpj vcj holdp en vdd vss ord_lpf
-xcj up_i upb_i dn_i dnb_i vcpj en vnj vpj c1h c1h c1h c1h bnj bpj vdd vss ord_cp
+xcj up_i upb_i dn_i dnb_i vcpj en vnj vpj c1h c1h c1h c1h c1h bnj bpj vdd vss ord_cp
 xvj vcj en vnj vpj vdd vss ord_vcvt
 cwj1 vcpj 0 3.2f
 cwj2 vcj 0 3.2f
@@ -82,17 +83,17 @@ vs13 vs13 0 1.3
 vp05 vs05 vcp05 0
 vq05 vs05 vc05 0
 xfs05 vcp05 vc05 hold1 enl vdds vss ord_lpf
-xcs05 up_i upb_i dn_i dnb_i vcp05 enl vns05 vps05 c1h c1h c1h c1h bns05 bps05 vdd vss ord_cp
+xcs05 up_i upb_i dn_i dnb_i vcp05 enl vns05 vps05 c1h c1h c1h c1h c1h bns05 bps05 vdd vss ord_cp
 xvs05 vc05 enl vns05 vps05 vdd vss ord_vcvt
 vp09 vs09 vcp09 0
 vq09 vs09 vc09 0
 xfs09 vcp09 vc09 hold1 enl vdds vss ord_lpf
-xcs09 up_i upb_i dn_i dnb_i vcp09 enl vns09 vps09 c1h c1h c1h c1h bns09 bps09 vdd vss ord_cp
+xcs09 up_i upb_i dn_i dnb_i vcp09 enl vns09 vps09 c1h c1h c1h c1h c1h bns09 bps09 vdd vss ord_cp
 xvs09 vc09 enl vns09 vps09 vdd vss ord_vcvt
 vp13 vs13 vcp13 0
 vq13 vs13 vc13 0
 xfs13 vcp13 vc13 hold1 enl vdds vss ord_lpf
-xcs13 up_i upb_i dn_i dnb_i vcp13 enl vns13 vps13 c1h c1h c1h c1h bns13 bps13 vdd vss ord_cp
+xcs13 up_i upb_i dn_i dnb_i vcp13 enl vns13 vps13 c1h c1h c1h c1h c1h bns13 bps13 vdd vss ord_cp
 xvs13 vc13 enl vns13 vps13 vdd vss ord_vcvt
 
 .options klu
@@ -144,6 +145,7 @@ let decay_13_v_per_ms = $leak13*1e-12/cl_lo*1e-3
 print decay_05_v_per_ms decay_09_v_per_ms decay_13_v_per_ms
 tran 0.2n 1.5u 0 1n
 let vmid = v(vddh)[0]/2
+let vheld = 3*v(vddh)[0]/8
 meas tran t_edge when v(holdp)=vmid rise=1
 meas tran vflo find v(vclo) at=1.5u
 meas tran vfhi find v(vchi) at=1.5u
@@ -158,7 +160,7 @@ let t_hold1_lo_ns = (t1lo - t_edge)*1e9
 let t_hold5_hi_ns = (t5hi - t_edge)*1e9
 let t_hold1_hi_ns = (t1hi - t_edge)*1e9
 meas tran vfj find v(vcj) at=1.5u
-let hold_err_mv = (vfhi - vmid)*1e3
+let hold_err_mv = (vfhi - vheld)*1e3
 let r_hold_kohm = (vfj - vfhi)/1e-6/1e3
 meas tran idh avg i(vddh) from=1.2u to=1.5u
 let idd_hold_ua = -idh*1e6

@@ -3,12 +3,15 @@ ord_obuf block deck: the tree driver at 400 MHz, loaded by the replica tree's in
 *
 * Stimulus (tap-like source): a 400 MHz pulse with 80 ps edges drives a kit sky130_fd_sc_hd__clkinv_1, which
 * drives CW_TAP = 20 fF (a tap's wire and the junctions of the ord_tmux5 transmission-gate tree) and the DUT's IN.
-* That gives IN a rising edge of about 230 ps (10-90%, tt), like a mux output; ord_tmux5 is not yet a
-* netlist, so this kit inverter stands in for it.
+* That gives IN a rising edge of about 230 to 260 ps (10-90%, tt), a slow mux output. The kit inverter is a
+* stand-in, weaker than ord_tmux5's own output inverter (1.3/2.6 um): on the mux's faster edge in the line the
+* buffer's rising delay is about 11 ps (tt) and 13 ps (ss) longer than its falling one, against -1.3 and +4.3 ps
+* here (a trial on the blk_ord_tmux5 deck with measures added, 2026-12-19). The stimulus is kept so that the
+* recorded figures stay comparable.
 * Load at OUT: 200 um of met2 from the IP's TREE pin to the tree's root buffer, one pi segment of
 * CW_W1A = CW_W1B = 20 fF with RW_W1 = 40 ohm between them (a 0.6 um wide route: 200/0.6 squares at
-* 0.125 ohm/sq), then the replica tree itself (benches/fixtures/tree.spice, root buffer clkbuf_8, 3.92 fF
-* input) on its own supply VDDT.
+* 0.125 ohm/sq), then the replica tree itself (benches/fixtures/tree.spice, root buffer clkbuf_16, 7.4 fF
+* input: about 47 fF in all) on its own supply VDDT.
 * A second copy (xoff) has EN low: its OUT must stay at VSS while IN toggles.
 * Figures: delay_rise_ps, delay_fall_ps (IN 50% to OUT 50%, third cycle), their difference, out_rise_ps and
 * out_fall_ps (10% to 90% at OUT), in_rise_ps (IN's edge), root_in_rise_ps (the edge at the root buffer's

@@ -10,14 +10,14 @@ module reset_tb;
   wire  [7:0] REG_RDATA;
   wire  [1:0] BAND;
   wire  [4:0] SEL, K;
-  wire  [3:0] IP;
+  wire  [4:0] IP;
   wire        HOLD, EN, LOCK, LOL, FAIL;
   wire  [9:0] STATUS;
 
   ord_ctrl dut (.*);
 
   // Every output bit in one vector, with its name.
-  localparam int NBITS = 8 + 2 + 5 + 5 + 4 + 1 + 1 + 1 + 1 + 10 + 1;  // 39
+  localparam int NBITS = 8 + 2 + 5 + 5 + 5 + 1 + 1 + 1 + 1 + 10 + 1;  // 40
   wire [NBITS-1:0] outs = {REG_RDATA, BAND, SEL, K, IP, HOLD, EN, LOCK, LOL, STATUS, FAIL};
   logic [NBITS-1:0] seen_unknown = '0;
 
@@ -28,11 +28,11 @@ module reset_tb;
     if (i == 12) return "LOCK";
     if (i == 13) return "EN";
     if (i == 14) return "HOLD";
-    if (i < 19) return $sformatf("IP[%0d]", i - 15);
-    if (i < 24) return $sformatf("K[%0d]", i - 19);
-    if (i < 29) return $sformatf("SEL[%0d]", i - 24);
-    if (i < 31) return $sformatf("BAND[%0d]", i - 29);
-    return $sformatf("REG_RDATA[%0d]", i - 31);
+    if (i < 20) return $sformatf("IP[%0d]", i - 15);
+    if (i < 25) return $sformatf("K[%0d]", i - 20);
+    if (i < 30) return $sformatf("SEL[%0d]", i - 25);
+    if (i < 32) return $sformatf("BAND[%0d]", i - 30);
+    return $sformatf("REG_RDATA[%0d]", i - 32);
   endfunction
 
   task automatic sample();

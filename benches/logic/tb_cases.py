@@ -248,7 +248,7 @@ def read_table(path):
     entry is missing or doubled, or the pairs are not the 20 (band, tap) pairs."""
     text = Path(path).read_text()
     got = {}
-    for fn, width in (("cand_band", 2), ("cand_tap", 3), ("cand_ip", 4)):
+    for fn, width in (("cand_band", 2), ("cand_tap", 3), ("cand_ip", 5)):
         body = text.split(f"function automatic logic [{width - 1}:0] {fn}(", 1)
         if len(body) != 2:
             raise ValueError(f"{path}: no function {fn}")
@@ -334,6 +334,22 @@ def expected_search(h, step):
             lead_seen = True
         elif lead_seen and not m.harm_flag(band, v, tap):
             return i
+    return None
+
+
+def expected_pair(h, step):
+    """The pair (table index) the logic closes the loop on after a search with a step in the returned clock's delay:
+    the search rule's pair, or, when it finds none and the first pair lagged with HARM low, the first pair (its
+    trial with the loop closed, ord_ctrl's FMOVE); None when neither."""
+    idx = expected_search(h, step)
+    if idx is not None:
+        return idx
+    m = h.model
+    v = h.p.v_mid
+    band, tap, _ = TABLE[0]
+    d = m.p.t_fix + m.fb_step + step + lm.TAPS[tap] * m.td(band, v)
+    if m.wrap(d - h.p.bb_offset) >= 0 and not m.harm_flag(band, v, tap):
+        return 0
     return None
 
 
@@ -465,13 +481,14 @@ async def case_relock(h):
 
 def _unreachable_jump(h):
     """A step in the returned clock's delay that the locked pair cannot follow at any VC of the control range
-    (FB - REF stays at least 150 ps from the threshold), while the search rule finds another pair that can."""
+    (FB - REF stays at least 150 ps from the threshold), while the logic's search (its rule, or the first pair's
+    trial when the rule finds none: expected_pair) ends on another pair that can."""
     o = h.out
     best = None
     for i in range(1, 100):
         s = i * h.T / 100
         margin = pair_margin(h, o["BAND"], o["TAP"], s)
-        idx = expected_search(h, s)
+        idx = expected_pair(h, s)
         if idx is None or margin < 150e-12:
             continue
         band, tap, _ = TABLE[idx]
@@ -564,13 +581,13 @@ async def case_registers(h):
     check(await h.reg_read(1) == 0b11_100, "FORCE_BT: tap 7 not taken as 4")
     await h.reg_write(2, 0b1_0110)
     check(await h.reg_read(2) == 0b1_0110, "FORCE_K does not read back")
-    await h.reg_write(3, 0x9)
-    check(await h.reg_read(3) == 0x9, "FORCE_IP does not read back")
+    await h.reg_write(3, 0x19)
+    check(await h.reg_read(3) == 0x19, "FORCE_IP does not read back its five bits")
     await h.reg_write(2, 0xFF)
     check(await h.reg_read(2) == 0x1F, "FORCE_K keeps bits beyond its five")
     # Writes to the status addresses change nothing: the r/w registers keep their values, no mode starts.
     await h.reg_write(2, 0b0_0101)
-    want = {0: 0, 1: 0b11_100, 2: 0b0_0101, 3: 0x9}
+    want = {0: 0, 1: 0b11_100, 2: 0b0_0101, 3: 0x19}
     for addr in (4, 5, 6, 7):
         await h.reg_write(addr, 0xFF)
     for addr, val in want.items():
@@ -587,7 +604,7 @@ async def case_registers(h):
     check(await h.reg_read(6) == o["K"], "STAT_K does not follow K")
     o = h.out
     ip = await h.reg_read(7)
-    check(ip & 0x0F == o["IP"], "STAT_IP does not follow IP")
+    check(ip & 0x1F == o["IP"], "STAT_IP does not follow IP")
     stat0 = await h.reg_read(4)
     check(stat0 >> 7 == 1 and stat0 & 0x0F == 6, f"STAT0 {stat0:08b} in lock, want LOCK and state 6")
     # TRACK_OFF: K stays for 200 cycles in lock.

@@ -87,19 +87,19 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 |---|---|---|
 | ord_dcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | EN low (ENB high) parks the stage: X high, OUT low, no static current |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | the same parking |
-| ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 VBNC VBPC VDD VSS | the pump mirrors the line's starving gate VN: Icp = (2 + c)/48 of four starving units' current, c = IP3..IP0 = 0..15 from the logic; it makes its own cascode gates VBNC and VBPC (outputs) |
-| ord_lpf | VCP VC HOLD EN VDD VSS | the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole); HOLD ties both to mid-range through a divider that draws current only while HOLD and EN are high |
+| ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS | the pump mirrors the line's starving gate VN: Icp = (1 + c)/80 of four starving units' current, c = IP4..IP0 = 0..31 from the logic; it makes its own cascode gates VBNC and VBPC (outputs) |
+| ord_lpf | VCP VC HOLD EN VDD VSS | the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole); HOLD ties both to 3/8 VDD (the coarse search's level) through a divider that draws current only while HOLD and EN are high |
 | ord_ahd | CK RST_B T2 T4 T6 T8 T10 SEL2 SEL3 SEL4 HARM VDD VSS | reads the even taps only up to the selected one: HARM=1 when the span from T0 to that tap exceeds one period |
 | ord_div4 | CK RST_B EN Q VDD VSS | EN low parks it (internal reset RST_B and EN), nothing floating once CK stops |
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside |
-| ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP3..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
+| ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
 
 ord_bias is not in the design: the pump mirrors the line's own current and makes its own cascode gates from it (a
 fixed bias could not suit pump currents from about 1 to 170 uA). The specification's constant-gm bias therefore has
 no load left; this is listed in signoff/pending (key ord_bias).
 
 The logic ord_ctrl (rtl/ord_ctrl.sv) has the ports LCLK RST_B STBY_REQ BBQ HARM REG_EN REG_WE REG_ADDR[2:0]
-REG_WDATA[7:0] in and REG_RDATA[7:0] BAND[1:0] SEL[4:0] K[4:0] IP[3:0] HOLD EN LOCK LOL STATUS[9:0] FAIL out. EN is
+REG_WDATA[7:0] in and REG_RDATA[7:0] BAND[1:0] SEL[4:0] K[4:0] IP[4:0] HOLD EN LOCK LOL STATUS[9:0] FAIL out. EN is
 combinational from STBY_REQ (ord_div4 parks with EN low, so the logic's clock stops in standby), and HOLD stays high
 through standby. The loop bench's stand-ins for the logic's registers run on a supply of their own (VDDL), so that
 power_mw is the IP's VDD alone (the tree's VDDT and the stand-ins' VDDL excluded).

@@ -314,3 +314,59 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   bench model, ss 200). Fix: only the points with |VC/VCP| < 0.995 are used (R 38.7 to 39.4 kohm at ss).
 - **The first PFD pulse after power-up or standby lasts the whole loop delay**: it gave the transistor loop a 24 mV
   kick in VC in the agree trial (tt). The model now carries that first pulse.
+
+## Range and gain at every corner (pump code, hold level, output buffer, table)
+- **At ss and 400 MHz the loop gain stayed at half its aim**: a about 0.023 (f_ref/BW 255.9) at band 0, tap 6, even
+  at the top pump code 15 (clean-clone CI run of 46be15d, bench model, ss 400). Cause: the fixed path (input stage,
+  ord_tmux5, ord_obuf, the tree: t_fix 1529 ps at ss) left the line 0.97 ns, so the lock sat at VC 0.95 V on the
+  flat top of band 0, 12 ps a stage from the end of the range (6 x 12 = 74 ps of room for a step), where the delay
+  slope is small. Fix: ord_obuf cut from a NAND2 and three inverters to a NAND2 and its driver (below), which took
+  t_fix to 1427 ps at ss (1028 at tt, 775 at ff; bench model, 400 MHz); the lock moved to VC 0.78 V (model) with
+  176 ps of room above it.
+- **The output buffer had more stages than its load needs**: seven stages after ord_tmux5's transmission-gate tree
+  (the mux's last three inverters, then ord_obuf's NAND2 and three inverters) at fanouts of about 1.3 to 3 into 47 fF
+  (200 um of met2 and the tree's clkbuf_16): ord_obuf alone took 221.9/223.0 ps at tt and 291.4/285.8 ps at ss
+  (rising/falling, blk_ord_obuf). Fix: the NAND2 (4.6 P in 2 fingers / 1.4 N on IN, a 6.0 um pin, twice the old;
+  EN's series NMOS 8.4 um, its PMOS minimum) drives the 12/4 driver directly, two inversions fewer with the same
+  polarity: 150.2/151.5 ps at tt, 195.8/191.5 at ss, 115.7/117.6 at ff, rise minus fall -1.3, +4.3, -1.9 ps, OUT's
+  edges 73/64 ps at tt. In the blk_ord_tmux5 deck (measures added, a trial) tap to root-buffer output came 76 to
+  80 ps shorter at tt and 100 to 103 ps at ss, after 9 to 10 ps lost to ord_tmux5's heavier load. Cost: with EN low
+  OUT moves up to 0.45 mV while IN toggles (0.001 mV before), and OUT's edges at ss are 90/89 ps (79/76).
+- **ff at 200 MHz could not lock**: the coarse search reads each pair with VC held at VDD/2, and the slowest pair gave
+  3.33 ns there against the 4.1 ns needed (bench model, ff). Below a period the detector pairs each returned edge
+  with the reference edge before it and drives the line faster, so no trial can pull the lock from there. Fix: the
+  hold divider at 3/8 VDD (five pieces above MID, three below; ord_lpf): every pair's delay at the hold level is
+  longer (band 11 at ff: 462 ps a stage at 0.7 V against 334 at 0.9 V), the slowest pair reaches past the period at
+  ff 200 MHz, and the locks sit above the hold level on the steep part of the curves.
+- **A 150 ps step at tt 400 MHz ran VC to the rail** (bench logic, case step_150ps_400: the lock on band 1, tap 7 at
+  VC 1.03 V had about 155 ps of delay left above it). The same change of hold level fixed it: the lock at tt 400 MHz
+  sits at VC 0.68 V with 282 ps of room above (model).
+- **The pump's codes could not serve both ends of the range**: with the hold at 3/8 VDD the slow pairs at ff need
+  about 1/80 to 2/80 of a stage's current, below the former floor of 2/48 (a = 0.07 to 0.11 there, model), and the
+  fastest pair at ss 400 MHz needed about 0.3; the step of 1/48 also left the pair band 10, tap 7 with no code inside
+  f_ref/BW 80 to 200 at both ss 200 MHz and ff 320 MHz (2/48 gave 220, 3/48 gave 72). Fix: ord_cp's code is 5 bits
+  (IP4, a group of 16 segments), its always-on group one segment, and its diode bank 20 segments: Icp = (1 + c)/80 of
+  a stage's current, c = 0..31 (0.0125 to 0.4).
+- **The table's pump codes were set at tt alone** (the middle of each pair's tt lock interval): at ss the same code
+  gave about half the gain. Fix: model/gen_table.py works the coarse search's rule and the lock VC on the model at
+  every corner from 200 to 400 MHz in 10 MHz steps, and gives each pair the code with the least worst distance from
+  a = 0.05 over its lock points at all three corners.
+- **The up cascode leaves saturation at the top codes at ss**: at c = 31 above about 0.92 V (the switch MPW1 drops
+  0.28 to 0.33 V at 190 uA), and the match falls to -12.5% at 1.3 V (blk_ord_cp, ss, with the 12-segment bank). Not
+  changed: the 20-segment bank carries 0.6 of that current, and the table's codes at the locks stay near 23 at most,
+  at VC 0.7 to 1.0 V.
+- **Bench agree stopped with a division by zero at ss**: the model's gain at the preset's lock was 0 (the lock lay
+  where the measured curve is flat), and the run length 3/a was taken without a check. Fix: agree.run_length fails
+  with a measurement error for a gain that is not positive, with a test.
+- **With TRACK_OFF set the logic lost its lock** (bench logic, case registers_200): with K frozen, BBQ rests at one
+  value in a good lock whenever the frozen code's residue exceeds the loop's wander, and the run of 120 equal samples
+  set LOL and restarted the search. Fix: TRACK_OFF holds the run count at zero in LOCK (LOL is not detected there),
+  written in the logic's header.
+- **The phase-jump case found no jump to test** (bench logic, phase_jump_400: "no step that the locked pair cannot
+  follow and another can"): its precondition used only the search rule's crossing, not the first pair's trial that
+  the logic makes when the rule finds none. Fix: the precondition uses the logic's whole rule (expected_pair).
+- **The block decks lagged the 5-bit pump and the 3/8 VDD hold**: after IP4 was added every ord_cp instance in
+  benches/blocks/ord_cp.sp, ord_cp_bias.sp, ord_lpf.sp and ord_pfd.sp had four code bits (16 nodes on a 17-port
+  subcircuit), and ord_lpf.sp took hold_err_mv against VDD/2 (about -225 mV at tt with MID at 3/8 VDD). Fix: IP4 on
+  every instance, ord_cp.sp at codes 0, 10, 20, 31, and hold_err_mv against 3/8 of the deck's VDD: +0.3, +1.0,
+  -0.2 mV (blk_ord_lpf, tt, ss, ff).

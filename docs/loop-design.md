@@ -438,3 +438,36 @@ change (signoff/pending, bandwidth). The transistor loop (bench loop, static cod
 -5.0 ps (ss) and -10.3 ps (ff) with drifts of -0.6, +0.5 and -0.3 ps across the hold window. Bench agree at tt gave
 a = 0.0402 on transistors against 0.0410 in the model, and a largest difference of 19.1% of the step; at ff 12.5% (a = 0.0417 against 0.0375); at ss the bench stopped (the
 model's gain at the preset lock came out 0).
+
+## 12. Range and gain at every corner: the fixed path, the hold level, the pump's range and the table
+
+Section 11's loop missed at two ends (clean-clone CI run of 46be15d): at ss and 400 MHz a was about 0.023 (f_ref/BW
+255.9), and at ff and 200 MHz the logic could not lock at all. Both come from where the locks sit on the curves.
+
+- **The fixed path.** FB - REF = t_fix + N*td, with t_fix the input stage, ord_tmux5, ord_obuf and the tree. At ss
+  t_fix was 1529 ps, which left 0.97 ns for six stages at 400 MHz: 162 ps a stage, VC 0.95 V, 12 ps a stage from the
+  end of band 0's range, where td - t0 (the tuning part) is small and so is a = N*kd*Icp/C. ord_obuf had seven
+  stages after the mux's transmission gates where its 47 fF load needs four; cut to a NAND2 and its driver it takes
+  72 ps less at tt and 95 ps less at ss (blk_ord_obuf), and t_fix is now 1028, 1427 and 775 ps at tt, ss, ff (bench
+  model, 400 MHz). The ss 400 MHz lock moved to VC 0.757 V (model), with 176 ps of delay left above it.
+- **The hold level.** The coarse search reads each pair with VC held, and only a pair whose delay at that level lies
+  past a period can lock: below a period the detector pairs each returned edge with the reference edge before it
+  and drives the line faster. At VDD/2 the slowest pair gave 3.33 ns at ff against the 4.1 ns that 200 MHz needs.
+  ord_lpf's divider now holds 3/8 VDD (0.675 V at tt): every pair's delay at the hold level is longer, the locks sit
+  just above it on the steep part of the curves (VC 0.70 to 0.78 V at the rows' points), and each keeps 176 ps or
+  more of delay above it for a step (model, every corner, 200 to 400 MHz).
+- **The pump's range and step.** On the steep part the slow pairs at ff need 1/80 to 2/80 of a stage's current and
+  the fastest pair at ss about 0.3, so ord_cp's code grew to 5 bits with a 20-segment diode bank: Icp = (1 + c)/80
+  of a stage's current, c = 0..31. The step matters as much as the range: one code serves a pair at all three
+  corners, whose gains at equal codes differ by up to about 2x (the same pair locks at a different VC at each
+  corner, and a = N*(td - t0)*gm*p/C follows the tuning part and the converter's gm, which the corners move); with
+  steps of 1/48 band 10, tap 7 had no code inside the window at both ss 200 and ff 320 MHz.
+- **The table from three corners.** model/gen_table.py now works the logic's search rule and the lock VC on the
+  model at tt, ss and ff from 200 to 400 MHz in 10 MHz steps, and gives each pair the code with the least worst
+  distance from a = 0.05 over its lock points (rtl/ord_ctrl_table.svh; its inputs are tests/cases/params_*.json,
+  from bench model at the three corners, 400 MHz, 2026-12-19). On those figures the worst f_ref/BW over 200 to 400
+  MHz is 90 to 140 at tt, 108 to 186 at ss and 91 to 136 at ff (model), and no point is out of reach.
+
+What is left, by the same figures: the fastest pair at ss takes code 23 of 31 (a margin of 1.4x in current for the
+extracted line, which will be slower); the pair spreads in a (up to 2x at one code) come from the line's untuned
+delay and the converter's corner, which a pump derived from the line's current does not cancel.

@@ -18,7 +18,7 @@ Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay 
     e      = delay - m*T + h*td - D*s*td                      the detector's error F - R: h the matched path's
                                                               half stage (about 0.5), s the dither mux's step
                                                               R(D = 1) - R(D = 0) over td (about 1)
-    Q      = Iup*(max(e, 0) + t_rst) - Idn*(max(-e, 0) + t_rst),   Iup,dn = (2 + c)*unit_up,dn(VC)
+    Q      = Iup*(max(e, 0) + t_rst) - Idn*(max(-e, 0) + t_rst),   Iup,dn = (1 + c)*unit_up,dn(VC)
     VCP   += Q/C1; then through R for one period:
             mean M = (C1*VCP + C2*VC)/C stays, D = VCP - VC decays by exp(-T/tau), tau = R*C1*C2/C
     bbq    = 1 when err - bb_offset, wrapped, is below 0 (ord_bbpd: FB leads)
