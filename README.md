@@ -29,38 +29,39 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0) on 2026-12-19 at commit 46be15d, 59 min 20 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0) on 2026-12-19 at commit ac2329a, 60 min 16 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 144.3 | ps | ss | 86.07 | 144.3 | met on the schematic |
 | Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 961.3 | ps | ff | 961.3 | 1267 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 30.27 | % | ss | 30.27 | 63.46 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -22.789 | ps | tt fref_mhz=400 | -22.789 | -22.789 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -4.9707 | ps | ss fref_mhz=400 | -22.789 | -4.9707 | met on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.4462 | mW | tt fref_mhz=400 | 2.4462 | 2.4462 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 13.299 | ps | tt fref_mhz=400 | 13.299 | 13.299 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 13.299 | ps | tt fref_mhz=400 | -12.15 | 13.299 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.7444 | mW | tt fref_mhz=400 | 1.7444 | 1.7444 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 |  |  |  |  |  | not measured |
-| Phase margin of the loop (model) | at least 55 |  | deg |  |  |  | not measured |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 |  | ps |  |  |  | not measured |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 |  | us |  |  |  | not measured |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 |  | us |  |  |  | not measured |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 94.819 |  | ff fref_mhz=200 | 94.819 | 176.9 | met on the schematic |
+| Phase margin of the loop (model) | at least 55 | 83.213 | deg | ss fref_mhz=400 | 83.213 | 87.173 | met on the schematic |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 22.335 | ps | ff fref_mhz=200 | 14.479 | 22.335 | met on the schematic |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 7.38 | us | ff fref_mhz=200 | 5.62 | 7.38 | met on the schematic |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.2 | us | ss fref_mhz=200 | 1.66 | 2.2 | met on the schematic |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, clocks stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
-| Failed cases of the logic's self-checking bench around the model | at most 0 | 3 |  | tt | 3 | 3 | missed |
+| Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 | 19 |  | tt | 19 | 19 | met |
 | Outputs of the logic that are unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -0.5732 | ps | tt fref_mhz=400 | -0.5732 | 0.5119 | met on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -4.1473 | ps | ss fref_mhz=400 | -4.1473 | -2.0873 | met on the schematic |
 <!-- results:end -->
 
-A row that reads "not measured" had at least one run that gave no value (the model rows: the logic does not lock
-in the model at ff and 200 MHz); the figures of its other runs are in signoff/pending and docs/loop-design.md,
-section 11.
+A row that reads "not measured" had at least one run that gave no value (model_agreement at ss: bench agree's step
+fixture, a kit mux and a kit delay path after the tree, puts the lock beyond the top of the line's control range
+there, and the bench stops with a measurement error); the figures of its other runs are in the table and in
+signoff/pending. The loop's design over corners is in docs/loop-design.md, sections 11 and 12.
 
 ## Two commands
 
@@ -101,7 +102,10 @@ through kit buffers on a supply of their own as its registers would drive them);
 reset bench and its cocotb bench around the model (bench `logic`); the z-domain model (model/) with bench `model`
 (block figures measured at the corner, then bandwidth, phase margin, dither jitter, and cold lock and relock with the
 logic's RTL in Icarus) and bench `agree` (the model against the whole transistor loop on a 100 ps step in the
-returned clock's phase); a logic fault and a circuit fault that moves a model row.
+returned clock's phase); the logic's coarse-search table, generated by model/gen_table.py from bench model's block
+figures at tt, ss and ff (`make table-runs`, then `make table RUN="..."`; its inputs are tests/cases/params_*.json); a
+logic fault, whose [[fault]] entry signoff runs, and a circuit fault that moves a model row (planted as a patch; its
+entry is not written, as it would rerun bench model at six corner and frequency points: signoff/pending).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line with its extraction and its own configuration
@@ -112,9 +116,9 @@ mirrors the line's current and makes its own cascode gates), so there is no ord_
 ## Plots
 
 docs/plots/lock.png: the lock transient of bench `loop` at tt and 400 MHz, schematic netlists, from the clean-clone
-CI run of commit 46be15d on 2026-12-19 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
+CI run of commit ac2329a on 2026-12-19 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
 docs/plots/tuning.png: the line's stage delay against VC for each band, schematic netlists, from a run of bench
-`tuning` at tt on the cells of commit 46be15d (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-19; drawn by
+`tuning` at tt on the cells of commit 46be15d (the line's own cells are unchanged since) (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-19; drawn by
 docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
 ![lock transient at tt](docs/plots/lock.png)
@@ -122,8 +126,8 @@ docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
 ## CI time
 
-59 min 20 s on 8 cores in the clean-clone run named under Results, against an aim of 30: benches agree and model at
-ff set it (their block decks' line runs at ff each fall back from gmin stepping, about 35 s a run, and bench model
-takes about 25 minutes there), beside the loop bench at ff (about 10 s of ngspice a reference cycle, 146 cycles).
-On a 2-core machine the same work is estimated above CI's 120-minute limit; it was not run on 2 cores
-(signoff/pending, key ci_budget).
+60 min 16 s on 8 cores in the clean-clone run named under Results, against an aim of 30: benches agree and model at
+ff set it (at -40 C every operating point of their line decks falls back to true gmin stepping, 15 to 30 s of a run
+whose transient takes about 4 s: docs/failures.md), beside the loop bench (164 cycles at about 8 to 10 s of ngspice a
+reference cycle). On a 2-core machine the same work is estimated above CI's 120-minute limit; it was not run on 2
+cores (signoff/pending, key ci_budget).

@@ -454,7 +454,7 @@ Section 11's loop missed at two ends (clean-clone CI run of 46be15d): at ss and 
   past a period can lock: below a period the detector pairs each returned edge with the reference edge before it
   and drives the line faster. At VDD/2 the slowest pair gave 3.33 ns at ff against the 4.1 ns that 200 MHz needs.
   ord_lpf's divider now holds 3/8 VDD (0.675 V at tt): every pair's delay at the hold level is longer, the locks sit
-  just above it on the steep part of the curves (VC 0.70 to 0.78 V at the rows' points), and each keeps 176 ps or
+  just above it on the steep part of the curves (VC 0.70 to 0.76 V at the rows' points, bench model), and each keeps 176 ps or
   more of delay above it for a step (model, every corner, 200 to 400 MHz).
 - **The pump's range and step.** On the steep part the slow pairs at ff need 1/80 to 2/80 of a stage's current and
   the fastest pair at ss about 0.3, so ord_cp's code grew to 5 bits with a 20-segment diode bank: Icp = (1 + c)/80
@@ -471,3 +471,17 @@ Section 11's loop missed at two ends (clean-clone CI run of 46be15d): at ss and 
 What is left, by the same figures: the fastest pair at ss takes code 23 of 31 (a margin of 1.4x in current for the
 extracted line, which will be slower); the pair spreads in a (up to 2x at one code) come from the line's untuned
 delay and the converter's corner, which a pump derived from the line's current does not cancel.
+
+Figures of the clean-clone CI run of commit ac2329a (2026-12-19; schematic netlists; bench `model` from its block
+decks at each corner, benches `loop` and `agree` on the whole transistor loop at 400 MHz):
+
+| corner | f_ref/BW 200 / 400 MHz | PM (deg) 200 / 400 | dj_pp (ps) | cold lock, relock (us) | hold_err, drift (ps) | step_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 101.5 / 105.3 | 86.3 / 83.6 | 22.0 | 6.16, 1.66 | 13.3, -2.09 | 16.90 |
+| ss | 176.9 / 131.4 | 87.2 / 83.2 | 14.5 | 5.62, 2.20 | -12.2, -4.15 | not measured |
+| ff | 94.8 / 104.0 | 86.9 / 85.0 | 22.3 | 7.38, 1.68 | 5.16, -3.65 | 14.73 |
+
+Bench agree at ss stops with a measurement error: its step fixture after the tree takes about 160 ps at tt and more
+at ss, which the line, with about 176 ps left above its ss 400 MHz lock, cannot absorb (the model's lock for that deck
+lies at VC 1.709 V); more range at the line's fast end at ss is what it needs (signoff/pending).
+
