@@ -444,8 +444,8 @@ def test_gen_table_order_and_codes(tmp_path):
 
 
 def test_gen_table_search_rule():
-    # the rule on a case worked by hand: at 400 MHz the wrapped error at VC mid of each pair in order; the search
-    # ends at the first lag after a lead, and the lock VC of that pair brings the error to the threshold
+    # the rule checked against its definition, recomputed here from the wrapped error at VC mid of each pair in
+    # order: the search ends at the first lag after a lead (or on the first pair's trial)
     p = params_tt()
     pairs = gen_table.order(p)
     m = lm.LoopModel(p, 400e6)

@@ -23,6 +23,7 @@ from cocotb.triggers import Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
+import gen_table  # noqa: E402
 import loop_model as lm  # noqa: E402
 
 # The specification's limits in logic cycles: cold lock 20 us and relock 4 us at 200 MHz (a logic cycle is
@@ -245,27 +246,8 @@ def expect_reset_outputs(o):
 
 def read_table(path):
     """The table include (rtl/ord_ctrl_table.svh) -> [(band, tap, ip)] in search order; raises ValueError when an
-    entry is missing or doubled, or the pairs are not the 20 (band, tap) pairs."""
-    text = Path(path).read_text()
-    got = {}
-    for fn, width in (("cand_band", 2), ("cand_tap", 3), ("cand_ip", 5)):
-        body = text.split(f"function automatic logic [{width - 1}:0] {fn}(", 1)
-        if len(body) != 2:
-            raise ValueError(f"{path}: no function {fn}")
-        body = body[1].split("endfunction", 1)[0]
-        rows = re.findall(r"5'd(\d+)\s*:\s*" + fn + r"\s*=\s*\d+'d(\d+)\s*;", body)
-        vals = {}
-        for i, v in rows:
-            if int(i) in vals:
-                raise ValueError(f"{path}: {fn}({i}) given twice")
-            vals[int(i)] = int(v)
-        if sorted(vals) != list(range(20)):
-            raise ValueError(f"{path}: {fn} does not give the 20 entries 0..19")
-        got[fn] = vals
-    table = [(got["cand_band"][i], got["cand_tap"][i], got["cand_ip"][i]) for i in range(20)]
-    if sorted((b, t) for b, t, _ in table) != [(b, t) for b in range(4) for t in range(5)]:
-        raise ValueError(f"{path}: the entries are not the 20 (band, tap) pairs")
-    return table
+    entry is missing or doubled, or the pairs are not the 20 (band, tap) pairs (model/gen_table.py's reader)."""
+    return gen_table.read_svh(path)
 
 
 TABLE = read_table(os.environ.get("ORD_TABLE", ROOT / "rtl" / "ord_ctrl_table.svh"))

@@ -321,7 +321,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   ord_tmux5, ord_obuf, the tree: t_fix 1529 ps at ss) left the line 0.97 ns, so the lock sat at VC 0.95 V on the
   flat top of band 0, 12 ps a stage from the end of the range (6 x 12 = 74 ps of room for a step), where the delay
   slope is small. Fix: ord_obuf cut from a NAND2 and three inverters to a NAND2 and its driver (below), which took
-  t_fix to 1427 ps at ss (1028 at tt, 775 at ff; bench model, 400 MHz); the lock moved to VC 0.78 V (model) with
+  t_fix to 1427 ps at ss (1028 at tt, 775 at ff; bench model, 400 MHz); the lock moved to VC 0.758 V (bench model, ss 400 MHz) with
   176 ps of room above it.
 - **The output buffer had more stages than its load needs**: seven stages after ord_tmux5's transmission-gate tree
   (the mux's last three inverters, then ord_obuf's NAND2 and three inverters) at fanouts of about 1.3 to 3 into 47 fF
@@ -342,7 +342,8 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   VC 1.03 V had about 155 ps of delay left above it). The same change of hold level fixed it: the lock at tt 400 MHz
   sits at VC 0.68 V with 282 ps of room above (model).
 - **The pump's codes could not serve both ends of the range**: with the hold at 3/8 VDD the slow pairs at ff need
-  about 1/80 to 2/80 of a stage's current, below the former floor of 2/48 (a = 0.07 to 0.11 there, model), and the
+  about 1/80 to 2/80 of a stage's current, below the former floor of 2/48 (above the gain window there in what-ifs of the model on the earlier block
+  figures with the hold lowered), and the
   fastest pair at ss 400 MHz needed about 0.3; the step of 1/48 also left the pair band 10, tap 7 with no code inside
   f_ref/BW 80 to 200 at both ss 200 MHz and ff 320 MHz (2/48 gave 220, 3/48 gave 72). Fix: ord_cp's code is 5 bits
   (IP4, a group of 16 segments), its always-on group one segment, and its diode bank 20 segments: Icp = (1 + c)/80 of
