@@ -98,3 +98,10 @@ table:
 	$(PYTHON) model/gen_table.py $(wildcard $(TABLE_RUNS)/spec/model/tt_fref_mhz_400*/params.json) \
 	  --corner $(wildcard $(TABLE_RUNS)/spec/model/ss_fref_mhz_400*/params.json) \
 	  --corner $(wildcard $(TABLE_RUNS)/spec/model/ff_fref_mhz_400*/params.json) --cases tests/cases --run "$(RUN)"
+
+# CPU cost of a sign-off run (benches/cost.py): each bench's CPU-minutes at each corner and point, the total and
+# the 2-core estimate against CI's 120 minutes, as Markdown; from build/signoff/ordith, or FOLDER=a run folder
+# (signoff sim's --out).
+.PHONY: cost
+cost:
+	$(PYTHON) benches/cost.py $(or $(FOLDER),build/signoff/ordith)

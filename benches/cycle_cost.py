@@ -10,9 +10,12 @@ of reference cycles it ran ("loop bench: reference cycles = N"); this script pri
   RUN: cycles = N, analysis_s = S, op_s = S - S_tran, s_per_cycle = S/N, tran_s_per_cycle = S_tran/N
 
 and exits non-zero when a log is missing or lacks either line (a run that ngspice did not finish has no resource
-lines). The analysis time S is ngspice's own (the transient with its operating point, not the netlist's reading);
-S_tran ("Transient analysis time") is the transient's share, so op_s is what the operating point cost (at ff it
-can fall back to a pseudo-transient start, which costs tens of seconds).
+lines). The analysis time S is ngspice's own (the transient with its operating point, not the netlist's reading),
+and ngspice times it by the clock, not the CPU: on a shared machine it is more than the CPU time (a 14-cycle run
+at tt, 2026-12-19: 282 s of analysis in a process of 201 CPU seconds). S_tran ("Transient analysis time") is the
+transient's share, so op_s is what the operating point cost (at ff it can fall back to gmin stepping, which costs
+tens of seconds). Where the run folder also holds the bench's printed figures (command.log, with cpu_s: the
+ngspice process's CPU seconds), the line adds cpu_s and cpu_s_per_cycle.
 """
 
 import re
@@ -25,6 +28,7 @@ import loop  # noqa: E402
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)\s*$", re.M)
 TRANSIENT = re.compile(r"^Transient analysis time = *([0-9.eE+-]+)\s*$", re.M)
 CYCLES = re.compile(rf"^{re.escape(loop.CYCLES_LINE)} *([0-9]+)\s*$", re.M)
+CPU = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.M)
 
 
 class CostError(Exception):
@@ -79,8 +83,17 @@ def main(argv):
             print(f"Error: cycle cost: {path}: {error}")
             status = 1
             continue
-        print(f"{path.parent.name}: cycles = {cycles}, analysis_s = {seconds:.1f}, op_s = {seconds - tran:.1f}, "
-              f"s_per_cycle = {each:.2f}, tran_s_per_cycle = {tran / cycles:.2f}")
+        line = (f"{path.parent.name}: cycles = {cycles}, analysis_s = {seconds:.1f}, op_s = {seconds - tran:.1f}, "
+                f"s_per_cycle = {each:.2f}, tran_s_per_cycle = {tran / cycles:.2f}")
+        printed = path.with_name("command.log")
+        if printed.is_file():
+            cpu = CPU.findall(printed.read_text(errors="replace"))
+            if len(cpu) != 1:
+                print(f"Error: cycle cost: {printed}: cpu_s printed {len(cpu)} times, once needed")
+                status = 1
+                continue
+            line += f", cpu_s = {float(cpu[0]):.1f}, cpu_s_per_cycle = {float(cpu[0]) / cycles:.2f}"
+        print(line)
     return status
 
 

@@ -9,20 +9,30 @@ for SETTLE_CYCLES + HOLD_CYCLES reference cycles (and a tail), and prints, as do
   hold_drift_ps  that running mean at the hold window's end minus at its start (small once the loop has settled)
   power_mw       mean power from VDD over the same 64 cycles: VDD feeds ord_core alone
   init_err_ps    the phase error the run starts from (the mean of cycles 2..5); it must be 150 ps or more
+  cpu_s          the CPU seconds of the run's ngspice process (its user and system times), the bench's cost
 
 The response to a phase step is not this bench's: docs/blocks.md defines it on a step in the returned clock's
 phase, for bench `agree`, which compares it with the model.
 
 Supplies. VDD feeds ord_core, the IP, and nothing else, so that power_mw is the IP's. The bench's own parts have
 supplies of their own: the replica tree VDDT, REF's clock buffer VDRV, and the logic's stand-ins VDDL (the kit
-buffers that drive its static codes and RST_B, and the kit flops that load BBQ, HARM and LCLK).
+buffers that drive its codes and RST_B, and the kit flops that load BBQ, HARM and LCLK).
 
 The logic is not in this deck: its outputs (band, tap select, fine code K, pump code IP, HOLD, EN, RST_B) are
-static codes driven by sky130_fd_sc_hd buffers (frame_text), as its registers would drive them. The codes and the
-starting VC are preset for each corner in PRESET below; the run starts with VCP and VC (ord_lpf's two nodes) at
-the preset VC. The error the run starts from is measured (init_err_ps, cycles 2 to 5) and must be 150 ps or more,
-else the bench fails. It is not the error that the preset VC gives on its own: the run's first cycles, while the
-blocks start up and the detector pumps before the first FB edge has come round, move VC (docs/failures.md).
+driven by sky130_fd_sc_hd buffers (frame_text), as its registers would drive them: the static codes by one buffer
+a level, RST_B low for the first 4 ns. The codes and the starting VC are preset for each corner in PRESET below; the
+run starts with VCP and VC (ord_lpf's two nodes) at the preset VC. The error the run starts from is measured
+(init_err_ps, cycles 2 to 5) and must be 150 ps or more, else the bench fails. It is not the error that the preset
+VC gives on its own: in the first cycle the detector pumps before the first FB edge has come round, up or down as
+the operating point left its flops, and moves VC by tens of mV (docs/failures.md).
+
+Cost. Each MOSFET costs ngspice a model evaluation at every Newton iteration, about 4.6 iterations a time point and
+about 166 time points a cycle here, so the bench's own parts are kept few: one code buffer a level, and the replica
+tree's kit clkbuf_16 cells with their parallel fingers merged into devices with m (merged_cell: 240 devices as 24,
+the same transistors on the same nodes). In 14-cycle private runs of this deck at tt (2026-12-19, schematic
+netlists, both with HOLD held high for the first 1.5 periods, a start tried and dropped: docs/failures.md; from VC
+0.66 V) the two together took FB - REF within 0.12 ps of the deck with one buffer a net and the fixture's own tree
+on every cycle, in 14% less CPU time (142 against 165 s), with the same time points (2339) and iterations (10717).
 
 ord_core is instantiated by port name: the bench reads the port list from the cell file and fails unless it is
 CORE_PORTS, the list of docs/blocks.md.
@@ -102,6 +112,11 @@ MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Ru
 START_PS = 150.0      # the least phase error the run starts from
 EDGE_PS = 50.0        # REF source edge (10-90%) before the bench's clock buffer
 RESET_NS = 4.0        # RST_B held low this long, so the modulator and detectors start from a known state
+CODE_WIRE_OHM = 20.0  # each static code net's route from its level's buffer: about 22 um of met1 at the minimum
+                      # width (0.125 ohm/sq over 0.14 um, the technology LEF: 0.89 ohm/um). One buffer a level in
+                      # place of one a net (19 static nets: 17 kit buffers and 102 transistors fewer, each evaluated
+                      # at every iteration): the nets are static, so what the IP sees is a kit buffer's output
+                      # impedance either way.
 CYCLES_LINE = "loop bench: reference cycles ="  # the deck echoes its cycle count into the log (benches/cycle_cost.py)
 # ngspice log lines that void a run: errors, a step failure, and an initial condition on a net the deck lacks.
 LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node"
@@ -149,16 +164,18 @@ def code_bits(preset):
 def frame_text(env, preset, period, n_cycles):
     """The bench's frame around the IP: supplies, REF's driver and the logic's static codes with RST_B.
 
-    REF is n_cycles rising edges of a real-edge source through a kit clock buffer on VDRV. The codes are the
-    preset's (code_bits), each through a kit buffer on VDDL as the logic's registers would drive it. VDD is
-    defined here and feeds the IP alone; VDDT is the tree's. Returns the SPICE lines and the first REF edge's time
-    (its 50% point).
+    REF is n_cycles rising edges of a real-edge source through a kit clock buffer on VDRV. The static codes are the
+    preset's (code_bits): one kit buffer on VDDL for each level (x_codehi, input high; x_codelo, input low) drives
+    every code net of that level through the net's own wire (CODE_WIRE_OHM). RST_B is low for RESET_NS, through a
+    kit buffer of its own. VDD is defined here and feeds the IP alone; VDDT is the tree's. Returns the SPICE lines and
+    the first REF edge's time (its 50% point).
     """
     vdd = float(env["SIGNOFF_VDD"])
     points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles)
     pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    drivers = "\n".join(f"x_{name} {'vddl' if value else '0'} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2"
-                         for name, value in code_bits(preset).items())
+    levels = code_bits(preset)
+    wires = "\n".join(f"rw_{name} {'code_hi' if value else 'code_lo'} {name} {CODE_WIRE_OHM:g}"
+                       for name, value in levels.items())
     return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT), REF's driver (VDRV) and the logic's stand-ins (VDDL)
 * have their own.
 vdd vdd 0 {vdd}
@@ -168,8 +185,12 @@ vddl vddl 0 {vdd}
 * REF: a real-edge source through a kit clock buffer, as the reference's own driver would be.
 vrefsrc refs 0 PWL({pwl})
 xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-* The logic's outputs, static here, through kit buffers on VDDL as its registers would drive them.
-{drivers}
+* The logic's static codes: a kit buffer on VDDL a level, its input tied high or low, a real source impedance (its
+* output stage) as the logic's registers' would be; each code net hangs on its level's buffer through its own
+* route, {CODE_WIRE_OHM:g} ohm.
+x_codehi vddl 0 0 vddl vddl code_hi sky130_fd_sc_hd__buf_2
+x_codelo 0 0 0 vddl vddl code_lo sky130_fd_sc_hd__buf_2
+{wires}
 vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
 x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
 """, t_first
@@ -206,6 +227,64 @@ def core_instance(path=None):
     return "xcore " + " ".join(nets) + " ord_core"
 
 
+def merged_cell(netlist_text, cell, name):
+    """A kit cell's subcircuit with its parallel fingers merged: the devices of one model and size on the same gate,
+    bulk and pair of channel nets (either way round) become one device with m = their count. The kit's cells draw
+    a wide output stage as parallel fingers of one size (clkbuf_16: 40 devices, 4 distinct); the merged cell has
+    the same devices between the same nodes, and each MOSFET costs ngspice a model evaluation at every iteration
+    whatever its m. Returns (text, devices before, devices after); fails unless netlist_text defines the cell once,
+    with devices only (X lines of sky130_fd_pr__ MOSFETs)."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    starts = [i for i, line in enumerate(lines) if re.match(rf"^\s*\.subckt\s+{re.escape(cell)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise edges.MeasureError(f"the netlist defines subckt {cell} {len(starts)} times, once needed")
+    ports = lines[starts[0]].split()[2:]
+    groups = {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if not re.match(r"^x", words[0], re.I) or len(words) < 6 or not re.match(r"^sky130_fd_pr__[np]fet_", words[5]):
+            raise edges.MeasureError(f"subckt {cell} holds {words[0]}, not a kit MOSFET")
+        if any(re.match(r"^(m|mult)=", word, re.I) for word in words[6:]):
+            raise edges.MeasureError(f"subckt {cell}: {words[0]} has a multiplier already")
+        d, g, s_, b, model = words[1:6]
+        rest = tuple(words[6:])
+        key = (d, g, s_, b, model, rest)
+        if (s_, g, d, b, model, rest) in groups:
+            key = (s_, g, d, b, model, rest)
+        groups[key] = groups.get(key, 0) + 1
+    else:
+        raise edges.MeasureError(f"subckt {cell} has no .ends")
+    body = [f"x{j} {' '.join(key[:5])} {' '.join(key[5])} m={count}" for j, (key, count) in enumerate(groups.items())]
+    text = "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
+    return text, sum(groups.values()), len(groups)
+
+
+def tree_text(netlist_text, tree_spice=None):
+    """The replica tree fixture (TREE_SPICE) on a merged copy of the kit's clkbuf_16 (merged_cell): the same
+    devices, 24 of them in place of 240. Returns the SPICE text: the merged cell, then the fixture."""
+    kit, mine = "sky130_fd_sc_hd__clkbuf_16", "bench_clkbuf_16_merged"
+    cell, before, after = merged_cell(netlist_text, kit, mine)
+    try:
+        fixture = Path(tree_spice or TREE_SPICE).read_text()
+    except OSError as error:
+        raise edges.MeasureError(f"cannot read the tree fixture: {error}") from None
+    instances = re.findall(rf"^x\S*\s.*\s{kit}\s*$", fixture, re.M | re.I)
+    if not instances:
+        raise edges.MeasureError(f"the tree fixture has no {kit}")
+    body = re.sub(rf"(?im)^(x\S*\s.*\s){kit}(\s*)$", rf"\g<1>{mine}\g<2>", fixture)
+    return (f"* The kit's {kit} with its parallel fingers merged ({before} devices as {after}, benches/loop.py's\n"
+            f"* merged_cell), for the replica tree's {len(instances)} buffers.\n{cell}\n{body}")
+
+
 def deck_text(env, preset, fref_hz):
     """The whole deck; returns it with the period, the hold window's end cycle and the first REF edge's time."""
     period = 1.0 / fref_hz
@@ -216,12 +295,16 @@ def deck_text(env, preset, fref_hz):
     codes = ", ".join(f"{key} {preset[key]}" for key in ("band", "tap", "k", "ip"))
     ic = " ".join(f"v(xcore.{net})={preset['vc0']}" for net in IC_NETS)
     saved = "v(ref) v(fb) i(vdd) " + " ".join(f"v(xcore.{net})" for net in IC_NETS)
+    try:
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    except OSError as error:
+        raise edges.MeasureError(f"cannot read the leaf netlists: {error}") from None
     return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
 .include "{LINE_SPICE}"
 .include "{CORE_SPICE}"
-.include "{TREE_SPICE}"
+{tree_text(netlist)}
 {frame}{core_instance()}
 xtree tree fb vddt 0 ord_tree
 * The logic's inputs, as loads on VDDL: a flop's D for the bang-bang and harmonic flags, a clock pin for LCLK.
@@ -286,6 +369,18 @@ def check_log(log_text, returncode):
         raise edges.MeasureError(f"ngspice failed (exit {returncode}): {bad[:2]}")
 
 
+def run_ngspice(deck, log):
+    """Runs ngspice on the deck in its folder, its output into log; returns (exit code, CPU seconds). The CPU
+    seconds are the process's own user and system times (the kernel's, from wait4): the whole run, the kit's model
+    files' loading included. (ngspice's rusage lines time its analyses by the clock, not the CPU.)"""
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def main():
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
@@ -305,10 +400,9 @@ def main():
     deck = folder / "loop.sp"
     deck.write_text(text)
     log = folder / "loop.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    returncode, cpu_s = run_ngspice(deck, log)
     try:
-        check_log(log.read_text(errors="replace"), done.returncode)
+        check_log(log.read_text(errors="replace"), returncode)
         raw = rawfile.read(folder / "loop.raw")
         got = measure(raw, period, end_cycle, float(env["SIGNOFF_VDD"]))
     except (rawfile.RawError, edges.MeasureError) as error:
@@ -319,6 +413,7 @@ def main():
     print(f"hold_err_ps = {got['hold_err_ps']:.4f}")
     print(f"hold_drift_ps = {got['hold_drift_ps']:.4f}")
     print(f"power_mw = {got['power_mw']:.5f}")
+    print(f"cpu_s = {cpu_s:.1f}")
 
 
 if __name__ == "__main__":

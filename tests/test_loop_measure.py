@@ -172,14 +172,23 @@ def test_check_start_guard():
 # ---- the deck: the logic's codes, the supplies, ord_core's ports ----
 
 def code_levels(frame):
-    """{code net: 0 or 1} from the frame's text: each net's kit buffer on VDDL, its input tied high or low."""
+    """{code net: 0 or 1} from the frame's text: each net's route to one of the two level buffers on VDDL, whose
+    inputs are tied high (code_hi) and low (code_lo)."""
+    drivers = {}
+    for line in frame.splitlines():
+        m = re.match(r"^x_code(hi|lo)\s+(\S+)\s+0\s+0\s+vddl\s+vddl\s+(\S+)\s+sky130_fd_sc_hd__buf_2\s*$", line)
+        if m:
+            assert m.group(3) == f"code_{m.group(1)}"
+            drivers[m.group(3)] = {"vddl": 1, "0": 0}[m.group(2)]
+    assert drivers == {"code_hi": 1, "code_lo": 0}
     levels = {}
     for line in frame.splitlines():
-        m = re.match(r"^x_(\S+)\s+(\S+)\s+0\s+0\s+vddl\s+vddl\s+(\S+)\s+sky130_fd_sc_hd__buf_2\s*$", line)
-        if m and m.group(1) != "rst":
+        m = re.match(r"^rw_(\S+)\s+(code_hi|code_lo)\s+(\S+)\s+(\S+)\s*$", line)
+        if m:
             assert m.group(1) == m.group(3)
             assert m.group(3) not in levels, f"{m.group(3)} driven twice"
-            levels[m.group(3)] = {"vddl": 1, "0": 0}[m.group(2)]
+            assert float(m.group(4)) == loop.CODE_WIRE_OHM
+            levels[m.group(3)] = drivers[m.group(2)]
     return levels
 
 
@@ -243,6 +252,15 @@ def write_core(path, ports):
     path.write_text(f"* a stand-in\n.subckt ord_core {ports[0]}\n+ {' '.join(ports[1:])}\nr1 VDD VSS 1k\n.ends\n")
 
 
+@pytest.fixture(autouse=True)
+def kit_netlist(tmp_path, monkeypatch):
+    """The deck reads the kit's clkbuf_16 from $SIGNOFF_NETLIST: a stand-in netlist that defines it."""
+    path = tmp_path / "cells.spice"
+    path.write_text(KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16"))
+    monkeypatch.setitem(ENV, "SIGNOFF_NETLIST", str(path))
+    return path
+
+
 @pytest.fixture
 def core_file(tmp_path, monkeypatch):
     path = tmp_path / "ord_core.spice"
@@ -275,8 +293,94 @@ def test_deck_feeds_only_the_ip_from_vdd(core_file):
     supplies = {words[0]: set(words[1:-1]) & {"vddt", "vddl", "vdrv"} for words in instances(deck)}
     assert supplies["xtree"] == {"vddt"}
     assert supplies["xrefdrv"] == {"vdrv"}
-    for name in ("x_b0", "x_sel0", "x_k4", "x_ip3", "x_hold", "x_en", "x_rst", "xlbb", "xlha"):
+    for name in ("x_codehi", "x_codelo", "x_rst", "xlbb", "xlha"):
         assert supplies[name] == {"vddl"}, name
+    # the code nets' routes join only the two level buffers' outputs and the code nets
+    wires = [line.split() for line in deck.splitlines() if re.match(r"^rw_", line)]
+    assert len(wires) == 19  # B0 B1 HOLD EN, SEL0..4, K0..4, IP0..4
+    assert {words[1] for words in wires} == {"code_hi", "code_lo"}
+
+
+# ---- the merged kit cell of the replica tree ----
+
+KIT_CELL = """* a stand-in for a kit cell
+.subckt kitbuf A VGND VNB VPB VPWR X
+X0 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X6 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u
++ l=150000u
+X7 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=2e+06u l=150000u
+.ends kitbuf
+"""
+
+
+def merged_devices(text):
+    return sorted((tuple(w[1:6]), " ".join(w[6:-1]), w[-1]) for w in (line.split() for line in text.splitlines())
+                  if w and w[0].startswith("x"))
+
+
+def test_merged_cell_known():
+    text, before, after = loop.merged_cell(KIT_CELL, "kitbuf", "kitbuf_m")
+    assert (before, after) == (8, 5)
+    assert text.splitlines()[0] == ".subckt kitbuf_m A VGND VNB VPB VPWR X"
+    assert text.splitlines()[-1] == ".ends kitbuf_m"
+    # three output PMOS either way round (X0, X2, X4) and two NMOS (X1, X3) merge; the wider PMOS X7 does not;
+    # X6's continuation line is read
+    assert merged_devices(text) == sorted([
+        (("VPWR", "n1", "X", "VPB", "sky130_fd_pr__pfet_01v8_hvt"), "w=1e+06u l=150000u", "m=3"),
+        (("X", "n1", "VGND", "VNB", "sky130_fd_pr__nfet_01v8"), "w=420000u l=150000u", "m=2"),
+        (("n1", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt"), "w=1e+06u l=150000u", "m=1"),
+        (("n1", "A", "VGND", "VNB", "sky130_fd_pr__nfet_01v8"), "w=420000u l=150000u", "m=1"),
+        (("VPWR", "n1", "X", "VPB", "sky130_fd_pr__pfet_01v8_hvt"), "w=2e+06u l=150000u", "m=1"),
+    ])
+
+
+@pytest.mark.parametrize("text, match", [
+    ("* nothing\n", "0 times"),
+    (KIT_CELL + KIT_CELL, "2 times"),
+    (KIT_CELL.replace("X5 n1 A", "R5 n1 A"), "not a kit MOSFET"),
+    (KIT_CELL.replace("l=150000u\nX5", "l=150000u m=2\nX5"), "multiplier"),
+    (KIT_CELL.replace(".ends kitbuf\n", ""), "no .ends"),
+])
+def test_merged_cell_fails(text, match):
+    with pytest.raises(edges.MeasureError, match=match):
+        loop.merged_cell(text, "kitbuf", "kitbuf_m")
+
+
+def test_tree_on_the_merged_buffer(tmp_path):
+    kit = KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16")
+    text = loop.tree_text(kit)
+    fixture = loop.TREE_SPICE.read_text()
+    uses = re.findall(r"^x\S*\s.*\s(\S+)\s*$", text, re.M | re.I)
+    assert uses.count("bench_clkbuf_16_merged") == 6
+    assert "sky130_fd_sc_hd__clkbuf_16" not in [u for u in uses]
+    # nothing else of the fixture changes: its lines less the buffers' are all there
+    kept = [line for line in fixture.splitlines() if "sky130_fd_sc_hd__clkbuf_16" not in line or line.startswith("*")]
+    assert all(line in text.splitlines() for line in kept)
+    with pytest.raises(edges.MeasureError):
+        loop.tree_text(KIT_CELL)  # no clkbuf_16 in the netlist
+    with pytest.raises(edges.MeasureError):
+        loop.tree_text(kit, tmp_path / "none.spice")
+    (tmp_path / "plain.spice").write_text(".subckt ord_tree IN OUT VDDT VSS\nr1 IN OUT 1\n.ends\n")
+    with pytest.raises(edges.MeasureError, match="no sky130_fd_sc_hd__clkbuf_16"):
+        loop.tree_text(kit, tmp_path / "plain.spice")
+
+
+def test_run_ngspice_cpu_seconds(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 2p 2u\n.control\n"
+                    "set num_threads=1\nrun\nquit\n.endc\n.end\n")
+    code, cpu = loop.run_ngspice(deck, tmp_path / "rc.log")
+    assert code == 0
+    assert 0.05 < cpu < 120  # a million time points take a measurable part of a second, not nothing
+    (tmp_path / "bad.sp").write_text("bad\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
+    code, _ = loop.run_ngspice(tmp_path / "bad.sp", tmp_path / "bad.log")
+    with pytest.raises(edges.MeasureError):
+        loop.check_log((tmp_path / "bad.log").read_text(), code)
 
 
 def test_deck_starts_both_filter_nodes_and_echoes_its_cycles(core_file):
@@ -341,3 +445,17 @@ def test_cycle_cost_of_a_real_log(loop_case, capsys):
     assert cycle_cost.main([str(log)]) == 0
     assert "cycles = 122" in capsys.readouterr().out
     assert cycle_cost.main([str(loop_case / "none.log")]) == 1
+
+
+def test_cycle_cost_adds_the_printed_cpu_seconds(tmp_path, capsys):
+    run = tmp_path / "tt_fref_mhz_400"
+    run.mkdir()
+    (run / "loop.log").write_text("Total analysis time (seconds) = 1220.5\nTransient analysis time = 1200.1\n"
+                                  "loop bench: reference cycles = 122\n")
+    (run / "command.log").write_text("hold_err_ps = 12.0\ncpu_s = 976.0\n")
+    assert cycle_cost.main([str(run)]) == 0
+    out = capsys.readouterr().out
+    assert "cpu_s = 976.0, cpu_s_per_cycle = 8.00" in out
+    (run / "command.log").write_text("hold_err_ps = 12.0\ncpu_s = 976.0\ncpu_s = 976.0\n")
+    assert cycle_cost.main([str(run)]) == 1
+    assert "printed 2 times" in capsys.readouterr().out
