@@ -2,27 +2,44 @@
 
 Called by model/bench.py (as `agree`) once this corner's block figures are measured. It builds the corner's whole
 transistor deck on bench `loop`'s frame (benches/loop.py: frame_text, core_instance; REF's driver, the logic's
-static codes through kit buffers, ord_core and the replica tree), with the codes of bench `loop`'s preset for this
-corner and a start near lock: VCP and VC start at the VC where the model, with this corner's figures, locks.
+static codes through kit buffers, ord_core and the replica tree) and compares the loop's response to a step in FB's
+phase with the model's, as docs/blocks.md defines step_err_pct.
 
-The step. The tree's output FBT feeds two kit delay paths (STEP_SHORT and STEP_LONG kit buffers) into a kit
-sky130_fd_sc_hd__mux2_1, whose output is the FB pin. The mux's select rises (through a kit buffer) a quarter period
-after REF edge STEP_CYCLE, while both paths are high, so FB moves later by the long path's extra delay without a
-glitch. The step's size is measured in the same run: the mean of t(FB) - t(FBT) over the cycles after the step less
-its mean over the cycles before it; the base, t(FB) - t(FBT) before the step, is the model's extra FB delay.
+The fixture. The tree's output FBT feeds two kit delay paths (STEP_SHORT and STEP_LONG sky130_fd_sc_hd__buf_1) into
+a kit sky130_fd_sc_hd__mux2_1, whose output is the FB pin. The select starts high (the long path) and falls
+(through a kit buffer) SEL_AFTER after the FB edge of the step's cycle is due, while both paths are high, so FB
+moves earlier by the long path's extra delay without a glitch: the loop then slows the line, on the steep side of
+its lock. REF's driver feeds a copy of the same cells (both paths and the mux, its select held high on the long
+path) whose output is the REF pin, so that REF and FB reach the IP through equal kit cells, edges and loads. A delay
+in front of REF's pin moves every edge of the loop with it and leaves the lock where it was: the loop still absorbs
+FB's path (the long path and the mux) before the step, and the short path and the mux after it.
 
-The comparison. FB - REF at the pins, a reference cycle, averaged over each period of the modulator's pattern
-(32/gcd(K, 32) cycles), for the transistors and for the model started the same way (VCP = VC at the preset, the
-same codes, the base delay, the step of the measured size at the same cycle). Their static offsets may differ
-(mismatches that the loop cancels differently), so the difference is taken less its mean over the last
-PRE_COMPARE cycles before the step. step_err_pct is the largest |difference| over the cycles after the step, as %
-of the step; the window covers at least three of the model's loop time constants (1/a cycles). a_tr and a_model
-are the per-cycle gains fitted to each response after the step: e = A*(1 - a)^n + B, least squares.
+The codes. The pair and pump code are those on which the logic's coarse search ends for this deck's returned clock
+(model/gen_table.py's rule on the model, FB later by the fixture's long path), and the fine code K is the one that
+the logic's SAR leaves there (logic_fine_code: rtl/ord_ctrl.sv's fine search, its counts read from the RTL, worked
+on the model), rounded to a multiple of K_STEP so that the modulator's pattern stays short. The run starts with
+VCP and VC at the VC where the model, with these codes, locks.
+
+The measurement. FB - REF at the IP's pins, a reference cycle. The step's size and the FB path's delay before it
+(the base, the model's extra FB delay) are measured in the same run from FBT to FB (measure_step). The model starts
+from the transistors' own state at cycle MODEL_START (VCP and VC read at REF's edge there, the detector's pairing
+of a running loop, the modulator where its reset left it), so the start's kick is the same in both, and neither
+carries one of its own from there. Each response, from MODEL_START, is fitted with one gain (fit_response:
+e = B + A*(1 - a)^n + C*(1 - a)^(n - n1) after the step at n1, least squares), and its pre-step decay A*(1 - a)^n
+and level B are taken off. The rest is averaged over each period of the modulator's pattern (a running mean of
+32/gcd(K, 32) cycles), and step_err_pct is the largest difference between transistors and model over the
+comparison window, as % of the step's size. The window covers TIME_CONSTANTS time constants at the smaller of the
+two fitted gains (1/a cycles each); a run too short for it fails.
+
+The run is at most MAX_CYCLES reference cycles; the bench prints cpu_s, the CPU seconds of every process it ran
+(the block decks' and this deck's ngspice), read from the operating system at the end.
 """
 
 from __future__ import annotations
 
 import math
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -40,188 +57,64 @@ import loop_model as lm  # noqa: E402
 import rawfile  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
-PRE_CYCLES = 60  # reference cycles from the preset start to the step: the start's kick (the PFD's first pulse
-                 # lasts the whole loop delay) has decayed to (1 - a)^60, 5% at a = 0.05
-STEP_CYCLE = PRE_CYCLES  # the step comes a quarter period after REF edge STEP_CYCLE
-PRE_COMPARE = 8  # cycles before the step over which the static offset between transistors and model is taken
+RTL = ROOT / "rtl" / "ord_ctrl.sv"
+MAX_CYCLES = 100  # the deck's largest length (reference cycles): the transistor run is this bench's cost
+MODEL_START = 12  # the cycle from which the model runs on the transistors' state, once the start's pulses are over:
+                  # in a run of this deck started with VCP = VC at the model's lock (tt, 2026-12-19) they moved VCP
+                  # by +0.36 V over cycles 1 to 4, and VCP and VC were still 118 mV apart at cycle 4. (A start with
+                  # VCP lowered by the model's first-pulse charge, in a second run, gave a smaller kick of the
+                  # other sign and FB 630 ps late at cycle 8: the start's charge is not the model's first pulse.)
+PRE_CYCLES = 22  # cycles from MODEL_START to the step at the least: the pre-step decay's fit (about 1.7 time
+                 # constants at a = 0.08); and a whole pattern period and 8 cycles more where the pattern is longer
 TIME_CONSTANTS = 3.0  # the comparison covers at least this many loop time constants after the step
-MAX_CYCLES = 170  # the deck's largest length (reference cycles): three time constants down to a = 0.028
+RUN_MARGIN = 1.3  # the run is sized for TIME_CONSTANTS at the model's gain divided by this (the fitted gains are
+                  # not known before the run), and at most MAX_CYCLES
 STEP_SHORT = 1  # kit buffers (sky130_fd_sc_hd__buf_1) on the short path
-STEP_LONG = 3  # and on the long one: about 106 ps more at tt (a trial deck: 53 ps a kit buf_1 after the tree, the
-               # short path and the mux 159 ps); the run measures both
+STEP_LONG = 3  # and on the long one: 2 buffers more, 108 ps at tt, 143 at ss, 83 at ff (a trial deck of these kit
+               # cells, 2026-12-19: FBT from a kit clkbuf_16, the mux into two ord_ibuf inputs; short path and mux
+               # 149, 209 and 117 ps; long path and mux 256, 352 and 200 ps; the mux alone 104, 149 and 82 ps)
 STEP_CELL = "sky130_fd_sc_hd__buf_1"
-BASE_GUESS = 159e-12  # s: the short path and the mux at tt (the trial deck above)
-MODEL_SETTLE = 3000  # model cycles to find the model's lock VC for the preset
+MUX_CELL = "sky130_fd_sc_hd__mux2_1"
+BASE_GUESS = {"tt": 256e-12, "ss": 352e-12, "ff": 200e-12}  # s: the long path and the mux (the trial deck above),
+                                                           # for the codes and the start only; the run measures it
+SEL_AFTER = 0.35e-9  # s: the select's source falls this long after the FB edge is due (REF's source edge, its
+                     # driver, the REF copy); both paths stay high for about T/2 less the step from there
+MODEL_SETTLE = 3000  # model cycles to find the model's lock VC for the codes
+LCLK_DIV = 4  # the logic's clock is REF/4 (ord_div4)
+K_STEP = 4  # the run's fine code is the SAR's rounded to a multiple of K_STEP (within 2 codes, a sixteenth of a
+            # stage), so that the modulator's pattern is at most 8 cycles. An odd code's pattern is 32 cycles, and
+            # its mean blurs a response whose time constant is 12 to 17 cycles: the model against itself with the
+            # pump's current doubled read 19.7% at K = 23 against 38.7% at K = 16 and 40.4% at K = 24 (model, tt
+            # figures of tests/cases/params_tt.json, band 0, tap 8, pump code 17, 2026-12-19)
+STEP_RANGE = (40e-12, 250e-12)  # |step| outside this is not the fixture's two buffers: the run is void
 
 
 def pattern_period(k):
     return 32 // math.gcd(k, 32)
 
 
-def pattern_means(x, start, period):
-    """Means of x over consecutive periods from index start: [(index of the period's first cycle, mean)]."""
-    x = np.asarray(x, dtype=float)
-    out = []
-    i = start
-    while i + period <= x.size:
-        out.append((i, float(np.mean(x[i:i + period]))))
-        i += period
+# ---------------------------------------------------------------------------------------------------------------
+# The codes and the start, on the model
+# ---------------------------------------------------------------------------------------------------------------
+
+def rtl_counts(path=RTL):
+    """The fine search's counts from the logic's source: REL_SETTLE, BIT_SETTLE, BIT_SAMPLES (logic cycles) and
+    K_MID. Fails when one is missing."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the logic's source {path}: {error}") from None
+    out = {}
+    for name in ("REL_SETTLE", "BIT_SETTLE", "BIT_SAMPLES"):
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not m:
+            raise MeasureError(f"the logic's source has no localparam {name}")
+        out[name] = int(m.group(1))
+    m = re.search(r"localparam\s+logic\s*\[4:0\]\s*K_MID\s*=\s*5'd(\d+)\s*;", text)
+    if not m:
+        raise MeasureError("the logic's source has no localparam K_MID")
+    out["K_MID"] = int(m.group(1))
     return out
-
-
-def fit_gain(y, period):
-    """Per-cycle gain a of y[j] = A*(1 - a)^(j*period) + B (y: pattern means after the step), least squares over a
-    grid of a then refined; fails on fewer than 4 points or no decay."""
-    y = np.asarray(y, dtype=float)
-    if y.size < 4 or not np.all(np.isfinite(y)):
-        raise MeasureError("too few finite points to fit the step response")
-    n = np.arange(y.size) * period
-
-    def resid(a):
-        basis = np.column_stack([(1 - a) ** n, np.ones_like(n, dtype=float)])
-        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
-        return float(np.sum((basis @ coef - y) ** 2)), coef
-
-    grid = np.linspace(0.002, 0.5, 500)
-    errs = [resid(a)[0] for a in grid]
-    i = int(np.argmin(errs))
-    lo, hi = grid[max(i - 1, 0)], grid[min(i + 1, grid.size - 1)]
-    for _ in range(60):  # golden-section refinement
-        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
-        if resid(m1)[0] < resid(m2)[0]:
-            hi = m2
-        else:
-            lo = m1
-    a = 0.5 * (lo + hi)
-    _, coef = resid(a)
-    if coef[0] == 0:
-        raise MeasureError("the step response shows no decay")
-    return float(a)
-
-
-def compare(err_tr, err_model, step_cycle, step, period, post_cycles):
-    """step_err_pct, a_tr, a_model from per-cycle FB - REF (s) of both, the step at cycle step_cycle (the first
-    cycle that sees it is step_cycle + 1) of size step (s)."""
-    err_tr = np.asarray(err_tr, dtype=float)
-    err_model = np.asarray(err_model, dtype=float)
-    first = step_cycle + 1
-    if err_tr.size < first + post_cycles or err_model.size < first + post_cycles:
-        raise MeasureError(f"the runs have {err_tr.size} and {err_model.size} cycles, {first + post_cycles} needed")
-    if not step > 0:
-        raise MeasureError(f"the measured step is {step * 1e12:.2f} ps: it must be positive")
-    pre = slice(first - PRE_COMPARE, first)
-    if not (np.all(np.isfinite(err_tr[pre])) and np.all(np.isfinite(err_model[pre]))):
-        raise MeasureError("FB - REF is missing before the step")
-    offset = float(np.mean(err_tr[pre]) - np.mean(err_model[pre]))
-    tr = pattern_means(err_tr[:first + post_cycles], first, period)
-    mo = pattern_means(err_model[:first + post_cycles], first, period)
-    if not tr or len(tr) != len(mo):
-        raise MeasureError("no whole pattern period after the step")
-    diffs = [abs((a - b) - offset) for (_, a), (_, b) in zip(tr, mo)]
-    if not np.all(np.isfinite(diffs)):
-        raise MeasureError("FB - REF is missing after the step")
-    return {
-        "step_err_pct": 100.0 * max(diffs) / step,
-        "a_tr": fit_gain([v for _, v in tr], period),
-        "a_model": fit_gain([v for _, v in mo], period),
-        "offset": offset,
-    }
-
-
-def model_lock_vc(model, band, tap, k, ip, extra):
-    """VC at which the model, given an extra FB delay, holds lock with these codes (mean over a pattern)."""
-    model.reset()
-    model.set_fb_step(extra)
-    # start where FB aligns with REF on the tables, then let the loop settle
-    grid = np.linspace(model.p.vc_grid[0], model.p.vc_grid[-1], 801)
-    d = [abs(model.delay(band, tap, v) - model.T) for v in grid]
-    model.start_locked(band, tap, float(grid[int(np.argmin(d))]))
-    vcs = [model.cycle(band, tap, k, 0, 1, ip)["vc"] for _ in range(MODEL_SETTLE)]
-    tail = np.asarray(vcs[-64:])
-    if np.ptp(tail) > 0.02:
-        raise MeasureError("the model does not settle at the preset codes")
-    return float(np.mean(tail))
-
-
-def model_run(params, fref_hz, preset_codes, vc0, base, step, cycles, step_cycle):
-    """The model started like the transistor deck: VCP = VC = vc0, FB delayed by base, and by base + step from
-    cycle step_cycle + 1 on."""
-    band, tap, k, ip = preset_codes
-    m = lm.LoopModel(params, fref_hz)
-    m.reset()
-    m.vc = m.vcp = vc0
-    m.set_fb_step(base)
-    out = []
-    for n in range(cycles):
-        if n == step_cycle + 1:
-            m.set_fb_step(step)
-        out.append(m.cycle(band, tap, k, 0, 1, ip)["err_s"])
-    return np.asarray(out)
-
-
-def step_paths_text(vdd_net="vddt"):
-    short = [f"xs{j} {'fbt' if j == 0 else f'ps{j - 1}'} 0 0 {vdd_net} {vdd_net} ps{j} {STEP_CELL}"
-             for j in range(STEP_SHORT)]
-    long = [f"xq{j} {'fbt' if j == 0 else f'pl{j - 1}'} 0 0 {vdd_net} {vdd_net} pl{j} {STEP_CELL}"
-            for j in range(STEP_LONG)]
-    return "\n".join(short + long) + (f"\nxstep ps{STEP_SHORT - 1} pl{STEP_LONG - 1} sel_step 0 0 {vdd_net} {vdd_net} "
-                                      f"fb sky130_fd_sc_hd__mux2_1")
-
-
-def deck_text(env, preset, period, n_cycles, step_cycle, vc0):
-    frame, t_first = loop.frame_text(env, preset, period, n_cycles)
-    vdd = float(env["SIGNOFF_VDD"])
-    t_sel = t_first + step_cycle * period + period / 4
-    stop = t_first + (n_cycles - 1) * period + period / 2
-    ic = " ".join(f"v(xcore.{net})={vc0:.5f}" for net in loop.IC_NETS)
-    saved = "v(ref) v(fb) v(fbt) " + " ".join(f"v(xcore.{net})" for net in loop.IC_NETS)
-    codes = ", ".join(f"{key} {preset[key]}" for key in ("band", "tap", "k", "ip"))
-    return f"""* Ordith closed loop at {1e-6 / period:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}, a step in FB's phase
-.include "{env['SIGNOFF_HEADER']}"
-.include "{env['SIGNOFF_NETLIST']}"
-.include "{loop.LINE_SPICE}"
-.include "{loop.CORE_SPICE}"
-.include "{loop.TREE_SPICE}"
-{frame}{loop.core_instance()}
-xtree tree fbt vddt 0 ord_tree
-* The step: two kit delay paths from the tree's output into a kit mux, whose output is the FB pin.
-{step_paths_text()}
-vselsrc sels 0 PWL(0 0 {t_sel:.6e} 0 {t_sel + 50e-12:.6e} {vdd})
-x_sel sels 0 0 vddl vddl sel_step sky130_fd_sc_hd__buf_2
-xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
-xlha lclk harm 0 0 vddl vddl qha sky130_fd_sc_hd__dfxtp_1
-.ic {ic}
-.save {saved}
-.option klu
-.tran 2p {stop:.6e} 0 {period / loop.MAXSTEP_PER_CYCLE:.4e}
-.control
-set num_threads=1
-run
-rusage all
-write agree.raw {saved}
-quit
-.endc
-.end
-""", t_first
-
-
-def measure_step(raw, vdd, step_cycle, period):
-    """(base, step): t(FB) - t(FBT) before the step, and its mean change after it (s)."""
-    t = raw["time"]
-    fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
-    fbt = edges.rising_crossings(t, raw["v(fbt)"], vdd / 2)
-    d = []
-    for x in fbt:
-        later = fb[(fb > x) & (fb < x + period / 2)]
-        d.append(later[0] - x if later.size else np.nan)
-    d = np.asarray(d)
-    ref = edges.rising_crossings(t, raw["v(ref)"], vdd / 2)
-    t_step = ref[step_cycle] + period / 4
-    before = d[(fbt < t_step - period) & np.isfinite(d)]
-    after = d[(fbt > t_step + period) & np.isfinite(d)]
-    if before.size < 4 or after.size < 4:
-        raise MeasureError("too few FB edges on either side of the step")
-    return float(np.mean(before[-16:])), float(np.mean(after) - np.mean(before[-16:]))
 
 
 def logic_pair(model, table, extra):
@@ -236,64 +129,434 @@ def logic_pair(model, table, extra):
     return table[found[0]]
 
 
-def run_length(a_lock, period_k, where):
-    """(cycles after the step, cycles in all) for TIME_CONSTANTS loop time constants at gain a_lock, rounded up to
-    whole modulator patterns of period_k cycles. Fails for a gain that is not positive (a lock where the measured
-    tuning curve is flat, or beyond the control range) and for a run over MAX_CYCLES."""
+def logic_fine_code(model, band, tap, ip, extra, counts=None):
+    """The fine code K that the logic's SAR leaves on the model (rtl/ord_ctrl.sv, the fine search): HOLD falls
+    with VC at the hold level, REL_SETTLE logic cycles at K_MID, then bits 4 to 0 in turn, each set, BIT_SETTLE
+    logic cycles, and BIT_SAMPLES samples of BBQ (one a logic cycle of LCLK_DIV reference cycles); a majority of
+    leads (BBQ = 1) keeps the bit. FB runs extra seconds later."""
+    c = counts or rtl_counts()
+    model.reset()
+    model.set_fb_step(extra)
+    model.start_locked(band, tap, model.p.v_mid)
+    k = c["K_MID"]
+
+    def logic_cycle(code):
+        out = None
+        for _ in range(LCLK_DIV):
+            out = model.cycle(band, tap, code, 0, 1, ip)
+        return out["bbq"]
+
+    for _ in range(c["REL_SETTLE"]):
+        logic_cycle(k)
+    for bit in range(4, -1, -1):
+        for _ in range(c["BIT_SETTLE"]):
+            logic_cycle(k)
+        ones = sum(logic_cycle(k) for _ in range(c["BIT_SAMPLES"]))
+        if not 2 * ones > c["BIT_SAMPLES"]:
+            k &= ~(1 << bit)
+        if bit:
+            k |= 1 << (bit - 1)
+    model.reset()
+    return k
+
+
+def run_code(k_sar):
+    """The run's fine code: the SAR's rounded to the nearest multiple of K_STEP, within K_STEP..32 - K_STEP."""
+    if not (isinstance(k_sar, int) and 0 <= k_sar <= 31):
+        raise MeasureError(f"the SAR's fine code {k_sar!r} is not a code 0..31")
+    return int(min(max(K_STEP * round(k_sar / K_STEP), K_STEP), 32 - K_STEP))
+
+
+def model_lock_vc(model, band, tap, k, ip, extra):
+    """VC at which the model, given an extra FB delay, holds lock with these codes (mean over a pattern)."""
+    model.reset()
+    model.set_fb_step(extra)
+    # start where FB aligns with REF on the tables, then let the loop settle
+    grid = np.linspace(model.p.vc_grid[0], model.p.vc_grid[-1], 801)
+    d = [abs(model.delay(band, tap, v) - model.T) for v in grid]
+    model.start_locked(band, tap, float(grid[int(np.argmin(d))]))
+    vcs = [model.cycle(band, tap, k, 0, 1, ip)["vc"] for _ in range(MODEL_SETTLE)]
+    tail = np.asarray(vcs[-64:])
+    if np.ptp(tail) > 0.02:
+        raise MeasureError("the model does not settle at these codes")
+    return float(np.mean(tail))
+
+
+def step_cycle_for(period_k):
+    """The cycle in which the select falls (cycle + 1 is the first to see the step): PRE_CYCLES after MODEL_START,
+    or a pattern period and 8 cycles more."""
+    return MODEL_START + max(PRE_CYCLES, period_k + 8)
+
+
+def check_lock(vc0, vc_grid, base, where):
+    """Fails when the model's lock VC lies outside the measured control range (vc_grid)."""
+    lo, hi = vc_grid[0], vc_grid[-1]
+    if not (math.isfinite(vc0) and lo <= vc0 <= hi):
+        raise MeasureError(f"the model's lock with FB's path before the step (the long path and the mux, about "
+                           f"{base * 1e12:.0f} ps after the tree) lies at VC {vc0:.3f} V, outside the control range "
+                           f"({lo:g} to {hi:g} V) on the logic's pair ({where}): this corner's line cannot absorb the "
+                           "fixture")
+
+
+def run_length(a_lock, step_cycle, where):
+    """Cycles in all: TIME_CONSTANTS loop time constants after the step at the model's gain a_lock, widened by
+    RUN_MARGIN, at most MAX_CYCLES. Fails for a gain that is not positive (a lock where the measured tuning curve
+    is flat, or beyond the control range)."""
     if not (isinstance(a_lock, float | int) and math.isfinite(a_lock) and a_lock > 0):
-        raise MeasureError(f"the model's loop gain at the preset's lock ({where}) is {a_lock!r}: the lock lies where "
+        raise MeasureError(f"the model's loop gain at the lock ({where}) is {a_lock!r}: the lock lies where "
                            "the measured tuning curve is flat or beyond the control range, so no run length follows")
-    post = int(math.ceil(TIME_CONSTANTS / a_lock / period_k) * period_k) + period_k
-    n_cycles = STEP_CYCLE + 1 + post + 1
-    if n_cycles > MAX_CYCLES:
-        raise MeasureError(f"three time constants at a = {a_lock:.4f} need {n_cycles} cycles, more than {MAX_CYCLES}")
-    return post, n_cycles
+    post = int(math.ceil(RUN_MARGIN * TIME_CONSTANTS / a_lock))
+    return min(step_cycle + 1 + post + 1, MAX_CYCLES)
+
+
+def modulator_state(k, cycle):
+    """(acc, d) of ord_dsm at the start of reference cycle `cycle`: reset (RST_B low) in cycle 0, then K added a
+    cycle, the carry registered for the next cycle (the model's own update)."""
+    acc, d = 0, 0
+    for _ in range(1, cycle):
+        s = acc + k
+        d = int(s >= lm.MOD_SIZE)
+        acc = s % lm.MOD_SIZE
+    return acc, d
+
+
+def model_run(params, fref_hz, codes, state, base, step, cycles, step_cycle, start=MODEL_START):
+    """The model from the transistors' state at cycle `start` (state = (VCP, VC)): the detector's pairing of a
+    running loop, FB later by base, and by base + step from cycle step_cycle + 1 on. Returns FB - REF (s) a cycle,
+    NaN before `start`."""
+    band, tap, k, ip = codes
+    m = lm.LoopModel(params, fref_hz)
+    m.reset()
+    m.set_fb_step(base)
+    m.acc, m.d = modulator_state(k, start)
+    vcp, vc = state
+    m.start_locked(band, tap, vc)
+    m.vcp = float(vcp)
+    out = np.full(cycles, np.nan)
+    for n in range(start, cycles):
+        if n == step_cycle + 1:
+            m.set_fb_step(step)
+        out[n] = m.cycle(band, tap, k, 0, 1, ip)["err_s"]
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The comparison
+# ---------------------------------------------------------------------------------------------------------------
+
+def fit_response(e, start, first):
+    """One gain for a response from index start with a step seen from index first on:
+    e[n] = B + A*r^(n - start) + (C*r^(n - first) + D)*(n >= first), r = 1 - a (D: the static level's change with
+    the lock's move, as the pump's offset follows VC); least squares over a grid of a, then refined. Returns {a, A,
+    B, C, D}. Fails on missing values or too few points on either side of the step."""
+    e = np.asarray(e, dtype=float)
+    if not (0 <= start < first) or first - start < 4 or e.size - first < 8:
+        raise MeasureError(f"the response has {first - start} cycles before the step and {e.size - first} after it: "
+                           "at least 4 and 8 needed")
+    y = e[start:]
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("FB - REF is missing in the fitted cycles")
+    n = np.arange(y.size, dtype=float)
+    after = n >= first - start
+
+    def solve(a):
+        r = 1.0 - a
+        basis = np.column_stack([np.ones_like(n), r ** n,
+                                 np.where(after, r ** np.maximum(n - (first - start), 0), 0), after.astype(float)])
+        coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return float(np.sum((basis @ coef - y) ** 2)), coef
+
+    grid = np.linspace(0.003, 0.5, 498)
+    errs = [solve(a)[0] for a in grid]
+    i = int(np.argmin(errs))
+    lo, hi = grid[max(i - 1, 0)], grid[min(i + 1, grid.size - 1)]
+    for _ in range(60):  # golden-section refinement
+        m1, m2 = lo + 0.382 * (hi - lo), lo + 0.618 * (hi - lo)
+        if solve(m1)[0] < solve(m2)[0]:
+            hi = m2
+        else:
+            lo = m1
+    a = 0.5 * (lo + hi)
+    _, (b, amp, c, d) = solve(a)
+    if c == 0:
+        raise MeasureError("the step response shows no step")
+    return {"a": float(a), "A": float(amp), "B": float(b), "C": float(c), "D": float(d)}
+
+
+def without_decay(e, fit, start):
+    """e less the fitted level B and pre-step decay A*r^(n - start), from index start (NaN before)."""
+    e = np.asarray(e, dtype=float)
+    out = np.full(e.size, np.nan)
+    n = np.arange(e.size - start, dtype=float)
+    out[start:] = e[start:] - fit["B"] - fit["A"] * (1.0 - fit["a"]) ** n
+    return out
+
+
+def pattern_mean(x, period):
+    """Mean over one period of the modulator's pattern ending at each index (NaN where the period is not whole)."""
+    x = np.asarray(x, dtype=float)
+    out = np.full(x.size, np.nan)
+    for i in range(period - 1, x.size):
+        out[i] = float(np.mean(x[i - period + 1:i + 1]))
+    return out
+
+
+def compare(err_tr, err_model, start, step_cycle, step, period):
+    """step_err_pct and the fitted gains from per-cycle FB - REF (s) of transistors and model, both from index
+    start, the step (size `step`, s, either sign) seen first in cycle step_cycle + 1."""
+    err_tr = np.asarray(err_tr, dtype=float)
+    err_model = np.asarray(err_model, dtype=float)
+    if err_tr.size != err_model.size:
+        raise MeasureError(f"the runs have {err_tr.size} and {err_model.size} cycles")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"the measured step is {step!r} s")
+    first = step_cycle + 1
+    if start + period - 1 >= first:
+        raise MeasureError(f"no whole pattern period of {period} cycles between cycle {start} and the step")
+    fits = {"tr": fit_response(err_tr, start, first), "model": fit_response(err_model, start, first)}
+    for name, f in fits.items():
+        if not f["C"] * step > 0:
+            raise MeasureError(f"the {name} response jumps by {f['C'] * 1e12:.1f} ps against a step of "
+                               f"{step * 1e12:.1f} ps: a swapped sign or no response")
+    a_least = min(f["a"] for f in fits.values())
+    window = int(math.ceil(TIME_CONSTANTS / a_least))
+    if first + window > err_tr.size:
+        raise MeasureError(f"{TIME_CONSTANTS:g} time constants at the fitted gain a = {a_least:.4f} need {window} "
+                           f"cycles after the step, and the run has {err_tr.size - first}")
+    y_tr = pattern_mean(without_decay(err_tr, fits["tr"], start), period)
+    y_mo = pattern_mean(without_decay(err_model, fits["model"], start), period)
+    diff = y_tr - y_mo
+    post = diff[first:first + window]
+    pre = diff[start + period - 1:first]
+    if not (np.all(np.isfinite(post)) and np.all(np.isfinite(pre))):
+        raise MeasureError("FB - REF is missing in the comparison window")
+    return {
+        "step_err_pct": 100.0 * float(np.max(np.abs(post))) / abs(step),
+        "a_tr": fits["tr"]["a"],
+        "a_model": fits["model"]["a"],
+        "window": window,
+        "pre_residual": float(np.max(np.abs(pre))),
+        "jump_tr": fits["tr"]["C"],
+        "jump_model": fits["model"]["C"],
+        "decay_tr": fits["tr"]["A"],
+        "decay_model": fits["model"]["A"],
+        "level_tr": fits["tr"]["D"],
+        "level_model": fits["model"]["D"],
+    }
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The transistor deck
+# ---------------------------------------------------------------------------------------------------------------
+
+def fixture_text(src, out, sel, vdd_net, tag):
+    """The fixture's kit cells from net src to net out, the mux's select on net sel: the short path of STEP_SHORT
+    buf_1 cells into the mux's A0, the long path of STEP_LONG into A1 (select high: the long path)."""
+    lines, ends = [], []
+    for name, count in (("s", STEP_SHORT), ("l", STEP_LONG)):
+        prev = src
+        for j in range(count):
+            node = f"{tag}{name}{j}"
+            lines.append(f"x{tag}{name}{j} {prev} 0 0 {vdd_net} {vdd_net} {node} {STEP_CELL}")
+            prev = node
+        ends.append(prev)
+    lines.append(f"x{tag}mux {ends[0]} {ends[1]} {sel} 0 0 {vdd_net} {vdd_net} {out} {MUX_CELL}")
+    return "\n".join(lines)
+
+
+def core_line():
+    """ord_core's instance with its REF pin on net refp (the REF copy's output) and every other port on the net of
+    its name (benches/loop.py's core_instance)."""
+    words = loop.core_instance().split()
+    ports = loop.subckt_ports(loop.CORE_SPICE, "ord_core")
+    i = ports.index("REF") + 1
+    if words[i] != "ref":
+        raise MeasureError(f"ord_core's instance puts REF on {words[i]!r}, not on net ref")
+    words[i] = "refp"
+    return " ".join(words)
+
+
+def deck_text(env, preset, period, n_cycles, step_cycle, start, base_guess):
+    """The deck; start = (VCP, VC) at the start (ord_core's two filter nodes, loop.IC_NETS)."""
+    frame, t_first = loop.frame_text(env, preset, period, n_cycles)
+    if not re.search(r"^x\S*\s.*\sref\s+sky130_fd_sc_hd__clkbuf_4\s*$", frame, re.M):
+        raise MeasureError("bench loop's frame no longer drives net ref from a kit clock buffer")
+    vdd = float(env["SIGNOFF_VDD"])
+    t_sel = t_first + step_cycle * period + base_guess + SEL_AFTER
+    stop = t_first + (n_cycles - 1) * period + period / 2
+    if len(start) != len(loop.IC_NETS):
+        raise MeasureError(f"the start gives {len(start)} voltages for the nets {loop.IC_NETS}")
+    ic = " ".join(f"v(xcore.{net})={v:.5f}" for net, v in zip(loop.IC_NETS, start))
+    saved = "v(ref) v(refp) v(fb) v(fbt) " + " ".join(f"v(xcore.{net})" for net in loop.IC_NETS)
+    codes = ", ".join(f"{key} {preset[key]}" for key in ("band", "tap", "k", "ip"))
+    return f"""* Ordith closed loop at {1e-6 / period:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}, a step in FB's phase
+.include "{env['SIGNOFF_HEADER']}"
+.include "{env['SIGNOFF_NETLIST']}"
+.include "{loop.LINE_SPICE}"
+.include "{loop.CORE_SPICE}"
+.include "{loop.TREE_SPICE}"
+{frame}{core_line()}
+xtree tree fbt vddt 0 ord_tree
+* The step: the tree's output through two kit delay paths into a kit mux, whose output is the FB pin. The select
+* starts high (the long path) and falls in cycle {step_cycle}, while both paths are high: FB moves earlier.
+{fixture_text('fbt', 'fb', 'sel_step', 'vddt', 'fq')}
+vselsrc sels 0 PWL(0 {vdd} {t_sel:.6e} {vdd} {t_sel + 50e-12:.6e} 0)
+x_sel sels 0 0 vddt vddt sel_step sky130_fd_sc_hd__buf_2
+* REF's copy of the same cells, its select held high (the long path), from REF's driver to the REF pin.
+{fixture_text('ref', 'refp', 'sel_ref', 'vdrv', 'rq')}
+x_selr vdrv 0 0 vdrv vdrv sel_ref sky130_fd_sc_hd__buf_2
+xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
+xlha lclk harm 0 0 vddl vddl qha sky130_fd_sc_hd__dfxtp_1
+.ic {ic}
+.save {saved}
+.option klu
+.tran 2p {stop:.6e} 0 {period / loop.MAXSTEP_PER_CYCLE:.4e}
+.control
+set num_threads=1
+run
+rusage all
+echo "{loop.CYCLES_LINE} {n_cycles}"
+write agree.raw {saved}
+quit
+.endc
+.end
+""", t_first
+
+
+def check_vectors(raw, names):
+    for name in names:
+        if name not in raw:
+            raise MeasureError(f"the run has no vector {name}")
+
+
+def measure_step(raw, vdd, step_cycle, period):
+    """(base, step): t(FB) - t(FBT) before the step, and its mean change after it (s; negative when FB moves
+    earlier). REF's edges are read at the IP's pin (refp). Fails on missing vectors or too few edges."""
+    check_vectors(raw, ("time", "v(refp)", "v(fb)", "v(fbt)"))
+    t = raw["time"]
+    fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
+    fbt = edges.rising_crossings(t, raw["v(fbt)"], vdd / 2)
+    d = []
+    for x in fbt:
+        later = fb[(fb > x) & (fb < x + period / 2)]
+        d.append(later[0] - x if later.size else np.nan)
+    d = np.asarray(d)
+    ref = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
+    if ref.size <= step_cycle:
+        raise MeasureError(f"only {ref.size} REF edges, the step comes after edge {step_cycle}")
+    t_step = ref[step_cycle] + period / 4
+    before = d[(fbt < t_step - period) & np.isfinite(d)]
+    after = d[(fbt > t_step + period) & np.isfinite(d)]
+    if before.size < 4 or after.size < 4:
+        raise MeasureError("too few FB edges on either side of the step")
+    base = float(np.mean(before[-16:]))
+    return base, float(np.mean(after) - base)
+
+
+def check_step(step):
+    """The step must move FB earlier by about the long path's two buffers (STEP_RANGE): a step of the other sign,
+    none, or one far off is a broken fixture."""
+    if not (-STEP_RANGE[1] <= step <= -STEP_RANGE[0]):
+        raise MeasureError(f"the measured step is {step * 1e12:+.1f} ps; the fixture moves FB earlier by "
+                           f"{STEP_RANGE[0] * 1e12:.0f} to {STEP_RANGE[1] * 1e12:.0f} ps")
+
+
+def ref_copy_delay(raw, vdd):
+    """Mean t(refp) - t(ref): the REF copy's delay (s)."""
+    check_vectors(raw, ("time", "v(ref)", "v(refp)"))
+    t = raw["time"]
+    src = edges.rising_crossings(t, raw["v(ref)"], vdd / 2)
+    pin = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
+    d = [pin[(pin > x)][0] - x for x in src if np.any(pin > x)]
+    if len(d) < 4:
+        raise MeasureError("too few REF edges through the REF copy")
+    return float(np.mean(d[-16:]))
+
+
+def state_at(raw, when):
+    """(VCP, VC) of the transistor run at time `when` (linear between time points)."""
+    check_vectors(raw, ("time", "v(xcore.vcp)", "v(xcore.vc)"))
+    t = raw["time"]
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"no state at {when:g} s: the run spans {t[0]:g} to {t[-1]:g} s")
+    return float(np.interp(when, t, raw["v(xcore.vcp)"])), float(np.interp(when, t, raw["v(xcore.vc)"]))
+
+
+def cpu_seconds():
+    """CPU seconds (user and system) of every child process this bench has run and waited for."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
 
 
 def run(env, folder, params, fref_mhz):
     corner = env["SIGNOFF_CORNER"]
-    if corner not in loop.PRESET:
-        raise MeasureError(f"bench loop has no preset for corner {corner}")
+    if corner not in loop.PRESET or corner not in BASE_GUESS:
+        raise MeasureError(f"bench agree has no preset for corner {corner}")
     preset = dict(loop.PRESET[corner])
     fref = fref_mhz * 1e6
     period = 1.0 / fref
     model = lm.LoopModel(params, fref)
-    # The pair: the one the logic's search ends on for this deck's returned clock, which runs through the step's
-    # short path and mux after the tree (BASE_GUESS later than bench loop's), with the table's pump code.
-    band, tap, ip = logic_pair(model, gen_table.read_svh(), BASE_GUESS)
-    preset.update(band=band, tap=lm.TAPS[tap], ip=ip)
-    codes = (band, tap, preset["k"], ip)
-    a_model_eq = model.loop_gain(codes[0], codes[1], codes[3], params.v_mid, codes[2])
-    base_guess = BASE_GUESS  # the short path and the mux, for the start only; the run measures it
+    base_guess = BASE_GUESS[corner]
+    # The pair and pump code on which the logic's search ends for this deck's returned clock (FB later by the long
+    # path and the mux), and the fine code that its SAR leaves there.
+    band, tap, ip = logic_pair(model, gen_table.read_svh(), base_guess)
+    k_sar = logic_fine_code(model, band, tap, ip, base_guess)
+    k = run_code(k_sar)
+    preset.update(band=band, tap=lm.TAPS[tap], k=k, ip=ip)
+    codes = (band, tap, k, ip)
     vc0 = model_lock_vc(model, *codes, base_guess)
-    a_lock = model.loop_gain(codes[0], codes[1], codes[3], vc0, codes[2])
-    period_k = pattern_period(codes[2])
-    post, n_cycles = run_length(a_lock, period_k, f"band {codes[0]}, tap {preset['tap']}, VC {vc0:.3f} V")
+    check_lock(vc0, params.vc_grid, base_guess, f"band {band}, tap {lm.TAPS[tap]}")
+    a_lock = model.loop_gain(band, tap, ip, vc0, k)
+    period_k = pattern_period(k)
+    step_cycle = step_cycle_for(period_k)
+    n_cycles = run_length(a_lock, step_cycle, f"band {band}, tap {preset['tap']}, VC {vc0:.3f} V")
     preset["vc0"] = vc0
-    text, _ = deck_text(env, preset, period, n_cycles, STEP_CYCLE, vc0)
+    vcp0 = vc0
+    print(f"agree_band = {band}")
+    print(f"agree_tap = {preset['tap']}")
+    print(f"agree_k_sar = {k_sar}")
+    print(f"agree_k = {k}")
+    print(f"agree_ip = {ip}")
+    print(f"agree_vc0_v = {vc0:.4f}")
+    print(f"agree_vcp0_v = {vcp0:.4f}")
+    print(f"a_equation = {a_lock:.5f}")
+    print(f"cycles = {n_cycles}")
+    text, _ = deck_text(env, preset, period, n_cycles, step_cycle, (vcp0, vc0), base_guess)
     deck = folder / "agree.sp"
     deck.write_text(text)
     log = folder / "agree.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    print(f"cpu_s = {cpu_seconds():.1f}")
     loop.check_log(log.read_text(errors="replace"), done.returncode)
     raw = rawfile.read(folder / "agree.raw")
     vdd = float(env["SIGNOFF_VDD"])
-    base, step = measure_step(raw, vdd, STEP_CYCLE, period)
-    t = raw["time"]
-    ref = edges.rising_crossings(t, raw["v(ref)"], vdd / 2)
-    fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
-    err_tr = edges.phase_errors(ref, fb, period)
-    err_model = model_run(params, fref, codes, vc0, base, step, len(err_tr), STEP_CYCLE)
-    got = compare(err_tr, err_model, STEP_CYCLE, step, period_k, post)
-    np.savetxt(folder / "agree_errors_ps.txt", np.column_stack([err_tr * 1e12, err_model * 1e12]), fmt="%.4f",
-               header="FB - REF (ps) a reference cycle: transistors, model")
-    print(f"agree_vc0_v = {vc0:.4f}")
+    base, step = measure_step(raw, vdd, step_cycle, period)
     print(f"agree_base_ps = {base * 1e12:.3f}")
     print(f"step_ps = {step * 1e12:.3f}")
-    print(f"agree_cycles_after_step = {post}")
-    print(f"a_equation = {a_model_eq:.5f}")
+    check_step(step)
+    print(f"agree_ref_copy_ps = {ref_copy_delay(raw, vdd) * 1e12:.3f}")
+    t = raw["time"]
+    ref = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
+    fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
+    err_tr = edges.phase_errors(ref, fb, period)
+    if err_tr.size < n_cycles - 1:
+        raise MeasureError(f"the run gives {err_tr.size} cycles of FB - REF, {n_cycles - 1} expected")
+    state = state_at(raw, ref[MODEL_START])
+    print(f"agree_start_vcp_v = {state[0]:.4f}")
+    print(f"agree_start_vc_v = {state[1]:.4f}")
+    err_model = model_run(params, fref, codes, state, base, step, err_tr.size, step_cycle)
+    np.savetxt(folder / "agree_errors_ps.txt", np.column_stack([err_tr * 1e12, err_model * 1e12]), fmt="%.4f",
+               header="FB - REF (ps) a reference cycle: transistors, model (from cycle MODEL_START)")
+    got = compare(err_tr, err_model, MODEL_START, step_cycle, step, period_k)
+    print(f"agree_window_cycles = {got['window']}")
+    print(f"agree_jump_tr_ps = {got['jump_tr'] * 1e12:.3f}")
+    print(f"agree_jump_model_ps = {got['jump_model'] * 1e12:.3f}")
+    print(f"agree_decay_tr_ps = {got['decay_tr'] * 1e12:.3f}")
+    print(f"agree_decay_model_ps = {got['decay_model'] * 1e12:.3f}")
+    print(f"agree_level_tr_ps = {got['level_tr'] * 1e12:.3f}")
+    print(f"agree_level_model_ps = {got['level_model'] * 1e12:.3f}")
+    print(f"agree_pre_residual_ps = {got['pre_residual'] * 1e12:.3f}")
     print(f"a_tr = {got['a_tr']:.5f}")
     print(f"a_model = {got['a_model']:.5f}")
-    print(f"agree_static_offset_ps = {got['offset'] * 1e12:.3f}")
     print(f"step_err_pct = {got['step_err_pct']:.3f}")

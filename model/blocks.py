@@ -14,7 +14,11 @@ Decks (docs/model.md gives the figures' definitions):
           charge a cycle at three detector offsets gives the up and down currents; the PFD's reset pulse
   filter  ord_lpf with the pump on VCP and the line's converter on VC: an AC run gives C1, R and C2, an operating
           point the hold level and, with EN low, the leakage off VC
-  bbpd    ord_bbpd behind its two input-stage copies, FB - REF swept in 1 ps steps: the offset at which Q flips
+  bbpd    ord_bbpd behind its two input-stage copies, FB - REF swept in 1 ps steps about zero (and 40 ps steps out
+          to +-150 ps) in one run: the offset at which Q flips
+The line's stage-delay runs and its mid-VC runs share one ngspice process (line_deck with mid_period), and so does
+each other deck's sweep: each process loads the kit's models for its circuit once (38 s of CPU for the line's
+circuit: a deck of five of bench model's line runs at tt, 2026-12-19, schematic netlists).
 """
 
 from __future__ import annotations
@@ -77,13 +81,19 @@ LINE_STOP_MARGIN = 1e-9  # after the last REF edge, plus this margin
 LINE_MID_STOP = 2.5e-9  # s after the last REF edge in the mid-VC runs, plus 10 times that band's td at VC mid
                         # (the last F edge comes t_fix, 1.2 to 1.8 ns, plus 8.5 stages and the matched path's
                         # input stage and mux after its REF edge)
-PUMP_CODE = 8  # the pump code of the pump deck: unit current = I/(1 + 8)
+PUMP_CODE = 8  # the pump code whose unit currents fill the single-code fields icp_unit_up and icp_unit_dn
+PUMP_CODES = (1, 8, 23)  # the codes the pump deck measures at each VC of PUMP_VC: the low end, the middle and the
+                         # highest code the logic's table uses (the fastest pair at ss); the model interpolates the
+                         # current and the zero-error charge linearly in the code between them
 PUMP_OFFSET = 400e-12  # s: the detector offset of the pump deck, R leading (UP) then F leading (DN)
 PUMP_PERIOD = 2.5e-9  # s: the pump deck's period at every bench frequency (400 MHz, the shorter run): the unit
                       # currents are mirror ratios and the reset pulse the PFD's own, neither set by the period
 PUMP_BLOCK = 4  # cycles a block of the pump deck: offset 0, +PUMP_OFFSET, -PUMP_OFFSET, charge read in its last
-BBPD_COARSE = tuple(range(-150, 151, 10))  # ps: FB - REF a cycle in the bang-bang deck's first run
-BBPD_FINE = tuple(range(-12, 13))  # ps about the first run's flip, in its second run
+BBPD_SPAN = 150  # ps: the bang-bang deck's sweep of FB - REF reaches from -150 to +150 ps
+BBPD_OUTER = 40  # ps: its steps outside the 1 ps window: they find a flip far from zero and check Q's sense
+BBPD_FINE = tuple(range(-12, 13))  # ps: the 1 ps steps about a flip
+BBPD_WINDOW = 12  # ps: the one run steps 1 ps from -12 to +12 ps and BBPD_OUTER outside (bbpd_steps); a flip it
+                  # finds outside -10 to +10 ps is read again by a run of 1 ps steps about it (BBPD_FINE)
 BBPD_SETTLE = 4
 BBPD_FB_DUTY = 0.44  # FB's high share: its falling edge stays clear of REF's (near-equal falling edges stall
                      # ngspice's step control, blk_ord_bbpd's deck)
@@ -164,12 +174,17 @@ def _id(band, i):
 def _sequential_control(runs, saved, step):
     """Control lines: for each (name, [lines before], stop, [lines after]) the lines before, a transient to stop (a
     number, or a control vector's name as $&NAME), the raw file NAME.raw, the lines after (which may measure the
-    run), and the plot's removal."""
-    out = [".option klu", ".control", "set num_threads=1", "set filetype=binary", f"save {saved}"]
-    for name, before, stop, after in runs:
+    run), and the plot's removal. A run given as (name, before, stop, after, saved, step) writes its own vectors
+    and takes its own largest step; the save list is every run's vectors (saving does not change a run)."""
+    runs = [tuple(r) + (saved, step) if len(r) == 4 else tuple(r) for r in runs]
+    every = []
+    for r in runs:
+        every += [v for v in r[4].split() if v not in every]
+    out = [".option klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(every)}"]
+    for name, before, stop, after, run_saved, run_step in runs:
         out += before
         stop_text = stop if isinstance(stop, str) else f"{stop:.6e}"
-        out += [f"tran 2p {stop_text} 0 {step:.4e}", f"write {name}.raw {saved}"]
+        out += [f"tran 2p {stop_text} 0 {run_step:.4e}", f"write {name}.raw {run_saved}"]
         out += after
         out += ["destroy all"]
     out += ["quit", ".endc", ".end"]
@@ -230,48 +245,103 @@ def _band_alters(band, vdd):
     return [f"alter vb0src {vdd * (band & 1)}", f"alter vb1src {vdd * (band >> 1 & 1)}"]
 
 
-def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES):
+LINE_SAVED = "v(ref) v(t0) v(t10)"  # the stage-delay runs' vectors
+LINE_MID_SAVED = "v(ref) v(t0) v(t8) v(t10) v(tree) v(fb) v(r) v(f)"  # the mid-VC runs' vectors
+
+
+def _pwl_alter(source, text):
+    """A control line giving the PWL source `source` the points of `text` (the 'T V T V ...' of _pulse_train)."""
+    return f"alter @{source}[pwl] = [ {text} ]"
+
+
+def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
     """The stage-delay runs: n_edges REF edges LINE_TD_PERIOD apart, every band and VC of vc_grid in turn. Each
     band's sweep runs from the fastest VC down, and a run stops LINE_STOP_FACTOR times the last run's T0-to-T10
-    time (its last edge) after the last REF edge, plus a margin, so that fast runs stay short."""
+    time (its last edge) after the last REF edge, plus a margin, so that fast runs stay short.
+    With mid_period (s), the same process goes on to the mid-VC runs at that period (line_mid_runs): REF's and D's
+    sources are given the mid-VC runs' points, and each band's run stops LINE_MID_STOP plus that band's T0-to-T10
+    time at VC_MID (its stage-delay run's, measured on the edge that its td is read on) after the last REF edge.
+    One ngspice process loads the line's kit models once for both sets of runs (the load takes about a minute)."""
     vdd = float(env["SIGNOFF_VDD"])
     period = LINE_TD_PERIOD
     rises = [T_FIRST + k * period for k in range(n_edges)]
-    lines = _line_text(env, f"model bench, line deck: ord_line at {len(vc_grid)} VC x 4 bands in turn, tap {LINE_TAP}",
-                       period, rises, rises[-1] + period)
+    title = f"model bench, line deck: ord_line at {len(vc_grid)} VC x 4 bands in turn, tap {LINE_TAP}"
+    if mid_period is not None:
+        title += f", then at VC {VC_MID} V for each band at REF {1e-6 / mid_period:g} MHz"
+    lines = _line_text(env, title, period, rises, rises[-1] + period)
     last = rises[-1]
+    mid_at = None
+    if mid_period is not None:
+        near = [i for i, v in enumerate(vc_grid) if abs(v - VC_MID) < 1e-9]
+        if not near:
+            raise MeasureError(f"the line's VC set {list(vc_grid)} lacks VC_MID {VC_MID} V, which sets the mid-VC "
+                               "runs' stop")
+        mid_at = near[0]
+    td_step = period / 150
+
+    def mid_meas(band, i):  # the T0-to-T10 time at VC_MID on the edge td is read on (rise n_edges)
+        if i != mid_at:
+            return []
+        # control variables (set), unlike vectors, outlive the run's plot
+        return [f"meas tran tmid0_b{band} when v(t0)={vdd / 2} rise={n_edges}",
+                f"meas tran tmid10_b{band} when v(t10)={vdd / 2} rise={n_edges}",
+                f"set tmid0_b{band} = $&tmid0_b{band}", f"set tmid10_b{band} = $&tmid10_b{band}"]
+
     runs = []
     if n_edges == 1:  # each run stops at T10's rising edge (ngspice's breakpoint, cleared after the run)
         for band in range(4):
             for i in sorted(range(len(vc_grid)), key=lambda i: -vc_grid[i]):
                 before = [f"alter vvc {vc_grid[i]}"] + _band_alters(band, vdd) + [f"stop when v(t10) > {vdd / 2}"]
-                runs.append((f"line_{_id(band, i)}", before, last + LINE_MAX_STOP, ["delete all"]))
-        lines.append(_sequential_control(runs, "v(ref) v(t0) v(t10)", period / 150))
-        return "\n".join(lines)
-    for band in range(4):
-        order = sorted(range(len(vc_grid)), key=lambda i: -vc_grid[i])
-        for j, i in enumerate(order):
-            before = [f"alter vvc {vc_grid[i]}"] + _band_alters(band, vdd)
-            if j == 0:
-                before.append(f"let tstop = {last + LINE_FIRST_STOP:.6e}")
-            after = [f"meas tran tt10 when v(t10)={vdd / 2} rise={n_edges}",
-                     f"let tstop = {last:.6e} + {LINE_STOP_FACTOR} * (tt10 - {last:.6e}) + {LINE_STOP_MARGIN:.3e}"]
-            runs.append((f"line_{_id(band, i)}", before, "$&tstop", after))
-    lines.append(_sequential_control(runs, "v(ref) v(t0) v(t10)", period / 150))
+                runs.append((f"line_{_id(band, i)}", before, last + LINE_MAX_STOP, ["delete all"] + mid_meas(band, i),
+                             LINE_SAVED, td_step))
+    else:
+        for band in range(4):
+            order = sorted(range(len(vc_grid)), key=lambda i: -vc_grid[i])
+            for j, i in enumerate(order):
+                before = [f"alter vvc {vc_grid[i]}"] + _band_alters(band, vdd)
+                if j == 0:
+                    before.append(f"let tstop = {last + LINE_FIRST_STOP:.6e}")
+                after = [f"meas tran tt10 when v(t10)={vdd / 2} rise={n_edges}",
+                         f"let tstop = {last:.6e} + {LINE_STOP_FACTOR} * (tt10 - {last:.6e}) + {LINE_STOP_MARGIN:.3e}"]
+                runs.append((f"line_{_id(band, i)}", before, "$&tstop", after + mid_meas(band, i), LINE_SAVED,
+                             td_step))
+    if mid_period is not None:
+        runs += _line_mid_runs_control(vdd, mid_period)
+    lines.append(_sequential_control(runs, LINE_SAVED, td_step))
     return "\n".join(lines)
 
 
-def line_mid_deck(env, period, td_mid):
-    """The mid-VC runs at the bench's period: VC = VC_MID, each band in turn (td_mid[band] sets its stop)."""
-    vdd = float(env["SIGNOFF_VDD"])
+def _line_mid_times(period):
+    """(REF's rising 50% points, D's switch time) of the mid-VC runs at `period`."""
     rises = [T_FIRST + k * period for k in range(LINE_MID_EDGES)]
-    d_switch = T_FIRST + (LINE_D0_EDGE + LINE_D_SWITCH) * period
+    return rises, T_FIRST + (LINE_D0_EDGE + LINE_D_SWITCH) * period
+
+
+def _line_mid_runs_control(vdd, period):
+    """The mid-VC runs after the stage-delay runs in line_deck's process: REF's and D's sources altered to the
+    mid-VC points, VC = VC_MID, each band in turn, stopped after its band's measured T0-to-T10 time."""
+    rises, d_switch = _line_mid_times(period)
+    sources = [_pwl_alter("vrefsrc", _pulse_train(rises, period, vdd)),
+               _pwl_alter("vdsrc", f"0 0 {d_switch:.6e} 0 {d_switch + 50e-12:.6e} {vdd:g}")]
+    step = min(period / LINE_MID_STEP, LINE_MID_STEP_MAX)
+    runs = []
+    for band, name in line_mid_runs():
+        before = (sources if band == 0 else []) + [f"alter vvc {VC_MID}"] + _band_alters(band, vdd)
+        before.append(f"let tstop_mid = {rises[-1] + LINE_MID_STOP:.6e} + ($tmid10_b{band} - $tmid0_b{band})")
+        runs.append((name, before, "$&tstop_mid", [], LINE_MID_SAVED, step))
+    return runs
+
+
+def line_mid_deck(env, period, td_mid):
+    """The mid-VC runs at the bench's period in a process of their own: VC = VC_MID, each band in turn
+    (td_mid[band] sets its stop). Bench model runs them in line_deck's process (mid_period)."""
+    vdd = float(env["SIGNOFF_VDD"])
+    rises, d_switch = _line_mid_times(period)
     lines = _line_text(env, f"model bench, line deck at VC {VC_MID} V: ord_line, 4 bands in turn, tap {LINE_TAP}",
                        period, rises, d_switch)
     runs = [(name, [f"alter vvc {VC_MID}"] + _band_alters(band, vdd), rises[-1] + LINE_MID_STOP + 10 * td_mid[band],
              []) for band, name in line_mid_runs()]
-    lines.append(_sequential_control(runs, "v(ref) v(t0) v(t8) v(t10) v(tree) v(fb) v(r) v(f)",
-                                     min(period / LINE_MID_STEP, LINE_MID_STEP_MAX)))
+    lines.append(_sequential_control(runs, LINE_MID_SAVED, min(period / LINE_MID_STEP, LINE_MID_STEP_MAX)))
     return "\n".join(lines)
 
 
@@ -363,16 +433,17 @@ def line_table(vc_meas, td_meas, vc_grid=VC_GRID):
     return out, t0s
 
 
-def pump_table(vc_meas, units, vc_grid=VC_GRID):
-    """A unit current on vc_grid from its measured points: the polynomial through them (a parabola through three),
-    exact at them. Fails on a non-positive result."""
+def pump_table(vc_meas, units, vc_grid=VC_GRID, positive=True):
+    """A unit current (or, with positive False, the zero-error charge q0, of either sign) on vc_grid from its
+    measured points: the polynomial through them (a parabola through three), exact at them. Fails on a garbled
+    input, and with positive on a non-positive result."""
     vc_meas = np.asarray(vc_meas, dtype=float)
     units = np.asarray(units, dtype=float)
     if vc_meas.size != units.size or vc_meas.size < 2 or not np.all(np.isfinite(units)):
-        raise MeasureError(f"the pump's unit currents {units.tolist()} do not match the VC points {vc_meas.tolist()}")
+        raise MeasureError(f"the pump's figures {units.tolist()} do not match the VC points {vc_meas.tolist()}")
     coef = np.polyfit(vc_meas, units, vc_meas.size - 1)
     out = np.polyval(coef, np.asarray(vc_grid, dtype=float))
-    if np.any(out <= 0):
+    if positive and np.any(out <= 0):
         raise MeasureError(f"the pump's unit current interpolates to a non-positive value: {out.tolist()}")
     return [float(x) for x in out]
 
@@ -382,9 +453,11 @@ def line_mid_figures(raws, vdd, period):
     spread over bands. Each FB edge is the first after its T8 edge (ord_tmux5 may drop edges while it starts),
     F the first after FB, R the first after T0; td is the run's own (T10 - T0)/10. A band whose line loses pulses
     at the bench's frequency (fewer T10 than REF edges: band 3 at ss, 400 MHz, with stages of 810 ps) is left out
-    of the means and named in "bands_lost"; fewer than MID_BANDS_LEAST bands left is a failure."""
+    of the means and named in "bands_lost"; fewer than MID_BANDS_LEAST bands left is a failure. "t_fix_band" holds
+    each band's own t_fix (None for a band left out)."""
     half = vdd / 2
     t_fix, t_tree, half_stage, dither, lost = [], [], [], [], []
+    t_fix_band = [None] * 4
     for band in range(4):
         if band not in raws:
             raise MeasureError(f"no mid-VC run of the line at band {band}")
@@ -407,6 +480,7 @@ def line_mid_figures(raws, vdd, period):
         a, b = at[LINE_D0_EDGE], at[LINE_D1_EDGE]
         stage = float(np.mean([(x["t10"] - x["t0"]) / 10 for x in (a, b)]))
         t_fix.append(a["fb"] - a["ref"] - LINE_TAP * stage)
+        t_fix_band[band] = float(t_fix[-1])
         t_tree.append(a["fb"] - a["tree"])
         half_stage.append(((a["f"] - a["fb"]) - (a["r"] - a["ref"])) / stage)
         dither.append(((b["r"] - b["ref"]) - (a["r"] - a["ref"])) / stage)
@@ -414,7 +488,8 @@ def line_mid_figures(raws, vdd, period):
         raise MeasureError(f"the line loses pulses at the bench's frequency on bands {lost}: fewer than "
                            f"{MID_BANDS_LEAST} bands give the fixed delays")
     return {"t_fix": float(np.mean(t_fix)), "t_fix_spread": float(np.ptp(t_fix)), "t_tree": float(np.mean(t_tree)),
-            "half_stage": float(np.mean(half_stage)), "dither_step": float(np.mean(dither)), "bands_lost": lost}
+            "half_stage": float(np.mean(half_stage)), "dither_step": float(np.mean(dither)), "bands_lost": lost,
+            "t_fix_band": t_fix_band}
 
 
 def pump_offsets():
@@ -422,8 +497,9 @@ def pump_offsets():
     return [0.0] * PUMP_BLOCK + [PUMP_OFFSET] * PUMP_BLOCK + [-PUMP_OFFSET] * PUMP_BLOCK
 
 
-def pump_runs(vc_grid=PUMP_VC):
-    return [(i, f"pump_{i}") for i in range(len(vc_grid))]
+def pump_runs(vc_grid=PUMP_VC, codes=PUMP_CODES):
+    """[((code, VC index), run name)]: every code at every VC, one run each."""
+    return [((c, i), f"pump_c{c}_{i}") for c in codes for i in range(len(vc_grid))]
 
 
 LINE_STARVED = 12  # ord_dcell instances on VN and VP in ord_line (ten stages, the dummy eleventh, the matched
@@ -446,16 +522,18 @@ def vn_source(net):
     return "\n".join(out)
 
 
-def pump_deck(env, period, vc_grid=PUMP_VC):
-    """ord_pfd into ord_cp (code PUMP_CODE), the mirror gates VN, VP from the line's converter and starved cells
-    with their inputs low (vn_source), the pump's output held at VC by a source whose current is read; run at each
-    VC of vc_grid in turn."""
+def pump_deck(env, period, vc_grid=PUMP_VC, codes=PUMP_CODES):
+    """ord_pfd into ord_cp, the mirror gates VN, VP from the line's converter and starved cells with their inputs
+    low (vn_source), the pump's output held at VC by a source whose current is read; run at each code of `codes`
+    (the code bits from sources that the control block alters, through kit buffers as the logic's registers drive
+    them) and each VC of vc_grid in turn."""
     vdd = float(env["SIGNOFF_VDD"])
     offs = pump_offsets()
     r_rises = [T_FIRST + k * period for k in range(len(offs))]
     f_rises = [r + d for r, d in zip(r_rises, offs)]
     stop = r_rises[-1] + period
-    lines = [_head(f"model bench, pump deck: ord_pfd into ord_cp (code {PUMP_CODE}) at {len(vc_grid)} VC in turn", env),
+    lines = [_head(f"model bench, pump deck: ord_pfd into ord_cp at codes {list(codes)} and {len(vc_grid)} VC in turn",
+                   env),
              f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vddl vddl 0 {vdd}",
              f"vrsrc rs 0 PWL({_pulse_train(r_rises, period, vdd)})",
              f"vfsrc fs 0 PWL({_pulse_train(f_rises, period, vdd)})",
@@ -464,7 +542,8 @@ def pump_deck(env, period, vc_grid=PUMP_VC):
              "xpen lo en 0 0 vdd vdd pen sky130_fd_sc_hd__and2b_1"]
     net = env["SIGNOFF_NETLIST"]
     for j in range(5):
-        lines.append(_kit_static(f"ip{j}", PUMP_CODE >> j & 1))
+        lines.append(f"vip{j}src ips{j} 0 {vdd * (codes[0] >> j & 1)}")
+        lines.append(f"x_ip{j} ips{j} 0 0 vddl vddl ip{j} sky130_fd_sc_hd__buf_2")
     lines.append(f"""vvc vcs 0 {vc_grid[0]}
 rvc vcs vc 1k
 {vn_source(net)}
@@ -476,8 +555,9 @@ xfd fs 0 0 vdrv vdrv f sky130_fd_sc_hd__clkbuf_1
 {inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VDD=vdd VSS=0"))}
 * the pump's output held at VC (VCP equals VC at rest); its current is the pump's
 vout out 0 {vc_grid[0]}""")
-    runs = [(name, [f"alter vvc {vc_grid[i]}", f"alter vout {vc_grid[i]}"], stop, [])
-            for i, name in pump_runs(vc_grid)]
+    runs = [(name, [f"alter vvc {vc_grid[i]}", f"alter vout {vc_grid[i]}"]
+             + [f"alter vip{j}src {vdd * (code >> j & 1)}" for j in range(5)], stop, [])
+            for (code, i), name in pump_runs(vc_grid, codes)]
     lines.append(_sequential_control(runs, "i(vout) v(up) v(dn) v(r)", period / 150))
     return "\n".join(lines), period
 
@@ -524,35 +604,44 @@ def pump_currents(q0, q_up, q_dn, offset=PUMP_OFFSET, code=PUMP_CODE):
     return iup / (PUMP_FIXED + code), idn / (PUMP_FIXED + code)
 
 
-def pump_figures(raws, vdd, period, vc_grid=PUMP_VC):
-    """From the pump deck's runs ({i: raw}): unit currents at each VC, the PFD's reset pulse, the charge at
-    offset 0 at VC mid."""
-    up_units, dn_units, resets, q0s = [], [], [], []
-    for i, vc in enumerate(vc_grid):
-        if i not in raws:
-            raise MeasureError(f"no run of the pump at VC {vc:g} V")
-        raw = raws[i]
-        t = _vector(raw, "time")
-        # ngspice's convention: a source's current flows into its + node, here OUT: positive when the pump sources
-        i_out = _vector(raw, "i(vout)")
-        r_edges = edges.rising_crossings(t, _vector(raw, "v(r)"), vdd / 2)
-        q0, q_up, q_dn = pump_charges(t, i_out, r_edges, period)
-        u, d = pump_currents(q0, q_up, q_dn)
-        up_units.append(u)
-        dn_units.append(d)
-        q0s.append(q0)
-        # the reset pulse: UP and DN widths in the last cycle of the offset-0 block
-        k = PUMP_BLOCK - 1
-        lo, hi = r_edges[k] - 0.45 * period, r_edges[k] + 0.55 * period
-        m = (t >= lo) & (t <= hi)
-        w_up = _widths(t[m], _vector(raw, "v(up)")[m], vdd / 2)
-        w_dn = _widths(t[m], _vector(raw, "v(dn)")[m], vdd / 2)
-        if w_up.size != 1 or w_dn.size != 1:
-            raise MeasureError(f"VC {vc:g} V: {w_up.size} UP and {w_dn.size} DN pulses in one cycle at offset 0")
-        resets.append(0.5 * (w_up[0] + w_dn[0]))
+def pump_figures(raws, vdd, period, vc_grid=PUMP_VC, codes=PUMP_CODES):
+    """From the pump deck's runs ({(code, i): raw}): for each code of `codes`, the unit currents and the charge a
+    cycle at zero detector error (q0, C, positive raises VC) at each VC of vc_grid; the PFD's reset pulse (the mean
+    UP and DN width at offset 0 over every run); q0 at code PUMP_CODE and VC mid. Fails on a missing run, a pump
+    whose charge does not follow the detector, or a cycle at offset 0 that is not one UP and one DN pulse."""
+    codes = [int(c) for c in codes]
+    up, dn, q0 = {}, {}, {}
+    resets = []
+    for code in codes:
+        up[code], dn[code], q0[code] = [], [], []
+        for i, vc in enumerate(vc_grid):
+            if (code, i) not in raws:
+                raise MeasureError(f"no run of the pump at code {code}, VC {vc:g} V")
+            raw = raws[(code, i)]
+            t = _vector(raw, "time")
+            # ngspice's convention: a source's current flows into its + node, here OUT: positive when the pump sources
+            i_out = _vector(raw, "i(vout)")
+            r_edges = edges.rising_crossings(t, _vector(raw, "v(r)"), vdd / 2)
+            q_zero, q_up, q_dn = pump_charges(t, i_out, r_edges, period)
+            u, d = pump_currents(q_zero, q_up, q_dn, code=code)
+            up[code].append(u)
+            dn[code].append(d)
+            q0[code].append(q_zero)
+            # the reset pulse: UP and DN widths in the last cycle of the offset-0 block
+            k = PUMP_BLOCK - 1
+            lo, hi = r_edges[k] - 0.45 * period, r_edges[k] + 0.55 * period
+            m = (t >= lo) & (t <= hi)
+            w_up = _widths(t[m], _vector(raw, "v(up)")[m], vdd / 2)
+            w_dn = _widths(t[m], _vector(raw, "v(dn)")[m], vdd / 2)
+            if w_up.size != 1 or w_dn.size != 1:
+                raise MeasureError(f"code {code}, VC {vc:g} V: {w_up.size} UP and {w_dn.size} DN pulses in one cycle "
+                                   "at offset 0")
+            resets.append(0.5 * (w_up[0] + w_dn[0]))
     mid = int(np.argmin(np.abs(np.asarray(vc_grid) - VC_MID)))
-    return {"icp_unit_up": up_units, "icp_unit_dn": dn_units, "t_pfd_reset": float(np.mean(resets)),
-            "q0_mid": q0s[mid]}
+    ref = PUMP_CODE if PUMP_CODE in codes else codes[len(codes) // 2]
+    return {"icp_unit_up": up[ref], "icp_unit_dn": dn[ref], "t_pfd_reset": float(np.mean(resets)),
+            "q0_mid": q0[ref][mid], "pump_codes": codes, "up_codes": [up[c] for c in codes],
+            "dn_codes": [dn[c] for c in codes], "q0_codes": [q0[c] for c in codes]}
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -567,6 +656,16 @@ FILTER_C_AGREE = 0.05  # C1 + C2 must agree within 5% over FILTER_FREQS
 FILTER_R_AGREE = 0.40  # R within 40%: R is a chain of res_high_po with its body's capacitance (distributed: the
                        # solved R rose from 30.6 to 35.3 kohm from 0.3 to 30 MHz and spread 25.2% to 50 MHz, ord_lpf
                        # at tt); the figures are taken where |VC/VCP| is nearest 1/sqrt(2), the ripple pole
+LEAK_SHARES = (0.05, 0.25, 0.5, 0.75, 0.95)  # VC, as shares of VDD, where the standby leakage is read (operating
+                                             # points): the model integrates the drift through these levels
+HOLD_TIMES = (0.0, 2e-9, 5e-9, 1e-8, 2e-8, 3e-8, 4.5e-8, 6e-8, 8e-8, 1e-7, 1.25e-7, 1.5e-7, 2e-7, 2.5e-7, 3e-7,
+              4e-7, 5e-7, 6.5e-7, 8e-7, 1e-6, 1.3e-6, 1.6e-6, 2e-6)  # s: VC is read at these times under HOLD from
+# each rail (ord_lpf's block deck: within 1 mV of the hold level in 164 to 346 ns at the three corners, from 0.5 and
+# 1.3 V); spaced about evenly in the log of the distance from the hold level, so that the model's interpolation of
+# that log between them is close to the waveform
+HOLD_STEP = 2e-9  # s: the hold runs' largest time step (the divider's time constant is about 40 ns)
+HOLD_SETTLED = 2e-3  # V: the last reading from each rail must lie this close to the operating point's hold level
+HOLD_MV = 1e-3  # V: the printed settling time is to within this of the hold level
 
 
 def filter_deck(env):
@@ -577,6 +676,16 @@ def filter_deck(env):
             for node in ("vcpa", "vca"):
                 meas.append(f"meas ac {q}_{node}_{j} find {q}({node}) at={f:g}")
     meas_text = "\n".join(meas)
+    leak = []
+    for j, share in enumerate(LEAK_SHARES):
+        leak += [f"alter vleak {share * vdd:.6g}", "op", f"let leak_a_{j} = -i(vleak)",
+                 f'echo "filter_leak_a_{j} = $&leak_a_{j}"']
+    leak_text = "\n".join(leak)
+    hold = []
+    for j, t in enumerate(HOLD_TIMES):
+        at = max(t, 1e-12)
+        hold += [f"meas tran hold_vss_{j} find v(vcz) at={at:.6e}", f"meas tran hold_vdd_{j} find v(vcu) at={at:.6e}"]
+    hold_text = "\n".join(hold)
     net = env["SIGNOFF_NETLIST"]
 
     def I(cell, name, spec):  # noqa: E743
@@ -614,6 +723,19 @@ vma vma 0 {vdd / 2}
 {I("ord_vcvt", "xcvl", "VC=vcl EN=lo VN=vnl VP=vpl VDD=vdd VSS=0")}
 {I("ord_cp", "xcpl", pump.format(out="vcpl", en="penl", vn="vnl", vp="vpl", bn="vbncl", bp="vbpcl"))}
 vleak vcl 0 {vdd / 2}
+* HOLD from each rail: HOLD and EN high (the pump off, as in ord_core), VCP and VC from VSS (copy z) and from VDD
+* (copy u), each with the same loads; the transient's operating point holds them there (.ic), then releases them
+{I("ord_lpf", "xlpfz", "VCP=vcpz VC=vcz HOLD=hi EN=en VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvz", "VC=vcz EN=en VN=vnz VP=vpz VDD=vdd VSS=0")}
+{I("ord_cp", "xcpz", pump.format(out="vcpz", en="penh", vn="vnz", vp="vpz", bn="vbncz", bp="vbpcz"))}
+{I("ord_lpf", "xlpfu", "VCP=vcpu VC=vcu HOLD=hi EN=en VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvu", "VC=vcu EN=en VN=vnu VP=vpu VDD=vdd VSS=0")}
+{I("ord_cp", "xcpu", pump.format(out="vcpu", en="penh", vn="vnu", vp="vpu", bn="vbncu", bp="vbpcu"))}
+cwz1 vcpz 0 3.2f
+cwz2 vcz 0 3.2f
+cwu1 vcpu 0 3.2f
+cwu2 vcu 0 3.2f
+.ic v(vcpz)=0 v(vcz)=0 v(vcpu)={vdd} v(vcu)={vdd}
 .control
 set num_threads=1
 op
@@ -622,8 +744,11 @@ let hold_v = v(vch)
 let leak_a = -i(vleak)
 echo "filter_hold_v = $&hold_v"
 echo "filter_leak_a = $&leak_a"
+{leak_text}
 ac dec 20 1e5 1e9
 {meas_text}
+tran 1n {HOLD_TIMES[-1]:.6e} 0 {HOLD_STEP:.3e}
+{hold_text}
 quit
 .endc
 .end
@@ -646,11 +771,14 @@ def solve_filter(freq, v1, v2):
     return float(c1), float(r), float(c2)
 
 
-def filter_figures(log_text, freqs=FILTER_FREQS):
+def filter_figures(log_text, freqs=FILTER_FREQS, vdd=None, leak_shares=LEAK_SHARES, hold_times=HOLD_TIMES):
     """C1, R, C2 (solved at each AC frequency; those at the ripple pole, where |VC/VCP| is nearest 1/sqrt(2)),
-    the spread of R over the frequencies, the hold level and the standby leakage, from the filter deck's log.
-    Fails on a missing figure, a non-positive element, or C1 + C2 or R spread beyond FILTER_C_AGREE and
-    FILTER_R_AGREE."""
+    the spread of R over the frequencies, the hold level and the standby leakage at VDD/2, from the filter deck's
+    log; with vdd given, also the leakage at each level of leak_shares (leak_figures) and VC under HOLD from each
+    rail at hold_times (hold_figures). Fails on a missing figure, a non-positive element, or C1 + C2 or R spread
+    beyond FILTER_C_AGREE and FILTER_R_AGREE."""
+    if vdd is None:
+        leak_shares = hold_times = None
     vals = _log_figures(log_text)
     sols, ratio = [], []
     for j, f in enumerate(freqs):
@@ -681,8 +809,69 @@ def filter_figures(log_text, freqs=FILTER_FREQS):
         if key not in vals:
             raise MeasureError(f"the filter deck's log lacks {key}")
     c1, r, c2 = sols[pick]
-    return {"c1": float(c1), "r": float(r), "c2": float(c2), "v_mid": vals["filter_hold_v"],
-            "i_leak": vals["filter_leak_a"], "r_spread": r_spread, "filter_freq": freqs[pick]}
+    out = {"c1": float(c1), "r": float(r), "c2": float(c2), "v_mid": vals["filter_hold_v"],
+           "i_leak": vals["filter_leak_a"], "r_spread": r_spread, "filter_freq": freqs[pick]}
+    if leak_shares is not None:
+        out.update(leak_figures(vals, vdd, leak_shares))
+    if hold_times is not None:
+        out.update(hold_figures(vals, out["v_mid"], vdd, hold_times))
+    return out
+
+
+def leak_figures(vals, vdd, shares=LEAK_SHARES):
+    """The standby leakage off VC (A, positive discharges) at the levels shares*vdd, from the filter deck's
+    figures: {"leak_vc": [V], "leak_i": [A]}. Fails on a missing or non-finite figure."""
+    levels, currents = [], []
+    for j, share in enumerate(shares):
+        key = f"filter_leak_a_{j}"
+        if key not in vals or not math.isfinite(vals[key]):
+            raise MeasureError(f"the filter deck's log lacks {key} (the leakage at {share * vdd:g} V)")
+        levels.append(float(share * vdd))
+        currents.append(float(vals[key]))
+    return {"leak_vc": levels, "leak_i": currents}
+
+
+def hold_figures(vals, v_mid, vdd, times=HOLD_TIMES):
+    """VC under HOLD from VSS and from VDD at `times`, from the filter deck's figures: {"hold_t", "hold_vc_vss",
+    "hold_vc_vdd"} and the settling times to within HOLD_MV of v_mid from each rail ("hold_settle_vss",
+    "hold_settle_vdd", s, interpolated in the log of the distance). Fails on a missing reading, a start that is not
+    at its rail, a waveform that moves away from the hold level, or a last reading more than HOLD_SETTLED from v_mid."""
+    waves = {}
+    for side, rail in (("vss", 0.0), ("vdd", vdd)):
+        w = []
+        for j in range(len(times)):
+            key = f"hold_{side}_{j}"
+            if key not in vals or not math.isfinite(vals[key]):
+                raise MeasureError(f"the filter deck's log lacks {key} (VC under HOLD from {side.upper()})")
+            w.append(float(vals[key]))
+        dist = np.abs(np.asarray(w) - v_mid)
+        if abs(w[0] - rail) > 0.1 * vdd:
+            raise MeasureError(f"VC under HOLD from {side.upper()} starts at {w[0]:.3f} V, not at its rail {rail:g} V")
+        if np.any(np.diff(dist) > HOLD_SETTLED):
+            raise MeasureError(f"VC under HOLD from {side.upper()} moves away from the hold level: {w}")
+        if dist[-1] > HOLD_SETTLED:
+            raise MeasureError(f"VC under HOLD from {side.upper()} ends {dist[-1] * 1e3:.2f} mV from the hold level "
+                               f"{v_mid:.4f} V after {times[-1] * 1e6:g} us")
+        waves[side] = w
+    out = {"hold_t": [float(t) for t in times], "hold_vc_vss": waves["vss"], "hold_vc_vdd": waves["vdd"]}
+    for side in ("vss", "vdd"):
+        out[f"hold_settle_{side}"] = settle_time(times, waves[side], v_mid, HOLD_MV)
+    return out
+
+
+def settle_time(times, wave, level, within):
+    """The first time at which |wave - level| falls to `within`, interpolated in the log of the distance; fails
+    when it never does."""
+    d = np.maximum(np.abs(np.asarray(wave, dtype=float) - level), 1e-9)
+    t = np.asarray(times, dtype=float)
+    below = np.nonzero(d <= within)[0]
+    if below.size == 0:
+        raise MeasureError(f"the waveform never comes within {within * 1e3:g} mV of {level:.4f} V")
+    j = int(below[0])
+    if j == 0:
+        return float(t[0])
+    la, lb = math.log(d[j - 1]), math.log(d[j])
+    return float(t[j - 1] + (t[j] - t[j - 1]) * (la - math.log(within)) / (la - lb))
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -730,6 +919,20 @@ cwrefa refa 0 9.6f
 * BBQ's load: the logic's flop
 xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
 {_tail("v(ref) v(fb) v(bbq)", stop, period / 150, raw)}""", shifts
+
+
+def bbpd_steps(span=BBPD_SPAN, outer=BBPD_OUTER, window=BBPD_WINDOW):
+    """FB - REF (ps) of the bang-bang deck's one run, ascending: 1 ps steps from -window to +window, and steps of
+    `outer` from -span and +span towards the window (those within it left out)."""
+    inner = list(range(-window, window + 1))
+    side = [s for s in range(span, window, -outer)]
+    return tuple(sorted(set(inner + side + [-s for s in side])))
+
+
+def bbpd_in_window(offset_s, window=BBPD_WINDOW, margin=2):
+    """True when a flip at offset_s (s) lies at least `margin` 1 ps steps inside the 1 ps window of bbpd_steps,
+    so that the 1 ps steps about it are in the run."""
+    return abs(offset_s) * 1e12 <= window - margin
 
 
 def bbpd_offset(shifts_s, q, max_mixed=3e-12):

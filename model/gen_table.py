@@ -158,7 +158,7 @@ def table(tt: lm.Params, others=()):
         raise ValueError(f"a corner is given twice: {corners}")
     models = {p.corner: lm.LoopModel(p, 400e6) for p in params_list}
     points, missed = lock_points(params_list, pairs)
-    m = models["tt"]
+    m = models[tt.corner]
     vmid, vtop = tt.v_mid, tt.vc_grid[-1]
     rows = []
     for i, (delay, band, tap) in enumerate(pairs):

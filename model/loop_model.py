@@ -62,33 +62,46 @@ DEFAULT_HARM_RULE = {
 }
 
 
-OPTIONAL_FIELDS = ("dither_step",)  # fields added after the shared interface was fixed; a JSON set may omit them
+OPTIONAL_FIELDS = (  # fields added after the shared interface was fixed; a JSON set may omit them
+    "dither_step", "pump_codes", "icp_up_codes", "icp_dn_codes", "q0_codes", "leak_vc", "leak_i", "hold_t",
+    "hold_vc_vss", "hold_vc_vdd", "t_fix_band")
 
 
 @dataclass
 class Params:
     """One corner's block figures, SI units, with the runs that measured them."""
 
-    corner: str
+    corner: str  # the corner's name as the configuration gives it (any name)
     vdd: float
     vc_grid: list  # V, ascending: the control range
     td: list  # td[band][i]: stage delay (s) at vc_grid[i], band 0 fastest
-    t_fix: float  # s: FB - REF = t_fix + N*td(VC) at the pins, N = 6..10 the selected tap
+    t_fix: float  # s: FB - REF = t_fix + N*td(VC) at the pins, N = 6..10 the selected tap (the mean over bands)
     t_tree: float  # s: the replica tree's delay (inside t_fix)
-    icp_unit_up: list  # A at vc_grid: the pump's source current per code unit, Icp = (1 + c)*unit
-    icp_unit_dn: list  # A at vc_grid: the pump's sink current per code unit
+    icp_unit_up: list  # A at vc_grid: the pump's source current per code unit at one code, Icp = (1 + c)*unit
+    icp_unit_dn: list  # A at vc_grid: the pump's sink current per code unit at that code
     t_pfd_reset: float  # s: the PFD's reset pulse (UP and DN both on)
     c1: float  # F: the pump's node VCP
     c2: float  # F: the line's node VC
     r: float  # ohm: between VCP and VC
     v_mid: float  # V: the hold level
-    i_leak: float  # A: leakage off VC in standby (positive discharges), at v_mid
+    i_leak: float  # A: leakage off VC in standby (positive discharges), measured with VC at vdd/2
     bb_offset: float  # s: FB - REF at which ord_bbpd's Q changes
     half_stage: float  # the matched path's half stage as a share of td
     harm_rule: dict = field(default_factory=lambda: dict(DEFAULT_HARM_RULE))
     source: str = ""
-    # added to the shared interface (optional in a JSON set):
+    # added to the shared interface (optional in a JSON set; an empty list means not measured):
     dither_step: float = 1.0  # R(D = 1) - R(D = 0) as a share of td (the dither mux's T1 path against its T0 path)
+    pump_codes: list = field(default_factory=list)  # the pump codes c (ascending) the pump deck measured
+    icp_up_codes: list = field(default_factory=list)  # [j][i]: A per code unit at code pump_codes[j], vc_grid[i]
+    icp_dn_codes: list = field(default_factory=list)  # [j][i]: likewise, the sink
+    q0_codes: list = field(default_factory=list)  # [j][i]: C, the pump's charge a cycle at zero detector error
+    # (F and R together: the reset pulse's mismatch with charge injection and feedthrough; positive raises VC)
+    leak_vc: list = field(default_factory=list)  # V, ascending: the levels at which the standby leakage was read
+    leak_i: list = field(default_factory=list)  # A at leak_vc: the standby leakage off VC (positive discharges)
+    hold_t: list = field(default_factory=list)  # s, ascending from 0: the times of the HOLD waveforms
+    hold_vc_vss: list = field(default_factory=list)  # V at hold_t: VC under HOLD (EN high) from VCP = VC = VSS
+    hold_vc_vdd: list = field(default_factory=list)  # V at hold_t: likewise from VDD
+    t_fix_band: list = field(default_factory=list)  # s, one a band: t_fix with that band's line (None: not read)
 
     def __post_init__(self):
         self.validate()
@@ -98,8 +111,8 @@ class Params:
         for f in fields(self):
             if getattr(self, f.name) is None:
                 raise ValueError(f"Params.{f.name} is missing")
-        if self.corner not in ("tt", "ss", "ff"):
-            raise ValueError(f"Params.corner must be tt, ss or ff, not {self.corner!r}")
+        if not isinstance(self.corner, str) or not self.corner.strip() or self.corner != self.corner.strip():
+            raise ValueError(f"Params.corner must be the corner's name, not {self.corner!r}")
         scalars = ("vdd", "t_fix", "t_tree", "t_pfd_reset", "c1", "c2", "r", "v_mid", "i_leak", "bb_offset",
                    "half_stage", "dither_step")
         for name in scalars:
@@ -112,6 +125,8 @@ class Params:
         for name in ("r", "t_pfd_reset", "t_tree", "half_stage", "dither_step"):
             if getattr(self, name) < 0:
                 raise ValueError(f"Params.{name} must not be negative")
+        if not self.v_mid < self.vdd:
+            raise ValueError("Params.v_mid must lie below vdd")
         grid = _as_vector("vc_grid", self.vc_grid)
         if len(grid) < 2 or np.any(np.diff(grid) <= 0):
             raise ValueError("Params.vc_grid must hold at least two ascending voltages")
@@ -129,6 +144,18 @@ class Params:
                 raise ValueError(f"Params.{name} has {len(v)} points, vc_grid {len(grid)}")
             if np.any(v <= 0):
                 raise ValueError(f"Params.{name} must be positive")
+        self._validate_codes(grid)
+        self._validate_leak()
+        self._validate_hold()
+        if self.t_fix_band:
+            if not isinstance(self.t_fix_band, (list, tuple)) or len(self.t_fix_band) != N_BANDS:
+                raise ValueError(f"Params.t_fix_band must hold {N_BANDS} bands (None for a band not read)")
+            got = [t for t in self.t_fix_band if t is not None]
+            if not got:
+                raise ValueError("Params.t_fix_band reads no band")
+            v = _as_vector("t_fix_band", got)
+            if np.any(v <= 0):
+                raise ValueError("Params.t_fix_band must be positive")
         if not isinstance(self.harm_rule, dict):
             raise ValueError("Params.harm_rule must be a dict")
         taps = self.harm_rule.get("sample_taps")
@@ -142,6 +169,52 @@ class Params:
             raise ValueError("Params.harm_rule.duty must lie between 0 and 1")
         if not isinstance(self.source, str) or not self.source.strip():
             raise ValueError("Params.source must name the runs the figures come from")
+
+    def _validate_codes(self, grid):
+        given = [bool(getattr(self, n)) for n in ("pump_codes", "icp_up_codes", "icp_dn_codes", "q0_codes")]
+        if not any(given):
+            return
+        if not all(given):
+            raise ValueError("Params.pump_codes, icp_up_codes, icp_dn_codes and q0_codes go together")
+        codes = self.pump_codes
+        if (not isinstance(codes, (list, tuple)) or any(isinstance(c, bool) or not isinstance(c, int) for c in codes)
+                or any(not 0 <= c <= 31 for c in codes) or list(codes) != sorted(set(codes))):
+            raise ValueError(f"Params.pump_codes must be ascending codes 0..31, not {codes!r}")
+        for name in ("icp_up_codes", "icp_dn_codes", "q0_codes"):
+            rows = getattr(self, name)
+            if not isinstance(rows, (list, tuple)) or len(rows) != len(codes):
+                raise ValueError(f"Params.{name} must hold one row for each of pump_codes {list(codes)}")
+            for j, row in enumerate(rows):
+                v = _as_vector(f"{name}[{j}]", row)
+                if len(v) != len(grid):
+                    raise ValueError(f"Params.{name}[{j}] has {len(v)} points, vc_grid {len(grid)}")
+                if name != "q0_codes" and np.any(v <= 0):
+                    raise ValueError(f"Params.{name}[{j}] must be positive")
+
+    def _validate_leak(self):
+        if not self.leak_vc and not self.leak_i:
+            return
+        lv, li = _as_vector("leak_vc", self.leak_vc), _as_vector("leak_i", self.leak_i)
+        if len(lv) < 2 or len(lv) != len(li) or np.any(np.diff(lv) <= 0):
+            raise ValueError("Params.leak_vc must hold two or more ascending levels, and leak_i one current each")
+        if lv[0] < 0 or lv[-1] > self.vdd:
+            raise ValueError("Params.leak_vc must lie between 0 and vdd")
+
+    def _validate_hold(self):
+        given = [bool(getattr(self, n)) for n in ("hold_t", "hold_vc_vss", "hold_vc_vdd")]
+        if not any(given):
+            return
+        if not all(given):
+            raise ValueError("Params.hold_t, hold_vc_vss and hold_vc_vdd go together")
+        t = _as_vector("hold_t", self.hold_t)
+        lo, hi = _as_vector("hold_vc_vss", self.hold_vc_vss), _as_vector("hold_vc_vdd", self.hold_vc_vdd)
+        if len(t) < 3 or t[0] != 0 or np.any(np.diff(t) <= 0) or len(lo) != len(t) or len(hi) != len(t):
+            raise ValueError("Params.hold_t must rise from 0 in three or more points, with a VC of each wave at each")
+        if not (lo[0] < self.v_mid < hi[0]):
+            raise ValueError("the HOLD waveforms must start below (from VSS) and above (from VDD) the hold level")
+        for name, w in (("hold_vc_vss", lo), ("hold_vc_vdd", hi)):
+            if abs(w[-1] - self.v_mid) > HOLD_END:
+                raise ValueError(f"Params.{name} ends {abs(w[-1] - self.v_mid) * 1e3:.2f} mV from v_mid")
 
     @staticmethod
     def from_json(path) -> "Params":
@@ -163,6 +236,10 @@ class Params:
         with open(path, "w") as fh:
             json.dump(asdict(self), fh, indent=1)
             fh.write("\n")
+
+
+HOLD_END = 2e-3  # V: each HOLD waveform must end this close to v_mid (the operating point's hold level)
+HOLD_FLOOR = 1e-6  # V: distances from v_mid below this are taken as settled
 
 
 def _as_vector(name, values):
@@ -230,6 +307,9 @@ def _bit(x):
 class LoopModel:
     """The loop at one corner and one reference frequency, stepped one reference cycle at a time."""
 
+    HISTORY = 4  # the per-cycle VC segments kept for the line's sampling (two periods back reach every lock)
+    DV_STEP = 1e-3  # V: the standby drift is integrated through the leakage curve in steps of this
+
     def __init__(self, params: Params, fref_hz: float, seed: int = 1):
         if not (isinstance(fref_hz, (int, float)) and math.isfinite(fref_hz) and fref_hz > 0):
             raise ValueError(f"fref_hz must be a positive frequency, not {fref_hz!r}")
@@ -242,17 +322,32 @@ class LoopModel:
         self.td_curve = [Curve(params.vc_grid, row) for row in params.td]
         self.up_curve = Curve(params.vc_grid, params.icp_unit_up)
         self.dn_curve = Curve(params.vc_grid, params.icp_unit_dn)
+        self.codes = list(params.pump_codes)
+        if self.codes:
+            self.up_code_curves = [Curve(params.vc_grid, row) for row in params.icp_up_codes]
+            self.dn_code_curves = [Curve(params.vc_grid, row) for row in params.icp_dn_codes]
+            self.q0_code_curves = [Curve(params.vc_grid, row) for row in params.q0_codes]
         c1, c2, r = params.c1, params.c2, params.r
         self.c_total = c1 + c2
         self.tau_rc = r * c1 * c2 / self.c_total  # the filter's internal time constant (VCP against VC)
         self.relax = math.exp(-self.T / self.tau_rc) if self.tau_rc > 0 else 0.0
+        self.t_land = 0.5 * params.t_pfd_reset  # the pump's charge lands this long after the edge enters T0
+        self._hold = self._hold_tables() if params.hold_t else None
+        if params.leak_vc:
+            self._leak_v = np.asarray(params.leak_vc, dtype=float)
+            self._leak_i = np.asarray(params.leak_i, dtype=float)
+        else:
+            self._leak_v = None
         self.reset()
 
     # ---- state ----
     def reset(self):
-        """Analog state at power-up: VCP = VC = v_mid, modulator and flags cleared, no FB step."""
-        self.vcp = self.p.v_mid
-        self.vc = self.p.v_mid
+        """Analog state at power-up: with the HOLD waveforms measured, the filter's capacitors empty (VCP = VC =
+        VSS), so that the first HOLD settles them as the divider does; without them, VCP = VC = v_mid (HOLD then
+        ties at once). The modulator and flags cleared, no FB step."""
+        v0 = 0.0 if self._hold is not None else self.p.v_mid
+        self.vcp = v0
+        self.vc = v0
         self.acc = 0
         self.d = 0
         self.harm = 0
@@ -260,6 +355,8 @@ class LoopModel:
         self.fb_step = 0.0
         self.pairing = None  # the PFD's edge pairing m, set by the first cycle after power-up or standby
         self.n = 0
+        self._segs = []
+        self._seg_end = None
 
     def set_fb_step(self, seconds):
         """Adds a step to the returned clock's delay (the tree's): FB moves later by `seconds`."""
@@ -276,12 +373,49 @@ class LoopModel:
         return -self.td_curve[band].slope(vc)
 
     def icp(self, ip, vc):
-        """(Iup, Idn) in A for pump code ip at VC."""
-        return (PUMP_FIXED + ip) * self.up_curve(vc), (PUMP_FIXED + ip) * self.dn_curve(vc)
+        """(Iup, Idn) in A for pump code ip at VC. With the pump measured at several codes, each current is
+        interpolated linearly in the code between the two nearest measured codes (and extrapolated from the end
+        pair beyond them); measured at one code, or with the single-code fields only, Icp = (1 + ip)*unit."""
+        if not self.codes:
+            return (PUMP_FIXED + ip) * self.up_curve(vc), (PUMP_FIXED + ip) * self.dn_curve(vc)
+        up = [(PUMP_FIXED + c) * f(vc) for c, f in zip(self.codes, self.up_code_curves)]
+        dn = [(PUMP_FIXED + c) * f(vc) for c, f in zip(self.codes, self.dn_code_curves)]
+        iup, idn = self._in_code(ip, up), self._in_code(ip, dn)
+        if not (iup > 0 and idn > 0):
+            raise ValueError(f"pump code {ip}: the currents interpolate to {iup:.3e} and {idn:.3e} A")
+        return iup, idn
+
+    def q0(self, ip, vc):
+        """The pump's charge a cycle at zero detector error (C, positive raises VC) for code ip at VC: measured
+        (q0_codes, interpolated in the code as icp), or, without it, (Iup - Idn)*t_rst."""
+        if not self.codes:
+            iup, idn = self.icp(ip, vc)
+            return (iup - idn) * self.p.t_pfd_reset
+        return self._in_code(ip, [f(vc) for f in self.q0_code_curves])
+
+    def _in_code(self, ip, values):
+        codes = self.codes
+        if len(codes) == 1:
+            return values[0] * (PUMP_FIXED + ip) / (PUMP_FIXED + codes[0])
+        j = int(np.clip(np.searchsorted(codes, ip) - 1, 0, len(codes) - 2))
+        c0, c1 = codes[j], codes[j + 1]
+        return values[j] + (values[j + 1] - values[j]) * (ip - c0) / (c1 - c0)
+
+    def charge(self, ip, vc, e):
+        """The pump's charge a cycle for the detector's error e (F - R): q0 + Iup*max(e, 0) - Idn*max(-e, 0)."""
+        iup, idn = self.icp(ip, vc)
+        return self.q0(ip, vc) + iup * max(e, 0.0) - idn * max(-e, 0.0)
+
+    def t_fix_of(self, band):
+        """The fixed path with this band's line: t_fix_band[band] where it was read, else t_fix."""
+        tb = self.p.t_fix_band
+        if tb and tb[band] is not None:
+            return float(tb[band])
+        return self.p.t_fix
 
     def delay(self, band, tap, vc):
-        """FB - REF at the pins before wrapping: t_fix + step + N*td(band, VC)."""
-        return self.p.t_fix + self.fb_step + TAPS[tap] * self.td(band, vc)
+        """FB - REF at the pins before wrapping, the line at one VC: t_fix(band) + step + N*td(band, VC)."""
+        return self.t_fix_of(band) + self.fb_step + TAPS[tap] * self.td(band, vc)
 
     def wrap(self, t):
         """t wrapped into [-T/2, T/2)."""
@@ -297,6 +431,23 @@ class LoopModel:
         """The per-cycle gain a = Icp*Kd/C at a state, Icp the mean of the up and down currents, Kd = N_eff*kd."""
         iup, idn = self.icp(ip, vc)
         return 0.5 * (iup + idn) * self.n_eff(tap, k) * self.kd(band, vc) / self.c_total
+
+    def stage_times(self, band, tap, vc):
+        """When each of the N stages of the edge that the next comparison reads is crossed, as s after the last
+        pump pulse (the previous cycle's). The pulse lands t_land after the reference edge of its cycle enters T0
+        (the middle of the PFD's reset pulse, R taken at T0); the edge compared next was launched m periods
+        before that comparison, m = round(delay/T) (the fixed path and the line against the period), and crosses
+        stage k at (k + 1/2)*td after T0: s_k = (1 - m)*T + (k + 1/2)*td - t_land. Times after a period are the
+        next pulse's: they are held at T (the comparison's own cycle)."""
+        td = self.td(band, vc)
+        m = round(self.delay(band, tap, vc) / self.T)
+        base = (1 - m) * self.T - self.t_land
+        return [min(base + (k + 0.5) * td, self.T) for k in range(TAPS[tap])]
+
+    def latency(self, band, tap, vc):
+        """The line's mean sampling time after the pulse, as a share of the period (1 when the line read VC just
+        before the next pulse, as a model with whole-cycle latency has it)."""
+        return float(np.mean(self.stage_times(band, tap, vc))) / self.T
 
     def harm_flag(self, band, vc, tap=len(TAPS) - 1):
         """The anti-harmonic decode (cells/ord_ahd.sch) at this cycle's stage delay: the even taps T2 .. TM are
@@ -314,6 +465,84 @@ class LoopModel:
             phase = (d % self.T) / self.T
             s[k] = _bit(phase >= 1.0 - rule["duty"])
         return _bit(any(s[k] and not s[k + 2] for k in s if k + 2 in s))
+
+    # ---- VC between pulses ----
+    def _sync_history(self):
+        """The segments describe VC since the last pulses; a state set from outside (a preset VC) restarts them."""
+        if self._seg_end != (self.vcp, self.vc):
+            self._segs = [("const", self.vc)]
+            self._seg_end = (self.vcp, self.vc)
+
+    def _push(self, seg):
+        self._segs.append(seg)
+        del self._segs[:-self.HISTORY]
+        self._seg_end = (self.vcp, self.vc)
+
+    def _seg_vc(self, seg, s):
+        kind = seg[0]
+        if kind == "const":
+            return seg[1]
+        if kind == "rc":  # VC = M + (VC0 - M)*exp(-s/tau) after a pulse
+            _, mean, v0 = seg
+            f = math.exp(-s / self.tau_rc) if self.tau_rc > 0 else 0.0
+            return mean + (v0 - mean) * f
+        return self.hold_advance(seg[1], s)  # "hold": the divider's settling from VC0
+
+    def vc_at(self, s):
+        """VC at s after the last pump pulse (s <= T; a negative s reaches back into earlier cycles)."""
+        j = math.floor(s / self.T)
+        if s >= self.T:
+            return self.vc
+        idx = len(self._segs) - 1 + j
+        if idx < 0:
+            return self._seg_vc(self._segs[0], 0.0)
+        return self._seg_vc(self._segs[idx], s - j * self.T)
+
+    # ---- HOLD: the divider's settling ----
+    def _hold_tables(self):
+        p = self.p
+        t = np.asarray(p.hold_t, dtype=float)
+        out = {}
+        for side, wave in (("lo", p.hold_vc_vss), ("hi", p.hold_vc_vdd)):
+            d = np.maximum(np.abs(np.asarray(wave, dtype=float) - p.v_mid), HOLD_FLOOR)
+            d = np.minimum.accumulate(d)  # the distance from the hold level only falls
+            out[side] = (t, np.log(d))
+        return out
+
+    def hold_advance(self, v0, seconds):
+        """VC after `seconds` under HOLD from v0: on the waveform measured from the rail on v0's side, from the
+        point where it passes v0 (the divider's settling is first order in VC: the same path from any start),
+        interpolated in the log of the distance from v_mid and extrapolated beyond the last reading with its last
+        slope. Without the waveforms, HOLD ties VC to v_mid at once."""
+        vm = self.p.v_mid
+        if self._hold is None:
+            return vm
+        side = "lo" if v0 <= vm else "hi"
+        t, ld = self._hold[side]
+        d0 = abs(v0 - vm)
+        if d0 <= HOLD_FLOOR:
+            return v0
+        l0 = math.log(d0)
+        if l0 >= ld[0]:
+            t0 = 0.0
+        elif l0 <= ld[-1]:
+            t0 = t[-1] + (self._tail_time(t, ld, l0))
+        else:
+            t0 = float(np.interp(-l0, -ld, t))
+        t1 = t0 + seconds
+        if t1 <= t[-1]:
+            l1 = float(np.interp(t1, t, ld))
+        else:  # beyond the readings: on the last slope (or flat, when the readings end flat)
+            slope = (ld[-1] - ld[-2]) / (t[-1] - t[-2])
+            l1 = ld[-1] + min(slope, 0.0) * (t1 - t[-1])
+        d1 = min(math.exp(l1), d0)  # the distance never grows
+        return vm - d1 if side == "lo" else vm + d1
+
+    @staticmethod
+    def _tail_time(t, ld, l0):
+        """Time beyond the last reading at which the log distance reaches l0 on the last slope (0 when flat)."""
+        slope = (ld[-1] - ld[-2]) / (t[-1] - t[-2])
+        return (l0 - ld[-1]) / slope if slope < 0 else 0.0
 
     # ---- one reference cycle ----
     def cycle(self, band, tap, k, hold, en, ip, rst_b=1) -> dict:
@@ -337,9 +566,13 @@ class LoopModel:
                     "d": self.d, "e_s": float("nan"), "q": 0.0}
 
         p = self.p
+        self._sync_history()
         vc = self.vc
         td = self.td(band, vc)
-        total = self.delay(band, tap, vc)
+        # The edge compared now crossed the line while the last pulses' charge was reaching VC: each stage is read
+        # at its own time (stage_times), and the line's delay is N stages at their mean VC.
+        vc_line = float(np.mean([self.vc_at(s) for s in self.stage_times(band, tap, vc)]))
+        total = self.t_fix_of(band) + self.fb_step + TAPS[tap] * self.td(band, vc_line)
         err_pins = self.wrap(total)
 
         # The PFD pairs each R edge with an F edge (e = F - R). For a fixed offset both pairings are stable, so
@@ -363,12 +596,19 @@ class LoopModel:
                 self.pairing -= 1
                 e += self.T
 
-        iup, idn = self.icp(ip, vc)
-        q = iup * (max(e, 0.0) + p.t_pfd_reset) - idn * (max(-e, 0.0) + p.t_pfd_reset)
-        self.vcp += q / p.c1
-        self._relax()
         if hold:
-            self.vcp = self.vc = p.v_mid
+            # HOLD: the pump is off (its enable is EN and not HOLD) and the divider pulls VCP and VC, together
+            # (a few kohm of gates against its 50 kohm), toward v_mid over the period.
+            q = 0.0
+            mean = (p.c1 * self.vcp + p.c2 * self.vc) / self.c_total
+            self.vcp = self.vc = self.hold_advance(mean, self.T)
+            seg = ("hold", mean)
+        else:
+            q = self.charge(ip, vc, e)
+            self.vcp += q / p.c1
+            mean = (p.c1 * self.vcp + p.c2 * self.vc) / self.c_total
+            seg = ("rc", mean, self.vc)
+            self._relax()
 
         self.bbq = _bit(self.wrap(err_pins - p.bb_offset) < 0)
         self.harm = self.harm_flag(band, vc, tap) if rst_b else 0
@@ -383,6 +623,7 @@ class LoopModel:
 
         self.vcp = min(max(self.vcp, 0.0), p.vdd)
         self.vc = min(max(self.vc, 0.0), p.vdd)
+        self._push(seg)
         return {"bbq": self.bbq, "harm": self.harm, "err_s": err_pins, "vc": self.vc, "vcp": self.vcp,
                 "d": d_bit, "e_s": e, "q": q}
 
@@ -404,23 +645,74 @@ class LoopModel:
         self.vcp = mean + diff * c2 / self.c_total
         self.vc = mean - diff * c1 / self.c_total
 
+    # ---- standby ----
+    def leak(self, v):
+        """The standby leakage off VC at level v (A, positive discharges): the measured curve (leak_vc, leak_i),
+        linear between its levels and held at its end values beyond them; without it, i_leak (read at vdd/2) as a
+        conductance to the rail it drives toward: i_leak*v/(vdd/2) to VSS when positive, i_leak*(vdd - v)/(vdd/2)
+        toward VDD when negative."""
+        p = self.p
+        if self._leak_v is not None:
+            return float(np.interp(v, self._leak_v, self._leak_i))
+        half = p.vdd / 2
+        return p.i_leak * v / half if p.i_leak > 0 else p.i_leak * (p.vdd - v) / half
+
+    def drift(self, v, seconds):
+        """VC after `seconds` of standby from v: dV/dt = -leak(V)/C, C = C1 + C2 (R ties VCP to VC within
+        nanoseconds), integrated through the leakage curve in steps of DV_STEP, each exact for a current linear
+        across it (i(t) = i0*exp(-g*t/C), g = di/dV); the node approaches a level where the leakage changes sign
+        and stops at a rail."""
+        c, vdd = self.c_total, self.p.vdd
+        left = float(seconds)
+        for _ in range(int(vdd / self.DV_STEP) + 4):
+            if left <= 0:
+                break
+            i0 = self.leak(v)
+            if i0 == 0:
+                break
+            v1 = min(max(v + (-self.DV_STEP if i0 > 0 else self.DV_STEP), 0.0), vdd)
+            if v1 == v:  # at the rail it drives toward
+                break
+            i1 = self.leak(v1)
+            stops = i1 * i0 <= 0
+            if stops:  # the leakage changes sign in this step: VC approaches the level where it is zero
+                v1 = self._leak_zero(v, v1)
+                if v1 == v:
+                    break
+                i1 = 0.0
+            g = (i1 - i0) / (v1 - v)
+            if abs(g) * left / c < 1e-9:  # a current about constant across the step
+                dt = (v1 - v) * c / -i0
+                v_end = v - i0 * left / c
+            else:
+                dt = math.inf if stops else -c * math.log(i1 / i0) / g
+                v_end = v + i0 * (math.exp(-g * left / c) - 1.0) / g
+            if dt >= left:
+                v = v_end
+                break
+            left -= dt
+            v = v1
+        return min(max(v, 0.0), vdd)
+
+    def _leak_zero(self, va, vb):
+        ia, ib = self.leak(va), self.leak(vb)
+        if ia == ib:
+            return vb
+        return va + (vb - va) * ia / (ia - ib)
+
     def standby(self, seconds):
-        """EN low with REF stopped: VCP and VC decay through the leakage. The leakage i_leak is taken at v_mid
-        as a conductance i_leak/v_mid to VSS (or, when negative, |i_leak|/(vdd - v_mid) to VDD), so the nodes
-        approach a rail exponentially and never pass it. The PFD restarts its pairing afterwards."""
+        """EN low with REF stopped: VCP and VC share their charge through R, and drift together through the
+        leakage (drift). The PFD restarts its pairing afterwards, and VC's history of pulses is cleared."""
         if not (math.isfinite(seconds) and seconds >= 0):
             raise ValueError("standby length must be a finite, non-negative number of seconds")
-        p = self.p
         self._relax_for(seconds)
-        if p.i_leak != 0:
-            if p.i_leak > 0:
-                g, rail = p.i_leak / p.v_mid, 0.0
-            else:
-                g, rail = -p.i_leak / (p.vdd - p.v_mid), p.vdd
-            f = math.exp(-g * seconds / self.c_total)
-            self.vcp = rail + (self.vcp - rail) * f
-            self.vc = rail + (self.vc - rail) * f
+        mean = (self.p.c1 * self.vcp + self.p.c2 * self.vc) / self.c_total
+        shift = self.drift(mean, seconds) - mean
+        self.vcp = min(max(self.vcp + shift, 0.0), self.p.vdd)
+        self.vc = min(max(self.vc + shift, 0.0), self.p.vdd)
         self.pairing = None
+        self._segs = [("const", self.vc)]
+        self._seg_end = (self.vcp, self.vc)
 
     def _relax_for(self, seconds):
         c1, c2 = self.p.c1, self.p.c2
@@ -431,20 +723,32 @@ class LoopModel:
         self.vc = mean - diff * c1 / self.c_total
 
     # ---- small-signal view at a lock point ----
+    def sample_response(self, s, z):
+        """VC per unit charge on C1, read at s after each pulse, as a function of z (the sampled filter):
+        with j = floor(s/T) and s' = s - j*T, z^j*[1/(C*(z - 1)) - exp(-s'/tau)/(C*(z - r))], r = exp(-T/tau).
+        At s = T it is the whole-cycle form 1/(C*(z - 1)) - r/(C*(z - r))."""
+        z = np.asarray(z, dtype=complex)
+        ct = self.c_total
+        if s >= self.T:
+            j, sp = 0, self.T
+        else:
+            j = math.floor(s / self.T)
+            sp = s - j * self.T
+        rs = math.exp(-sp / self.tau_rc) if self.tau_rc > 0 else 0.0
+        return z ** j * (1.0 / (ct * (z - 1.0)) - rs / (ct * (z - self.relax)))
+
     def open_loop(self, band, tap, ip, vc, z, k=16):
-        """L(z) at a state: from the detector's error to the line's correction of the next cycle's error.
-        The charge Icp*e lands on C1 at the cycle's start; VC follows through R over the period; the line
-        moves FB earlier by Kd*dVC. Exact for the two-node filter sampled at the period."""
+        """L(z) at a state: from the detector's error to the line's correction of the next comparison's error.
+        The charge Icp*e lands on C1; VC follows through R; each of the N stages of the edge compared next reads
+        VC at its own time after the pulse (stage_times: the loop's fractional latency), the matched path's half
+        stage and the dither's step read it just before the next pulse. Exact for the two-node filter."""
         iup, idn = self.icp(ip, vc)
         icp = 0.5 * (iup + idn)
-        kdl = self.n_eff(tap, k) * self.kd(band, vc)
-        c1, c2, ct = self.p.c1, self.p.c2, self.c_total
-        r = self.relax
-        # State (mean voltage M, difference D = VCP - VC): an impulse Q gives M += Q/C, D += Q/C1; over a period
-        # M holds and D scales by r. VC = M - D*C1/C. The error of the next cycle sees VC after the relaxation.
+        kd = self.kd(band, vc)
         z = np.asarray(z, dtype=complex)
-        vc_per_q = 1.0 / ct / (z - 1.0) - (c1 / ct) * (r / c1) / (z - r)
-        return icp * kdl * vc_per_q
+        resp = sum(self.sample_response(s, z) for s in self.stage_times(band, tap, vc))
+        resp = resp + (self.p.half_stage - self.p.dither_step * k / MOD_SIZE) * self.sample_response(self.T, z)
+        return icp * kd * resp
 
 
 def _check_code(name, v, top):

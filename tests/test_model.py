@@ -249,7 +249,20 @@ def test_json_round_trip(tmp_path):
     lambda d: d.update(icp_unit_up=["x"] * 5),
     lambda d: d.update(t_fix=float("nan")),
     lambda d: d.update(source=""),
-    lambda d: d.update(corner="typ"),
+    lambda d: d.update(corner=""),
+    lambda d: d.update(corner=" tt"),
+    lambda d: d.update(pump_codes=[1, 8], icp_up_codes=[[2e-6] * 5] * 2),  # rows of one field alone
+    lambda d: d.update(pump_codes=[8, 1], icp_up_codes=[[2e-6] * 5] * 2, icp_dn_codes=[[2e-6] * 5] * 2,
+                       q0_codes=[[0.0] * 5] * 2),  # codes not ascending
+    lambda d: d.update(pump_codes=[1, 8], icp_up_codes=[[2e-6] * 5] * 2, icp_dn_codes=[[2e-6] * 4] * 2,
+                       q0_codes=[[0.0] * 5] * 2),  # a row off the grid
+    lambda d: d.update(leak_vc=[0.1, 0.9], leak_i=[1e-12]),
+    lambda d: d.update(leak_vc=[0.9, 0.1], leak_i=[1e-12, 2e-12]),
+    lambda d: d.update(hold_t=[0.0, 1e-7, 2e-7], hold_vc_vss=[0.0, 0.5, 0.9], hold_vc_vdd=[0.5, 0.7, 0.9]),
+    lambda d: d.update(hold_t=[0.0, 1e-7, 2e-7], hold_vc_vss=[0.0, 0.5, 0.95], hold_vc_vdd=[1.8, 1.2, 0.9]),
+    lambda d: d.update(hold_t=[1e-9, 1e-7, 2e-7], hold_vc_vss=[0.0, 0.5, 0.9], hold_vc_vdd=[1.8, 1.2, 0.9]),
+    lambda d: d.update(t_fix_band=[1e-9, 1e-9, 1e-9]),
+    lambda d: d.update(t_fix_band=[None] * 4),
     lambda d: d.update(extra=1),
 ])
 def test_json_bad_input_fails(tmp_path, edit):
@@ -314,3 +327,503 @@ def test_pfd_pairing_after_power_up():
     m = locked_pairing(lm.LoopModel(p, 1 / T400))  # once paired near lock, FB 120 ps early is -120 ps
     m.vc = m.vcp = vc_for_delay(p, 0, 0, T400 - 120e-12)
     assert m.cycle(band=0, tap=0, k=0, hold=1, en=1, ip=8)["e_s"] == pytest.approx(-120e-12, abs=1e-15)
+
+
+# ---- the pump at several codes, and its charge at zero error ----
+
+def coded(**over):
+    """The synthetic line with the pump measured at codes 1, 8 and 23: total currents not proportional to (1 + c)
+    (a fixed segment unlike the switched ones), and a zero-error charge of its own."""
+    up = {1: 5e-6, 8: 20e-6, 23: 50e-6}  # A in all at each code
+    dn = {1: 4e-6, 8: 19e-6, 23: 52e-6}
+    q0 = {1: -0.2e-15, 8: -0.8e-15, 23: -2.3e-15}
+    codes = [1, 8, 23]
+    p = dict(pump_codes=codes, icp_up_codes=[[up[c] / (1 + c)] * 5 for c in codes],
+             icp_dn_codes=[[dn[c] / (1 + c)] * 5 for c in codes], q0_codes=[[q0[c]] * 5 for c in codes])
+    p.update(over)
+    return synthetic(**p), up, dn, q0
+
+
+def test_pump_codes_interpolate():
+    """Measured codes come back exactly; between them the total current is linear in the code; beyond them it
+    follows the end pair's line (code 0 from 1 and 8, code 31 from 8 and 23); q0 likewise."""
+    p, up, dn, q0 = coded()
+    m = lm.LoopModel(p, 1 / T400)
+    for c in (1, 8, 23):
+        assert m.icp(c, 0.9) == pytest.approx((up[c], dn[c]), rel=1e-12)
+        assert m.q0(c, 0.9) == pytest.approx(q0[c], rel=1e-12)
+    assert m.icp(4, 0.9)[0] == pytest.approx(5e-6 + 15e-6 * 3 / 7, rel=1e-12)
+    assert m.icp(15, 0.9)[1] == pytest.approx(19e-6 + 33e-6 * 7 / 15, rel=1e-12)
+    assert m.icp(0, 0.9)[0] == pytest.approx(5e-6 - 15e-6 / 7, rel=1e-12)
+    assert m.icp(31, 0.9)[0] == pytest.approx(50e-6 + 30e-6 * 8 / 15, rel=1e-12)
+    assert m.q0(31, 0.9) == pytest.approx(-2.3e-15 - 1.5e-15 * 8 / 15, rel=1e-12)
+    # measured at one code only: Icp = (1 + c)*unit and q0 scales alike
+    one = synthetic(pump_codes=[8], icp_up_codes=[[2e-6] * 5], icp_dn_codes=[[3e-6] * 5], q0_codes=[[-0.9e-15] * 5])
+    m1 = lm.LoopModel(one, 1 / T400)
+    assert m1.icp(3, 0.9) == pytest.approx((8e-6, 12e-6), rel=1e-12)
+    assert m1.q0(17, 0.9) == pytest.approx(-0.9e-15 * 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("q0_fc", [-0.8, +0.6])
+def test_zero_error_charge_is_q0(q0_fc):
+    """At e = 0 the pump's charge is the measured q0 (either sign), not (Iup - Idn)*t_rst; away from zero it adds
+    Iup*e or -Idn*|e|."""
+    p, up, dn, _ = coded(q0_codes=[[q0_fc * 1e-15] * 5] * 3)
+    m = locked_pairing(lm.LoopModel(p, 1 / T400))
+    m.vc = m.vcp = vc_for_delay(p, 0, 0, T400)
+    o = m.cycle(band=0, tap=0, k=0, hold=0, en=1, ip=8)
+    assert o["e_s"] == pytest.approx(0.0, abs=1e-16)
+    assert o["q"] == pytest.approx(q0_fc * 1e-15, rel=1e-9)
+    assert m.charge(8, 0.9, 50e-12) == pytest.approx(q0_fc * 1e-15 + up[8] * 50e-12, rel=1e-12)
+    assert m.charge(8, 0.9, -50e-12) == pytest.approx(q0_fc * 1e-15 - dn[8] * 50e-12, rel=1e-12)
+
+
+def test_lock_offset_follows_q0():
+    """In lock with K = 0 and no ripple pole, the mean detector error cancels q0: e = -q0/Idn when q0 > 0 (DN
+    longer), e = -q0/Iup when q0 < 0 (UP longer); the two signs land on opposite sides."""
+    for q0, want_sign in ((+1.5e-15, -1), (-1.5e-15, +1)):
+        p, up, dn, _ = coded(q0_codes=[[q0] * 5] * 3)
+        m = locked_pairing(lm.LoopModel(p, 1 / T400))
+        m.vc = m.vcp = vc_for_delay(p, 0, 0, T400)
+        out = run(m, 800, k=0, ip=8)
+        e = np.mean([o["e_s"] for o in out[-50:]])
+        want = -q0 / (dn[8] if q0 > 0 else up[8])
+        assert e == pytest.approx(want, rel=0.02) and np.sign(e) == want_sign
+
+
+# ---- the fixed path per band ----
+
+def test_t_fix_per_band():
+    p = synthetic(t_fix_band=[1.0e-9, 1.1e-9, None, 0.9e-9])
+    m = lm.LoopModel(p, 1 / T400)
+    assert [m.t_fix_of(b) for b in range(4)] == [1.0e-9, 1.1e-9, p.t_fix, 0.9e-9]
+    assert m.delay(1, 0, 0.9) - m.delay(3, 0, 0.9) == pytest.approx(0.2e-9 + 6 * (m.td(1, 0.9) - m.td(3, 0.9)))
+
+
+def test_any_corner_name():
+    assert lm.Params(**{**asdict(synthetic()), "corner": "ss_125c_1v62"}).corner == "ss_125c_1v62"
+
+
+# ---- the loop's fractional latency ----
+
+def test_stage_times():
+    """The edge compared next was launched one period before (delay about T): stage k is read at (k + 1/2)*td
+    less t_land (half the reset pulse) after the pulse; at a two-period lock a period earlier still."""
+    p = synthetic(t_pfd_reset=100e-12)
+    m = lm.LoopModel(p, 1 / T400)
+    vc = vc_for_delay(p, 0, 0, T400)
+    td = m.td(0, vc)
+    assert m.stage_times(0, 0, vc) == pytest.approx([(k + 0.5) * td - 50e-12 for k in range(6)], abs=1e-16)
+    vc2 = vc_for_delay(p, 1, 4, 2 * T400)
+    td2 = m.td(1, vc2)
+    assert m.stage_times(1, 4, vc2) == pytest.approx([-T400 + (k + 0.5) * td2 - 50e-12 for k in range(10)], abs=1e-16)
+    assert 0 < m.latency(0, 0, vc) < 0.5
+
+
+def test_sample_response_is_the_filter_sampled():
+    """sample_response(s) is the z-transform of VC read at s, T + s, 2T + s, ... after a unit charge on C1:
+    (1 - exp(-(nT + s)/tau))/C for n = 0, 1, ... (and one cycle later for a negative s); summed at |z| > 1, where
+    the series converges."""
+    p = synthetic(r=80e3)
+    m = lm.LoopModel(p, 1 / T400)
+    tau, c = m.tau_rc, m.c_total
+    for s in (0.3 * T400, T400, -0.4 * T400):
+        z = 1.01 * np.exp(1j * 0.3)
+        n = np.arange(0, 4000)
+        t = n * T400 + s
+        x = np.where(t >= 0, (1 - np.exp(-np.maximum(t, 0) / tau)) / c, 0.0)
+        seq_z = np.sum(x * z ** -(n + 1))  # the sample at n comes at comparison n + 1 after the pulse
+        assert m.sample_response(s, z) == pytest.approx(seq_z, rel=2e-3)
+
+
+def test_latency_costs_margin_with_the_pole():
+    """With R = 0 VC steps at the pulse and the sampling time does not matter: L = a/(z - 1). With the ripple pole
+    the line's early sampling (about 0.3 of a period after the pulse) costs phase against reading VC a whole period
+    later, and the time-domain model gives the same one-cycle response as L(z)."""
+    unit = 0.05 * 1.2e-12 / (6 * KD) / 9
+    flat = synthetic(icp_unit_up=[unit] * 5, icp_unit_dn=[unit] * 5, half_stage=0.5)
+    m0 = lm.LoopModel(flat, 1 / T400)
+    z = np.exp(1j * np.array([0.01, 0.1, 1.0]))
+    vc = vc_for_delay(flat, 0, 0, T400)
+    assert m0.open_loop(0, 0, 8, vc, z) == pytest.approx(0.05 / (z - 1), rel=1e-9)
+    pole = synthetic(icp_unit_up=[unit] * 5, icp_unit_dn=[unit] * 5, half_stage=0.5, r=8e6)
+    m = lm.LoopModel(pole, 1 / T400)
+    f = lm.loop_figures(m, 0, 0, 8, vc)
+    # a whole-cycle model of the same loop: PM from L with every stage at s = T
+    w = np.logspace(-4, math.log10(math.pi), 20001)
+    zz = np.exp(1j * w)
+    icp = 9 * unit
+    l_whole = icp * KD * (6 + 0.5 - 0.5) * m.sample_response(T400, zz)
+    pm_whole = 180 + math.degrees(np.angle(l_whole[np.nonzero(np.abs(l_whole) < 1)[0][0]]))
+    assert 0.3 < pm_whole - f["pm_deg"] < 15
+    # time domain: one pulse moves the next comparison's delay by N*kd*(the mean VC change that its stages read)
+    lone = synthetic(icp_unit_up=[unit] * 5, icp_unit_dn=[unit] * 5, r=8e6)  # no half stage: e = 0 in lock at K = 0
+    m = lm.LoopModel(lone, 1 / T400)
+    m.vc = m.vcp = vc
+    m.pairing = 1
+    assert m.cycle(band=0, tap=0, k=0, hold=0, en=1, ip=8)["q"] == pytest.approx(0.0, abs=1e-24)
+    m.set_fb_step(100e-12)
+    o1 = m.cycle(band=0, tap=0, k=0, hold=0, en=1, ip=8)  # sees the step; pumps UP
+    o2 = m.cycle(band=0, tap=0, k=0, hold=0, en=1, ip=8)
+    q = o1["q"]
+    v_read = np.mean([(1 - math.exp(-s / m.tau_rc)) for s in m.stage_times(0, 0, vc)]) * q / m.c_total
+    v_whole = (1 - math.exp(-T400 / m.tau_rc)) * q / m.c_total  # every stage read a period after the pulse
+    assert o1["e_s"] - o2["e_s"] == pytest.approx(6 * KD * v_read, rel=0.02)
+    assert v_whole > 2 * v_read
+
+
+# ---- HOLD: the divider's settling from each rail ----
+
+def held(tau_lo=40e-9, tau_hi=60e-9, **over):
+    """The synthetic line with HOLD waveforms: exponential from VSS (tau_lo) and from VDD (tau_hi) to v_mid."""
+    t = [0.0] + list(np.geomspace(2e-9, 2e-6, 30))
+    vm, vdd = 0.9, 1.8
+    p = dict(hold_t=t, hold_vc_vss=[vm * (1 - math.exp(-x / tau_lo)) for x in t],
+             hold_vc_vdd=[vm + (vdd - vm) * math.exp(-x / tau_hi) for x in t])
+    p.update(over)
+    return synthetic(**p)
+
+
+@pytest.mark.parametrize("tau_lo, tau_hi", [(40e-9, 60e-9), (60e-9, 40e-9)])
+def test_hold_settles_from_either_side(tau_lo, tau_hi):
+    """From any start, HOLD follows the measured path of its side: v_mid - (v_mid - v0)*exp(-t/tau_lo) below v_mid,
+    v_mid + (v0 - v_mid)*exp(-t/tau_hi) above; each side with its own time constant."""
+    m = lm.LoopModel(held(tau_lo, tau_hi), 1 / T400)
+    for v0, tau in ((0.2, tau_lo), (1.5, tau_hi), (0.0, tau_lo), (1.8, tau_hi)):
+        for dt in (5e-9, 50e-9, 200e-9):
+            want = 0.9 + (v0 - 0.9) * math.exp(-dt / tau)
+            assert m.hold_advance(v0, dt) == pytest.approx(want, abs=2e-4)
+    # beyond the last reading the distance keeps falling and never crosses v_mid
+    assert 0.9 - 1e-6 <= m.hold_advance(0.1, 5e-6) <= 0.9
+
+
+def test_hold_in_cycles_and_power_up():
+    """With the waveforms, power-up starts VC at VSS and HOLD settles it over the cycles (pump off): after n
+    cycles VC = v_mid*(1 - exp(-n*T/tau)); without them HOLD ties at once, as before."""
+    m = lm.LoopModel(held(), 1 / T400)
+    assert m.vc == m.vcp == 0.0
+    for n in range(1, 41):
+        o = m.cycle(band=0, tap=0, k=16, hold=1, en=1, ip=15)
+        assert o["q"] == 0.0
+    assert m.vc == pytest.approx(0.9 * (1 - math.exp(-40 * T400 / 40e-9)), abs=5e-4)
+    assert m.vcp == m.vc
+    m0 = lm.LoopModel(synthetic(), 1 / T400)
+    m0.vc, m0.vcp = 0.3, 1.2
+    assert m0.cycle(band=0, tap=0, k=16, hold=1, en=1, ip=15)["vc"] == 0.9
+
+
+def test_hold_after_standby_depends_on_its_length():
+    """A long standby lets VC drift to a rail; the same number of HOLD cycles then leaves it further from v_mid
+    than after a short one."""
+    p = held(i_leak=10e-12, leak_vc=[0.0, 1.8], leak_i=[1e-9, 1e-9])  # 1 nA down at every level
+    left = {}
+    for seconds in (1e-6, 1e-2):
+        m = lm.LoopModel(p, 1 / T400)
+        m.vc = m.vcp = 0.9
+        m.standby(seconds)
+        for _ in range(20):
+            m.cycle(band=0, tap=0, k=16, hold=1, en=1, ip=8)
+        left[seconds] = 0.9 - m.vc
+    assert 0 < left[1e-6] < 1e-3 and left[1e-2] > 5 * left[1e-6]
+
+
+# ---- standby: the leakage where it was measured ----
+
+@pytest.mark.parametrize("v_stop, g", [(0.6, 2e-12), (1.2, 5e-12)])
+def test_standby_drift_to_the_zero_of_the_leakage(v_stop, g):
+    """A leakage linear in VC, zero at v_stop (i = g*(V - v_stop)): VC approaches v_stop from either side with
+    tau = C/g, and does not pass it."""
+    levels = [0.0, 0.45, 0.9, 1.35, 1.8]
+    p = synthetic(leak_vc=levels, leak_i=[g * (v - v_stop) for v in levels])
+    for v0 in (0.1, 1.7):
+        for seconds in (0.05, 0.3, 3.0):
+            m = lm.LoopModel(p, 1 / T400)
+            m.vc = m.vcp = v0
+            m.standby(seconds)
+            want = v_stop + (v0 - v_stop) * math.exp(-g * seconds / 1.2e-12)
+            assert m.vc == pytest.approx(want, abs=2e-4)
+
+
+@pytest.mark.parametrize("i", [3e-10, -3e-10])
+def test_standby_constant_leakage(i):
+    """A constant current drifts VC by i*t/C (1 nA for 1 ms on 1.2 pF: 0.25 V) and stops at the rail."""
+    p = synthetic(leak_vc=[0.0, 1.8], leak_i=[i, i])
+    m = lm.LoopModel(p, 1 / T400)
+    m.vc = m.vcp = 0.9
+    m.standby(1e-3)
+    assert m.vc == pytest.approx(0.9 - i * 1e-3 / 1.2e-12, abs=1e-4)
+    m.standby(1.0)
+    assert m.vc == (0.0 if i > 0 else 1.8)
+
+
+def test_standby_without_the_curve_uses_vdd_half():
+    """i_leak alone (read at vdd/2): the current is i_leak at vdd/2, falling to zero at the rail it drives to."""
+    for i in (6e-12, -6e-12):
+        m = lm.LoopModel(synthetic(i_leak=i), 1 / T400)
+        assert m.leak(0.9) == pytest.approx(i)
+        assert m.leak(0.0 if i > 0 else 1.8) == 0.0
+
+
+# ---- bench model's reach figures (model/bench.py) ----
+
+def _bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import bench  # noqa: PLC0415
+    return bench
+
+
+@pytest.mark.parametrize("edge_ps, transitions_ps", [
+    (137.0, [(130.0, 140.0)]),  # the rule right: two runs
+    (137.0, [(200.0, 210.0)]),  # the rule optimistic: bisection below it
+    (137.0, [(50.0, 60.0), (130.0, 140.0)]),  # a narrow gap of the rule that the logic locks through
+    (137.0, [(50.0, 60.0), (300.0, 310.0)]),  # ... and an optimistic second edge
+    (-88.0, [(-80.0, -90.0)]),  # the negative side
+    (-88.0, [(-150.0, -160.0)]),
+])
+def test_reach_side_finds_the_edge(edge_ps, transitions_ps):
+    bench = _bench()
+    calls = []
+
+    def locks(x):
+        calls.append(x)
+        return abs(x) < abs(edge_ps) * 1e-12
+
+    tr = [(a * 1e-12, b * 1e-12) for a, b in transitions_ps]
+    x, res, bounded = bench.reach_side(locks, tr, None)
+    assert len(calls) <= bench.REACH_RUNS and not bounded
+    assert abs(x) < abs(edge_ps) * 1e-12 and np.sign(x) == np.sign(edge_ps)
+    assert abs(edge_ps * 1e-12) - abs(x) <= res + 1e-15 and res <= 40e-12  # the edge lies within the resolution
+    if transitions_ps == [(130.0, 140.0)]:
+        assert len(calls) == 2 and x == pytest.approx(130e-12) and res == pytest.approx(10e-12)
+
+
+def test_reach_side_bounded_or_without_an_edge():
+    bench = _bench()
+    with pytest.raises(bench.MeasureError):  # every try locks, and the rule ended without locking at its limit
+        bench.reach_side(lambda x: True, [(100e-12, 110e-12)], None)
+    # the rule and the logic lock up to the scan's limit: bounded there
+    x, res, bounded = bench.reach_side(lambda x: True, [], -950e-12)
+    assert bounded and x == pytest.approx(-950e-12)
+    # the rule locks to its limit but the logic does not: bisection from 0
+    x, res, bounded = bench.reach_side(lambda x: x > -300e-12, [], -950e-12)
+    assert not bounded and -300e-12 < x <= -300e-12 + res and res < 60e-12
+
+
+def test_reach_rule_and_shift():
+    """The rule on the committed tt set at 200 MHz: the shifted set's delay moves by the extra delay, the rule
+    locks at 0 and not at its first transition's failing point, on both sides."""
+    bench = _bench()
+    import gen_table  # noqa: PLC0415
+    p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+    q = bench.with_extra_delay(p, 123e-12)
+    assert lm.LoopModel(q, 200e6).delay(2, 3, 0.8) - lm.LoopModel(p, 200e6).delay(2, 3, 0.8) == pytest.approx(123e-12)
+    table = gen_table.read_svh()
+    assert bench.rule_locks(p, 200e6, table, 0.0)
+    tr, last = bench.rule_transitions(p, 200e6, table, +1.0)
+    ok, bad = tr[0]
+    assert ok > 0 and bad == pytest.approx(ok + 10e-12) and not bench.rule_locks(p, 200e6, table, bad)
+    assert bench.rule_locks(p, 200e6, table, ok)
+    tr_n, _ = bench.rule_transitions(p, 200e6, table, -1.0)
+    assert tr_n[0][0] < 0 and tr_n[0][1] == pytest.approx(tr_n[0][0] - 10e-12)
+
+
+def test_reach_figures_with_a_cosim_that_follows_the_rule(tmp_path):
+    """A cosim that locks exactly where the coarse-search rule does: reach_ps and reach_min_ps are the rule's last
+    locking extra delays before its first failure, two runs a side, at 10 ps; a cosim that locks only within 30 ps
+    of the replica tree's delay gives bisection toward 0."""
+    bench = _bench()
+    import gen_table  # noqa: PLC0415
+    p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
+    table = gen_table.read_svh()
+
+    class Rule:
+        def run(self, params_json, fref_mhz, cases, workdir):
+            q = lm.Params.from_json(params_json)
+            return {"cold_lock_us": 5.0 if bench.rule_locks(q, fref_mhz * 1e6, table, 0.0) else None}
+
+    r = bench.reach(p, 400, tmp_path, Rule())
+    tr, _ = bench.rule_transitions(p, 400e6, table, +1.0)
+    tr_n, _ = bench.rule_transitions(p, 400e6, table, -1.0)
+    assert r["reach"] == pytest.approx(tr[0][0]) and r["reach_res"] == pytest.approx(10e-12)
+    assert r["reach_min"] == pytest.approx(tr_n[0][0]) and r["reach_runs"] == 4 and r["reach_bounded"] == []
+    assert 0 < r["reach"] < 2.5e-9 and r["reach_min"] < 0
+
+    class Narrow:  # locks only within 30 ps of the replica tree's delay
+        def run(self, params_json, fref_mhz, cases, workdir):
+            q = lm.Params.from_json(params_json)
+            return {"cold_lock_us": 5.0 if abs(q.t_fix - p.t_fix) < 30e-12 else None}
+
+    r = bench.reach(p, 400, tmp_path / "narrow", Narrow())
+    assert 0 <= r["reach"] <= 30.1e-12 and -30.1e-12 <= r["reach_min"] <= 0 and r["reach_runs"] <= 2 * bench.REACH_RUNS
+
+
+# ---- bench model's pump and filter decks (model/blocks.py): the new figures ----
+
+def _blocks():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks  # noqa: PLC0415
+    return blocks
+
+
+def _pulse(t, starts, width, vdd=1.8, edge=20e-12):
+    v = np.zeros_like(t)
+    for s in starts:
+        v = np.maximum(v, vdd * (np.clip((t - s) / edge, 0, 1) - np.clip((t - s - width) / edge, 0, 1)))
+    return v
+
+
+def pump_raw(iup, idn, q0, rst=270e-12, period=2.5e-9):
+    """A pump run as the deck writes it: R edges a period apart, the output current of each cycle a block of
+    zero-error charge q0 (spread over the reset pulse), plus Iup for the offset (+400 ps blocks) or -Idn (-400 ps)."""
+    bl = _blocks()
+    t = np.arange(0, 13 * period, 1e-12)
+    r = np.array([bl.T_FIRST + k * period for k in range(12)])
+    i = np.zeros_like(t)
+    up_starts, dn_starts = [], []
+    for k, (rk, off) in enumerate(zip(r, bl.pump_offsets())):
+        i[(t >= rk) & (t < rk + rst)] += q0 / rst
+        if off > 0:
+            i[(t >= rk) & (t < rk + off)] += iup
+        elif off < 0:
+            i[(t >= rk + off) & (t < rk)] -= idn
+        fk = rk + off
+        up_starts.append((rk, max(rk, fk) + rst - rk))
+        dn_starts.append((fk, max(rk, fk) + rst - fk))
+    up = np.maximum.reduce([_pulse(t, [s], w) for s, w in up_starts])
+    dn = np.maximum.reduce([_pulse(t, [s], w) for s, w in dn_starts])
+    return {"time": t, "i(vout)": i, "v(up)": up, "v(dn)": dn, "v(r)": _pulse(t, r, period / 2)}
+
+
+def test_pump_figures_at_three_codes():
+    """Unequal currents and charges at each code and VC come back per code unit and per code; the reset pulse is
+    the mean UP and DN width at offset 0."""
+    bl = _blocks()
+    vcs = bl.PUMP_VC
+    want = {}
+    raws = {}
+    for c in bl.PUMP_CODES:
+        for i, vc in enumerate(vcs):
+            iup, idn, q0 = (1 + c) * (1e-6 + 2e-6 * vc), (1 + c) * (1.1e-6 + 1.8e-6 * vc), -(0.3 + 0.05 * c) * 1e-15 * vc
+            want[(c, i)] = (iup, idn, q0)
+            raws[(c, i)] = pump_raw(iup, idn, q0)
+    got = bl.pump_figures(raws, 1.8, bl.PUMP_PERIOD)
+    assert got["pump_codes"] == list(bl.PUMP_CODES) == [1, 8, 23]
+    for j, c in enumerate(bl.PUMP_CODES):
+        for i in range(len(vcs)):
+            iup, idn, q0 = want[(c, i)]
+            assert got["up_codes"][j][i] == pytest.approx(iup / (1 + c), rel=0.01)
+            assert got["dn_codes"][j][i] == pytest.approx(idn / (1 + c), rel=0.01)
+            assert got["q0_codes"][j][i] == pytest.approx(q0, rel=0.02)
+    assert got["icp_unit_up"] == got["up_codes"][1]  # code 8 fills the single-code fields
+    assert got["q0_mid"] == got["q0_codes"][1][1]
+    assert got["t_pfd_reset"] == pytest.approx(270e-12, abs=3e-12)
+    del raws[(23, 2)]
+    with pytest.raises(bl.MeasureError):
+        bl.pump_figures(raws, 1.8, bl.PUMP_PERIOD)
+
+
+def test_pump_table_keeps_a_signed_charge():
+    bl = _blocks()
+    q = [-0.5e-15, -0.8e-15, -1.2e-15]
+    got = bl.pump_table(bl.PUMP_VC, q, positive=False)
+    assert got[0] == pytest.approx(-0.5e-15) and got[-1] == pytest.approx(-1.2e-15) and all(x < 0 for x in got)
+    with pytest.raises(bl.MeasureError):
+        bl.pump_table(bl.PUMP_VC, q)
+
+
+def filter_text(vdd=1.8, vm=0.675, tau_lo=45e-9, tau_hi=60e-9, leak=lambda v: 1e-12 * (v - 0.9), drop=None):
+    """A filter deck's log: the AC points of a C1-R-C2 network, the hold level, the leakage at each level and VC
+    under HOLD from each rail (exponential, each side its own time constant)."""
+    bl = _blocks()
+    lines = [f"filter_hold_v = {vm}", f"filter_leak_a = {leak(vdd / 2)}"]
+    for j, f in enumerate(bl.FILTER_FREQS):
+        s = 2j * math.pi * f
+        z2 = 1 / (s * 0.2e-12)
+        z = 1 / (s * 0.5e-12 + 1 / (35e3 + z2))
+        v1, v2 = z, z * z2 / (35e3 + z2)
+        lines += [f"vr_vcpa_{j} = {v1.real:.9e}", f"vi_vcpa_{j} = {v1.imag:.9e}",
+                  f"vr_vca_{j} = {v2.real:.9e}", f"vi_vca_{j} = {v2.imag:.9e}"]
+    for j, share in enumerate(bl.LEAK_SHARES):
+        lines.append(f"filter_leak_a_{j} = {leak(share * vdd):.6e}")
+    for j, t in enumerate(bl.HOLD_TIMES):
+        lines.append(f"hold_vss_{j}  =  {vm * (1 - math.exp(-t / tau_lo)):.9e}")
+        lines.append(f"hold_vdd_{j}  =  {vm + (vdd - vm) * math.exp(-t / tau_hi):.9e}")
+    return "\n".join(x for x in lines if drop is None or not x.startswith(drop))
+
+
+@pytest.mark.parametrize("tau_lo, tau_hi", [(45e-9, 60e-9), (60e-9, 45e-9)])
+def test_filter_hold_and_leak_figures(tau_lo, tau_hi):
+    """The settling to 1 mV from each rail is tau*ln(distance/1 mV) of its own side; the leakage comes back at
+    each level; the waveforms load into the model, which follows them."""
+    bl = _blocks()
+    got = bl.filter_figures(filter_text(tau_lo=tau_lo, tau_hi=tau_hi), vdd=1.8)
+    assert got["hold_settle_vss"] == pytest.approx(tau_lo * math.log(0.675 / 1e-3), rel=0.02)
+    assert got["hold_settle_vdd"] == pytest.approx(tau_hi * math.log(1.125 / 1e-3), rel=0.02)
+    assert got["leak_vc"] == pytest.approx([0.09, 0.45, 0.9, 1.35, 1.71])
+    assert got["leak_i"] == pytest.approx([1e-12 * (v - 0.9) for v in got["leak_vc"]], rel=1e-5)
+    p = synthetic(v_mid=0.675, hold_t=got["hold_t"], hold_vc_vss=got["hold_vc_vss"], hold_vc_vdd=got["hold_vc_vdd"],
+                  leak_vc=got["leak_vc"], leak_i=got["leak_i"])
+    m = lm.LoopModel(p, 1 / T400)
+    assert m.hold_advance(0.2, 100e-9) == pytest.approx(0.675 - 0.475 * math.exp(-100e-9 / tau_lo), abs=1e-3)
+    assert m.hold_advance(1.5, 100e-9) == pytest.approx(0.675 + 0.825 * math.exp(-100e-9 / tau_hi), abs=1e-3)
+
+
+@pytest.mark.parametrize("drop", ["hold_vdd_7 ", "hold_vss_0 ", "filter_leak_a_3"])
+def test_filter_missing_hold_or_leak_fails(drop):
+    bl = _blocks()
+    with pytest.raises(bl.MeasureError):
+        bl.filter_figures(filter_text(drop=drop), vdd=1.8)
+
+
+def test_filter_hold_garbled_fails():
+    bl = _blocks()
+    # from VDD the waveform starting at VSS (swapped), and a hold that has not settled at the last reading
+    with pytest.raises(bl.MeasureError):
+        bl.filter_figures(filter_text(tau_hi=-60e-9), vdd=1.8)
+    with pytest.raises(bl.MeasureError):
+        bl.filter_figures(filter_text(tau_lo=600e-9), vdd=1.8)
+    text = filter_text().replace("hold_vss_0  =  0.000000000e+00", "hold_vss_0  =  1.700000000e+00")
+    with pytest.raises(bl.MeasureError):
+        bl.filter_figures(text, vdd=1.8)
+
+
+def test_deck_texts_carry_the_codes_and_the_hold(tmp_path):
+    """The pump deck runs each code at each VC (code 23 = IP4..IP0 10111), the filter deck reads the leakage at
+    each level and VC under HOLD from both rails."""
+    bl = _blocks()
+    ports = {"ord_vcvt": "VC EN VN VP VDD VSS", "ord_dcell": "IN OUT VN VP B0 B1 EN ENB VDD VSS",
+             "ord_hcell": "IN OUT VN VP B0 B1 EN ENB VDD VSS", "ord_pfd": "R F UP UP_B DN DN_B VDD VSS",
+             "ord_cp": "UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS",
+             "ord_lpf": "VCP VC HOLD EN VDD VSS"}
+    net = tmp_path / "cells.spice"
+    net.write_text("\n".join(f".subckt {c} {p}\n.ends" for c, p in ports.items()))
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(net), "SIGNOFF_VDD": "1.8"}
+    text, _ = bl.pump_deck(env, bl.PUMP_PERIOD)
+    runs = text.split("tran ")
+    assert len(runs) == 1 + 9
+    block23 = [b for b in runs if "alter vip4src 1.8" in b and "alter vip3src 0" in b]
+    assert len(block23) == 3
+    assert all("alter vip0src 1.8" in b and "alter vip1src 1.8" in b and "alter vip2src 1.8" in b for b in block23)
+    assert [name for _, name in bl.pump_runs()][:2] == ["pump_c1_0", "pump_c1_1"]
+    ftext, _ = bl.filter_deck(env)
+    assert ftext.count("echo \"filter_leak_a_") == len(bl.LEAK_SHARES)
+    assert ftext.count("find v(vcz)") == ftext.count("find v(vcu)") == len(bl.HOLD_TIMES)
+    assert ".ic v(vcpz)=0 v(vcz)=0 v(vcpu)=1.8 v(vcu)=1.8" in ftext
+
+
+def test_print_blocks_with_a_lost_band(capsys):
+    """The new figures print by name; a band whose line lost pulses (t_fix_band None) prints no t_fix."""
+    bench = _bench()
+    p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+    p.t_fix_band = [1.01e-9, 1.02e-9, 1.03e-9, None]
+    p.pump_codes, p.icp_up_codes, p.icp_dn_codes = [1, 8], [p.icp_unit_up] * 2, [p.icp_unit_dn] * 2
+    p.q0_codes = [[-0.2e-15] * 9, [-0.8e-15] * 9]
+    p.leak_vc, p.leak_i = [0.09, 0.9], [-9e-12, -1e-12]
+    p.validate()
+    extra = {"t0": [0.0] * 4, "td_edge_diff": None, "bands_lost": [3], "t_fix_spread": 2e-11, "q0_mid": -0.8e-15,
+             "r_spread": 0.2, "filter_freq": 2e7, "hold_settle_vss": 2.5e-7, "hold_settle_vdd": 2.4e-7}
+    bench.print_blocks(p, extra)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert out["t_fix_b2_ps"] == "1030.00" and "t_fix_b3_ps" not in out
+    assert out["pump_q0_c8_mid_fc"] == "-0.8000" and out["icp_up_c1_mid_ua"] == f"{p.icp_unit_up[4] * 2e6:.4f}"
+    assert out["i_leak_90mv_pa"] == "-9.000" and out["hold_settle_vdd_ns"] == "240.00"

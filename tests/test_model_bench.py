@@ -1,5 +1,5 @@
-"""Known-answer tests of bench model's and bench agree's measurements (model/blocks.py, model/bench.py,
-model/agree.py) and of the table generator (model/gen_table.py)."""
+"""Known-answer tests of bench model's measurements (model/blocks.py, model/bench.py) and of the table generator
+(model/gen_table.py); bench agree's are in tests/test_agree.py."""
 
 import math
 import sys
@@ -11,7 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-import agree  # noqa: E402
 import bench  # noqa: E402
 import blocks  # noqa: E402
 import gen_table  # noqa: E402
@@ -340,69 +339,6 @@ def test_lock_state_checks():
             bench.lock_state(bad)
 
 
-# ---- agree ----
-
-@pytest.mark.parametrize("a_tr, a_mo", [(0.05, 0.05), (0.05, 0.07), (0.07, 0.05)])
-def test_agree_compare_known_answer(a_tr, a_mo):
-    step, first = 100e-12, agree.STEP_CYCLE + 1
-    n = first + 80
-    def response(a, offset):
-        e = np.full(n, offset)
-        k = np.arange(n - first)
-        e[first:] += step * (1 - a) ** k
-        alt = np.where(np.arange(n) % 2 == 0, 3e-12, -3e-12)  # the K = 16 dither ripple
-        return e + alt
-    got = agree.compare(response(a_tr, 4e-12), response(a_mo, -2e-12), agree.STEP_CYCLE, step, 2, 80)
-    assert got["a_tr"] == pytest.approx(a_tr, rel=0.05) and got["a_model"] == pytest.approx(a_mo, rel=0.05)
-    k = np.arange(0, 80, 2)
-    want = 100 * np.max(np.abs(0.5 * ((1 - a_tr) ** k + (1 - a_tr) ** (k + 1))
-                               - 0.5 * ((1 - a_mo) ** k + (1 - a_mo) ** (k + 1))))
-    assert got["step_err_pct"] == pytest.approx(want, abs=0.2)
-    assert got["offset"] == pytest.approx(6e-12, abs=1e-15)
-
-
-def test_agree_compare_bad_input_fails():
-    e = np.zeros(200)
-    with pytest.raises(MeasureError):
-        agree.compare(e, e, agree.STEP_CYCLE, -1e-12, 2, 80)  # a step that is not positive
-    with pytest.raises(MeasureError):
-        agree.compare(e[:60], e, agree.STEP_CYCLE, 100e-12, 2, 80)  # too short
-    bad = e.copy()
-    bad[agree.STEP_CYCLE - 2] = np.nan
-    with pytest.raises(MeasureError):
-        agree.compare(bad, e, agree.STEP_CYCLE, 100e-12, 2, 80)
-
-
-def test_agree_run_length():
-    # a = 0.05, K = 16 (pattern of 2 cycles): 3/0.05 = 60 cycles, whole patterns, plus one pattern
-    post, n = agree.run_length(0.05, 2, "test")
-    assert post == 62 and n == agree.STEP_CYCLE + 1 + 62 + 1
-    # twice the gain: half the length (30 cycles, plus one pattern)
-    assert agree.run_length(0.1, 2, "test")[0] == 32
-    for bad in (0.0, -0.03, float("nan")):  # a flat curve at the lock (the division the bench once made), a sign
-        with pytest.raises(MeasureError):
-            agree.run_length(bad, 2, "test")
-    with pytest.raises(MeasureError):  # three time constants past the deck's longest run
-        agree.run_length(0.01, 2, "test")
-
-
-def test_agree_pattern_period():
-    assert [agree.pattern_period(k) for k in (0, 1, 8, 16, 24, 31)] == [1, 32, 4, 2, 4, 32]
-
-
-def test_agree_measure_step():
-    t = np.arange(0, 30 * T, 1e-12)
-    ref_r = [blocks.T_FIRST + k * T for k in range(30)]
-    fbt_r = [r - 150e-12 for r in ref_r]
-    step_cycle = 10
-    t_step = ref_r[step_cycle] + T / 4
-    fb_r = [x + (80e-12 if x < t_step else 182e-12) for x in fbt_r]
-    raw = {"time": t, "v(ref)": clock(t, ref_r, T / 2), "v(fbt)": clock(t, fbt_r, T / 2),
-           "v(fb)": clock(t, fb_r, T / 2)}
-    base, step = agree.measure_step(raw, VDD, step_cycle, T)
-    assert base == pytest.approx(80e-12, abs=0.5e-12) and step == pytest.approx(102e-12, abs=0.5e-12)
-
-
 # ---- the table ----
 
 def test_gen_table_order_and_codes(tmp_path):
@@ -558,6 +494,9 @@ class FakeCosim:
 
     def run(self, params_json, fref_mhz, cases, workdir):
         assert Path(params_json).is_file() and cases[0] == "cold_lock"
+        if "reach" in Path(workdir).parts:  # bench.reach's cold locks: LOCK where the coarse-search rule locks
+            p = lm.Params.from_json(params_json)
+            return {"cold_lock_us": 7.0 if bench.rule_locks(p, fref_mhz * 1e6, gen_table.read_svh(), 0.0) else None}
         assert ("relock" in cases) == (fref_mhz == 200)
         return self.result
 
@@ -586,15 +525,3 @@ def test_model_figures_no_lock_fails(tmp_path, monkeypatch):
         monkeypatch.setattr(bench, "load_cosim", lambda r=result: FakeCosim(r))
         with pytest.raises(MeasureError):
             bench.model_figures(p, 200, tmp_path)
-
-
-def test_agree_model_run_applies_the_step_once():
-    p = params_tt()
-    m = lm.LoopModel(p, 400e6)
-    codes = (0, 1, 16, 6)
-    vc0 = agree.model_lock_vc(m, *codes, 150e-12)
-    e = agree.model_run(p, 400e6, codes, vc0, 150e-12, 100e-12, 240, 160)
-    pre = e[153:161].mean()
-    jump = e[161:163].mean() - pre
-    assert jump == pytest.approx(100e-12, abs=12e-12)  # the step, less one cycle's correction
-    assert abs(e[-8:].mean() - pre) < 10e-12  # and the loop takes it out again

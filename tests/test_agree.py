@@ -1,0 +1,319 @@
+"""Known-answer tests of bench agree's measurements (model/agree.py): the step's size and base, the REF copy's
+delay, the transistors' state, the fitted gains, the comparison window and step_err_pct, the logic's fine code, the
+deck's fixture, and the model against itself with the pump's current scaled."""
+
+import copy
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import agree  # noqa: E402
+import loop  # noqa: E402
+import loop_model as lm  # noqa: E402
+from edges import MeasureError  # noqa: E402
+
+VDD = 1.8
+T = 2.5e-9
+
+
+def params_tt():
+    return lm.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
+
+
+def clock(t, rises, width, vdd=VDD, edge=20e-12):
+    """A clock with 50% rising points at `rises`, high for `width`, linear edges."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
+        down = np.clip((t - (r + width - edge / 2)) / edge, 0, 1)
+        v = np.maximum(v, vdd * (up - down))
+    return v
+
+
+def response(n, start, first, a, level, decay, jump, ripple=3e-12):
+    """B + A*(1 - a)^(i - start) + C*(1 - a)^(i - first) after the step, with the K = 16 dither's two-cycle ripple;
+    NaN before start."""
+    i = np.arange(n, dtype=float)
+    r = 1.0 - a
+    e = level + decay * r ** (i - start) + np.where(i >= first, jump * r ** np.maximum(i - first, 0), 0.0)
+    e += np.where(np.arange(n) % 2 == 0, ripple, -ripple)
+    e[:start] = np.nan
+    return e
+
+
+# ---- the fitted gain and the comparison ----
+
+def test_fit_response_known_answer():
+    e = response(100, 4, 35, 0.06, 5e-12, -20e-12, -110e-12, ripple=0.0)
+    f = agree.fit_response(e, 4, 35)
+    assert f["a"] == pytest.approx(0.06, rel=1e-3)
+    assert f["A"] == pytest.approx(-20e-12, abs=0.05e-12) and f["B"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert f["C"] == pytest.approx(-110e-12, abs=0.1e-12)
+    with pytest.raises(MeasureError):  # too few cycles after the step
+        agree.fit_response(e[:40], 4, 35)
+    with pytest.raises(MeasureError):  # too few before it
+        agree.fit_response(e, 33, 35)
+    bad = e.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasureError):  # a cycle with no returned edge
+        agree.fit_response(bad, 4, 35)
+
+
+@pytest.mark.parametrize("a_tr, a_mo", [(0.06, 0.06), (0.06, 0.08), (0.08, 0.06)])
+def test_compare_known_answer(a_tr, a_mo):
+    # unequal pre-step decays and levels in the two runs are taken off before the comparison
+    n, start, step_cycle, step = 100, 4, 34, -108e-12
+    first = step_cycle + 1
+    tr = response(n, start, first, a_tr, 6e-12, 25e-12, step)
+    mo = response(n, start, first, a_mo, -3e-12, -12e-12, step)
+    got = agree.compare(tr, mo, start, step_cycle, step, 2)
+    assert got["a_tr"] == pytest.approx(a_tr, rel=0.02) and got["a_model"] == pytest.approx(a_mo, rel=0.02)
+    window = math.ceil(3 / min(a_tr, a_mo))
+    assert got["window"] == window
+    k = np.arange(window)
+
+    def mean2(a):  # the two-cycle pattern mean ending at each cycle after the step (the first holds one pre cycle)
+        s = (1 - a) ** k
+        prev = np.concatenate([[0.0], s[:-1]])
+        return 0.5 * (s + prev)
+
+    want = 100 * np.max(np.abs(mean2(a_tr) - mean2(a_mo)))
+    assert got["step_err_pct"] == pytest.approx(want, abs=0.3)
+    assert got["pre_residual"] < 0.5e-12
+
+
+def test_compare_first_order_bound():
+    # a pure first-order response with the gain off by 1.5: max |r1^n - r2^n| is 14.8% of the step for continuous
+    # exponentials whatever a is (15.3% per cycle at a = 0.05 against 0.075); off by 2: 25%
+    n, start, step_cycle = 100, 4, 30
+    for ratio, low, high in ((1.5, 14.8, 15.5), (2.0, 25.0, 26.0)):
+        tr = response(n, start, step_cycle + 1, 0.05 * ratio, 0.0, 0.0, -100e-12, ripple=0.0)
+        mo = response(n, start, step_cycle + 1, 0.05, 0.0, 0.0, -100e-12, ripple=0.0)
+        got = agree.compare(tr, mo, start, step_cycle, -100e-12, 1)
+        k = np.arange(got["window"])
+        want = 100 * np.max(np.abs((1 - 0.05 * ratio) ** k - 0.95 ** k))
+        assert low <= want <= high
+        assert got["step_err_pct"] == pytest.approx(want, abs=0.05)
+
+
+def test_compare_bad_input_fails():
+    n, start, step_cycle = 100, 4, 34
+    e = response(n, start, step_cycle + 1, 0.06, 0.0, 0.0, -100e-12)
+    with pytest.raises(MeasureError):  # no step
+        agree.compare(e, e, start, step_cycle, 0.0, 2)
+    with pytest.raises(MeasureError):  # the step's sign swapped against the responses
+        agree.compare(e, e, start, step_cycle, 100e-12, 2)
+    with pytest.raises(MeasureError):  # unequal lengths
+        agree.compare(e, e[:-1], start, step_cycle, -100e-12, 2)
+    with pytest.raises(MeasureError):  # three time constants at a = 0.02 need 150 cycles after the step
+        slow = response(n, start, step_cycle + 1, 0.02, 0.0, 0.0, -100e-12)
+        agree.compare(slow, e, start, step_cycle, -100e-12, 2)
+    with pytest.raises(MeasureError):  # a pattern period longer than the cycles before the step
+        agree.compare(e, e, start, step_cycle, -100e-12, 32)
+    bad = e.copy()
+    bad[60] = np.nan
+    with pytest.raises(MeasureError):
+        agree.compare(bad, e, start, step_cycle, -100e-12, 2)
+
+
+def test_pattern_mean_and_period():
+    assert [agree.pattern_period(k) for k in (0, 1, 8, 16, 23, 24, 31)] == [1, 32, 4, 2, 32, 4, 32]
+    x = np.array([1.0, 3.0, 5.0, 7.0])
+    m = agree.pattern_mean(x, 2)
+    assert np.isnan(m[0]) and list(m[1:]) == [2.0, 4.0, 6.0]
+
+
+# ---- the run's length ----
+
+def test_run_length_and_step_cycle():
+    assert agree.step_cycle_for(2) == agree.MODEL_START + agree.PRE_CYCLES
+    assert agree.step_cycle_for(32) == agree.MODEL_START + 40
+    sc = agree.step_cycle_for(2)
+    assert agree.run_length(0.1, sc, "test") == sc + 1 + math.ceil(agree.RUN_MARGIN * 30) + 1
+    assert agree.run_length(0.01, sc, "test") == agree.MAX_CYCLES == 100  # never longer than 100 cycles
+    for bad in (0.0, -0.03, float("nan")):
+        with pytest.raises(MeasureError):
+            agree.run_length(bad, sc, "test")
+
+
+def test_check_lock():
+    grid = [0.5, 0.9, 1.3]
+    agree.check_lock(0.75, grid, 256e-12, "test")
+    for bad in (1.709, 0.45, float("nan")):  # beyond the top (the ss case), below the bottom, no lock at all
+        with pytest.raises(MeasureError):
+            agree.check_lock(bad, grid, 256e-12, "test")
+
+
+# ---- measurements on the transistor run's waveforms ----
+
+def step_raw(base_before, base_after, step_cycle, n=30):
+    t = np.arange(0, n * T, 1e-12)
+    ref_r = [2e-9 + k * T for k in range(n)]
+    fbt_r = [r - 300e-12 for r in ref_r]
+    t_step = ref_r[step_cycle] + T / 4
+    fb_r = [x + (base_before if x < t_step else base_after) for x in fbt_r]
+    return {"time": t, "v(refp)": clock(t, ref_r, T / 2), "v(fbt)": clock(t, fbt_r, T / 2),
+            "v(fb)": clock(t, fb_r, T / 2), "v(ref)": clock(t, [r - 256e-12 for r in ref_r], T / 2)}
+
+
+def test_measure_step_known_answer():
+    raw = step_raw(256e-12, 149e-12, 10)
+    base, step = agree.measure_step(raw, VDD, 10, T)
+    assert base == pytest.approx(256e-12, abs=0.5e-12) and step == pytest.approx(-107e-12, abs=0.5e-12)
+    agree.check_step(step)
+    raw = step_raw(149e-12, 256e-12, 10)  # the other way: FB later, which the fixture does not do
+    base, step = agree.measure_step(raw, VDD, 10, T)
+    assert base == pytest.approx(149e-12, abs=0.5e-12) and step == pytest.approx(107e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        agree.check_step(step)
+    for bad in (0.0, -10e-12, -400e-12):
+        with pytest.raises(MeasureError):
+            agree.check_step(bad)
+    with pytest.raises(MeasureError):  # the step too near the run's end to read
+        agree.measure_step(raw, VDD, 28, T)
+    missing = dict(raw)
+    del missing["v(fbt)"]
+    with pytest.raises(MeasureError):
+        agree.measure_step(missing, VDD, 10, T)
+
+
+def test_ref_copy_delay_known_answer():
+    raw = step_raw(256e-12, 149e-12, 10)
+    assert agree.ref_copy_delay(raw, VDD) == pytest.approx(256e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        agree.ref_copy_delay({"time": raw["time"], "v(ref)": raw["v(ref)"]}, VDD)
+
+
+def test_state_at():
+    t = np.linspace(0, 10e-9, 11)
+    raw = {"time": t, "v(xcore.vcp)": 0.7 + 0.01 * t / 1e-9, "v(xcore.vc)": 0.6 + 0.02 * t / 1e-9}
+    vcp, vc = agree.state_at(raw, 2.5e-9)
+    assert vcp == pytest.approx(0.725) and vc == pytest.approx(0.65)
+    with pytest.raises(MeasureError):
+        agree.state_at(raw, 11e-9)
+    with pytest.raises(MeasureError):
+        agree.state_at({"time": t, "v(xcore.vc)": raw["v(xcore.vc)"]}, 2e-9)
+
+
+# ---- the codes and the model's run ----
+
+def test_rtl_counts(tmp_path):
+    c = agree.rtl_counts()
+    assert c == {"REL_SETTLE": 24, "BIT_SETTLE": 12, "BIT_SAMPLES": 8, "K_MID": 16}
+    bad = tmp_path / "ord_ctrl.sv"
+    bad.write_text("localparam int REL_SETTLE = 24;\nlocalparam int BIT_SETTLE = 12;\n")
+    with pytest.raises(MeasureError):
+        agree.rtl_counts(bad)
+    with pytest.raises(MeasureError):
+        agree.rtl_counts(tmp_path / "none.sv")
+
+
+def test_logic_fine_code_follows_the_flop():
+    # FB - REF = td*(K*dither_step/32 - half_stage) at the pump's balance, and the SAR ends where it meets the
+    # bang-bang flop's threshold: a threshold a quarter stage later asks for 8/dither_step codes more
+    p = params_tt()
+    m = lm.LoopModel(p, 400e6)
+    band, tap, ip = 0, 4, 10
+    k0 = agree.logic_fine_code(m, band, tap, ip, 0.0)
+    vc = agree.model_lock_vc(m, band, tap, k0, ip, 0.0)
+    td = m.td(band, vc)
+    q = copy.deepcopy(p)
+    q.bb_offset = p.bb_offset + 0.25 * td
+    k1 = agree.logic_fine_code(lm.LoopModel(q, 400e6), band, tap, ip, 0.0)
+    assert 0 < k0 < 31
+    assert k1 - k0 == pytest.approx(8 / p.dither_step, abs=2)
+
+
+def test_modulator_state_matches_the_model():
+    p = params_tt()
+    for k in (16, 23):
+        m = lm.LoopModel(p, 400e6)
+        m.start_locked(0, 4, 0.75)
+        m.cycle(0, 4, k, 0, 1, 10, rst_b=0)
+        for cycle in range(1, 12):
+            assert agree.modulator_state(k, cycle) == (m.acc, m.d)
+            m.cycle(0, 4, k, 0, 1, 10)
+
+
+def test_model_run_from_state_applies_the_step_once():
+    p = params_tt()
+    m = lm.LoopModel(p, 400e6)
+    codes = (0, 3, 16, 14)
+    vc0 = agree.model_lock_vc(m, *codes, 150e-12)
+    e = agree.model_run(p, 400e6, codes, (vc0, vc0), 150e-12, -100e-12, 200, 100)
+    assert np.all(np.isnan(e[:agree.MODEL_START])) and np.all(np.isfinite(e[agree.MODEL_START:]))
+    pre = e[93:101].mean()
+    assert abs(e[agree.MODEL_START:101] - pre).max() < 4e-12  # started at lock: no kick of its own
+    jump = e[101:103].mean() - pre
+    assert jump == pytest.approx(-100e-12, abs=12e-12)  # the step, less one cycle's correction
+    assert abs(e[-8:].mean() - pre) < 2e-12  # and the loop takes it out again
+
+
+def test_run_code():
+    assert [agree.run_code(k) for k in (0, 3, 6, 10, 16, 22, 23, 31)] == [4, 4, 8, 8, 16, 24, 24, 28]
+    for k in (23, 17, 9):
+        assert abs(agree.run_code(k) - k) <= 2 and agree.pattern_period(agree.run_code(k)) <= 8
+    for bad in (-1, 32, 16.0, None):
+        with pytest.raises(MeasureError):
+            agree.run_code(bad)
+
+
+@pytest.mark.parametrize("scale, low, high", [(1.0, 0.0, 0.01), (1.5, 20.0, 30.0), (2.0, 35.0, 50.0)])
+def test_model_against_itself_with_the_pump_scaled(scale, low, high):
+    # the model with the pump's current scaled against the model, both from one state off lock (so both carry a
+    # pre-step decay), the bench's step, fit and window, at the tt figures' pair for the fixture's long path (band
+    # 0, tap 8, pump code 17) and a fine code of the bench's kind (24): a gain off by 1.5 fails the 20% limit
+    p = params_tt()
+    m = lm.LoopModel(p, 400e6)
+    codes = (0, 2, 24, 17)
+    base, step = 256e-12, -108e-12
+    vc0 = agree.model_lock_vc(m, *codes, base)
+    sc = agree.step_cycle_for(agree.pattern_period(24))
+    n = agree.run_length(m.loop_gain(0, 2, 17, vc0, 24), sc, "test")
+    state = (vc0 + 0.01, vc0 + 0.005)
+    ref = agree.model_run(p, 400e6, codes, state, base, step, n - 1, sc)
+    q = copy.deepcopy(p)
+    q.icp_unit_up = [x * scale for x in p.icp_unit_up]
+    q.icp_unit_dn = [x * scale for x in p.icp_unit_dn]
+    scaled = agree.model_run(q, 400e6, codes, state, base, step, n - 1, sc)
+    got = agree.compare(scaled, ref, agree.MODEL_START, sc, step, agree.pattern_period(24))
+    assert low <= got["step_err_pct"] <= high
+    assert got["a_tr"] == pytest.approx(scale * got["a_model"], rel=0.15)
+
+
+# ---- the deck ----
+
+def test_deck_text_fixture_and_ref_copy():
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_CORNER": "tt"}
+    preset = dict(loop.PRESET["tt"])
+    preset.update(band=0, tap=8, k=23, ip=17)
+    text, t_first = agree.deck_text(env, preset, T, 100, 48, (0.5, 0.72), 256e-12)
+    assert ".ic v(xcore.vcp)=0.50000 v(xcore.vc)=0.72000" in text
+    assert "set num_threads=1" in text
+    core = next(line for line in text.splitlines() if line.startswith("xcore "))
+    assert core.split()[1] == "refp" and " fb " in core
+    # the same cells in both: (1 + 3) buf_1 and one mux2_1 from FBT to FB, and from REF's driver to the REF pin
+    assert text.count(agree.STEP_CELL) == 2 * (agree.STEP_SHORT + agree.STEP_LONG)
+    assert "xfqmux fqs0 fql2 sel_step 0 0 vddt vddt fb sky130_fd_sc_hd__mux2_1" in text
+    assert "xrqmux rqs0 rql2 sel_ref 0 0 vdrv vdrv refp sky130_fd_sc_hd__mux2_1" in text
+    assert "x_selr vdrv 0 0 vdrv vdrv sel_ref sky130_fd_sc_hd__buf_2" in text  # REF's select held high
+    # FB's select falls from VDD to 0 in cycle 48, after that cycle's FB edge
+    src = next(line for line in text.splitlines() if line.startswith("vselsrc"))
+    points = [float(x) for x in src[src.index("PWL(") + 4:src.index(")")].split()]
+    assert points[1] == 1.8 and points[-1] == 0.0
+    assert points[2] == pytest.approx(t_first + 48 * T + 256e-12 + agree.SEL_AFTER, abs=1e-15)
+    assert "rusage all" in text and "write agree.raw" in text
+
+
+def test_cpu_seconds_counts_children():
+    before = agree.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = agree.cpu_seconds()
+    assert math.isfinite(before) and before >= 0 and after - before > 0.05

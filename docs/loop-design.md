@@ -58,6 +58,15 @@ with it (section 8: the measured per-cycle gain is a, not the a + a^2 of the sec
 way the margin is above 78 deg over the whole range of Kd below: the specification's 55 deg does not
 bind; the bandwidth window does.
 
+The fractional latency. The edge compared at n + 1 crosses the line while comparison n's charge lands (the
+pulse starts as the reference edge enters T0, and that edge reaches the tap m periods later), so each stage reads
+VC some 0.1 to 0.4 of a period after the pulse, before R has passed the charge on to C2: with the ripple pole
+(section 5's R, C1, C2) the stage read at s after the pulse sees (1 - exp(-s/tau)) of the latest charge's
+ripple-free step instead of (1 - exp(-T/tau)). The z-domain model carries it per stage (The z-domain model,
+"State and one cycle" and "Small-signal figures"); on the tests' figures of tt, ss and ff (bench model, 400 MHz,
+2026-12-19) at the table's lock points from 200 to 400 MHz it costs 1.2 to 2.2 deg of margin and 3 to 5% of
+bandwidth against reading VC a whole period after the pulse (model). With R = 0 it would cost nothing.
+
 ## 3. The specification's window
 
 Bandwidth between f_ref/200 and f_ref/80 means 0.0314 <= a <= 0.0785 (from 2*pi/a). The design target is
@@ -481,7 +490,13 @@ decks at each corner, benches `loop` and `agree` on the whole transistor loop at
 | ss | 176.9 / 131.4 | 87.2 / 83.2 | 14.5 | 5.62, 2.20 | -12.2, -4.15 | not measured |
 | ff | 94.8 / 104.0 | 86.9 / 85.0 | 22.3 | 7.38, 1.68 | 5.16, -3.65 | 14.73 |
 
-Bench agree at ss stops with a measurement error: its step fixture after the tree takes about 160 ps at tt and more
-at ss, which the line, with about 176 ps left above its ss 400 MHz lock, cannot absorb (the model's lock for that deck
-lies at VC 1.709 V); more range at the line's fast end at ss is what it needs (signoff/pending).
+Bench agree (2026-12-19, schematic netlists, after these changes): its fixture now steps FB earlier (the long path
+to the short one) with a copy of the same kit cells in front of REF. That copy does not take the fixture out of the
+loop (a delay before REF's pin moves every edge with it): before the step the line absorbs the long path and the mux,
+265 ps at tt (bench agree, tt, agree_base_ps) and about 352 ps at ss (a trial deck of the kit cells), while at ss
+and 400 MHz the lock on band 0, tap 6 reaches the top of the control range at about 130 ps of extra delay (model,
+tests/cases/params_ss.json). So ss stays unmeasured until the line's reach at ss exceeds the fixture's long path and
+mux. At tt two runs of the bench stopped in the fit (the start's kick, docs/failures.md), and a private run of the
+last deck on the second run's tt block figures gave step_err_pct 68.1 (a_tr 0.128 against a_model 0.080, step
+-109.3 ps, 89 cycles); at ff the bench ran over its 75 minutes.
 

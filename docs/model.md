@@ -7,18 +7,34 @@ equations are in the loop design page (docs/loop-design.md); this page gives the
 
 ## State and one cycle
 
-State: VCP (the pump's node, C1), VC (the converter's gate, C2, behind R from VCP), the modulator's 5-bit
-accumulator and its registered carry D, the PFD's pairing of edges, the returned clock's extra delay (a step).
+State: VCP (the pump's node, C1), VC (the converter's gate, C2, behind R from VCP), the last four cycles' VC
+segments (how VC moved between pulses, for the line's sampling), the modulator's 5-bit accumulator and its
+registered carry D, the PFD's pairing of edges, the returned clock's extra delay (a step).
 
 Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay read at VC[n]:
 
-    delay  = t_fix + step + N*td(b, VC)                       FB - REF before wrapping (t_fix: input stage, tap
-                                                              mux, output buffer, tree)
+    s_k    = (1 - m)*T + (k + 1/2)*td - t_land,  k = 0 .. N-1    when stage k of the edge compared now was crossed,
+                                                              after the last pulse: m = round(delay/T), the periods
+                                                              from that edge's launch to this comparison (the fixed
+                                                              path and the line against the period); t_land =
+                                                              t_rst/2, the pulse's charge taken at the middle of the
+                                                              reset pulse after the edge enters T0 (R taken at T0:
+                                                              the dither mux's own delay is left out); s_k above T
+                                                              is held at T
+    VCl    = mean over k of VC(s_k)                           VC as the stages read it, from the segments: after a
+                                                              pulse VC(s) = M + (VC0 - M)*exp(-s/tau); under HOLD the
+                                                              divider's path; a negative s reaches a cycle further
+    delay  = t_fix(b) + step + N*td(b, VCl)                   FB - REF before wrapping (t_fix(b): input stage, tap
+                                                              mux, output buffer, tree, with band b's line; the
+                                                              mean t_fix where t_fix_band is not given)
     err    = delay wrapped into [-T/2, T/2)                   FB - REF at the pins, returned as err_s
     e      = delay - m*T + h*td - D*s*td                      the detector's error F - R: h the matched path's
                                                               half stage (about 0.5), s the dither mux's step
-                                                              R(D = 1) - R(D = 0) over td (about 1)
-    Q      = Iup*(max(e, 0) + t_rst) - Idn*(max(-e, 0) + t_rst),   Iup,dn = (1 + c)*unit_up,dn(VC)
+                                                              R(D = 1) - R(D = 0) over td (about 1); td at VC[n]
+                                                              (these stages are crossed just before the comparison)
+    Q      = q0(c, VC) + Iup*max(e, 0) - Idn*max(-e, 0)       q0 the pump's charge at zero error (the reset pulse's
+                                                              mismatch, charge injection and feedthrough), measured
+    Iup,dn = interpolated in c between the measured codes (below)
     VCP   += Q/C1; then through R for one period:
             mean M = (C1*VCP + C2*VC)/C stays, D = VCP - VC decays by exp(-T/tau), tau = R*C1*C2/C
     bbq    = 1 when err - bb_offset, wrapped, is below 0 (ord_bbpd: FB leads)
@@ -27,8 +43,20 @@ Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay 
              tap M exceeds one period)
     acc    = (acc + K) mod 32, D = carry (applied to the next cycle's comparison)
 
-HOLD ties VCP and VC to v_mid (the pump is off while HOLD is high: its enable is EN and not HOLD, ord_core); EN
-low is a period of standby; RST_B low clears the modulator and HARM.
+The pump at several codes. ord_cp's current is (1 + c) units only if its always-on segment equals the switched
+ones; the pump deck measures it at codes 1, 8 and 23 (pump_codes), and the model takes each total current Iup(c)
+and Idn(c), and q0(c), linear in c between the two nearest measured codes (from the end pair beyond them). A set
+with one code scales by (1 + c); a set with the single-code fields only (icp_unit_up, icp_unit_dn, older sets)
+takes Icp = (1 + c)*unit and q0 = (Iup - Idn)*t_rst.
+
+HOLD (with EN high) turns the pump off (its enable is EN and not HOLD, ord_core): Q = 0, and the divider pulls
+VCP and VC together toward v_mid. The filter deck measures VC under HOLD from VSS and from VDD (hold_t,
+hold_vc_vss, hold_vc_vdd); the divider's settling is first order in VC, so from any start v0 the model follows the
+waveform of v0's side from the point where it passes v0, interpolating the log of the distance from v_mid between
+readings (exact for an exponential) and going on with the last readings' slope beyond them. A set without the
+waveforms ties VCP and VC to v_mid at once. At power-up the capacitors are empty: VCP = VC = 0 with the waveforms
+(v_mid without them), and the first HOLD settles them as the divider does. EN low is a period of standby; RST_B
+low clears the modulator and HARM.
 
 The PFD's pairing m. For a fixed offset both pairings (UP from R to F, or DN from F to R) are stable, so m is
 kept from cycle to cycle. After power-up or standby the first R edge precedes every F edge: m starts at 0, and
@@ -37,21 +65,34 @@ period). From then on m slips by one when e leaves (-(T - t_rst), T - t_rst): an
 reset pulse is lost. So FB a little early of REF (by less than t_rst) at a restart gives one long UP pulse, then
 DN pulses; FB early by more than t_rst keeps the PFD pumping UP, the wrong way, until HOLD or the edges move.
 
-Standby (EN low, REF stopped): VCP and VC share their charge through R and leak by a conductance i_leak/v_mid
-to VSS (or |i_leak|/(vdd - v_mid) to VDD when i_leak is negative), i_leak measured at VDD/2: the nodes approach
-a rail and never pass it.
+Standby (EN low, REF stopped): VCP and VC share their charge through R and drift together as
+dV/dt = -i(V)/C, with i(V) the standby leakage off VC measured at five levels (leak_vc, leak_i: 0.05, 0.25, 0.5,
+0.75 and 0.95 of VDD), linear between them and held at the end values beyond; the drift is integrated in 1 mV steps,
+each exact for a current linear across it, and stops at a rail or approaches the level where the leakage changes
+sign. A set without the curve takes i_leak, read at VDD/2, as a conductance to the rail it drives toward
+(i_leak*V/(VDD/2) when positive, i_leak*(VDD - V)/(VDD/2) when negative). On exit, HOLD settles VC from where
+the standby left it, so the relock depends on the standby's length as the circuit's does.
 
 ## Small-signal figures
 
 At a lock point (b, N, c, VC) with Icp the mean of the up and down currents and kd = -d td/dVC (the tables are
-interpolated by a monotone cubic, so kd is continuous), the charge Icp*e lands on C1, and the next cycle's error
-moves by -Kd*dVC with Kd = (N + h - s*K/32)*kd:
+interpolated by a monotone cubic, so kd is continuous), the charge Icp*e lands on C1 and each stage of the edge
+compared next reads VC at its own time s_k after the pulse. VC per unit charge read s after each pulse is, with
+j = floor(s/T), s' = s - j*T and r = exp(-T/tau),
 
-    L(z) = Icp*Kd*[1/(C*(z - 1)) - r/(C*(z - r))],   r = exp(-T/tau)
+    G_s(z) = z^j*[1/(C*(z - 1)) - exp(-s'/tau)/(C*(z - r))]      (s = T: 1/(C*(z - 1)) - r/(C*(z - r)))
 
-which is a/(z - 1), a = Icp*Kd/C, when R = 0. fref_over_bw is f_ref over the frequency where
-|L/(1 + L)| falls to 1/sqrt(2) of its value at zero frequency; pm_deg is 180 deg plus the phase of L where
-|L| = 1 (both on the unit circle, 200001 points from 1e-9 to pi rad a sample).
+and
+
+    L(z) = Icp*kd*[sum over k of G_(s_k)(z) + (h - s*K/32)*G_T(z)]
+
+(the matched path's half stage and the dither's step read VC just before the next pulse). With every stage at
+s = T this is the whole-cycle form Icp*Kd*[1/(C*(z - 1)) - r/(C*(z - r))], Kd = (N + h - s*K/32)*kd; when R = 0
+it is a/(z - 1), a = Icp*Kd/C, whatever the s_k. The line reads VC early (the mean s_k is about 0.3 to 0.4 of
+a period at the locks: the edge crosses the line while the pulse's charge is still passing R), so less of the
+latest charge has reached VC and the ripple pole's lag weighs more. fref_over_bw is f_ref over the frequency
+where |L/(1 + L)| falls to 1/sqrt(2) of its value at zero frequency; pm_deg is 180 deg plus the phase of L where
+|L| = 1 (both on the unit circle, 200001 points from 1e-9 to pi rad a sample); loop_latency is the mean s_k over T.
 
 ## Bench `model`'s figures
 
@@ -68,30 +109,113 @@ which is a/(z - 1), a = Icp*Kd/C, when R = 0. fref_over_bw is f_ref over the fre
     5th): t_fix = FB - REF - 8*td, the half stage and the dither step (means over the bands whose line carries
     every edge at that frequency; band 3 at ss loses pulses at 400 MHz, its stages being 810 ps; mid_bands_lost
     counts the bands left out);
-  - the pump's unit currents at VC = 0.5, 0.9, 1.3 V (a parabola through the three puts them on the grid: the
-    pump mirrors the line's current, about linear in VC) from the charge a cycle at detector offsets 0 and
-    +-400 ps, pump code 8, output held at VC, REF at 400 MHz whatever the bench's frequency (mirror ratios and
-    the PFD's own reset pulse); t_rst the mean UP and DN width at offset 0;
+  - the pump at codes 1, 8 and 23 and VC = 0.5, 0.9, 1.3 V (nine runs in one ngspice process; a parabola
+    through the three VC puts each figure on the grid: the pump mirrors the line's current, about linear in VC),
+    from the charge a cycle at detector offsets 0 and +-400 ps, output held at VC, REF at 400 MHz whatever the
+    bench's frequency (mirror ratios and the PFD's own reset pulse): the unit currents (Iup = (q_up - q0)/400 ps,
+    Idn = (q0 - q_dn)/400 ps, over 1 + c) and q0, the charge at offset 0 (icp_up_codes, icp_dn_codes, q0_codes;
+    code 8's unit currents also fill icp_unit_up and icp_unit_dn); t_rst the mean UP and DN width at offset 0;
   - C1, R and C2 solved from an AC run with 1 A into VCP at seven frequencies (R and the split of C1 and C2
     read only where |VC/VCP| is below 0.995, taken where it is nearest 1/sqrt(2)); v_mid the HOLD level; i_leak with
-    EN low; bb_offset where ord_bbpd's Q flips over FB - REF in 1 ps steps (after a 10 ps sweep).
+    EN low at VDD/2 and the leakage curve at 0.05, 0.25, 0.5, 0.75 and 0.95 of VDD (operating points, VC held by a
+    source, filter, pump and converter all with EN low); VC under HOLD from VSS and from VDD, read at 23 times from
+    0 to 2 us (a transient of two more copies of the filter with their loads, HOLD and EN high, VCP and VC held at
+    the rail for the operating point, .ic), printed as hold_settle_vss_ns and hold_settle_vdd_ns (to within 1 mV
+    of v_mid); bb_offset where ord_bbpd's Q flips over FB - REF in 1 ps steps (after a 10 ps sweep).
+  - t_fix_band, t_fix of each band's line, when the line's mid-VC runs give it (else the model uses t_fix, the
+    mean over the bands, for every band).
   With the environment variable MODEL_FULL_GRID=1 the line and the pump are measured at every 0.1 V point (the
   line on a second REF edge 10 ns after the first, td_edge_diff_ps printing the largest change between the two):
   the reference the short sets are checked against.
-- fref_over_bw and pm_deg at the lock point that the logic's cold lock leaves (benches/logic/cosim.py).
+- fref_over_bw, pm_deg and loop_latency at the lock point that the logic's cold lock leaves
+  (benches/logic/cosim.py).
 - dj_pp_ps (200 MHz): for each of the 32 fine codes, the model from the lock point, 1200 cycles to settle, then
   the peak to peak of err over 320 cycles; the worst code.
-- cold_lock_us and relock_us (200 MHz): from the logic's cosim (the RTL in Icarus around this model).
+- cold_lock_us and relock_us (200 MHz): from the logic's cosim (the RTL in Icarus around this model). The
+  standby leaves VC where the leakage curve drifts it, and the exit's HOLD settles it from there, so relock_1us_us,
+  relock_100us_us and relock_10000us_us may differ. With the logic's WAKE_HOLD of 48 logic cycles (0.96 us at
+  200 MHz) against 250 to 330 ns for the divider to bring VC within 1 mV from a rail (bench model's filter deck,
+  tt and ss, 2026-12-19), HOLD leaves the same VC after every length; the spread seen (1.72, 2.10 and 1.72 us at
+  ss, 200 MHz, bench model of 2026-12-19) comes from the state each standby is entered in (the cases run one
+  after another: K and the modulator's phase), which sets how soon VERIFY sees BBQ change.
+- reach_ps and reach_min_ps (both frequencies): the largest and least extra delay of the returned clock, added
+  after the replica tree (t_fix and t_fix_band of the set raised by it), with which the logic's cold calibration
+  (case cold_lock of the logic's cosim, rtl/ord_ctrl.sv in Icarus around the model) still reaches LOCK. Each side
+  is found in two steps. First model/gen_table.py's coarse-search rule and lock VC on the model, stepped by 10 ps
+  from 0 up to a period less 10 ps (above) or to the fixed path's vanishing (below), give every point where the
+  rule stops locking. Then at most six cosim runs a side, each on the set shifted by the extra delay: the rule's
+  failing points are tried in order, and the first that the cosim also fails at ends the search (a failure of the
+  rule alone, where the logic's restarts still find a lock, is passed over); the rule's last lock before it is
+  tried, and the interval between the largest delay that locked and the least that did not is bisected to 10 ps.
+  A side where the rule never stops locking is tried at its limit and, locking there, is bounded by it
+  (reach_bounded counts such sides). reach_res_ps is the coarser side's remaining interval, reach_cosim_runs the
+  runs made (about 3.5 s of CPU each at 200 MHz). The cosim is trusted at the points it ran, the rule between
+  them. Bench model, 200 MHz, 2026-12-19, schematic netlists: +3250 and -740 ps at tt (4 cosim runs, 17 s of CPU);
+  +2660 and -1430 ps at ss (3 runs; the negative side bounded by the fixed path); at ff the first form of the
+  search (the rule's first failure and four runs past it) stopped the bench, as the rule fails at +480 ps alone,
+  where the logic locks, and this form on the same run's figures gives +3690 and -300 ps (5 runs, 27 s). At
+  400 MHz: +770 and -1000 ps (bounded) at tt (bench model, 3 runs), +180 and -1400 ps (bounded) at ss (on bench
+  model's ss 400 MHz block figures, the model run by a private script after that run stopped in its printout).
+
+## The figures' set (Params, model/loop_model.py)
+
+Bench `model` writes the set to params.json in its run folder; model/gen_table.py, the logic's bench and bench
+`agree` read it. Fields added to the first interface are optional in a JSON set (an empty list: not measured, and
+the model falls back as said above):
+
+| field | meaning |
+|---|---|
+| pump_codes | the pump codes measured (bench `model`: [1, 8, 23]) |
+| icp_up_codes, icp_dn_codes | [code][VC on vc_grid]: the source and sink current per code unit, A (total = (1 + c)*unit at that code) |
+| q0_codes | [code][VC on vc_grid]: the pump's charge a cycle at zero detector error, C, positive raises VC |
+| leak_vc, leak_i | the standby leakage off VC (A, positive discharges) at these levels (V) |
+| hold_t, hold_vc_vss, hold_vc_vdd | VC under HOLD from VSS and from VDD at the times hold_t (s, from 0) |
+| t_fix_band | t_fix of each band's line, s (null for a band not read) |
+| dither_step | R(D = 1) - R(D = 0) as a share of td |
+
+corner is the corner's name as the configuration gives it (any name); i_leak is the leakage at VDD/2.
 
 ## Bench `agree`
 
-The whole transistor loop (bench `loop`'s frame and preset codes) from VCP = VC at the model's lock VC, a step
-of the returned clock's phase after 60 cycles by a kit mux2_1 between two kit buffer paths after the tree (its
-size measured in the same run), and as many cycles after it as three of the model's time constants (1/a)
-need. The model is run the same way (the same start, the measured base delay and step). FB - REF is averaged over
-each period of the modulator's pattern (32/gcd(K, 32) cycles); step_err_pct is the largest difference after the
-step, less the mean difference over the 8 cycles before it, as % of the step. a_tr and a_model are fitted to each
-response after the step as A*(1 - a)^n + B.
+The whole transistor loop (bench `loop`'s frame) with a step of the returned clock's phase by a kit fixture after
+the tree: the tree's output through two kit buffer paths (one and three sky130_fd_sc_hd__buf_1) into a
+sky130_fd_sc_hd__mux2_1 whose output is FB. The select starts on the long path and falls in the step's cycle, so
+FB moves earlier by two buffers (about 108 ps at tt, 143 at ss, 83 at ff in a trial deck of these cells). REF's
+driver reaches the REF pin through a copy of the same cells with its select held on the long path. That copy
+gives REF and FB equal cells and edges at the pins but, lying in front of REF's pin, moves every edge of the loop
+with it: it does not take the FB path's delay out of the loop, which before the step still absorbs the long path
+and the mux (about 256 ps at tt, 352 at ss, 200 at ff in the trial deck).
+
+- Codes: the pair and pump code of the logic's coarse search for that returned clock (model/gen_table.py's rule on
+  the model), and the fine code that the logic's SAR leaves there (rtl/ord_ctrl.sv's fine search and its counts,
+  worked on the model), rounded to a multiple of 4 so that the modulator's pattern is at most 8 cycles.
+- Start: VCP = VC at the model's lock VC for those codes (bench `loop`'s frame decides the first cycles: HOLD,
+  RST_B). The start's pulses still move the filter (+0.36 V on VCP over cycles 1 to 4 in a run at tt with HOLD low
+  from the start), so the model runs from the transistors' own VCP and VC at REF's edge of cycle 12 (the
+  detector's pairing of a running loop), and neither carries a start kick of its own from there.
+- Step: the long path's base delay and the step's size, t(FB) - t(FBT) before and after, measured in the run and
+  given to the model.
+- Fit: each response from cycle 12 as B + A*(1 - a)^n + (C*(1 - a)^(n - n1) + D) after the step (seen from cycle
+  n1), one gain; D is the static level's change as the lock moves (the pump's offset follows VC). The level B and
+  the pre-step decay A*(1 - a)^n are taken off each.
+- step_err_pct: the largest difference of the two, averaged over each period of the modulator's pattern (a running
+  mean), over three time constants at the smaller fitted gain after the step, as % of the step. A run too short for
+  that window fails; the run is sized from the model's gain (with 30% margin) and is at most 100 reference cycles.
+- The bench prints cpu_s, the CPU seconds of every process it ran (its block decks and the loop deck), and cycles.
+
+Runs (2026-12-19, schematic netlists): two runs at tt stopped in the fit (the start's kick; docs/failures.md); a
+private run of the present deck on the second run's tt block figures gave step_err_pct 68.1, a_tr 0.128 against
+a_model 0.080, a step of -109.3 ps, 89 cycles; at ss the fixture does not fit the line's range; at ff the bench ran
+over its 75 minutes, and a private run of the present deck on its ff block figures gave 85.6 (a_tr 0.056
+against a_model 0.060, step -85.3 ps, 100 cycles): the gains agree, but the pre-step wander is not fitted. Not met.
+
+The model against itself with the pump's current scaled, both from one state 10 mV off lock, the bench's step,
+fit and window (tests/test_agree.py; model, the figures of tests/cases/params_tt.json and params_ff.json,
+2026-12-19): at tt (band 0, tap 8, pump code 17) 1.5 times read 20.2% at K = 12, 22.0% at K = 16 and 23.0% at
+K = 24, twice 35.2 to 40.4%; at ff (band 1, tap 8, pump code 5, a about 0.06) 1.5 times read 17.6 to 18.4% and
+twice 30.1 to 31.9%. At K = 23 (a 32-cycle pattern) twice read only 19.7% at tt, hence the rounded code. A
+response of first order alone differs by at most 14.8% of the step at a gain ratio of 1.5 (25% at 2), so the
+limit of 20% catches a gain off by 1.5 only through the loop's higher-order part, and not at every corner.
 
 ## The short sets against the full grid
 
@@ -113,4 +237,7 @@ two REF edges 10 ns apart in each run) against the short sets, the other figures
 Run time: the line deck of eight points runs each condition from the operating point to T10's edge and stops
 there (about 3 minutes for 32 runs on a machine shared with five other simulations); the mid-VC runs read the
 fourth and fifth REF edges with a largest step of a period over 100; the pump deck takes VN and VP from the line's
-converter and its starved cells alone, at 400 MHz whatever the bench's frequency.
+converter and its starved cells alone, at 400 MHz whatever the bench's frequency: nine runs (three codes at three
+VC), 5.5 minutes in all at tt on a machine shared with seven other simulations (bench model, tt, 200 MHz,
+2026-12-19; three minutes of it for the six runs at codes 1 and 23); the filter deck adds five operating points and
+a 2 us transient of two filter copies (the whole filter deck 73 s in the same run, the kit's loading included).
