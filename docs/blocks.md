@@ -20,7 +20,7 @@ Every block's enable (EN, or EN_B active low) turns its static current off for s
 
 | Cell | Ports, in order | What it is |
 |---|---|---|
-| ord_bias | EN VBN VBNC VBP VBPC VDD VSS | Constant-gm (beta-multiplier) bias with start-up; gate voltages for the pump's sources and cascodes |
+| ord_bias | EN VBN VBP VDD VSS (more outputs as the design needs them) | Constant-gm (beta-multiplier) bias with start-up: the reference current for what no other block sets (the converter's keep-alive floor, the pump's follower tails, the hold level's replica); off with EN low |
 | ord_vcvt | VC EN VN VP VDD VSS | Control converter: VC to the line's NMOS and PMOS starving gates |
 | ord_dcell | IN OUT VN VP B0 B1 VDD VSS | One current-starved inverter stage with a 2-bit switched load (four bands) |
 | ord_tmux5 | T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 OUT VDD VSS | 5:1 transmission-gate tree mux; retimes each select change into the window where old and new taps are both low |
@@ -58,13 +58,14 @@ with kept codes, the register block, and a FAIL status when the returned clock i
 | loop | hold_err_ps | FB rising edge minus REF rising edge (pins, 50%), wrapped to one period, as a 32-cycle running mean; the largest magnitude over the 64-cycle hold window at the end of the run |
 | loop | power_mw | mean power from VDD over the same 64 cycles (the tree's VDDT excluded) |
 | loop | hold_drift_ps | the 32-cycle running mean at the hold window's end minus at its start: the loop has settled when it is small |
-| agree | step_err_pct | after a 100 ps step in the returned clock's phase (FB switched, by a kit cell after the tree, between two kit delay paths; the step's size measured in the same run, the model given that size), FB minus REF averaged over each period of the modulator's pattern, transistors against the model with this corner's block figures, largest difference over at least three loop time constants after the step, as % of the step. (A step in REF's phase is not used: in a DLL it reaches FB one period later, so its response is one cycle and a tail of a few ps.) |
+| agree | step_err_pct | after a 100 ps step in the returned clock's phase (FB switched, by a kit cell after the tree, between two kit delay paths; a copy of the same kit cells with its select held sits in front of REF, so that the fixture adds no net delay to the loop; the step's size measured in the same run, the model given that size), FB minus REF averaged over each period of the modulator's pattern, transistors against the model with this corner's block figures, largest difference over at least three loop time constants after the step, as % of the step. (A step in REF's phase is not used: in a DLL it reaches FB one period later, so its response is one cycle and a tail of a few ps.) |
 | spe | static_err_ps | signed mean FB minus REF after the trim on ord_bbpd, for one mismatch sample |
 | model | fref_over_bw, pm_deg | f_ref over the closed-loop -3 dB bandwidth; phase margin (z-domain model) |
 | model | dj_pp_ps | peak-to-peak returned-clock deviation from the dither in steady state, worst of the 32 codes |
 | model | cold_lock_us, relock_us | reset, or standby exit, to LOCK; the logic's RTL in Icarus around the model; relock worst over standby lengths |
 | model | rj_rms_ps | random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise |
-| standby | current_ua | VDD current in standby, codes kept, REF stopped, the logic's leakage included |
+| model | reach_ps | the largest extra delay of the returned clock (added after the replica tree) with which the logic's calibration still ends in LOCK on the model, at this corner and frequency; the least extra delay likewise as reach_min_ps (negative: a faster tree) |
+| standby | current_ua | VDD current in standby, codes kept, the logic's leakage included: the larger of REF running (a cluster's reference does not stop when the cluster sleeps) and REF stopped, each read after every node has settled |
 | logic | failures, cases | the logic's self-checking cocotb bench around the model |
 | reset | unknown_outputs | outputs still X or Z after reset in Icarus |
 | flow | route_violations, setup_slack_ns, hold_slack_ns | stock OpenROAD flow on ord_ctrl, slow and fast corners with a 5% derate, worst of both |
@@ -105,3 +106,4 @@ through standby. The loop bench's stand-ins for the logic's registers run on a s
 power_mw is the IP's VDD alone (the tree's VDDT and the stand-ins' VDDL excluded).
 
 Each leaf also has a block deck, benches/blocks/CELL.sp, run as the signoff bench `blk_CELL` (no row judges them).
+

@@ -379,3 +379,83 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   no small .nodeset set cures it. A table of 614 .nodeset levels (the first run's own operating point at ff) made
   every run converge directly (the 32-run deck in 445 s against 947 s, T10 within 0.0001 ps) but ties the deck to
   one state of the cells and goes stale silently with any cell change; it is not in the project. Open (ci_budget).
+- **The z-domain model left out what the blocks measure** (a review of the model at commit ac665b6): it took the
+  pump's charge at zero detector error as (Iup - Idn)*t_rst (+0.53 fC at tt) where the pump deck measured -0.81 fC
+  (about 55 ps of detector offset, 13 fine codes); it scaled code 8's currents to every code; it read VC for the
+  whole line a period after each pulse, where the stages read it 0.1 to 0.4 of a period after (on the tests'
+  figures at the table's lock points: 1.2 to 2.2 deg of margin and 3 to 5% of bandwidth, model); HOLD tied VC to
+  the hold level at once, so relock could not depend on the standby's length; and the standby leakage read at
+  VDD/2 was applied as a conductance anchored at the hold level. Fix: the pump deck measures codes 1, 8 and 23 with
+  their zero-error charge, the filter deck VC under HOLD from each rail and the leakage at five levels, and the
+  model uses them (The z-domain model, "State and one cycle"), with tests. Bench model at tt, 200 MHz, after the
+  fix (2026-12-19, schematic netlists): q0 at VC 0.9 V -0.16, -0.81 and -1.54 fC at codes 1, 8, 23; HOLD within
+  1 mV in 252 ns from VSS and 249 ns from VDD; f_ref/BW 97.2, PM 84.5 deg, dj 23.8 ps, cold lock 6.48 us, relock
+  1.96 to 1.98 us over the three standby lengths.
+- **Bench model at ff, 200 MHz, stopped in its reach figure** (2026-12-19, schematic netlists; every other figure
+  was printed and met): the search took the coarse-search rule's first failure as the edge of the reach and
+  stepped past it four times, but on the ff figures the rule fails at +480 ps alone (one 10 ps point, where the
+  lock VC of the pair it picks lies beyond the range) while the logic's calibration locks at 480, 580 and 680 ps,
+  so no failing delay was found. Fix: the search tries every point where the rule stops locking, in order, and
+  ends at the first where the cosim fails too (six runs a side at most), with tests.
+- **Bench loop's start is set by its first cycle, and HOLD did not stop it**: the first FB edge comes round a period
+  after the first REF edge, so the detector pumps through the whole first cycle, up or down as the operating point
+  left its flops. In 14-cycle private runs of the deck at tt from VC 0.64 V (2026-12-19, schematic netlists) VCP fell
+  46 mV before the first REF edge in the deck as it was (an operating point by dynamic gmin stepping, DN on) and
+  rose 50 mV in the first cycle with the cut stand-ins below (a direct operating point): FB - REF on cycle 8 401
+  against 118 ps, and init_err_ps moves unevenly with the preset VC (135 and 404 ps from 0.66 and 0.62 V). Tried:
+  HOLD high for the first 1.5 periods (the pump off by ord_core's PEN), with new start VCs. VCP still moved while
+  HOLD was high: +21 mV from 0.66 V at tt, +6 mV from 0.60 V at ss, and +130 mV from 0.648 V at tt in a full run
+  (bench loop's command outside signoff, 2026-12-19), whose start was then -61.4 ps and failed. Dropped: HOLD is
+  static low again and the preset VCs are the earlier ones. Open: why VCP moves with PEN low (ord_cp, ord_core).
+- **A sixth of bench loop's device evaluations were the bench's own parts**: ngspice evaluates every MOSFET at every
+  Newton iteration (about 4.6 a time point, 166 time points a cycle at T/150), and the bench's own parts were 410 of
+  the deck's 1,870 MOSFET instances (the IP 1,460; the replica tree's six kit clkbuf_16, 40 fingers each, 240; 19
+  code buffers and RST_B's, 120; REF's driver and the two flop loads, 50). Fix: one code buffer a level with a route
+  each, and the tree's clkbuf_16 with its parallel fingers merged into devices with m (24 instances, the same
+  transistors on the same nodes; 1,558 in the deck): in 14-cycle private runs at tt (both with the HOLD start above,
+  0.66 V) FB - REF within 0.12 ps of the deck with one buffer a net and the fixture's own tree on every cycle, with
+  the same 2,339 time points and 10,717 iterations, in 14% less CPU time (142 against 165 s); at ff (the earlier
+  start) within 0.9 ps, 13% less (232 against 265 s). The settling count stays 100: bench loop at ss with the HOLD
+  start (signoff sim, 2026-12-19, from 0.60 V) gave hold_drift_ps +3.18, and its errors read 5 cycles earlier +7.33
+  (ss's return from a -125 ps undershoot at cycle 38 sets it). ngspice's rusage lines time by the clock, not the CPU
+  (282 s of analysis in a process of 201 CPU seconds on the shared machine), so the bench now prints cpu_s, its
+  process's CPU seconds.
+- **Bench loop timed out at tt and ff on a shared machine**: signoff sim stopped both after the bench's 60 minutes
+  (minutes = 60, wall time) with three loop runs and other work on eight cores (each ngspice process had about 40%
+  of a core: 22 CPU minutes in 53); ss finished in 59 min 26 s (1,506 CPU seconds). Not changed here (the bench's
+  time-out is in signoff/ordith.toml); tt and ff were rerun by the bench's command outside signoff, on the same
+  header and netlist files.
+- **Bench model at ss, 400 MHz, stopped while printing its block figures** (2026-12-19): band 3's line loses pulses
+  there, so its t_fix_band entry is null, and the printout multiplied it. Fix: a band without a reading prints no
+  t_fix (the model uses the mean t_fix for it), with a test.
+- **A copy of bench agree's step fixture in front of REF does not take the fixture's delay out of the loop.** The
+  loop locks on its own delay from the REF pin to the FB pin; a delay in front of REF's pin moves every edge with it,
+  so before the step the line still absorbs FB's long path and mux: 265.0 ps at tt (bench agree, tt, 2026-12-19,
+  agree_base_ps), 206.8 ps at ff (a private run of the same deck on that bench's ff block figures), about 352 ps at ss
+  (a trial deck of the kit cells: the mux alone 149 ps). At ss and 400 MHz the lock on band 0, tap 6 reaches the top
+  of the control range at about 130 ps of extra FB delay (model, the figures of tests/cases/params_ss.json), so no
+  kit mux and 100 ps step after the tree fits there in either direction. Not fixed: bench agree at ss needs the
+  line's reach at ss (reach_ps) above the fixture's long path and mux; the copy stays, so that REF and FB reach the
+  IP through equal cells and edges.
+- **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
+  VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
+  (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;
+  the model, started from the transistors' state at cycle 4 while VCP and VC were 118 mV apart, was 88 ps off at
+  once, and the fit found no decay (a = 0.01): the bench stopped. With VCP lowered by 1.6 times the model's
+  first-pulse charge (a second run at tt, VCP 0.464 V) the kick came the other way, FB 630 ps late at cycle 8, and
+  at ff (a private run, VCP 0.626 V) FB swung from +228 to -122 ps before the step (step_err_pct 110). Cause: the
+  start's charge is not the model's first pulse and depends on the start. Fix: VCP = VC at the lock again, the
+  model from the transistors' state at cycle 12 (after the start's pulses), and a fit that takes off each run's
+  own pre-step decay and level. Not met: a private run of that deck on the second run's tt block figures (bench
+  loop's frame now holding HOLD high for the first 5.75 ns) gave step_err_pct 68.1: before the step FB wandered
+  from -17 to -79 and back to +9 ps, which one exponential does not fit, and after it the transistors answered
+  faster than the model (a_tr 0.128 against a_model 0.080, an overshoot of +17 ps); the loop's start within 100
+  cycles and the model's gain at this pair (band 0, tap 8, pump code 17) are both still open. At ff (a private
+  run of the same deck on bench agree's ff block figures) 85.6: a_tr 0.056 against a_model 0.060, the pre-step
+  wander again unfitted.
+- **An odd fine code blinds the comparison**: its modulator pattern is 32 cycles, and the mean over it blurs a
+  response of 12 to 17 cycles' time constant: the model against itself with the pump's current doubled read 19.7%
+  at K = 23 against 38.7% at K = 16 (model, tt figures of tests/cases/params_tt.json). Fix: bench agree runs at the
+  SAR's code rounded to a multiple of 4 (a pattern of at most 8 cycles, within 2 codes of the SAR's).
+- **Bench agree at ff ran over its 75 minutes** (signoff sim, ff, 2026-12-19, on a machine shared with other
+  simulations): the block decks took about 50 minutes, and the loop deck was cut off. Not fixed here.
