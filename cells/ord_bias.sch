@@ -68,6 +68,9 @@ Start-up from 0 V, the supply (loads on it too) ramped to the corner's VDD in 2 
 1.72 V (1.64 ss, 1.81 ff). Standby exit, EN through two kit inverters: 5 uA 102 ns after EN's edge (148 ss, 69 ff),
 within 1% at 167 ns (290 ss, 155 ff). Standby (EN low): 0.033 nA from the bias's supply at tt (0.55 nA at ss, 125 C;
 0.034 nA at ff), VBN at VSS and VBP at VDD within 0.01 mV.
+A trial with MST taken out of the deck's tt netlist (plain ngspice, 2026-12-19): the operating point still finds
+copy R running, but copies A and B stay at zero current and their .meas of the 5 uA crossing fail, so the deck
+fails when the bias does not start.
 } -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=2
