@@ -4,6 +4,11 @@
 *   REF -> ord_ibuf -> T0 -> ten ord_dcell -> T1 .. T10 (each stage non-inverting; B1,B0 set the band, 00 fastest)
 *   VC, EN -> ord_vcvt -> VN, VP, the starving gates of every stage and of the half stage; VN and VP are also ports,
 *   for ord_cp's mirrors (the pump copies the same diode units as the stages)
+*   EN -> ord_bias (constant-gm reference, beside the converter) -> VBN, the gate of ord_vcvt's keep-alive floor
+*   mirror (0.13 of IREF into the converter's diode node: 58.8 uA of the 8-unit line current at VC = 0.3 V at tt,
+*   blk_ord_vcvt, 2026-12-19). The line has a bias of its own so that its ports stay as they are and the drawn
+*   block is self-contained; ord_core has a second ord_bias for the pump's follower tails and the filter's hold
+*   level. This bias's VBP drives nothing here (its output branch costs about 12 uA: ord_bias's text).
 *   EN -> XENB (sky130_fd_sc_hd__inv_1, plain logic) -> ENB: with EN, the standby parking of every stage
 *   T6 .. T10 -> ord_tmux5 (SEL4..0, one-hot) -> TM, the tree drive (to ord_obuf outside)
 *   T0, T1 -> ord_dmux2 (D from ord_dsm; D=1 picks T1) -> R, the detector's reference input
@@ -36,16 +41,20 @@
 *
 * Wire loads (estimates at the kit's figure for an isolated met1 wire over field, area and both edges,
 * 0.085 fF/um, from its technology LEF): VN, VP, EN and ENB each run the length of the line, about 200 um
-* (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); each tap T0 .. T10 and FI runs
-* about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
-* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's.
+* (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); VBN runs about 20 um from the bias
+* to the converter beside it (1.7 fF); each tap T0 .. T10 and FI runs about 20 um to the next stage, its mux input
+* and its ord_ahd input (1.7 fF each, the same on every tap so as not to unbalance the stages). The even taps' and
+* T0's routes out to ord_ahd and ord_dsm are ord_core's.
 *
-* Standby: EN low turns ord_vcvt's current off and clamps VN to VSS and VP to VDD, which starves every stage
-* off; EN low and ENB high also park every stage (X high, OUT low, ord_dcell and ord_hcell), so no node of the
-* line floats and no stage fights the next: the line then draws leakage only, and leaves standby from a known state.
+* Standby: EN low turns ord_bias off (VBN clamped to VSS: the converter's floor mirror off) and ord_vcvt's current
+* off, and clamps VN to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage
+* (X high, OUT low, ord_dcell and ord_hcell), so no node of the line floats and no stage fights the next: the line
+* then draws leakage only, and leaves standby from a known state.
 .subckt ord_line REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS
-* control converter and the parking enable
-XVC VC EN VN VP VDD VSS ord_vcvt
+* bias, control converter and the parking enable
+XBI EN VBN VBPL VDD VSS ord_bias
+XVC VC EN VBN VN VP VDD VSS ord_vcvt
+CW_VBN VBN VSS 1.7f
 XENB EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 CW_VN VN VSS 17f
 CW_VP VP VSS 17f
