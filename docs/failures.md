@@ -379,3 +379,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   no small .nodeset set cures it. A table of 614 .nodeset levels (the first run's own operating point at ff) made
   every run converge directly (the 32-run deck in 445 s against 947 s, T10 within 0.0001 ps) but ties the deck to
   one state of the cells and goes stale silently with any cell change; it is not in the project. Open (ci_budget).
+- **The first beta multiplier moved 4.7% over VDD +-5%** (ord_bias, DC sweep of the schematic at tt, 2026-12-19:
+  9.47 to 9.93 uA from 1.71 to 1.89 V). Cause: with VBP's unit pfet (W=4 L=2, VSG 1.39 V at 10 uA) as the core's
+  PMOS diode, M2 had 0.2 to 0.3 V of VDS, at the edge of saturation; an NMOS at VBN's density sinking VBP's diode
+  was likewise at the edge (VBP's branch 3% under IREF at 1.8 V, 6% at 1.71 V). Fix: the core's PMOS is four units
+  (VSG about 1.2 V) and VBP has a branch of its own, fed at a quarter of VBN's density: IREF moves 2.5 to 2.6% over
+  +-5% and VBP's unit sources 2.8 to 2.9% under IREF (blk_ord_bias, tt, ss, ff).
+- **A start-up device from VPC to VBN left the bias in a second state at ff** (DC sweep at ff, 2026-12-19: below
+  VDD = 1.74 V, VPC and VBN tied at 0.55 V with 0.07 uA, the start-up's pull-down MSN too weak at that VBN to turn it
+  off). Fix: the start-up device pulls VPC to VSS, which turns the PMOS mirror fully on and lifts VBN past MSN's
+  threshold; the deck's ramp and enable starts pass at tt, ss and ff.
+- **The filter's block deck ran some 30 times slower with the hold replica and the bias** (blk_ord_lpf at tt: 632 s
+  of CPU before it was stopped; 30 ns of its transient took 12,507 Newton iterations). Cause: nodes left floating in
+  standby between devices that are all off: the replica's RD (between MPR, off with VBP at VDD, and the open switch
+  MPRS) and RR1 - RR2 (between the off replica and the open MNER); with the off bias's VBP (held at VDD through
+  MPU2) on MPR's gate each standby copy's time step took about 50 iterations (trials on the deck's first 30 ns: not
+  so with VBP from a source at VDD). Fix: MPRU ties RD to VDD and MNRD ties RR2 to VSS while the filter is not
+  holding, and ord_bias's start-up stack no longer has a node that floats in standby (MSP2's gate on VSS): 379
+  iterations for the same 30 ns, 165 s of CPU for the whole deck at tt.

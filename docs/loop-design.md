@@ -28,7 +28,13 @@ integrator in the loop is the filter's capacitance. Per reference cycle:
 
 - the detector and pump put the charge Q[n] = Icp*e[n] on the VC node (UP while R leads, that is
   while F is late; UP raises VC);
-- VC moves by dVC = Q/C once the R-C1 branch has settled (section 5: within about 0.1 ns);
+- VC moves by dVC = Q/C once that charge has passed from VCP (C1) through R to VC (C2). The ripple pole, from
+  the pump's current to VC, 1/(2*pi*R*C1*C2/C), is at 33.4 MHz for the cell alone and 29.8 MHz loaded as in
+  ord_core, tau = R*C1*C2/C = 4.7 ns (5.2 ns loaded) (blk_ord_lpf, tt, schematic netlists, 2026-12-19); the
+  23.1 MHz of 1/(2*pi*R*C2) is the zero of VCP's impedance, not this pole. At 400 MHz that is about two periods,
+  so a cycle's correction reaches VC over the next few cycles: the z-domain model carries it, VCP - VC decaying
+  by exp(-T/tau) each cycle (The z-domain model, "State and one cycle"). (Section 5's first sizing, R = 1 kohm
+  with tau = 92 ps, is not the built filter.)
 - the next edge through the line is earlier by Kd*dVC.
 
 So e[n+1] = e[n] - a*e[n] + (disturbance), with the loop gain per cycle
