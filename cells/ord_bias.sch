@@ -26,15 +26,15 @@ four units in the core (VSG about 1.2 V) leave M2 saturated. Why M5 runs from VB
 at VBN's own density (VGS - VT about 0.35 V) with 0.41 V on its drain sat at the edge of triode (tried: VBP's branch
 3% under IREF at 1.8 V, 6% at 1.71 V, tt); at a quarter of the density it is saturated (ivbp_ua below: a unit mirror
 at VBP with 0.9 V on its drain, which adds its own VDS error).
-Start-up. MSP1 - MSP2 (pfet W=0.42 L=16 in series; MSP1's gate on ENB, MSP2's on VSS, so that the node between
-them never floats) pull X up with about 0.3 uA; MSN (nfet W=2 L=2,
-gate VBN, a mirror of M1) pulls X down once VBN is up. With no current VBN sits at VSS, X rises, MST (nfet W=0.42
-L=1) pulls VPC down, M4 drives current into M1, VBN rises and MSN pulls X to a few mV (4.8 mV at tt): MST is then
-off. MST pulls VPC to VSS rather than joining VPC to VBN (the usual start-up device): tried first that way, it had a
-second state at ff with VDD below 1.74 V (DC sweep: VPC and VBN tied at 0.55 V, 0.07 uA, MSN too weak at that VBN to
-pull X down); pulled to VSS, VPC turns M3 and M4 fully on, VBN rises past MSN's threshold and X falls. The pull-up's
-0.3 uA is the one static cost of the start-up; two L = 16 devices because the kit's pfet_01v8 at W = 0.42 L = 20
-fails the model's parameter check at ss (Pclm negative).
+Start-up. MSP1 - MSP2 (pfet W=0.42 L=16 in series; MSP1's gate on ENB, MSP2's on VSS, so that the node between them
+never floats) pull X up with about 0.3 uA; MSN (nfet W=2 L=2, gate VBN, a mirror of M1) pulls X down once VBN is up.
+With no current VBN sits at VSS, X rises, MST (nfet W=0.42 L=1) pulls VPC down, M4 drives current into M1, VBN rises
+and MSN pulls X to a few mV (4.8 mV at tt, DC run): MST is then off. MST pulls VPC to VSS rather than joining VPC to
+VBN (the usual start-up device): tried first that way, it had a second state at ff with VDD below 1.74 V (DC sweep:
+VPC and VBN tied at 0.55 V, 0.07 uA, MSN too weak at that VBN to pull X down); pulled to VSS, VPC turns M3 and M4
+fully on, VBN rises past MSN's threshold and X falls. The pull-up's 0.3 uA is the one static cost of the start-up;
+two L = 16 devices because the kit's pfet_01v8 at W = 0.42 L = 20 fails the model's parameter check at ss (Pclm
+negative).
 Enable. EN low: MNO1 pulls VBN, MNO2 VBW and MXO X to VSS, MPU1 pulls VPC and MPU2 VBP to VDD, MSP1 is off (ENB
 high): every device of the core and every mirror on VBN and VBP (the loads' too) is off, leakage only. MPI and
 MNI make ENB.

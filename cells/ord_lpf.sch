@@ -26,7 +26,8 @@ converter's enable switch MNE) in its source; the transmission gates MT1N/MT1P a
 gate and drain MID. The held VC is therefore the one at which the converter's MNC carries IREF/2: the coarse search
 holds the line at one current (MNC's, which the converter's mirrors turn into the line's), not at one voltage. The
 former divider at 3/8 VDD held one voltage, so the line current at the hold moved with MNC's threshold and RS
-(about 210, 246 and 311 uA of the 8-unit current at ss, tt, ff: DC runs of the converter, 2026-12-19).
+(about 210, 246 and 311 uA of the 8-unit current at ss, tt, ff: DC runs of the converter with its floor from
+the bias, 2026-12-19).
 Why this level: the coarse search reads every pair with VC held at MID, and a lock needs a pair whose delay at MID
 lies past the period (the detector pairs a returned edge that comes early with the reference edge before it, and
 drives the line the wrong way). At VDD/2 the slowest pair gave 3.33 ns at ff against the 4.1 ns a 200 MHz lock
