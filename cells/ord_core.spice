@@ -31,7 +31,7 @@ xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN
 xdsm T0 RST_B K0 K1 K2 K3 K4 D VDD VSS ord_dsm
 xpfd R F UP UP_B DN DN_B VDD VSS ord_pfd
 xpen HOLD EN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2b_1
-xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS ord_cp
+xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VBN VDD VSS ord_cp
 xlpf VCP VC HOLD EN VDD VSS ord_lpf
 xobuf TM EN TREE VDD VSS ord_obuf
 xbref REF REFB VDD VSS ord_ibuf

@@ -87,7 +87,7 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 |---|---|---|
 | ord_dcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | EN low (ENB high) parks the stage: X high, OUT low, no static current |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | the same parking |
-| ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS | the pump mirrors the line's starving gate VN: Icp = (1 + c)/80 of four starving units' current, c = IP4..IP0 = 0..31 from the logic; it makes its own cascode gates VBNC and VBPC (outputs) |
+| ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VBN VDD VSS | the pump mirrors the line's starving gate VN: Icp = (1 + c)/80 of four starving units' current, c = IP4..IP0 = 0..31 from the logic; it makes its own cascode gates VBNC and VBPC (outputs); VBN (input, after VBPC) is ord_bias's VBN, the gate of its nfet W=2 L=2 diode: the dummy node's follower takes its two tails from it (ten W=2 L=2 units each, about 100 uA at IREF = 10 uA), passed inside only while EN is high |
 | ord_lpf | VCP VC HOLD EN VDD VSS | the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole); HOLD ties both to 3/8 VDD (the coarse search's level) through a divider that draws current only while HOLD and EN are high |
 | ord_ahd | CK RST_B T2 T4 T6 T8 T10 SEL2 SEL3 SEL4 HARM VDD VSS | reads the even taps only up to the selected one: HARM=1 when the span from T0 to that tap exceeds one period |
 | ord_div4 | CK RST_B EN Q VDD VSS | EN low parks it (internal reset RST_B and EN), nothing floating once CK stops |
