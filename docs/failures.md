@@ -379,3 +379,32 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   no small .nodeset set cures it. A table of 614 .nodeset levels (the first run's own operating point at ff) made
   every run converge directly (the 32-run deck in 445 s against 947 s, T10 within 0.0001 ps) but ties the deck to
   one state of the cells and goes stale silently with any cell change; it is not in the project. Open (ci_budget).
+- **The pump's reference was one line unit, and its current drifted from the line's by about 8% (sigma)**: MR (nfet
+  W=1 L=0.3) alone copied the line's starving units, so a single small device set the loop gain (about +-24% at 3
+  sigma, from the converter's own diode unit in a 5-sample run). Fix: the reference is a long device (MRL, W=0.9
+  L=1.2) beside three strings of four line units in series (MRS1..MRS4), 4.7 um2 against 0.3, and the source units
+  are at L = 1 (PMOS W=16, NMOS W=4). A long device alone falls from 2.2 to 1.55 of a unit's current over VC 0.5 to
+  1.3 V and a string alone rises from 0.82 to 1.0 (plain ngspice on the kit's models, tt, ss, ff); the pair tracks
+  the line within about 3% over the range. Mismatch run of blk_ord_cp_bias at tt, VC 0.75 V, code 10 (signoff sim
+  --samples 30 --seed 1, 2026-12-19, schematic netlists): pump against line 1.5% (up) and 3.9% (down) sigma, the
+  reference against a line unit 1.4%, the down side's own segment path 2.7% (its two-segment PMOS feed and NMOS
+  diode bank), up against down 3.7%.
+- **A first mismatch run of that deck overstated the spread** (trk_up sigma 6.3%): its probe of the line's forty
+  units was one instance with m=40 and no mult, and the kit's models scale the mismatch by 1/sqrt(l*w*mult), so the
+  forty units got one unit's spread. Fix: the probe carries mult=40, as xschem writes every multiplied device.
+- **The follower's tails (0.3 of a unit, from NG and PG) held the dummy node only up to codes 5 to 11**, while ss
+  at 400 MHz locks at code 23. Fix: ord_cp takes ord_bias's VBN (a new port after VBPC), passes it to TBN while EN
+  is high, and each tail is ten nfet W=2 L=2 units (the PMOS tail through a mirror MTR/MTD), about 100 uA at IREF =
+  10 uA; the amplifiers are sized for it (lvt input pairs W=20 and W=40, mirrors W=40 and W=20, L = 1), since a
+  regular PMOS pair at 100 uA needs about 1.2 V of VSG and left its tail in triode at VC 0.75 V.
+- **The NMOS source units sat at 87 to 110 mV at VC 0.5 V** (tt to ss, 4kT/q is 137 mV at 125 C). Fix: the cascode
+  gate diodes MBN and MBPS at L = 8 (from 4).
+- **The pump's dynamic up/down match is some 5 to 9% against 0.2 to 0.8% static** (blk_ord_cp's dynamic pumps, 400 ps
+  one-sided pulses as in bench model's pump deck; figures in ord_cp's text). Cause, from the prototype's waveforms
+  (plain ngspice, tt, 2026-12-19): the detector raises UP before it drops UP_B, so both up switches are off for
+  about 90 ps and ZP stores the up current; that charge drains through the PMOS switch that is on, whose
+  on-resistance at mid-range VC is about 14 kohm (ZP about 0.28 V above OUT), in about 2 ns, so the share that
+  reaches OUT grows with the UP pulse's width. Tried: CD W=L=25 (8.3% against 6.0% at the tt lock, pump alone), PMOS
+  switches W=8 (15.4%), NMOS halves on the up switches (23.9%), the bias nodes held by 0.8 pF (8.1%), DUM held by an
+  ideal source as an experiment (8.5%: the follower is not the cause). Not fixed in ord_cp: make-before-break
+  drive of the up switches (from ord_pfd) would remove the stored charge.
