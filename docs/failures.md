@@ -397,8 +397,9 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   is high, and each tail is ten nfet W=2 L=2 units (the PMOS tail through a mirror MTR/MTD), about 100 uA at IREF =
   10 uA; the amplifiers are sized for it (lvt input pairs W=20 and W=40, mirrors W=40 and W=20, L = 1), since a
   regular PMOS pair at 100 uA needs about 1.2 V of VSG and left its tail in triode at VC 0.75 V.
-- **The NMOS source units sat at 87 to 110 mV at VC 0.5 V** (tt to ss, 4kT/q is 137 mV at 125 C). Fix: the cascode
-  gate diodes MBN and MBPS at L = 8 (from 4).
+- **The NMOS source units sat at 87 mV at VC 0.5 V** (blk_ord_cp_bias, tt, the cell of commit 69b021b; about 110 mV
+  at ss on the prototype with the L = 1 units), under 4kT/q at 125 C (137 mV). Fix: the cascode gate diodes MBN and
+  MBPS at L = 8 (from 4): 177 mV at ss (blk_ord_cp_bias, ss, 2026-12-19).
 - **The pump's dynamic up/down match is some 5 to 9% against 0.2 to 0.8% static** (blk_ord_cp's dynamic pumps, 400 ps
   one-sided pulses as in bench model's pump deck; figures in ord_cp's text). Cause, from the prototype's waveforms
   (plain ngspice, tt, 2026-12-19): the detector raises UP before it drops UP_B, so both up switches are off for

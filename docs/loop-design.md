@@ -472,6 +472,20 @@ What is left, by the same figures: the fastest pair at ss takes code 23 of 31 (a
 extracted line, which will be slower); the pair spreads in a (up to 2x at one code) come from the line's untuned
 delay and the converter's corner, which a pump derived from the line's current does not cancel.
 
+The pump and the dither span at the locks (blk_ord_cp, blk_ord_cp_bias and blk_ord_dmux2 at tt, ss and ff, schematic
+netlists, 2026-12-19, on the pump with the composite reference, L = 1 segments and the follower's tails from ord_bias's
+VBN): the pump's up/down match at the loop bench's 400 MHz locks (codes 10, 23 and 4 at VC 0.745, 0.757 and 0.747 V)
+is +7.8, +9.5 and +7.0% at tt, ss and ff with 400 ps one-sided pulses (bench model's definition; +6.1, +7.7 and
++5.3% with the detector's own width error taken out), against a worst static match of -0.17% (tt, code 10), -1.03%
+(ss, code 23) and -0.17% (ff, code 10) over 0.5 to 1.3 V. It stays within 10% at every VC measured (0.5, 0.9, 1.3 V
+and the lock) at tt and ff and from the lock up at ss, but not at ss at VC 0.5 V (11.1%), so the line bench's range
+(ord_cp's up and down currents within 10%) holds on the dynamic figure there. The pump's current tracks the line's
+within 1.5% (up) and 3.9% (down) sigma (mismatch run of blk_ord_cp_bias, 30 samples, tt, code 10 at VC 0.75 V),
+about +-7% of the loop gain at 3 sigma. The dither span's centring at the locks: ord_dmux2's T1 path (with T1's edge)
+against its T0 path is -4.7, +0.3 and -7.6 ps at tt, ss and ff (VC 0.745, 0.757, 0.747 V), so the mux moves R's mean
+at K = 16 by +2.3, -0.2 and +3.8 ps (0.32, -0.02 and 0.67 fine codes) from the matched copy's T0 path; the cell's own
+path difference with one edge is -6.3, -7.0 and -5.5 ps.
+
 Figures of the clean-clone CI run of commit ac2329a (2026-12-19; schematic netlists; bench `model` from its block
 decks at each corner, benches `loop` and `agree` on the whole transistor loop at 400 MHz):
 
