@@ -24,7 +24,21 @@
 * from the technology LEF sky130_fd_sc_hd__nom.tlef):
 *   VCP: pump to filter, about 40 um: 3.2 fF. VC: filter to the line's converter, about 40 um: 3.2 fF.
 *   REFA: to ord_ahd and ord_div4, about 120 um: 9.6 fF. REFB and FBB: each to ord_bbpd, about 40 um: 3.2 fF each.
-*   TREE is the IP's output pin; its load is the tree's.
+*   TREE is the IP's output pin; its load is the tree's (the replica tree fixture carries the IP's 200 um output
+*   route to the tree's root buffer).
+* Wire-load estimates on the line's taps that leave ord_line (met1 at the kit's 0.085 fF/um, area and both edges
+* over field, sky130_fd_sc_hd__nom.tlef):
+*   T0 to ord_dsm's clock input: ord_dsm sits beside the line's input end, about 40 um: CW_t0 3.4 fF. ord_line
+*   repeats it on the matched path's FI (its CW_FIDSM), so that REF and FB still see the same buffer load.
+*   T2, T4, T6, T8, T10 to ord_ahd's five inputs: ord_ahd's flops sit along the line's side, each beside its tap
+*   (the even taps are 40 um apart, a kit flop about 10 um wide; REFA's 120 um above reaches them all), so each
+*   tap runs about 20 um across to its flop's D pin: CW_t2 .. CW_t10 1.7 fF. ord_line gives each odd tap the same
+*   20 um to its dummy ord_ahd (its CW_T1A .. CW_T9A), so that every stage keeps the same load.
+*   These lengths are estimates for a floor plan not drawn yet.
+* Junction capacitance of the kit cell of this level: xpen (sky130_fd_sc_hd__and2b_1) drives PEN from one
+* pfet_01v8_hvt of W = 1.0 and one nfet_01v8 of W = 0.65 (the kit's netlist, which carries no junction areas);
+* at the project's rule (ad = 0.29*W, pd = 2*(W + 0.29)) the kit's models give 0.29 + 0.23 fF over a full swing
+* (a one-off ngspice trial at tt, 2026-12-19): CJ_pen 0.5 fF. PEN is static in use (it moves with HOLD and EN only).
 
 .subckt ord_core REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS
 xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS ord_line
@@ -34,9 +48,9 @@ xpen HOLD EN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2b_1
 xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS ord_cp
 xlpf VCP VC HOLD EN VDD VSS ord_lpf
 xobuf TM EN TREE VDD VSS ord_obuf
-xbref REF REFB VDD VSS ord_ibuf
-xbfb FB FBB VDD VSS ord_ibuf
-xbra REF REFA VDD VSS ord_ibuf
+xbref REF EN REFB VDD VSS ord_ibuf
+xbfb FB EN FBB VDD VSS ord_ibuf
+xbra REF EN REFA VDD VSS ord_ibuf
 xbb REFB FBB BBQ VDD VSS ord_bbpd
 xahd REFA RST_B T2 T4 T6 T8 T10 SEL2 SEL3 SEL4 HARM VDD VSS ord_ahd
 xdiv REFA RST_B EN LCLK VDD VSS ord_div4
@@ -45,4 +59,11 @@ CW_vc VC VSS 3.2f
 CW_refa REFA VSS 9.6f
 CW_refb REFB VSS 3.2f
 CW_fbb FBB VSS 3.2f
+CW_t0 T0 VSS 3.4f
+CW_t2 T2 VSS 1.7f
+CW_t4 T4 VSS 1.7f
+CW_t6 T6 VSS 1.7f
+CW_t8 T8 VSS 1.7f
+CW_t10 T10 VSS 1.7f
+CJ_pen PEN VSS 0.5f
 .ends ord_core

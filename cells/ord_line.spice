@@ -38,7 +38,15 @@
 * 0.085 fF/um, from its technology LEF): VN, VP, EN and ENB each run the length of the line, about 200 um
 * (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); each tap T0 .. T10 and FI runs
 * about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
-* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's.
+* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's (about
+* 20 um to ord_ahd, 1.7 fF, and 40 um to ord_dsm, 3.4 fF, estimates there); this level repeats them where the
+* matching needs them: CW_T1A .. CW_T9A, 1.7 fF on each odd tap, the same 20 um to the dummy ord_ahd's inputs,
+* so that every stage drives the same load; CW_FIDSM, 3.4 fF on FI, the 40 um that T0 runs to ord_dsm, so that
+* FI keeps T0's load.
+* Junction capacitance of the kit cell of this level: XENB (sky130_fd_sc_hd__inv_1) drives ENB from one
+* pfet_01v8_hvt of W = 1.0 and one nfet_01v8 of W = 0.65 (the kit's netlist carries no junction areas); at the
+* project's rule (ad = 0.29*W, pd = 2*(W + 0.29)) the kit's models give 0.29 + 0.23 fF over a full swing (a
+* one-off ngspice trial at tt, 2026-12-19): CJ_ENB 0.5 fF. ENB is static in use.
 *
 * Standby: EN low turns ord_vcvt's current off and clamps VN to VSS and VP to VDD, which starves every stage
 * off; EN low and ENB high also park every stage (X high, OUT low, ord_dcell and ord_hcell), so no node of the
@@ -51,8 +59,9 @@ CW_VN VN VSS 17f
 CW_VP VP VSS 17f
 CW_EN EN VSS 17f
 CW_ENB ENB VSS 17f
+CJ_ENB ENB VSS 0.5f
 * input stage and the ten stages
-XIB REF T0 VDD VSS ord_ibuf
+XIB REF EN T0 VDD VSS ord_ibuf
 XD1 T0 T1 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD2 T1 T2 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD3 T2 T3 VN VP B0 B1 EN ENB VDD VSS ord_dcell
@@ -74,19 +83,25 @@ CW_T7 T7 VSS 1.7f
 CW_T8 T8 VSS 1.7f
 CW_T9 T9 VSS 1.7f
 CW_T10 T10 VSS 1.7f
+CW_T1A T1 VSS 1.7f
+CW_T3A T3 VSS 1.7f
+CW_T5A T5 VSS 1.7f
+CW_T7A T7 VSS 1.7f
+CW_T9A T9 VSS 1.7f
 * tree mux and dither mux
 XTM T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 TM VDD VSS ord_tmux5
 XDM T0 T1 D R VDD VSS ord_dmux2
 * dummy loads: a mux input on T2 .. T5, an eleventh stage's input on T10, ord_ahd's inputs on the odd taps
-XLT2 T2 LT2 VDD VSS ord_ibuf
-XLT3 T3 LT3 VDD VSS ord_ibuf
-XLT4 T4 LT4 VDD VSS ord_ibuf
-XLT5 T5 LT5 VDD VSS ord_ibuf
+XLT2 T2 EN LT2 VDD VSS ord_ibuf
+XLT3 T3 EN LT3 VDD VSS ord_ibuf
+XLT4 T4 EN LT4 VDD VSS ord_ibuf
+XLT5 T5 EN LT5 VDD VSS ord_ibuf
 XD11 T10 LT11 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XAHDD VSS VSS T1 T3 T5 T7 T9 VSS VSS VSS LHARM VDD VSS ord_ahd
 * matched feedback path: FB -> input stage copy -> dither mux copy -> half stage -> F
-XIBF FB FI VDD VSS ord_ibuf
+XIBF FB EN FI VDD VSS ord_ibuf
 CW_FI FI VSS 1.7f
+CW_FIDSM FI VSS 3.4f
 XDFI FI LFI VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XDMF FI FI VSS FM VDD VSS ord_dmux2
 XHC FM F VN VP B0 B1 EN ENB VDD VSS ord_hcell

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref refb 0 pulse({vdd} 0 201p 60p 60p 1190p 2500p)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
-xib ref t0 vdd vss ord_ibuf
+xib ref vdd t0 vdd vss ord_ibuf
 vc vcs 0 0.9
 rc vcs vc 2k
 xvc vc vdd vn vp vdd vss ord_vcvt

@@ -27,7 +27,7 @@ vss vss 0 0
 vdut vddm 0 {vdd}
 vref refb 0 pulse({vdd} 0 201p 60p 60p 1190p 2500p 25)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
-xib ref t4 vdd vss ord_ibuf
+xib ref vdd t4 vdd vss ord_ibuf
 cw_t4 t4 0 1f
 vc vcs 0 0.9
 rc vcs vc 2k

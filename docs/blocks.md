@@ -77,7 +77,7 @@ Leaves that the matched feedback path and the line need, added to the table abov
 
 | Cell | Ports, in order | What it is |
 |---|---|---|
-| ord_ibuf | IN OUT VDD VSS | The line's input stage: a plain CMOS buffer from the REF pin to T0. The matched path and the bang-bang flop's inputs use copies of it, so that REF and FB see the same delay |
+| ord_ibuf | IN EN OUT VDD VSS | The line's input stage: a gated CMOS buffer from the REF pin to T0 (a NAND2 of IN and EN, then an inverter; OUT = IN and EN). The matched path and the bang-bang flop's inputs use copies of it, so that REF and FB see the same delay |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | Half a stage: a non-inverting starved cell with half of ord_dcell's delay at every band and VC, closing the matched path to the detector's F input |
 
 Ports changed from the table above, so that the loop gain holds over bands, taps, 200 to 400 MHz and corners
@@ -87,6 +87,7 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 |---|---|---|
 | ord_dcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | EN low (ENB high) parks the stage: X high, OUT low, no static current |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | the same parking |
+| ord_ibuf | IN EN OUT VDD VSS | EN added (it was IN OUT VDD VSS): EN low holds OUT low, so that a reference still running in standby toggles nothing inside the IP; every copy (REF's, FB's, the dummy mux inputs in ord_line, the three in ord_core) has EN on the IP's EN |
 | ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VDD VSS | the pump mirrors the line's starving gate VN: Icp = (1 + c)/80 of four starving units' current, c = IP4..IP0 = 0..31 from the logic; it makes its own cascode gates VBNC and VBPC (outputs) |
 | ord_lpf | VCP VC HOLD EN VDD VSS | the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole); HOLD ties both to 3/8 VDD (the coarse search's level) through a divider that draws current only while HOLD and EN are high |
 | ord_ahd | CK RST_B T2 T4 T6 T8 T10 SEL2 SEL3 SEL4 HARM VDD VSS | reads the even taps only up to the selected one: HARM=1 when the span from T0 to that tap exceeds one period |
