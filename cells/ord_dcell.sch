@@ -73,7 +73,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=8
+mult=12
 model=pfet_01v8
 spiceprefix=X
 }
@@ -130,7 +130,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=8
+mult=12
 model=nfet_01v8
 spiceprefix=X
 }
@@ -149,7 +149,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=8
+mult=12
 model=pfet_01v8
 spiceprefix=X
 }
@@ -206,7 +206,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=8
+mult=12
 model=nfet_01v8
 spiceprefix=X
 }

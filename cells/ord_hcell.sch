@@ -98,7 +98,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=12
+mult=18
 model=nfet_01v8
 spiceprefix=X
 }
@@ -117,7 +117,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=12
+mult=18
 model=pfet_01v8
 spiceprefix=X
 }
