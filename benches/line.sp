@@ -372,5 +372,7 @@ let standby_run_core_na = -sb_run_c*1e9
 print standby_run_0_na standby_run_core_na
 destroy all
 rusage all
+* end the run here: in batch mode ngspice would otherwise run the last analysis once more
+quit
 .endc
 .end

@@ -17,6 +17,10 @@
 *   divider of some 50 to 67 kohm, and the pump's net current during the coarse search's large errors would move it
 *   by about 60 mV a microampere.
 *   ord_lpf: the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole).
+* Standby: every input stage (ord_line's REF and FB copies and the dummy mux inputs, and REFB, FBB, REFA here) is an
+*   ord_ibuf gated by EN, so that with EN low a reference still running stops at the input stages: T0, REFA, REFB,
+*   FBB rest low and ord_dsm, ord_ahd, ord_div4, ord_bbpd and the line see no edge (before the gate, ord_dsm alone drew
+*   about 56 uA in standby with REF running). All copies are gated alike, so REF's and FB's paths stay equal.
 * The logic's signals (B0 B1 SEL0..4 K0..4 IP0..4 HOLD EN RST_B in; BBQ HARM LCLK out) are ports: the logic ord_ctrl drives
 * and reads them in ordith; a bench drives them through kit buffers as its registers would.
 *

@@ -53,5 +53,7 @@ echo slew_fall_ps = $&slew_fall_ps
 echo off_out_max_mv = $&off_out_max_mv
 echo off_ua = $&off_ua
 rusage all
+* end the run here: in batch mode ngspice would otherwise run the last analysis once more
+quit
 .endc
 .end

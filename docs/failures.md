@@ -379,3 +379,46 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   no small .nodeset set cures it. A table of 614 .nodeset levels (the first run's own operating point at ff) made
   every run converge directly (the 32-run deck in 445 s against 947 s, T10 within 0.0001 ps) but ties the deck to
   one state of the cells and goes stale silently with any cell change; it is not in the project. Open (ci_budget).
+- **Loads left out of the loop's path**: the loop, model and agreement benches drove the replica tree from ord_obuf
+  with no output route (blk_tree and blk_ord_obuf carried its 40 fF, the benches did not: about +52 ps from IN to FB
+  at ss, by the review of ac665b6); ord_line handed the T0-to-ord_dsm and even-tap-to-ord_ahd routes to ord_core,
+  which had none; and the kit cells (the tree's six clkbuf_16, the flops and gates of ord_ahd, ord_bbpd, ord_pfd,
+  ord_dmux2, ord_line's and ord_core's inverter and and2b) switched with no drain junction, as the kit's
+  sky130_fd_sc_hd.spice carries no junction areas. Fix: the route is the tree fixture's first part (counted once;
+  the two decks dropped theirs); ord_core carries 3.4 fF on T0 (40 um of met1) and 1.7 fF on each even tap (20 um),
+  ord_line the same 1.7 fF on each odd tap and 3.4 fF on FI, so stages and the matched path stay equal; each kit
+  cell's output carries an estimated junction capacitor (0.4 to 0.5 fF, 3.5 fF for clkbuf_16), sized from its drain
+  widths in the kit's netlist and the kit's models over a full swing (a one-off trial of single devices at tt,
+  2026-12-19; the rule is in each cell's text). In the fixed-path trial at ss (below) they cost about 110 ps of
+  reach: TREE to FB +23.5 ps, each of the six stages +10.0 ps (with 2.55 fF a tap for ord_ahd's route, the first
+  estimate; 1.7 fF in the cells now), REF to T0 +19.4 ps (T0's route and the input stage's new gate).
+- **Too little reach at ss and 400 MHz**: reach is the largest extra delay of the returned clock after the tree with
+  which the loop still locks, P - (t_fix + 6 d_min) with d_min the stage delay of band 00 at VC = 1.3 V. A
+  fixed-path trial (the whole ord_line, band 00, VC = 1.3 V, tap 6, ord_obuf, the tree fixture and ord_core's loads
+  on FB, REF, T0 and the taps; ngspice through the deck's header at ss, 7th REF edge, 2026-12-19) read 197.9 ps with
+  the committed cells of ac665b6 and the loads left out (REF to T0 114.4, stage 143.4, T6 to TM 401.9, ord_obuf
+  133.6, TREE to FB 792.0 ps) and 148.3 ps with the loads in, the input stage gated and ord_tmux5's output chain
+  cut to one inverter. Cause: the fastest band's stage at ss (the starving devices still set much of it at the top
+  of the range) and a tap-to-TREE path of five inversions after ord_tmux5's transmission gates. Fix: ord_tmux5
+  drives OUT from one inverter (M -> MK -> ord_obuf's NAND -> its driver, three stages at a fanout of about 3);
+  ord_dcell's starving devices twelve units instead of eight (ord_hcell eighteen); ord_ibuf's EN device 5.2 um and
+  its output inverter 3.4/1.7. The same trial then read 270.4 ps (REF to T0 132.8, stage 133.5, T6 to TM 339.2,
+  ord_obuf 140.9, TREE to FB 815.5 ps, t_fix 1428.3 ps), with 1.7 fF a tap as the cells have it. Steps on the way
+  (same trial): ten starving units 143.5 ps a stage against 153.4 with eight (2.55 fF a tap); MK at 1.3/2.6 against
+  1.0/2.0 +1.7 ps of reach. Tried and dropped: ord_dcell's switches at 6/3 (stage 158.9 ps) and 3/1.5 (157.2)
+  against 153.4 ps at 4/2 (eight units).
+- **The reference kept toggling inside the IP in standby**: ord_ibuf, the input stage of REF, FB and the copies
+  before ord_bbpd and ord_ahd, was a plain buffer, so with REF running in standby T0 clocked ord_dsm (about 56 uA)
+  and REFA and REFB clocked ord_ahd, ord_div4 and ord_bbpd. Fix: ord_ibuf's first stage is a NAND2 of IN and EN
+  (port EN after IN), on every copy alike so REF's and FB's paths stay equal; the line bench adds a standby run with
+  REF running (standby_run_0_na, standby_run_core_na).
+- **Every operating point of the line bench's runs took gmin stepping, and optran from rest gave a wrong one**: even
+  at tt direct Newton fails on the line deck (dynamic gmin stepping in every run), and at ff -40 C true gmin
+  stepping (35.0 s and 3505 iterations for one operating point of the fixed-path deck at ff). Tried, each on that
+  deck at ff (ngspice through the deck's header, 2026-12-19): gmin stepping skipped so that source stepping runs
+  (it fails, then ngspice's default transient operating point, 33.6 s), 20 source steps (fails likewise, 40.4 s),
+  spice3 gmin stepping with 500 Newton iterations (51.2 s); and at ss an operating point by a 4 ns transient from
+  rest (optran 0 0 0 10p 4n 0, about 20 s) left ord_vcvt's L = 8 leaker nodes unsettled (F1 at 2.79 V against 0.19
+  V, VN 0.71 V against 1.26 V), so the line's first edges were lost (T6's seventh rising edge a period late): not
+  usable while ord_vcvt has nodes that settle over microseconds. Open: the line bench still takes one gmin-stepped
+  operating point a run.
