@@ -33,11 +33,10 @@ of current to about half.
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low (a high X also turns MNW2
 on): the cell rests as ord_dcell does, with no static current.
 
-MNS1 W=1 L=0.3 mult=18, MPS2 W=2 L=0.3 mult=18: starving devices, eighteen copies of ord_vcvt's diode units
-(ord_dcell has twelve), so their current is 1.5x a stage inverter's and matches by construction; L twice the
-minimum as in ord_dcell. (Twelve against ord_dcell's former eight; both were raised together.)
-MN1 W=3.7 L=0.15, MP2 W=7.4 L=0.15: switching devices, 1.85x ord_dcell's (4/2), kept when the starving units
-went from twelve to eighteen (not rerun apart: the line bench's c<b>_<e>_ps show the matched path's error). The ratios come from the former
+MNS1 W=1 L=0.3 mult=12, MPS2 W=2 L=0.3 mult=12: starving devices, twelve copies of ord_vcvt's diode units (ord_dcell
+has eight), so their current is 1.5x a stage inverter's and matches by construction; L twice the minimum as in
+ord_dcell.
+MN1 W=3.7 L=0.15, MP2 W=7.4 L=0.15: switching devices, 1.85x ord_dcell's (4/2). The ratios come from the former
 sizing in the real context (1.5x the starved current and 2.3x the switches of a stage of four units, 2/1), scaled
 with ord_dcell's move to eight units and 4/2 switches; the steep edge from the mux makes this cell faster than a
 stage fed by a starved stage, so 1.5x the starved current, not 2x, gives about half the delay.
@@ -99,7 +98,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=18
+mult=12
 model=nfet_01v8
 spiceprefix=X
 }
@@ -118,7 +117,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=18
+mult=12
 model=pfet_01v8
 spiceprefix=X
 }
