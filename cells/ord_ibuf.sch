@@ -37,7 +37,8 @@ What the gate adds to t_fix (REF to T0 is part of the fixed path; the FB copy's 
 detector): the same fixed-path trial (band 00, VC = 1.3 V, ngspice through the deck's header, ss, 2026-12-19) read
 REF to T0 at 114.4 ps with the former plain buffer and T0's former loads, 133.8 ps with this gate (MNE 2.6, output
 2.6/1.3) and T0's 3.4 fF route to ord_dsm added, and 132.8 ps as drawn here. blk_ord_ibuf (benches/blocks/ord_ibuf.sp,
-schematic, ss, 2026-12-19; tt and ff not rerun): REF to T0 126.4 ps rising, 122.8 ps falling, T0's edges 101.5 /
+schematic, ss, 2026-12-19, run while ord_dcell had twelve starving units, whose input gates are the same; tt and ff
+not rerun): REF to T0 126.4 ps rising, 122.8 ps falling, T0's edges 101.5 /
 74.3 ps (10-90%); the EN-low copy with REF running: OUT at most 2.7 mV, 0.17 uA from its supply.
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1

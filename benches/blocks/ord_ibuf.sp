@@ -8,7 +8,8 @@ ord_ibuf block deck: the line's input stage from the REF pin to T0, with T0's re
 * Printed: tpd_rise_ps, tpd_fall_ps (REF 50% to T0 50%, first edges), slew_rise_ps, slew_fall_ps (T0, 10-90%),
 * off_out_max_mv (the EN-low copy's highest OUT over the run) and off_ua (its mean supply current over two
 * cycles of REF, 0.7 to 5.7 ns).
-* Figures seen (signoff sim, schematic netlists, ss, 2026-12-19; tt and ff not rerun): tpd_rise_ps 126.4,
+* Figures seen (signoff sim, schematic netlists, ss, 2026-12-19, ord_dcell then at twelve starving units, its
+* input gates the same; tt and ff not rerun): tpd_rise_ps 126.4,
 * tpd_fall_ps 122.8, slew_rise_ps 101.5, slew_fall_ps 74.3, off_out_max_mv 2.69, off_ua 0.170.
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}

@@ -392,21 +392,23 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   2026-12-19; the rule is in each cell's text). In the fixed-path trial at ss (below) they cost about 110 ps of
   reach: TREE to FB +23.5 ps, each of the six stages +10.0 ps (with 2.55 fF a tap for ord_ahd's route, the first
   estimate; 1.7 fF in the cells now), REF to T0 +19.4 ps (T0's route and the input stage's new gate).
-- **Too little reach at ss and 400 MHz**: reach is the largest extra delay of the returned clock after the tree with
-  which the loop still locks, P - (t_fix + 6 d_min) with d_min the stage delay of band 00 at VC = 1.3 V. A
-  fixed-path trial (the whole ord_line, band 00, VC = 1.3 V, tap 6, ord_obuf, the tree fixture and ord_core's loads
-  on FB, REF, T0 and the taps; ngspice through the deck's header at ss, 7th REF edge, 2026-12-19) read 197.9 ps with
-  the committed cells of ac665b6 and the loads left out (REF to T0 114.4, stage 143.4, T6 to TM 401.9, ord_obuf
-  133.6, TREE to FB 792.0 ps) and 148.3 ps with the loads in, the input stage gated and ord_tmux5's output chain
-  cut to one inverter. Cause: the fastest band's stage at ss (the starving devices still set much of it at the top
-  of the range) and a tap-to-TREE path of five inversions after ord_tmux5's transmission gates. Fix: ord_tmux5
-  drives OUT from one inverter (M -> MK -> ord_obuf's NAND -> its driver, three stages at a fanout of about 3);
-  ord_dcell's starving devices twelve units instead of eight (ord_hcell eighteen); ord_ibuf's EN device 5.2 um and
-  its output inverter 3.4/1.7. The same trial then read 270.4 ps (REF to T0 132.8, stage 133.5, T6 to TM 339.2,
-  ord_obuf 140.9, TREE to FB 815.5 ps, t_fix 1428.3 ps), with 1.7 fF a tap as the cells have it. Steps on the way
-  (same trial): ten starving units 143.5 ps a stage against 153.4 with eight (2.55 fF a tap); MK at 1.3/2.6 against
-  1.0/2.0 +1.7 ps of reach. Tried and dropped: ord_dcell's switches at 6/3 (stage 158.9 ps) and 3/1.5 (157.2)
-  against 153.4 ps at 4/2 (eight units).
+- **Too little reach at ss and 400 MHz, still unmet**: reach is the largest extra delay of the returned clock after
+  the tree with which the loop still locks, P - (t_fix + 6 d_min) with d_min the stage delay of band 00 at
+  VC = 1.3 V. A fixed-path trial (the whole ord_line, band 00, VC = 1.3 V, tap 6, ord_obuf, the tree fixture and
+  ord_core's loads on FB, REF, T0 and the taps; ngspice through the deck's header at ss, 7th REF edge, 2026-12-19)
+  read 197.9 ps with the cells of ac665b6 and the loads left out (REF to T0 114.4, stage 143.4, T6 to TM 401.9,
+  ord_obuf 133.6, TREE to FB 792.0 ps) and 148.3 ps with the loads in (2.55 fF a tap then), the input stage gated
+  and ord_tmux5's output chain cut to one inverter. Kept: ord_tmux5 drives OUT from one inverter, 1.3/2.6 (M -> MK ->
+  ord_obuf's NAND -> its driver, three stages at a fanout of about 3: T6 to TM 339.2 against 401.9 ps, ord_obuf
+  140.9 against 133.6 on MK's slower edge); ord_ibuf's EN device 5.2 um and its output inverter 3.4/1.7 (REF to T0
+  132.8 against 133.9 ps, 0.7 ps off each stage). t_fix in that trial: 1428.3 ps at ss (REF to T0 132.8, T6 to TM
+  339.2, ord_obuf 140.9, TREE to FB 815.5). Tried and dropped: ord_dcell's starving devices at twelve units
+  (ord_hcell eighteen) gave 133.5 ps a stage and 270.4 ps of reach, but left bands 00 and 01 with no overlap at ss
+  (line bench, ss: band 00 134.3 to 207.6 ps, band 01 213.4 to 373.0 ps), against the row's 10%; ten units 143.5
+  ps against 153.4 with eight (2.55 fF a tap); switches at 6/3 (158.9 ps) and 3/1.5 (157.2) against 153.4 at 4/2.
+  What is left: REACH_FINAL. Cause: the fastest band at ss is set by its fixed part (t0 about 120 ps at ss) and by
+  the starving devices, and more starving current narrows every band; a faster band 00 needs the band plan (CB0,
+  CB1) and the converter's range redrawn with it.
 - **The reference kept toggling inside the IP in standby**: ord_ibuf, the input stage of REF, FB and the copies
   before ord_bbpd and ord_ahd, was a plain buffer, so with REF running in standby T0 clocked ord_dsm (about 56 uA)
   and REFA and REFB clocked ord_ahd, ord_div4 and ord_bbpd. Fix: ord_ibuf's first stage is a NAND2 of IN and EN
