@@ -51,16 +51,20 @@
 * Reach (the largest extra delay of the returned clock after the tree with which calibration still locks): the
 * fastest the IP's path from REF to FB can be is t_fix + 6 d_min, with t_fix = REF to T0 (ord_ibuf) + T6 to TM
 * (ord_tmux5) + TM to TREE (ord_obuf) + TREE to FB (the tree) and d_min band 00's stage at the top of the control
-* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. Estimated two
-* ways: (1) a fixed-path trial, this whole line at band 00, VC = 1.3 V, tap 6, with ord_obuf, the tree fixture and
-* ord_core's loads, timed on the 7th REF edge (ngspice through the deck's header, ss, 2026-12-19): 270.4 ps at ss
-* and 400 MHz (t_fix 1428.3 ps, d_min 133.5 ps); (2) the line bench's d0_fast_ps and the block decks' figures
-* (blk_ord_ibuf tpd_rise_ps, blk_ord_tmux5 dly_t6_ps, blk_ord_obuf delay_rise_ps, blk_tree tree_delay_ps), each in
-* its own deck's context (the tmux deck's taps run in band 01 at VC = 0.9 V, ord_obuf's deck drives IN from a kit
-* inverter): see docs/failures.md for the figures run.
+* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. Estimated from
+* a fixed-path trial for t_fix, this whole line at band 00, VC = 1.3 V, tap 6, with ord_obuf, the tree fixture and
+* ord_core's loads, timed on the 7th REF edge (ngspice through the deck's header, ss, 2026-12-19): t_fix 1428.3 ps
+* (REF to T0 132.8, T6 to TM 339.2, ord_obuf 140.9, TREE to FB 815.5; run with ord_dcell at twelve starving units,
+* whose tap edges differ from eight's, so T6 to TM may differ by a few ps; not rerun), and from the line bench at ss
+* for d_min
+* (d0_fast_ps 150.5 ps, 2026-12-19): about 2500 - 1428.3 - 6 x 150.5 = 169 ps at ss and 400 MHz, short of the
+* 250 ps aimed at (docs/failures.md). The block decks give the same parts each in its own context (blk_ord_ibuf
+* tpd_rise_ps 126.4 at ss, blk_ord_obuf delay_rise_ps 195.8 on its slower kit-inverter input edge, blk_tree
+* tree_delay_ps 817.4 from the TREE pin; blk_ord_tmux5 not rerun), so the trial is the figure used.
 * Standby: the input stages (XIB, XIBF and the dummies XLT2 .. XLT5, all ord_ibuf) are gated by EN, so a reference
 * still running in standby stops there and no tap moves. EN low also turns ord_vcvt's current off and clamps VN
-* to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low, ord_dcell and ord_hcell), so no node of the
+* to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low,
+* ord_dcell and ord_hcell), so no node of the
 * line floats and no stage fights the next: the line then draws leakage only, and leaves standby from a known state.
 .subckt ord_line REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS
 * control converter and the parking enable

@@ -406,7 +406,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   (ord_hcell eighteen) gave 133.5 ps a stage and 270.4 ps of reach, but left bands 00 and 01 with no overlap at ss
   (line bench, ss: band 00 134.3 to 207.6 ps, band 01 213.4 to 373.0 ps), against the row's 10%; ten units 143.5
   ps against 153.4 with eight (2.55 fF a tap); switches at 6/3 (158.9 ps) and 3/1.5 (157.2) against 153.4 at 4/2.
-  What is left: REACH_FINAL. Cause: the fastest band at ss is set by its fixed part (t0 about 120 ps at ss) and by
+  What is left: about 169 ps at ss (2500 - 1428.3 - 6 x 150.5, the line bench's d0_fast_ps at ss with eight units). Cause: the fastest band at ss is set by its fixed part (t0 about 120 ps at ss) and by
   the starving devices, and more starving current narrows every band; a faster band 00 needs the band plan (CB0,
   CB1) and the converter's range redrawn with it.
 - **The reference kept toggling inside the IP in standby**: ord_ibuf, the input stage of REF, FB and the copies
