@@ -56,8 +56,7 @@
 * ord_core's loads, timed on the 7th REF edge (ngspice through the deck's header, ss, 2026-12-19): t_fix 1428.3 ps
 * (REF to T0 132.8, T6 to TM 339.2, ord_obuf 140.9, TREE to FB 815.5; run with ord_dcell at twelve starving units,
 * whose tap edges differ from eight's, so T6 to TM may differ by a few ps; not rerun), and from the line bench at ss
-* for d_min
-* (d0_fast_ps 150.5 ps, 2026-12-19): about 2500 - 1428.3 - 6 x 150.5 = 169 ps at ss and 400 MHz, short of the
+* for d_min (d0_fast_ps 150.5 ps, 2026-12-19): about 2500 - 1428.3 - 6 x 150.5 = 169 ps at ss and 400 MHz, short of the
 * 250 ps aimed at (docs/failures.md). The block decks give the same parts each in its own context (blk_ord_ibuf
 * tpd_rise_ps 126.4 at ss, blk_ord_obuf delay_rise_ps 195.8 on its slower kit-inverter input edge, blk_tree
 * tree_delay_ps 817.4 from the TREE pin; blk_ord_tmux5 not rerun), so the trial is the figure used.
