@@ -424,3 +424,12 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   V, VN 0.71 V against 1.26 V), so the line's first edges were lost (T6's seventh rising edge a period late): not
   usable while ord_vcvt has nodes that settle over microseconds. Open: the line bench still takes one gmin-stepped
   operating point a run.
+- **The line bench's pulse guard fails at ss, band 11 at the slow end**: with the loads of this change (1.7 fF more
+  on every tap for ord_ahd's route, ord_core's wires, the gated input stage), the high pulse at T10 keeps 0.473 of
+  its width at T0 (guard 0.5 to 1.5; line bench, ss, eight starving units, 2026-12-19), so line_post exits 1 and
+  the line rows at ss read "not measured". The delays themselves are the first edge's (the five two-stage segments
+  2513 to 2622 ps, within the guard): stage_min 150.5 ps, stage_max 1282.3 ps, band overlap 32.8% (00-01), 51.2%,
+  73.2%, worked from the same log. At tt the ratio is 0.954 (twelve units) and at ff 0.977. Cause, not separated
+  by a run: at 1.28 ns a stage the slow end's edges are about as long as the bench's 2.44 ns pulse, so the pulse
+  shrinks from stage to stage, and the extra tap load tipped it past half; the former loads were not rerun at ss.
+  Open.
