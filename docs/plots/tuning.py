@@ -57,7 +57,7 @@ def draw(curves, fits, cur, label, out=OUT):
     ax.get_yaxis().set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.set_xlabel("VC (V)")
     ax.set_ylabel("stage delay (ps), (t(T4) - t(T1))/3")
-    ax.set_title(f"Ordith delay line tuning curves: {label}", fontsize=10)
+    ax.set_title(f"Ordith delay line tuning curves: {label}", fontsize=9)
     ax.grid(True, which="both", lw=0.4, alpha=0.5)
     ax.legend(fontsize=8, loc="upper right")
     fig.tight_layout()
