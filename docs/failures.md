@@ -433,3 +433,10 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   by a run: at 1.28 ns a stage the slow end's edges are about as long as the bench's 2.44 ns pulse, so the pulse
   shrinks from stage to stage, and the extra tap load tipped it past half; the former loads were not rerun at ss.
   Open.
+- **The line bench's cost, recorded** (CPU seconds of the signoff sim process tree, user + system, on a machine
+  shared by seven sessions, 2026-12-19): before this change (cells and decks of 69b021b), bench line at tt 796 s,
+  bench tuning at tt 239 s (ss and ff not rerun before). After (eight starving units): bench line at tt 839 s, ss
+  797 s, ff 1124 s (26.8 min wall, under the 30-minute limit only just; every operating point still by gmin
+  stepping, the entry above); bench tuning at tt 257 s, ss 261 s. Each bench is one ngspice process; the tuning
+  deck now runs its transient from the control block and ends with quit (without it ngspice in batch mode ran the
+  transient a second time and the second set of .meas failed). Not cheaper: open (ci_budget).
