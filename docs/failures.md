@@ -437,6 +437,6 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   shared by seven sessions, 2026-12-19): before this change (cells and decks of 69b021b), bench line at tt 796 s,
   bench tuning at tt 239 s (ss and ff not rerun before). After (eight starving units): bench line at tt 839 s, ss
   797 s, ff 1124 s (26.8 min wall, under the 30-minute limit only just; every operating point still by gmin
-  stepping, the entry above); bench tuning at tt 257 s, ss 261 s. Each bench is one ngspice process; the tuning
+  stepping, the entry above); bench tuning at tt 257 s, ss 261 s, ff 234 s (its least slope, band 00, 26.1 / 28.1 / 18.8 ps/V at tt / ss / ff). Each bench is one ngspice process; the tuning
   deck now runs its transient from the control block and ends with quit (without it ngspice in batch mode ran the
   transient a second time and the second set of .meas failed). Not cheaper: open (ci_budget).
