@@ -482,6 +482,9 @@ def state_at(raw, when):
     return float(np.interp(when, t, raw["v(xcore.vcp)"])), float(np.interp(when, t, raw["v(xcore.vc)"]))
 
 
+cpu_printed = False  # set once run() has printed cpu_s: model/bench.py prints it on a failure before that
+
+
 def cpu_seconds():
     """CPU seconds (user and system) of every child process this bench has run and waited for."""
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -527,7 +530,9 @@ def run(env, folder, params, fref_mhz):
     log = folder / "agree.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    global cpu_printed
     print(f"cpu_s = {cpu_seconds():.1f}")
+    cpu_printed = True
     loop.check_log(log.read_text(errors="replace"), done.returncode)
     raw = rawfile.read(folder / "agree.raw")
     vdd = float(env["SIGNOFF_VDD"])

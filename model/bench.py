@@ -342,8 +342,10 @@ def rule_locks(params, fref_hz, table, extra):
 
 
 def reach_limit(params, fref_hz, sign):
-    """The scan's end on a side: a period above (the same clock again), and below, the fixed path's vanishing."""
-    return 1.0 / fref_hz - REACH_STEP_S if sign > 0 else -(params.t_fix - 2 * REACH_STEP_S)
+    """The scan's end on a side: a period above (the same clock again), and below, the fixed path's vanishing: the
+    shortest of t_fix and the bands' own t_fix_band, so that every band's shifted set stays a valid one."""
+    fixed = [params.t_fix] + [t for t in params.t_fix_band if t is not None]
+    return 1.0 / fref_hz - REACH_STEP_S if sign > 0 else -(min(fixed) - 2 * REACH_STEP_S)
 
 
 def rule_transitions(params, fref_hz, table, sign):
@@ -519,7 +521,10 @@ def main(argv=None):
             import agree  # noqa: PLC0415
             agree.run(env, folder, params, fref_mhz)
     except (MeasureError, rawfile.RawError, ValueError) as error:
-        if mode == "model":  # what a failed run cost is counted too
+        # What a failed run cost is counted too, once: bench agree prints its own cpu_s after its transistor run,
+        # so a failure after that run has printed it already.
+        agree_module = sys.modules.get("agree")
+        if mode == "model" or not getattr(agree_module, "cpu_printed", False):
             print(f"cpu_s = {children_cpu():.1f}")
         fail(str(error))
     if mode == "model":

@@ -627,6 +627,23 @@ def test_reach_rule_and_shift():
     assert tr_n[0][0] < 0 and tr_n[0][1] == pytest.approx(tr_n[0][0] - 10e-12)
 
 
+def test_reach_limit_below_keeps_every_band_valid():
+    """The negative scan ends where the shortest fixed path (t_fix or a band's own t_fix_band, unequal in either
+    order) would vanish: the set shifted to the limit is valid, and one 20 ps further is not."""
+    bench = _bench()
+    p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
+    for shorter_band in (0, 3):
+        bands = [p.t_fix + 30e-12] * 4
+        bands[shorter_band] = p.t_fix - 200e-12  # one band's fixed path shorter than t_fix
+        q = lm.Params(**{**{f: getattr(p, f) for f in p.__dataclass_fields__}, "t_fix_band": bands})
+        limit = bench.reach_limit(q, 200e6, -1.0)
+        assert limit == pytest.approx(-(p.t_fix - 200e-12 - 20e-12))
+        bench.with_extra_delay(q, limit)  # valid at the limit
+        with pytest.raises(ValueError):
+            bench.with_extra_delay(q, limit - 20e-12)
+    assert bench.reach_limit(p, 200e6, +1.0) == pytest.approx(5e-9 - 10e-12)
+
+
 def test_reach_figures_with_a_cosim_that_follows_the_rule(tmp_path):
     """A cosim that locks exactly where the coarse-search rule does: reach_ps and reach_min_ps are the rule's last
     locking extra delays before its first failure, two runs a side, at 10 ps; a cosim that locks only within 30 ps

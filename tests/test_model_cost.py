@@ -244,3 +244,32 @@ def test_any_named_corner_reaches_the_measurements(tmp_path, monkeypatch, capsys
     printed = capsys.readouterr().out
     assert "stub measurement" in printed
     assert len(re.findall(r"^cpu_s = [0-9.]+$", printed, re.M)) == 1  # a failed run's cost is printed, once
+
+
+def test_a_failed_agree_run_prints_its_cost_once(tmp_path, monkeypatch, capsys):
+    """Bench agree stopped before its transistor run (a lock outside the control range, say) still prints cpu_s,
+    once; stopped after it (agree printed cpu_s itself), bench.py adds none."""
+    import agree  # noqa: PLC0415
+
+    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path)),
+                       ("SIGNOFF_VDD", "1.71"), ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_FREF_MHZ", "400")):
+        monkeypatch.setenv(key, value)
+    class Blocks:
+        def to_json(self, path):
+            path.write_text("{}")
+
+    monkeypatch.setattr(bench, "measure_blocks", lambda env, folder, period: (Blocks(), {}))
+    monkeypatch.setattr(bench, "print_blocks", lambda params, extra: None)
+    monkeypatch.setattr(bench, "print_cpu", lambda: None)
+    for printed_before, expected in ((False, 1), (True, 0)):
+        def stub(env, folder, params, fref_mhz, printed_before=printed_before):
+            agree.cpu_printed = printed_before
+            raise MeasureError("stub lock outside the control range")
+
+        monkeypatch.setattr(agree, "run", stub)
+        monkeypatch.setattr(agree, "cpu_printed", False)
+        with pytest.raises(SystemExit) as out:
+            bench.main(["agree"])
+        printed = capsys.readouterr().out
+        assert out.value.code != 0 and "stub lock outside" in printed
+        assert len(re.findall(r"^cpu_s = [0-9.]+$", printed, re.M)) == expected
