@@ -95,9 +95,12 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside |
 | ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
 
-ord_bias is not in the design: the pump mirrors the line's own current and makes its own cascode gates from it (a
-fixed bias could not suit pump currents from about 1 to 170 uA). The specification's constant-gm bias therefore has
-no load left; this is listed in signoff/pending (key ord_bias).
+ord_bias is not in the cells yet. It has been designed with the page's ports (EN VBN VBP VDD VSS: a beta multiplier
+with start-up, IREF 10 uA at tt) together with its loads, the converter's keep-alive floor (ord_vcvt gains a port
+VBN) and the hold level's replica (ord_lpf gains a port VBP), and the pump's follower tails (ord_cp gains a port VBN);
+those cells move the hold level and the pump's currents, so they enter the tree with the logic's table and the loop
+presets regenerated (signoff/pending, keys ord_bias and pump_match). Until then the pump mirrors the line's own
+current and makes its own cascode gates from it.
 
 The logic ord_ctrl (rtl/ord_ctrl.sv) has the ports LCLK RST_B STBY_REQ BBQ HARM REG_EN REG_WE REG_ADDR[2:0]
 REG_WDATA[7:0] in and REG_RDATA[7:0] BAND[1:0] SEL[4:0] K[4:0] IP[4:0] HOLD EN LOCK LOL STATUS[9:0] FAIL out. EN is

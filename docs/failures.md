@@ -372,7 +372,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   every instance, ord_cp.sp at codes 0, 10, 20, 31, and hold_err_mv against 3/8 of the deck's VDD: +0.3, +1.0,
   -0.2 mV (blk_ord_lpf, tt, ss, ff).
 - **At ff every line run of bench model fell back to true gmin stepping** (about 2,700 iterations, 15 to 30 s of a
-  run whose transient takes about 4 s). Cause, from a bisection of the deck (a helper's private runs, 2026-12-19):
+  run whose transient takes about 4 s). Cause, from a bisection of the deck (private runs of the deck, 2026-12-19):
   the ff corner's -40 C, not a cell: the same deck at 27 C converges directly in 83 iterations, tt at -40 C needs
   dynamic gmin stepping too, and at ff -40 C several blocks fail direct Newton on their own (ord_tmux5's latches,
   ord_ahd, ord_div4's dynamic nodes, ord_pfd, ord_dmux2, the kit dfrtn_1 alone, ord_vcvt), while in the whole deck

@@ -28,7 +28,14 @@ integrator in the loop is the filter's capacitance. Per reference cycle:
 
 - the detector and pump put the charge Q[n] = Icp*e[n] on the VC node (UP while R leads, that is
   while F is late; UP raises VC);
-- VC moves by dVC = Q/C once the R-C1 branch has settled (section 5: within about 0.1 ns);
+- VC moves by dVC = Q/C once that charge has passed from VCP (C1) through R to VC (C2). The ripple pole, from
+  the pump's current to VC, 1/(2*pi*R*C1*C2/C), is at 33.4 MHz for the filter alone and 29.8 MHz loaded as in
+  ord_core, tau = R*C1*C2/C = 4.7 ns (5.2 ns loaded) (blk_ord_lpf at tt, schematic netlists, 2026-12-19, with the
+  R, C1 and C2 of today's cell); the 23.1 MHz of 1/(2*pi*R*C2) is the zero of VCP's impedance, not this pole. At
+  400 MHz that is about two periods, so a cycle's correction reaches VC over the next few cycles, which the z-domain
+  model carries (The z-domain model, "State and one cycle"). Section 5's first sizing, R = 1 kohm with tau =
+  92 ps, is not the built filter. The filter's own text (cells/ord_lpf.sch) still calls 1/(2 pi R C2) the ripple
+  pole; its corrected text comes with the cell's hold replica (signoff/pending, key ord_bias);
 - the next edge through the line is earlier by Kd*dVC.
 
 So e[n+1] = e[n] - a*e[n] + (disturbance), with the loop gain per cycle
@@ -426,7 +433,8 @@ redesign, from the equations of section 2:
   the tunable part, and a with it, moves by much more than the gap there. The model's corner runs are what decide
   (bench `model`).
 - ord_lpf gets a real ripple pole: the pump drives VCP (C1 = 881 fF, about 0.98 pF loaded), R = 34 kohm (tt) to VC,
-  C2 = 200 fF on VC: 22 MHz at tt, 16.3 MHz at ss, 29.7 MHz at ff loaded (blk_ord_lpf), at least 5x the
+  C2 = 200 fF on VC: VCP's zero 1/(2 pi R C2) at 22 MHz at tt, 16.3 MHz at ss, 29.7 MHz at ff loaded (blk_ord_lpf;
+  the ripple pole from the pump's current to VC lies above it, section 2), at least 5x the
   bandwidth at 400 MHz (f_ref/125 = 3.2 MHz), so it costs at most atan(3.2/16.3) = 11 deg of margin at ss.
 
 Figures of the clean-clone CI run of commit 46be15d (2026-12-19; schematic netlists; bench `model` from its block
