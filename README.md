@@ -29,39 +29,56 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0) on 2026-12-19 at commit ac2329a, 60 min 16 s on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF FAIL, exit 2) on 2026-12-20 at commit e02f443, 76 min on 8 cores; the five model rows at ss and 200 MHz gave no value there, from a fault of bench model's reach scan mended in commit 8ecb5de, whose own run of that point is given below the table. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 144.3 | ps | ss | 86.07 | 144.3 | met on the schematic |
 | Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 961.3 | ps | ff | 961.3 | 1267 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 30.27 | % | ss | 30.27 | 63.46 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 13.299 | ps | tt fref_mhz=400 | 13.299 | 13.299 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 13.299 | ps | tt fref_mhz=400 | -12.15 | 13.299 | met on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.7444 | mW | tt fref_mhz=400 | 1.7444 | 1.7444 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 11.889 | ps | tt fref_mhz=400 | 11.889 | 11.889 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 11.889 | ps | tt fref_mhz=400 | -12.148 | 11.889 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.7445 | mW | tt fref_mhz=400 | 1.7445 | 1.7445 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 94.819 |  | ff fref_mhz=200 | 94.819 | 176.9 | met on the schematic |
-| Phase margin of the loop (model) | at least 55 | 83.213 | deg | ss fref_mhz=400 | 83.213 | 87.173 | met on the schematic |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 22.335 | ps | ff fref_mhz=200 | 14.479 | 22.335 | met on the schematic |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 7.38 | us | ff fref_mhz=200 | 5.62 | 7.38 | met on the schematic |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.2 | us | ss fref_mhz=200 | 1.66 | 2.2 | met on the schematic |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 |  |  |  |  |  | not measured |
+| Phase margin of the loop (model) | at least 55 |  | deg |  |  |  | not measured |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 |  | ps |  |  |  | not measured |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 |  | us |  |  |  | not measured |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 |  | us |  |  |  | not measured |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| Supply current in standby with codes kept, clocks stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
+| Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 | 19 |  | tt | 19 | 19 | met |
 | Outputs of the logic that are unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -4.1473 | ps | ss fref_mhz=400 | -4.1473 | -2.0873 | met on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -4.1452 | ps | ss fref_mhz=400 | -4.1452 | -0.8942 | met on the schematic |
 <!-- results:end -->
 
-A row that reads "not measured" had at least one run that gave no value (model_agreement at ss: bench agree's step
-fixture, a kit mux and a kit delay path after the tree, puts the lock beyond the top of the line's control range
-there, and the bench stops with a measurement error); the figures of its other runs are in the table and in
-signoff/pending. The loop's design over corners is in docs/loop-design.md, sections 11 and 12.
+The model rows read "not measured" above because one of their six runs, ss at 200 MHz, stopped after printing its
+figures: bench model's reach scan shifted the returned clock by more than one band's own fixed path and the shifted
+set was refused (mended in commit 8ecb5de, with a test). That point was run again after the mend (`signoff sim
+signoff/ordith.toml model --corner ss --at fref_mhz=200`, 2026-12-20, commit 8ecb5de's tree, schematic netlists) and
+met every row there. The model's figures at each point, from the runs' logs (the CI run above; ss 200 MHz from the
+run after the mend):
+
+| Point | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | CPU min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 200 MHz | 0.0581 | 97.6 | 84.5 | 23.6 | 6.48 | 1.98 | 3270 | -750 | 16.4 |
+| ss 200 MHz | 0.0333 | 175.5 | 86.0 | 17.0 | 5.76 | 2.04 | 2680 | -1390 (bounded) | 21.5 |
+| ff 200 MHz | 0.0635 | 90.3 | 85.1 | 23.5 | 7.32 | 2.00 | 3690 | -300 | 36.5 |
+| tt 400 MHz | 0.0540 | 98.2 | 81.3 | | | | 770 | -1000 | 14.7 |
+| ss 400 MHz | 0.0436 | 120.6 | 80.9 | | | | 180 | -1400 (bounded) | 19.1 |
+| ff 400 MHz | 0.0552 | 99.5 | 83.0 | | | | 1210 | -650 | 34.2 |
+
+Bench agree (model_agreement, at most 20%) in the CI run: 23.56 at tt (a_tr 0.0760 against a_model 0.0760, step
+-109.4 ps, 88 cycles), 6.56 at ff (0.0556 against 0.0615, step -87.4 ps, 100 cycles); at ss the bench stops with a
+measurement error, as the fixture's FB path puts the model's lock at VC 1.710 V, beyond the control range (the line's
+reach at ss and 400 MHz is 180 ps). The row stays in signoff/pending. The loop's design over corners is in
+docs/loop-design.md, sections 11 and 12.
 
 ## Two commands
 
@@ -136,10 +153,37 @@ docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
 
-## CI time
+## CI budget
 
-60 min 16 s on 8 cores in the clean-clone run named under Results, against an aim of 30: benches agree and model at
-ff set it (at -40 C every operating point of their line decks falls back to true gmin stepping, 15 to 30 s of a run
-whose transient takes about 4 s: docs/failures.md), beside the loop bench (164 cycles at about 8 to 10 s of ngspice a
-reference cycle). On a 2-core machine the same work is estimated above CI's 120-minute limit; it was not run on 2
-cores (signoff/pending, key ci_budget).
+From the clean-clone CI run named under Results (e02f443, 2026-12-20), printed by `make cost FOLDER=...` (benches/cost.py)
+from that run's folder, with bench agree at ss taken out (its run stopped before it printed its CPU figure; it ran
+20.6 minutes by the clock, mostly its block decks; commit 8ecb5de makes such a run print its figure). Line, logic
+and reset print no CPU figure: their time is the clock's, an upper bound. The logic fault's rerun (54 s) is not in
+the table.
+
+| Bench | Corner / point | CPU-minutes | Source |
+|---|---|---|---|
+| agree | ff fref_mhz=400 | 58.0 | cpu |
+| agree | tt fref_mhz=400 | 33.1 | cpu |
+| agree | ss fref_mhz=400 | 20.6 | wall (stopped: measurement error) |
+| line | ff | 18.8 | wall |
+| line | ss | 12.3 | wall |
+| line | tt | 12.9 | wall |
+| logic | tt | 0.4 | wall |
+| loop | ff fref_mhz=400 | 32.9 | cpu |
+| loop | ss fref_mhz=400 | 25.6 | cpu |
+| loop | tt fref_mhz=400 | 27.3 | cpu |
+| model | ff fref_mhz=200 | 36.5 | cpu |
+| model | ff fref_mhz=400 | 34.2 | cpu |
+| model | ss fref_mhz=200 | 20.6 | cpu (stopped in its reach scan, see Results) |
+| model | ss fref_mhz=400 | 19.1 | cpu |
+| model | tt fref_mhz=200 | 16.4 | cpu |
+| model | tt fref_mhz=400 | 14.7 | cpu |
+| reset | tt | 0.0 | wall |
+| **total** | 17 runs | **383.3** | |
+
+383 CPU-minutes against the budget of 120, and 76 minutes on 8 cores against the aim of 30: a 2-core machine would
+need about 192 minutes, over CI's 120 (not run on 2 cores). Bench model costs 15 to 36 CPU-minutes a point against
+the aim of 3: at -40 C every operating point of its line decks still falls back to true gmin stepping, and its pump
+deck now measures three codes. Bench agree at ff (58 CPU-minutes) and the loop bench (26 to 33 a corner, 164 cycles)
+follow. signoff/pending, key ci_budget, holds this.
