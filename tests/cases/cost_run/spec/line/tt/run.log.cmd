@@ -1,1 +1,1 @@
-cd /work/main/build/signoff/ordith/spec/line/tt && stdbuf -oL ngspice -b /work/main/build/signoff/ordith/spec/line/tt/run.sp
+cd /project/build/signoff/ordith/spec/line/tt && stdbuf -oL ngspice -b /project/build/signoff/ordith/spec/line/tt/run.sp

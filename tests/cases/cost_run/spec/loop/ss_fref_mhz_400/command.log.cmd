@@ -1,1 +1,1 @@
-cd /work/main && bash -e -o pipefail -c 'python3 benches/loop.py'
+cd /project && bash -e -o pipefail -c 'python3 benches/loop.py'

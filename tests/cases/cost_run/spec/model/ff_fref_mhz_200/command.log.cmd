@@ -1,1 +1,1 @@
-cd /work/main && bash -e -o pipefail -c 'python3 model/bench.py model'
+cd /project && bash -e -o pipefail -c 'python3 model/bench.py model'

@@ -1,1 +1,1 @@
-cd /work/main/build/signoff/ordith/spec/tuning/tt && stdbuf -oL ngspice -b /work/main/build/signoff/ordith/spec/tuning/tt/run.sp
+cd /project/build/signoff/ordith/spec/tuning/tt && stdbuf -oL ngspice -b /project/build/signoff/ordith/spec/tuning/tt/run.sp
