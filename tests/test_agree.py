@@ -19,22 +19,13 @@ import loop  # noqa: E402
 import loop_model as lm  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
-VDD = 1.8
-T = 2.5e-9
+sys.path.insert(0, str(ROOT / "tests"))
+from test_model_bench import T, VDD, clock  # noqa: E402
+
 
 
 def params_tt():
     return lm.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
-
-
-def clock(t, rises, width, vdd=VDD, edge=20e-12):
-    """A clock with 50% rising points at `rises`, high for `width`, linear edges."""
-    v = np.zeros_like(t)
-    for r in rises:
-        up = np.clip((t - (r - edge / 2)) / edge, 0, 1)
-        down = np.clip((t - (r + width - edge / 2)) / edge, 0, 1)
-        v = np.maximum(v, vdd * (up - down))
-    return v
 
 
 def response(n, start, first, a, level, decay, jump, ripple=3e-12):

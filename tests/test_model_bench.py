@@ -281,17 +281,23 @@ def test_bbpd_no_flip_fails():
         blocks.bbpd_offset(np.arange(-5, 6) * 1e-12, np.ones(11, dtype=int))
 
 
-def test_bbpd_figures_from_waveforms():
-    steps = tuple(range(-10, 11))
+def sweep_raw(steps, flip_ps):
+    """The bang-bang deck's waveforms for `steps` (ps): Q, valid from CK's fall to the next edge, is 1 while FB - REF is
+    below flip_ps."""
     n = blocks.BBPD_SETTLE + len(steps)
     t = np.arange(0, (n + 2) * T, 1e-12)
     ref_r = [blocks.T_FIRST + k * T for k in range(n)]
     shifts = [steps[0]] * blocks.BBPD_SETTLE + list(steps)
     fb_r = [r + s * 1e-12 for r, s in zip(ref_r, shifts)]
     q = np.zeros_like(t)
-    for r, s in zip(ref_r, shifts):  # Q valid from CK's fall to the next edge: 1 while FB - REF < 3.5 ps
-        q[(t >= r + 0.6 * T) & (t < r + T)] = VDD * (s < 3.5)
-    raw = {"time": t, "v(ref)": clock(t, ref_r, 0.5 * T), "v(fb)": clock(t, fb_r, 0.44 * T), "v(bbq)": q}
+    for r, s in zip(ref_r, shifts):
+        q[(t >= r + 0.6 * T) & (t < r + T)] = VDD * (s < flip_ps)
+    return {"time": t, "v(ref)": clock(t, ref_r, 0.5 * T), "v(fb)": clock(t, fb_r, 0.44 * T), "v(bbq)": q}
+
+
+def test_bbpd_figures_from_waveforms():
+    steps = tuple(range(-10, 11))
+    raw = sweep_raw(steps, 3.5)
     got = blocks.bbpd_figures(raw, VDD, T, len(steps))
     assert got["bb_offset"] == pytest.approx(3.5e-12, abs=0.6e-12)
 

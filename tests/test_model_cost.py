@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import bench  # noqa: E402
 import blocks  # noqa: E402
 from edges import MeasureError  # noqa: E402
-from test_model_bench import PORTS, T, VDD, clock, netlist  # noqa: E402
+from test_model_bench import PORTS, T, VDD, clock, netlist, sweep_raw  # noqa: E402
 
 
 def env_for(tmp_path):
@@ -121,19 +121,6 @@ def test_bbpd_steps_fine_inside_coarse_outside():
                                                (-11.0, False), (35.0, False), (-140.0, False)])
 def test_bbpd_in_window(offset_ps, inside):
     assert blocks.bbpd_in_window(offset_ps * 1e-12) is inside
-
-
-def sweep_raw(steps, flip_ps):
-    """The bang-bang deck's waveforms for `steps` (ps): Q is 1 while FB - REF is below flip_ps."""
-    n = blocks.BBPD_SETTLE + len(steps)
-    t = np.arange(0, (n + 2) * T, 1e-12)
-    ref_r = [blocks.T_FIRST + k * T for k in range(n)]
-    shifts = [steps[0]] * blocks.BBPD_SETTLE + list(steps)
-    fb_r = [r + s * 1e-12 for r, s in zip(ref_r, shifts)]
-    q = np.zeros_like(t)
-    for r, s in zip(ref_r, shifts):
-        q[(t >= r + 0.6 * T) & (t < r + T)] = VDD * (s < flip_ps)
-    return {"time": t, "v(ref)": clock(t, ref_r, 0.5 * T), "v(fb)": clock(t, fb_r, 0.44 * T), "v(bbq)": q}
 
 
 @pytest.mark.parametrize("flip_ps", [-6.5, 1.7, 8.2])
