@@ -4,15 +4,19 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * match. One copy run eight times, not eight copies in one transient: the kit's models cost about 1 MB of memory a
 * transistor, and eight copies took 5.5 GB, too much for corners run side by side.
 * The line is loaded as ord_core loads it (ord_core, the IP's analog level):
-*   TM by ord_obuf (EN high) driving the IP's 200 um met2 output route (one pi segment, 20 fF, 40 ohm, 20 fF, as in
-*   the replica tree's check) into the tree's root buffer, a sky130_fd_sc_hd__clkbuf_16, which drives the tree's
-*   125 um met3 trunk (pi: 5.36 fF, 19.58 ohm, 5.36 fF) and the next buffer's input pin (7.40 fF), as in the
-*   replica tree fixture;
+*   TM by ord_obuf (EN high) driving the IP's 200 um met2 output route (one pi segment, 20 fF, 40 ohm, 20 fF) into
+*   the tree's root buffer, a sky130_fd_sc_hd__clkbuf_16 with its output junction estimate (3.5 fF), which drives
+*   the tree's 125 um met3 trunk (pi: 5.36 fF, 19.58 ohm, 5.36 fF) and the next buffer's input pin (7.40 fF): the
+*   first part of the replica tree fixture (benches/fixtures/tree.spice), written out here so that the rest of
+*   the tree is not simulated;
 *   T2, T4, T6, T8, T10 by the inputs of a real ord_ahd, clocked by REF through its own ord_ibuf copy (REFB), as in
 *   ord_core, RST_B high;
 *   T0 by the clock input of a real ord_dsm (fine code 16, RST_B high; its D output is left open, since the dither
 *   bit here comes from the PWL below);
-*   R and F by a real ord_pfd; REF and FB each also by the ord_ibuf copy that feeds ord_bbpd in ord_core.
+*   R and F by a real ord_pfd; REF and FB each also by the ord_ibuf copy that feeds ord_bbpd in ord_core;
+*   and ord_core's wire estimates on the taps that leave the line: 3.4 fF on T0 (40 um of met1 to ord_dsm) and
+*   1.7 fF on each even tap (20 um to ord_ahd), as cells/ord_core.spice has them (ord_line repeats them on the
+*   odd taps and on FI).
 * REF and FB come from pulse sources of 60 ps edges at 200 MHz, each through its own sky130_fd_sc_hd__clkbuf_2, at
 * the same instants (so F against R shows the matched path's centring). VC comes from a source through 2 kohm, the
 * loop filter's resistor. B0, B1 and EN are static levels from sources, SEL2 (tap 8) is tied high and the other
@@ -30,12 +34,16 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * that T10's crossing belongs to a later edge) or the pulse does not keep its width.
 * Standby: after the eight runs, four short transients: EN falls at 1 ns (ENB rises inside the line), REF and FB
 * stopped low (lo) or high (hi), band 00 and 11; standby_<ref>_<band>_na = the mean current from the line's own
-* supply vddl over 30 .. 40 ns, in nA, once every stage has parked. (An operating point alone is not used: it may
+* supply vddl over 30 .. 40 ns, in nA, once every stage has parked. Then a fifth: band 00, REF still running at
+* 200 MHz and FB low: standby_run_0_na from vddl and standby_run_core_na from vddc, the supply of the blocks of
+* ord_core that the line's clocks reach (ord_dsm, ord_ahd, ord_pfd, ord_bbpd's two ord_ibuf copies): with the input
+* stages gated by EN, nothing of them toggles. (An operating point alone is not used: it may
 * settle a flop of the muxes or of the dummy ord_ahd at its metastable point and read a crowbar current.)
 .include cells/ord_line.spice
 .include benches/fixtures/tree.spice
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
+vddc vddc 0 {vdd}
 vref refs 0 pulse(0 {vdd} 1n 60p 60p 2.44n 5n)
 vfb fbs 0 pulse(0 {vdd} 1n 60p 60p 2.44n 5n)
 vd ds 0 pwl(0 0 7.5n 0 7.58n {vdd})
@@ -58,16 +66,24 @@ cw_t1a n1 0 5.36f
 rw_t1 n1 n2 19.58
 cw_t1b n2 0 5.36f
 cw_b2 n2 0 7.40f
+cj_n1 n1 0 3.5f
 * the even taps: ord_ahd, clocked by REF's ord_ibuf copy; REF and FB: the ord_ibuf copies of ord_bbpd's inputs
-xbref ref refb vdd 0 ord_ibuf
-xbfb fb fbb vdd 0 ord_ibuf
+xbref ref en refb vddc 0 ord_ibuf
+xbfb fb en fbb vddc 0 ord_ibuf
 cw_refb refb 0 5f
-xahd refb vdd t2 t4 t6 t8 t10 vdd 0 0 harm vdd 0 ord_ahd
+xahd refb vdd t2 t4 t6 t8 t10 vdd 0 0 harm vddc 0 ord_ahd
 * T0: ord_dsm's clock input (fine code 16)
-xdsm t0 vdd 0 0 0 0 vdd dsmd vdd 0 ord_dsm
+xdsm t0 vdd 0 0 0 0 vdd dsmd vddc 0 ord_dsm
+* ord_core's wires on the taps that leave ord_line
+cw_t0 t0 0 3.4f
+cw_t2 t2 0 1.7f
+cw_t4 t4 0 1.7f
+cw_t6 t6 0 1.7f
+cw_t8 t8 0 1.7f
+cw_t10 t10 0 1.7f
 * R, F: ord_pfd
-xp r f up upb dn dnb vdd 0 ord_pfd
-.save v(vdd) v(t0) v(t2) v(t4) v(t6) v(t8) v(t10) v(xl.t1) v(r) v(f) i(vddl)
+xp r f up upb dn dnb vddc 0 ord_pfd
+.save v(vdd) v(t0) v(t2) v(t4) v(t6) v(t8) v(t10) v(xl.t1) v(r) v(f) i(vddl) i(vddc)
 .options klu
 .control
 set num_threads=1
@@ -343,5 +359,20 @@ meas tran sb_hi_0 avg i(vddl) from=30n to=40n
 let standby_hi_0_na = -sb_hi_0*1e9
 print standby_hi_0_na
 destroy all
+* standby with REF still running (200 MHz) and FB stopped low (as the parked tree driver leaves it), band 00: the
+* line's current (vddl) and that of the blocks its clocks reach in ord_core (vddc: ord_dsm, ord_ahd, ord_pfd and
+* the two ord_ibuf copies of ord_bbpd's inputs), both gated by EN through the input stages
+alter @vref[pulse] = [ 0 $vddv 1n 60p 60p 2.44n 5n ]
+alter @vfb[pulse] = [ 0 0 1n 60p 60p 2.44n 5n ]
+tran 100p 40n
+meas tran sb_run_0 avg i(vddl) from=30n to=40n
+meas tran sb_run_c avg i(vddc) from=30n to=40n
+let standby_run_0_na = -sb_run_0*1e9
+let standby_run_core_na = -sb_run_c*1e9
+print standby_run_0_na standby_run_core_na
+destroy all
+rusage all
+* end the run here: in batch mode ngspice would otherwise run the last analysis once more
+quit
 .endc
 .end

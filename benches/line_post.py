@@ -31,7 +31,12 @@ i_<vc>_ua (four starving units, as a stage's inverter has). From these:
   islope_ratio         dI/dVC over the four 0.2 V steps, largest over least (1 for a straight line);
   grid_gap_pct         the 20 coarse points N*td(band, VC = 0.9 V), N = 6 .. 10, sorted: the largest ratio of a
                        point to the one below it, less 1, x100;
-  grid_min_ns, grid_max_ns  the least and greatest of those points.
+  grid_min_ns, grid_max_ns  the least and greatest of those points;
+  least_slope_b<b>_ps_per_v  for band b, the least fall of the stage delay with VC over the grid's four 0.2 V
+                       steps, (td(VC) - td(VC + 0.2 V)) / 0.2 V in ps/V: positive where the delay falls as VC
+                       rises, so that a loop pushed up the range is pulled back; zero or negative where a step is
+                       flat or turns back (printed as it is, not an error);
+  least_slope_ps_per_v the least of the four bands' figures.
 
 Run as a bench's post script: it reads $SIGNOFF_DIR/run.log (or a log named on the command line) and prints
 `name = value` lines; it exits non-zero, with a message, when it cannot compute a figure.
@@ -235,6 +240,16 @@ def grid_gap_pct(grid):
     return max(100.0 * (hi / lo - 1.0) for lo, hi in zip(values, values[1:]))
 
 
+def delay_slopes(tds, band):
+    """The fall of band's stage delay with VC over each step of TUNING_VCS, in ps/V, lowest VC first."""
+    return [(tds[(band, a)] - tds[(band, b)]) / ((b - a) / 10.0) for a, b in zip(TUNING_VCS, TUNING_VCS[1:])]
+
+
+def least_slope(tds, band):
+    """The least of delay_slopes(tds, band): the step where the delay falls least with VC (or rises)."""
+    return min(delay_slopes(tds, band))
+
+
 def tuning_figures(text):
     """All the printed figures of the tuning bench, in order."""
     tds, cur = parse_tuning(text)
@@ -248,6 +263,9 @@ def tuning_figures(text):
     out.append(("islope_ratio", slope_ratio(slopes)))
     grid = coarse_grid(tds)
     out += [("grid_gap_pct", grid_gap_pct(grid)), ("grid_min_ns", grid[0][0]), ("grid_max_ns", grid[-1][0])]
+    slopes = [least_slope(tds, b) for b in BANDS]
+    out += [(f"least_slope_b{b}_ps_per_v", s) for b, s in zip(BANDS, slopes)]
+    out.append(("least_slope_ps_per_v", min(slopes)))
     return out
 
 

@@ -66,22 +66,22 @@ IC_NETS = ("vcp", "vc")
 # (IP4..IP0, 0..31) and the starting VC (V). Plain data: change a corner's line to move its start.
 # Band and tap: the pair on which the logic's coarse search ends at 400 MHz at that corner, worked on the model with
 # bench model's block figures (tests/cases/params_{tt,ss,ff}.json, from bench model at tt, ss and ff, 400 MHz,
-# schematic netlists, 2026-12-19, by model/gen_table.py's search rule): tt band 0, tap 10 (the rule's crossing,
-# model lock at VC 0.745 V); ss band 0, tap 6 (the first pair's trial, VC 0.757 V); ff band 1, tap 9 (VC 0.747 V).
+# schematic netlists, 2026-12-20, by model/gen_table.py's search rule): tt band 0, tap 9 (the rule's crossing,
+# model lock at VC 0.703 V); ss band 0, tap 6 (the first pair's trial, VC 0.852 V); ff band 1, tap 8 (VC 0.713 V).
 # Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
-# pair; a test holds the two together. The model's a at those locks: 0.053, 0.042, 0.055.
+# pair; a test holds the two together. The model's a at those locks: 0.055, 0.034, 0.050.
 # Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
-# already taken 15 to 40% off) is 150 ps or more. A private run of this bench on these cells (2026-12-19) from VC
-# 0.66 (tt), 0.60 (ss) and 0.69 V (ff) gave init_err_ps 135.4, 374.7 and 145.7, FB on cycle 2 158, 635 and 173 ps
-# late, where the model put 209, 227 and 210 ps. 12-cycle private runs of the same cells from 0.62 (tt), 0.64 (ss)
-# and 0.66 V (ff) gave init_err_ps 404.4, 238.4 and 297.1; tt starts from 0.64 V, between its two runs (135 and 404
-# ps at 0.66 and 0.62 V), where a 12-cycle run gave 316.3 ps.
+# already taken 15 to 40% off) is 150 ps or more. On the cells before the bias and the range loads, runs of this
+# bench (2026-12-19) gave init_err_ps of 0.65, 1.65 and 0.69 times the model's start error at tt, ss and ff. Here
+# each start VC is where the model's FB - REF at the preset pair (the same figures) is +330 ps at tt and ff
+# (model/gen_table.py's model, VC below the lock): 0.60 and 0.65 V; ss, whose loop is the slowest (a = 0.034, 100
+# settling cycles are 3.4 time constants), starts from 0.64 V, +195 ps on the model.
 PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 0, "tap": 10, "k": 16, "ip": 10, "vc0": 0.64},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 23, "vc0": 0.64},
-    "ff": {"band": 1, "tap": 9, "k": 16, "ip": 4, "vc0": 0.66},
+    "tt": {"band": 0, "tap": 9, "k": 16, "ip": 10, "vc0": 0.60},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.64},
+    "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.65},
 }
 
 SETTLE_CYCLES = 100   # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles

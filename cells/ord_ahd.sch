@@ -56,6 +56,16 @@ Transistors: 24 + 4 x 28 + 10 + 12 + 12 + 28 = 198 (146 in the first decode).
 Standby: static CMOS throughout (kit cells): with CK stopped every node is held and the cell draws
 leakage only, within 1 nA at tt and ss, in a transient with its inputs held in each of four states for 300 ns
 (a trial, not a bench of the project).
+Junction estimates on the kit cells' outputs: the kit's SPICE netlist of its standard cells carries no junction
+areas, so each kit cell's output here is given an estimated drain junction as a capacitor (capa.sym, CJ_<net>): the
+output's drain widths from the kit's netlist (sky130_fd_sc_hd.spice), fingers in parallel sharing their drain, each
+drain region 0.29 um wide (the project's rule, ad = 0.29*W, pd = 2*(W + 0.29)); the kit's models, charged over the
+full 0 to VDD swing, give 0.286 fF for a pfet_01v8_hvt region of W = 1.0, 0.230 fF for an nfet_01v8 region of W =
+0.65, 0.247 fF for a pfet_01v8_hvt region of W = 0.84 and 0.156 fF for an nfet_01v8 region of W = 0.42 (a one-off
+ngspice trial of single devices at tt, 2026-12-19; about 10% more at ss, 10 to 15% less at ff; the capacitor keeps
+the tt figure). Each output here (the flops' Q and Q_N, the gates' X) is driven by one pfet_01v8_hvt of W = 1.0 and
+one nfet_01v8 of W = 0.65: 0.29 + 0.23 = 0.5 fF (CJ_S2 .. CJ_S10N, CJ_P1, CJ_P2, CJ_HRAW, CJ_HARM). They load only
+the flops' own outputs and the decode, so the taps' loads (the flops' D inputs) do not change.
 } -1400 -2600 0 0 0.3 0.3 {}
 C {ipin.sym} -1300 -1400 0 0 {name=p1 lab=CK}
 C {ipin.sym} -1300 -1320 0 0 {name=p2 lab=RST_B}
@@ -119,3 +129,94 @@ C {lab_pin.sym} 1110 380 0 0 {name=l37 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1110 400 0 0 {name=l38 sig_type=std_logic lab=HRAW}
 C {lab_pin.sym} 1110 420 0 0 {name=l39 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 1290 380 0 0 {name=l40 sig_type=std_logic lab=HARM}
+C {capa.sym} 0 880 0 0 {name=CJ_S2
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 850 0 0 {name=lcj0a sig_type=std_logic lab=S2}
+C {lab_pin.sym} 0 910 0 0 {name=lcj0b sig_type=std_logic lab=VSS}
+C {capa.sym} 400 880 0 0 {name=CJ_S4
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 850 0 0 {name=lcj1a sig_type=std_logic lab=S4}
+C {lab_pin.sym} 400 910 0 0 {name=lcj1b sig_type=std_logic lab=VSS}
+C {capa.sym} 800 880 0 0 {name=CJ_S4N
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 850 0 0 {name=lcj2a sig_type=std_logic lab=S4N}
+C {lab_pin.sym} 800 910 0 0 {name=lcj2b sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 880 0 0 {name=CJ_S6
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1200 850 0 0 {name=lcj3a sig_type=std_logic lab=S6}
+C {lab_pin.sym} 1200 910 0 0 {name=lcj3b sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 880 0 0 {name=CJ_S6N
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1600 850 0 0 {name=lcj4a sig_type=std_logic lab=S6N}
+C {lab_pin.sym} 1600 910 0 0 {name=lcj4b sig_type=std_logic lab=VSS}
+C {capa.sym} 2000 880 0 0 {name=CJ_S8
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2000 850 0 0 {name=lcj5a sig_type=std_logic lab=S8}
+C {lab_pin.sym} 2000 910 0 0 {name=lcj5b sig_type=std_logic lab=VSS}
+C {capa.sym} 2400 880 0 0 {name=CJ_S8N
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2400 850 0 0 {name=lcj6a sig_type=std_logic lab=S8N}
+C {lab_pin.sym} 2400 910 0 0 {name=lcj6b sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 880 0 0 {name=CJ_S10
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2800 850 0 0 {name=lcj7a sig_type=std_logic lab=S10}
+C {lab_pin.sym} 2800 910 0 0 {name=lcj7b sig_type=std_logic lab=VSS}
+C {capa.sym} 3200 880 0 0 {name=CJ_S10N
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3200 850 0 0 {name=lcj8a sig_type=std_logic lab=S10N}
+C {lab_pin.sym} 3200 910 0 0 {name=lcj8b sig_type=std_logic lab=VSS}
+C {capa.sym} 3600 880 0 0 {name=CJ_P1
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3600 850 0 0 {name=lcj9a sig_type=std_logic lab=P1}
+C {lab_pin.sym} 3600 910 0 0 {name=lcj9b sig_type=std_logic lab=VSS}
+C {capa.sym} 4000 880 0 0 {name=CJ_P2
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4000 850 0 0 {name=lcj10a sig_type=std_logic lab=P2}
+C {lab_pin.sym} 4000 910 0 0 {name=lcj10b sig_type=std_logic lab=VSS}
+C {capa.sym} 4400 880 0 0 {name=CJ_HRAW
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4400 850 0 0 {name=lcj11a sig_type=std_logic lab=HRAW}
+C {lab_pin.sym} 4400 910 0 0 {name=lcj11b sig_type=std_logic lab=VSS}
+C {capa.sym} 4800 880 0 0 {name=CJ_HARM
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 4800 850 0 0 {name=lcj12a sig_type=std_logic lab=HARM}
+C {lab_pin.sym} 4800 910 0 0 {name=lcj12b sig_type=std_logic lab=VSS}

@@ -37,6 +37,15 @@ Each input pin loads 4.5 um of gate (arbiter NAND, gating NAND, inverter), about
 Standby: static CMOS throughout (NAND latches, inverters, a kit flop): with CK and D stopped every node is driven
 and the cell draws leakage only: 0.6 to 1.7 nA at tt, 15 to 36 nA at ss, in a transient with CK and D held in each
 of the four states for 300 ns after a few edges (a trial, not a bench of the project).
+Junction estimates on the kit cells' outputs: the kit's SPICE netlist of its standard cells carries no junction
+areas, so each kit cell's output here is given an estimated drain junction as a capacitor (capa.sym, CJ_<net>): the
+output's drain widths from the kit's netlist (sky130_fd_sc_hd.spice), fingers in parallel sharing their drain, each
+drain region 0.29 um wide (the project's rule, ad = 0.29*W, pd = 2*(W + 0.29)); the kit's models, charged over the
+full 0 to VDD swing, give 0.286 fF for a pfet_01v8_hvt region of W = 1.0, 0.230 fF for an nfet_01v8 region of W =
+0.65, 0.247 fF for a pfet_01v8_hvt region of W = 0.84 and 0.156 fF for an nfet_01v8 region of W = 0.42 (a one-off
+ngspice trial of single devices at tt, 2026-12-19; about 10% more at ss, 10 to 15% less at ff; the capacitor keeps
+the tt figure). The kit flop's Q (XQ, sky130_fd_sc_hd__dfxtp_1) is driven by one pfet_01v8_hvt of W = 1.0 and one
+nfet_01v8 of W = 0.65: CJ_Q 0.5 fF. It is after the decision, so the flop's offset does not move.
 } -1400 -2600 0 0 0.3 0.3 {}
 C {ipin.sym} -1300 -700 0 0 {name=p1 lab=CK}
 C {ipin.sym} -1300 -600 0 0 {name=p2 lab=D}
@@ -591,3 +600,10 @@ C {sky130_stdcells/dfxtp_1.sym} 800 1500 0 0 {name=XQ VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 710 1490 0 0 {name=l129 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 710 1510 0 0 {name=l130 sig_type=std_logic lab=QI}
 C {lab_pin.sym} 890 1490 0 0 {name=l131 sig_type=std_logic lab=Q}
+C {capa.sym} 0 1930 0 0 {name=CJ_Q
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 1900 0 0 {name=lcj0a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 0 1960 0 0 {name=lcj0b sig_type=std_logic lab=VSS}

@@ -36,11 +36,18 @@ so the mirror ratio is exact (same W, same L: the kit's models are binned by W a
 flicker noise. Eight, not four: with four units the current a unit carries for band 00 at ss (about 150 uA a stage)
 put the PMOS unit at VSG 1.6 V, nearly a switch, and band 00 read 195 ps at VC = 0.9 V and 171 ps at 1.3 V at ss
 (tried); eight halve the density and give 160 and 145 ps.
+Not twelve: twelve units (and eighteen in ord_hcell) made the fastest band at ss faster (fixed-path trial, band 00,
+VC = 1.3 V, the whole ord_line with ord_core's loads, ngspice through the deck's header, 2026-12-19: 134.2 ps a
+stage against about 150 with eight; ten gave 143.5 against 153.4 with 2.55 fF a tap), but the extra current
+shortens the slow end far more than the fast one, so each band spans less: in the line bench at ss (2026-12-19)
+band 00 ran 134.3 to 207.6 ps and band 01 213.4 to 373.0 ps, no overlap at all (the row asks 10%). The reach that
+twelve units gave (270 ps at ss) would need the bands redrawn as well; not done.
 MNS1, MNS2 W=1 L=0.3 mult=8 (8 um): NMOS starving devices, eight copies of ord_vcvt's NMOS diode unit (W=1 L=0.3).
 MP1, MP2 W=4 L=0.15, MN1, MN2 W=2 L=0.15: switching devices at minimum length, P = 2N for equal drive, twice the
-former 2/1 so that the switches stay stronger than the eight-unit starving devices. lvt switches (pfet_01v8_lvt,
+former 2/1 so that the switches stay stronger than the starving devices. lvt switches (pfet_01v8_lvt,
 whose kit bins start at L = 0.35) were slower (217 against 174 ps in band 00 at ss, VC = 0.9 V, tried); 5/2.5 moved
-band 00 by less than 3% (tried).
+band 00 by less than 3% (tried), and in the fixed-path trials above (eight units, 2.55 fF a tap) 6/3 read 158.9 ps
+and 3/1.5 157.2 against 153.4 for 4/2.
 MB0X, MB0Y NMOS W=1 with MB0XP, MB0YP PMOS W=0.84 (L=0.15): B0's transmission gates. MB1X, MB1Y W=1.5 with MB1XP,
 MB1YP W=1.25: B1's. Small, since their junctions load band 00 when off: B1's gates at 3/2.5 slowed band 00 by 10%
 at ss (165.6 against 150.1 ps at VC = 0.9 V, tried); their on resistance with the large CB1 adds to bands 10 and 11

@@ -71,6 +71,16 @@ Transistors: 20 here, 4 in the NOR, 24 in the flop: 48 (44 in the first design).
 Static: every node is driven by a conducting device in every state, so with the taps stopped (low in standby)
 the cell draws leakage only: 0.8 to 0.96 nA at tt, 16 to 18 nA at ss (a transient with its inputs held in each
 of four states for 300 ns; not a sign-off bench).
+Junction estimates on the kit cells' outputs: the kit's SPICE netlist of its standard cells carries no junction
+areas, so each kit cell's output here is given an estimated drain junction as a capacitor (capa.sym, CJ_<net>): the
+output's drain widths from the kit's netlist (sky130_fd_sc_hd.spice), fingers in parallel sharing their drain, each
+drain region 0.29 um wide (the project's rule, ad = 0.29*W, pd = 2*(W + 0.29)); the kit's models, charged over the
+full 0 to VDD swing, give 0.286 fF for a pfet_01v8_hvt region of W = 1.0, 0.230 fF for an nfet_01v8 region of W =
+0.65, 0.247 fF for a pfet_01v8_hvt region of W = 0.84 and 0.156 fF for an nfet_01v8 region of W = 0.42 (a one-off
+ngspice trial of single devices at tt, 2026-12-19; about 10% more at ss, 10 to 15% less at ff; the capacitor keeps
+the tt figure). W (XW, nor2_1: two nfet_01v8 of W = 0.65 sharing one drain, one pfet_01v8_hvt of W = 1.0) and Q
+(XF, dfxtp_1: one pfet_01v8_hvt of W = 1.0, one nfet_01v8 of W = 0.65): 0.5 fF each. Neither is on the path from a
+tap to OUT.
 } -800 -2600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNI0
 W=1.3
@@ -427,3 +437,17 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1170 0 0 {name=lk7 sig_type=std_logic lab=M}
 C {lab_pin.sym} 0 1230 0 0 {name=lk8 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 1630 0 0 {name=CJ_W
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 1600 0 0 {name=lcj0a sig_type=std_logic lab=W}
+C {lab_pin.sym} 0 1660 0 0 {name=lcj0b sig_type=std_logic lab=VSS}
+C {capa.sym} 400 1630 0 0 {name=CJ_Q
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 1600 0 0 {name=lcj1a sig_type=std_logic lab=Q}
+C {lab_pin.sym} 400 1660 0 0 {name=lcj1b sig_type=std_logic lab=VSS}

@@ -12,6 +12,9 @@ B 4 -60 -20 60 80 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=in}
 T {IN} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+T {EN} -55 15 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
 T {OUT} 55 -5 0 1 0.15 0.15 {}

@@ -4,6 +4,11 @@
 *   REF -> ord_ibuf -> T0 -> ten ord_dcell -> T1 .. T10 (each stage non-inverting; B1,B0 set the band, 00 fastest)
 *   VC, EN -> ord_vcvt -> VN, VP, the starving gates of every stage and of the half stage; VN and VP are also ports,
 *   for ord_cp's mirrors (the pump copies the same diode units as the stages)
+*   EN -> ord_bias (constant-gm reference, beside the converter) -> VBN, the gate of ord_vcvt's keep-alive floor
+*   mirror (0.13 of IREF into the converter's diode node: 58.8 uA of the 8-unit line current at VC = 0.3 V at tt,
+*   blk_ord_vcvt, 2026-12-19). The line has a bias of its own so that its ports stay as they are and the drawn
+*   block is self-contained; ord_core has a second ord_bias for the pump's follower tails and the filter's hold
+*   level. This bias's VBP drives nothing here (its output branch costs about 12 uA: ord_bias's text).
 *   EN -> XENB (sky130_fd_sc_hd__inv_1, plain logic) -> ENB: with EN, the standby parking of every stage
 *   T6 .. T10 -> ord_tmux5 (SEL4..0, one-hot) -> TM, the tree drive (to ord_obuf outside)
 *   T0, T1 -> ord_dmux2 (D from ord_dsm; D=1 picks T1) -> R, the detector's reference input
@@ -36,23 +41,48 @@
 *
 * Wire loads (estimates at the kit's figure for an isolated met1 wire over field, area and both edges,
 * 0.085 fF/um, from its technology LEF): VN, VP, EN and ENB each run the length of the line, about 200 um
-* (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); each tap T0 .. T10 and FI runs
-* about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
-* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's.
+* (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); VBN runs about 20 um from the bias to the converter
+* beside it (1.7 fF); each tap T0 .. T10 and FI runs about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
+* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's (about
+* 20 um to ord_ahd, 1.7 fF, and 40 um to ord_dsm, 3.4 fF, estimates there); this level repeats them where the
+* matching needs them: CW_T1A .. CW_T9A, 1.7 fF on each odd tap, the same 20 um to the dummy ord_ahd's inputs,
+* so that every stage drives the same load; CW_FIDSM, 3.4 fF on FI, the 40 um that T0 runs to ord_dsm, so that
+* FI keeps T0's load.
+* Junction capacitance of the kit cell of this level: XENB (sky130_fd_sc_hd__inv_1) drives ENB from one
+* pfet_01v8_hvt of W = 1.0 and one nfet_01v8 of W = 0.65 (the kit's netlist carries no junction areas); at the
+* project's rule (ad = 0.29*W, pd = 2*(W + 0.29)) the kit's models give 0.29 + 0.23 fF over a full swing (a
+* one-off ngspice trial at tt, 2026-12-19): CJ_ENB 0.5 fF. ENB is static in use.
 *
-* Standby: EN low turns ord_vcvt's current off and clamps VN to VSS and VP to VDD, which starves every stage
-* off; EN low and ENB high also park every stage (X high, OUT low, ord_dcell and ord_hcell), so no node of the
+* Reach (the largest extra delay of the returned clock after the tree with which calibration still locks): the
+* fastest the IP's path from REF to FB can be is t_fix + 6 d_min, with t_fix = REF to T0 (ord_ibuf) + T6 to TM
+* (ord_tmux5) + TM to TREE (ord_obuf) + TREE to FB (the tree) and d_min band 00's stage at the top of the control
+* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. Estimated from
+* a fixed-path trial for t_fix, this whole line at band 00, VC = 1.3 V, tap 6, with ord_obuf, the tree fixture and
+* ord_core's loads, timed on the 7th REF edge (ngspice through the deck's header, ss, 2026-12-19): t_fix 1428.3 ps
+* (REF to T0 132.8, T6 to TM 339.2, ord_obuf 140.9, TREE to FB 815.5; run with ord_dcell at twelve starving units,
+* whose tap edges differ from eight's, so T6 to TM may differ by a few ps; not rerun), and from the line bench at ss
+* for d_min (d0_fast_ps 150.5 ps, 2026-12-19): about 2500 - 1428.3 - 6 x 150.5 = 169 ps at ss and 400 MHz, short of the
+* 250 ps aimed at (docs/failures.md). The block decks give the same parts each in its own context (blk_ord_ibuf
+* tpd_rise_ps 126.4 at ss, blk_ord_obuf delay_rise_ps 195.8 on its slower kit-inverter input edge, blk_tree
+* tree_delay_ps 817.4 from the TREE pin; blk_ord_tmux5 not rerun), so the trial is the figure used.
+* Standby: EN low turns ord_bias off (VBN clamped to VSS: the converter's floor mirror off). The input stages (XIB, XIBF and the dummies XLT2 .. XLT5, all ord_ibuf) are gated by EN, so a reference
+* still running in standby stops there and no tap moves. EN low also turns ord_vcvt's current off and clamps VN
+* to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low,
+* ord_dcell and ord_hcell), so no node of the
 * line floats and no stage fights the next: the line then draws leakage only, and leaves standby from a known state.
 .subckt ord_line REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS
-* control converter and the parking enable
-XVC VC EN VN VP VDD VSS ord_vcvt
+* bias, control converter and the parking enable
+XBI EN VBN VBPL VDD VSS ord_bias
+XVC VC EN VBN VN VP VDD VSS ord_vcvt
+CW_VBN VBN VSS 1.7f
 XENB EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1
 CW_VN VN VSS 17f
 CW_VP VP VSS 17f
 CW_EN EN VSS 17f
 CW_ENB ENB VSS 17f
+CJ_ENB ENB VSS 0.5f
 * input stage and the ten stages
-XIB REF T0 VDD VSS ord_ibuf
+XIB REF EN T0 VDD VSS ord_ibuf
 XD1 T0 T1 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD2 T1 T2 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD3 T2 T3 VN VP B0 B1 EN ENB VDD VSS ord_dcell
@@ -74,19 +104,25 @@ CW_T7 T7 VSS 1.7f
 CW_T8 T8 VSS 1.7f
 CW_T9 T9 VSS 1.7f
 CW_T10 T10 VSS 1.7f
+CW_T1A T1 VSS 1.7f
+CW_T3A T3 VSS 1.7f
+CW_T5A T5 VSS 1.7f
+CW_T7A T7 VSS 1.7f
+CW_T9A T9 VSS 1.7f
 * tree mux and dither mux
 XTM T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 TM VDD VSS ord_tmux5
 XDM T0 T1 D R VDD VSS ord_dmux2
 * dummy loads: a mux input on T2 .. T5, an eleventh stage's input on T10, ord_ahd's inputs on the odd taps
-XLT2 T2 LT2 VDD VSS ord_ibuf
-XLT3 T3 LT3 VDD VSS ord_ibuf
-XLT4 T4 LT4 VDD VSS ord_ibuf
-XLT5 T5 LT5 VDD VSS ord_ibuf
+XLT2 T2 EN LT2 VDD VSS ord_ibuf
+XLT3 T3 EN LT3 VDD VSS ord_ibuf
+XLT4 T4 EN LT4 VDD VSS ord_ibuf
+XLT5 T5 EN LT5 VDD VSS ord_ibuf
 XD11 T10 LT11 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XAHDD VSS VSS T1 T3 T5 T7 T9 VSS VSS VSS LHARM VDD VSS ord_ahd
 * matched feedback path: FB -> input stage copy -> dither mux copy -> half stage -> F
-XIBF FB FI VDD VSS ord_ibuf
+XIBF FB EN FI VDD VSS ord_ibuf
 CW_FI FI VSS 1.7f
+CW_FIDSM FI VSS 3.4f
 XDFI FI LFI VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XDMF FI FI VSS FM VDD VSS ord_dmux2
 XHC FM F VN VP B0 B1 EN ENB VDD VSS ord_hcell

@@ -1,4 +1,5 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,27 +8,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -130 -20 130 -20 {}
-L 4 -130 80 130 80 {}
-L 4 -130 -20 -130 80 {}
-L 4 130 -20 130 80 {}
-L 4 -150 0 -130 0 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=VCP dir=inout}
-T {VCP} -125 -4 0 0 0.2 0.2 {}
-L 4 130 0 150 0 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VC dir=inout}
-T {VC} 125 -4 0 1 0.2 0.2 {}
-L 4 -150 20 -130 20 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=HOLD dir=in}
-T {HOLD} -125 16 0 0 0.2 0.2 {}
-L 4 -150 40 -130 40 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=EN dir=in}
-T {EN} -125 36 0 0 0.2 0.2 {}
-L 4 130 20 150 20 {}
-B 5 147.5 17.5 152.5 22.5 {name=VDD dir=inout}
-T {VDD} 125 16 0 1 0.2 0.2 {}
-L 4 130 40 150 40 {}
-B 5 147.5 37.5 152.5 42.5 {name=VSS dir=inout}
-T {VSS} 125 36 0 1 0.2 0.2 {}
-T {@symname} -60 40 0 0 0.3 0.3 {}
-T {@name} 135 -35 0 0 0.2 0.2 {}
+B 4 -60 -20 60 80 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VCP dir=inout}
+T {VCP} 55 -5 0 1 0.15 0.15 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=VC dir=inout}
+T {VC} 55 15 0 1 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=HOLD dir=in}
+T {HOLD} -55 -5 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=EN dir=in}
+T {EN} -55 15 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VBP dir=in}
+T {VBP} -55 35 0 0 0.15 0.15 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=VDD dir=inout}
+T {VDD} 55 35 0 1 0.15 0.15 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+T {VSS} 55 55 0 1 0.15 0.15 {}
+T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

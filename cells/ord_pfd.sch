@@ -35,7 +35,18 @@ Standby: every node is static CMOS (kit flops, gates, inverters, always-on trans
 stopped each node is driven and the cell draws leakage only: 0.56 to 0.75 nA at tt, 5.0 to 9.9 nA at ss, in a
 transient with R and F held in each of the four states for 300 ns after a few edges (a trial, not a bench of the
 project). A flop left set by the last edge before the stop keeps UP (or DN) high through standby; the pump is off
-then, but the first comparison after the restart starts from that state.} -1400 -1200 0 0 0.25 0.25 {}
+then, but the first comparison after the restart starts from that state.
+Junction estimates on the kit cells' outputs: the kit's SPICE netlist of its standard cells carries no junction
+areas, so each kit cell's output here is given an estimated drain junction as a capacitor (capa.sym, CJ_<net>): the
+output's drain widths from the kit's netlist (sky130_fd_sc_hd.spice), fingers in parallel sharing their drain, each
+drain region 0.29 um wide (the project's rule, ad = 0.29*W, pd = 2*(W + 0.29)); the kit's models, charged over the
+full 0 to VDD swing, give 0.286 fF for a pfet_01v8_hvt region of W = 1.0, 0.230 fF for an nfet_01v8 region of W =
+0.65, 0.247 fF for a pfet_01v8_hvt region of W = 0.84 and 0.156 fF for an nfet_01v8 region of W = 0.42 (a one-off
+ngspice trial of single devices at tt, 2026-12-19; about 10% more at ss, 10 to 15% less at ff; the capacitor keeps
+the tt figure). QU, QD (sky130_fd_sc_hd__dfrtp_1's Q: one pfet_01v8_hvt of W = 1.0, one nfet_01v8 of W = 0.65): 0.5
+fF each; RD0 (nand2_1: two pfet_01v8_hvt of W = 1.0 sharing one drain, one nfet_01v8 of W = 0.65): 0.5 fF; RD1 and
+RSTB (clkinv_1: two pfet_01v8_hvt of W = 0.84 sharing one drain, one nfet_01v8 of W = 0.42): 0.4 fF each. They
+lengthen the reset path a little, which is on the safe side of the dead zone.} -1400 -1200 0 0 0.25 0.25 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=R}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=F}
 C {opin.sym} -200 80 0 0 {name=p3 lab=UP}
@@ -244,3 +255,38 @@ C {lab_pin.sym} 420 680 0 0 {name=l52 sig_type=std_logic lab=DN_B}
 C {lab_pin.sym} 380 650 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 620 0 0 {name=l54 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 420 650 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {capa.sym} 0 1080 0 0 {name=CJ_QU
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 0 1050 0 0 {name=lcj0a sig_type=std_logic lab=QU}
+C {lab_pin.sym} 0 1110 0 0 {name=lcj0b sig_type=std_logic lab=VSS}
+C {capa.sym} 400 1080 0 0 {name=CJ_QD
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 400 1050 0 0 {name=lcj1a sig_type=std_logic lab=QD}
+C {lab_pin.sym} 400 1110 0 0 {name=lcj1b sig_type=std_logic lab=VSS}
+C {capa.sym} 800 1080 0 0 {name=CJ_RD0
+m=1
+value=0.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 1050 0 0 {name=lcj2a sig_type=std_logic lab=RD0}
+C {lab_pin.sym} 800 1110 0 0 {name=lcj2b sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 1080 0 0 {name=CJ_RD1
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1050 0 0 {name=lcj3a sig_type=std_logic lab=RD1}
+C {lab_pin.sym} 1200 1110 0 0 {name=lcj3b sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 1080 0 0 {name=CJ_RSTB
+m=1
+value=0.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1050 0 0 {name=lcj4a sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1600 1110 0 0 {name=lcj4b sig_type=std_logic lab=VSS}

@@ -49,7 +49,12 @@ import loop_model as lm  # noqa: E402
 import rawfile  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
-LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|singular matrix"
+# ngspice log lines that void a run: errors (an operating point that no method solves prints one), a step failure,
+# an abort, an initial condition on a net the deck lacks. A "singular matrix"
+# warning alone does not: ngspice prints it at a Newton iteration where every device on a node is off (ord_tmux5's
+# M and an ord_ibuf output at the first iterations from zero) and goes on to solve the point; the loop bench's
+# list has never held it.
+LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node"
 STANDBY_SPAN_S = (1e-6, 10e-3)  # relock's standby lengths must reach from 1 us to 10 ms
 STANDBY_LEAST = 3  # and be at least this many
 DJ_SETTLE_CYCLES = 1200  # model cycles for each fine code to settle before dj_pp_ps is read

@@ -227,15 +227,22 @@ xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
 xtr tree fb vddt 0 ord_tree
 * REF and FB each through an ord_ibuf copy to ord_bbpd alone (REFB, FBB, 3.2 fF of wire each); a third copy, REFA,
 * clocks ord_ahd (on the even taps, with the tap selects) and ord_div4 (9.6 fF of wire), as in ord_core
-{inst(net, "ord_ibuf", "xbr", _ports("IN=ref OUT=refb VDD=vdd VSS=0"))}
-{inst(net, "ord_ibuf", "xbf", _ports("IN=fb OUT=fbb VDD=vdd VSS=0"))}
-{inst(net, "ord_ibuf", "xba", _ports("IN=ref OUT=refa VDD=vdd VSS=0"))}
+{inst(net, "ord_ibuf", "xbr", _ports("IN=ref EN=en OUT=refb VDD=vdd VSS=0"))}
+{inst(net, "ord_ibuf", "xbf", _ports("IN=fb EN=en OUT=fbb VDD=vdd VSS=0"))}
+{inst(net, "ord_ibuf", "xba", _ports("IN=ref EN=en OUT=refa VDD=vdd VSS=0"))}
 {inst(net, "ord_bbpd", "xbb", _ports("CK=refb D=fbb Q=bbq VDD=vdd VSS=0"))}
 {inst(net, "ord_ahd", "xahd", _ports("CK=refa RST_B=rst_b T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 SEL2=sel2 SEL3=sel3 SEL4=sel4 HARM=harm VDD=vdd VSS=0"))}
 {inst(net, "ord_div4", "xdiv", _ports("CK=refa RST_B=rst_b EN=en Q=lclk VDD=vdd VSS=0"))}
 cwrefb refb 0 3.2f
 cwfbb fbb 0 3.2f
 cwrefa refa 0 9.6f
+* ord_core's routes of T0 (40 um to ord_dsm) and of the even taps (20 um to ord_ahd), as in ord_core
+cwt0 t0 0 3.4f
+cwt2 t2 0 1.7f
+cwt4 t4 0 1.7f
+cwt6 t6 0 1.7f
+cwt8 t8 0 1.7f
+cwt10 t10 0 1.7f
 {inst(net, "ord_pfd", "xpd", _ports("R=r F=f UP=up UP_B=upb DN=dn DN_B=dnb VDD=vdd VSS=0"))}
 xk0 t0 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_1""")
     return lines
@@ -511,8 +518,10 @@ def vn_source(net):
     that ord_line hangs on VN and VP (LINE_STARVED ord_dcell and one ord_hcell, inputs low, band 0, EN high, ENB from
     a kit inv_1 as inside ord_line) and the same wires (17 fF each on VN, VP, EN and ENB). The line's muxes, input
     stages and ord_ahd dummy are left out: they do not touch VN or VP, and the pump deck runs about twice as fast."""
-    out = ["* VN and VP as ord_line makes them with REF low: its converter and every starved cell on VN and VP",
-           inst(net, "ord_vcvt", "xvc", _ports("VC=vc EN=en VN=vn VP=vp VDD=vdd VSS=0")),
+    out = ["* VN and VP as ord_line makes them with REF low: its own bias, its converter and every starved cell on VN",
+           "* and VP (VBN's 1.7 fF of wire as in ord_line)",
+           inst(net, "ord_bias", "xbl", _ports("EN=en VBN=vbnl VBP=vbpl VDD=vdd VSS=0")),
+           inst(net, "ord_vcvt", "xvc", _ports("VC=vc EN=en VBN=vbnl VN=vn VP=vp VDD=vdd VSS=0")), "cwvbnl vbnl 0 1.7f",
            "xenb en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1",
            "cwvn vn 0 17f", "cwvp vp 0 17f", "cwen en 0 17f", "cwenb enb 0 17f"]
     for j in range(LINE_STARVED):
@@ -551,8 +560,11 @@ rvc vcs vc 1k
 xrd rs 0 0 vdrv vdrv r sky130_fd_sc_hd__clkbuf_1
 xfd fs 0 0 vdrv vdrv f sky130_fd_sc_hd__clkbuf_1
 {inst(net, "ord_pfd", "xpd", _ports("R=r F=f UP=up UP_B=upb DN=dn DN_B=dnb VDD=vdd VSS=0"))}
-* the pump makes its own cascode gates VBNC and VBPC (outputs, nets of their own)
-{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VDD=vdd VSS=0"))}
+* the pump makes its own cascode gates VBNC and VBPC (outputs, nets of their own); its follower tails' gate VBN
+* comes from ord_core's bias (3.2 fF of wire, as in ord_core)
+{inst(net, "ord_bias", "xbc", _ports("EN=en VBN=vbnb VBP=vbpb VDD=vdd VSS=0"))}
+cwvbnb vbnb 0 3.2f
+{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VBN=vbnb VDD=vdd VSS=0"))}
 * the pump's output held at VC (VCP equals VC at rest); its current is the pump's
 vout out 0 {vc_grid[0]}""")
     runs = [(name, [f"alter vvc {vc_grid[i]}", f"alter vout {vc_grid[i]}"]
@@ -692,7 +704,7 @@ def filter_deck(env):
         return inst(net, cell, name, _ports(spec))
 
     pump = ("UP=lo UP_B=hi DN=lo DN_B=hi OUT={out} EN={en} VN={vn} VP={vp} IP0=lo IP1=lo IP2=lo IP3=ip3 IP4=lo "
-            "VBNC={bn} VBPC={bp} VDD=vdd VSS=0")
+            "VBNC={bn} VBPC={bp} VBN={vbn} VDD=vdd VSS=0")
     return f"""{_head("model bench, filter deck: ord_lpf with the pump on VCP and the converter on VC", env)}vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 {_kit_static("en", 1)}
@@ -704,33 +716,39 @@ vddl vddl 0 {vdd}
 xpena lo en 0 0 vdd vdd pena sky130_fd_sc_hd__and2b_1
 xpenh hi en 0 0 vdd vdd penh sky130_fd_sc_hd__and2b_1
 xpenl lo lo 0 0 vdd vdd penl sky130_fd_sc_hd__and2b_1
+* The biases as in the IP: ord_core's (VBN to the pumps' follower tails, VBP to the filters' hold replica) and
+* ord_line's own (VBN to the converters' keep-alive floor); the standby copies have their own, with EN low.
+{I("ord_bias", "xbc", "EN=en VBN=vbnb VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_bias", "xbl", "EN=en VBN=vbnl VBP=vbpl VDD=vdd VSS=0")}
+{I("ord_bias", "xbcl", "EN=lo VBN=vbnbl VBP=vbpbl VDD=vdd VSS=0")}
+{I("ord_bias", "xbll", "EN=lo VBN=vbnll VBP=vbpll VDD=vdd VSS=0")}
 * AC: a current into VCP; VC loaded by the line's converter, VCP by the idle pump (UP low, DN low); HOLD low.
 * VCP gets its DC level through 1 Tohm (no effect above 1 kHz).
-{I("ord_lpf", "xlpfa", "VCP=vcpa VC=vca HOLD=lo EN=en VDD=vdd VSS=0")}
-{I("ord_vcvt", "xcva", "VC=vca EN=en VN=vna VP=vpa VDD=vdd VSS=0")}
-{I("ord_cp", "xcpa", pump.format(out="vcpa", en="pena", vn="vna", vp="vpa", bn="vbnca", bp="vbpca"))}
+{I("ord_lpf", "xlpfa", "VCP=vcpa VC=vca HOLD=lo EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcva", "VC=vca EN=en VBN=vbnl VN=vna VP=vpa VDD=vdd VSS=0")}
+{I("ord_cp", "xcpa", pump.format(out="vcpa", en="pena", vn="vna", vp="vpa", bn="vbnca", bp="vbpca", vbn="vbnb"))}
 cwa1 vcpa 0 3.2f
 cwa2 vca 0 3.2f
 iac 0 vcpa dc 0 ac 1
 rdca vcpa vma 1e12
 vma vma 0 {vdd / 2}
 * Hold level: HOLD high, EN high, the same loads.
-{I("ord_lpf", "xlpfh", "VCP=vcph VC=vch HOLD=hi EN=en VDD=vdd VSS=0")}
-{I("ord_vcvt", "xcvh", "VC=vch EN=en VN=vnh VP=vph VDD=vdd VSS=0")}
-{I("ord_cp", "xcph", pump.format(out="vcph", en="penh", vn="vnh", vp="vph", bn="vbnch", bp="vbpch"))}
+{I("ord_lpf", "xlpfh", "VCP=vcph VC=vch HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvh", "VC=vch EN=en VBN=vbnl VN=vnh VP=vph VDD=vdd VSS=0")}
+{I("ord_cp", "xcph", pump.format(out="vcph", en="penh", vn="vnh", vp="vph", bn="vbnch", bp="vbpch", vbn="vbnb"))}
 * Standby leakage: EN low everywhere (filter, pump, converter), VC held at VDD/2 by vleak.
-{I("ord_lpf", "xlpfl", "VCP=vcpl VC=vcl HOLD=lo EN=lo VDD=vdd VSS=0")}
-{I("ord_vcvt", "xcvl", "VC=vcl EN=lo VN=vnl VP=vpl VDD=vdd VSS=0")}
-{I("ord_cp", "xcpl", pump.format(out="vcpl", en="penl", vn="vnl", vp="vpl", bn="vbncl", bp="vbpcl"))}
+{I("ord_lpf", "xlpfl", "VCP=vcpl VC=vcl HOLD=lo EN=lo VBP=vbpbl VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvl", "VC=vcl EN=lo VBN=vbnll VN=vnl VP=vpl VDD=vdd VSS=0")}
+{I("ord_cp", "xcpl", pump.format(out="vcpl", en="penl", vn="vnl", vp="vpl", bn="vbncl", bp="vbpcl", vbn="vbnbl"))}
 vleak vcl 0 {vdd / 2}
 * HOLD from each rail: HOLD and EN high (the pump off, as in ord_core), VCP and VC from VSS (copy z) and from VDD
 * (copy u), each with the same loads; the transient's operating point holds them there (.ic), then releases them
-{I("ord_lpf", "xlpfz", "VCP=vcpz VC=vcz HOLD=hi EN=en VDD=vdd VSS=0")}
-{I("ord_vcvt", "xcvz", "VC=vcz EN=en VN=vnz VP=vpz VDD=vdd VSS=0")}
-{I("ord_cp", "xcpz", pump.format(out="vcpz", en="penh", vn="vnz", vp="vpz", bn="vbncz", bp="vbpcz"))}
-{I("ord_lpf", "xlpfu", "VCP=vcpu VC=vcu HOLD=hi EN=en VDD=vdd VSS=0")}
-{I("ord_vcvt", "xcvu", "VC=vcu EN=en VN=vnu VP=vpu VDD=vdd VSS=0")}
-{I("ord_cp", "xcpu", pump.format(out="vcpu", en="penh", vn="vnu", vp="vpu", bn="vbncu", bp="vbpcu"))}
+{I("ord_lpf", "xlpfz", "VCP=vcpz VC=vcz HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvz", "VC=vcz EN=en VBN=vbnl VN=vnz VP=vpz VDD=vdd VSS=0")}
+{I("ord_cp", "xcpz", pump.format(out="vcpz", en="penh", vn="vnz", vp="vpz", bn="vbncz", bp="vbpcz", vbn="vbnb"))}
+{I("ord_lpf", "xlpfu", "VCP=vcpu VC=vcu HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_vcvt", "xcvu", "VC=vcu EN=en VBN=vbnl VN=vnu VP=vpu VDD=vdd VSS=0")}
+{I("ord_cp", "xcpu", pump.format(out="vcpu", en="penh", vn="vnu", vp="vpu", bn="vbncu", bp="vbpcu", vbn="vbnb"))}
 cwz1 vcpz 0 3.2f
 cwz2 vcz 0 3.2f
 cwu1 vcpu 0 3.2f
@@ -903,11 +921,11 @@ xrd rs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
 xfd fs 0 0 vdrv vdrv fb sky130_fd_sc_hd__clkbuf_4
 * pin loads as in ord_core: on REF the line's input stage and two copies (REFB to the flop, REFA to ord_ahd and
 * ord_div4); on FB the matched path's copy and the flop's copy (FBB)
-{I("ord_ibuf", "xlr", "IN=ref OUT=lr VDD=vdd VSS=0")}
-{I("ord_ibuf", "xlf", "IN=fb OUT=lf VDD=vdd VSS=0")}
-{I("ord_ibuf", "xbr", "IN=ref OUT=refb VDD=vdd VSS=0")}
-{I("ord_ibuf", "xbf", "IN=fb OUT=fbb VDD=vdd VSS=0")}
-{I("ord_ibuf", "xba", "IN=ref OUT=refa VDD=vdd VSS=0")}
+{I("ord_ibuf", "xlr", "IN=ref EN=en OUT=lr VDD=vdd VSS=0")}
+{I("ord_ibuf", "xlf", "IN=fb EN=en OUT=lf VDD=vdd VSS=0")}
+{I("ord_ibuf", "xbr", "IN=ref EN=en OUT=refb VDD=vdd VSS=0")}
+{I("ord_ibuf", "xbf", "IN=fb EN=en OUT=fbb VDD=vdd VSS=0")}
+{I("ord_ibuf", "xba", "IN=ref EN=en OUT=refa VDD=vdd VSS=0")}
 {I("ord_bbpd", "xbb", "CK=refb D=fbb Q=bbq VDD=vdd VSS=0")}
 * REFB and FBB carry the flop's input and their wire only; REFA clocks ord_ahd (its tap inputs and selects low)
 * and ord_div4, with its wire

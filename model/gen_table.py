@@ -20,11 +20,16 @@ A point whose crossing lies beyond the top of the range is listed as out of reac
 
 Pump code. a(c) = Icp(c)*Kd/C at a point, Icp(c) = (1 + c)*unit (the mean of the pump's up and down unit
 currents), Kd = N_eff*kd(band, VC) and C = C1 + C2; on a line with td = t0 + Q/I and I linear in VC this is the
-architecture's a = N*(td - t0)*gm*p(c)/C, p(c) = (1 + c)/80. A pair with lock points takes the c in 0..31 with
-the least worst |ln(a/0.05)| over its points at every corner (0.05 a cycle is f_ref/BW near 126, the geometric
-middle of the specification's 80 to 200). A pair with none (no corner locks on it between 200 and 400 MHz) takes
-the c whose a at tt is nearest 0.05 at the middle of its tt lock interval: between the previous pair's nominal
-delay and its own (for pair 0, its least delay at the top of the control range and its nominal one).
+architecture's a = N*(td - t0)*gm*p(c)/C, p(c) = (1 + c)/80. A pair with lock points takes the c in 0..31 judged
+by the rows' own figures at each of its points (the model at that point's corner and frequency, loop_figures):
+first the fewest points outside the bandwidth row (f_ref/BW 80 to 200) or under the phase margin row (55 deg),
+then the least worst |ln(f_ref/BW / 126.5)| (126.5 the geometric middle of 80 and 200), then the lower code. (A
+target on a alone, 0.05 a cycle, left f_ref/BW at 66 to 73 at tt and ff at 400 MHz on the figures of the bias and
+the range loads: the loop's fractional latency and the ripple pole widen the bandwidth beyond 2 pi/a.) A pair
+with none (no corner locks on it between 200 and 400 MHz) takes the c whose a at tt is nearest 0.05 at the middle
+of its tt lock interval: between the previous pair's nominal delay and its own (for pair 0, its least delay at
+the top of the control range and its nominal one). Points whose pair has no code inside both rows are listed in
+the table's header.
 """
 
 from __future__ import annotations
@@ -40,7 +45,11 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import loop_model as lm  # noqa: E402
 
-A_TARGET = 0.05
+A_TARGET = 0.05  # the per-cycle gain aimed at on a pair with no lock point
+BW_ROW = (80.0, 200.0)  # the bandwidth row: f_ref/BW
+PM_ROW = 55.0  # the phase margin row: deg
+BW_MID = math.sqrt(BW_ROW[0] * BW_ROW[1])
+BW_POINTS = 4001  # frequency points of loop_figures for the code search (its figures move < 0.3% from 200001)
 CODES = range(32)  # IP4..IP0
 FREQS_MHZ = tuple(range(200, 401, 10))
 OUT = ROOT / "rtl" / "ord_ctrl_table.svh"
@@ -134,23 +143,44 @@ def lock_points(params_list, pairs):
     return points, missed
 
 
-def best_code(models, band, tap, pts):
-    """The code with the least worst |ln(a/A_TARGET)| over the points; (code, [a at each point])."""
-    def gains(c):
-        return [models[corner].loop_gain(band, tap, c, vc) for corner, _, vc in pts]
+def point_figures(params_by_corner, band, tap, code, pts):
+    """[(f_ref/BW, PM deg)] at each lock point (corner, f_mhz, vc) for the code, on the model at that point's
+    corner and frequency; (inf, 0) where the loop has no crossover or no -3 dB point."""
+    out = []
+    for corner, f, vc in pts:
+        m = lm.LoopModel(params_by_corner[corner], f * 1e6)
+        try:
+            fig = lm.loop_figures(m, band, tap, code, vc, points=BW_POINTS)
+            out.append((fig["fref_over_bw"], fig["pm_deg"]))
+        except ValueError:
+            out.append((math.inf, 0.0))
+    return out
 
-    def cost(c):
-        g = gains(c)
-        return max(abs(math.log(x / A_TARGET)) if x > 0 else math.inf for x in g)
 
-    code = min(CODES, key=lambda c: (cost(c), c))
-    return code, gains(code)
+def outside(fig):
+    """Whether (f_ref/BW, PM) misses the bandwidth or the phase margin row."""
+    bw, pm = fig
+    return not (BW_ROW[0] <= bw <= BW_ROW[1]) or pm < PM_ROW
+
+
+def best_code(params_by_corner, band, tap, pts):
+    """The code with the fewest points outside the rows, then the least worst |ln(f_ref/BW / BW_MID)|, then the
+    lower code; (code, [(f_ref/BW, PM) at each point])."""
+    def key(c):
+        figs = point_figures(params_by_corner, band, tap, c, pts)
+        worst = max(abs(math.log(bw / BW_MID)) if 0 < bw < math.inf else math.inf for bw, _ in figs)
+        return (sum(outside(x) for x in figs), worst, c), figs
+
+    scored = [key(c) for c in CODES]
+    best = min(range(len(scored)), key=lambda i: scored[i][0])
+    return CODES[best], scored[best][1]
 
 
 def table(tt: lm.Params, others=()):
-    """(rows, missed). rows: [(nominal delay s, band, tap index, code, a_lo, a_hi, how)] in search order, a_lo and
-    a_hi the least and largest a over the pair's lock points at that code ("points": from the corners' lock
-    points; "tt middle": from the tt interval middle, a_lo = a_hi)."""
+    """(rows, missed, points, outliers). rows: [(nominal delay s, band, tap index, code, lo, hi, how)] in search
+    order; "points": lo and hi the least and largest f_ref/BW over the pair's lock points at that code; "tt
+    middle": the a at the tt interval middle, lo = hi. outliers: [(corner, f_mhz, pair, f_ref/BW, PM)] of the lock
+    points outside the bandwidth or phase margin row at their pair's code."""
     pairs = order(tt)
     params_list = [tt, *others]
     corners = [p.corner for p in params_list]
@@ -159,14 +189,17 @@ def table(tt: lm.Params, others=()):
     models = {p.corner: lm.LoopModel(p, 400e6) for p in params_list}
     points, missed = lock_points(params_list, pairs)
     m = models[tt.corner]
+    by_corner = {p.corner: p for p in params_list}
     vmid, vtop = tt.v_mid, tt.vc_grid[-1]
-    rows = []
+    rows, outliers = [], []
     for i, (delay, band, tap) in enumerate(pairs):
         if i in points:
-            code, g = best_code(models, band, tap, points[i])
-            if not all(x > 0 for x in g):
-                raise ValueError(f"band {band} tap {lm.TAPS[tap]}: no loop gain at a lock point")
-            rows.append((delay, band, tap, code, min(g), max(g), "points"))
+            code, figs = best_code(by_corner, band, tap, points[i])
+            if not all(bw < math.inf for bw, _ in figs):
+                raise ValueError(f"band {band} tap {lm.TAPS[tap]}: no loop bandwidth at a lock point")
+            bws = [bw for bw, _ in figs]
+            rows.append((delay, band, tap, code, min(bws), max(bws), "points"))
+            outliers += [(c, f, i, bw, pm) for (c, f, _), (bw, pm) in zip(points[i], figs) if outside((bw, pm))]
             continue
         before = pairs[i - 1][0] if i else lm.TAPS[tap] * m.td(band, vtop)
         vc = vc_for_delay(m, band, tap, 0.5 * (before + delay), vmid, vtop)
@@ -176,16 +209,18 @@ def table(tt: lm.Params, others=()):
                              "with VC)")
         code = min(CODES, key=lambda c: (abs(gains[c] - A_TARGET), c))
         rows.append((delay, band, tap, code, gains[code], gains[code], f"tt middle, VC {vc:.3f} V"))
-    return rows, missed, points
+    return rows, missed, points, outliers
 
 
-def svh_text(rows, missed, points, params_list, paths):
+def svh_text(rows, missed, points, params_list, paths, outliers=()):
     said = ("Generated by model/gen_table.py from " + ", ".join(Path(x).name for x in paths) + "; their figures: "
             + "; ".join(f"{p.corner}: {p.source}" for p in params_list))
     wrapped = "\n".join("// " + line for line in textwrap.wrap(said, 114))
     tt = params_list[0]
     used = ", ".join(p.corner for p in params_list)
     miss = ("\n".join("//   " + line for c, f, why in missed for line in textwrap.wrap(f"{c} {f} MHz: {why}", 110))
+            or "//   none")
+    outs = ("\n".join(f"//   {c} {f} MHz, pair {i}: f_ref/BW {bw:.0f}, PM {pm:.1f} deg" for c, f, i, bw, pm in outliers)
             or "//   none")
     head = f"""// ord_ctrl_table.svh: the coarse search order and the pump code of each (band, tap) pair, included by ord_ctrl.
 //
@@ -196,12 +231,16 @@ def svh_text(rows, missed, points, params_list, paths):
 // level), N = 6..10 the tap (tap code 0..4), i = 0 the least delay. The coarse search stops at the first pair that
 // lags after one that led, so a lock on pair i sits where its delay lies between pair i - 1's nominal delay and
 // its own (the first pair's trial: below its nominal delay).
-// Pump code: the c in 0..31 (Icp = (1 + c)*unit) with the least worst |ln(a/{A_TARGET})| over the pair's lock points
-// from 200 to 400 MHz in 10 MHz steps at the corners {used} (the model's search rule and lock VC); a pair on
-// which no corner locks takes the c whose a at tt is nearest {A_TARGET} at the middle of its tt lock interval.
-// The comments give the nominal delay, and the range of a at that code with where it was taken.
+// Pump code: over the pair's lock points from 200 to 400 MHz in 10 MHz steps at the corners {used} (the model's
+// search rule and lock VC, the model at each point's corner and frequency), the c in 0..31 (Icp = (1 + c)*unit)
+// with the fewest points outside f_ref/BW {BW_ROW[0]:g} to {BW_ROW[1]:g} or under PM {PM_ROW:g} deg, then the least worst
+// |ln(f_ref/BW / {BW_MID:.1f})|; a pair on which no corner locks takes the c whose a at tt is nearest {A_TARGET} at
+// the middle of its tt lock interval. The comments give the nominal delay, and the range of f_ref/BW (or the a)
+// at that code with where it was taken.
 // Lock points out of reach (no code helps these):
 {miss}
+// Lock points outside the bandwidth or phase margin row at their pair's code (no one code holds the pair's points):
+{outs}
 
 localparam int NCAND = 20;
 """
@@ -215,7 +254,10 @@ localparam int NCAND = 20;
 
     band_lines = "\n".join(f"    5'd{i}: cand_band = 2'd{b};  // {d * 1e12:.0f} ps" for i, (d, b, *_) in enumerate(rows))
     tap_lines = "\n".join(f"    5'd{i}: cand_tap = 3'd{t};  // tap {lm.TAPS[t]}" for i, (d, b, t, *_) in enumerate(rows))
-    ip_lines = "\n".join(f"    5'd{i}: cand_ip = 5'd{c};  // a = {lo:.4f} .. {hi:.4f} ({where(i, how)})"
+    def span(lo, hi, how):
+        return f"f_ref/BW = {lo:.0f} .. {hi:.0f}" if how == "points" else f"a = {lo:.4f}"
+
+    ip_lines = "\n".join(f"    5'd{i}: cand_ip = 5'd{c};  // {span(lo, hi, how)} ({where(i, how)})"
                          for i, (d, b, t, c, lo, hi, how) in enumerate(rows))
     index = {(b, t): i for i, (d, b, t, *_) in enumerate(rows)}
     idx_lines = "\n".join(f"    {{2'd{b}, 3'd{t}}}: cand_index = 5'd{index[(b, t)]};" for b in range(4) for t in range(5))
@@ -293,8 +335,8 @@ def main(argv=None):
         ap.error("--cases needs --run with the run's name")
     tt = lm.Params.from_json(args.tt)
     others = [lm.Params.from_json(x) for x in args.corner]
-    rows, missed, points = table(tt, others)
-    Path(args.out).write_text(svh_text(rows, missed, points, [tt, *others], [args.tt, *args.corner]))
+    rows, missed, points, outliers = table(tt, others)
+    Path(args.out).write_text(svh_text(rows, missed, points, [tt, *others], [args.tt, *args.corner], outliers))
     print(f"wrote {args.out}")
     for c, f, why in missed:
         print(f"out of reach: {c} {f} MHz: {why}")

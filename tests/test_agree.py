@@ -260,19 +260,23 @@ def test_run_code():
 def test_model_against_itself_with_the_pump_scaled(scale, low, high):
     # the model with the pump's current scaled against the model, both from one state off lock (so both carry a
     # pre-step decay), the bench's step, fit and window, at the tt figures' pair for the fixture's long path (band
-    # 0, tap 8, pump code 17) and a fine code of the bench's kind (24): a gain off by 1.5 fails the 20% limit
+    # 0, tap 8, pump code 19) and a fine code of the bench's kind (24): a gain off by 1.5 fails the 20% limit
     p = params_tt()
     m = lm.LoopModel(p, 400e6)
-    codes = (0, 2, 24, 17)
+    codes = (0, 2, 24, 19)
     base, step = 256e-12, -108e-12
     vc0 = agree.model_lock_vc(m, *codes, base)
     sc = agree.step_cycle_for(agree.pattern_period(24))
-    n = agree.run_length(m.loop_gain(0, 2, 17, vc0, 24), sc, "test")
+    n = agree.run_length(m.loop_gain(0, 2, 19, vc0, 24), sc, "test")
     state = (vc0 + 0.01, vc0 + 0.005)
     ref = agree.model_run(p, 400e6, codes, state, base, step, n - 1, sc)
     q = copy.deepcopy(p)
     q.icp_unit_up = [x * scale for x in p.icp_unit_up]
     q.icp_unit_dn = [x * scale for x in p.icp_unit_dn]
+    # the currents and zero-error charge measured at the pump codes too (the model uses them where they are given)
+    q.icp_up_codes = [[x * scale for x in row] for row in p.icp_up_codes]
+    q.icp_dn_codes = [[x * scale for x in row] for row in p.icp_dn_codes]
+    q.q0_codes = [[x * scale for x in row] for row in p.q0_codes]
     scaled = agree.model_run(q, 400e6, codes, state, base, step, n - 1, sc)
     got = agree.compare(scaled, ref, agree.MODEL_START, sc, step, agree.pattern_period(24))
     assert low <= got["step_err_pct"] <= high

@@ -270,3 +270,33 @@ def test_tuning_main(tmp_path, capsys):
     assert "t0_0_ps = 40" in out and "grid_gap_pct" in out
     (tmp_path / "bad.log").write_text("ngspice: fatal error\n")
     assert line_post.main(["--tuning", str(tmp_path / "bad.log")]) == 1
+
+
+def test_least_slope_known_answer_at_the_top():
+    # td = t0 + Q/I with I rising 375 uA/V: the delay falls least over the top step, 1.1 to 1.3 V:
+    # band 0: 10000 * (1/275 - 1/350) / 0.2 = 38.961 ps/V; band 3: 60000 * (...) = 233.77 ps/V
+    fig = dict(line_post.tuning_figures(tuning_text()))
+    assert fig["least_slope_b0_ps_per_v"] == pytest.approx(38.961, abs=1e-2)
+    assert fig["least_slope_b3_ps_per_v"] == pytest.approx(233.77, abs=1e-1)
+    assert fig["least_slope_ps_per_v"] == pytest.approx(38.961, abs=1e-2)
+
+
+def test_least_slope_is_picked_wherever_it_is_and_keeps_its_sign():
+    # band 0 delays 300, 200, 150, 140, 100 ps at 0.5 .. 1.3 V: steps 500, 250, 50, 200 ps/V -> least 50 (third)
+    tds = {(0, v): d for v, d in zip(VCS, (300.0, 200.0, 150.0, 140.0, 100.0))}
+    assert line_post.delay_slopes(tds, 0) == pytest.approx([500.0, 250.0, 50.0, 200.0])
+    assert line_post.least_slope(tds, 0) == pytest.approx(50.0)
+    # the same delays reversed in VC: the delay rises with VC, so every slope is negative, the least -500
+    rev = {(0, v): d for v, d in zip(VCS, (100.0, 140.0, 150.0, 200.0, 300.0))}
+    assert line_post.least_slope(rev, 0) == pytest.approx(-500.0)
+    # a flat top step reads zero, not the mean of the steps
+    flat = {(0, v): d for v, d in zip(VCS, (300.0, 200.0, 150.0, 120.0, 120.0))}
+    assert line_post.least_slope(flat, 0) == pytest.approx(0.0)
+
+
+def test_least_slope_of_a_band_that_turns_back_is_printed_negative():
+    # band 2's delay rises by 10 ps from 1.1 to 1.3 V: its least slope is -50 ps/V and is the worst of the bands
+    text = tuning_text().replace(f"d2_13_ps = {T0[2] + Q[2] / CUR[13]:.6e}", f"d2_13_ps = {T0[2] + Q[2] / CUR[11] + 10.0:.6e}")
+    fig = dict(line_post.tuning_figures(text))
+    assert fig["least_slope_b2_ps_per_v"] == pytest.approx(-50.0, abs=1e-3)
+    assert fig["least_slope_ps_per_v"] == pytest.approx(-50.0, abs=1e-3)

@@ -73,7 +73,7 @@ xtree tr1 fb vddt 0 ord_tree
 cl_r r 0 4f
 cl_f f 0 4f
 xckd t0 0 0 vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
-xbref ref refb vdd 0 ord_ibuf
+xbref ref vdd refb vdd 0 ord_ibuf
 cw_refb refb 0 10f
 cl_refb refb 0 14f
 xdut refb rst_b t2 t4 t6 t8 t10 s2 s3 s4 harm vdd 0 ord_ahd

@@ -71,8 +71,8 @@ vfb f0 0 pwl(0 0 0.5500n 0 0.6300n {vdd} 1.6500n {vdd}
 + 59.1720n 0)
 xbr r0 vss vss vdd vdd r1 sky130_fd_sc_hd__clkbuf_2
 xbf f0 vss vss vdd vdd f1 sky130_fd_sc_hd__clkbuf_2
-xir r1 ck vdd vss ord_ibuf
-xif f1 d vdd vss ord_ibuf
+xir r1 vdd ck vdd vss ord_ibuf
+xif f1 vdd d vdd vss ord_ibuf
 xdut ck d q vdut vss ord_bbpd
 xload vss q vss vss vdd vdd qload sky130_fd_sc_hd__dfxtp_1
 

@@ -1,22 +1,31 @@
-ord_cp block deck: up and down currents against VC for codes 0, 10, 20, 31; net current at lock; EN low
+ord_cp block deck: up and down currents against VC for codes 0, 10, 23, 31; the follower; dynamic match and lock; EN low
 * VN and VP come from a real ord_vcvt loaded by the line's starving gates, estimated as ten ord_dcell's worth:
 * 80 NMOS units (W=1 L=0.3) on VN and 80 PMOS units (W=2 L=0.3) on VP, each with drain and source on its rail, and
 * the 9 fF of wire ord_line gives each. Static levels (UP, DN, the code IP4..IP0, EN, HOLD) come from kit clkinv_1
 * inverters, as from the detector and the logic.
+* VBN (the follower's tail gate) comes from an ord_bias, as in the IP (ord_core's bias); the converters take
+* their keep-alive floor's gate VBN from it too, as ord_line's own bias gives it.
 * Static case: for each code, one pump with UP on and DN off and one with DN on and UP off; their outputs and the
 * converter's VC are the same source, swept 0.5 .. 1.3 V by .dc (VC = OUT, as at lock). icp_up_cC_VV_ua and
 * icp_dn_cC_VV_ua (uA) at VC = 0.VV V; match_cC_VV_pct = 100 (up - dn)/mean; match_worst_cC_pct the largest
-* magnitude over the sweep (0.05 V steps, signed); p_up_cC_VV = Icp_up/I_stage, with I_stage the current of a
-* line-sized probe (4 x W=1 L=0.3 at VN, VDS = 0.9 V, as in ord_vcvt's block deck); design value (1 + c)/48.
-* Lock: for each VC of 0.5, 0.7, 0.9, 1.1, 1.3 V a real ord_pfd drives a pump from R and F made of one 400 MHz
-* source (60 ps edges) through two kit clkbuf_2, so UP and DN pulses are equal; the pump's OUT goes through an
-* ammeter into a real ord_lpf (VCP), whose VC drives that instance's own ord_vcvt (the VN, VP of the pump), all
-* started at the VC by .ic, with the parent's 3.2 fF wire on VCP and on VC. lock_inet_cC_VV_na is the mean current
-* into VCP over cycles 3 to 10 (positive raises VC), lock_off_cC_VV_ps = inet x 2.5 ns / Icp (Icp the mean of the
-* static up and down currents at that VC), the static phase offset that the loop holds to cancel it;
-* lock_vc_drift_cC_VV_mv the change of VC over those cycles; ipump_cC_VV_ua the pump's own supply current.
-* EN low: converter, pump and filter disabled on their own supply, code 31, UP held on, HOLD high: idd_off_na and
-* the OUT leakage cp_off_leak_na at OUT = 0.9 V.
+* magnitude over the sweep (0.2 V steps, signed); p_up_cC_VV = Icp_up/I_stage, with I_stage the current of a
+* line-sized probe (4 x W=1 L=0.3 at VN, VDS = 0.9 V, as in ord_vcvt's block deck); design value (1 + c)/80.
+* The follower: dum_up_cC_VV_mv = DUM - OUT in the pump with UP alone (the down side parked on DUM: the follower
+* sources the whole down current), dum_dn_cC_VV_mv the same with DN alone (it sinks the whole up current).
+* Dynamic match and lock: five more pumps, each driven by its own ord_pfd (OUT held at VC by an ammeter, VN and VP
+* from its own converter and line load) from common R and F sources (400 MHz, 60 ps edges, each through kit
+* clkbuf_2) in three blocks of four cycles: F with R, R 400 ps ahead (UP longer), F 400 ps ahead (DN longer), as
+* bench model's pump deck does. The charge into OUT over the last cycle of each block gives q0, q_up, q_dn;
+* dyn_up_X_ua = (q_up - q0)/400 ps and dyn_dn_X_ua = (q0 - q_dn)/400 ps, dyn_match_X_pct = 100 (up - dn)/mean (bench
+* model's definition). dyn_upw, dyn_dnw and dyn_matchw use the detector's measured pulses instead of 400 ps (UP
+* width less DN width at VDD/2, block against block), which takes the detector's own width error out and leaves the
+* pump's. lock_inet_X_na = q0/2.5 ns is the net current at zero offset (positive raises VC) and lock_off_X_ps =
+* q0/Icp (Icp the mean of dyn_upw and dyn_dnw) the static phase offset that the loop holds to cancel it. X is "lock"
+* at the corner's lock point (picked by the supply: tt 1.8 V code 10 at VC 0.745 V, ss 1.71 V code 23 at 0.757 V,
+* ff 1.89 V code 4 at 0.747 V: the loop bench's locks at 400 MHz), lk_05, lk_09, lk_13 at the same code and VC =
+* 0.5, 0.9, 1.3 V, and c31_lock at code 31 at the lock VC. One transient of 30 ns runs all five.
+* EN low: converter, pump and filter disabled on their own supply, code 31, UP held on, HOLD high, VBN at VSS (ord_bias
+* off): idd_off_na and the OUT leakage cp_off_leak_na at OUT = 0.9 V.
 vdd vdd 0 {vdd}
 vss vss 0 0
 vlo lo 0 0
@@ -26,9 +35,11 @@ xen lo vss vss vdd vdd en sky130_fd_sc_hd__clkinv_1
 xhi lo vss vss vdd vdd h1 sky130_fd_sc_hd__clkinv_1
 xlo hi vss vss vdd vdd l1 sky130_fd_sc_hd__clkinv_1
 
+xbias en vbn vbpb vdd vss ord_bias
+
 * ---- Static: converter at VC, pumps with UP alone or DN alone ----
 vvc vc 0 0.9
-xcv vc en vn vp vdd vss ord_vcvt
+xcv vc en vbn vn vp vdd vss ord_vcvt
 xlns 0 vn 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
 xlps vdd vp vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
 cwns vn 0 9f
@@ -44,128 +55,103 @@ xsd1 hi vss vss vdd vdd sd_up sky130_fd_sc_hd__clkinv_1
 xsd2 lo vss vss vdd vdd sd_upb sky130_fd_sc_hd__clkinv_1
 xsd3 lo vss vss vdd vdd sd_dn sky130_fd_sc_hd__clkinv_1
 xsd4 hi vss vss vdd vdd sd_dnb sky130_fd_sc_hd__clkinv_1
-xu0 su_up su_upb su_dn su_dnb ou0 en vn vp l1 l1 l1 l1 l1 bnu0 bpu0 vdd vss ord_cp
+xu0 su_up su_upb su_dn su_dnb ou0 en vn vp l1 l1 l1 l1 l1 bnu0 bpu0 vbn vdd vss ord_cp
 vau0 vc ou0 0
-xd0 sd_up sd_upb sd_dn sd_dnb od0 en vn vp l1 l1 l1 l1 l1 bnd0 bpd0 vdd vss ord_cp
+xd0 sd_up sd_upb sd_dn sd_dnb od0 en vn vp l1 l1 l1 l1 l1 bnd0 bpd0 vbn vdd vss ord_cp
 vad0 vc od0 0
-xu10 su_up su_upb su_dn su_dnb ou10 en vn vp l1 h1 l1 h1 l1 bnu10 bpu10 vdd vss ord_cp
+xu10 su_up su_upb su_dn su_dnb ou10 en vn vp l1 h1 l1 h1 l1 bnu10 bpu10 vbn vdd vss ord_cp
 vau10 vc ou10 0
-xd10 sd_up sd_upb sd_dn sd_dnb od10 en vn vp l1 h1 l1 h1 l1 bnd10 bpd10 vdd vss ord_cp
+xd10 sd_up sd_upb sd_dn sd_dnb od10 en vn vp l1 h1 l1 h1 l1 bnd10 bpd10 vbn vdd vss ord_cp
 vad10 vc od10 0
-xu20 su_up su_upb su_dn su_dnb ou20 en vn vp l1 l1 h1 l1 h1 bnu20 bpu20 vdd vss ord_cp
-vau20 vc ou20 0
-xd20 sd_up sd_upb sd_dn sd_dnb od20 en vn vp l1 l1 h1 l1 h1 bnd20 bpd20 vdd vss ord_cp
-vad20 vc od20 0
-xu31 su_up su_upb su_dn su_dnb ou31 en vn vp h1 h1 h1 h1 h1 bnu31 bpu31 vdd vss ord_cp
+xu31 su_up su_upb su_dn su_dnb ou31 en vn vp h1 h1 h1 h1 h1 bnu31 bpu31 vbn vdd vss ord_cp
 vau31 vc ou31 0
-xd31 sd_up sd_upb sd_dn sd_dnb od31 en vn vp h1 h1 h1 h1 h1 bnd31 bpd31 vdd vss ord_cp
+xd31 sd_up sd_upb sd_dn sd_dnb od31 en vn vp h1 h1 h1 h1 h1 bnd31 bpd31 vbn vdd vss ord_cp
 vad31 vc od31 0
+xu23 su_up su_upb su_dn su_dnb ou23 en vn vp h1 h1 h1 l1 h1 bnu23 bpu23 vbn vdd vss ord_cp
+vau23 vc ou23 0
+xd23 sd_up sd_upb sd_dn sd_dnb od23 en vn vp h1 h1 h1 l1 h1 bnd23 bpd23 vbn vdd vss ord_cp
+vad23 vc od23 0
 
-* ---- Lock: R and F from one source through two clkbuf_2, ord_pfd, pump into ord_lpf, per VC ----
-* the code of the lock instances: sources set by alter, each through a kit inverter (its input is the bit inverted)
-vk0 kin0 0 {vdd}
-xk0 kin0 vss vss vdd vdd k0 sky130_fd_sc_hd__clkinv_1
-vk1 kin1 0 {vdd}
-xk1 kin1 vss vss vdd vdd k1 sky130_fd_sc_hd__clkinv_1
-vk2 kin2 0 {vdd}
-xk2 kin2 vss vss vdd vdd k2 sky130_fd_sc_hd__clkinv_1
-vk3 kin3 0 {vdd}
-xk3 kin3 vss vss vdd vdd k3 sky130_fd_sc_hd__clkinv_1
-vk4 kin4 0 {vdd}
-xk4 kin4 vss vss vdd vdd k4 sky130_fd_sc_hd__clkinv_1
-xhl lo vss vss vdd vdd holdb sky130_fd_sc_hd__clkinv_1
-xhl2 holdb vss vss vdd vdd hold0 sky130_fd_sc_hd__clkinv_1
-vr rs 0 pulse(0 {vdd} 0.5n 60p 60p 1.19n 2.5n)
-xbr05 rs vss vss vdd vdd r05 sky130_fd_sc_hd__clkbuf_2
-xbf05 rs vss vss vdd vdd f05 sky130_fd_sc_hd__clkbuf_2
-xp05 r05 f05 up05 upb05 dn05 dnb05 vdd vss ord_pfd
-vdp05 vdp05 0 {vdd}
-xc05 up05 upb05 dn05 dnb05 o05 en vn05 vp05 k0 k1 k2 k3 k4 bnl05 bpl05 vdp05 vss ord_cp
-va05 o05 vcp05 0
-xf05 vcp05 vc05 hold0 en vdd vss ord_lpf
-cwvcp05 vcp05 0 3.2f
-cwvc05 vc05 0 3.2f
-xcv05 vc05 en vn05 vp05 vdd vss ord_vcvt
-xln05 0 vn05 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
-xlp05 vdd vp05 vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
-cwn05 vn05 0 9f
-cwp05 vp05 0 9f
-
-xbr07 rs vss vss vdd vdd r07 sky130_fd_sc_hd__clkbuf_2
-xbf07 rs vss vss vdd vdd f07 sky130_fd_sc_hd__clkbuf_2
-xp07 r07 f07 up07 upb07 dn07 dnb07 vdd vss ord_pfd
-vdp07 vdp07 0 {vdd}
-xc07 up07 upb07 dn07 dnb07 o07 en vn07 vp07 k0 k1 k2 k3 k4 bnl07 bpl07 vdp07 vss ord_cp
-va07 o07 vcp07 0
-xf07 vcp07 vc07 hold0 en vdd vss ord_lpf
-cwvcp07 vcp07 0 3.2f
-cwvc07 vc07 0 3.2f
-xcv07 vc07 en vn07 vp07 vdd vss ord_vcvt
-xln07 0 vn07 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
-xlp07 vdd vp07 vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
-cwn07 vn07 0 9f
-cwp07 vp07 0 9f
-
-xbr09 rs vss vss vdd vdd r09 sky130_fd_sc_hd__clkbuf_2
-xbf09 rs vss vss vdd vdd f09 sky130_fd_sc_hd__clkbuf_2
-xp09 r09 f09 up09 upb09 dn09 dnb09 vdd vss ord_pfd
-vdp09 vdp09 0 {vdd}
-xc09 up09 upb09 dn09 dnb09 o09 en vn09 vp09 k0 k1 k2 k3 k4 bnl09 bpl09 vdp09 vss ord_cp
-va09 o09 vcp09 0
-xf09 vcp09 vc09 hold0 en vdd vss ord_lpf
-cwvcp09 vcp09 0 3.2f
-cwvc09 vc09 0 3.2f
-xcv09 vc09 en vn09 vp09 vdd vss ord_vcvt
-xln09 0 vn09 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
-xlp09 vdd vp09 vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
-cwn09 vn09 0 9f
-cwp09 vp09 0 9f
-
-xbr11 rs vss vss vdd vdd r11 sky130_fd_sc_hd__clkbuf_2
-xbf11 rs vss vss vdd vdd f11 sky130_fd_sc_hd__clkbuf_2
-xp11 r11 f11 up11 upb11 dn11 dnb11 vdd vss ord_pfd
-vdp11 vdp11 0 {vdd}
-xc11 up11 upb11 dn11 dnb11 o11 en vn11 vp11 k0 k1 k2 k3 k4 bnl11 bpl11 vdp11 vss ord_cp
-va11 o11 vcp11 0
-xf11 vcp11 vc11 hold0 en vdd vss ord_lpf
-cwvcp11 vcp11 0 3.2f
-cwvc11 vc11 0 3.2f
-xcv11 vc11 en vn11 vp11 vdd vss ord_vcvt
-xln11 0 vn11 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
-xlp11 vdd vp11 vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
-cwn11 vn11 0 9f
-cwp11 vp11 0 9f
-
-xbr13 rs vss vss vdd vdd r13 sky130_fd_sc_hd__clkbuf_2
-xbf13 rs vss vss vdd vdd f13 sky130_fd_sc_hd__clkbuf_2
-xp13 r13 f13 up13 upb13 dn13 dnb13 vdd vss ord_pfd
-vdp13 vdp13 0 {vdd}
-xc13 up13 upb13 dn13 dnb13 o13 en vn13 vp13 k0 k1 k2 k3 k4 bnl13 bpl13 vdp13 vss ord_cp
-va13 o13 vcp13 0
-xf13 vcp13 vc13 hold0 en vdd vss ord_lpf
-cwvcp13 vcp13 0 3.2f
-cwvc13 vc13 0 3.2f
-xcv13 vc13 en vn13 vp13 vdd vss ord_vcvt
-xln13 0 vn13 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
-xlp13 vdd vp13 vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
-cwn13 vn13 0 9f
-cwp13 vp13 0 9f
-
-.ic v(vcp05)=0.5 v(vc05)=0.5 v(xf05.rs1)=0.5 v(xf05.rs2)=0.5 v(xf05.rs3)=0.5
-+ v(vcp07)=0.7 v(vc07)=0.7 v(xf07.rs1)=0.7 v(xf07.rs2)=0.7 v(xf07.rs3)=0.7
-+ v(vcp09)=0.9 v(vc09)=0.9 v(xf09.rs1)=0.9 v(xf09.rs2)=0.9 v(xf09.rs3)=0.9
-+ v(vcp11)=1.1 v(vc11)=1.1 v(xf11.rs1)=1.1 v(xf11.rs2)=1.1 v(xf11.rs3)=1.1
-+ v(vcp13)=1.3 v(vc13)=1.3 v(xf13.rs1)=1.3 v(xf13.rs2)=1.3 v(xf13.rs3)=1.3
+* ---- Dynamic match: R and F in blocks of F with R, R 400 ps ahead, F 400 ps ahead; four pumps, OUT held at VC ----
+* one code for the four (dk4..dk0), each pump with its own detector, converter, line load and VC source
+vdk0 dkin0 0 0
+xdk0 dkin0 vss vss vdd vdd dk0 sky130_fd_sc_hd__clkinv_1
+vdk1 dkin1 0 0
+xdk1 dkin1 vss vss vdd vdd dk1 sky130_fd_sc_hd__clkinv_1
+vdk2 dkin2 0 0
+xdk2 dkin2 vss vss vdd vdd dk2 sky130_fd_sc_hd__clkinv_1
+vdk3 dkin3 0 0
+xdk3 dkin3 vss vss vdd vdd dk3 sky130_fd_sc_hd__clkinv_1
+vdk4 dkin4 0 0
+xdk4 dkin4 vss vss vdd vdd dk4 sky130_fd_sc_hd__clkinv_1
+vdrs drs 0 pwl(0 0 0.970n 0 1.030n {vdd} 2.220n {vdd} 2.280n 0 3.470n 0 3.530n {vdd} 4.720n {vdd} 4.780n 0 5.970n 0 6.030n {vdd} 7.220n {vdd} 7.280n 0 8.470n 0 8.530n {vdd} 9.720n {vdd} 9.780n 0 10.970n 0 11.030n {vdd} 12.220n {vdd} 12.280n 0 13.470n 0 13.530n {vdd} 14.720n {vdd} 14.780n 0 15.970n 0 16.030n {vdd} 17.220n {vdd} 17.280n 0 18.470n 0 18.530n {vdd} 19.720n {vdd} 19.780n 0 20.970n 0 21.030n {vdd} 22.220n {vdd} 22.280n 0 23.470n 0 23.530n {vdd} 24.720n {vdd} 24.780n 0 25.970n 0 26.030n {vdd} 27.220n {vdd} 27.280n 0 28.470n 0 28.530n {vdd} 29.720n {vdd} 29.780n 0)
+vdfs dfs 0 pwl(0 0 0.970n 0 1.030n {vdd} 2.220n {vdd} 2.280n 0 3.470n 0 3.530n {vdd} 4.720n {vdd} 4.780n 0 5.970n 0 6.030n {vdd} 7.220n {vdd} 7.280n 0 8.470n 0 8.530n {vdd} 9.720n {vdd} 9.780n 0 11.370n 0 11.430n {vdd} 12.620n {vdd} 12.680n 0 13.870n 0 13.930n {vdd} 15.120n {vdd} 15.180n 0 16.370n 0 16.430n {vdd} 17.620n {vdd} 17.680n 0 18.870n 0 18.930n {vdd} 20.120n {vdd} 20.180n 0 20.570n 0 20.630n {vdd} 21.820n {vdd} 21.880n 0 23.070n 0 23.130n {vdd} 24.320n {vdd} 24.380n 0 25.570n 0 25.630n {vdd} 26.820n {vdd} 26.880n 0 28.070n 0 28.130n {vdd} 29.320n {vdd} 29.380n 0)
+xdbra drs vss vss vdd vdd dra sky130_fd_sc_hd__clkbuf_2
+xdbfa dfs vss vss vdd vdd dfa sky130_fd_sc_hd__clkbuf_2
+xdpa dra dfa dupa dupba ddna ddnba vdd vss ord_pfd
+vvcda vcda 0 0.745
+xcvda vcda en vbn vnda vpda vdd vss ord_vcvt
+xlnda 0 vnda 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
+xlpda vdd vpda vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
+cwnda vnda 0 9f
+cwpda vpda 0 9f
+xcda dupa dupba ddna ddnba oda en vnda vpda dk0 dk1 dk2 dk3 dk4 bnlda bplda vbn vdd vss ord_cp
+voda oda vcda 0
+xdbrb drs vss vss vdd vdd drb sky130_fd_sc_hd__clkbuf_2
+xdbfb dfs vss vss vdd vdd dfb sky130_fd_sc_hd__clkbuf_2
+xdpb drb dfb dupb dupbb ddnb ddnbb vdd vss ord_pfd
+vvcdb vcdb 0 0.5
+xcvdb vcdb en vbn vndb vpdb vdd vss ord_vcvt
+xlndb 0 vndb 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
+xlpdb vdd vpdb vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
+cwndb vndb 0 9f
+cwpdb vpdb 0 9f
+xcdb dupb dupbb ddnb ddnbb odb en vndb vpdb dk0 dk1 dk2 dk3 dk4 bnldb bpldb vbn vdd vss ord_cp
+vodb odb vcdb 0
+xdbrc drs vss vss vdd vdd drc sky130_fd_sc_hd__clkbuf_2
+xdbfc dfs vss vss vdd vdd dfc sky130_fd_sc_hd__clkbuf_2
+xdpc drc dfc dupc dupbc ddnc ddnbc vdd vss ord_pfd
+vvcdc vcdc 0 0.9
+xcvdc vcdc en vbn vndc vpdc vdd vss ord_vcvt
+xlndc 0 vndc 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
+xlpdc vdd vpdc vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
+cwndc vndc 0 9f
+cwpdc vpdc 0 9f
+xcdc dupc dupbc ddnc ddnbc odc en vndc vpdc dk0 dk1 dk2 dk3 dk4 bnldc bpldc vbn vdd vss ord_cp
+vodc odc vcdc 0
+xdbrd drs vss vss vdd vdd drd sky130_fd_sc_hd__clkbuf_2
+xdbfd dfs vss vss vdd vdd dfd sky130_fd_sc_hd__clkbuf_2
+xdpd drd dfd dupd dupbd ddnd ddnbd vdd vss ord_pfd
+vvcdd vcdd 0 1.3
+xcvdd vcdd en vbn vndd vpdd vdd vss ord_vcvt
+xlndd 0 vndd 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
+xlpdd vdd vpdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
+cwndd vndd 0 9f
+cwpdd vpdd 0 9f
+xcdd dupd dupbd ddnd ddnbd odd en vndd vpdd dk0 dk1 dk2 dk3 dk4 bnldd bpldd vbn vdd vss ord_cp
+vodd odd vcdd 0
+xdbre drs vss vss vdd vdd dre sky130_fd_sc_hd__clkbuf_2
+xdbfe dfs vss vss vdd vdd dfe sky130_fd_sc_hd__clkbuf_2
+xdpe dre dfe dupe dupbe ddne ddnbe vdd vss ord_pfd
+vvcde vcde 0 0.745
+xcvde vcde en vbn vnde vpde vdd vss ord_vcvt
+xlnde 0 vnde 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=80
+xlpde vdd vpde vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=80
+cwnde vnde 0 9f
+cwpde vpde 0 9f
+xcde dupe dupbe ddne ddnbe ode en vnde vpde h1 h1 h1 h1 h1 bnlde bplde vbn vdd vss ord_cp
+vode ode vcde 0
 
 * ---- EN low: its own converter, pump and filter on their own supply; code 31, UP on, HOLD high ----
 xeno hi vss vss vdd vdd eno sky130_fd_sc_hd__clkinv_1
 vddo vddo 0 {vdd}
 vco vco 0 0.9
-xcvo vco eno vno vpo vddo vss ord_vcvt
-xcpo su_up su_upb su_dn su_dnb oo eno vno vpo h1 h1 h1 h1 h1 bno bpo vddo vss ord_cp
+xbiaso eno vbno vbpo vddo vss ord_bias
+xcvo vco eno vbno vno vpo vddo vss ord_vcvt
+xcpo su_up su_upb su_dn su_dnb oo eno vno vpo h1 h1 h1 h1 h1 bno bpo vbno vddo vss ord_cp
 vof vmid oo 0
 vmid vmid 0 0.9
-xfo vmid vmid h1 eno vddo vss ord_lpf
+xfo vmid vmid h1 eno vbpo vddo vss ord_lpf
 
 .options klu
 .control
@@ -176,7 +162,7 @@ set vdv = "$&vdv"
 let idd_off_na = -i(vddo)*1e9
 let cp_off_leak_na = i(vof)*1e9
 print idd_off_na cp_off_leak_na
-dc vvc 0.5 1.3 0.05
+dc vvc 0.5 1.3 0.2
 let istage = -i(vpn)
 let vcv = v(vc)
 let n = length(vcv)
@@ -200,32 +186,32 @@ let p_up_c0_05 = up[0]/istage[0]
 let icp_c0_05 = (up[0] + dn[0])/2
 set icp_c0_05 = "$&icp_c0_05"
 print icp_up_c0_05_ua icp_dn_c0_05_ua match_c0_05_pct p_up_c0_05
-let icp_up_c0_07_ua = up[4]*1e6
-let icp_dn_c0_07_ua = dn[4]*1e6
-let match_c0_07_pct = mm[4]
-let p_up_c0_07 = up[4]/istage[4]
-let icp_c0_07 = (up[4] + dn[4])/2
+let icp_up_c0_07_ua = up[1]*1e6
+let icp_dn_c0_07_ua = dn[1]*1e6
+let match_c0_07_pct = mm[1]
+let p_up_c0_07 = up[1]/istage[1]
+let icp_c0_07 = (up[1] + dn[1])/2
 set icp_c0_07 = "$&icp_c0_07"
 print icp_up_c0_07_ua icp_dn_c0_07_ua match_c0_07_pct p_up_c0_07
-let icp_up_c0_09_ua = up[8]*1e6
-let icp_dn_c0_09_ua = dn[8]*1e6
-let match_c0_09_pct = mm[8]
-let p_up_c0_09 = up[8]/istage[8]
-let icp_c0_09 = (up[8] + dn[8])/2
+let icp_up_c0_09_ua = up[2]*1e6
+let icp_dn_c0_09_ua = dn[2]*1e6
+let match_c0_09_pct = mm[2]
+let p_up_c0_09 = up[2]/istage[2]
+let icp_c0_09 = (up[2] + dn[2])/2
 set icp_c0_09 = "$&icp_c0_09"
 print icp_up_c0_09_ua icp_dn_c0_09_ua match_c0_09_pct p_up_c0_09
-let icp_up_c0_11_ua = up[12]*1e6
-let icp_dn_c0_11_ua = dn[12]*1e6
-let match_c0_11_pct = mm[12]
-let p_up_c0_11 = up[12]/istage[12]
-let icp_c0_11 = (up[12] + dn[12])/2
+let icp_up_c0_11_ua = up[3]*1e6
+let icp_dn_c0_11_ua = dn[3]*1e6
+let match_c0_11_pct = mm[3]
+let p_up_c0_11 = up[3]/istage[3]
+let icp_c0_11 = (up[3] + dn[3])/2
 set icp_c0_11 = "$&icp_c0_11"
 print icp_up_c0_11_ua icp_dn_c0_11_ua match_c0_11_pct p_up_c0_11
-let icp_up_c0_13_ua = up[16]*1e6
-let icp_dn_c0_13_ua = dn[16]*1e6
-let match_c0_13_pct = mm[16]
-let p_up_c0_13 = up[16]/istage[16]
-let icp_c0_13 = (up[16] + dn[16])/2
+let icp_up_c0_13_ua = up[4]*1e6
+let icp_dn_c0_13_ua = dn[4]*1e6
+let match_c0_13_pct = mm[4]
+let p_up_c0_13 = up[4]/istage[4]
+let icp_c0_13 = (up[4] + dn[4])/2
 set icp_c0_13 = "$&icp_c0_13"
 print icp_up_c0_13_ua icp_dn_c0_13_ua match_c0_13_pct p_up_c0_13
 let up = -i(vau10)
@@ -248,36 +234,36 @@ let p_up_c10_05 = up[0]/istage[0]
 let icp_c10_05 = (up[0] + dn[0])/2
 set icp_c10_05 = "$&icp_c10_05"
 print icp_up_c10_05_ua icp_dn_c10_05_ua match_c10_05_pct p_up_c10_05
-let icp_up_c10_07_ua = up[4]*1e6
-let icp_dn_c10_07_ua = dn[4]*1e6
-let match_c10_07_pct = mm[4]
-let p_up_c10_07 = up[4]/istage[4]
-let icp_c10_07 = (up[4] + dn[4])/2
+let icp_up_c10_07_ua = up[1]*1e6
+let icp_dn_c10_07_ua = dn[1]*1e6
+let match_c10_07_pct = mm[1]
+let p_up_c10_07 = up[1]/istage[1]
+let icp_c10_07 = (up[1] + dn[1])/2
 set icp_c10_07 = "$&icp_c10_07"
 print icp_up_c10_07_ua icp_dn_c10_07_ua match_c10_07_pct p_up_c10_07
-let icp_up_c10_09_ua = up[8]*1e6
-let icp_dn_c10_09_ua = dn[8]*1e6
-let match_c10_09_pct = mm[8]
-let p_up_c10_09 = up[8]/istage[8]
-let icp_c10_09 = (up[8] + dn[8])/2
+let icp_up_c10_09_ua = up[2]*1e6
+let icp_dn_c10_09_ua = dn[2]*1e6
+let match_c10_09_pct = mm[2]
+let p_up_c10_09 = up[2]/istage[2]
+let icp_c10_09 = (up[2] + dn[2])/2
 set icp_c10_09 = "$&icp_c10_09"
 print icp_up_c10_09_ua icp_dn_c10_09_ua match_c10_09_pct p_up_c10_09
-let icp_up_c10_11_ua = up[12]*1e6
-let icp_dn_c10_11_ua = dn[12]*1e6
-let match_c10_11_pct = mm[12]
-let p_up_c10_11 = up[12]/istage[12]
-let icp_c10_11 = (up[12] + dn[12])/2
+let icp_up_c10_11_ua = up[3]*1e6
+let icp_dn_c10_11_ua = dn[3]*1e6
+let match_c10_11_pct = mm[3]
+let p_up_c10_11 = up[3]/istage[3]
+let icp_c10_11 = (up[3] + dn[3])/2
 set icp_c10_11 = "$&icp_c10_11"
 print icp_up_c10_11_ua icp_dn_c10_11_ua match_c10_11_pct p_up_c10_11
-let icp_up_c10_13_ua = up[16]*1e6
-let icp_dn_c10_13_ua = dn[16]*1e6
-let match_c10_13_pct = mm[16]
-let p_up_c10_13 = up[16]/istage[16]
-let icp_c10_13 = (up[16] + dn[16])/2
+let icp_up_c10_13_ua = up[4]*1e6
+let icp_dn_c10_13_ua = dn[4]*1e6
+let match_c10_13_pct = mm[4]
+let p_up_c10_13 = up[4]/istage[4]
+let icp_c10_13 = (up[4] + dn[4])/2
 set icp_c10_13 = "$&icp_c10_13"
 print icp_up_c10_13_ua icp_dn_c10_13_ua match_c10_13_pct p_up_c10_13
-let up = -i(vau20)
-let dn = i(vad20)
+let up = -i(vau23)
+let dn = i(vad23)
 let mm = 100*(up - dn)/((up + dn)/2)
 let worst = 0
 let k = 0
@@ -287,43 +273,43 @@ while k < n
   end
   let k = k + 1
 end
-let match_worst_c20_pct = worst
-print match_worst_c20_pct
-let icp_up_c20_05_ua = up[0]*1e6
-let icp_dn_c20_05_ua = dn[0]*1e6
-let match_c20_05_pct = mm[0]
-let p_up_c20_05 = up[0]/istage[0]
-let icp_c20_05 = (up[0] + dn[0])/2
-set icp_c20_05 = "$&icp_c20_05"
-print icp_up_c20_05_ua icp_dn_c20_05_ua match_c20_05_pct p_up_c20_05
-let icp_up_c20_07_ua = up[4]*1e6
-let icp_dn_c20_07_ua = dn[4]*1e6
-let match_c20_07_pct = mm[4]
-let p_up_c20_07 = up[4]/istage[4]
-let icp_c20_07 = (up[4] + dn[4])/2
-set icp_c20_07 = "$&icp_c20_07"
-print icp_up_c20_07_ua icp_dn_c20_07_ua match_c20_07_pct p_up_c20_07
-let icp_up_c20_09_ua = up[8]*1e6
-let icp_dn_c20_09_ua = dn[8]*1e6
-let match_c20_09_pct = mm[8]
-let p_up_c20_09 = up[8]/istage[8]
-let icp_c20_09 = (up[8] + dn[8])/2
-set icp_c20_09 = "$&icp_c20_09"
-print icp_up_c20_09_ua icp_dn_c20_09_ua match_c20_09_pct p_up_c20_09
-let icp_up_c20_11_ua = up[12]*1e6
-let icp_dn_c20_11_ua = dn[12]*1e6
-let match_c20_11_pct = mm[12]
-let p_up_c20_11 = up[12]/istage[12]
-let icp_c20_11 = (up[12] + dn[12])/2
-set icp_c20_11 = "$&icp_c20_11"
-print icp_up_c20_11_ua icp_dn_c20_11_ua match_c20_11_pct p_up_c20_11
-let icp_up_c20_13_ua = up[16]*1e6
-let icp_dn_c20_13_ua = dn[16]*1e6
-let match_c20_13_pct = mm[16]
-let p_up_c20_13 = up[16]/istage[16]
-let icp_c20_13 = (up[16] + dn[16])/2
-set icp_c20_13 = "$&icp_c20_13"
-print icp_up_c20_13_ua icp_dn_c20_13_ua match_c20_13_pct p_up_c20_13
+let match_worst_c23_pct = worst
+print match_worst_c23_pct
+let icp_up_c23_05_ua = up[0]*1e6
+let icp_dn_c23_05_ua = dn[0]*1e6
+let match_c23_05_pct = mm[0]
+let p_up_c23_05 = up[0]/istage[0]
+let icp_c23_05 = (up[0] + dn[0])/2
+set icp_c23_05 = "$&icp_c23_05"
+print icp_up_c23_05_ua icp_dn_c23_05_ua match_c23_05_pct p_up_c23_05
+let icp_up_c23_07_ua = up[1]*1e6
+let icp_dn_c23_07_ua = dn[1]*1e6
+let match_c23_07_pct = mm[1]
+let p_up_c23_07 = up[1]/istage[1]
+let icp_c23_07 = (up[1] + dn[1])/2
+set icp_c23_07 = "$&icp_c23_07"
+print icp_up_c23_07_ua icp_dn_c23_07_ua match_c23_07_pct p_up_c23_07
+let icp_up_c23_09_ua = up[2]*1e6
+let icp_dn_c23_09_ua = dn[2]*1e6
+let match_c23_09_pct = mm[2]
+let p_up_c23_09 = up[2]/istage[2]
+let icp_c23_09 = (up[2] + dn[2])/2
+set icp_c23_09 = "$&icp_c23_09"
+print icp_up_c23_09_ua icp_dn_c23_09_ua match_c23_09_pct p_up_c23_09
+let icp_up_c23_11_ua = up[3]*1e6
+let icp_dn_c23_11_ua = dn[3]*1e6
+let match_c23_11_pct = mm[3]
+let p_up_c23_11 = up[3]/istage[3]
+let icp_c23_11 = (up[3] + dn[3])/2
+set icp_c23_11 = "$&icp_c23_11"
+print icp_up_c23_11_ua icp_dn_c23_11_ua match_c23_11_pct p_up_c23_11
+let icp_up_c23_13_ua = up[4]*1e6
+let icp_dn_c23_13_ua = dn[4]*1e6
+let match_c23_13_pct = mm[4]
+let p_up_c23_13 = up[4]/istage[4]
+let icp_c23_13 = (up[4] + dn[4])/2
+set icp_c23_13 = "$&icp_c23_13"
+print icp_up_c23_13_ua icp_dn_c23_13_ua match_c23_13_pct p_up_c23_13
 let up = -i(vau31)
 let dn = i(vad31)
 let mm = 100*(up - dn)/((up + dn)/2)
@@ -344,241 +330,230 @@ let p_up_c31_05 = up[0]/istage[0]
 let icp_c31_05 = (up[0] + dn[0])/2
 set icp_c31_05 = "$&icp_c31_05"
 print icp_up_c31_05_ua icp_dn_c31_05_ua match_c31_05_pct p_up_c31_05
-let icp_up_c31_07_ua = up[4]*1e6
-let icp_dn_c31_07_ua = dn[4]*1e6
-let match_c31_07_pct = mm[4]
-let p_up_c31_07 = up[4]/istage[4]
-let icp_c31_07 = (up[4] + dn[4])/2
+let icp_up_c31_07_ua = up[1]*1e6
+let icp_dn_c31_07_ua = dn[1]*1e6
+let match_c31_07_pct = mm[1]
+let p_up_c31_07 = up[1]/istage[1]
+let icp_c31_07 = (up[1] + dn[1])/2
 set icp_c31_07 = "$&icp_c31_07"
 print icp_up_c31_07_ua icp_dn_c31_07_ua match_c31_07_pct p_up_c31_07
-let icp_up_c31_09_ua = up[8]*1e6
-let icp_dn_c31_09_ua = dn[8]*1e6
-let match_c31_09_pct = mm[8]
-let p_up_c31_09 = up[8]/istage[8]
-let icp_c31_09 = (up[8] + dn[8])/2
+let icp_up_c31_09_ua = up[2]*1e6
+let icp_dn_c31_09_ua = dn[2]*1e6
+let match_c31_09_pct = mm[2]
+let p_up_c31_09 = up[2]/istage[2]
+let icp_c31_09 = (up[2] + dn[2])/2
 set icp_c31_09 = "$&icp_c31_09"
 print icp_up_c31_09_ua icp_dn_c31_09_ua match_c31_09_pct p_up_c31_09
-let icp_up_c31_11_ua = up[12]*1e6
-let icp_dn_c31_11_ua = dn[12]*1e6
-let match_c31_11_pct = mm[12]
-let p_up_c31_11 = up[12]/istage[12]
-let icp_c31_11 = (up[12] + dn[12])/2
+let icp_up_c31_11_ua = up[3]*1e6
+let icp_dn_c31_11_ua = dn[3]*1e6
+let match_c31_11_pct = mm[3]
+let p_up_c31_11 = up[3]/istage[3]
+let icp_c31_11 = (up[3] + dn[3])/2
 set icp_c31_11 = "$&icp_c31_11"
 print icp_up_c31_11_ua icp_dn_c31_11_ua match_c31_11_pct p_up_c31_11
-let icp_up_c31_13_ua = up[16]*1e6
-let icp_dn_c31_13_ua = dn[16]*1e6
-let match_c31_13_pct = mm[16]
-let p_up_c31_13 = up[16]/istage[16]
-let icp_c31_13 = (up[16] + dn[16])/2
+let icp_up_c31_13_ua = up[4]*1e6
+let icp_dn_c31_13_ua = dn[4]*1e6
+let match_c31_13_pct = mm[4]
+let p_up_c31_13 = up[4]/istage[4]
+let icp_c31_13 = (up[4] + dn[4])/2
 set icp_c31_13 = "$&icp_c31_13"
 print icp_up_c31_13_ua icp_dn_c31_13_ua match_c31_13_pct p_up_c31_13
-* lock at code 0
-alter vk0 dc = $vdv
-alter vk1 dc = $vdv
-alter vk2 dc = $vdv
-alter vk3 dc = $vdv
-alter vk4 dc = $vdv
-tran 5p 25.3n
-meas tran ai05 avg i(va05) from=5.2n to=25.2n
-meas tran ip05 avg i(vdp05) from=5.2n to=25.2n
-meas tran v005 find v(vc05) at=5.2n
-meas tran v105 find v(vc05) at=25.2n
-let lock_inet_c0_05_na = ai05*1e9
-let lock_off_c0_05_ps = ai05*2.5e-9/$icp_c0_05*1e12
-let lock_vc_drift_c0_05_mv = (v105 - v005)*1e3
-let ipump_c0_05_ua = -ip05*1e6
-print lock_inet_c0_05_na lock_off_c0_05_ps lock_vc_drift_c0_05_mv ipump_c0_05_ua
-meas tran ai07 avg i(va07) from=5.2n to=25.2n
-meas tran ip07 avg i(vdp07) from=5.2n to=25.2n
-meas tran v007 find v(vc07) at=5.2n
-meas tran v107 find v(vc07) at=25.2n
-let lock_inet_c0_07_na = ai07*1e9
-let lock_off_c0_07_ps = ai07*2.5e-9/$icp_c0_07*1e12
-let lock_vc_drift_c0_07_mv = (v107 - v007)*1e3
-let ipump_c0_07_ua = -ip07*1e6
-print lock_inet_c0_07_na lock_off_c0_07_ps lock_vc_drift_c0_07_mv ipump_c0_07_ua
-meas tran ai09 avg i(va09) from=5.2n to=25.2n
-meas tran ip09 avg i(vdp09) from=5.2n to=25.2n
-meas tran v009 find v(vc09) at=5.2n
-meas tran v109 find v(vc09) at=25.2n
-let lock_inet_c0_09_na = ai09*1e9
-let lock_off_c0_09_ps = ai09*2.5e-9/$icp_c0_09*1e12
-let lock_vc_drift_c0_09_mv = (v109 - v009)*1e3
-let ipump_c0_09_ua = -ip09*1e6
-print lock_inet_c0_09_na lock_off_c0_09_ps lock_vc_drift_c0_09_mv ipump_c0_09_ua
-meas tran ai11 avg i(va11) from=5.2n to=25.2n
-meas tran ip11 avg i(vdp11) from=5.2n to=25.2n
-meas tran v011 find v(vc11) at=5.2n
-meas tran v111 find v(vc11) at=25.2n
-let lock_inet_c0_11_na = ai11*1e9
-let lock_off_c0_11_ps = ai11*2.5e-9/$icp_c0_11*1e12
-let lock_vc_drift_c0_11_mv = (v111 - v011)*1e3
-let ipump_c0_11_ua = -ip11*1e6
-print lock_inet_c0_11_na lock_off_c0_11_ps lock_vc_drift_c0_11_mv ipump_c0_11_ua
-meas tran ai13 avg i(va13) from=5.2n to=25.2n
-meas tran ip13 avg i(vdp13) from=5.2n to=25.2n
-meas tran v013 find v(vc13) at=5.2n
-meas tran v113 find v(vc13) at=25.2n
-let lock_inet_c0_13_na = ai13*1e9
-let lock_off_c0_13_ps = ai13*2.5e-9/$icp_c0_13*1e12
-let lock_vc_drift_c0_13_mv = (v113 - v013)*1e3
-let ipump_c0_13_ua = -ip13*1e6
-print lock_inet_c0_13_na lock_off_c0_13_ps lock_vc_drift_c0_13_mv ipump_c0_13_ua
-* lock at code 10
-alter vk0 dc = $vdv
-alter vk1 dc = 0
-alter vk2 dc = $vdv
-alter vk3 dc = 0
-alter vk4 dc = $vdv
-tran 5p 25.3n
-meas tran ai05 avg i(va05) from=5.2n to=25.2n
-meas tran ip05 avg i(vdp05) from=5.2n to=25.2n
-meas tran v005 find v(vc05) at=5.2n
-meas tran v105 find v(vc05) at=25.2n
-let lock_inet_c10_05_na = ai05*1e9
-let lock_off_c10_05_ps = ai05*2.5e-9/$icp_c10_05*1e12
-let lock_vc_drift_c10_05_mv = (v105 - v005)*1e3
-let ipump_c10_05_ua = -ip05*1e6
-print lock_inet_c10_05_na lock_off_c10_05_ps lock_vc_drift_c10_05_mv ipump_c10_05_ua
-meas tran ai07 avg i(va07) from=5.2n to=25.2n
-meas tran ip07 avg i(vdp07) from=5.2n to=25.2n
-meas tran v007 find v(vc07) at=5.2n
-meas tran v107 find v(vc07) at=25.2n
-let lock_inet_c10_07_na = ai07*1e9
-let lock_off_c10_07_ps = ai07*2.5e-9/$icp_c10_07*1e12
-let lock_vc_drift_c10_07_mv = (v107 - v007)*1e3
-let ipump_c10_07_ua = -ip07*1e6
-print lock_inet_c10_07_na lock_off_c10_07_ps lock_vc_drift_c10_07_mv ipump_c10_07_ua
-meas tran ai09 avg i(va09) from=5.2n to=25.2n
-meas tran ip09 avg i(vdp09) from=5.2n to=25.2n
-meas tran v009 find v(vc09) at=5.2n
-meas tran v109 find v(vc09) at=25.2n
-let lock_inet_c10_09_na = ai09*1e9
-let lock_off_c10_09_ps = ai09*2.5e-9/$icp_c10_09*1e12
-let lock_vc_drift_c10_09_mv = (v109 - v009)*1e3
-let ipump_c10_09_ua = -ip09*1e6
-print lock_inet_c10_09_na lock_off_c10_09_ps lock_vc_drift_c10_09_mv ipump_c10_09_ua
-meas tran ai11 avg i(va11) from=5.2n to=25.2n
-meas tran ip11 avg i(vdp11) from=5.2n to=25.2n
-meas tran v011 find v(vc11) at=5.2n
-meas tran v111 find v(vc11) at=25.2n
-let lock_inet_c10_11_na = ai11*1e9
-let lock_off_c10_11_ps = ai11*2.5e-9/$icp_c10_11*1e12
-let lock_vc_drift_c10_11_mv = (v111 - v011)*1e3
-let ipump_c10_11_ua = -ip11*1e6
-print lock_inet_c10_11_na lock_off_c10_11_ps lock_vc_drift_c10_11_mv ipump_c10_11_ua
-meas tran ai13 avg i(va13) from=5.2n to=25.2n
-meas tran ip13 avg i(vdp13) from=5.2n to=25.2n
-meas tran v013 find v(vc13) at=5.2n
-meas tran v113 find v(vc13) at=25.2n
-let lock_inet_c10_13_na = ai13*1e9
-let lock_off_c10_13_ps = ai13*2.5e-9/$icp_c10_13*1e12
-let lock_vc_drift_c10_13_mv = (v113 - v013)*1e3
-let ipump_c10_13_ua = -ip13*1e6
-print lock_inet_c10_13_na lock_off_c10_13_ps lock_vc_drift_c10_13_mv ipump_c10_13_ua
-* lock at code 20
-alter vk0 dc = $vdv
-alter vk1 dc = $vdv
-alter vk2 dc = 0
-alter vk3 dc = $vdv
-alter vk4 dc = 0
-tran 5p 25.3n
-meas tran ai05 avg i(va05) from=5.2n to=25.2n
-meas tran ip05 avg i(vdp05) from=5.2n to=25.2n
-meas tran v005 find v(vc05) at=5.2n
-meas tran v105 find v(vc05) at=25.2n
-let lock_inet_c20_05_na = ai05*1e9
-let lock_off_c20_05_ps = ai05*2.5e-9/$icp_c20_05*1e12
-let lock_vc_drift_c20_05_mv = (v105 - v005)*1e3
-let ipump_c20_05_ua = -ip05*1e6
-print lock_inet_c20_05_na lock_off_c20_05_ps lock_vc_drift_c20_05_mv ipump_c20_05_ua
-meas tran ai07 avg i(va07) from=5.2n to=25.2n
-meas tran ip07 avg i(vdp07) from=5.2n to=25.2n
-meas tran v007 find v(vc07) at=5.2n
-meas tran v107 find v(vc07) at=25.2n
-let lock_inet_c20_07_na = ai07*1e9
-let lock_off_c20_07_ps = ai07*2.5e-9/$icp_c20_07*1e12
-let lock_vc_drift_c20_07_mv = (v107 - v007)*1e3
-let ipump_c20_07_ua = -ip07*1e6
-print lock_inet_c20_07_na lock_off_c20_07_ps lock_vc_drift_c20_07_mv ipump_c20_07_ua
-meas tran ai09 avg i(va09) from=5.2n to=25.2n
-meas tran ip09 avg i(vdp09) from=5.2n to=25.2n
-meas tran v009 find v(vc09) at=5.2n
-meas tran v109 find v(vc09) at=25.2n
-let lock_inet_c20_09_na = ai09*1e9
-let lock_off_c20_09_ps = ai09*2.5e-9/$icp_c20_09*1e12
-let lock_vc_drift_c20_09_mv = (v109 - v009)*1e3
-let ipump_c20_09_ua = -ip09*1e6
-print lock_inet_c20_09_na lock_off_c20_09_ps lock_vc_drift_c20_09_mv ipump_c20_09_ua
-meas tran ai11 avg i(va11) from=5.2n to=25.2n
-meas tran ip11 avg i(vdp11) from=5.2n to=25.2n
-meas tran v011 find v(vc11) at=5.2n
-meas tran v111 find v(vc11) at=25.2n
-let lock_inet_c20_11_na = ai11*1e9
-let lock_off_c20_11_ps = ai11*2.5e-9/$icp_c20_11*1e12
-let lock_vc_drift_c20_11_mv = (v111 - v011)*1e3
-let ipump_c20_11_ua = -ip11*1e6
-print lock_inet_c20_11_na lock_off_c20_11_ps lock_vc_drift_c20_11_mv ipump_c20_11_ua
-meas tran ai13 avg i(va13) from=5.2n to=25.2n
-meas tran ip13 avg i(vdp13) from=5.2n to=25.2n
-meas tran v013 find v(vc13) at=5.2n
-meas tran v113 find v(vc13) at=25.2n
-let lock_inet_c20_13_na = ai13*1e9
-let lock_off_c20_13_ps = ai13*2.5e-9/$icp_c20_13*1e12
-let lock_vc_drift_c20_13_mv = (v113 - v013)*1e3
-let ipump_c20_13_ua = -ip13*1e6
-print lock_inet_c20_13_na lock_off_c20_13_ps lock_vc_drift_c20_13_mv ipump_c20_13_ua
-* lock at code 31
-alter vk0 dc = 0
-alter vk1 dc = 0
-alter vk2 dc = 0
-alter vk3 dc = 0
-alter vk4 dc = 0
-tran 5p 25.3n
-meas tran ai05 avg i(va05) from=5.2n to=25.2n
-meas tran ip05 avg i(vdp05) from=5.2n to=25.2n
-meas tran v005 find v(vc05) at=5.2n
-meas tran v105 find v(vc05) at=25.2n
-let lock_inet_c31_05_na = ai05*1e9
-let lock_off_c31_05_ps = ai05*2.5e-9/$icp_c31_05*1e12
-let lock_vc_drift_c31_05_mv = (v105 - v005)*1e3
-let ipump_c31_05_ua = -ip05*1e6
-print lock_inet_c31_05_na lock_off_c31_05_ps lock_vc_drift_c31_05_mv ipump_c31_05_ua
-meas tran ai07 avg i(va07) from=5.2n to=25.2n
-meas tran ip07 avg i(vdp07) from=5.2n to=25.2n
-meas tran v007 find v(vc07) at=5.2n
-meas tran v107 find v(vc07) at=25.2n
-let lock_inet_c31_07_na = ai07*1e9
-let lock_off_c31_07_ps = ai07*2.5e-9/$icp_c31_07*1e12
-let lock_vc_drift_c31_07_mv = (v107 - v007)*1e3
-let ipump_c31_07_ua = -ip07*1e6
-print lock_inet_c31_07_na lock_off_c31_07_ps lock_vc_drift_c31_07_mv ipump_c31_07_ua
-meas tran ai09 avg i(va09) from=5.2n to=25.2n
-meas tran ip09 avg i(vdp09) from=5.2n to=25.2n
-meas tran v009 find v(vc09) at=5.2n
-meas tran v109 find v(vc09) at=25.2n
-let lock_inet_c31_09_na = ai09*1e9
-let lock_off_c31_09_ps = ai09*2.5e-9/$icp_c31_09*1e12
-let lock_vc_drift_c31_09_mv = (v109 - v009)*1e3
-let ipump_c31_09_ua = -ip09*1e6
-print lock_inet_c31_09_na lock_off_c31_09_ps lock_vc_drift_c31_09_mv ipump_c31_09_ua
-meas tran ai11 avg i(va11) from=5.2n to=25.2n
-meas tran ip11 avg i(vdp11) from=5.2n to=25.2n
-meas tran v011 find v(vc11) at=5.2n
-meas tran v111 find v(vc11) at=25.2n
-let lock_inet_c31_11_na = ai11*1e9
-let lock_off_c31_11_ps = ai11*2.5e-9/$icp_c31_11*1e12
-let lock_vc_drift_c31_11_mv = (v111 - v011)*1e3
-let ipump_c31_11_ua = -ip11*1e6
-print lock_inet_c31_11_na lock_off_c31_11_ps lock_vc_drift_c31_11_mv ipump_c31_11_ua
-meas tran ai13 avg i(va13) from=5.2n to=25.2n
-meas tran ip13 avg i(vdp13) from=5.2n to=25.2n
-meas tran v013 find v(vc13) at=5.2n
-meas tran v113 find v(vc13) at=25.2n
-let lock_inet_c31_13_na = ai13*1e9
-let lock_off_c31_13_ps = ai13*2.5e-9/$icp_c31_13*1e12
-let lock_vc_drift_c31_13_mv = (v113 - v013)*1e3
-let ipump_c31_13_ua = -ip13*1e6
-print lock_inet_c31_13_na lock_off_c31_13_ps lock_vc_drift_c31_13_mv ipump_c31_13_ua
+let du = (v(xu0.dum) - v(vc))*1e3
+let dd = (v(xd0.dum) - v(vc))*1e3
+let dum_up_c0_05_mv = du[0]
+let dum_dn_c0_05_mv = dd[0]
+print dum_up_c0_05_mv dum_dn_c0_05_mv
+let dum_up_c0_07_mv = du[1]
+let dum_dn_c0_07_mv = dd[1]
+print dum_up_c0_07_mv dum_dn_c0_07_mv
+let dum_up_c0_09_mv = du[2]
+let dum_dn_c0_09_mv = dd[2]
+print dum_up_c0_09_mv dum_dn_c0_09_mv
+let dum_up_c0_11_mv = du[3]
+let dum_dn_c0_11_mv = dd[3]
+print dum_up_c0_11_mv dum_dn_c0_11_mv
+let dum_up_c0_13_mv = du[4]
+let dum_dn_c0_13_mv = dd[4]
+print dum_up_c0_13_mv dum_dn_c0_13_mv
+let du = (v(xu10.dum) - v(vc))*1e3
+let dd = (v(xd10.dum) - v(vc))*1e3
+let dum_up_c10_05_mv = du[0]
+let dum_dn_c10_05_mv = dd[0]
+print dum_up_c10_05_mv dum_dn_c10_05_mv
+let dum_up_c10_07_mv = du[1]
+let dum_dn_c10_07_mv = dd[1]
+print dum_up_c10_07_mv dum_dn_c10_07_mv
+let dum_up_c10_09_mv = du[2]
+let dum_dn_c10_09_mv = dd[2]
+print dum_up_c10_09_mv dum_dn_c10_09_mv
+let dum_up_c10_11_mv = du[3]
+let dum_dn_c10_11_mv = dd[3]
+print dum_up_c10_11_mv dum_dn_c10_11_mv
+let dum_up_c10_13_mv = du[4]
+let dum_dn_c10_13_mv = dd[4]
+print dum_up_c10_13_mv dum_dn_c10_13_mv
+let du = (v(xu23.dum) - v(vc))*1e3
+let dd = (v(xd23.dum) - v(vc))*1e3
+let dum_up_c23_05_mv = du[0]
+let dum_dn_c23_05_mv = dd[0]
+print dum_up_c23_05_mv dum_dn_c23_05_mv
+let dum_up_c23_07_mv = du[1]
+let dum_dn_c23_07_mv = dd[1]
+print dum_up_c23_07_mv dum_dn_c23_07_mv
+let dum_up_c23_09_mv = du[2]
+let dum_dn_c23_09_mv = dd[2]
+print dum_up_c23_09_mv dum_dn_c23_09_mv
+let dum_up_c23_11_mv = du[3]
+let dum_dn_c23_11_mv = dd[3]
+print dum_up_c23_11_mv dum_dn_c23_11_mv
+let dum_up_c23_13_mv = du[4]
+let dum_dn_c23_13_mv = dd[4]
+print dum_up_c23_13_mv dum_dn_c23_13_mv
+let du = (v(xu31.dum) - v(vc))*1e3
+let dd = (v(xd31.dum) - v(vc))*1e3
+let dum_up_c31_05_mv = du[0]
+let dum_dn_c31_05_mv = dd[0]
+print dum_up_c31_05_mv dum_dn_c31_05_mv
+let dum_up_c31_07_mv = du[1]
+let dum_dn_c31_07_mv = dd[1]
+print dum_up_c31_07_mv dum_dn_c31_07_mv
+let dum_up_c31_09_mv = du[2]
+let dum_dn_c31_09_mv = dd[2]
+print dum_up_c31_09_mv dum_dn_c31_09_mv
+let dum_up_c31_11_mv = du[3]
+let dum_dn_c31_11_mv = dd[3]
+print dum_up_c31_11_mv dum_dn_c31_11_mv
+let dum_up_c31_13_mv = du[4]
+let dum_dn_c31_13_mv = dd[4]
+print dum_up_c31_13_mv dum_dn_c31_13_mv
+* one transient: the five dynamic pumps at once
+let vhv = $vdv/2
+set vh = "$&vhv"
+* pumps a to d at the corner's lock code (selected by the supply), e at code 31
+if $vdv > 1.85
+  alter vdk0 dc = $vdv
+  alter vdk1 dc = $vdv
+  alter vdk2 dc = 0
+  alter vdk3 dc = $vdv
+  alter vdk4 dc = $vdv
+  set vlock = 0.747
+else
+  if $vdv < 1.75
+    alter vdk0 dc = 0
+    alter vdk1 dc = 0
+    alter vdk2 dc = 0
+    alter vdk3 dc = $vdv
+    alter vdk4 dc = 0
+    set vlock = 0.757
+  else
+    alter vdk0 dc = $vdv
+    alter vdk1 dc = 0
+    alter vdk2 dc = $vdv
+    alter vdk3 dc = 0
+    alter vdk4 dc = $vdv
+    set vlock = 0.745
+  end
+end
+alter vvcda dc = $vlock
+alter vvcdb dc = 0.5
+alter vvcdc dc = 0.9
+alter vvcdd dc = 1.3
+alter vvcde dc = $vlock
+tran 5p 30n
+meas tran q0a integ i(voda) from=7.375n to=9.875n
+meas tran q1a integ i(voda) from=17.375n to=19.875n
+meas tran q2a integ i(voda) from=27.375n to=29.875n
+meas tran wu0a trig v(dupa) val=$vh rise=4 targ v(dupa) val=$vh fall=4
+meas tran wd0a trig v(ddna) val=$vh rise=4 targ v(ddna) val=$vh fall=4
+meas tran wu1a trig v(dupa) val=$vh rise=8 targ v(dupa) val=$vh fall=8
+meas tran wd1a trig v(ddna) val=$vh rise=8 targ v(ddna) val=$vh fall=8
+meas tran wu2a trig v(dupa) val=$vh rise=12 targ v(dupa) val=$vh fall=12
+meas tran wd2a trig v(ddna) val=$vh rise=12 targ v(ddna) val=$vh fall=12
+let dyn_up_lock_ua = (q1a - q0a)/400e-12*1e6
+let dyn_dn_lock_ua = (q0a - q2a)/400e-12*1e6
+let dyn_match_lock_pct = 100*(dyn_up_lock_ua - dyn_dn_lock_ua)/((dyn_up_lock_ua + dyn_dn_lock_ua)/2)
+let dyn_upw_lock_ua = (q1a - q0a)/((wu1a - wd1a) - (wu0a - wd0a))*1e6
+let dyn_dnw_lock_ua = (q0a - q2a)/((wu0a - wd0a) - (wu2a - wd2a))*1e6
+let dyn_matchw_lock_pct = 100*(dyn_upw_lock_ua - dyn_dnw_lock_ua)/((dyn_upw_lock_ua + dyn_dnw_lock_ua)/2)
+print dyn_up_lock_ua dyn_dn_lock_ua dyn_match_lock_pct dyn_upw_lock_ua dyn_dnw_lock_ua dyn_matchw_lock_pct
+let lock_inet_lock_na = q0a/2.5e-9*1e9
+let lock_off_lock_ps = q0a/((dyn_upw_lock_ua + dyn_dnw_lock_ua)/2*1e-6)*1e12
+print lock_inet_lock_na lock_off_lock_ps
+meas tran q0b integ i(vodb) from=7.375n to=9.875n
+meas tran q1b integ i(vodb) from=17.375n to=19.875n
+meas tran q2b integ i(vodb) from=27.375n to=29.875n
+meas tran wu0b trig v(dupb) val=$vh rise=4 targ v(dupb) val=$vh fall=4
+meas tran wd0b trig v(ddnb) val=$vh rise=4 targ v(ddnb) val=$vh fall=4
+meas tran wu1b trig v(dupb) val=$vh rise=8 targ v(dupb) val=$vh fall=8
+meas tran wd1b trig v(ddnb) val=$vh rise=8 targ v(ddnb) val=$vh fall=8
+meas tran wu2b trig v(dupb) val=$vh rise=12 targ v(dupb) val=$vh fall=12
+meas tran wd2b trig v(ddnb) val=$vh rise=12 targ v(ddnb) val=$vh fall=12
+let dyn_up_lk_05_ua = (q1b - q0b)/400e-12*1e6
+let dyn_dn_lk_05_ua = (q0b - q2b)/400e-12*1e6
+let dyn_match_lk_05_pct = 100*(dyn_up_lk_05_ua - dyn_dn_lk_05_ua)/((dyn_up_lk_05_ua + dyn_dn_lk_05_ua)/2)
+let dyn_upw_lk_05_ua = (q1b - q0b)/((wu1b - wd1b) - (wu0b - wd0b))*1e6
+let dyn_dnw_lk_05_ua = (q0b - q2b)/((wu0b - wd0b) - (wu2b - wd2b))*1e6
+let dyn_matchw_lk_05_pct = 100*(dyn_upw_lk_05_ua - dyn_dnw_lk_05_ua)/((dyn_upw_lk_05_ua + dyn_dnw_lk_05_ua)/2)
+print dyn_up_lk_05_ua dyn_dn_lk_05_ua dyn_match_lk_05_pct dyn_upw_lk_05_ua dyn_dnw_lk_05_ua dyn_matchw_lk_05_pct
+let lock_inet_lk_05_na = q0b/2.5e-9*1e9
+let lock_off_lk_05_ps = q0b/((dyn_upw_lk_05_ua + dyn_dnw_lk_05_ua)/2*1e-6)*1e12
+print lock_inet_lk_05_na lock_off_lk_05_ps
+meas tran q0c integ i(vodc) from=7.375n to=9.875n
+meas tran q1c integ i(vodc) from=17.375n to=19.875n
+meas tran q2c integ i(vodc) from=27.375n to=29.875n
+meas tran wu0c trig v(dupc) val=$vh rise=4 targ v(dupc) val=$vh fall=4
+meas tran wd0c trig v(ddnc) val=$vh rise=4 targ v(ddnc) val=$vh fall=4
+meas tran wu1c trig v(dupc) val=$vh rise=8 targ v(dupc) val=$vh fall=8
+meas tran wd1c trig v(ddnc) val=$vh rise=8 targ v(ddnc) val=$vh fall=8
+meas tran wu2c trig v(dupc) val=$vh rise=12 targ v(dupc) val=$vh fall=12
+meas tran wd2c trig v(ddnc) val=$vh rise=12 targ v(ddnc) val=$vh fall=12
+let dyn_up_lk_09_ua = (q1c - q0c)/400e-12*1e6
+let dyn_dn_lk_09_ua = (q0c - q2c)/400e-12*1e6
+let dyn_match_lk_09_pct = 100*(dyn_up_lk_09_ua - dyn_dn_lk_09_ua)/((dyn_up_lk_09_ua + dyn_dn_lk_09_ua)/2)
+let dyn_upw_lk_09_ua = (q1c - q0c)/((wu1c - wd1c) - (wu0c - wd0c))*1e6
+let dyn_dnw_lk_09_ua = (q0c - q2c)/((wu0c - wd0c) - (wu2c - wd2c))*1e6
+let dyn_matchw_lk_09_pct = 100*(dyn_upw_lk_09_ua - dyn_dnw_lk_09_ua)/((dyn_upw_lk_09_ua + dyn_dnw_lk_09_ua)/2)
+print dyn_up_lk_09_ua dyn_dn_lk_09_ua dyn_match_lk_09_pct dyn_upw_lk_09_ua dyn_dnw_lk_09_ua dyn_matchw_lk_09_pct
+let lock_inet_lk_09_na = q0c/2.5e-9*1e9
+let lock_off_lk_09_ps = q0c/((dyn_upw_lk_09_ua + dyn_dnw_lk_09_ua)/2*1e-6)*1e12
+print lock_inet_lk_09_na lock_off_lk_09_ps
+meas tran q0d integ i(vodd) from=7.375n to=9.875n
+meas tran q1d integ i(vodd) from=17.375n to=19.875n
+meas tran q2d integ i(vodd) from=27.375n to=29.875n
+meas tran wu0d trig v(dupd) val=$vh rise=4 targ v(dupd) val=$vh fall=4
+meas tran wd0d trig v(ddnd) val=$vh rise=4 targ v(ddnd) val=$vh fall=4
+meas tran wu1d trig v(dupd) val=$vh rise=8 targ v(dupd) val=$vh fall=8
+meas tran wd1d trig v(ddnd) val=$vh rise=8 targ v(ddnd) val=$vh fall=8
+meas tran wu2d trig v(dupd) val=$vh rise=12 targ v(dupd) val=$vh fall=12
+meas tran wd2d trig v(ddnd) val=$vh rise=12 targ v(ddnd) val=$vh fall=12
+let dyn_up_lk_13_ua = (q1d - q0d)/400e-12*1e6
+let dyn_dn_lk_13_ua = (q0d - q2d)/400e-12*1e6
+let dyn_match_lk_13_pct = 100*(dyn_up_lk_13_ua - dyn_dn_lk_13_ua)/((dyn_up_lk_13_ua + dyn_dn_lk_13_ua)/2)
+let dyn_upw_lk_13_ua = (q1d - q0d)/((wu1d - wd1d) - (wu0d - wd0d))*1e6
+let dyn_dnw_lk_13_ua = (q0d - q2d)/((wu0d - wd0d) - (wu2d - wd2d))*1e6
+let dyn_matchw_lk_13_pct = 100*(dyn_upw_lk_13_ua - dyn_dnw_lk_13_ua)/((dyn_upw_lk_13_ua + dyn_dnw_lk_13_ua)/2)
+print dyn_up_lk_13_ua dyn_dn_lk_13_ua dyn_match_lk_13_pct dyn_upw_lk_13_ua dyn_dnw_lk_13_ua dyn_matchw_lk_13_pct
+let lock_inet_lk_13_na = q0d/2.5e-9*1e9
+let lock_off_lk_13_ps = q0d/((dyn_upw_lk_13_ua + dyn_dnw_lk_13_ua)/2*1e-6)*1e12
+print lock_inet_lk_13_na lock_off_lk_13_ps
+meas tran q0e integ i(vode) from=7.375n to=9.875n
+meas tran q1e integ i(vode) from=17.375n to=19.875n
+meas tran q2e integ i(vode) from=27.375n to=29.875n
+meas tran wu0e trig v(dupe) val=$vh rise=4 targ v(dupe) val=$vh fall=4
+meas tran wd0e trig v(ddne) val=$vh rise=4 targ v(ddne) val=$vh fall=4
+meas tran wu1e trig v(dupe) val=$vh rise=8 targ v(dupe) val=$vh fall=8
+meas tran wd1e trig v(ddne) val=$vh rise=8 targ v(ddne) val=$vh fall=8
+meas tran wu2e trig v(dupe) val=$vh rise=12 targ v(dupe) val=$vh fall=12
+meas tran wd2e trig v(ddne) val=$vh rise=12 targ v(ddne) val=$vh fall=12
+let dyn_up_c31_lock_ua = (q1e - q0e)/400e-12*1e6
+let dyn_dn_c31_lock_ua = (q0e - q2e)/400e-12*1e6
+let dyn_match_c31_lock_pct = 100*(dyn_up_c31_lock_ua - dyn_dn_c31_lock_ua)/((dyn_up_c31_lock_ua + dyn_dn_c31_lock_ua)/2)
+let dyn_upw_c31_lock_ua = (q1e - q0e)/((wu1e - wd1e) - (wu0e - wd0e))*1e6
+let dyn_dnw_c31_lock_ua = (q0e - q2e)/((wu0e - wd0e) - (wu2e - wd2e))*1e6
+let dyn_matchw_c31_lock_pct = 100*(dyn_upw_c31_lock_ua - dyn_dnw_c31_lock_ua)/((dyn_upw_c31_lock_ua + dyn_dnw_c31_lock_ua)/2)
+print dyn_up_c31_lock_ua dyn_dn_c31_lock_ua dyn_match_c31_lock_pct dyn_upw_c31_lock_ua dyn_dnw_c31_lock_ua dyn_matchw_c31_lock_pct
+let lock_inet_c31_lock_na = q0e/2.5e-9*1e9
+let lock_off_c31_lock_ps = q0e/((dyn_upw_c31_lock_ua + dyn_dnw_c31_lock_ua)/2*1e-6)*1e12
+print lock_inet_c31_lock_na lock_off_c31_lock_ps
 .endc
 .end

@@ -1,9 +1,9 @@
 ord_dmux2 block deck: T0/T1 at 400 MHz from the real line's cells, D toggling at fixed irregular times;
 * R's delay from each tap, the switching instant against the both-low window, and a glitch count.
 * Taps: REF (60 ps edges) -> sky130_fd_sc_hd__clkinv_2 -> ord_ibuf -> T0 -> ord_dcell -> T1 -> ord_dcell (load),
-* VN, VP from ord_vcvt at VC = 0.9 V (through 2 kohm), band B1 B0 = 01: a stage of about 230 ps at tt (285 at
-* ss, 180 at ff), inside the lock range at 400 MHz. T0 also drives a sky130_fd_sc_hd__clkbuf_1 (ord_dsm's
-* clock input), as in ord_line; each tap has 1.7 fF of wire (20 um of met1 at 0.085 fF/um).
+* VN, VP from ord_vcvt at the corner's lock VC (through 2 kohm), picked by the supply: 0.745 V at tt (1.8 V),
+* 0.757 V at ss (1.71 V), 0.747 V at ff (1.89 V), the loop bench's locks at 400 MHz; band B1 B0 = 01. T0 also
+* drives a sky130_fd_sc_hd__clkbuf_1 (ord_dsm's clock input), as in ord_line; each tap has 1.7 fF of wire (20 um of met1 at 0.085 fF/um).
 * D: a fixed PWL (80 ps edges) through sky130_fd_sc_hd__clkbuf_1, as the modulator's flop would drive it; its
 * toggles sweep the retiming flop's aperture in steps down to 2 ps, and land at other phases too.
 * R (OUT) is loaded by a sky130_fd_sc_hd__dfrtp_1 CLK pin (ord_pfd's R input is such a pin) and 3.4 fF of wire
@@ -12,14 +12,24 @@ ord_dmux2 block deck: T0/T1 at 400 MHz from the real line's cells, D toggling at
 * own path difference), stage_ps, the 10-90% edges of the taps and of R, glitches (bad cycles, must be 0),
 * cycles_t1 and switches (how often D took effect), win_lo_min_ps and win_hi_min_ps (the switching instants'
 * least distance to the both-low window's ends).
+* The dither span's centring: at K = 16 R comes from T0 and T1 alike, so its mean edge sits (stage_ps + dly_diff_ps)/2
+* after T0's path; the matched path (ord_ibuf copy, this cell's copy in its T0 state, ord_hcell) puts F the T0 path
+* and half a stage after FB. centre_mux_ps = -dly_diff_ps/2 is this cell's share of F after FB less R's mean after
+* REF (with a copy equal to the T0 path and ord_hcell exactly half of stage_ps); centre_mux_codes the same in fine
+* codes (stage_ps/32 each); half_asym_ps = asym_ps/2 the part of it that the cell's own path difference makes (the
+* rest is T1's slower edge, from ord_dcell, against T0's, from ord_ibuf).
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref refb 0 pulse({vdd} 0 201p 60p 60p 1190p 2500p)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
-xib ref t0 vdd vss ord_ibuf
-vc vcs 0 0.9
+xib ref vdd t0 vdd vss ord_ibuf
+* the corner's lock VC at 400 MHz, picked by the supply
+.param vlock = {vdd > 1.85 ? 0.747 : (vdd < 1.75 ? 0.757 : 0.745)}
+vc vcs 0 {vlock}
 rc vcs vc 2k
-xvc vc vdd vn vp vdd vss ord_vcvt
+* VBN for the converters' keep-alive floor and the pumps' follower tails, from an ord_bias as in the IP
+xbias_vbn_on vdd vbn_on vbp_on vdd vss ord_bias
+xvc vc vdd vbn_on vn vp vdd vss ord_vcvt
 xd1 t0 t1 vn vp vdd vss vdd vss vdd vss ord_dcell
 xd2 t1 t2 vn vp vdd vss vdd vss vdd vss ord_dcell
 xck t0 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
@@ -173,6 +183,10 @@ cw_r r 0 3.4f
 .meas tran dsym when v(r2)={vdd/2} rise=4
 .meas tran dly_t1_swapped_ps param='(dsym-b4)*1e12'
 .meas tran asym_ps param='dly_t1_ps-dly_t1_swapped_ps'
+.meas tran vc_lock_v param='vlock'
+.meas tran centre_mux_ps param='-dly_diff_ps/2'
+.meas tran centre_mux_codes param='-dly_diff_ps/2/(stage_ps/32)'
+.meas tran half_asym_ps param='asym_ps/2'
 * 10-90% edges: the taps' rising edges, and R's rise and fall.
 .meas tran t0r trig v(t0) val={0.1*vdd} rise=2 targ v(t0) val={0.9*vdd} rise=2
 .meas tran t1r trig v(t1) val={0.1*vdd} rise=2 targ v(t1) val={0.9*vdd} rise=2

@@ -19,8 +19,8 @@ vdm vdm 0 {vdd}
 vss vss 0 0
 vref refb 0 pulse({vdd} 0 201p 60p 60p 1.190n 2.500n)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
-xib ref ck vdd vss ord_ibuf
-xibd ck t0dum vdd vss ord_ibuf
+xib ref vdd ck vdd vss ord_ibuf
+xibd ck vdd t0dum vdd vss ord_ibuf
 cw_t0 ck 0 3f
 vr rsrc 0 pwl(0 0 2.000n 0 2.080n {vdd} 86.106n {vdd} 86.186n 0 89.106n 0 89.186n {vdd})
 xkh vdd vss vss vdd vdd khi sky130_fd_sc_hd__buf_1

@@ -22,14 +22,16 @@ xdrf a 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_4
 * band 0, VC = 0.5 V
 vc0_05 vcs0_05 0 0.5
 rc0_05 vcs0_05 vc0_05 2k
-xv0_05 vc0_05 vdd vn0_05 vp0_05 vdd 0 ord_vcvt
-xi0_05 ref t0_0_05 vdd 0 ord_ibuf
+* VBN for the converters' keep-alive floor and the pumps' follower tails, from an ord_bias as in the IP
+xbias_vbn_on vdd vbn_on vbp_on vdd 0 ord_bias
+xv0_05 vc0_05 vdd vbn_on vn0_05 vp0_05 vdd 0 ord_vcvt
+xi0_05 ref vdd t0_0_05 vdd 0 ord_ibuf
 xs1_0_05 t0_0_05 t1_0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
 xs2_0_05 t1_0_05 t2_0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
 cw_t1_0_05 t1_0_05 0 1.7f
 xm0_05 t0_0_05 t1_0_05 0 r0_05 vdd 0 ord_dmux2
 xlr0_05 r0_05 vdd vdd 0 0 vdd vdd qr0_05 sky130_fd_sc_hd__dfrtp_1
-xif0_05 fb fi0_05 vdd 0 ord_ibuf
+xif0_05 fb vdd fi0_05 vdd 0 ord_ibuf
 xdf0_05 fi0_05 lf0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_dcell
 xmf0_05 fi0_05 fi0_05 0 fm0_05 vdd 0 ord_dmux2
 xh0_05 fm0_05 f0_05 vn0_05 vp0_05 0 0 vdd 0 vdd 0 ord_hcell
@@ -49,14 +51,14 @@ xlf0_05 f0_05 vdd vdd 0 0 vdd vdd qf0_05 sky130_fd_sc_hd__dfrtp_1
 * band 0, VC = 1.3 V
 vc0_13 vcs0_13 0 1.3
 rc0_13 vcs0_13 vc0_13 2k
-xv0_13 vc0_13 vdd vn0_13 vp0_13 vdd 0 ord_vcvt
-xi0_13 ref t0_0_13 vdd 0 ord_ibuf
+xv0_13 vc0_13 vdd vbn_on vn0_13 vp0_13 vdd 0 ord_vcvt
+xi0_13 ref vdd t0_0_13 vdd 0 ord_ibuf
 xs1_0_13 t0_0_13 t1_0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
 xs2_0_13 t1_0_13 t2_0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
 cw_t1_0_13 t1_0_13 0 1.7f
 xm0_13 t0_0_13 t1_0_13 0 r0_13 vdd 0 ord_dmux2
 xlr0_13 r0_13 vdd vdd 0 0 vdd vdd qr0_13 sky130_fd_sc_hd__dfrtp_1
-xif0_13 fb fi0_13 vdd 0 ord_ibuf
+xif0_13 fb vdd fi0_13 vdd 0 ord_ibuf
 xdf0_13 fi0_13 lf0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_dcell
 xmf0_13 fi0_13 fi0_13 0 fm0_13 vdd 0 ord_dmux2
 xh0_13 fm0_13 f0_13 vn0_13 vp0_13 0 0 vdd 0 vdd 0 ord_hcell
@@ -76,14 +78,14 @@ xlf0_13 f0_13 vdd vdd 0 0 vdd vdd qf0_13 sky130_fd_sc_hd__dfrtp_1
 * band 1, VC = 0.5 V
 vc1_05 vcs1_05 0 0.5
 rc1_05 vcs1_05 vc1_05 2k
-xv1_05 vc1_05 vdd vn1_05 vp1_05 vdd 0 ord_vcvt
-xi1_05 ref t0_1_05 vdd 0 ord_ibuf
+xv1_05 vc1_05 vdd vbn_on vn1_05 vp1_05 vdd 0 ord_vcvt
+xi1_05 ref vdd t0_1_05 vdd 0 ord_ibuf
 xs1_1_05 t0_1_05 t1_1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
 xs2_1_05 t1_1_05 t2_1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
 cw_t1_1_05 t1_1_05 0 1.7f
 xm1_05 t0_1_05 t1_1_05 0 r1_05 vdd 0 ord_dmux2
 xlr1_05 r1_05 vdd vdd 0 0 vdd vdd qr1_05 sky130_fd_sc_hd__dfrtp_1
-xif1_05 fb fi1_05 vdd 0 ord_ibuf
+xif1_05 fb vdd fi1_05 vdd 0 ord_ibuf
 xdf1_05 fi1_05 lf1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_dcell
 xmf1_05 fi1_05 fi1_05 0 fm1_05 vdd 0 ord_dmux2
 xh1_05 fm1_05 f1_05 vn1_05 vp1_05 vdd 0 vdd 0 vdd 0 ord_hcell
@@ -103,14 +105,14 @@ xlf1_05 f1_05 vdd vdd 0 0 vdd vdd qf1_05 sky130_fd_sc_hd__dfrtp_1
 * band 1, VC = 1.3 V
 vc1_13 vcs1_13 0 1.3
 rc1_13 vcs1_13 vc1_13 2k
-xv1_13 vc1_13 vdd vn1_13 vp1_13 vdd 0 ord_vcvt
-xi1_13 ref t0_1_13 vdd 0 ord_ibuf
+xv1_13 vc1_13 vdd vbn_on vn1_13 vp1_13 vdd 0 ord_vcvt
+xi1_13 ref vdd t0_1_13 vdd 0 ord_ibuf
 xs1_1_13 t0_1_13 t1_1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
 xs2_1_13 t1_1_13 t2_1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
 cw_t1_1_13 t1_1_13 0 1.7f
 xm1_13 t0_1_13 t1_1_13 0 r1_13 vdd 0 ord_dmux2
 xlr1_13 r1_13 vdd vdd 0 0 vdd vdd qr1_13 sky130_fd_sc_hd__dfrtp_1
-xif1_13 fb fi1_13 vdd 0 ord_ibuf
+xif1_13 fb vdd fi1_13 vdd 0 ord_ibuf
 xdf1_13 fi1_13 lf1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_dcell
 xmf1_13 fi1_13 fi1_13 0 fm1_13 vdd 0 ord_dmux2
 xh1_13 fm1_13 f1_13 vn1_13 vp1_13 vdd 0 vdd 0 vdd 0 ord_hcell
@@ -130,14 +132,14 @@ xlf1_13 f1_13 vdd vdd 0 0 vdd vdd qf1_13 sky130_fd_sc_hd__dfrtp_1
 * band 2, VC = 0.5 V
 vc2_05 vcs2_05 0 0.5
 rc2_05 vcs2_05 vc2_05 2k
-xv2_05 vc2_05 vdd vn2_05 vp2_05 vdd 0 ord_vcvt
-xi2_05 ref t0_2_05 vdd 0 ord_ibuf
+xv2_05 vc2_05 vdd vbn_on vn2_05 vp2_05 vdd 0 ord_vcvt
+xi2_05 ref vdd t0_2_05 vdd 0 ord_ibuf
 xs1_2_05 t0_2_05 t1_2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
 xs2_2_05 t1_2_05 t2_2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
 cw_t1_2_05 t1_2_05 0 1.7f
 xm2_05 t0_2_05 t1_2_05 0 r2_05 vdd 0 ord_dmux2
 xlr2_05 r2_05 vdd vdd 0 0 vdd vdd qr2_05 sky130_fd_sc_hd__dfrtp_1
-xif2_05 fb fi2_05 vdd 0 ord_ibuf
+xif2_05 fb vdd fi2_05 vdd 0 ord_ibuf
 xdf2_05 fi2_05 lf2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_dcell
 xmf2_05 fi2_05 fi2_05 0 fm2_05 vdd 0 ord_dmux2
 xh2_05 fm2_05 f2_05 vn2_05 vp2_05 0 vdd vdd 0 vdd 0 ord_hcell
@@ -157,14 +159,14 @@ xlf2_05 f2_05 vdd vdd 0 0 vdd vdd qf2_05 sky130_fd_sc_hd__dfrtp_1
 * band 2, VC = 1.3 V
 vc2_13 vcs2_13 0 1.3
 rc2_13 vcs2_13 vc2_13 2k
-xv2_13 vc2_13 vdd vn2_13 vp2_13 vdd 0 ord_vcvt
-xi2_13 ref t0_2_13 vdd 0 ord_ibuf
+xv2_13 vc2_13 vdd vbn_on vn2_13 vp2_13 vdd 0 ord_vcvt
+xi2_13 ref vdd t0_2_13 vdd 0 ord_ibuf
 xs1_2_13 t0_2_13 t1_2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
 xs2_2_13 t1_2_13 t2_2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
 cw_t1_2_13 t1_2_13 0 1.7f
 xm2_13 t0_2_13 t1_2_13 0 r2_13 vdd 0 ord_dmux2
 xlr2_13 r2_13 vdd vdd 0 0 vdd vdd qr2_13 sky130_fd_sc_hd__dfrtp_1
-xif2_13 fb fi2_13 vdd 0 ord_ibuf
+xif2_13 fb vdd fi2_13 vdd 0 ord_ibuf
 xdf2_13 fi2_13 lf2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_dcell
 xmf2_13 fi2_13 fi2_13 0 fm2_13 vdd 0 ord_dmux2
 xh2_13 fm2_13 f2_13 vn2_13 vp2_13 0 vdd vdd 0 vdd 0 ord_hcell
@@ -184,14 +186,14 @@ xlf2_13 f2_13 vdd vdd 0 0 vdd vdd qf2_13 sky130_fd_sc_hd__dfrtp_1
 * band 3, VC = 0.5 V
 vc3_05 vcs3_05 0 0.5
 rc3_05 vcs3_05 vc3_05 2k
-xv3_05 vc3_05 vdd vn3_05 vp3_05 vdd 0 ord_vcvt
-xi3_05 ref t0_3_05 vdd 0 ord_ibuf
+xv3_05 vc3_05 vdd vbn_on vn3_05 vp3_05 vdd 0 ord_vcvt
+xi3_05 ref vdd t0_3_05 vdd 0 ord_ibuf
 xs1_3_05 t0_3_05 t1_3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
 xs2_3_05 t1_3_05 t2_3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
 cw_t1_3_05 t1_3_05 0 1.7f
 xm3_05 t0_3_05 t1_3_05 0 r3_05 vdd 0 ord_dmux2
 xlr3_05 r3_05 vdd vdd 0 0 vdd vdd qr3_05 sky130_fd_sc_hd__dfrtp_1
-xif3_05 fb fi3_05 vdd 0 ord_ibuf
+xif3_05 fb vdd fi3_05 vdd 0 ord_ibuf
 xdf3_05 fi3_05 lf3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_dcell
 xmf3_05 fi3_05 fi3_05 0 fm3_05 vdd 0 ord_dmux2
 xh3_05 fm3_05 f3_05 vn3_05 vp3_05 vdd vdd vdd 0 vdd 0 ord_hcell
@@ -211,14 +213,14 @@ xlf3_05 f3_05 vdd vdd 0 0 vdd vdd qf3_05 sky130_fd_sc_hd__dfrtp_1
 * band 3, VC = 1.3 V
 vc3_13 vcs3_13 0 1.3
 rc3_13 vcs3_13 vc3_13 2k
-xv3_13 vc3_13 vdd vn3_13 vp3_13 vdd 0 ord_vcvt
-xi3_13 ref t0_3_13 vdd 0 ord_ibuf
+xv3_13 vc3_13 vdd vbn_on vn3_13 vp3_13 vdd 0 ord_vcvt
+xi3_13 ref vdd t0_3_13 vdd 0 ord_ibuf
 xs1_3_13 t0_3_13 t1_3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
 xs2_3_13 t1_3_13 t2_3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
 cw_t1_3_13 t1_3_13 0 1.7f
 xm3_13 t0_3_13 t1_3_13 0 r3_13 vdd 0 ord_dmux2
 xlr3_13 r3_13 vdd vdd 0 0 vdd vdd qr3_13 sky130_fd_sc_hd__dfrtp_1
-xif3_13 fb fi3_13 vdd 0 ord_ibuf
+xif3_13 fb vdd fi3_13 vdd 0 ord_ibuf
 xdf3_13 fi3_13 lf3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_dcell
 xmf3_13 fi3_13 fi3_13 0 fm3_13 vdd 0 ord_dmux2
 xh3_13 fm3_13 f3_13 vn3_13 vp3_13 vdd vdd vdd 0 vdd 0 ord_hcell

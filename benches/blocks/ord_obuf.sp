@@ -8,10 +8,10 @@ ord_obuf block deck: the tree driver at 400 MHz, loaded by the replica tree's in
 * buffer's rising delay is about 11 ps (tt) and 13 ps (ss) longer than its falling one, against -1.3 and +4.3 ps
 * here (a trial on the blk_ord_tmux5 deck with measures added, 2026-12-19). The stimulus is kept so that the
 * recorded figures stay comparable.
-* Load at OUT: 200 um of met2 from the IP's TREE pin to the tree's root buffer, one pi segment of
-* CW_W1A = CW_W1B = 20 fF with RW_W1 = 40 ohm between them (a 0.6 um wide route: 200/0.6 squares at
-* 0.125 ohm/sq), then the replica tree itself (benches/fixtures/tree.spice, root buffer clkbuf_16, 7.4 fF
-* input: about 47 fF in all) on its own supply VDDT.
+* Load at OUT: the replica tree fixture (benches/fixtures/tree.spice) on its own supply VDDT, whose first part
+* is the IP's output route, 200 um of met2 from the TREE pin to the root buffer (one pi segment, 20 fF, 40 ohm,
+* 20 fF: a 0.6 um wide route, 200/0.6 squares at 0.125 ohm/sq), then the root buffer, a clkbuf_16 (7.4 fF
+* input): about 47 fF in all. The route is the fixture's, so this deck adds none (it is counted once).
 * A second copy (xoff) has EN low: its OUT must stay at VSS while IN toggles.
 * Figures: delay_rise_ps, delay_fall_ps (IN 50% to OUT 50%, third cycle), their difference, out_rise_ps and
 * out_fall_ps (10% to 90% at OUT), in_rise_ps (IN's edge), root_in_rise_ps (the edge at the root buffer's
@@ -33,20 +33,14 @@ CW_TAP in vss 20f
 ven en 0 {vdd}
 
 xdut in en out vdut vss ord_obuf
-CW_W1A out vss 20f
-RW_W1 out w1 40
-CW_W1B w1 vss 20f
-xtree w1 fb vddt vss ord_tree
+xtree out fb vddt vss ord_tree
 
 * EN low copy, same source and load
 xsrc2 a vss vss vdd vdd in2 sky130_fd_sc_hd__clkinv_1
 CW_TAP2 in2 vss 20f
 venoff enoff 0 0
 xoff in2 enoff out2 vdd vss ord_obuf
-CW_W2A out2 vss 20f
-RW_W2 out2 w2 40
-CW_W2B w2 vss 20f
-xtree2 w2 fb2 vddt vss ord_tree
+xtree2 out2 fb2 vddt vss ord_tree
 
 .tran 4p {6*per}
 
@@ -55,7 +49,7 @@ xtree2 w2 fb2 vddt vss ord_tree
 .meas tran trr trig v(out) val={0.1*vdd} rise=3 targ v(out) val={0.9*vdd} rise=3
 .meas tran tff trig v(out) val={0.9*vdd} fall=3 targ v(out) val={0.1*vdd} fall=3
 .meas tran tir trig v(in) val={0.1*vdd} rise=3 targ v(in) val={0.9*vdd} rise=3
-.meas tran tw1 trig v(w1) val={0.1*vdd} rise=3 targ v(w1) val={0.9*vdd} rise=3
+.meas tran tw1 trig v(xtree.n0) val={0.1*vdd} rise=3 targ v(xtree.n0) val={0.9*vdd} rise=3
 .meas tran iavg avg i(vdut) from={2*per} to={6*per}
 .meas tran vofmax max v(out2) from={per} to={6*per}
 .meas tran delay_rise_ps param='tdr*1e12'

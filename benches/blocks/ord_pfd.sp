@@ -13,7 +13,9 @@ xen enin vss vss vdd vdd en sky130_fd_sc_hd__clkinv_1
 vvc vc 0 0.9
 .param tper=2.5n t0=0.5n
 * the converter and the line's starving gates as the pump sees them (an estimate of the line's 160 units a side)
-xcv vc en vn vp vdd vss ord_vcvt
+* VBN for the converters' keep-alive floor and the pumps' follower tails, from an ord_bias as in the IP
+xbias_vbn_en en vbn_en vbp_en vdd vss ord_bias
+xcv vc en vbn_en vn vp vdd vss ord_vcvt
 xln 0 vn 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=160
 xlp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=160
 cwn vn 0 17f
@@ -30,7 +32,7 @@ vf_m100 fs_m100 0 pulse(0 {vdd} {t0+-100p} 60p 60p {tper/2-60p} {tper})
 xbr_m100 rs_m100 vss vss vdd vdd r_m100 sky130_fd_sc_hd__clkbuf_2
 xbf_m100 fs_m100 vss vss vdd vdd f_m100 sky130_fd_sc_hd__clkbuf_2
 xp_m100 r_m100 f_m100 up_m100 upb_m100 dn_m100 dnb_m100 vdd vss ord_pfd
-xc_m100 up_m100 upb_m100 dn_m100 dnb_m100 o_m100 en vn vp k1 k0 k1 k0 k0 bnc_m100 bpc_m100 vdd vss ord_cp
+xc_m100 up_m100 upb_m100 dn_m100 dnb_m100 o_m100 en vn vp k1 k0 k1 k0 k0 bnc_m100 bpc_m100 vbn_en vdd vss ord_cp
 va_m100 vc o_m100 0
 * F lags R by -20 ps
 vr_m20 rs_m20 0 pulse(0 {vdd} {t0} 60p 60p {tper/2-60p} {tper})
@@ -38,7 +40,7 @@ vf_m20 fs_m20 0 pulse(0 {vdd} {t0+-20p} 60p 60p {tper/2-60p} {tper})
 xbr_m20 rs_m20 vss vss vdd vdd r_m20 sky130_fd_sc_hd__clkbuf_2
 xbf_m20 fs_m20 vss vss vdd vdd f_m20 sky130_fd_sc_hd__clkbuf_2
 xp_m20 r_m20 f_m20 up_m20 upb_m20 dn_m20 dnb_m20 vdd vss ord_pfd
-xc_m20 up_m20 upb_m20 dn_m20 dnb_m20 o_m20 en vn vp k1 k0 k1 k0 k0 bnc_m20 bpc_m20 vdd vss ord_cp
+xc_m20 up_m20 upb_m20 dn_m20 dnb_m20 o_m20 en vn vp k1 k0 k1 k0 k0 bnc_m20 bpc_m20 vbn_en vdd vss ord_cp
 va_m20 vc o_m20 0
 * F lags R by 0 ps
 vr_z rs_z 0 pulse(0 {vdd} {t0} 60p 60p {tper/2-60p} {tper})
@@ -46,7 +48,7 @@ vf_z fs_z 0 pulse(0 {vdd} {t0+0p} 60p 60p {tper/2-60p} {tper})
 xbr_z rs_z vss vss vdd vdd r_z sky130_fd_sc_hd__clkbuf_2
 xbf_z fs_z vss vss vdd vdd f_z sky130_fd_sc_hd__clkbuf_2
 xp_z r_z f_z up_z upb_z dn_z dnb_z vdd vss ord_pfd
-xc_z up_z upb_z dn_z dnb_z o_z en vn vp k1 k0 k1 k0 k0 bnc_z bpc_z vdd vss ord_cp
+xc_z up_z upb_z dn_z dnb_z o_z en vn vp k1 k0 k1 k0 k0 bnc_z bpc_z vbn_en vdd vss ord_cp
 va_z vc o_z 0
 * F lags R by 20 ps
 vr_p20 rs_p20 0 pulse(0 {vdd} {t0} 60p 60p {tper/2-60p} {tper})
@@ -54,7 +56,7 @@ vf_p20 fs_p20 0 pulse(0 {vdd} {t0+20p} 60p 60p {tper/2-60p} {tper})
 xbr_p20 rs_p20 vss vss vdd vdd r_p20 sky130_fd_sc_hd__clkbuf_2
 xbf_p20 fs_p20 vss vss vdd vdd f_p20 sky130_fd_sc_hd__clkbuf_2
 xp_p20 r_p20 f_p20 up_p20 upb_p20 dn_p20 dnb_p20 vdd vss ord_pfd
-xc_p20 up_p20 upb_p20 dn_p20 dnb_p20 o_p20 en vn vp k1 k0 k1 k0 k0 bnc_p20 bpc_p20 vdd vss ord_cp
+xc_p20 up_p20 upb_p20 dn_p20 dnb_p20 o_p20 en vn vp k1 k0 k1 k0 k0 bnc_p20 bpc_p20 vbn_en vdd vss ord_cp
 va_p20 vc o_p20 0
 * F lags R by 100 ps
 vr_p100 rs_p100 0 pulse(0 {vdd} {t0} 60p 60p {tper/2-60p} {tper})
@@ -62,7 +64,7 @@ vf_p100 fs_p100 0 pulse(0 {vdd} {t0+100p} 60p 60p {tper/2-60p} {tper})
 xbr_p100 rs_p100 vss vss vdd vdd r_p100 sky130_fd_sc_hd__clkbuf_2
 xbf_p100 fs_p100 vss vss vdd vdd f_p100 sky130_fd_sc_hd__clkbuf_2
 xp_p100 r_p100 f_p100 up_p100 upb_p100 dn_p100 dnb_p100 vdd vss ord_pfd
-xc_p100 up_p100 upb_p100 dn_p100 dnb_p100 o_p100 en vn vp k1 k0 k1 k0 k0 bnc_p100 bpc_p100 vdd vss ord_cp
+xc_p100 up_p100 upb_p100 dn_p100 dnb_p100 o_p100 en vn vp k1 k0 k1 k0 k0 bnc_p100 bpc_p100 vbn_en vdd vss ord_cp
 va_p100 vc o_p100 0
 .control
 set num_threads=1

@@ -27,11 +27,13 @@ vss vss 0 0
 vdut vddm 0 {vdd}
 vref refb 0 pulse({vdd} 0 201p 60p 60p 1190p 2500p 25)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
-xib ref t4 vdd vss ord_ibuf
+xib ref vdd t4 vdd vss ord_ibuf
 cw_t4 t4 0 1f
 vc vcs 0 0.9
 rc vcs vc 2k
-xvc vc vdd vn vp vdd vss ord_vcvt
+* VBN for the converters' keep-alive floor and the pumps' follower tails, from an ord_bias as in the IP
+xbias_vbn_on vdd vbn_on vbp_on vdd vss ord_bias
+xvc vc vdd vbn_on vn vp vdd vss ord_vcvt
 cw_vn vn 0 9f
 cw_vp vp 0 9f
 xd5 t4 t5 vn vp vdd vss vdd vss vdd vss ord_dcell

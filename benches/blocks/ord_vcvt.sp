@@ -14,13 +14,18 @@ ord_vcvt block deck: the line's starving current over VC = 0.5 .. 1.3 V, its slo
 * each response and its final value, over the step), the converter's lag inside the loop.
 * A second converter with EN low shows standby (ioff_na, VN and VP at the rails); a third has EN rising at
 * 5 ns through kit inverters (exit from standby): enable_ns is the time for its VN to reach 0.7 V at VC = 0.5 V.
+* Each converter takes its keep-alive floor's gate VBN from an ord_bias of its own, as in ord_line (one bias beside
+* the converter, the bias's EN the converter's EN; the bias on vdd, so that ivdd and ioff stay the converter's own).
+* A fourth converter at VC = 0.3 V (below the range) shows the floor: in_floor_ua and ip_floor_ua, the line-sized
+* probes' currents there.
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vddo vddo 0 {vdd}
 vc vcs 0 pwl(0 0.5 0n 0.5 40n 0.5 41n 0.6 80n 0.6 81n 0.7 120n 0.7 121n 0.8 160n 0.8 161n 0.9 200n 0.9 201n 1.0 240n 1.0 241n 1.1 280n 1.1 281n 1.2 320n 1.2 321n 1.3 360n 1.3 361n 0.9 400n 0.9 400.02n 0.95 440n 0.95)
 rc vcs vc 2k
 ven en 0 {vdd}
-xdut vc en vn vp vddc 0 ord_vcvt
+xbias en vbn vbp0 vdd 0 ord_bias
+xdut vc en vbn vn vp vddc 0 ord_vcvt
 xs0 0 o0 vn vp vdd vdd vdd 0 vdd 0 ord_dcell
 xs1 0 o1 vn vp vdd vdd vdd 0 vdd 0 ord_dcell
 xs2 0 o2 vn vp vdd vdd vdd 0 vdd 0 ord_dcell
@@ -41,13 +46,15 @@ vpp dp 0 0.9
 xpp dp vp vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
 * standby copy: EN low (no load: gates draw no current)
 vcl vcl 0 1.3
-xoff vcl 0 vno vpo vddo 0 ord_vcvt
+xbiaso 0 vbno vbpo vdd 0 ord_bias
+xoff vcl 0 vbno vno vpo vddo 0 ord_vcvt
 * exit from standby: EN rises at 5 ns, VC = 0.5 V (the slowest start)
 vcs2 vc2 0 0.5
 vene ene 0 pwl(0 0 5n 0 5.06n {vdd})
 xdrv ene 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 xdrv2 enb 0 0 vdd vdd en2 sky130_fd_sc_hd__inv_1
-xon vc2 en2 vnx vpx vdd 0 ord_vcvt
+xbiasx en2 vbnx vbpx vdd 0 ord_bias
+xon vc2 en2 vbnx vnx vpx vdd 0 ord_vcvt
 xsx0 0 ox0 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
 xsx1 0 ox1 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
 xsx2 0 ox2 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
@@ -61,6 +68,14 @@ xsx9 0 ox9 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
 xsx10 0 ox10 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
 xsx11 0 ox11 vnx vpx vdd vdd vdd 0 vdd 0 ord_dcell
 xhx 0 ohx vnx vpx vdd vdd vdd 0 vdd 0 ord_hcell
+* the floor: VC = 0.3 V, below the control range
+vcf vcf 0 0.3
+xbiasf en vbnf vbpf vdd 0 ord_bias
+xfl vcf en vbnf vnf vpf vdd 0 ord_vcvt
+vfn dfn 0 0.9
+xfn dfn vnf 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+vfp dfp 0 0.9
+xfp dfp vpf vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=8
 .options klu
 .tran 0.2n 440n
 .meas tran vn_05_mv find par('v(vn)*1000') at=39n
@@ -150,6 +165,8 @@ xhx 0 ohx vnx vpx vdd vdd vdd 0 vdd 0 ord_hcell
 .meas tran avp integ v(vp) from=400.02n to=439.5n
 .meas tran tau_vn_ns param='(vn1*39.48e-9 - avn)/(vn1 - vn0)*1e9'
 .meas tran tau_vp_ns param='(vp1*39.48e-9 - avp)/(vp1 - vp0)*1e9'
+.meas tran in_floor_ua find par('-i(vfn)*1e6') at=39n
+.meas tran ip_floor_ua find par('i(vfp)*1e6') at=39n
 .meas tran ioff_na find par('-i(vddo)*1e9') at=100n
 .meas tran vn_off_mv find par('v(vno)*1000') at=100n
 .meas tran vp_off_mv find par('v(vpo)*1000') at=100n

@@ -7,7 +7,9 @@ RUN_LOG is the ngspice log of a run of benches/tuning.sp, e.g. the run.log that
 once the bench is listed; it holds d<band>_<vc>_ps for band 0..3 and vc = 05, 07, 09, 11, 13 (tenths of a volt)
 and the starving current i_<vc>_ua. The log is read by benches/line_post.py (parse_tuning), which the tuning
 bench's post script also uses, and the fit td = t0 + Q/I of each band is drawn dashed.
-LABEL names the run in the title (default "schematic, tt": no layout is extracted yet).
+LABEL names the run in the title (default "schematic, tt": no layout is extracted yet). The committed
+docs/plots/tuning.png is from bench tuning at tt on 2026-12-19 (signoff sim, schematic netlists of commit 2e44ef7),
+drawn with LABEL "schematic, tt, 2026-12-19, 2e44ef7".
 The script exits non-zero if a figure is missing or is not a number, so a stale or broken run draws nothing.
 """
 
@@ -55,7 +57,7 @@ def draw(curves, fits, cur, label, out=OUT):
     ax.get_yaxis().set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.set_xlabel("VC (V)")
     ax.set_ylabel("stage delay (ps), (t(T4) - t(T1))/3")
-    ax.set_title(f"Ordith delay line tuning curves: {label}", fontsize=10)
+    ax.set_title(f"Ordith delay line tuning curves: {label}", fontsize=9)
     ax.grid(True, which="both", lw=0.4, alpha=0.5)
     ax.legend(fontsize=8, loc="upper right")
     fig.tight_layout()

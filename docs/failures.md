@@ -459,3 +459,112 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   SAR's code rounded to a multiple of 4 (a pattern of at most 8 cycles, within 2 codes of the SAR's).
 - **Bench agree at ff ran over its 75 minutes** (signoff sim, ff, 2026-12-19, on a machine shared with other
   simulations): the block decks took about 50 minutes, and the loop deck was cut off. Not fixed here.
+- **The first beta multiplier moved 4.7% over VDD +-5%** (ord_bias, DC sweep of the schematic at tt, 2026-12-19:
+  9.47 to 9.93 uA from 1.71 to 1.89 V). Cause: with VBP's unit pfet (W=4 L=2, VSG 1.39 V at 10 uA) as the core's
+  PMOS diode, M2 had 0.2 to 0.3 V of VDS, at the edge of saturation; an NMOS at VBN's density sinking VBP's diode
+  was likewise at the edge (VBP's branch 3% under IREF at 1.8 V, 6% at 1.71 V). Fix: the core's PMOS is four units
+  (VSG about 1.2 V) and VBP has a branch of its own, fed at a quarter of VBN's density: IREF moves 2.5 to 2.6% over
+  +-5% and VBP's unit sources 2.8 to 2.9% under IREF (blk_ord_bias, tt, ss, ff).
+- **A start-up device from VPC to VBN left the bias in a second state at ff** (DC sweep at ff, 2026-12-19: below
+  VDD = 1.74 V, VPC and VBN tied at 0.55 V with 0.07 uA, the start-up's pull-down MSN too weak at that VBN to turn it
+  off). Fix: the start-up device pulls VPC to VSS, which turns the PMOS mirror fully on and lifts VBN past MSN's
+  threshold; the deck's ramp and enable starts pass at tt, ss and ff.
+- **The filter's block deck ran some 30 times slower with the hold replica and the bias** (blk_ord_lpf at tt: 632 s
+  of CPU before it was stopped; 30 ns of its transient took 12,507 Newton iterations). Cause: nodes left floating in
+  standby between devices that are all off: the replica's RD (between MPR, off with VBP at VDD, and the open switch
+  MPRS) and RR1 - RR2 (between the off replica and the open MNER); with the off bias's VBP (held at VDD through
+  MPU2) on MPR's gate each standby copy's time step took about 50 iterations (trials on the deck's first 30 ns: not
+  so with VBP from a source at VDD). Fix: MPRU ties RD to VDD and MNRD ties RR2 to VSS while the filter is not
+  holding, and ord_bias's start-up stack no longer has a node that floats in standby (MSP2's gate on VSS): 379
+  iterations for the same 30 ns, 165 s of CPU for the whole deck at tt.
+- **The pump's reference was one line unit, and its current drifted from the line's by about 8% (sigma)**: MR (nfet
+  W=1 L=0.3) alone copied the line's starving units, so a single small device set the loop gain (about +-24% at 3
+  sigma, from the converter's own diode unit in a 5-sample run). Fix: the reference is a long device (MRL, W=0.9
+  L=1.2) beside three strings of four line units in series (MRS1..MRS4), 4.7 um2 against 0.3, and the source units
+  are at L = 1 (PMOS W=16, NMOS W=4). A long device alone falls from 2.2 to 1.55 of a unit's current over VC 0.5 to
+  1.3 V and a string alone rises from 0.82 to 1.0 (plain ngspice on the kit's models, tt, ss, ff); the pair tracks
+  the line within about 3% over the range. Mismatch run of blk_ord_cp_bias at tt, VC 0.75 V, code 10 (signoff sim
+  --samples 30 --seed 1, 2026-12-19, schematic netlists): pump against line 1.5% (up) and 3.9% (down) sigma, the
+  reference against a line unit 1.4%, the down side's own segment path 2.7% (its two-segment PMOS feed and NMOS
+  diode bank), up against down 3.7%.
+- **A first mismatch run of that deck overstated the spread** (trk_up sigma 6.3%): its probe of the line's forty
+  units was one instance with m=40 and no mult, and the kit's models scale the mismatch by 1/sqrt(l*w*mult), so the
+  forty units got one unit's spread. Fix: the probe carries mult=40, as xschem writes every multiplied device.
+- **The follower's tails (0.3 of a unit, from NG and PG) held the dummy node only up to codes 5 to 11**, while ss
+  at 400 MHz locks at code 23. Fix: ord_cp takes ord_bias's VBN (a new port after VBPC), passes it to TBN while EN
+  is high, and each tail is ten nfet W=2 L=2 units (the PMOS tail through a mirror MTR/MTD), about 100 uA at IREF =
+  10 uA; the amplifiers are sized for it (lvt input pairs W=20 and W=40, mirrors W=40 and W=20, L = 1), since a
+  regular PMOS pair at 100 uA needs about 1.2 V of VSG and left its tail in triode at VC 0.75 V.
+- **The NMOS source units sat at 87 mV at VC 0.5 V** (blk_ord_cp_bias, tt, the cell of commit 69b021b; about 110 mV
+  at ss on the prototype with the L = 1 units), under 4kT/q at 125 C (137 mV). Fix: the cascode gate diodes MBN and
+  MBPS at L = 8 (from 4): 177 mV at ss (blk_ord_cp_bias, ss, 2026-12-19).
+- **The pump's dynamic up/down match is some 5 to 9% against 0.2 to 0.8% static** (blk_ord_cp's dynamic pumps, 400 ps
+  one-sided pulses as in bench model's pump deck; figures in ord_cp's text). Cause, from the prototype's waveforms
+  (plain ngspice, tt, 2026-12-19): the detector raises UP before it drops UP_B, so both up switches are off for
+  about 90 ps and ZP stores the up current; that charge drains through the PMOS switch that is on, whose
+  on-resistance at mid-range VC is about 14 kohm (ZP about 0.28 V above OUT), in about 2 ns, so the share that
+  reaches OUT grows with the UP pulse's width. Tried: CD W=L=25 (8.3% against 6.0% at the tt lock, pump alone), PMOS
+  switches W=8 (15.4%), NMOS halves on the up switches (23.9%), the bias nodes held by 0.8 pF (8.1%), DUM held by an
+  ideal source as an experiment (8.5%: the follower is not the cause). Not fixed in ord_cp: make-before-break
+  drive of the up switches (from ord_pfd) would remove the stored charge.
+- **Loads left out of the loop's path**: the loop, model and agreement benches drove the replica tree from ord_obuf
+  with no output route (blk_tree and blk_ord_obuf carried its 40 fF, the benches did not: about +52 ps from IN to FB
+  at ss, by the review of ac665b6); ord_line handed the T0-to-ord_dsm and even-tap-to-ord_ahd routes to ord_core,
+  which had none; and the kit cells (the tree's six clkbuf_16, the flops and gates of ord_ahd, ord_bbpd, ord_pfd,
+  ord_dmux2, ord_line's and ord_core's inverter and and2b) switched with no drain junction, as the kit's
+  sky130_fd_sc_hd.spice carries no junction areas. Fix: the route is the tree fixture's first part (counted once;
+  the two decks dropped theirs); ord_core carries 3.4 fF on T0 (40 um of met1) and 1.7 fF on each even tap (20 um),
+  ord_line the same 1.7 fF on each odd tap and 3.4 fF on FI, so stages and the matched path stay equal; each kit
+  cell's output carries an estimated junction capacitor (0.4 to 0.5 fF, 3.5 fF for clkbuf_16), sized from its drain
+  widths in the kit's netlist and the kit's models over a full swing (a one-off trial of single devices at tt,
+  2026-12-19; the rule is in each cell's text). In the fixed-path trial at ss (below) they cost about 110 ps of
+  reach: TREE to FB +23.5 ps, each of the six stages +10.0 ps (with 2.55 fF a tap for ord_ahd's route, the first
+  estimate; 1.7 fF in the cells now), REF to T0 +19.4 ps (T0's route and the input stage's new gate).
+- **Too little reach at ss and 400 MHz, still unmet**: reach is the largest extra delay of the returned clock after
+  the tree with which the loop still locks, P - (t_fix + 6 d_min) with d_min the stage delay of band 00 at
+  VC = 1.3 V. A fixed-path trial (the whole ord_line, band 00, VC = 1.3 V, tap 6, ord_obuf, the tree fixture and
+  ord_core's loads on FB, REF, T0 and the taps; ngspice through the deck's header at ss, 7th REF edge, 2026-12-19)
+  read 197.9 ps with the cells of ac665b6 and the loads left out (REF to T0 114.4, stage 143.4, T6 to TM 401.9,
+  ord_obuf 133.6, TREE to FB 792.0 ps) and 148.3 ps with the loads in (2.55 fF a tap then), the input stage gated
+  and ord_tmux5's output chain cut to one inverter. Kept: ord_tmux5 drives OUT from one inverter, 1.3/2.6 (M -> MK ->
+  ord_obuf's NAND -> its driver, three stages at a fanout of about 3: T6 to TM 339.2 against 401.9 ps, ord_obuf
+  140.9 against 133.6 on MK's slower edge); ord_ibuf's EN device 5.2 um and its output inverter 3.4/1.7 (REF to T0
+  132.8 against 133.9 ps, 0.7 ps off each stage). t_fix in that trial: 1428.3 ps at ss (REF to T0 132.8, T6 to TM
+  339.2, ord_obuf 140.9, TREE to FB 815.5). Tried and dropped: ord_dcell's starving devices at twelve units
+  (ord_hcell eighteen) gave 133.5 ps a stage and 270.4 ps of reach, but left bands 00 and 01 with no overlap at ss
+  (line bench, ss: band 00 134.3 to 207.6 ps, band 01 213.4 to 373.0 ps), against the row's 10%; ten units 143.5
+  ps against 153.4 with eight (2.55 fF a tap); switches at 6/3 (158.9 ps) and 3/1.5 (157.2) against 153.4 at 4/2.
+  What is left: about 169 ps at ss (2500 - 1428.3 - 6 x 150.5, the line bench's d0_fast_ps at ss with eight units). Cause: the fastest band at ss is set by its fixed part (t0 about 120 ps at ss) and by
+  the starving devices, and more starving current narrows every band; a faster band 00 needs the band plan (CB0,
+  CB1) and the converter's range redrawn with it.
+- **The reference kept toggling inside the IP in standby**: ord_ibuf, the input stage of REF, FB and the copies
+  before ord_bbpd and ord_ahd, was a plain buffer, so with REF running in standby T0 clocked ord_dsm (about 56 uA)
+  and REFA and REFB clocked ord_ahd, ord_div4 and ord_bbpd. Fix: ord_ibuf's first stage is a NAND2 of IN and EN
+  (port EN after IN), on every copy alike so REF's and FB's paths stay equal; the line bench adds a standby run with
+  REF running (standby_run_0_na, standby_run_core_na).
+- **Every operating point of the line bench's runs took gmin stepping, and optran from rest gave a wrong one**: even
+  at tt direct Newton fails on the line deck (dynamic gmin stepping in every run), and at ff -40 C true gmin
+  stepping (35.0 s and 3505 iterations for one operating point of the fixed-path deck at ff). Tried, each on that
+  deck at ff (ngspice through the deck's header, 2026-12-19): gmin stepping skipped so that source stepping runs
+  (it fails, then ngspice's default transient operating point, 33.6 s), 20 source steps (fails likewise, 40.4 s),
+  spice3 gmin stepping with 500 Newton iterations (51.2 s); and at ss an operating point by a 4 ns transient from
+  rest (optran 0 0 0 10p 4n 0, about 20 s) left ord_vcvt's L = 8 leaker nodes unsettled (F1 at 2.79 V against 0.19
+  V, VN 0.71 V against 1.26 V), so the line's first edges were lost (T6's seventh rising edge a period late): not
+  usable while ord_vcvt has nodes that settle over microseconds. Open: the line bench still takes one gmin-stepped
+  operating point a run.
+- **The line bench's pulse guard fails at ss, band 11 at the slow end**: with the loads of this change (1.7 fF more
+  on every tap for ord_ahd's route, ord_core's wires, the gated input stage), the high pulse at T10 keeps 0.473 of
+  its width at T0 (guard 0.5 to 1.5; line bench, ss, eight starving units, 2026-12-19), so line_post exits 1 and
+  the line rows at ss read "not measured". The delays themselves are the first edge's (the five two-stage segments
+  2513 to 2622 ps, within the guard): stage_min 150.5 ps, stage_max 1282.3 ps, band overlap 32.8% (00-01), 51.2%,
+  73.2%, worked from the same log. At tt the ratio is 0.954 (twelve units) and at ff 0.977. Cause, not separated
+  by a run: at 1.28 ns a stage the slow end's edges are about as long as the bench's 2.44 ns pulse, so the pulse
+  shrinks from stage to stage, and the extra tap load tipped it past half; the former loads were not rerun at ss.
+  Open.
+- **The line bench's cost, recorded** (CPU seconds of the signoff sim process tree, user + system, on a machine
+  shared by seven sessions, 2026-12-19): before this change (cells and decks of 69b021b), bench line at tt 796 s,
+  bench tuning at tt 239 s (ss and ff not rerun before). After (eight starving units): bench line at tt 839 s, ss
+  797 s, ff 1124 s (26.8 min wall, under the 30-minute limit only just; every operating point still by gmin
+  stepping, the entry above); bench tuning at tt 257 s, ss 261 s, ff 234 s (its least slope, band 00, 26.1 / 28.1 / 18.8 ps/V at tt / ss / ff). Each bench is one ngspice process; the tuning
+  deck now runs its transient from the control block and ends with quit (without it ngspice in batch mode ran the
+  transient a second time and the second set of .meas failed). Not cheaper: open (ci_budget).

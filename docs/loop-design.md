@@ -29,13 +29,12 @@ integrator in the loop is the filter's capacitance. Per reference cycle:
 - the detector and pump put the charge Q[n] = Icp*e[n] on the VC node (UP while R leads, that is
   while F is late; UP raises VC);
 - VC moves by dVC = Q/C once that charge has passed from VCP (C1) through R to VC (C2). The ripple pole, from
-  the pump's current to VC, 1/(2*pi*R*C1*C2/C), is at 33.4 MHz for the filter alone and 29.8 MHz loaded as in
-  ord_core, tau = R*C1*C2/C = 4.7 ns (5.2 ns loaded) (blk_ord_lpf at tt, schematic netlists, 2026-12-19, with the
-  R, C1 and C2 of today's cell); the 23.1 MHz of 1/(2*pi*R*C2) is the zero of VCP's impedance, not this pole. At
-  400 MHz that is about two periods, so a cycle's correction reaches VC over the next few cycles, which the z-domain
-  model carries (The z-domain model, "State and one cycle"). Section 5's first sizing, R = 1 kohm with tau =
-  92 ps, is not the built filter. The filter's own text (cells/ord_lpf.sch) still calls 1/(2 pi R C2) the ripple
-  pole; its corrected text comes with the cell's hold replica (signoff/pending, key ord_bias);
+  the pump's current to VC, 1/(2*pi*R*C1*C2/C), is at 33.4 MHz for the cell alone and 29.8 MHz loaded as in
+  ord_core, tau = R*C1*C2/C = 4.7 ns (5.2 ns loaded) (blk_ord_lpf, tt, schematic netlists, 2026-12-19); the
+  23.1 MHz of 1/(2*pi*R*C2) is the zero of VCP's impedance, not this pole. At 400 MHz that is about two periods,
+  so a cycle's correction reaches VC over the next few cycles: the z-domain model carries it, VCP - VC decaying
+  by exp(-T/tau) each cycle (The z-domain model, "State and one cycle"). (Section 5's first sizing, R = 1 kohm
+  with tau = 92 ps, is not the built filter.)
 - the next edge through the line is earlier by Kd*dVC.
 
 So e[n+1] = e[n] - a*e[n] + (disturbance), with the loop gain per cycle
@@ -488,6 +487,20 @@ Section 11's loop missed at two ends (clean-clone CI run of 46be15d): at ss and 
 What is left, by the same figures: the fastest pair at ss takes code 23 of 31 (a margin of 1.4x in current for the
 extracted line, which will be slower); the pair spreads in a (up to 2x at one code) come from the line's untuned
 delay and the converter's corner, which a pump derived from the line's current does not cancel.
+
+The pump and the dither span at the locks (blk_ord_cp, blk_ord_cp_bias and blk_ord_dmux2 at tt, ss and ff, schematic
+netlists, 2026-12-19, on the pump with the composite reference, L = 1 segments and the follower's tails from ord_bias's
+VBN): the pump's up/down match at the loop bench's 400 MHz locks (codes 10, 23 and 4 at VC 0.745, 0.757 and 0.747 V)
+is +7.8, +9.5 and +7.0% at tt, ss and ff with 400 ps one-sided pulses (bench model's definition; +6.1, +7.7 and
++5.3% with the detector's own width error taken out), against a worst static match of -0.17% (tt, code 10), -1.03%
+(ss, code 23) and -0.17% (ff, code 10) over 0.5 to 1.3 V. It stays within 10% at every VC measured (0.5, 0.9, 1.3 V
+and the lock) at tt and ff and from the lock up at ss, but not at ss at VC 0.5 V (11.1%), so the line bench's range
+(ord_cp's up and down currents within 10%) holds on the dynamic figure there. The pump's current tracks the line's
+within 1.5% (up) and 3.9% (down) sigma (mismatch run of blk_ord_cp_bias, 30 samples, tt, code 10 at VC 0.75 V),
+about +-7% of the loop gain at 3 sigma. The dither span's centring at the locks: ord_dmux2's T1 path (with T1's edge)
+against its T0 path is -4.7, +0.3 and -7.6 ps at tt, ss and ff (VC 0.745, 0.757, 0.747 V), so the mux moves R's mean
+at K = 16 by +2.3, -0.2 and +3.8 ps (0.32, -0.02 and 0.67 fine codes) from the matched copy's T0 path; the cell's own
+path difference with one edge is -6.3, -7.0 and -5.5 ps.
 
 Figures of the clean-clone CI run of commit ac2329a (2026-12-19; schematic netlists; bench `model` from its block
 decks at each corner, benches `loop` and `agree` on the whole transistor loop at 400 MHz):
