@@ -568,3 +568,25 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   stepping, the entry above); bench tuning at tt 257 s, ss 261 s, ff 234 s (its least slope, band 00, 26.1 / 28.1 / 18.8 ps/V at tt / ss / ff). Each bench is one ngspice process; the tuning
   deck now runs its transient from the control block and ends with quit (without it ngspice in batch mode ran the
   transient a second time and the second set of .meas failed). Not cheaper: open (ci_budget).
+- **Bench model stopped on a singular-matrix warning once the bias and the range loads were in** (bench model at
+  tt, ss and ff, 400 MHz, 2026-12-20, schematic netlists): 33 of the line deck's 36 operating points at tt now left
+  direct Newton (2 before), and ngspice printed "singular matrix: check node xl.xtm.m" (ord_tmux5's middle node,
+  where every device is off at the first iterations from zero) or "check node refa" (a gated ord_ibuf's output)
+  before dynamic gmin stepping solved the point; the bench's list of fatal log lines held that warning, so every
+  corner stopped in its line deck. Fix: the warning alone no longer voids a run (an operating point that no method
+  solves still prints an Error line, which does), as in the loop bench's list, with a test.
+- **The logic's table aimed at a = 0.05 and left f_ref/BW under 80 at 400 MHz** (model/gen_table.py on bench model's
+  figures with the bias and the range loads, tt, ss and ff, 400 MHz, 2026-12-20): the code with the least worst
+  |ln(a/0.05)| over a pair's lock points gave f_ref/BW 66.3 at tt (band 0, tap 9, code 14 of the earlier table;
+  73.4 at code 12 of the first regenerated one) and 69.9 at ff (band 1, tap 8, code 5): the loop's fractional
+  latency and the ripple pole put the bandwidth at about 1.2 times 2 pi/a, so a = 0.05 is f_ref/BW near 103, not
+  126. Fix: the generator judges each code by the rows' own figures at each lock point, on the model at that
+  point's corner and frequency (fewest points outside f_ref/BW 80 to 200 or under 55 deg, then the least worst
+  distance from 126.5), with tests; tt 400 MHz then locks at code 10 (f_ref/BW 96 to 165 over the pair's points),
+  ss at 22, ff at 3.
+- **Some pairs' lock points span more loop gain than one pump code holds** (the same table, 2026-12-20): over a
+  pair's lock interval the line's gain changes with VC, and across corners and 200 to 400 MHz five pairs (band 1
+  taps 7 to 9, band 2 taps 6 and 7) see f_ref/BW range by a factor 2.6 to 3.5 at any one code, more than the
+  row's 80 to 200 (2.5); the table's header lists the eight points left outside (tt 330 MHz at 75; ss 200 to
+  260 MHz at 217 to 318; ff 290 MHz at 74). Open: a pump code that follows the lock VC, or a line whose gain
+  changes less over a pair's interval; of the rows' own points, ss 200 MHz lies among them.
