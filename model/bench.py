@@ -7,7 +7,9 @@ Both first measure the block figures that the model takes (model/blocks.py), at 
 $SIGNOFF_FREF_MHZ, with short decks written and run in $SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 (nothing is shared between benches or cached): the line's td(band, VC) and t_fix, the pump's unit currents against
 VC with the PFD and its reset pulse, the filter's C1, R and C2, its hold level and standby leakage, and ord_bbpd's
-offset. They write the Params set to params.json in $SIGNOFF_DIR and print the block figures.
+offset. They write the Params set to params.json in $SIGNOFF_DIR and print the block figures. Each block deck
+starts its operating points from a nodeset that a short run of its own circuit made in this run, at the deck's
+first condition (run_block_deck; for the line, after a settling run of six REF edges that sets its latches).
 
 `model` then runs the logic's RTL around the model (benches/logic/cosim.py, Icarus through cocotb) for the cold lock
 and, at 200 MHz, relock after standby lengths from 1 us to 10 ms; at the lock point that the cold lock leaves
@@ -22,8 +24,9 @@ and, at 200 MHz, relock after standby lengths from 1 us to 10 ms; at the lock po
 clock's phase, transistors against the model; it prints step_err_pct, a_tr, a_model and the step's size.
 
 Every figure is printed as `name = value`; the script exits non-zero when a simulation or a measurement fails.
-After the block figures it prints cpu_DECK_s, the CPU seconds (user + system) of each block deck's ngspice process,
-and cpu_blocks_s, their sum; `model` ends with cpu_s, the CPU seconds of every process it ran (the block decks and
+After the block figures it prints cpu_DECK_s, the CPU seconds (user + system) of each block deck's ngspice process
+(cpu_DECK_nodeset_s for its short run), gmin_ops_DECK, its operating points that fell back to gmin stepping, and
+cpu_blocks_s, the sum of the CPU figures; `model` ends with cpu_s, the CPU seconds of every process it ran (the block decks and
 the logic's Icarus runs), which a cost target reads (`agree` prints its own cpu_s). Any corner that the
 configuration names runs: its supply, temperature and models come from $SIGNOFF_VDD, $SIGNOFF_TEMP and the header.
 """
@@ -92,13 +95,180 @@ def run_ngspice(folder, name, text):
     return log_text
 
 
+NODESET_SKIP = "m."  # node names of this prefix are device-internal (the BSIM4 instances' body nodes): left out
+_ANALYSIS = re.compile(r"^\s*(tran|op|ac|dc|noise|run)\b", re.I)
+_DOT_DROP = re.compile(r"^\s*\.(save|tran|op|ac|dc|noise|end)\b", re.I)
+_IC = re.compile(r"\bv\(\s*([^)\s]+)\s*\)\s*=", re.I)
+
+
+def nodeset_deck(text, raw, settle=None):
+    """The deck that gives a block deck's circuit its start at its first condition: the netlist part of `text` (the
+    lines before .control) without its .save and analysis lines, then a control block of the deck's own `set` and
+    `alter` lines before its first analysis (the first run's condition), and `op` with an ASCII write of every
+    vector to `raw`; or, with `settle` (control lines that end in a transient), those lines and a binary write of
+    every vector. Fails on a deck with no control block or no analysis in it."""
+    lines = text.splitlines()
+    start = next((j for j, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if start is None:
+        raise MeasureError("the deck has no .control block: no first condition to take its operating point at")
+    first = None
+    kept = []
+    for line in lines[start + 1:]:
+        if line.strip().lower() == ".endc":
+            break
+        if _ANALYSIS.match(line):
+            first = line
+            break
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "alter" or (word == "set" and "filetype" not in line.lower()):
+            kept.append(line)
+    if first is None:
+        raise MeasureError("the deck's control block runs no analysis: no first condition")
+    netlist = [line for line in lines[:start] if not _DOT_DROP.match(line)]
+    if settle:
+        if not _ANALYSIS.match(settle[-1]):
+            raise MeasureError(f"the settling lines end in {settle[-1]!r}, not an analysis")
+        run = list(settle) + ["set filetype=binary", f"write {raw} all"]
+    else:
+        run = ["op", "set filetype=ascii", f"write {raw} all"]
+    return "\n".join(netlist + [".control"] + kept + run + ["quit", ".endc", ".end", ""])
+
+
+def nodeset_last(vectors, rails, skip=()):
+    """`.nodeset v(NODE)=VALUE` for every node voltage of a transient ({name: array}, rawfile.read) at its last
+    point, put within rails (low, high); nodes whose name starts with NODESET_SKIP and the nodes of `skip` are left
+    out. A transient's end leaves the charge of switching on nodes that only leakage sets at DC (inner nodes of
+    stacks, beyond the rails by up to 0.27 V in the line's settling run at ff): from those values direct Newton
+    failed at ff, -40 C, on every operating point, and from the same values put on the rails it converged (47
+    iterations, one operating point of the line at ff by hand, 2026-12-20). Fails on no node voltage or a value
+    that is not finite."""
+    low, high = rails
+    skip = {s.lower() for s in skip}
+    out = []
+    for name, values in vectors.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if node.startswith(NODESET_SKIP) or node in skip:
+            continue
+        if len(values) == 0 or not math.isfinite(float(values[-1])):
+            raise MeasureError(f"the settling run gives {name} no finite last value")
+        out.append(f".nodeset v({node})={min(max(float(values[-1]), low), high):.10g}")
+    if not out:
+        raise MeasureError("the settling run's raw file holds no node voltage")
+    return out
+
+
+def ic_nodes(text):
+    """The nodes that the deck's .ic lines set (lower case): a nodeset leaves them to the .ic."""
+    out = set()
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".ic"):
+            out.update(n.lower() for n in _IC.findall(line))
+    return out
+
+
+def nodeset_lines(raw_text, skip=()):
+    """`.nodeset v(NODE)=VALUE` for every node voltage of an ASCII raw file of one operating point (ngspice's
+    `write`), in its order; currents, nodes whose name starts with NODESET_SKIP and the nodes of `skip` are left
+    out. Fails on a raw without its Variables or Values section, a count that does not match, more than one point,
+    a garbled line or a value that is not a finite number."""
+    head, sep, body = raw_text.partition("\nValues:")
+    if not sep:
+        raise MeasureError("the operating point's raw file has no Values section")
+    fields, names, in_vars = {}, [], False
+    for line in head.splitlines():
+        if in_vars:
+            parts = line.split()
+            if len(parts) != 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasureError(f"the operating point's raw file has a garbled variable line: {line!r}")
+            names.append((parts[1], parts[2].lower()))
+            continue
+        if line.startswith("Variables:"):
+            in_vars = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        nvars, npoints = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError("the operating point's raw file gives no number of variables or points") from None
+    if npoints != 1 or nvars < 1 or nvars != len(names):
+        raise MeasureError(f"the operating point's raw file announces {nvars} variables and {npoints} points and "
+                           f"lists {len(names)} variables: one point of every listed variable is needed")
+    words = body.split()
+    if len(words) != nvars + 1 or words[0] != "0":
+        raise MeasureError(f"the operating point's raw file holds {len(words)} words of values, "
+                           f"{nvars + 1} expected (the point's index, then one value a variable)")
+    skip = {s.lower() for s in skip}
+    out = []
+    for (name, kind), word in zip(names, words[1:]):
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"the operating point's raw file gives {name} the value {word!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"the operating point's raw file gives {name} the value {word!r}")
+        if kind != "voltage":
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if node.lower().startswith(NODESET_SKIP) or node.lower() in skip:
+            continue
+        out.append(f".nodeset v({node})={value:.10g}")
+    if not out:
+        raise MeasureError("the operating point's raw file holds no node voltage")
+    return out
+
+
+def with_nodeset(text, inc_name):
+    """The deck text with `.include "inc_name"` before its .control block."""
+    lines = text.splitlines()
+    at = next((j for j, line in enumerate(lines) if line.strip().lower() == ".control"), None)
+    if at is None:
+        raise MeasureError("the deck has no .control block to put its nodeset before")
+    return "\n".join(lines[:at] + [f'.include "{inc_name}"'] + lines[at:]) + "\n"
+
+
+def run_block_deck(folder, name, text, nodeset=None, settle=None, rails=None):
+    """Runs a block deck from a nodeset of its own circuit: first NAME_nodeset.sp (nodeset_deck: the same circuit
+    at the deck's first condition, `op` only, or with `settle` that transient), whose node voltages (the operating
+    point's, or the settling run's at its end put within `rails`) become NAME_nodeset.inc in folder; then the deck
+    with that file included (run_ngspice). From ngspice's default start direct Newton fails at -40 C on every
+    operating point of the block decks at ff (docs/failures.md); from a nodeset of the circuit's every node it
+    converges in a few iterations at the deck's other conditions too, and the latches of ord_tmux5, ord_dmux2 and
+    ord_pfd keep the state that the nodeset gives them. The short run's CPU seconds and gmin-stepped points are
+    counted under NAME_nodeset. With `nodeset` (the path of an .inc made earlier in this run from the same circuit
+    at the same first condition) the short run is skipped. Returns (the deck's log text, the .inc's path)."""
+    if nodeset is None:
+        raw = f"{name}_nodeset.raw"
+        run_ngspice(folder, f"{name}_nodeset", nodeset_deck(text, raw, settle))
+        skip = ic_nodes(text)
+        if settle:
+            if rails is None:
+                raise MeasureError(f"{name}'s settling run needs the rails to put its node voltages within")
+            lines = nodeset_last(rawfile.read(folder / raw), rails, skip)
+            (folder / raw).unlink()  # every vector at every step (28 MB for the line): the .inc keeps what is used
+        else:
+            try:
+                raw_text = (folder / raw).read_text(errors="replace")
+            except OSError as error:
+                raise MeasureError(f"the operating point of {name}'s circuit wrote no raw file: {error}") from None
+            lines = nodeset_lines(raw_text, skip)
+        what = "at the end of its settling run" if settle else "at its operating point"
+        nodeset = folder / f"{name}_nodeset.inc"
+        nodeset.write_text(
+            f"* Node voltages of {name}'s circuit at its first condition, {what}: this run's own "
+            f"({name}_nodeset.sp), the start of each of the deck's operating points\n" + "\n".join(lines) + "\n")
+    return run_ngspice(folder, name, with_nodeset(text, Path(nodeset).name)), Path(nodeset)
+
+
 def measure_blocks(env, folder, period):
     """Runs the four block decks one after another; returns the Params set and the extra figures."""
     vdd = float(env["SIGNOFF_VDD"])
     line = measure_line(env, folder, period)
     pump = measure_pump(env, folder, period)
     text, _ = blocks.filter_deck(env)
-    filt = blocks.filter_figures(run_ngspice(folder, "filter", text), vdd=vdd)
+    filt = blocks.filter_figures(run_block_deck(folder, "filter", text)[0], vdd=vdd)
     bb = measure_bbpd(env, folder, period)
     corner = env["SIGNOFF_CORNER"]
     params = lm.Params(
@@ -134,7 +304,8 @@ def measure_line(env, folder, period):
     full = full_grid(env)
     vcs = blocks.VC_GRID if full else blocks.LINE_VC
     n_edges = 2 if full else blocks.LINE_TD_EDGES
-    run_ngspice(folder, "line", blocks.line_deck(env, vcs, n_edges, mid_period=period))
+    run_block_deck(folder, "line", blocks.line_deck(env, vcs, n_edges, mid_period=period),
+                   settle=blocks.line_settle(vdd), rails=(0.0, vdd))
     raws = {key: rawfile.read(folder / f"{name}.raw") for key, name in blocks.line_runs(vcs)}
     td_meas = blocks.line_td(raws, vdd, vcs, edge=0)
     out = {}
@@ -158,7 +329,7 @@ def measure_pump(env, folder, period):
     """The pump's unit currents at the short set of VC (PUMP_VC), put on the model's grid; at REF PUMP_PERIOD."""
     vcs = blocks.VC_GRID if full_grid(env) else blocks.PUMP_VC
     text, _ = blocks.pump_deck(env, blocks.PUMP_PERIOD, vcs)
-    run_ngspice(folder, "pump", text)
+    run_block_deck(folder, "pump", text)
     raws = {key: rawfile.read(folder / f"{name}.raw") for key, name in blocks.pump_runs(vcs)}
     out = blocks.pump_figures(raws, float(env["SIGNOFF_VDD"]), blocks.PUMP_PERIOD, vcs)
     out["pump_vc"] = list(vcs)
@@ -177,7 +348,7 @@ def measure_bbpd(env, folder, period):
     vdd = float(env["SIGNOFF_VDD"])
     steps = blocks.bbpd_steps()
     text, _ = blocks.bbpd_deck(env, period, steps, raw="bbpd.raw")
-    run_ngspice(folder, "bbpd", text)
+    _, nodeset = run_block_deck(folder, "bbpd", text)
     raw = rawfile.read(folder / "bbpd.raw")
     coarse = blocks.bbpd_figures(raw, vdd, period, len(steps), max_mixed=25e-12)["bb_offset"]
     if blocks.bbpd_in_window(coarse):
@@ -185,7 +356,7 @@ def measure_bbpd(env, folder, period):
     centre = int(round(coarse * 1e12))
     steps = tuple(centre + s for s in blocks.BBPD_FINE)
     text, _ = blocks.bbpd_deck(env, period, steps, raw="bbpd_fine.raw")
-    run_ngspice(folder, "bbpd_fine", text)
+    run_block_deck(folder, "bbpd_fine", text, nodeset=nodeset)  # the same circuit, and at t = 0 the same sources
     return blocks.bbpd_figures(rawfile.read(folder / "bbpd_fine.raw"), vdd, period, len(steps))
 
 

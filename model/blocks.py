@@ -311,6 +311,26 @@ def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
     return "\n".join(lines)
 
 
+LINE_SETTLE_EDGES = 6  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5
+                       # steps one code a window towards SEL (two or three steps from any state), ord_dmux2 takes D
+                       # and ord_pfd resets on the first
+LINE_SETTLE_PERIOD = 2.5e-9  # s: their period (400 MHz; the first condition, band 0 at the fastest VC, is the
+                             # line's fastest)
+
+
+def line_settle(vdd):
+    """Control lines of the line circuit's settling run at the deck's first condition: REF's source given
+    LINE_SETTLE_EDGES edges LINE_SETTLE_PERIOD apart and D held low, then a transient to LINE_FIRST_STOP after the
+    last edge (the fastest line is static by then). The latches of ord_tmux5, ord_dmux2 and ord_pfd are bistable
+    with every tap low, so an operating point alone leaves them in whichever state Newton or gmin stepping finds
+    (at tt, 400 MHz, states that differed from run to run moved td by up to 2.6 ps); this run leaves them as a
+    running line holds them between edges, the state that bench model's line runs start from (bench.py,
+    run_block_deck)."""
+    rises = [T_FIRST + k * LINE_SETTLE_PERIOD for k in range(LINE_SETTLE_EDGES)]
+    return [_pwl_alter("vrefsrc", _pulse_train(rises, LINE_SETTLE_PERIOD, vdd)), _pwl_alter("vdsrc", "0 0 1 0"),
+            f"tran 2p {rises[-1] + LINE_FIRST_STOP:.6e} 0 {LINE_TD_PERIOD / 150:.4e}"]
+
+
 def _line_mid_times(period):
     """(REF's rising 50% points, D's switch time) of the mid-VC runs at `period`."""
     rises = [T_FIRST + k * period for k in range(LINE_MID_EDGES)]

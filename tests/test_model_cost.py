@@ -140,17 +140,19 @@ def test_one_sweep_outside_the_window_is_coarse_only():
 
 
 class FakeRun:
-    """Stands in for run_ngspice in measure_bbpd: writes each deck's raw from a flip at flip_ps."""
+    """Stands in for run_block_deck in measure_bbpd: writes each deck's raw from a flip at flip_ps, and notes the
+    nodeset each run was given."""
 
     def __init__(self, folder, flip_ps):
-        self.folder, self.flip_ps, self.names = folder, flip_ps, []
+        self.folder, self.flip_ps, self.names, self.nodesets = folder, flip_ps, [], []
 
-    def __call__(self, folder, name, text):
+    def __call__(self, folder, name, text, nodeset=None):
         self.names.append(name)
+        self.nodesets.append(nodeset)
         steps = blocks.bbpd_steps() if name == "bbpd" else tuple(self.centre + s for s in blocks.BBPD_FINE)
         (folder / f"{name}.raw").write_bytes(b"")
         self.raws[name] = sweep_raw(steps, self.flip_ps)
-        return ""
+        return "", nodeset or folder / f"{name}_nodeset.inc"
 
 
 @pytest.mark.parametrize("flip_ps, centre, runs", [(2.3, None, ["bbpd"]), (-47.0, -50, ["bbpd", "bbpd_fine"]),
@@ -159,11 +161,13 @@ def test_measure_bbpd_runs_a_second_sweep_only_outside_the_window(tmp_path, monk
     fake = FakeRun(tmp_path, flip_ps)
     fake.raws = {}
     fake.centre = centre  # the coarse reading's midpoint, rounded to a ps (-70/-30: -50; 12/30: 21)
-    monkeypatch.setattr(bench, "run_ngspice", fake)
+    monkeypatch.setattr(bench, "run_block_deck", fake)
     monkeypatch.setattr(bench.rawfile, "read", lambda path: fake.raws[Path(path).stem])
     env = env_for(tmp_path)
     got = bench.measure_bbpd(env, tmp_path, T)["bb_offset"]
     assert fake.names == runs
+    # the first sweep makes its own nodeset; the fine sweep, the same circuit at the same start, takes that one
+    assert fake.nodesets == [None, tmp_path / "bbpd_nodeset.inc"][:len(runs)]
     assert got == pytest.approx(flip_ps * 1e-12, abs=0.6e-12)
 
 
