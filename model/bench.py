@@ -230,35 +230,45 @@ def with_nodeset(text, inc_name):
 
 
 def run_block_deck(folder, name, text, nodeset=None, settle=None, rails=None):
-    """Runs a block deck from a nodeset of its own circuit: first NAME_nodeset.sp (nodeset_deck: the same circuit
-    at the deck's first condition, `op` only, or with `settle` that transient), whose node voltages (the operating
-    point's, or the settling run's at its end put within `rails`) become NAME_nodeset.inc in folder; then the deck
-    with that file included (run_ngspice). From ngspice's default start direct Newton fails at -40 C on every
-    operating point of the block decks at ff (docs/failures.md); from a nodeset of the circuit's every node it
-    converges in a few iterations at the deck's other conditions too, and the latches of ord_tmux5, ord_dmux2 and
-    ord_pfd keep the state that the nodeset gives them. The short run's CPU seconds and gmin-stepped points are
-    counted under NAME_nodeset. With `nodeset` (the path of an .inc made earlier in this run from the same circuit
-    at the same first condition) the short run is skipped. Returns (the deck's log text, the .inc's path)."""
+    """Runs a block deck from a nodeset of its own circuit's operating point, made in this run: NAME_nodeset.sp
+    (nodeset_deck: the same circuit at the deck's first condition, `op` only) writes every node voltage, which
+    becomes NAME_nodeset.inc in folder (nodeset_lines); then the deck runs with that file included (run_ngspice).
+    With `settle` (control lines ending in a transient), NAME_settle.sp first runs them at the first condition and
+    its node voltages at the transient's end, put within `rails`, become NAME_settle.inc, which the operating point
+    starts from: the op keeps the latches in the state that the settling run left them in, and the deck starts
+    from a true operating point (from a transient's end, whose stack nodes hold charge beyond the rails, ngspice
+    fell back to gmin stepping on every operating point of the line at tt).
+    From ngspice's default start direct Newton fails at -40 C on every operating point of the block decks at ff
+    (docs/failures.md); from a nodeset of the circuit's every node it converges in a few iterations at the
+    deck's other conditions too, and the latches of ord_tmux5, ord_dmux2 and ord_pfd keep the state that the
+    nodeset gives them. The short runs' CPU seconds and gmin-stepped points are counted under NAME_settle and
+    NAME_nodeset. With `nodeset` (the path of an .inc made earlier in this run from the same circuit at the same
+    first condition) no short run is made. Returns (the deck's log text, the .inc's path)."""
     if nodeset is None:
-        raw = f"{name}_nodeset.raw"
-        run_ngspice(folder, f"{name}_nodeset", nodeset_deck(text, raw, settle))
         skip = ic_nodes(text)
+        op_text = text
         if settle:
             if rails is None:
                 raise MeasureError(f"{name}'s settling run needs the rails to put its node voltages within")
+            raw = f"{name}_settle.raw"
+            run_ngspice(folder, f"{name}_settle", nodeset_deck(text, raw, settle))
             lines = nodeset_last(rawfile.read(folder / raw), rails, skip)
             (folder / raw).unlink()  # every vector at every step (28 MB for the line): the .inc keeps what is used
-        else:
-            try:
-                raw_text = (folder / raw).read_text(errors="replace")
-            except OSError as error:
-                raise MeasureError(f"the operating point of {name}'s circuit wrote no raw file: {error}") from None
-            lines = nodeset_lines(raw_text, skip)
-        what = "at the end of its settling run" if settle else "at its operating point"
+            start = folder / f"{name}_settle.inc"
+            start.write_text(f"* Node voltages of {name}'s circuit at its first condition at the end of this run's "
+                             f"settling run ({name}_settle.sp), within the rails\n" + "\n".join(lines) + "\n")
+            op_text = with_nodeset(text, start.name)
+        raw = f"{name}_nodeset.raw"
+        run_ngspice(folder, f"{name}_nodeset", nodeset_deck(op_text, raw))
+        try:
+            raw_text = (folder / raw).read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"the operating point of {name}'s circuit wrote no raw file: {error}") from None
         nodeset = folder / f"{name}_nodeset.inc"
         nodeset.write_text(
-            f"* Node voltages of {name}'s circuit at its first condition, {what}: this run's own "
-            f"({name}_nodeset.sp), the start of each of the deck's operating points\n" + "\n".join(lines) + "\n")
+            f"* Node voltages of {name}'s circuit at its first condition: this run's own operating point "
+            f"({name}_nodeset.sp{', from the settling run' if settle else ''}), the start of each of the deck's "
+            "operating points\n" + "\n".join(nodeset_lines(raw_text, skip)) + "\n")
     return run_ngspice(folder, name, with_nodeset(text, Path(nodeset).name)), Path(nodeset)
 
 

@@ -244,22 +244,61 @@ def test_line_settle_gives_ref_its_edges_holds_d_low_and_runs_past_the_last():
     assert lines[-1].startswith("tran ") and stop == pytest.approx(last + blocks.LINE_FIRST_STOP)
 
 
-def test_run_block_deck_with_settling_takes_the_transients_end(tmp_path, monkeypatch):
+LATCH = """* two cross-coupled inverters (level-1 devices), a current source that a settling run may pulse into Q
+vdd vdd 0 1.8
+.model nm nmos level=1 vto=0.5 kp=1e-4
+.model pm pmos level=1 vto=-0.5 kp=4e-5
+m1 q qb 0 0 nm w=1u l=1u
+m2 q qb vdd vdd pm w=1u l=1u
+m3 qb q 0 0 nm w=1u l=1u
+m4 qb q vdd vdd pm w=1u l=1u
+cq q 0 10f
+cqb qb 0 10f
+iset 0 q PWL(0 0 1 0)
+.control
+set num_threads=1
+tran 10p 1n
+write first.raw v(q) v(qb)
+quit
+.endc
+.end
+"""
+
+
+def _nodesets(path):
+    return {line.split("=")[0][len(".nodeset "):]: float(line.split("=")[1]) for line in path.read_text().splitlines()
+            if line.startswith(".nodeset")}
+
+
+@pytest.mark.parametrize("sign, q, qb", [(1, 1.8, 0.0), (-1, 0.0, 1.8)])
+def test_run_block_deck_with_settling_keeps_the_latch_where_the_settling_run_left_it(tmp_path, monkeypatch, sign,
+                                                                                      q, qb):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     monkeypatch.setattr(bench, "CPU", {})
     monkeypatch.setattr(bench, "GMIN_OPS", {})
-    # the settling run ramps v1 from the first condition's 2 V to 3 V: the nodeset is the circuit at 3 V
-    settle = ["alter @v1[pwl] = [ 0 2 0.5n 3 ]", "tran 10p 1n"]
-    deck = NONLINEAR.replace("v1 a 0 1", "v1 a 0 PWL(0 1 1 1)")
+    settle = [f"alter @iset[pwl] = [ 0 0 0.1n {sign * 1e-3:g} 0.3n {sign * 1e-3:g} 0.4n 0 ]", "tran 10p 2n"]
     with pytest.raises(MeasureError, match="rails"):
-        bench.run_block_deck(tmp_path, "d", deck, settle=settle)
-    _, inc = bench.run_block_deck(tmp_path, "d", deck, settle=settle, rails=(0.0, 5.0))
-    values = {line.split("=")[0]: float(line.split("=")[1]) for line in inc.read_text().splitlines()
-              if line.startswith(".nodeset")}
-    assert values[".nodeset v(a)"] == pytest.approx(3.0, abs=1e-6)
-    assert 1.4 < values[".nodeset v(b)"] < 1.5
-    assert "settling run" in inc.read_text().splitlines()[0]
-    # rails below the settled level put the node on the rail
-    _, inc = bench.run_block_deck(tmp_path, "d", deck, settle=settle, rails=(0.0, 2.5))
-    assert ".nodeset v(a)=2.5" in inc.read_text().splitlines()
+        bench.run_block_deck(tmp_path, "d", LATCH, settle=settle)
+    _, inc = bench.run_block_deck(tmp_path, "d", LATCH, settle=settle, rails=(0.0, 1.8))
+    assert inc == tmp_path / "d_nodeset.inc"
+    # the operating point (the final nodeset) holds the state that the pulse set, at the rails
+    got = _nodesets(inc)
+    assert got["v(q)"] == pytest.approx(q, abs=1e-3) and got["v(qb)"] == pytest.approx(qb, abs=1e-3)
+    assert '.include "d_settle.inc"' in (tmp_path / "d_nodeset.sp").read_text()
+    assert set(bench.CPU) == {"d", "d_settle", "d_nodeset"}
+    assert not (tmp_path / "d_settle.raw").exists()  # the settling run's vectors are not kept
+    import rawfile  # noqa: PLC0415
+
+    first = rawfile.read(tmp_path / "first.raw")  # and the deck's own run starts there
+    assert first["v(q)"][0] == pytest.approx(q, abs=1e-3)
+
+
+def test_settling_values_are_put_within_the_rails(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    settle = ["alter @iset[pwl] = [ 0 0 0.1n 1m 0.3n 1m 0.4n 0 ]", "tran 10p 2n"]
+    bench.run_block_deck(tmp_path, "d", LATCH, settle=settle, rails=(0.0, 1.0))
+    start = _nodesets(tmp_path / "d_settle.inc")
+    assert start["v(q)"] == pytest.approx(1.0) and start["v(vdd)"] == pytest.approx(1.0)
+    assert start["v(qb)"] == pytest.approx(0.0, abs=1e-3)
