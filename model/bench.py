@@ -233,17 +233,18 @@ def run_block_deck(folder, name, text, nodeset=None, settle=None, rails=None):
     """Runs a block deck from a nodeset of its own circuit's operating point, made in this run: NAME_nodeset.sp
     (nodeset_deck: the same circuit at the deck's first condition, `op` only) writes every node voltage, which
     becomes NAME_nodeset.inc in folder (nodeset_lines); then the deck runs with that file included (run_ngspice).
-    With `settle` (control lines ending in a transient), NAME_settle.sp first runs them at the first condition and
-    its node voltages at the transient's end, put within `rails`, become NAME_settle.inc, which the operating point
-    starts from: the op keeps the latches in the state that the settling run left them in, and the deck starts
-    from a true operating point (from a transient's end, whose stack nodes hold charge beyond the rails, ngspice
-    fell back to gmin stepping on every operating point of the line at tt).
     From ngspice's default start direct Newton fails at -40 C on every operating point of the block decks at ff
-    (docs/failures.md); from a nodeset of the circuit's every node it converges in a few iterations at the
-    deck's other conditions too, and the latches of ord_tmux5, ord_dmux2 and ord_pfd keep the state that the
-    nodeset gives them. The short runs' CPU seconds and gmin-stepped points are counted under NAME_settle and
-    NAME_nodeset. With `nodeset` (the path of an .inc made earlier in this run from the same circuit at the same
-    first condition) no short run is made. Returns (the deck's log text, the .inc's path)."""
+    ("Design failures", its entry on the block decks' operating points); from a nodeset of the circuit's every
+    node it converges in a few iterations at the deck's other conditions too, and the latches of ord_tmux5,
+    ord_dmux2 and ord_pfd keep the state that the nodeset gives them.
+    With `settle` (control lines ending in a transient), NAME_settle.sp first runs them at the first condition, and
+    its node voltages at the transient's end, put within `rails`, become NAME_settle.inc, which the operating point
+    starts from: the op keeps the latches in the state that the settling run left them in, and the deck still
+    starts from a true operating point (the line deck started from a transient's end itself, whose stack nodes hold
+    charge beyond the rails, fell back to gmin stepping on every operating point: at ff as it was, at tt within
+    the rails; runs of 2026-12-20). The short runs' CPU seconds and gmin-stepped points are counted under
+    NAME_settle and NAME_nodeset. With `nodeset` (the path of an .inc made earlier in this run from the same
+    circuit at the same first condition) no short run is made. Returns (the deck's log text, the .inc's path)."""
     if nodeset is None:
         skip = ic_nodes(text)
         op_text = text
@@ -374,7 +375,8 @@ def print_cpu():
     """The block decks' CPU seconds: cpu_DECK_s for each deck, and their sum (bench model's whole cost, cpu_s,
     is printed at its end: every child process, its logic cosim's Icarus runs too; bench agree prints its own);
     and gmin_ops_DECK, how many of each deck's operating points fell back to gmin stepping (each costs thousands
-    of iterations: at ff, -40 C, every one of the line's, docs/failures.md)."""
+    of iterations: at ff, -40 C, every one of the line's from ngspice's default start; DECK_settle and
+    DECK_nodeset are a deck's short runs, run_block_deck)."""
     for name in sorted(CPU):
         print(f"cpu_{name}_s = {CPU[name]:.1f}")
     print(f"cpu_blocks_s = {sum(CPU.values()):.1f}")

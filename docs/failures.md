@@ -459,3 +459,28 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   SAR's code rounded to a multiple of 4 (a pattern of at most 8 cycles, within 2 codes of the SAR's).
 - **Bench agree at ff ran over its 75 minutes** (signoff sim, ff, 2026-12-19, on a machine shared with other
   simulations): the block decks took about 50 minutes, and the loop deck was cut off. Not fixed here.
+- **Every operating point of bench model's block decks fell back to gmin stepping at -40 C, and the line's latches
+  started each run in a state of their own** (bench model, clean-clone CI run of e02f443, 2026-12-20, schematic
+  netlists): at ff and ss direct Newton failed from ngspice's default start on all 36 operating points of the line
+  deck, and on the pump's 9 (8 at ss), the filter's 8 and the bang-bang deck's one, each then about 2,400 iterations
+  of true gmin stepping (about 22 CPU-s a point of the line at ff: the line deck 1,560 of the point's 2,049 CPU-s at
+  ff, 400 MHz). Cause: Newton needs a start near the solution at every node of the circuit, the loads' too (tree,
+  ord_ahd, ord_pfd, the flops); shunts of 1e8 to 1e12 ohm, gminsteps, itl1, srcsteps and gmin 1e-10 did not help,
+  nor a nodeset of the line's own nodes or of the top-level nodes alone (trial decks at ff). At tt Newton converged
+  on most points, but the latches of ord_tmux5, ord_dmux2 and ord_pfd are bistable with every tap low, and each
+  operating point left them in a state of its own: at the same VC and band, the stage delay td moved by up to 2.6 ps
+  between states (a first trial that started every line run from the first operating point's state moved the loop
+  gain a at the tt 400 MHz lock point by 9%). Fix: each block deck starts from a nodeset of its own circuit's
+  operating point made in the same run at the deck's first condition; for the line, that operating point starts from
+  a settling run of six REF edges at 400 MHz with D low, so that every line run starts with the latches as a running
+  line holds them between edges (ord_tmux5 at SEL's code, ord_dmux2 at D, ord_pfd reset). Figures (bench model at
+  400 MHz, 2026-12-20, schematic netlists, against the CI run): at ff the line deck 0 gmin-stepped points of 36 and
+  690 CPU-s (the settling run 152 s more), the whole point 1,296 CPU-s against 2,049; td within 1.3 ps of the CI's,
+  band 0's t_fix 3.6 ps and t_tree 1.6 ps above it (gmin stepping from the default start left ord_dmux2's Q high
+  with D low), f_ref/BW 99.37 against 99.54, PM 83.01 against 83.02 deg, reach_ps 1200 against 1210. At tt 0 of 36
+  and 495 CPU-s (the settling run 57 s), the point 958 CPU-s against 880 (few of its points needed gmin stepping
+  before; the machine was shared by eight simulations); td within 1.5 ps of the CI's, whose points mixed states,
+  loop gain a 0.0512 against 0.0540, f_ref/BW 104.5 against 98.2, PM 81.8 against 81.3 deg. Two runs of the line
+  from the settled start by different routes (from the settling run's end directly, and through its operating point)
+  gave td within 0.09 ps at tt. The pump deck still steps 5 of its 9 points (dynamic gmin stepping, which completes
+  at once), the filter 1 of 8.
