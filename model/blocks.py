@@ -312,8 +312,8 @@ def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
 
 
 LINE_SETTLE_EDGES = 6  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5
-                       # steps one code a window towards SEL (two or three steps from any state), ord_dmux2 takes D
-                       # and ord_pfd resets on the first
+                       # steps one code a window towards SEL (two edges from its first state at tt, 400 MHz),
+                       # ord_dmux2 takes D and ord_pfd resets on the first
 LINE_SETTLE_PERIOD = 2.5e-9  # s: their period (400 MHz; the first condition, band 0 at the fastest VC, is the
                              # line's fastest)
 

@@ -244,15 +244,15 @@ a 2 us transient of two filter copies (the whole filter deck 73 s in the same ru
 
 Operating points: each block deck starts its operating points from a nodeset of its own circuit, made in the same
 run (model/bench.py, run_block_deck): a short ngspice run of the deck's circuit at the deck's first condition (the
-first run's alters), `op` only, writes every node voltage, and the deck includes them as `.nodeset` lines (the
-BSIM4 instances' inner nodes left out). For the line deck a settling run comes first: REF gets six edges at 400 MHz
-with D low (ord_tmux5 reaches SEL's code within three windows, ord_dmux2 takes D, ord_pfd resets), and its node
-voltages at the end, put within the rails, start that operating point. So every line run starts with the latches
-as a running line holds them between edges; with every tap low they are bistable, and from ngspice's default start
-they took a state of their own in each run. From the default start direct Newton failed at -40 C on every operating
-point of the line, pump, filter and bang-bang decks at ff, each then costing about 2,400 iterations of gmin
-stepping; from the nodeset each converges in a few (the line's settling run costs 57 CPU-s at tt and 152 at ff,
-bench model at 400 MHz, 2026-12-20, schematic netlists). The short runs' CPU seconds are printed as cpu_DECK_settle_s
-and cpu_DECK_nodeset_s, and the operating points that still fell back to gmin stepping as gmin_ops_DECK. Figures
-are in "Design failures", section "Range and gain at every corner", in its entry on the block decks' operating
-points.
+first run's alters), `op` only, writes every node voltage, and the deck includes them as `.nodeset` lines (the BSIM4
+instances' inner nodes left out). For the line deck a settling run comes first: REF gets six edges at 400 MHz with D
+low (ord_tmux5 steps to SEL's code, in two edges at tt; ord_dmux2 takes D; ord_pfd resets), and its node voltages at
+the end, put within the rails, start that operating point. So every line run starts with the latches as a running
+line holds them between edges; with every tap low they are bistable, and from ngspice's default start they took a
+state of their own in each run. From the default start direct Newton failed at -40 C on every operating point of the
+line, pump, filter and bang-bang decks at ff, each then costing about 2,400 iterations of gmin stepping; from the
+nodeset the line's converge in a few, the pump's at other VC and codes after brief dynamic gmin stepping (the line's
+settling run costs 57 CPU-s at tt and 152 at ff, bench model at 400 MHz, 2026-12-20, schematic netlists). The short
+runs' CPU seconds are printed as cpu_DECK_settle_s and cpu_DECK_nodeset_s, and the operating points that still fell
+back to gmin stepping as gmin_ops_DECK. Figures are in "Design failures", section "Range and gain at every corner",
+in its entry on the block decks' operating points.
