@@ -313,7 +313,9 @@ def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
 
 LINE_SETTLE_EDGES = 6  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5
                        # steps one code a window towards SEL (two edges from its first state at tt, 400 MHz),
-                       # ord_dmux2 takes D and ord_pfd resets on the first
+                       # ord_dmux2 takes D and ord_pfd resets on the first. Four edges and 4 ns after the last
+                       # left ord_ahd's HARM and ord_dmux2's flop in other states at ff (a trial on bench model's
+                       # ff 400 MHz run, 2026-12-20); at tt they gave the same operating point within 0.2 uV
 LINE_SETTLE_PERIOD = 2.5e-9  # s: their period (400 MHz; the first condition, band 0 at the fastest VC, is the
                              # line's fastest)
 
