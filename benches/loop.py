@@ -75,12 +75,16 @@ IC_NETS = ("vcp", "vc")
 # already taken 15 to 40% off) is 150 ps or more. On the cells before the bias and the range loads, runs of this
 # bench (2026-12-19) gave init_err_ps of 0.65, 1.65 and 0.69 times the model's start error at tt, ss and ff. Here
 # each start VC is where the model's FB - REF at the preset pair (the same figures) is +330 ps at tt and ff
-# (model/gen_table.py's model, VC below the lock): 0.60 and 0.65 V; ss, whose loop is the slowest (a = 0.034, 100
-# settling cycles are 3.4 time constants), starts from 0.64 V, +195 ps on the model.
+# (model/gen_table.py's model, VC below the lock): 0.60 and 0.65 V. ss starts from 0.67 V, +154 ps on the model,
+# between two runs of this bench at ss (signoff sim, 2026-12-20): from 0.64 V (+195 ps on the model) init_err_ps
+# 366.9 (FB 990 and 588 ps late on cycles 2 and 3, the start's kick), an undershoot to -19.4 ps by cycle 60 still
+# coming back across the hold window (hold_drift_ps 5.58, over the project's 5 ps row); from 0.68 V (+141 ps)
+# init_err_ps 138.2, under the bench's 150 (its errors, read from the same run: undershoot to -40.8 ps by cycle 30,
+# hold_err_ps -9.83, hold_drift_ps -0.23).
 PRESET_FREF_MHZ = 400
 PRESET = {
     "tt": {"band": 0, "tap": 9, "k": 16, "ip": 10, "vc0": 0.60},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.64},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.67},
     "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.65},
 }
 
