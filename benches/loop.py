@@ -3,7 +3,8 @@
 
 A signoff command bench. It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and the leaf
 netlists ($SIGNOFF_NETLIST), the hand-written levels (ord_line, ord_core) and the replica tree fixture, runs it
-for SETTLE_CYCLES + HOLD_CYCLES reference cycles (and a tail), and prints, as docs/blocks.md defines them:
+for SETTLE_CYCLES (or the preset's own settle count) + HOLD_CYCLES reference cycles (and a tail), and prints, as
+docs/blocks.md defines them:
 
   hold_err_ps    the largest |32-cycle running mean of FB - REF| over the 64-cycle hold window at the end of the run
   hold_drift_ps  that running mean at the hold window's end minus at its start (small once the loop has settled)
@@ -80,11 +81,15 @@ IC_NETS = ("vcp", "vc")
 # 366.9 (FB 990 and 588 ps late on cycles 2 and 3, the start's kick), an undershoot to -19.4 ps by cycle 60 still
 # coming back across the hold window (hold_drift_ps 5.58, over the project's 5 ps row); from 0.68 V (+141 ps)
 # init_err_ps 138.2, under the bench's 150 (its errors, read from the same run: undershoot to -40.8 ps by cycle 30,
-# hold_err_ps -9.83, hold_drift_ps -0.23).
+# hold_err_ps -9.83, hold_drift_ps -0.23). From 0.67 V (the clean-clone CI run of commit c5f5aa3, 2026-12-20) the
+# start was 311.8 ps, the error undershot to -17.8 ps by cycle 66 and came back to -9.6 ps with a time constant of
+# about 25 cycles (the model's 1/a at ss is 30): the hold window's first 32-cycle mean (cycles 69..100) was still
+# -14.9 ps, hold_drift_ps 5.11. So ss settles for 140 cycles ("settle"), 4.7 of the model's time constants; the
+# other corners keep SETTLE_CYCLES (1/a of 18 and 20 cycles).
 PRESET_FREF_MHZ = 400
 PRESET = {
     "tt": {"band": 0, "tap": 9, "k": 16, "ip": 10, "vc0": 0.60},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.67},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.67, "settle": 140},
     "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.65},
 }
 
@@ -100,7 +105,8 @@ SETTLE_CYCLES = 100   # from the preset start to the hold window. The hold windo
 HOLD_CYCLES = 64      # the hold window of hold_err_ps, hold_drift_ps and power_mw (docs/blocks.md)
 MEAN_CYCLES = 32      # the running mean of hold_err_ps and hold_drift_ps (docs/blocks.md)
 TAIL_CYCLES = 1       # reference cycles after the hold window, so that the window's last FB edge is in the run
-RUN_CYCLES = SETTLE_CYCLES + HOLD_CYCLES  # the hold window is cycles RUN_CYCLES - HOLD_CYCLES .. RUN_CYCLES - 1
+RUN_CYCLES = SETTLE_CYCLES + HOLD_CYCLES  # a preset without its own settle count: the hold window is cycles
+                                          # RUN_CYCLES - HOLD_CYCLES .. RUN_CYCLES - 1
 INIT_CYCLES = (2, 6)  # init_err_ps is the mean over cycles 2..5
 MAXSTEP_PER_CYCLE = 150  # the largest time step, T/150 (16.7 ps at 400 MHz). Runs of the first 16 cycles of this
                          # deck (ngspice's rusage, the cells of commit 855799b): at ff T/150 took 121 s of analysis
@@ -289,10 +295,19 @@ def tree_text(netlist_text, tree_spice=None):
             f"* merged_cell), for the replica tree's {len(instances)} buffers.\n{cell}\n{body}")
 
 
+def settle_cycles(preset):
+    """The preset's settling count (its "settle" entry, a whole number of at least SETTLE_CYCLES), else
+    SETTLE_CYCLES."""
+    n = preset.get("settle", SETTLE_CYCLES)
+    if not isinstance(n, int) or isinstance(n, bool) or n < SETTLE_CYCLES:
+        raise ValueError(f"preset settle = {n!r} is not a whole number of at least {SETTLE_CYCLES} cycles")
+    return n
+
+
 def deck_text(env, preset, fref_hz):
     """The whole deck; returns it with the period, the hold window's end cycle and the first REF edge's time."""
     period = 1.0 / fref_hz
-    end_cycle = RUN_CYCLES
+    end_cycle = settle_cycles(preset) + HOLD_CYCLES
     n_cycles = end_cycle + TAIL_CYCLES + 1
     frame, t_first = frame_text(env, preset, period, n_cycles)
     stop = t_first + (n_cycles - 1) * period + period / 2

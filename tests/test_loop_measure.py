@@ -387,7 +387,7 @@ def test_deck_starts_both_filter_nodes_and_echoes_its_cycles(core_file):
     preset = dict(loop.PRESET["ss"], vc0=0.85)
     deck, *_ = loop.deck_text(ENV, preset, 400e6)
     assert re.search(r"^\.ic v\(xcore\.vcp\)=0\.85 v\(xcore\.vc\)=0\.85$", deck, re.M)
-    n = loop.RUN_CYCLES + loop.TAIL_CYCLES + 1
+    n = 140 + loop.HOLD_CYCLES + loop.TAIL_CYCLES + 1  # ss settles for 140 cycles
     assert f'echo "{loop.CYCLES_LINE} {n}"' in deck
     assert re.search(r"^rusage", deck, re.M)
 
@@ -459,3 +459,14 @@ def test_cycle_cost_adds_the_printed_cpu_seconds(tmp_path, capsys):
     (run / "command.log").write_text("hold_err_ps = 12.0\ncpu_s = 976.0\ncpu_s = 976.0\n")
     assert cycle_cost.main([str(run)]) == 1
     assert "printed 2 times" in capsys.readouterr().out
+
+
+def test_settle_count_per_preset():
+    # ss settles longer (its loop is the slowest); the others take SETTLE_CYCLES; a bad count is refused
+    assert loop.settle_cycles(loop.PRESET["tt"]) == loop.SETTLE_CYCLES
+    assert loop.settle_cycles(loop.PRESET["ss"]) == 140
+    _, _, end_cycle, _ = loop.deck_text(ENV, loop.PRESET["ss"], 400e6)
+    assert end_cycle == 140 + loop.HOLD_CYCLES
+    for bad in (99, 120.0, "140", True):
+        with pytest.raises(ValueError):
+            loop.settle_cycles(dict(loop.PRESET["ss"], settle=bad))

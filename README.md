@@ -29,24 +29,24 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml, verdict SIGNOFF FAIL, exit 2) on 2026-12-20 at commit e02f443, 76 min on 8 cores; the five model rows at ss and 200 MHz gave no value there, from a fault of bench model's reach scan mended in commit 8ecb5de, whose own run of that point is given below the table. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From From the clean-clone run of .ci/run (make test: unit tests, 354 passed; signoff run signoff/ordith.toml, verdict SIGNOFF FAIL, exit 2) on 2026-12-20 at commit c5f5aa3, 60 min on 8 cores; its one failure outside signoff/pending was the project's own row hold_settled at ss (5.11 ps), mended in the next commit by a longer settling count at ss, whose own run is given below the table. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 144.3 | ps | ss | 86.07 | 144.3 | met on the schematic |
-| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 961.3 | ps | ff | 961.3 | 1267 | met on the schematic |
-| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 30.27 | % | ss | 30.27 | 63.46 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 11.889 | ps | tt fref_mhz=400 | 11.889 | 11.889 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 11.889 | ps | tt fref_mhz=400 | -12.148 | 11.889 | met on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 1.7445 | mW | tt fref_mhz=400 | 1.7445 | 1.7445 | met on the schematic |
+| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 150.3 | ps | ss | 90.12 | 150.3 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1133 | ps | ff | 1133 | 1216 | met on the schematic |
+| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.06 | % | ss | 22.06 | 71.7 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2169 | ps | tt fref_mhz=400 | 5.2169 | 5.2169 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2169 | ps | tt fref_mhz=400 | -15.118 | 5.2169 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.2279 | mW | tt fref_mhz=400 | 2.2279 | 2.2279 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 |  |  |  |  |  | not measured |
-| Phase margin of the loop (model) | at least 55 |  | deg |  |  |  | not measured |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 |  | ps |  |  |  | not measured |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 |  | us |  |  |  | not measured |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 |  | us |  |  |  | not measured |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 227.47 |  | ss fref_mhz=200 | 96.282 | 227.47 | missed on the schematic |
+| Phase margin of the loop (model) | at least 55 | 80.882 | deg | tt fref_mhz=400 | 80.882 | 87.101 | met on the schematic |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 15.747 | ps | tt fref_mhz=200 | 11.666 | 15.747 | met on the schematic |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 6.98 | us | ff fref_mhz=200 | 6.04 | 6.98 | met on the schematic |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.1 | us | ss fref_mhz=200 | 1.64 | 2.1 | met on the schematic |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -55,29 +55,34 @@ From the clean-clone run of .ci/run (make test: signoff run signoff/ordith.toml,
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -4.1452 | ps | ss fref_mhz=400 | -4.1452 | -0.8942 | met on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | 5.1081 | ps | ss fref_mhz=400 | -1.6098 | 5.1081 | missed on the schematic |
 <!-- results:end -->
 
-The model rows read "not measured" above because one of their six runs, ss at 200 MHz, stopped after printing its
-figures: bench model's reach scan shifted the returned clock by more than one band's own fixed path and the shifted
-set was refused (mended in commit 8ecb5de, with a test). That point was run again after the mend (`signoff sim
-signoff/ordith.toml model --corner ss --at fref_mhz=200`, 2026-12-20, commit 8ecb5de's tree, schematic netlists) and
-met every row there. The model's figures at each point, from the runs' logs (the CI run above; ss 200 MHz from the
-run after the mend):
+The project's own row hold_settled at ss is the one failure above outside signoff/pending: from the preset start at
+VC 0.67 V the error undershot to -17.8 ps by cycle 66 and came back to -9.6 ps with a time constant of about 25
+cycles, so the hold window's first 32-cycle mean was still settling (docs/failures.md). The next commit lets ss
+settle for 140 cycles before its hold window (benches/loop.py, PRESET); its run (`signoff sim signoff/ordith.toml
+loop --corner ss`, 2026-12-20, schematic netlists) is given here: init_err_ps 311.8, hold_err_ps -10.01, hold_drift_ps +0.20, power 2.21 mW, 31.4 CPU-minutes. Bandwidth at ss and 200 MHz (227.5) and the
+agreement row are in signoff/pending with their reasons. The model's figures at each point, from the CI run's logs:
 
 | Point | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | CPU min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 200 MHz | 0.0581 | 97.6 | 84.5 | 23.6 | 6.48 | 1.98 | 3270 | -750 | 16.4 |
-| ss 200 MHz | 0.0333 | 175.5 | 86.0 | 17.0 | 5.76 | 2.04 | 2680 | -1390 (bounded) | 21.5 |
-| ff 200 MHz | 0.0635 | 90.3 | 85.1 | 23.5 | 7.32 | 2.00 | 3690 | -300 | 36.5 |
-| tt 400 MHz | 0.0540 | 98.2 | 81.3 | | | | 770 | -1000 | 14.7 |
-| ss 400 MHz | 0.0436 | 120.6 | 80.9 | | | | 180 | -1400 (bounded) | 19.1 |
-| ff 400 MHz | 0.0552 | 99.5 | 83.0 | | | | 1210 | -650 | 34.2 |
+| tt 200 MHz | 0.0397 | 147.3 | 86.1 | 15.7 | 6.52 | 2.02 | 3210 | -750 | 16.6 |
+| ss 200 MHz | 0.0261 | 227.5 | 86.8 | 11.7 | 6.04 | 2.10 | 2610 | -1430 (bounded) | 16.9 |
+| ff 200 MHz | 0.0361 | 165.0 | 87.1 | 14.1 | 6.98 | 1.64 | 3650 | -360 | 23.6 |
+| tt 400 MHz | 0.0546 | 96.3 | 80.9 | | | | 700 | -1020 (bounded) | 14.9 |
+| ss 400 MHz | 0.0338 | 162.2 | 82.8 | | | | 110 | -1310 | 15.1 |
+| ff 400 MHz | 0.0494 | 112.3 | 83.5 | | | | 1150 | -760 (bounded) | 22.0 |
 
-Bench agree (model_agreement, at most 20%) in the CI run: 23.56 at tt (a_tr 0.0760 against a_model 0.0760, step
--109.4 ps, 88 cycles), 6.56 at ff (0.0556 against 0.0615, step -87.4 ps, 100 cycles); at ss the bench stops with a
+("bounded": that side's scan reached its limit and still locked there.) The loop bench in the same run: init_err_ps
+396.5, 311.8 and 251.8 at tt, ss and ff; hold_err_ps 5.22, -14.73 and -15.12; hold_drift_ps -0.30, 5.11 and -1.61;
+power 2.23 mW at tt (the row's corner; 2.22 at ss, 3.02 at ff). The power at tt rose from 1.74 mW with ord_bias's
+two instances and the pump's biased follower tails (ten IREF units each).
+
+Bench agree (model_agreement, at most 20%) in the CI run: 41.51 at tt (a_tr 0.0681 against a_model 0.0710, step
+-109.8 ps, 100 cycles), 15.44 at ff (0.0835 against 0.0826, step -87.5 ps, 87 cycles); at ss the bench stops with a
 measurement error, as the fixture's FB path puts the model's lock at VC 1.710 V, beyond the control range (the line's
-reach at ss and 400 MHz is 180 ps). The row stays in signoff/pending. The loop's design over corners is in
+reach at ss and 400 MHz is 110 ps). The row stays in signoff/pending. The loop's design over corners is in
 docs/loop-design.md, sections 11 and 12.
 
 ## Two commands
@@ -149,45 +154,48 @@ estimate, and the last two faults.
 ## Plots
 
 docs/plots/lock.png: the lock transient of bench `loop` at tt and 400 MHz, schematic netlists, from the clean-clone
-CI run of commit ac2329a on 2026-12-19 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
+CI run of commit c5f5aa3 on 2026-12-20 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
 docs/plots/tuning.png: the line's stage delay against VC for each band, schematic netlists, from a run of bench
-`tuning` at tt on the cells of commit 46be15d (the line's own cells are unchanged since) (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-19; drawn by
-docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
+`tuning` at tt on the cells of commit 9a57f84 (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-20;
+drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
 
 ## CI budget
 
-From the clean-clone CI run named under Results (e02f443, 2026-12-20), printed by `make cost FOLDER=...` (benches/cost.py)
-from that run's folder, with bench agree at ss taken out (its run stopped before it printed its CPU figure; it ran
-20.6 minutes by the clock, mostly its block decks; commit 8ecb5de makes such a run print its figure). Line, logic
-and reset print no CPU figure: their time is the clock's, an upper bound. The logic fault's rerun (54 s) is not in
-the table.
+From the clean-clone CI run named under Results (c5f5aa3, 2026-12-20), printed by `make cost FOLDER=...`
+(benches/cost.py) from that run's folder. Line, logic, reset and the logic fault's rerun print no CPU figure: their
+time is the clock's, an upper bound. The ss loop of the next commit settles 40 cycles longer: its own run took
+31.4 CPU-minutes (in place of 24.3), which makes the total about 336.
 
 | Bench | Corner / point | CPU-minutes | Source |
 |---|---|---|---|
-| agree | ff fref_mhz=400 | 58.0 | cpu |
-| agree | tt fref_mhz=400 | 33.1 | cpu |
-| agree | ss fref_mhz=400 | 20.6 | wall (stopped: measurement error) |
-| line | ff | 18.8 | wall |
-| line | ss | 12.3 | wall |
+| faults/logic_sar_polarity: logic | tt | 1.5 | wall |
+| agree | ff fref_mhz=400 | 41.3 | cpu |
+| agree | ss fref_mhz=400 | 16.0 | cpu (stopped: measurement error) |
+| agree | tt fref_mhz=400 | 36.0 | cpu |
+| line | ff | 17.1 | wall |
+| line | ss | 12.5 | wall |
 | line | tt | 12.9 | wall |
-| logic | tt | 0.4 | wall |
-| loop | ff fref_mhz=400 | 32.9 | cpu |
-| loop | ss fref_mhz=400 | 25.6 | cpu |
-| loop | tt fref_mhz=400 | 27.3 | cpu |
-| model | ff fref_mhz=200 | 36.5 | cpu |
-| model | ff fref_mhz=400 | 34.2 | cpu |
-| model | ss fref_mhz=200 | 20.6 | cpu (stopped in its reach scan, see Results) |
-| model | ss fref_mhz=400 | 19.1 | cpu |
-| model | tt fref_mhz=200 | 16.4 | cpu |
-| model | tt fref_mhz=400 | 14.7 | cpu |
+| logic | tt | 0.5 | wall |
+| loop | ff fref_mhz=400 | 31.2 | cpu |
+| loop | ss fref_mhz=400 | 24.3 | cpu |
+| loop | tt fref_mhz=400 | 25.9 | cpu |
+| model | ff fref_mhz=200 | 23.6 | cpu |
+| model | ff fref_mhz=400 | 22.0 | cpu |
+| model | ss fref_mhz=200 | 16.9 | cpu |
+| model | ss fref_mhz=400 | 15.1 | cpu |
+| model | tt fref_mhz=200 | 16.6 | cpu |
+| model | tt fref_mhz=400 | 14.9 | cpu |
 | reset | tt | 0.0 | wall |
-| **total** | 17 runs | **383.3** | |
+| **total** | 18 runs | **328.5** | |
 
-383 CPU-minutes against the budget of 120, and 76 minutes on 8 cores against the aim of 30: a 2-core machine would
-need about 192 minutes, over CI's 120 (not run on 2 cores). Bench model costs 15 to 36 CPU-minutes a point against
-the aim of 3: at -40 C every operating point of its line decks still falls back to true gmin stepping, and its pump
-deck now measures three codes. Bench agree at ff (58 CPU-minutes) and the loop bench (26 to 33 a corner, 164 cycles)
-follow. signoff/pending, key ci_budget, holds this.
+328.5 CPU-minutes against the budget of 120, and 60 minutes on 8 cores against the aim of 30: a 2-core machine would
+need about 164 minutes, over CI's 120 (not run on 2 cores). Bench model's block decks now reach every operating
+point directly or from a nodeset made in the run (no line operating point falls back to gmin stepping at any
+corner), which took its ff points from 34 to 37 CPU-minutes down to 22 to 24; what is left is the transients
+themselves (about 0.1 s of CPU a time point for the line circuit: docs/model.md, "Operating points"), so 3
+CPU-minutes a point is out of reach without measuring less. Bench agree (36 to 41 CPU-minutes) and the loop bench
+(24 to 31 a corner) follow. The circuit fault's entry, which would rerun bench model at its six points, runs only
+with --release. signoff/pending, key ci_budget, holds this.

@@ -615,3 +615,16 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   from the settled start by different routes (from the settling run's end directly, and through its operating point)
   gave td within 0.09 ps at tt. The pump deck still steps 5 of its 9 points (dynamic gmin stepping, which completes
   at once), the filter 1 of 8.
+- **Bench loop at ss drifted past the project's 5 ps from the first regenerated preset** (signoff sim, loop, ss,
+  400 MHz, 2026-12-20, schematic netlists, the cells with the bias and the range loads, band 0, tap 6, pump code 22):
+  from VC 0.64 V the start's kick put FB 990 and 588 ps late on cycles 2 and 3 (init_err_ps 366.9), the loop
+  undershot to -19.4 ps by cycle 60 and was still coming back across the hold window: hold_drift_ps 5.58,
+  hold_err_ps -15.17. From 0.68 V the start was 138.2 ps, under the bench's 150 ps, so the bench stopped (its errors
+  read from the same run: an undershoot to -40.8 ps by cycle 30, hold_err_ps -9.83, hold_drift_ps -0.23). Cause: the
+  slow loop at ss (the model's a = 0.034) leaves a tail that grows with the start's error. Tried: a start from
+  0.67 V, between the two (the clean-clone CI run of commit c5f5aa3, 2026-12-20): init_err_ps 311.8, an undershoot
+  to -17.8 ps by cycle 66 and a return to -9.6 ps with a time constant of about 25 cycles, so the hold window's
+  first 32-cycle mean (cycles 69..100) was still -14.9 ps: hold_drift_ps 5.11. Fix: the ss preset settles for 140
+  cycles (4.7 of the model's time constants at ss) before its hold window; tt and ff keep 100. Its run (signoff sim,
+  loop, ss, 400 MHz, 2026-12-20): init_err_ps 311.8, hold_err_ps -10.01, hold_drift_ps +0.20, 31.4 CPU-minutes
+  against 24.3.
