@@ -145,8 +145,8 @@ def nodeset_last(vectors, rails, skip=()):
     out. A transient's end leaves the charge of switching on nodes that only leakage sets at DC (inner nodes of
     stacks, beyond the rails by up to 0.27 V in the line's settling run at ff): from those values direct Newton
     failed at ff, -40 C, on every operating point, and from the same values put on the rails it converged (47
-    iterations, one operating point of the line at ff by hand, 2026-12-20). Fails on no node voltage or a value
-    that is not finite."""
+    iterations: one operating point of the line at ff, a trial deck run outside the bench, 2026-12-20). Fails on
+    no node voltage or a value that is not finite."""
     low, high = rails
     skip = {s.lower() for s in skip}
     out = []
