@@ -67,16 +67,19 @@ IC_NETS = ("vcp", "vc")
 # (IP4..IP0, 0..31) and the starting VC (V). Plain data: change a corner's line to move its start.
 # Band and tap: the pair on which the logic's coarse search ends at 400 MHz at that corner, worked on the model with
 # bench model's block figures (tests/cases/params_{tt,ss,ff}.json, from bench model at tt, ss and ff, 400 MHz,
-# schematic netlists, 2026-12-20, by model/gen_table.py's search rule): tt band 0, tap 9 (the rule's crossing,
-# model lock at VC 0.703 V); ss band 0, tap 6 (the first pair's trial, VC 0.852 V); ff band 1, tap 8 (VC 0.713 V).
+# schematic netlists, 2026-12-20, the converter's lags in, by model/gen_table.py's search rule): tt band 0, tap 9
+# (the rule's crossing, model lock at VC 0.703 V); ss band 0, tap 6 (the first pair's trial, VC 0.851 V); ff band 1,
+# tap 8 (VC 0.713 V).
 # Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
-# pair; a test holds the two together. The model's a at those locks: 0.055, 0.034, 0.050.
+# pair; a test holds the two together. The model's a at those locks: 0.050, 0.029, 0.049 (the table made with the
+# converter's lags in the model took tt from code 10 to 9 and ss from 22 to 19).
 # Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
 # already taken 15 to 40% off) is 150 ps or more. On the cells before the bias and the range loads, runs of this
 # bench (2026-12-19) gave init_err_ps of 0.65, 1.65 and 0.69 times the model's start error at tt, ss and ff. Here
-# each start VC is where the model's FB - REF at the preset pair (the same figures) is +330 ps at tt and ff
-# (model/gen_table.py's model, VC below the lock): 0.60 and 0.65 V. ss starts from 0.67 V, +154 ps on the model,
+# each start VC is where the model's FB - REF at the preset pair was +330 ps at tt and ff (model/gen_table.py's
+# model, VC below the lock): 0.60 and 0.65 V (+333 and +318 ps on the figures with the converter's lags). ss starts
+# from 0.67 V, +154 ps on the model,
 # between two runs of this bench at ss (signoff sim, 2026-12-20): from 0.64 V (+195 ps on the model) init_err_ps
 # 366.9 (FB 990 and 588 ps late on cycles 2 and 3, the start's kick), an undershoot to -19.4 ps by cycle 60 still
 # coming back across the hold window (hold_drift_ps 5.58, over the project's 5 ps row); from 0.68 V (+141 ps)
@@ -88,8 +91,8 @@ IC_NETS = ("vcp", "vc")
 # other corners keep SETTLE_CYCLES (1/a of 18 and 20 cycles).
 PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 0, "tap": 9, "k": 16, "ip": 10, "vc0": 0.60},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 22, "vc0": 0.67, "settle": 140},
+    "tt": {"band": 0, "tap": 9, "k": 16, "ip": 9, "vc0": 0.60},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 19, "vc0": 0.67, "settle": 140},
     "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.65},
 }
 

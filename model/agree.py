@@ -22,8 +22,9 @@ VCP and VC at the VC where the model, with these codes, locks.
 
 The measurement. FB - REF at the IP's pins, a reference cycle. The step's size and the FB path's delay before it
 (the base, the model's extra FB delay) are measured in the same run from FBT to FB (measure_step). The model starts
-from the transistors' own state at cycle MODEL_START (VCP and VC read at REF's edge there, the detector's pairing
-of a running loop, the modulator where its reset left it), so the start's kick is the same in both, and neither
+from the transistors' own state at cycle MODEL_START (VCP and VC read at REF's edge there, the converter's state as
+the transistors' VC from the run's start through the model's two converter lags, the detector's pairing of a
+running loop, the modulator where its reset left it), so the start's kick is the same in both, and neither
 carries one of its own from there. Each response, from MODEL_START, is fitted with one gain (fit_response:
 e = B + A*(1 - a)^n + C*(1 - a)^(n - n1) after the step at n1, least squares), and its pre-step decay A*(1 - a)^n
 and level B are taken off. The rest is averaged over each period of the modulator's pattern (a running mean of
@@ -220,10 +221,10 @@ def modulator_state(k, cycle):
     return acc, d
 
 
-def model_run(params, fref_hz, codes, state, base, step, cycles, step_cycle, start=MODEL_START):
-    """The model from the transistors' state at cycle `start` (state = (VCP, VC)): the detector's pairing of a
-    running loop, FB later by base, and by base + step from cycle step_cycle + 1 on. Returns FB - REF (s) a cycle,
-    NaN before `start`."""
+def model_run(params, fref_hz, codes, state, base, step, cycles, step_cycle, start=MODEL_START, converter=None):
+    """The model from the transistors' state at cycle `start` (state = (VCP, VC); converter = (VXn, VXp), the
+    converter's lagged state, or None: settled at VC): the detector's pairing of a running loop, FB later by base,
+    and by base + step from cycle step_cycle + 1 on. Returns FB - REF (s) a cycle, NaN before `start`."""
     band, tap, k, ip = codes
     m = lm.LoopModel(params, fref_hz)
     m.reset()
@@ -232,6 +233,8 @@ def model_run(params, fref_hz, codes, state, base, step, cycles, step_cycle, sta
     vcp, vc = state
     m.start_locked(band, tap, vc)
     m.vcp = float(vcp)
+    if converter is not None:
+        m.set_converter(*converter)
     out = np.full(cycles, np.nan)
     for n in range(start, cycles):
         if n == step_cycle + 1:
@@ -482,6 +485,41 @@ def state_at(raw, when):
     return float(np.interp(when, t, raw["v(xcore.vcp)"])), float(np.interp(when, t, raw["v(xcore.vc)"]))
 
 
+def lagged(t, v, tau, when):
+    """A first-order lag tau (s) of the waveform v(t), linear between its points, at `when`, from v(t[0]) at t[0]
+    (the operating point: the converter settled). Each step is exact for a linear input:
+    x1 = v1 - m*tau + (x0 - v0 + m*tau)*exp(-h/tau), m the step's slope. tau 0 gives v itself."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.size != v.size or np.any(np.diff(t) < 0) or not np.all(np.isfinite(v)):
+        raise MeasureError("the waveform for the converter's lag is missing or garbled")
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"no converter state at {when:g} s: the run spans {t[0]:g} to {t[-1]:g} s")
+    end = float(np.interp(when, t, v))
+    if tau <= 0:
+        return end
+    keep = t < when
+    tt = np.append(t[keep], when)
+    vv = np.append(v[keep], end)
+    x = vv[0]
+    for j in range(1, tt.size):
+        h = tt[j] - tt[j - 1]
+        if h <= 0:
+            continue
+        m = (vv[j] - vv[j - 1]) / h
+        x = vv[j] - m * tau + (x - vv[j - 1] + m * tau) * math.exp(-h / tau)
+    return float(x)
+
+
+def converter_at(raw, when, model):
+    """(VXn, VXp): the transistors' VC from the run's start through the model's two converter lags (at VC at
+    `when`), the converter's state that the model starts from."""
+    check_vectors(raw, ("time", "v(xcore.vc)"))
+    t, vc = raw["time"], raw["v(xcore.vc)"]
+    tn, tp = model.cv_taus(float(np.interp(when, t, vc)))
+    return lagged(t, vc, tn, when), lagged(t, vc, tp, when)
+
+
 cpu_printed = False  # set once run() has printed cpu_s: model/bench.py prints it on a failure before that
 
 
@@ -550,7 +588,10 @@ def run(env, folder, params, fref_mhz):
     state = state_at(raw, ref[MODEL_START])
     print(f"agree_start_vcp_v = {state[0]:.4f}")
     print(f"agree_start_vc_v = {state[1]:.4f}")
-    err_model = model_run(params, fref, codes, state, base, step, err_tr.size, step_cycle)
+    converter = converter_at(raw, ref[MODEL_START], model)
+    print(f"agree_start_vxn_v = {converter[0]:.4f}")
+    print(f"agree_start_vxp_v = {converter[1]:.4f}")
+    err_model = model_run(params, fref, codes, state, base, step, err_tr.size, step_cycle, converter=converter)
     np.savetxt(folder / "agree_errors_ps.txt", np.column_stack([err_tr * 1e12, err_model * 1e12]), fmt="%.4f",
                header="FB - REF (ps) a reference cycle: transistors, model (from cycle MODEL_START)")
     got = compare(err_tr, err_model, MODEL_START, step_cycle, step, period_k)

@@ -171,15 +171,17 @@ def _id(band, i):
 # BSIM4 instance's own model in memory, about 1 GB a line, so the conditions run one after another)
 # ---------------------------------------------------------------------------------------------------------------
 
-def _sequential_control(runs, saved, step):
+def _sequential_control(runs, saved, step, tail=(), tail_saved=""):
     """Control lines: for each (name, [lines before], stop, [lines after]) the lines before, a transient to stop (a
     number, or a control vector's name as $&NAME), the raw file NAME.raw, the lines after (which may measure the
     run), and the plot's removal. A run given as (name, before, stop, after, saved, step) writes its own vectors
-    and takes its own largest step; the save list is every run's vectors (saving does not change a run)."""
+    and takes its own largest step; the save list is every run's vectors and tail_saved's (saving does not change a
+    run). The tail's lines (other analyses) come after the runs."""
     runs = [tuple(r) + (saved, step) if len(r) == 4 else tuple(r) for r in runs]
     every = []
     for r in runs:
         every += [v for v in r[4].split() if v not in every]
+    every += [v for v in tail_saved.split() if v not in every]
     out = [".option klu", ".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(every)}"]
     for name, before, stop, after, run_saved, run_step in runs:
         out += before
@@ -187,6 +189,7 @@ def _sequential_control(runs, saved, step):
         out += [f"tran 2p {stop_text} 0 {run_step:.4e}", f"write {name}.raw {run_saved}"]
         out += after
         out += ["destroy all"]
+    out += list(tail)
     out += ["quit", ".endc", ".end"]
     return "\n".join(out)
 
@@ -215,8 +218,8 @@ def _line_text(env, title, period, rises, d_switch):
     for j in range(5):
         lines.append(_kit_static(f"sel{j}", int(j == LINE_TAP - 6)))
     net = env["SIGNOFF_NETLIST"]
-    lines.append(f"""* VC through 1 kohm (the source impedance of a filter node)
-vvc vcs 0 {VC_MID}
+    lines.append(f"""* VC through 1 kohm (the source impedance of a filter node); ac 1 for the converter's ac runs
+vvc vcs 0 {VC_MID} ac 1
 rvc vcs vc 1k
 xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
 {inst(LINE_SPICE, "ord_line", "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VDD=vdd VSS=0"))}
@@ -314,8 +317,78 @@ def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
                              td_step))
     if mid_period is not None:
         runs += _line_mid_runs_control(vdd, mid_period)
-    lines.append(_sequential_control(runs, LINE_SAVED, td_step))
+    lines.append(_sequential_control(runs, LINE_SAVED, td_step, tail=converter_control(vdd), tail_saved=CV_SAVED))
     return "\n".join(lines)
+
+
+# The converter's lags: ord_vcvt's outputs VN and VP drive the starving gates of every stage (and the matched
+# path's), so they follow VC with the lag of those loads. After the line deck's transients, an ac analysis at each
+# VC of CV_VC (band 0, REF low, the latches as the nodeset leaves them) reads VN/VC and VP/VC at CV_FREQS; each
+# lag is the first-order one with the same phase at CV_FIT_HZ, near the loop's bandwidth (1.4 to 4.2 MHz at tt),
+# relative to the response at the lowest frequency (VP's is inverted: the ratio takes the sign out). A trial at
+# tt, VC 0.7755 V (2026-12-20): VN's phase gave 3.2 to 3.4 ns from 1 to 20 MHz and VP's 6.3 to 7.9 ns (a second
+# pole above 20 MHz); their mean response 4.6 to 5.2 ns.
+CV_VC = (0.5, 0.9, 1.3)  # V
+CV_FREQS = "lin 3 1e4 1e7"  # ac sweep: 10 kHz, 5.005 MHz, 10 MHz
+CV_FIT_HZ = 5e6  # the row nearest this sets each lag
+CV_SAVED = "v(vc) v(vn) v(vp)"
+
+
+def converter_runs():
+    return [(i, f"cv_{i}.txt") for i in range(len(CV_VC))]
+
+
+def converter_control(vdd):
+    """Control lines of the converter's ac runs (after the line deck's transients): for each VC of CV_VC, band 0,
+    an operating point and ac, VN/VC and VP/VC written by wrdata to cv_<i>.txt (frequency, real and imaginary
+    part for each)."""
+    out = []
+    for i, v in converter_runs():
+        out += [f"alter vvc {CV_VC[i]}"] + _band_alters(0, vdd)
+        out += [f"ac {CV_FREQS}", "let hn = v(vn)/v(vc)", "let hp = v(vp)/v(vc)", f"wrdata {v} hn hp",
+                "destroy all"]
+    return out
+
+
+def converter_figures(texts, vcs=CV_VC, fit_hz=CV_FIT_HZ):
+    """tau_cvn and tau_cvp (s, one at each VC of vcs) from the wrdata text of each ac run ({i: text}): the phase
+    of H(f)/H(f_lowest) at the row nearest fit_hz, tau = tan(-phase)/(2 pi f). Fails on a missing run, a garbled
+    row, a response that does not lag (phase outside -90..0 deg) or one that grows with frequency."""
+    taus = {"n": [], "p": []}
+    for i, vc in enumerate(vcs):
+        if i not in texts:
+            raise MeasureError(f"no ac run of the converter at VC {vc:g} V")
+        rows = []
+        for line in texts[i].splitlines():
+            if not line.strip():
+                continue
+            try:
+                vals = [float(x) for x in line.split()]
+            except ValueError:
+                raise MeasureError(f"converter run at VC {vc:g} V: a row that is not numbers: {line!r}") from None
+            if len(vals) != 6 or vals[0] != vals[3] or not all(math.isfinite(x) for x in vals):
+                raise MeasureError(f"converter run at VC {vc:g} V: a row of {len(vals)} values, not frequency, "
+                                   f"re and im of VN/VC and of VP/VC: {line!r}")
+            rows.append(vals)
+        if len(rows) < 2:
+            raise MeasureError(f"converter run at VC {vc:g} V: {len(rows)} frequencies, at least 2 needed")
+        f = np.array([r[0] for r in rows])
+        if np.any(np.diff(f) <= 0):
+            raise MeasureError(f"converter run at VC {vc:g} V: the frequencies do not rise")
+        k = int(np.argmin(np.abs(f[1:] - fit_hz))) + 1
+        for col, name in ((1, "n"), (4, "p")):
+            h0 = complex(rows[0][col], rows[0][col + 1])
+            hk = complex(rows[k][col], rows[k][col + 1])
+            if h0 == 0:
+                raise MeasureError(f"converter run at VC {vc:g} V: V{name.upper()}/VC is 0 at {f[0]:g} Hz")
+            ratio = hk / h0
+            phase = math.atan2(ratio.imag, ratio.real)
+            if not (-math.pi / 2 < phase <= 0) or abs(ratio) > 1.001:
+                raise MeasureError(f"converter run at VC {vc:g} V: V{name.upper()} against VC at {f[k]:g} Hz is "
+                                   f"{abs(ratio):.4f} at {math.degrees(phase):.1f} deg of its low-frequency "
+                                   "response, not a lag")
+            taus[name].append(math.tan(-phase) / (2 * math.pi * f[k]))
+    return taus["n"], taus["p"]
 
 
 LINE_SETTLE_EDGES = 6  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5

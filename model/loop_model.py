@@ -5,9 +5,10 @@ The loop (docs/loop-design.md, sections 1 and 2; docs/model.md gives the equatio
     REF -> input stage -> T0 -> N stages (band, VC) -> tap N -> mux, output buffer, tree -> FB
     R = T0 + D*td (the dither mux, D from the first-order 5-bit modulator)
     F = FB + the matched path (copies of the input stage and the dither mux, plus half a stage)
-    PFD(R, F) -> pump into VCP (C1) -> R -> VC (C2) -> converter -> line
+    PFD(R, F) -> pump into VCP (C1) -> R -> VC (C2) -> converter (VN, VP: two lags) -> line
 
-Per reference cycle n, with VC[n] the control voltage while the cycle's edge runs through the line:
+Per reference cycle n, with VC[n] the control voltage while the cycle's edge runs through the line (the line
+reads it through the converter: VX = (VXn + VXp)/2, each a first-order lag of VC, tau_cvn and tau_cvp, below):
 
     delay[n] = t_fix + step + N*td(band, VC[n])            FB - REF before wrapping to a period
     e[n]     = (delay[n] - m*T) + half_stage*td            the detector's error, F minus R; m is the
@@ -16,6 +17,12 @@ Per reference cycle n, with VC[n] the control voltage while the cycle's edge run
                Iup = (1 + ip)*icp_unit_up(VC), Idn = (1 + ip)*icp_unit_dn(VC); t_rst the PFD's reset pulse
     VCP     += Q/C1, then VCP and VC relax through R for one period (exact two-node solution)
     D[n+1]   = carry(acc + K), acc = (acc + K) mod 32      (registered: D applies to the next cycle)
+
+The converter: ord_vcvt's outputs VN and VP follow VC with the lags of their loads (every starving gate of the
+line): tau_cvn dVXn/dt = VC - VXn and likewise VXp, VXn and VXp in VC's units. A stage's falling edge is set by
+its NMOS starving current and its rising edge by its PMOS one, and an edge crosses the stages with alternate
+directions, so the line's delay follows the mean VX = (VXn + VXp)/2. The lags come from bench model's line deck
+(an ac analysis of VN/VC and VP/VC at three VC). Without them (tau 0) the line reads VC at once.
 
 The bang-bang flop samples FB at REF's edge: bbq = 1 when FB - REF (wrapped to one period) is below bb_offset.
 The anti-harmonic flag reads the even taps 2, 4, .. M (M the selected tap rounded down to even) at delays 2*td,
@@ -64,7 +71,7 @@ DEFAULT_HARM_RULE = {
 
 OPTIONAL_FIELDS = (  # fields added after the shared interface was fixed; a JSON set may omit them
     "dither_step", "pump_codes", "icp_up_codes", "icp_dn_codes", "q0_codes", "leak_vc", "leak_i", "hold_t",
-    "hold_vc_vss", "hold_vc_vdd", "t_fix_band")
+    "hold_vc_vss", "hold_vc_vdd", "t_fix_band", "cv_vc", "tau_cvn", "tau_cvp")
 
 
 @dataclass
@@ -102,6 +109,9 @@ class Params:
     hold_vc_vss: list = field(default_factory=list)  # V at hold_t: VC under HOLD (EN high) from VCP = VC = VSS
     hold_vc_vdd: list = field(default_factory=list)  # V at hold_t: likewise from VDD
     t_fix_band: list = field(default_factory=list)  # s, one a band: t_fix with that band's line (None: not read)
+    cv_vc: list = field(default_factory=list)  # V, ascending: where the converter's lags were read (empty: no lag)
+    tau_cvn: list = field(default_factory=list)  # s at cv_vc: VN's lag behind VC (first-order equivalent)
+    tau_cvp: list = field(default_factory=list)  # s at cv_vc: VP's lag likewise
 
     def __post_init__(self):
         self.validate()
@@ -147,6 +157,7 @@ class Params:
         self._validate_codes(grid)
         self._validate_leak()
         self._validate_hold()
+        self._validate_converter()
         if self.t_fix_band:
             if not isinstance(self.t_fix_band, (list, tuple)) or len(self.t_fix_band) != N_BANDS:
                 raise ValueError(f"Params.t_fix_band must hold {N_BANDS} bands (None for a band not read)")
@@ -199,6 +210,20 @@ class Params:
             raise ValueError("Params.leak_vc must hold two or more ascending levels, and leak_i one current each")
         if lv[0] < 0 or lv[-1] > self.vdd:
             raise ValueError("Params.leak_vc must lie between 0 and vdd")
+
+    def _validate_converter(self):
+        given = [bool(getattr(self, n)) for n in ("cv_vc", "tau_cvn", "tau_cvp")]
+        if not any(given):
+            return
+        if not all(given):
+            raise ValueError("Params.cv_vc, tau_cvn and tau_cvp go together")
+        v = _as_vector("cv_vc", self.cv_vc)
+        if np.any(np.diff(v) <= 0):
+            raise ValueError("Params.cv_vc must be ascending")
+        for name in ("tau_cvn", "tau_cvp"):
+            t = _as_vector(name, getattr(self, name))
+            if len(t) != len(v) or np.any(t < 0) or np.any(t > 1e-6):
+                raise ValueError(f"Params.{name} must hold one lag (0 to 1 us) at each of cv_vc")
 
     def _validate_hold(self):
         given = [bool(getattr(self, n)) for n in ("hold_t", "hold_vc_vss", "hold_vc_vdd")]
@@ -333,6 +358,11 @@ class LoopModel:
         self.relax = math.exp(-self.T / self.tau_rc) if self.tau_rc > 0 else 0.0
         self.t_land = 0.5 * params.t_pfd_reset  # the pump's charge lands this long after the edge enters T0
         self._hold = self._hold_tables() if params.hold_t else None
+        if params.cv_vc:
+            self._cv = (np.asarray(params.cv_vc, dtype=float), np.asarray(params.tau_cvn, dtype=float),
+                        np.asarray(params.tau_cvp, dtype=float))
+        else:
+            self._cv = None
         if params.leak_vc:
             self._leak_v = np.asarray(params.leak_vc, dtype=float)
             self._leak_i = np.asarray(params.leak_i, dtype=float)
@@ -357,6 +387,7 @@ class LoopModel:
         self.n = 0
         self._segs = []
         self._seg_end = None
+        self._x_set = None  # the converter's (VXn, VXp) for the next restart of the history (set_converter)
 
     def set_fb_step(self, seconds):
         """Adds a step to the returned clock's delay (the tree's): FB moves later by `seconds`."""
@@ -468,22 +499,86 @@ class LoopModel:
 
     # ---- VC between pulses ----
     def _sync_history(self):
-        """The segments describe VC since the last pulses; a state set from outside (a preset VC) restarts them."""
+        """The segments describe VC since the last pulses; a state set from outside (a preset VC) restarts them,
+        with the converter settled at VC unless set_converter gave its state."""
         if self._seg_end != (self.vcp, self.vc):
-            self._segs = [("const", self.vc)]
+            x = self._x_set if self._x_set is not None else (self.vc, self.vc)
+            self._x_set = None
+            self._segs = [("const", self.vc, self._lags(x, self.vc))]
             self._seg_end = (self.vcp, self.vc)
 
-    def _push(self, seg):
-        self._segs.append(seg)
+    def _push(self, seg, vc):
+        """Appends the segment that starts at this cycle's pulse (VC there: vc), with the converter's state there:
+        the last segment's lagged values at its end."""
+        last = self._segs[-1]
+        x = tuple(self._lagged(last, self.T, x0, tc) for x0, tc in last[-1])
+        self._segs.append(seg + (self._lags(x, vc),))
         del self._segs[:-self.HISTORY]
         self._seg_end = (self.vcp, self.vc)
+
+    # ---- the converter's lags (VC -> VN, VP) ----
+    def cv_taus(self, vc):
+        """(tau_cvn, tau_cvp) at vc: linear between the measured levels, held at the end values; (0, 0) without
+        the figures."""
+        if self._cv is None:
+            return 0.0, 0.0
+        v, tn, tp = self._cv
+        return float(np.interp(vc, v, tn)), float(np.interp(vc, v, tp))
+
+    def _lags(self, x, vc):
+        """((VXn, tau_cvn), (VXp, tau_cvp)) for a segment starting with the converter at x, its lags at vc."""
+        tn, tp = self.cv_taus(vc)
+        return ((float(x[0]), tn), (float(x[1]), tp))
+
+    def set_converter(self, xn, xp):
+        """The converter's state (VXn, VXp, in VC's units) at the present pulse, for a state set from outside
+        (VCP and VC preset): the history restarts from it at the next cycle."""
+        self._x_set = (float(xn), float(xp))
+        self._seg_end = None
+
+    def _lagged(self, seg, s, x0, tc):
+        """A first-order lag tc of the segment's VC, from x0 at its start, at s after it (exact for each kind of
+        segment; under HOLD the divider settles over about 100 ns, so the lag is left out and the lagged value is
+        VC)."""
+        kind = seg[0]
+        if tc <= 0 or kind == "hold":
+            return self._seg_vc(seg, s)
+        fc = math.exp(-s / tc)
+        if kind == "const":
+            v = seg[1]
+            return v + (x0 - v) * fc
+        _, mean, v0 = seg[:3]
+        tau = self.tau_rc
+        if tau <= 0:  # VC reaches the mean at the pulse
+            return mean + (x0 - mean) * fc
+        if abs(tau - tc) <= 1e-9 * tau:
+            g = (s / tau) * math.exp(-s / tau)
+        else:
+            g = tau / (tau - tc) * (math.exp(-s / tau) - fc)
+        return mean + (v0 - mean) * g + (x0 - mean) * fc
+
+    def _seg_vx(self, seg, s):
+        return 0.5 * sum(self._lagged(seg, s, x0, tc) for x0, tc in seg[-1])
+
+    def vx_at(self, s):
+        """The line's VX = (VXn + VXp)/2 at s after the last pump pulse, as vc_at (s >= T: at the next pulse);
+        VC itself without the converter's figures."""
+        if self._cv is None:
+            return self.vc_at(s)
+        j = math.floor(s / self.T)
+        if s >= self.T:
+            return self._seg_vx(self._segs[-1], self.T)
+        idx = len(self._segs) - 1 + j
+        if idx < 0:
+            return self._seg_vx(self._segs[0], 0.0)
+        return self._seg_vx(self._segs[idx], s - j * self.T)
 
     def _seg_vc(self, seg, s):
         kind = seg[0]
         if kind == "const":
             return seg[1]
         if kind == "rc":  # VC = M + (VC0 - M)*exp(-s/tau) after a pulse
-            _, mean, v0 = seg
+            _, mean, v0 = seg[:3]
             f = math.exp(-s / self.tau_rc) if self.tau_rc > 0 else 0.0
             return mean + (v0 - mean) * f
         return self.hold_advance(seg[1], s)  # "hold": the divider's settling from VC0
@@ -571,7 +666,8 @@ class LoopModel:
         td = self.td(band, vc)
         # The edge compared now crossed the line while the last pulses' charge was reaching VC: each stage is read
         # at its own time (stage_times), and the line's delay is N stages at their mean VC.
-        vc_line = float(np.mean([self.vc_at(s) for s in self.stage_times(band, tap, vc)]))
+        vc_line = float(np.mean([self.vx_at(s) for s in self.stage_times(band, tap, vc)]))
+        vx_now = self.vx_at(self.T)  # the matched path, the dither mux and the taps that HARM reads, now
         total = self.t_fix_of(band) + self.fb_step + TAPS[tap] * self.td(band, vc_line)
         err_pins = self.wrap(total)
 
@@ -582,7 +678,7 @@ class LoopModel:
         # pairing slips by a period when e leaves (-(T - t_rst), T - t_rst): an R edge that comes during the
         # reset pulse is lost, and the F edge after it comes first.
         d_bit = self.d
-        offset = self._offset(td, d_bit)
+        offset = self._offset(self.td(band, vx_now), d_bit)
         fresh = self.pairing is None
         if fresh:  # the first R edge pairs with the first F edge, which the same REF edge launched
             self.pairing = 0
@@ -611,7 +707,7 @@ class LoopModel:
             self._relax()
 
         self.bbq = _bit(self.wrap(err_pins - p.bb_offset) < 0)
-        self.harm = self.harm_flag(band, vc, tap) if rst_b else 0
+        self.harm = self.harm_flag(band, vx_now, tap) if rst_b else 0
 
         # The modulator: registered carry, applied to the next cycle's comparison.
         if rst_b:
@@ -623,7 +719,7 @@ class LoopModel:
 
         self.vcp = min(max(self.vcp, 0.0), p.vdd)
         self.vc = min(max(self.vc, 0.0), p.vdd)
-        self._push(seg)
+        self._push(seg, vc)
         return {"bbq": self.bbq, "harm": self.harm, "err_s": err_pins, "vc": self.vc, "vcp": self.vcp,
                 "d": d_bit, "e_s": e, "q": q}
 
@@ -711,7 +807,7 @@ class LoopModel:
         self.vcp = min(max(self.vcp + shift, 0.0), self.p.vdd)
         self.vc = min(max(self.vc + shift, 0.0), self.p.vdd)
         self.pairing = None
-        self._segs = [("const", self.vc)]
+        self._segs = [("const", self.vc, self._lags((self.vc, self.vc), self.vc))]  # the converter settled
         self._seg_end = (self.vcp, self.vc)
 
     def _relax_for(self, seconds):
@@ -737,17 +833,49 @@ class LoopModel:
         rs = math.exp(-sp / self.tau_rc) if self.tau_rc > 0 else 0.0
         return z ** j * (1.0 / (ct * (z - 1.0)) - rs / (ct * (z - self.relax)))
 
+    def line_response(self, s, z, vc):
+        """The line's VX per unit charge on C1, read at s after each pulse (sample_response through the
+        converter's two lags at vc, their mean). A lag tc turns VC's step into 1 - exp(-t/tc) and its decay
+        exp(-t/tau) into tau/(tau - tc)*(exp(-t/tau) - exp(-t/tc)); each exponential exp(-t/x) samples as
+        exp(-s'/x)/(z - exp(-T/x))."""
+        taus = self.cv_taus(vc)
+        if not any(t > 0 for t in taus):
+            return self.sample_response(s, z)
+        z = np.asarray(z, dtype=complex)
+        ct, T = self.c_total, self.T
+        if s >= T:
+            j, sp = 0, T
+        else:
+            j = math.floor(s / T)
+            sp = s - j * T
+        tau = self.tau_rc
+        out = 0.0
+        for tc in taus:
+            if tc <= 0:
+                out = out + 0.5 * self.sample_response(s, z)
+                continue
+            if tau > 0 and abs(tau - tc) <= 1e-6 * tau:
+                tc = tau * (1.0 + 1e-6)  # the repeated pole, as the limit of two close ones
+            ec = math.exp(-sp / tc) / (z - math.exp(-T / tc))
+            resp = 1.0 / (z - 1.0) - ec
+            if tau > 0:
+                er = math.exp(-sp / tau) / (z - self.relax)
+                resp = resp - tau / (tau - tc) * (er - ec)
+            out = out + 0.5 * z ** j * resp / ct
+        return out
+
     def open_loop(self, band, tap, ip, vc, z, k=16):
         """L(z) at a state: from the detector's error to the line's correction of the next comparison's error.
-        The charge Icp*e lands on C1; VC follows through R; each of the N stages of the edge compared next reads
-        VC at its own time after the pulse (stage_times: the loop's fractional latency), the matched path's half
-        stage and the dither's step read it just before the next pulse. Exact for the two-node filter."""
+        The charge Icp*e lands on C1; VC follows through R, and the line's VX follows VC through the converter's
+        lags (line_response); each of the N stages of the edge compared next reads VX at its own time after the
+        pulse (stage_times: the loop's fractional latency), the matched path's half stage and the dither's step
+        read it just before the next pulse. Exact for the two-node filter and the two first-order lags."""
         iup, idn = self.icp(ip, vc)
         icp = 0.5 * (iup + idn)
         kd = self.kd(band, vc)
         z = np.asarray(z, dtype=complex)
-        resp = sum(self.sample_response(s, z) for s in self.stage_times(band, tap, vc))
-        resp = resp + (self.p.half_stage - self.p.dither_step * k / MOD_SIZE) * self.sample_response(self.T, z)
+        resp = sum(self.line_response(s, z, vc) for s in self.stage_times(band, tap, vc))
+        resp = resp + (self.p.half_stage - self.p.dither_step * k / MOD_SIZE) * self.line_response(self.T, z, vc)
         return icp * kd * resp
 
 

@@ -256,7 +256,9 @@ def test_run_code():
             agree.run_code(bad)
 
 
-@pytest.mark.parametrize("scale, low, high", [(1.0, 0.0, 0.01), (1.5, 20.0, 30.0), (2.0, 35.0, 50.0)])
+# the ranges hold today's tt figures (the converter's lags in: 31.5% at 1.5, 56.4% at 2; 24.2% and 42.7% on the
+# figures and model before them); the two scales' ranges do not overlap
+@pytest.mark.parametrize("scale, low, high", [(1.0, 0.0, 0.01), (1.5, 20.0, 40.0), (2.0, 45.0, 70.0)])
 def test_model_against_itself_with_the_pump_scaled(scale, low, high):
     # the model with the pump's current scaled against the model, both from one state off lock (so both carry a
     # pre-step decay), the bench's step, fit and window, at the tt figures' pair for the fixture's long path (band
@@ -312,3 +314,35 @@ def test_cpu_seconds_counts_children():
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     after = agree.cpu_seconds()
     assert math.isfinite(before) and before >= 0 and after - before > 0.05
+
+
+# ---- the converter's state at the model's start (agree.lagged, agree.converter_at) ----
+
+def test_lagged_ramp_and_step():
+    """A ramp v = t from 0 through a lag tau reads t - tau*(1 - exp(-t/tau)); a step held at 1 from 0 V,
+    1 - exp(-t/tau); tau 0 gives v itself. Catches a factor of 2 in tau."""
+    tau = 4e-9
+    t = np.linspace(0, 20e-9, 401)
+    x = agree.lagged(t, t * 1e8, tau, 12e-9)  # v in volts: 0.1 V/ns
+    assert x == pytest.approx(1e8 * (12e-9 - tau * (1 - math.exp(-3))), rel=1e-9)
+    step = np.where(t > 0, 1.0, 0.0)
+    step[1] = 1.0
+    t2 = t.copy()
+    t2[1] = 1e-15  # the step's edge
+    assert agree.lagged(t2, step, tau, 8e-9) == pytest.approx(1 - math.exp(-2), abs=1e-5)
+    assert agree.lagged(t, t * 1e8, 0.0, 12e-9) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("edit", ["nan", "short", "outside"])
+def test_lagged_bad_input_fails(edit):
+    t = np.linspace(0, 20e-9, 401)
+    v = np.full(t.size, 0.7)
+    when = 10e-9
+    if edit == "nan":
+        v[5] = np.nan
+    elif edit == "short":
+        t, v = t[:1], v[:1]
+    else:
+        when = 30e-9
+    with pytest.raises(agree.MeasureError):
+        agree.lagged(t, v, 3e-9, when)

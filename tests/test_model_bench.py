@@ -309,11 +309,12 @@ def params_tt():
 
 
 def test_dither_jitter_known_scale():
-    """First-order modulator ripple with no ripple pole (R = 0): about a*td/2 at K = 16 and up to about a*td at the
-    worst codes; the ripple pole then smooths it."""
+    """First-order modulator ripple with no ripple pole (R = 0) and no converter lag: about a*td/2 at K = 16 and up
+    to about a*td at the worst codes; the ripple pole and the converter's lags then smooth it."""
     p = params_tt()
     filtered = params_tt()
     p.r = 0.0
+    p.cv_vc, p.tau_cvn, p.tau_cvp = [], [], []
     m = lm.LoopModel(p, 200e6)
     band, tap, ip = 3, 2, 0
     grid = np.linspace(0.5, 1.3, 801)

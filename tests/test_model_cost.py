@@ -41,7 +41,13 @@ def test_line_deck_runs_the_mid_vc_runs_after_the_stage_delay_runs(tmp_path):
     assert all(line.endswith(blocks.LINE_SAVED) for line in lines if line.startswith("write line_"))
     assert all(line.endswith(blocks.LINE_MID_SAVED) for line in lines if line.startswith("write linemid_"))
     save = [line for line in lines if line.startswith("save ")]
-    assert len(save) == 1 and set(save[0].split()[1:]) == set(blocks.LINE_MID_SAVED.split())
+    assert len(save) == 1 and set(save[0].split()[1:]) == set((blocks.LINE_MID_SAVED + " " + blocks.CV_SAVED).split())
+    # the converter's ac runs come after every transient, one a VC of CV_VC, each writing its own file
+    last_tran = max(i for i, line in enumerate(lines) if line.startswith("tran "))
+    acs = [i for i, line in enumerate(lines) if line.startswith("ac ")]
+    assert len(acs) == len(blocks.CV_VC) and min(acs) > last_tran
+    assert [line for line in lines if line.startswith("wrdata ")] == [
+        f"wrdata cv_{i}.txt hn hp" for i in range(len(blocks.CV_VC))]
     # REF's and D's sources get the mid-VC points once, before the first mid-VC run and after the last stage-delay run
     alters = [k for k, line in enumerate(lines) if line.startswith("alter @")]
     assert len(alters) == 2 and trans[n_td - 1] < alters[0] < alters[1] < trans[n_td]

@@ -628,3 +628,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   cycles (4.7 of the model's time constants at ss) before its hold window; tt and ff keep 100. Its run (signoff sim,
   loop, ss, 400 MHz, 2026-12-20): init_err_ps 311.8, hold_err_ps -10.01, hold_drift_ps +0.20, 31.4 CPU-minutes
   against 24.3.
+- **The model left out the converter's lag, and bench agree read 41.5% at tt** (bench agree, tt, 400 MHz, signoff
+  sim, 2026-12-20, schematic netlists: a_tr 0.0681 against a_model 0.0710, step_err_pct 41.51, the same figure as
+  the clean-clone CI run of c5f5aa3). The gains agreed; the shapes did not: after the step the transistors' FB - REF
+  stayed at -110 to -112 ps for six cycles (VC turned at cycle 36 and had fallen 15 mV by cycle 41 while FB - REF
+  had not moved) and then recovered faster, with an overshoot of +5.7 ps, where the model recovered at once and
+  without one. Cause: ord_vcvt's outputs VN and VP drive the starving gates of every stage and lag VC; an ac
+  analysis of the line deck's circuit at tt and VC 0.7755 V (a trial outside the bench) gave VN a first-order lag
+  of 3.2 to 3.4 ns and VP one of 6.3 to 7.9 ns (1 to 20 MHz, from each one's phase), one to three periods at
+  400 MHz, and the model read VC at once. The same transistor run, compared offline with the model given those two
+  lags and the converter's state at cycle 12 from the run's own VC waveform: step_err_pct 17.3 (a_model 0.0619);
+  with one lag of 5 ns and the converter settled at cycle 12: 24.0. Fix: the model carries the two lags (exact
+  for each segment of VC, and in L(z)); bench model's line deck measures them by an ac analysis at three VC; bench
+  agree starts the model's converter from the transistors' VC through the lags. At that lock point the lags move
+  f_ref/BW from 92.0 to 78.7 and the phase margin from 80.4 to 74.1 deg (the same offline model).
+- **A coarser step for the pump deck moved its figures** (bench model's pump deck at tt, 2026-12-20, by hand on
+  the same files): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to
+  115 CPU-s, but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to a
+  factor of 2.3. Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.

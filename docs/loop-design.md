@@ -73,6 +73,16 @@ ripple-free step instead of (1 - exp(-T/tau)). The z-domain model carries it per
 2026-12-19) at the table's lock points from 200 to 400 MHz it costs 1.2 to 2.2 deg of margin and 3 to 5% of
 bandwidth against reading VC a whole period after the pulse (model). With R = 0 it would cost nothing.
 
+The converter's lag. The line does not read VC itself: ord_vcvt turns it into VN and VP, which drive the starving
+gates of every stage, and they follow VC with the lag of that load. An ac analysis of the line deck's circuit (bench
+model's line deck, tt, 2026-12-20) gives VN a first-order lag of 5.9, 2.9 and 2.3 ns and VP one of 12.7, 6.1 and
+3.8 ns at VC 0.5, 0.9 and 1.3 V: one to five periods at 400 MHz, a pole of 12 to 70 MHz against a loop bandwidth
+of 1 to 5 MHz. The line reads the mean of the two (a stage's falling edge is set by its NMOS current, its rising
+edge by its PMOS one). The model carries both lags (The z-domain model, "The converter's lags"); at the tt lock of
+400 MHz and the table's code before them (10) they took the phase margin from 80.9 to 72.7 deg and f_ref/BW from
+96.3 to 79.4 (bench model, tt, 400 MHz, signoff sim, 2026-12-20: peaking widens the -3 dB bandwidth), under the
+row's 80, so the table was made again on the model with the lags (section 12; code 9 there).
+
 ## 3. The specification's window
 
 Bandwidth between f_ref/200 and f_ref/80 means 0.0314 <= a <= 0.0785 (from 2*pi/a). The design target is

@@ -8,7 +8,8 @@ equations are in the loop design page (docs/loop-design.md); this page gives the
 ## State and one cycle
 
 State: VCP (the pump's node, C1), VC (the converter's gate, C2, behind R from VCP), the last four cycles' VC
-segments (how VC moved between pulses, for the line's sampling), the modulator's 5-bit accumulator and its
+segments (how VC moved between pulses, for the line's sampling), each with the converter's state at its start
+(VXn and VXp: VN and VP in VC's units, below), the modulator's 5-bit accumulator and its
 registered carry D, the PFD's pairing of edges, the returned clock's extra delay (a step).
 
 Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay read at VC[n]:
@@ -21,16 +22,18 @@ Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay 
                                                               reset pulse after the edge enters T0 (R taken at T0:
                                                               the dither mux's own delay is left out); s_k above T
                                                               is held at T
-    VCl    = mean over k of VC(s_k)                           VC as the stages read it, from the segments: after a
-                                                              pulse VC(s) = M + (VC0 - M)*exp(-s/tau); under HOLD the
-                                                              divider's path; a negative s reaches a cycle further
+    VCl    = mean over k of VX(s_k)                           VC as the stages read it through the converter, from
+                                                              the segments: after a pulse VC(s) = M + (VC0 - M)*
+                                                              exp(-s/tau); under HOLD the divider's path; a negative
+                                                              s reaches a cycle further; VX = (VXn + VXp)/2, each
+                                                              a first-order lag of VC (below)
     delay  = t_fix(b) + step + N*td(b, VCl)                   FB - REF before wrapping (t_fix(b): input stage, tap
                                                               mux, output buffer, tree, with band b's line; the
                                                               mean t_fix where t_fix_band is not given)
     err    = delay wrapped into [-T/2, T/2)                   FB - REF at the pins, returned as err_s
     e      = delay - m*T + h*td - D*s*td                      the detector's error F - R: h the matched path's
                                                               half stage (about 0.5), s the dither mux's step
-                                                              R(D = 1) - R(D = 0) over td (about 1); td at VC[n]
+                                                              R(D = 1) - R(D = 0) over td (about 1); td at VX now
                                                               (these stages are crossed just before the comparison)
     Q      = q0(c, VC) + Iup*max(e, 0) - Idn*max(-e, 0)       q0 the pump's charge at zero error (the reset pulse's
                                                               mismatch, charge injection and feedthrough), measured
@@ -42,6 +45,17 @@ Cycle n, with band b, tap N = 6..10, fine code K, pump code c, the line's delay 
              selected tap rounded down to even (ord_ahd reads T2 .. TM only: HARM = 1 when the span from T0 to
              tap M exceeds one period)
     acc    = (acc + K) mod 32, D = carry (applied to the next cycle's comparison)
+
+The converter's lags. ord_vcvt's outputs VN and VP drive the starving gates of every stage, so they follow VC
+with the lag of that load: tau_n*dVXn/dt = VC - VXn and tau_p*dVXp/dt = VC - VXp, in VC's units (VXn = VC when
+settled). A stage's falling edge is set by its NMOS starving current and its rising edge by its PMOS one, and an
+edge crosses the stages with alternate directions, so the line reads the mean VX = (VXn + VXp)/2. Each segment's
+lag is exact: after a pulse, VX(s) = M + (VC0 - M)*tau/(tau - tc)*(exp(-s/tau) - exp(-s/tc)) + (VX0 - M)*
+exp(-s/tc) (with tc = tau: (VC0 - M)*(s/tau)*exp(-s/tau)); with VC constant, VX(s) = VC + (VX0 - VC)*exp(-s/tc);
+under HOLD (a settling of about 100 ns) the lag is left out. The lags (tau_cvn, tau_cvp, at cv_vc) are taken at
+each pulse's VC. In L(z) each exponential exp(-t/x) of the lagged response samples as exp(-s'/x)/(z - exp(-T/x))
+(line_response). The lags come from an ac analysis in the line deck's process (below); a set without them (older
+sets, tests/cases/params_*.json of the table) reads VC at once.
 
 The pump at several codes. ord_cp's current is (1 + c) units only if its always-on segment equals the switched
 ones; the pump deck measures it at codes 1, 8 and 23 (pump_codes), and the model takes each total current Iup(c)
@@ -86,7 +100,8 @@ and
 
     L(z) = Icp*kd*[sum over k of G_(s_k)(z) + (h - s*K/32)*G_T(z)]
 
-(the matched path's half stage and the dither's step read VC just before the next pulse). With every stage at
+(the matched path's half stage and the dither's step read VC just before the next pulse; with the converter's
+lags each G is its lagged form, the mean over the two lags, line_response). With every stage at
 s = T this is the whole-cycle form Icp*Kd*[1/(C*(z - 1)) - r/(C*(z - r))], Kd = (N + h - s*K/32)*kd; when R = 0
 it is a/(z - 1), a = Icp*Kd/C, whatever the s_k. The line reads VC early (the mean s_k is about 0.3 to 0.4 of
 a period at the locks: the edge crosses the line while the pulse's charge is still passing R), so less of the
@@ -104,6 +119,11 @@ where |L/(1 + L)| falls to 1/sqrt(2) of its value at zero frequency; pm_deg is 1
     td = t0 + Q/I, so each band's t0 is fitted (1/(td - t0) linear in VC, least squares on td) and 1/(td - t0)
     interpolated by the model's monotone cubic onto the 0.1 V grid (exact at the measured points). Accuracy: see
     "The short sets against the full grid" below.
+  - the converter's lags tau_cvn and tau_cvp at VC = 0.5, 0.9 and 1.3 V: in the same ngspice process after the
+    transients, band 0, REF low, an ac analysis of VN/VC and VP/VC at 10 kHz, 5.005 MHz and 10 MHz; each lag is
+    the first-order one with the phase that the ratio H(5 MHz)/H(10 kHz) has (tau = tan(-phase)/(2 pi f)), near
+    the loop's bandwidth (blocks.converter_figures; a trial at tt and 0.7755 V gave VN 3.2 to 3.4 ns and VP 6.3 to
+    7.9 ns by the same rule from 1 to 20 MHz). Printed as tau_cvn_<mV>mv_ns and tau_cvp_<mV>mv_ns.
   - at 0.9 V and the bench's frequency, the 4th and 5th REF edges (ord_tmux5 passes the selected tap from the
     third; D rises 0.3 of a period after the 4th, while T0 and T1 are high, so that ord_dmux2 takes it for the
     5th): t_fix = FB - REF - 8*td, the half stage and the dither step (means over the bands whose line carries
