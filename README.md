@@ -29,24 +29,24 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From From the clean-clone run of .ci/run (make test: unit tests, 354 passed; signoff run signoff/ordith.toml, verdict SIGNOFF FAIL, exit 2) on 2026-12-20 at commit c5f5aa3, 60 min on 8 cores; its one failure outside signoff/pending was the project's own row hold_settled at ss (5.11 ps), mended in the next commit by a longer settling count at ss, whose own run is given below the table. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: unit tests, 371 passed; signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0: every failure is in signoff/pending) on 2026-12-20 at commit 9bd543e, 58 min on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 150.3 | ps | ss | 90.12 | 150.3 | met on the schematic |
 | Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1133 | ps | ff | 1133 | 1216 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.06 | % | ss | 22.06 | 71.7 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2169 | ps | tt fref_mhz=400 | 5.2169 | 5.2169 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2169 | ps | tt fref_mhz=400 | -15.118 | 5.2169 | met on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.2279 | mW | tt fref_mhz=400 | 2.2279 | 2.2279 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2672 | ps | tt fref_mhz=400 | 5.2672 | 5.2672 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 5.2672 | ps | tt fref_mhz=400 | -15.118 | 5.2672 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.225 | mW | tt fref_mhz=400 | 2.225 | 2.225 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 227.47 |  | ss fref_mhz=200 | 96.282 | 227.47 | missed on the schematic |
-| Phase margin of the loop (model) | at least 55 | 80.882 | deg | tt fref_mhz=400 | 80.882 | 87.101 | met on the schematic |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 15.747 | ps | tt fref_mhz=200 | 11.666 | 15.747 | met on the schematic |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 6.98 | us | ff fref_mhz=200 | 6.04 | 6.98 | met on the schematic |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.1 | us | ss fref_mhz=200 | 1.64 | 2.1 | met on the schematic |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 336.74 |  | ss fref_mhz=200 | 89.562 | 336.74 | missed on the schematic |
+| Phase margin of the loop (model) | at least 55 | 74.121 | deg | tt fref_mhz=400 | 74.121 | 86.442 | met on the schematic |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 14.546 | ps | tt fref_mhz=200 | 6.801 | 14.546 | met on the schematic |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 6.98 | us | ff fref_mhz=200 | 5.66 | 6.98 | met on the schematic |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.36 | us | ss fref_mhz=200 | 1.64 | 2.36 | met on the schematic |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -55,35 +55,36 @@ From From the clean-clone run of .ci/run (make test: unit tests, 354 passed; sig
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | 5.1081 | ps | ss fref_mhz=400 | -1.6098 | 5.1081 | missed on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.6098 | ps | ff fref_mhz=400 | -1.6098 | -0.1252 | met on the schematic |
 <!-- results:end -->
 
-The project's own row hold_settled at ss is the one failure above outside signoff/pending: from the preset start at
-VC 0.67 V the error undershot to -17.8 ps by cycle 66 and came back to -9.6 ps with a time constant of about 25
-cycles, so the hold window's first 32-cycle mean was still settling (docs/failures.md). The next commit lets ss
-settle for 140 cycles before its hold window (benches/loop.py, PRESET); its run (`signoff sim signoff/ordith.toml
-loop --corner ss`, 2026-12-20, schematic netlists) is given here: init_err_ps 311.8, hold_err_ps -10.01, hold_drift_ps +0.20, power 2.21 mW, 31.4 CPU-minutes. Bandwidth at ss and 200 MHz (227.5) and the
-agreement row are in signoff/pending with their reasons. The model's figures at each point, from the CI run's logs:
+Every failure above is in signoff/pending, with its reason: the bandwidth at ss and 200 MHz, the agreement row
+at ss (not measurable there), and the rows whose benches are not built. The model now carries the converter's lags
+(VN and VP behind VC, from an ac analysis in bench model's line deck; docs/model.md, "The converter's lags"), and
+the logic's table and the loop presets were made again on it (tt's lock from pump code 10 to 9, ss's from 22 to
+19). The model's figures at each point, from the CI run's logs:
 
-| Point | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | CPU min |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 200 MHz | 0.0397 | 147.3 | 86.1 | 15.7 | 6.52 | 2.02 | 3210 | -750 | 16.6 |
-| ss 200 MHz | 0.0261 | 227.5 | 86.8 | 11.7 | 6.04 | 2.10 | 2610 | -1430 (bounded) | 16.9 |
-| ff 200 MHz | 0.0361 | 165.0 | 87.1 | 14.1 | 6.98 | 1.64 | 3650 | -360 | 23.6 |
-| tt 400 MHz | 0.0546 | 96.3 | 80.9 | | | | 700 | -1020 (bounded) | 14.9 |
-| ss 400 MHz | 0.0338 | 162.2 | 82.8 | | | | 110 | -1310 | 15.1 |
-| ff 400 MHz | 0.0494 | 112.3 | 83.5 | | | | 1150 | -760 (bounded) | 22.0 |
+| Point | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | lags VN, VP at 0.9 V (ns) | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 200 MHz | 0.0398 | 137.9 | 83.0 | 14.5 | 6.54 | 2.02 | 3210 | -750 | 2.89, 6.11 | 15.4 |
+| ss 200 MHz | 0.0175 | 336.7 | 86.4 | 6.8 | 5.66 | 2.36 | 2610 | -1430 (bounded) | 3.64, 7.31 | 15.2 |
+| ff 200 MHz | 0.0361 | 157.2 | 84.7 | 13.0 | 6.98 | 1.64 | 3650 | -360 | 2.33, 5.09 | 21.3 |
+| tt 400 MHz | 0.0499 | 89.6 | 74.1 | | | | 700 | -1020 (bounded) | 2.89, 6.11 | 13.7 |
+| ss 400 MHz | 0.0296 | 172.3 | 79.7 | | | | 110 | -1310 | 3.64, 7.31 | 13.1 |
+| ff 400 MHz | 0.0494 | 97.1 | 77.0 | | | | 1150 | -760 (bounded) | 2.33, 5.09 | 19.8 |
 
-("bounded": that side's scan reached its limit and still locked there.) The loop bench in the same run: init_err_ps
-396.5, 311.8 and 251.8 at tt, ss and ff; hold_err_ps 5.22, -14.73 and -15.12; hold_drift_ps -0.30, 5.11 and -1.61;
-power 2.23 mW at tt (the row's corner; 2.22 at ss, 3.02 at ff). The power at tt rose from 1.74 mW with ord_bias's
-two instances and the pump's biased follower tails (ten IREF units each).
+("bounded": that side's scan reached its limit and still locked there.) At ss and 200 MHz the logic's search ends on
+band 2, tap 7, whose table code (1) is the one that leaves the fewest of that pair's lock points from 200 to 400 MHz
+outside the row (its points span f_ref/BW 105 to 332 at that code: the table's header). The loop bench in the same
+run: init_err_ps 389.1, 306.1 and 251.8 at tt, ss and ff; hold_err_ps 5.27, -7.06 and -15.12; hold_drift_ps -0.23,
+-0.13 and -1.61; power 2.22 mW at tt (the row's corner; 2.20 at ss, 3.02 at ff).
 
-Bench agree (model_agreement, at most 20%) in the CI run: 41.51 at tt (a_tr 0.0681 against a_model 0.0710, step
--109.8 ps, 100 cycles), 15.44 at ff (0.0835 against 0.0826, step -87.5 ps, 87 cycles); at ss the bench stops with a
-measurement error, as the fixture's FB path puts the model's lock at VC 1.710 V, beyond the control range (the line's
-reach at ss and 400 MHz is 110 ps). The row stays in signoff/pending. The loop's design over corners is in
-docs/loop-design.md, sections 11 and 12.
+Bench agree (model_agreement, at most 20%) in the CI run: 10.49 at tt (a_tr 0.0555 against a_model 0.0486, step
+-109.4 ps, 100 cycles) and 5.74 at ff (0.0735 against 0.0695, step -86.8 ps, 96 cycles), against 41.51 and 15.44
+before the model carried the converter's lags (docs/failures.md); at ss the bench stops with a measurement error,
+as the fixture's FB path puts the model's lock at VC 1.710 V, beyond the control range (the line's reach at ss and
+400 MHz is 110 ps). The row stays in signoff/pending for ss. The loop's design over corners is in
+docs/loop-design.md, sections 2, 11 and 12.
 
 ## Two commands
 
@@ -155,7 +156,7 @@ estimate, and the last two faults.
 ## Plots
 
 docs/plots/lock.png: the lock transient of bench `loop` at tt and 400 MHz, schematic netlists, from the clean-clone
-CI run of commit c5f5aa3 on 2026-12-20 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
+CI run of commit 9bd543e on 2026-12-20 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
 docs/plots/tuning.png: the line's stage delay against VC for each band, schematic netlists, from a run of bench
 `tuning` at tt on the cells of commit 9a57f84 (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-20;
 drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
@@ -165,38 +166,40 @@ drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
 ## CI budget
 
-From the clean-clone CI run named under Results (c5f5aa3, 2026-12-20), printed by `make cost FOLDER=...`
+From the clean-clone CI run named under Results (9bd543e, 2026-12-20), printed by `make cost FOLDER=...`
 (benches/cost.py) from that run's folder. Line, logic, reset and the logic fault's rerun print no CPU figure: their
-time is the clock's, an upper bound. The ss loop of the next commit settles 40 cycles longer: its own run took
-31.4 CPU-minutes (in place of 24.3), which makes the total about 336.
+time is the clock's, an upper bound.
 
 | Bench | Corner / point | CPU-minutes | Source |
 |---|---|---|---|
-| faults/logic_sar_polarity: logic | tt | 1.5 | wall |
-| agree | ff fref_mhz=400 | 41.3 | cpu |
-| agree | ss fref_mhz=400 | 16.0 | cpu (stopped: measurement error) |
-| agree | tt fref_mhz=400 | 36.0 | cpu |
-| line | ff | 17.1 | wall |
-| line | ss | 12.5 | wall |
-| line | tt | 12.9 | wall |
-| logic | tt | 0.5 | wall |
-| loop | ff fref_mhz=400 | 31.2 | cpu |
-| loop | ss fref_mhz=400 | 24.3 | cpu |
-| loop | tt fref_mhz=400 | 25.9 | cpu |
-| model | ff fref_mhz=200 | 23.6 | cpu |
-| model | ff fref_mhz=400 | 22.0 | cpu |
-| model | ss fref_mhz=200 | 16.9 | cpu |
-| model | ss fref_mhz=400 | 15.1 | cpu |
-| model | tt fref_mhz=200 | 16.6 | cpu |
-| model | tt fref_mhz=400 | 14.9 | cpu |
+| faults/logic_sar_polarity: logic | tt | 1.3 | wall |
+| agree | ff fref_mhz=400 | 39.8 | cpu |
+| agree | ss fref_mhz=400 | 14.7 | cpu (stopped: measurement error) |
+| agree | tt fref_mhz=400 | 33.3 | cpu |
+| line | ff | 16.3 | wall |
+| line | ss | 11.9 | wall |
+| line | tt | 12.5 | wall |
+| logic | tt | 0.6 | wall |
+| loop | ff fref_mhz=400 | 30.2 | cpu |
+| loop | ss fref_mhz=400 | 28.6 | cpu |
+| loop | tt fref_mhz=400 | 25.2 | cpu |
+| model | ff fref_mhz=200 | 21.3 | cpu |
+| model | ff fref_mhz=400 | 19.8 | cpu |
+| model | ss fref_mhz=200 | 15.2 | cpu |
+| model | ss fref_mhz=400 | 13.1 | cpu |
+| model | tt fref_mhz=200 | 15.4 | cpu |
+| model | tt fref_mhz=400 | 13.7 | cpu |
 | reset | tt | 0.0 | wall |
-| **total** | 18 runs | **328.5** | |
+| **total** | 18 runs | **313.1** | |
 
-328.5 CPU-minutes against the budget of 120, and 60 minutes on 8 cores against the aim of 30: a 2-core machine would
-need about 164 minutes, over CI's 120 (not run on 2 cores). Bench model's block decks now reach every operating
-point directly or from a nodeset made in the run (no line operating point falls back to gmin stepping at any
-corner), which took its ff points from 34 to 37 CPU-minutes down to 22 to 24; what is left is the transients
-themselves (about 0.1 s of CPU a time point for the line circuit: docs/model.md, "Operating points"), so 3
-CPU-minutes a point is out of reach without measuring less. Bench agree (36 to 41 CPU-minutes) and the loop bench
-(24 to 31 a corner) follow. The circuit fault's entry, which would rerun bench model at its six points, runs only
-with --release. signoff/pending, key ci_budget, holds this.
+313.1 CPU-minutes against the budget of 120, and 58 minutes on 8 cores against the aim of 30: a 2-core machine would
+need about 157 minutes, over CI's 120 (not run on 2 cores). The two transistor-loop benches alone hold the 120
+out of reach at the step that the loop needs (T/150; coarser steps and other methods moved its edges: docs/failures.md): bench loop's
+164 to 204 reference cycles at 9 to 11 CPU-s a cycle (84 CPU-minutes over the three corners) and bench agree's
+transistor runs of at most 100 cycles (about 20 CPU-minutes each at tt and ff, the bench less its block decks; ss
+stops before its run) come to about 124 before any block deck. Bench model's block decks reach every operating point directly or from a nodeset made in the
+run; what is left there is the transients themselves (about 0.06 s of CPU a time point for the line circuit, 0.014
+for the pump's), so 3 CPU-minutes a point is out of reach without measuring less: a coarser pump step (T/50) took
+its deck from 258 to 115 CPU-s but moved its currents by up to 19% (docs/failures.md), and was not kept. The
+converter's ac runs added to the line deck cost a few seconds. The circuit fault's entry, which would rerun bench
+model at its six points, runs only with --release. signoff/pending, key ci_budget, holds this.

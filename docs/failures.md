@@ -641,7 +641,13 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   with one lag of 5 ns and the converter settled at cycle 12: 24.0. Fix: the model carries the two lags (exact
   for each segment of VC, and in L(z)); bench model's line deck measures them by an ac analysis at three VC; bench
   agree starts the model's converter from the transistors' VC through the lags. At that lock point the lags move
-  f_ref/BW from 92.0 to 78.7 and the phase margin from 80.4 to 74.1 deg (the same offline model).
+  f_ref/BW from 92.0 to 78.7 and the phase margin from 80.4 to 74.1 deg (the same offline model). Bench model then
+  measured the lags at every corner (tt: VN 5.9, 2.9 and 2.3 ns, VP 12.7, 6.1 and 3.8 ns at VC 0.5, 0.9 and 1.3 V),
+  and at tt and 400 MHz its f_ref/BW fell to 79.4, under the bandwidth row's 80, on the table's code 10: the table
+  was made again on the model with the lags (tt's lock from code 10 to 9, ss's from 22 to 19; the loop presets with
+  it). Runs on that tree (signoff sim, 2026-12-20, schematic netlists): bench agree step_err_pct 10.49 at tt (a_tr
+  0.0555 against a_model 0.0486) and 5.74 at ff (0.0735 against 0.0695); bench loop at tt hold_err_ps 5.27,
+  hold_drift_ps -0.23, and at ss -7.06 and -0.13.
 - **A coarser step for the pump deck moved its figures** (bench model's pump deck at tt, 2026-12-20, by hand on
   the same files): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to
   115 CPU-s, but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to a
