@@ -1,8 +1,9 @@
 ord_dmux2 block deck: T0/T1 at 400 MHz from the real line's cells, D toggling at fixed irregular times;
 * R's delay from each tap, the switching instant against the both-low window, and a glitch count.
 * Taps: REF (60 ps edges) -> sky130_fd_sc_hd__clkinv_2 -> ord_ibuf -> T0 -> ord_dcell -> T1 -> ord_dcell (load),
-* VN, VP from ord_vcvt at the corner's lock VC (through 2 kohm), picked by the supply: 0.745 V at tt (1.8 V),
-* 0.757 V at ss (1.71 V), 0.747 V at ff (1.89 V), the loop bench's locks at 400 MHz; band B1 B0 = 01. T0 also
+* VN, VP from ord_vcvt at the corner's lock VC (through 2 kohm) and in its lock band, picked by the supply: 0.704 V
+* and band 0 at tt (1.8 V), 0.849 V and band 0 at ss (1.71 V), 0.713 V and band 1 at ff (1.89 V), bench model's
+* locks at 400 MHz (lock_vc_v, lock_band; clean-clone CI run of 9bd543e, 2026-12-20). T0 also
 * drives a sky130_fd_sc_hd__clkbuf_1 (ord_dsm's clock input), as in ord_line; each tap has 1.7 fF of wire (20 um of met1 at 0.085 fF/um).
 * D: a fixed PWL (80 ps edges) through sky130_fd_sc_hd__clkbuf_1, as the modulator's flop would drive it; its
 * toggles sweep the retiming flop's aperture in steps down to 2 ps, and land at other phases too.
@@ -24,14 +25,16 @@ vref refb 0 pulse({vdd} 0 201p 60p 60p 1190p 2500p)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
 xib ref vdd t0 vdd vss ord_ibuf
 * the corner's lock VC at 400 MHz, picked by the supply
-.param vlock = {vdd > 1.85 ? 0.747 : (vdd < 1.75 ? 0.757 : 0.745)}
+.param vlock = {vdd > 1.85 ? 0.713 : (vdd < 1.75 ? 0.849 : 0.704)}
+.param b0lock = {vdd > 1.85 ? vdd : 0}
+vb0 b0 0 {b0lock}
 vc vcs 0 {vlock}
 rc vcs vc 2k
 * VBN for the converters' keep-alive floor and the pumps' follower tails, from an ord_bias as in the IP
 xbias_vbn_on vdd vbn_on vbp_on vdd vss ord_bias
 xvc vc vdd vbn_on vn vp vdd vss ord_vcvt
-xd1 t0 t1 vn vp vdd vss vdd vss vdd vss ord_dcell
-xd2 t1 t2 vn vp vdd vss vdd vss vdd vss ord_dcell
+xd1 t0 t1 vn vp b0 vss vdd vss vdd vss ord_dcell
+xd2 t1 t2 vn vp b0 vss vdd vss vdd vss ord_dcell
 xck t0 vss vss vdd vdd ckd sky130_fd_sc_hd__clkbuf_1
 cw_t0 t0 0 1.7f
 cw_t1 t1 0 1.7f
