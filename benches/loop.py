@@ -87,8 +87,9 @@ IC_NETS = ("vcp", "vc")
 # hold_err_ps -9.83, hold_drift_ps -0.23). From 0.67 V (the clean-clone CI run of commit c5f5aa3, 2026-12-20) the
 # start was 311.8 ps, the error undershot to -17.8 ps by cycle 66 and came back to -9.6 ps with a time constant of
 # about 25 cycles (the model's 1/a at ss is 30): the hold window's first 32-cycle mean (cycles 69..100) was still
-# -14.9 ps, hold_drift_ps 5.11. So ss settles for 140 cycles ("settle"), 4.7 of the model's time constants; the
-# other corners keep SETTLE_CYCLES (1/a of 18 and 20 cycles).
+# -14.9 ps, hold_drift_ps 5.11. So ss settles for 140 cycles ("settle"), 4.7 of the model's time constants then
+# (4.1 at today's a = 0.029, pump code 19: hold_drift_ps -0.13 in the clean-clone CI run of 9bd543e); the other
+# corners keep SETTLE_CYCLES (1/a of 20 cycles).
 PRESET_FREF_MHZ = 400
 PRESET = {
     "tt": {"band": 0, "tap": 9, "k": 16, "ip": 9, "vc0": 0.60},
