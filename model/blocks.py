@@ -326,7 +326,7 @@ def line_deck(env, vc_grid=LINE_VC, n_edges=LINE_TD_EDGES, mid_period=None):
 # VC of CV_VC (band 0, REF low, the latches as the nodeset leaves them) reads VN/VC and VP/VC at CV_FREQS; each
 # lag is the first-order one with the same phase at CV_FIT_HZ, near the loop's bandwidth (1.4 to 4.2 MHz at tt),
 # relative to the response at the lowest frequency (VP's is inverted: the ratio takes the sign out). A trial at
-# tt, VC 0.7755 V (2026-12-20): VN's phase gave 3.2 to 3.4 ns from 1 to 20 MHz and VP's 6.3 to 7.9 ns (a second
+# tt, VC 0.7755 V (2026-12-20): VN's phase gave 2.9 to 3.4 ns from 1 to 20 MHz and VP's 6.3 to 7.9 ns (a second
 # pole above 20 MHz); their mean response 4.6 to 5.2 ns.
 CV_VC = (0.5, 0.9, 1.3)  # V
 CV_FREQS = "lin 3 1e4 1e7"  # ac sweep: 10 kHz, 5.005 MHz, 10 MHz

@@ -825,13 +825,17 @@ class LoopModel:
         At s = T it is the whole-cycle form 1/(C*(z - 1)) - r/(C*(z - r))."""
         z = np.asarray(z, dtype=complex)
         ct = self.c_total
-        if s >= self.T:
-            j, sp = 0, self.T
-        else:
-            j = math.floor(s / self.T)
-            sp = s - j * self.T
+        j, sp = self._sample_split(s)
         rs = math.exp(-sp / self.tau_rc) if self.tau_rc > 0 else 0.0
         return z ** j * (1.0 / (ct * (z - 1.0)) - rs / (ct * (z - self.relax)))
+
+    def _sample_split(self, s):
+        """(j, s'): the reading at s after a pulse as whole periods j back and s' into that period (s at or after T
+        is read at the next pulse: j = 0, s' = T)."""
+        if s >= self.T:
+            return 0, self.T
+        j = math.floor(s / self.T)
+        return j, s - j * self.T
 
     def line_response(self, s, z, vc):
         """The line's VX per unit charge on C1, read at s after each pulse (sample_response through the
@@ -843,11 +847,7 @@ class LoopModel:
             return self.sample_response(s, z)
         z = np.asarray(z, dtype=complex)
         ct, T = self.c_total, self.T
-        if s >= T:
-            j, sp = 0, T
-        else:
-            j = math.floor(s / T)
-            sp = s - j * T
+        j, sp = self._sample_split(s)
         tau = self.tau_rc
         out = 0.0
         for tc in taus:

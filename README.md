@@ -198,8 +198,11 @@ out of reach at the step that the loop needs (T/150; coarser steps and other met
 164 to 204 reference cycles at 9 to 11 CPU-s a cycle (84 CPU-minutes over the three corners) and bench agree's
 transistor runs of at most 100 cycles (about 20 CPU-minutes each at tt and ff, the bench less its block decks; ss
 stops before its run) come to about 124 before any block deck. Bench model's block decks reach every operating point directly or from a nodeset made in the
-run; what is left there is the transients themselves (about 0.06 s of CPU a time point for the line circuit, 0.014
-for the pump's), so 3 CPU-minutes a point is out of reach without measuring less: a coarser pump step (T/50) took
+run; what is left there is the transients themselves (about 0.06 s a time point for the line circuit, ngspice's
+analysis time by the clock in a copy of the tt line deck run outside signoff; 0.014 CPU-s for the pump's, its deck's
+258 CPU-s over nine runs of 2,111 points), so 3 CPU-minutes a point is out of reach without measuring less: a coarser pump step (T/50) took
 its deck from 258 to 115 CPU-s but moved its currents by up to 19% (docs/failures.md), and was not kept. The
-converter's ac runs added to the line deck cost a few seconds. The circuit fault's entry, which would rerun bench
+converter's ac runs were not timed on their own: the line deck at tt and 400 MHz took 383.6 CPU-s without them (a
+signoff sim run of 93623d6) and 411.2 with them in the CI run, inside the spread of that deck between runs on a
+shared machine (462.8 in a third run, with them). The circuit fault's entry, which would rerun bench
 model at its six points, runs only with --release. signoff/pending, key ci_budget, holds this.

@@ -635,7 +635,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   had not moved) and then recovered faster, with an overshoot of +5.7 ps, where the model recovered at once and
   without one. Cause: ord_vcvt's outputs VN and VP drive the starving gates of every stage and lag VC; an ac
   analysis of the line deck's circuit at tt and VC 0.7755 V (a trial outside the bench) gave VN a first-order lag
-  of 3.2 to 3.4 ns and VP one of 6.3 to 7.9 ns (1 to 20 MHz, from each one's phase), one to three periods at
+  of 2.9 to 3.4 ns and VP one of 6.3 to 7.9 ns (1 to 20 MHz, from each one's phase), one to three periods at
   400 MHz, and the model read VC at once. The same transistor run, compared offline with the model given those two
   lags and the converter's state at cycle 12 from the run's own VC waveform: step_err_pct 17.3 (a_model 0.0619);
   with one lag of 5 ns and the converter settled at cycle 12: 24.0. Fix: the model carries the two lags (exact
@@ -648,7 +648,8 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   it). Runs on that tree (signoff sim, 2026-12-20, schematic netlists): bench agree step_err_pct 10.49 at tt (a_tr
   0.0555 against a_model 0.0486) and 5.74 at ff (0.0735 against 0.0695); bench loop at tt hold_err_ps 5.27,
   hold_drift_ps -0.23, and at ss -7.06 and -0.13.
-- **A coarser step for the pump deck moved its figures** (bench model's pump deck at tt, 2026-12-20, by hand on
-  the same files): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to
-  115 CPU-s, but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to a
-  factor of 2.3. Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.
+- **A coarser step for the pump deck moved its figures** (bench model's pump deck at tt, 2026-12-20: the deck of a
+  signoff sim run, rerun in ngspice outside signoff on the same header and netlist files with only its largest step
+  changed): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to 115 CPU-s,
+  but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to 2.0 fC (code
+  23 at 1.3 V: -5.98 against -3.95 fC; code 8 at 1.3 V: 0.004 against 0.50 fC). Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.

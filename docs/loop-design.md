@@ -80,8 +80,8 @@ model's line deck, tt, 2026-12-20) gives VN a first-order lag of 5.9, 2.9 and 2.
 of 1 to 5 MHz. The line reads the mean of the two (a stage's falling edge is set by its NMOS current, its rising
 edge by its PMOS one). The model carries both lags (The z-domain model, "The converter's lags"); at the tt lock of
 400 MHz and the table's code before them (10) they took the phase margin from 80.9 to 72.7 deg and f_ref/BW from
-96.3 to 79.4 (bench model, tt, 400 MHz, signoff sim, 2026-12-20: peaking widens the -3 dB bandwidth), under the
-row's 80, so the table was made again on the model with the lags (section 12; code 9 there).
+96.3 to 79.4 (bench model at tt, 400 MHz: 80.9 and 96.3 in the clean-clone CI run of c5f5aa3, 72.7 and 79.4 in a
+signoff sim run with the lags, 2026-12-20; peaking widens the -3 dB bandwidth), under the row's 80, so the table was made again on the model with the lags (section 12; code 9 there).
 
 ## 3. The specification's window
 

@@ -122,7 +122,7 @@ where |L/(1 + L)| falls to 1/sqrt(2) of its value at zero frequency; pm_deg is 1
   - the converter's lags tau_cvn and tau_cvp at VC = 0.5, 0.9 and 1.3 V: in the same ngspice process after the
     transients, band 0, REF low, an ac analysis of VN/VC and VP/VC at 10 kHz, 5.005 MHz and 10 MHz; each lag is
     the first-order one with the phase that the ratio H(5 MHz)/H(10 kHz) has (tau = tan(-phase)/(2 pi f)), near
-    the loop's bandwidth (blocks.converter_figures; a trial at tt and 0.7755 V gave VN 3.2 to 3.4 ns and VP 6.3 to
+    the loop's bandwidth (blocks.converter_figures; a trial at tt and 0.7755 V gave VN 2.9 to 3.4 ns and VP 6.3 to
     7.9 ns by the same rule from 1 to 20 MHz). Printed as tau_cvn_<mV>mv_ns and tau_cvp_<mV>mv_ns.
   - at 0.9 V and the bench's frequency, the 4th and 5th REF edges (ord_tmux5 passes the selected tap from the
     third; D rises 0.3 of a period after the 4th, while T0 and T1 are high, so that ord_dmux2 takes it for the
