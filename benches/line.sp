@@ -55,7 +55,7 @@ vc vcs 0 1.3
 rc vcs vc 2k
 xbr refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xbf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
-xl ref fb vc en b0 b1 0 0 vdd 0 0 d t0 t2 t4 t6 t8 t10 tm r f vn vp vddl 0 ord_line
+xl ref fb vc en b0 b1 0 0 vdd 0 0 d t0 t2 t4 t6 t8 t10 tm r f vn vp vbn vbp vddl 0 ord_line
 * TM: ord_obuf, the IP's output route, the tree's root buffer and its trunk
 xo tm vdd tr vdd 0 ord_obuf
 cw_tra tr 0 20f

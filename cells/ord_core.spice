@@ -13,10 +13,9 @@
 *   code IP4..IP0 that the logic chooses with the band and tap, so that the loop gain holds over bands, taps,
 *   frequencies and corners (docs/loop-design.md); the pump makes its own cascode gates VBNC and VBPC from the same
 *   reference (a fixed bias could not suit pump currents from about 1 to 170 uA).
-*   ord_bias (constant-gm reference, EN) sets the currents that nothing else sets here: VBP feeds ord_lpf's hold
-*   replica (a copy of the converter's VC device and its degeneration, which sets the held VC), and VBN is brought to
-*   the pump for its follower tails (ord_cp's instance below has no port for it yet: VBN carries only its wire until
-*   the pump takes it). ord_line has a bias of its own for its converter's floor.
+*   ord_line's ord_bias (constant-gm reference, EN), the IP's one bias, sets the currents that nothing else sets
+*   here: VBP feeds ord_lpf's hold replica (a copy of the converter's VC device and its degeneration, which sets the
+*   held VC), and VBN the pump's follower tails; inside the line VBN also sets the converter's keep-alive floor.
 *   The pump is off while HOLD is high (PEN = EN and not HOLD, a kit and2b_1): the held VC sits behind ord_lpf's
 *   hold replica, 29 to 40 kohm (blk_ord_lpf, ff to ss, 2026-12-19), and the pump's net current during the coarse
 *   search's large errors would move it by 29 to 40 mV a microampere.
@@ -33,7 +32,7 @@
 * Wire-load estimates on the long nets of this level (met2 at the kit's 0.080 fF/um, area and both edges over field,
 * from the technology LEF sky130_fd_sc_hd__nom.tlef):
 *   VCP: pump to filter, about 40 um: 3.2 fF. VC: filter to the line's converter, about 40 um: 3.2 fF.
-*   VBN: bias to pump, about 40 um: 3.2 fF. VBP: bias to filter, about 40 um: 3.2 fF.
+*   VBN: the line's bias to the pump, about 40 um: 3.2 fF. VBP: the line's bias to the filter, about 40 um: 3.2 fF.
 *   REFA: to ord_ahd and ord_div4, about 120 um: 9.6 fF. REFB and FBB: each to ord_bbpd, about 40 um: 3.2 fF each.
 *   TREE is the IP's output pin; its load is the tree's (the replica tree fixture carries the IP's 200 um output
 *   route to the tree's root buffer).
@@ -52,12 +51,11 @@
 * (a one-off ngspice trial at tt, 2026-12-19): CJ_pen 0.5 fF. PEN is static in use (it moves with HOLD and EN only).
 
 .subckt ord_core REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS
-xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS ord_line
+xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VBN VBP VDD VSS ord_line
 xdsm T0 RST_B K0 K1 K2 K3 K4 D VDD VSS ord_dsm
 xpfd R F UP UP_B DN DN_B VDD VSS ord_pfd
 xpen HOLD EN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2b_1
 xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VBN VDD VSS ord_cp
-xbias EN VBN VBP VDD VSS ord_bias
 xlpf VCP VC HOLD EN VBP VDD VSS ord_lpf
 xobuf TM EN TREE VDD VSS ord_obuf
 xbref REF EN REFB VDD VSS ord_ibuf

@@ -4,11 +4,12 @@
 *   REF -> ord_ibuf -> T0 -> ten ord_dcell -> T1 .. T10 (each stage non-inverting; B1,B0 set the band, 00 fastest)
 *   VC, EN -> ord_vcvt -> VN, VP, the starving gates of every stage and of the half stage; VN and VP are also ports,
 *   for ord_cp's mirrors (the pump copies the same diode units as the stages)
-*   EN -> ord_bias (constant-gm reference, beside the converter) -> VBN, the gate of ord_vcvt's keep-alive floor
-*   mirror (0.13 of IREF into the converter's diode node: 58.8 uA of the 8-unit line current at VC = 0.3 V at tt,
-*   blk_ord_vcvt, 2026-12-19). The line has a bias of its own so that its ports stay as they are and the drawn
-*   block is self-contained; ord_core has a second ord_bias for the pump's follower tails and the filter's hold
-*   level. This bias's VBP drives nothing here (its output branch costs about 12 uA: ord_bias's text).
+*   EN -> ord_bias (constant-gm reference, beside the converter), the one bias of the IP: VBN is the gate of
+*   ord_vcvt's keep-alive floor mirror (0.13 of IREF into the converter's diode node: 58.8 uA of the 8-unit line
+*   current at VC = 0.3 V at tt, blk_ord_vcvt, 2026-12-19), and VBN and VBP are ports, which ord_core takes to the
+*   pump's follower tails (VBN) and the filter's hold replica (VBP). The bias sits in the drawn block so that the
+*   block is self-contained; ord_core had a second ord_bias for those loads, and this one's VBP branch (about 12 uA,
+*   ord_bias's text) drove nothing: one bias now serves both, and every output branch it has drives a load.
 *   EN -> XENB (sky130_fd_sc_hd__inv_1, plain logic) -> ENB: with EN, the standby parking of every stage
 *   T6 .. T10 -> ord_tmux5 (SEL4..0, one-hot) -> TM, the tree drive (to ord_obuf outside)
 *   T0, T1 -> ord_dmux2 (D from ord_dsm; D=1 picks T1) -> R, the detector's reference input
@@ -70,9 +71,9 @@
 * to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low,
 * ord_dcell and ord_hcell), so no node of the
 * line floats and no stage fights the next: the line then draws leakage only, and leaves standby from a known state.
-.subckt ord_line REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS
+.subckt ord_line REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VBN VBP VDD VSS
 * bias, control converter and the parking enable
-XBI EN VBN VBPL VDD VSS ord_bias
+XBI EN VBN VBP VDD VSS ord_bias
 XVC VC EN VBN VN VP VDD VSS ord_vcvt
 CW_VBN VBN VSS 1.7f
 XENB EN VSS VSS VDD VDD ENB sky130_fd_sc_hd__inv_1

@@ -222,7 +222,7 @@ def _line_text(env, title, period, rises, d_switch):
 vvc vcs 0 {VC_MID} ac 1
 rvc vcs vc 1k
 xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-{inst(LINE_SPICE, "ord_line", "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VDD=vdd VSS=0"))}
+{inst(LINE_SPICE, "ord_line", "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
 * the line's loads in ord_core: ord_obuf and the tree after TM, the three input-stage copies on REF and FB with
 * their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in for ord_dsm's clock input on T0 (a kit
 * clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line

@@ -64,7 +64,7 @@ vs4 s4 0 0
 ven en 0 {vdd}
 vc vcs 0 0.9
 rc vcs vc 2k
-xl ref fb vc en b0 b1 s0 s1 s2 s3 s4 d t0 t2 t4 t6 t8 t10 tm r f vn vp vdd 0 ord_line
+xl ref fb vc en b0 b1 s0 s1 s2 s3 s4 d t0 t2 t4 t6 t8 t10 tm r f vn vp vbn vbp vdd 0 ord_line
 xo tm en tr vdd 0 ord_obuf
 cw_tra tr 0 20f
 rw_tr tr tr1 40
