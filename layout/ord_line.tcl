@@ -1,0 +1,378 @@
+# ord_line.tcl: the drawn delay line of Ordith (SKY130, sky130A), drawn in Magic from this one script.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ord_line.tcl
+#
+# run from the project's root (`make layout`): it writes build/mag/*.mag and build/gds/CELL.gds for every cell
+# it draws. Devices come from the kit's own generators (magic::gencell_makecell sky130::..., under `units
+# internal`); the kit's standard cells come from the kit's layout (getcell sky130_fd_sc_hd__...). What is here:
+# a few procs for a device row, a wire of stated width on a stated metal, a via stack and a port label, and one
+# proc for each leaf that it draws. No router: every connection below is written out.
+#
+# ---- Floorplan of the whole line (cells/ord_line.spice) -----------------------------------------------------
+#
+# The line is folded in two rows of stages, so that T6 .. T10 come back beside ord_tmux5 and reach it by routes
+# of one length:
+#
+#        x ->   0                                                                    ~ 5 P + mux
+#   y   +------------------------------------------------------------------------------------------+
+#   ^   | VDD rail                                                                                 |
+#   |   | row B  [D10 ][D9  ][D8  ][D7  ][D6  ]  <- stages run right to left      | ord_tmux5 |  TM  |
+#   |   |   taps T6..T10 ----------- five equal routes, metal3, straight down -->  |  (SEL4..0)|      |
+#   |   | ====== VN, VP: metal4 pair along the stages, metal5 shield above ======  |           |      |
+#   |   |   taps T1..T5  (dummy mux inputs XLT2..XLT5 beside T2..T5)              | ord_ahd   |      |
+#   |   | row A  [D1  ][D2  ][D3  ][D4  ][D5  ]  -> stages run left to right      |  dummy    |      |
+#   |   | VSS rail                                                                                 |
+#   |   +--[ REF: XIB ][ FB: XIBF ]--[ ord_dmux2 XDM ][ copy XDMF ]--[ XHC ]--[ ord_bias ][ ord_vcvt ]+
+#   |                                                                                 R   F    VN VP out
+#
+# - Each stage (ord_dcell with its two switched loads, B0 and B1) is one slice of pitch P; its loads sit beside
+#   the stage inside the slice, on the side away from the taps. Row A holds D1 .. D5 left to right, row B D6 ..
+#   D10 right to left, so D5 hands T5 up to D6 at the right end (one slice, the same wire as every tap).
+# - T6 .. T10 leave row B at the slice centres and run straight to ord_tmux5's five inputs, which sit in a
+#   straight row at the slice pitch beside row B's right end: the row of taps spans four stage pitches (T6 at
+#   the right end of row B, T10 four pitches left), and each tap's route to its mux input is brought to the same
+#   length (the ones that are short take a meander on metal3), so that the tree mux adds one delay to every tap.
+# - VN and VP come from ord_vcvt at the right-hand end of the bottom strip and run along the channel between
+#   rows A and B on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires at both
+#   sides, so that no tap couples into the starving gates; each stage takes VN and VP by a via stack at its slice
+#   centre. The taps cross the channel only at the right end (T5 -> D6) and nowhere else.
+# - Every tap T1 .. T10 carries the same wire: each runs the same length of metal3 from its stage's output to
+#   the next stage's input, its mux input (ord_dmux2, ord_tmux5 or a dummy XLT) and its ord_ahd input (the IP's,
+#   out of the block, or the dummy XAHDD's inside it), so that no stage drives more than another.
+# - The two input stages (XIB for REF and XIBF for FB) sit side by side at the left of the bottom strip, with
+#   their dither muxes (ord_dmux2 XDM and its copy XDMF) side by side next to them, drawn as the same cell, so
+#   that the reference path and the matched feedback path are one layout twice; ord_hcell follows XDMF.
+# - ord_bias sits beside ord_vcvt (VBN, 20 um); EN and ENB run along the VSS rail of row A.
+#
+# Drawn by this script so far: the leaves ord_dmux2 and ord_bias (each its own Magic cell, DRC-clean and
+# LVS-matched on its own). Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5, ord_vcvt, ord_ahd, the top
+# cell ord_line that places them. docs/layout.md has the plan for those.
+#
+# ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
+#
+# A leaf is two device rows, NMOS at the bottom on a VSS rail (metal1 over a p+ tap) and PMOS at the top on a VDD
+# rail (metal1 over an n+ tap in the row's n-well), with a channel of horizontal metal3 tracks between them, one
+# track per net. Every device is the kit generator's single-finger device with no guard ring, its gate contact
+# on the channel side. A device's source or drain that is a supply joins its rail on metal1; any other goes up
+# (NMOS) or down (PMOS) to its net's track on metal2, from a via on the contact; a gate goes to its track on
+# metal1 from a short metal1 jog beside the device, then via1 and via2. Each net's track spans from its first
+# connection to its last. The script stops with an error when two risers of different nets would overlap.
+
+# ---------------------------------------------------------------------------------------------------------------
+set root [pwd]
+set magdir [file join $root build mag]
+set gdsdir [file join $root build gds]
+file mkdir $magdir $gdsdir
+cd $magdir
+foreach f [glob -nocomplain -directory $magdir *.mag] { file delete $f }
+
+snap internal
+units internal
+
+# microns to internal units (0.005 um)
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc um {i} { return [expr {$i / 200.0}] }
+
+# paint a rectangle, corners in microns
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# a straight wire of width w on a layer, from (x1,y1) to (x2,y2), horizontal or vertical; ends extended by w/2
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
+    } elseif {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
+    } else {
+        error "wire $layer ($x1,$y1)-($x2,$y2) is not straight"
+    }
+}
+
+# vias, each centred at (x,y), with the least enclosures of Magic's sky130A rules (mcon: metal1 0.03 around and
+# 0.06 along one side, lengthened for met1's least area; via1: 0.26 contact, metal1 and metal2 0.03 along y;
+# via2: 0.28 contact, metal2 0.045 along y, metal3 0.025 around)
+proc mcon_at {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# a port: a label on the given metal over the box (x1,y1)-(x2,y2), made port number n
+proc port_label {name n layer x1 y1 x2 y2} {
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make $n
+}
+
+# ---- Devices ----------------------------------------------------------------------------------------------------
+# A kit device cell for one parameter set (made once), and its geometry read back from the cell: the diffusion's
+# y range, its west and east contacts (metal1) and the gate contact (metal1), in microns from the cell's origin.
+array set devcache {}
+proc device {model w l gatepos} {
+    global devcache magdir
+    set key "$model/$w/$l/$gatepos"
+    if {[info exists devcache($key)]} { return $devcache($key) }
+    if {$gatepos eq "top"} { set tc 1; set bc 0 } else { set tc 0; set bc 1 }
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 guard 0 topc $tc botc $bc]
+    load $cell
+    save $cell
+    set geo [devgeom [file join $magdir $cell.mag]]
+    # back to the leaf being drawn
+    if {[info exists ::leaf]} { load $::leaf }
+    set devcache($key) [list $cell $geo]
+    return $devcache($key)
+}
+
+proc devgeom {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set layer ""; set m1 {}; set diff {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "metal1"} { lappend m1 [list $x1 $y1 $x2 $y2] }
+            if {$layer in {ndiff pdiff}} { lappend diff [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    set dy1 1e9; set dy2 -1e9
+    foreach r $diff { set dy1 [expr {min($dy1, [lindex $r 1])}]; set dy2 [expr {max($dy2, [lindex $r 3])}] }
+    foreach g {W E G} { set bb($g) {1e9 1e9 -1e9 -1e9} }
+    foreach r $m1 {
+        lassign $r x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2.0}]; set xc [expr {($x1 + $x2) / 2.0}]
+        if {$yc > $dy2 || $yc < $dy1} { set g G } elseif {$xc < 0} { set g W } else { set g E }
+        lassign $bb($g) a b c d
+        set bb($g) [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+    }
+    set out [list dy1 [um $dy1] dy2 [um $dy2]]
+    foreach g {W E G} { lappend out $g [lmap v $bb($g) {um $v}] }
+    return $out
+}
+
+# ---- A leaf's rows, rails and tracks ----------------------------------------------------------------------------
+# Per leaf: Y_NB (NMOS diffusions' bottom), Y_PT (PMOS diffusions' top), the rails at Y_VSS (centre of the bottom
+# rail) and Y_VDD (centre of the top rail), the tracks' y by net (track($net)), and the risers list.
+proc leaf_begin {name} {
+    global risers track stubs
+    set risers {}; set stubs {}
+    array unset track
+    set ::leaf $name
+    load $name
+    box 0 0 0 0
+}
+
+# one riser: a vertical on metal1 or metal2 at x from y0 to the net's track, with width w
+proc riser {layer x y0 net} {
+    global risers
+    lappend risers [list $layer $x $y0 $net]
+}
+
+# place a MOSFET. row is n (bottom, gate up) or p (top, gate down); x its gate's centre; west and east the nets on
+# its contacts; gate the gate's net; side -1 or 1: the gate's metal1 riser on the west or the east of the device.
+proc mos {row model w l x west east gate side} {
+    global Y_NB Y_PT Y_VSS Y_VDD
+    if {$row eq "n"} { set gp top } else { set gp bottom }
+    lassign [device $model $w $l $gp] cell geo
+    array set g $geo
+    if {$row eq "n"} { set y0 [expr {$Y_NB - $g(dy1)}] } else { set y0 [expr {$Y_PT - $g(dy2)}] }
+    box [u $x] [u $y0] [u $x] [u $y0]
+    getcell $cell child 0 0 parent [u $x] [u $y0]
+    set ydc [expr {$y0 + ($g(dy1) + $g(dy2)) / 2.0}]
+    foreach c {W E} net [list $west $east] {
+        lassign $g($c) x1 y1 x2 y2
+        set xs [expr {$x + ($x1 + $x2) / 2.0}]
+        if {($row eq "n" && $net eq "VSS") || ($row eq "p" && $net eq "VDD")} {
+            # supply: the contact's metal1 straight to the rail
+            if {$row eq "n"} { set yr $Y_VSS } else { set yr $Y_VDD }
+            rect metal1 [expr {$x + $x1}] $yr [expr {$x + $x2}] [expr {$y0 + ($y1 + $y2) / 2.0}]
+        } else {
+            via1_at $xs $ydc
+            riser metal2 $xs $ydc $net
+        }
+    }
+    # gate: metal1 jog from the contact to the riser's x, then the riser
+    lassign $g(G) x1 y1 x2 y2
+    set xg [expr {$x + $side * ($l / 2.0 + 0.63)}]
+    set yg [expr {$y0 + ($y1 + $y2) / 2.0}]
+    rect metal1 [expr {min($x + $x1, $xg - 0.13)}] [expr {$y0 + $y1}] [expr {max($x + $x2, $xg + 0.13)}] [expr {$y0 + $y2}]
+    riser metal1 $xg $yg $gate
+}
+
+# the bottom (VSS) and top (VDD) rails from x1 to x2, with taps from t1 to t2 (p+ in the substrate, n+ in the
+# n-well); the n-well itself is drawn by the leaf over its PMOS row and the top tap
+proc rails {x1 x2 t1 t2} {
+    global Y_VSS Y_VDD
+    # bottom: p+ tap, its contacts, local interconnect, mcon row, metal1 rail
+    set b [expr {$Y_VSS - 0.635}]
+    rect psubdiff $t1 $b $t2 [expr {$b + 0.41}]
+    rect psubdiffcont [expr {$t1 + 0.12}] [expr {$b + 0.12}] [expr {$t2 - 0.12}] [expr {$b + 0.29}]
+    rect locali [expr {$t1 + 0.04}] [expr {$b + 0.04}] [expr {$t2 - 0.04}] [expr {$b + 0.8}]
+    rect mcon [expr {$t1 + 0.12}] [expr {$b + 0.55}] [expr {$t2 - 0.12}] [expr {$b + 0.72}]
+    rect metal1 $x1 [expr {$Y_VSS - 0.24}] $x2 [expr {$Y_VSS + 0.24}]
+    # top: n+ tap in the well, likewise
+    set t [expr {$Y_VDD + 0.635}]
+    rect nsubdiff $t1 [expr {$t - 0.41}] $t2 $t
+    rect nsubdiffcont [expr {$t1 + 0.12}] [expr {$t - 0.29}] [expr {$t2 - 0.12}] [expr {$t - 0.12}]
+    rect locali [expr {$t1 + 0.04}] [expr {$t - 0.8}] [expr {$t2 - 0.04}] [expr {$t - 0.04}]
+    rect mcon [expr {$t1 + 0.12}] [expr {$t - 0.72}] [expr {$t2 - 0.12}] [expr {$t - 0.55}]
+    rect metal1 $x1 [expr {$Y_VDD - 0.24}] $x2 [expr {$Y_VDD + 0.24}]
+}
+
+# a kit standard cell with its origin (lower left) at x and its VGND rail on the leaf's VSS rail
+proc stdcell {name inst x} {
+    global Y_VSS
+    box [u $x] [u $Y_VSS] [u $x] [u $Y_VSS]
+    getcell $name child 0 0 parent [u $x] [u $Y_VSS]
+}
+
+# a standard cell's pin (local interconnect) at (x,y): mcon and via1 stacked, and a metal2 riser to the net's track
+proc pin_riser {x y net} {
+    mcon_at $x $y
+    via1_at $x $y
+    riser metal2 $x $y $net
+}
+
+# draw every riser up or down to its net's track, with its via stack there, then every track (metal3, 0.4 wide)
+# from its first riser to its last (and to any port end in trackend()); checks that no two risers of different
+# nets on one layer overlap.
+proc leaf_route {} {
+    global risers track trackend
+    set n [llength $risers]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $risers $i] la xa ya na
+        if {![info exists track($na)]} { error "net $na has no track" }
+        set ta $track($na)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $risers $j] lb xb yb nb
+            if {$la ne $lb || $na eq $nb} { continue }
+            if {abs($xa - $xb) >= 0.415} { continue }
+            set tb $track($nb)
+            if {max(min($ya,$ta), min($yb,$tb)) < min(max($ya,$ta), max($yb,$tb)) + 0.5} {
+                error "risers of $na and $nb overlap at x $xa / $xb"
+            }
+        }
+    }
+    foreach r $risers {
+        lassign $r layer x y net
+        set yt $track($net)
+        wire $layer 0.26 $x $y $x $yt
+        if {$layer eq "metal1"} { via1_at $x $yt }
+        via2_at $x $yt
+        lappend xs($net) $x
+    }
+    foreach net [array names xs] {
+        set x1 [tcl::mathfunc::min {*}$xs($net)]; set x2 [tcl::mathfunc::max {*}$xs($net)]
+        if {[info exists trackend($net)]} {
+            set x1 [expr {min($x1, $trackend($net))}]; set x2 [expr {max($x2, $trackend($net))}]
+        }
+        wire metal3 0.4 $x1 $track($net) $x2 $track($net)
+    }
+}
+
+proc leaf_end {name} {
+    global gdsdir
+    select top cell
+    save $name
+    gds write [file join $gdsdir $name.gds]
+}
+
+# ---- ord_dmux2 ----------------------------------------------------------------------------------------------------
+# Ten columns at a pitch of 2.0 um, each an NMOS under a PMOS: the T0 path (I0, J0, TG0) and the T1 path (TG1, J1,
+# I1) mirror each other about the centre, so that both taps see one layout; then O1, O2 (the output), A and B
+# (the select's two phases). The kit's tap cell, nor2_1 (the window W) and dfxtp_1 (the retiming flop) sit at
+# the right on the VSS rail, with a metal1 strap from their VPWR rail to the VDD rail. T0 and T1 enter from the
+# left on tracks of one length; D and OUT leave at the right.
+proc draw_ord_dmux2 {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend
+    leaf_begin ord_dmux2
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # tracks, bottom to top
+    set k 0
+    foreach net {T0 T1 X0 Y0 Y1 M MB OUT SB S Q D} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
+    set track(X1) $track(X0)
+    set track(W) $track(MB)
+    set Y_PT [expr {$track(D) + 0.6 + 0.435 + 1.68 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    set P 2.0
+    set x0 1.2
+    set c [lmap i {0 1 2 3 4 5 6 7 8 9} {expr {$x0 + $i * $P}}]
+    lassign $c c1 c2 c3 c4 c5 c6 c7 c8 c9 c10
+    # T0 path: I0, J0, TG0 (contacts west VSS/VDD for inverters; outputs east)
+    mos n $nf 1.3 0.15 $c1 VSS X0 T0 -1
+    mos p $pf 0.65 0.15 $c1 VDD X0 T0 -1
+    mos n $nf 0.42 0.15 $c2 VSS Y0 X0 -1
+    mos p $pf 0.64 0.15 $c2 VDD Y0 X0 -1
+    mos n $nf 0.65 0.15 $c3 Y0 M SB -1
+    mos p $pf 1.0 0.15 $c3 Y0 M S 1
+    # T1 path, mirrored: TG1, J1, I1 (outputs west)
+    mos n $nf 0.65 0.15 $c4 M Y1 S 1
+    mos p $pf 1.0 0.15 $c4 M Y1 SB -1
+    mos n $nf 0.42 0.15 $c5 Y1 VSS X1 1
+    mos p $pf 0.63 0.15 $c5 Y1 VDD X1 1
+    mos n $nf 1.3 0.15 $c6 X1 VSS T1 1
+    mos p $pf 0.65 0.15 $c6 X1 VDD T1 1
+    # output O1, O2; select phases A (Q -> SB), B (SB -> S)
+    mos n $nf 0.42 0.15 $c7 VSS MB M -1
+    mos p $pf 0.84 0.15 $c7 VDD MB M -1
+    mos n $nf 0.84 0.15 $c8 VSS OUT MB -1
+    mos p $pf 1.68 0.15 $c8 VDD OUT MB -1
+    mos n $nf 0.42 0.15 $c9 VSS SB Q -1
+    mos p $pf 0.84 0.15 $c9 VDD SB Q -1
+    mos n $nf 0.42 0.15 $c10 VSS S SB -1
+    mos p $pf 0.84 0.15 $c10 VDD S SB -1
+    # kit cells: tap, NOR (A = Y0, B = Y1, Y = W), flop (CLK = W, D, Q)
+    set xs [expr {$c10 + 1.9}]
+    stdcell sky130_fd_sc_hd__tapvpwrvgnd_1 XT $xs
+    set xn [expr {$xs + 0.46}]
+    stdcell sky130_fd_sc_hd__nor2_1 XW $xn
+    set xf [expr {$xn + 1.38}]
+    stdcell sky130_fd_sc_hd__dfxtp_1 XF $xf
+    set xe [expr {$xf + 7.36}]
+    pin_riser [expr {$xn + 1.12}] [expr {$Y_VSS + 1.2}] Y0
+    pin_riser [expr {$xn + 0.26}] [expr {$Y_VSS + 1.2}] Y1
+    pin_riser [expr {$xn + 0.68}] [expr {$Y_VSS + 0.6}] W
+    pin_riser [expr {$xf + 0.265}] [expr {$Y_VSS + 1.3}] W
+    pin_riser [expr {$xf + 1.51}] [expr {$Y_VSS + 1.0}] D
+    pin_riser [expr {$xf + 7.05}] [expr {$Y_VSS + 2.0}] Q
+    # the kit cells' VPWR rail to the VDD rail
+    rect metal1 [expr {$xe - 0.5}] [expr {$Y_VSS + 2.48}] $xe $Y_VDD
+    # rails over the whole width, taps over the transistor rows only
+    set xr [expr {$xe + 0.0}]
+    rails 0 $xr 0.3 [expr {$c10 + 1.0}]
+    # the PMOS row's n-well, over its devices and the top tap
+    rect nwell 0.0 [expr {$Y_PT - 1.68 - 0.9}] [expr {$c10 + 1.18}] [expr {$Y_VDD + 0.635 + 0.18}]
+    # ports: T0 and T1 enter at the left on tracks of one length (to T1's first device); D and OUT leave at the right
+    set trackend(T0) [expr {$c6 + 0.705}]
+    set trackend(T1) 0.0
+    set trackend(D) $xr
+    set trackend(OUT) $xr
+    leaf_route
+    # T0's track reaches the left edge too
+    wire metal3 0.4 0.0 $track(T0) $c1 $track(T0)
+    port_label T0 1 metal3 0.0 [expr {$track(T0) - 0.2}] 0.4 [expr {$track(T0) + 0.2}]
+    port_label T1 2 metal3 0.0 [expr {$track(T1) - 0.2}] 0.4 [expr {$track(T1) + 0.2}]
+    port_label D 3 metal3 [expr {$xr - 0.4}] [expr {$track(D) - 0.2}] $xr [expr {$track(D) + 0.2}]
+    port_label OUT 4 metal3 [expr {$xr - 0.4}] [expr {$track(OUT) - 0.2}] $xr [expr {$track(OUT) + 0.2}]
+    port_label VDD 5 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 6 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_dmux2
+}
+
+draw_ord_dmux2
+quit -noprompt
