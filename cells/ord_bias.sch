@@ -42,9 +42,17 @@ Sizes and reasons:
 M1 nfet_01v8 W=2 L=2: the interface's unit (VBN); L = 2 for matching and output resistance; at 10 uA it runs at
 VGS - VT of about 0.35 V, in strong inversion, where the constant-gm relation holds.
 M2 nfet_01v8 W=2 L=2 mult=4: K = 4, the usual ratio (gm(M1) = 1/RB); same unit as M1 so that the ratio matches.
-RB res_high_po W=1 L=36.2: about 12 kohm, set by run to 10 uA at tt (36 um gave 10.08 uA); W = 1 for less width
-variation. IREF goes as 1/RB^2 times 1/k': the resistor's corner (high at ss) and the mobility (lower at 125 C)
-pull against each other, so IREF moves by a few % over the corners (below).
+RB res_high_po_1p41 (W = 1.41) L=51.5: about 12.1 kohm, the resistance of the first design's W = 1, L = 36.2 (set
+by run to 10 uA at tt: 36 um gave 10.08 uA), which cannot be drawn: Magic's sky130A rules draw the p+ poly resistor
+at the fixed widths 0.35, 0.69, 1.41, 2.85 and 5.73 only. 1.41, the widest that keeps the resistor short enough to
+fold beside the core, for less width variation; L scaled to the same resistance with the kit's end term (the
+model's head resistance and its 0.247 um of extra length): an operating point of single resistors with 0.12 V
+across (RB's top at tt), ngspice with signoff's model header of each corner (one-off trial, 2026-12-20), gave
+12.138 kohm for W = 1 L = 36.2 and 12.139 for W = 1.41 L = 51.5 at tt, 14.485 against 14.537 at ss (+0.4%) and
+10.176 against 10.140 at ff (-0.4%). A straight scaling (L = 51.0) would have left it 1% low. The drawn resistor
+is the kit generator's, its length as extracted equal to L (layout/ord_line.tcl). IREF goes as 1/RB^2 times 1/k':
+the resistor's corner (high at ss) and the mobility (lower at 125 C) pull against each other, so IREF moves by a
+few % over the corners (below).
 M3, M4 pfet_01v8 W=4 L=2 mult=4: four of VBP's unit, so that VSG (about 1.2 V) leaves headroom for M2 and M1.
 MPW pfet W=4 L=2 (IREF/4), MNW nfet W=2 L=2 (diode at IREF/4), M5 nfet W=2 L=2 mult=4 (IREF at a quarter of VBN's
 density), M6 pfet W=4 L=2 (VBP's diode, the interface's unit).
@@ -54,19 +62,20 @@ MSP1, MSP2 pfet W=0.42 L=16, MSN nfet W=2 L=2, MST nfet W=0.42 L=1: the start-up
 MXO, MNO1, MNO2 nfet W=0.42 L=0.15, MPU1, MPU2 pfet W=0.42 L=0.15: standby clamps, off in operation.
 MPI W=0.84, MNI W=0.42 L=0.15: inverter EN -> ENB, minimum.
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-Figures (block deck ord_bias.sp, blk_ord_bias; signoff sim, schematic netlists, 2026-12-19; each copy loaded as in
+Figures (block deck ord_bias.sp, blk_ord_bias; signoff sim at tt, ss and ff, schematic netlists, 2026-12-20; each copy loaded as in
 ord_line and ord_core: VBN with an ord_vcvt's floor mirror and two unit mirrors for the pump's tails, VBP with an
 ord_lpf's hold replica):
-IREF (copy R, the corner's supply): 9.98 uA at tt, 10.34 at ss (+3.6% against tt), 10.09 at ff (+1.1%); against the
-10 uA nominal -0.2, +3.4 and +0.9%. Over VDD +-5% (copies L and H): 9.85 to 10.10 uA at tt (2.5% of IREF), 10.19
-to 10.46 at ss (2.6%), 9.95 to 10.22 at ff (2.6%). A 20 mV step on VDD (1 ns edge): IREF moves by at most 0.39% at
-tt (0.36 ss, 0.41 ff) and ends 0.28% up (0.29, 0.27). VBP: a unit pfet at VBP with 0.9 V on its drain sources 9.69
-uA at tt (10.05 ss, 9.81 ff), 2.8 to 2.9% under IREF. Supply current 32.6 uA at tt (33.7 ss, 33.1 ff): the core's
-two branches, VBP's branch, the quarter branch and the start-up's 0.3 uA.
+IREF (copy R, the corner's supply): 9.98 uA at tt, 10.26 at ss (+2.8% against tt), 10.16 at ff (+1.8%); against the
+10 uA nominal -0.2, +2.6 and +1.6% (with RB at W = 1, L = 36.2, the same deck on the same day: 9.98, 10.34 and 10.09
+uA). Over VDD +-5% (copies L and H): 9.85 to 10.10 uA at tt (2.5% of IREF), 10.12 to 10.38 at ss (2.6%), 10.02 to
+10.29 at ff (2.6%). A 20 mV step on VDD (1 ns edge): IREF moves by at most 0.39% at tt (0.36 ss, 0.41 ff) and ends
+0.28% up (0.29, 0.27). VBP: a unit pfet at VBP with 0.9 V on its drain sources 9.69 uA at tt (9.97 ss, 9.87 ff),
+2.8% under IREF. Supply current 32.6 uA at tt (33.4 ss, 33.3 ff): the core's two branches, VBP's branch, the
+quarter branch and the start-up's 0.3 uA.
 Start-up from 0 V, the supply (loads on it too) ramped to the corner's VDD in 2 us: IREF reaches 5 uA at 1.59 us
 (1.65 ss, 1.53 ff) and stays within 1% of the reference copy's from 1.91 us (1.92 ss, 1.91 ff), with VDD at about
 1.72 V (1.64 ss, 1.81 ff). Standby exit, EN through two kit inverters: 5 uA 102 ns after EN's edge (148 ss, 69 ff),
-within 1% at 167 ns (290 ss, 155 ff). Standby (EN low): 0.033 nA from the bias's supply at tt (0.55 nA at ss, 125 C;
+within 1% at 168 ns (289 ss, 154 ff). Standby (EN low): 0.033 nA from the bias's supply at tt (0.55 nA at ss, 125 C;
 0.034 nA at ff), VBN at VSS and VBP at VDD within 0.01 mV.
 A trial with MST taken out of the deck's tt netlist (plain ngspice, 2026-12-19): the operating point still finds
 copy R running, but copies A and B stay at zero current and their .meas of the 5 uA crossing fail, so the deck
@@ -110,10 +119,9 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RB
-W=1
-L=36.2
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=RB
+L=51.5
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=SR}
