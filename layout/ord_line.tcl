@@ -262,10 +262,11 @@ proc leaf_route {} {
             if {abs($xa - $xb) >= 0.415} { continue }
             set tb $track($nb)
             if {max(min($ya,$ta), min($yb,$tb)) < min(max($ya,$ta), max($yb,$tb)) + 0.5} {
-                error "risers of $na and $nb overlap at x $xa / $xb"
+                lappend clash "$na at x $xa and $nb at x $xb"
             }
         }
     }
+    if {[info exists clash]} { error "risers of different nets overlap: [join $clash {; }]" }
     foreach r $risers {
         lassign $r layer x y net
         set yt $track($net)
@@ -281,6 +282,24 @@ proc leaf_route {} {
         }
         wire metal3 0.4 $x1 $track($net) $x2 $track($net)
     }
+}
+
+proc via3_at {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# a row of MOSFETs left to right from x: each spec {model w l west east gate side}; gates 0.9 um beyond each
+# device's gate edge on either side leave room for the gate risers and their vias; returns the row's end
+proc mos_row {row x specs} {
+    foreach sp $specs {
+        lassign $sp model w l west east gate side
+        set x [expr {$x + $l / 2.0 + 0.9}]
+        mos $row $model $w $l $x $west $east $gate $side
+        set x [expr {$x + $l / 2.0 + 0.9}]
+    }
+    return $x
 }
 
 proc leaf_end {name} {
@@ -374,5 +393,91 @@ proc draw_ord_dmux2 {} {
     leaf_end ord_dmux2
 }
 
+# ---- ord_bias -------------------------------------------------------------------------------------------------------
+# NMOS row: the enable's inverter and clamps (MNI, MXO, MNO1, MNO2), the start-up's MSN, the core's M1 between the
+# pairs of M2 (M2 M2 M1 M2 M2, so that the ratio's four units sit about the diode), MNW, the four M5, the start-up's
+# MST. PMOS row: MPI, the clamps MPU1 and MPU2, M6, MPW, the core mirror M3 and M4 interleaved (3 4 3 4 4 3 4 3), the
+# start-up's long MSP1 and MSP2. Then RB (four segments of the kit's res_high_po_1p41 in series, its guard ring on
+# VSS) and CN (the kit's cap_mim_m3_1, top plate VBN from the VBN track by a via3 and metal4, bottom plate to the
+# VSS rail). MSP2's gate takes VSS from a track tied to the rail at the left edge.
+proc draw_ord_bias {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend
+    leaf_begin ord_bias
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    set k 0
+    foreach net {SR VBW X VBN ENB EN VBP VPC SP VSS} { set track($net) [expr {4.0 + 0.7 * $k}]; incr k }
+    set Y_PT [expr {$track(VSS) + 0.6 + 0.435 + 4.0 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    # MSP2's gate: VSS from the rail at the left edge
+    riser metal1 0.6 $Y_VSS VSS
+    set m2 [list $nf 2 2 SR VPC VBN -1]
+    set xn [mos_row n 1.2 [list \
+        [list $nf 0.42 0.15 VSS ENB EN -1] [list $nf 0.42 0.15 VSS X ENB -1] \
+        [list $nf 0.42 0.15 VSS VBN ENB -1] [list $nf 0.42 0.15 VSS VBW ENB -1] \
+        [list $nf 2 2 VSS X VBN -1] $m2 $m2 [list $nf 2 2 VSS VBN VBN -1] $m2 $m2 \
+        [list $nf 2 2 VSS VBW VBW -1] \
+        [list $nf 2 2 VSS VBP VBW -1] [list $nf 2 2 VSS VBP VBW -1] [list $nf 2 2 VSS VBP VBW -1] \
+        [list $nf 2 2 VSS VBP VBW -1] [list $nf 0.42 1 VSS VPC X -1]]]
+    set m3 [list $pf 4 2 VDD VPC VPC -1]
+    set m4 [list $pf 4 2 VDD VBN VPC -1]
+    set xp [mos_row p 1.2 [list \
+        [list $pf 0.84 0.15 VDD ENB EN -1] [list $pf 0.42 0.15 VDD VPC EN -1] [list $pf 0.42 0.15 VDD VBP EN -1] \
+        [list $pf 4 2 VDD VBP VBP -1] [list $pf 4 2 VDD VBW VPC -1] \
+        $m3 $m4 $m3 $m4 $m4 $m3 $m4 $m3 \
+        [list $pf 0.42 16 VDD SP ENB -1] [list $pf 0.42 16 SP X VSS -1]]]
+    set xe [expr {max($xn, $xp)}]
+    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    rect nwell 0.0 [expr {$Y_PT - 4.0 - 0.9}] $xe [expr {$Y_VDD + 0.635 + 0.18}]
+    # RB: its bottom guard-ring bar on the VSS rail
+    set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.27 nx 4 snake 1 guard 1]
+    load $rcell; save $rcell; load ord_bias
+    set xr [expr {$xe + 1.6 + 4.37}]
+    set yr [expr {$Y_VSS + 8.54}]
+    box [u $xr] [u $yr] [u $xr] [u $yr]
+    getcell $rcell child 0 0 parent [u $xr] [u $yr]
+    rect mcon [expr {$xr - 3.6}] [expr {$Y_VSS - 0.085}] [expr {$xr + 3.6}] [expr {$Y_VSS + 0.085}]
+    set yt [expr {$yr - 6.895}]
+    # terminal to VSS (west) and to SR (east)
+    rect mcon [expr {$xr - 3.25}] [expr {$yt - 0.8}] [expr {$xr - 2.42}] [expr {$yt + 0.8}]
+    rect metal1 [expr {$xr - 3.3}] $Y_VSS [expr {$xr - 2.37}] [expr {$yt + 0.85}]
+    rect mcon [expr {$xr + 2.42}] [expr {$yt - 0.8}] [expr {$xr + 3.25}] [expr {$yt + 0.8}]
+    rect metal1 [expr {$xr + 2.37}] [expr {$yt - 0.85}] [expr {$xr + 3.3}] [expr {$yt + 0.85}]
+    via1_at [expr {$xr + 2.835}] $yt
+    riser metal2 [expr {$xr + 2.835}] $yt SR
+    # CN: bottom plate (metal3) to VSS, top plate (metal4) to VBN's track
+    set ccell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
+    load $ccell; save $ccell; load ord_bias
+    set xc [expr {$xr + 12.5}]
+    set yc [expr {$Y_VSS + 7.5}]
+    box [u $xc] [u $yc] [u $xc] [u $yc]
+    getcell $ccell child 0 0 parent [u $xc] [u $yc]
+    via2_at [expr {$xc + 4.8}] [expr {$yc - 4.7}]
+    via1_at [expr {$xc + 4.8}] [expr {$yc - 4.7}]
+    rect metal1 [expr {$xc + 4.67}] $Y_VSS [expr {$xc + 4.93}] [expr {$yc - 4.7}]
+    set xv [expr {$xc - 7.6}]
+    set trackend(VBN) $xv
+    via3_at $xv $track(VBN)
+    wire metal4 0.5 $xv $track(VBN) [expr {$xc - 3.0}] $track(VBN)
+    # the VSS rail runs under RB and CN
+    set xend [expr {$xc + 6.5}]
+    rect metal1 $xe [expr {$Y_VSS - 0.24}] $xend [expr {$Y_VSS + 0.24}]
+    # ports at the left edge: EN, VBN, VBP on their tracks; the rails
+    foreach net {EN VBN VBP} { set trackend($net) [expr {min([info exists trackend($net)] ? $trackend($net) : 0.0, 0.0)}] }
+    set trackend(VBN) $xv
+    leaf_route
+    wire metal3 0.4 0.0 $track(VBN) $xv $track(VBN)
+    set n 1
+    foreach net {EN VBN VBP} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label VDD 4 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 5 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_bias
+}
+
 draw_ord_dmux2
+draw_ord_bias
 quit -noprompt
