@@ -13,7 +13,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean cycle-cost
+.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean cycle-cost layout layout-plot
 all: netlists
 
 netlists: $(NETLISTS)
@@ -52,6 +52,23 @@ signoff: netlists
 	done; \
 	echo "== signoff/pending (what is not met or not built)"; cat signoff/pending; \
 	exit $$status
+
+# The drawn cells: layout/ord_line.tcl in Magic (batch) writes build/mag/*.mag and build/gds/CELL.gds for every
+# cell it draws (LAYOUT_CELLS); a Tcl error in the script, or a cell whose GDS is not written, stops the target.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ord_dmux2 ord_bias
+layout:
+	@mkdir -p build/gds
+	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ord_line.tcl </dev/null >build/layout.log 2>&1
+	@! grep -E '^Error' build/layout.log || { echo "layout/ord_line.tcl failed: build/layout.log"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
+	@echo "wrote $(LAYOUT_CELLS:%=build/gds/%.gds)"
+
+# docs/plots/layout.png from the GDS that make layout wrote ($PYTHON_EXE has the klayout module); LABEL names the
+# run in the title, e.g. make layout-plot LABEL="commit abc1234, 2026-12-20"
+layout-plot: layout
+	$(PYTHON_EXE) docs/plots/layout.py $(LAYOUT_CELLS:%=build/gds/%.gds) --out docs/plots/layout.png --label "$(LABEL)"
 
 # One block deck at one corner, e.g. make block CELL=ord_dcell CORNER=ss
 block: netlists
