@@ -653,3 +653,18 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   changed): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to 115 CPU-s,
   but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to 2.0 fC (code
   23 at 1.3 V: -5.98 against -3.95 fC; code 8 at 1.3 V: 0.004 against 0.50 fC). Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.
+
+## The drawn leaves (layout/ord_line.tcl)
+
+- **ord_bias's RB could not be drawn** (res_high_po, W = 1, L = 36.2): Magic's sky130A rules draw the p+ poly
+  resistor at the fixed widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only. Fix: RB is a res_high_po_1p41 (W = 1.41) of
+  L = 51.5, the same resistance with the kit's end term (12.138 against 12.139 kohm at tt with 0.12 V across,
+  single-resistor operating points with signoff's model header, 2026-12-20; a straight scaling to L = 51.0 would
+  have left it 1% low). IREF in blk_ord_bias (signoff sim, schematic netlists, 2026-12-20): 9.98, 10.26 and 10.16 uA
+  at tt, ss and ff, against 9.98, 10.34 and 10.09 uA with W = 1 (the 1.41 model's corners spread 0.4% less). Drawn
+  as four series segments of the kit generator, extracted at l = 51.49.
+- **ord_dmux2's schematic holds three ideal capacitors** (CW_M, its wire estimate, and CJ_W, CJ_Q, the junction
+  estimates on the kit cells' outputs), which signoff's LVS refuses ("the schematic holds ideal elements"). The drawn
+  leaf carries those loads itself (its extraction: 78.1 fF of wiring in all). The scratch check matched the layout
+  against the schematic netlist with those three lines taken out (build/lvs/, not committed); the cell's owner takes
+  them out of cells/ord_dmux2.sch once ord_dmux2 gets its layout key.
