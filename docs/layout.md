@@ -1,0 +1,49 @@
+# The drawn line: what is drawn, and the plan for the rest
+
+ord_line is the one block that the specification draws. It is drawn by one Magic Tcl script,
+layout/ord_line.tcl (`make layout`: build/mag/*.mag and build/gds/CELL.gds, never committed), whose header draws
+the floorplan of the whole line. Each leaf is its own Magic cell, to be placed by the top cell ord_line.
+
+## Drawn so far
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
+|---|---|---|---|---|---|
+| ord_dmux2 | 30.7 x 16.2 | 496.4 | 78.1 | 0 errors | match (54 devices, 28 nets) |
+| ord_bias | 105.8 x 18.1 | 1910.1 | 198.7 | 0 errors | match (26 devices, 11 nets) |
+
+From `signoff run build/scratch.toml --only drc,lvs,pex` on 2026-12-20 (a configuration of kind analog under
+build/, not committed, listing the two leaves with layout build/gds/{cell}.gds and the schematic netlists of
+`make netlists`; for ord_dmux2 with its three ideal capacitors taken out, docs/failures.md). The sizes are of the
+GDS (docs/plots/layout.py); the areas are signoff's CELL.area_um2. ord_dmux2's T0 and T1 carry 4.2 and 5.1 fF in
+its extraction (each port's track of one length, 11 um of metal3, but T1's crosses more risers): 0.9 fF apart,
+to be evened out when the line is placed.
+
+How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
+n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
+on metal2 and every gate on metal1 to its track (layout/ord_line.tcl, "How a leaf is drawn"). Kit cells sit on
+the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
+
+## The plan for the rest (next session)
+
+1. **ord_dcell, the stage slice** (26 MOSFETs and four MIM loads). The starving devices MNS1, MNS2 (W = 1, L = 0.3,
+   mult = 8) as one eight-finger device each, MPS1, MPS2 (W = 2, L = 0.3) single; the rest single-finger in the
+   leaves' rows at the pitch of ord_dmux2 (1.95 um a column at L = 0.15). Estimated slice: NMOS row about 30 um
+   (two eight-finger devices of about 6.4 um, eleven columns of 1.95 um), the four MIM loads stacked beside it in a
+   column of about 8 um (2.6 x 2.6 and 5 x 3.9 um, 1.34 um from any other metal3: capm.11), so **a stage pitch P of
+   about 38 um** and a slice height of about 19 um (the PMOS row's W = 4 sets it, as W = 1.68 set ord_dmux2's 16.2).
+   The loads go on the side of the slice away from the taps; VN and VP enter each slice at its centre from the
+   channel on metal4, with the metal5 shield over them.
+2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
+   the VN/VP channel between them. T5 -> D6 crosses at the right end.
+3. **ord_tmux5** beside row B's right end, its five inputs in a straight row at the pitch P (they span 4 P, about
+   152 um), each tap's route brought to the length of the longest. **ord_ahd's dummy** XAHDD and the dummy mux
+   inputs XLT2 .. XLT5 beside row A, each on its tap at the same distance as the real mux inputs.
+4. **The bottom strip**: XIB and XIBF side by side, then XDM and XDMF (the same ord_dmux2 cell twice, mirrored),
+   ord_hcell, ord_bias (this cell) and ord_vcvt beside it, whose VN and VP enter the channel at its right end.
+5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
+   signoff/ord_line.toml (kind analog, including signoff/ord_line.limits.toml) with its bench for the line's own
+   row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
+
+Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
+ord_obuf (and perhaps ord_vcvt) were being changed while these two leaves were drawn. Every resistor of a drawn
+block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term.
