@@ -46,4 +46,8 @@ the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
 ord_obuf (and perhaps ord_vcvt) were being changed while these two leaves were drawn. Every resistor of a drawn
-block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term.
+block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term,
+and use that width's own device (res_high_po_0p35 .. _5p73): Magic extracts a drawn p+ poly resistor as
+sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_vcvt's XRR and XRS (W = 0.35) are
+still the generic res_high_po in the schematic, to be checked against the extraction when ord_vcvt is drawn; the
+signoff model set's res_high_po_0p35 is the generic one at W = 0.35, so the swap changes no simulation there.
