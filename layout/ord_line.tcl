@@ -167,9 +167,11 @@ proc devgeom {file} {
 # Per leaf: Y_NB (NMOS diffusions' bottom), Y_PT (PMOS diffusions' top), the rails at Y_VSS (centre of the bottom
 # rail) and Y_VDD (centre of the top rail), the tracks' y by net (track($net)), and the risers list.
 proc leaf_begin {name} {
-    global risers track stubs
-    set risers {}; set stubs {}
+    global risers track trackend vport
+    set risers {}
     array unset track
+    array unset trackend
+    array unset vport
     set ::leaf $name
     load $name
     box 0 0 0 0
@@ -250,7 +252,7 @@ proc pin_riser {x y net} {
 # from its first riser to its last (and to any port end in trackend()); checks that no two risers of different
 # nets on one layer overlap.
 proc leaf_route {} {
-    global risers track trackend
+    global risers track trackend vport
     set n [llength $risers]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $risers $i] la xa ya na
@@ -280,7 +282,17 @@ proc leaf_route {} {
         if {[info exists trackend($net)]} {
             set x1 [expr {min($x1, $trackend($net))}]; set x2 [expr {max($x2, $trackend($net))}]
         }
-        wire metal3 0.4 $x1 $track($net) $x2 $track($net)
+        if {[info exists vport($net)]} {
+            # a port on the top edge: a metal3 pad at the riser, via3, and metal4 straight up to the edge
+            lassign $vport($net) n ytop
+            set x [expr {($x1 + $x2) / 2.0}]
+            wire metal3 0.4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $track($net)
+            via3_at $x $track($net)
+            rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $ytop
+            port_label $net $n metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
+        } else {
+            wire metal3 0.4 $x1 $track($net) $x2 $track($net)
+        }
     }
 }
 
@@ -313,17 +325,19 @@ proc leaf_end {name} {
 # Ten columns at a pitch of 2.0 um, each an NMOS under a PMOS: the T0 path (I0, J0, TG0) and the T1 path (TG1, J1,
 # I1) mirror each other about the centre, so that both taps see one layout; then O1, O2 (the output), A and B
 # (the select's two phases). The kit's tap cell, nor2_1 (the window W) and dfxtp_1 (the retiming flop) sit at
-# the right on the VSS rail, with a metal1 strap from their VPWR rail to the VDD rail. T0 and T1 enter from the
-# left on tracks of one length; D and OUT leave at the right.
+# the right on the VSS rail, with a metal1 strap from their VPWR rail to the VDD rail. T0 and T1 leave at the top
+# edge on metal4, each straight up from its input inverter's gate (no tap track runs beside another net); D and
+# OUT leave at the right.
 proc draw_ord_dmux2 {} {
-    global Y_NB Y_PT Y_VSS Y_VDD track trackend
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport
     leaf_begin ord_dmux2
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set Y_VSS 0.635
     set Y_NB 1.06
     # tracks, bottom to top
     set k 0
-    foreach net {T0 T1 X0 Y0 Y1 M MB OUT SB S Q D} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
+    foreach net {T0 X0 Y0 Y1 M MB OUT SB S Q D} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
+    set track(T1) $track(T0)
     set track(X1) $track(X0)
     set track(W) $track(MB)
     set Y_PT [expr {$track(D) + 0.6 + 0.435 + 1.68 + 0.1}]
@@ -347,8 +361,9 @@ proc draw_ord_dmux2 {} {
     mos n $nf 1.3 0.15 $c6 X1 VSS T1 1
     mos p $pf 0.65 0.15 $c6 X1 VDD T1 1
     # output O1, O2; select phases A (Q -> SB), B (SB -> S)
-    mos n $nf 0.42 0.15 $c7 VSS MB M -1
-    mos p $pf 0.84 0.15 $c7 VDD MB M -1
+    # O1's gate riser on its east side, away from I1's (T1's), which the T1 path's mirror puts on I1's east side
+    mos n $nf 0.42 0.15 $c7 VSS MB M 1
+    mos p $pf 0.84 0.15 $c7 VDD MB M 1
     mos n $nf 0.84 0.15 $c8 VSS OUT MB -1
     mos p $pf 1.68 0.15 $c8 VDD OUT MB -1
     mos n $nf 0.42 0.15 $c9 VSS SB Q -1
@@ -376,16 +391,14 @@ proc draw_ord_dmux2 {} {
     rails 0 $xr 0.3 [expr {$c10 + 1.0}]
     # the PMOS row's n-well, over its devices and the top tap
     rect nwell 0.0 [expr {$Y_PT - 1.68 - 0.9}] [expr {$c10 + 1.18}] [expr {$Y_VDD + 0.635 + 0.18}]
-    # ports: T0 and T1 enter at the left on tracks of one length (to T1's first device); D and OUT leave at the right
-    set trackend(T0) [expr {$c6 + 0.705}]
-    set trackend(T1) 0.0
+    # ports: T0 and T1 leave at the top edge on metal4, each straight up from its input's gate riser (one track row,
+    # so both are one length and neither runs beside another net); D and OUT leave at the right
+    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+    set vport(T0) [list 1 $ytop]
+    set vport(T1) [list 2 $ytop]
     set trackend(D) $xr
     set trackend(OUT) $xr
     leaf_route
-    # T0's track reaches the left edge too
-    wire metal3 0.4 0.0 $track(T0) $c1 $track(T0)
-    port_label T0 1 metal3 0.0 [expr {$track(T0) - 0.2}] 0.4 [expr {$track(T0) + 0.2}]
-    port_label T1 2 metal3 0.0 [expr {$track(T1) - 0.2}] 0.4 [expr {$track(T1) + 0.2}]
     port_label D 3 metal3 [expr {$xr - 0.4}] [expr {$track(D) - 0.2}] $xr [expr {$track(D) + 0.2}]
     port_label OUT 4 metal3 [expr {$xr - 0.4}] [expr {$track(OUT) - 0.2}] $xr [expr {$track(OUT) + 0.2}]
     port_label VDD 5 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
@@ -401,7 +414,7 @@ proc draw_ord_dmux2 {} {
 # VSS) and CN (the kit's cap_mim_m3_1, top plate VBN from the VBN track by a via3 and metal4, bottom plate to the
 # VSS rail). MSP2's gate takes VSS from a track tied to the rail at the left edge.
 proc draw_ord_bias {} {
-    global Y_NB Y_PT Y_VSS Y_VDD track trackend
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport
     leaf_begin ord_bias
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set Y_VSS 0.635
@@ -464,8 +477,8 @@ proc draw_ord_bias {} {
     set xend [expr {$xc + 6.5}]
     rect metal1 $xe [expr {$Y_VSS - 0.24}] $xend [expr {$Y_VSS + 0.24}]
     # ports at the left edge: EN, VBN, VBP on their tracks; the rails
-    foreach net {EN VBN VBP} { set trackend($net) [expr {min([info exists trackend($net)] ? $trackend($net) : 0.0, 0.0)}] }
-    set trackend(VBN) $xv
+    set trackend(EN) 0.0
+    set trackend(VBP) 0.0
     leaf_route
     wire metal3 0.4 0.0 $track(VBN) $xv $track(VBN)
     set n 1
