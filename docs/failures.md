@@ -665,6 +665,11 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   as four series segments of the kit generator, extracted at l = 51.49.
 - **ord_dmux2's schematic holds three ideal capacitors** (CW_M, its wire estimate, and CJ_W, CJ_Q, the junction
   estimates on the kit cells' outputs), which signoff's LVS refuses ("the schematic holds ideal elements"). The drawn
-  leaf carries those loads itself (its extraction: 78.1 fF of wiring in all). The scratch check matched the layout
+  leaf carries those loads itself (its extraction: 76.0 fF of wiring in all). The scratch check matched the layout
   against the schematic netlist with those three lines taken out (build/lvs/, not committed); the cell's owner takes
   them out of cells/ord_dmux2.sch once ord_dmux2 gets its layout key.
+- **ord_dmux2's two taps ran side by side** (the first drawn form: T0 and T1 on adjacent metal3 tracks, 0.3 um
+  apart, 11 um each to the cell's left edge): its extraction (signoff run build/scratch.toml --only pex,
+  2026-12-20) coupled T0 to T1 by 1.36 fF, and T1 to M by 0.98 fF through I1's gate riser beside O1's, with 4.2
+  and 5.1 fF of wiring on T0 and T1. Fix: T0 and T1 leave at the top edge on metal4 from one track row, and O1's
+  gate riser moved to its far side: 2.75 and 3.29 fF, no T0-T1 coupling left, T1 to M 0.37 fF (same run, after).

@@ -8,15 +8,19 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_dmux2 | 30.7 x 16.2 | 496.4 | 78.1 | 0 errors | match (54 devices, 28 nets) |
+| ord_dmux2 | 30.5 x 15.5 | 471.8 | 76.0 | 0 errors | match (54 devices, 28 nets) |
 | ord_bias | 105.8 x 18.1 | 1910.1 | 198.7 | 0 errors | match (26 devices, 11 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex` on 2026-12-20 (a configuration of kind analog under
 build/, not committed, listing the two leaves with layout build/gds/{cell}.gds and the schematic netlists of
 `make netlists`; for ord_dmux2 with its three ideal capacitors taken out, docs/failures.md). The sizes are of the
-GDS (docs/plots/layout.py); the areas are signoff's CELL.area_um2. ord_dmux2's T0 and T1 carry 4.2 and 5.1 fF in
-its extraction (each port's track of one length, 11 um of metal3, but T1's crosses more risers): 0.9 fF apart,
-to be evened out when the line is placed.
+GDS (docs/plots/layout.py); the areas are signoff's CELL.area_um2 (netgen's device counts, parallel devices
+merged). ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
+gate riser (the cell is placed flipped if the taps come from below); in its extraction T0 carries 2.75 fF and T1
+3.29 fF of wiring, of which 0.37 fF to M and 0.58 fF to the tracks that T1's riser crosses in the middle of the
+cell and T0's, at the left edge, does not. The first form, T0 and T1 on two adjacent metal3 tracks of 11 um to
+the left edge, coupled them by 1.36 fF (docs/failures.md). The 0.5 fF between T0 and T1 is the cell's; what the
+line needs equal is T1's load against the other taps' mux inputs (ord_tmux5's, the dummies'), for the top cell.
 
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
