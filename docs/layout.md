@@ -26,8 +26,10 @@ ord_bias on its extraction (a one-off trial, 2026-12-20: `signoff sim` of blk_or
 signoff/ordith.toml under build/ giving ord_bias its layout, whose run stops because the deck probes the schematic's
 device name xm1; that run's deck rerun in ngspice with the probe on the extracted diode device x29): IREF 9.94 uA
 (9.98 on the schematic), 9.81 to 10.06 over VDD +-5%, VBP's unit 9.62 uA, supply 32.5 uA; start-up 5 uA at 1.72 us
-(1.59), standby exit 5 uA 186 ns after EN (102) and within 1% at 298 ns (168): the drawn wiring (198.7 fF, much of
-it on VBN's 90 um track to CN and on VPC's and VBW's tracks) slows the exit. Not run at ss or ff.
+(1.59), standby exit 5 uA 186 ns after EN (102) and within 1% at 298 ns (168). What differs is the drawn wiring,
+198.7 fF in all, by net (each net's share of every capacitor it touches): VBN 45.8 fF (its 90 um track to CN),
+VPC 35.3, ENB 20.3, X 19.6, VBW 19.4, VBP 17.4, SR 14.8; which of them slows the exit was not separated. Not run
+at ss or ff.
 
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
