@@ -10,39 +10,43 @@
 #
 # ---- Floorplan of the whole line (cells/ord_line.spice) -----------------------------------------------------
 #
-# The line is folded in two rows of stages, so that T6 .. T10 come back beside ord_tmux5 and reach it by routes
-# of one length:
+# The line is folded in two rows of five stages, so that T6 .. T10 lie in one straight row, four stage pitches
+# long, with ord_tmux5 alongside it and each tap straight across from its mux input:
 #
-#        x ->   0                                                                    ~ 5 P + mux
-#   y   +------------------------------------------------------------------------------------------+
-#   ^   | VDD rail                                                                                 |
-#   |   | row B  [D10 ][D9  ][D8  ][D7  ][D6  ]  <- stages run right to left      | ord_tmux5 |  TM  |
-#   |   |   taps T6..T10 ----------- five equal routes, metal3, straight down -->  |  (SEL4..0)|      |
-#   |   | ====== VN, VP: metal4 pair along the stages, metal5 shield above ======  |           |      |
-#   |   |   taps T1..T5  (dummy mux inputs XLT2..XLT5 beside T2..T5)              | ord_ahd   |      |
-#   |   | row A  [D1  ][D2  ][D3  ][D4  ][D5  ]  -> stages run left to right      |  dummy    |      |
-#   |   | VSS rail                                                                                 |
-#   |   +--[ REF: XIB ][ FB: XIBF ]--[ ord_dmux2 XDM ][ copy XDMF ]--[ XHC ]--[ ord_bias ][ ord_vcvt ]+
-#   |                                                                                 R   F    VN VP out
+#        x ->  0                                                                      about 5 P + 30 um
+#   y   +----------------------------------------------------------------------------------------+
+#   ^   | ord_tmux5: its five inputs in a row at the pitch P, each over its tap      TM out (right) |
+#   |   |      | T10          | T9           | T8           | T7           | T6  (one length each)   |
+#   |   | VSS rail                                                                               |
+#   |   | row B   [ D10 ]<----[ D9  ]<----[ D8  ]<----[ D7  ]<----[ D6  ]   stages right to left   |
+#   |   | VDD rail                                                                       ^ T5    |
+#   |   | ======== VN, VP: a metal4 pair along the stages, metal5 over them on VSS ========  |     |
+#   |   | VDD rail                                                                       |       |
+#   |   | row A   [ D1  ]---->[ D2  ]---->[ D3  ]---->[ D4  ]---->[ D5  ]   stages left to right   |
+#   |   | VSS rail     | T1         | T2         | T3         | T4         | T5                    |
+#   |   | [XIBF][XDMF][XHC] [XIB][ XDM ]   [XLT2]       [XLT3]       [XLT4]       [XLT5] [bias][vcvt]|
+#   |   +----------------------------------------------------------------------------------------+
+#          FB -> F             REF, T0 -> R    (dummy mux inputs, each under its tap)   VN VP out
 #
 # - Each stage (ord_dcell with its two switched loads, B0 and B1) is one slice of pitch P; its loads sit beside
 #   the stage inside the slice, on the side away from the taps. Row A holds D1 .. D5 left to right, row B D6 ..
-#   D10 right to left, so D5 hands T5 up to D6 at the right end (one slice, the same wire as every tap).
-# - T6 .. T10 leave row B at the slice centres and run straight to ord_tmux5's five inputs, which sit in a
-#   straight row at the slice pitch beside row B's right end: the row of taps spans four stage pitches (T6 at
-#   the right end of row B, T10 four pitches left), and each tap's route to its mux input is brought to the same
-#   length (the ones that are short take a meander on metal3), so that the tree mux adds one delay to every tap.
+#   D10 right to left, so D5 hands T5 up to D6 at the right end, past the channel's end (one slice, the same
+#   wire as every tap).
+# - T6 .. T10 leave row B at the slice centres and run straight up to ord_tmux5's five inputs, which sit in a
+#   straight row at the pitch P right over them: the row of taps spans four stage pitches (T6 at the right end of
+#   row B, T10 four pitches left), every route is the same length, so the tree mux adds one delay to every tap.
+# - T1 .. T5 run straight down the same length to their mux inputs in the bottom strip: ord_dmux2's T1 input
+#   (its ports on its top edge) under D1, the dummy mux inputs XLT2 .. XLT5 (copies of ord_ibuf, whose input
+#   inverter has the mux inputs' sizes) under D2 .. D5. The dummy ord_ahd XAHDD's inputs on the odd taps and the
+#   even taps' ports out to ord_core's ord_ahd take one more wire of one length on every tap.
 # - VN and VP come from ord_vcvt at the right-hand end of the bottom strip and run along the channel between
 #   rows A and B on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires at both
 #   sides, so that no tap couples into the starving gates; each stage takes VN and VP by a via stack at its slice
-#   centre. The taps cross the channel only at the right end (T5 -> D6) and nowhere else.
-# - Every tap T1 .. T10 carries the same wire: each runs the same length of metal3 from its stage's output to
-#   the next stage's input, its mux input (ord_dmux2, ord_tmux5 or a dummy XLT) and its ord_ahd input (the IP's,
-#   out of the block, or the dummy XAHDD's inside it), so that no stage drives more than another.
-# - The two input stages (XIB for REF and XIBF for FB) sit side by side at the left of the bottom strip, with
-#   their dither muxes (ord_dmux2 XDM and its copy XDMF) side by side next to them, drawn as the same cell, so
-#   that the reference path and the matched feedback path are one layout twice; ord_hcell follows XDMF.
-# - ord_bias sits beside ord_vcvt (VBN, 20 um); EN and ENB run along the VSS rail of row A.
+#   centre. No tap crosses the channel: T5 goes round its right end.
+# - The two input stages (XIB for REF and XIBF for FB) sit side by side in the bottom strip, each with its dither
+#   mux beside it (ord_dmux2 XDM, and its copy XDMF, the same cell), so that the reference path and the matched
+#   feedback path are one layout twice; ord_hcell XHC follows XDMF. T0 runs from XIB to D1 and XDM.
+# - ord_bias sits beside ord_vcvt (VBN, about 20 um); EN and ENB run along row A's VSS rail.
 #
 # Drawn by this script so far: the leaves ord_dmux2 and ord_bias (each its own Magic cell, DRC-clean and
 # LVS-matched on its own). Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5, ord_vcvt, ord_ahd, the top

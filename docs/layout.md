@@ -48,11 +48,13 @@ the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
    channel on metal4, with the metal5 shield over them.
 2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
    the VN/VP channel between them. T5 -> D6 crosses at the right end.
-3. **ord_tmux5** beside row B's right end, its five inputs in a straight row at the pitch P (they span 4 P, about
-   152 um), each tap's route brought to the length of the longest. **ord_ahd's dummy** XAHDD and the dummy mux
-   inputs XLT2 .. XLT5 beside row A, each on its tap at the same distance as the real mux inputs.
-4. **The bottom strip**: XIB and XIBF side by side, then XDM and XDMF (the same ord_dmux2 cell twice, mirrored),
-   ord_hcell, ord_bias (this cell) and ord_vcvt beside it, whose VN and VP enter the channel at its right end.
+3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
+   152 um), each straight over its tap, so that T6 .. T10 take routes of one length. The dummy mux inputs XLT2 ..
+   XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
+   XAHDD on the odd taps, one more wire of one length on every tap.
+4. **The bottom strip**: XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice) with XDM under D1,
+   the four XLT dummies, ord_bias (this cell) and ord_vcvt beside it at the right, whose VN and VP enter the
+   channel at its right end.
 5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
    signoff/ord_line.toml (kind analog, including signoff/ord_line.limits.toml) with its bench for the line's own
    row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
