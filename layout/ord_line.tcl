@@ -13,20 +13,21 @@
 # The line is folded in two rows of five stages, so that T6 .. T10 lie in one straight row, four stage pitches
 # long, with ord_tmux5 alongside it and each tap straight across from its mux input:
 #
-#        x ->  0                                                                      about 5 P + 30 um
-#   y   +----------------------------------------------------------------------------------------+
-#   ^   | ord_tmux5: its five inputs in a row at the pitch P, each over its tap      TM out (right) |
-#   |   |      | T10          | T9           | T8           | T7           | T6  (one length each)   |
-#   |   | VSS rail                                                                               |
-#   |   | row B   [ D10 ]<----[ D9  ]<----[ D8  ]<----[ D7  ]<----[ D6  ]   stages right to left   |
-#   |   | VDD rail                                                                       ^ T5    |
-#   |   | ======== VN, VP: a metal4 pair along the stages, metal5 over them on VSS ========  |     |
-#   |   | VDD rail                                                                       |       |
-#   |   | row A   [ D1  ]---->[ D2  ]---->[ D3  ]---->[ D4  ]---->[ D5  ]   stages left to right   |
-#   |   | VSS rail     | T1         | T2         | T3         | T4         | T5                    |
-#   |   | [XIBF][XDMF][XHC] [XIB][ XDM ]   [XLT2]       [XLT3]       [XLT4]       [XLT5] [bias][vcvt]|
-#   |   +----------------------------------------------------------------------------------------+
-#          FB -> F             REF, T0 -> R    (dummy mux inputs, each under its tap)   VN VP out
+#        x ->  0                                                                     about 40 um + 5 P + 30 um
+#   y   +------------+----------------------------------------------------------------------------+
+#   ^   |            | ord_tmux5: its five inputs in a row at the pitch P, each over its tap  TM out |
+#   |   |            |     | T10         | T9          | T8          | T7          | T6             |
+#   |   |            | VSS rail                                                                   |
+#   |   |  ord_vcvt  | row B  [ D10 ]<---[ D9  ]<---[ D8  ]<---[ D7  ]<---[ D6  ]  right to left    |
+#   |   |            | VDD rail                                                       ^ T5        |
+#   |   |   VN, VP ==|====== VN, VP: a metal4 pair along the stages, metal5 over them on VSS |      |
+#   |   |            | VDD rail                                                       |           |
+#   |   |  ord_bias  | row A  [ D1  ]--->[ D2  ]--->[ D3  ]--->[ D4  ]--->[ D5  ]--+  left to right |
+#   |   |            | VSS rail                                                                   |
+#   |   |            |     | T1          | T2          | T3          | T4          | T5 (one length) |
+#   |   | [XIBF][XDMF][XHC][XIB] [ XDM ]  [XLT2]        [XLT3]        [XLT4]        [XLT5]           |
+#   |   +-----------------------------------------------------------------------------------------+
+#          FB -> F      REF -> T0, T0 and T1 -> R     (dummy mux inputs, each under its tap)
 #
 # - Each stage (ord_dcell with its two switched loads, B0 and B1) is one slice of pitch P; its loads sit beside
 #   the stage inside the slice, on the side away from the taps. Row A holds D1 .. D5 left to right, row B D6 ..
@@ -39,14 +40,15 @@
 #   (its ports on its top edge) under D1, the dummy mux inputs XLT2 .. XLT5 (copies of ord_ibuf, whose input
 #   inverter has the mux inputs' sizes) under D2 .. D5. The dummy ord_ahd XAHDD's inputs on the odd taps and the
 #   even taps' ports out to ord_core's ord_ahd take one more wire of one length on every tap.
-# - VN and VP come from ord_vcvt at the right-hand end of the bottom strip and run along the channel between
-#   rows A and B on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires at both
-#   sides, so that no tap couples into the starving gates; each stage takes VN and VP by a via stack at its slice
-#   centre. No tap crosses the channel: T5 goes round its right end.
+# - VN and VP come from ord_vcvt, in a column of its own at the left, straight into the channel between rows A
+#   and B, and run along it on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires
+#   at both sides, so that no tap couples into the starving gates; each stage takes VN and VP by a via stack at
+#   its slice centre. No tap crosses the channel: T5 goes round its right end, where VN and VP stop.
 # - The two input stages (XIB for REF and XIBF for FB) sit side by side in the bottom strip, each with its dither
 #   mux beside it (ord_dmux2 XDM, and its copy XDMF, the same cell), so that the reference path and the matched
 #   feedback path are one layout twice; ord_hcell XHC follows XDMF. T0 runs from XIB to D1 and XDM.
-# - ord_bias sits beside ord_vcvt (VBN, about 20 um); EN and ENB run along row A's VSS rail.
+# - ord_bias sits under ord_vcvt in the left column (VBN, about 20 um), turned by 90 degrees (as drawn it is
+#   106 x 18 um, so the column is about 20 um wide plus ord_vcvt's width); EN and ENB run along row A's VSS rail.
 #
 # Drawn by this script so far: the leaves ord_dmux2 and ord_bias (each its own Magic cell, DRC-clean and
 # LVS-matched on its own). Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5, ord_vcvt, ord_ahd, the top

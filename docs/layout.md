@@ -45,16 +45,17 @@ the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
    column of about 8 um (2.6 x 2.6 and 5 x 3.9 um, 1.34 um from any other metal3: capm.11), so **a stage pitch P of
    about 38 um** and a slice height of about 19 um (the PMOS row's W = 4 sets it, as W = 1.68 set ord_dmux2's 16.2).
    The loads go on the side of the slice away from the taps; VN and VP enter each slice at its centre from the
-   channel on metal4, with the metal5 shield over them.
+   channel on metal4, with the metal5 shield over them; the channel opens at its left end to ord_vcvt.
 2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
    the VN/VP channel between them. T5 -> D6 crosses at the right end.
 3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
    152 um), each straight over its tap, so that T6 .. T10 take routes of one length. The dummy mux inputs XLT2 ..
    XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
    XAHDD on the odd taps, one more wire of one length on every tap.
-4. **The bottom strip**: XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice) with XDM under D1,
-   the four XLT dummies, ord_bias (this cell) and ord_vcvt beside it at the right, whose VN and VP enter the
-   channel at its right end.
+4. **The left column and the bottom strip**: ord_vcvt beside the channel's left end (VN and VP straight in) with
+   ord_bias (this cell, 106 x 18 um as drawn) under it, turned by 90 degrees so that the column stays about 20 um
+   wide plus ord_vcvt's; under them XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice)
+   with XDM under D1, then the four XLT dummies under D2 .. D5. T5 goes round the rows' right end to D6.
 5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
    signoff/ord_line.toml (kind analog, including signoff/ord_line.limits.toml) with its bench for the line's own
    row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
