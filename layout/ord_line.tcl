@@ -13,7 +13,7 @@
 # The line is folded in two rows of five stages, so that T6 .. T10 lie in one straight row, four stage pitches
 # long, with ord_tmux5 alongside it and each tap straight across from its mux input:
 #
-#        x ->  0                                                                     about 40 um + 5 P + 30 um
+#        x ->  0                                                                     about 40 um + 5 P
 #   y   +------------+----------------------------------------------------------------------------+
 #   ^   |            | ord_tmux5: its five inputs in a row at the pitch P, each over its tap  TM out |
 #   |   |            |     | T10         | T9          | T8          | T7          | T6             |
