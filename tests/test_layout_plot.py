@@ -1,7 +1,7 @@
 """docs/plots/layout.py: draws a PNG from a known GDS, and refuses a missing or garbled one.
 
-It needs the klayout module, which $PYTHON_EXE has: the tests run the script under $PYTHON_EXE and are skipped
-where that is not set or has no klayout.
+It needs the klayout module, which $PYTHON_EXE has: the tests run the script under $PYTHON_EXE and fail (never
+skip) where that is not set or has no klayout, as a check that cannot run fails.
 """
 
 import os
@@ -21,7 +21,10 @@ def _has_klayout():
     return subprocess.run([PY, "-c", "import klayout.db, klayout.lay"], capture_output=True).returncode == 0
 
 
-pytestmark = pytest.mark.skipif(not _has_klayout(), reason="needs $PYTHON_EXE with the klayout module")
+@pytest.fixture(autouse=True)
+def _klayout():
+    if not _has_klayout():
+        pytest.fail("these tests need $PYTHON_EXE with the klayout module (docs/plots/layout.py runs under it)")
 
 
 def _gds(path, cell, boxes):
