@@ -249,6 +249,11 @@ proc stdcell {name inst x} {
 
 # a standard cell's pin (local interconnect) at (x,y): mcon and via1 stacked, and a metal2 riser to the net's track
 proc pin_riser {x y net} {
+    # off the 0.005 um grid, the contact's edges round unevenly and the mcon can come out 0.165 um wide, which
+    # Magic keeps as a contact but writes to GDS as no cut at all
+    foreach v [list $x $y] {
+        if {abs($v * 200.0 - round($v * 200.0)) > 1e-6} { error "pin_riser for $net at ($x,$y) is off the 0.005 um grid" }
+    }
     mcon_at $x $y
     via1_at $x $y
     riser metal2 $x $y $net
@@ -325,6 +330,38 @@ proc leaf_end {name} {
     select top cell
     save $name
     gds write [file join $gdsdir $name.gds]
+}
+
+# pack the given nets' tracks into rows from y0 upwards at the given pitch: each net's track spans its risers (and
+# trackend), and a net takes the lowest row whose tracks end at least 0.3 um of metal3 space before its own begins
+# (nets in the order given); returns the next free row's y
+proc pack_tracks {y0 pitch nets} {
+    global risers track trackend
+    foreach r $risers {
+        lassign $r layer x y net
+        lappend xs($net) $x
+    }
+    set rows {}
+    foreach net $nets {
+        set v $xs($net)
+        if {[info exists trackend($net)]} { lappend v $trackend($net) }
+        set a [expr {[tcl::mathfunc::min {*}$v] - 0.2}]
+        set b [expr {[tcl::mathfunc::max {*}$v] + 0.2}]
+        set k 0
+        foreach e $rows {
+            if {$e + 0.3 <= $a - 0.01} { break }
+            incr k
+        }
+        if {$k == [llength $rows]} { lappend rows $b } else { lset rows $k $b }
+        set track($net) [expr {$y0 + $pitch * $k}]
+    }
+    return [expr {$y0 + $pitch * [llength $rows]}]
+}
+
+# a kit cell's pin reached through a via1 on its own metal1 pin (dfrtn_1's RESET_B), and a metal2 riser
+proc m1pin_riser {x y net} {
+    via1_at $x $y
+    riser metal2 $x $y $net
 }
 
 # ---- ord_dmux2 ----------------------------------------------------------------------------------------------------
@@ -497,6 +534,114 @@ proc draw_ord_bias {} {
     leaf_end ord_bias
 }
 
+# ---- ord_ahd ----------------------------------------------------------------------------------------------------
+# All kit cells (the schematic's: five sampling flops, three decode gates, the output flop), in one standard-cell row
+# on a VSS rail at the bottom, with a channel of metal3 tracks over it. The five sampling flops XS2 .. XS10 sit at
+# the stage pitch STAGE_P, each with its D pin (T2 .. T10) at x = X_T2 + k STAGE_P, and each tap input leaves at the
+# top edge on metal4 straight over its D pin, from one track row at the top of the channel (no other track above
+# it, so no tap runs beside another net); the decode sits in the gaps: XP1 after XS4, XP2 after XS6, XDEC and the
+# output flop XR after XS8. A kit tap cell (tapvpwrvgnd_1) abuts each kit cell on its left; the rails (metal1) and
+# the n-well run the whole row, over the gaps. CK, RST_B, SEL2, SEL3 and SEL4 leave at the left edge on their
+# tracks, HARM at the right edge.
+set STAGE_P 38.0
+proc draw_ord_ahd {} {
+    global Y_VSS track trackend vport STAGE_P
+    leaf_begin ord_ahd
+    set Y_VSS 0.24
+    set x0 0.2
+    set P $STAGE_P
+    # sampling flops: origin so that D (1.51 um into the cell) lands on the tap's x
+    set xd0 [expr {$x0 + 0.46 + 1.51}]
+    set cells {}
+    foreach k {0 1 2 3 4} {
+        set xf [expr {$xd0 + $k * $P - 1.51}]
+        if {$k == 0} { set c dfxtp_1 } else { set c dfxbp_1 }
+        lappend cells [list $c [expr {$xf - 0.46}] $xf]
+    }
+    lassign [lindex $cells 1] - - x4
+    lassign [lindex $cells 2] - - x6
+    lassign [lindex $cells 3] - - x8
+    set xp1 [expr {$x4 + 8.74 + 0.46}]
+    set xp2 [expr {$x6 + 8.74 + 0.46}]
+    set xdec [expr {$x8 + 8.74 + 0.46}]
+    set xr [expr {$xdec + 3.68}]
+    lappend cells [list a22o_1 [expr {$xp1 - 0.46}] $xp1] [list o311a_1 [expr {$xp2 - 0.46}] $xp2] \
+        [list a311o_1 [expr {$xdec - 0.46}] $xdec] [list dfrtn_1 {} $xr]
+    foreach c $cells {
+        lassign $c name xt xc
+        if {$xt ne ""} { stdcell sky130_fd_sc_hd__tapvpwrvgnd_1 XT $xt }
+        stdcell sky130_fd_sc_hd__$name X $xc
+    }
+    lassign [lindex $cells 4] - - x10
+    set xe [expr {$x10 + 8.74}]
+    stdcell sky130_fd_sc_hd__tapvpwrvgnd_1 XT $xe
+    set xe [expr {$xe + 0.46 + $x0}]
+    # sampling flops' pins: CLK, D, Q (and Q_N)
+    set y $Y_VSS
+    foreach k {0 1 2 3 4} t {T2 T4 T6 T8 T10} q {S2 S4 S6 S8 S10} qn {{} S4N S6N S8N S10N} {
+        lassign [lindex $cells $k] - - xf
+        pin_riser [expr {$xf + 0.265}] [expr {$y + 1.3}] CK
+        pin_riser [expr {$xf + 1.51}] [expr {$y + 1.0}] $t
+        if {$q ne "S10"} { pin_riser [expr {$xf + 7.05}] [expr {$y + 2.0}] $q }
+        if {$qn ne ""} { pin_riser [expr {$xf + 8.48}] [expr {$y + 1.95}] $qn }
+    }
+    # XP1 a22o_1: A1 S2, A2 S4N, B1 S4, B2 S6N, X P1
+    pin_riser [expr {$xp1 + 1.65}] [expr {$y + 1.18}] S2
+    pin_riser [expr {$xp1 + 2.19}] [expr {$y + 1.19}] S4N
+    pin_riser [expr {$xp1 + 1.0}] [expr {$y + 1.18}] S4
+    pin_riser [expr {$xp1 + 0.33}] [expr {$y + 1.175}] S6N
+    pin_riser [expr {$xp1 + 3.05}] [expr {$y + 1.2}] P1
+    # XP2 o311a_1: A1 SEL2, A2 SEL3, A3 SEL4, B1 S6, C1 S8N, X P2
+    pin_riser [expr {$xp2 + 1.11}] [expr {$y + 1.16}] SEL2
+    pin_riser [expr {$xp2 + 1.62}] [expr {$y + 1.16}] SEL3
+    pin_riser [expr {$xp2 + 2.1}] [expr {$y + 1.16}] SEL4
+    pin_riser [expr {$xp2 + 2.64}] [expr {$y + 1.16}] S6
+    pin_riser [expr {$xp2 + 3.47}] [expr {$y + 1.16}] S8N
+    pin_riser [expr {$xp2 + 0.26}] [expr {$y + 1.7}] P2
+    # XDEC a311o_1: A1 SEL4, A2 S8, A3 S10N, B1 P1, C1 P2, X HRAW
+    pin_riser [expr {$xdec + 2.14}] [expr {$y + 1.16}] SEL4
+    pin_riser [expr {$xdec + 1.61}] [expr {$y + 1.0}] S8
+    pin_riser [expr {$xdec + 1.07}] [expr {$y + 1.16}] S10N
+    pin_riser [expr {$xdec + 2.86}] [expr {$y + 1.16}] P1
+    pin_riser [expr {$xdec + 3.44}] [expr {$y + 1.16}] P2
+    pin_riser [expr {$xdec + 0.255}] [expr {$y + 2.0}] HRAW
+    # XR dfrtn_1: CLK_N CK, D HRAW, RESET_B RST_B (its metal1 pin), Q HARM
+    pin_riser [expr {$xr + 0.265}] [expr {$y + 1.3}] CK
+    pin_riser [expr {$xr + 1.65}] [expr {$y + 0.72}] HRAW
+    m1pin_riser [expr {$xr + 7.19}] [expr {$y + 1.12}] RST_B
+    pin_riser [expr {$xr + 8.98}] [expr {$y + 2.0}] HARM
+    # rails and n-well over the whole row, gaps included
+    rect metal1 0 [expr {$Y_VSS - 0.24}] $xe [expr {$Y_VSS + 0.24}]
+    set Y_VDD [expr {$Y_VSS + 2.72}]
+    rect metal1 0 [expr {$Y_VDD - 0.24}] $xe [expr {$Y_VDD + 0.24}]
+    rect nwell [expr {$x0 - 0.19}] [expr {$Y_VSS + 1.305}] [expr {$xe - $x0 + 0.19}] [expr {$Y_VSS + 2.91}]
+    # tracks: the left-edge ports first, then the inner nets, packed; the taps on one row at the top
+    foreach net {CK RST_B SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
+    set trackend(HARM) $xe
+    set yt [pack_tracks [expr {$Y_VDD + 1.2}] 0.7 \
+        {CK RST_B SEL2 SEL3 SEL4 S2 S4 S4N S6N S6 S8N S8 S10N P1 P2 HRAW HARM}]
+    foreach t {T2 T4 T6 T8 T10} { set track($t) $yt }
+    set ytop [expr {$yt + 0.8}]
+    set n 3
+    foreach t {T2 T4 T6 T8 T10} { set vport($t) [list $n $ytop]; incr n }
+    leaf_route
+    set n 1
+    foreach net {CK RST_B} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    set n 8
+    foreach net {SEL2 SEL3 SEL4} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label HARM 11 metal3 [expr {$xe - 0.4}] [expr {$track(HARM) - 0.2}] $xe [expr {$track(HARM) + 0.2}]
+    port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_ahd
+}
+
 draw_ord_dmux2
 draw_ord_bias
+draw_ord_ahd
 quit -noprompt
