@@ -57,8 +57,11 @@ loaded; 32 ns at ss, 53 ns at ff), against 22 ns before the floor came from the 
 
 MNC nfet_01v8_lvt W=5 L=0.5: the VC device; lvt so that it conducts well at VC = 0.5 V (a standard nfet's
 threshold left the bottom of the range in subthreshold), wide so that its VGS moves little with the current.
-RS res_high_po W=0.35 L=20: the degeneration, about 20 kohm; it sets dI/dVC (about 900 uA/V of line current at
-tt). It follows the kit's resistor corner (res high at ss), which holds the slope within 1.6x over the corners
+RS res_high_po_0p35 (W = 0.35) L=20: the degeneration, about 20 kohm; it sets dI/dVC (about 900 uA/V of line current at
+tt). The kit's fixed-width device for W = 0.35 (res_high_po_0p35), the one that Magic draws and extracts a 0.35 um
+p+ poly resistor as; the generic res_high_po at W = 0.35 before it: blk_ord_vcvt at tt (signoff sim, schematic netlists,
+2026-12-20) printed the same 94 figures to every digit with either (in_line_09_ua 449.597, di_09_11_ua_per_v 931.826,
+tau_vn_ns 2.807, enable_ns 41.961 in both). It follows the kit's resistor corner (res high at ss), which holds the slope within 1.6x over the corners
 (742 uA/V at ss, 1147 at ff, at VC = 0.9 to 1.1 V).
 MNE W=2 L=0.15: enable switch, on in operation (a few mV at the 25 uA of I_c).
 MPA pfet_01v8_lvt W=5 L=0.5: MNC's load, low VSG (0.9 V or less) so that NA stays high.
@@ -110,10 +113,9 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RS
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 0 0 0 {name=RS
 L=20
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=S1}
