@@ -261,7 +261,7 @@ proc pin_riser {x y net} {
 
 # draw every riser up or down to its net's track, with its via stack there, then every track (metal3, 0.4 wide)
 # from its first riser to its last (and to any port end in trackend()); checks that no two risers of different
-# nets on one layer overlap.
+# nets on one layer overlap, and joins the via2 pads of one net that sit closer than metal2's spacing.
 proc leaf_route {} {
     global risers track trackend vport
     set n [llength $risers]
@@ -287,6 +287,16 @@ proc leaf_route {} {
         if {$layer eq "metal1"} { via1_at $x $yt }
         via2_at $x $yt
         lappend xs($net) $x
+    }
+    # via2 pads of one net closer than metal2's spacing allows (a riser beside a gate riser of its own net): joined
+    foreach net [array names xs] {
+        set v [lsort -real $xs($net)]
+        for {set i 1} {$i < [llength $v]} {incr i} {
+            set xa [lindex $v [expr {$i - 1}]]; set xb [lindex $v $i]
+            if {$xb - $xa > 0.005 && $xb - $xa < 0.42} {
+                rect metal2 [expr {$xa - 0.14}] [expr {$track($net) - 0.185}] [expr {$xb + 0.14}] [expr {$track($net) + 0.185}]
+            }
+        }
     }
     foreach net [array names xs] {
         set x1 [tcl::mathfunc::min {*}$xs($net)]; set x2 [tcl::mathfunc::max {*}$xs($net)]
@@ -641,7 +651,76 @@ proc draw_ord_ahd {} {
     leaf_end ord_ahd
 }
 
+# ---- ord_vcvt -------------------------------------------------------------------------------------------------------
+# RS (the kit's res_high_po_0p35, L = 20, straight, its guard ring on VSS) stands upright at the left edge, its bottom
+# guard bar on the VSS rail, its bottom end S2 and its top end S1 each by a via1 and a metal2 riser to its track. NMOS
+# row: the enable's inverter and clamps (MNI, MNO2, MNO1), the switch MNE, the VC device MNC (lvt), the keep-alive
+# MNF1 and MNF2, the VN diode MND, then MNX and MNY interleaved (Y Y X Y Y Y Y X Y Y: the 1:4 mirror about one
+# centre). PMOS row: MPI, the clamps MPU1 and MPU2, the VP diode MPD, then MPA with its mirrors (B B A B2 B B: MPB's
+# four units about MPA and MPB2, all lvt under one lvtn region). VC, EN and VBN leave at the left edge on their
+# tracks, VN and VP at the right edge, straight into the line's channel.
+proc draw_ord_vcvt {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport
+    leaf_begin ord_vcvt
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt; set pl sky130_fd_pr__pfet_01v8_lvt
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    set k 0
+    foreach net {S2 S1 VC VBN F1 ENB EN NX NA VN VP} { set track($net) [expr {7.0 + 0.7 * $k}]; incr k }
+    set Y_PT [expr {$track(VP) + 0.6 + 0.435 + 5.0 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    # RS at the left edge
+    set xr 1.3
+    set rcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 20 nx 1 guard 1]
+    load $rcell; save $rcell; load ord_vcvt
+    set yr [expr {$Y_VSS + 12.645}]
+    box [u $xr] [u $yr] [u $xr] [u $yr]
+    getcell $rcell child 0 0 parent [u $xr] [u $yr]
+    rect mcon [expr {$xr - 0.25}] [expr {$Y_VSS - 0.085}] [expr {$xr + 0.25}] [expr {$Y_VSS + 0.085}]
+    via1_at $xr [expr {$yr - 11.0}]
+    riser metal2 $xr [expr {$yr - 11.0}] S2
+    via1_at $xr [expr {$yr + 11.0}]
+    riser metal2 $xr [expr {$yr + 11.0}] S1
+    set x0 [expr {$xr + 0.825 + 1.6}]
+    set y [list $nf 3 0.5 VSS VP NX -1]
+    set x [list $nf 3 0.5 VSS NX NX -1]
+    set xn [mos_row n $x0 [list \
+        [list $nf 0.42 0.15 VSS ENB EN -1] [list $nf 0.42 0.15 VSS NX ENB -1] [list $nf 0.42 0.15 VSS VN ENB -1] \
+        [list $nf 2 0.15 VSS S2 EN -1] [list $nl 5 0.5 S1 NA VC -1] \
+        [list $nf 0.42 4 NA F1 NA -1] [list $nf 0.52 4 F1 VSS VBN -1] [list $nf 1 0.3 VSS VN VN -1] \
+        $y $y $x $y $y $y $y $x $y $y]]
+    set b [list $pl 5 0.5 VDD VN NA -1]
+    set xa [expr {$x0}]
+    set xp [mos_row p $x0 [list \
+        [list $pf 0.84 0.15 VDD ENB EN -1] [list $pf 0.42 0.15 VDD NA EN -1] [list $pf 0.42 0.15 VDD VP EN -1] \
+        [list $pf 2 0.3 VDD VP VP -1]]]
+    set xl $xp
+    set xp [mos_row p $xp [list $b $b [list $pl 5 0.5 VDD NA NA -1] [list $pl 5 0.5 VDD NX NA -1] $b $b]]
+    set xe [expr {max($xn, $xp) + 0.3}]
+    rails 0 $xe [expr {$x0 - 0.3}] [expr {$xe - 0.3}]
+    rect nwell [expr {$x0 - 0.6}] [expr {$Y_PT - 5.0 - 0.9}] $xe [expr {$Y_VDD + 0.635 + 0.18}]
+    # one lvtn region over the six lvt PMOS units
+    rect lvtn [expr {$xl - 0.2}] [expr {$Y_PT - 5.0 - 0.5}] [expr {$xp + 0.2}] [expr {$Y_PT + 0.3}]
+    foreach net {VC EN VBN} { set trackend($net) 0.0 }
+    foreach net {VN VP} { set trackend($net) $xe }
+    leaf_route
+    set n 1
+    foreach net {VC EN VBN} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    foreach net {VN VP} {
+        port_label $net $n metal3 [expr {$xe - 0.4}] [expr {$track($net) - 0.2}] $xe [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label VDD 6 metal1 [expr {$xe - 0.5}] [expr {$Y_VDD - 0.24}] $xe [expr {$Y_VDD + 0.24}]
+    port_label VSS 7 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_vcvt
+}
+
 draw_ord_dmux2
 draw_ord_bias
+draw_ord_vcvt
 draw_ord_ahd
 quit -noprompt
