@@ -50,9 +50,10 @@
 # - ord_bias sits under ord_vcvt in the left column (VBN, about 20 um), turned by 90 degrees (as drawn it is
 #   106 x 18 um, so the column is about 20 um wide plus ord_vcvt's width); EN and ENB run along row A's VSS rail.
 #
-# Drawn by this script so far: the leaves ord_dmux2 and ord_bias (each its own Magic cell, DRC-clean and
-# LVS-matched on its own). Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5, ord_vcvt, ord_ahd, the top
-# cell ord_line that places them. docs/layout.md has the plan for those.
+# Drawn by this script so far: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs
+# on its top edge at the stage pitch STAGE_P) and ord_vcvt (VN and VP at its right edge, for the channel), each its
+# own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5,
+# the top cell ord_line that places them. docs/layout.md has the plan for those.
 #
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #

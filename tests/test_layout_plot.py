@@ -84,3 +84,32 @@ def test_garbled_gds_fails(tmp_path):
     r = _run(gds, "--out", tmp_path / "x.png")
     assert r.returncode != 0
     assert not (tmp_path / "x.png").exists()
+
+
+def _png_size(png):
+    data = png.read_bytes()
+    return int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+
+
+def test_cells_wrap_onto_rows(tmp_path):
+    # two 10 x 5 um cells: side by side under the default row width, one over the other under a row width of 12 um
+    a, b = tmp_path / "leaf_a.gds", tmp_path / "leaf_b.gds"
+    _gds(a, "leaf_a", [(0, 0, 10, 5)])
+    _gds(b, "leaf_b", [(0, 0, 10, 5)])
+    for order in ((a, b), (b, a)):
+        wide, tall = tmp_path / "wide.png", tmp_path / "tall.png"
+        assert _run(*order, "--out", wide).returncode == 0
+        r = _run(*order, "--out", tall, "--row-width", 12)
+        assert r.returncode == 0, r.stderr
+        (ww, wh), (tw, th) = _png_size(wide), _png_size(tall)
+        assert ww == tw == 1600
+        assert th > 1.5 * wh
+
+
+def test_bad_row_width_fails(tmp_path):
+    gds = tmp_path / "leaf_a.gds"
+    _gds(gds, "leaf_a", [(0, 0, 10, 5)])
+    for bad in ("0", "-3", "wide"):
+        r = _run(gds, "--out", tmp_path / "x.png", "--row-width", bad)
+        assert r.returncode != 0
+        assert not (tmp_path / "x.png").exists()

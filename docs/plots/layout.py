@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draws docs/plots/layout.png: the drawn cells of layout/ord_line.tcl side by side, from their GDS.
 
-Usage: $PYTHON_EXE docs/plots/layout.py [GDS ...] [--out PNG] [--label TEXT]
+Usage: $PYTHON_EXE docs/plots/layout.py [GDS ...] [--out PNG] [--label TEXT] [--row-width UM]
 GDS defaults to build/gds/ord_dmux2.gds and build/gds/ord_bias.gds, which `make layout` writes. $PYTHON_EXE is
 the Python that has the klayout module; the picture is rendered by KLayout's own layout view (klayout.lay), with
 the title written into the picture as text shapes of KLayout's default font. The title says which cells are drawn
 and from what: "layout/ord_line.tcl (Magic), GDS of <cells>" and the LABEL (e.g. the commit and the date).
+The cells go left to right in rows of at most --row-width um (240 by default), the rows from the top down.
 The script exits non-zero if a GDS is missing or holds no top cell of its file's name, so a stale folder draws
 nothing.
 """
@@ -35,14 +36,19 @@ LAYERS = [
     ("title", 1000, 0, 0x000000, 0),
 ]
 TITLE = (1000, 0)
+ROW_WIDTH = 240.0  # um: the cells wrap onto a new row past this width
+GAP = 5.0  # um between cells and between rows
 
 
-def build(gds_files, label):
-    """One layout with each cell placed left to right and a title of text shapes above them."""
+def build(gds_files, label, row_width=ROW_WIDTH):
+    """One layout with the cells placed left to right in rows of at most row_width um (a cell wider than that has
+    a row of its own), rows from the top down, and a title of text shapes above them."""
     out = db.Layout()
     out.dbu = 0.001
     top = out.create_cell("layout_plot")
     x = 0.0
+    y = 0.0
+    row_height = 0.0
     names = []
     for path in gds_files:
         path = Path(path)
@@ -56,17 +62,29 @@ def build(gds_files, label):
         dst = out.create_cell(path.stem)
         dst.copy_tree(cell)
         box = dst.dbbox()
-        top.insert(db.DCellInstArray(dst.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + 5.0
+        if x > 0.0 and x + box.width() > row_width:
+            y -= row_height + GAP
+            x = 0.0
+            row_height = 0.0
+        top.insert(db.DCellInstArray(dst.cell_index(), db.DTrans(x - box.left, y - box.top)))
+        x += box.width() + GAP
+        row_height = max(row_height, box.height())
         names.append(f"{path.stem} ({box.width():.1f} x {box.height():.1f} um)")
     height = top.dbbox().height()
+    y_top = top.dbbox().top
     text = f"layout/ord_line.tcl (Magic), GDS of {', '.join(names)}"
     if label:
         text += f"; {label}"
     gen = db.TextGenerator.default_generator()
-    title = gen.text(text, out.dbu, max(1.5, height / 14.0))
+    # the title's letters a fourteenth of the cells' height, or smaller where the line would pass their width
+    size = max(1.5, height / 14.0)
+    width = top.dbbox().width()
+    probe = gen.text(text, out.dbu, size).bbox().width() * out.dbu
+    if probe > width:
+        size *= width / probe
+    title = gen.text(text, out.dbu, size)
     layer = out.layer(*TITLE)
-    top.shapes(layer).insert(title.moved(0, int((height + 2.0) / out.dbu)))
+    top.shapes(layer).insert(title.moved(0, int((y_top + 2.0) / out.dbu)))
     return out, top
 
 
@@ -98,8 +116,11 @@ def main(argv=None):
     ap.add_argument("gds", nargs="*", default=DEFAULT)
     ap.add_argument("--out", default=str(ROOT / "docs/plots/layout.png"))
     ap.add_argument("--label", default="")
+    ap.add_argument("--row-width", type=float, default=ROW_WIDTH, help="um of cells in a row before the next row")
     args = ap.parse_args(argv)
-    layout, top = build(args.gds, args.label)
+    if args.row_width <= 0:
+        ap.error("--row-width must be positive")
+    layout, top = build(args.gds, args.label, args.row_width)
     render(layout, top, args.out)
     print(f"wrote {args.out}")
     return 0

@@ -673,3 +673,20 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   2026-12-20) coupled T0 to T1 by 1.36 fF, and T1 to M by 0.98 fF through I1's gate riser beside O1's, with 4.2
   and 5.1 fF of wiring on T0 and T1. Fix: T0 and T1 leave at the top edge on metal4 from one track row, and O1's
   gate riser moved to its far side: 2.75 and 3.29 fF, no T0-T1 coupling left, T1 to M 0.37 fF (same run, after).
+- **ord_ahd's schematic holds thirteen ideal capacitors** (CJ_S2, CJ_S4, CJ_S4N, CJ_S6, CJ_S6N, CJ_S8, CJ_S8N,
+  CJ_S10, CJ_S10N, CJ_P1, CJ_P2, CJ_HRAW and CJ_HARM, the junction estimates of 0.5 fF on the kit cells' outputs),
+  which signoff's LVS refuses, as ord_dmux2's three. The drawn leaf carries those junctions in its kit cells'
+  extracted devices. The scratch check matched the layout against the schematic netlist with those thirteen lines
+  taken out (build/lvs/, not committed); they come out of cells/ord_ahd.sch when the line is drawn and extracted.
+- **ord_ahd's first drawn form left one gate open in its GDS**: XDEC's A2 contact sat at 1.6075 um into the cell,
+  off the 0.005 um grid, so the mcon's edges rounded unevenly and it came out 0.165 um wide; Magic's own extraction
+  of the .mag counted it as a contact, but the GDS that Magic writes (which signoff checks) held no mcon cut there,
+  so LVS found S8 open at XDEC (112 nets in the layout against 111) while DRC passed (an li pad under metal1 with no
+  cut breaks no rule). Fix: every kit-cell pin point on a 0.01 um grid, and layout/ord_line.tcl's pin_riser stops
+  with an error on a point off the 0.005 um grid (signoff run build/scratch.toml --only drc,lvs,pex, 2026-12-20:
+  match after).
+- **ord_vcvt's first drawn form broke metal2 spacing between pads of one net**: MNF1's NA riser (its drain, metal2)
+  passed 0.055 um from the via2 pads of two NA gate risers on NA's track (Magic met2.2, 10 places; KLayout m2.2, 2):
+  the script's riser check looks only at pairs of different nets, and DRC does not know nets. Fix: leaf_route joins
+  one net's via2 pads closer than 0.42 um with metal2 (DRC 0 after, same command and date; ord_dmux2 and ord_bias
+  keep their area, wiring and LVS figures, as they have no such pair).

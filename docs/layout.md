@@ -10,12 +10,16 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 |---|---|---|---|---|---|
 | ord_dmux2 | 30.5 x 15.5 | 471.8 | 76.0 | 0 errors | match (54 devices, 28 nets) |
 | ord_bias | 105.8 x 18.1 | 1910.1 | 198.7 | 0 errors | match (26 devices, 11 nets) |
+| ord_ahd | 162.5 x 11.3 | 1829.3 | 237.5 | 0 errors | match (211 devices, 111 nets) |
+| ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 
-From `signoff run build/scratch.toml --only drc,lvs,pex` on 2026-12-20 (a configuration of kind analog under
-build/, not committed, listing the two leaves with layout build/gds/{cell}.gds and the schematic netlists of
-`make netlists`; for ord_dmux2 with its three ideal capacitors taken out, docs/failures.md). The sizes are of the
-GDS (docs/plots/layout.py); the areas are signoff's CELL.area_um2 (netgen's device counts, parallel devices
-merged). ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
+From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
+kind analog under build/, not committed, listing the four leaves with layout build/gds/{cell}.gds from `make
+layout` and the schematic netlists of `make netlists`; for ord_dmux2 with its three ideal capacitors taken out,
+for ord_ahd with its thirteen, CJ_S2 .. CJ_HARM, docs/failures.md). The sizes are of the GDS
+(docs/plots/layout.py); the areas are signoff's CELL.area_um2 (netgen's device counts, parallel devices merged,
+each port counted as a device: signoff's own count is 48, 21, 198 and 18 devices). ord_ahd's wiring includes the
+kit cells' own inner wiring (its flops), which the schematic's kit netlist does not carry. ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
 gate riser (the cell is placed flipped if the taps come from below); in its extraction T0 carries 2.75 fF and T1
 3.29 fF of wiring, of which 0.37 fF to M and 0.58 fF to the tracks that T1's riser crosses in the middle of the
 cell and T0's, at the left edge, does not. The first form, T0 and T1 on two adjacent metal3 tracks of 11 um to
@@ -31,10 +35,49 @@ device name xm1; that run's deck rerun in ngspice with the probe on the extracte
 VPC 35.3, ENB 20.3, X 19.6, VBW 19.4, VBP 17.4, SR 14.8; which of them slows the exit was not separated. Not run
 at ss or ff.
 
+ord_ahd is kit cells only, in one standard-cell row with a kit tap cell on the left of each, the rails and the
+n-well over the whole row, and its channel of metal3 tracks over the row (tracks packed by the script, pack_tracks).
+Its five sampling flops sit at the stage pitch (STAGE_P = 38.0 um in the script, the plan's estimate below), their
+D pins at x = 2.17 + k x 38.0 um, and each tap input (T2 .. T10) leaves at the top edge on metal4 straight over its D
+pin, from one track row at the top of the channel, so no tap track runs beside another net; the decode (XP1, XP2,
+XDEC) and the output flop XR sit in the gaps. CK, RST_B, SEL2, SEL3 and SEL4 leave at the left edge on metal3, HARM
+at the right. In its extraction (same run) each tap input carries 1.99 to 2.31 fF (T10 the least, T6 the most), of
+which 0.87 to 0.94 fF is to VSS and 0.13 to 0.19 fF to CK, most of it the flop's own D-pin wiring; CK carries 32.3
+fF, of which 14.4 fF is to RST_B, its neighbour over the 135 um that both run from the left edge (RST_B is static
+in use; in the line's dummy both are tied to VSS). The inputs stand in port order, T2 at the left; in the
+floorplan the odd taps that the line's dummy XAHDD takes lie T1, T9, T3, T7, T5 from left to right at the pitch P,
+alternately at the bottom of row A and the top of row B, so no single order along one edge puts all five beside
+their taps: where XAHDD sits, and whether its inputs follow the taps' order (the cell's ports T2, T10, T4, T8, T6
+from left to right), is the top cell's choice.
+
+ord_vcvt: RS upright at the left edge (the kit's res_high_po_0p35, L = 20, one straight segment with its guard ring
+on the VSS rail; extracted as res_high_po_0p35 l = 20), the NMOS row with MNX and MNY interleaved (Y Y X Y Y Y Y X
+Y Y) and the PMOS row with MPA among its mirrors (B B A B2 B B, one lvtn region over the six lvt units); VC, EN and
+VBN leave at the left edge, VN and VP at the right edge on metal3, for the line's channel. Its wiring by net
+(total capacitance on each net, same run): NX 22.8 fF, VP 21.2, VN 19.1, NA 17.0, EN 7.2, S1 6.6, VBN 6.1, ENB
+5.5, VC 4.1; VN to VP 5.6 fF (adjacent tracks to the right edge).
+
+ord_vcvt on its extraction (a one-off trial, 2026-12-20: `signoff sim` of blk_ord_vcvt at tt, ss and ff on a copy
+of signoff/ordith.toml under build/ giving ord_vcvt its layout build/gds/ord_vcvt.gds, against the same deck on the
+schematic; the rest of the deck, ord_bias and the stages, on schematics). The line's 8-unit current is 1.0 to 2.2%
+lower at tt (in_line 104.9 / 441.2 / 798.8 uA at VC = 0.5 / 0.9 / 1.3 V against 105.9 / 449.6 / 817.1), 0.9 to
+1.5% at ss and 1.2 to 2.9% at ff, the slope 1.9 to 2.7% lower at tt (907.0 against 931.8 uA/V from 0.9 to 1.1 V);
+MNC's VGS and VDS within 1 mV. That part is not the wiring: the schematic gives every MOSFET diffusion squares
+(nrd, nrs), which add series resistance in the kit's models, and Magic's extraction gives none; the schematic
+netlist with nrd and nrs taken out (a third copy of the configuration, at tt) gives 104.9, 441.2 and 798.8 uA, the
+extraction's figures. The stages' starving devices will lose theirs in the same way when the line is extracted.
+What the wiring changes: tau_vn 2.99 ns against 2.75 (+8.6%, both without nrd and nrs; 2.81 on the schematic),
+tau_vp 6.15 against 5.76 ns (+6.7%), and the exit from standby, VN at 0.7 V 51.0 ns after EN against 41.9 (+22%;
+37.4 against 31.5 at ss, 65.4 against 52.7 at ff, those two against the schematic with nrd and nrs); which net
+slows it (NA, NX and VN carry the most) was not separated. Standby current unchanged (1.70 nA at tt).
+
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
 on metal2 and every gate on metal1 to its track (layout/ord_line.tcl, "How a leaf is drawn"). Kit cells sit on
-the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
+the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail. A leaf of kit cells only (ord_ahd)
+is one standard-cell row with its channel over it. Every pin point on a kit cell lies on the 0.005 um grid (the
+script stops otherwise: an off-grid mcon is written to GDS as no cut, docs/failures.md), and one net's via2 pads
+closer than metal2's spacing are joined.
 
 ## The plan for the rest (next session)
 
@@ -51,9 +94,10 @@ the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
 3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
    152 um), each straight over its tap, so that T6 .. T10 take routes of one length. The dummy mux inputs XLT2 ..
    XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
-   XAHDD on the odd taps, one more wire of one length on every tap.
-4. **The left column and the bottom strip**: ord_vcvt beside the channel's left end (VN and VP straight in) with
-   ord_bias (this cell, 106 x 18 um as drawn) under it, turned by 90 degrees so that the column stays about 20 um
+   XAHDD on the odd taps, one more wire of one length on every tap (drawn: 162 x 11 um, its inputs at the pitch P
+   on its top edge; where it sits is open, above).
+4. **The left column and the bottom strip**: ord_vcvt (drawn: 51 x 26 um, VN and VP at its right edge) beside the
+   channel's left end (VN and VP straight in) with ord_bias (drawn: 106 x 18 um) under it, turned by 90 degrees so that the column stays about 20 um
    wide plus ord_vcvt's; under them XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice)
    with XDM under D1, then the four XLT dummies under D2 .. D5. T5 goes round the rows' right end to D6.
 5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
@@ -61,9 +105,10 @@ the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail.
    row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
-ord_obuf (and perhaps ord_vcvt) were being changed while these two leaves were drawn. Every resistor of a drawn
+ord_obuf were being changed while ord_ahd and ord_vcvt were drawn. Every resistor of a drawn
 block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term,
 and use that width's own device (res_high_po_0p35 .. _5p73): Magic extracts a drawn p+ poly resistor as
-sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_vcvt's XRR and XRS (W = 0.35) are
-still the generic res_high_po in the schematic, to be checked against the extraction when ord_vcvt is drawn; the
-signoff model set's res_high_po_0p35 is the generic one at W = 0.35, so the swap changes no simulation there.
+sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_vcvt's RS (W = 0.35) is now
+the kit's res_high_po_0p35 in the schematic (L = 20, extracted as drawn): blk_ord_vcvt at tt printed the same 94
+figures to every digit before and after the swap (signoff sim, schematic netlists, 2026-12-20). ord_lpf's RR, the
+filter's copy of RS, is still the generic res_high_po at W = 0.35 (ord_lpf is outside the drawn line).
