@@ -19,7 +19,9 @@ layout` and the schematic netlists of `make netlists`; for ord_dmux2 with its th
 for ord_ahd with its thirteen, CJ_S2 .. CJ_HARM, docs/failures.md). The sizes are of the GDS
 (docs/plots/layout.py); the areas are signoff's CELL.area_um2 (netgen's device counts, parallel devices merged,
 each port counted as a device: signoff's own count is 48, 21, 198 and 18 devices). ord_ahd's wiring includes the
-kit cells' own inner wiring (its flops), which the schematic's kit netlist does not carry. ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
+kit cells' own inner wiring (its flops), which the schematic's kit netlist does not carry.
+
+ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
 gate riser (the cell is placed flipped if the taps come from below); in its extraction T0 carries 2.75 fF and T1
 3.29 fF of wiring, of which 0.37 fF to M and 0.58 fF to the tracks that T1's riser crosses in the middle of the
 cell and T0's, at the left edge, does not. The first form, T0 and T1 on two adjacent metal3 tracks of 11 um to
