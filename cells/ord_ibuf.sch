@@ -43,14 +43,14 @@ not rerun): REF to T0 126.4 ps rising, 122.8 ps falling, T0's edges 101.5 /
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=1.3
+W=2.6
 nf=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0.2231
-nrs=0.2231
+ad=0.754
+as=0.754
+pd=5.78
+ps=5.78
+nrd=0.111538
+nrs=0.111538
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -62,14 +62,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1
 L=0.15
-W=0.65
+W=1.8
 nf=1
-ad=0.1885
-as=0.1885
-pd=1.88
-ps=1.88
-nrd=0.4462
-nrs=0.4462
+ad=0.522
+as=0.522
+pd=4.18
+ps=4.18
+nrd=0.161111
+nrs=0.161111
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -81,14 +81,14 @@ C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
 L=0.15
-W=3.4
+W=4.6
 nf=1
-ad=0.986
-as=0.986
-pd=7.38
-ps=7.38
-nrd=0.08529
-nrs=0.08529
+ad=1.334
+as=1.334
+pd=9.78
+ps=9.78
+nrd=0.0630435
+nrs=0.0630435
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -100,14 +100,14 @@ C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2
 L=0.15
-W=1.7
+W=2.3
 nf=1
-ad=0.493
-as=0.493
-pd=3.98
-ps=3.98
-nrd=0.1706
-nrs=0.1706
+ad=0.667
+as=0.667
+pd=5.18
+ps=5.18
+nrd=0.126087
+nrs=0.126087
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -138,14 +138,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNE
 L=0.15
-W=5.2
-nf=1
-ad=1.508
-as=1.508
-pd=10.98
-ps=10.98
-nrd=0.05577
-nrs=0.05577
+W=14.4
+nf=2
+ad=2.088
+as=4.176
+pd=14.98
+ps=29.96
+nrd=0.0201389
+nrs=0.0201389
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8

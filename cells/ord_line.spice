@@ -22,7 +22,8 @@
 * load: the next stage's input (a real ord_dcell), one mux input (an inverter of W = 0.65/1.3, the same in
 * ord_dmux2 and ord_tmux5), one input of ord_ahd and the same wire.
 *   Mux inputs: T1 drives ord_dmux2's T1 input; T6 .. T10 drive ord_tmux5's inputs; T2 .. T5 drive a dummy mux
-*   input each, a copy of ord_ibuf with its output open, whose first inverter has the mux inputs' very sizes.
+*   input each, ord_tload: ord_tmux5's input inverter (0.65/1.3) with its output loaded as that inverter's is (the
+*   junctions of a tree gate's pair, the gates of two window-gate pairs, the same wire), switching nothing else.
 *   Next stage: T10 drives a dummy ord_dcell (output open) in place of an eleventh stage.
 *   ord_ahd inputs: the IP's ord_ahd (in ord_core) samples T2, T4, T6, T8, T10 (kit flop D inputs on T2 .. T8,
 *   an inverter of 0.42/0.42 on T10). The odd taps get the same inputs from a dummy ord_ahd inside the line,
@@ -65,8 +66,8 @@
 * 250 ps aimed at (docs/failures.md). The block decks give the same parts each in its own context (blk_ord_ibuf
 * tpd_rise_ps 126.4 at ss, blk_ord_obuf delay_rise_ps 195.8 on its slower kit-inverter input edge, blk_tree
 * tree_delay_ps 817.4 from the TREE pin; blk_ord_tmux5 not rerun), so the trial is the figure used.
-* Standby: EN low turns ord_bias off (VBN clamped to VSS: the converter's floor mirror off). The input stages (XIB, XIBF and the dummies XLT2 .. XLT5, all ord_ibuf) are gated by EN, so a reference
-* still running in standby stops there and no tap moves. EN low also turns ord_vcvt's current off and clamps VN
+* Standby: EN low turns ord_bias off (VBN clamped to VSS: the converter's floor mirror off). The input stages (XIB and XIBF, both ord_ibuf) are gated by EN, so a reference
+* still running in standby stops there and no tap moves; the dummies XLT2 .. XLT5 (ord_tload) rest with their taps. EN low also turns ord_vcvt's current off and clamps VN
 * to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low,
 * ord_dcell and ord_hcell), so no node of the
 * line floats and no stage fights the next: the line then draws leakage only, and leaves standby from a known state.
@@ -113,10 +114,10 @@ CW_T9A T9 VSS 1.7f
 XTM T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 TM VDD VSS ord_tmux5
 XDM T0 T1 D R VDD VSS ord_dmux2
 * dummy loads: a mux input on T2 .. T5, an eleventh stage's input on T10, ord_ahd's inputs on the odd taps
-XLT2 T2 EN LT2 VDD VSS ord_ibuf
-XLT3 T3 EN LT3 VDD VSS ord_ibuf
-XLT4 T4 EN LT4 VDD VSS ord_ibuf
-XLT5 T5 EN LT5 VDD VSS ord_ibuf
+XLT2 T2 VDD VSS ord_tload
+XLT3 T3 VDD VSS ord_tload
+XLT4 T4 VDD VSS ord_tload
+XLT5 T5 VDD VSS ord_tload
 XD11 T10 LT11 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XAHDD VSS VSS T1 T3 T5 T7 T9 VSS VSS VSS LHARM VDD VSS ord_ahd
 * matched feedback path: FB -> input stage copy -> dither mux copy -> half stage -> F

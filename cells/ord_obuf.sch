@@ -62,15 +62,15 @@ C {opin.sym} -1300 -500 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -1300 -400 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -1300 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-W=4.6
+W=3.4
 L=0.15
-nf=2
+nf=1
 mult=1
-ad=0.667
-pd=5.18
-as=1.334
-ps=10.36
-nrd=0.063043 nrs=0.063043
+ad=0.986
+pd=7.38
+as=0.986
+ps=7.38
+nrd=0.0852941 nrs=0.0852941
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -78,67 +78,33 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.690476 nrs=0.690476
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN1
-W=1.4
+W=1.8
 L=0.15
 nf=1
 mult=1
-ad=0.406
-pd=3.38
-as=0.406
-ps=3.38
-nrd=0.207143 nrs=0.207143
+ad=0.522
+pd=4.18
+as=0.522
+ps=4.18
+nrd=0.161111 nrs=0.161111
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN2
-W=8.4
-L=0.15
-nf=2
-mult=1
-ad=1.218
-pd=8.98
-as=2.436
-ps=17.96
-nrd=0.034524 nrs=0.034524
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP3
-W=12
+W=11
 L=0.15
-nf=2
+nf=4
 mult=1
-ad=1.74
-pd=12.58
-as=3.48
-ps=25.16
-nrd=0.024167 nrs=0.024167
+ad=1.595
+pd=12.16
+as=2.3925
+ps=18.24
+nrd=0.0263636 nrs=0.0263636
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -147,15 +113,15 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MN3
-W=4
+W=3.6
 L=0.15
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=1.16
-ps=9.16
-nrd=0.0725 nrs=0.0725
+ad=1.044
+pd=7.78
+as=1.044
+ps=7.78
+nrd=0.0805556 nrs=0.0805556
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
