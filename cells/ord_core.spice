@@ -23,7 +23,7 @@
 *   ord_lpf: the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole, from the
 *   pump's current to VC); HOLD ties both to the level of a replica of the converter's VC device that carries IREF/2
 *   from VBP.
-* Standby: every input stage (ord_line's REF and FB copies and the dummy mux inputs, and REFB, FBB, REFA here) is an
+* Standby: every input stage (ord_line's REF and FB copies, and REFB, FBB, REFA here) is an
 *   ord_ibuf gated by EN, so that with EN low a reference still running stops at the input stages: T0, REFA, REFB,
 *   FBB rest low and ord_dsm, ord_ahd, ord_div4, ord_bbpd and the line see no edge (before the gate, ord_dsm alone drew
 *   about 56 uA in standby with REF running). All copies are gated alike, so REF's and FB's paths stay equal.

@@ -12,35 +12,65 @@ C {iopin.sym} -600 -920 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -880 0 0 {name=p4 lab=VSS}
 T {ord_ibuf: the line's input stage, a gated CMOS buffer of two stages, IN, EN -> NAND2 -> X -> inverter -> OUT
 (OUT = IN and EN). IN is the REF pin (or the FB pin in the matched path's copy); OUT is T0, which drives the first
-ord_dcell, ord_dmux2's T0 input and ord_dsm's clock input (about 15 fF of gates, 1.7 fF of wire in the line and
-ord_core's 3.4 fF route to ord_dsm).
-Copies of this cell stand in the matched feedback path and before the bang-bang flop, so REF and FB see the
-same delay; a copy with its output left open also serves in ord_line as a dummy mux input (see MP1, MN1).
+ord_dcell (its input pair 4/2), ord_dmux2's T0 input and ord_dsm's clock input, with 1.7 fF of wire in the line and
+ord_core's 3.4 fF route to ord_dsm (about 20 fF in all).
+Copies of this cell stand in the matched feedback path (XIBF in ord_line) and before ord_bbpd and ord_ahd (REFB,
+FBB, REFA in ord_core), so REF and FB see the same delay: every copy is this one cell. The line's dummy mux inputs
+on T2 .. T5 are no longer copies of it (ord_tload since 2026-12-20), so its first stage is sized for speed alone.
 EN: with EN low (standby) MPE holds X high and MNE opens the NAND's pull-down, so OUT stays low whatever IN does:
 a reference still running in standby toggles nothing past the input stages (ord_dsm, clocked by T0, drew about
 56 uA in standby with REF running before this gate). Every copy has EN on the IP's EN, the matched ones too, so
 the REF and FB paths stay equal and the dither's span stays centred.
 
-MP1 W=1.3 L=0.15, MN1 W=0.65 L=0.15: IN's devices, the same sizes as the mux inputs' inverters, so that a copy of
-ord_ibuf presents the load of one mux input where ord_line needs a dummy; P/N = 2. MN1 sits next to X, so the node
-X1 between it and MNE rests at VSS and a rising IN discharges X alone.
-MNE W=5.2 L=0.15: EN's series NMOS, eight times MN1, so that the stack's resistance is near MN1's alone; EN does not
-switch in use, so its width costs area and X1's junction but no load on IN (2.6 was 1.1 ps slower at ss, below).
+What is sized for: the least delay from REF's rising edge to T0's. The loop aligns rising edges (ord_pfd and
+ord_bbpd act on them), so REF to T0 rising is the part of t_fix (and of the reach, P - (t_fix + 6 d_min)) that this
+cell sets. The source is what REF really has: the loop bench's sky130_fd_sc_hd__clkbuf_4 driving ord_core's REF
+net, which carries three copies of this cell (the line's XIB, REFB, REFA), so a larger input pays for its own load
+on REF's edge, and the delay is read from the REF pin (the reach's reference), not from the driver.
+The rising path is MN1 (X falls) then MP2 (T0 rises); the falling path MP1 then MN2. Widening MN1 and MP2 against
+MP1 and MN2 buys rising delay with falling delay; the falling delay sets T0's high time and with it every tap's
+(ord_tmux5's and ord_dmux2's windows are the time both of their taps are low), so the split below is moderate: the
+falling delay exceeds the rising one by 13.2 ps at ss (-5.3 ps before), and is still shorter than before at every
+corner.
+MP1 W=2.6 L=0.15, MN1 W=1.8 L=0.15: IN's devices, 4.4 um of gate (1.95 before, when they had the mux inputs'
+sizes). Trials (below) at ss, output inverter 3.4/1.7: 1.3/0.65 130.3 ps, 2.0/1.0 114.3, 2.6/1.3 108.1 (REF's
+edge 63, 80, 97 ps); larger first stages gain little more and slow REF's edge (3.4/1.7 with 4.2/2.1: 103.0 ps,
+REF's edge 124 ps; 4.2/2.1 with 5.2/2.6: 100.8 ps, 146 ps). With the output at 4.2/2.1, more of the 4.4 um in
+MN1: 3.0/1.5 104.7 rising / 102.6 falling, 2.8/1.6 101.5/105.3, 2.6/1.8 (4.6/2.3 out) 96.8/109.9, 2.6/2.0
+(4.6/2.3) 94.1/111.7, 2.2/2.0 (5.2/1.7) 86.9/130.4 ps. 2.6/1.8 is kept: 33.5 ps off the rising delay at ss for
+18.4 ps of tap high time. MN1 sits next to X, so the node X1 between it and MNE rests at VSS and a rising IN
+discharges X alone.
+MNE W=14.4 (2 fingers) L=0.15: EN's series NMOS, eight times MN1, so that the stack's resistance is near MN1's
+alone; EN does not switch in use, so its width costs area and X1's junction but no load on IN (four times MN1
+was 3.0 ps slower at ss in the trials, with a 2.6/1.3 first stage).
 MPE W=0.42 (the minimum): it only holds X high while EN is low; in use it is off and its drain loads X.
-MP2 W=3.4 L=0.15, MN2 W=1.7 L=0.15: output inverter, about 2.6 times the first stage's gate; it drives T0's about
-22 fF (the first stage's switching gates are 4/2 um) with an edge steeper than any starved stage's, so T0's edge
-adds little to the first stage's delay. 3.4/1.7 against the former 2.6/1.3 evens the two stages' efforts now that
-the first is a NAND (a fixed-path trial at ss with MNE 5.2 and this inverter against MNE 2.6 and 2.6/1.3: REF to T0
-132.8 against 133.9 ps, and 0.7 ps off each of the line's stages on T0's steeper edge).
+MP2 W=4.6 L=0.15, MN2 W=2.3 L=0.15: output inverter, about 1.6 times the first stage's gate, into T0's about
+20 fF; with 2.6/1.6 in front: 3.8/1.9 100.7 ps, 4.2/2.1 100.3, 4.6/2.1 98.9, 5.0/2.5 100.6 (ss trials). T0's
+edges, 74 / 56 ps at ss (101 / 74 before), also take about 0.7 ps off the first stage's delay (an earlier trial).
 All at minimum length: this stage is not starved and its delay is common to REF and FB paths.
-What the gate adds to t_fix (REF to T0 is part of the fixed path; the FB copy's delay is matched and cancels at the
-detector): the same fixed-path trial (band 00, VC = 1.3 V, ngspice through the deck's header, ss, 2026-12-19) read
-REF to T0 at 114.4 ps with the former plain buffer and T0's former loads, 133.8 ps with this gate (MNE 2.6, output
-2.6/1.3) and T0's 3.4 fF route to ord_dsm added, and 132.8 ps as drawn here. blk_ord_ibuf (benches/blocks/ord_ibuf.sp,
-schematic, ss, 2026-12-19, run while ord_dcell had twelve starving units, whose input gates are the same; tt and ff
-not rerun): REF to T0 126.4 ps rising, 122.8 ps falling, T0's edges 101.5 /
-74.3 ps (10-90%); the EN-low copy with REF running: OUT at most 2.7 mV, 0.17 uA from its supply.
-Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
+
+Figures of blk_ord_ibuf (benches/blocks/ord_ibuf.sp: REF from a clkbuf_4 carrying three copies, T0's loads as in
+the line; signoff sim, schematic netlists, 2026-12-20), this cell against the former one (NAND 1.3/0.65, MNE 5.2,
+inverter 3.4/1.7) in the same deck: REF to T0 rising / falling (50%), T0's edges (10-90%) rising / falling, REF's
+own edge, and the EN-low copy (REF running): its highest OUT and its supply current:
+  ss: 96.8 / 110.0 ps (old 130.3 / 125.0), 73.6 / 56.3 ps (old 101.0 / 73.9), REF 115.1 ps (old 62.9),
+      3.8 mV (old 3.6), 0.42 uA (old 0.16).
+  tt: 75.3 / 85.2 ps (old 99.4 / 98.9), 61.4 / 41.4 ps (old 83.2 / 54.7), REF 91.8 ps (old 46.2),
+      4.2 mV (old 4.0), 0.25 uA (old 0.10).
+  ff: 59.4 / 68.4 ps (old 77.4 / 82.4), 51.2 / 32.9 ps (old 70.5 / 43.9), REF 80.2 ps (old 39.2),
+      4.3 mV (old 4.1), 0.16 uA (old 0.07).
+  From the driver's input (outside the IP's figures, a trial on the same circuit): 249.4 ps rising at ss against
+  259.8 before, so the larger pin does not move the delay out to REF's driver.
+  Tap high time: the falling minus rising delay grows by 18.4 ps at ss, 10.4 at tt and 4.0 at ff; ord_tmux5's and
+  ord_dmux2's windows shrink by as much (their decks read at least 258 and 99 ps of margin at ss before this
+  change; not rerun with it).
+Standby: the EN-low copy's current with REF running is the charge that IN's edges couple through MN1's gate into X1
+and X, refilled from VDD through MPE each cycle, so it grows with MN1 (2.8 times as wide): the three REF-side copies
+draw about 0.74 uA at tt and 400 MHz with REF running in standby (0.29 uA before). With REF stopped a copy draws
+0.44 nA at tt, either size (a trial, REF held low and high). EN-low OUT stays within 4.3 mV of VSS.
+Trials: the block deck's circuit with several copies of candidate sizes side by side, each with its own clkbuf_4
+and REF net, in ngspice through the deck's ss header (2026-12-20); not a bench of the project.
+Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29); MNE's two fingers share its drain (X1).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
 W=2.6

@@ -8,7 +8,38 @@ E {}
 C {ipin.sym} -600 -1000 0 0 {name=p1 lab=IN}
 C {iopin.sym} -600 -960 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -600 -920 0 0 {name=p3 lab=VSS}
-T {PLACEHOLDER} -3000 -1000 0 0 0.3 0.3 {}
+T {ord_tload: a dummy mux input, the load that ord_line hangs on the taps T2 .. T5 so that every tap carries one mux
+input as T1 (ord_dmux2) and T6 .. T10 (ord_tmux5) do. It switches nothing downstream.
+Topology: IN -> inverter MN1/MP1 -> X; X carries what X7 carries in ord_tmux5 (a tap with two window-gate inputs
+and no balancing gate): the drain junctions of one tree transmission-gate pair, held off (MNT gate at VSS, MPT
+gate at VDD), the gates of two window-gate pairs (MNW, MPW: two fingers each, source and drain on their own
+supply, as ord_tmux5's own balancing gates MNXD6/MPXD6 are) and the same 1.3 fF wire estimate (CW_X).
+Why the output is loaded: the tap sees the inverter's gate, whose gate-drain part is multiplied while X swings
+against IN (Miller), and how long that lasts is X's edge, set by X's load; an inverter with its output open
+would present less than the real input. Against ord_tmux5's real input, differences that remain: the window
+gates' sources sit inside their stacks there and on the supply here (their gate charge differs only while the
+stack's inner node moves); the tree gate's far side is node A there and VDD here (it does not load X); on the
+tap that the mux passes, X also carries A, M and the next gates (T2 .. T5 stand for taps the mux does not pass).
+Sizes (L = 0.15 throughout, the mux's own):
+MN1 W = 0.65, MP1 W = 1.3: ord_tmux5's input inverter (MNI6-10/MPI6-10), 1.95 um of gate on the tap. If that
+  inverter or the load on its X changes in ord_tmux5, this cell follows it.
+MNT W = 0.5, MPT W = 0.84: ord_tmux5's tree gate pair (MNTA7/MPTA7), off; their far sides on VDD, so that with the
+  taps parked low (X high) neither has a voltage across it in standby.
+MNW W = 1.68, MPW W = 1.68, two fingers of 0.84 each: the gates of ord_tmux5's two window-gate pairs on X7
+  (MNW0A1/MPW0A1 and MNW1B2/MPW1B2, 0.84 each).
+CW_X 1.3 fF: ord_tmux5's CW_X7 (15 um of met1 at 0.085 fF/um); drawn, the dummy's X gets the same route.
+Figures of blk_ord_tload (benches/blocks/ord_tload.sp, signoff sim, schematic netlists, 2026-12-20): T0 to TB
+(the stage that drives the loaded tap and the next one), band 00, VC = 0.9 V, with ord_tmux5's T7 input on the
+tap, with this cell, and with neither, rising / falling:
+  ss: 297.70 / 296.47 ps (mux), 297.66 / 296.43 (ord_tload), 287.58 / 287.79 (none): ord_tload minus mux -0.04 /
+      -0.04 ps; parked current 0.04 nA (IN low), 11.1 nA (IN high).
+  tt: 236.96 / 231.15, 237.00 / 231.18, 228.53 / 224.12: +0.04 / +0.03 ps; 0.006 nA, 0.59 nA.
+  ff: 185.56 / 179.07, 185.59 / 179.09, 178.73 / 173.15: +0.04 / +0.02 ps; 0.006 nA, 0.10 nA.
+The former dummy, an ord_ibuf copy with its output open, loaded a tap within 0.1 ps of the mux input too (a
+trial at ss and tt, 2026-12-20), but tied the input stage's sizes to the mux inputs'.
+Standby: static CMOS. The taps park low, so X is high and the cell draws leakage only (0.04 nA at ss).
+Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29); MNW and MPW with two fingers,
+ad = W/2*0.29 (one shared diffusion), as = 2*W/2*0.29, perimeters likewise.} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=0.15
 W=0.65

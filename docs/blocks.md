@@ -80,6 +80,7 @@ Leaves that the matched feedback path and the line need, added to the table abov
 |---|---|---|
 | ord_ibuf | IN EN OUT VDD VSS | The line's input stage: a gated CMOS buffer from the REF pin to T0 (a NAND2 of IN and EN, then an inverter; OUT = IN and EN). The matched path and the bang-bang flop's inputs use copies of it, so that REF and FB see the same delay |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | Half a stage: a non-inverting starved cell with half of ord_dcell's delay at every band and VC, closing the matched path to the detector's F input |
+| ord_tload | IN VDD VSS | A dummy mux input for the line's taps T2 .. T5: ord_tmux5's input inverter with its output loaded as that inverter's is (an off tree-gate pair's junctions, two window-gate pairs' gates, the same wire), switching nothing downstream, so that every tap carries one mux input |
 
 Ports changed from the table above, so that the loop gain holds over bands, taps, 200 to 400 MHz and corners
 (docs/loop-design.md) and so that standby parks every node:
@@ -88,12 +89,13 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 |---|---|---|
 | ord_dcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | EN low (ENB high) parks the stage: X high, OUT low, no static current |
 | ord_hcell | IN OUT VN VP B0 B1 EN ENB VDD VSS | the same parking |
-| ord_ibuf | IN EN OUT VDD VSS | EN added (it was IN OUT VDD VSS): EN low holds OUT low, so that a reference still running in standby toggles nothing inside the IP; every copy (REF's, FB's, the dummy mux inputs in ord_line, the three in ord_core) has EN on the IP's EN |
+| ord_ibuf | IN EN OUT VDD VSS | EN added (it was IN OUT VDD VSS): EN low holds OUT low, so that a reference still running in standby toggles nothing inside the IP; every copy (REF's, FB's, the three in ord_core) has EN on the IP's EN (the line's dummy mux inputs were copies of it too until ord_tload took their place) |
 | ord_cp | UP UP_B DN DN_B OUT EN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VBN VDD VSS | the pump mirrors the line's starving gate VN: Icp = (1 + c)/80 of four starving units' current, c = IP4..IP0 = 0..31 from the logic; it makes its own cascode gates VBNC and VBPC (outputs); VBN (input, after VBPC) is ord_bias's VBN, the gate of its nfet W=2 L=2 diode: the dummy node's follower takes its two tails from it (ten W=2 L=2 units each, about 100 uA at IREF = 10 uA), passed inside only while EN is high |
 | ord_vcvt | VC EN VBN VN VP VDD VSS | VBN in (from ord_bias): the gate of the keep-alive floor's mirror, so the floor below the control range is a fixed share of the bias's IREF (58.8, 58.2 and 68.2 uA of the line's 8-unit current at VC = 0.3 V at tt, ss and ff: blk_ord_vcvt, schematic netlists, 2026-12-19) |
 | ord_lpf | VCP VC HOLD EN VBP VDD VSS | the pump drives VCP (C1), the line's converter gate VC sits behind R with C2 (the ripple pole is from the pump's current to VC, 1/(2 pi R C1 C2/(C1 + C2))); HOLD ties both to the hold level, made by a replica of the converter's VC device and its degeneration carrying half of IREF from VBP (a mirror from ord_bias), so the coarse search holds at one line current (243.7, 235.1 and 271.1 uA of 8-unit current at VC = 0.677, 0.677 and 0.680 V at tt, ss and ff: blk_ord_lpf, 2026-12-19); it draws current only while HOLD and EN are high |
 | ord_ahd | CK RST_B T2 T4 T6 T8 T10 SEL2 SEL3 SEL4 HARM VDD VSS | reads the even taps only up to the selected one: HARM=1 when the span from T0 to that tap exceeds one period |
 | ord_div4 | CK RST_B EN Q VDD VSS | EN low parks it (internal reset RST_B and EN), nothing floating once CK stops |
+| ord_obuf | IN EN OUT VDD VSS | the ports are the table's; EN drives nothing inside: OUT = IN, and OUT is low in standby because the line parks TM low (EN low parks every stage with its output low, and ord_tmux5's OUT is low with every tap low) |
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside; an ord_bias of its own inside, for the converter's floor (no port for it) |
 | ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
 
