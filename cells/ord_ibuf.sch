@@ -46,7 +46,7 @@ was 3.0 ps slower at ss in the trials, with a 2.6/1.3 first stage).
 MPE W=0.42 (the minimum): it only holds X high while EN is low; in use it is off and its drain loads X.
 MP2 W=4.6 L=0.15, MN2 W=2.3 L=0.15: output inverter, about 1.6 times the first stage's gate, into T0's about
 20 fF; with 2.6/1.6 in front: 3.8/1.9 100.7 ps, 4.2/2.1 100.3, 4.6/2.1 98.9, 5.0/2.5 100.6 (ss trials). T0's
-edges, 74 / 56 ps at ss (101 / 74 before), also take about 0.7 ps off the first stage's delay (an earlier trial).
+edges, 74 / 56 ps at ss (101 / 74 before), also speed the first ord_dcell (blk_ord_dmux2, below).
 All at minimum length: this stage is not starved and its delay is common to REF and FB paths.
 
 Figures of blk_ord_ibuf (benches/blocks/ord_ibuf.sp: REF from a clkbuf_4 carrying three copies, T0's loads as in
@@ -61,9 +61,12 @@ own edge, and the EN-low copy (REF running): its highest OUT and its supply curr
       4.3 mV (old 4.1), 0.16 uA (old 0.07).
   From the driver's input (outside the IP's figures, a trial on the same circuit): 249.4 ps rising at ss against
   259.8 before, so the larger pin does not move the delay out to REF's driver.
-  Tap high time: the falling minus rising delay grows by 18.4 ps at ss, 10.4 at tt and 4.0 at ff; ord_tmux5's and
-  ord_dmux2's windows shrink by as much (their decks read at least 258 and 99 ps of margin at ss before this
-  change; not rerun with it).
+  Tap high time: the falling minus rising delay grows by 18.4 ps at ss, 10.4 at tt and 4.0 at ff, and the muxes'
+  both-low windows shrink: blk_ord_dmux2 at ss (signoff sim, 2026-12-20, this cell against the former one in the
+  same deck) win_hi_min_ps 412.8 against 439.1, win_lo_min_ps 604.8 both, no glitch; blk_ord_tmux5 at ss
+  win_hi_min_ps 292.3 against 317.5, win_lo_min_ps 446.3 against 446.4. In the same blk_ord_dmux2 runs T0's
+  steeper edge took the first stage from 154.4 to 148.7 ps (stage_ps) and moved its dly_diff_ps from 0.22 to
+  3.95 ps (the T0 path is the faster now).
 Standby: the EN-low copy's current with REF running is the charge that IN's edges couple through MN1's gate into X1
 and X, refilled from VDD through MPE each cycle, so it grows with MN1 (2.8 times as wide): the three REF-side copies
 draw about 0.74 uA at tt and 400 MHz with REF running in standby (0.29 uA before). With REF stopped a copy draws

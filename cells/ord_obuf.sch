@@ -42,6 +42,9 @@ rising edge, supply current at 400 MHz, the EN-low copy (IN parked low): its hig
   ff: 73.5 / 93.6 ps (old 84.0 / 85.1), 121.1 / 131.3 ps (old 135.0 / 124.7), 60.7 / 52.8 ps (old 56.2 /
       47.0), IN 62.0 ps (old 63.4), 59.4 uA (old 60.7), 0.0001 mV, 0.42 nA (old 0.0001 mV, 0.29 nA).
   The standby leakage is higher without the NAND's series stack (36 against 20 nA at ss, 2.1 against 1.2 at tt).
+  In blk_ord_tmux5 at ss (signoff sim, 2026-12-20, with this cell and the new ord_ibuf against the former two),
+  whose OUT drives this cell: dly_t6_ps 373.3 against 378.9 (the smaller pin), windows win_hi_min_ps 292.3
+  against 317.5 (ord_ibuf's longer tap high time) and win_lo_min_ps 446.3 against 446.4.
 Trials: the deck's circuit (the mux path copy, the IP's route, the root buffer and its trunk) with several
 candidates side by side in ngspice through the block deck's ss header (2026-12-20); not a bench of the project.
 Junction areas: ad = int((nf+1)/2)*W/nf*0.29, as = int((nf+2)/2)*W/nf*0.29, perimeters likewise.
