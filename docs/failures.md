@@ -653,25 +653,25 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   changed): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to 115 CPU-s,
   but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to 2.0 fC (code
   23 at 1.3 V: -5.98 against -3.95 fC; code 8 at 1.3 V: 0.004 against 0.50 fC). Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.
-- **The input stage and the output buffer were slower than their loads need, and the dummy mux inputs held the
-  input stage's first gate at the mux inputs' sizes** (blk_ord_ibuf and blk_ord_obuf at ss, signoff sim,
-  schematic netlists, 2026-12-20, the former cells in the decks of this change: REF from a clkbuf_4 carrying
-  ord_core's three copies; IN from a copy of ord_tmux5's path to its 1.3/2.6 output inverter): REF to T0 130.3 ps
-  rising, TM to TREE 142.0 ps rising (M to TREE 221.4), parts of t_fix, which leaves about 110 ps of reach at ss
-  and 400 MHz. Cause: ord_ibuf's NAND2 (1.3/0.65) doubled as the dummy mux input on T2 .. T5, so it could not grow;
-  ord_obuf's NAND2 put an EN stack in its rising path, which the line does not need (it parks TM low). Fix: a
-  dummy of its own, ord_tload (ord_tmux5's input inverter with its output loaded as in the mux: within 0.05 ps of
-  the real input at ss, tt and ff, blk_ord_tload); ord_ibuf at 2.6/1.8, EN device 14.4, inverter 4.6/2.3 (96.8 ps
-  rising, 110.0 falling at ss); ord_obuf an inverter pair 3.4/1.8 and 11/3.6 (117.8 ps rising TM to TREE, 191.8
-  from M). Both are sized for the rising edge, which the loop aligns; their falling delays set the high times.
-  Tried and dropped (trials of the decks' circuits with candidates side by side, ngspice through the ss header,
-  2026-12-20; rising / falling at ss): ord_ibuf's first stage at 3.4/1.7 and 4.2/2.1 (103.0 and 100.8 ps, REF's
-  edge 124 and 146 ps against 115: little gain for REF's load), at 2.6/2.0 (94.1 / 111.7) and 2.2/2.0 with a
-  5.2/1.7 inverter (86.9 / 130.4: the taps' high time 18 to 60 ps longer than kept), its EN device at four times
-  MN1 (+3.0 ps); ord_obuf's first stage even at 2.6/1.3 (201.5 / 242.4 from M) or PMOS-heavy at 4.4/1.6 (209.3 /
-  226.7) and 4.0/1.3 (216.6 / 222.7: the NAND's delay again), the NMOS-heavier 2.6/1.8 with a 10/3.3 driver
-  (182.6 / 245.3: the tree clock's high time 24 ps longer still), drivers of 14/4.7 and 16/5.3 (196.4 / 235.8,
-  201.3 / 244.3: NB's load outgrows OUT's gain). Costs kept: ord_ibuf's falling minus rising delay grows by 18.4 ps
-  at ss (the muxes' windows: blk_ord_dmux2 win_hi_min_ps 439.1 to 412.8, blk_ord_tmux5 317.5 to 292.3 at ss),
-  ord_obuf's by 42.8 ps (the tree clock's high time), ord_ibuf's EN-low copy with REF running draws 0.25 uA at tt
-  (0.10 before: IN's edges coupled through the wider MN1), ord_obuf's standby leakage 36 nA at ss (20 before).
+- **The input stage and the output buffer were slower than their loads need, and the dummy mux inputs held the input
+  stage's first gate at the mux inputs' sizes** (blk_ord_ibuf and blk_ord_obuf at ss, signoff sim, schematic
+  netlists, 2026-12-20, the former cells in the decks of this change: REF from a clkbuf_4 carrying ord_core's three
+  copies; IN from a copy of ord_tmux5's path to its 1.3/2.6 output inverter): REF to T0 130.3 ps rising, TM to TREE
+  142.0 ps rising (M to TREE 221.4), parts of t_fix, which leaves about 110 ps of reach at ss and 400 MHz. Cause:
+  ord_ibuf's NAND2 (1.3/0.65) doubled as the dummy mux input on T2 .. T5, so it could not grow; ord_obuf's NAND2 put
+  an EN stack in its rising path, which the line does not need (it parks TM low). Fix: a dummy of its own, ord_tload
+  (ord_tmux5's input inverter with its output loaded as in the mux: within 0.05 ps of the real input at ss, tt and
+  ff, blk_ord_tload); ord_ibuf at 2.6/1.8, EN device 14.4, inverter 4.6/2.3 (96.8 ps rising, 110.0 falling at ss);
+  ord_obuf an inverter pair 3.4/1.8 and 11/3.6 (117.8 ps rising TM to TREE, 191.8 from M). Both are sized for the
+  rising edge, which the loop aligns; their falling delays set the high times. Tried and dropped (trials of the
+  decks' circuits with candidates side by side, ngspice through the ss header, 2026-12-20; rising / falling at ss):
+  ord_ibuf's first stage at 3.4/1.7 and 4.2/2.1 (103.0 and 100.8 ps, REF's edge 124 and 146 ps against 115: little
+  gain for REF's load), at 2.6/2.0 with a 4.6/2.3 inverter (94.1 / 111.7) and 2.2/2.0 with a 5.2/1.7 inverter (86.9 /
+  130.4): the taps' high time 22.9 and 48.8 ps longer than with the former cell, against 18.4 kept; its EN device at
+  four times MN1: +3.0 ps. ord_obuf's first stage even at 2.6/1.3 (201.5 / 242.4 from M) or PMOS-heavy at 4.4/1.6
+  (209.3 / 226.7) and 4.0/1.3 (216.6 / 222.7: the NAND's delay again), the NMOS-heavier 2.6/1.8 with a 10/3.3 driver
+  (182.6 / 245.3: the tree clock's high time 20 ps longer still), drivers of 14/4.7 and 16/5.3 (196.4 / 235.8, 201.3
+  / 244.3: NB's load outgrows OUT's gain). Costs kept: ord_ibuf's falling minus rising delay grows by 18.4 ps at ss
+  (the muxes' windows: blk_ord_dmux2 win_hi_min_ps 439.1 to 412.8, blk_ord_tmux5 317.5 to 292.3 at ss), ord_obuf's by
+  42.8 ps (the tree clock's high time), ord_ibuf's EN-low copy with REF running draws 0.25 uA at tt (0.10 before:
+  IN's edges coupled through the wider MN1), ord_obuf's standby leakage 36 nA at ss (20 before).
