@@ -52,13 +52,13 @@ All at minimum length: this stage is not starved and its delay is common to REF 
 Figures of blk_ord_ibuf (benches/blocks/ord_ibuf.sp: REF from a clkbuf_4 carrying three copies, T0's loads as in
 the line; signoff sim, schematic netlists, 2026-12-20), this cell against the former one (NAND 1.3/0.65, MNE 5.2,
 inverter 3.4/1.7) in the same deck: REF to T0 rising / falling (50%), T0's edges (10-90%) rising / falling, REF's
-own edge, and the EN-low copy (REF running): its highest OUT and its supply current:
+own edge, and the EN-low copy (REF running): its highest OUT and its supply current once settled (off_ua):
   ss: 96.8 / 110.0 ps (old 130.3 / 125.0), 73.6 / 56.3 ps (old 101.0 / 73.9), REF 115.1 ps (old 62.9),
-      3.8 mV (old 3.6), 0.42 uA (old 0.16).
+      3.8 mV (old 3.6), 19.6 nA (old 14.3).
   tt: 75.3 / 85.2 ps (old 99.4 / 98.9), 61.4 / 41.4 ps (old 83.2 / 54.7), REF 91.8 ps (old 46.2),
-      4.2 mV (old 4.0), 0.25 uA (old 0.10).
+      4.2 mV (old 4.0), 8.7 nA (old 4.3).
   ff: 59.4 / 68.4 ps (old 77.4 / 82.4), 51.2 / 32.9 ps (old 70.5 / 43.9), REF 80.2 ps (old 39.2),
-      4.3 mV (old 4.1), 0.16 uA (old 0.07).
+      4.3 mV (old 4.1), 6.2 nA (old 2.8).
   From the driver's input (outside the IP's figures, a trial on the same circuit): 249.4 ps rising at ss against
   259.8 before, so the larger pin does not move the delay out to REF's driver.
   Tap high time: the falling minus rising delay grows by 18.4 ps at ss, 10.4 at tt and 4.0 at ff, and the muxes'
@@ -67,10 +67,12 @@ own edge, and the EN-low copy (REF running): its highest OUT and its supply curr
   win_hi_min_ps 292.3 against 317.5, win_lo_min_ps 446.3 against 446.4. In the same blk_ord_dmux2 runs T0's
   steeper edge took the first stage from 154.4 to 148.7 ps (stage_ps) and moved its dly_diff_ps from 0.22 to
   3.95 ps (the T0 path is the faster now).
-Standby: the EN-low copy's current with REF running is the charge that IN's edges couple through MN1's gate into X1
-and X, refilled from VDD through MPE each cycle, so it grows with MN1 (2.8 times as wide): the three REF-side copies
-draw about 0.74 uA at tt and 400 MHz with REF running in standby (0.29 uA before). With REF stopped a copy draws
-0.44 nA at tt, either size (a trial, REF held low and high). EN-low OUT stays within 4.3 mV of VSS.
+Standby: with REF running, an EN-low copy's current is the charge that IN's edges pass through MN1 into X1 and out
+through MNE's leakage, so it grows with MN1 and MNE: the three REF-side copies draw about 26 nA at tt and 400 MHz
+(13 nA before). The first cycles draw more while X1 charges from VSS, where the operating point leaves it
+(off_first_ua, 0.7 to 5.7 ns: 0.42, 0.25 and 0.16 uA at ss, tt and ff; old 0.16, 0.10, 0.06), which the deck
+printed as its standby figure before 2026-12-20. With REF stopped a copy draws 0.44 nA at tt, either size (a
+trial, REF held low and high). EN-low OUT stays within 4.3 mV of VSS.
 Trials: the block deck's circuit with several copies of candidate sizes side by side, each with its own clkbuf_4
 and REF net, in ngspice through the deck's ss header (2026-12-20); not a bench of the project.
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29); MNE's two fingers share its drain (X1).} -3000 -1000 0 0 0.3 0.3 {}

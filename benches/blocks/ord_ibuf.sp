@@ -12,7 +12,10 @@ ord_ibuf block deck: the line's input stage from the REF pin to T0, with T0's re
 * leakage only.
 * Printed: tpd_rise_ps, tpd_fall_ps (REF 50% to T0 50%, first edges), slew_rise_ps, slew_fall_ps (T0, 10-90%),
 * ref_rise_ps (REF's own edge, 10-90%, with the three inputs on it), off_out_max_mv (the EN-low copy's highest OUT
-* over the run) and off_ua (its mean supply current over two cycles of REF, 0.7 to 5.7 ns).
+* over the run), off_first_ua (its mean supply current over REF's first two cycles, 0.7 to 5.7 ns, while the node
+* between MN1 and MNE charges from VSS, where the operating point leaves it) and off_ua (the same over four cycles
+* from 30.7 ns, once that node has settled: the standby current with REF running). Before 2026-12-20 the deck
+* printed the first of these as off_ua.
 vdd vdd 0 {vdd}
 vddo vddo 0 {vdd}
 vin a 0 pulse(0 {vdd} 200p 60p 60p 1.2n 2.5n)
@@ -46,7 +49,7 @@ cw_t0o t0o 0 5.1f
 .options klu
 .control
 set num_threads=1
-tran 2p 6n
+tran 2p 40.7n
 let hv = v(vdd)[0]/2
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
@@ -55,14 +58,16 @@ meas tran tf trig v(ref) val=$&hv fall=1 targ v(t0) val=$&hv fall=1
 meas tran sr trig v(t0) val=$&lo rise=1 targ v(t0) val=$&hi rise=1
 meas tran sf trig v(t0) val=$&hi fall=1 targ v(t0) val=$&lo fall=1
 meas tran rr trig v(ref) val=$&lo rise=1 targ v(ref) val=$&hi rise=1
-meas tran vom max v(t0o) from=0.1n to=6n
-meas tran ioff avg i(vddo) from=0.7n to=5.7n
+meas tran vom max v(t0o) from=0.1n to=40.7n
+meas tran ioff1 avg i(vddo) from=0.7n to=5.7n
+meas tran ioff avg i(vddo) from=30.7n to=40.7n
 let tpd_rise_ps = tr*1e12
 let tpd_fall_ps = tf*1e12
 let slew_rise_ps = sr*1e12
 let slew_fall_ps = sf*1e12
 let ref_rise_ps = rr*1e12
 let off_out_max_mv = vom*1e3
+let off_first_ua = -ioff1*1e6
 let off_ua = -ioff*1e6
 echo tpd_rise_ps = $&tpd_rise_ps
 echo tpd_fall_ps = $&tpd_fall_ps
@@ -70,6 +75,7 @@ echo slew_rise_ps = $&slew_rise_ps
 echo slew_fall_ps = $&slew_fall_ps
 echo ref_rise_ps = $&ref_rise_ps
 echo off_out_max_mv = $&off_out_max_mv
+echo off_first_ua = $&off_first_ua
 echo off_ua = $&off_ua
 rusage all
 * end the run here: in batch mode ngspice would otherwise run the last analysis once more
