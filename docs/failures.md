@@ -673,5 +673,5 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   (182.6 / 245.3: the tree clock's high time 20 ps longer still), drivers of 14/4.7 and 16/5.3 (196.4 / 235.8, 201.3
   / 244.3: NB's load outgrows OUT's gain). Costs kept: ord_ibuf's falling minus rising delay grows by 18.4 ps at ss
   (the muxes' windows: blk_ord_dmux2 win_hi_min_ps 439.1 to 412.8, blk_ord_tmux5 317.5 to 292.3 at ss), ord_obuf's by
-  42.8 ps (the tree clock's high time), ord_ibuf's EN-low copy with REF running draws 0.25 uA at tt (0.10 before:
-  IN's edges coupled through the wider MN1), ord_obuf's standby leakage 36 nA at ss (20 before).
+  42.8 ps (the tree clock's high time), ord_ibuf's EN-low copy with REF running draws 8.7 nA at tt (4.3 before:
+  IN's edges pass more charge through the wider MN1 and MNE), ord_obuf's standby leakage 36 nA at ss (20 before).
