@@ -67,6 +67,10 @@ own edge, and the EN-low copy (REF running): its highest OUT and its supply curr
   win_hi_min_ps 292.3 against 317.5, win_lo_min_ps 446.3 against 446.4. In the same blk_ord_dmux2 runs T0's
   steeper edge took the first stage from 154.4 to 148.7 ps (stage_ps) and moved its dly_diff_ps from 0.22 to
   3.95 ps (the T0 path is the faster now).
+Line bench at ss (signoff sim, schematic netlists, 2026-12-20, with this cell and ord_tload on T2 .. T5; the former
+cells not run there): d0_fast_ps 149.6, its first stage s0_fast_ps 135.2 (T0's edge), the matched path's centring
+c<b>_<e>_ps 25.0 / -3.3 (band 00, fast / slow end), 15.4 / -4.6, 8.4 / 10.3, 17.8 / 44.5; every line row met
+at ss (stage_min_ps 149.6, stage_max_ps 1169, band_overlap_pct 22.41), pulse guard w3_slow_ratio 0.81.
 Standby: with REF running, an EN-low copy's current is the charge that IN's edges pass through MN1 into X1 and out
 through MNE's leakage, so it grows with MN1 and MNE: the three REF-side copies draw about 26 nA at tt and 400 MHz
 (13 nA before). The first cycles draw more while X1 charges from VSS, where the operating point leaves it

@@ -35,6 +35,9 @@ tap, with this cell, and with neither, rising / falling:
       -0.04 ps; parked current 0.04 nA (IN low), 11.1 nA (IN high).
   tt: 236.96 / 231.15, 237.00 / 231.18, 228.53 / 224.12: +0.04 / +0.03 ps; 0.006 nA, 0.59 nA.
   ff: 185.56 / 179.07, 185.59 / 179.09, 178.73 / 173.15: +0.04 / +0.02 ps; 0.006 nA, 0.10 nA.
+In the line bench at ss (signoff sim, schematic netlists, 2026-12-20), band 00 at the fast end, the two-stage
+segments read 287.7 (T0 to T2), 302.0 (T2 to T4: both taps on this cell), 302.1, 302.2 (T6 to T8: both on
+ord_tmux5) and 302.5 ps (T8 to T10).
 The former dummy, an ord_ibuf copy with its output open, loaded a tap within 0.1 ps of the mux input too (a
 trial at ss and tt, 2026-12-20), but tied the input stage's sizes to the mux inputs'.
 Standby: static CMOS. The taps park low, so X is high and the cell draws leakage only (0.04 nA at ss).
