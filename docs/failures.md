@@ -675,3 +675,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   (the muxes' windows: blk_ord_dmux2 win_hi_min_ps 439.1 to 412.8, blk_ord_tmux5 317.5 to 292.3 at ss), ord_obuf's by
   42.8 ps (the tree clock's high time), ord_ibuf's EN-low copy with REF running draws 8.7 nA at tt (4.3 before:
   IN's edges pass more charge through the wider MN1 and MNE), ord_obuf's standby leakage 36 nA at ss (20 before).
+  What is left: bench model at ss and 400 MHz with these cells (signoff sim, schematic netlists, 2026-12-20, 8.7
+  CPU-minutes) reads reach_ps 170.0 (110 in the CI run of 9bd543e), t_fix_ps 1412.1, d_min (td_b0_fast_ps) 155.5,
+  lock at band 0, tap 6, VC 0.758 V, f_ref/BW 113.7, phase margin 75.1 deg: short of the 260 ps wanted. The logic's
+  table and the loop presets were made on the former cells and were not remade here.
