@@ -10,9 +10,11 @@ ord_tmux5 block deck, 200 MHz: taps from the real line (stage about 500 ps at tt
 * against these fixed times.
 * The cell starts from the state code in .ic with SEL on T6 and must be on T6 by the first check.
 * OUT is loaded by ord_obuf (its real next stage), enabled. The cell has its own supply VDDM.
+* Each step's search for its rails' crossings starts at its SEL change or just after the previous step's last
+* rail, whichever is later (a switch may still be settling when the next SEL change comes).
 * Printed: stage_ps; for each step a-b win_lo_a_b_ps (the switch: the first crossing of VDD/2 by a gate rail that
-* the step moves, the state bit's two and for steps 8-9 and 9-10 S9, S9B, S10, S10B, after the later of the two
-* taps' fall) and win_hi_a_b_ps (the last such crossing before the earlier tap's rise), their minima and
+* the step moves, the state bit's two and the select pairs S, SB of the old and the new tap's gates, after the
+* later of the two taps' fall) and win_hi_a_b_ps (the last such crossing before the earlier tap's rise), their minima and
 * switches_out_of_window (must be 0); dly_t6_ps .. dly_t10_ps (tap to OUT, 50% rising, in the second cycle after
 * the switch to the tap; T6 after the last step) and dly_spread_ps over all nine samples (T6 also before the
 * first step); edges_asked (cycles between two checks on T6), out_rises, out_falls and edge_count_errors (OUT's
@@ -84,12 +86,19 @@ let hi_min = 1
 let outwin = 0
 let dmax = 0
 let dmin = 1
+let tlast = 0
 * step 1: tap 6 to 7 (bit 0), old SEL falls at 17.269 ns, new rises -50 ps later
 let tsel = 17.269e-9
+let tsel = max(tsel, tlast)
 meas tran ga1 when v(xdut.g0)=$&vh cross=1 td=$&tsel
 meas tran gb1 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-let ts1 = min(ga1,gb1)
-let ts2 = max(ga1,gb1)
+meas tran gc1 when v(xdut.s6)=$&vh cross=1 td=$&tsel
+meas tran gd1 when v(xdut.s6b)=$&vh cross=1 td=$&tsel
+meas tran ge1 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran gf1 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga1,gb1),min(gc1,gd1)),min(ge1,gf1))
+let ts2 = max(max(max(ga1,gb1),max(gc1,gd1)),max(ge1,gf1))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf1 when v(t7)=$&vh fall=1 td=$&tx
 meas tran tr1 when v(t6)=$&vh rise=1 td=$&ts2
@@ -112,10 +121,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 2: tap 7 to 8 (bit 1), old SEL falls at 28.960 ns, new rises +50 ps later
 let tsel = 28.960e-9
+let tsel = max(tsel, tlast)
 meas tran ga2 when v(xdut.g1)=$&vh cross=1 td=$&tsel
 meas tran gb2 when v(xdut.g1b)=$&vh cross=1 td=$&tsel
-let ts1 = min(ga2,gb2)
-let ts2 = max(ga2,gb2)
+meas tran gc2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran gd2 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
+meas tran ge2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran gf2 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga2,gb2),min(gc2,gd2)),min(ge2,gf2))
+let ts2 = max(max(max(ga2,gb2),max(gc2,gd2)),max(ge2,gf2))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf2 when v(t8)=$&vh fall=1 td=$&tx
 meas tran tr2 when v(t7)=$&vh rise=1 td=$&ts2
@@ -138,12 +153,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 3: tap 8 to 9 (bit 0), old SEL falls at 40.071 ns, new rises +0 ps later
 let tsel = 40.071e-9
+let tsel = max(tsel, tlast)
 meas tran ga3 when v(xdut.g0)=$&vh cross=1 td=$&tsel
 meas tran gb3 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-meas tran gc3 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gd3 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(ga3,gb3),min(gc3,gd3))
-let ts2 = max(max(ga3,gb3),max(gc3,gd3))
+meas tran gc3 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran gd3 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
+meas tran ge3 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran gf3 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga3,gb3),min(gc3,gd3)),min(ge3,gf3))
+let ts2 = max(max(max(ga3,gb3),max(gc3,gd3)),max(ge3,gf3))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf3 when v(t9)=$&vh fall=1 td=$&tx
 meas tran tr3 when v(t8)=$&vh rise=1 td=$&ts2
@@ -166,12 +185,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 4: tap 9 to 10 (bit 2), old SEL falls at 52.272 ns, new rises -50 ps later
 let tsel = 52.272e-9
-meas tran ga4 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gb4 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-meas tran gc4 when v(xdut.s10)=$&vh cross=1 td=$&tsel
-meas tran gd4 when v(xdut.s10b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(ga4,gb4),min(gc4,gd4))
-let ts2 = max(max(ga4,gb4),max(gc4,gd4))
+let tsel = max(tsel, tlast)
+meas tran ga4 when v(xdut.g2)=$&vh cross=1 td=$&tsel
+meas tran gb4 when v(xdut.g2b)=$&vh cross=1 td=$&tsel
+meas tran gc4 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran gd4 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
+meas tran ge4 when v(xdut.s10)=$&vh cross=1 td=$&tsel
+meas tran gf4 when v(xdut.s10b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga4,gb4),min(gc4,gd4)),min(ge4,gf4))
+let ts2 = max(max(max(ga4,gb4),max(gc4,gd4)),max(ge4,gf4))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf4 when v(t10)=$&vh fall=1 td=$&tx
 meas tran tr4 when v(t9)=$&vh rise=1 td=$&ts2
@@ -194,12 +217,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 5: tap 10 to 9 (bit 2), old SEL falls at 64.982 ns, new rises +50 ps later
 let tsel = 64.982e-9
-meas tran ga5 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gb5 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
+let tsel = max(tsel, tlast)
+meas tran ga5 when v(xdut.g2)=$&vh cross=1 td=$&tsel
+meas tran gb5 when v(xdut.g2b)=$&vh cross=1 td=$&tsel
 meas tran gc5 when v(xdut.s10)=$&vh cross=1 td=$&tsel
 meas tran gd5 when v(xdut.s10b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(ga5,gb5),min(gc5,gd5))
-let ts2 = max(max(ga5,gb5),max(gc5,gd5))
+meas tran ge5 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran gf5 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga5,gb5),min(gc5,gd5)),min(ge5,gf5))
+let ts2 = max(max(max(ga5,gb5),max(gc5,gd5)),max(ge5,gf5))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf5 when v(t10)=$&vh fall=1 td=$&tx
 meas tran tr5 when v(t9)=$&vh rise=1 td=$&ts2
@@ -222,12 +249,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 6: tap 9 to 8 (bit 0), old SEL falls at 78.271 ns, new rises -50 ps later
 let tsel = 78.271e-9
+let tsel = max(tsel, tlast)
 meas tran ga6 when v(xdut.g0)=$&vh cross=1 td=$&tsel
 meas tran gb6 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
 meas tran gc6 when v(xdut.s9)=$&vh cross=1 td=$&tsel
 meas tran gd6 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(ga6,gb6),min(gc6,gd6))
-let ts2 = max(max(ga6,gb6),max(gc6,gd6))
+meas tran ge6 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran gf6 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga6,gb6),min(gc6,gd6)),min(ge6,gf6))
+let ts2 = max(max(max(ga6,gb6),max(gc6,gd6)),max(ge6,gf6))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf6 when v(t9)=$&vh fall=1 td=$&tx
 meas tran tr6 when v(t8)=$&vh rise=1 td=$&ts2
@@ -250,10 +281,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 7: tap 8 to 7 (bit 1), old SEL falls at 88.940 ns, new rises +0 ps later
 let tsel = 88.940e-9
+let tsel = max(tsel, tlast)
 meas tran ga7 when v(xdut.g1)=$&vh cross=1 td=$&tsel
 meas tran gb7 when v(xdut.g1b)=$&vh cross=1 td=$&tsel
-let ts1 = min(ga7,gb7)
-let ts2 = max(ga7,gb7)
+meas tran gc7 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran gd7 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
+meas tran ge7 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran gf7 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga7,gb7),min(gc7,gd7)),min(ge7,gf7))
+let ts2 = max(max(max(ga7,gb7),max(gc7,gd7)),max(ge7,gf7))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf7 when v(t8)=$&vh fall=1 td=$&tx
 meas tran tr7 when v(t7)=$&vh rise=1 td=$&ts2
@@ -276,10 +313,16 @@ let dmax = max(dmax, dr)
 let dmin = min(dmin, dr)
 * step 8: tap 7 to 6 (bit 0), old SEL falls at 98.869 ns, new rises +50 ps later
 let tsel = 98.869e-9
+let tsel = max(tsel, tlast)
 meas tran ga8 when v(xdut.g0)=$&vh cross=1 td=$&tsel
 meas tran gb8 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-let ts1 = min(ga8,gb8)
-let ts2 = max(ga8,gb8)
+meas tran gc8 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran gd8 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
+meas tran ge8 when v(xdut.s6)=$&vh cross=1 td=$&tsel
+meas tran gf8 when v(xdut.s6b)=$&vh cross=1 td=$&tsel
+let ts1 = min(min(min(ga8,gb8),min(gc8,gd8)),min(ge8,gf8))
+let ts2 = max(max(max(ga8,gb8),max(gc8,gd8)),max(ge8,gf8))
+let tlast = ts2 + 1e-12
 let tx = ts1 - per
 meas tran tf8 when v(t7)=$&vh fall=1 td=$&tx
 meas tran tr8 when v(t6)=$&vh rise=1 td=$&ts2
