@@ -97,6 +97,10 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside; an ord_bias of its own inside, for the converter's floor (no port for it) |
 | ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
 
+ord_tmux5 keeps its ports and its function; it is no longer a tree: each tap's inverter drives one transmission gate
+straight onto the output node, the five gates' selects decoded one-hot from the Gray-coded state that its latches
+keep (cells/ord_tmux5.sch).
+
 ord_bias, the specification's constant-gm bias, has the ports EN VBN VBP VDD VSS, as the block page now gives them
 (this copy's table above still lists VBNC and VBPC: the pump makes its own cascode gates, so they are not outputs of
 the bias). IREF is 10 uA

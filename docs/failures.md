@@ -174,6 +174,39 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
 - **Standard-threshold PMOS leaked 150 times more than the kit cells in standby at ss** (67 nA a stopped modulator
   at 125 C against 0.42 nA). Fix: pfet_01v8_hvt, as the kit cells use: 1.6 nA; D at ss went from 452 to 500 ps.
 
+## The tree mux made one gate level (ord_tmux5)
+Trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), ngspice through the header of a signoff sim run of
+blk_ord_tmux5, 2026-12-20, schematic netlists; figures are T6 to OUT / the least margin of a switch before the
+earlier tap's rise. The deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt,
+ff, blk_ord_tmux5_200).
+- **The two-level tree was too slow for the reach at ss**: T6 to OUT 378.9 ps in the deck (T6 to X6 133, X6 to M 161
+  through TA then TM, M to OUT 85), and about 339 ps in the line's fixed-path trial at band 00, VC 1.3 V, which left
+  the loop about 110 ps of reach at ss and 400 MHz. Fix: X6..X10 each through one transmission gate onto M, the
+  selects decoded one-hot from the Gray state, NMOS-heavier tap inverters (1.0/0.95), the gates 0.84/0.42, MK
+  1.0/2.6, the window gates' X inputs 1.3: 234.3 ps (169.9 at tt, 126.1 at ff), the least margin 231 ps at ss
+  against 317 (signoff sim runs, 2026-12-20); 204.9 against 343.1 ps at band 00, VC 1.3 V (a copy of the deck).
+- **Every select decoded as a NAND and inverter from the true state rails** cut the least margin from 317 to 211 ps
+  (step 9-8). Cause: the true rail G is GB through the latch's output inverter, 120 to 160 ps later at ss, and two
+  more gates followed it. Fix: S8 and S10 from NOR gates of the GB rails that flip at those taps: 259.8 ps. Dropped:
+  T7 by a NAND and a NOR in parallel, no inverter (235.0 ps, the NOR's slow rise from G1; 221.4 with its PMOS wider),
+  T10 by a NAND3 (225.3 ps), NOR and inverters smaller (232.8 against 230.7 ps, 1 ps slower on T6).
+- **Wider transmission gates were slower**: five gates' junctions sit on M; 0.65/1.0 and 0.84/1.3 gave 307.6 and
+  316.9 ps against 307.2 at 0.5/0.84, and the PMOS-light 0.84/0.42 290.0 ps (NMOS 1.0: 0.4 ps faster, 10 ps less
+  margin; dropped).
+- **The NMOS-heaviest tap inverter lost most of the window**: 1.3/0.65 (ord_dmux2's split) gave 198.0 ps but a
+  least margin of 93.9 ps (step 7-6); with the window gates' X inputs at 1.3, 203.9 ps and 128.9 ps (both rerun on
+  the deck with the fix of the last entry). Cause: X rises through the small PMOS, so each window opens later.
+  Dropped for 1.0/0.95 (with 0.84 X inputs 226.0 / 196.5 ps; with 1.3 233.6 / 230.7, kept).
+- **Lighter window-gate inputs on X** (0.5/0.5, inputs 0.65/1.3) took 15 ps off T6 to OUT (268.8 against 283.7) but
+  left 140 ps of margin against 211. Dropped.
+- **Output inverters of the state latches at 1.5/3.0** gave 2.8 ps more margin (199.3 against 196.5, inputs 1.0/0.95,
+  X inputs 0.84): GB, which drives them, slowed by 14 ps. Dropped. MK at 1.0/3.0: 231.7 / 226.9 ps against
+  233.6 / 230.7; dropped for M's load.
+- **The deck's step 8 caught step 7's last rail**: with the NOR gates wider, step 8-7's last select crossed 0.7 ps
+  after step 7-6's SEL change, so the 7-6 search read it as its first rail (1050 ps after the later tap's fall, and
+  a switch counted out of its window); the runs of 1.3/0.65 inputs above read the same before the fix. Fix: each step's search starts at its SEL change or just after the previous step's last rail,
+  whichever is later.
+
 ## Estimates
 - **The first wire-load estimates are half the kit's figure.** The leaf guide first gave 0.045 fF/um for met1 (area
   and one edge); the kit's technology LEF gives about 0.085 fF/um for met1 and 0.080 fF/um for met2 with both edges
