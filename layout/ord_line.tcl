@@ -180,6 +180,9 @@ proc leaf_begin {name} {
     array unset trackend
     array unset vport
     set ::leaf $name
+    # rows aligned on their rails unless a leaf sets Y_NT or Y_PB (see mos)
+    set ::Y_NT ""
+    set ::Y_PB ""
     load $name
     box 0 0 0 0
 }
@@ -192,12 +195,18 @@ proc riser {layer x y0 net} {
 
 # place a MOSFET. row is n (bottom, gate up) or p (top, gate down); x its gate's centre; west and east the nets on
 # its contacts; gate the gate's net; side -1 or 1: the gate's metal1 riser on the west or the east of the device.
+# A device's diffusion starts at its rail's side of the row (Y_NB, Y_PT); where a leaf sets Y_NT (the NMOS
+# diffusions' top) or Y_PB (the PMOS diffusions' bottom), that row is aligned on the channel's side instead, so that
+# a short device beside a tall one keeps short risers (its supply contact takes the longer strap to the rail).
 proc mos {row model w l x west east gate side} {
-    global Y_NB Y_PT Y_VSS Y_VDD
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB
     if {$row eq "n"} { set gp top } else { set gp bottom }
     lassign [device $model $w $l $gp] cell geo
     array set g $geo
     if {$row eq "n"} { set y0 [expr {$Y_NB - $g(dy1)}] } else { set y0 [expr {$Y_PT - $g(dy2)}] }
+    if {$row eq "n" && $Y_NT ne ""} { set y0 [expr {$Y_NT - $g(dy2)}] }
+    if {$row eq "p" && $Y_PB ne ""} { set y0 [expr {$Y_PB - $g(dy1)}] }
+    if {$y0 + $g(dy1) < $Y_NB - 1e-6 || $y0 + $g(dy2) > $Y_PT + 1e-6} { error "$model W = $w at x $x: its diffusion leaves its row" }
     box [u $x] [u $y0] [u $x] [u $y0]
     getcell $cell child 0 0 parent [u $x] [u $y0]
     set ydc [expr {$y0 + ($g(dy1) + $g(dy2)) / 2.0}]
@@ -305,13 +314,19 @@ proc leaf_route {} {
             set x1 [expr {min($x1, $trackend($net))}]; set x2 [expr {max($x2, $trackend($net))}]
         }
         if {[info exists vport($net)]} {
-            # a port on the top edge: a metal3 pad at the riser, via3, and metal4 straight up to the edge
+            # a port on the top edge: a metal3 pad at the riser, via3, and metal4 straight up to the edge (or down
+            # to the bottom edge, when vport's edge lies under the track)
             lassign $vport($net) n ytop
             set x [expr {($x1 + $x2) / 2.0}]
             wire metal3 0.4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $track($net)
             via3_at $x $track($net)
             rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $ytop
-            port_label $net $n metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
+            if {$ytop >= $track($net)} {
+                port_label $net $n metal4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop
+            } else {
+                # a port on the bottom edge (ytop under the track): the metal4 runs down to it
+                port_label $net $n metal4 [expr {$x - 0.15}] $ytop [expr {$x + 0.15}] [expr {$ytop + 0.3}]
+            }
         } else {
             wire metal3 0.4 $x1 $track($net) $x2 $track($net)
         }
@@ -334,6 +349,138 @@ proc mos_row {row x specs} {
         set x [expr {$x + $l / 2.0 + 0.9}]
     }
     return $x
+}
+
+# ---- Two-finger devices -----------------------------------------------------------------------------------------
+# The kit generator draws a two-finger device at L = 0.15 with its gate contacts alternating (there is no room for
+# two side by side): the west finger's contact under the diffusion, the east finger's over it. mos2 places such a
+# device with its diffusion 0.4 um off the row's line (away from the rail), so that the rail-side contact's pads
+# clear the rail's tap; joins the fingers by a poly strap beside the channel-side contact (0.11 um off the
+# diffusion, as the generator's contact pad is); lengthens the rail-side contact's metal1 for met1's least area;
+# and takes each of its three diffusions (west, middle, east) to its net: a supply diffusion beside the rail-side
+# contact to the rail on metal1, one over it on metal2 (via1 at both ends), any other net by a metal2 riser.
+array set dev2cache {}
+proc device2 {model w l} {
+    global dev2cache magdir
+    set key "$model/$w/$l"
+    if {[info exists dev2cache($key)]} { return $dev2cache($key) }
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 2 m 1 guard 0 topc 1 botc 1]
+    load $cell
+    save $cell
+    set geo [devgeom2 [file join $magdir $cell.mag]]
+    if {[info exists ::leaf]} { load $::leaf }
+    set dev2cache($key) [list $cell $geo]
+    return $dev2cache($key)
+}
+
+# a two-finger device's geometry in microns from its origin: the diffusion's y range (dy1, dy2), the fingers' x
+# range (fx1, fx2), the three contacts' metal1 boxes west to east (C), and the gate contacts' metal1 boxes over
+# (T) and under (B) the diffusion
+proc devgeom2 {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set layer ""; set m1 {}; set diff {}; set gates {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "metal1"} { lappend m1 [list $x1 $y1 $x2 $y2] }
+            if {$layer in {ndiff pdiff}} { lappend diff [list $x1 $y1 $x2 $y2] }
+            if {$layer in {nmos pmos}} { lappend gates [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    set dy1 1e9; set dy2 -1e9
+    foreach r $diff { set dy1 [expr {min($dy1, [lindex $r 1])}]; set dy2 [expr {max($dy2, [lindex $r 3])}] }
+    set fx1 1e9; set fx2 -1e9
+    foreach r $gates { set fx1 [expr {min($fx1, [lindex $r 0])}]; set fx2 [expr {max($fx2, [lindex $r 2])}] }
+    if {[llength $gates] != 2} { error "$file: [llength $gates] fingers, two expected" }
+    # Magic's tiles of one metal1 shape: boxes over the diffusion that touch in x are one contact's; the gate
+    # contacts' are the bounding boxes over and under it
+    set inside {}; set top {}; set bot {}
+    foreach r $m1 {
+        lassign $r x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {$yc > $dy2} { lappend top $r } elseif {$yc < $dy1} { lappend bot $r } else { lappend inside $r }
+    }
+    set cs {}
+    foreach r [lsort -integer -index 0 $inside] {
+        lassign $r x1 y1 x2 y2
+        if {[llength $cs] > 0 && $x1 <= [lindex $cs end 2]} {
+            lassign [lindex $cs end] a b c d
+            lset cs end [list $a [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+        } else {
+            lappend cs $r
+        }
+    }
+    if {[llength $cs] != 3 || $top eq {} || $bot eq {}} { error "$file: not a two-finger device with alternating gate contacts" }
+    foreach v {top bot} {
+        set b {1e9 1e9 -1e9 -1e9}
+        foreach r [set $v] {
+            lassign $r x1 y1 x2 y2
+            set b [list [expr {min([lindex $b 0],$x1)}] [expr {min([lindex $b 1],$y1)}] [expr {max([lindex $b 2],$x2)}] [expr {max([lindex $b 3],$y2)}]]
+        }
+        set $v $b
+    }
+    return [list dy1 [um $dy1] dy2 [um $dy2] fx1 [um $fx1] fx2 [um $fx2] \
+        C [lmap r $cs {lmap v $r {um $v}}] T [lmap v $top {um $v}] B [lmap v $bot {um $v}]]
+}
+
+# place a two-finger MOSFET: row n (gate contact used: over the diffusion) or p (under it); x its centre; nets the
+# three diffusions' nets west to east; gate its net; side -1 or 1: the gate's metal1 riser west or east of the
+# channel-side contact. Returns nothing; the risers join the leaf's list.
+proc mos2 {row model w l x nets gate side} {
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB
+    lassign [device2 $model $w $l] cell geo
+    array set g $geo
+    if {$row eq "n"} {
+        set y0 [expr {$Y_NB + 0.4 - $g(dy1)}]
+        if {$Y_NT ne ""} { set y0 [expr {$Y_NT - $g(dy2)}] }
+        if {$y0 + $g(dy1) < $Y_NB + 0.4 - 1e-6} { error "$model W = $w nf 2 at x $x: its diffusion is within 0.4 um of the rail's side" }
+        set chan $g(T); set pad $g(B); set yr $Y_VSS; set supply VSS
+        set sy1 [expr {$y0 + $g(dy2) + 0.11}]; set sy2 [expr {$y0 + $g(dy2) + 0.44}]
+    } else {
+        set y0 [expr {$Y_PT - 0.4 - $g(dy2)}]
+        if {$Y_PB ne ""} { set y0 [expr {$Y_PB - $g(dy1)}] }
+        if {$y0 + $g(dy2) > $Y_PT - 0.4 + 1e-6} { error "$model W = $w nf 2 at x $x: its diffusion is within 0.4 um of the rail's side" }
+        set chan $g(B); set pad $g(T); set yr $Y_VDD; set supply VDD
+        set sy1 [expr {$y0 + $g(dy1) - 0.44}]; set sy2 [expr {$y0 + $g(dy1) - 0.11}]
+    }
+    box [u $x] [u $y0] [u $x] [u $y0]
+    getcell $cell child 0 0 parent [u $x] [u $y0]
+    # the poly strap over both fingers, beside the channel-side gate contact
+    rect poly [expr {$x + $g(fx1)}] $sy1 [expr {$x + $g(fx2)}] $sy2
+    # the rail-side gate contact's metal1, lengthened towards the device's centre to 0.37 um (met1's least area,
+    # 0.083 um2, at its 0.23 um height); no longer, as every micron of it is gate net beside the supply's straps
+    lassign $pad px1 py1 px2 py2
+    if {($px1 + $px2) < 0} {
+        set px2 [expr {$px1 + 0.37}]
+    } else {
+        set px1 [expr {$px2 - 0.37}]
+    }
+    rect metal1 [expr {$x + $px1}] [expr {$y0 + $py1}] [expr {$x + $px2}] [expr {$y0 + $py2}]
+    set ydc [expr {$y0 + ($g(dy1) + $g(dy2)) / 2.0}]
+    # a via 0.2 um inside the diffusion's rail-side edge, for a supply diffusion that goes over the pad on metal2
+    if {$row eq "n"} { set yv [expr {$y0 + $g(dy1) + 0.2}] } else { set yv [expr {$y0 + $g(dy2) - 0.2}] }
+    foreach c $g(C) net $nets {
+        lassign $c x1 y1 x2 y2
+        set xs [expr {$x + ($x1 + $x2) / 2.0}]
+        if {$net eq $supply} {
+            if {$x2 + 0.14 > $px1 && $x1 - 0.14 < $px2} {
+                via1_at $xs $yv
+                wire metal2 0.26 $xs $yv $xs $yr
+                via1_at $xs $yr
+            } else {
+                rect metal1 [expr {$x + $x1}] $yr [expr {$x + $x2}] [expr {$y0 + ($y1 + $y2) / 2.0}]
+            }
+        } else {
+            via1_at $xs $ydc
+            riser metal2 $xs $ydc $net
+        }
+    }
+    # gate: metal1 jog from the channel-side contact to the riser's x, then the riser
+    lassign $chan x1 y1 x2 y2
+    set xg [expr {$x + ($x1 + $x2) / 2.0 + $side * ($l / 2.0 + 0.63)}]
+    set yg [expr {$y0 + ($y1 + $y2) / 2.0}]
+    rect metal1 [expr {min($x + $x1, $xg - 0.13)}] [expr {$y0 + $y1}] [expr {max($x + $x2, $xg + 0.13)}] [expr {$y0 + $y2}]
+    riser metal1 $xg $yg $gate
 }
 
 proc leaf_end {name} {
@@ -720,8 +867,100 @@ proc draw_ord_vcvt {} {
     leaf_end ord_vcvt
 }
 
+# ---- ord_ibuf -------------------------------------------------------------------------------------------------------
+# Three columns, each an NMOS under a PMOS: the enable's MNE (two fingers of 7.2 um, X1 their shared middle
+# diffusion, VSS the outer two) under MPE; the NAND's input pair MN1 (X1 to X) under MP1; the output inverter MN2
+# under MP2. IN leaves at the bottom edge on metal4 straight down from the input pair's gate risers (REF and FB come
+# from under the line's bottom strip), OUT at the top edge on metal4 straight up from the output's drains (T0, or FI
+# in the matched path, goes up to D1 and the dither mux beside it), EN on a metal3 track across the whole cell with
+# its port at the left edge, so that two copies side by side, or abutting, take EN through.
+proc draw_ord_ibuf {} {
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
+    leaf_begin ord_ibuf
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # tracks, bottom to top: X1 under X, as MNE's X1 riser and MPE's X riser share a column
+    set k 0
+    foreach net {IN X1 EN X OUT} { set track($net) [expr {10.0 + 0.7 * $k}]; incr k }
+    set Y_PT [expr {$track(OUT) + 0.6 + 0.435 + 4.6 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    # both rows aligned on the channel: the NMOS tops on MNE's, the PMOS bottoms on MP2's
+    set Y_NT [expr {$Y_NB + 0.4 + 7.2}]
+    set Y_PB [expr {$Y_PT - 4.6}]
+    set xa 1.5
+    set xb [expr {$xa + 2.2}]
+    set xc [expr {$xb + 1.95}]
+    mos2 n $nf 7.2 0.15 $xa {VSS X1 VSS} EN -1
+    mos p $pf 0.42 0.15 $xa X VDD EN -1
+    mos n $nf 1.8 0.15 $xb X1 X IN -1
+    mos p $pf 2.6 0.15 $xb VDD X IN -1
+    mos n $nf 2.3 0.15 $xc VSS OUT X -1
+    mos p $pf 4.6 0.15 $xc VDD OUT X -1
+    set xe [expr {$xc + 0.975 + 0.3}]
+    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+    rect nwell 0.0 [expr {$Y_PT - 4.6 - 0.9}] $xe $ytop
+    set vport(IN) [list 1 0.0]
+    set vport(OUT) [list 3 $ytop]
+    set trackend(EN) 0.0
+    leaf_route
+    rect metal3 0.0 [expr {$track(EN) - 0.2}] $xe [expr {$track(EN) + 0.2}]
+    port_label EN 2 metal3 0.0 [expr {$track(EN) - 0.2}] 0.4 [expr {$track(EN) + 0.2}]
+    port_label VDD 4 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 5 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_ibuf
+}
+
+# ---- ord_tload ------------------------------------------------------------------------------------------------------
+# Three columns: the input inverter MN1 under MP1; the tree gate's pair, held off, MNT (its far side on VDD by a
+# metal2 riser to the VDD track) under MPT; the window gates MNW and MPW (two fingers each, every diffusion on its
+# row's rail). MNT's gate takes VSS and MPT's VDD from tracks tied to their rails at the left edge. IN leaves at the
+# top edge on metal4 straight up from the input's gate risers. The cell stands where ord_dmux2's T1 input does: its
+# rails, its rows (NMOS tops at the height of ord_dmux2's, PMOS on ord_dmux2's rail) and its top edge at
+# ord_dmux2's heights, and IN's track on the height of ord_dmux2's T0 and T1 track, so that the tap's wire inside
+# the cell (metal4 from the top edge to the track, the gates' risers) is as long as T1's in ord_dmux2 and a tap
+# T2 .. T5 over this cell carries what T1 carries over ord_dmux2 (both cells with their top edges on one line).
+proc draw_ord_tload {} {
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
+    leaf_begin ord_tload
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    # ord_dmux2's rails and rows: VSS at 0.635, its NMOS tops at 1.06 + 1.3, its PMOS row under its VDD rail,
+    # which eleven tracks from 4.3 at 0.7 set
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    set Y_NT [expr {$Y_NB + 1.3}]
+    set Y_PT [expr {4.3 + 0.7 * 10 + 0.6 + 0.435 + 1.68 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    # tracks, bottom to top: IN on ord_dmux2's T1 track; VSS under VDD, as MNT's and MPT's gate risers share a column
+    set k 0
+    foreach net {IN VSS X VDD} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
+    set x1 2.175
+    set x2 [expr {$x1 + 1.95}]
+    set x3 [expr {$x2 + 2.3}]
+    riser metal1 0.6 $Y_VSS VSS
+    riser metal1 0.6 $Y_VDD VDD
+    mos n $nf 0.65 0.15 $x1 VSS X IN -1
+    mos p $pf 1.3 0.15 $x1 VDD X IN -1
+    mos n $nf 0.5 0.15 $x2 VDD X VSS -1
+    mos p $pf 0.84 0.15 $x2 VDD X VDD -1
+    mos2 n $nf 0.84 0.15 $x3 {VSS VSS VSS} X -1
+    mos2 p $pf 0.84 0.15 $x3 {VDD VDD VDD} X 1
+    set xe [expr {$x3 + 0.465 + 0.13 + 0.725}]
+    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+    rect nwell 0.0 [expr {$Y_PT - 1.3 - 0.9}] $xe $ytop
+    set vport(IN) [list 1 $ytop]
+    leaf_route
+    port_label VDD 2 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 3 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_tload
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
 draw_ord_ahd
+draw_ord_ibuf
+draw_ord_tload
 quit -noprompt
