@@ -37,8 +37,8 @@
 #   straight row at the pitch P right over them: the row of taps spans four stage pitches (T6 at the right end of
 #   row B, T10 four pitches left), every route is the same length, so the tree mux adds one delay to every tap.
 # - T1 .. T5 run straight down the same length to their mux inputs in the bottom strip: ord_dmux2's T1 input
-#   (its ports on its top edge) under D1, the dummy mux inputs XLT2 .. XLT5 (copies of ord_ibuf, whose input
-#   inverter has the mux inputs' sizes) under D2 .. D5. The dummy ord_ahd XAHDD's inputs on the odd taps and the
+#   (its ports on its top edge) under D1, the dummy mux inputs XLT2 .. XLT5 (ord_tload: ord_tmux5's input
+#   inverter with its output loaded as in the mux, its input where ord_dmux2's T1 input stands) under D2 .. D5. The dummy ord_ahd XAHDD's inputs on the odd taps and the
 #   even taps' ports out to ord_core's ord_ahd take one more wire of one length on every tap.
 # - VN and VP come from ord_vcvt, in a column of its own at the left, straight into the channel between rows A
 #   and B, and run along it on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires
@@ -51,16 +51,21 @@
 #   106 x 18 um, so the column is about 20 um wide plus ord_vcvt's width); EN and ENB run along row A's VSS rail.
 #
 # Drawn by this script so far: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs
-# on its top edge at the stage pitch STAGE_P) and ord_vcvt (VN and VP at its right edge, for the channel), each its
-# own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5,
-# the top cell ord_line that places them. docs/layout.md has the plan for those.
+# on its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
+# (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
+# EN across it, so that copies side by side or abutting take EN through) and ord_tload (XLT2 .. XLT5: IN at its top
+# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2), each its
+# own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet: ord_dcell, ord_hcell, ord_tmux5, the top
+# cell ord_line that places them. docs/layout.md has the plan for those.
 #
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #
 # A leaf is two device rows, NMOS at the bottom on a VSS rail (metal1 over a p+ tap) and PMOS at the top on a VDD
 # rail (metal1 over an n+ tap in the row's n-well), with a channel of horizontal metal3 tracks between them, one
 # track per net. Every device is the kit generator's single-finger device with no guard ring, its gate contact
-# on the channel side. A device's source or drain that is a supply joins its rail on metal1; any other goes up
+# on the channel side, or its two-finger device (mos2), whose fingers a poly strap joins on the channel side. A
+# device's diffusion sits on its row's rail side, or on the channel side where a leaf sets Y_NT or Y_PB (beside a
+# tall device). A device's source or drain that is a supply joins its rail on metal1; any other goes up
 # (NMOS) or down (PMOS) to its net's track on metal2, from a via on the contact; a gate goes to its track on
 # metal1 from a short metal1 jog beside the device, then via1 and via2. Each net's track spans from its first
 # connection to its last. The script stops with an error when two risers of different nets would overlap.

@@ -690,6 +690,22 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   the script's riser check looks only at pairs of different nets, and DRC does not know nets. Fix: leaf_route joins
   one net's via2 pads closer than 0.42 um with metal2 (DRC 0 after, same command and date; ord_dmux2 and ord_bias
   keep their area, wiring and LVS figures, as they have no such pair).
+- **ord_tload's schematic holds one ideal capacitor** (CW_X, 1.3 fF, its wire estimate on X), which signoff's LVS
+  refuses, as ord_dmux2's three. The drawn leaf carries X's wiring itself (6.41 fF in its extraction). The scratch
+  check matched the layout against the schematic netlist with that line taken out (build/lvs/, not committed); it
+  comes out of cells/ord_tload.sch when the line gets its layout key.
+- **ord_ibuf's first drawn form put 6.6 fF of wiring on X**, its NAND's output (signoff run build/scratch.toml --only
+  drc,lvs,pex, 2026-12-20: 24.7 fF of wiring in the cell). Cause: both rows sat on their rails, so beside MNE's 7.2 um
+  fingers the short MN1 and MN2 reached the channel by risers of about 8 um (MN1's drain, MN2's gate), and MP1's and
+  MPE's drains came down from the PMOS row's far side. Fix: both rows aligned on the channel (the NMOS tops on MNE's,
+  the PMOS bottoms on MP2's; the supply contacts take the long straps): X 4.59 fF, the cell 21.1 fF (same command
+  and date).
+- **ord_tload's first drawn form loaded its tap less than ord_dmux2 loads T1** (a compact cell 10.1 um tall, IN on its
+  top track, 3.7 um of metal4 to the top edge): IN carried 1.87 fF of wiring against T1's 3.29 fF in ord_dmux2 (signoff
+  run build/scratch.toml --only drc,lvs,pex, 2026-12-20, both cells in the run), so T1 would have carried 1.4 fF more
+  than T2 .. T5. Fix: the cell at ord_dmux2's heights (rails, rows, top edge) with IN's track on ord_dmux2's T1
+  track, so IN's metal4 and gate risers are as long as T1's: 3.12 fF (same command and date). X grew from 5.3 to 6.41
+  fF with the taller drain columns.
 - **The input stage and the output buffer were slower than their loads need, and the dummy mux inputs held the input
   stage's first gate at the mux inputs' sizes** (blk_ord_ibuf and blk_ord_obuf at ss, signoff sim, schematic
   netlists, 2026-12-20, the former cells in the decks of this change: REF from a clkbuf_4 carrying ord_core's three

@@ -12,6 +12,8 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 | ord_bias | 105.8 x 18.1 | 1910.1 | 198.7 | 0 errors | match (26 devices, 11 nets) |
 | ord_ahd | 162.5 x 11.3 | 1829.3 | 237.5 | 0 errors | match (211 devices, 111 nets) |
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
+| ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
+| ord_tload | 7.7 x 15.5 | 119.8 | 14.5 | 0 errors | match (9 devices, 4 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
 kind analog under build/, not committed, listing the four leaves with layout build/gds/{cell}.gds from `make
@@ -20,6 +22,12 @@ for ord_ahd with its thirteen, CJ_S2 .. CJ_HARM, docs/failures.md). The sizes ar
 (docs/plots/layout.py); the areas are signoff's CELL.area_um2 (netgen's device counts, parallel devices merged,
 each port counted as a device: signoff's own count is 48, 21, 198 and 18 devices). ord_ahd's wiring includes the
 kit cells' own inner wiring (its flops), which the schematic's kit netlist does not carry.
+ord_ibuf and ord_tload: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit
+4afc954 (a scratch configuration of the same kind, listing ord_ibuf, ord_tload and ord_dmux2, the last to read its
+extraction beside them: the same figures for it as in the table); ord_ibuf against its schematic netlist as it is (it has no ideal element), ord_tload
+against its netlist with the line `CW_X X VSS 1.3f m=1` taken out (its wire estimate on X, an ideal capacitor);
+signoff counts 6 devices in each. The four leaves above draw the same GDS as before the new procs (KLayout's LayoutDiff
+of `make layout`'s GDS at bb5702c and at 4afc954, 2026-12-20).
 
 ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
 gate riser (the cell is placed flipped if the taps come from below); in its extraction T0 carries 2.75 fF and T1
@@ -73,13 +81,47 @@ tau_vp 6.15 against 5.76 ns (+6.7%), and the exit from standby, VN at 0.7 V 51.0
 37.4 against 31.5 at ss, 65.4 against 52.7 at ff, those two against the schematic with nrd and nrs); which net
 slows it (NA, NX and VN carry the most) was not separated. Standby current unchanged (1.70 nA at tt).
 
+ord_ibuf: three columns, each an NMOS under a PMOS: MNE (two fingers of 7.2 um, X1 their shared middle diffusion)
+under MPE, the NAND's input pair MN1 under MP1, the output inverter MN2 under MP2. MNE's 7.2 um fingers set the
+NMOS row's height, so both rows are aligned on the channel (NMOS tops on MNE's, PMOS bottoms on MP2's): MN1's and
+MN2's risers stay short and their VSS contacts take the long straps to the rail. IN leaves at the bottom edge on
+metal4, straight down from the input pair's gate risers (REF and FB come from under the bottom strip); OUT leaves
+at the top edge on metal4, straight up from the output's drains at the cell's right end (T0 up to D1, and to the
+dither mux's T0 input beside it: ord_dmux2's T0 sits at its top edge 0.5 um from its left edge); EN runs on a
+metal3 track across the whole cell, its port at the left edge. XIB and XIBF are this one cell twice, so the REF
+path and the matched path are one layout; two copies abutting (a trial cell of two instances at the cell's pitch
+of 6.925 um, DRC in a second scratch configuration, same date: 0 errors) join their rails, wells and EN track. Its
+wiring by net (total capacitance on each net): X1 4.65 fF, X 4.59, OUT 3.53, EN 3.18, IN 2.43. X's 4.59 fF adds
+to what X drives (MP2 and MN2, 6.9 um of gate, and the drains of MP1, MN1 and MPE): how much it slows REF to T0
+is for the line's extraction (not simulated here). A first form with both rows on their rails
+gave X 6.6 fF (docs/failures.md). X1's junction is 2.38 um2 in the extraction (the generator's middle diffusion
+is 0.33 um wide) against the schematic's 2.09 (0.29 um).
+
+ord_tload: three columns, the input inverter MN1 under MP1, the tree gate's pair held off (MNT, its far side on
+VDD by a metal2 riser to a VDD track, under MPT), the window gates MNW and MPW (two fingers each, every diffusion on
+its rail); MNT's gate takes VSS and MPT's VDD from tracks tied to the rails at the left edge. The cell stands as
+ord_dmux2's T1 input does: its rails, its rows and its top edge at ord_dmux2's heights (15.345 um, the same top
+edge), IN's track at the height of ord_dmux2's T0 and T1 track (4.3 um), and IN leaving at the top edge on metal4
+straight up from its gate risers, so that a tap over this cell carries what T1 carries over ord_dmux2 when both
+top edges sit on one line in the bottom strip. In the extraction IN carries 3.12 fF of wiring (1.86 to VSS, 0.95 to
+VDD, 0.31 to X) against T1's 3.29 fF in ord_dmux2's (same run); a first, compact form gave IN 1.87 fF
+(docs/failures.md). X carries 6.41 fF (3.40 to VSS, 2.71 to VDD) against the schematic's estimate CW_X of 1.3 fF
+(ord_tmux5's X7 taken as 15 um of met1 alone): the drawn figure holds the device-side wiring too (two drain
+columns from row to row, the window gates' contacts and strap) that a wire estimate leaves out; ord_dmux2's X0 and
+X1, the same inverter's outputs with one gate pair on them, carry 3.73 and 4.20 fF. Whether the dummy's X equals
+ord_tmux5's X7 is for when ord_tmux5 is drawn. Width 7.7 um, under a stage pitch of 38 um.
+
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
 on metal2 and every gate on metal1 to its track (layout/ord_line.tcl, "How a leaf is drawn"). Kit cells sit on
 the VSS rail with a tap cell and a strap from their VPWR rail to the VDD rail. A leaf of kit cells only (ord_ahd)
 is one standard-cell row with its channel over it. Every pin point on a kit cell lies on the 0.005 um grid (the
 script stops otherwise: an off-grid mcon is written to GDS as no cut, docs/failures.md), and one net's via2 pads
-closer than metal2's spacing are joined.
+closer than metal2's spacing are joined. A two-finger device (mos2: MNE, MNW, MPW) is the kit generator's, whose
+gate contacts alternate at L = 0.15 (one over the diffusion, one under it): the fingers are joined by a poly strap
+on the channel side, the rail-side contact's metal1 is lengthened to met1's least area, and a supply diffusion
+beside that contact reaches its rail on metal2 over it. Where one tall device would stretch its neighbours' risers,
+the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 ## The plan for the rest (next session)
 
@@ -102,12 +144,16 @@ closer than metal2's spacing are joined.
    channel's left end (VN and VP straight in) with ord_bias (drawn: 106 x 18 um) under it, turned by 90 degrees so that the column stays about 20 um
    wide plus ord_vcvt's; under them XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice)
    with XDM under D1, then the four XLT dummies under D2 .. D5. T5 goes round the rows' right end to D6.
+   XIB and XIBF are drawn (ord_ibuf, 7.1 x 19.9 um, IN at its bottom edge, OUT at its top edge at the right end,
+   each copy to the left of its mux copy), and so are the XLT dummies (ord_tload, 7.7 x 15.5 um, IN at its top
+   edge), each to sit with its top edge on ord_dmux2's and its IN straight under its tap, as T1 is under D1.
 5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
    signoff/ord_line.toml (kind analog, including signoff/ord_line.limits.toml) with its bench for the line's own
    row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
-ord_obuf were being changed while ord_ahd and ord_vcvt were drawn. Every resistor of a drawn
+ord_obuf were being changed while ord_ahd and ord_vcvt were drawn; ord_ibuf and ord_tload were final when they
+were drawn, while ord_dcell, ord_hcell and ord_tmux5 were still being changed. Every resistor of a drawn
 block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term,
 and use that width's own device (res_high_po_0p35 .. _5p73): Magic extracts a drawn p+ poly resistor as
 sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_vcvt's RS (W = 0.35) is now
