@@ -945,13 +945,17 @@ proc draw_ord_tload {} {
     set x3 [expr {$x2 + 2.3}]
     riser metal1 0.6 $Y_VSS VSS
     riser metal1 0.6 $Y_VDD VDD
-    mos n $nf 0.65 0.15 $x1 VSS X IN -1
-    mos p $pf 1.3 0.15 $x1 VDD X IN -1
-    mos n $nf 0.5 0.15 $x2 VDD X VSS -1
-    mos p $pf 0.84 0.15 $x2 VDD X VDD -1
-    mos2 n $nf 0.84 0.15 $x3 {VSS VSS VSS} X -1
+    mos n $nf 1.0 0.15 $x1 VSS X IN -1
+    mos p $pf 0.95 0.15 $x1 VDD X IN -1
+    mos n $nf 0.84 0.15 $x2 VDD X VSS -1
+    mos p $pf 0.42 0.15 $x2 VDD X VDD -1
+    # MNW (W = 2.6 in two fingers in the schematic) as two two-finger devices of 0.65 a finger in parallel: a
+    # finger of 1.3 would come within 0.4 um of the VSS rail at ord_dmux2's row heights; the same gate area
+    set x4 [expr {$x3 + 1.6}]
+    mos2 n $nf 0.65 0.15 $x3 {VSS VSS VSS} X -1
+    mos2 n $nf 0.65 0.15 $x4 {VSS VSS VSS} X -1
     mos2 p $pf 0.84 0.15 $x3 {VDD VDD VDD} X 1
-    set xe [expr {$x3 + 0.465 + 0.13 + 0.725}]
+    set xe [expr {$x4 + 0.465 + 0.13 + 0.725}]
     rails 0 $xe 0.3 [expr {$xe - 0.3}]
     set ytop [expr {$Y_VDD + 0.635 + 0.18}]
     rect nwell 0.0 [expr {$Y_PT - 1.3 - 0.9}] $xe $ytop
