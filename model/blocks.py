@@ -102,7 +102,8 @@ EDGE_S = 50e-12  # 10-90% edge of the bench's sources before the kit drivers
 T_FIRST = 1e-9  # the first REF edge (50% of the source)
 
 
-from loop import subckt_ports  # noqa: E402  (benches/loop.py: one reader of a subcircuit's ports)
+from loop import subckt_ports, tree_text  # noqa: E402  (benches/loop.py: one reader of a subcircuit's ports, and
+# the replica tree on the merged clkbuf_16)
 from loop_model import PUMP_FIXED  # noqa: E402  (ord_cp's always-on segments)
 
 
@@ -204,10 +205,16 @@ def line_mid_runs():
 
 def _line_text(env, title, period, rises, d_switch):
     """The line deck's circuit: one ord_line loaded as in ord_core, SEL at tap LINE_TAP, VC and the band from
-    sources that the control block alters."""
+    sources that the control block alters. The replica tree is the fixture on the kit's clkbuf_16 with its parallel
+    fingers merged (benches/loop.py's tree_text, as bench loop has it: the same transistors on the same nodes, 24
+    devices in place of 240), since each MOSFET costs a model evaluation at every iteration whatever its m."""
     vdd = float(env["SIGNOFF_VDD"])
+    try:
+        netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read the leaf netlists: {error}") from None
     lines = [_head(title, env),
-             f'.include "{LINE_SPICE}"', f'.include "{TREE_SPICE}"',
+             f'.include "{LINE_SPICE}"', tree_text(netlist_text, TREE_SPICE),
              f"vdd vdd 0 {vdd}", f"vddt vddt 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vddl vddl 0 {vdd}",
              f"vrefsrc refs 0 PWL({_pulse_train(rises, period, vdd)})",
              f"vdsrc dsrc 0 PWL(0 0 {d_switch:.6e} 0 {d_switch + 50e-12:.6e} {vdd})",
@@ -612,16 +619,22 @@ def vn_source(net):
     """VN and VP as ord_line makes them with its input low: its converter ord_vcvt (VC, EN) with every starved cell
     that ord_line hangs on VN and VP (LINE_STARVED ord_dcell and one ord_hcell, inputs low, band 0, EN high, ENB from
     a kit inv_1 as inside ord_line) and the same wires (17 fF each on VN, VP, EN and ENB). The line's muxes, input
-    stages and ord_ahd dummy are left out: they do not touch VN or VP, and the pump deck runs about twice as fast."""
+    stages and ord_ahd dummy are left out: they do not touch VN or VP, and the pump deck runs about twice as fast.
+    The LINE_STARVED ord_dcell are one instance with m = LINE_STARVED: with the same inputs on the same nodes and
+    each output on a net of its own with nothing on it, they are one circuit twelve times over, and ngspice's m on a
+    subcircuit multiplies every device inside it (its MOSFETs' currents and charges, the band capacitors), at the
+    cost of one model evaluation a device in place of twelve."""
     out = ["* VN and VP as ord_line makes them with REF low: its own bias, its converter and every starved cell on VN",
            "* and VP (VBN's 1.7 fF of wire as in ord_line)",
            inst(net, "ord_bias", "xbl", _ports("EN=en VBN=vbnl VBP=vbpl VDD=vdd VSS=0")),
            inst(net, "ord_vcvt", "xvc", _ports("VC=vc EN=en VBN=vbnl VN=vn VP=vp VDD=vdd VSS=0")), "cwvbnl vbnl 0 1.7f",
            "xenb en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1",
            "cwvn vn 0 17f", "cwvp vp 0 17f", "cwen en 0 17f", "cwenb enb 0 17f"]
-    for j in range(LINE_STARVED):
-        out.append(inst(net, "ord_dcell", f"xsd{j}",
-                        _ports(f"IN=lo OUT=so{j} VN=vn VP=vp B0=lo B1=lo EN=en ENB=enb VDD=vdd VSS=0")))
+    out.append(f"* the {LINE_STARVED} ord_dcell of ord_line (its ten stages, the dummy eleventh and the matched path's "
+               f"dummy) as one instance with m = {LINE_STARVED}:")
+    out.append("* here they are the same circuit on the same nodes (input low, band 0, EN high), each output unloaded")
+    out.append(inst(net, "ord_dcell", "xsd", _ports("IN=lo OUT=so VN=vn VP=vp B0=lo B1=lo EN=en ENB=enb VDD=vdd VSS=0"))
+               + f" m={LINE_STARVED}")
     out.append(inst(net, "ord_hcell", "xsh", _ports("IN=lo OUT=soh VN=vn VP=vp B0=lo B1=lo EN=en ENB=enb VDD=vdd VSS=0")))
     return "\n".join(out)
 

@@ -460,9 +460,22 @@ PORTS = {
 }
 
 
+# A stand-in for the kit's clkbuf_16 in the leaf netlists, which the line deck's replica tree merges (two fingers of
+# each output device in parallel, one inverter before them: 6 devices, 4 after merging)
+KIT_CLKBUF_16 = """.subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X
+X0 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X5 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends sky130_fd_sc_hd__clkbuf_16
+"""
+
+
 def netlist(tmp_path, ports=PORTS):
     path = tmp_path / "cells.spice"
-    path.write_text("".join(f".subckt {c} {p}\n.ends {c}\n" for c, p in ports.items()))
+    path.write_text("".join(f".subckt {c} {p}\n.ends {c}\n" for c, p in ports.items()) + KIT_CLKBUF_16)
     return path
 
 

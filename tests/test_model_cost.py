@@ -94,6 +94,24 @@ def test_line_deck_without_mid_period_has_no_mid_runs(tmp_path):
     assert "linemid" not in deck and "tmid" not in deck and "alter @" not in deck
 
 
+def test_line_deck_tree_on_the_merged_buffer(tmp_path):
+    """Both line decks carry the replica tree on the merged clkbuf_16 (benches/loop.py's tree_text, as bench loop):
+    the fixture's six buffers use the merged cell, whose devices are the kit cell's with m, and no deck includes
+    the fixture on the kit cell itself; without the kit cell in the netlists the deck fails."""
+    env = env_for(tmp_path)
+    for deck in (blocks.line_deck(env, mid_period=T), blocks.line_mid_deck(env, T, [200e-12] * 4)):
+        uses = re.findall(r"^x\S*\s.*\s(\S+)\s*$", deck, re.M | re.I)
+        assert uses.count("bench_clkbuf_16_merged") == 6
+        assert "sky130_fd_sc_hd__clkbuf_16" not in uses
+        assert str(blocks.TREE_SPICE) not in deck and ".subckt ord_tree IN OUT VDDT VSS" in deck
+        merged = deck.split(".subckt bench_clkbuf_16_merged", 1)[1].split(".ends", 1)[0]
+        assert sorted(re.findall(r"m=(\d+)", merged)) == ["1", "1", "2", "2"]  # the stand-in's 6 devices as 4
+        assert "xtr tree fb vddt 0 ord_tree" in deck
+    (tmp_path / "cells.spice").write_text((tmp_path / "cells.spice").read_text().split(".subckt sky130_fd_sc_hd__clkbuf_16")[0])
+    with pytest.raises(MeasureError):
+        blocks.line_deck(env, mid_period=T)
+
+
 def test_line_deck_needs_vc_mid_in_its_set(tmp_path):
     with pytest.raises(MeasureError):
         blocks.line_deck(env_for(tmp_path), (0.5, 0.7, 1.1, 1.3), mid_period=T)
