@@ -112,6 +112,16 @@ def test_line_deck_tree_on_the_merged_buffer(tmp_path):
         blocks.line_deck(env, mid_period=T)
 
 
+def test_pump_deck_starved_cells_as_one_instance_with_m(tmp_path):
+    """The pump deck's LINE_STARVED ord_dcell (inputs low, band 0, EN high: the same circuit on the same nodes) are
+    one instance with m = LINE_STARVED on an output net of its own; ord_hcell, a different cell, stays apart."""
+    pump, _ = blocks.pump_deck(env_for(tmp_path), blocks.PUMP_PERIOD)
+    cells = [line for line in pump.splitlines() if line.startswith("x") and " ord_dcell" in line]
+    assert blocks.LINE_STARVED == 12
+    assert cells == ["xsd lo so vn vp lo lo en enb vdd 0 ord_dcell m=12"]
+    assert [line for line in pump.splitlines() if line.endswith(" ord_hcell")] == ["xsh lo soh vn vp lo lo en enb vdd 0 ord_hcell"]
+
+
 def test_line_deck_needs_vc_mid_in_its_set(tmp_path):
     with pytest.raises(MeasureError):
         blocks.line_deck(env_for(tmp_path), (0.5, 0.7, 1.1, 1.3), mid_period=T)
