@@ -24,7 +24,8 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * 1, so the second REF edge (6 ns) reaches R from T0 and the fourth (16 ns) from T1 (ord_dmux2 takes D in the
 * window where both taps are low). The line has a supply of its own (vddl), so that its standby current is its own.
 * The stage delay is timed on the first REF edge, which enters a line at rest: every tap crossing timed is the first
-* rising one of its tap.
+* rising one of its tap. Each of the eight runs stops at its last measure (a breakpoint after the fourth REF edge, in
+* the control block), about 18 ns into its 32.
 * Printed, for band b = 0 .. 3 and end e = fast, slow: d<b>_<e>_ps = (t(T10) - t(T0))/10 at 50% rising crossings;
 * s<b>_<e>_ps = t(T1) - t(T0), the dither's step; c<b>_<e>_ps = F against the mean of R's two cases (T0 and T1),
 * the matched path's error at fine code 16 (0 is centred); and the guard against a swallowed pulse:
@@ -93,6 +94,13 @@ let hv = vdv/2
 set vddv = $&vdv
 set halfv = $&hv
 destroy all
+* Each of the eight runs stops once its last measure is read, not at 32 ns: after the fourth REF edge (16 ns), at the
+* first point where R and F are both high (the fourth edge has reached both: rise=4) and T10 is low (its first pulse,
+* timed at rise=1 and fall=1, has fallen; every tap's first rising edge comes before T10's). A run cut short of a
+* crossing cannot change a measure (each is the n-th crossing from the start), only leave it unread, and an unread
+* measure fails the bench (line_post: a missing figure). The breakpoint holds for every run until it is deleted
+* before the standby runs, which read currents over 30 .. 40 ns.
+stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 * band 0, fast end (VC = 1.3 V)
 alter vb0 dc = 0
 alter vb1 dc = 0
@@ -326,7 +334,9 @@ let w3_slow_ratio = (hf3_slow - h3_slow)/(gf3_slow - g3_slow)
 print d3_slow_ps s3_slow_ps c3_slow_ps s3_slow_1_ps s3_slow_2_ps s3_slow_3_ps s3_slow_4_ps s3_slow_5_ps w3_slow_ratio
 destroy all
 * standby: EN falls at 1 ns (ENB rises inside the line), REF and FB stopped low, then high; band 00 and band 11;
-* the mean current from vddl over 30 .. 40 ns, once the line has parked
+* the mean current from vddl over 30 .. 40 ns, once the line has parked. These runs go to 40 ns: the breakpoint of
+* the eight runs above is deleted first.
+delete all
 alter vc dc = 0.9
 alter @ven[pulse] = [ $vddv 0 1n 100p 100p 1u 2u ]
 alter @vref[pulse] = [ 0 0 1n 60p 60p 2.44n 5n ]
