@@ -4,8 +4,9 @@
 A signoff command bench. It writes the deck of benches/line.sp with the corner's header ($SIGNOFF_HEADER) and the
 leaf netlists ($SIGNOFF_NETLIST) in front of it, runs it in $SIGNOFF_DIR (line.sp, its log line.log; command.log is
 what this script prints) and prints the figures of line_post.py from that log (stage_min_ps, stage_max_ps,
-band_overlap_pct and each pair's overlap), then cpu_s, the CPU seconds (user and system) of every ngspice process
-it ran, and gmin_ops, the operating points of the run that left direct Newton for gmin stepping.
+band_overlap_pct and each pair's overlap), then for each ngspice process it ran (line, and line_nodeset where
+there is one) cpu_NAME_s, its CPU seconds (user and system), and gmin_ops_NAME, its operating points that left
+direct Newton for gmin stepping, and last cpu_s, their sum, which benches/cost.py reads.
 
 At a corner colder than NODESET_BELOW_C the deck's operating points start from a nodeset made in this run: a short
 deck of the same circuit at the deck's first condition (band 0, VC = 1.3 V: the first run's), `op` only
@@ -90,7 +91,9 @@ def run_ngspice(folder, name, text):
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # line-buffered, so that ngspice's notes (stderr) and its output (stdout) keep their order in the log
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     log_text = log.read_text(errors="replace")
@@ -106,29 +109,29 @@ def main():
         if not env.get(key):
             fail(f"{key} is not set: run this as signoff's command bench")
     folder = Path(env["SIGNOFF_DIR"])
-    cpu, gmin = 0.0, 0
+    cpu, gmin = {}, {}
     try:
         text = deck_text(env)
         if wants_nodeset(env["SIGNOFF_TEMP"]):
-            log_text, seconds = run_ngspice(folder, "line_nodeset", nodeset_deck(text, "line_nodeset.raw"))
-            cpu += seconds
-            gmin += gmin_ops(log_text)
+            log_text, cpu["line_nodeset"] = run_ngspice(folder, "line_nodeset", nodeset_deck(text, "line_nodeset.raw"))
+            gmin["line_nodeset"] = gmin_ops(log_text)
             raw_text = (folder / "line_nodeset.raw").read_text(errors="replace")
             (folder / "line_nodeset.inc").write_text(
                 "* every node voltage of the line deck's operating point at its first condition, made in this run "
                 "(line_nodeset.sp): the start of each of the deck's operating points\n"
                 + "\n".join(nodeset_lines(raw_text)) + "\n")
             text = with_nodeset(text, "line_nodeset.inc")
-        log_text, seconds = run_ngspice(folder, "line", text)
-        cpu += seconds
-        gmin += gmin_ops(log_text)
+        log_text, cpu["line"] = run_ngspice(folder, "line", text)
+        gmin["line"] = gmin_ops(log_text)
         out = line_post.figures(log_text)
     except (MeasureError, line_post.LineFigureError, OSError) as error:
         fail(str(error))
     for name, value in out:
         print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"gmin_ops = {gmin}")
+    for name in sorted(cpu):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+        print(f"gmin_ops_{name} = {gmin[name]}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
 
 
 if __name__ == "__main__":
