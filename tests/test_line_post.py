@@ -300,3 +300,21 @@ def test_least_slope_of_a_band_that_turns_back_is_printed_negative():
     fig = dict(line_post.tuning_figures(text))
     assert fig["least_slope_b2_ps_per_v"] == pytest.approx(-50.0, abs=1e-3)
     assert fig["least_slope_ps_per_v"] == pytest.approx(-50.0, abs=1e-3)
+
+
+def test_line_deck_stops_at_its_last_measure():
+    """benches/line.sp: the eight runs' breakpoint (after the fourth REF edge, R and F high, T10 low) is set after the
+    first operating point and before the first run, and deleted before the standby runs, which run to 40 ns."""
+    lines = (Path(__file__).resolve().parents[1] / "benches" / "line.sp").read_text().splitlines()
+    control = lines[lines.index(".control") + 1:]
+    stops = [k for k, c in enumerate(control) if c.startswith("stop ")]
+    assert len(stops) == 1
+    assert control[stops[0]] == ("stop when time > 16n when v(r) > $halfv when v(f) > $halfv "
+                                 "when v(t10) < $halfv")
+    runs = [k for k, c in enumerate(control) if c == "tran 20p 32n"]
+    standby = [k for k, c in enumerate(control) if c == "tran 100p 40n"]
+    deletes = [k for k, c in enumerate(control) if c == "delete all"]
+    assert len(runs) == 8 and len(standby) == 5 and len(deletes) == 1
+    assert control.index("op") < stops[0] < runs[0] and runs[-1] < deletes[0] < standby[0]
+    # the fourth REF edge is at 16 ns: REF's pulse starts at 1 ns with a 5 ns period
+    assert "vref refs 0 pulse(0 {vdd} 1n 60p 60p 2.44n 5n)" in lines
