@@ -25,7 +25,9 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * window where both taps are low). The line has a supply of its own (vddl), so that its standby current is its own.
 * The stage delay is timed on the first REF edge, which enters a line at rest: every tap crossing timed is the first
 * rising one of its tap. Each of the eight runs stops at its last measure (a breakpoint after the fourth REF edge, in
-* the control block), about 18 ns into its 32.
+* the control block): the last crossings read come by 17.6 ns of the 32 (tt and ff), and the stop left each of the
+* 78 figures the deck prints the same to its last digit at 57% of the CPU time at tt (307 against 540 CPU-s) and
+* 59% at ff (426 against 721), signoff sim, line, 2026-12-20, schematic netlists, commits 281b85a and 7a054d9.
 * Printed, for band b = 0 .. 3 and end e = fast, slow: d<b>_<e>_ps = (t(T10) - t(T0))/10 at 50% rising crossings;
 * s<b>_<e>_ps = t(T1) - t(T0), the dither's step; c<b>_<e>_ps = F against the mean of R's two cases (T0 and T1),
 * the matched path's error at fine code 16 (0 is centred); and the guard against a swallowed pulse:

@@ -206,3 +206,14 @@ converter's ac runs were not timed on their own: the line deck at tt and 400 MHz
 signoff sim run of 93623d6) and 411.2 with them in the CI run, inside the spread of that deck between runs on a
 shared machine (462.8 in a third run, with them). The circuit fault's entry, which would rerun bench
 model at its six points, runs only with --release. signoff/pending, key ci_budget, holds this.
+
+Since that run (not yet in a CI run), the same figures at less CPU: bench model's line decks carry the replica tree
+on the merged clkbuf_16, its pump deck ord_line's twelve starved cells as one instance with m = 12 (docs/model.md,
+"Devices"), and bench line stops each of its eight runs at its last measure (by 17.6 ns of 32). From signoff sim
+runs, 2026-12-20, schematic netlists, on a machine shared with other sessions, where one deck's CPU time varied by
+10 to 20% between runs: bench model at tt, 400 MHz, every printed figure the same to its last digit (commits 281b85a
+and 681fe73), the pump deck 73.5 CPU-s against 184.3 and 159.1, the line deck 246.3 against 310.7 (both rerun at
+once), the block decks 463.0 against 653.1 and 534.3; bench line, each of the 78 figures its deck prints the same
+to its last digit (281b85a against 7a054d9), 307 CPU-s against 540 at tt and 426 against 721 at ff (its ngspice
+process's own times, read every 2 to 3 s while it ran: the deck prints no CPU figure); ss was not rerun. Tried
+and not kept: bench line's operating points at ff from a nodeset of its own first one (docs/failures.md).

@@ -653,3 +653,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   changed): T/50 in place of T/150 (50 ps, 897 time points a run against 2,111) took the deck from 258 to 115 CPU-s,
   but moved the unit currents by up to 19% (code 1 at 0.5 V: 0.589 against 0.726 uA) and q0 by up to 2.0 fC (code
   23 at 1.3 V: -5.98 against -3.95 fC; code 8 at 1.3 V: 0.004 against 0.50 fC). Not kept: the pump deck stays at T/150, and its cost is in the README's CI budget.
+
+## The benches' cost (bench model's decks, bench line)
+
+- **A nodeset of bench line's own first operating point did not make its runs at ff cheaper** (signoff sim, line,
+  ff, 2026-12-20, schematic netlists). Tried: bench line as a command bench that ran, at corners below 0 C, a short
+  deck of the same circuit at its first condition (band 0, VC 1.3 V, `op` only) and started every operating point
+  of the deck from its node voltages (model/bench.py's nodeset_deck and nodeset_lines; commits cf02af6 and c4ac4de).
+  With the eight runs already stopped at their last measure, the run without the nodeset took 408.6 CPU-s (all 14
+  operating points by dynamic gmin stepping, 13,730 of its 61,158 Newton iterations), and with it 412.3 and 401.2
+  CPU-s in two runs (the short deck 8.9 of the 401.2): 7 of the 14 points still left direct Newton (the runs of
+  bands 2 and 3, where B1 flips every stage's band switches, and three of the five standby runs), so the deck's
+  operating points took 8,423 of its 55,841 iterations and the saving, about 2%, lay inside the CPU spread of one
+  deck between runs on this shared machine (bench model's line deck of one commit, 281b85a, took 339.2 and 272.2
+  CPU-s in two runs at tt the same day). The figures moved by up to 0.035 ps (c0_slow_ps
+  -18.4955 against -18.461; every stage delay within 0.003 ps) and 0.14 nA (standby_hi_3_na 170.553 against
+  170.691). Cause: the first condition's point is a good start only for the runs near it; a nodeset for each
+  condition would need a short deck of its own (a process and a gmin-stepped point each). Not kept: bench line
+  stays a deck bench without a nodeset.
