@@ -107,7 +107,8 @@ def test_line_deck_tree_on_the_merged_buffer(tmp_path):
         merged = deck.split(".subckt bench_clkbuf_16_merged", 1)[1].split(".ends", 1)[0]
         assert sorted(re.findall(r"m=(\d+)", merged)) == ["1", "1", "2", "2"]  # the stand-in's 6 devices as 4
         assert "xtr tree fb vddt 0 ord_tree" in deck
-    (tmp_path / "cells.spice").write_text((tmp_path / "cells.spice").read_text().split(".subckt sky130_fd_sc_hd__clkbuf_16")[0])
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().split(".subckt sky130_fd_sc_hd__clkbuf_16")[0])
     with pytest.raises(MeasureError):
         blocks.line_deck(env, mid_period=T)
 
@@ -119,7 +120,8 @@ def test_pump_deck_starved_cells_as_one_instance_with_m(tmp_path):
     cells = [line for line in pump.splitlines() if line.startswith("x") and " ord_dcell" in line]
     assert blocks.LINE_STARVED == 12
     assert cells == ["xsd lo so vn vp lo lo en enb vdd 0 ord_dcell m=12"]
-    assert [line for line in pump.splitlines() if line.endswith(" ord_hcell")] == ["xsh lo soh vn vp lo lo en enb vdd 0 ord_hcell"]
+    hcells = [line for line in pump.splitlines() if line.endswith(" ord_hcell")]
+    assert hcells == ["xsh lo soh vn vp lo lo en enb vdd 0 ord_hcell"]
 
 
 def test_line_deck_needs_vc_mid_in_its_set(tmp_path):

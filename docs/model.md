@@ -263,21 +263,23 @@ VC), 5.5 minutes in all at tt on a machine shared with seven other simulations (
 a 2 us transient of two filter copies (the whole filter deck 73 s in the same run, the kit's loading included).
 
 Devices: each MOSFET costs a model evaluation at every Newton iteration whatever its m, so two decks carry their
-identical parallel devices as one with m. The line decks' replica tree is the fixture on the kit's clkbuf_16 with its
-parallel fingers merged (benches/loop.py's tree_text, as bench loop has it: 240 devices as 24, the same transistors
-on the same nodes). The pump deck's twelve ord_dcell (ord_line's ten stages, its dummy eleventh and the matched
-path's dummy, all with the input low, band 0 and EN high, each output on a net of its own with nothing on it) are one
-instance with m = 12: ngspice's m on a subcircuit multiplies every device inside it, and in a trial deck outside the
-bench (tt, 2026-12-20) twelve instances and one with m = 12, side by side on the same VN, VP and a switching input,
-drew the same charge from VDD and from VN to six digits over an 8 ns transient (largest difference of their supply
-currents 0.5 pA against a peak of 1.4 mA). Against the same bench before both changes (signoff sim, model, tt,
-400 MHz, 2026-12-20, schematic netlists; commit 281b85a run twice, 681fe73 once, one after the other on a machine
-shared with other sessions): every block figure and every model figure printed the same to its last digit in all
-three runs (f_ref/BW 89.562, PM 74.121 deg, reach_ps 700, reach_min_ps -1020). The pump deck took 73.5 CPU-s against
-184.3 and 159.1; the line deck 287.6 against 339.2 and 272.2, inside that deck's own spread between the two runs of
-one commit, so the line deck of the second 281b85a run and that of the 681fe73 run, each with its own nodeset, were
-rerun in ngspice outside signoff, both at once on the same machine: 246.3 CPU-s against 310.7, 21% less. The block decks in all:
-463.0 CPU-s against 653.1 and 534.3; the bench's cpu_s 471.1 against 541.1.
+identical parallel devices as one with m. The line decks' replica tree is the fixture on the kit's clkbuf_16 with
+its parallel fingers merged (benches/loop.py's tree_text, as bench loop has it: 240 devices as 24, the same
+transistors on the same nodes). The pump deck's twelve ord_dcell (ord_line's ten stages, its dummy eleventh and the
+matched path's dummy, all with the input low, band 0 and EN high, each output on a net of its own with nothing on
+it) are one instance with m = 12: ngspice's m on a subcircuit multiplies every device inside it, and in a trial deck
+outside the bench (tt, 2026-12-20) twelve instances and one with m = 12, side by side on the same VN, VP and a
+switching input, drew the same charge from VDD and from VN to six digits over an 8 ns transient (largest difference
+of their supply currents 0.5 pA against a peak of 1.4 mA). Against the same bench before both changes (signoff sim,
+model, tt, 400 MHz, 2026-12-20, schematic netlists; commit 281b85a run twice, 681fe73 once, one after the other on a
+machine shared with other sessions): every block figure printed the same to its last digit in all three runs, and
+every model figure in the two that reached the model (f_ref/BW 89.562, PM 74.121 deg, reach_ps 700, reach_min_ps
+-1020; the first run of 281b85a stopped at the logic's co-simulation, cocotb not yet installed on the machine). The
+pump deck took 73.5 CPU-s against 184.3 and 159.1; the line deck 287.6 against 339.2 and 272.2, inside that deck's
+own spread between the two runs of one commit, so the line deck of the second 281b85a run and that of the 681fe73
+run, each with its own nodeset, were rerun in ngspice outside signoff, both at once on the same machine: 246.3 CPU-s
+against 310.7, 21% less. The block decks in all: 463.0 CPU-s against 653.1 and 534.3; the bench's cpu_s 471.1
+against 541.1.
 
 Operating points: each block deck starts its operating points from a nodeset of its own circuit, made in the same
 run (model/bench.py, run_block_deck): a short ngspice run of the deck's circuit at the deck's first condition (the
