@@ -669,10 +669,9 @@ xrd rs 0 0 vdrv vdrv r sky130_fd_sc_hd__clkbuf_1
 xfd fs 0 0 vdrv vdrv f sky130_fd_sc_hd__clkbuf_1
 {inst(net, "ord_pfd", "xpd", _ports("R=r F=f UP=up UP_B=upb DN=dn DN_B=dnb VDD=vdd VSS=0"))}
 * the pump makes its own cascode gates VBNC and VBPC (outputs, nets of their own); its follower tails' gate VBN
-* comes from ord_core's bias (3.2 fF of wire, as in ord_core)
-{inst(net, "ord_bias", "xbc", _ports("EN=en VBN=vbnb VBP=vbpb VDD=vdd VSS=0"))}
-cwvbnb vbnb 0 3.2f
-{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VBN=vbnb VDD=vdd VSS=0"))}
+* comes from the line's bias, the IP's one (xbl in vn_source; 3.2 fF more of wire to the pump, as in ord_core)
+cwvbnp vbnl 0 3.2f
+{inst(net, "ord_cp", "xcp", _ports("UP=up UP_B=upb DN=dn DN_B=dnb OUT=out EN=pen VN=vn VP=vp IP0=ip0 IP1=ip1 IP2=ip2 IP3=ip3 IP4=ip4 VBNC=vbnc VBPC=vbpc VBN=vbnl VDD=vdd VSS=0"))}
 * the pump's output held at VC (VCP equals VC at rest); its current is the pump's
 vout out 0 {vc_grid[0]}""")
     runs = [(name, [f"alter vvc {vc_grid[i]}", f"alter vout {vc_grid[i]}"]
@@ -824,39 +823,37 @@ vddl vddl 0 {vdd}
 xpena lo en 0 0 vdd vdd pena sky130_fd_sc_hd__and2b_1
 xpenh hi en 0 0 vdd vdd penh sky130_fd_sc_hd__and2b_1
 xpenl lo lo 0 0 vdd vdd penl sky130_fd_sc_hd__and2b_1
-* The biases as in the IP: ord_core's (VBN to the pumps' follower tails, VBP to the filters' hold replica) and
-* ord_line's own (VBN to the converters' keep-alive floor); the standby copies have their own, with EN low.
-{I("ord_bias", "xbc", "EN=en VBN=vbnb VBP=vbpb VDD=vdd VSS=0")}
+* The bias as in the IP: the line's ord_bias, the IP's one (VBN to the converters' keep-alive floor and the pumps'
+* follower tails, VBP to the filters' hold replica); the standby copies have their own, with EN low.
 {I("ord_bias", "xbl", "EN=en VBN=vbnl VBP=vbpl VDD=vdd VSS=0")}
-{I("ord_bias", "xbcl", "EN=lo VBN=vbnbl VBP=vbpbl VDD=vdd VSS=0")}
 {I("ord_bias", "xbll", "EN=lo VBN=vbnll VBP=vbpll VDD=vdd VSS=0")}
 * AC: a current into VCP; VC loaded by the line's converter, VCP by the idle pump (UP low, DN low); HOLD low.
 * VCP gets its DC level through 1 Tohm (no effect above 1 kHz).
-{I("ord_lpf", "xlpfa", "VCP=vcpa VC=vca HOLD=lo EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_lpf", "xlpfa", "VCP=vcpa VC=vca HOLD=lo EN=en VBP=vbpl VDD=vdd VSS=0")}
 {I("ord_vcvt", "xcva", "VC=vca EN=en VBN=vbnl VN=vna VP=vpa VDD=vdd VSS=0")}
-{I("ord_cp", "xcpa", pump.format(out="vcpa", en="pena", vn="vna", vp="vpa", bn="vbnca", bp="vbpca", vbn="vbnb"))}
+{I("ord_cp", "xcpa", pump.format(out="vcpa", en="pena", vn="vna", vp="vpa", bn="vbnca", bp="vbpca", vbn="vbnl"))}
 cwa1 vcpa 0 3.2f
 cwa2 vca 0 3.2f
 iac 0 vcpa dc 0 ac 1
 rdca vcpa vma 1e12
 vma vma 0 {vdd / 2}
 * Hold level: HOLD high, EN high, the same loads.
-{I("ord_lpf", "xlpfh", "VCP=vcph VC=vch HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_lpf", "xlpfh", "VCP=vcph VC=vch HOLD=hi EN=en VBP=vbpl VDD=vdd VSS=0")}
 {I("ord_vcvt", "xcvh", "VC=vch EN=en VBN=vbnl VN=vnh VP=vph VDD=vdd VSS=0")}
-{I("ord_cp", "xcph", pump.format(out="vcph", en="penh", vn="vnh", vp="vph", bn="vbnch", bp="vbpch", vbn="vbnb"))}
+{I("ord_cp", "xcph", pump.format(out="vcph", en="penh", vn="vnh", vp="vph", bn="vbnch", bp="vbpch", vbn="vbnl"))}
 * Standby leakage: EN low everywhere (filter, pump, converter), VC held at VDD/2 by vleak.
-{I("ord_lpf", "xlpfl", "VCP=vcpl VC=vcl HOLD=lo EN=lo VBP=vbpbl VDD=vdd VSS=0")}
+{I("ord_lpf", "xlpfl", "VCP=vcpl VC=vcl HOLD=lo EN=lo VBP=vbpll VDD=vdd VSS=0")}
 {I("ord_vcvt", "xcvl", "VC=vcl EN=lo VBN=vbnll VN=vnl VP=vpl VDD=vdd VSS=0")}
-{I("ord_cp", "xcpl", pump.format(out="vcpl", en="penl", vn="vnl", vp="vpl", bn="vbncl", bp="vbpcl", vbn="vbnbl"))}
+{I("ord_cp", "xcpl", pump.format(out="vcpl", en="penl", vn="vnl", vp="vpl", bn="vbncl", bp="vbpcl", vbn="vbnll"))}
 vleak vcl 0 {vdd / 2}
 * HOLD from each rail: HOLD and EN high (the pump off, as in ord_core), VCP and VC from VSS (copy z) and from VDD
 * (copy u), each with the same loads; the transient's operating point holds them there (.ic), then releases them
-{I("ord_lpf", "xlpfz", "VCP=vcpz VC=vcz HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_lpf", "xlpfz", "VCP=vcpz VC=vcz HOLD=hi EN=en VBP=vbpl VDD=vdd VSS=0")}
 {I("ord_vcvt", "xcvz", "VC=vcz EN=en VBN=vbnl VN=vnz VP=vpz VDD=vdd VSS=0")}
-{I("ord_cp", "xcpz", pump.format(out="vcpz", en="penh", vn="vnz", vp="vpz", bn="vbncz", bp="vbpcz", vbn="vbnb"))}
-{I("ord_lpf", "xlpfu", "VCP=vcpu VC=vcu HOLD=hi EN=en VBP=vbpb VDD=vdd VSS=0")}
+{I("ord_cp", "xcpz", pump.format(out="vcpz", en="penh", vn="vnz", vp="vpz", bn="vbncz", bp="vbpcz", vbn="vbnl"))}
+{I("ord_lpf", "xlpfu", "VCP=vcpu VC=vcu HOLD=hi EN=en VBP=vbpl VDD=vdd VSS=0")}
 {I("ord_vcvt", "xcvu", "VC=vcu EN=en VBN=vbnl VN=vnu VP=vpu VDD=vdd VSS=0")}
-{I("ord_cp", "xcpu", pump.format(out="vcpu", en="penh", vn="vnu", vp="vpu", bn="vbncu", bp="vbpcu", vbn="vbnb"))}
+{I("ord_cp", "xcpu", pump.format(out="vcpu", en="penh", vn="vnu", vp="vpu", bn="vbncu", bp="vbpcu", vbn="vbnl"))}
 cwz1 vcpz 0 3.2f
 cwz2 vcz 0 3.2f
 cwu1 vcpu 0 3.2f

@@ -495,7 +495,7 @@ def test_inst_by_port_name(tmp_path):
 def test_deck_texts_use_the_new_ports(tmp_path):
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(netlist(tmp_path))}
     line = blocks.line_deck(env)
-    assert " vn vp vdd 0 ord_line" in line and "num_threads=1" in line
+    assert " vn vp vbnl vbpl vdd 0 ord_line" in line and "num_threads=1" in line
     assert line.count("\ntran ") == 4 * len(blocks.LINE_VC)
     assert "xahd refa rst_b t2 t4 t6 t8 t10 sel2 sel3 sel4 harm vdd 0 ord_ahd" in line
     assert "ord_bias" not in line  # ord_line carries its own bias inside
@@ -503,11 +503,13 @@ def test_deck_texts_use_the_new_ports(tmp_path):
     mid = blocks.line_mid_deck(env, T, [200e-12] * 4)
     assert mid.count("\ntran ") == 4
     pump, _ = blocks.pump_deck(env, T)
-    assert "pen vn vp ip0 ip1 ip2 ip3 ip4 vbnc vbpc vbnb vdd 0 ord_cp" in pump
-    assert "xbc en vbnb vbpb vdd 0 ord_bias" in pump and "xvc vc en vbnl vn vp vdd 0 ord_vcvt" in pump
+    assert "pen vn vp ip0 ip1 ip2 ip3 ip4 vbnc vbpc vbnl vdd 0 ord_cp" in pump  # the IP's one bias: the line's
+    assert "xbl en vbnl vbpl vdd 0 ord_bias" in pump and "xvc vc en vbnl vn vp vdd 0 ord_vcvt" in pump
+    assert pump.count("ord_bias\n") == 1
     filt, _ = blocks.filter_deck(env)
-    assert "xlpfa vcpa vca lo en vbpb vdd 0 ord_lpf" in filt and "xlpfl vcpl vcl lo lo vbpbl vdd 0 ord_lpf" in filt
-    assert "xcvl vcl lo vbnll vnl vpl vdd 0 ord_vcvt" in filt and "xbcl lo vbnbl vbpbl vdd 0 ord_bias" in filt
+    assert "xlpfa vcpa vca lo en vbpl vdd 0 ord_lpf" in filt and "xlpfl vcpl vcl lo lo vbpll vdd 0 ord_lpf" in filt
+    assert "xcvl vcl lo vbnll vnl vpl vdd 0 ord_vcvt" in filt and "xbll lo vbnll vbpll vdd 0 ord_bias" in filt
+    assert filt.count("ord_bias\n") == 2  # the IP's one bias, and the standby copies' own
     bb, _ = blocks.bbpd_deck(env, T, blocks.BBPD_FINE)
     assert "xdiv refa rst_b en lclk vdd 0 ord_div4" in bb
     assert "xahd refa rst_b 0 0 0 0 0 0 0 0 harm vdd 0 ord_ahd" in bb
