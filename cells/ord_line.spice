@@ -20,11 +20,14 @@
 *   T0, T2, T4, T6, T8, T10 are brought out: T0 clocks ord_dsm, and ord_ahd samples the even taps.
 *
 * Equal loads. Every stage's delay depends on what its output drives, so every tap T1 .. T10 carries the same
-* load: the next stage's input (a real ord_dcell), one mux input (an inverter of W = 0.65/1.3, the same in
-* ord_dmux2 and ord_tmux5), one input of ord_ahd and the same wire.
-*   Mux inputs: T1 drives ord_dmux2's T1 input; T6 .. T10 drive ord_tmux5's inputs; T2 .. T5 drive a dummy mux
-*   input each, ord_tload: ord_tmux5's input inverter (0.65/1.3) with its output loaded as that inverter's is (the
-*   junctions of a tree gate's pair, the gates of two window-gate pairs, the same wire), switching nothing else.
+* load: the next stage's input (a real ord_dcell), one mux input (1.95 um of gate), one input of ord_ahd and the
+* same wire.
+*   Mux inputs: T1 drives ord_dmux2's T1 input (an inverter of 1.3/0.65); T6 .. T10 drive ord_tmux5's inputs (1.0/0.95,
+*   NMOS-heavier for the one-level mux's speed: ord_tmux5's text); T2 .. T5 drive a dummy mux input each, ord_tload:
+*   ord_tmux5's input inverter (1.0/0.95) with its output loaded as that inverter's is (the junctions of one of the
+*   mux's gate pairs, the gates of two window-gate pairs, the same wire), switching nothing else (within 0.1 ps of
+*   the mux's own input at ss, blk_ord_tload, 2026-12-20). T1's inverter has the same gate area in another split;
+*   the line bench's two-stage segments give the stages' balance.
 *   Next stage: T10 drives a dummy ord_dcell (output open) in place of an eleventh stage.
 *   ord_ahd inputs: the IP's ord_ahd (in ord_core) samples T2, T4, T6, T8, T10 (kit flop D inputs on T2 .. T8,
 *   an inverter of 0.42/0.42 on T10). The odd taps get the same inputs from a dummy ord_ahd inside the line,
@@ -58,15 +61,12 @@
 * Reach (the largest extra delay of the returned clock after the tree with which calibration still locks): the
 * fastest the IP's path from REF to FB can be is t_fix + 6 d_min, with t_fix = REF to T0 (ord_ibuf) + T6 to TM
 * (ord_tmux5) + TM to TREE (ord_obuf) + TREE to FB (the tree) and d_min band 00's stage at the top of the control
-* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. Estimated from
-* a fixed-path trial for t_fix, this whole line at band 00, VC = 1.3 V, tap 6, with ord_obuf, the tree fixture and
-* ord_core's loads, timed on the 7th REF edge (ngspice through the deck's header, ss, 2026-12-19): t_fix 1428.3 ps
-* (REF to T0 132.8, T6 to TM 339.2, ord_obuf 140.9, TREE to FB 815.5; run with ord_dcell at twelve starving units,
-* whose tap edges differ from eight's, so T6 to TM may differ by a few ps; not rerun), and from the line bench at ss
-* for d_min (d0_fast_ps 150.5 ps, 2026-12-19): about 2500 - 1428.3 - 6 x 150.5 = 169 ps at ss and 400 MHz, short of the
-* 250 ps aimed at (docs/failures.md). The block decks give the same parts each in its own context (blk_ord_ibuf
-* tpd_rise_ps 126.4 at ss, blk_ord_obuf delay_rise_ps 195.8 on its slower kit-inverter input edge, blk_tree
-* tree_delay_ps 817.4 from the TREE pin; blk_ord_tmux5 not rerun), so the trial is the figure used.
+* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. bench model
+* measures t_fix from its own line deck and works reach_ps on the model with the logic's calibration. With
+* ord_tmux5's one transmission-gate level, ord_ibuf sized for speed and ord_obuf an inverter pair (each measured in
+* its block deck at ss: T6 to OUT 378.9 -> 234.3 ps, REF to T0 130.3 -> 96.8 ps, TM to TREE 142.0 -> 117.8 ps, rising;
+* docs/failures.md), bench model at ss and 400 MHz gave t_fix 1264 ps and reach_ps 320 (signoff sim, 2026-12-20,
+* schematic netlists), against t_fix 1470 ps and reach_ps 110 before; the drawn line is to take some of that back.
 * Standby: EN low turns ord_bias off (VBN clamped to VSS: the converter's floor mirror off). The input stages (XIB and XIBF, both ord_ibuf) are gated by EN, so a reference
 * still running in standby stops there and no tap moves; the dummies XLT2 .. XLT5 (ord_tload) rest with their taps. EN low also turns ord_vcvt's current off and clamps VN
 * to VSS and VP to VDD, which starves every stage off; EN low and ENB high also park every stage (X high, OUT low,
