@@ -782,3 +782,47 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   170.691). Cause: the first condition's point is a good start only for the runs near it; a nodeset for each
   condition would need a short deck of its own (a process and a gmin-stepped point each). Not kept: bench line
   stays a deck bench without a nodeset.
+
+## The band plan by starving units (ord_dcell, ord_hcell)
+- **Twelve units in every band narrowed every band** (the reach entry above): band 00's range at ss is set by t0
+  (about 120 ps with eight units) at the fast end and by the current at the slow end, so more current shortens the
+  slow end far more than the fast one. Fix: the band sets how many starving units conduct, switched at their gates
+  (a unit group's gates to VN/VP through a transmission gate, or to the rail), so that only band 00 has twelve
+  units a side; the other bands have 7, 9 and 4, and one switched load (CB1, on B1) replaces the two (CB0, CB1),
+  which also takes B0's off load gates off band 00 (cells/ord_dcell.sch). Line bench (signoff sim, schematic,
+  2026-12-20), before -> after: stage_min 150.3 -> 118.6 ps at ss (117.2 -> 93.5 at tt, 90.1 -> 73.0 at ff),
+  stage_max 1169 -> 794.9 ps at ss (1216 -> 866.5 at tt, 1133 -> 850.4 at ff), band_overlap_pct 22.06 -> 39.11 at
+  ss (55.75 -> 62.39 at tt, 71.7 -> 75.16 at ff). Tried in the block deck's chain at ss with 7 fF more on each
+  tap (which reads within 2% of the line bench; a trial outside signoff on the deck of a signoff sim run, ngspice,
+  2026-12-20), stage at VC = 1.3 / 0.5 V, and dropped:
+  - 12/8/12/8 units (four units on while B0 is low) with CB0 1.4 x 1.4 and CB1 4.2 x 3.6 (plain block deck, no added
+    load): band 00 103.0 / 144.9, band 01 139.4 / 246.3, band 10 236.9 / 399.4: 13% and 9% overlap.
+  - 12/8/10/6 units, CB0 1.6 x 1.6, CB1 3.6 x 3.0: band 01 169.3 / 299.3 against band 00 124.2 / 175.3: 12% overlap;
+    with CB0 1.2 x 1.2 (band 01 163.7 / 283.4) 23%, but none with the slow end at VC = 0.55 V; with no CB0 and CB1 4.2 x 3.6, bands 01 and 10
+    (134.7 / 219.5 and 258.9 / 467.8) did not overlap.
+  - 12/7/10/5 units, no CB0, CB1 3.6 x 3.0: bands 01 and 10 138.8 / 236.3 and 218.8 / 380.6, 18% (none at 0.55 V);
+    with CB1 3.0 x 2.7 every overlap held (23% at 0.55 V the least) but band 11 ended at 656 ps.
+  - 12/6/10/4 units, no CB0, CB1 3.3 x 3.0: band 11 332.1 / 959.8 against band 10 214.7 / 367.8, no overlap at 0.55 V.
+  Kept: 12/7/9/4 units, no CB0, CB1 2.8 x 2.6 (trial: band 00 118.7 / 165.5, least overlap at 0.55 V 16%).
+- **The switched unit groups raised the line's standby current in band 00**: with the groups' gates tied to VN and
+  VP through their gates in standby (each group's switch driven by a plain inverter of B0 or B1), VP sat at
+  1.630 V in band 00 (1.710 V in band 11, where the groups are held at the rails; ngspice on the line bench's ss
+  deck with only its standby runs, node voltages at 39 ns, 2026-12-20), and the line drew 1600 nA in band 00 against
+  582 nA in band 11 (line bench, ss; 820 nA with the former eight-unit cell in both). Cause: in band 00 every one of
+  the twelve units a side had its gate on VP's weak standby clamp (ord_vcvt's MPU2, W = 0.42) through the gates.
+  Fix: each group's switch control is NOR(bit, ENB), so that every switched group is held at the rails in standby
+  in every band. Line bench after the fix (signoff sim, 2026-12-20), over its five standby cases:
+  561 to 625 nA at ss, 104 to 130 at tt, 61 to 82 at ff (820 to 975, 224 to 245 and 152 to 172 with the eight-unit
+  cell); the delays read as in the run before the fix within 0.1 ps.
+- **The band plan by starving units is not in the cells yet** (this step kept the eight-unit ord_dcell and its two
+  switched loads). The plan above: each inverter side has three groups of starving units, 4 always on, 5 on while
+  B0 is low and 3 on while B1 is low (12, 7, 9 and 4 units in bands 00 .. 11), each switched group's gates to VN or
+  VP through a minimum transmission gate driven by NOR(bit, ENB), else held at the rail; one load CB1 (MIM 2.8 x
+  2.6 um, about 16 fF) on B1 through a 0.7/0.6 transmission gate on X and on OUT; ord_hcell the same at 1.5 times the
+  units (groups of 6, 8 and 4), CB1 2.9 x 2.7. Why not kept now: band 11's slow end fell from 1133 .. 1216 ps to
+  795 .. 866 ps, so at the hold level (VC about 0.9 V, where the coarse search runs) the grid N*td reaches only
+  2.24 .. 3.51 ns over the corners, and the 200 MHz locks at ff and tt would lie below the hold level in band 11,
+  where the logic's coarse rule does not look; the cells add about 30 devices each (about 400 in the IP, a cost in
+  every transistor-loop bench); and the faster fixed path alone (ord_tmux5, ord_ibuf, ord_obuf) gave reach_ps 320
+  at ss and 400 MHz (README). Open: the plan with the hold level or the slow bands redrawn so that the 200 MHz
+  locks stay above it, and the table remade on it.
