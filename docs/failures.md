@@ -821,8 +821,9 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   2.6 um, about 16 fF) on B1 through a 0.7/0.6 transmission gate on X and on OUT; ord_hcell the same at 1.5 times the
   units (groups of 6, 8 and 4), CB1 2.9 x 2.7. Why not kept now: band 11's slow end fell from 1133 .. 1216 ps to
   795 .. 866 ps, so at the hold level (VC about 0.9 V, where the coarse search runs) the grid N*td reaches only
-  2.24 .. 3.51 ns over the corners, and the 200 MHz locks at ff and tt would lie below the hold level in band 11,
-  where the logic's coarse rule does not look; the cells add about 30 devices each (about 400 in the IP, a cost in
+  2.24 .. 3.51 ns over the corners, and the 200 MHz locks at ff and tt may then lie below the hold level in band
+  11, where the logic's coarse rule does not look (an inference from the grid's figures: bench model and the
+  logic's table were not run on these cells); the cells add about 30 devices each (about 400 in the IP, a cost in
   every transistor-loop bench); and the faster fixed path alone (ord_tmux5, ord_ibuf, ord_obuf) gave reach_ps 320
   at ss and 400 MHz (README). Open: the plan with the hold level or the slow bands redrawn so that the 200 MHz
   locks stay above it, and the table remade on it.
