@@ -13,7 +13,7 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 | ord_ahd | 162.5 x 11.3 | 1829.3 | 237.5 | 0 errors | match (211 devices, 111 nets) |
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
-| ord_tload | 7.7 x 15.5 | 119.8 | 14.5 | 0 errors | match (9 devices, 4 nets) |
+| ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
 kind analog under build/, not committed, listing the four leaves with layout build/gds/{cell}.gds from `make
@@ -26,7 +26,11 @@ ord_ibuf and ord_tload: from `signoff run build/scratch.toml --only drc,lvs,pex 
 4afc954 (a scratch configuration of the same kind, listing ord_ibuf, ord_tload and ord_dmux2, the last to read its
 extraction beside them: the same figures for it as in the table); ord_ibuf against its schematic netlist as it is (it has no ideal element), ord_tload
 against its netlist with the line `CW_X X VSS 1.3f m=1` taken out (its wire estimate on X, an ideal capacitor);
-signoff counts 6 devices in each. The four leaves above draw the same GDS as before the new procs (KLayout's LayoutDiff
+signoff counts 6 devices in each. ord_tload was then resized to follow ord_tmux5's one-level input (inverter
+1.0/0.95, the mux gate pair 0.84/0.42 held off, window gates 1.3/0.84 as two two-finger NMOS of 0.65 a finger and
+one two-finger PMOS), and redrawn: the table's row is from `signoff run build/scratch.toml --only drc,lvs,pex` on
+that cell alone (2026-12-20, the same netlist less CW_X); the paragraph on ord_tload below gives the first form's
+figures, not rerun on the second but for area and wiring. The four leaves above draw the same GDS as before the new procs (KLayout's LayoutDiff
 of `make layout`'s GDS at bb5702c and at 4afc954, 2026-12-20).
 
 ord_dmux2's ports T0 and T1 leave at its top edge on metal4, each straight up from its input inverter's
