@@ -1,39 +1,46 @@
 """Bench `agree`'s second part: a step in the returned clock's phase on the whole transistor loop, against the model.
 
 Called by model/bench.py (as `agree`) once this corner's block figures are measured. It builds the corner's whole
-transistor deck on bench `loop`'s frame (benches/loop.py: frame_text, core_instance; REF's driver, the logic's
-static codes through kit buffers, ord_core and the replica tree) and compares the loop's response to a step in FB's
-phase with the model's, as docs/blocks.md defines step_err_pct.
+transistor deck on bench `loop`'s frame (benches/loop.py: frame_text, core_instance, tree_text; REF's driver, the
+logic's static codes through kit buffers, ord_core and the replica tree with its kit buffers' fingers merged) and
+compares the loop's response to a step in FB's phase with the model's, as docs/blocks.md defines step_err_pct.
 
-The fixture. The tree's output FBT feeds two kit delay paths (STEP_SHORT and STEP_LONG sky130_fd_sc_hd__buf_1) into
-a kit sky130_fd_sc_hd__mux2_1, whose output is the FB pin. The select starts high (the long path) and falls
-(through a kit buffer) SEL_AFTER after the FB edge of the step's cycle is due, while both paths are high, so FB
-moves earlier by the long path's extra delay without a glitch: the loop then slows the line, on the steep side of
-its lock. REF's driver feeds a copy of the same cells (both paths and the mux, its select held high on the long
-path) whose output is the REF pin, so that REF and FB reach the IP through equal kit cells, edges and loads. A delay
-in front of REF's pin moves every edge of the loop with it and leaves the lock where it was: the loop still absorbs
-FB's path (the long path and the mux) before the step, and the short path and the mux after it.
+The fixture, a bench part that stands for the tree's delay changing (not a circuit of the IP). The tree's output
+FBT drives a chain of STEP_CHAIN[corner] kit sky130_fd_sc_hd__buf_1 cells (its end FBD) and, through an ideal
+switch SA (ngspice's S element, SWITCH_RON on, SWITCH_ROFF off), the FB pin; a second switch SB joins FBD to the
+FB pin. Each switch has a control source of its own. SA starts on and SB off; in the step's cycle, while FBT and
+FBD are both high, SB turns on and SA off SWITCH_GAP later, so that FB moves later by the chain's delay without a
+glitch. The chain's input hangs on FBT all through, so it loads the tree alike before and after the step, and the
+switches (SWITCH_RON into the FB pin's few fF) add no delay: before the step FB is the tree's output, and nothing
+but the step enters the loop. REF reaches the IP's pin from its driver directly (bench loop's frame): a copy of a
+fixture in front of REF would not take a fixture's delay out of the loop, which locks on its own delay from the REF
+pin to the FB pin (docs/failures.md).
 
 The codes. The pair and pump code are those on which the logic's coarse search ends for this deck's returned clock
-(model/gen_table.py's rule on the model, FB later by the fixture's long path), and the fine code K is the one that
-the logic's SAR leaves there (logic_fine_code: rtl/ord_ctrl.sv's fine search, its counts read from the RTL, worked
-on the model), rounded to a multiple of K_STEP so that the modulator's pattern stays short. The run starts with
-VCP and VC at the VC where the model, with these codes, locks.
+before the step, the tree alone (model/gen_table.py's rule on the model), and the fine code K is the one that the
+logic's SAR leaves there (logic_fine_code: rtl/ord_ctrl.sv's fine search, its counts read from the RTL, worked on
+the model), rounded to a multiple of K_STEP so that the modulator's pattern stays short. The run starts with VCP and
+VC at the VC where the model, with these codes, locks; the model's locks from there to the chain's delay
+(CHAIN_GUESS) must lie inside the measured control range.
 
-The measurement. FB - REF at the IP's pins, a reference cycle. The step's size and the FB path's delay before it
-(the base, the model's extra FB delay) are measured in the same run from FBT to FB (measure_step). The model starts
-from the transistors' own state at cycle MODEL_START (VCP and VC read at REF's edge there, the converter's state as
-the transistors' VC from the run's start through the model's two converter lags, the detector's pairing of a
-running loop, the modulator where its reset left it), so the start's kick is the same in both, and neither
-carries one of its own from there. Each response, from MODEL_START, is fitted with one gain (fit_response:
-e = B + A*(1 - a)^n + C*(1 - a)^(n - n1) after the step at n1, least squares), and its pre-step decay A*(1 - a)^n
-and level B are taken off. The rest is averaged over each period of the modulator's pattern (a running mean of
-32/gcd(K, 32) cycles), and step_err_pct is the largest difference between transistors and model over the
-comparison window, as % of the step's size. The window covers TIME_CONSTANTS time constants at the smaller of the
-two fitted gains (1/a cycles each); a run too short for it fails.
+The measurement. FB - REF at the IP's pins, a reference cycle. The step's size and the base (the model's extra FB
+delay before the step) are measured in the same run (measure_step) from the IP's TREE pin to the FB pin: the step
+is the change of t(FB) - t(TREE) across the switching, the chain and any change of the tree's own delay as the FB
+pin's load moves from FBT to FBD; the base is t(FB) - t(TREE) before it less the model's tree delay t_tree (bench
+model's line deck, the tree driving the FB pin alone), about zero. The model starts from the transistors' own
+state at cycle MODEL_START (VCP and VC read at REF's edge there, the converter's state as the transistors' VC from
+the run's start through the model's two converter lags, the detector's pairing of a running loop, the modulator
+where its reset left it), so the start's kick is the same in both, and neither carries one of its own from there.
+Each response, from MODEL_START, is fitted with one gain (fit_response: e = B + A*(1 - a)^n + C*(1 - a)^(n - n1)
+after the step at n1, least squares), and its pre-step decay A*(1 - a)^n and level B are taken off. The rest is
+averaged over each period of the modulator's pattern (a running mean of 32/gcd(K, 32) cycles), and step_err_pct is
+the largest difference between transistors and model over the comparison window, as % of the step's size. The
+window covers TIME_CONSTANTS time constants at the smaller of the two fitted gains (1/a cycles each); a run too
+short for it fails.
 
-The run is at most MAX_CYCLES reference cycles; the bench prints cpu_s, the CPU seconds of every process it ran
-(the block decks' and this deck's ngspice), read from the operating system at the end.
+The run is sized from the least of the model's gains at its locks from the tree alone to the tree and the chain,
+and is at most MAX_CYCLES reference cycles; the bench prints cpu_s, the CPU seconds of every process it ran (the
+block decks' and this deck's ngspice), read from the operating system at the end.
 """
 
 from __future__ import annotations
@@ -59,7 +66,11 @@ import rawfile  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
 RTL = ROOT / "rtl" / "ord_ctrl.sv"
-MAX_CYCLES = 100  # the deck's largest length (reference cycles): the transistor run is this bench's cost
+MAX_CYCLES = 260  # the deck's largest length (reference cycles): the transistor run is this bench's cost. At ss the
+                  # model's least gain between the fixture's two locks is about 0.018 (tests/cases/params_ss.json:
+                  # band 0, tap 6, pump code 19, K = 16, 0.030 at the tree alone, 0.024 at 70 ps more, 0.018 at 40
+                  # to 50 ps), so three time constants with RUN_MARGIN take about 217 cycles after the step at
+                  # cycle 34; at tt and ff the gains (0.038 to 0.050) size the run at 125 to 140 cycles
 MODEL_START = 12  # the cycle from which the model runs on the transistors' state, once the start's pulses are over:
                   # in a run of this deck started with VCP = VC at the model's lock (tt, 2026-12-19) they moved VCP
                   # by +0.36 V over cycles 1 to 4, and VCP and VC were still 118 mV apart at cycle 4. (A start with
@@ -70,16 +81,24 @@ PRE_CYCLES = 22  # cycles from MODEL_START to the step at the least: the pre-ste
 TIME_CONSTANTS = 3.0  # the comparison covers at least this many loop time constants after the step
 RUN_MARGIN = 1.3  # the run is sized for TIME_CONSTANTS at the model's gain divided by this (the fitted gains are
                   # not known before the run), and at most MAX_CYCLES
-STEP_SHORT = 1  # kit buffers (sky130_fd_sc_hd__buf_1) on the short path
-STEP_LONG = 3  # and on the long one: 2 buffers more, 108 ps at tt, 143 at ss, 83 at ff (a trial deck of these kit
-               # cells, 2026-12-19: FBT from a kit clkbuf_16, the mux into two ord_ibuf inputs; short path and mux
-               # 149, 209 and 117 ps; long path and mux 256, 352 and 200 ps; the mux alone 104, 149 and 82 ps)
 STEP_CELL = "sky130_fd_sc_hd__buf_1"
-MUX_CELL = "sky130_fd_sc_hd__mux2_1"
-BASE_GUESS = {"tt": 256e-12, "ss": 352e-12, "ff": 200e-12}  # s: the long path and the mux (the trial deck above),
-                                                           # for the codes and the start only; the run measures it
-SEL_AFTER = 0.35e-9  # s: the select's source falls this long after the FB edge is due (REF's source edge, its
-                     # driver, the REF copy); both paths stay high for about T/2 less the step from there
+STEP_CHAIN = {"tt": 2, "ss": 1, "ff": 2}  # kit buffers in the chain, about 100 ps: two buf_1 were 108 ps at tt, 143
+                                          # at ss and 83 at ff (a trial deck of these kit cells, 2026-12-19: FBT
+                                          # from a kit clkbuf_16, the two buffers between a buf_1 and a mux2_1); at ss
+                                          # the model's lock on the logic's pair (band 0, tap 6) reaches the top of
+                                          # the control range at about 130 ps more (tests/cases/params_ss.json: VC
+                                          # 1.217 V at 120 ps, 1.706 V at 143 ps), so ss takes one buffer (about 71 ps)
+CHAIN_GUESS = {"tt": 108e-12, "ss": 71e-12, "ff": 83e-12}  # s: the chain's delay (the trial deck above), for the
+                                                          # lock check and the run's length only; the run measures it
+SWITCH_RON = 1.0  # ohm: each switch on; into the FB pin's few fF (two ord_ibuf inputs and their wire) a time
+                  # constant of femtoseconds, so the switches add no delay
+SWITCH_ROFF = 1e12  # ohm: each switch off (1.8 pA across it at most)
+SWITCH_AT = 1.0 / 3.0  # of a period: SB turns on this long after REF's source edge in the step's cycle. FB's edge
+                       # is due at REF's pin edge (the driver's delay, about 0.1 ns, after the source's) when in lock;
+                       # FBD follows FBT by the chain, and both stay high for about half a period: at 400 MHz the
+                       # switching (0.83 ns) is inside that window for a pre-step error within about -0.3 to +0.3 ns
+SWITCH_GAP = 20e-12  # s: SA turns off this long after SB turns on (both sources high: FB is never left floating)
+SWITCH_EDGE = 20e-12  # s: each control source's ramp (0 to 1 V; the switches' threshold is 0.5 V)
 MODEL_SETTLE = 3000  # model cycles to find the model's lock VC for the codes
 LCLK_DIV = 4  # the logic's clock is REF/4 (ord_div4)
 K_STEP = 4  # the run's fine code is the SAR's rounded to a multiple of K_STEP (within 2 codes, a sixteenth of a
@@ -87,7 +106,8 @@ K_STEP = 4  # the run's fine code is the SAR's rounded to a multiple of K_STEP (
             # its mean blurs a response whose time constant is 12 to 17 cycles: the model against itself with the
             # pump's current doubled read 19.7% at K = 23 against 38.7% at K = 16 and 40.4% at K = 24 (model, tt
             # figures of tests/cases/params_tt.json, band 0, tap 8, pump code 17, 2026-12-19)
-STEP_RANGE = (40e-12, 250e-12)  # |step| outside this is not the fixture's two buffers: the run is void
+STEP_RANGE = (40e-12, 160e-12)  # a step outside this (FB later by the chain) is not the fixture's: the run is void
+BASE_LIMIT = 20e-12  # s: |base| above this is not the tree alone (the chain's input load moves it by about a ps)
 
 
 def pattern_period(k):
@@ -189,24 +209,40 @@ def step_cycle_for(period_k):
     return MODEL_START + max(PRE_CYCLES, period_k + 8)
 
 
-def check_lock(vc0, vc_grid, base, where):
-    """Fails when the model's lock VC lies outside the measured control range (vc_grid)."""
+def check_lock(vc0, vc_grid, extra, where):
+    """Fails when the model's lock VC, with FB later by `extra` seconds than the tree alone, lies outside the
+    measured control range (vc_grid)."""
     lo, hi = vc_grid[0], vc_grid[-1]
     if not (math.isfinite(vc0) and lo <= vc0 <= hi):
-        raise MeasureError(f"the model's lock with FB's path before the step (the long path and the mux, about "
-                           f"{base * 1e12:.0f} ps after the tree) lies at VC {vc0:.3f} V, outside the control range "
-                           f"({lo:g} to {hi:g} V) on the logic's pair ({where}): this corner's line cannot absorb the "
-                           "fixture")
+        raise MeasureError(f"the model's lock with FB {extra * 1e12:.0f} ps later than the tree alone lies at VC "
+                           f"{vc0:.3f} V, outside the control range ({lo:g} to {hi:g} V) on the logic's pair "
+                           f"({where}): this corner's line cannot absorb the fixture's step")
 
 
-def run_length(a_lock, step_cycle, where):
-    """Cycles in all: TIME_CONSTANTS loop time constants after the step at the model's gain a_lock, widened by
-    RUN_MARGIN, at most MAX_CYCLES. Fails for a gain that is not positive (a lock where the measured tuning curve
-    is flat, or beyond the control range)."""
-    if not (isinstance(a_lock, float | int) and math.isfinite(a_lock) and a_lock > 0):
-        raise MeasureError(f"the model's loop gain at the lock ({where}) is {a_lock!r}: the lock lies where "
+LOCK_POINTS = 5  # the model's locks checked and its gains taken from the tree alone to the tree and the chain
+
+
+def fixture_locks(model, codes, chain, vc_grid, where):
+    """[(extra, VC, a)] of the model's locks at LOCK_POINTS extra FB delays from 0 (the tree alone, before the step)
+    to chain (after it); fails when one lies outside the control range (check_lock)."""
+    band, tap, k, ip = codes
+    out = []
+    for extra in np.linspace(0.0, chain, LOCK_POINTS):
+        vc = model_lock_vc(model, band, tap, k, ip, float(extra))
+        check_lock(vc, vc_grid, float(extra), where)
+        out.append((float(extra), vc, model.loop_gain(band, tap, ip, vc, k)))
+    model.reset()
+    return out
+
+
+def run_length(a_least, step_cycle, where):
+    """Cycles in all: TIME_CONSTANTS loop time constants after the step at the model's least gain a_least over the
+    fixture's locks, widened by RUN_MARGIN, at most MAX_CYCLES. Fails for a gain that is not positive (a lock where
+    the measured tuning curve is flat, or beyond the control range)."""
+    if not (isinstance(a_least, float | int) and math.isfinite(a_least) and a_least > 0):
+        raise MeasureError(f"the model's loop gain at a lock ({where}) is {a_least!r}: the lock lies where "
                            "the measured tuning curve is flat or beyond the control range, so no run length follows")
-    post = int(math.ceil(RUN_MARGIN * TIME_CONSTANTS / a_lock))
+    post = int(math.ceil(RUN_MARGIN * TIME_CONSTANTS / a_least))
     return min(step_cycle + 1 + post + 1, MAX_CYCLES)
 
 
@@ -352,62 +388,69 @@ def compare(err_tr, err_model, start, step_cycle, step, period):
 # The transistor deck
 # ---------------------------------------------------------------------------------------------------------------
 
-def fixture_text(src, out, sel, vdd_net, tag):
-    """The fixture's kit cells from net src to net out, the mux's select on net sel: the short path of STEP_SHORT
-    buf_1 cells into the mux's A0, the long path of STEP_LONG into A1 (select high: the long path)."""
-    lines, ends = [], []
-    for name, count in (("s", STEP_SHORT), ("l", STEP_LONG)):
-        prev = src
-        for j in range(count):
-            node = f"{tag}{name}{j}"
-            lines.append(f"x{tag}{name}{j} {prev} 0 0 {vdd_net} {vdd_net} {node} {STEP_CELL}")
-            prev = node
-        ends.append(prev)
-    lines.append(f"x{tag}mux {ends[0]} {ends[1]} {sel} 0 0 {vdd_net} {vdd_net} {out} {MUX_CELL}")
+def switch_time(t_first, step_cycle, period):
+    """When SB turns on: SWITCH_AT of a period after REF's source edge of the step's cycle (t_first: the first
+    edge's 50% point); SA turns off SWITCH_GAP later."""
+    return t_first + step_cycle * period + SWITCH_AT * period
+
+
+def fixture_text(chain, t_switch):
+    """The step fixture: the tree's output FBT through `chain` kit buf_1 cells on VDDT to FBD; switch SA joins FBT
+    to the FB pin until t_switch + SWITCH_GAP, switch SB joins FBD to it from t_switch, each with a control source
+    of its own (0/1 V, SWITCH_EDGE ramps, threshold 0.5 V)."""
+    if not (isinstance(chain, int) and chain >= 1):
+        raise MeasureError(f"the fixture's chain of {chain!r} buffers is not a whole number of at least 1")
+    lines, prev = [], "fbt"
+    for j in range(chain):
+        node = "fbd" if j == chain - 1 else f"fbc{j}"
+        lines.append(f"xfc{j} {prev} 0 0 vddt vddt {node} {STEP_CELL}")
+        prev = node
+    t_off = t_switch + SWITCH_GAP
+    lines += [
+        f".model sw_step sw vt=0.5 vh=0 ron={SWITCH_RON:g} roff={SWITCH_ROFF:g}",
+        f"vsa csa 0 PWL(0 1 {t_off:.6e} 1 {t_off + SWITCH_EDGE:.6e} 0)",
+        f"vsb csb 0 PWL(0 0 {t_switch:.6e} 0 {t_switch + SWITCH_EDGE:.6e} 1)",
+        "ssa fbt fb csa 0 sw_step",
+        "ssb fbd fb csb 0 sw_step",
+    ]
     return "\n".join(lines)
 
 
-def core_line():
-    """ord_core's instance with its REF pin on net refp (the REF copy's output) and every other port on the net of
-    its name (benches/loop.py's core_instance)."""
-    words = loop.core_instance().split()
-    ports = loop.subckt_ports(loop.CORE_SPICE, "ord_core")
-    i = ports.index("REF") + 1
-    if words[i] != "ref":
-        raise MeasureError(f"ord_core's instance puts REF on {words[i]!r}, not on net ref")
-    words[i] = "refp"
-    return " ".join(words)
-
-
-def deck_text(env, preset, period, n_cycles, step_cycle, start, base_guess):
-    """The deck; start = (VCP, VC) at the start (ord_core's two filter nodes, loop.IC_NETS)."""
+def deck_text(env, preset, period, n_cycles, step_cycle, start, chain, merged=True):
+    """The deck; start = (VCP, VC) at the start (ord_core's two filter nodes, loop.IC_NETS); chain: the fixture's
+    buffers. The tree's kit clkbuf_16 cells have their fingers merged (loop.tree_text) unless merged is False (the
+    kit's cells as they are, for a comparison). Returns the text and the first REF edge's time."""
     frame, t_first = loop.frame_text(env, preset, period, n_cycles)
     if not re.search(r"^x\S*\s.*\sref\s+sky130_fd_sc_hd__clkbuf_4\s*$", frame, re.M):
         raise MeasureError("bench loop's frame no longer drives net ref from a kit clock buffer")
     vdd = float(env["SIGNOFF_VDD"])
-    t_sel = t_first + step_cycle * period + base_guess + SEL_AFTER
+    t_switch = switch_time(t_first, step_cycle, period)
     stop = t_first + (n_cycles - 1) * period + period / 2
     if len(start) != len(loop.IC_NETS):
         raise MeasureError(f"the start gives {len(start)} voltages for the nets {loop.IC_NETS}")
     ic = " ".join(f"v(xcore.{net})={v:.5f}" for net, v in zip(loop.IC_NETS, start))
-    saved = "v(ref) v(refp) v(fb) v(fbt) " + " ".join(f"v(xcore.{net})" for net in loop.IC_NETS)
+    saved = "v(ref) v(fb) v(fbt) v(tree) " + " ".join(f"v(xcore.{net})" for net in loop.IC_NETS)
     codes = ", ".join(f"{key} {preset[key]}" for key in ("band", "tap", "k", "ip"))
+    if merged:
+        try:
+            netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"cannot read the leaf netlists: {error}") from None
+        tree = loop.tree_text(netlist)
+    else:
+        tree = f'* The replica tree on the kit\'s own clkbuf_16 cells.\n.include "{loop.TREE_SPICE}"'
     return f"""* Ordith closed loop at {1e-6 / period:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}, a step in FB's phase
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
 .include "{loop.LINE_SPICE}"
 .include "{loop.CORE_SPICE}"
-.include "{loop.TREE_SPICE}"
-{frame}{core_line()}
+{tree}
+{frame}{loop.core_instance()}
 xtree tree fbt vddt 0 ord_tree
-* The step: the tree's output through two kit delay paths into a kit mux, whose output is the FB pin. The select
-* starts high (the long path) and falls in cycle {step_cycle}, while both paths are high: FB moves earlier.
-{fixture_text('fbt', 'fb', 'sel_step', 'vddt', 'fq')}
-vselsrc sels 0 PWL(0 {vdd} {t_sel:.6e} {vdd} {t_sel + 50e-12:.6e} 0)
-x_sel sels 0 0 vddt vddt sel_step sky130_fd_sc_hd__buf_2
-* REF's copy of the same cells, its select held high (the long path), from REF's driver to the REF pin.
-{fixture_text('ref', 'refp', 'sel_ref', 'vdrv', 'rq')}
-x_selr vdrv 0 0 vdrv vdrv sel_ref sky130_fd_sc_hd__buf_2
+* The step (a bench part standing for the tree's delay changing): the tree's output FBT drives a chain of {chain}
+* kit buffer(s) to FBD all through; ideal switches put FB on FBT, then from cycle {step_cycle} (both high) on FBD:
+* FB moves later by the chain's delay.
+{fixture_text(chain, t_switch)}
 xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
 xlha lclk harm 0 0 vddl vddl qha sky130_fd_sc_hd__dfxtp_1
 .ic {ic}
@@ -432,48 +475,63 @@ def check_vectors(raw, names):
             raise MeasureError(f"the run has no vector {name}")
 
 
-def measure_step(raw, vdd, step_cycle, period):
-    """(base, step): t(FB) - t(FBT) before the step, and its mean change after it (s; negative when FB moves
-    earlier). REF's edges are read at the IP's pin (refp). Fails on missing vectors or too few edges."""
-    check_vectors(raw, ("time", "v(refp)", "v(fb)", "v(fbt)"))
-    t = raw["time"]
-    fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
-    fbt = edges.rising_crossings(t, raw["v(fbt)"], vdd / 2)
+def _delays(t, v_from, v_to, vdd, period):
+    """(times, delays): each rising 50% crossing of v_from and the time to the first rising crossing of v_to after
+    it, within a period (NaN where there is none)."""
+    a = edges.rising_crossings(t, v_from, vdd / 2)
+    b = edges.rising_crossings(t, v_to, vdd / 2)
     d = []
-    for x in fbt:
-        later = fb[(fb > x) & (fb < x + period / 2)]
+    for x in a:
+        later = b[(b > x) & (b < x + period)]
         d.append(later[0] - x if later.size else np.nan)
-    d = np.asarray(d)
-    ref = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
-    if ref.size <= step_cycle:
-        raise MeasureError(f"only {ref.size} REF edges, the step comes after edge {step_cycle}")
-    t_step = ref[step_cycle] + period / 4
-    before = d[(fbt < t_step - period) & np.isfinite(d)]
-    after = d[(fbt > t_step + period) & np.isfinite(d)]
-    if before.size < 4 or after.size < 4:
-        raise MeasureError("too few FB edges on either side of the step")
-    base = float(np.mean(before[-16:]))
-    return base, float(np.mean(after) - base)
+    return a, np.asarray(d, dtype=float)
 
 
-def check_step(step):
-    """The step must move FB earlier by about the long path's two buffers (STEP_RANGE): a step of the other sign,
-    none, or one far off is a broken fixture."""
-    if not (-STEP_RANGE[1] <= step <= -STEP_RANGE[0]):
-        raise MeasureError(f"the measured step is {step * 1e12:+.1f} ps; the fixture moves FB earlier by "
-                           f"{STEP_RANGE[0] * 1e12:.0f} to {STEP_RANGE[1] * 1e12:.0f} ps")
-
-
-def ref_copy_delay(raw, vdd):
-    """Mean t(refp) - t(ref): the REF copy's delay (s)."""
-    check_vectors(raw, ("time", "v(ref)", "v(refp)"))
+def measure_step(raw, vdd, t_switch, period, t_tree):
+    """The fixture's figures from the run (s), from the rising edges of the IP's TREE pin, the tree's output FBT
+    and the FB pin, split at the switching time t_switch by the FB edge's time:
+      step        the change of t(FB) - t(TREE) across the switching (the mean after it less the mean of the last
+                  16 before it): the chain, and the tree's own change as the FB pin's load moves
+      base        t(FB) - t(TREE) before the switching less t_tree, the model's tree (bench model's line deck)
+      switch      t(FB) - t(FBT) before the switching (SA: about zero)
+      chain       t(FB) - t(FBT) after it (the chain, through SB)
+      tree_shift  the change of t(FBT) - t(TREE) across the switching
+    Fails on missing vectors or fewer than 4 edges on either side."""
+    check_vectors(raw, ("time", "v(tree)", "v(fb)", "v(fbt)"))
+    if not (math.isfinite(t_tree) and 0 < t_tree < period):
+        raise MeasureError(f"the model's tree delay {t_tree!r} s is not within a period")
     t = raw["time"]
-    src = edges.rising_crossings(t, raw["v(ref)"], vdd / 2)
-    pin = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
-    d = [pin[(pin > x)][0] - x for x in src if np.any(pin > x)]
-    if len(d) < 4:
-        raise MeasureError("too few REF edges through the REF copy")
-    return float(np.mean(d[-16:]))
+    out, parts = {}, {}
+    for name, v_from, v_to in (("tree_fb", "v(tree)", "v(fb)"), ("fbt_fb", "v(fbt)", "v(fb)"),
+                               ("tree_fbt", "v(tree)", "v(fbt)")):
+        x, d = _delays(t, raw[v_from], raw[v_to], vdd, period)
+        end = x + np.nan_to_num(d, nan=0.0)
+        ok = np.isfinite(d)
+        before = d[ok & (end < t_switch)]
+        after = d[ok & (x > t_switch)]
+        if before.size < 4 or after.size < 4:
+            raise MeasureError(f"too few {v_to} edges after {v_from} on either side of the step ({before.size} "
+                               f"before, {after.size} after)")
+        parts[name] = (float(np.mean(before[-16:])), float(np.mean(after)))
+    out["step"] = parts["tree_fb"][1] - parts["tree_fb"][0]
+    out["base"] = parts["tree_fb"][0] - t_tree
+    out["switch"] = parts["fbt_fb"][0]
+    out["chain"] = parts["fbt_fb"][1]
+    out["tree_shift"] = parts["tree_fbt"][1] - parts["tree_fbt"][0]
+    return out
+
+
+def check_step(got):
+    """The step must move FB later by about the chain (STEP_RANGE), and the base must be the tree alone
+    (BASE_LIMIT): a step of the other sign, none, or one far off, or a base far from the tree's, is a broken
+    fixture."""
+    step, base = got["step"], got["base"]
+    if not (STEP_RANGE[0] <= step <= STEP_RANGE[1]):
+        raise MeasureError(f"the measured step is {step * 1e12:+.1f} ps; the fixture moves FB later by "
+                           f"{STEP_RANGE[0] * 1e12:.0f} to {STEP_RANGE[1] * 1e12:.0f} ps")
+    if not abs(base) <= BASE_LIMIT:
+        raise MeasureError(f"FB's path before the step is {base * 1e12:+.1f} ps off the model's tree; the fixture "
+                           f"must leave the tree alone (within {BASE_LIMIT * 1e12:.0f} ps)")
 
 
 def state_at(raw, when):
@@ -531,26 +589,27 @@ def cpu_seconds():
 
 def run(env, folder, params, fref_mhz):
     corner = env["SIGNOFF_CORNER"]
-    if corner not in loop.PRESET or corner not in BASE_GUESS:
+    if corner not in loop.PRESET or corner not in STEP_CHAIN or corner not in CHAIN_GUESS:
         raise MeasureError(f"bench agree has no preset for corner {corner}")
     preset = dict(loop.PRESET[corner])
     fref = fref_mhz * 1e6
     period = 1.0 / fref
     model = lm.LoopModel(params, fref)
-    base_guess = BASE_GUESS[corner]
-    # The pair and pump code on which the logic's search ends for this deck's returned clock (FB later by the long
-    # path and the mux), and the fine code that its SAR leaves there.
-    band, tap, ip = logic_pair(model, gen_table.read_svh(), base_guess)
-    k_sar = logic_fine_code(model, band, tap, ip, base_guess)
+    chain = STEP_CHAIN[corner]
+    # The pair and pump code on which the logic's search ends for this deck's returned clock before the step (the
+    # tree alone), and the fine code that its SAR leaves there.
+    band, tap, ip = logic_pair(model, gen_table.read_svh(), 0.0)
+    k_sar = logic_fine_code(model, band, tap, ip, 0.0)
     k = run_code(k_sar)
     preset.update(band=band, tap=lm.TAPS[tap], k=k, ip=ip)
     codes = (band, tap, k, ip)
-    vc0 = model_lock_vc(model, *codes, base_guess)
-    check_lock(vc0, params.vc_grid, base_guess, f"band {band}, tap {lm.TAPS[tap]}")
-    a_lock = model.loop_gain(band, tap, ip, vc0, k)
+    where = f"band {band}, tap {lm.TAPS[tap]}"
+    locks = fixture_locks(model, codes, CHAIN_GUESS[corner], params.vc_grid, where)
+    vc0, a_lock = locks[0][1], locks[0][2]
+    a_least = min(a for _, _, a in locks)
     period_k = pattern_period(k)
     step_cycle = step_cycle_for(period_k)
-    n_cycles = run_length(a_lock, step_cycle, f"band {band}, tap {preset['tap']}, VC {vc0:.3f} V")
+    n_cycles = run_length(a_least, step_cycle, where)
     preset["vc0"] = vc0
     vcp0 = vc0
     print(f"agree_band = {band}")
@@ -558,11 +617,14 @@ def run(env, folder, params, fref_mhz):
     print(f"agree_k_sar = {k_sar}")
     print(f"agree_k = {k}")
     print(f"agree_ip = {ip}")
+    print(f"agree_chain_buffers = {chain}")
     print(f"agree_vc0_v = {vc0:.4f}")
     print(f"agree_vcp0_v = {vcp0:.4f}")
+    print(f"agree_vc_after_v = {locks[-1][1]:.4f}")
     print(f"a_equation = {a_lock:.5f}")
+    print(f"a_equation_least = {a_least:.5f}")
     print(f"cycles = {n_cycles}")
-    text, _ = deck_text(env, preset, period, n_cycles, step_cycle, (vcp0, vc0), base_guess)
+    text, t_first = deck_text(env, preset, period, n_cycles, step_cycle, (vcp0, vc0), chain)
     deck = folder / "agree.sp"
     deck.write_text(text)
     log = folder / "agree.log"
@@ -574,13 +636,16 @@ def run(env, folder, params, fref_mhz):
     loop.check_log(log.read_text(errors="replace"), done.returncode)
     raw = rawfile.read(folder / "agree.raw")
     vdd = float(env["SIGNOFF_VDD"])
-    base, step = measure_step(raw, vdd, step_cycle, period)
+    fix = measure_step(raw, vdd, switch_time(t_first, step_cycle, period), period, params.t_tree)
+    base, step = fix["base"], fix["step"]
     print(f"agree_base_ps = {base * 1e12:.3f}")
     print(f"step_ps = {step * 1e12:.3f}")
-    check_step(step)
-    print(f"agree_ref_copy_ps = {ref_copy_delay(raw, vdd) * 1e12:.3f}")
+    print(f"agree_switch_ps = {fix['switch'] * 1e12:.3f}")
+    print(f"agree_chain_ps = {fix['chain'] * 1e12:.3f}")
+    print(f"agree_tree_shift_ps = {fix['tree_shift'] * 1e12:.3f}")
+    check_step(fix)
     t = raw["time"]
-    ref = edges.rising_crossings(t, raw["v(refp)"], vdd / 2)
+    ref = edges.rising_crossings(t, raw["v(ref)"], vdd / 2)
     fb = edges.rising_crossings(t, raw["v(fb)"], vdd / 2)
     err_tr = edges.phase_errors(ref, fb, period)
     if err_tr.size < n_cycles - 1:
