@@ -1,6 +1,7 @@
-"""Known-answer tests of bench agree's measurements (model/agree.py): the step's size and base, the REF copy's
-delay, the transistors' state, the fitted gains, the comparison window and step_err_pct, the logic's fine code, the
-deck's fixture, and the model against itself with the pump's current scaled."""
+"""Known-answer tests of bench agree's measurements (model/agree.py): the step's size and base, the transistors'
+state, the fitted gains, the comparison window and step_err_pct, the logic's fine code, the model's locks over the
+fixture's step, the deck's fixture (switches and chain, REF straight to its pin, the tree's fingers merged), and the
+model against itself with the pump's current scaled."""
 
 import copy
 import math
@@ -128,7 +129,8 @@ def test_run_length_and_step_cycle():
     assert agree.step_cycle_for(32) == agree.MODEL_START + 40
     sc = agree.step_cycle_for(2)
     assert agree.run_length(0.1, sc, "test") == sc + 1 + math.ceil(agree.RUN_MARGIN * 30) + 1
-    assert agree.run_length(0.01, sc, "test") == agree.MAX_CYCLES == 100  # never longer than 100 cycles
+    assert agree.run_length(0.001, sc, "test") == agree.MAX_CYCLES  # never longer than MAX_CYCLES
+    assert agree.run_length(0.0186, sc, "test") == sc + 1 + math.ceil(agree.RUN_MARGIN * 3 / 0.0186) + 1  # ss: 246
     for bad in (0.0, -0.03, float("nan")):
         with pytest.raises(MeasureError):
             agree.run_length(bad, sc, "test")
@@ -136,50 +138,97 @@ def test_run_length_and_step_cycle():
 
 def test_check_lock():
     grid = [0.5, 0.9, 1.3]
-    agree.check_lock(0.75, grid, 256e-12, "test")
-    for bad in (1.709, 0.45, float("nan")):  # beyond the top (the ss case), below the bottom, no lock at all
+    agree.check_lock(0.75, grid, 108e-12, "test")
+    for bad in (1.706, 0.45, float("nan")):  # beyond the top (ss with two buffers), below the bottom, no lock
         with pytest.raises(MeasureError):
-            agree.check_lock(bad, grid, 256e-12, "test")
+            agree.check_lock(bad, grid, 108e-12, "test")
+
+
+def test_fixture_locks_follow_the_step():
+    # FB later asks the line for less delay: the lock VC rises from the tree alone to the tree and the chain (tt
+    # figures, the logic's pair for the tree alone: band 0, tap 9, pump code 9, K 8)
+    p = params_tt()
+    m = lm.LoopModel(p, 400e6)
+    locks = agree.fixture_locks(m, (0, 3, 8, 9), 108e-12, p.vc_grid, "test")
+    assert len(locks) == agree.LOCK_POINTS
+    assert locks[0][0] == 0.0 and locks[-1][0] == pytest.approx(108e-12)
+    vcs = [vc for _, vc, _ in locks]
+    assert all(b > a for a, b in zip(vcs, vcs[1:]))
+    assert locks[0][1] == pytest.approx(agree.model_lock_vc(m, 0, 3, 8, 9, 0.0), abs=1e-9)
+    assert all(0 < a < 0.2 for _, _, a in locks)
+
+
+def test_fixture_locks_fail_past_the_range_at_ss():
+    # at ss the logic's pair (band 0, tap 6) cannot absorb two buffers (143 ps): its lock leaves the control range
+    p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
+    m = lm.LoopModel(p, 400e6)
+    agree.fixture_locks(m, (0, 0, 16, 19), agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer: inside
+    with pytest.raises(MeasureError, match="outside the control range"):
+        agree.fixture_locks(m, (0, 0, 16, 19), 143e-12, p.vc_grid, "test")
 
 
 # ---- measurements on the transistor run's waveforms ----
 
-def step_raw(base_before, base_after, step_cycle, n=30):
+TREE_PS = 560.0  # the tree's delay in these waveforms (ps), the model's t_tree
+T_SWITCH_AT = 0.8e-9  # s after a cycle's REF edge
+
+
+def step_raw(tree_before, tree_after, chain, step_cycle, n=30, switch=0.0):
+    """Rising edges a cycle: TREE, FBT = TREE + tree delay (its value before and after the switching), FB = FBT +
+    switch before and FBT + chain after; REF at the pin. Returns (raw, t_switch)."""
     t = np.arange(0, n * T, 1e-12)
-    ref_r = [2e-9 + k * T for k in range(n)]
-    fbt_r = [r - 300e-12 for r in ref_r]
-    t_step = ref_r[step_cycle] + T / 4
-    fb_r = [x + (base_before if x < t_step else base_after) for x in fbt_r]
-    return {"time": t, "v(refp)": clock(t, ref_r, T / 2), "v(fbt)": clock(t, fbt_r, T / 2),
-            "v(fb)": clock(t, fb_r, T / 2), "v(ref)": clock(t, [r - 256e-12 for r in ref_r], T / 2)}
+    ref_r = np.array([2e-9 + k * T for k in range(n)])
+    t_switch = ref_r[step_cycle] + T_SWITCH_AT
+    tree_r = ref_r - 300e-12 - tree_before
+    fbt_r = np.where(tree_r + tree_before < t_switch, tree_r + tree_before, tree_r + tree_after)
+    fb_r = np.where(fbt_r < t_switch, fbt_r + switch, fbt_r + chain)
+    raw = {"time": t, "v(ref)": clock(t, ref_r, T / 2), "v(tree)": clock(t, tree_r, T / 2),
+           "v(fbt)": clock(t, fbt_r, T / 2), "v(fb)": clock(t, fb_r, T / 2)}
+    return raw, t_switch
 
 
 def test_measure_step_known_answer():
-    raw = step_raw(256e-12, 149e-12, 10)
-    base, step = agree.measure_step(raw, VDD, 10, T)
-    assert base == pytest.approx(256e-12, abs=0.5e-12) and step == pytest.approx(-107e-12, abs=0.5e-12)
-    agree.check_step(step)
-    raw = step_raw(149e-12, 256e-12, 10)  # the other way: FB later, which the fixture does not do
-    base, step = agree.measure_step(raw, VDD, 10, T)
-    assert base == pytest.approx(149e-12, abs=0.5e-12) and step == pytest.approx(107e-12, abs=0.5e-12)
+    # the chain 100 ps, the tree 1.5 ps faster once the FB pin's load leaves it: a step of 98.5 ps from the TREE pin
+    raw, t_sw = step_raw(561e-12, 559.5e-12, 100e-12, 10, switch=0.2e-12)
+    got = agree.measure_step(raw, VDD, t_sw, T, TREE_PS * 1e-12)
+    assert got["step"] == pytest.approx(98.5e-12, abs=0.3e-12)
+    assert got["base"] == pytest.approx(1.2e-12, abs=0.3e-12)  # 561 + 0.2 against the model's 560
+    assert got["switch"] == pytest.approx(0.2e-12, abs=0.3e-12)
+    assert got["chain"] == pytest.approx(100e-12, abs=0.3e-12)
+    assert got["tree_shift"] == pytest.approx(-1.5e-12, abs=0.3e-12)
+    agree.check_step(got)
+    # the other way: FB earlier across the switching (a chain before the tree's own output), which the fixture does
+    # not do
+    raw, t_sw = step_raw(660e-12, 560e-12, 0.2e-12, 10, switch=0.2e-12)
+    got = agree.measure_step(raw, VDD, t_sw, T, TREE_PS * 1e-12)
+    assert got["step"] == pytest.approx(-100e-12, abs=0.3e-12)
+    with pytest.raises(MeasureError, match="step"):
+        agree.check_step(got)
+
+
+@pytest.mark.parametrize("step, base", [(0.0, 0.0), (30e-12, 0.0), (200e-12, 0.0), (100e-12, 25e-12),
+                                        (100e-12, -25e-12), (float("nan"), 0.0), (100e-12, float("nan"))])
+def test_check_step_fails(step, base):
     with pytest.raises(MeasureError):
-        agree.check_step(step)
-    for bad in (0.0, -10e-12, -400e-12):
-        with pytest.raises(MeasureError):
-            agree.check_step(bad)
+        agree.check_step({"step": step, "base": base})
+
+
+def test_measure_step_bad_input_fails():
+    raw, t_sw = step_raw(560e-12, 560e-12, 100e-12, 10)
     with pytest.raises(MeasureError):  # the step too near the run's end to read
-        agree.measure_step(raw, VDD, 28, T)
-    missing = dict(raw)
-    del missing["v(fbt)"]
+        agree.measure_step(raw, VDD, raw["time"][-1] - 2 * T, T, TREE_PS * 1e-12)
+    for name in ("v(tree)", "v(fbt)", "v(fb)"):
+        missing = dict(raw)
+        del missing[name]
+        with pytest.raises(MeasureError):
+            agree.measure_step(missing, VDD, t_sw, T, TREE_PS * 1e-12)
+    for bad in (float("nan"), 0.0, 3e-9):  # the model's tree delay garbled
+        with pytest.raises(MeasureError):
+            agree.measure_step(raw, VDD, t_sw, T, bad)
+    flat = dict(raw)
+    flat["v(fb)"] = np.zeros_like(raw["time"])  # no FB edges at all
     with pytest.raises(MeasureError):
-        agree.measure_step(missing, VDD, 10, T)
-
-
-def test_ref_copy_delay_known_answer():
-    raw = step_raw(256e-12, 149e-12, 10)
-    assert agree.ref_copy_delay(raw, VDD) == pytest.approx(256e-12, abs=0.5e-12)
-    with pytest.raises(MeasureError):
-        agree.ref_copy_delay({"time": raw["time"], "v(ref)": raw["v(ref)"]}, VDD)
+        agree.measure_step(flat, VDD, t_sw, T, TREE_PS * 1e-12)
 
 
 def test_state_at():
@@ -256,20 +305,23 @@ def test_run_code():
             agree.run_code(bad)
 
 
-# the ranges hold today's tt figures (the converter's lags in: 31.5% at 1.5, 56.4% at 2; 24.2% and 42.7% on the
-# figures and model before them); the two scales' ranges do not overlap
-@pytest.mark.parametrize("scale, low, high", [(1.0, 0.0, 0.01), (1.5, 20.0, 40.0), (2.0, 45.0, 70.0)])
+# the ranges hold today's tt figures at the fixture's step from the tree alone (20.3% at 1.5, 35.9% at 2; with the
+# earlier fixture's base of 256 ps and step of -108 ps, band 0, tap 8, pump code 19, K 24: 31.5% and 56.4%); the
+# scales' ranges do not overlap
+@pytest.mark.parametrize("scale, low, high", [(1.0, 0.0, 0.01), (1.5, 17.0, 28.0), (2.0, 30.0, 48.0)])
 def test_model_against_itself_with_the_pump_scaled(scale, low, high):
     # the model with the pump's current scaled against the model, both from one state off lock (so both carry a
-    # pre-step decay), the bench's step, fit and window, at the tt figures' pair for the fixture's long path (band
-    # 0, tap 8, pump code 19) and a fine code of the bench's kind (24): a gain off by 1.5 fails the 20% limit
+    # pre-step decay), the bench's step (FB later by the tree alone's 108 ps chain), fit and window, at the pair on
+    # which the logic's search ends at tt for the tree alone (band 0, tap 9, pump code 9) and its run code (8): a
+    # gain off by 1.5 fails the 20% limit
     p = params_tt()
     m = lm.LoopModel(p, 400e6)
-    codes = (0, 2, 24, 19)
-    base, step = 256e-12, -108e-12
+    codes = (0, 3, 8, 9)
+    base, step = 0.0, 108e-12
     vc0 = agree.model_lock_vc(m, *codes, base)
-    sc = agree.step_cycle_for(agree.pattern_period(24))
-    n = agree.run_length(m.loop_gain(0, 2, 19, vc0, 24), sc, "test")
+    sc = agree.step_cycle_for(agree.pattern_period(8))
+    locks = agree.fixture_locks(m, codes, step, p.vc_grid, "test")
+    n = agree.run_length(min(a for _, _, a in locks), sc, "test")
     state = (vc0 + 0.01, vc0 + 0.005)
     ref = agree.model_run(p, 400e6, codes, state, base, step, n - 1, sc)
     q = copy.deepcopy(p)
@@ -280,33 +332,84 @@ def test_model_against_itself_with_the_pump_scaled(scale, low, high):
     q.icp_dn_codes = [[x * scale for x in row] for row in p.icp_dn_codes]
     q.q0_codes = [[x * scale for x in row] for row in p.q0_codes]
     scaled = agree.model_run(q, 400e6, codes, state, base, step, n - 1, sc)
-    got = agree.compare(scaled, ref, agree.MODEL_START, sc, step, agree.pattern_period(24))
+    got = agree.compare(scaled, ref, agree.MODEL_START, sc, step, agree.pattern_period(8))
     assert low <= got["step_err_pct"] <= high
     assert got["a_tr"] == pytest.approx(scale * got["a_model"], rel=0.15)
 
 
 # ---- the deck ----
 
-def test_deck_text_fixture_and_ref_copy():
-    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_CORNER": "tt"}
+KIT_CLKBUF_16 = """* a stand-in for the kit's clkbuf_16: two parallel fingers of one size
+.subckt sky130_fd_sc_hd__clkbuf_16 A VGND VNB VPB VPWR X
+X0 VPWR n1 X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X3 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+"""
+
+
+def deck_env(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(KIT_CLKBUF_16)
+    return {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(path), "SIGNOFF_CORNER": "tt"}
+
+
+@pytest.mark.parametrize("chain", [1, 2])
+def test_deck_text_fixture(tmp_path, chain):
+    env = deck_env(tmp_path)
     preset = dict(loop.PRESET["tt"])
-    preset.update(band=0, tap=8, k=23, ip=17)
-    text, t_first = agree.deck_text(env, preset, T, 100, 48, (0.5, 0.72), 256e-12)
+    preset.update(band=0, tap=9, k=8, ip=9)
+    text, t_first = agree.deck_text(env, preset, T, 139, 34, (0.5, 0.72), chain)
+    lines = text.splitlines()
     assert ".ic v(xcore.vcp)=0.50000 v(xcore.vc)=0.72000" in text
     assert "set num_threads=1" in text
-    core = next(line for line in text.splitlines() if line.startswith("xcore "))
-    assert core.split()[1] == "refp" and " fb " in core
-    # the same cells in both: (1 + 3) buf_1 and one mux2_1 from FBT to FB, and from REF's driver to the REF pin
-    assert text.count(agree.STEP_CELL) == 2 * (agree.STEP_SHORT + agree.STEP_LONG)
-    assert "xfqmux fqs0 fql2 sel_step 0 0 vddt vddt fb sky130_fd_sc_hd__mux2_1" in text
-    assert "xrqmux rqs0 rql2 sel_ref 0 0 vdrv vdrv refp sky130_fd_sc_hd__mux2_1" in text
-    assert "x_selr vdrv 0 0 vdrv vdrv sel_ref sky130_fd_sc_hd__buf_2" in text  # REF's select held high
-    # FB's select falls from VDD to 0 in cycle 48, after that cycle's FB edge
-    src = next(line for line in text.splitlines() if line.startswith("vselsrc"))
-    points = [float(x) for x in src[src.index("PWL(") + 4:src.index(")")].split()]
-    assert points[1] == 1.8 and points[-1] == 0.0
-    assert points[2] == pytest.approx(t_first + 48 * T + 256e-12 + agree.SEL_AFTER, abs=1e-15)
+    core = next(line for line in lines if line.startswith("xcore "))
+    assert core.split()[1] == "ref" and core.split()[2] == "fb"  # REF straight from its driver, no copy in front
+    assert "xtree tree fbt vddt 0 ord_tree" in text
+    # the chain: `chain` buf_1 on VDDT from FBT to FBD, nothing else of the kit's in the fixture (no mux)
+    cells = [line.split() for line in lines if line.startswith("xfc")]
+    assert len(cells) == chain and all(c[-1] == agree.STEP_CELL and c[4:6] == ["vddt", "vddt"] for c in cells)
+    assert cells[0][1] == "fbt" and cells[-1][6] == "fbd"
+    assert "mux2" not in text and text.count(agree.STEP_CELL) == chain
+    # two ideal switches into FB, each on a control source of its own
+    assert "ssa fbt fb csa 0 sw_step" in lines and "ssb fbd fb csb 0 sw_step" in lines
+    model = next(line for line in lines if line.startswith(".model sw_step"))
+    assert f"ron={agree.SWITCH_RON:g}" in model and f"roff={agree.SWITCH_ROFF:g}" in model
+
+    def pwl(name):
+        src = next(line for line in lines if line.startswith(name + " "))
+        return [float(x) for x in src[src.index("PWL(") + 4:src.index(")")].split()]
+
+    t_sw = t_first + 34 * T + agree.SWITCH_AT * T
+    assert agree.switch_time(t_first, 34, T) == pytest.approx(t_sw, abs=1e-15)
+    sb, sa = pwl("vsb"), pwl("vsa")
+    assert sb[1] == 0 and sb[-1] == 1 and sb[2] == pytest.approx(t_sw, rel=1e-6)  # SB on in cycle 34
+    assert sa[1] == 1 and sa[-1] == 0 and sa[2] == pytest.approx(t_sw + agree.SWITCH_GAP, rel=1e-6)  # SA off after
+    # the tree on the merged clkbuf_16 (loop.tree_text), not the kit's own cells
+    assert ".subckt bench_clkbuf_16_merged" in text and f'.include "{loop.TREE_SPICE}"' not in text
+    assert "v(tree)" in text and "v(fbt)" in text and "v(refp)" not in text
     assert "rusage all" in text and "write agree.raw" in text
+
+
+def test_deck_text_kit_tree_and_bad_chain(tmp_path):
+    env = deck_env(tmp_path)
+    preset = dict(loop.PRESET["tt"])
+    preset.update(band=0, tap=9, k=8, ip=9)
+    merged, _ = agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), 2)
+    kit, _ = agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), 2, merged=False)
+    assert f'.include "{loop.TREE_SPICE}"' in kit and "bench_clkbuf_16_merged" not in kit
+    # the two decks differ in the tree alone
+    after_tree = kit.split(f'.include "{loop.TREE_SPICE}"\n', 1)[1]
+    assert merged.split(".ends ord_tree\n", 1)[1].lstrip("\n") == after_tree
+    assert merged.split("* The kit's")[0] == kit.split("* The replica tree on")[0]
+    for bad in (0, 1.5, None):
+        with pytest.raises(MeasureError):
+            agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), bad)
+    env["SIGNOFF_NETLIST"] = str(tmp_path / "none.spice")
+    with pytest.raises(MeasureError):
+        agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), 2)
 
 
 def test_cpu_seconds_counts_children():
