@@ -58,7 +58,7 @@ with kept codes, the register block, and a FAIL status when the returned clock i
 | loop | hold_err_ps | FB rising edge minus REF rising edge (pins, 50%), wrapped to one period, as a 32-cycle running mean; the largest magnitude over the 64-cycle hold window at the end of the run |
 | loop | power_mw | mean power from VDD over the same 64 cycles (the tree's VDDT excluded) |
 | loop | hold_drift_ps | the 32-cycle running mean at the hold window's end minus at its start: the loop has settled when it is small |
-| agree | step_err_pct | after a 100 ps step in the returned clock's phase (FB switched, by a kit cell after the tree, between two kit delay paths; a copy of the same kit cells with its select held sits in front of REF, so that the fixture adds no net delay to the loop; the step's size measured in the same run, the model given that size), FB minus REF averaged over each period of the modulator's pattern, transistors against the model with this corner's block figures, largest difference over at least three loop time constants after the step, as % of the step. (A step in REF's phase is not used: in a DLL it reaches FB one period later, so its response is one cycle and a tail of a few ps.) |
+| agree | step_err_pct | after a 100 ps step in the returned clock's phase (FB switched by ideal switches, ngspice's S element, between the tree's output and the end of a kit buffer chain of about 100 ps that the tree's output also drives: the chain loads the tree alike before and after the step and the switches add no delay, so that nothing but the step enters the loop; the step's size measured in the same run, the model given that size; a copy of a fixture in front of REF does not take a fixture's delay out of the loop, which locks on its own delay from the REF pin to the FB pin), FB minus REF averaged over each period of the modulator's pattern, transistors against the model with this corner's block figures, largest difference over at least three loop time constants after the step, as % of the step. (A step in REF's phase is not used: in a DLL it reaches FB one period later, so its response is one cycle and a tail of a few ps.) |
 | spe | static_err_ps | signed mean FB minus REF after the trim on ord_bbpd, for one mismatch sample |
 | model | fref_over_bw, pm_deg | f_ref over the closed-loop -3 dB bandwidth; phase margin (z-domain model) |
 | model | dj_pp_ps | peak-to-peak returned-clock deviation from the dither in steady state, worst of the 32 codes |
@@ -115,3 +115,10 @@ power_mw is the IP's VDD alone (the tree's VDDT and the stand-ins' VDDL excluded
 
 Each leaf also has a block deck, benches/blocks/CELL.sp, run as the signoff bench `blk_CELL` (no row judges them).
 
+Bench agree's step fixture follows the block page's definition (its row above): ideal switches (ngspice's S element,
+1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin first on the tree's output and then on the
+end of a kit buffer chain that the tree's output drives all through, so before the step the returned clock is the
+tree alone and no copy of a fixture stands in front of REF. The chain is two sky130_fd_sc_hd__buf_1 at tt and ff
+and one at ss, where the line's reach on the logic's pair holds less than two (model/agree.py, STEP_CHAIN); the
+step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
+moves from the tree's output to the chain's end.

@@ -434,9 +434,11 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   agree_base_ps), 206.8 ps at ff (a private run of the same deck on that bench's ff block figures), about 352 ps at ss
   (a trial deck of the kit cells: the mux alone 149 ps). At ss and 400 MHz the lock on band 0, tap 6 reaches the top
   of the control range at about 130 ps of extra FB delay (model, the figures of tests/cases/params_ss.json), so no
-  kit mux and 100 ps step after the tree fits there in either direction. Not fixed: bench agree at ss needs the
-  line's reach at ss (reach_ps) above the fixture's long path and mux; the copy stays, so that REF and FB reach the
-  IP through equal cells and edges.
+  kit mux and 100 ps step after the tree fits there in either direction. Fix: the fixture became a bench part that
+  stands for the tree's delay changing: ideal switches (ngspice's S element) put the FB pin on the tree's output and
+  then on the end of a kit buffer chain that the tree's output drives all through, and REF reaches its pin from its
+  driver directly, so before the step the returned clock is the tree alone and the model's base is the tree's; ss
+  takes one buffer (about 71 ps), as two (143 ps) put the model's lock at VC 1.706 V (model/agree.py, STEP_CHAIN).
 - **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
   VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
   (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;

@@ -197,30 +197,41 @@ corner is the corner's name as the configuration gives it (any name); i_leak is 
 
 ## Bench `agree`
 
-The whole transistor loop (bench `loop`'s frame) with a step of the returned clock's phase by a kit fixture after
-the tree: the tree's output through two kit buffer paths (one and three sky130_fd_sc_hd__buf_1) into a
-sky130_fd_sc_hd__mux2_1 whose output is FB. The select starts on the long path and falls in the step's cycle, so
-FB moves earlier by two buffers (about 108 ps at tt, 143 at ss, 83 at ff in a trial deck of these cells). REF's
-driver reaches the REF pin through a copy of the same cells with its select held on the long path. That copy
-gives REF and FB equal cells and edges at the pins but, lying in front of REF's pin, moves every edge of the loop
-with it: it does not take the FB path's delay out of the loop, which before the step still absorbs the long path
-and the mux (about 256 ps at tt, 352 at ss, 200 at ff in the trial deck).
+The whole transistor loop (bench `loop`'s frame, the replica tree's kit clkbuf_16 cells with their fingers merged as
+in bench loop) with a step of the returned clock's phase by a fixture that stands for the tree's delay changing (a
+bench part, not a circuit of the IP): the tree's output FBT drives a chain of kit sky130_fd_sc_hd__buf_1 (two at tt
+and ff, one at ss; about 108, 71 and 83 ps in a trial deck of these cells) all through, and two ideal switches
+(ngspice's S element, 1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin on FBT and then, in
+the step's cycle while both are high, on the chain's end (the one turns on 20 ps before the other turns off). FB
+moves later by the chain; the chain's input loads the tree alike before and after, and the switches add no delay
+(1 ohm into the FB pin's few fF), so before the step the returned clock is the tree alone and nothing but the step
+enters the loop. REF reaches its pin from its driver directly. (The bench's first fixture, two kit delay paths into
+a kit mux with a copy of the same cells in front of REF, left the long path and the mux in the loop: docs/failures.md.)
+At ss the logic's pair (band 0, tap 6) cannot absorb two buffers: the model's lock reaches VC 1.706 V at 143 ps more
+(the figures of tests/cases/params_ss.json), so ss takes one.
 
-- Codes: the pair and pump code of the logic's coarse search for that returned clock (model/gen_table.py's rule on
-  the model), and the fine code that the logic's SAR leaves there (rtl/ord_ctrl.sv's fine search and its counts,
-  worked on the model), rounded to a multiple of 4 so that the modulator's pattern is at most 8 cycles.
+- Codes: the pair and pump code of the logic's coarse search for the returned clock before the step, the tree alone
+  (model/gen_table.py's rule on the model), and the fine code that the logic's SAR leaves there (rtl/ord_ctrl.sv's
+  fine search and its counts, worked on the model), rounded to a multiple of 4 so that the modulator's pattern is at
+  most 8 cycles.
 - Start: VCP = VC at the model's lock VC for those codes (bench `loop`'s frame decides the first cycles: HOLD,
   RST_B). The start's pulses still move the filter (+0.36 V on VCP over cycles 1 to 4 in a run at tt with HOLD low
   from the start), so the model runs from the transistors' own VCP and VC at REF's edge of cycle 12 (the
   detector's pairing of a running loop), and neither carries a start kick of its own from there.
-- Step: the long path's base delay and the step's size, t(FB) - t(FBT) before and after, measured in the run and
-  given to the model.
+- Locks: the model's locks at five extra FB delays from 0 to the chain's (its trial figure) must lie inside the
+  measured control range, else the bench stops before its transistor run.
+- Step: t(FB) - t(TREE) from the IP's TREE pin, its change across the switching (the chain, and the tree's own change
+  as the FB pin's load moves from FBT to the chain's end), measured in the run and given to the model as the step;
+  the base, t(FB) - t(TREE) before the step less the model's tree delay t_tree (bench model's line deck, where the
+  tree drives the FB pin alone), is given to the model too and must be within 20 ps (about a ps: the chain's input).
+  The bench also prints FB - FBT before and after (the switch, the chain) and the tree's own change.
 - Fit: each response from cycle 12 as B + A*(1 - a)^n + (C*(1 - a)^(n - n1) + D) after the step (seen from cycle
   n1), one gain; D is the static level's change as the lock moves (the pump's offset follows VC). The level B and
   the pre-step decay A*(1 - a)^n are taken off each.
 - step_err_pct: the largest difference of the two, averaged over each period of the modulator's pattern (a running
   mean), over three time constants at the smaller fitted gain after the step, as % of the step. A run too short for
-  that window fails; the run is sized from the model's gain (with 30% margin) and is at most 100 reference cycles.
+  that window fails; the run is sized from the least of the model's gains at the five locks (with 30% margin) and is
+  at most 260 reference cycles (about 246 at ss, 139 at tt, 123 at ff on the figures of tests/cases).
 - The bench prints cpu_s, the CPU seconds of every process it ran (its block decks and the loop deck), and cycles.
 
 Runs (2026-12-19, schematic netlists): two runs at tt stopped in the fit (the start's kick; docs/failures.md); a
@@ -235,7 +246,10 @@ fit and window (tests/test_agree.py; model, the figures of tests/cases/params_tt
 K = 24, twice 35.2 to 40.4%; at ff (band 1, tap 8, pump code 5, a about 0.06) 1.5 times read 17.6 to 18.4% and
 twice 30.1 to 31.9%. At K = 23 (a 32-cycle pattern) twice read only 19.7% at tt, hence the rounded code. A
 response of first order alone differs by at most 14.8% of the step at a gain ratio of 1.5 (25% at 2), so the
-limit of 20% catches a gain off by 1.5 only through the loop's higher-order part, and not at every corner.
+limit of 20% catches a gain off by 1.5 only through the loop's higher-order part, and not at every corner. With the
+switched fixture (the same test, the figures of tests/cases/params_tt.json with the converter's lags, 2026-12-20:
+the logic's pair for the tree alone, band 0, tap 9, pump code 9, base 0, a step of +108 ps) 1.5 times read 20.3% at
+K = 8, 21.1% at K = 16 and 22.8% at K = 24, twice 35.9 to 40.5%.
 
 ## The short sets against the full grid
 
