@@ -162,7 +162,7 @@ def test_fixture_locks_fail_past_the_range_at_ss():
     # at ss the logic's pair (band 0, tap 6) cannot absorb two buffers (143 ps): its lock leaves the control range
     p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
     m = lm.LoopModel(p, 400e6)
-    agree.fixture_locks(m, (0, 0, 16, 19), agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer: inside
+    agree.fixture_locks(m, (0, 0, 16, 19), agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer (110 ps): inside
     with pytest.raises(MeasureError, match="outside the control range"):
         agree.fixture_locks(m, (0, 0, 16, 19), 143e-12, p.vc_grid, "test")
 
