@@ -67,10 +67,12 @@ from edges import MeasureError  # noqa: E402
 
 RTL = ROOT / "rtl" / "ord_ctrl.sv"
 MAX_CYCLES = 260  # the deck's largest length (reference cycles): the transistor run is this bench's cost. At ss the
-                  # model's least gain between the fixture's two locks is about 0.018 (tests/cases/params_ss.json:
-                  # band 0, tap 6, pump code 19, K = 16, 0.030 at the tree alone, 0.024 at 70 ps more, 0.018 at 40
-                  # to 50 ps), so three time constants with RUN_MARGIN take about 217 cycles after the step at
-                  # cycle 34; at tt and ff the gains (0.038 to 0.050) size the run at 125 to 140 cycles
+                  # model's least gain over the fixture's locks is 0.013 to 0.019 (tests/cases/params_ss.json: band
+                  # 0, tap 6, pump code 19, K = 16; 0.030 at the tree alone, 0.018 at 40 to 50 ps more, 0.013 at
+                  # 110 ps), which asks for more than three time constants can cost, so ss runs MAX_CYCLES; its run
+                  # of commit 59d91ca (246 cycles, the chain then guessed at 71 ps) fitted a = 0.031 to 0.035, a
+                  # window of 98 cycles after the step at cycle 34. At tt and ff the gains (0.038 to 0.050) size the
+                  # run at 125 to 140 cycles
 MODEL_START = 12  # the cycle from which the model runs on the transistors' state, once the start's pulses are over:
                   # in a run of this deck started with VCP = VC at the model's lock (tt, 2026-12-19) they moved VCP
                   # by +0.36 V over cycles 1 to 4, and VCP and VC were still 118 mV apart at cycle 4. (A start with
@@ -111,7 +113,8 @@ K_STEP = 4  # the run's fine code is the SAR's rounded to a multiple of K_STEP (
             # pump's current doubled read 19.7% at K = 23 against 38.7% at K = 16 and 40.4% at K = 24 (model, tt
             # figures of tests/cases/params_tt.json, band 0, tap 8, pump code 17, 2026-12-19)
 STEP_RANGE = (40e-12, 160e-12)  # a step outside this (FB later by the chain) is not the fixture's: the run is void
-BASE_LIMIT = 20e-12  # s: |base| above this is not the tree alone (the chain's input load moves it by about a ps)
+BASE_LIMIT = 20e-12  # s: |base| above this is not the tree alone. The runs of commit 59d91ca read -3.2 ps at tt and
+                     # -2.6 ps at ss (this deck's tree against bench model's line deck's, the chain's input on it)
 
 
 def pattern_period(k):

@@ -439,6 +439,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   then on the end of a kit buffer chain that the tree's output drives all through, and REF reaches its pin from its
   driver directly, so before the step the returned clock is the tree alone and the model's base is the tree's; ss
   takes one buffer (about 71 ps), as two (143 ps) put the model's lock at VC 1.706 V (model/agree.py, STEP_CHAIN).
+- **Bench agree at ss, measured at last on the switched fixture, reads 64.5%** (signoff sim, agree, ss, 400 MHz,
+  2026-12-20, schematic netlists, commit 59d91ca: one buf_1, a step of +106.1 ps, 246 cycles, a_tr 0.0349 against
+  a_model 0.0306, step_err_pct 64.49). The gains are within 14%; the levels are not: after the step the transistors'
+  FB - REF fell from +124 ps (cycle 36) through their pre-step level (+22 ps at cycle 33) to -38 ps and came back
+  only to -36 ps by cycle 245, while the model, given the same step and started from the same state, came back to
+  +20 ps; the fitted level change D was -50.4 ps against +16.4 ps. The transistors' VC rose from 0.78 V at the step
+  to 1.20 V (cycle 180), where the model's lock for a step of that size lies at about 1.13 V (its lock from 0 to
+  110 ps more: 0.85 to 1.17 V on the figures of tests/cases/params_ss.json). Taking each run's own D off as well
+  (a check on the run's saved errors, outside the bench) still leaves 61.7%, so the shape differs too, not only the
+  static level. Cause not established: between VC 0.8 and 1.2 V at ss the transistors' static phase error moves by
+  about -56 ps more than the model's, and the model's pump charge at zero error is measured at three VC only (0.5,
+  0.9 and 1.3 V, codes 1, 8 and 23, interpolated for code 19), which is one place to look; the line's delay against
+  VC above 1.0 V at ss (the model's lock VC against the transistors') is the other. Not fixed: the row stays in
+  signoff/pending for ss. At tt the same bench on the same commit (two buf_1, a step of +138.6 ps, 139 cycles) read
+  14.88% (a_tr 0.0485 against a_model 0.0436), with a level change of -22.9 ps against -7.2 ps.
 - **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
   VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
   (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;
