@@ -4,6 +4,9 @@ Called by model/bench.py (as `agree`) once this corner's block figures are measu
 transistor deck on bench `loop`'s frame (benches/loop.py: frame_text, core_instance, tree_text; REF's driver, the
 logic's static codes through kit buffers, ord_core and the replica tree with its kit buffers' fingers merged) and
 compares the loop's response to a step in FB's phase with the model's, as docs/blocks.md defines step_err_pct.
+The merge leaves the figures as they were: 24-cycle copies of the tt run's deck with the merged and with the kit's
+own clkbuf_16 (deck_text's merged; ngspice outside signoff on that run's files, 2026-12-20) gave FB - REF within
+0.05 ps on every cycle and the step 138.841 against 138.839 ps, in 224.4 against 255.2 CPU-s (docs/model.md).
 
 The fixture, a bench part that stands for the tree's delay changing (not a circuit of the IP). The tree's output
 FBT drives a chain of STEP_CHAIN[corner] kit sky130_fd_sc_hd__buf_1 cells (its end FBD) and, through an ideal

@@ -210,6 +210,13 @@ a kit mux with a copy of the same cells in front of REF, left the long path and 
 At ss the logic's pair (band 0, tap 6) cannot absorb two buffers: the model's lock reaches VC 1.706 V at 143 ps more
 (the figures of tests/cases/params_ss.json), so ss takes one.
 
+The merged tree leaves the figures as they were: two 24-cycle copies of the deck of bench agree's tt run (commit
+59d91ca: band 0, tap 9, K = 8, pump code 9, VC 0.708 V at the start, two buf_1, the step at cycle 14), the one with
+the merged clkbuf_16 and the other with the kit's own cells (agree.deck_text, merged=False), run in ngspice outside
+signoff on that run's header and netlist files (2026-12-20), gave FB - REF within 0.05 ps of each other on every
+one of 23 cycles, the step 138.841 against 138.839 ps, the base -3.531 against -3.532 ps and the tree's own shift
+-2.80 ps in both, with 18,459 against 18,460 iterations, in 224.4 against 255.2 CPU-s (12% less).
+
 - Codes: the pair and pump code of the logic's coarse search for the returned clock before the step, the tree alone
   (model/gen_table.py's rule on the model), and the fine code that the logic's SAR leaves there (rtl/ord_ctrl.sv's
   fine search and its counts, worked on the model), rounded to a multiple of 4 so that the modulator's pattern is at
