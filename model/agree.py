@@ -88,17 +88,17 @@ RUN_MARGIN = 1.3  # the run is sized for TIME_CONSTANTS at the model's gain divi
                   # not known before the run), and at most MAX_CYCLES
 STEP_CELL = "sky130_fd_sc_hd__buf_1"
 STEP_CHAIN = {"tt": 1, "ss": 1, "ff": 2}  # kit buffers in the chain, for a step of about 100 ps into the FB pin's
-                                          # load (its two ord_ibuf inputs and wire): in bench agree's runs
-                                          # (signoff sim, 2026-12-20) two buf_1 took 141.1 ps at tt and one 109.4 ps
-                                          # at ss (agree_chain_ps); at ff two are about 108 ps by the ratio of a
-                                          # trial deck of these cells (2026-12-19: two buffers 108, 143 and 83 ps at
-                                          # tt, ss and ff, into a mux input). At ss the model's lock on the logic's
+                                          # load (its two ord_ibuf inputs and wire). Bench agree's runs (signoff
+                                          # sim, 2026-12-20, agree_chain_ps): one buf_1 85.6 ps at tt and 109.4 ps at
+                                          # ss, two 141.1 ps at tt and 111.3 ps at ff (the steps from the TREE pin:
+                                          # 82.7, 106.1, 138.6 and 109.4 ps). At ss the model's lock on the logic's
                                           # pair (band 0, tap 6) reaches the top of the control range at about 130 ps
                                           # more (tests/cases/params_ss.json: VC 1.217 V at 120 ps, 1.706 V at 143)
 CHAIN_GUESS = {"tt": 85e-12, "ss": 110e-12, "ff": 108e-12}  # s: the chain's delay, for the lock check and the
-                                                           # run's length only (the run measures it): one buffer at
-                                                           # tt about 85 ps (half of two is 70.6, the second driving
-                                                           # the FB pin), ss and ff the figures above
+                                                           # run's length only (the run measures it), set before the
+                                                           # runs above: tt from half of its two buffers' 141 ps with
+                                                           # the second's heavier load, ss from its run, ff from the
+                                                           # trial deck's ratio to tt
 SWITCH_RON = 1.0  # ohm: each switch on; into the FB pin's few fF (two ord_ibuf inputs and their wire) a time
                   # constant of femtoseconds, so the switches add no delay
 SWITCH_ROFF = 1e12  # ohm: each switch off (1.8 pA across it at most)

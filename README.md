@@ -59,7 +59,7 @@ From the clean-clone run of .ci/run (make test: unit tests, 371 passed; signoff 
 <!-- results:end -->
 
 Every failure above is in signoff/pending, with its reason: the bandwidth at ss and 200 MHz, the agreement row
-at ss (not measurable there), and the rows whose benches are not built. The model now carries the converter's lags
+at tt and ss (measured at every corner on the switched step fixture, met at ff only), and the rows whose benches are not built. The model now carries the converter's lags
 (VN and VP behind VC, from an ac analysis in bench model's line deck; docs/model.md, "The converter's lags"), and
 the logic's table and the loop presets were made again on it (tt's lock from pump code 10 to 9, ss's from 22 to
 19). The model's figures at each point, from the CI run's logs:
@@ -79,11 +79,15 @@ outside the row (its points span f_ref/BW 105 to 332 at that code: the table's h
 run: init_err_ps 389.1, 306.1 and 251.8 at tt, ss and ff; hold_err_ps 5.27, -7.06 and -15.12; hold_drift_ps -0.23,
 -0.13 and -1.61; power 2.22 mW at tt (the row's corner; 2.20 at ss, 3.02 at ff).
 
-Bench agree (model_agreement, at most 20%) in the CI run: 10.49 at tt (a_tr 0.0555 against a_model 0.0486, step
--109.4 ps, 100 cycles) and 5.74 at ff (0.0735 against 0.0695, step -86.8 ps, 96 cycles), against 41.51 and 15.44
-before the model carried the converter's lags (docs/failures.md); at ss the bench stops with a measurement error,
-as the fixture's FB path puts the model's lock at VC 1.710 V, beyond the control range (the line's reach at ss and
-400 MHz is 110 ps). The row stays in signoff/pending for ss. The loop's design over corners is in
+Bench agree (model_agreement, at most 20%) in the CI run, on its first step fixture: 10.49 at tt (a_tr 0.0555
+against a_model 0.0486, step -109.4 ps, 100 cycles) and 5.74 at ff (0.0735 against 0.0695, step -86.8 ps, 96
+cycles); at ss that fixture's FB path put the model's lock beyond the control range. On today's fixture, ideal
+switches that move FB from the tree's output to the end of a kit buffer chain that the tree's output drives all
+through (no copy in front of REF), bench agree measures every corner (signoff sim, 400 MHz, 2026-12-20, schematic
+netlists; docs/model.md): 26.30 at tt (a_tr 0.0471 against a_model 0.0441, step +82.7 ps, 132 cycles), 64.49 at
+ss (0.0349 against 0.0306, +106.1 ps, 246 cycles) and 10.85 at ff (0.0465 against 0.0470, +109.4 ps, 126 cycles).
+The gains agree; the levels after the step do not, for a cause not yet found (docs/failures.md). The row stays in
+signoff/pending for tt and ss. The loop's design over corners is in
 docs/loop-design.md, sections 2, 11 and 12.
 
 ## Two commands
@@ -197,8 +201,8 @@ time is the clock's, an upper bound.
 need about 157 minutes, over CI's 120 (not run on 2 cores). The two transistor-loop benches alone hold the 120
 out of reach at the step that the loop needs (T/150; coarser steps and other methods moved its edges: docs/failures.md): bench loop's
 164 to 204 reference cycles at 9 to 11 CPU-s a cycle (84 CPU-minutes over the three corners) and bench agree's
-transistor runs of at most 100 cycles (about 20 CPU-minutes each at tt and ff, the bench less its block decks; ss
-stops before its run) come to about 124 before any block deck. Bench model's block decks reach every operating point directly or from a nodeset made in the
+transistor runs on the switched fixture (126 to 246 cycles: 13.5, 25.2 and 15.5 CPU-minutes at tt, ss and ff,
+the bench less its block decks, in its signoff sim runs of 2026-12-20) come to about 138 before any block deck. Bench model's block decks reach every operating point directly or from a nodeset made in the
 run; what is left there is the transients themselves (about 0.06 s a time point for the line circuit, ngspice's
 analysis time by the clock in a copy of the tt line deck run outside signoff; 0.014 CPU-s for the pump's, its deck's
 258 CPU-s over nine runs of 2,111 points), so 3 CPU-minutes a point is out of reach without measuring less: a coarser pump step (T/50) took

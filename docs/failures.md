@@ -452,8 +452,19 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   about -56 ps more than the model's, and the model's pump charge at zero error is measured at three VC only (0.5,
   0.9 and 1.3 V, codes 1, 8 and 23, interpolated for code 19), which is one place to look; the line's delay against
   VC above 1.0 V at ss (the model's lock VC against the transistors') is the other. Not fixed: the row stays in
-  signoff/pending for ss. At tt the same bench on the same commit (two buf_1, a step of +138.6 ps, 139 cycles) read
-  14.88% (a_tr 0.0485 against a_model 0.0436), with a level change of -22.9 ps against -7.2 ps.
+  signoff/pending for ss.
+- **Bench agree at tt misses with a step of one buffer** (signoff sim, agree, tt, 400 MHz, 2026-12-20, schematic
+  netlists): with one buf_1 (commit 054165a, a step of +82.7 ps, 132 cycles) step_err_pct 26.30, a_tr 0.0471
+  against a_model 0.0441; with two (commit 59d91ca, +138.6 ps, 139 cycles) 14.88, a_tr 0.0485 against 0.0436. The
+  gains agree within 7 and 11%; the fitted level change after the step was -28.0 ps against the model's -7.5 ps
+  with one buffer and -22.9 against -7.2 ps with two, a difference of 16 to 20 ps that does not scale with the
+  step, so it is a larger share of the smaller one. In both runs the transistors' FB - REF was still drifting at
+  the run's end (-0.1 to -0.15 ps a cycle, the model's -0.1 to -0.2 ps), which a one-gain fit takes into its level.
+  At ff (commit 054165a, two buf_1, +109.4 ps, 126 cycles) the bench reads 10.85 (a_tr 0.0465 against 0.0470,
+  levels -15.7 against -4.9 ps). Kept: one buffer at tt, the chain nearest the row's 100 ps (85.6 ps against
+  141.1); a chain chosen for the figure it gives is not a fix. Cause not established (the same open question as at
+  ss: the transistors' level after the step against the model's). Not fixed: the row stays in signoff/pending for tt
+  and ss.
 - **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
   VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
   (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;

@@ -241,11 +241,25 @@ one of 23 cycles, the step 138.841 against 138.839 ps, the base -3.531 against -
   at most 260 reference cycles (about 246 at ss, 139 at tt, 123 at ff on the figures of tests/cases).
 - The bench prints cpu_s, the CPU seconds of every process it ran (its block decks and the loop deck), and cycles.
 
-Runs (2026-12-19, schematic netlists): two runs at tt stopped in the fit (the start's kick; docs/failures.md); a
-private run of the present deck on the second run's tt block figures gave step_err_pct 68.1, a_tr 0.128 against
-a_model 0.080, a step of -109.3 ps, 89 cycles; at ss the fixture does not fit the line's range; at ff the bench ran
-over its 75 minutes, and a private run of the present deck on its ff block figures gave 85.6 (a_tr 0.056
-against a_model 0.060, step -85.3 ps, 100 cycles): the gains agree, but the pre-step wander is not fitted. Not met.
+Runs on the switched fixture (signoff sim, agree, 400 MHz, 2026-12-20, schematic netlists; docs/failures.md):
+
+| Corner | Commit | Chain | Step ps | Base ps | Tree's shift ps | Cycles | a_tr | a_model | step_err_pct | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 054165a | one buf_1 | +82.7 | -3.2 | -2.9 | 132 | 0.0471 | 0.0441 | 26.30 | 21.9 |
+| tt | 59d91ca | two buf_1 | +138.6 | -3.2 | -2.5 | 139 | 0.0485 | 0.0436 | 14.88 | 26.0 |
+| ss | 59d91ca | one buf_1 | +106.1 | -2.6 | -3.3 | 246 | 0.0349 | 0.0306 | 64.49 | 35.2 |
+| ff | 054165a | two buf_1 | +109.4 | -0.3 | -2.0 | 126 | 0.0465 | 0.0470 | 10.85 | 27.8 |
+
+(CPU min: the bench's cpu_s, its block decks included.) The fixture kept is the first, third and fourth rows'. The
+gains agree within 14% at every corner; the levels after the step do not (the fitted level change: -28.0, -22.9,
+-50.4 and -15.7 ps for the transistors against -7.5, -7.2, +16.4 and -4.9 ps for the model), and at ss the
+transistors' VC went on to 1.20 V, where the model's lock for that step lies at about 1.13 V. Met at ff only.
+
+Earlier runs on the first fixture (2026-12-19, schematic netlists): two runs at tt stopped in the fit (the start's
+kick; docs/failures.md); a private run of that deck on the second run's tt block figures gave step_err_pct 68.1,
+a_tr 0.128 against a_model 0.080, a step of -109.3 ps, 89 cycles; at ss the fixture did not fit the line's range;
+at ff the bench ran over its 75 minutes, and a private run of that deck on its ff block figures gave 85.6 (a_tr
+0.056 against a_model 0.060, step -85.3 ps, 100 cycles).
 
 The model against itself with the pump's current scaled, both from one state 10 mV off lock, the bench's step,
 fit and window (tests/test_agree.py; model, the figures of tests/cases/params_tt.json and params_ff.json,
