@@ -118,7 +118,8 @@ Each leaf also has a block deck, benches/blocks/CELL.sp, run as the signoff benc
 Bench agree's step fixture follows the block page's definition (its row above): ideal switches (ngspice's S element,
 1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin first on the tree's output and then on the
 end of a kit buffer chain that the tree's output drives all through, so before the step the returned clock is the
-tree alone and no copy of a fixture stands in front of REF. The chain is two sky130_fd_sc_hd__buf_1 at tt and ff
-and one at ss, where the line's reach on the logic's pair holds less than two (model/agree.py, STEP_CHAIN); the
+tree alone and no copy of a fixture stands in front of REF. The chain is one sky130_fd_sc_hd__buf_1 at tt and ss
+and two at ff, for a step of about 100 ps (82.7, 106.1 and 109.4 ps in bench agree's runs; model/agree.py,
+STEP_CHAIN; at ss the line's reach on the logic's pair holds less than two); the
 step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
 moves from the tree's output to the chain's end.

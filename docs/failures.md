@@ -438,7 +438,8 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   stands for the tree's delay changing: ideal switches (ngspice's S element) put the FB pin on the tree's output and
   then on the end of a kit buffer chain that the tree's output drives all through, and REF reaches its pin from its
   driver directly, so before the step the returned clock is the tree alone and the model's base is the tree's; ss
-  takes one buffer (about 71 ps), as two (143 ps) put the model's lock at VC 1.706 V (model/agree.py, STEP_CHAIN).
+  takes one buffer (109.4 ps in its run), as two (143 ps in the trial deck) put the model's lock at VC 1.706 V
+  (model/agree.py, STEP_CHAIN). Bench agree now measures every corner (the next two entries).
 - **Bench agree at ss, measured at last on the switched fixture, reads 64.5%** (signoff sim, agree, ss, 400 MHz,
   2026-12-20, schematic netlists, commit 59d91ca: one buf_1, a step of +106.1 ps, 246 cycles, a_tr 0.0349 against
   a_model 0.0306, step_err_pct 64.49). The gains are within 14%; the levels are not: after the step the transistors'

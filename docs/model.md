@@ -199,8 +199,8 @@ corner is the corner's name as the configuration gives it (any name); i_leak is 
 
 The whole transistor loop (bench `loop`'s frame, the replica tree's kit clkbuf_16 cells with their fingers merged as
 in bench loop) with a step of the returned clock's phase by a fixture that stands for the tree's delay changing (a
-bench part, not a circuit of the IP): the tree's output FBT drives a chain of kit sky130_fd_sc_hd__buf_1 (two at tt
-and ff, one at ss; about 108, 71 and 83 ps in a trial deck of these cells) all through, and two ideal switches
+bench part, not a circuit of the IP): the tree's output FBT drives a chain of kit sky130_fd_sc_hd__buf_1 (one at tt
+and ss, two at ff: 85.6, 109.4 and 111.3 ps into the FB pin in the runs below) all through, and two ideal switches
 (ngspice's S element, 1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin on FBT and then, in
 the step's cycle while both are high, on the chain's end (the one turns on 20 ps before the other turns off). FB
 moves later by the chain; the chain's input loads the tree alike before and after, and the switches add no delay
@@ -208,7 +208,7 @@ moves later by the chain; the chain's input loads the tree alike before and afte
 enters the loop. REF reaches its pin from its driver directly. (The bench's first fixture, two kit delay paths into
 a kit mux with a copy of the same cells in front of REF, left the long path and the mux in the loop: docs/failures.md.)
 At ss the logic's pair (band 0, tap 6) cannot absorb two buffers: the model's lock reaches VC 1.706 V at 143 ps more
-(the figures of tests/cases/params_ss.json), so ss takes one.
+(the figures of tests/cases/params_ss.json), so ss takes one; at tt two took 141.1 ps, so tt takes one too.
 
 The merged tree leaves the figures as they were: two 24-cycle copies of the deck of bench agree's tt run (commit
 59d91ca: band 0, tap 9, K = 8, pump code 9, VC 0.708 V at the start, two buf_1, the step at cycle 14), the one with
