@@ -67,34 +67,25 @@ IC_NETS = ("vcp", "vc")
 # (IP4..IP0, 0..31) and the starting VC (V). Plain data: change a corner's line to move its start.
 # Band and tap: the pair on which the logic's coarse search ends at 400 MHz at that corner, worked on the model with
 # bench model's block figures (tests/cases/params_{tt,ss,ff}.json, from bench model at tt, ss and ff, 400 MHz,
-# schematic netlists, 2026-12-20, the converter's lags in, by model/gen_table.py's search rule): tt band 0, tap 9
-# (the rule's crossing, model lock at VC 0.703 V); ss band 0, tap 6 (the first pair's trial, VC 0.851 V); ff band 1,
-# tap 8 (VC 0.713 V).
+# schematic netlists, 2026-12-20, on the one-level ord_tmux5 and the faster ord_ibuf and ord_obuf, by
+# model/gen_table.py's search rule): tt band 0, tap 10 (model lock at VC 0.709 V); ss band 0, tap 7 (VC 0.802 V);
+# ff band 1, tap 8 (VC 0.692 V).
 # Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
-# pair; a test holds the two together. The model's a at those locks: 0.050, 0.029, 0.049 (the table made with the
-# converter's lags in the model took tt from code 10 to 9 and ss from 22 to 19).
+# pair; a test holds the two together: 7, 15 and 3 (the model's f_ref/BW at those locks 106.9, 159.9 and 83.1).
 # Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
-# already taken 15 to 40% off) is 150 ps or more. On the cells before the bias and the range loads, runs of this
-# bench (2026-12-19) gave init_err_ps of 0.65, 1.65 and 0.69 times the model's start error at tt, ss and ff. Here
-# each start VC is where the model's FB - REF at the preset pair was +330 ps at tt and ff (model/gen_table.py's
-# model, VC below the lock): 0.60 and 0.65 V (+333 and +318 ps on the figures with the converter's lags). ss starts
-# from 0.67 V, +154 ps on the model,
-# between two runs of this bench at ss (signoff sim, 2026-12-20): from 0.64 V (+195 ps on the model) init_err_ps
-# 366.9 (FB 990 and 588 ps late on cycles 2 and 3, the start's kick), an undershoot to -19.4 ps by cycle 60 still
-# coming back across the hold window (hold_drift_ps 5.58, over the project's 5 ps row); from 0.68 V (+141 ps)
-# init_err_ps 138.2, under the bench's 150 (its errors, read from the same run: undershoot to -40.8 ps by cycle 30,
-# hold_err_ps -9.83, hold_drift_ps -0.23). From 0.67 V (the clean-clone CI run of commit c5f5aa3, 2026-12-20) the
-# start was 311.8 ps, the error undershot to -17.8 ps by cycle 66 and came back to -9.6 ps with a time constant of
-# about 25 cycles (the model's 1/a at ss is 30): the hold window's first 32-cycle mean (cycles 69..100) was still
-# -14.9 ps, hold_drift_ps 5.11. So ss settles for 140 cycles ("settle"), 4.7 of the model's time constants then
-# (4.1 at today's a = 0.029, pump code 19: hold_drift_ps -0.13 in the clean-clone CI run of 9bd543e); the other
-# corners keep SETTLE_CYCLES (1/a of 20 cycles).
+# already taken 15 to 40% off) is 150 ps or more. On earlier cells, runs of this bench gave init_err_ps of 0.65 to
+# 2 times the model's start error (2026-12-19 and 2026-12-20). tt and ff start where the model's FB - REF at the
+# preset pair is about +330 ps (gen_table's model, VC below the lock): 0.61 V (+329 ps) and 0.64 V (+302 ps); ss
+# from 0.665 V, about +155 ps on the model, the start error that before this change (from 0.67 V, +154 ps on the
+# model then) read 311.8 ps on transistors, undershot to -17.8 ps by cycle 66 and came back with a time constant of
+# about 25 cycles (the model's 1/a at ss is about 30), so ss settles for 140 cycles ("settle"), over four of the
+# model's time constants; the other corners keep SETTLE_CYCLES (1/a of 18 to 23 cycles).
 PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 0, "tap": 9, "k": 16, "ip": 9, "vc0": 0.60},
-    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 19, "vc0": 0.67, "settle": 140},
-    "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.65},
+    "tt": {"band": 0, "tap": 10, "k": 16, "ip": 7, "vc0": 0.61},
+    "ss": {"band": 0, "tap": 7, "k": 16, "ip": 15, "vc0": 0.665, "settle": 140},
+    "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.64},
 }
 
 SETTLE_CYCLES = 100   # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles

@@ -19,7 +19,7 @@ T1 -> I1 -> X1 -> J1 -> Y1 -> TG1; both gates join at M -> inverter O1 -> MB -> 
 low. The retiming flop XF (sky130_fd_sc_hd__dfxtp_1) samples D at W's rising edge; Q -> inverter A -> SB ->
 inverter B -> S. TG0 conducts for Q = 0 (NMOS gate SB, PMOS gate S), TG1 for Q = 1 (NMOS gate S, PMOS gate SB).
 
-Why this shape: T0's edge is fast (ord_ibuf's, about 81 ps 10-90% at tt) and T1's is slow (a starved ord_dcell's,
+Why this shape: T0's edge is fast (ord_ibuf's, about 81 ps 10-90% at tt with the former input stage, about 61 ps with the one sized for speed) and T1's is slow (a starved ord_dcell's,
 about 316 ps at tt in the block deck), and a first inverter turns an input edge's slope into delay through its
 switching point and through how long its slow input takes to discharge its load. In the first design (T -> one
 inverter -> transmission gate -> output inverter) X carried the gate, M and the output inverter and the window AND:

@@ -22,8 +22,11 @@ Pump code. a(c) = Icp(c)*Kd/C at a point, Icp(c) = (1 + c)*unit (the mean of the
 currents), Kd = N_eff*kd(band, VC) and C = C1 + C2; on a line with td = t0 + Q/I and I linear in VC this is the
 architecture's a = N*(td - t0)*gm*p(c)/C, p(c) = (1 + c)/80. A pair with lock points takes the c in 0..31 judged
 by the rows' own figures at each of its points (the model at that point's corner and frequency, loop_figures):
-first the fewest points outside the bandwidth row (f_ref/BW 80 to 200) or under the phase margin row (55 deg),
-then the least worst |ln(f_ref/BW / 126.5)| (126.5 the geometric middle of 80 and 200), then the lower code. (A
+first the fewest of the points at 200 and 400 MHz (where the specification judges the rows) outside the bandwidth
+row (f_ref/BW 80 to 200) or under the phase margin row (55 deg), then the fewest of all its points outside them,
+then the least worst |ln(f_ref/BW / 126.5)| (126.5 the geometric middle of 80 and 200), then the lower code. (On
+the cells of the one-level tree mux, pair 7 had codes 3 and 4 each with two of its six points outside: 4, the
+nearer on the distance, put ff at 400 MHz at f_ref/BW 61; 3 puts it at 83 and leaves ss at 260 and 270 MHz out.) (A
 target on a alone, 0.05 a cycle, left f_ref/BW at 66 to 73 at tt and ff at 400 MHz on the figures of the bias and
 the range loads: the loop's fractional latency and the ripple pole widen the bandwidth beyond 2 pi/a.) A pair
 with none (no corner locks on it between 200 and 400 MHz) takes the c whose a at tt is nearest 0.05 at the middle
@@ -52,6 +55,7 @@ BW_MID = math.sqrt(BW_ROW[0] * BW_ROW[1])
 BW_POINTS = 4001  # frequency points of loop_figures for the code search (its figures move < 0.3% from 200001)
 CODES = range(32)  # IP4..IP0
 FREQS_MHZ = tuple(range(200, 401, 10))
+ROW_FREQS_MHZ = (200, 400)  # where the specification judges the bandwidth and phase margin rows
 OUT = ROOT / "rtl" / "ord_ctrl_table.svh"
 
 
@@ -164,12 +168,14 @@ def outside(fig):
 
 
 def best_code(params_by_corner, band, tap, pts):
-    """The code with the fewest points outside the rows, then the least worst |ln(f_ref/BW / BW_MID)|, then the
-    lower code; (code, [(f_ref/BW, PM) at each point])."""
+    """The code with the fewest of the rows' own points (ROW_FREQS_MHZ) outside the rows, then the fewest points
+    of the whole sweep outside them, then the least worst |ln(f_ref/BW / BW_MID)|, then the lower code; (code,
+    [(f_ref/BW, PM) at each point])."""
     def key(c):
         figs = point_figures(params_by_corner, band, tap, c, pts)
         worst = max(abs(math.log(bw / BW_MID)) if 0 < bw < math.inf else math.inf for bw, _ in figs)
-        return (sum(outside(x) for x in figs), worst, c), figs
+        own = sum(outside(x) for (_, f, _), x in zip(pts, figs) if f in ROW_FREQS_MHZ)
+        return (own, sum(outside(x) for x in figs), worst, c), figs
 
     scored = [key(c) for c in CODES]
     best = min(range(len(scored)), key=lambda i: scored[i][0])
@@ -233,8 +239,8 @@ def svh_text(rows, missed, points, params_list, paths, outliers=()):
 // its own (the first pair's trial: below its nominal delay).
 // Pump code: over the pair's lock points from 200 to 400 MHz in 10 MHz steps at the corners {used} (the model's
 // search rule and lock VC, the model at each point's corner and frequency), the c in 0..31 (Icp = (1 + c)*unit)
-// with the fewest points outside f_ref/BW {BW_ROW[0]:g} to {BW_ROW[1]:g} or under PM {PM_ROW:g} deg, then the least worst
-// |ln(f_ref/BW / {BW_MID:.1f})|; a pair on which no corner locks takes the c whose a at tt is nearest {A_TARGET} at
+// with the fewest of the points at {" and ".join(map(str, ROW_FREQS_MHZ))} MHz (the rows' own) outside f_ref/BW {BW_ROW[0]:g} to {BW_ROW[1]:g} or under PM {PM_ROW:g} deg,
+// then the fewest of all its points outside them, then the least worst |ln(f_ref/BW / {BW_MID:.1f})|; a pair on which no corner locks takes the c whose a at tt is nearest {A_TARGET} at
 // the middle of its tt lock interval. The comments give the nominal delay, and the range of f_ref/BW (or the a)
 // at that code with where it was taken.
 // Lock points out of reach (no code helps these):

@@ -360,18 +360,20 @@ def test_gen_table_order_and_codes(tmp_path):
         assert d == pytest.approx(lm.TAPS[t] * m.td(b, p.v_mid))
         assert 0 <= c <= 31 and 0 < a_lo <= a_hi
         if i in points:
-            # the code: the fewest points outside f_ref/BW 80..200 or under 55 deg, then the least worst distance
-            # from 126.5 in ln(f_ref/BW), both from loop_figures at each point's own frequency
+            # the code: the fewest points at 200 and 400 MHz (the rows' own) outside f_ref/BW 80..200 or under
+            # 55 deg, then the fewest of all the pair's points, then the least worst distance from 126.5 in
+            # ln(f_ref/BW), all from loop_figures at each point's own frequency
             def score(x):
                 figs = [lm.loop_figures(lm.LoopModel(p, f * 1e6), b, t, x, vc, points=gen_table.BW_POINTS)
                         for _, f, vc in points[i]]
                 bws = [g["fref_over_bw"] for g in figs]
-                out = sum(not (80 <= bw <= 200) or g["pm_deg"] < 55 for bw, g in zip(bws, figs))
-                return out, max(abs(math.log(bw / math.sqrt(80 * 200))) for bw in bws), bws
+                miss = [not (80 <= bw <= 200) or g["pm_deg"] < 55 for bw, g in zip(bws, figs)]
+                own = sum(m_ for (_, f, _), m_ in zip(points[i], miss) if f in (200, 400))
+                return own, sum(miss), max(abs(math.log(bw / math.sqrt(80 * 200))) for bw in bws), bws
             got = score(c)
-            assert how == "points" and got[:2] == min(score(x)[:2] for x in range(32))
-            assert (a_lo, a_hi) == (min(got[2]), max(got[2]))
-            assert sum(1 for o in outliers if o[2] == i) == got[0]
+            assert how == "points" and got[:3] == min(score(x)[:3] for x in range(32))
+            assert (a_lo, a_hi) == (min(got[3]), max(got[3]))
+            assert sum(1 for o in outliers if o[2] == i) == got[1]
             for _, f, vc in points[i]:
                 mf = lm.LoopModel(p, f * 1e6)
                 assert p.v_mid <= vc <= p.vc_grid[-1]
