@@ -159,12 +159,15 @@ def test_fixture_locks_follow_the_step():
 
 
 def test_fixture_locks_fail_past_the_range_at_ss():
-    # at ss the logic's pair (band 0, tap 6) cannot absorb two buffers (143 ps): its lock leaves the control range
+    # at ss the logic's pair (band 0, tap 7, pump code 15: the preset) absorbs one buffer (110 ps) and two (143
+    # ps), but not 200 ps: its lock then leaves the control range (the model on tests/cases/params_ss.json)
     p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
     m = lm.LoopModel(p, 400e6)
-    agree.fixture_locks(m, (0, 0, 16, 19), agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer (110 ps): inside
+    codes = (0, 1, 16, 15)
+    agree.fixture_locks(m, codes, agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer (110 ps): inside
+    agree.fixture_locks(m, codes, 143e-12, p.vc_grid, "test")
     with pytest.raises(MeasureError, match="outside the control range"):
-        agree.fixture_locks(m, (0, 0, 16, 19), 143e-12, p.vc_grid, "test")
+        agree.fixture_locks(m, codes, 200e-12, p.vc_grid, "test")
 
 
 # ---- measurements on the transistor run's waveforms ----

@@ -115,16 +115,16 @@ def nominal_table(params):
 
 
 def test_expected_search_known_answers(monkeypatch):
-    """With the tt figures of tests/cases/params_tt.json (t_fix 1.058 ns, hold level 0.677 V, bench model at tt,
-    2026-12-20) at 400 MHz the total delay at the hold level, t_fix + N*td, is 2.068 to 2.404 ns on the first three
-    pairs (band 0, taps 6 to 8: under a period, they lead) and 2.572 ns on the fourth, band 0 tap 9, which lags. At
-    200 MHz the first three pairs (totals under 2.5 ns, half a period) lag, the next eleven (2.572 to 4.843 ns)
-    lead, and band 2 tap 9 (5.280 ns), the fifteenth, is the first lag after a lead."""
+    """With the tt figures of tests/cases/params_tt.json (t_fix 0.914 ns, hold level 0.677 V, bench model at tt,
+    2026-12-20, on the one-level tree mux) at 400 MHz the total delay at the hold level, t_fix + N*td, is 1.918 to
+    2.420 ns on the first four pairs (band 0, taps 6 to 9: under a period, they lead) and 2.587 ns on the fifth,
+    band 0 tap 10, which lags. At 200 MHz the first four pairs (totals under 2.5 ns, half a period) lag, the next
+    ten (2.587 to 4.699 ns) lead, and band 2 tap 9 (5.132 ns), the fifteenth, is the first lag after a lead."""
     h = FakeHarness(400)
     table = nominal_table(h.p)
     monkeypatch.setattr(tb_cases, "TABLE", table)
     i = tb_cases.expected_search(h, 0.0)
-    assert table[i][:2] == (0, 3) and i == 3
+    assert table[i][:2] == (0, 4) and i == 4
     h = FakeHarness(200)
     i = tb_cases.expected_search(h, 0.0)
     assert table[i][:2] == (2, 3) and i == 14
