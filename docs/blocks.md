@@ -109,8 +109,10 @@ the bias). IREF is 10 uA
 nominal at tt. VBN is the gate of a diode-connected nfet_01v8 W=2 L=2 carrying IREF: a mirror device of the same W
 and L sinks IREF. VBP is the gate of a diode-connected pfet_01v8 W=4 L=2 carrying IREF: a device of the same W and L
 sources IREF. EN low: no static current, VBN at VSS and VBP at VDD, every mirror off. Its loads: the converter's
-keep-alive floor (VBN, inside ord_line, which has a bias of its own beside the converter), the filter's hold replica
-(VBP, in ord_core) and the pump's follower tails (VBN, in ord_core). The pump's main currents stay mirrored from the
+keep-alive floor (VBN, inside ord_line), the filter's hold replica (VBP, in ord_core) and the pump's follower
+tails (VBN, in ord_core). The IP has one ord_bias, inside the drawn line beside the converter: ord_line has the
+ports REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VBN VBP VDD VSS, VBN and VBP its
+bias's outputs, which ord_core takes to the pump and the filter (ord_core had a second bias before). The pump's main currents stay mirrored from the
 line's own (a fixed bias could not suit pump currents from about 1 to 170 uA).
 
 The logic ord_ctrl (rtl/ord_ctrl.sv) has the ports LCLK RST_B STBY_REQ BBQ HARM REG_EN REG_WE REG_ADDR[2:0]
