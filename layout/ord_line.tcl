@@ -966,10 +966,294 @@ proc draw_ord_tload {} {
     leaf_end ord_tload
 }
 
+# ---- Stage slices (ord_dcell, ord_hcell): unit strips and MIM loads ------------------------------------------------
+# The starving devices are strips of the kit generator's multi-finger device, every finger the unit of ord_vcvt's
+# diode (the same W and L, gates all one way), with a dummy finger at each end whose gate, source and drain sit on
+# the row's supply. dc_strip places a strip with its diffusion's channel-side edge at a given y, so that it lines up
+# with the single devices of its row (Y_NT, Y_PB), and takes each diffusion to its net: a supply one straight to its
+# rail on metal1, any other by a via1 and a metal2 riser to its track. Each run of fingers with one gate net is
+# joined by a metal1 strap over the fingers' own gate contacts, with one metal1 riser from the strap to the net's
+# track over a given diffusion column; a dummy finger's gate contact is joined on metal1 to its outer diffusion.
+array set dcstripcache {}
+proc dc_strip_device {model w l nf} {
+    global dcstripcache magdir
+    set key "$model/$w/$l/$nf"
+    if {[info exists dcstripcache($key)]} { return $dcstripcache($key) }
+    if {[string match *nfet* $model]} { set tc 1; set bc 0 } else { set tc 0; set bc 1 }
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nf m 1 guard 0 topc $tc botc $bc]
+    load $cell
+    save $cell
+    set geo [dc_strip_geom [file join $magdir $cell.mag] $nf]
+    if {[info exists ::leaf]} { load $::leaf }
+    set dcstripcache($key) [list $cell $geo]
+    return $dcstripcache($key)
+}
+
+# a multi-finger device's geometry in microns from its origin: the diffusion's y range (dy1, dy2), the nf + 1
+# diffusion contacts' metal1 boxes west to east (C) and the nf gate contacts' metal1 boxes (G)
+proc dc_strip_geom {file nf} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set layer ""; set m1 {}; set diff {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "metal1"} { lappend m1 [list $x1 $y1 $x2 $y2] }
+            if {$layer in {ndiff pdiff}} { lappend diff [list $x1 $y1 $x2 $y2] }
+        }
+    }
+    set dy1 1e9; set dy2 -1e9
+    foreach r $diff { set dy1 [expr {min($dy1, [lindex $r 1])}]; set dy2 [expr {max($dy2, [lindex $r 3])}] }
+    set inside {}; set outside {}
+    foreach r $m1 {
+        set yc [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+        if {$yc > $dy2 || $yc < $dy1} { lappend outside $r } else { lappend inside $r }
+    }
+    set out [list dy1 [um $dy1] dy2 [um $dy2]]
+    foreach v {inside outside} k {C G} n [list [expr {$nf + 1}] $nf] {
+        set bs {}
+        foreach r [lsort -integer -index 0 [set $v]] {
+            lassign $r x1 y1 x2 y2
+            if {[llength $bs] > 0 && $x1 <= [lindex $bs end 2]} {
+                lassign [lindex $bs end] a b c d
+                lset bs end [list $a [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+            } else {
+                lappend bs $r
+            }
+        }
+        if {[llength $bs] != $n} { error "$file: [llength $bs] metal1 boxes for $k, $n expected" }
+        lappend out $k [lmap r $bs {lmap v $r {um $v}}]
+    }
+    return $out
+}
+
+# place a strip: row n (gate contacts up) or p (down); xc its centre; yc the diffusion's channel-side edge (its top
+# for n, its bottom for p); nets the nf + 1 diffusion nets west to east; gates the nf gate nets; gcol(net) in the
+# array named by gcolv: the diffusion column over which that gate net's riser leaves the strap. Returns the strip's
+# west and east ends (its outer contacts' metal1).
+proc dc_strip {row model w l xc yc nets gates gcolv} {
+    global Y_VSS Y_VDD
+    upvar $gcolv gcol
+    set nf [llength $gates]
+    if {[llength $nets] != $nf + 1} { error "dc_strip: [llength $nets] diffusion nets for $nf fingers" }
+    lassign [dc_strip_device $model $w $l $nf] cell geo
+    array set g $geo
+    if {$row eq "n"} {
+        set y0 [expr {$yc - $g(dy2)}]; set supply VSS; set yr $Y_VSS
+    } else {
+        set y0 [expr {$yc - $g(dy1)}]; set supply VDD; set yr $Y_VDD
+    }
+    box [u $xc] [u $y0] [u $xc] [u $y0]
+    getcell $cell child 0 0 parent [u $xc] [u $y0]
+    set ydc [expr {$y0 + ($g(dy1) + $g(dy2)) / 2.0}]
+    set k 0
+    foreach c $g(C) net $nets {
+        lassign $c x1 y1 x2 y2
+        set xs($k) [expr {$xc + ($x1 + $x2) / 2.0}]
+        if {$net eq $supply} {
+            rect metal1 [expr {$xc + $x1}] $yr [expr {$xc + $x2}] [expr {$y0 + ($y1 + $y2) / 2.0}]
+        } else {
+            via1_at $xs($k) $ydc
+            riser metal2 $xs($k) $ydc $net
+        }
+        incr k
+    }
+    # gates: dummies (on the supply) to their outer diffusion; runs of one net strapped, one riser a net
+    set k 0
+    set runs {}
+    foreach gb $g(G) net $gates {
+        lassign $gb x1 y1 x2 y2
+        if {$net eq $supply} {
+            if {$k == 0} { set d 0 } elseif {$k == $nf - 1} { set d $nf } else { error "dc_strip: dummy finger $k is not at an end" }
+            if {[lindex $nets $d] ne $supply} { error "dc_strip: dummy finger $k has no supply diffusion outside it" }
+            lassign [lindex $g(C) $d] cx1 cy1 cx2 cy2
+            if {$row eq "n"} {
+                rect metal1 [expr {$xc + $cx1}] [expr {$y0 + $cy1}] [expr {$xc + $cx2}] [expr {$y0 + $y2}]
+            } else {
+                rect metal1 [expr {$xc + $cx1}] [expr {$y0 + $y1}] [expr {$xc + $cx2}] [expr {$y0 + $cy2}]
+            }
+            rect metal1 [expr {$xc + min($cx1, $x1)}] [expr {$y0 + $y1}] [expr {$xc + max($cx2, $x2)}] [expr {$y0 + $y2}]
+        } else {
+            if {[llength $runs] > 0 && [lindex $runs end 0] eq $net && [lindex $runs end 3] == $k - 1} {
+                lset runs end 2 [expr {$xc + $x2}]
+                lset runs end 3 $k
+            } else {
+                lappend runs [list $net [expr {$xc + $x1}] [expr {$xc + $x2}] $k [expr {$y0 + $y1}] [expr {$y0 + $y2}]]
+            }
+        }
+        incr k
+    }
+    foreach r $runs {
+        lassign $r net x1 x2 - gy1 gy2
+        rect metal1 $x1 $gy1 $x2 $gy2
+        set xr $xs($gcol($net))
+        if {$xr - 0.13 < $x1 || $xr + 0.13 > $x2} { error "dc_strip: the riser of $net at x $xr is off its strap" }
+        riser metal1 $xr [expr {($gy1 + $gy2) / 2.0}] $net
+    }
+    lassign [lindex $g(C) 0] wx1; lassign [lindex $g(C) end] - - ex2
+    return [list [expr {$xc + $wx1}] [expr {$xc + $ex2}]]
+}
+
+# a MIM capacitor as the kit's generator draws cap_mim_m3_1: capm from (x1,y1), w wide and l high, its top plate's
+# contact 0.2 um inside it and metal4 over that; the metal3 under it (the bottom plate) is drawn by the leaf.
+proc dc_mim {x1 y1 w l} {
+    set x2 [expr {$x1 + $w}]; set y2 [expr {$y1 + $l}]
+    rect mimcap $x1 $y1 $x2 $y2
+    rect mimcapcontact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal4 [expr {$x1 + 0.195}] [expr {$y1 + 0.195}] [expr {$x2 - 0.195}] [expr {$y2 - 0.195}]
+}
+
+# a cap's top plate to its net's track: metal4 straight down from the plate at x, via3 on the track
+proc dc_mim_drop {x ycap net} {
+    global track trackend
+    rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] [expr {$ycap + 0.5}]
+    via3_at $x $track($net)
+    set trackend($net) $x
+}
+
+# leaf_route checks risers of one layer against each other; this checks the via pads that a metal1 riser gets at
+# its track (metal2, 0.26 x 0.32 and 0.28 x 0.37) against the metal2 risers of other nets that pass that track
+proc dc_check_pads {} {
+    global risers track
+    foreach a $risers {
+        lassign $a la xa ya na
+        if {$la ne "metal1"} { continue }
+        set ta $track($na)
+        foreach b $risers {
+            lassign $b lb xb yb nb
+            if {$lb ne "metal2" || $nb eq $na} { continue }
+            set tb $track($nb)
+            if {abs($xa - $xb) < 0.42 && $ta > min($yb,$tb) - 0.35 && $ta < max($yb,$tb) + 0.35} {
+                lappend clash "$na's pad at ($xa, $ta) and $nb's riser at x $xb"
+            }
+        }
+    }
+    if {[info exists clash]} { error "via pads on risers of other nets: [join $clash {; }]" }
+}
+
+# ---- ord_dcell --------------------------------------------------------------------------------------------------------
+# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row B
+# the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
+# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2,
+# then MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its
+# drains in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part,
+# the switched loads: MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y, each NMOS under its PMOS, with the four MIM loads in one
+# row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y over their switches) on one metal3 bottom plate tied to VSS, 1.4 um
+# over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge on one track
+# row, so that slices abut; OUT (the tap) also leaves at the bottom edge on metal4 at the slice's centre, VN and VP
+# at the top edge on metal4 0.6 um either side of it; B0, B1, EN and ENB run the whole width on tracks, as the
+# rails do. Every single device sits on the channel side of its row (Y_NT, Y_PB), so that X, OUT and the loads'
+# nodes take short risers.
+proc draw_ord_dcell {} {
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport STAGE_P
+    leaf_begin ord_dcell
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set P $STAGE_P
+    set xm [expr {$P / 2.0}]
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # tracks, bottom to top; nets of the stage (left) and of the loads (right) share rows
+    set k 0
+    foreach row {{IN OUT} B0 X B1 {N1 B0B} {N2 B1B} {P1 C0X} {P2 C0Y} EN {VN C1X} {VP C1Y} ENB} {
+        foreach net $row { set track($net) [expr {4.0 + 0.7 * $k}] }
+        incr k
+    }
+    set Y_PT [expr {$track(ENB) + 0.6 + 0.435 + 4.0 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    set H [expr {$Y_VDD + 0.635 + 0.18}]
+    set Y_NT [expr {$Y_NB + 2.0}]
+    set Y_PB [expr {$Y_PT - 4.0}]
+    # the stage
+    set xa 1.275
+    mos n $nf 2 0.15 $xa N1 X IN -1
+    mos p $pf 4 0.15 $xa P1 X IN -1
+    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
+    set sp [lmap n $sn {string map {VSS VDD N1 P1 N2 P2} $n}]
+    set gn [concat VSS [lrepeat 16 VN] VSS]
+    set gp [concat VDD [lrepeat 16 VP] VDD]
+    set gcol(VN) 9
+    set gcol(VP) 9
+    set xs [expr {$xa + 0.95 + 5.425}]
+    lassign [dc_strip n $nf 1 0.3 $xs $Y_NT $sn $gn gcol] - xe
+    dc_strip p $pf 2 0.3 $xs $Y_PB $sp $gp gcol
+    set xb [expr {$xe + 1.15}]
+    mos n $nf 2 0.15 $xb N2 OUT X -1
+    mos p $pf 4 0.15 $xb P2 OUT X -1
+    set xk [expr {$xb + 1.95}]
+    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
+    mos p $pf 0.42 0.15 $xk VDD X EN 1
+    if {$xk + 1.0 > $xm - 0.6} { error "ord_dcell: the stage reaches the slice's centre" }
+    # the switched loads
+    set c [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}]
+    lassign $c s1 s2 s3 s4 s5 s6
+    mos n $nf 1 0.15 $s1 X C0X B0 -1
+    mos p $pf 0.84 0.15 $s1 X C0X B0B -1
+    mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
+    mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
+    mos n $nf 1.5 0.15 $s3 X C1X B1 -1
+    mos p $pf 1.25 0.15 $s3 X C1X B1B -1
+    mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
+    mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
+    mos n $nf 1 0.15 $s5 OUT C0Y B0 -1
+    mos p $pf 0.84 0.15 $s5 OUT C0Y B0B -1
+    mos n $nf 1.5 0.15 $s6 OUT C1Y B1 -1
+    mos p $pf 1.25 0.15 $s6 OUT C1Y B1B -1
+    # the MIM loads: one row over the PMOS row, 1.4 um over the last track; the bottom plate on VSS by a metal2
+    # riser at its left end, down to the VSS rail
+    set yc [expr {$track(ENB) + 0.2 + 1.4}]
+    set x1 [expr {$xm + 0.9}]
+    set xc {}
+    foreach w {2.6 5 2.6 5} l {2.6 3.9 2.6 3.9} {
+        dc_mim $x1 $yc $w $l
+        lappend xc $x1
+        set x1 [expr {$x1 + $w + 0.84}]
+    }
+    set xpe [expr {$x1 - 0.84 + 0.2}]
+    if {$xpe > $P - 0.15} { error "ord_dcell: the loads' plate reaches the slice's edge" }
+    set xv [expr {$xm + 0.45}]
+    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
+    set track(VSS) [expr {$yc + 0.2}]
+    riser metal2 $xv $Y_VSS VSS
+    via1_at $xv $Y_VSS
+    foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
+        dc_mim_drop [expr {$x0 + $dx}] $yc $net
+    }
+    rails 0 $P 0.3 [expr {$P - 0.3}]
+    rect nwell 0.0 [expr {$Y_PB - 0.9}] $P $H
+    # ports: IN and OUT on their row at the left and right edges; B0, B1, EN, ENB across the slice
+    set trackend(IN) 0.2
+    set trackend(OUT) [expr {$P - 0.2}]
+    set trackend(VN) [expr {$xm - 0.6}]
+    set trackend(VP) [expr {$xm + 0.6}]
+    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
+    dc_check_pads
+    leaf_route
+    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $P [expr {$track($net) + 0.2}] }
+    # the tap: OUT straight down to the bottom edge at the centre; VN and VP straight up to the top edge
+    via3_at $xm $track(OUT)
+    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $track(OUT)
+    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
+    }
+    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
+    port_label OUT 2 metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3
+    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
+    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
+    set n 5
+    foreach net {B0 B1 EN ENB} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label VDD 9 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 10 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_dcell
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
 draw_ord_ahd
 draw_ord_ibuf
 draw_ord_tload
+draw_ord_dcell
 quit -noprompt
