@@ -1249,6 +1249,112 @@ proc draw_ord_dcell {} {
     leaf_end ord_dcell
 }
 
+# ---- ord_hcell --------------------------------------------------------------------------------------------------------
+# The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
+# under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
+# MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
+# same six columns as ord_dcell's) with the four MIM loads in one row over the PMOS row on one VSS plate. IN enters
+# at the left edge and OUT leaves at the right edge, both on the first track row (F goes out of the line there); VN
+# and VP leave at the top edge on metal4, 0.6 um either side of the point xm between the stage and the loads; B0,
+# B1, EN and ENB run the whole width on tracks.
+proc draw_ord_hcell {} {
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
+    leaf_begin ord_hcell
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # MN1's fingers (1.85) 0.4 um off the rail's side, under the channel-side edge of the NMOS row
+    set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
+    set k 0
+    foreach row {{IN OUT} B0 X B1 {N1 B0B} B1B {P2 C0X} C0Y EN {VN C1X} {VP C1Y} ENB} {
+        foreach net $row { set track($net) [expr {$Y_NT + 0.94 + 0.7 * $k}] }
+        incr k
+    }
+    # MP2's fingers (3.7) likewise 0.4 um off the VDD rail's side
+    set Y_PT [expr {$track(ENB) + 0.6 + 0.435 + 4.1 + 0.1}]
+    set Y_VDD [expr {$Y_PT + 0.415}]
+    set H [expr {$Y_VDD + 0.635 + 0.18}]
+    set Y_PB [expr {$Y_PT - 4.1}]
+    # the stage
+    set xa 1.5
+    mos2 n $nf 1.85 0.15 $xa {N1 X N1} IN 1
+    mos p $pf 1.05 0.15 [expr {$xa + 0.24}] X VDD IN 1
+    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
+    set sp [lmap n $sn {string map {VSS VDD N1 P2} $n}]
+    set gcol(VN) 7
+    set gcol(VP) 7
+    set xs [expr {$xa + 1.45 + 7 * 0.59 + 0.115}]
+    lassign [dc_strip n $nf 1 0.3 $xs $Y_NT $sn [concat VSS [lrepeat 12 VN] VSS] gcol] - xe
+    dc_strip p $pf 2 0.3 $xs $Y_PB $sp [concat VDD [lrepeat 12 VP] VDD] gcol
+    set xb [expr {$xe + 1.36}]
+    mos2 p $pf 3.7 0.15 $xb {P2 OUT P2} X -1
+    mos n $nf 0.75 0.15 $xb VSS OUT X -1
+    set xk [expr {$xb + 2.0}]
+    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
+    mos p $pf 0.42 0.15 $xk VDD X EN 1
+    set xm [expr {$xk + 2.2}]
+    # the switched loads: ord_dcell's columns, sizes of this cell
+    set c [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}]
+    lassign $c s1 s2 s3 s4 s5 s6
+    mos n $nf 1.4 0.15 $s1 X C0X B0 -1
+    mos p $pf 0.84 0.15 $s1 X C0X B0B -1
+    mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
+    mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
+    mos n $nf 2.1 0.15 $s3 X C1X B1 -1
+    mos p $pf 1.25 0.15 $s3 X C1X B1B -1
+    mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
+    mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
+    mos n $nf 1.4 0.15 $s5 OUT C0Y B0 -1
+    mos p $pf 0.84 0.15 $s5 OUT C0Y B0B -1
+    mos n $nf 2.1 0.15 $s6 OUT C1Y B1 -1
+    mos p $pf 1.25 0.15 $s6 OUT C1Y B1B -1
+    # the MIM loads, as in ord_dcell
+    set yc [expr {$track(ENB) + 0.2 + 1.4}]
+    set x1 [expr {$xm + 0.9}]
+    set xc {}
+    foreach w {2.7 5.2 2.7 5.2} l {2.7 4.0 2.7 4.0} {
+        dc_mim $x1 $yc $w $l
+        lappend xc $x1
+        set x1 [expr {$x1 + $w + 0.84}]
+    }
+    set xpe [expr {$x1 - 0.84 + 0.2}]
+    set W [expr {$xpe + 0.18}]
+    set xv [expr {$xm + 0.45}]
+    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + 4.0 + 0.2}]
+    set track(VSS) [expr {$yc + 0.2}]
+    riser metal2 $xv $Y_VSS VSS
+    via1_at $xv $Y_VSS
+    foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
+        dc_mim_drop [expr {$x0 + $dx}] $yc $net
+    }
+    rails 0 $W 0.3 [expr {$W - 0.3}]
+    rect nwell 0.0 [expr {$Y_PB - 0.9}] $W $H
+    set trackend(IN) 0.2
+    set trackend(OUT) [expr {$W - 0.2}]
+    set trackend(VN) [expr {$xm - 0.6}]
+    set trackend(VP) [expr {$xm + 0.6}]
+    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
+    dc_check_pads
+    leaf_route
+    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $W [expr {$track($net) + 0.2}] }
+    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
+    }
+    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
+    port_label OUT 2 metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
+    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
+    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
+    set n 5
+    foreach net {B0 B1 EN ENB} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label VDD 9 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 10 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    leaf_end ord_hcell
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
@@ -1256,4 +1362,5 @@ draw_ord_ahd
 draw_ord_ibuf
 draw_ord_tload
 draw_ord_dcell
+draw_ord_hcell
 quit -noprompt
