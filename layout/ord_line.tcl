@@ -55,8 +55,11 @@
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
 # EN across it, so that copies side by side or abutting take EN through) and ord_tload (XLT2 .. XLT5: IN at its top
 # edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2), each its
-# own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet: ord_dcell, ord_hcell, ord_tmux5, the top
-# cell ord_line that places them. docs/layout.md has the plan for those.
+# own Magic cell, DRC-clean and LVS-matched on its own; ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its
+# left and right edges on one track row, so that slices abut, row B turned by 180 degrees; the tap OUT also at the
+# bottom edge at the slice's centre, VN and VP at the top edge beside it; B0, B1, EN, ENB across it) and ord_hcell
+# (the matched path's half stage in the same form, OUT at its right edge). Not drawn yet: ord_tmux5, the top cell
+# ord_line that places them. docs/layout.md has the plan for those.
 #
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #

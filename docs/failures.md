@@ -768,6 +768,11 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   than T2 .. T5. Fix: the cell at ord_dmux2's heights (rails, rows, top edge) with IN's track on ord_dmux2's T1
   track, so IN's metal4 and gate risers are as long as T1's: 3.12 fF (same command and date). X grew from 5.3 to 6.41
   fF with the taller drain columns.
+- **ord_dcell's first drawn form broke metal3's least area on C0X's track** (Magic met3.6, 5 places; KLayout m3.6, 1;
+  `signoff run build/scratch.toml --only drc,lvs,pex`, 2026-12-20; LVS matched). Cause: CB0X's top plate came down
+  0.11 um from MB0X's riser, so the track with its via pads was 0.51 x 0.4 um (0.204 um2, under 0.24). Fix: the
+  plate's metal4 comes down 0.41 um from the riser, inside the plate's own metal4 (DRC 0 after, same command and
+  date).
 - **The input stage and the output buffer were slower than their loads need, and the dummy mux inputs held the input
   stage's first gate at the mux inputs' sizes** (blk_ord_ibuf and blk_ord_obuf at ss, signoff sim, schematic
   netlists, 2026-12-20, the former cells in the decks of this change: REF from a clkbuf_4 carrying ord_core's three

@@ -14,6 +14,8 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
+| ord_dcell | 38.0 x 18.2 | 691.2 | 139.0 | 0 errors | match (36 devices, 21 nets) |
+| ord_hcell | 36.6 x 18.5 | 678.6 | 127.4 | 0 errors | match (34 devices, 19 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
 kind analog under build/, not committed, listing the four leaves with layout build/gds/{cell}.gds from `make
@@ -115,6 +117,77 @@ columns from row to row, the window gates' contacts and strap) that a wire estim
 X1, the same inverter's outputs with one gate pair on them, carry 3.73 and 4.20 fF. Whether the dummy's X equals
 ord_tmux5's X7 is for when ord_tmux5 is drawn. Width 7.7 um, under a stage pitch of 38 um.
 
+ord_dcell and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
+(a scratch configuration of kind analog under build/, not committed, listing the two cells with layout
+build/gds/{cell}.gds from `make layout` and schematic build/netlists/{cell}.spice from `make netlists`). Neither
+schematic holds an ideal element, so both were matched against their netlists as they are. Signoff counts 26 and 24
+devices; netgen's counts in the table merge each strip's fingers and count the ports. The wiring by net below is
+each net's share of the extracted capacitors in signoff's netlists/CELL.spice of that run, summed.
+
+ord_dcell, the stage slice: STAGE_P = 38.0 um wide, so the taps fall at ord_ahd's D pins, and 18.065 um from the
+bottom edge of its VSS tap to the top edge of its n-well (18.19 um in the GDS, whose p+ implant reaches 0.125 um
+under the bottom edge). The stage is on the left: MN1 under MP1 (gate IN) at the left edge, the NMOS strip under the
+PMOS strip, MN2 under MP2 (gate X), then MNK under MPK. The switched loads are on the right: six columns, each NMOS
+under its PMOS (MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y). The four MIM loads sit in one row over the PMOS row: CB0X, CB1X,
+CB0Y and CB1Y, each over its own switches, x 19.9 to 37.62 um. Their capm runs from y = 13.3 um, 1.4 um over the
+channel's last track (capm.11 asks 1.34 um from any other metal3), and they share one metal3 bottom plate. That
+plate is tied to VSS by a metal2 riser at x = 19.45 um down to the VSS rail. Each top plate goes to its net's track
+by metal4 straight down and a via3. Twelve metal3 track rows lie between the device rows, from y = 4.0 um at 0.7 um,
+and the stage's nets share rows with the loads' nets: IN and OUT; B0; X; B1; N1 and B0B; N2 and B1B; P1 and C0X; P2
+and C0Y; EN; VN and C1X; VP and C1Y; ENB. Every single device sits on the channel side of its row, so X, OUT and the
+loads' nodes take short risers, and each supply contact takes the long strap to its rail.
+- Matching (what was chosen): each starving pair is one strip of the kit generator's multi-finger device. The NMOS
+  strip holds MNS1 and MNS2, the PMOS strip MPS1 and MPS2: sixteen fingers each, every finger ord_vcvt's diode unit
+  (W = 1 or 2 um, L = 0.3 um), all gates one way and at one pitch (0.59 um). The PMOS strip stands over the NMOS
+  strip, column for column. The drains of the two inverters alternate in the order 1 2 2 1 1 2 2 1, so the two
+  devices of a strip share one centre. Each drain diffusion serves two fingers of one device, and every source is a
+  supply diffusion between them. A dummy finger at each end has its gate, source and drain on the row's supply, so
+  that all sixteen fingers have a gate on both sides; LVS drops the dummies as shorted devices. Not matched: ord_vcvt's
+  units are single fingers with their own diffusion ends, while a strip's fingers share theirs, so the length of
+  diffusion beyond each gate differs between the two. The kit's models as used here take no such stress term (the
+  schematic gives sa = sb = 0; the extraction gives none), so no simulation shows the difference; in silicon it is a
+  systematic offset of the mirror ratio, not estimated here.
+- Junctions: a strip finger's drain and source are shared, so the extraction gives each finger half the schematic's
+  area (ad = 0.145 um2 at W = 1 against 0.29), and N1, N2, P1 and P2 carry less junction than in the schematic. As
+  in ord_vcvt, the extraction gives no nrd or nrs.
+- Ports, for the top cell: IN at the left edge and OUT at the right edge, on metal3 on the first track row (y = 4.0
+  um), so the stage after abuts; OUT, the tap, also leaves at the bottom edge on metal4, 0.3 um wide, at the slice's
+  centre (x = 19.0 um); VN and VP leave at the top edge on metal4 at x = 18.4 and 19.6 um; B0, B1, EN and ENB cross
+  the whole slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um; the rails are metal1 at y = 0.635 (VSS) and 17.25
+  (VDD), 0.48 um wide. Row B is the slice turned by 180 degrees, its origin at the slice's right end, so that row
+  runs right to left, its first stage at the right end, its taps at its top edge and VN and VP at its bottom edge
+  (VN then at the centre + 0.6 um). Metal3 outside the slice must keep 1.34 um from the loads' capm: over the top
+  edge, that is 0.475 um beyond it over x = 18.56 to 38.96 um (the channel's metal3 VSS wires). The rows' VSS rails
+  must be joined by metal: netgen refuses a join through the substrate alone ("reaches the rest of its net only
+  through the well or substrate"). The top plates are metal4 inside the slice, so no metal4 of the top cell may run
+  over the loads.
+- Abutment (a trial, 2026-12-20): a cell of six slices was checked with `signoff run build/scratch_trial.toml --only
+  drc,lvs -v`, a second scratch configuration under build/, not committed. Row A held three slices left to right at
+  38.0 um. Row B held three turned by 180 degrees, 6 um over row A, their VSS rails joined to row A's on metal1 left of
+  the rows. DRC: 0 errors (KLayout deck and Magic). LVS matched six chained ord_dcell, two rows of three (156 devices,
+  31 ports), with each slice's VN and VP kept apart as ports of their own. So IN meets OUT across each shared edge,
+  and B0, B1, EN, ENB and the rails join by abutment, in both rows.
+- Wiring by net (fF, total capacitance on each net): X 19.82, OUT 15.12, B0 11.15, B1 11.07, P1 10.47, VP 10.01, P2
+  9.62, VN 9.29, ENB 8.21, N1 8.03, N2 7.53, EN 7.44, C1X 6.23, B0B 6.22, C1Y 6.21, B1B 5.38, C0X 4.78, C0Y 4.69, IN
+  2.26; VSS 68.6, VDD 45.9. The tap node is OUT plus the next slice's IN: 17.38 fF before its route to its mux, against
+  X's 19.82. Of X's wiring, 2.95 fF is to B1 and 2.88 to B0, the static tracks on either side of X's; 2.91 fF is to
+  VSS, much of it the loads' plate over the switches. X to OUT is 0.53 fF.
+
+ord_hcell, the matched path's half stage, in ord_dcell's form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
+MN1 (W = 3.7 as two fingers of 1.85, X in the middle) under MPW1, both gate IN; the NMOS strip of MNS1 under the
+PMOS strip of MPS2; MNW2 under MP2 (W = 7.4 as two fingers of 3.7, OUT in the middle), both gate X; MNK under MPK.
+Each strip is twelve unit fingers with a dummy at each end. LVS merges the two fingers of MN1 and of MP2 into the
+schematic's single device; their shared middle diffusions put less junction on X and OUT than the schematic's single
+finger. The six load columns and the MIM row (CB0X, CB1X, CB0Y, CB1Y at 2.7 x 2.7 and 5.2 x 4.0 um) follow
+ord_dcell's, with this cell's sizes. The two-finger devices sit 0.4 um off their rails' sides, so the NMOS row's
+channel side is at y = 3.31 um and the tracks start at 4.25 um. IN enters at the left edge and OUT (F) leaves at the
+right edge, both on metal3 on the first track row. VN and VP leave at the top edge on metal4 at x = 16.4 and 17.6
+um, 0.6 um either side of the point between the stage and the loads. B0, B1, EN and ENB cross on metal3 at y = 4.95,
+6.35, 9.85 and 11.95 um. Wiring by net (fF, same run): X 18.75, OUT 14.95, P2 12.40, B0 10.93, B1 10.66, N1 8.86, VP
+8.39, ENB 7.89, VN 7.84, EN 6.66, C1Y 6.63, C1X 6.60, B0B 6.22, B1B 5.38, C0X 4.98, C0Y 4.96, IN 2.80.
+
+Neither cell was simulated on its extraction (no ngspice run in this step).
+
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
 on metal2 and every gate on metal1 to its track (layout/ord_line.tcl, "How a leaf is drawn"). Kit cells sit on
@@ -129,16 +202,13 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 ## The plan for the rest (next session)
 
-1. **ord_dcell, the stage slice** (26 MOSFETs and four MIM loads). The starving devices MNS1, MNS2 (W = 1, L = 0.3,
-   mult = 8) as one eight-finger device each, MPS1, MPS2 (W = 2, L = 0.3) single; the rest single-finger in the
-   leaves' rows at the pitch of ord_dmux2 (1.95 um a column at L = 0.15). Estimated slice: NMOS row about 30 um
-   (two eight-finger devices of about 6.4 um, eleven columns of 1.95 um), the four MIM loads stacked beside it in a
-   column of about 8 um (2.6 x 2.6 and 5 x 3.9 um, 1.34 um from any other metal3: capm.11), so **a stage pitch P of
-   about 38 um** and a slice height of about 19 um (the PMOS row's W = 4 sets it, as W = 1.68 set ord_dmux2's 16.2).
-   The loads go on the side of the slice away from the taps; VN and VP enter each slice at its centre from the
-   channel on metal4, with the metal5 shield over them; the channel opens at its left end to ord_vcvt.
+1. **ord_dcell and ord_hcell** are drawn (above): the stage pitch P is STAGE_P = 38.0 um exactly and the slice
+   18.065 um high, against the estimate of about 38 x 19 um. Row B is the slice turned by 180 degrees. The loads sit
+   in one row over the PMOS row, on the channel's side of each row, and the taps leave on the other side.
 2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
-   the VN/VP channel between them. T5 -> D6 crosses at the right end.
+   the VN/VP channel between them. T5 -> D6 crosses at the right end. VN and VP run along the channel on metal4 with
+   the metal5 shield over them and enter each slice at its top edge (ord_dcell's ports, above); the channel opens
+   at its left end to ord_vcvt.
 3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
    152 um), each straight over its tap, so that T6 .. T10 take routes of one length. The dummy mux inputs XLT2 ..
    XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
@@ -157,7 +227,8 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
 ord_obuf were being changed while ord_ahd and ord_vcvt were drawn; ord_ibuf and ord_tload were final when they
-were drawn, while ord_dcell, ord_hcell and ord_tmux5 were still being changed. Every resistor of a drawn
+were drawn, while ord_dcell, ord_hcell and ord_tmux5 were still being changed. ord_dcell and ord_hcell were final when they
+were drawn (cells/ord_dcell.sch as last changed in 9a57f84, cells/ord_hcell.sch in 46be15d). Every resistor of a drawn
 block must sit at a fixed res_high_po width (0.35, 0.69, 1.41, 2.85, 5.73), its L scaled with the kit's end term,
 and use that width's own device (res_high_po_0p35 .. _5p73): Magic extracts a drawn p+ poly resistor as
 sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_vcvt's RS (W = 0.35) is now
