@@ -161,7 +161,8 @@ loads' nodes take short risers, and each supply contact takes the long strap to 
   must be joined by metal: netgen refuses a join through the substrate alone ("reaches the rest of its net only
   through the well or substrate"). The top plates are metal4 inside the slice, so no metal4 of the top cell may run
   over the loads.
-- Abutment (a trial, 2026-12-20): a cell of six slices was checked with `signoff run build/scratch_trial.toml --only
+- Abutment (a trial, 2026-12-20): a cell of six slices, made by a one-off Magic script under build/ (not
+  committed), was checked with `signoff run build/scratch_trial.toml --only
   drc,lvs -v`, a second scratch configuration under build/, not committed. Row A held three slices left to right at
   38.0 um. Row B held three turned by 180 degrees, 6 um over row A, their VSS rails joined to row A's on metal1 left of
   the rows. DRC: 0 errors (KLayout deck and Magic). LVS matched six chained ord_dcell, two rows of three (156 devices,
@@ -187,6 +188,8 @@ um, 0.6 um either side of the point between the stage and the loads. B0, B1, EN 
 8.39, ENB 7.89, VN 7.84, EN 6.66, C1Y 6.63, C1X 6.60, B0B 6.22, B1B 5.38, C0X 4.98, C0Y 4.96, IN 2.80.
 
 Neither cell was simulated on its extraction (no ngspice run in this step).
+The six leaves drawn before draw the same GDS as at commit a43b974, before these two procs (KLayout's LayoutDiff of
+`make layout`'s GDS at a43b974 and at 4e42da5, 2026-12-20).
 
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
