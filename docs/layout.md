@@ -129,13 +129,14 @@ from the bottom edge of its VSS tap to the top edge of its n-well (18.19 um in t
 0.125 um under the bottom edge). The stage is on the left: MN1 under MP1 (gate IN) at the left edge, the NMOS strip
 under the PMOS strip, MN2 under MP2 (gate X), then MNK under MPK. The switched loads are on the right: six columns,
 each NMOS under its PMOS (MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y). The four MIM loads sit in one row over the PMOS row:
-CB0X, CB1X, CB0Y and CB1Y, each over its own switches, x 19.9 to 37.62 um. Their capm runs from y = 13.3 um, 1.4 um
-over the edge of the channel's last track (capm.11 asks 1.34 um from any other metal3); they share one metal3 bottom
-plate. That plate is tied to VSS by a metal2 riser at x = 19.45 um down to the VSS rail. Each top plate goes to its
-net's track by metal4 straight down and a via3. Twelve metal3 track rows lie between the device rows, from y = 4.0
-um at 0.7 um, and the stage's nets share rows with the loads' nets: IN and OUT; B0; X; B1; N1 and B0B; N2 and B1B;
-P1 and C0X; P2 and C0Y; EN; VN and C1X; VP and C1Y; ENB. Every single device sits on the channel side of its row, so
-X, OUT and the loads' nodes take short risers, and each supply contact takes the long strap to its rail.
+CB0X, CB1X, CB0Y and CB1Y, left to right in the order of their switches, x 19.9 to 37.62 um. Their capm runs from y
+= 13.3 um, 1.4 um over the edge of the channel's last track (capm.11 asks 1.34 um from any other metal3); they share
+one metal3 bottom plate. That plate is tied to VSS by a metal2 riser at x = 19.45 um down to the VSS rail. Each top
+plate goes to its net's track by metal4 straight down and a via3. Twelve metal3 track rows lie between the device
+rows, from y = 4.0 um at 0.7 um, and the stage's nets share rows with the loads' nets: IN and OUT; B0; X; B1; N1 and
+B0B; N2 and B1B; P1 and C0X; P2 and C0Y; EN; VN and C1X; VP and C1Y; ENB. Every single device sits on the channel
+side of its row, so X, OUT and the loads' nodes take short risers, and each supply contact takes the long strap to
+its rail.
 - Matching (what was chosen): each starving pair is one strip of the kit generator's multi-finger device. The NMOS
   strip holds MNS1 and MNS2, the PMOS strip MPS1 and MPS2: sixteen fingers each, every finger ord_vcvt's diode unit
   (W = 1 or 2 um, L = 0.3 um), all gates one way and at one pitch (0.59 um). The PMOS strip stands over the NMOS
