@@ -1140,8 +1140,9 @@ proc dc_check_pads {} {
 # then MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its
 # drains in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part,
 # the switched loads: MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y, each NMOS under its PMOS, with the four MIM loads in one
-# row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their switches) on one metal3 bottom plate tied to VSS, 1.4 um
-# over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge on one track
+# row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their switches) on one metal3 bottom plate tied to
+# VSS, 1.4 um over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge
+# on one track
 # row, so that slices abut; OUT (the tap) also leaves at the bottom edge on metal4 at the slice's centre, VN and VP
 # at the top edge on metal4 0.6 um either side of it; B0, B1, EN and ENB run the whole width on tracks, as the
 # rails do. Every single device sits on the channel side of its row (Y_NT, Y_PB), so that X, OUT and the loads'
