@@ -969,7 +969,7 @@ proc draw_ord_tload {} {
     leaf_end ord_tload
 }
 
-# ---- Stage slices (ord_dcell, ord_hcell): unit strips and MIM loads ------------------------------------------------
+# ---- Stage slices (ord_dcell, ord_hcell): unit strips and MIM loads -------------------------------------------------
 # The starving devices are strips of the kit generator's multi-finger device, every finger the unit of ord_vcvt's
 # diode (the same W and L, gates all one way), with a dummy finger at each end whose gate, source and drain sit on
 # the row's supply. dc_strip places a strip with its diffusion's channel-side edge at a given y, so that it lines up
@@ -1133,19 +1133,18 @@ proc dc_check_pads {} {
     if {[info exists clash]} { error "via pads on risers of other nets: [join $clash {; }]" }
 }
 
-# ---- ord_dcell --------------------------------------------------------------------------------------------------------
-# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row B
-# the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
-# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2,
-# then MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its
-# drains in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part,
-# the switched loads: MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y, each NMOS under its PMOS, with the four MIM loads in one
-# row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their switches) on one metal3 bottom plate tied to
-# VSS, 1.4 um over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge
-# on one track
-# row, so that slices abut; OUT (the tap) also leaves at the bottom edge on metal4 at the slice's centre, VN and VP
-# at the top edge on metal4 0.6 um either side of it; B0, B1, EN and ENB run the whole width on tracks, as the
-# rails do. Every single device sits on the channel side of its row (Y_NT, Y_PB), so that X, OUT and the loads'
+# ---- ord_dcell ------------------------------------------------------------------------------------------------------
+# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row
+# B the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
+# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2, then
+# MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its drains
+# in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part, the
+# switched loads: MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y, each NMOS under its PMOS, with the four MIM loads in one row
+# over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their switches) on one metal3 bottom plate tied to VSS,
+# 1.4 um over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge on one
+# track row, so that slices abut; OUT (the tap) also leaves at the bottom edge on metal4 at the slice's centre, VN
+# and VP at the top edge on metal4 0.6 um either side of it; B0, B1, EN and ENB run the whole width on tracks, as
+# the rails do. Every single device sits on the channel side of its row (Y_NT, Y_PB), so that X, OUT and the loads'
 # nodes take short risers.
 proc draw_ord_dcell {} {
     global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport STAGE_P
@@ -1253,7 +1252,7 @@ proc draw_ord_dcell {} {
     leaf_end ord_dcell
 }
 
-# ---- ord_hcell --------------------------------------------------------------------------------------------------------
+# ---- ord_hcell ------------------------------------------------------------------------------------------------------
 # The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
 # under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
 # MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
