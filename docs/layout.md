@@ -187,6 +187,10 @@ right edge, both on metal3 on the first track row. VN and VP leave at the top ed
 um, 0.6 um either side of the point between the stage and the loads. B0, B1, EN and ENB cross on metal3 at y = 4.95,
 6.35, 9.85 and 11.95 um. Wiring by net (fF, same run): X 18.75, OUT 14.95, P2 12.40, B0 10.93, B1 10.66, N1 8.86, VP
 8.39, ENB 7.89, VN 7.84, EN 6.66, C1Y 6.63, C1X 6.60, B0B 6.22, B1B 5.38, C0X 4.98, C0Y 4.96, IN 2.80.
+For the top cell: XHC's IN (y = 4.25 um at its left edge) does not line up with XDMF's OUT (ord_dmux2's OUT track, y
+= 8.5 um at its right edge), and XDMF's D (y = 11.3 um, tied to VSS in cells/ord_line.spice) leaves at that same
+edge, 0.25 um of metal3 from XHC's ENB track if the two cells abutted. So the two sit apart, and FM takes a jog
+between them.
 
 Neither cell was simulated on its extraction (no ngspice run in this step).
 The six leaves drawn before draw the same GDS as at commit a43b974, before these two procs (KLayout's LayoutDiff of
