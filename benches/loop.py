@@ -273,10 +273,14 @@ def merged_cell(netlist_text, cell, name):
     return text, sum(groups.values()), len(groups)
 
 
+TREE_KIT_CELL = "sky130_fd_sc_hd__clkbuf_16"  # every buffer of the replica tree (benches/fixtures/tree.spice)
+TREE_MERGED_CELL = "bench_clkbuf_16_merged"  # tree_text's copy of it with its parallel fingers merged
+
+
 def tree_text(netlist_text, tree_spice=None):
     """The replica tree fixture (TREE_SPICE) on a merged copy of the kit's clkbuf_16 (merged_cell): the same
     devices, 24 of them in place of 240. Returns the SPICE text: the merged cell, then the fixture."""
-    kit, mine = "sky130_fd_sc_hd__clkbuf_16", "bench_clkbuf_16_merged"
+    kit, mine = TREE_KIT_CELL, TREE_MERGED_CELL
     cell, before, after = merged_cell(netlist_text, kit, mine)
     try:
         fixture = Path(tree_spice or TREE_SPICE).read_text()

@@ -9,7 +9,8 @@ own clkbuf_16 (deck_text's merged; ngspice outside signoff on that run's files, 
 0.05 ps on every cycle and the step 138.841 against 138.839 ps, in 224.4 against 255.2 CPU-s (docs/model.md).
 
 The fixture, a bench part that stands for the tree's delay changing (not a circuit of the IP). The tree's output
-FBT drives a chain of STEP_CHAIN[corner] kit sky130_fd_sc_hd__buf_1 cells (its end FBD) and, through an ideal
+FBT drives a chain of STEP_CHAIN[corner] kit sky130_fd_sc_hd__clkbuf_16 cells (its end FBD: the tree's own leaf
+cell, so that the FB pin's edge is the same from the chain as from the tree) and, through an ideal
 switch SA (ngspice's S element, SWITCH_RON on, SWITCH_ROFF off), the FB pin; a second switch SB joins FBD to the
 FB pin. Each switch has a control source of its own. SA starts on and SB off; in the step's cycle, while FBT and
 FBD are both high, SB turns on and SA off SWITCH_GAP later, so that FB moves later by the chain's delay without a
@@ -86,19 +87,20 @@ PRE_CYCLES = 22  # cycles from MODEL_START to the step at the least: the pre-ste
 TIME_CONSTANTS = 3.0  # the comparison covers at least this many loop time constants after the step
 RUN_MARGIN = 1.3  # the run is sized for TIME_CONSTANTS at the model's gain divided by this (the fitted gains are
                   # not known before the run), and at most MAX_CYCLES
-STEP_CELL = "sky130_fd_sc_hd__buf_1"
-STEP_CHAIN = {"tt": 1, "ss": 1, "ff": 2}  # kit buffers in the chain, for a step of about 100 ps into the FB pin's
-                                          # load (its two ord_ibuf inputs and wire). Bench agree's runs (signoff
-                                          # sim, 2026-12-20, agree_chain_ps): one buf_1 85.6 ps at tt and 109.4 ps at
-                                          # ss, two 141.1 ps at tt and 111.3 ps at ff (the steps from the TREE pin:
-                                          # 82.7, 106.1, 138.6 and 109.4 ps). At ss the model's lock on the logic's
-                                          # pair (band 0, tap 6) reaches the top of the control range at about 130 ps
-                                          # more (tests/cases/params_ss.json: VC 1.217 V at 120 ps, 1.706 V at 143)
-CHAIN_GUESS = {"tt": 85e-12, "ss": 110e-12, "ff": 108e-12}  # s: the chain's delay, for the lock check and the
-                                                           # run's length only (the run measures it), set before the
-                                                           # runs above: tt from half of its two buffers' 141 ps with
-                                                           # the second's heavier load, ss from its run, ff from the
-                                                           # trial deck's ratio to tt
+STEP_CELL = loop.TREE_KIT_CELL  # the chain's cell: the tree's own clkbuf_16 (its merged copy where the tree is
+                                # merged), so that the chain drives the FB pin's load (two ord_ibuf inputs and
+                                # wire) with the edge that the tree's leaf gives it. With sky130_fd_sc_hd__buf_1 the
+                                # FB edge after the step was slower than before, and the input stages' delay from
+                                # it longer: at ss one buf_1 read 174.5 ps from FBT to FB on the input stage sized
+                                # for speed (bench agree, signoff sim, 2026-12-20), 109.4 ps on the former one, and
+                                # the transistors' level after the step moved by -28.0, -50.4 and -15.7 ps at tt, ss
+                                # and ff against the model's -7.5, +16.4 and -4.9 (docs/failures.md)
+STEP_CHAIN = {"tt": 1, "ss": 1, "ff": 1}  # one clkbuf_16: about one stage of the tree (547 ps over six at tt,
+                                          # 713 at ss: benches/fixtures/tree.spice)
+CHAIN_GUESS = {"tt": 95e-12, "ss": 125e-12, "ff": 75e-12}  # s: the chain's delay, for the lock check and the
+                                                          # run's length only (the run measures it): a sixth of the
+                                                          # tree's delay at each corner, more for the input stages'
+                                                          # load
 SWITCH_RON = 1.0  # ohm: each switch on; into the FB pin's few fF (two ord_ibuf inputs and their wire) a time
                   # constant of femtoseconds, so the switches add no delay
 SWITCH_ROFF = 1e12  # ohm: each switch off (1.8 pA across it at most)
@@ -404,8 +406,8 @@ def switch_time(t_first, step_cycle, period):
     return t_first + step_cycle * period + SWITCH_AT * period
 
 
-def fixture_text(chain, t_switch):
-    """The step fixture: the tree's output FBT through `chain` kit buf_1 cells on VDDT to FBD; switch SA joins FBT
+def fixture_text(chain, t_switch, cell=STEP_CELL):
+    """The step fixture: the tree's output FBT through `chain` cells `cell` on VDDT to FBD; switch SA joins FBT
     to the FB pin until t_switch + SWITCH_GAP, switch SB joins FBD to it from t_switch, each with a control source
     of its own (0/1 V, SWITCH_EDGE ramps, threshold 0.5 V)."""
     if not (isinstance(chain, int) and chain >= 1):
@@ -413,7 +415,7 @@ def fixture_text(chain, t_switch):
     lines, prev = [], "fbt"
     for j in range(chain):
         node = "fbd" if j == chain - 1 else f"fbc{j}"
-        lines.append(f"xfc{j} {prev} 0 0 vddt vddt {node} {STEP_CELL}")
+        lines.append(f"xfc{j} {prev} 0 0 vddt vddt {node} {cell}")
         prev = node
     t_off = t_switch + SWITCH_GAP
     lines += [
@@ -458,9 +460,9 @@ def deck_text(env, preset, period, n_cycles, step_cycle, start, chain, merged=Tr
 {frame}{loop.core_instance()}
 xtree tree fbt vddt 0 ord_tree
 * The step (a bench part standing for the tree's delay changing): the tree's output FBT drives a chain of {chain}
-* kit buffer(s) to FBD all through; ideal switches put FB on FBT, then from cycle {step_cycle} (both high) on FBD:
+* copies of the tree's own clkbuf_16 to FBD all through; ideal switches put FB on FBT, then from cycle {step_cycle} (both high) on FBD:
 * FB moves later by the chain's delay.
-{fixture_text(chain, t_switch)}
+{fixture_text(chain, t_switch, loop.TREE_MERGED_CELL if merged else STEP_CELL)}
 xlbb lclk bbq 0 0 vddl vddl qbb sky130_fd_sc_hd__dfxtp_1
 xlha lclk harm 0 0 vddl vddl qha sky130_fd_sc_hd__dfxtp_1
 .ic {ic}

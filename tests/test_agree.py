@@ -371,11 +371,12 @@ def test_deck_text_fixture(tmp_path, chain):
     core = next(line for line in lines if line.startswith("xcore "))
     assert core.split()[1] == "ref" and core.split()[2] == "fb"  # REF straight from its driver, no copy in front
     assert "xtree tree fbt vddt 0 ord_tree" in text
-    # the chain: `chain` buf_1 on VDDT from FBT to FBD, nothing else of the kit's in the fixture (no mux)
+    # the chain: `chain` copies of the tree's clkbuf_16 (the merged copy, as the tree is merged here) on VDDT from
+    # FBT to FBD, nothing else of the kit's in the fixture (no mux)
     cells = [line.split() for line in lines if line.startswith("xfc")]
-    assert len(cells) == chain and all(c[-1] == agree.STEP_CELL and c[4:6] == ["vddt", "vddt"] for c in cells)
+    assert len(cells) == chain and all(c[-1] == loop.TREE_MERGED_CELL and c[4:6] == ["vddt", "vddt"] for c in cells)
     assert cells[0][1] == "fbt" and cells[-1][6] == "fbd"
-    assert "mux2" not in text and text.count(agree.STEP_CELL) == chain
+    assert "mux2" not in text and "sky130_fd_sc_hd__buf_1" not in text
     # two ideal switches into FB, each on a control source of its own
     assert "ssa fbt fb csa 0 sw_step" in lines and "ssb fbd fb csb 0 sw_step" in lines
     model = next(line for line in lines if line.startswith(".model sw_step"))
@@ -403,9 +404,12 @@ def test_deck_text_kit_tree_and_bad_chain(tmp_path):
     merged, _ = agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), 2)
     kit, _ = agree.deck_text(env, preset, T, 60, 34, (0.7, 0.7), 2, merged=False)
     assert f'.include "{loop.TREE_SPICE}"' in kit and "bench_clkbuf_16_merged" not in kit
-    # the two decks differ in the tree alone
+    # the two decks differ in the tree and in the chain's cell alone (the merged copy of the tree's clkbuf_16, or
+    # the kit's own)
     after_tree = kit.split(f'.include "{loop.TREE_SPICE}"\n', 1)[1]
-    assert merged.split(".ends ord_tree\n", 1)[1].lstrip("\n") == after_tree
+    merged_after = merged.split(".ends ord_tree\n", 1)[1].lstrip("\n")
+    assert merged_after != after_tree
+    assert merged_after.replace(loop.TREE_MERGED_CELL, loop.TREE_KIT_CELL) == after_tree
     assert merged.split("* The kit's")[0] == kit.split("* The replica tree on")[0]
     for bad in (0, 1.5, None):
         with pytest.raises(MeasureError):
