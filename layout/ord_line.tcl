@@ -966,10 +966,356 @@ proc draw_ord_tload {} {
     leaf_end ord_tload
 }
 
+# ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
+# One NMOS row under one PMOS row, 120 columns, each an NMOS under a PMOS (the schematic's pairs: a gate's series
+# device under its parallel one, a transmission gate's two sides), and one channel of metal3 tracks between them.
+# The five input inverters I10 .. I6 stand at the stage pitch STAGE_P from left to right, each tap's port at the
+# bottom edge on metal4 straight down from its gate risers (the taps come up from row B under the cell), so that
+# every tap's route into the mux is the same: its inverter's gates alone, on one track row, the lowest. Between and
+# beside the inputs, by the bits they serve (left to right): the request code, the targets and comparisons and bit
+# 2's request latch R2 (left of T10, where SEL0 .. SEL4 leave at the left edge); X10's balance gate, the window gate
+# W2 (X10, X9) with bit 2's latches L2 and G2 (T10 .. T9); the window gate's bit-0 half W0B (X9, X8), the state
+# latch G1 and the decode of T10 and T9 (T9 .. T8); the five transmission gates side by side right after I8 with the
+# output inverter MK, so that M spans six columns, and the decode of T8, T7 and T6 (T8 .. T7); W1 (X8, X7), W0A
+# (X7, X6) with W0's inverter, and G0 (T7 .. T6); X6's balance gate, bit 0's and bit 1's request latches R and L
+# (right of T6). OUT leaves at the right edge. Each X track is drawn to one length, that of the longest (X10's, from
+# I10 to its gate by M), each track lengthened on its inverter's side, so that every X carries the same metal3.
+# The tracks are packed by tmux_pack: where an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS
+# net's track lies under the PMOS net's; each column's devices are turned (source and drain) by tmux_col to leave
+# the fewest such meetings.
+
+# one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp}: widths, the two diffusion nets and the gate of
+# each. The pair whose diffusions share a net is turned to meet on it, supplies go where the other device has a
+# net of its own; the gates' risers sit on one side when both take one net, on opposite sides otherwise.
+proc tmux_col {x spec} {
+    lassign $spec wn a b gn wp c d gp
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set best ""
+    foreach nn [list [list $a $b] [list $b $a]] {
+        foreach pp [list [list $c $d] [list $d $c]] {
+            set cost 0
+            foreach n $nn p $pp {
+                if {$n ne "VSS" && $p ne "VDD" && $n ne $p} { incr cost }
+            }
+            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $nn $pp] }
+        }
+    }
+    lassign $best - nn pp
+    if {$gn eq $gp} { set sn -1; set sp -1 } else { set sn -1; set sp 1 }
+    mos n $nf $wn 0.15 $x {*}$nn $gn $sn
+    mos p $pf $wp 0.15 $x {*}$pp $gp $sp
+}
+
+# a run of columns at the pitch of 1.95 um from x (the first column's gate at x); returns the next column's x
+proc tmux_cols {x specs} {
+    foreach sp $specs {
+        tmux_col $x $sp
+        set x [expr {$x + 1.95}]
+    }
+    return $x
+}
+
+# pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
+# and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
+# one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
+# filled from the bottom, each with the nets whose lower neighbours are placed, left edge first. Returns the next
+# free row's y.
+proc tmux_pack {y0 pitch ymid fixed} {
+    global risers track trackend tspan
+    array unset xs
+    foreach r $risers {
+        lassign $r layer x y net
+        lappend xs($net) $x
+    }
+    foreach net [array names xs] {
+        set v $xs($net)
+        if {[info exists trackend($net)]} { lappend v $trackend($net) }
+        if {[info exists tspan($net)]} { lappend v {*}$tspan($net) }
+        set lo($net) [expr {[tcl::mathfunc::min {*}$v] - 0.2}]
+        set hi($net) [expr {[tcl::mathfunc::max {*}$v] + 0.2}]
+        set below($net) {}
+    }
+    set n [llength $risers]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $risers $i] la xa ya na
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $risers $j] lb xb yb nb
+            if {$la ne $lb || $na eq $nb || abs($xa - $xb) >= 0.415} { continue }
+            if {$ya < $ymid && $yb > $ymid} {
+                lappend below($nb) $na
+            } elseif {$yb < $ymid && $ya > $ymid} {
+                lappend below($na) $nb
+            } else {
+                error "tmux_pack: risers of $na and $nb at x $xa, $xb come from one side"
+            }
+        }
+    }
+    foreach net $fixed { set row($net) 0 }
+    set left {}
+    foreach net [lsort [array names xs]] { if {![info exists row($net)]} { lappend left $net } }
+    set k 0
+    while {[llength $left] > 0} {
+        # the nets whose lower neighbours all lie in rows under k, by left edge
+        set ready {}
+        foreach net $left {
+            set ok 1
+            foreach m $below($net) {
+                if {![info exists row($m)] || $row($m) >= $k} { set ok 0; break }
+            }
+            if {$ok} { lappend ready [list $lo($net) $net] }
+        }
+        set placed 0
+        if {$k == 0} {
+            # row 0 holds the fixed nets: others fit between them
+            set taken {}
+            foreach net $fixed { lappend taken [list $lo($net) $hi($net)] }
+        } else {
+            set taken {}
+        }
+        foreach it [lsort -real -index 0 $ready] {
+            lassign $it a net
+            set free 1
+            foreach t $taken {
+                lassign $t ta tb
+                if {$a < $tb + 0.31 && $hi($net) + 0.31 > $ta} { set free 0; break }
+            }
+            if {$free} {
+                set row($net) $k
+                lappend taken [list $a $hi($net)]
+                incr placed
+            }
+        }
+        set rest {}
+        foreach net $left { if {![info exists row($net)]} { lappend rest $net } }
+        set left $rest
+        # an empty row over row 0 takes any ready net, so none ready means a cycle
+        if {$placed == 0 && $k > 0 && [llength $left] > 0} {
+            error "tmux_pack: the order of the tracks has a cycle among [join $left { }]"
+        }
+        incr k
+    }
+    foreach net [array names row] { set track($net) [expr {$y0 + $pitch * $row($net)}] }
+    set rows 0
+    foreach net [array names row] { set rows [expr {max($rows, $row($net) + 1)}] }
+    return [expr {$y0 + $pitch * $rows}]
+}
+
+proc draw_ord_tmux5 {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport tspan risers STAGE_P
+    set P $STAGE_P
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # the widest devices: NMOS 1.3 (windows, state latches' stacks), PMOS 3.0 (state latches' stacks)
+    set y0 3.6
+    # columns: {wn a b gn wp c d gp}
+    set left {
+        {0.42 E0B VSS SEL2  0.84 E0B E0B_1 SEL2}
+        {0.42 E0B VSS SEL1  0.84 E0B_1 VDD SEL1}
+        {0.42 E1B VSS SEL4  0.84 E1B E1B_1 SEL4}
+        {0.42 E1B VSS SEL3  0.84 E1B_1 E1B_2 SEL3}
+        {0.42 E1B VSS SEL2  0.84 E1B_2 VDD SEL2}
+        {0.42 E1 VSS E1B    0.84 E1 VDD E1B}
+        {0.42 DEB VSS E1    0.84 DEB DEB_1 E1}
+        {0.42 DEB VSS SEL1  0.84 DEB_1 DEB_2 SEL1}
+        {0.42 DEB VSS SEL0  0.84 DEB_2 VDD SEL0}
+        {0.42 G1 X1B E1     0.42 G1 X1B E1B}
+        {0.42 G1B X1B E1B   0.42 G1B X1B E1}
+        {0.42 D0 D0_1 X1B   0.42 D0 VDD X1B}
+        {0.42 D0_1 VSS E0B  0.42 D0 VDD E0B}
+        {0.42 D0B VSS D0    0.84 D0B VDD D0}
+        {0.42 G0 X0B D0     0.42 G0 X0B D0B}
+        {0.42 G0B X0B D0B   0.42 G0B X0B D0}
+        {0.42 D2B D2B_1 G0B 0.42 D2B VDD G0B}
+        {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
+        {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
+        {0.42 D2 VSS D2B    0.84 D2 VDD D2B}
+        {0.42 G2 X2B D2     0.42 G2 X2B D2B}
+        {0.42 G2B X2B D2B   0.42 G2B X2B D2}
+        {0.42 RN2 R2I_n W2  0.84 RN2 R2I_p WB2}
+        {0.42 R2I_n VSS X2B 0.84 R2I_p VDD X2B}
+        {0.42 R2 VSS RN2    0.84 R2 VDD RN2}
+        {0.42 RN2 R2F_n WB2 0.42 RN2 R2F_p W2}
+        {0.42 R2F_n VSS R2  0.42 R2F_p VDD R2}
+    }
+    set gap1 {
+        {1.3 VSS VSS X10    0.84 VDD VDD X10}
+        {1.3 WB2 W2B_1 X10  0.84 WB2 VDD X10}
+        {1.3 W2B_1 W2B_2 X9 0.84 WB2 VDD X9}
+        {1.3 W2B_2 VSS G1   0.84 WB2 VDD G1}
+        {0.65 W2 VSS WB2    1.3 W2 VDD WB2}
+        {0.42 LN2 L2I_n WB2 0.42 LN2 L2I_p W2}
+        {0.42 L2I_n VSS R2  0.42 L2I_p VDD R2}
+        {0.42 L2 VSS LN2    0.84 L2 VDD LN2}
+        {0.42 LN2 L2F_n W2  0.42 LN2 L2F_p WB2}
+        {0.42 L2F_n VSS L2  0.42 L2F_p VDD L2}
+        {1.3 G2B G2_n1 W2   3 G2B G2_p1 WB2}
+        {1.3 G2_n1 G2_n2 LN2 3 G2_p1 G2_p2 L2}
+        {1.3 G2_n2 VSS D2   3 G2_p2 VDD D2}
+        {1 G2 VSS G2B       2 G2 VDD G2B}
+        {0.42 G2B G2_f1 WB2 0.84 G2B G2_f2 W2}
+        {0.42 G2B G2_f1 L2  0.84 G2B G2_f2 LN2}
+        {0.42 G2_f1 VSS G2  0.84 G2_f2 VDD G2}
+    }
+    set gap2 {
+        {1.3 WB0 W0_b1 X9   0.84 W0_p VDD X9}
+        {1.3 W0_b1 W0_b2 X8 0.84 W0_p VDD X8}
+        {1.3 W0_b2 VSS G1   0.84 W0_p VDD G1}
+        {1.3 G1B G1_n1 W1   3 G1B G1_p1 WB1}
+        {1.3 G1_n1 G1_n2 LN1 3 G1_p1 G1_p2 L1}
+        {1.3 G1_n2 VSS E1   3 G1_p2 VDD E1}
+        {1 G1 VSS G1B       2 G1 VDD G1B}
+        {0.42 G1B G1_f1 WB1 0.84 G1B G1_f2 W1}
+        {0.42 G1B G1_f1 L1  0.84 G1B G1_f2 LN1}
+        {0.42 G1_f1 VSS G1  0.84 G1_f2 VDD G1}
+        {0.42 S10 VSS G2B   1.68 S10 S10_p1 G2B}
+        {0.42 S10 VSS G0    1.68 S10_p1 S10_p2 G0}
+        {0.42 S10 VSS G1B   1.68 S10_p2 VDD G1B}
+        {0.65 S10B VSS S10  1.3 S10B VDD S10}
+        {1 S9B S9B_n1 G0B   0.84 S9B VDD G0B}
+        {1 S9B_n1 S9B_n2 G2B 0.84 S9B VDD G2B}
+        {1 S9B_n2 VSS G1    0.84 S9B VDD G1}
+        {0.65 S9 VSS S9B    1.3 S9 VDD S9B}
+    }
+    set gap3 {
+        {0.84 X10 M S10     0.42 X10 M S10B}
+        {0.84 X9 M S9       0.42 X9 M S9B}
+        {0.84 X8 M S8       0.42 X8 M S8B}
+        {0.84 X7 M S7       0.42 X7 M S7B}
+        {0.84 X6 M S6       0.42 X6 M S6B}
+        {1 OUT VSS M        2.6 OUT VDD M}
+        {0.42 S8 VSS G1B    1.3 S8 S8_p1 G1B}
+        {0.42 S8 VSS G0B    1.3 S8_p1 VDD G0B}
+        {0.65 S8B VSS S8    1.3 S8B VDD S8}
+        {0.84 S7B S7B_n1 G0 0.84 S7B VDD G0}
+        {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
+        {0.65 S7 VSS S7B    1.3 S7 VDD S7B}
+        {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
+        {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
+        {0.65 S6 VSS S6B    1.3 S6 VDD S6B}
+    }
+    set gap4 {
+        {1.3 WB1 W1B_1 X8   0.84 WB1 VDD X8}
+        {1.3 W1B_1 W1B_2 X7 0.84 WB1 VDD X7}
+        {1.3 W1B_2 VSS G0   0.84 WB1 VDD G0}
+        {0.65 W1 VSS WB1    1.3 W1 VDD WB1}
+        {1.3 WB0 W0_a1 X7   0.84 WB0 W0_p X7}
+        {1.3 W0_a1 W0_a2 X6 0.84 WB0 W0_p X6}
+        {1.3 W0_a2 VSS G1B  0.84 WB0 W0_p G1B}
+        {0.65 W0 VSS WB0    1.3 W0 VDD WB0}
+        {1.3 G0B G0_n1 W0   3 G0B G0_p1 WB0}
+        {1.3 G0_n1 G0_n2 LN0 3 G0_p1 G0_p2 L0}
+        {1.3 G0_n2 VSS D0   3 G0_p2 VDD D0}
+        {1 G0 VSS G0B       2 G0 VDD G0B}
+        {0.42 G0B G0_f1 WB0 0.84 G0B G0_f2 W0}
+        {0.42 G0B G0_f1 L0  0.84 G0B G0_f2 LN0}
+        {0.42 G0_f1 VSS G0  0.84 G0_f2 VDD G0}
+    }
+    set right {
+        {1.3 VSS VSS X6     0.84 VDD VDD X6}
+        {0.42 RN0 R0_n1 W0  0.84 RN0 R0_p1 WB0}
+        {0.42 R0_n1 VSS X0B 0.84 R0_p1 R0_p2 X0B}
+        {0.42 R0_n1 VSS DEB 0.84 R0_p2 VDD DEB}
+        {0.42 R0 VSS RN0    0.84 R0 VDD RN0}
+        {0.42 RN0 R0F_n WB0 0.42 RN0 R0F_p W0}
+        {0.42 R0F_n VSS R0  0.42 R0F_p VDD R0}
+        {0.42 LN0 L0I_n WB0 0.42 LN0 L0I_p W0}
+        {0.42 L0I_n VSS R0  0.42 L0I_p VDD R0}
+        {0.42 L0 VSS LN0    0.84 L0 VDD LN0}
+        {0.42 LN0 L0F_n W0  0.42 LN0 L0F_p WB0}
+        {0.42 L0F_n VSS L0  0.42 L0F_p VDD L0}
+        {0.42 RN1 R1_n1 W1  0.84 RN1 R1_p1 WB1}
+        {0.42 R1_n1 VSS X1B 0.84 R1_p1 R1_p2 X1B}
+        {0.42 R1_n1 VSS DEB 0.84 R1_p2 VDD DEB}
+        {0.42 R1 VSS RN1    0.84 R1 VDD RN1}
+        {0.42 RN1 R1F_n WB1 0.42 RN1 R1F_p W1}
+        {0.42 R1F_n VSS R1  0.42 R1F_p VDD R1}
+        {0.42 LN1 L1I_n WB1 0.42 LN1 L1I_p W1}
+        {0.42 L1I_n VSS R1  0.42 L1I_p VDD R1}
+        {0.42 L1 VSS LN1    0.84 L1 VDD LN1}
+        {0.42 LN1 L1F_n W1  0.42 LN1 L1F_p WB1}
+        {0.42 L1F_n VSS L1  0.42 L1F_p VDD L1}
+    }
+    set gaps [list $gap1 $gap2 $gap3 $gap4 $right]
+    set nl [llength $left]
+    set x0 2.175
+    set xa [expr {$x0 + $nl * 1.95}]
+    # trial placement to size the channel, then the real one
+    # a trial cell first, with the PMOS row far up, to pack the tracks (their order depends on the columns
+    # only); then the cell itself with its PMOS row over the packed channel
+    foreach pass {trial real} {
+        if {$pass eq "trial"} {
+            leaf_begin ord_tmux5_trial
+            set Y_PT 100.0
+        } else {
+            leaf_begin ord_tmux5
+            array unset tspan
+            set Y_PT [expr {$ytop_ch + 0.6 + 0.435 + 3.0 + 0.1}]
+        }
+        set Y_VDD [expr {$Y_PT + 0.415}]
+        tmux_cols $x0 $left
+        set k 0
+        foreach t {T10 T9 T8 T7 T6} x {X10 X9 X8 X7 X6} {
+            set xi [expr {$xa + $k * $P}]
+            set xin($t) $xi
+            mos n sky130_fd_pr__nfet_01v8 1.0 0.15 $xi VSS $x $t -1
+            mos p sky130_fd_pr__pfet_01v8 0.95 0.15 $xi VDD $x $t -1
+            set xe [tmux_cols [expr {$xi + 1.95}] [lindex $gaps $k]]
+            if {$k < 4 && $xe > $xi + $P + 1e-6} { error "ord_tmux5: the columns after $t run past the next input" }
+            incr k
+        }
+        set xe [expr {$xe - 1.95 + 0.975 + 0.3}]
+        # every X track to the length of X10's (I10 to its gate by M), each lengthened on its inverter's side
+        foreach r $risers {
+            lassign $r layer x y net
+            lappend rx($net) $x
+        }
+        set len 0
+        foreach xn {X10 X9 X8 X7 X6} {
+            set span($xn) [list [tcl::mathfunc::min {*}$rx($xn)] [tcl::mathfunc::max {*}$rx($xn)]]
+            set len [expr {max($len, [lindex $span($xn) 1] - [lindex $span($xn) 0])}]
+        }
+        foreach xn {X10 X9 X8} {
+            lassign $span($xn) a b
+            set tspan($xn) [list [expr {$b - $len}] $b]
+        }
+        foreach xn {X7 X6} {
+            lassign $span($xn) a b
+            set tspan($xn) [list $a [expr {$a + $len}]]
+        }
+        array unset rx
+        foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
+        set trackend(OUT) $xe
+        set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6}]
+        # the channel's top track
+        set ytop_ch [expr {$ytop_ch - 0.7}]
+    }
+    foreach t {T6 T7 T8 T9 T10} n {1 2 3 4 5} { set vport($t) [list $n 0.0] }
+    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+    rect nwell 0.0 [expr {$Y_PT - 3.0 - 0.9}] $xe $ytop
+    leaf_route
+    # the X tracks' own lengths (tspan) beyond their risers
+    foreach xn {X10 X9 X8 X7 X6} {
+        lassign $tspan($xn) a b
+        wire metal3 0.4 $a $track($xn) $b $track($xn)
+    }
+    set n 6
+    foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
+    port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch]"
+    leaf_end ord_tmux5
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
 draw_ord_ahd
 draw_ord_ibuf
 draw_ord_tload
+draw_ord_tmux5
 quit -noprompt
