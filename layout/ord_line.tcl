@@ -988,7 +988,8 @@ proc draw_ord_tload {} {
 # each. The pair whose diffusions share a net is turned to meet on it, supplies go where the other device has a
 # net of its own; the gates' risers sit on one side when both take one net, on opposite sides otherwise.
 proc tmux_col {x spec} {
-    lassign $spec wn a b gn wp c d gp
+    lassign $spec wn a b gn wp c d gp dp
+    if {$dp eq ""} { set dp 0.0 }
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set best ""
     foreach nn [list [list $a $b] [list $b $a]] {
@@ -1003,14 +1004,16 @@ proc tmux_col {x spec} {
     lassign $best - nn pp
     if {$gn eq $gp} { set sn -1; set sp -1 } else { set sn -1; set sp 1 }
     mos n $nf $wn 0.15 $x {*}$nn $gn $sn
-    mos p $pf $wp 0.15 $x {*}$pp $gp $sp
+    mos p $pf $wp 0.15 [expr {$x + $dp}] {*}$pp $gp $sp
 }
 
 # a run of columns at the pitch of 1.95 um from x (the first column's gate at x); returns the next column's x
 proc tmux_cols {x specs} {
     foreach sp $specs {
         tmux_col $x $sp
-        set x [expr {$x + 1.95}]
+        set dp [lindex $sp 8]
+        if {$dp eq ""} { set dp 0.0 }
+        set x [expr {$x + 1.95 + $dp}]
     }
     return $x
 }
@@ -1018,9 +1021,10 @@ proc tmux_cols {x specs} {
 # pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
 # and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
 # one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
-# filled from the bottom, each with the nets whose lower neighbours are placed, left edge first. Returns the next
-# free row's y.
-proc tmux_pack {y0 pitch ymid fixed} {
+# filled from the bottom, each with the nets whose lower neighbours are placed, left edge first, nets in first
+# before the rest. A net in spaced keeps the rows beside its own free along its span (no track runs beside it);
+# the nets in top take the rows over all others. Returns the next free row's y.
+proc tmux_pack {y0 pitch ymid fixed spaced top first} {
     global risers track trackend tspan
     array unset xs
     foreach r $risers {
@@ -1050,53 +1054,110 @@ proc tmux_pack {y0 pitch ymid fixed} {
             }
         }
     }
-    foreach net $fixed { set row($net) 0 }
+    foreach t $top {
+        foreach net [array names xs] {
+            if {$t in $below($net)} { error "tmux_pack: $net must lie over $t, which is to take the top row" }
+        }
+    }
+    # taken(k): spans on row k, tracks and the rows kept free beside a spaced net
+    array unset taken
+    foreach net $fixed {
+        set row($net) 0
+        lappend taken(0) [list $lo($net) $hi($net)]
+    }
+    # the nets whose risers all come from over the channel (the PMOS row)
+    foreach r $risers {
+        lassign $r layer x y net
+        if {$y < $ymid} { set fromn($net) 1 }
+    }
+    set ponly {}
+    foreach net [lsort [array names xs]] {
+        if {![info exists fromn($net)] && $net ni $fixed && $net ni $top} { lappend ponly $net }
+    }
     set left {}
-    foreach net [lsort [array names xs]] { if {![info exists row($net)]} { lappend left $net } }
+    foreach net $first { if {![info exists row($net)]} { lappend left $net } }
+    foreach net [lsort [array names xs]] {
+        if {![info exists row($net)] && $net ni $first && $net ni $top && $net ni $ponly} { lappend left $net }
+    }
     set k 0
-    while {[llength $left] > 0} {
-        # the nets whose lower neighbours all lie in rows under k, by left edge
+    set rest_top $top
+    while {[llength $left] > 0 || [llength $rest_top] > 0} {
+        if {[llength $left] == 0} { set left $rest_top; set rest_top {} }
+        # the nets whose lower neighbours all lie in rows under k, in the order of left (first, then by name)
         set ready {}
         foreach net $left {
             set ok 1
             foreach m $below($net) {
                 if {![info exists row($m)] || $row($m) >= $k} { set ok 0; break }
             }
-            if {$ok} { lappend ready [list $lo($net) $net] }
+            if {$ok} { lappend ready $net }
         }
         set placed 0
-        if {$k == 0} {
-            # row 0 holds the fixed nets: others fit between them
-            set taken {}
-            foreach net $fixed { lappend taken [list $lo($net) $hi($net)] }
-        } else {
-            set taken {}
-        }
-        foreach it [lsort -real -index 0 $ready] {
-            lassign $it a net
+        # first's nets in their order, then the rest by left edge
+        set rf {}; set rr {}
+        foreach net $ready { if {$net in $first} { lappend rf $net } else { lappend rr [list $lo($net) $net] } }
+        set order $rf
+        foreach it [lsort -real -index 0 $rr] { lappend order [lindex $it 1] }
+        foreach net $order {
+            set a $lo($net); set b $hi($net)
+            set rows [list $k]
+            if {$net in $spaced} { lappend rows [expr {$k - 1}] }
             set free 1
-            foreach t $taken {
-                lassign $t ta tb
-                if {$a < $tb + 0.31 && $hi($net) + 0.31 > $ta} { set free 0; break }
+            foreach r $rows {
+                if {![info exists taken($r)]} { continue }
+                foreach t $taken($r) {
+                    lassign $t ta tb
+                    if {$a < $tb + 0.31 && $b + 0.31 > $ta} { set free 0; break }
+                }
+                if {!$free} { break }
             }
             if {$free} {
                 set row($net) $k
-                lappend taken [list $a $hi($net)]
+                lappend taken($k) [list $a $b]
+                if {$net in $spaced} { lappend taken([expr {$k + 1}]) [list $a $b] }
                 incr placed
             }
         }
         set rest {}
         foreach net $left { if {![info exists row($net)]} { lappend rest $net } }
-        set left $rest
-        # an empty row over row 0 takes any ready net, so none ready means a cycle
-        if {$placed == 0 && $k > 0 && [llength $left] > 0} {
-            error "tmux_pack: the order of the tracks has a cycle among [join $left { }]"
+        # every net left waits for another: a cycle
+        if {[llength $ready] == 0 && [llength $left] > 0} {
+            set why {}
+            foreach net $left { foreach m $below($net) { if {$m in $left} { lappend why "$m<$net" } } }
+            error "tmux_pack: the order of the tracks has a cycle among [join $left { }]: [lsort -unique $why]"
         }
+        set left $rest
         incr k
     }
-    foreach net [array names row] { set track($net) [expr {$y0 + $pitch * $row($net)}] }
     set rows 0
     foreach net [array names row] { set rows [expr {max($rows, $row($net) + 1)}] }
+    if {[info exists ::tm_debug]} {
+        for {set x 0} {$x < 260} {incr x 5} {
+            set c {}
+            foreach net [array names lo] { if {$lo($net) <= $x && $hi($net) >= $x} { lappend c $net } }
+            puts "DENS $x [llength $c] [lsort $c]"
+        }
+        puts "ROWS $rows ponly [llength $ponly]"
+    }
+    # the nets reached from the PMOS row only: a block of rows of their own over all others, packed from the top
+    # down, left edge first, so that their risers stay short (no such net meets another from its side)
+    set ptop {}
+    foreach net $ponly { lappend ptop [list $lo($net) $net] }
+    set prow {}
+    foreach it [lsort -real -index 0 $ptop] {
+        lassign $it a net
+        set k 0
+        foreach e $prow {
+            if {$e + 0.31 <= $a} { break }
+            incr k
+        }
+        if {$k == [llength $prow]} { lappend prow $hi($net) } else { lset prow $k $hi($net) }
+        set pk($net) $k
+    }
+    set np [llength $prow]
+    foreach net $ponly { set row($net) [expr {$rows + $np - 1 - $pk($net)}] }
+    set rows [expr {$rows + $np}]
+    foreach net [array names row] { set track($net) [expr {$y0 + $pitch * $row($net)}] }
     return [expr {$y0 + $pitch * $rows}]
 }
 
@@ -1118,24 +1179,19 @@ proc draw_ord_tmux5 {} {
         {0.42 DEB VSS E1    0.84 DEB DEB_1 E1}
         {0.42 DEB VSS SEL1  0.84 DEB_1 DEB_2 SEL1}
         {0.42 DEB VSS SEL0  0.84 DEB_2 VDD SEL0}
-        {0.42 G1 X1B E1     0.42 G1 X1B E1B}
-        {0.42 G1B X1B E1B   0.42 G1B X1B E1}
         {0.42 D0 D0_1 X1B   0.42 D0 VDD X1B}
         {0.42 D0_1 VSS E0B  0.42 D0 VDD E0B}
         {0.42 D0B VSS D0    0.84 D0B VDD D0}
-        {0.42 G0 X0B D0     0.42 G0 X0B D0B}
-        {0.42 G0B X0B D0B   0.42 G0B X0B D0}
-        {0.42 D2B D2B_1 G0B 0.42 D2B VDD G0B}
-        {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
-        {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
-        {0.42 D2 VSS D2B    0.84 D2 VDD D2B}
-        {0.42 G2 X2B D2     0.42 G2 X2B D2B}
-        {0.42 G2B X2B D2B   0.42 G2B X2B D2}
         {0.42 RN2 R2I_n W2  0.84 RN2 R2I_p WB2}
         {0.42 R2I_n VSS X2B 0.84 R2I_p VDD X2B}
         {0.42 R2 VSS RN2    0.84 R2 VDD RN2}
         {0.42 RN2 R2F_n WB2 0.42 RN2 R2F_p W2}
         {0.42 R2F_n VSS R2  0.42 R2F_p VDD R2}
+        {0.42 LN2 L2I_n WB2 0.42 LN2 L2I_p W2}
+        {0.42 L2I_n VSS R2  0.42 L2I_p VDD R2}
+        {0.42 L2 VSS LN2    0.84 L2 VDD LN2}
+        {0.42 LN2 L2F_n W2  0.42 LN2 L2F_p WB2}
+        {0.42 L2F_n VSS L2  0.42 L2F_p VDD L2}
     }
     set gap1 {
         {1.3 VSS VSS X10    0.84 VDD VDD X10}
@@ -1143,11 +1199,6 @@ proc draw_ord_tmux5 {} {
         {1.3 W2B_1 W2B_2 X9 0.84 WB2 VDD X9}
         {1.3 W2B_2 VSS G1   0.84 WB2 VDD G1}
         {0.65 W2 VSS WB2    1.3 W2 VDD WB2}
-        {0.42 LN2 L2I_n WB2 0.42 LN2 L2I_p W2}
-        {0.42 L2I_n VSS R2  0.42 L2I_p VDD R2}
-        {0.42 L2 VSS LN2    0.84 L2 VDD LN2}
-        {0.42 LN2 L2F_n W2  0.42 LN2 L2F_p WB2}
-        {0.42 L2F_n VSS L2  0.42 L2F_p VDD L2}
         {1.3 G2B G2_n1 W2   3 G2B G2_p1 WB2}
         {1.3 G2_n1 G2_n2 LN2 3 G2_p1 G2_p2 L2}
         {1.3 G2_n2 VSS D2   3 G2_p2 VDD D2}
@@ -1155,6 +1206,12 @@ proc draw_ord_tmux5 {} {
         {0.42 G2B G2_f1 WB2 0.84 G2B G2_f2 W2}
         {0.42 G2B G2_f1 L2  0.84 G2B G2_f2 LN2}
         {0.42 G2_f1 VSS G2  0.84 G2_f2 VDD G2}
+        {0.42 G2 X2B D2     0.42 G2 X2B D2B}
+        {0.42 G2B X2B D2B   0.42 G2B X2B D2}
+        {0.42 D2 VSS D2B    0.84 D2 VDD D2B}
+        {0.42 D2B D2B_1 G0B 0.42 D2B VDD G0B}
+        {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
+        {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
     }
     set gap2 {
         {1.3 WB0 W0_b1 X9   0.84 W0_p VDD X9}
@@ -1177,11 +1234,11 @@ proc draw_ord_tmux5 {} {
         {0.65 S9 VSS S9B    1.3 S9 VDD S9B}
     }
     set gap3 {
-        {0.84 X10 M S10     0.42 X10 M S10B}
-        {0.84 X9 M S9       0.42 X9 M S9B}
-        {0.84 X8 M S8       0.42 X8 M S8B}
-        {0.84 X7 M S7       0.42 X7 M S7B}
-        {0.84 X6 M S6       0.42 X6 M S6B}
+        {0.84 X10 M S10     0.42 X10 M S10B 1.0}
+        {0.84 X9 M S9       0.42 X9 M S9B 1.0}
+        {0.84 X8 M S8       0.42 X8 M S8B 1.0}
+        {0.84 X7 M S7       0.42 X7 M S7B 1.0}
+        {0.84 X6 M S6       0.42 X6 M S6B 1.0}
         {1 OUT VSS M        2.6 OUT VDD M}
         {0.42 S8 VSS G1B    1.3 S8 S8_p1 G1B}
         {0.42 S8 VSS G0B    1.3 S8_p1 VDD G0B}
@@ -1189,9 +1246,8 @@ proc draw_ord_tmux5 {} {
         {0.84 S7B S7B_n1 G0 0.84 S7B VDD G0}
         {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
         {0.65 S7 VSS S7B    1.3 S7 VDD S7B}
-        {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
-        {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
-        {0.65 S6 VSS S6B    1.3 S6 VDD S6B}
+        {0.42 G1 X1B E1     0.42 G1 X1B E1B}
+        {0.42 G1B X1B E1B   0.42 G1B X1B E1}
     }
     set gap4 {
         {1.3 WB1 W1B_1 X8   0.84 WB1 VDD X8}
@@ -1209,9 +1265,14 @@ proc draw_ord_tmux5 {} {
         {0.42 G0B G0_f1 WB0 0.84 G0B G0_f2 W0}
         {0.42 G0B G0_f1 L0  0.84 G0B G0_f2 LN0}
         {0.42 G0_f1 VSS G0  0.84 G0_f2 VDD G0}
+        {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
+        {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
+        {0.65 S6 VSS S6B    1.3 S6 VDD S6B}
     }
     set right {
         {1.3 VSS VSS X6     0.84 VDD VDD X6}
+        {0.42 G0 X0B D0     0.42 G0 X0B D0B}
+        {0.42 G0B X0B D0B   0.42 G0B X0B D0}
         {0.42 RN0 R0_n1 W0  0.84 RN0 R0_p1 WB0}
         {0.42 R0_n1 VSS X0B 0.84 R0_p1 R0_p2 X0B}
         {0.42 R0_n1 VSS DEB 0.84 R0_p2 VDD DEB}
@@ -1285,7 +1346,8 @@ proc draw_ord_tmux5 {} {
         array unset rx
         foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
         set trackend(OUT) $xe
-        set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6}]
+        set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6} \
+            $::tm_spaced $::tm_top {X10 X9 X8 X7 X6}]
         # the channel's top track
         set ytop_ch [expr {$ytop_ch - 0.7}]
     }
@@ -1317,5 +1379,7 @@ draw_ord_vcvt
 draw_ord_ahd
 draw_ord_ibuf
 draw_ord_tload
+if {![info exists tm_spaced]} { set tm_spaced {X10 X9 X8 X7 X6} }
+if {![info exists tm_top]} { set tm_top {} }
 draw_ord_tmux5
 quit -noprompt
