@@ -56,7 +56,7 @@ signoff: netlists
 # The drawn cells: layout/ord_line.tcl in Magic (batch) writes build/mag/*.mag and build/gds/CELL.gds for every
 # cell it draws (LAYOUT_CELLS); a Tcl error in the script, or a cell whose GDS is not written, stops the target.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ord_dmux2 ord_bias ord_ahd ord_vcvt ord_ibuf ord_tload
+LAYOUT_CELLS := ord_dmux2 ord_bias ord_ahd ord_vcvt ord_ibuf ord_tload ord_tmux5
 layout:
 	@mkdir -p build/gds
 	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)

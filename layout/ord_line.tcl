@@ -971,21 +971,23 @@ proc draw_ord_tload {} {
 # device under its parallel one, a transmission gate's two sides), and one channel of metal3 tracks between them.
 # The five input inverters I10 .. I6 stand at the stage pitch STAGE_P from left to right, each tap's port at the
 # bottom edge on metal4 straight down from its gate risers (the taps come up from row B under the cell), so that
-# every tap's route into the mux is the same: its inverter's gates alone, on one track row, the lowest. Between and
-# beside the inputs, by the bits they serve (left to right): the request code, the targets and comparisons and bit
-# 2's request latch R2 (left of T10, where SEL0 .. SEL4 leave at the left edge); X10's balance gate, the window gate
-# W2 (X10, X9) with bit 2's latches L2 and G2 (T10 .. T9); the window gate's bit-0 half W0B (X9, X8), the state
-# latch G1 and the decode of T10 and T9 (T9 .. T8); the five transmission gates side by side right after I8 with the
-# output inverter MK, so that M spans six columns, and the decode of T8, T7 and T6 (T8 .. T7); W1 (X8, X7), W0A
-# (X7, X6) with W0's inverter, and G0 (T7 .. T6); X6's balance gate, bit 0's and bit 1's request latches R and L
-# (right of T6). OUT leaves at the right edge. Each X track is drawn to one length, that of the longest (X10's, from
-# I10 to its gate by M), each track lengthened on its inverter's side, so that every X carries the same metal3.
+# every tap's route into the mux is the same: its inverter's gates alone, on the lowest track row. Between and
+# beside the inputs, by the bits they serve (left to right): the request code (E0B, E1B, E1, DEB), the target D0
+# with D0B, the comparison X1 and bit 2's request latches R2 and L2, left of T10, where SEL0 .. SEL4 leave at the
+# left edge; X10's balance gate, the window gate W2 (X10, X9) with its inverter, the state latch G2, the comparison
+# X2 with D2 (T10 .. T9); the bit-0 window gate's half W0B (X9, X8), the state latch G1 and the decode of T10 and T9
+# (T9 .. T8); the five transmission gates side by side right after I8, each PMOS 1.0 um right of its NMOS (so that
+# X's and M's risers in one column stand apart), the output inverter MK, the decode of T8 and T7 (T8 .. T7); W1
+# (X8, X7) with its inverter, W0A (X7, X6) with W0's inverter, the state latch G0 with D2B and the decode of T6
+# (T7 .. T6); X6's balance gate, the comparison X0 and bit 0's and bit 1's request latches (right of T6). OUT leaves
+# at the right edge. M spans the five gates and MK. Each X track is drawn to one length, that of the longest, each
+# lengthened on its inverter's side, so that every X carries the same metal3.
 # The tracks are packed by tmux_pack: where an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS
-# net's track lies under the PMOS net's; each column's devices are turned (source and drain) by tmux_col to leave
-# the fewest such meetings.
+# net's track lies under the PMOS net's; the nets that only PMOS devices reach take rows of their own under the
+# PMOS row. Each column's devices are turned (source and drain) by tmux_col to leave the fewest such meetings.
 
-# one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp}: widths, the two diffusion nets and the gate of
-# each. The pair whose diffusions share a net is turned to meet on it, supplies go where the other device has a
+# one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp ?dp?}: widths, the two diffusion nets and the
+# gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose diffusions share a net is turned to meet on it, supplies go where the other device has a
 # net of its own; the gates' risers sit on one side when both take one net, on opposite sides otherwise.
 proc tmux_col {x spec} {
     lassign $spec wn a b gn wp c d gp dp
@@ -1021,10 +1023,10 @@ proc tmux_cols {x specs} {
 # pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
 # and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
 # one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
-# filled from the bottom, each with the nets whose lower neighbours are placed, left edge first, nets in first
-# before the rest. A net in spaced keeps the rows beside its own free along its span (no track runs beside it);
-# the nets in top take the rows over all others. Returns the next free row's y.
-proc tmux_pack {y0 pitch ymid fixed spaced top first} {
+# filled from the bottom, each with the nets whose lower neighbours are placed, nets in first before the rest, then
+# by left edge. The nets reached from the PMOS row only take a block of rows of their own under it. Returns the
+# next free row's y.
+proc tmux_pack {y0 pitch ymid fixed first} {
     global risers track trackend tspan
     array unset xs
     foreach r $risers {
@@ -1054,12 +1056,7 @@ proc tmux_pack {y0 pitch ymid fixed spaced top first} {
             }
         }
     }
-    foreach t $top {
-        foreach net [array names xs] {
-            if {$t in $below($net)} { error "tmux_pack: $net must lie over $t, which is to take the top row" }
-        }
-    }
-    # taken(k): spans on row k, tracks and the rows kept free beside a spaced net
+    # taken(k): the spans on row k
     array unset taken
     foreach net $fixed {
         set row($net) 0
@@ -1072,17 +1069,15 @@ proc tmux_pack {y0 pitch ymid fixed spaced top first} {
     }
     set ponly {}
     foreach net [lsort [array names xs]] {
-        if {![info exists fromn($net)] && $net ni $fixed && $net ni $top} { lappend ponly $net }
+        if {![info exists fromn($net)] && $net ni $fixed} { lappend ponly $net }
     }
     set left {}
     foreach net $first { if {![info exists row($net)]} { lappend left $net } }
     foreach net [lsort [array names xs]] {
-        if {![info exists row($net)] && $net ni $first && $net ni $top && $net ni $ponly} { lappend left $net }
+        if {![info exists row($net)] && $net ni $first && $net ni $ponly} { lappend left $net }
     }
     set k 0
-    set rest_top $top
-    while {[llength $left] > 0 || [llength $rest_top] > 0} {
-        if {[llength $left] == 0} { set left $rest_top; set rest_top {} }
+    while {[llength $left] > 0} {
         # the nets whose lower neighbours all lie in rows under k, in the order of left (first, then by name)
         set ready {}
         foreach net $left {
@@ -1092,7 +1087,6 @@ proc tmux_pack {y0 pitch ymid fixed spaced top first} {
             }
             if {$ok} { lappend ready $net }
         }
-        set placed 0
         # first's nets in their order, then the rest by left edge
         set rf {}; set rr {}
         foreach net $ready { if {$net in $first} { lappend rf $net } else { lappend rr [list $lo($net) $net] } }
@@ -1100,22 +1094,16 @@ proc tmux_pack {y0 pitch ymid fixed spaced top first} {
         foreach it [lsort -real -index 0 $rr] { lappend order [lindex $it 1] }
         foreach net $order {
             set a $lo($net); set b $hi($net)
-            set rows [list $k]
-            if {$net in $spaced} { lappend rows [expr {$k - 1}] }
             set free 1
-            foreach r $rows {
-                if {![info exists taken($r)]} { continue }
-                foreach t $taken($r) {
+            if {[info exists taken($k)]} {
+                foreach t $taken($k) {
                     lassign $t ta tb
                     if {$a < $tb + 0.31 && $b + 0.31 > $ta} { set free 0; break }
                 }
-                if {!$free} { break }
             }
             if {$free} {
                 set row($net) $k
                 lappend taken($k) [list $a $b]
-                if {$net in $spaced} { lappend taken([expr {$k + 1}]) [list $a $b] }
-                incr placed
             }
         }
         set rest {}
@@ -1131,14 +1119,6 @@ proc tmux_pack {y0 pitch ymid fixed spaced top first} {
     }
     set rows 0
     foreach net [array names row] { set rows [expr {max($rows, $row($net) + 1)}] }
-    if {[info exists ::tm_debug]} {
-        for {set x 0} {$x < 260} {incr x 5} {
-            set c {}
-            foreach net [array names lo] { if {$lo($net) <= $x && $hi($net) >= $x} { lappend c $net } }
-            puts "DENS $x [llength $c] [lsort $c]"
-        }
-        puts "ROWS $rows ponly [llength $ponly]"
-    }
     # the nets reached from the PMOS row only: a block of rows of their own over all others, packed from the top
     # down, left edge first, so that their risers stay short (no such net meets another from its side)
     set ptop {}
@@ -1347,7 +1327,7 @@ proc draw_ord_tmux5 {} {
         foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
         set trackend(OUT) $xe
         set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6} \
-            $::tm_spaced $::tm_top {X10 X9 X8 X7 X6}]
+            {X10 X9 X8 X7 X6}]
         # the channel's top track
         set ytop_ch [expr {$ytop_ch - 0.7}]
     }
@@ -1379,7 +1359,5 @@ draw_ord_vcvt
 draw_ord_ahd
 draw_ord_ibuf
 draw_ord_tload
-if {![info exists tm_spaced]} { set tm_spaced {X10 X9 X8 X7 X6} }
-if {![info exists tm_top]} { set tm_top {} }
 draw_ord_tmux5
 quit -noprompt
