@@ -1024,10 +1024,16 @@ proc tmux_cols {x specs} {
 # and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
 # one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
 # filled from the bottom, each with the nets whose lower neighbours are placed, nets in first before the rest, then
-# by left edge. The nets reached from the PMOS row only take a block of rows of their own under it. Returns the
-# next free row's y.
-proc tmux_pack {y0 pitch ymid fixed first} {
+# by left edge; a net does not take a row whose lower neighbour holds, over its span, a net that pairs (a list of
+# net pairs) keeps apart from it. The nets reached from the PMOS row only take a block of rows of their own under
+# it. Returns the next free row's y.
+proc tmux_pack {y0 pitch ymid fixed first pairs} {
     global risers track trackend tspan
+    foreach pr $pairs {
+        lassign $pr p q
+        lappend apart($p) $q
+        lappend apart($q) $p
+    }
     array unset xs
     foreach r $risers {
         lassign $r layer x y net
@@ -1101,9 +1107,16 @@ proc tmux_pack {y0 pitch ymid fixed first} {
                     if {$a < $tb + 0.31 && $b + 0.31 > $ta} { set free 0; break }
                 }
             }
+            # no track of a net kept apart from this one on the row under it, where their spans overlap
+            if {$free && [info exists apart($net)] && [info exists onrow([expr {$k - 1}])]} {
+                foreach m $onrow([expr {$k - 1}]) {
+                    if {$m in $apart($net) && $a < $hi($m) && $b > $lo($m)} { set free 0; break }
+                }
+            }
             if {$free} {
                 set row($net) $k
                 lappend taken($k) [list $a $b]
+                lappend onrow($k) $net
             }
         }
         set rest {}
@@ -1150,131 +1163,131 @@ proc draw_ord_tmux5 {} {
     set y0 3.6
     # columns: {wn a b gn wp c d gp}
     set left {
-        {0.42 E0B VSS SEL2  0.84 E0B E0B_1 SEL2}
-        {0.42 E0B VSS SEL1  0.84 E0B_1 VDD SEL1}
-        {0.42 E1B VSS SEL4  0.84 E1B E1B_1 SEL4}
-        {0.42 E1B VSS SEL3  0.84 E1B_1 E1B_2 SEL3}
-        {0.42 E1B VSS SEL2  0.84 E1B_2 VDD SEL2}
-        {0.42 E1 VSS E1B    0.84 E1 VDD E1B}
-        {0.42 DEB VSS E1    0.84 DEB DEB_1 E1}
-        {0.42 DEB VSS SEL1  0.84 DEB_1 DEB_2 SEL1}
-        {0.42 DEB VSS SEL0  0.84 DEB_2 VDD SEL0}
-        {0.42 D0 D0_1 X1B   0.42 D0 VDD X1B}
-        {0.42 D0_1 VSS E0B  0.42 D0 VDD E0B}
-        {0.42 D0B VSS D0    0.84 D0B VDD D0}
-        {0.42 RN2 R2I_n W2  0.84 RN2 R2I_p WB2}
-        {0.42 R2I_n VSS X2B 0.84 R2I_p VDD X2B}
-        {0.42 R2 VSS RN2    0.84 R2 VDD RN2}
-        {0.42 RN2 R2F_n WB2 0.42 RN2 R2F_p W2}
-        {0.42 R2F_n VSS R2  0.42 R2F_p VDD R2}
-        {0.42 LN2 L2I_n WB2 0.42 LN2 L2I_p W2}
-        {0.42 L2I_n VSS R2  0.42 L2I_p VDD R2}
-        {0.42 L2 VSS LN2    0.84 L2 VDD LN2}
-        {0.42 LN2 L2F_n W2  0.42 LN2 L2F_p WB2}
-        {0.42 L2F_n VSS L2  0.42 L2F_p VDD L2}
+        {0.42 E1B VSS SEL4   0.84 E1B E1B_1 SEL4}
+        {0.42 E1B VSS SEL3   0.84 E1B_1 E1B_2 SEL3}
+        {0.42 E1B VSS SEL2   0.84 E1B_2 VDD SEL2}
+        {0.42 E1 VSS E1B     0.84 E1 VDD E1B}
+        {0.42 E0B VSS SEL2   0.84 E0B E0B_1 SEL2}
+        {0.42 E0B VSS SEL1   0.84 E0B_1 VDD SEL1}
+        {0.42 DEB VSS E1     0.84 DEB DEB_1 E1}
+        {0.42 DEB VSS SEL1   0.84 DEB_1 DEB_2 SEL1}
+        {0.42 DEB VSS SEL0   0.84 DEB_2 VDD SEL0}
+        {0.42 RN2 R2I_n W2   0.84 RN2 R2I_p WB2}
+        {0.42 R2I_n VSS X2B  0.84 R2I_p VDD X2B}
+        {0.42 R2 VSS RN2     0.84 R2 VDD RN2}
+        {0.42 RN2 R2F_n WB2  0.42 RN2 R2F_p W2}
+        {0.42 R2F_n VSS R2   0.42 R2F_p VDD R2}
+        {0.42 LN2 L2I_n WB2  0.42 LN2 L2I_p W2}
+        {0.42 L2I_n VSS R2   0.42 L2I_p VDD R2}
+        {0.42 L2 VSS LN2     0.84 L2 VDD LN2}
+        {0.42 LN2 L2F_n W2   0.42 LN2 L2F_p WB2}
+        {0.42 L2F_n VSS L2   0.42 L2F_p VDD L2}
     }
     set gap1 {
-        {1.3 VSS VSS X10    0.84 VDD VDD X10}
-        {1.3 WB2 W2B_1 X10  0.84 WB2 VDD X10}
-        {1.3 W2B_1 W2B_2 X9 0.84 WB2 VDD X9}
-        {1.3 W2B_2 VSS G1   0.84 WB2 VDD G1}
-        {0.65 W2 VSS WB2    1.3 W2 VDD WB2}
-        {1.3 G2B G2_n1 W2   3 G2B G2_p1 WB2}
+        {1.3 VSS VSS X10     0.84 VDD VDD X10}
+        {1.3 WB2 W2B_1 X10   0.84 WB2 VDD X10}
+        {1.3 W2B_1 W2B_2 X9  0.84 WB2 VDD X9}
+        {1.3 W2B_2 VSS G1    0.84 WB2 VDD G1}
+        {0.65 W2 VSS WB2     1.3 W2 VDD WB2}
+        {1.3 G2B G2_n1 W2    3 G2B G2_p1 WB2}
         {1.3 G2_n1 G2_n2 LN2 3 G2_p1 G2_p2 L2}
-        {1.3 G2_n2 VSS D2   3 G2_p2 VDD D2}
-        {1 G2 VSS G2B       2 G2 VDD G2B}
-        {0.42 G2B G2_f1 WB2 0.84 G2B G2_f2 W2}
-        {0.42 G2B G2_f1 L2  0.84 G2B G2_f2 LN2}
-        {0.42 G2_f1 VSS G2  0.84 G2_f2 VDD G2}
-        {0.42 G2 X2B D2     0.42 G2 X2B D2B}
-        {0.42 G2B X2B D2B   0.42 G2B X2B D2}
-        {0.42 D2 VSS D2B    0.84 D2 VDD D2B}
-        {0.42 D2B D2B_1 G0B 0.42 D2B VDD G0B}
+        {1.3 G2_n2 VSS D2    3 G2_p2 VDD D2}
+        {1 G2 VSS G2B        2 G2 VDD G2B}
+        {0.42 G2B G2_f1 WB2  0.84 G2B G2_f2 W2}
+        {0.42 G2B G2_f1 L2   0.84 G2B G2_f2 LN2}
+        {0.42 G2_f1 VSS G2   0.84 G2_f2 VDD G2}
+        {0.42 G2 X2B D2      0.42 G2 X2B D2B}
+        {0.42 G2B X2B D2B    0.42 G2B X2B D2}
+        {0.42 D2 VSS D2B     0.84 D2 VDD D2B}
+        {0.42 D2B D2B_1 G0B  0.42 D2B VDD G0B}
         {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
         {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
     }
     set gap2 {
-        {1.3 WB0 W0_b1 X9   0.84 W0_p VDD X9}
-        {1.3 W0_b1 W0_b2 X8 0.84 W0_p VDD X8}
-        {1.3 W0_b2 VSS G1   0.84 W0_p VDD G1}
-        {1.3 G1B G1_n1 W1   3 G1B G1_p1 WB1}
-        {1.3 G1_n1 G1_n2 LN1 3 G1_p1 G1_p2 L1}
-        {1.3 G1_n2 VSS E1   3 G1_p2 VDD E1}
-        {1 G1 VSS G1B       2 G1 VDD G1B}
-        {0.42 G1B G1_f1 WB1 0.84 G1B G1_f2 W1}
-        {0.42 G1B G1_f1 L1  0.84 G1B G1_f2 LN1}
-        {0.42 G1_f1 VSS G1  0.84 G1_f2 VDD G1}
-        {0.42 S10 VSS G2B   1.68 S10 S10_p1 G2B}
-        {0.42 S10 VSS G0    1.68 S10_p1 S10_p2 G0}
-        {0.42 S10 VSS G1B   1.68 S10_p2 VDD G1B}
-        {0.65 S10B VSS S10  1.3 S10B VDD S10}
-        {1 S9B S9B_n1 G0B   0.84 S9B VDD G0B}
+        {1.3 WB0 W0_b1 X9    0.84 W0_p VDD X9}
+        {1.3 W0_b1 W0_b2 X8  0.84 W0_p VDD X8}
+        {1.3 W0_b2 VSS G1    0.84 W0_p VDD G1}
+        {1 S9B S9B_n1 G0B    0.84 S9B VDD G0B}
         {1 S9B_n1 S9B_n2 G2B 0.84 S9B VDD G2B}
-        {1 S9B_n2 VSS G1    0.84 S9B VDD G1}
-        {0.65 S9 VSS S9B    1.3 S9 VDD S9B}
-    }
-    set gap3 {
-        {0.84 X10 M S10     0.42 X10 M S10B 1.0}
-        {0.84 X9 M S9       0.42 X9 M S9B 1.0}
-        {0.84 X8 M S8       0.42 X8 M S8B 1.0}
-        {0.84 X7 M S7       0.42 X7 M S7B 1.0}
-        {0.84 X6 M S6       0.42 X6 M S6B 1.0}
-        {1 OUT VSS M        2.6 OUT VDD M}
-        {0.42 S8 VSS G1B    1.3 S8 S8_p1 G1B}
-        {0.42 S8 VSS G0B    1.3 S8_p1 VDD G0B}
-        {0.65 S8B VSS S8    1.3 S8B VDD S8}
-        {0.84 S7B S7B_n1 G0 0.84 S7B VDD G0}
-        {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
-        {0.65 S7 VSS S7B    1.3 S7 VDD S7B}
-        {0.42 G1 X1B E1     0.42 G1 X1B E1B}
-        {0.42 G1B X1B E1B   0.42 G1B X1B E1}
-    }
-    set gap4 {
-        {1.3 WB1 W1B_1 X8   0.84 WB1 VDD X8}
-        {1.3 W1B_1 W1B_2 X7 0.84 WB1 VDD X7}
-        {1.3 W1B_2 VSS G0   0.84 WB1 VDD G0}
-        {0.65 W1 VSS WB1    1.3 W1 VDD WB1}
-        {1.3 WB0 W0_a1 X7   0.84 WB0 W0_p X7}
-        {1.3 W0_a1 W0_a2 X6 0.84 WB0 W0_p X6}
-        {1.3 W0_a2 VSS G1B  0.84 WB0 W0_p G1B}
-        {0.65 W0 VSS WB0    1.3 W0 VDD WB0}
-        {1.3 G0B G0_n1 W0   3 G0B G0_p1 WB0}
-        {1.3 G0_n1 G0_n2 LN0 3 G0_p1 G0_p2 L0}
-        {1.3 G0_n2 VSS D0   3 G0_p2 VDD D0}
-        {1 G0 VSS G0B       2 G0 VDD G0B}
-        {0.42 G0B G0_f1 WB0 0.84 G0B G0_f2 W0}
-        {0.42 G0B G0_f1 L0  0.84 G0B G0_f2 LN0}
-        {0.42 G0_f1 VSS G0  0.84 G0_f2 VDD G0}
+        {1 S9B_n2 VSS G1     0.84 S9B VDD G1}
+        {0.65 S9 VSS S9B     1.3 S9 VDD S9B}
+        {0.42 S10 VSS G2B    1.68 S10 S10_p1 G2B}
+        {0.42 S10 VSS G0     1.68 S10_p1 S10_p2 G0}
+        {0.42 S10 VSS G1B    1.68 S10_p2 VDD G1B}
+        {0.65 S10B VSS S10   1.3 S10B VDD S10}
         {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
         {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
-        {0.65 S6 VSS S6B    1.3 S6 VDD S6B}
+        {0.65 S6 VSS S6B     1.3 S6 VDD S6B}
+        {0.84 X10 M S10      0.42 X10 M S10B 1.0}
+        {0.84 X9 M S9        0.42 X9 M S9B 1.0}
+    }
+    set gap3 {
+        {0.84 X8 M S8        0.42 X8 M S8B 1.0}
+        {0.84 X7 M S7        0.42 X7 M S7B 1.0}
+        {0.84 X6 M S6        0.42 X6 M S6B 1.0}
+        {1 OUT VSS M         2.6 OUT VDD M}
+        {0.42 S8 VSS G1B     1.3 S8 S8_p1 G1B}
+        {0.42 S8 VSS G0B     1.3 S8_p1 VDD G0B}
+        {0.65 S8B VSS S8     1.3 S8B VDD S8}
+        {0.84 S7B S7B_n1 G0  0.84 S7B VDD G0}
+        {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
+        {0.65 S7 VSS S7B     1.3 S7 VDD S7B}
+        {0.42 G1 X1B E1      0.42 G1 X1B E1B}
+        {0.42 G1B X1B E1B    0.42 G1B X1B E1}
+        {1.3 WB1 W1B_1 X8    0.84 WB1 VDD X8}
+        {1.3 W1B_1 W1B_2 X7  0.84 WB1 VDD X7}
+        {1.3 W1B_2 VSS G0    0.84 WB1 VDD G0}
+        {0.65 W1 VSS WB1     1.3 W1 VDD WB1}
+    }
+    set gap4 {
+        {1.3 G1B G1_n1 W1    3 G1B G1_p1 WB1}
+        {1.3 G1_n1 G1_n2 LN1 3 G1_p1 G1_p2 L1}
+        {1.3 G1_n2 VSS E1    3 G1_p2 VDD E1}
+        {1 G1 VSS G1B        2 G1 VDD G1B}
+        {0.42 G1B G1_f1 WB1  0.84 G1B G1_f2 W1}
+        {0.42 G1B G1_f1 L1   0.84 G1B G1_f2 LN1}
+        {0.42 G1_f1 VSS G1   0.84 G1_f2 VDD G1}
+        {1.3 WB0 W0_a1 X7    0.84 WB0 W0_p X7}
+        {1.3 W0_a1 W0_a2 X6  0.84 WB0 W0_p X6}
+        {1.3 W0_a2 VSS G1B   0.84 WB0 W0_p G1B}
+        {0.65 W0 VSS WB0     1.3 W0 VDD WB0}
+        {0.42 LN1 L1I_n WB1  0.42 LN1 L1I_p W1}
+        {0.42 L1I_n VSS R1   0.42 L1I_p VDD R1}
+        {0.42 L1 VSS LN1     0.84 L1 VDD LN1}
+        {0.42 LN1 L1F_n W1   0.42 LN1 L1F_p WB1}
+        {0.42 L1F_n VSS L1   0.42 L1F_p VDD L1}
+        {0.42 G0 X0B D0      0.42 G0 X0B D0B}
+        {0.42 G0B X0B D0B    0.42 G0B X0B D0}
     }
     set right {
-        {1.3 VSS VSS X6     0.84 VDD VDD X6}
-        {0.42 G0 X0B D0     0.42 G0 X0B D0B}
-        {0.42 G0B X0B D0B   0.42 G0B X0B D0}
-        {0.42 RN0 R0_n1 W0  0.84 RN0 R0_p1 WB0}
-        {0.42 R0_n1 VSS X0B 0.84 R0_p1 R0_p2 X0B}
-        {0.42 R0_n1 VSS DEB 0.84 R0_p2 VDD DEB}
-        {0.42 R0 VSS RN0    0.84 R0 VDD RN0}
-        {0.42 RN0 R0F_n WB0 0.42 RN0 R0F_p W0}
-        {0.42 R0F_n VSS R0  0.42 R0F_p VDD R0}
-        {0.42 LN0 L0I_n WB0 0.42 LN0 L0I_p W0}
-        {0.42 L0I_n VSS R0  0.42 L0I_p VDD R0}
-        {0.42 L0 VSS LN0    0.84 L0 VDD LN0}
-        {0.42 LN0 L0F_n W0  0.42 LN0 L0F_p WB0}
-        {0.42 L0F_n VSS L0  0.42 L0F_p VDD L0}
-        {0.42 RN1 R1_n1 W1  0.84 RN1 R1_p1 WB1}
-        {0.42 R1_n1 VSS X1B 0.84 R1_p1 R1_p2 X1B}
-        {0.42 R1_n1 VSS DEB 0.84 R1_p2 VDD DEB}
-        {0.42 R1 VSS RN1    0.84 R1 VDD RN1}
-        {0.42 RN1 R1F_n WB1 0.42 RN1 R1F_p W1}
-        {0.42 R1F_n VSS R1  0.42 R1F_p VDD R1}
-        {0.42 LN1 L1I_n WB1 0.42 LN1 L1I_p W1}
-        {0.42 L1I_n VSS R1  0.42 L1I_p VDD R1}
-        {0.42 L1 VSS LN1    0.84 L1 VDD LN1}
-        {0.42 LN1 L1F_n W1  0.42 LN1 L1F_p WB1}
-        {0.42 L1F_n VSS L1  0.42 L1F_p VDD L1}
+        {1.3 VSS VSS X6      0.84 VDD VDD X6}
+        {1.3 G0B G0_n1 W0    3 G0B G0_p1 WB0}
+        {1.3 G0_n1 G0_n2 LN0 3 G0_p1 G0_p2 L0}
+        {1.3 G0_n2 VSS D0    3 G0_p2 VDD D0}
+        {1 G0 VSS G0B        2 G0 VDD G0B}
+        {0.42 G0B G0_f1 WB0  0.84 G0B G0_f2 W0}
+        {0.42 G0B G0_f1 L0   0.84 G0B G0_f2 LN0}
+        {0.42 G0_f1 VSS G0   0.84 G0_f2 VDD G0}
+        {0.42 RN1 R1_n1 W1   0.84 RN1 R1_p1 WB1}
+        {0.42 R1_n1 VSS X1B  0.84 R1_p1 R1_p2 X1B}
+        {0.42 R1_n1 VSS DEB  0.84 R1_p2 VDD DEB}
+        {0.42 R1 VSS RN1     0.84 R1 VDD RN1}
+        {0.42 RN1 R1F_n WB1  0.42 RN1 R1F_p W1}
+        {0.42 R1F_n VSS R1   0.42 R1F_p VDD R1}
+        {0.42 RN0 R0_n1 W0   0.84 RN0 R0_p1 WB0}
+        {0.42 R0_n1 VSS X0B  0.84 R0_p1 R0_p2 X0B}
+        {0.42 R0_n1 VSS DEB  0.84 R0_p2 VDD DEB}
+        {0.42 R0 VSS RN0     0.84 R0 VDD RN0}
+        {0.42 RN0 R0F_n WB0  0.42 RN0 R0F_p W0}
+        {0.42 R0F_n VSS R0   0.42 R0F_p VDD R0}
+        {0.42 LN0 L0I_n WB0  0.42 LN0 L0I_p W0}
+        {0.42 L0I_n VSS R0   0.42 L0I_p VDD R0}
+        {0.42 L0 VSS LN0     0.84 L0 VDD LN0}
+        {0.42 LN0 L0F_n W0   0.42 LN0 L0F_p WB0}
+        {0.42 L0F_n VSS L0   0.42 L0F_p VDD L0}
+        {0.42 D0 D0_1 X1B    0.42 D0 VDD X1B}
+        {0.42 D0_1 VSS E0B   0.42 D0 VDD E0B}
+        {0.42 D0B VSS D0     0.84 D0B VDD D0}
     }
     set gaps [list $gap1 $gap2 $gap3 $gap4 $right]
     set nl [llength $left]
@@ -1326,8 +1339,15 @@ proc draw_ord_tmux5 {} {
         array unset rx
         foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
         set trackend(OUT) $xe
+        # nets whose tracks are not to run side by side: each rail and its complement (edges of opposite sign),
+        # the five X (each tap's edge on another's bus), OUT with M and with WB0
+        set apart {{G0 G0B} {G1 G1B} {G2 G2B} {W0 WB0} {W1 WB1} {W2 WB2} {S6 S6B} {S7 S7B} {S8 S8B} {S9 S9B}
+            {S10 S10B} {OUT M} {OUT WB0}}
+        foreach a {X10 X9 X8 X7 X6} {
+            foreach b {X10 X9 X8 X7 X6} { if {$a < $b} { lappend apart [list $a $b] } }
+        }
         set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6} \
-            {X10 X9 X8 X7 X6}]
+            {X10 X9 X8 X7 X6} $apart]
         # the channel's top track
         set ytop_ch [expr {$ytop_ch - 0.7}]
     }
