@@ -53,10 +53,11 @@
 # Drawn by this script so far: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs
 # on its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
-# EN across it, so that copies side by side or abutting take EN through) and ord_tload (XLT2 .. XLT5: IN at its top
-# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2), each its
-# own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet: ord_dcell, ord_hcell, ord_tmux5, the top
-# cell ord_line that places them. docs/layout.md has the plan for those.
+# EN across it, so that copies side by side or abutting take EN through), ord_tload (XLT2 .. XLT5: IN at its top
+# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2) and
+# ord_tmux5 (T10 .. T6 on its bottom edge at the stage pitch STAGE_P from left to right, SEL0 .. SEL4 at its left
+# edge, OUT at its right edge), each its own Magic cell, DRC-clean and LVS-matched on its own. Not drawn yet:
+# ord_dcell, ord_hcell, the top cell ord_line that places them. docs/layout.md has the plan for those.
 #
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #
@@ -971,24 +972,27 @@ proc draw_ord_tload {} {
 # device under its parallel one, a transmission gate's two sides), and one channel of metal3 tracks between them.
 # The five input inverters I10 .. I6 stand at the stage pitch STAGE_P from left to right, each tap's port at the
 # bottom edge on metal4 straight down from its gate risers (the taps come up from row B under the cell), so that
-# every tap's route into the mux is the same: its inverter's gates alone, on the lowest track row. Between and
-# beside the inputs, by the bits they serve (left to right): the request code (E0B, E1B, E1, DEB), the target D0
-# with D0B, the comparison X1 and bit 2's request latches R2 and L2, left of T10, where SEL0 .. SEL4 leave at the
-# left edge; X10's balance gate, the window gate W2 (X10, X9) with its inverter, the state latch G2, the comparison
-# X2 with D2 (T10 .. T9); the bit-0 window gate's half W0B (X9, X8), the state latch G1 and the decode of T10 and T9
-# (T9 .. T8); the five transmission gates side by side right after I8, each PMOS 1.0 um right of its NMOS (so that
-# X's and M's risers in one column stand apart), the output inverter MK, the decode of T8 and T7 (T8 .. T7); W1
-# (X8, X7) with its inverter, W0A (X7, X6) with W0's inverter, the state latch G0 with D2B and the decode of T6
-# (T7 .. T6); X6's balance gate, the comparison X0 and bit 0's and bit 1's request latches (right of T6). OUT leaves
-# at the right edge. M spans the five gates and MK. Each X track is drawn to one length, that of the longest, each
-# lengthened on its inverter's side, so that every X carries the same metal3.
+# every tap's route into the mux is the same: its inverter's gates alone, on the lowest track row. Each window gate
+# stands between the two taps whose inverters drive it: W2 (X10, X9) with its inverter between T10 and T9, W0B (X9,
+# X8) between T9 and T8, W1 (X8, X7) with its inverter between T8 and T7, W0A (X7, X6) with W0's inverter between T7
+# and T6. The five transmission gates stand side by side about I8 (those of T10 and T9 just before it, those of T8,
+# T7 and T6 just after it, with the output inverter MK), each PMOS 1.0 um right of its NMOS, so that X's and M's
+# risers in one column stand apart; M spans them and MK. The rest, in the order that gave the switch chain's nets
+# the shortest spans (a one-off estimate of their lengths and of the channel's height, not kept): left of T10 the
+# request code (E1B with E1, E0B, DEB) and bit 2's request latches R2 and L2, where SEL0 .. SEL4 leave at the left
+# edge; between T10 and T9 X10's balance gate, the state latch G2, the comparison X2 with D2, and D2B; between T9
+# and T8 the decode of T9, T10 and T6; between T8 and T7 the decode of T8 and T7 and the comparison X1; between T7
+# and T6 the state latch G1, the latch L1 and the comparison X0; right of T6 X6's balance gate, the state latch G0,
+# the latches R1, R0 and L0, and D0 with D0B. OUT leaves at the right edge. Each X track is drawn to one length,
+# that of the longest, each lengthened on its inverter's side, so that every X carries the same metal3.
 # The tracks are packed by tmux_pack: where an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS
 # net's track lies under the PMOS net's; the nets that only PMOS devices reach take rows of their own under the
 # PMOS row. Each column's devices are turned (source and drain) by tmux_col to leave the fewest such meetings.
 
 # one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp ?dp?}: widths, the two diffusion nets and the
-# gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose diffusions share a net is turned to meet on it, supplies go where the other device has a
-# net of its own; the gates' risers sit on one side when both take one net, on opposite sides otherwise.
+# gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose
+# diffusions share a net is turned to meet on it, supplies go where the other device has a net of its own; the
+# gates' risers sit on one side when both take one net, on opposite sides otherwise.
 proc tmux_col {x spec} {
     lassign $spec wn a b gn wp c d gp dp
     if {$dp eq ""} { set dp 0.0 }
