@@ -993,10 +993,11 @@ proc draw_ord_tload {} {
 # gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose
 # diffusions share a net is turned to meet on it, supplies go where the other device has a net of its own; the
 # gates' risers sit on one side when both take one net, on opposite sides otherwise.
-proc tmux_col {x spec} {
+proc tmux_col {x spec {force {}}} {
     lassign $spec wn a b gn wp c d gp dp
     if {$dp eq ""} { set dp 0.0 }
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    # force: {row side net ...}, a net that must sit on the west (W) or east (E) contact of that row's device
     set best ""
     foreach nn [list [list $a $b] [list $b $a]] {
         foreach pp [list [list $c $d] [list $d $c]] {
@@ -1004,24 +1005,99 @@ proc tmux_col {x spec} {
             foreach n $nn p $pp {
                 if {$n ne "VSS" && $p ne "VDD" && $n ne $p} { incr cost }
             }
+            foreach {r side net} $force {
+                if {$r eq "n"} { set dv $nn } else { set dv $pp }
+                if {[lindex $dv [expr {$side eq "W" ? 0 : 1}]] ne $net} { incr cost 100 }
+            }
             if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $nn $pp] }
         }
     }
+    if {[lindex $best 0] >= 100} { error "tmux_col at x $x: $force cannot all be met" }
     lassign $best - nn pp
     if {$gn eq $gp} { set sn -1; set sp -1 } else { set sn -1; set sp 1 }
     mos n $nf $wn 0.15 $x {*}$nn $gn $sn
     mos p $pf $wp 0.15 [expr {$x + $dp}] {*}$pp $gp $sp
+    tmux_cont n $nf $wn $x $nn
+    tmux_cont p $pf $wp [expr {$x + $dp}] $pp
+}
+
+# the contacts' metal1 boxes (absolute) of a device placed by mos, for the local nets among its two
+proc tmux_cont {row model w x nets} {
+    global Y_NB Y_PT tm_local tm_cont
+    if {$row eq "n"} { set gp top } else { set gp bottom }
+    lassign [device $model $w 0.15 $gp] cell geo
+    array set g $geo
+    if {$row eq "n"} { set y0 [expr {$Y_NB - $g(dy1)}] } else { set y0 [expr {$Y_PT - $g(dy2)}] }
+    foreach c {W E} net $nets {
+        if {![info exists tm_local($net)]} { continue }
+        lassign $g($c) x1 y1 x2 y2
+        lappend tm_cont($net) [list [expr {$x + $x1}] [expr {$y0 + $y1}] [expr {$x + $x2}] [expr {$y0 + $y2}]]
+    }
 }
 
 # a run of columns at the pitch of 1.95 um from x (the first column's gate at x); returns the next column's x
 proc tmux_cols {x specs} {
-    foreach sp $specs {
-        tmux_col $x $sp
+    global tm_local tm_joined
+    set n [llength $specs]
+    for {set i 0} {$i < $n} {incr i} {
+        set sp [lindex $specs $i]
         set dp [lindex $sp 8]
         if {$dp eq ""} { set dp 0.0 }
+        # a net local to this column and the next (or the last) in one row faces it
+        set force {}
+        foreach {j side} [list [expr {$i - 1}] W [expr {$i + 1}] E] {
+            if {$j < 0 || $j >= $n} { continue }
+            set other [lindex $specs $j]
+            foreach r {n p} ia {{1 2} {5 6}} {
+                foreach k $ia {
+                    set net [lindex $sp $k]
+                    if {[info exists tm_local($net)] && $net in [lmap m $ia {lindex $other $m}]} {
+                        lappend force $r $side $net
+                        set tm_joined($net) 1
+                    }
+                }
+            }
+        }
+        tmux_col $x $sp $force
         set x [expr {$x + 1.95 + $dp}]
     }
     return $x
+}
+
+# the nets that join two diffusions of one row in adjacent columns and nothing else: drawn as a metal1 strap
+# between the two contacts, with no track
+proc tmux_local_nets {specs} {
+    global tm_local
+    array unset tm_local
+    foreach sp $specs {
+        foreach k {1 2 5 6} { incr nd([lindex $sp $k]) }
+        foreach k {3 7} { incr ng([lindex $sp $k]) }
+    }
+    foreach net [array names nd] {
+        if {$net in {VSS VDD OUT} || $nd($net) != 2 || [info exists ng($net)]} { continue }
+        set tm_local($net) 1
+    }
+}
+
+# the straps of the local nets: each joins the east contact of one device to the west contact of the next in its
+# row, on metal1 over the overlap of the two contacts' heights; the local nets' risers are taken off the list (the
+# via1 pad on each contact stays, a stub of its own net)
+proc tmux_join {} {
+    global risers tm_joined tm_cont
+    set keep {}
+    foreach r $risers {
+        if {![info exists tm_joined([lindex $r 3])]} { lappend keep $r }
+    }
+    set risers $keep
+    foreach net [array names tm_joined] {
+        if {[llength $tm_cont($net)] != 2} { error "tmux_join: $net has [llength $tm_cont($net)] contacts" }
+        lassign [lsort -real -index 0 $tm_cont($net)] a b
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
+        set y1 [expr {max($ay1, $by1)}]; set y2 [expr {min($ay2, $by2)}]
+        if {$y2 - $y1 < 0.23} { error "tmux_join: $net's contacts overlap by [expr {$y2 - $y1}] um only" }
+        rect metal1 $ax1 $y1 $bx2 $y2
+    }
 }
 
 # pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
@@ -1297,7 +1373,10 @@ proc draw_ord_tmux5 {} {
     set nl [llength $left]
     set x0 2.175
     set xa [expr {$x0 + $nl * 1.95}]
-    # trial placement to size the channel, then the real one
+    # the local nets, from every column and the five input inverters
+    set all [concat $left {*}$gaps]
+    foreach xn {X10 X9 X8 X7 X6} t {T10 T9 T8 T7 T6} { lappend all [list 1.0 VSS $xn $t 0.95 VDD $xn $t] }
+    tmux_local_nets $all
     # a trial cell first, with the PMOS row far up, to pack the tracks (their order depends on the columns
     # only); then the cell itself with its PMOS row over the packed channel
     foreach pass {trial real} {
@@ -1310,6 +1389,8 @@ proc draw_ord_tmux5 {} {
             set Y_PT [expr {$ytop_ch + 0.6 + 0.435 + 3.0 + 0.1}]
         }
         set Y_VDD [expr {$Y_PT + 0.415}]
+        array unset ::tm_cont
+        array unset ::tm_joined
         tmux_cols $x0 $left
         set k 0
         foreach t {T10 T9 T8 T7 T6} x {X10 X9 X8 X7 X6} {
@@ -1322,6 +1403,7 @@ proc draw_ord_tmux5 {} {
             incr k
         }
         set xe [expr {$xe - 1.95 + 0.975 + 0.3}]
+        tmux_join
         # every X track to the length of X10's (I10 to its gate by M), each lengthened on its inverter's side
         foreach r $risers {
             lassign $r layer x y net
