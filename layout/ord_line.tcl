@@ -1455,7 +1455,7 @@ proc draw_ord_tmux5 {} {
     port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
     port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
     port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
-    puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch], X tracks [format %.2f $len] um"
+    puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch], X tracks [format %.2f $len] um, [array size ::tm_joined] nets strapped"
     leaf_end ord_tmux5
 }
 
