@@ -985,9 +985,11 @@ proc draw_ord_tload {} {
 # and T6 the state latch G1, the latch L1 and the comparison X0; right of T6 X6's balance gate, the state latch G0,
 # the latches R1, R0 and L0, and D0 with D0B. OUT leaves at the right edge. Each X track is drawn to one length,
 # that of the longest, each lengthened on its inverter's side, so that every X carries the same metal3.
-# The tracks are packed by tmux_pack: where an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS
-# net's track lies under the PMOS net's; the nets that only PMOS devices reach take rows of their own under the
-# PMOS row. Each column's devices are turned (source and drain) by tmux_col to leave the fewest such meetings.
+# A net that joins two diffusions of one row in adjacent columns and nothing else (a stack's inner node, 59 of
+# them) is a metal1 strap between the two contacts, with no track; the other tracks are packed by tmux_pack: where
+# an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS net's track lies under the PMOS net's; the
+# nets that only PMOS devices reach take rows of their own under the PMOS row. Each column's devices are turned
+# (source and drain) by tmux_col to leave the fewest such meetings, the strapped nets facing each other.
 
 # one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp ?dp?}: widths, the two diffusion nets and the
 # gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose
