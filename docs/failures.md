@@ -796,31 +796,34 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   table and the loop presets were made on the former cells and were not remade here.
 - **ord_tmux5's schematic holds eighteen ideal capacitors** (CW_X6 .. CW_X10, CW_M, CW_G0, CW_G0B, CW_G1, CW_G1B,
   CW_G2, CW_G2B, CW_WB0, CW_W0, CW_WB1, CW_W1, CW_WB2, CW_W2: its wire estimates), which signoff's LVS refuses, as
-  ord_dmux2's three. The drawn leaf carries its wiring itself (1146.7 fF in its extraction). The scratch check
+  ord_dmux2's three. The drawn leaf carries its wiring itself (1080.7 fF in its extraction). The scratch check
   matched the layout against the schematic netlist with those eighteen lines taken out (build/scratch/, not
   committed); they come out of cells/ord_tmux5.sch when the line gets its layout key.
 - **ord_tmux5 as drawn carries many times its wire estimates on the switch chain and the data path** (signoff run
-  build/scratch.toml --only drc,lvs,pex, 2026-12-20, commit a75f037: each X 28.2 to 30.9 fF against 1.3, M 31.0
-  against 1.0, the state rails 13.0 to 62.5 against 1.7, the window nets 25.0 to 54.0 against 0.85; docs/layout.md).
+  build/scratch.toml --only drc,lvs,pex, 2026-12-20, commit 4d264ba: each X 27.2 to 30.4 fF against 1.3, M 30.1
+  against 1.0, the state rails 12.4 to 60.4 against 1.7, the window nets 24.2 to 59.6 against 0.85; docs/layout.md).
   Cause: the five inputs at the stage pitch stretch the 120 columns of one row pair over 247 um; every X runs 70 um
   (X10's and X6's spans to the gates by M, the others drawn as long for equal wiring), the state rails reach the
   window gates' legality inputs between T10 and T9 and between T7 and T6 and the decode by I8 (60 to 150 um), every
-  connection climbs the 14.7 um channel between the rows, and each long track has neighbours 0.3 um away on both
-  sides. Tried, each extracted in the same way on 2026-12-20: the first form (commit e967078, the columns grouped by
-  bit, every track packed from the bottom): 253.0 x 25.1 um, 1296.9 fF in all, X 28.8 to 34.8, M 29.8, G0B 77.5, G1B
-  78.8 fF; the PMOS-only nets in rows of their own under the PMOS row and each transmission gate's PMOS 1 um off its
-  NMOS (commit 472b45f): 1286.8 fF, X 31.3 to 36.0, M 33.6, G0B 68.9, G1B 66.4 (M's coupling to the five X 18.3 fF in
-  all, against 19.5 with each PMOS in line with its NMOS); a free row kept beside the five X tracks: X 25.1 to 29.4
-  but the channel 3.5 um taller, M 34.0 and the taps 4.2 to 4.3 fF (against 3.8 to 3.9); a free row beside every net
-  of the chain: the cell 46.1 um tall, M 53.8, G0B 78.7 fF; track pitches of 0.8 and 0.9 um: 1304.1 and 1329.8 fF in
-  all, no group of the chain's nets lighter by more than 0.2 fF on average, M 2.7 and 5.5 fF heavier. Kept: the
-  columns in an order chosen by a one-off estimate (the chain's spans, the weak three-stack GB rails counted twice,
-  and the channel's height from the most tracks over one x; not kept), the transmission gates about I8, and a rail and
-  its complement (and the five X) never on adjacent rows: 23.8 um tall, 1146.7 fF, X 28.2 to 30.9, M 31.0, G0B 62.5,
-  G1B 54.9 fF, the taps 3.31 to 3.40 fF. Not fixed in this step, and not simulated: how much of the schematic's window
-  margin (231 ps at ss, 400 MHz) and T6 to OUT delay (234.3 ps at ss) is left on the extraction. A smaller cell would
-  need gates with shared poly and local wiring (so that a stack's inner nodes need no track) or the logic in rows of
-  its own behind the inputs.
+  connection climbs the 14 um channel between the rows, and each long track has neighbours 0.3 um away on both sides.
+  Tried, each extracted in the same way on 2026-12-20: the first form (commit e967078, the columns grouped by bit,
+  every track packed from the bottom): 253.0 x 25.1 um, 1296.9 fF in all, X 28.8 to 34.8, M 29.8, G0B 77.5, G1B 78.8
+  fF; the PMOS-only nets in rows of their own under the PMOS row and each transmission gate's PMOS 1 um off its NMOS
+  (commit 472b45f): 1286.8 fF, X 31.3 to 36.0, M 33.6, G0B 68.9, G1B 66.4 (M's coupling to the five X 18.3 fF in all,
+  against 19.5 with each PMOS in line with its NMOS); a free row kept beside the five X tracks: X 25.1 to 29.4 but the
+  channel 3.5 um taller, M 34.0 and the taps 4.2 to 4.3 fF (against 3.8 to 3.9); a free row beside every net of the
+  chain: the cell 46.1 um tall, M 53.8, G0B 78.7 fF; track pitches of 0.8 and 0.9 um: 1304.1 and 1329.8 fF in all, no
+  group of the chain's nets lighter by more than 0.2 fF on average, M 2.7 and 5.5 fF heavier; the columns in an order
+  chosen by a one-off estimate (the chain's spans, the weak three-stack GB rails counted twice, and the channel's
+  height from the most tracks over one x; not kept), the transmission gates about I8, and a rail and its complement
+  (and the five X) never on adjacent rows (commit 710a6bf): 23.8 um tall, 1146.7 fF, X 28.2 to 30.9, M 31.0, G0B 62.5,
+  G1B 54.9 fF; a local search from that order judged by the extraction itself (one-off, not kept): orders at most 0.5%
+  lighter on its weighted sum of the chain's nets, not taken. Kept: that order with the stacks' 59 inner nodes as
+  metal1 straps between adjacent contacts, with no track (commit 4d264ba): 23.1 um tall, 1080.7 fF, X 27.2 to 30.4, M
+  30.1, G0B 60.4, G1B 50.2 fF, the taps 3.23 to 3.33 fF. Not fixed in this step, and not simulated: how much of the
+  schematic's window margin (231 ps at ss, 400 MHz) and T6 to OUT delay (234.3 ps at ss) is left on the extraction. A
+  smaller load would need gates with shared poly and local wiring inside each gate, or the logic in rows of its own
+  behind the inputs.
 
 ## The benches' cost (bench model's decks, bench line)
 

@@ -14,7 +14,7 @@ the floorplan of the whole line. Each leaf is its own Magic cell, to be placed b
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
-| ord_tmux5 | 247.5 x 23.8 | 5888.0 | 1146.7 | 0 errors | match (253 devices, 132 nets) |
+| ord_tmux5 | 247.5 x 23.1 | 5714.8 | 1080.7 | 0 errors | match (253 devices, 132 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
 kind analog under build/, not committed, listing the four leaves with layout build/gds/{cell}.gds from `make
@@ -114,42 +114,44 @@ VDD, 0.31 to X) against T1's 3.29 fF in ord_dmux2's (same run); a first, compact
 (ord_tmux5's X7 taken as 15 um of met1 alone): the drawn figure holds the device-side wiring too (two drain
 columns from row to row, the window gates' contacts and strap) that a wire estimate leaves out; ord_dmux2's X0 and
 X1, the same inverter's outputs with one gate pair on them, carry 3.73 and 4.20 fF. The dummy's X does not equal
-ord_tmux5's X7 as drawn (30.6 fF of wiring, below): what the dummy copies exactly is the tap's own load (IN 3.12 fF
-against ord_tmux5's T6 .. T10 at 3.31 to 3.40 fF). Width 7.7 um, under a stage pitch of 38 um.
+ord_tmux5's X7 as drawn (29.2 fF of wiring, below): what the dummy copies exactly is the tap's own load (IN 3.12 fF
+against ord_tmux5's T6 .. T10 at 3.23 to 3.33 fF). Width 7.7 um, under a stage pitch of 38 um.
 
-ord_tmux5: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit a75f037 (a
-scratch configuration of kind analog under build/, not committed, listing ord_tmux5 alone with its layout
+ord_tmux5: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 4d264ba (a scratch
+configuration of kind analog under build/, not committed, listing ord_tmux5 alone with its layout
 build/gds/ord_tmux5.gds from `make layout`), against its schematic netlist with its eighteen ideal capacitors taken
 out: CW_X6 .. CW_X10, CW_M, CW_G0, CW_G0B, CW_G1, CW_G1B, CW_G2, CW_G2B, CW_WB0, CW_W0, CW_WB1, CW_W1, CW_WB2 and
 CW_W2, its wire estimates (docs/failures.md); signoff counts 240 devices and 13 ports. The cell is one NMOS row
 under one PMOS row, 120 columns each an NMOS under a PMOS (every device single-finger at its schematic size), with
-one channel of 22 metal3 track rows between them, from 3.6 to 18.3 um. T10, T9, T8, T7 and T6 leave at the bottom
+one channel of 21 metal3 track rows between them, from 3.6 to 17.6 um. T10, T9, T8, T7 and T6 leave at the bottom
 edge on metal4 at x = 38.52, 76.52, 114.52, 152.52 and 190.52 um (the stage pitch, 38.0 um, T10 at the left), each
 straight down from its input inverter's gate risers on the lowest track row, with X10's and X6's balance gates
 beside I10 and I6; SEL0 .. SEL4 leave at the left edge on metal3 (tracks 3.6 to 6.4 um), OUT at the right edge on
-metal3 (16.2 um), at the end where the plan puts ord_obuf's route. Each window gate stands between the two tap
-inverters that drive it (W2 between T10 and T9, W0B between T9 and T8, W1 between T8 and T7, W0A between T7 and
-T6). The five transmission gates stand side by side about I8 (T10's and T9's before it, T8's, T7's and T6's
-after it, then MK), each PMOS 1.0 um right of its NMOS, so that M spans seven columns across I8 (its track about 16 um). Every X track
-is drawn 70.0 um long (the longest X's span, X10's and X6's from their inverters to their gates by M, each of the
-others lengthened on its inverter's side). The decode, the state latches, the comparisons and the request logic
-fill the rest of the row, in an order chosen by a one-off estimate of the switch chain's spans and of the channel's
-height (not kept; layout/ord_line.tcl's header of the leaf says where each part stands). The tracks are packed by
-tmux_pack (the NMOS net's track under the PMOS net's wherever their risers meet in one column; the nets that only
-PMOS devices reach in rows of their own under the PMOS row; a rail and its complement, the five X, and OUT with M
-and WB0 never on adjacent rows over one span).
+metal3 (14.8 um), at the end where the plan puts ord_obuf's route. Each window gate stands between the two tap
+inverters that drive it (W2 between T10 and T9, W0B between T9 and T8, W1 between T8 and T7, W0A between T7 and T6).
+The five transmission gates stand side by side about I8 (T10's and T9's before it, T8's, T7's and T6's after it,
+then MK), each PMOS 1.0 um right of its NMOS, so that M spans seven columns across I8 (its track about 16 um). Every
+X track is drawn 70.0 um long (the longest X's span, X10's and X6's from their inverters to their gates by M, each
+of the others lengthened on its inverter's side). The decode, the state latches, the comparisons and the request
+logic fill the rest of the row, in an order chosen by a one-off estimate of the switch chain's spans and of the
+channel's height (not kept; layout/ord_line.tcl's header of the leaf says where each part stands). The 59 nets that
+join two diffusions of one row in adjacent columns and nothing else (the stacks' inner nodes) are metal1 straps
+between the two contacts, with no track; the other tracks are packed by tmux_pack (the NMOS net's track under the
+PMOS net's wherever their risers meet in one column; the nets that only PMOS devices reach in rows of their own
+under the PMOS row; a rail and its complement, the five X, and OUT with M and WB0 never on adjacent rows over one
+span).
 
-Its wiring by net (total capacitance on each net, same run): T6 .. T10 3.39, 3.40, 3.34, 3.31, 3.36 fF (1.35 to
-1.69 of it to VSS; T1 in ord_dmux2 carries 3.29); X6 .. X10 30.90, 30.56, 29.71, 30.85, 28.17 fF; M 30.98; OUT
-20.87; the state rails G0B 62.46, G1B 54.90, G2B 34.79, G0 46.32, G1 50.60, G2 13.04 fF; the windows WB0 54.00,
-W0 30.41, WB1 38.93, W1 32.09, WB2 29.61, W2 25.01 fF; the decode's outputs S6 .. S10 and S6B .. S10B 7.8 to 20.1
-fF. The schematic's estimates are 1.3 fF on each X, 1.0 on M, 1.7 on each state rail and 0.85 on each window net
-(wire alone; the drawn figures hold the device-side wiring too, as ord_tload's X does): the drawn cell carries 22
-to 24 times the estimate on each X, 31 times on M, 8 to 37 times on the state rails and 29 to 64 times on the
-window nets, the nets of the switch chain (tap inverter, window gate, latch stack, state rail, decode) and of the
-path T to X to M to OUT, which the schematic's margins (231 ps before the earlier tap's rise at ss, 400 MHz) and
-its T6 to OUT delay (234.3 ps at ss) did not carry. Neither is simulated on the extraction here
-(docs/failures.md); that is the first thing to run on this cell.
+Its wiring by net (total capacitance on each net, same run): T6 .. T10 3.31, 3.33, 3.26, 3.23, 3.23 fF (T1 in
+ord_dmux2 carries 3.29); X6 .. X10 30.39, 29.16, 30.07, 29.98, 27.15 fF; M 30.12; OUT 26.16; the state rails G0B
+60.43, G1B 50.16, G2B 32.93, G0 46.73, G1 48.31, G2 12.35 fF; the windows WB0 59.64, W0 29.50, WB1 36.58, W1 30.94,
+WB2 27.91, W2 24.15 fF; the decode's outputs S6 .. S10 and S6B .. S10B 7.7 to 17.9 fF. The schematic's estimates are
+1.3 fF on each X, 1.0 on M, 1.7 on each state rail and 0.85 on each window net (wire alone; the drawn figures hold
+the device-side wiring too, as ord_tload's X does): the drawn cell carries 21 to 23 times the estimate on each X, 30
+times on M, 7 to 36 times on the state rails and 28 to 70 times on the window nets, the nets of the switch chain
+(tap inverter, window gate, latch stack, state rail, decode) and of the path T to X to M to OUT, which the
+schematic's margins (231 ps before the earlier tap's rise at ss, 400 MHz) and its T6 to OUT delay (234.3 ps at ss)
+did not carry. Neither is simulated on the extraction here (docs/failures.md); that is the first thing to run on
+this cell.
 
 How a leaf is drawn: two device rows (NMOS on a VSS rail over a p+ tap, PMOS in an n-well on a VDD rail over an
 n+ tap) and a channel of metal3 tracks, one a net; supplies join their rail on metal1, every other contact rises
@@ -176,7 +178,7 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
    the VN/VP channel between them. T5 -> D6 crosses at the right end.
 3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
-   152 um), each straight over its tap, so that T6 .. T10 take routes of one length (drawn: 247.5 x 23.8 um, the
+   152 um), each straight over its tap, so that T6 .. T10 take routes of one length (drawn: 247.5 x 23.1 um, the
    inputs on its bottom edge from 38.52 um, so it reaches about 38 um left of T10's slice and 57 um right of T6's,
    OUT at its right edge). The dummy mux inputs XLT2 ..
    XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
