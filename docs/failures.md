@@ -818,12 +818,15 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   height from the most tracks over one x; not kept), the transmission gates about I8, and a rail and its complement
   (and the five X) never on adjacent rows (commit 710a6bf): 23.8 um tall, 1146.7 fF, X 28.2 to 30.9, M 31.0, G0B 62.5,
   G1B 54.9 fF; a local search from that order judged by the extraction itself (one-off, not kept): orders at most 0.5%
-  lighter on its weighted sum of the chain's nets, not taken. Kept: that order with the stacks' 59 inner nodes as
-  metal1 straps between adjacent contacts, with no track (commit 4d264ba): 23.1 um tall, 1080.7 fF, X 27.2 to 30.4, M
-  30.1, G0B 60.4, G1B 50.2 fF, the taps 3.23 to 3.33 fF. Not fixed in this step, and not simulated: how much of the
-  schematic's window margin (231 ps at ss, 400 MHz) and T6 to OUT delay (234.3 ps at ss) is left on the extraction. A
-  smaller load would need gates with shared poly and local wiring inside each gate, or the logic in rows of its own
-  behind the inputs.
+  lighter on its weighted sum of the chain's nets, not taken. After the straps: the long static nets (request code,
+  targets, comparisons, request latches' outputs) on metal4 over the channel with only their via pads on metal3 (a
+  one-off trial of the script): 22 rows against 21, 1048.7 fF in all but the state rails 43.4 fF on average against
+  41.8, and its first form broke metal3's least area at the pads; dropped. Kept: that order with the stacks' 59 inner
+  nodes as metal1 straps between adjacent contacts, with no track (commit 4d264ba): 23.1 um tall, 1080.7 fF, X 27.2 to
+  30.4, M 30.1, G0B 60.4, G1B 50.2 fF, the taps 3.23 to 3.33 fF. Not fixed in this step, and not simulated: how much
+  of the schematic's window margin (231 ps at ss, 400 MHz) and T6 to OUT delay (234.3 ps at ss) is left on the
+  extraction. A smaller load would need gates with shared poly and local wiring inside each gate, or the logic in rows
+  of its own behind the inputs.
 
 ## The benches' cost (bench model's decks, bench line)
 
