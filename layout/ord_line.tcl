@@ -53,13 +53,14 @@
 # Drawn by this script so far: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs
 # on its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
-# EN across it, so that copies side by side or abutting take EN through) and ord_tload (XLT2 .. XLT5: IN at its top
-# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2), each its
-# own Magic cell, DRC-clean and LVS-matched on its own; ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its
-# left and right edges on one track row, so that slices abut, row B turned by 180 degrees; the tap OUT also at the
-# bottom edge at the slice's centre, VN and VP at the top edge beside it; B0, B1, EN, ENB across it) and ord_hcell
-# (the matched path's half stage in the same form, OUT at its right edge). Not drawn yet: ord_tmux5, the top cell
-# ord_line that places them. docs/layout.md has the plan for those.
+# EN across it, so that copies side by side or abutting take EN through), ord_tload (XLT2 .. XLT5: IN at its top
+# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2),
+# ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its left and right edges on one track row, so that
+# slices abut, row B turned by 180 degrees; the tap OUT also at the bottom edge at the slice's centre, VN and VP
+# at the top edge beside it; B0, B1, EN, ENB across it), ord_hcell (the matched path's half stage in the same
+# form, OUT at its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge at the stage pitch STAGE_P from left
+# to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its own Magic cell, DRC-clean and
+# LVS-matched on its own. Not drawn yet: the top cell ord_line that places them. docs/layout.md has the plan.
 #
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #
@@ -1358,6 +1359,500 @@ proc draw_ord_hcell {} {
     leaf_end ord_hcell
 }
 
+# ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
+# One NMOS row under one PMOS row, 120 columns, each an NMOS under a PMOS (the schematic's pairs: a gate's series
+# device under its parallel one, a transmission gate's two sides), and one channel of metal3 tracks between them.
+# The five input inverters I10 .. I6 stand at the stage pitch STAGE_P from left to right, each tap's port at the
+# bottom edge on metal4 straight down from its gate risers (the taps come up from row B under the cell), so that
+# every tap's route into the mux is the same: its inverter's gates alone, on the lowest track row. Each window gate
+# stands between the two taps whose inverters drive it: W2 (X10, X9) with its inverter between T10 and T9, W0B (X9,
+# X8) between T9 and T8, W1 (X8, X7) with its inverter between T8 and T7, W0A (X7, X6) with W0's inverter between T7
+# and T6. The five transmission gates stand side by side about I8 (those of T10 and T9 just before it, those of T8,
+# T7 and T6 just after it, with the output inverter MK), each PMOS 1.0 um right of its NMOS, so that X's and M's
+# risers in one column stand apart; M spans them and MK. The rest, in the order that gave the switch chain's nets
+# the shortest spans (a one-off estimate of their lengths and of the channel's height, not kept): left of T10 the
+# request code (E1B with E1, E0B, DEB) and bit 2's request latches R2 and L2, where SEL0 .. SEL4 leave at the left
+# edge; between T10 and T9 X10's balance gate, the state latch G2, the comparison X2 with D2, and D2B; between T9
+# and T8 the decode of T9, T10 and T6; between T8 and T7 the decode of T8 and T7 and the comparison X1; between T7
+# and T6 the state latch G1, the latch L1 and the comparison X0; right of T6 X6's balance gate, the state latch G0,
+# the latches R1, R0 and L0, and D0 with D0B. OUT leaves at the right edge. Each X track is drawn to one length,
+# that of the longest, each lengthened on its inverter's side, so that every X carries the same metal3.
+# A net that joins two diffusions of one row in adjacent columns and nothing else (a stack's inner node, 59 of
+# them) is a metal1 strap between the two contacts, with no track; the other tracks are packed by tmux_pack: where
+# an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS net's track lies under the PMOS net's; the
+# nets that only PMOS devices reach take rows of their own under the PMOS row. Each column's devices are turned
+# (source and drain) by tmux_col to leave the fewest such meetings, the strapped nets facing each other.
+
+# one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp ?dp?}: widths, the two diffusion nets and the
+# gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose
+# diffusions share a net is turned to meet on it, supplies go where the other device has a net of its own; the
+# gates' risers sit on one side when both take one net, on opposite sides otherwise.
+proc tmux_col {x spec {force {}}} {
+    lassign $spec wn a b gn wp c d gp dp
+    if {$dp eq ""} { set dp 0.0 }
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    # force: {row side net ...}, a net that must sit on the west (W) or east (E) contact of that row's device
+    set best ""
+    foreach nn [list [list $a $b] [list $b $a]] {
+        foreach pp [list [list $c $d] [list $d $c]] {
+            set cost 0
+            foreach n $nn p $pp {
+                if {$n ne "VSS" && $p ne "VDD" && $n ne $p} { incr cost }
+            }
+            foreach {r side net} $force {
+                if {$r eq "n"} { set dv $nn } else { set dv $pp }
+                if {[lindex $dv [expr {$side eq "W" ? 0 : 1}]] ne $net} { incr cost 100 }
+            }
+            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $nn $pp] }
+        }
+    }
+    if {[lindex $best 0] >= 100} { error "tmux_col at x $x: $force cannot all be met" }
+    lassign $best - nn pp
+    if {$gn eq $gp} { set sn -1; set sp -1 } else { set sn -1; set sp 1 }
+    mos n $nf $wn 0.15 $x {*}$nn $gn $sn
+    mos p $pf $wp 0.15 [expr {$x + $dp}] {*}$pp $gp $sp
+    tmux_cont n $nf $wn $x $nn
+    tmux_cont p $pf $wp [expr {$x + $dp}] $pp
+}
+
+# the contacts' metal1 boxes (absolute) of a device placed by mos, for the local nets among its two
+proc tmux_cont {row model w x nets} {
+    global Y_NB Y_PT tm_local tm_cont
+    if {$row eq "n"} { set gp top } else { set gp bottom }
+    lassign [device $model $w 0.15 $gp] cell geo
+    array set g $geo
+    if {$row eq "n"} { set y0 [expr {$Y_NB - $g(dy1)}] } else { set y0 [expr {$Y_PT - $g(dy2)}] }
+    foreach c {W E} net $nets {
+        if {![info exists tm_local($net)]} { continue }
+        lassign $g($c) x1 y1 x2 y2
+        lappend tm_cont($net) [list [expr {$x + $x1}] [expr {$y0 + $y1}] [expr {$x + $x2}] [expr {$y0 + $y2}]]
+    }
+}
+
+# a run of columns at the pitch of 1.95 um from x (the first column's gate at x); returns the next column's x
+proc tmux_cols {x specs} {
+    global tm_local tm_joined
+    set n [llength $specs]
+    for {set i 0} {$i < $n} {incr i} {
+        set sp [lindex $specs $i]
+        set dp [lindex $sp 8]
+        if {$dp eq ""} { set dp 0.0 }
+        # a net local to this column and the next (or the last) in one row faces it
+        set force {}
+        foreach {j side} [list [expr {$i - 1}] W [expr {$i + 1}] E] {
+            if {$j < 0 || $j >= $n} { continue }
+            set other [lindex $specs $j]
+            foreach r {n p} ia {{1 2} {5 6}} {
+                foreach k $ia {
+                    set net [lindex $sp $k]
+                    if {[info exists tm_local($net)] && $net in [lmap m $ia {lindex $other $m}]} {
+                        lappend force $r $side $net
+                        set tm_joined($net) 1
+                    }
+                }
+            }
+        }
+        tmux_col $x $sp $force
+        set x [expr {$x + 1.95 + $dp}]
+    }
+    return $x
+}
+
+# the nets that join two diffusions of one row in adjacent columns and nothing else: drawn as a metal1 strap
+# between the two contacts, with no track
+proc tmux_local_nets {specs} {
+    global tm_local
+    array unset tm_local
+    foreach sp $specs {
+        foreach k {1 2 5 6} { incr nd([lindex $sp $k]) }
+        foreach k {3 7} { incr ng([lindex $sp $k]) }
+    }
+    foreach net [array names nd] {
+        if {$net in {VSS VDD OUT} || $nd($net) != 2 || [info exists ng($net)]} { continue }
+        set tm_local($net) 1
+    }
+}
+
+# the straps of the local nets: each joins the east contact of one device to the west contact of the next in its
+# row, on metal1 over the overlap of the two contacts' heights; the local nets' risers are taken off the list (the
+# via1 pad on each contact stays, a stub of its own net)
+proc tmux_join {} {
+    global risers tm_joined tm_cont
+    set keep {}
+    foreach r $risers {
+        if {![info exists tm_joined([lindex $r 3])]} { lappend keep $r }
+    }
+    set risers $keep
+    foreach net [array names tm_joined] {
+        if {[llength $tm_cont($net)] != 2} { error "tmux_join: $net has [llength $tm_cont($net)] contacts" }
+        lassign [lsort -real -index 0 $tm_cont($net)] a b
+        lassign $a ax1 ay1 ax2 ay2
+        lassign $b bx1 by1 bx2 by2
+        set y1 [expr {max($ay1, $by1)}]; set y2 [expr {min($ay2, $by2)}]
+        if {$y2 - $y1 < 0.23} { error "tmux_join: $net's contacts overlap by [expr {$y2 - $y1}] um only" }
+        rect metal1 $ax1 $y1 $bx2 $y2
+    }
+}
+
+# pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
+# and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
+# one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
+# filled from the bottom, each with the nets whose lower neighbours are placed, nets in first before the rest, then
+# by left edge; a net does not take a row whose lower neighbour holds, over its span, a net that pairs (a list of
+# net pairs) keeps apart from it. The nets reached from the PMOS row only take a block of rows of their own under
+# it. Returns the next free row's y.
+proc tmux_pack {y0 pitch ymid fixed first pairs} {
+    global risers track trackend tspan
+    foreach pr $pairs {
+        lassign $pr p q
+        lappend apart($p) $q
+        lappend apart($q) $p
+    }
+    array unset xs
+    foreach r $risers {
+        lassign $r layer x y net
+        lappend xs($net) $x
+    }
+    foreach net [array names xs] {
+        set v $xs($net)
+        if {[info exists trackend($net)]} { lappend v $trackend($net) }
+        if {[info exists tspan($net)]} { lappend v {*}$tspan($net) }
+        set lo($net) [expr {[tcl::mathfunc::min {*}$v] - 0.2}]
+        set hi($net) [expr {[tcl::mathfunc::max {*}$v] + 0.2}]
+        set below($net) {}
+    }
+    set n [llength $risers]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $risers $i] la xa ya na
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $risers $j] lb xb yb nb
+            if {$la ne $lb || $na eq $nb || abs($xa - $xb) >= 0.415} { continue }
+            if {$ya < $ymid && $yb > $ymid} {
+                lappend below($nb) $na
+            } elseif {$yb < $ymid && $ya > $ymid} {
+                lappend below($na) $nb
+            } else {
+                error "tmux_pack: risers of $na and $nb at x $xa, $xb come from one side"
+            }
+        }
+    }
+    # taken(k): the spans on row k
+    array unset taken
+    foreach net $fixed {
+        set row($net) 0
+        lappend taken(0) [list $lo($net) $hi($net)]
+    }
+    # the nets whose risers all come from over the channel (the PMOS row)
+    foreach r $risers {
+        lassign $r layer x y net
+        if {$y < $ymid} { set fromn($net) 1 }
+    }
+    set ponly {}
+    foreach net [lsort [array names xs]] {
+        if {![info exists fromn($net)] && $net ni $fixed} { lappend ponly $net }
+    }
+    set left {}
+    foreach net $first { if {![info exists row($net)]} { lappend left $net } }
+    foreach net [lsort [array names xs]] {
+        if {![info exists row($net)] && $net ni $first && $net ni $ponly} { lappend left $net }
+    }
+    set k 0
+    while {[llength $left] > 0} {
+        # the nets whose lower neighbours all lie in rows under k, in the order of left (first, then by name)
+        set ready {}
+        foreach net $left {
+            set ok 1
+            foreach m $below($net) {
+                if {![info exists row($m)] || $row($m) >= $k} { set ok 0; break }
+            }
+            if {$ok} { lappend ready $net }
+        }
+        # first's nets in their order, then the rest by left edge
+        set rf {}; set rr {}
+        foreach net $ready { if {$net in $first} { lappend rf $net } else { lappend rr [list $lo($net) $net] } }
+        set order $rf
+        foreach it [lsort -real -index 0 $rr] { lappend order [lindex $it 1] }
+        foreach net $order {
+            set a $lo($net); set b $hi($net)
+            set free 1
+            if {[info exists taken($k)]} {
+                foreach t $taken($k) {
+                    lassign $t ta tb
+                    if {$a < $tb + 0.31 && $b + 0.31 > $ta} { set free 0; break }
+                }
+            }
+            # no track of a net kept apart from this one on the row under it, where their spans overlap
+            if {$free && [info exists apart($net)] && [info exists onrow([expr {$k - 1}])]} {
+                foreach m $onrow([expr {$k - 1}]) {
+                    if {$m in $apart($net) && $a < $hi($m) && $b > $lo($m)} { set free 0; break }
+                }
+            }
+            if {$free} {
+                set row($net) $k
+                lappend taken($k) [list $a $b]
+                lappend onrow($k) $net
+            }
+        }
+        set rest {}
+        foreach net $left { if {![info exists row($net)]} { lappend rest $net } }
+        # every net left waits for another: a cycle
+        if {[llength $ready] == 0 && [llength $left] > 0} {
+            set why {}
+            foreach net $left { foreach m $below($net) { if {$m in $left} { lappend why "$m<$net" } } }
+            error "tmux_pack: the order of the tracks has a cycle among [join $left { }]: [lsort -unique $why]"
+        }
+        set left $rest
+        incr k
+    }
+    set rows 0
+    foreach net [array names row] { set rows [expr {max($rows, $row($net) + 1)}] }
+    # the nets reached from the PMOS row only: a block of rows of their own over all others, packed from the top
+    # down, left edge first, so that their risers stay short (no such net meets another from its side)
+    set ptop {}
+    foreach net $ponly { lappend ptop [list $lo($net) $net] }
+    set prow {}
+    foreach it [lsort -real -index 0 $ptop] {
+        lassign $it a net
+        set k 0
+        foreach e $prow {
+            if {$e + 0.31 <= $a} { break }
+            incr k
+        }
+        if {$k == [llength $prow]} { lappend prow $hi($net) } else { lset prow $k $hi($net) }
+        set pk($net) $k
+    }
+    set np [llength $prow]
+    foreach net $ponly { set row($net) [expr {$rows + $np - 1 - $pk($net)}] }
+    set rows [expr {$rows + $np}]
+    foreach net [array names row] { set track($net) [expr {$y0 + $pitch * $row($net)}] }
+    return [expr {$y0 + $pitch * $rows}]
+}
+
+proc draw_ord_tmux5 {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport tspan risers STAGE_P
+    set P $STAGE_P
+    set Y_VSS 0.635
+    set Y_NB 1.06
+    # the widest devices: NMOS 1.3 (windows, state latches' stacks), PMOS 3.0 (state latches' stacks)
+    set y0 3.6
+    # columns: {wn a b gn wp c d gp}
+    set left {
+        {0.42 E1B VSS SEL4   0.84 E1B E1B_1 SEL4}
+        {0.42 E1B VSS SEL3   0.84 E1B_1 E1B_2 SEL3}
+        {0.42 E1B VSS SEL2   0.84 E1B_2 VDD SEL2}
+        {0.42 E1 VSS E1B     0.84 E1 VDD E1B}
+        {0.42 E0B VSS SEL2   0.84 E0B E0B_1 SEL2}
+        {0.42 E0B VSS SEL1   0.84 E0B_1 VDD SEL1}
+        {0.42 DEB VSS E1     0.84 DEB DEB_1 E1}
+        {0.42 DEB VSS SEL1   0.84 DEB_1 DEB_2 SEL1}
+        {0.42 DEB VSS SEL0   0.84 DEB_2 VDD SEL0}
+        {0.42 RN2 R2I_n W2   0.84 RN2 R2I_p WB2}
+        {0.42 R2I_n VSS X2B  0.84 R2I_p VDD X2B}
+        {0.42 R2 VSS RN2     0.84 R2 VDD RN2}
+        {0.42 RN2 R2F_n WB2  0.42 RN2 R2F_p W2}
+        {0.42 R2F_n VSS R2   0.42 R2F_p VDD R2}
+        {0.42 LN2 L2I_n WB2  0.42 LN2 L2I_p W2}
+        {0.42 L2I_n VSS R2   0.42 L2I_p VDD R2}
+        {0.42 L2 VSS LN2     0.84 L2 VDD LN2}
+        {0.42 LN2 L2F_n W2   0.42 LN2 L2F_p WB2}
+        {0.42 L2F_n VSS L2   0.42 L2F_p VDD L2}
+    }
+    set gap1 {
+        {1.3 VSS VSS X10     0.84 VDD VDD X10}
+        {1.3 WB2 W2B_1 X10   0.84 WB2 VDD X10}
+        {1.3 W2B_1 W2B_2 X9  0.84 WB2 VDD X9}
+        {1.3 W2B_2 VSS G1    0.84 WB2 VDD G1}
+        {0.65 W2 VSS WB2     1.3 W2 VDD WB2}
+        {1.3 G2B G2_n1 W2    3 G2B G2_p1 WB2}
+        {1.3 G2_n1 G2_n2 LN2 3 G2_p1 G2_p2 L2}
+        {1.3 G2_n2 VSS D2    3 G2_p2 VDD D2}
+        {1 G2 VSS G2B        2 G2 VDD G2B}
+        {0.42 G2B G2_f1 WB2  0.84 G2B G2_f2 W2}
+        {0.42 G2B G2_f1 L2   0.84 G2B G2_f2 LN2}
+        {0.42 G2_f1 VSS G2   0.84 G2_f2 VDD G2}
+        {0.42 G2 X2B D2      0.42 G2 X2B D2B}
+        {0.42 G2B X2B D2B    0.42 G2B X2B D2}
+        {0.42 D2 VSS D2B     0.84 D2 VDD D2B}
+        {0.42 D2B D2B_1 G0B  0.42 D2B VDD G0B}
+        {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
+        {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
+    }
+    set gap2 {
+        {1.3 WB0 W0_b1 X9    0.84 W0_p VDD X9}
+        {1.3 W0_b1 W0_b2 X8  0.84 W0_p VDD X8}
+        {1.3 W0_b2 VSS G1    0.84 W0_p VDD G1}
+        {1 S9B S9B_n1 G0B    0.84 S9B VDD G0B}
+        {1 S9B_n1 S9B_n2 G2B 0.84 S9B VDD G2B}
+        {1 S9B_n2 VSS G1     0.84 S9B VDD G1}
+        {0.65 S9 VSS S9B     1.3 S9 VDD S9B}
+        {0.42 S10 VSS G2B    1.68 S10 S10_p1 G2B}
+        {0.42 S10 VSS G0     1.68 S10_p1 S10_p2 G0}
+        {0.42 S10 VSS G1B    1.68 S10_p2 VDD G1B}
+        {0.65 S10B VSS S10   1.3 S10B VDD S10}
+        {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
+        {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
+        {0.65 S6 VSS S6B     1.3 S6 VDD S6B}
+        {0.84 X10 M S10      0.42 X10 M S10B 1.0}
+        {0.84 X9 M S9        0.42 X9 M S9B 1.0}
+    }
+    set gap3 {
+        {0.84 X8 M S8        0.42 X8 M S8B 1.0}
+        {0.84 X7 M S7        0.42 X7 M S7B 1.0}
+        {0.84 X6 M S6        0.42 X6 M S6B 1.0}
+        {1 OUT VSS M         2.6 OUT VDD M}
+        {0.42 S8 VSS G1B     1.3 S8 S8_p1 G1B}
+        {0.42 S8 VSS G0B     1.3 S8_p1 VDD G0B}
+        {0.65 S8B VSS S8     1.3 S8B VDD S8}
+        {0.84 S7B S7B_n1 G0  0.84 S7B VDD G0}
+        {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
+        {0.65 S7 VSS S7B     1.3 S7 VDD S7B}
+        {0.42 G1 X1B E1      0.42 G1 X1B E1B}
+        {0.42 G1B X1B E1B    0.42 G1B X1B E1}
+        {1.3 WB1 W1B_1 X8    0.84 WB1 VDD X8}
+        {1.3 W1B_1 W1B_2 X7  0.84 WB1 VDD X7}
+        {1.3 W1B_2 VSS G0    0.84 WB1 VDD G0}
+        {0.65 W1 VSS WB1     1.3 W1 VDD WB1}
+    }
+    set gap4 {
+        {1.3 G1B G1_n1 W1    3 G1B G1_p1 WB1}
+        {1.3 G1_n1 G1_n2 LN1 3 G1_p1 G1_p2 L1}
+        {1.3 G1_n2 VSS E1    3 G1_p2 VDD E1}
+        {1 G1 VSS G1B        2 G1 VDD G1B}
+        {0.42 G1B G1_f1 WB1  0.84 G1B G1_f2 W1}
+        {0.42 G1B G1_f1 L1   0.84 G1B G1_f2 LN1}
+        {0.42 G1_f1 VSS G1   0.84 G1_f2 VDD G1}
+        {1.3 WB0 W0_a1 X7    0.84 WB0 W0_p X7}
+        {1.3 W0_a1 W0_a2 X6  0.84 WB0 W0_p X6}
+        {1.3 W0_a2 VSS G1B   0.84 WB0 W0_p G1B}
+        {0.65 W0 VSS WB0     1.3 W0 VDD WB0}
+        {0.42 LN1 L1I_n WB1  0.42 LN1 L1I_p W1}
+        {0.42 L1I_n VSS R1   0.42 L1I_p VDD R1}
+        {0.42 L1 VSS LN1     0.84 L1 VDD LN1}
+        {0.42 LN1 L1F_n W1   0.42 LN1 L1F_p WB1}
+        {0.42 L1F_n VSS L1   0.42 L1F_p VDD L1}
+        {0.42 G0 X0B D0      0.42 G0 X0B D0B}
+        {0.42 G0B X0B D0B    0.42 G0B X0B D0}
+    }
+    set right {
+        {1.3 VSS VSS X6      0.84 VDD VDD X6}
+        {1.3 G0B G0_n1 W0    3 G0B G0_p1 WB0}
+        {1.3 G0_n1 G0_n2 LN0 3 G0_p1 G0_p2 L0}
+        {1.3 G0_n2 VSS D0    3 G0_p2 VDD D0}
+        {1 G0 VSS G0B        2 G0 VDD G0B}
+        {0.42 G0B G0_f1 WB0  0.84 G0B G0_f2 W0}
+        {0.42 G0B G0_f1 L0   0.84 G0B G0_f2 LN0}
+        {0.42 G0_f1 VSS G0   0.84 G0_f2 VDD G0}
+        {0.42 RN1 R1_n1 W1   0.84 RN1 R1_p1 WB1}
+        {0.42 R1_n1 VSS X1B  0.84 R1_p1 R1_p2 X1B}
+        {0.42 R1_n1 VSS DEB  0.84 R1_p2 VDD DEB}
+        {0.42 R1 VSS RN1     0.84 R1 VDD RN1}
+        {0.42 RN1 R1F_n WB1  0.42 RN1 R1F_p W1}
+        {0.42 R1F_n VSS R1   0.42 R1F_p VDD R1}
+        {0.42 RN0 R0_n1 W0   0.84 RN0 R0_p1 WB0}
+        {0.42 R0_n1 VSS X0B  0.84 R0_p1 R0_p2 X0B}
+        {0.42 R0_n1 VSS DEB  0.84 R0_p2 VDD DEB}
+        {0.42 R0 VSS RN0     0.84 R0 VDD RN0}
+        {0.42 RN0 R0F_n WB0  0.42 RN0 R0F_p W0}
+        {0.42 R0F_n VSS R0   0.42 R0F_p VDD R0}
+        {0.42 LN0 L0I_n WB0  0.42 LN0 L0I_p W0}
+        {0.42 L0I_n VSS R0   0.42 L0I_p VDD R0}
+        {0.42 L0 VSS LN0     0.84 L0 VDD LN0}
+        {0.42 LN0 L0F_n W0   0.42 LN0 L0F_p WB0}
+        {0.42 L0F_n VSS L0   0.42 L0F_p VDD L0}
+        {0.42 D0 D0_1 X1B    0.42 D0 VDD X1B}
+        {0.42 D0_1 VSS E0B   0.42 D0 VDD E0B}
+        {0.42 D0B VSS D0     0.84 D0B VDD D0}
+    }
+    set gaps [list $gap1 $gap2 $gap3 $gap4 $right]
+    set nl [llength $left]
+    set x0 2.175
+    set xa [expr {$x0 + $nl * 1.95}]
+    # the local nets, from every column and the five input inverters
+    set all [concat $left {*}$gaps]
+    foreach xn {X10 X9 X8 X7 X6} t {T10 T9 T8 T7 T6} { lappend all [list 1.0 VSS $xn $t 0.95 VDD $xn $t] }
+    tmux_local_nets $all
+    # a trial cell first, with the PMOS row far up, to pack the tracks (their order depends on the columns
+    # only); then the cell itself with its PMOS row over the packed channel
+    foreach pass {trial real} {
+        if {$pass eq "trial"} {
+            leaf_begin ord_tmux5_trial
+            set Y_PT 100.0
+        } else {
+            leaf_begin ord_tmux5
+            array unset tspan
+            set Y_PT [expr {$ytop_ch + 0.6 + 0.435 + 3.0 + 0.1}]
+        }
+        set Y_VDD [expr {$Y_PT + 0.415}]
+        array unset ::tm_cont
+        array unset ::tm_joined
+        tmux_cols $x0 $left
+        set k 0
+        foreach t {T10 T9 T8 T7 T6} x {X10 X9 X8 X7 X6} {
+            set xi [expr {$xa + $k * $P}]
+            set xin($t) $xi
+            mos n sky130_fd_pr__nfet_01v8 1.0 0.15 $xi VSS $x $t -1
+            mos p sky130_fd_pr__pfet_01v8 0.95 0.15 $xi VDD $x $t -1
+            set xe [tmux_cols [expr {$xi + 1.95}] [lindex $gaps $k]]
+            if {$k < 4 && $xe > $xi + $P + 1e-6} { error "ord_tmux5: the columns after $t run past the next input" }
+            incr k
+        }
+        set xe [expr {$xe - 1.95 + 0.975 + 0.3}]
+        tmux_join
+        # every X track to the length of X10's (I10 to its gate by M), each lengthened on its inverter's side
+        foreach r $risers {
+            lassign $r layer x y net
+            lappend rx($net) $x
+        }
+        set len 0
+        foreach xn {X10 X9 X8 X7 X6} {
+            set span($xn) [list [tcl::mathfunc::min {*}$rx($xn)] [tcl::mathfunc::max {*}$rx($xn)]]
+            set len [expr {max($len, [lindex $span($xn) 1] - [lindex $span($xn) 0])}]
+        }
+        foreach xn {X10 X9 X8} {
+            lassign $span($xn) a b
+            set tspan($xn) [list [expr {$b - $len}] $b]
+        }
+        foreach xn {X7 X6} {
+            lassign $span($xn) a b
+            set tspan($xn) [list $a [expr {$a + $len}]]
+        }
+        array unset rx
+        foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
+        set trackend(OUT) $xe
+        # nets whose tracks are not to run side by side: each rail and its complement (edges of opposite sign),
+        # the five X (each tap's edge on another's bus), OUT with M and with WB0
+        set apart {{G0 G0B} {G1 G1B} {G2 G2B} {W0 WB0} {W1 WB1} {W2 WB2} {S6 S6B} {S7 S7B} {S8 S8B} {S9 S9B}
+            {S10 S10B} {OUT M} {OUT WB0}}
+        foreach a {X10 X9 X8 X7 X6} {
+            foreach b {X10 X9 X8 X7 X6} { if {$a < $b} { lappend apart [list $a $b] } }
+        }
+        set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6} \
+            {X10 X9 X8 X7 X6} $apart]
+        # the channel's top track
+        set ytop_ch [expr {$ytop_ch - 0.7}]
+    }
+    foreach t {T6 T7 T8 T9 T10} n {1 2 3 4 5} { set vport($t) [list $n 0.0] }
+    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+    rect nwell 0.0 [expr {$Y_PT - 3.0 - 0.9}] $xe $ytop
+    leaf_route
+    # the X tracks' own lengths (tspan) beyond their risers
+    foreach xn {X10 X9 X8 X7 X6} {
+        lassign $tspan($xn) a b
+        wire metal3 0.4 $a $track($xn) $b $track($xn)
+    }
+    set n 6
+    foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
+    port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch], X tracks [format %.2f $len] um, [array size ::tm_joined] nets strapped"
+    leaf_end ord_tmux5
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
@@ -1366,4 +1861,5 @@ draw_ord_ibuf
 draw_ord_tload
 draw_ord_dcell
 draw_ord_hcell
+draw_ord_tmux5
 quit -noprompt
