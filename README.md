@@ -166,12 +166,12 @@ docs/plots/tuning.png: the line's stage delay against VC for each band, schemati
 `tuning` at tt on the cells of commit 9a57f84 (`signoff sim signoff/ordith.toml tuning --corner tt`, 2026-12-20;
 drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed).
 
-docs/plots/layout.png: the drawn leaves ord_dmux2, ord_bias, ord_ahd, ord_vcvt, ord_ibuf, ord_tload, ord_dcell
-and ord_hcell, from the GDS that `make layout` writes (layout/ord_line.tcl in Magic; drawn by docs/plots/layout.py
-with KLayout's view, `make layout-plot`, commit cdd0f39, 2026-12-20). Each is DRC-clean in the kit's KLayout deck and
-Magic's full rules and LVS-matched on its own, in a scratch configuration outside the project (docs/layout.md, with
-the plan for the rest of the line); CI does not check them until the whole line and its configuration exist
-(signoff/pending, key ord_line_layout).
+docs/plots/layout.png: the drawn leaves of the line, ord_dmux2, ord_bias, ord_ahd, ord_vcvt, ord_ibuf, ord_tload,
+ord_dcell, ord_hcell and ord_tmux5, from the GDS that `make layout` writes (layout/ord_line.tcl in Magic; drawn by
+docs/plots/layout.py with KLayout's view, `make layout-plot`, commit 3806724, 2026-12-20). Each is DRC-clean in the kit's
+KLayout deck and Magic's full rules and LVS-matched on its own, in a scratch configuration outside the project
+(docs/layout.md, with the plan for the top cell); CI does not check them until the whole line and its configuration
+exist (signoff/pending, key ord_line_layout).
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
