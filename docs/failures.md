@@ -857,7 +857,8 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   slow end far more than the fast one. Fix: the band sets how many starving units conduct, switched at their gates
   (a unit group's gates to VN/VP through a transmission gate, or to the rail), so that only band 00 has twelve
   units a side; the other bands have 7, 9 and 4, and one switched load (CB1, on B1) replaces the two (CB0, CB1),
-  which also takes B0's off load gates off band 00 (cells/ord_dcell.sch). Line bench (signoff sim, schematic,
+  which also takes B0's off load gates off band 00 (a trial cell, not kept: the last entry of this section). Line
+  bench (signoff sim, schematic,
   2026-12-20), before -> after: stage_min 150.3 -> 118.6 ps at ss (117.2 -> 93.5 at tt, 90.1 -> 73.0 at ff),
   stage_max 1169 -> 794.9 ps at ss (1216 -> 866.5 at tt, 1133 -> 850.4 at ff), band_overlap_pct 22.06 -> 39.11 at
   ss (55.75 -> 62.39 at tt, 71.7 -> 75.16 at ff). Tried in the block deck's chain at ss with 7 fF more on each
@@ -871,7 +872,8 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   - 12/7/10/5 units, no CB0, CB1 3.6 x 3.0: bands 01 and 10 138.8 / 236.3 and 218.8 / 380.6, 18% (none at 0.55 V);
     with CB1 3.0 x 2.7 every overlap held (23% at 0.55 V the least) but band 11 ended at 656 ps.
   - 12/6/10/4 units, no CB0, CB1 3.3 x 3.0: band 11 332.1 / 959.8 against band 10 214.7 / 367.8, no overlap at 0.55 V.
-  Kept: 12/7/9/4 units, no CB0, CB1 2.8 x 2.6 (trial: band 00 118.7 / 165.5, least overlap at 0.55 V 16%).
+  Chosen for the plan: 12/7/9/4 units, no CB0, CB1 2.8 x 2.6 (trial: band 00 118.7 / 165.5, least overlap at
+  0.55 V 16%); the plan is not in the cells (the last entry of this section says why).
 - **The switched unit groups raised the line's standby current in band 00**: with the groups' gates tied to VN and
   VP through their gates in standby (each group's switch driven by a plain inverter of B0 or B1), VP sat at
   1.630 V in band 00 (1.710 V in band 11, where the groups are held at the rails; ngspice on the line bench's ss
