@@ -582,7 +582,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   2026-12-19; the rule is in each cell's text). In the fixed-path trial at ss (below) they cost about 110 ps of
   reach: TREE to FB +23.5 ps, each of the six stages +10.0 ps (with 2.55 fF a tap for ord_ahd's route, the first
   estimate; 1.7 fF in the cells now), REF to T0 +19.4 ps (T0's route and the input stage's new gate).
-- **Too little reach at ss and 400 MHz, still unmet**: reach is the largest extra delay of the returned clock after
+- **Too little reach at ss and 400 MHz** (met later on the schematic: the last lines of this entry): reach is the largest extra delay of the returned clock after
   the tree with which the loop still locks, P - (t_fix + 6 d_min) with d_min the stage delay of band 00 at
   VC = 1.3 V. A fixed-path trial (the whole ord_line, band 00, VC = 1.3 V, tap 6, ord_obuf, the tree fixture and
   ord_core's loads on FB, REF, T0 and the taps; ngspice through the deck's header at ss, 7th REF edge, 2026-12-19)
@@ -598,7 +598,14 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   ps against 153.4 with eight (2.55 fF a tap); switches at 6/3 (158.9 ps) and 3/1.5 (157.2) against 153.4 at 4/2.
   What is left: about 169 ps at ss (2500 - 1428.3 - 6 x 150.5, the line bench's d0_fast_ps at ss with eight units). Cause: the fastest band at ss is set by its fixed part (t0 about 120 ps at ss) and by
   the starving devices, and more starving current narrows every band; a faster band 00 needs the band plan (CB0,
-  CB1) and the converter's range redrawn with it.
+  CB1) and the converter's range redrawn with it. Fix (the step that draws the line): the fixed path made faster
+  rather than the band (each part in its block deck at ss, signoff sim, schematic netlists, 2026-12-20, rising
+  edges): ord_tmux5 with one transmission-gate level in place of two (T6 to OUT 378.9 -> 234.3 ps), ord_ibuf sized
+  for speed alone with the taps' dummies a cell of their own, ord_tload (REF to T0 130.3 -> 96.8 ps), ord_obuf an
+  inverter pair in place of its NAND2 (TM to TREE 142.0 -> 117.8 ps). Bench model at ss and 400 MHz then read t_fix
+  1264 ps and reach_ps 320 (signoff sim, 2026-12-20), against 1470 and 110; the line bench's stage_fast at ss stayed
+  at 149.6 ps and band_overlap at 22.3%. The band plan by starving units (its own section below) was measured too
+  and not kept.
 - **The reference kept toggling inside the IP in standby**: ord_ibuf, the input stage of REF, FB and the copies
   before ord_bbpd and ord_ahd, was a plain buffer, so with REF running in standby T0 clocked ord_dsm (about 56 uA)
   and REFA and REFB clocked ord_ahd, ord_div4 and ord_bbpd. Fix: ord_ibuf's first stage is a NAND2 of IN and EN
