@@ -499,6 +499,18 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   141.1); a chain chosen for the figure it gives is not a fix. Cause not established (the same open question as at
   ss: the transistors' level after the step against the model's). Not fixed: the row stays in signoff/pending for tt
   and ss.
+- **The levels after the step in bench agree: the chain's last buffer set FB's edge** (the cause of the two
+  entries above). The chain of kit buf_1 drove the FB pin's load (ord_line's and ord_core's ord_ibuf inputs and
+  their wire) with a far slower edge than the tree's leaf, a clkbuf_16, does; the input stages' delay from the pin's
+  50% point then grew after the step, and the loop, which aligns the inner edges, moved the pin's FB earlier by as
+  much: a level change that the step measured at the pin does not carry into the model. It showed once ord_ibuf's
+  input grew (sized for speed, 4.4 um of gate against 1.95): at ss one buf_1 read 174.5 ps from FBT to FB (109.4 on
+  the former input stage), past the bench's 160 ps guard, and the run stopped (bench agree, signoff sim, ss, 400 MHz,
+  2026-12-20). Fix: the chain is one copy of the tree's own clkbuf_16 (its merged copy, as the tree's), so FB's edge
+  is the same from the chain as from the tree (model/agree.py, STEP_CELL). After (signoff sim, 400 MHz, 2026-12-20,
+  schematic netlists, the cells and table of this step): tt step +80.1 ps (chain 85.3), 141 cycles, a_tr 0.0461
+  against a_model 0.0413, fitted level change +5.4 ps against the model's -4.4, step_err_pct 10.44 (26.30 with one
+  buf_1 on the former cells).
 - **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
   VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
   (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;
