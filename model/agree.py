@@ -95,12 +95,12 @@ STEP_CELL = loop.TREE_KIT_CELL  # the chain's cell: the tree's own clkbuf_16 (it
                                 # for speed (bench agree, signoff sim, 2026-12-20), 109.4 ps on the former one, and
                                 # the transistors' level after the step moved by -28.0, -50.4 and -15.7 ps at tt, ss
                                 # and ff against the model's -7.5, +16.4 and -4.9 (docs/failures.md)
-STEP_CHAIN = {"tt": 1, "ss": 1, "ff": 1}  # one clkbuf_16: about one stage of the tree (547 ps over six at tt,
-                                          # 713 at ss: benches/fixtures/tree.spice)
-CHAIN_GUESS = {"tt": 95e-12, "ss": 125e-12, "ff": 75e-12}  # s: the chain's delay, for the lock check and the
-                                                          # run's length only (the run measures it): a sixth of the
-                                                          # tree's delay at each corner, more for the input stages'
-                                                          # load
+STEP_CHAIN = {"tt": 1, "ss": 1, "ff": 2}  # copies of clkbuf_16, the count whose chain is nearest 100 ps: one at tt
+                                          # and ss (85.3 and 124.1 ps into the FB pin in bench agree's runs, signoff
+                                          # sim, 2026-12-20), two at ff, where one read 62.9 ps
+CHAIN_GUESS = {"tt": 85e-12, "ss": 124e-12, "ff": 126e-12}  # s: the chain's delay, for the lock check and the
+                                                          # run's length only (the run measures it): the runs named
+                                                          # in STEP_CHAIN's comment, twice one buffer's at ff
 SWITCH_RON = 1.0  # ohm: each switch on; into the FB pin's few fF (two ord_ibuf inputs and their wire) a time
                   # constant of femtoseconds, so the switches add no delay
 SWITCH_ROFF = 1e12  # ohm: each switch off (1.8 pA across it at most)
