@@ -126,8 +126,10 @@ Each leaf also has a block deck, benches/blocks/CELL.sp, run as the signoff benc
 Bench agree's step fixture follows the block page's definition (its row above): ideal switches (ngspice's S element,
 1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin first on the tree's output and then on the
 end of a kit buffer chain that the tree's output drives all through, so before the step the returned clock is the
-tree alone and no copy of a fixture stands in front of REF. The chain is one sky130_fd_sc_hd__buf_1 at tt and ss
-and two at ff, for a step of about 100 ps (82.7, 106.1 and 109.4 ps in bench agree's runs; model/agree.py,
-STEP_CHAIN; at ss the line's reach on the logic's pair holds less than two); the
+tree alone and no copy of a fixture stands in front of REF. The chain is copies of the tree's own leaf cell,
+sky130_fd_sc_hd__clkbuf_16 (its merged copy, as the tree's), so that the FB pin's edge is the same from the chain as
+from the tree: one at tt and ss and two at ff, the count nearest 100 ps (85.3 and 124.1 ps at tt and ss, one 62.9 ps
+at ff, in bench agree's runs; model/agree.py, STEP_CHAIN; a chain of buf_1 slowed FB's edge and with it the input
+stages, docs/failures.md); the
 step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
 moves from the tree's output to the chain's end.

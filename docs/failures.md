@@ -510,7 +510,11 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   is the same from the chain as from the tree (model/agree.py, STEP_CELL). After (signoff sim, 400 MHz, 2026-12-20,
   schematic netlists, the cells and table of this step): tt step +80.1 ps (chain 85.3), 141 cycles, a_tr 0.0461
   against a_model 0.0413, fitted level change +5.4 ps against the model's -4.4, step_err_pct 10.44 (26.30 with one
-  buf_1 on the former cells).
+  buf_1 on the former cells); ff one clkbuf_16, +58.1 ps, 114 cycles, a_tr 0.0539 against 0.0471, levels -3.6
+  against -14.3 ps, 15.48 (so ff takes two copies since, for a step nearer 100 ps); ss +116.7 ps, 245 cycles, a_tr
+  0.0330 against 0.0299, levels -36.1 against +15.6 ps, 44.30 (64.49 before). At ss the levels still part by about
+  52 ps as the transistors' VC rises from 0.81 to about 1.05 V after the step: not fixed, the row stays pending there
+  (the pump's charge at zero error, which the model has at three VC only, is the next place to look).
 - **Bench agree's start kick swamped the step** (bench agree, tt, 2026-12-19, 85 cycles, the step at cycle 30, VCP =
   VC at the model's lock, 0.7215 V): the detector's pulses after the start moved VCP by +0.36 V over cycles 1 to 4
   (the mean of VCP and VC 0.19 V above the lock) and FB was 206 ps early at cycle 12 and still 76 ps at the step;

@@ -199,16 +199,17 @@ corner is the corner's name as the configuration gives it (any name); i_leak is 
 
 The whole transistor loop (bench `loop`'s frame, the replica tree's kit clkbuf_16 cells with their fingers merged as
 in bench loop) with a step of the returned clock's phase by a fixture that stands for the tree's delay changing (a
-bench part, not a circuit of the IP): the tree's output FBT drives a chain of kit sky130_fd_sc_hd__buf_1 (one at tt
-and ss, two at ff: 85.6, 109.4 and 111.3 ps into the FB pin in the runs below) all through, and two ideal switches
+bench part, not a circuit of the IP): the tree's output FBT drives a chain of copies of the tree's own leaf cell,
+the kit's clkbuf_16 (merged as the tree's; one at tt and ss, two at ff: the count nearest 100 ps), all through, so
+that FB's edge is the same from the chain as from the tree, and two ideal switches
 (ngspice's S element, 1 ohm on, 1 Tohm off, each on a control source of its own) put the FB pin on FBT and then, in
 the step's cycle while both are high, on the chain's end (the one turns on 20 ps before the other turns off). FB
 moves later by the chain; the chain's input loads the tree alike before and after, and the switches add no delay
 (1 ohm into the FB pin's few fF), so before the step the returned clock is the tree alone and nothing but the step
 enters the loop. REF reaches its pin from its driver directly. (The bench's first fixture, two kit delay paths into
 a kit mux with a copy of the same cells in front of REF, left the long path and the mux in the loop: docs/failures.md.)
-At ss the logic's pair (band 0, tap 6) cannot absorb two buffers: the model's lock reaches VC 1.706 V at 143 ps more
-(the figures of tests/cases/params_ss.json), so ss takes one; at tt two took 141.1 ps, so tt takes one too.
+(A chain of kit buf_1 drove the FB pin with a slower edge than the tree's, which moved the input stages' delay and
+with it the level after the step: docs/failures.md.)
 
 The merged tree leaves the figures as they were: two 24-cycle copies of the deck of bench agree's tt run (commit
 59d91ca: band 0, tap 9, K = 8, pump code 9, VC 0.708 V at the start, two buf_1, the step at cycle 14), the one with
@@ -250,7 +251,19 @@ Runs on the switched fixture (signoff sim, agree, 400 MHz, 2026-12-20, schematic
 | ss | 59d91ca | one buf_1 | +106.1 | -2.6 | -3.3 | 246 | 0.0349 | 0.0306 | 64.49 | 35.2 |
 | ff | 054165a | two buf_1 | +109.4 | -0.3 | -2.0 | 126 | 0.0465 | 0.0470 | 10.85 | 27.8 |
 
-(CPU min: the bench's cpu_s, its block decks included.) The fixture kept is the first, third and fourth rows'. The
+On the chain of the tree's own clkbuf_16, the cells and table of the step "The line fast enough to draw" (signoff
+sim, agree, 400 MHz, 2026-12-20, schematic netlists, commit 1c34dda):
+
+| Corner | Chain | Step ps | Base ps | Tree's shift ps | Cycles | a_tr | a_model | level tr / model ps | step_err_pct | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | one clkbuf_16 | +80.1 | -2.2 | -5.1 | 141 | 0.0461 | 0.0413 | +5.4 / -4.4 | 10.44 | 19.7 |
+| ss | one clkbuf_16 | +116.7 | +1.5 | -7.3 | 245 | 0.0330 | 0.0299 | -36.1 / +15.6 | 44.30 | 27.5 |
+| ff | one clkbuf_16 | +58.1 | -2.7 | -4.8 | 114 | 0.0539 | 0.0471 | -3.6 / -14.3 | 15.48 | 22.2 |
+
+(ff takes two copies since, for a step nearer 100 ps; the CI run gives its figure: README.) The runs on buf_1
+chains, the former cells:
+
+(CPU min: the bench's cpu_s, its block decks included.) The
 gains agree within 14% at every corner; the levels after the step do not (the fitted level change: -28.0, -22.9,
 -50.4 and -15.7 ps for the transistors against -7.5, -7.2, +16.4 and -4.9 ps for the model), and at ss the
 transistors' VC went on to 1.20 V, where the model's lock for that step lies at about 1.13 V. Met at ff only.
