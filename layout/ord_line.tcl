@@ -1134,203 +1134,99 @@ proc dc_check_pads {} {
     if {[info exists clash]} { error "via pads on risers of other nets: [join $clash {; }]" }
 }
 
-# ---- ord_dcell ------------------------------------------------------------------------------------------------------
-# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row
-# B the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
-# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2, then
-# MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its drains
-# in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part, the
-# switched loads: MB0X, MIB0, MB1X, MIB1, MB0Y, MB1Y, each NMOS under its PMOS, with the four MIM loads in one row
-# over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their switches) on one metal3 bottom plate tied to VSS,
-# 1.4 um over the channel's last track (capm.11). IN enters at the left edge and OUT leaves at the right edge on one
-# track row, so that slices abut; OUT (the tap) also leaves at the bottom edge on metal4 at the slice's centre, VN
-# and VP at the top edge on metal4 0.6 um either side of it; B0, B1, EN and ENB run the whole width on tracks, as
-# the rails do. Every single device sits on the channel side of its row (Y_NT, Y_PB), so that X, OUT and the loads'
-# nodes take short risers.
-proc draw_ord_dcell {} {
-    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport STAGE_P
-    leaf_begin ord_dcell
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    set P $STAGE_P
-    set xm [expr {$P / 2.0}]
+# ---- A stage slice's shared parts (ord_dcell, ord_hcell) -----------------------------------------------------------
+# Both slices are drawn in one form, each with its own stage and sizes: twelve track rows at a 0.7 um pitch; the
+# starving strips; from xm the six load columns at a 1.95 um pitch, each NMOS under its PMOS (MB0X, MIB0, MB1X, MIB1,
+# MB0Y, MB1Y), with the four MIM loads in one row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their
+# switches) on one metal3 bottom plate tied to VSS, 1.4 um over the channel's last track (capm.11); then the rails,
+# the n-well, the tracks, B0, B1, EN and ENB across the slice, VN and VP up to the top edge on metal4 0.6 um either
+# side of xm, and the ports.
+
+# leaf_begin, with the VSS rail's centre and the NMOS row's bottom that both slices share
+proc dc_begin {name} {
+    global Y_VSS Y_NB
+    leaf_begin $name
     set Y_VSS 0.635
     set Y_NB 1.06
-    # tracks, bottom to top; nets of the stage (left) and of the loads (right) share rows
-    set k 0
-    foreach row {{IN OUT} B0 X B1 {N1 B0B} {N2 B1B} {P1 C0X} {P2 C0Y} EN {VN C1X} {VP C1Y} ENB} {
-        foreach net $row { set track($net) [expr {4.0 + 0.7 * $k}] }
-        incr k
-    }
-    set Y_PT [expr {$track(ENB) + 0.6 + 0.435 + 4.0 + 0.1}]
-    set Y_VDD [expr {$Y_PT + 0.415}]
-    set H [expr {$Y_VDD + 0.635 + 0.18}]
-    set Y_NT [expr {$Y_NB + 2.0}]
-    set Y_PB [expr {$Y_PT - 4.0}]
-    # the stage
-    set xa 1.275
-    mos n $nf 2 0.15 $xa N1 X IN -1
-    mos p $pf 4 0.15 $xa P1 X IN -1
-    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
-    set sp [lmap n $sn {string map {VSS VDD N1 P1 N2 P2} $n}]
-    set gn [concat VSS [lrepeat 16 VN] VSS]
-    set gp [concat VDD [lrepeat 16 VP] VDD]
-    set gcol(VN) 9
-    set gcol(VP) 9
-    set xs [expr {$xa + 0.95 + 5.425}]
-    lassign [dc_strip n $nf 1 0.3 $xs $Y_NT $sn $gn gcol] - xe
-    dc_strip p $pf 2 0.3 $xs $Y_PB $sp $gp gcol
-    set xb [expr {$xe + 1.15}]
-    mos n $nf 2 0.15 $xb N2 OUT X -1
-    mos p $pf 4 0.15 $xb P2 OUT X -1
-    set xk [expr {$xb + 1.95}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    if {$xk + 1.0 > $xm - 0.6} { error "ord_dcell: the stage reaches the slice's centre" }
-    # the switched loads
-    set c [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}]
-    lassign $c s1 s2 s3 s4 s5 s6
-    mos n $nf 1 0.15 $s1 X C0X B0 -1
-    mos p $pf 0.84 0.15 $s1 X C0X B0B -1
-    mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
-    mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
-    mos n $nf 1.5 0.15 $s3 X C1X B1 -1
-    mos p $pf 1.25 0.15 $s3 X C1X B1B -1
-    mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
-    mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
-    mos n $nf 1 0.15 $s5 OUT C0Y B0 -1
-    mos p $pf 0.84 0.15 $s5 OUT C0Y B0B -1
-    mos n $nf 1.5 0.15 $s6 OUT C1Y B1 -1
-    mos p $pf 1.25 0.15 $s6 OUT C1Y B1B -1
-    # the MIM loads: one row over the PMOS row, 1.4 um over the last track; the bottom plate on VSS by a metal2
-    # riser at its left end, down to the VSS rail
-    set yc [expr {$track(ENB) + 0.2 + 1.4}]
-    set x1 [expr {$xm + 0.9}]
-    set xc {}
-    foreach w {2.6 5 2.6 5} l {2.6 3.9 2.6 3.9} {
-        dc_mim $x1 $yc $w $l
-        lappend xc $x1
-        set x1 [expr {$x1 + $w + 0.84}]
-    }
-    set xpe [expr {$x1 - 0.84 + 0.2}]
-    if {$xpe > $P - 0.15} { error "ord_dcell: the loads' plate reaches the slice's edge" }
-    set xv [expr {$xm + 0.45}]
-    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
-    set track(VSS) [expr {$yc + 0.2}]
-    riser metal2 $xv $Y_VSS VSS
-    via1_at $xv $Y_VSS
-    foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
-        dc_mim_drop [expr {$x0 + $dx}] $yc $net
-    }
-    rails 0 $P 0.3 [expr {$P - 0.3}]
-    rect nwell 0.0 [expr {$Y_PB - 0.9}] $P $H
-    # ports: IN and OUT on their row at the left and right edges; B0, B1, EN, ENB across the slice
-    set trackend(IN) 0.2
-    set trackend(OUT) [expr {$P - 0.2}]
-    set trackend(VN) [expr {$xm - 0.6}]
-    set trackend(VP) [expr {$xm + 0.6}]
-    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
-    dc_check_pads
-    leaf_route
-    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $P [expr {$track($net) + 0.2}] }
-    # the tap: OUT straight down to the bottom edge at the centre; VN and VP straight up to the top edge
-    via3_at $xm $track(OUT)
-    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $track(OUT)
-    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
-        via3_at $x $track($net)
-        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
-    }
-    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
-    port_label OUT 2 metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3
-    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
-    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
-    set n 5
-    foreach net {B0 B1 EN ENB} {
-        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
-        incr n
-    }
-    port_label VDD 9 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 10 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
-    leaf_end ord_dcell
 }
 
-# ---- ord_hcell ------------------------------------------------------------------------------------------------------
-# The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
-# under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
-# MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
-# same six columns as ord_dcell's) with the four MIM loads in one row over the PMOS row on one VSS plate. IN enters
-# at the left edge and OUT leaves at the right edge, both on the first track row (F goes out of the line there); VN
-# and VP leave at the top edge on metal4, 0.6 um either side of the point xm between the stage and the loads; B0,
-# B1, EN and ENB run the whole width on tracks.
-proc draw_ord_hcell {} {
-    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
-    leaf_begin ord_hcell
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    set Y_VSS 0.635
-    set Y_NB 1.06
-    # MN1's fingers (1.85) 0.4 um off the rail's side, under the channel-side edge of the NMOS row
-    set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
+# the tracks from y0 upwards, bottom to top: on each of the twelve rows the stage's nets given (stage, a list of
+# twelve) and the loads' ones (the same in both slices); dp: the PMOS row's height, from Y_PB to Y_PT, whose top
+# lies 0.6 + 0.435 + dp + 0.1 um over the last track. Sets track(), Y_PT, Y_VDD and Y_PB; returns the height H.
+proc dc_rows {y0 dp stage} {
+    global track Y_PT Y_VDD Y_PB
     set k 0
-    foreach row {{IN OUT} B0 X B1 {N1 B0B} B1B {P2 C0X} C0Y EN {VN C1X} {VP C1Y} ENB} {
-        foreach net $row { set track($net) [expr {$Y_NT + 0.94 + 0.7 * $k}] }
+    foreach snets $stage lnets {{} B0 {} B1 B0B B1B C0X C0Y EN C1X C1Y ENB} {
+        foreach net [concat $snets $lnets] { set track($net) [expr {$y0 + 0.7 * $k}] }
         incr k
     }
-    # MP2's fingers (3.7) likewise 0.4 um off the VDD rail's side
-    set Y_PT [expr {$track(ENB) + 0.6 + 0.435 + 4.1 + 0.1}]
+    set Y_PT [expr {$track(ENB) + 0.6 + 0.435 + $dp + 0.1}]
     set Y_VDD [expr {$Y_PT + 0.415}]
-    set H [expr {$Y_VDD + 0.635 + 0.18}]
-    set Y_PB [expr {$Y_PT - 4.1}]
-    # the stage
-    set xa 1.5
-    mos2 n $nf 1.85 0.15 $xa {N1 X N1} IN 1
-    mos p $pf 1.05 0.15 [expr {$xa + 0.24}] X VDD IN 1
-    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
-    set sp [lmap n $sn {string map {VSS VDD N1 P2} $n}]
-    set gcol(VN) 7
-    set gcol(VP) 7
-    set xs [expr {$xa + 1.45 + 7 * 0.59 + 0.115}]
-    lassign [dc_strip n $nf 1 0.3 $xs $Y_NT $sn [concat VSS [lrepeat 12 VN] VSS] gcol] - xe
-    dc_strip p $pf 2 0.3 $xs $Y_PB $sp [concat VDD [lrepeat 12 VP] VDD] gcol
-    set xb [expr {$xe + 1.36}]
-    mos2 p $pf 3.7 0.15 $xb {P2 OUT P2} X -1
-    mos n $nf 0.75 0.15 $xb VSS OUT X -1
-    set xk [expr {$xb + 2.0}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    set xm [expr {$xk + 2.2}]
-    # the switched loads: ord_dcell's columns, sizes of this cell
-    set c [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}]
-    lassign $c s1 s2 s3 s4 s5 s6
-    mos n $nf 1.4 0.15 $s1 X C0X B0 -1
-    mos p $pf 0.84 0.15 $s1 X C0X B0B -1
+    set Y_PB [expr {$Y_PT - $dp}]
+    return [expr {$Y_VDD + 0.635 + 0.18}]
+}
+
+# the starving strips centred at xs: the NMOS strip on Y_NT with the diffusion nets sn (west to east), the PMOS
+# strip on Y_PB with sn's nets renamed by map ({NMOS net PMOS net ...}; VSS to VDD); in each, the unit fingers
+# (gate VN, VP) between two dummies, their gate riser over the centre diffusion column. Returns the NMOS strip's east
+# end.
+proc dc_strips {xs sn map} {
+    global Y_NT Y_PB
+    set sp [lmap n $sn {string map [concat VSS VDD $map] $n}]
+    set m [expr {[llength $sn] - 3}]
+    set gcol(VN) [expr {$m / 2 + 1}]
+    set gcol(VP) $gcol(VN)
+    lassign [dc_strip n sky130_fd_pr__nfet_01v8 1 0.3 $xs $Y_NT $sn [concat VSS [lrepeat $m VN] VSS] gcol] - xe
+    dc_strip p sky130_fd_pr__pfet_01v8 2 0.3 $xs $Y_PB $sp [concat VDD [lrepeat $m VP] VDD] gcol
+    return $xe
+}
+
+# the switched loads from xm: sw the W of MB0X's and MB0Y's NMOS and PMOS, then MB1X's and MB1Y's (MIB0, MIB1 at
+# 0.42); the MIM loads from xm + 0.9, 0.84 um apart, CB0X and CB0Y a x a, CB1X and CB1Y b wide and h high, each top
+# plate down to its track on metal4; their metal3 bottom plate, from xm + 0.2 to 0.2 um beyond them, on VSS by a
+# metal2 riser at its left end down to the VSS rail. Returns the plate's east end.
+proc dc_loads {xm sw a b h} {
+    global track Y_VSS
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    lassign $sw n0 p0 n1 p1
+    lassign [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}] s1 s2 s3 s4 s5 s6
+    mos n $nf $n0 0.15 $s1 X C0X B0 -1
+    mos p $pf $p0 0.15 $s1 X C0X B0B -1
     mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
     mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
-    mos n $nf 2.1 0.15 $s3 X C1X B1 -1
-    mos p $pf 1.25 0.15 $s3 X C1X B1B -1
+    mos n $nf $n1 0.15 $s3 X C1X B1 -1
+    mos p $pf $p1 0.15 $s3 X C1X B1B -1
     mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
     mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
-    mos n $nf 1.4 0.15 $s5 OUT C0Y B0 -1
-    mos p $pf 0.84 0.15 $s5 OUT C0Y B0B -1
-    mos n $nf 2.1 0.15 $s6 OUT C1Y B1 -1
-    mos p $pf 1.25 0.15 $s6 OUT C1Y B1B -1
-    # the MIM loads, as in ord_dcell
+    mos n $nf $n0 0.15 $s5 OUT C0Y B0 -1
+    mos p $pf $p0 0.15 $s5 OUT C0Y B0B -1
+    mos n $nf $n1 0.15 $s6 OUT C1Y B1 -1
+    mos p $pf $p1 0.15 $s6 OUT C1Y B1B -1
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
     set x1 [expr {$xm + 0.9}]
     set xc {}
-    foreach w {2.7 5.2 2.7 5.2} l {2.7 4.0 2.7 4.0} {
+    foreach w [list $a $b $a $b] l [list $a $h $a $h] {
         dc_mim $x1 $yc $w $l
         lappend xc $x1
         set x1 [expr {$x1 + $w + 0.84}]
     }
     set xpe [expr {$x1 - 0.84 + 0.2}]
-    set W [expr {$xpe + 0.18}]
     set xv [expr {$xm + 0.45}]
-    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + 4.0 + 0.2}]
+    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + $h + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
     foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
         dc_mim_drop [expr {$x0 + $dx}] $yc $net
     }
+    return $xpe
+}
+
+# the rest of a slice W wide and H high: rails and n-well; IN's and OUT's tracks to the left and right edges, VN's
+# and VP's to xm -+ 0.6; the routes; B0, B1, EN and ENB across; VN and VP up to the top edge; the ports, OUT's
+# on the layer and box that out gives ({layer x1 y1 x2 y2}). Ends the leaf.
+proc dc_finish {name W xm H out} {
+    global Y_VSS Y_VDD Y_PB track trackend
     rails 0 $W 0.3 [expr {$W - 0.3}]
     rect nwell 0.0 [expr {$Y_PB - 0.9}] $W $H
     set trackend(IN) 0.2
@@ -1346,7 +1242,7 @@ proc draw_ord_hcell {} {
         rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
     }
     port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
-    port_label OUT 2 metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
+    port_label OUT 2 {*}$out
     port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
     port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
     set n 5
@@ -1356,7 +1252,80 @@ proc draw_ord_hcell {} {
     }
     port_label VDD 9 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
     port_label VSS 10 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
-    leaf_end ord_hcell
+    leaf_end $name
+}
+
+# ---- ord_dcell ------------------------------------------------------------------------------------------------------
+# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row
+# B the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
+# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2, then
+# MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its drains
+# in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part, from the
+# slice's centre xm, the switched loads and their four MIM loads (the shared parts above). IN enters at the left
+# edge and OUT leaves at the right edge on one track row, so that slices abut; OUT (the tap) also leaves at the
+# bottom edge on metal4 at the slice's centre, VN and VP at the top edge on metal4 0.6 um either side of it; B0, B1,
+# EN and ENB run the whole width on tracks, as the rails do. Every single device sits on the channel side of its row
+# (Y_NT, Y_PB), so that X, OUT and the loads' nodes take short risers.
+proc draw_ord_dcell {} {
+    global Y_NB Y_NT track STAGE_P
+    dc_begin ord_dcell
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set P $STAGE_P
+    set xm [expr {$P / 2.0}]
+    set H [dc_rows 4.0 4.0 {{IN OUT} {} X {} N1 N2 P1 P2 {} VN VP {}}]
+    set Y_NT [expr {$Y_NB + 2.0}]
+    # the stage
+    set xa 1.275
+    mos n $nf 2 0.15 $xa N1 X IN -1
+    mos p $pf 4 0.15 $xa P1 X IN -1
+    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
+    set xe [dc_strips [expr {$xa + 0.95 + 5.425}] $sn {N1 P1 N2 P2}]
+    set xb [expr {$xe + 1.15}]
+    mos n $nf 2 0.15 $xb N2 OUT X -1
+    mos p $pf 4 0.15 $xb P2 OUT X -1
+    set xk [expr {$xb + 1.95}]
+    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
+    mos p $pf 0.42 0.15 $xk VDD X EN 1
+    if {$xk + 1.0 > $xm - 0.6} { error "ord_dcell: the stage reaches the slice's centre" }
+    set xpe [dc_loads $xm {1 0.84 1.5 1.25} 2.6 5 3.9]
+    if {$xpe > $P - 0.15} { error "ord_dcell: the loads' plate reaches the slice's edge" }
+    # the tap: OUT straight down to the bottom edge at the centre
+    via3_at $xm $track(OUT)
+    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $track(OUT)
+    dc_finish ord_dcell $P $xm $H [list metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3]
+}
+
+# ---- ord_hcell ------------------------------------------------------------------------------------------------------
+# The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
+# under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
+# MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
+# same six columns as ord_dcell's, sizes of this cell) with the four MIM loads in one row over the PMOS row on one
+# VSS plate. IN enters at the left edge and OUT leaves at the right edge, both on the first track row (F goes out of
+# the line there); VN and VP leave at the top edge on metal4, 0.6 um either side of the point xm between the stage
+# and the loads; B0, B1, EN and ENB run the whole width on tracks.
+proc draw_ord_hcell {} {
+    global Y_NB Y_NT track
+    dc_begin ord_hcell
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    # MN1's fingers (1.85) 0.4 um off the rail's side, under the channel-side edge of the NMOS row; MP2's fingers
+    # (3.7) likewise 0.4 um off the VDD rail's side
+    set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
+    set H [dc_rows [expr {$Y_NT + 0.94}] 4.1 {{IN OUT} {} X {} N1 {} P2 {} {} VN VP {}}]
+    # the stage
+    set xa 1.5
+    mos2 n $nf 1.85 0.15 $xa {N1 X N1} IN 1
+    mos p $pf 1.05 0.15 [expr {$xa + 0.24}] X VDD IN 1
+    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
+    set xe [dc_strips [expr {$xa + 1.45 + 7 * 0.59 + 0.115}] $sn {N1 P2}]
+    set xb [expr {$xe + 1.36}]
+    mos2 p $pf 3.7 0.15 $xb {P2 OUT P2} X -1
+    mos n $nf 0.75 0.15 $xb VSS OUT X -1
+    set xk [expr {$xb + 2.0}]
+    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
+    mos p $pf 0.42 0.15 $xk VDD X EN 1
+    set xm [expr {$xk + 2.2}]
+    set W [expr {[dc_loads $xm {1.4 0.84 2.1 1.25} 2.7 5.2 4.0] + 0.18}]
+    dc_finish ord_hcell $W $xm $H [list metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]]
 }
 
 # ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
