@@ -172,7 +172,7 @@ docs/plots/tuning.png: the line's stage delay against VC for each band, schemati
 --corner tt`, 2026-12-20; drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed). The same bench at tt, ss
 and ff (same date and cells): the least fall of the stage delay with VC over any band's 0.2 V step 23.2, 27.3 and
 20.6 ps/V (above zero in every band at every corner), the coarse grid's largest gap 16.67% and its top 4.65, 6.20 and
-3.39 ns at VC mid-range.
+3.39 ns at VC 0.9 V.
 
 docs/plots/layout.png: the drawn leaves of the line, ord_dmux2, ord_bias, ord_ahd, ord_vcvt, ord_ibuf, ord_tload,
 ord_dcell, ord_hcell and ord_tmux5, from the GDS that `make layout` writes (layout/ord_line.tcl in Magic; drawn by
