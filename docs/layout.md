@@ -152,8 +152,25 @@ the device-side wiring too, as ord_tload's X does): the drawn cell carries 21 to
 times on M, 7 to 36 times on the state rails and 28 to 70 times on the window nets, the nets of the switch chain
 (tap inverter, window gate, latch stack, state rail, decode) and of the path T to X to M to OUT, which the
 schematic's margins (231 ps before the earlier tap's rise at ss, 400 MHz) and its T6 to OUT delay (234.3 ps at ss)
-did not carry. Neither is simulated on the extraction here (docs/failures.md); that is the first thing to run on
-this cell.
+did not carry. The next paragraph gives the one run on the extraction.
+
+ord_tmux5 on its extraction (a one-off trial, 2026-12-20 at commit a6a5c03, ss, 400 MHz): `signoff sim build/xtm.toml
+blk_ord_tmux5 --corner ss`, a scratch configuration of kind models under build/ (not committed: the corners of
+signoff/ordith.limits.toml copied, the include left out, the other leaves as in signoff/ordith.toml) giving ord_tmux5
+its layout build/gds/ord_tmux5.gds, parasitics "c", against the schematic netlist less the eighteen capacitors above
+(netgen: circuits match uniquely; 1080.7 fF of wiring, the figures above). This is the extraction of the leaf alone,
+capacitance only; the rest of the deck is schematic. Against `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner
+ss` (same date, schematic): the cell never leaves T6. At every one of the eight SEL steps no state rail or select
+moves, so no window margin, no T7 .. T10 delay and no spread is measured (the deck's measures fail); the schematic
+switched all eight, least margins 452.8 ps after the later tap's fall and 207.2 ps before the earlier tap's rise
+(step 7-6), T6 .. T10 to OUT 230.1, 230.0, 230.9, 231.7, 233.0 ps, spread 3.3 ps. Cause, from the same run's deck
+rerun in ngspice with the nets written out (each cycle from 10 to 55 ns): the window nets do not swing, WB0 falls
+only to 0.65 .. 0.71 V and W0 rises only to 0.45 .. 0.71 V (both rail to rail on the schematic), so the state latches
+are never opened; X6 peaks at 1.52 V and M at 1.30 V (1.72 and 1.65 V or more on the schematic). T6 to OUT (before
+the first step) is 545.1 ps against 230.0 (T6 to X6 163, X6 to M 187, M to OUT 195 ps against 94, 76, 60, from the
+written nets at 25 ps steps). OUT keeps its edges (edge_count_errors 0 in both, 19 rises and falls), but with no
+switch that shows no glitch. The extracted taps slow the line's stage to 278.0 ps (260.7); the cell's idle current is
+214.7 uA (66.8) and its standby 289 nA (161). Not run at tt or ff, nor on blk_ord_tmux5_200.
 
 ord_dcell and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
 (a scratch configuration of kind analog under build/, not committed, listing the two cells with layout
