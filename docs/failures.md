@@ -856,6 +856,20 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   extraction. A smaller load would need gates with shared poly and local wiring inside each gate, or the logic in rows
   of its own behind the inputs.
 
+- **The drawn ord_tmux5 does not switch on its extraction** (a trial: blk_ord_tmux5 at ss, 400 MHz, signoff sim on a
+  scratch configuration outside the project in which ord_tmux5 alone takes its layout, capacitance-only extraction,
+  the rest of the deck schematic, 2026-12-20, commit a6a5c03; docs/layout.md, ord_tmux5). The mux stays on T6
+  through all eight SEL steps: its window nets never swing (WB0 falls only to 0.65 .. 0.71 V, W0 rises only to 0.45
+  .. 0.71 V, rail to rail on the schematic), so the state latches never open; T6 to OUT reads 545.1 ps against 230.0
+  on the schematic (T6 to X6 163, X6 to M 187, M to OUT 195 ps, against 94, 76 and 60), the line's stage 278.0
+  against 260.7 ps with the extracted taps' load, and the idle current 214.7 against 66.8 uA. Cause: the drawn cell's
+  wiring, 27 to 30 fF on each X (1.3 fF estimated), 30 fF on M (1.0), 24 to 60 fF on the window nets (0.85) and up
+  to 60 fF on the state rails (1.7): one row of 120 columns stretched over 247 um by the input pitch, every
+  connection climbing a 14 um channel, so the window gates and the inverters sized for the estimates cannot drive
+  their nets within the both-low window. Not fixed: the cell is to be drawn again compact (the logic in a block of
+  its own beside the inputs rather than spread along them, M's five gates at one point) and its window gates sized
+  for the drawn load, then rerun on its extraction at every corner before the line's top cell is made.
+
 ## The benches' cost (bench model's decks, bench line)
 
 - **A nodeset of bench line's own first operating point did not make its runs at ff cheaper** (signoff sim, line,
