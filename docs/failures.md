@@ -869,6 +869,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   their nets within the both-low window. Not fixed: the cell is to be drawn again compact (the logic in a block of
   its own beside the inputs rather than spread along them, M's five gates at one point) and its window gates sized
   for the drawn load, then rerun on its extraction at every corner before the line's top cell is made.
+  Drawn again compact (2026-12-20, on commit d99f343, not committed): three strips of device rows stacked, 155.7 x
+  52.0 um, the front end (the five inverters, the transmission gates and MK about I8, each window gate between its
+  two tap inverters) in the bottom strip, the state latches with the decode over it, the request logic on top, nets
+  between strips on metal4 verticals, each tap on 56.15 um of metal4 from its port at the stage pitch. DRC 0 and LVS
+  match (240 devices, 13 ports) in `signoff run` on a scratch configuration; wiring 886.6 fF against 1080.7: X6 ..
+  X10 14.0 to 16.0 fF, M 23.5, the window nets 22.8 to 38.4, the state rails 11.1 to 43.0. It still fails at ss on
+  its extraction (`signoff sim` of the scratch configuration above, blk_ord_tmux5): the deck's measures find no
+  first switch, the run's log reads 5 switches out of window, 2 edge count errors and T6 to OUT 380.4 ps; in the
+  nets written out (the same deck, 30 ns), WB0 falls only to 0.30 .. 0.42 V and G0B rises only to 0.72 V, so the
+  mux leaves the initial T8 for T7 but never reaches T6. The same deck with every extracted capacitor of the cell
+  multiplied by a factor (a one-off trial, ngspice on signoff's run.sp): 0.25 and 0.2 still put 4 and 2 switches out
+  of window; 0.15 switches all eight in window (least margins 523.7 / 43.1 ps, T6 .. T10 to OUT 248.5 .. 252.3 ps);
+  0.1 gives 476.8 / 132.1 ps and 234.9 .. 238.0 ps. Cause: the switch chain's gates (window gates, state latches'
+  stacks) are sized for the wire estimates; a drawing in metal3 tracks at 0.7 um pitch cannot bring its nets to
+  about a sixth of this one's. Not fixed: the chain is to be sized for the drawn load in the schematic.
 
 ## The benches' cost (bench model's decks, bench line)
 
