@@ -156,8 +156,8 @@ toggles nothing inside the IP. Since the step "The line fast enough to draw" beg
 the reach at ss (ord_tmux5 with one transmission-gate level, ord_ibuf sized for speed alone, ord_obuf an inverter
 pair), the taps' dummy mux inputs a leaf of their own (ord_tload, ord_tmux5's input with its load), and every leaf of
 the line drawn in layout/ord_line.tcl (DRC and LVS on each leaf alone; the top cell is not drawn; the drawn
-ord_tmux5 did not switch taps on its extraction in a trial of its block deck at ss, and is to be drawn again:
-docs/failures.md). The logic's table
+ord_tmux5 did not switch taps on its extraction in a trial of its block deck at ss, nor did a compact redraw: its
+window gates and latches are to be sized for the drawn load, docs/failures.md). The logic's table
 and the loop presets were made again on these cells (see Results).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
