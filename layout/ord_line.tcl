@@ -492,6 +492,13 @@ proc mos2 {row model w l x nets gate side} {
     riser metal1 $xg $yg $gate
 }
 
+# the supply ports of a leaf, VDD (number n) and VSS (n + 1), as metal1 labels on the rails at the left edge
+proc supply_ports {n} {
+    global Y_VDD Y_VSS
+    port_label VDD $n metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
+    port_label VSS [expr {$n + 1}] metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+}
+
 proc leaf_end {name} {
     global gdsdir
     select top cell
@@ -611,8 +618,7 @@ proc draw_ord_dmux2 {} {
     leaf_route
     port_label D 3 metal3 [expr {$xr - 0.4}] [expr {$track(D) - 0.2}] $xr [expr {$track(D) + 0.2}]
     port_label OUT 4 metal3 [expr {$xr - 0.4}] [expr {$track(OUT) - 0.2}] $xr [expr {$track(OUT) + 0.2}]
-    port_label VDD 5 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 6 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 5
     leaf_end ord_dmux2
 }
 
@@ -696,8 +702,7 @@ proc draw_ord_bias {} {
         port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
         incr n
     }
-    port_label VDD 4 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 5 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 4
     leaf_end ord_bias
 }
 
@@ -803,6 +808,7 @@ proc draw_ord_ahd {} {
         incr n
     }
     port_label HARM 11 metal3 [expr {$xe - 0.4}] [expr {$track(HARM) - 0.2}] $xe [expr {$track(HARM) + 0.2}]
+    # Y_VDD is this leaf's own (it is not the other leaves' global row height), so its labels are written here
     port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
     port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
     leaf_end ord_ahd
@@ -916,8 +922,7 @@ proc draw_ord_ibuf {} {
     leaf_route
     rect metal3 0.0 [expr {$track(EN) - 0.2}] $xe [expr {$track(EN) + 0.2}]
     port_label EN 2 metal3 0.0 [expr {$track(EN) - 0.2}] 0.4 [expr {$track(EN) + 0.2}]
-    port_label VDD 4 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 5 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 4
     leaf_end ord_ibuf
 }
 
@@ -965,8 +970,7 @@ proc draw_ord_tload {} {
     rect nwell 0.0 [expr {$Y_PT - 1.3 - 0.9}] $xe $ytop
     set vport(IN) [list 1 $ytop]
     leaf_route
-    port_label VDD 2 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 3 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 2
     leaf_end ord_tload
 }
 
@@ -1250,8 +1254,7 @@ proc dc_finish {name W xm H out} {
         port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
         incr n
     }
-    port_label VDD 9 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 10 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 9
     leaf_end $name
 }
 
@@ -1816,8 +1819,7 @@ proc draw_ord_tmux5 {} {
         incr n
     }
     port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
-    port_label VDD 12 metal1 0.0 [expr {$Y_VDD - 0.24}] 0.5 [expr {$Y_VDD + 0.24}]
-    port_label VSS 13 metal1 0.0 [expr {$Y_VSS - 0.24}] 0.5 [expr {$Y_VSS + 0.24}]
+    supply_ports 12
     puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch], X tracks [format %.2f $len] um, [array size ::tm_joined] nets strapped"
     leaf_end ord_tmux5
 }
