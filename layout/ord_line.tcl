@@ -1824,6 +1824,711 @@ proc draw_ord_tmux5 {} {
     leaf_end ord_tmux5
 }
 
+# ---- The top cell ord_line ---------------------------------------------------------------------------------------
+# draw_ord_line places the leaves drawn above and wires them (the floorplan in the header, as drawn). Every point it
+# connects to is read from a placed leaf: its port labels (the rlabel and flabel lines of the leaf's saved .mag, or
+# the kit's .mag for a kit cell) and its bounding box (Magic's, after placing), moved by the instance's orientation
+# and origin (tleaf, tgeom, tput). No size or pin position of a leaf is copied into this code, so a leaf redrawn
+# to another size is placed and wired by the same code, and the code stops with an error where a leaf's new form
+# breaks what it relies on (an input off its tap, two leaves that overlap, a wire through a leaf: tcheck_*).
+
+# a leaf's bounding box and labels in its own coordinates (um): {bbox {x1 y1 x2 y2} labels {{name layer x1 y1 x2 y2} ...}}
+array set tleafcache {}
+proc tleaf {cell} {
+    global tleafcache magdir
+    if {[info exists tleafcache($cell)]} { return $tleafcache($cell) }
+    set f [file join $magdir $cell.mag]
+    if {![file exists $f]} { set f [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $cell.mag] }
+    set fh [open $f]; set text [read $fh]; close $fh
+    if {![regexp {magscale 1 2} $text]} { error "$f: not at magscale 1 2 (0.005 um units)" }
+    set labs {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name] ||
+            [regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ \d+ \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            if {$layer eq "comment"} { continue }
+            lappend labs [list $name $layer [um $x1] [um $y1] [um $x2] [um $y2]]
+        }
+    }
+    # the bounding box from Magic itself
+    load $cell
+    select top cell
+    set bb [lmap v [box values] {um $v}]
+    load ord_line
+    set tleafcache($cell) [list bbox $bb labels $labs]
+    return $tleafcache($cell)
+}
+
+# a point and a rectangle under an orientation of Magic's getcell (90 is clockwise)
+proc txf {o x y} {
+    switch -- $o {
+        0 { return [list $x $y] }
+        90 { return [list $y [expr {-$x}]] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        270 { return [list [expr {-$y}] $x] }
+        h { return [list [expr {-$x}] $y] }
+        v { return [list $x [expr {-$y}]] }
+        default { error "orientation $o" }
+    }
+}
+proc txr {o x1 y1 x2 y2 {dx 0} {dy 0}} {
+    lassign [txf $o $x1 $y1] a b
+    lassign [txf $o $x2 $y2] c d
+    return [list [expr {min($a,$c) + $dx}] [expr {min($b,$d) + $dy}] [expr {max($a,$c) + $dx}] [expr {max($b,$d) + $dy}]]
+}
+
+# a leaf's bbox and labels under an orientation, its origin at (0,0): {bbox ... labels ...}
+proc tgeom {cell o} {
+    array set g [tleaf $cell]
+    set labs {}
+    foreach l $g(labels) {
+        lassign $l name layer x1 y1 x2 y2
+        lappend labs [list $name $layer {*}[txr $o $x1 $y1 $x2 $y2]]
+    }
+    return [list bbox [txr $o {*}$g(bbox)] labels $labs]
+}
+# a label's centre in a tgeom result
+proc tgc {geo name} {
+    array set g $geo
+    foreach l $g(labels) {
+        lassign $l n layer x1 y1 x2 y2
+        if {$n eq $name} { return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] }
+    }
+    error "no label $name"
+}
+proc tgb {geo} { array set g $geo; return $g(bbox) }
+
+# place cell as instance inst with orientation o and its origin at (px,py) um; records its bbox (tbb) and labels
+# (tlab), checks Magic's bbox of the placed instance against the one worked out here
+array set tbb {}
+array set tlab {}
+proc tput {inst cell o px py} {
+    global tbb tlab
+    set geo [tgeom $cell $o]
+    array set g $geo
+    box [u $px] [u $py] [u $px] [u $py]
+    if {$o eq "0"} {
+        getcell $cell child 0 0 parent [u $px] [u $py]
+    } else {
+        getcell $cell $o child 0 0 parent [u $px] [u $py]
+    }
+    identify $inst
+    set bb [lmap v [box values] {um $v}]
+    set want [lmap v $g(bbox) i {0 1 0 1} {expr {$v + ($i ? $py : $px)}}]
+    foreach a $bb b $want {
+        if {abs($a - $b) > 0.003} { error "$inst ($cell $o): Magic's bbox $bb, worked out $want" }
+    }
+    set tbb($inst) $bb
+    set tlab($inst) {}
+    foreach l $g(labels) {
+        lassign $l name layer x1 y1 x2 y2
+        lappend tlab($inst) [list $name $layer [expr {$x1 + $px}] [expr {$y1 + $py}] [expr {$x2 + $px}] [expr {$y2 + $py}]]
+    }
+}
+# a placed leaf's label: {layer x1 y1 x2 y2}; its centre; the placed bbox
+proc tl {inst name} {
+    global tlab
+    foreach l $tlab($inst) {
+        if {[lindex $l 0] eq $name} { return [lrange $l 1 end] }
+    }
+    error "$inst has no label $name"
+}
+proc tlc {inst name} {
+    lassign [tl $inst $name] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+proc tlx {inst name} { return [lindex [tlc $inst $name] 0] }
+proc tly {inst name} { return [lindex [tlc $inst $name] 1] }
+proc tb {inst} { return $::tbb($inst) }
+proc tbx1 {inst} { return [lindex $::tbb($inst) 0] }
+proc tby1 {inst} { return [lindex $::tbb($inst) 1] }
+proc tbx2 {inst} { return [lindex $::tbb($inst) 2] }
+proc tby2 {inst} { return [lindex $::tbb($inst) 3] }
+
+# a label of a placed leaf that must lie at the leaf's left (or right) edge, for a wire that leaves that way
+proc tl_at_edge {inst name side} {
+    lassign [tl $inst $name] layer x1 y1 x2 y2
+    if {$side eq "left" && abs($x1 - [tbx1 $inst]) > 0.3} { error "$inst's $name is not at its left edge" }
+    if {$side eq "right" && abs($x2 - [tbx2 $inst]) > 0.3} { error "$inst's $name is not at its right edge" }
+    return [tlc $inst $name]
+}
+
+# a Manhattan path of wires on one layer through the points x1 y1 x2 y2 ...
+proc wpath {layer w args} {
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        wire $layer $w $x1 $y1 $x2 $y2
+    }
+}
+proc via4_at {x y} {
+    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+# a port of the top cell: metal of the net painted under its label, then the label (port number n)
+proc tport {name n layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    port_label $name $n $layer $x1 $y1 $x2 $y2
+}
+proc tport_on {name n inst pin} {
+    lassign [tl $inst $pin] layer x1 y1 x2 y2
+    tport $name $n $layer $x1 $y1 $x2 $y2
+}
+
+# checks: no two placed leaves overlap (touching is allowed: abutment; abut lists the pairs of kit cells that abut,
+# whose boxes in Magic take in their n-well's overhang); a wire's rectangle meets no leaf but the
+# ones named (the leaves it ends on)
+proc tcheck_overlaps {{abut {}}} {
+    global tbb
+    set names [lsort [array names tbb]]
+    foreach a $names {
+        foreach b $names {
+            if {$a >= $b || [list $a $b] in $abut} { continue }
+            lassign $tbb($a) a1 a2 a3 a4
+            lassign $tbb($b) b1 b2 b3 b4
+            if {min($a3,$b3) - max($a1,$b1) > 0.01 && min($a4,$b4) - max($a2,$b2) > 0.01} {
+                error "leaves $a and $b overlap: $tbb($a) and $tbb($b)"
+            }
+        }
+    }
+}
+proc tclear {what x1 y1 x2 y2 {except {}}} {
+    global tbb
+    set xa [expr {min($x1,$x2) - 0.2}]; set xb [expr {max($x1,$x2) + 0.2}]
+    set ya [expr {min($y1,$y2) - 0.2}]; set yb [expr {max($y1,$y2) + 0.2}]
+    foreach n [array names tbb] {
+        if {$n in $except} { continue }
+        lassign $tbb($n) b1 b2 b3 b4
+        if {min($xb,$b3) - max($xa,$b1) > 0.01 && min($yb,$b4) - max($ya,$b2) > 0.01} {
+            error "$what ($x1,$y1)-($x2,$y2) runs through $n ($tbb($n))"
+        }
+    }
+}
+
+# a supply rail of a placed leaf joined to a trunk: metal1 0.48 wide from the rail's label (at the leaf's left
+# edge) to the trunk's centre x, and three via1 on the trunk. across: the rail crosses the whole leaf (a stage
+# slice, whose rails join by abutment), so its label may sit at the other edge (row B's slices are turned)
+proc trail_to_trunk {inst name xt {across 0}} {
+    if {$across} { lassign [tlc $inst $name] x y } else { lassign [tl_at_edge $inst $name left] x y }
+    set x0 [tbx1 $inst]
+    tclear "$inst's $name to its trunk" $xt $y [expr {$x0 - 0.3}] $y
+    wire metal1 0.48 $xt $y [expr {$x0 + 0.25}] $y
+    foreach d {-0.6 0.0 0.6} { via1_at [expr {$xt + $d}] $y }
+}
+# a rail joined across the gap between two leaves side by side (a the left one): metal1 from a's right edge at
+# its label's height to b's left edge at b's, with a jog at the gap's middle where the heights differ
+proc trail_bridge {a b name} {
+    set ya [tly $a $name]; set yb [tly $b $name]
+    set xa [expr {[tbx2 $a] - 0.3}]; set xb [expr {[tbx1 $b] + 0.3}]
+    set xm [expr {([tbx2 $a] + [tbx1 $b]) / 2.0}]
+    wpath metal1 0.48 $xa $ya $xm $ya $xm $yb $xb $yb
+}
+
+# The top cell. x0 is the left edge of D1 (row A's first stage), y = 0 the bottom edge of row A.
+proc draw_ord_line {} {
+    global STAGE_P tbb tlab
+    load ord_line
+    box 0 0 0 0
+    set P $STAGE_P
+    # ---- the leaves' shapes (from their own files) ----
+    set gdc [tgeom ord_dcell 0]
+    lassign [tgb $gdc] dx1 dy1 dx2 dy2
+    if {abs(($dx2 - $dx1) - $P) > 0.003 || abs($dx1) > 0.003 || abs($dy1) > 0.003} {
+        error "ord_dcell is not a slice of the stage pitch $P from its origin: [tgb $gdc]"
+    }
+    set H [expr {$dy2 - $dy1}]
+    set x0 0.0
+    # gaps in row A: g1 between XDFI and XHC, g2 between XHC and D1 (each wider than the n-well spacing, 1.27 um,
+    # with room for the wires that rise there: FM in g1, F and T0 in g2)
+    set g1 3.0
+    set g2 4.0
+    # the corridors between each row and its muxes: every tap's route to its mux input is this long (L), and the
+    # branches to XAHDD run along them
+    set L 4.5
+
+    # ---- row A: XDFI, XHC, D1 .. D5 (left to right); row B: XD11, D10 .. D6 (turned by 180 degrees) ----
+    for {set k 1} {$k <= 5} {incr k} {
+        tput XD$k ord_dcell 0 [expr {$x0 + ($k - 1) * $P}] 0.0
+    }
+    set ghc [tgeom ord_hcell 0]
+    lassign [tgb $ghc] hx1 hy1 hx2 hy2
+    set xhc [expr {$x0 - $g2 - $hx2}]
+    tput XHC ord_hcell 0 $xhc [expr {-$hy1}]
+    if {abs([tly XHC VSS] - [tly XD1 VSS]) > 0.003} { error "ord_hcell's VSS rail is not at ord_dcell's height" }
+    set dlt [expr {$x0 - ([tbx1 XHC] - $g1 - $P)}]
+    tput XDFI ord_dcell 0 [expr {$x0 - $dlt}] 0.0
+    # row B's bottom edge over the channel (set below); the channel's heights first
+    set ytopA -1e9
+    foreach i {XDFI XHC XD1} { set ytopA [expr {max($ytopA, [tby2 $i])}] }
+    # channel, bottom to top: row A's stubs end in via3 at yv1 (their metal3 pads 0.9 um over the rows' top
+    # edges, clear of the loads' capm), G1 (VSS, metal4 1.2 wide), VN and VP (metal4 0.6), G2 (VSS), row B's
+    # stubs' via3 at yv2; metal5 on VSS over G1 .. G2
+    set yv1 [expr {$ytopA + 0.9}]
+    set yG1 [expr {$yv1 + 0.25 + 0.3 + 0.6}]
+    set yN [expr {$yG1 + 0.6 + 0.3 + 0.3}]
+    set yP [expr {$yN + 0.9}]
+    set yG2 [expr {$yP + 0.3 + 0.3 + 0.6}]
+    set yv2 [expr {$yG2 + 0.6 + 0.3 + 0.25}]
+    set yB [expr {$yv2 + 0.9}]
+    for {set k 6} {$k <= 10} {incr k} {
+        set j [expr {$k - 5}]
+        tput XD$k ord_dcell 180 [expr {$x0 + (6 - $j) * $P}] [expr {$yB + $H}]
+    }
+    tput XD11 ord_dcell 180 $x0 [expr {$yB + $H}]
+    set ytopB [expr {$yB + $H}]
+
+    # ---- the strip under row A: XIB and XDM under D1 (XDM's T1 input under T1), the same two under XDFI (XIBF,
+    # XDMF), the dummy mux inputs XLT2 .. XLT5 under T2 .. T5; every strip cell's top edge on one line yS ----
+    set yS [expr {-$L}]
+    set x_t0 [expr {$x0 - 1.0}]
+    set gdm [tgeom ord_dmux2 0]
+    lassign [tgc $gdm T1] t1x
+    set pdm [list [expr {[tlx XD1 OUT] - $t1x}] [expr {$yS - [lindex [tgb $gdm] 3]}]]
+    tput XDM ord_dmux2 0 {*}$pdm
+    set gib [tgeom ord_ibuf 0]
+    set pib [list [expr {$x_t0 - [lindex [tgc $gib OUT] 0]}] [expr {$yS - [lindex [tgb $gib] 3]}]]
+    tput XIB ord_ibuf 0 {*}$pib
+    tput XDMF ord_dmux2 0 [expr {[lindex $pdm 0] - $dlt}] [lindex $pdm 1]
+    tput XIBF ord_ibuf 0 [expr {[lindex $pib 0] - $dlt}] [lindex $pib 1]
+    set glt [tgeom ord_tload 0]
+    for {set k 2} {$k <= 5} {incr k} {
+        tput XLT$k ord_tload 0 [expr {[tlx XD$k OUT] - [lindex [tgc $glt IN] 0]}] [expr {$yS - [lindex [tgb $glt] 3]}]
+    }
+    set ybotS 1e9
+    foreach i {XIB XDM XIBF XDMF XLT2 XLT3 XLT4 XLT5} { set ybotS [expr {min($ybotS, [tby1 $i])}] }
+
+    # ---- ord_tmux5 over row B, its inputs T10 .. T6 straight over the taps, a corridor L above row B ----
+    set gtm [tgeom ord_tmux5 0]
+    set yM [expr {$ytopB + $L}]
+    tput XTM ord_tmux5 0 [expr {[tlx XD10 OUT] - [lindex [tgc $gtm T10] 0]}] [expr {$yM - [lindex [tgb $gtm] 1]}]
+    foreach k {6 7 8 9 10} {
+        if {abs([tlx XTM T$k] - [tlx XD$k OUT]) > 0.003} { error "ord_tmux5's input T$k is not over its tap ([tlx XTM T$k] against [tlx XD$k OUT])" }
+        if {abs([tly XTM T$k] - [expr {$yM + 0.15}]) > 0.2} { error "ord_tmux5's input T$k is not on its bottom edge" }
+    }
+
+    # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) at the stage pitch, the
+    # first 26 um right of T1, in the columns between the strip's cells ----
+    set gah [tgeom ord_ahd 0]
+    set yahd [expr {$ybotS - 2.0}]
+    tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + 26.0 - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
+
+    # ---- the left column: trunks, ord_vcvt (its VN at the channel's VN height), ord_bias over it ----
+    # Supply trunks: metal2, 2.0 um wide each, VSS left of VDD, left of XIBF and the bus of B0, B1, EN, ENB.
+    # Width: the IP draws 1.22 mA mean from VDD at tt and 1.56 mA at ff, 400 MHz (README's power row, 2.19 mW at
+    # 1.8 V; 2.95 mW at 1.89 V), the line a part of it; the kit's technology LEF allows 2.8 mA/um average on met2
+    # (Tj 90 C), so a 2.0 um trunk carries 5.6 mA, 3.6 times the whole IP's current at ff, and its 125 um drop at
+    # 0.125 ohm/sq is 7.8 ohm, 12 mV at 1.56 mA. Each leaf's rail joins a trunk by three via1 (0.29 mA each).
+    set x_en [expr {[tbx1 XIBF] - 0.8}]
+    set xVDD [expr {$x_en - 2.0}]
+    set xVSS [expr {$xVDD - 3.0}]
+    set gvc [tgeom ord_vcvt 0]
+    lassign [tgc $gvc VN] vnx vny
+    tput XVC ord_vcvt 0 [expr {$xVSS - 1.5 - [lindex [tgb $gvc] 2]}] [expr {$yN - $vny}]
+    set gbi [tgeom ord_bias 0]
+    set ytm2 [tby2 XTM]
+    # ord_bias over ord_vcvt, its left edge on ord_vcvt's, between ord_tmux5's rails (extended to it, below)
+    set ybi [expr {[tly XTM VSS] + 1.2 - [lindex [tgb $gbi] 1]}]
+    tput XBI ord_bias 0 [expr {[tbx1 XVC] - 2.0 - [lindex [tgb $gbi] 0]}] $ybi
+    if {[tby2 XBI] > [tly XTM VDD] - 0.9} { error "ord_bias does not fit between ord_tmux5's rails" }
+    if {[tbx2 XBI] > [tbx1 XTM] - 4.0} { error "ord_bias reaches ord_tmux5's select inputs" }
+
+    # ---- XENB (the kit's inv_1) with a kit tap cell, in row B's level left of XD11, turned over (v): its VPWR
+    # rail 1.2 um over row B's VDD rail extension, its VGND rail tied up to row B's VSS rail extension ----
+    set ginv [tgeom sky130_fd_sc_hd__inv_1 v]
+    set ytap [tgeom sky130_fd_sc_hd__tapvpwrvgnd_1 v]
+    set xe [expr {[tbx1 XD11] - 22.0}]
+    set yvddB [tly XD11 VDD]
+    set ye [expr {$yvddB + 1.2 - [lindex [tgc $ginv VPWR] 1]}]
+    tput XENB sky130_fd_sc_hd__inv_1 v $xe $ye
+    # the tap cell abuts on the left: its width is its rail label's (the kit cells' n-well reaches past their box)
+    set wtap 0.0
+    foreach l [dict get $ytap labels] {
+        lassign $l name layer x1 y1 x2 y2
+        if {$name eq "VPWR" && $layer eq "metal1"} { set wtap [expr {max($wtap, $x2 - $x1)}] }
+    }
+    tput XENBT sky130_fd_sc_hd__tapvpwrvgnd_1 v [expr {$xe - $wtap}] $ye
+
+    tcheck_overlaps {{XENB XENBT}}
+
+    # ---- taps to their mux inputs: metal4, 0.3 wide (the ports' width), one length L on every tap ----
+    foreach k {1 2 3 4 5} m {XDM XLT2 XLT3 XLT4 XLT5} pin {T1 IN IN IN IN} {
+        lassign [tl XD$k OUT] la x1 y1 x2 y2
+        lassign [tl $m $pin] lb a1 b1 a2 b2
+        if {abs(($x1 + $x2) - ($a1 + $a2)) > 0.006} { error "$m's input is not under T$k" }
+        rect metal4 $x1 $b1 $x2 $y2
+    }
+    foreach k {6 7 8 9 10} {
+        lassign [tl XD$k OUT] la x1 y1 x2 y2
+        lassign [tl XTM T$k] lb a1 b1 a2 b2
+        rect metal4 $x1 $y1 $x2 $b2
+    }
+    # T5 to D6 round the rows' right end: metal3 on row A's IN/OUT track out of D5's right edge, metal4 up, metal3
+    # into D6's IN
+    set xR1 [expr {[tbx2 XD5] + 2.0}]
+    set yA5 [tly XD1 IN]
+    lassign [tlc XD6 IN] x6 y6
+    tclear "T5's loop" $xR1 $yA5 $xR1 $y6
+    wire metal3 0.4 [expr {[tbx2 XD5] - 0.2}] $yA5 $xR1 $yA5
+    via3_at $xR1 $yA5
+    wire metal4 0.3 $xR1 $yA5 $xR1 $y6
+    via3_at $xR1 $y6
+    wire metal3 0.4 $xR1 $y6 $x6 $y6
+
+    # ---- T0 and FI: from the input stage's OUT up to the stage's IN (metal4, then metal3 into the slice), and a
+    # branch along the corridor (metal3 at yc) to the dither mux's T0 input (and for FI on to its T1 input) ----
+    set yc [expr {$yS + 3.0}]
+    set yc3 [expr {$yS + 1.5}]
+    foreach ib {XIB XIBF} st {XD1 XDFI} dm {XDM XDMF} {
+        lassign [tl $ib OUT] la x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        lassign [tlc $st IN] xi yi
+        rect metal4 $x1 $y1 $x2 $yi
+        via3_at $x $yi
+        wire metal3 0.4 $x $yi $xi $yi
+        via3_at $x $yc
+        if {$dm eq "XDMF"} { set pins {T0 T1} } else { set pins {T0} }
+        set xe2 [tlx $dm [lindex $pins end]]
+        wire metal3 0.4 $x $yc $xe2 $yc
+        foreach p $pins {
+            lassign [tl $dm $p] lb a1 b1 a2 b2
+            set xp [expr {($a1 + $a2) / 2.0}]
+            via3_at $xp $yc
+            rect metal4 $a1 $b1 $a2 $yc
+        }
+    }
+    # FM: XDMF's OUT (right edge) along metal3, up on metal4 in gap g1, into XHC's IN
+    lassign [tl_at_edge XDMF OUT right] xo yo
+    lassign [tlc XHC IN] xh yh
+    set x_fm [expr {[tbx2 XDFI] + 1.4}]
+    tclear "FM" $x_fm $yo $x_fm $yh {XDFI XHC}
+    wire metal3 0.4 $xo $yo $x_fm $yo
+    via3_at $x_fm $yo
+    wire metal4 0.3 $x_fm $yo $x_fm $yh
+    via3_at $x_fm $yh
+    wire metal3 0.4 $x_fm $yh $xh $yh
+    # F: XHC's OUT (right edge) by metal3 to a via3 in gap g2, metal4 down to the corridor, its port there
+    lassign [tl_at_edge XHC OUT right] xo yo
+    set x_f [expr {[tbx2 XHC] + 0.5}]
+    wire metal3 0.4 $xo $yo $x_f $yo
+    via3_at $x_f $yo
+    wire metal4 0.3 $x_f $yo $x_f $yc3
+    set f_port [list [expr {$x_f - 0.15}] [expr {$yc3 - 0.15}] [expr {$x_f + 0.15}] [expr {$yc3 + 0.15}]]
+    # XDMF's D to VSS (it always passes T0): metal3 out of its right edge, metal2 down to its VSS rail's bridge
+    lassign [tl_at_edge XDMF D right] xd yd
+    set xdv [expr {$xd + 0.8}]
+    set yvs [tly XDMF VSS]
+    wire metal3 0.4 $xd $yd $xdv $yd
+    via2_at $xdv $yd
+    wire metal2 0.3 $xdv $yd $xdv $yvs
+    via1_at $xdv $yvs
+
+    # ---- row A's and row B's bridges: the rails and the tracks B0, B1, EN, ENB across g1 and g2 (metal3, a jog
+    # at the first 0.3 um of the gap on the lower cell's side of FM and F) ----
+    foreach a {XDFI XHC} b {XHC XD1} side {left right} {
+        trail_bridge $a $b VSS
+        trail_bridge $a $b VDD
+        foreach net {B0 B1 EN ENB} {
+            set ya [tly $a $net]; set yb [tly $b $net]
+            set xa [expr {[tbx2 $a] - 0.2}]; set xb [expr {[tbx1 $b] + 0.2}]
+            # in g1 the jog sits 0.3 um into the gap (B0 must be at XHC's height over FM's via), but ENB's, the
+            # track that rises towards the loads' capm, at XHC's side (capm.11: 1.34 um from XDFI's capm)
+            if {$side eq "left"} { set xj [expr {[tbx2 $a] + 0.3}] } else { set xj [expr {[tbx1 $b] - 2.5}] }
+            if {$side eq "left" && $net eq "ENB"} { set xj [expr {[tbx1 $b] - 0.3}] }
+            wpath metal3 0.4 $xa $ya $xj $ya $xj $yb $xb $yb
+        }
+    }
+    # the n-wells of row A's cells stay apart across the gaps (each gap over the 1.27 um spacing)
+
+    # ---- VN and VP: the channel (G1, VN, VP, G2 on metal4, metal5 over them on VSS), each slice's stubs ----
+    set xa [expr {[tbx1 XDFI] - 1.4}]
+    set xb [expr {$xa + 0.8}]
+    set xch1 [expr {$xa - 0.6}]
+    set xch2 [expr {[tbx2 XD5] - 2.0}]
+    wire metal4 0.6 $xa $yN $xch2 $yN
+    wire metal4 0.6 $xb $yP $xch2 $yP
+    wire metal4 1.2 $xch1 $yG1 $xch2 $yG1
+    wire metal4 1.2 $xch1 $yG2 $xch2 $yG2
+    rect metal5 [expr {$xch1 - 0.6}] [expr {$yG1 - 0.72}] [expr {$xch2 + 0.6}] [expr {$yG2 + 0.72}]
+    for {set x [expr {$xch1 + 1.0}]} {$x < $xch2 - 0.5} {set x [expr {$x + 10.0}]} {
+        via4_at $x $yG1
+        via4_at $x $yG2
+    }
+    # ord_vcvt's VN and VP (right edge, metal3) into the channel
+    lassign [tl_at_edge XVC VN right] xvn yvn
+    lassign [tl_at_edge XVC VP right] xvp yvp
+    if {abs($yvn - $yN) > 0.003 || $yvp < $yvn + 0.6} { error "ord_vcvt's VN and VP do not meet the channel" }
+    wire metal3 0.4 $xvn $yvn $xa $yvn
+    via3_at $xa $yN
+    wpath metal3 0.4 $xvp $yvp $xb $yvp $xb $yP
+    via3_at $xb $yP
+    # stubs: metal4 from each port to yv1 (row A) or yv2 (row B), via3, metal3 to the line, via3. Row B's ports
+    # (VP left of VN, the slice turned) jog 1.2 um outwards on metal4 first, so that its metal3 stubs stand apart
+    # from row A's at the same slice
+    set stubs {}
+    foreach i {XDFI XHC XD1 XD2 XD3 XD4 XD5} {
+        foreach net {VN VP} yl [list $yN $yP] {
+            lassign [tl $i $net] la x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2.0}]
+            rect metal4 $x1 $y1 $x2 $yv1
+            via3_at $x $yv1
+            wire metal3 0.3 $x $yv1 $x $yl
+            via3_at $x $yl
+            lappend stubs [list $x $yv1 $yl $net]
+        }
+    }
+    foreach i {XD6 XD7 XD8 XD9 XD10 XD11} {
+        set xvn0 [tlx $i VN]; set xvp0 [tlx $i VP]
+        set out [expr {$xvn0 > $xvp0 ? 1.2 : -1.2}]
+        foreach net {VN VP} yl [list $yN $yP] d [list $out [expr {-$out}]] {
+            lassign [tl $i $net] la x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2.0}]
+            set xj [expr {$x + $d}]
+            rect metal4 $x1 $yv2 $x2 $y2
+            wire metal4 0.3 $x $yv2 $xj $yv2
+            via3_at $xj $yv2
+            wire metal3 0.3 $xj $yv2 $xj $yl
+            via3_at $xj $yl
+            lappend stubs [list $xj $yl $yv2 $net]
+        }
+    }
+    foreach s $stubs {
+        foreach t $stubs {
+            if {$s eq $t} { continue }
+            lassign $s xs a1 a2 ns; lassign $t xt b1 b2 nt
+            if {abs($xs - $xt) < 0.75 && $ns ne $nt && min(max($a1,$a2),max($b1,$b2)) > max(min($a1,$a2),min($b1,$b2)) - 0.5} {
+                error "VN/VP stubs too close at x $xs and $xt"
+            }
+        }
+    }
+
+    # ---- the bus of B0, B1, EN, ENB (metal2 verticals left of XDFI) and the rows' tracks to it ----
+    set xbus(ENB) [expr {[tbx1 XDFI] - 2.4}]
+    set xbus(B1) [expr {$xbus(ENB) - 1.0}]
+    set xbus(B0) [expr {$xbus(ENB) - 2.0}]
+    set xbus(EN) $x_en
+    if {$xbus(B0) < $x_en + 0.8} { error "no room for the bus between XIBF's left edge and XDFI" }
+    set y_en_top [expr {[tby2 XVC] + 1.4}]
+    foreach net {B0 B1 EN ENB} {
+        lassign [tl_at_edge XDFI $net left] xA yA
+        lassign [tlc XD11 $net] xq yBn
+        set yBn [tly XD11 $net]
+        set xBl [tbx1 XD11]
+        wire metal3 0.4 $xbus($net) $yA $xA $yA
+        via2_at $xbus($net) $yA
+        wire metal3 0.4 $xbus($net) $yBn [expr {$xBl + 0.2}] $yBn
+        via2_at $xbus($net) $yBn
+        tclear "the bus's $net" $xbus($net) $yA $xbus($net) $yBn
+        set ylo $yA; set yhi $yBn
+        if {$net eq "EN"} {
+            set ylo [tly XIBF EN]; set yhi $y_en_top
+        }
+        wire metal2 0.4 $xbus($net) $ylo $xbus($net) $yhi
+        set bus_top($net) $yhi
+    }
+    # EN to XIBF (its left edge), and over ord_vcvt to ord_vcvt's and ord_bias's EN (left edges)
+    lassign [tl_at_edge XIBF EN left] xq yq
+    via2_at $x_en $yq
+    wire metal3 0.4 $x_en $yq $xq $yq
+    # EN to XIB: down from row A's EN bridge in g1 (metal2), then along the strip under XHC (metal3)
+    set x_en2 [expr {[tbx1 XHC] - 0.6}]
+    set yq2 [tly XIB EN]
+    lassign [tl_at_edge XIB EN left] xq yq2
+    set yen1 [tly XHC EN]
+    tclear "EN to XIB" $x_en2 $yen1 $x_en2 $yq2 {XDFI XHC}
+    via2_at $x_en2 $yen1
+    wire metal2 0.3 $x_en2 $yen1 $x_en2 $yq2
+    via2_at $x_en2 $yq2
+    wire metal3 0.4 $x_en2 $yq2 $xq $yq2
+    # ord_vcvt's and ord_bias's EN, VBN: a metal2 pair left of both (VBN beside EN), metal3 stubs to their pins
+    set x_lv [expr {min([tbx1 XVC], [tbx1 XBI]) - 1.5}]
+    set x_le [expr {$x_lv - 1.0}]
+    lassign [tl_at_edge XVC EN left] xq yve
+    lassign [tl_at_edge XBI EN left] xq2 ybe
+    wire metal3 0.4 $x_le $yve $xq $yve
+    via2_at $x_le $yve
+    wire metal3 0.4 $x_le $ybe $xq2 $ybe
+    via2_at $x_le $ybe
+    wire metal2 0.4 $x_le $yve $x_le $y_en_top
+    via2_at $x_le $y_en_top
+    via2_at $x_en $y_en_top
+    tclear "EN over ord_vcvt" $x_le $y_en_top $x_en $y_en_top
+    wire metal3 0.4 $x_le $y_en_top $x_en $y_en_top
+    wire metal2 0.4 $x_le $y_en_top $x_le $ybe
+    lassign [tl_at_edge XVC VBN left] xq yvb
+    lassign [tl_at_edge XBI VBN left] xq2 ybb
+    wire metal3 0.4 $x_lv $yvb $xq $yvb
+    via2_at $x_lv $yvb
+    wire metal3 0.4 $x_lv $ybb $xq2 $ybb
+    via2_at $x_lv $ybb
+    wire metal2 0.4 $x_lv $yvb $x_lv $ybb
+    # XENB: A from EN, Y to ENB (mcon, via1 on the kit cell's pins, metal2 up, metal3 to the bus)
+    foreach pin {A Y} net {EN ENB} dy {1.7 0.9} {
+        # the pin's centre on the 0.005 um grid (an off-grid mcon writes no cut to GDS)
+        lassign [tlc XENB $pin] px py
+        set px [expr {round($px * 200.0) / 200.0}]
+        set py [expr {round($py * 200.0) / 200.0}]
+        mcon_at $px $py
+        via1_at $px $py
+        set ym [expr {$py + $dy}]
+        wire metal2 0.26 $px $py $px $ym
+        via2_at $px $ym
+        wire metal3 0.4 $xbus($net) $ym $px $ym
+        via2_at $xbus($net) $ym
+    }
+
+    # ---- odd taps to XAHDD: T1, T3, T5 along the corridor under row A (metal3 at yc), T7 and T9 along the
+    # corridor over row B (metal3), T9 down the right end to XAHDD, T7 down the right end and along the corridor
+    # under row A (metal3 at yc3); metal4 down to each input ----
+    set ytu1 [expr {$ytopB + 1.5}]
+    set ytu2 [expr {$ytopB + 3.0}]
+    foreach k {1 3 5} pin {T2 T4 T6} {
+        set xt [tlx XD$k OUT]
+        lassign [tl XAHDD $pin] la a1 b1 a2 b2
+        set xp [expr {($a1 + $a2) / 2.0}]
+        tclear "T$k to XAHDD" $xp $yc $xp $b2 {XAHDD}
+        via3_at $xt $yc
+        wire metal3 0.4 $xt $yc $xp $yc
+        via3_at $xp $yc
+        rect metal4 $a1 $b1 $a2 $yc
+    }
+    lassign [tl XAHDD T10] la a1 b1 a2 b2
+    set x9 [expr {($a1 + $a2) / 2.0}]
+    set xt [tlx XD9 OUT]
+    if {$x9 < $xR1 + 2.0} { error "XAHDD's last input is not right of T5's loop" }
+    tclear "T9 to XAHDD" $x9 $ytu1 $x9 $b2 {XAHDD}
+    via3_at $xt $ytu1
+    wire metal3 0.4 $xt $ytu1 $x9 $ytu1
+    via3_at $x9 $ytu1
+    rect metal4 $a1 $b1 $a2 $ytu1
+    lassign [tl XAHDD T8] la a1 b1 a2 b2
+    set x7 [expr {($a1 + $a2) / 2.0}]
+    set xR3 [expr {$x9 + 2.5}]
+    set xt [tlx XD7 OUT]
+    tclear "T7 to XAHDD" $xR3 $ytu2 $xR3 $yc3
+    tclear "T7 to XAHDD" $x7 $yc3 $x7 $b2 {XAHDD}
+    via3_at $xt $ytu2
+    wire metal3 0.4 $xt $ytu2 $xR3 $ytu2
+    via3_at $xR3 $ytu2
+    wire metal4 0.3 $xR3 $ytu2 $xR3 $yc3
+    via3_at $xR3 $yc3
+    wire metal3 0.4 $xR3 $yc3 $x7 $yc3
+    via3_at $x7 $yc3
+    rect metal4 $a1 $b1 $a2 $yc3
+    # XAHDD's CK, RST_B and SEL2 .. SEL4 to VSS: metal3 from each (left edge) to a bar, via2 and via1 to its VSS
+    # rail's extension
+    set xk [expr {[tbx1 XAHDD] - 1.0}]
+    set ylo 1e9; set yhi -1e9
+    foreach pin {CK RST_B SEL2 SEL3 SEL4} {
+        lassign [tl_at_edge XAHDD $pin left] xq yq
+        wire metal3 0.4 $xk $yq $xq $yq
+        set ylo [expr {min($ylo, $yq)}]; set yhi [expr {max($yhi, $yq)}]
+    }
+    set yas [tly XAHDD VSS]
+    wire metal3 0.4 $xk $yas $xk $yhi
+    via2_at $xk $yas
+    via1_at $xk $yas
+
+    # ---- supplies: trunks, each leaf's rails to them (metal1), the strip's and the rows' bridges ----
+    # The VSS trunk runs up to ord_tmux5's VSS rail extension (under ord_bias), the VDD trunk over ord_vcvt;
+    # ord_tmux5's VDD rail (over ord_bias) reaches row B's VDD rail extension by a metal2 strap right of ord_bias
+    # (1.8 um wide), and the VDD trunk by that extension (metal1 0.48 um, about 50 um: 13 ohm, a few mV at
+    # ord_tmux5's current, 0.07 to 0.22 mA idle on schematic and extraction, docs/layout.md)
+    set ybot [expr {[tby1 XAHDD] - 1.0}]
+    set ytopS [expr {[tly XTM VSS] + 0.3}]
+    set ytopD [expr {$y_en_top + 1.5}]
+    foreach xt [list $xVSS $xVDD] yt [list $ytopS $ytopD] {
+        tclear "a supply trunk" $xt $ybot $xt $yt
+        rect metal2 [expr {$xt - 1.0}] $ybot [expr {$xt + 1.0}] $yt
+    }
+    set xv2 [expr {[tbx1 XD11] - 2.0}]
+    set yvt [tly XTM VDD]
+    tclear "ord_tmux5's VDD strap" $xv2 $yvddB $xv2 $yvt
+    rect metal2 [expr {$xv2 - 0.9}] $yvddB [expr {$xv2 + 0.9}] $yvt
+    foreach y [list $yvddB $yvt] { foreach d {-0.6 0.0 0.6} { via1_at [expr {$xv2 + $d}] $y } }
+    set xT(VSS) $xVSS; set xT(VDD) $xVDD
+    foreach net {VSS VDD} {
+        foreach i {XDFI XIBF XAHDD} { trail_to_trunk $i $net $xT($net) }
+        trail_to_trunk XD11 $net $xT($net) 1
+    }
+    # the strip's rails across its gaps (left to right)
+    set strip [lsort -real -index 1 [lmap i {XIBF XDMF XIB XDM XLT2 XLT3 XLT4 XLT5} {list $i [tbx1 $i]}]]
+    for {set k 1} {$k < [llength $strip]} {incr k} {
+        set a [lindex $strip [expr {$k - 1}] 0]; set b [lindex $strip $k 0]
+        trail_bridge $a $b VDD
+        trail_bridge $a $b VSS
+    }
+    # ord_tmux5's rails: metal1 left from its left edge over ord_bias to beyond ord_bias's left edge; ord_bias's
+    # rails (left edge) tied to them by metal1 straps
+    set xbl [expr {[tbx1 XBI] - 0.8}]
+    foreach net {VSS VDD} {
+        lassign [tl_at_edge XTM $net left] xq yq
+        wire metal1 0.48 $xbl $yq [expr {[tbx1 XTM] + 0.25}] $yq
+        if {$net eq "VSS"} { foreach d {-0.6 0.0 0.6} { via1_at [expr {$xT($net) + $d}] $yq } }
+        lassign [tl_at_edge XBI $net left] xb2 yb2
+        wire metal1 0.48 $xb2 $yb2 $xb2 $yq
+    }
+    # ord_vcvt: VDD (right edge) to the VDD trunk; VSS (left edge) down to row A's VSS extension, which runs on
+    # under ord_vcvt to its left edge
+    lassign [tl_at_edge XVC VDD right] xq yq
+    wire metal1 0.48 $xq $yq $xVDD $yq
+    foreach d {-0.6 0.0 0.6} { via1_at [expr {$xVDD + $d}] $yq }
+    lassign [tl_at_edge XVC VSS left] xq yq
+    set yas [tly XDFI VSS]
+    wire metal1 0.48 $xq $yas $xVSS $yas
+    wire metal1 0.48 $xq $yq $xq $yas
+    # XENB: VPWR down to row B's VDD extension, VGND up to row B's VSS extension (metal1 straps)
+    lassign [tlc XENB VPWR] xq yq
+    set xs1 [expr {[tbx1 XENB] + 0.2}]; set xs2 [expr {[tbx2 XENB] - 0.2}]
+    rect metal1 $xs1 $yvddB $xs2 $yq
+    lassign [tlc XENB VGND] xq yq
+    rect metal1 [expr {$xq - 0.24}] $yq [expr {$xq + 0.24}] [tly XD11 VSS]
+
+    # ---- ports, in the order of cells/ord_line.spice ----
+    tport_on REF 1 XIB IN
+    tport_on FB 2 XIBF IN
+    tport_on VC 3 XVC VC
+    tport EN 4 metal3 [expr {$x_le - 0.2}] [expr {$y_en_top - 0.2}] [expr {$x_le + 0.2}] [expr {$y_en_top + 0.2}]
+    foreach net {B0 B1} n {5 6} {
+        tport $net $n metal2 [expr {$xbus($net) - 0.2}] [expr {$bus_top($net) - 0.4}] [expr {$xbus($net) + 0.2}] $bus_top($net)
+    }
+    foreach k {0 1 2 3 4} { tport_on SEL$k [expr {7 + $k}] XTM SEL$k }
+    tport_on D 12 XDM D
+    set x [tlx XIB OUT]
+    tport T0 13 metal4 [expr {$x - 0.15}] [expr {$yS + 0.2}] [expr {$x + 0.15}] [expr {$yS + 0.5}]
+    foreach k {2 4} n {14 15} {
+        set x [tlx XD$k OUT]
+        tport T$k $n metal4 [expr {$x - 0.15}] [expr {$yS + 0.2}] [expr {$x + 0.15}] [expr {$yS + 0.5}]
+    }
+    foreach k {6 8 10} n {16 17 18} {
+        set x [tlx XD$k OUT]
+        tport T$k $n metal4 [expr {$x - 0.15}] [expr {$yM - 0.5}] [expr {$x + 0.15}] [expr {$yM - 0.2}]
+    }
+    tport_on TM 19 XTM OUT
+    tport_on R 20 XDM OUT
+    tport F 21 metal4 {*}$f_port
+    tport VN 22 metal4 [expr {$xch2 - 0.6}] [expr {$yN - 0.3}] $xch2 [expr {$yN + 0.3}]
+    tport VP 23 metal4 [expr {$xch2 - 0.6}] [expr {$yP - 0.3}] $xch2 [expr {$yP + 0.3}]
+    tport_on VBN 24 XBI VBN
+    tport_on VBP 25 XBI VBP
+    tport VDD 26 metal2 [expr {$xVDD - 1.0}] [expr {$ybot}] [expr {$xVDD + 1.0}] [expr {$ybot + 1.0}]
+    tport VSS 27 metal2 [expr {$xVSS - 1.0}] [expr {$ybot}] [expr {$xVSS + 1.0}] [expr {$ybot + 1.0}]
+
+    select top cell
+    lassign [lmap v [box values] {um $v}] bx1 by1 bx2 by2
+    puts "ord_line: [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um"
+    save ord_line
+    # The GDS from a Magic of its own: in this session the leaves' GDS are written already, and a second GDS
+    # write of a p+ poly resistor's cell leaves out its implant marker (86/20), so that the resistors of ord_bias
+    # and ord_vcvt would extract as res_generic_po (docs/failures.md)
+    global gdsdir magdir
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set tcl [file join $magdir write_ord_line_gds.tcl]
+    set fh [open $tcl w]
+    puts $fh "load ord_line\ngds write [file join $gdsdir ord_line.gds]\nquit -noprompt"
+    close $fh
+    exec magic -dnull -noconsole -rcfile $rc $tcl </dev/null >[file join $magdir write_ord_line_gds.log] 2>@1
+    file delete $tcl
+}
+
 draw_ord_dmux2
 draw_ord_bias
 draw_ord_vcvt
@@ -1833,4 +2538,5 @@ draw_ord_tload
 draw_ord_dcell
 draw_ord_hcell
 draw_ord_tmux5
+draw_ord_line
 quit -noprompt
