@@ -2252,6 +2252,9 @@ proc draw_ord_line {} {
         via4_at $x $yG1
         via4_at $x $yG2
     }
+    # G1 and G2 (and the metal5 over them) tied to the VSS trunk: metal4 on to the trunk's x, via3 and via2 there
+    # (drawn with the trunks, below)
+    set shield [list $xch1 $yG1 $yG2]
     # ord_vcvt's VN and VP (right edge, metal3) into the channel
     lassign [tl_at_edge XVC VN right] xvn yvn
     lassign [tl_at_edge XVC VP right] xvp yvp
@@ -2378,8 +2381,10 @@ proc draw_ord_line {} {
     # ---- odd taps to XAHDD: T1, T3, T5 along the corridor under row A (metal3 at yc), T7 and T9 along the
     # corridor over row B (metal3), T9 down the right end to XAHDD, T7 down the right end and along the corridor
     # under row A (metal3 at yc3); metal4 down to each input ----
-    set ytu1 [expr {$ytopB + 1.5}]
-    set ytu2 [expr {$ytopB + 3.0}]
+    # the two runs over row B 2.5 um apart, as far apart as the corridor allows (they run side by side for four
+    # stage pitches less two taps)
+    set ytu1 [expr {$ytopB + 1.0}]
+    set ytu2 [expr {$ytopB + 3.5}]
     foreach k {1 3 5} pin {T2 T4 T6} {
         set xt [tlx XD$k OUT]
         lassign [tl XAHDD $pin] la a1 b1 a2 b2
@@ -2401,7 +2406,8 @@ proc draw_ord_line {} {
     rect metal4 $a1 $b1 $a2 $ytu1
     lassign [tl XAHDD T8] la a1 b1 a2 b2
     set x7 [expr {($a1 + $a2) / 2.0}]
-    set xR3 [expr {$x9 + 2.5}]
+    # T7's way down the right end 6 um from T9's, so that the two odd taps' long runs couple little
+    set xR3 [expr {$x9 + 6.0}]
     set xt [tlx XD7 OUT]
     tclear "T7 to XAHDD" $xR3 $ytu2 $xR3 $yc3
     tclear "T7 to XAHDD" $x7 $yc3 $x7 $b2 {XAHDD}
@@ -2438,6 +2444,14 @@ proc draw_ord_line {} {
     foreach xt [list $xVSS $xVDD] yt [list $ytopS $ytopD] {
         tclear "a supply trunk" $xt $ybot $xt $yt
         rect metal2 [expr {$xt - 1.0}] $ybot [expr {$xt + 1.0}] $yt
+    }
+    lassign $shield xs1 ys1 ys2
+    foreach y [list $ys1 $ys2] {
+        wire metal4 1.2 $xVSS $y $xs1 $y
+        via3_at $xVSS $y
+        via2_at $xVSS $y
+        # the metal3 between the two vias at met3's least area (0.24 um2)
+        rect metal3 [expr {$xVSS - 0.4}] [expr {$y - 0.4}] [expr {$xVSS + 0.4}] [expr {$y + 0.4}]
     }
     set xv2 [expr {[tbx1 XD11] - 2.0}]
     set yvt [tly XTM VDD]
