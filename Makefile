@@ -65,10 +65,10 @@ layout:
 	@for cell in $(LAYOUT_CELLS); do test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; done
 	@echo "wrote $(LAYOUT_CELLS:%=build/gds/%.gds)"
 
-# docs/plots/layout.png from the GDS that make layout wrote ($PYTHON_EXE has the klayout module); LABEL names the
-# run in the title, e.g. make layout-plot LABEL="commit abc1234, 2026-12-20"
+# docs/plots/layout.png: the whole line, the top cell ord_line, from the GDS that make layout wrote ($PYTHON_EXE
+# has the klayout module); LABEL names the run in the title, e.g. make layout-plot LABEL="commit abc1234, 2026-12-20"
 layout-plot: layout
-	$(PYTHON_EXE) docs/plots/layout.py $(LAYOUT_CELLS:%=build/gds/%.gds) --out docs/plots/layout.png --label "$(LABEL)"
+	$(PYTHON_EXE) docs/plots/layout.py build/gds/ord_line.gds --out docs/plots/layout.png --label "$(LABEL)"
 
 # The LVS schematic of the drawn line: build/lvs/ord_line.spice, written from the leaves' netlists (make netlists)
 # and cells/ord_line.spice, with the project's ideal wire and junction estimates (the elements named CW_* and CJ_*,

@@ -8,60 +8,84 @@
 # a few procs for a device row, a wire of stated width on a stated metal, a via stack and a port label, and one
 # proc for each leaf that it draws. No router: every connection below is written out.
 #
-# ---- Floorplan of the whole line (cells/ord_line.spice) -----------------------------------------------------
+# ---- Floorplan of the whole line (cells/ord_line.spice), as the top cell ord_line draws it ---------------------
 #
 # The line is folded in two rows of five stages, so that T6 .. T10 lie in one straight row, four stage pitches
-# long, with ord_tmux5 alongside it and each tap straight across from its mux input:
+# long, with ord_tmux5 over it and each tap straight under its mux input. Figures are from `make layout` at the
+# leaves of this commit (draw_ord_line prints each leaf's box); x = 0 is D1's left edge, y = 0 row A's bottom edge.
 #
-#        x ->  0                                                                     about 40 um + 5 P
-#   y   +------------+----------------------------------------------------------------------------+
-#   ^   |            | ord_tmux5: its five inputs in a row at the pitch P, each over its tap  TM out |
-#   |   |            |     | T10         | T9          | T8          | T7          | T6             |
-#   |   |            | VSS rail                                                                   |
-#   |   |  ord_vcvt  | row B  [ D10 ]<---[ D9  ]<---[ D8  ]<---[ D7  ]<---[ D6  ]  right to left    |
-#   |   |            | VDD rail                                                       ^ T5        |
-#   |   |   VN, VP ==|====== VN, VP: a metal4 pair along the stages, metal5 over them on VSS |      |
-#   |   |            | VDD rail                                                       |           |
-#   |   |  ord_bias  | row A  [ D1  ]--->[ D2  ]--->[ D3  ]--->[ D4  ]--->[ D5  ]--+  left to right |
-#   |   |            | VSS rail                                                                   |
-#   |   |            |     | T1          | T2          | T3          | T4          | T5 (one length) |
-#   |   | [XIBF][XDMF][XHC][XIB] [ XDM ]  [XLT2]        [XLT3]        [XLT4]        [XLT5]           |
-#   |   +-----------------------------------------------------------------------------------------+
-#          FB -> F      REF -> T0, T0 and T1 -> R     (dummy mux inputs, each under its tap)
+#   x ->  -150        -96  -90  -82        -44  -41        -4  0      38     76    114    152    190       228
+#   y 71  +-----------------------------+   +-----------------------------------------------------------+
+#         | ord_bias (XBI)              |   | ord_tmux5 (XTM): SEL0..4 at its left edge, T10 .. T6 on its  | TM
+#     48  +-----------------------------+   |   bottom edge over the taps, TM at its right edge           |
+#         ^ EN, VBN (metal2 pair)           +-----------------------------------------------------------+
+#         |                         |VDD|      corridor (L = 4.5): T10   T9    T8    T7    T6  (T9, T7 on to XAHDD)
+#     44  |        XENB+tap      strap| [XD11 ][ D10 ][ D9  ][ D8  ][ D7  ][ D6  ]  row B, turned  <--+
+#     26  |  +-------------+                  channel: G1, VN, VP, G2 (metal4), metal5 VSS over them     |T5
+#         |  |  ord_vcvt   |==VN,VP==(metal3)=>=======================================================  |
+#     18  |  +-------------+  T  T  bus [ XDFI ]  [  XHC  ]  [ D1  ][ D2  ][ D3  ][ D4  ][ D5  ] row A --+
+#      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5 (T1,T3,T5 on to XAHDD)
+#     -5  |                   u  u  B1 [XIBF][ XDMF ]      [XIB][ XDM ] [XLT2] [XLT3] [XLT4] [XLT5]   strip
+#    -24  |                   n  n  EN                                                        T9 T7
+#    -38  |                   k  k  ENB                  [  XAHDD (T1 T3 T5 T7 T9 on its T2 .. T10)   ]
+#                             s  s
 #
-# - Each stage (ord_dcell with its two switched loads, B0 and B1) is one slice of pitch P; its loads sit beside
-#   the stage inside the slice, on the side away from the taps. Row A holds D1 .. D5 left to right, row B D6 ..
-#   D10 right to left, so D5 hands T5 up to D6 at the right end, past the channel's end (one slice, the same
-#   wire as every tap).
-# - T6 .. T10 leave row B at the slice centres and run straight up to ord_tmux5's five inputs, which sit in a
-#   straight row at the pitch P right over them: the row of taps spans four stage pitches (T6 at the right end of
-#   row B, T10 four pitches left), every route is the same length, so the tree mux adds one delay to every tap.
-# - T1 .. T5 run straight down the same length to their mux inputs in the bottom strip: ord_dmux2's T1 input
-#   (its ports on its top edge) under D1, the dummy mux inputs XLT2 .. XLT5 (ord_tload: ord_tmux5's input
-#   inverter with its output loaded as in the mux, its input where ord_dmux2's T1 input stands) under D2 .. D5. The dummy ord_ahd XAHDD's inputs on the odd taps and the
-#   even taps' ports out to ord_core's ord_ahd take one more wire of one length on every tap.
-# - VN and VP come from ord_vcvt, in a column of its own at the left, straight into the channel between rows A
-#   and B, and run along it on metal4, as a pair, with a metal5 sheet over them tied to VSS and metal3 VSS wires
-#   at both sides, so that no tap couples into the starving gates; each stage takes VN and VP by a via stack at
-#   its slice centre. No tap crosses the channel: T5 goes round its right end, where VN and VP stop.
-# - The two input stages (XIB for REF and XIBF for FB) sit side by side in the bottom strip, each with its dither
-#   mux beside it (ord_dmux2 XDM, and its copy XDMF, the same cell), so that the reference path and the matched
-#   feedback path are one layout twice; ord_hcell XHC follows XDMF. T0 runs from XIB to D1 and XDM.
-# - ord_bias sits under ord_vcvt in the left column (VBN, about 20 um), turned by 90 degrees (as drawn it is
-#   106 x 18 um, so the column is about 20 um wide plus ord_vcvt's width); EN and ENB run along row A's VSS rail.
+# - Row A holds XDFI (the dummy stage on FI), XHC (the matched path's half stage), D1 .. D5, left to right; row B
+#   (the slice turned by 180 degrees) D6 .. D10 right to left and XD11 (the dummy stage on T10) left of D10, so that
+#   T10 drives a stage input by abutment as every other tap does. Slices abut, so each tap Tk reaches the next
+#   stage's IN at the shared edge with no wire; T5 goes round the rows' right end to D6 (metal3 out of D5, metal4
+#   up 2 um right of the rows, metal3 into D6). XDFI and XHC stand apart (gaps of 3.0 and 4.0 um, each over the
+#   n-well spacing) with the rails and B0, B1, EN, ENB bridged across (ord_hcell's tracks sit 0.25 um higher than
+#   ord_dcell's: each bridge jogs).
+# - Each tap leaves its slice at the slice's centre (ord_dcell's OUT port on the taps' side) and runs straight to
+#   its mux input on metal4, 0.3 um wide, across a corridor of one length L = 4.5 um: T6 .. T10 up to ord_tmux5's
+#   inputs, T1 down to ord_dmux2's T1 input (XDM, placed with that input under T1), T2 .. T5 down to the dummy mux
+#   inputs XLT2 .. XLT5 (ord_tload, each placed with its IN under its tap and its top edge on XDM's).
+# - The odd taps' dummy ord_ahd, XAHDD, sits under the strip, its five inputs at the stage pitch from 26 um right
+#   of T1, in the columns between the strip's cells: T1, T3 and T5 reach it along the corridor under row A (metal3)
+#   and down (metal4); T7 and T9 along the corridor over row B, down the right end and (T7) back along the corridor
+#   under row A. Departure from the first plan's "one more wire of one length on every tap": the odd taps alternate
+#   between the rows (T1, T3, T5 under row A, T7, T9 over row B) while ord_ahd's inputs stand in one row in port
+#   order, so no place of XAHDD gives the five one length; T7's and T9's routes are the long ones (docs/layout.md
+#   gives each tap's wiring from the extraction).
+# - The input stages: XIB and XDM under D1 (XIB's OUT, T0, rises in the gap left of D1 into D1's IN on row A's
+#   track, and branches along the corridor to XDM's T0 input); XIBF and XDMF under XDFI, the same two cells at the
+#   same offsets from XDFI as XIB and XDM from D1, so that FI's route is T0's; FI's branch goes on to XDMF's T1
+#   input (FI too), the stand-in for T0's route to ord_dsm. FM rises from XDMF's OUT in the gap between XDFI and
+#   XHC into XHC's IN; F leaves XHC's right edge and ends in the gap right of it. XDMF's D is tied to VSS.
+# - VN and VP: ord_vcvt (left column, its VN at the channel's VN height) feeds the channel between the rows at its
+#   left end on metal3; the channel, 7.4 um from row A's top edge to row B's, holds from bottom to top G1 (VSS,
+#   metal4 1.2 um), VN and VP (metal4 0.6 um), G2 (VSS, 1.2 um), with metal5 over G1 .. G2 on VSS (via4 every
+#   10 um), G1 and G2 on to the VSS trunk; every slice (and XHC, XDFI, XD11) takes VN and VP by a metal4 stub from
+#   its port, via3, a metal3 stub across the guard, via3 (row B's stubs jog 1.2 um outwards first, so that they
+#   stand apart from row A's at the same slice). No tap crosses the channel.
+# - ord_bias sits over ord_vcvt (not turned: turned by 90 degrees it would stand 106 um tall beside ord_vcvt),
+#   between ord_tmux5's rails, which run on over it; its EN and VBN reach ord_vcvt's left edge by a metal2 pair
+#   left of both (about 40 um). B0, B1, EN and ENB reach the rows from a bus of metal2 verticals left of XDFI
+#   (row A's tracks at XDFI's left edge, row B's at XD11's); EN runs on to XIBF, over ord_vcvt to its and
+#   ord_bias's EN, and from row A's bridge by XHC down to XIB; XENB (the kit's inv_1 with a kit tap cell, turned
+#   over) sits in row B's level left of XD11, between the bus and the slices.
+# - Supplies: a VSS and a VDD trunk (metal2, 2.0 um each, the width argued in draw_ord_line) left of XIBF; each
+#   row's, the strip's, XAHDD's, ord_vcvt's and ord_tmux5's rails join them on metal1; ord_tmux5's VDD reaches
+#   row B's VDD extension by a metal2 strap right of ord_bias.
+# - Ports (cells/ord_line.spice's order) are labelled on the metal of their net in the top cell: REF and FB on the
+#   input stages' IN (bottom edges), VC on ord_vcvt's, EN on its run over ord_vcvt, B0 and B1 at the bus's top,
+#   SEL0 .. SEL4 and TM on ord_tmux5's, D and R on XDM's right edge, T0, T2 and T4 on their metal4 in the corridor
+#   under row A, T6, T8, T10 in the corridor over row B, F at the end of its stub, VN and VP at the channel's right
+#   end, VBN and VBP on ord_bias's, VDD and VSS at the trunks' bottom ends. Several lie inside the outline: the
+#   level above reaches them from metal5 (T0 .. T10, F) or along the open strips beside them.
 #
-# Drawn by this script so far: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs
-# on its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
+# Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs on
+# its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
-# EN across it, so that copies side by side or abutting take EN through), ord_tload (XLT2 .. XLT5: IN at its top
-# edge, the cell at ord_dmux2's heights so that each tap over it carries what T1 carries over ord_dmux2),
-# ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its left and right edges on one track row, so that
-# slices abut, row B turned by 180 degrees; the tap OUT also at the bottom edge at the slice's centre, VN and VP
-# at the top edge beside it; B0, B1, EN, ENB across it), ord_hcell (the matched path's half stage in the same
-# form, OUT at its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge at the stage pitch STAGE_P from left
-# to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its own Magic cell, DRC-clean and
-# LVS-matched on its own. Not drawn yet: the top cell ord_line that places them. docs/layout.md has the plan.
-#
+# EN across it), ord_tload (XLT2 .. XLT5: IN at its top edge, the cell at ord_dmux2's heights so that each tap over
+# it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its left and
+# right edges on one track row, so that slices abut, row B turned by 180 degrees; the tap OUT also at the bottom
+# edge at the slice's centre, VN and VP at the top edge beside it; B0, B1, EN, ENB across it), ord_hcell (the
+# matched path's half stage in the same form, OUT at its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge
+# at the stage pitch STAGE_P from left to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its
+# own Magic cell, DRC-clean and LVS-matched on its own; and the top cell ord_line that places and wires them
+# (draw_ord_line, at the end), DRC-clean and LVS-matched whole (docs/layout.md).
 # ---- How a leaf is drawn (the procs below) -------------------------------------------------------------------
 #
 # A leaf is two device rows, NMOS at the bottom on a VSS rail (metal1 over a p+ tap) and PMOS at the top on a VDD
@@ -2529,6 +2553,7 @@ proc draw_ord_line {} {
     select top cell
     lassign [lmap v [box values] {um $v}] bx1 by1 bx2 by2
     puts "ord_line: [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um"
+    foreach i [lsort [array names tbb]] { puts "ord_line: $i at [lmap v $tbb($i) {format %.3f $v}]" }
     save ord_line
     # The GDS from a Magic of its own: in this session the leaves' GDS are written already, and a second GDS
     # write of a p+ poly resistor's cell leaves out its implant marker (86/20), so that the resistors of ord_bias

@@ -2,7 +2,7 @@
 """Draws docs/plots/layout.png: the drawn cells of layout/ord_line.tcl side by side, from their GDS.
 
 Usage: $PYTHON_EXE docs/plots/layout.py [GDS ...] [--out PNG] [--label TEXT] [--row-width UM]
-GDS defaults to build/gds/ord_dmux2.gds and build/gds/ord_bias.gds, which `make layout` writes. $PYTHON_EXE is
+GDS defaults to build/gds/ord_line.gds, the whole line, which `make layout` writes. $PYTHON_EXE is
 the Python that has the klayout module; the picture is rendered by KLayout's own layout view (klayout.lay), with
 the title written into the picture as text shapes of KLayout's default font. The title says which cells are drawn
 and from what: "layout/ord_line.tcl (Magic), GDS of <cells>" and the LABEL (e.g. the commit and the date).
@@ -19,7 +19,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-DEFAULT = [ROOT / "build/gds/ord_dmux2.gds", ROOT / "build/gds/ord_bias.gds"]
+DEFAULT = [ROOT / "build/gds/ord_line.gds"]
 
 # sky130 GDS layer/datatype, fill colour, drawn as: (name, layer, datatype, colour, dither pattern index)
 LAYERS = [
@@ -33,6 +33,7 @@ LAYERS = [
     ("met3", 70, 20, 0x40d0d0, 11),
     ("capm", 89, 44, 0xffa000, 12),
     ("met4", 71, 20, 0xa0a0a0, 13),
+    ("met5", 72, 20, 0xc08040, 14),
     ("title", 1000, 0, 0x000000, 0),
 ]
 TITLE = (1000, 0)

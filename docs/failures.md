@@ -885,6 +885,30 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   stacks) are sized for the wire estimates; a drawing in metal3 tracks at 0.7 um pitch cannot bring its nets to
   about a sixth of this one's. Not fixed: the chain is to be sized for the drawn load in the schematic.
 
+## The drawn top cell (ord_line, layout/ord_line.tcl)
+
+Each from `make layout`, then `signoff run build/scratch.toml --only drc,lvs,pex -v` (a scratch configuration of
+kind analog under build/, not committed: ord_line with layout build/gds/ord_line.gds and schematic
+build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
+
+- **ord_bias's and ord_vcvt's resistors extracted as res_generic_po in the top cell** (LVS: "res_generic_po: 2 in
+  the layout, 0 in the schematic"), though each leaf alone matched. Cause: the GDS of ord_line, written in the
+  same Magic session after the leaves' own GDS, held no layer 86/20 (the p+ poly resistor's implant marker) in the
+  resistors' cells; a trial Magic run that wrote ord_line first and ord_bias after gave the marker in ord_line's
+  GDS and none in ord_bias's: a second GDS write of such a cell in one session leaves the marker out. Fix:
+  draw_ord_line saves ord_line and writes its GDS from a Magic of its own (exec, the same magicrc).
+- **ENB's bridge between XDFI and XHC broke capm.11** (Magic: metal3 within 1.34 um of XDFI's MIM loads; KLayout
+  capm.2b_a): the bridge jogged up 0.25 um to ord_hcell's track height 0.3 um past XDFI's right edge, beside the
+  loads' capm. Fix: ENB's jog stands at XHC's side of the gap (B0, B1, EN keep theirs at XDFI's side, which FM's
+  via needs).
+- **XENB's PMOS body was a well of its own** (LVS: "port VDD lacks 1 pfet_01v8_hvt body"): the kit tap cell was
+  placed by its box in Magic, which takes in the kit cells' n-well overhang, so it stood 0.38 um off the inverter
+  and its VPWR rail did not reach the inverter's, and the tap's well tied to nothing. Fix: the tap abuts by the
+  width of its VPWR rail label.
+- **The channel's VSS shield floated**: G1, G2 and the metal5 over them were drawn with no path to VSS; LVS passed
+  (a net with no device) and the extraction showed the shield as a net of its own, 51 fF to VN and to VP. Fix: G1
+  and G2 run on to the VSS trunk (via3, via2); VN's capacitance to VSS went from 57.5 to 108.8 fF with it.
+
 ## The benches' cost (bench model's decks, bench line)
 
 - **A nodeset of bench line's own first operating point did not make its runs at ff cheaper** (signoff sim, line,
