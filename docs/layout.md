@@ -1,10 +1,11 @@
-# The drawn line: what is drawn, and the plan for the rest
+# The drawn line: what is drawn, and what is left
 
 ord_line is the one block that the specification draws. It is drawn by one Magic Tcl script,
 layout/ord_line.tcl (`make layout`: build/mag/*.mag and build/gds/CELL.gds, never committed), whose header draws
-the floorplan of the whole line. Each leaf is its own Magic cell, to be placed by the top cell ord_line.
+the floorplan of the whole line. Each leaf is its own Magic cell, placed and wired by the top cell ord_line
+(below, "The top cell ord_line").
 
-## Drawn so far
+## The leaves
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
@@ -263,32 +264,116 @@ on the channel side, the rail-side contact's metal1 is lengthened to met1's leas
 beside that contact reaches its rail on metal2 over it. Where one tall device would stretch its neighbours' risers,
 the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
-## The plan for the rest (next session)
+## The top cell ord_line
 
-1. **ord_dcell and ord_hcell** are drawn (above): the stage pitch P is STAGE_P = 38.0 um exactly and the slice
-   18.065 um high, against the estimate of about 38 x 19 um. Row B is the slice turned by 180 degrees. The loads sit
-   in one row over the PMOS row, on the channel's side of each row, and the taps leave on the other side.
-2. **The rows**: D1 .. D5 left to right (row A), D6 .. D10 right to left (row B), about 5 P = 190 um long, with
-   the VN/VP channel between them. T5 -> D6 crosses at the right end. VN and VP run along the channel on metal4 with
-   the metal5 shield over them and enter each slice at its top edge (ord_dcell's ports, above); the channel opens
-   at its left end to ord_vcvt.
-3. **ord_tmux5** alongside row B (over it), its five inputs in a straight row at the pitch P (they span 4 P, about
-   152 um), each straight over its tap, so that T6 .. T10 take routes of one length (drawn: 247.5 x 23.1 um, the
-   inputs on its bottom edge from 38.52 um, so it reaches about 38 um left of T10's slice and 57 um right of T6's,
-   OUT at its right edge). The dummy mux inputs XLT2 ..
-   XLT5 under D2 .. D5 in the bottom strip, at the distance of ord_dmux2's T1 input under D1; **ord_ahd's dummy**
-   XAHDD on the odd taps, one more wire of one length on every tap (drawn: 162 x 11 um, its inputs at the pitch P
-   on its top edge; where it sits is open, above).
-4. **The left column and the bottom strip**: ord_vcvt (drawn: 51 x 26 um, VN and VP at its right edge) beside the
-   channel's left end (VN and VP straight in) with ord_bias (drawn: 106 x 18 um) under it, turned by 90 degrees so that the column stays about 20 um
-   wide plus ord_vcvt's; under them XIBF, XDMF and XHC, then XIB and XDM (the same ord_dmux2 cell twice)
-   with XDM under D1, then the four XLT dummies under D2 .. D5. T5 goes round the rows' right end to D6.
-   XIB and XIBF are drawn (ord_ibuf, 7.1 x 19.9 um, IN at its bottom edge, OUT at its top edge at the right end,
-   each copy to the left of its mux copy), and so are the XLT dummies (ord_tload, 7.7 x 15.5 um, IN at its top
-   edge), each to sit with its top edge on ord_dmux2's and its IN straight under its tap, as T1 is under D1.
-5. **The top cell ord_line**, its ports labelled on metal in the order of cells/ord_line.spice, then
-   signoff/ord_line.toml (kind analog, including signoff/ord_line.limits.toml) with its bench for the line's own
-   row, and the layout key in signoff/ordith.toml; the leaves' estimated wire loads come out of the schematics then.
+draw_ord_line (at the end of layout/ord_line.tcl) places the nine leaves, XENB (the kit's inv_1, with a kit tap
+cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
+header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 50c540b (a scratch configuration of kind
+analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
+build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
+
+| Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
+|---|---|---|---|---|---|
+| ord_line | 379.7 x 109.9 | 41715 | 3974.0 | 0 errors | match (947 devices, 27 ports) |
+
+The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
+ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
+cell's). The LVS schematic, build/lvs/ord_line.spice, is written by `make lvs-netlists` from cells/ord_line.spice
+and the nine leaves' netlists with their 59 ideal wire and junction estimates left out (CW_* and CJ_*: 24 in
+cells/ord_line.spice, 18 in ord_tmux5, 13 in ord_ahd, 3 in ord_dmux2, 1 in ord_tload; the target prints the
+counts); XENB and the kit cells inside the leaves are the kit's own subcircuits.
+
+Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each leaf's box, in um):
+
+| Leaf | x | y | Placed |
+|---|---|---|---|
+| XD1 .. XD5 (row A) | 0 .. 190, 38 each | 0 .. 18.07 | as drawn, abutting |
+| XD6 .. XD10 (row B), XD11 | 152 .. 190 (XD6) down to 0 .. 38 (XD10); XD11 -38 .. 0 | 25.82 .. 43.88 | turned by 180 degrees, abutting |
+| XDFI, XHC (row A) | -81.60 .. -43.60; -40.60 .. -4.00 | 0 .. 18.07; 0 .. 18.42 | as drawn, gaps of 3.0 and 4.0 |
+| XIB, XDM (strip) | -7.07 .. 0.06; 7.10 .. 37.60 | -24.27 .. -4.50; -19.85 .. -4.50 | top edges on y = -4.5 |
+| XIBF, XDMF (strip) | -88.67 .. -81.55; -74.51 .. -44.01 | as XIB, XDM | XIB and XDM moved by -81.6 |
+| XLT2 .. XLT5 (strip) | 55.53 + 38 k .. 64.88 + 38 k (k = 0 .. 3) | -19.85 .. -4.50 | IN under T2 .. T5 |
+| XTM (ord_tmux5) | -19.72 .. 227.78 | 48.38 .. 71.35 | inputs over T10 .. T6 |
+| XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 44.8 + 38 k |
+| XVC (ord_vcvt) | -147.20 .. -95.97 | 8.37 .. 34.56 | its VN at the channel's VN |
+| XBI (ord_bias) | -149.20 .. -43.38 | 50.22 .. 68.20 | between ord_tmux5's rails |
+| XENB, its tap | -60.65 .. -58.43 | 27.59 .. 30.79 | turned over (v) |
+
+The channel between the rows is 7.4 um (18.42 to 25.82: XHC's top edge is row A's highest); the corridors
+between each row and its muxes are 4.5 um; the supply trunks (metal2, 2.0 um each) stand at x = -94.5 (VSS) and
+-91.5 (VDD), the bus of B0, B1 and ENB at x = -86.0, -85.0 and -84.0, EN at -89.5.
+
+### The taps' wiring, by net
+
+Total capacitance of the extraction on each net (each net's share of every capacitor it touches, summed, from
+signoff's build/signoff/scratch/netlists/ord_line.spice of the run above; the odd taps are inner nets, t1 .. t9):
+
+| Net | Wiring (fF) | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
+|---|---|---|---|
+| T0 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
+| T1 | 26.80 | XDM's T1, XAHDD's T2 | XAHDD: 26 um metal3 along the corridor, 24.8 um metal4 down |
+| T2 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
+| T3 | 26.00 | XLT3, XAHDD's T4 | XAHDD: 12 um metal3, 24.8 um metal4 |
+| T4 | 20.88 | XLT4 | none (port) |
+| T5 | 32.87 | XLT5, XAHDD's T6 | round the right end to D6 (about 40 um); XAHDD: 50 um metal3, 24.8 um metal4 |
+| T6 | 21.08 | ord_tmux5's T6 | none (port) |
+| T7 | 39.82 | ord_tmux5's T7, XAHDD's T8 | XAHDD: about 188 um (over row B, down the right end, under row A) |
+| T8 | 20.97 | ord_tmux5's T8 | none (port) |
+| T9 | 41.05 | ord_tmux5's T9, XAHDD's T10 | XAHDD: about 211 um (over row B, down the right end) |
+| T10 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
+| FI | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
+
+What is equal: the even taps, 20.88 to 21.08 fF (a spread of 0.20 fF, 1%): each is one slice's OUT, the next
+slice's IN by abutment (17.38 fF of the two in ord_dcell's own extraction), one mux input (ord_tload's IN 3.12,
+ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. T1's mux input is ord_dmux2's
+(3.29 fF in its own). What differs, and why: every odd tap carries its route to XAHDD, 37 to 211 um against the
+schematic's 20 um (CW_T1A .. CW_T9A, 1.7 fF): 5.1 to 20.1 fF over the even taps. The odd taps alternate between the
+rows (T1, T3, T5 under row A; T7, T9 over row B) and ord_ahd's five inputs stand in one row at the stage pitch in
+port order, so no place of XAHDD reaches all five short; T7 and T9 go round the right end. T5 also carries the
+loop to D6 round the rows' end (the other taps meet their next stage at a shared edge). The even taps' routes to
+ord_core's ord_ahd are ord_core's and will add to them in turn (the same split: T2, T4 under row A, T6, T8, T10
+over row B). Coupling between taps: T7 to T9 3.18 fF (their runs over row B, 2.5 um apart over about 64 um, and
+down the right end 6 um apart), T5 to T7 0.93, T5 to T9 0.70, T8 to T9 0.47, T6 to T9 0.46, T4 to T5 0.43 fF, every
+other pair of taps 0.11 fF or less. T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
+T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's. Not
+simulated: what these loads do to the stages' delays (no ngspice run on the extraction in this step).
+
+The fix for the odd taps lies in the schematic (cells/ord_line.spice, not changed here): XAHDD's five inputs as five
+single-input dummies, each a copy of ord_ahd's input (the kit flop's D pin), placed at the end of its tap's
+corridor beside the mux input, as ord_tload stands for a mux input; the even taps' inputs of ord_ahd in ord_core
+would want the same form.
+
+Other nets (same run): VN 232.6 and VP 244.3 fF in all (the leaves' own VN and VP wiring with the channel's: VN to
+VSS 108.8, VP to VSS 84.3, VN to VP 63.0, VP to VDD 38.9, VP to ENB 20.9, VN to EN 16.3 fF) against the schematic's
+17 fF of wire on each (CW_VN, CW_VP); the converter's lags on this load were not simulated. EN 147.5, ENB 119.2, B0
+155.4 and B1 154.2 fF (static in use; each crosses fourteen cells and the bus); VBN 56.7 fF (ord_bias's own 45.8
+and the 40 um pair to ord_vcvt); R 4.35 and F 15.75 fF (ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT
+14.95 fF in its leaf extraction: the half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
+
+Ports: REF and FB on the input stages' IN (their bottom edges, metal4), VC on ord_vcvt's (metal3, left edge), EN
+on its run over ord_vcvt (metal3), B0 and B1 at the bus's top (metal2), SEL0 .. SEL4 and TM on ord_tmux5's (metal3),
+D and R on XDM's right edge (metal3), T0, T2 and T4 on their metal4 in the corridor under row A, T6, T8 and T10 in
+the corridor over row B, F at the end of its metal4 stub right of XHC, VN and VP at the channel's right end
+(metal4, under the metal5 shield), VBN and VBP on ord_bias's (metal3, left edge), VDD and VSS at the trunks'
+bottom ends (metal2). The taps', F's, R's and D's labels lie inside the outline: the level above reaches them from
+metal5 or along the open strips beside them (not drawn yet).
+
+Supplies: the trunks' width is argued in draw_ord_line (5.6 mA each at the kit's 2.8 mA/um on met2, against the
+whole IP's 1.56 mA mean at ff, 400 MHz); every leaf's rails reach them on metal1 (0.48 um, 1.3 mA), ord_tmux5's VDD
+through a metal2 strap right of ord_bias and row B's VDD extension.
+
+## What is left
+
+1. **signoff/ord_line.toml** (kind analog, including signoff/ord_line.limits.toml, the cell ord_line with layout
+   build/gds/ord_line.gds and schematic build/lvs/ord_line.spice) with its bench for the line's own row
+   (drawn_stage_fast on the extracted line), and the layout key in signoff/ordith.toml; the leaves' estimated wire
+   loads come out of the schematics then (`make lvs-netlists` leaves them out meanwhile). Not made in this step.
+2. **The odd taps' loads** (above): XAHDD's routes are 37 to 211 um; the schematic's form of the dummy is to be
+   decided (five single-input dummies at the corridors' ends), then redrawn.
+3. **No simulation on the extraction**: the stages' delays with these tap loads, the converter's lags with VN and
+   VP at 233 and 244 fF, and ord_tmux5 (which fails on its own extraction, docs/failures.md) are to be run.
+4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
 ord_obuf were being changed while ord_ahd and ord_vcvt were drawn; ord_ibuf and ord_tload were final when they
