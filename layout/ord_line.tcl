@@ -2015,17 +2015,20 @@ proc tcheck_overlaps {{abut {}}} {
         }
     }
 }
-proc tclear {what x1 y1 x2 y2 {except {}}} {
+proc tclear_hit {x1 y1 x2 y2 {except {}}} {
     global tbb
     set xa [expr {min($x1,$x2) - 0.2}]; set xb [expr {max($x1,$x2) + 0.2}]
     set ya [expr {min($y1,$y2) - 0.2}]; set yb [expr {max($y1,$y2) + 0.2}]
     foreach n [array names tbb] {
         if {$n in $except} { continue }
         lassign $tbb($n) b1 b2 b3 b4
-        if {min($xb,$b3) - max($xa,$b1) > 0.01 && min($yb,$b4) - max($ya,$b2) > 0.01} {
-            error "$what ($x1,$y1)-($x2,$y2) runs through $n ($tbb($n))"
-        }
+        if {min($xb,$b3) - max($xa,$b1) > 0.01 && min($yb,$b4) - max($ya,$b2) > 0.01} { return $n }
     }
+    return ""
+}
+proc tclear {what x1 y1 x2 y2 {except {}}} {
+    set n [tclear_hit $x1 $y1 $x2 $y2 $except]
+    if {$n ne ""} { error "$what ($x1,$y1)-($x2,$y2) runs through $n ($::tbb($n))" }
 }
 
 # a supply rail of a placed leaf joined to a trunk: metal1 0.48 wide from the rail's label (at the leaf's left
@@ -2129,11 +2132,25 @@ proc draw_ord_line {} {
         if {abs([tly XTM T$k] - [expr {$yM + 0.15}]) > 0.2} { error "ord_tmux5's input T$k is not on its bottom edge" }
     }
 
-    # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) at the stage pitch, the
-    # first 26 um right of T1, in the columns between the strip's cells ----
+    # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) in the columns between the
+    # strip's cells, its first input the least distance right of T1 (from 20 um, by 0.5 um) at which every input's
+    # column down from the corridor is clear of the strip's cells and the last lies 4.5 um right of the rows ----
     set gah [tgeom ord_ahd 0]
     set yahd [expr {$ybotS - 2.0}]
-    tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + 26.0 - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
+    set yc_try [expr {$yS + 3.0}]
+    set x2rows [tbx2 XD5]
+    set dah ""
+    for {set d 20.0} {$d <= 40.0} {set d [expr {$d + 0.5}]} {
+        set ok 1
+        set xa0 [expr {[tlx XD1 OUT] + $d}]
+        foreach pin {T2 T4 T6 T8 T10} {
+            set xp [expr {$xa0 + [lindex [tgc $gah $pin] 0] - [lindex [tgc $gah T2] 0]}]
+            if {[tclear_hit [expr {$xp - 0.6}] $yc_try [expr {$xp + 0.6}] $yahd] ne ""} { set ok 0; break }
+        }
+        if {$ok && $xp >= $x2rows + 4.5 - 1e-6} { set dah $d; break }
+    }
+    if {$dah eq ""} { error "no place under the strip where XAHDD's inputs find clear columns" }
+    tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + $dah - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
 
     # ---- the left column: trunks, ord_vcvt (its VN at the channel's VN height), ord_bias over it ----
     # Supply trunks: metal2, 2.0 um wide each, VSS left of VDD, left of XIBF and the bus of B0, B1, EN, ENB.
@@ -2151,9 +2168,13 @@ proc draw_ord_line {} {
     set ytm2 [tby2 XTM]
     # ord_bias over ord_vcvt, its left edge on ord_vcvt's, between ord_tmux5's rails (extended to it, below)
     set ybi [expr {[tly XTM VSS] + 1.2 - [lindex [tgb $gbi] 1]}]
-    tput XBI ord_bias 0 [expr {[tbx1 XVC] - 2.0 - [lindex [tgb $gbi] 0]}] $ybi
+    # its left edge 2 um left of ord_vcvt's, or further left where its right edge would come within 1.3 um of
+    # ord_tmux5's VDD strap (2 um left of XD11 and of ord_tmux5) or within 4 um of ord_tmux5's select inputs
+    set xv2 [expr {min([tbx1 XD11], [tbx1 XTM]) - 2.0}]
+    lassign [tgb $gbi] gb1 gb2 gb3 gb4
+    set xbi [expr {min([tbx1 XVC] - 2.0 - $gb1, min($xv2 - 1.3, [tbx1 XTM] - 4.0) - $gb3)}]
+    tput XBI ord_bias 0 $xbi $ybi
     if {[tby2 XBI] > [tly XTM VDD] - 0.9} { error "ord_bias does not fit between ord_tmux5's rails" }
-    if {[tbx2 XBI] > [tbx1 XTM] - 4.0} { error "ord_bias reaches ord_tmux5's select inputs" }
 
     # ---- XENB (the kit's inv_1) with a kit tap cell, in row B's level left of XD11, turned over (v): its VPWR
     # rail 1.2 um over row B's VDD rail extension, its VGND rail tied up to row B's VSS rail extension ----
@@ -2477,7 +2498,6 @@ proc draw_ord_line {} {
         # the metal3 between the two vias at met3's least area (0.24 um2)
         rect metal3 [expr {$xVSS - 0.4}] [expr {$y - 0.4}] [expr {$xVSS + 0.4}] [expr {$y + 0.4}]
     }
-    set xv2 [expr {[tbx1 XD11] - 2.0}]
     set yvt [tly XTM VDD]
     tclear "ord_tmux5's VDD strap" $xv2 $yvddB $xv2 $yvt
     rect metal2 [expr {$xv2 - 0.9}] $yvddB [expr {$xv2 + 0.9}] $yvt
