@@ -2134,7 +2134,8 @@ proc draw_ord_line {} {
 
     # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) in the columns between the
     # strip's cells, its first input the least distance right of T1 (from 20 um, by 0.5 um) at which every input's
-    # column down from the corridor is clear of the strip's cells and the last lies 4.5 um right of the rows ----
+    # column down from the corridor is clear of the strip's cells and the last lies 7 um right of the rows (T9's run
+    # down the right end 5 um from T5's loop) ----
     set gah [tgeom ord_ahd 0]
     set yahd [expr {$ybotS - 2.0}]
     set yc_try [expr {$yS + 3.0}]
@@ -2147,7 +2148,7 @@ proc draw_ord_line {} {
             set xp [expr {$xa0 + [lindex [tgc $gah $pin] 0] - [lindex [tgc $gah T2] 0]}]
             if {[tclear_hit [expr {$xp - 0.6}] $yc_try [expr {$xp + 0.6}] $yahd] ne ""} { set ok 0; break }
         }
-        if {$ok && $xp >= $x2rows + 4.5 - 1e-6} { set dah $d; break }
+        if {$ok && $xp >= $x2rows + 7.0 - 1e-6} { set dah $d; break }
     }
     if {$dah eq ""} { error "no place under the strip where XAHDD's inputs find clear columns" }
     tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + $dah - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
