@@ -2087,12 +2087,14 @@ proc draw_ord_line {} {
     set ytopA -1e9
     foreach i {XDFI XHC XD1} { set ytopA [expr {max($ytopA, [tby2 $i])}] }
     # channel, bottom to top: row A's stubs end in via3 at yv1 (their metal3 pads 0.9 um over the rows' top
-    # edges, clear of the loads' capm), G1 (VSS, metal4 1.2 wide), VN and VP (metal4 0.6), G2 (VSS), row B's
-    # stubs' via3 at yv2; metal5 on VSS over G1 .. G2
+    # edges, clear of the loads' capm), G1 (VSS, metal4 1.2 wide), VN (metal4 0.6), GM (VSS, metal4 0.4), VP
+    # (metal4 0.6), G2 (VSS), row B's stubs' via3 at yv2; metal5 on VSS over G1 .. G2. GM keeps VN from VP: the two
+    # move in opposite directions when VC moves, so that a capacitance between them loads each twice over
     set yv1 [expr {$ytopA + 0.9}]
     set yG1 [expr {$yv1 + 0.25 + 0.3 + 0.6}]
     set yN [expr {$yG1 + 0.6 + 0.3 + 0.3}]
-    set yP [expr {$yN + 0.9}]
+    set yGM [expr {$yN + 0.3 + 0.3 + 0.2}]
+    set yP [expr {$yGM + 0.2 + 0.3 + 0.3}]
     set yG2 [expr {$yP + 0.3 + 0.3 + 0.6}]
     set yv2 [expr {$yG2 + 0.6 + 0.3 + 0.25}]
     set yB [expr {$yv2 + 0.9}]
@@ -2284,15 +2286,18 @@ proc draw_ord_line {} {
     }
     # the n-wells of row A's cells stay apart across the gaps (each gap over the 1.27 um spacing)
 
-    # ---- VN and VP: the channel (G1, VN, VP, G2 on metal4, metal5 over them on VSS), each slice's stubs ----
+    # ---- VN and VP: the channel (G1, VN, GM, VP, G2 on metal4, metal5 over them on VSS), each slice's stubs ----
     set xa [expr {[tbx1 XDFI] - 1.4}]
     set xb [expr {$xa + 0.8}]
     set xch1 [expr {$xa - 0.6}]
     set xch2 [expr {[tbx2 XD5] - 2.0}]
     wire metal4 0.6 $xa $yN $xch2 $yN
     wire metal4 0.6 $xb $yP $xch2 $yP
-    wire metal4 1.2 $xch1 $yG1 $xch2 $yG1
+    wire metal4 1.2 $xch1 $yG1 [expr {$xch2 + 1.5}] $yG1
     wire metal4 1.2 $xch1 $yG2 $xch2 $yG2
+    # GM, joined to G1 past VN's right end (metal4 0.6 wide, 0.9 um beyond VN's end)
+    wire metal4 0.4 $xch1 $yGM [expr {$xch2 + 1.5}] $yGM
+    wire metal4 0.6 [expr {$xch2 + 1.5}] $yG1 [expr {$xch2 + 1.5}] $yGM
     rect metal5 [expr {$xch1 - 0.6}] [expr {$yG1 - 0.72}] [expr {$xch2 + 0.6}] [expr {$yG2 + 0.72}]
     for {set x [expr {$xch1 + 1.0}]} {$x < $xch2 - 0.5} {set x [expr {$x + 10.0}]} {
         via4_at $x $yG1

@@ -269,7 +269,7 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 draw_ord_line (at the end of layout/ord_line.tcl) places the nine leaves, XENB (the kit's inv_1, with a kit tap
 cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
 header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
-build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 50c540b (a scratch configuration of kind
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 8b22c53 (a scratch configuration of kind
 analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
 build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
