@@ -15,13 +15,13 @@
 # leaves of this commit (draw_ord_line prints each leaf's box); x = 0 is D1's left edge, y = 0 row A's bottom edge.
 #
 #   x ->  -150        -96  -90  -82        -44  -41        -4  0      38     76    114    152    190       228
-#   y 71  +-----------------------------+   +-----------------------------------------------------------+
+#   y 72  +-----------------------------+   +-----------------------------------------------------------+
 #         | ord_bias (XBI)              |   | ord_tmux5 (XTM): SEL0..4 at its left edge, T10 .. T6 on its  | TM
-#     48  +-----------------------------+   |   bottom edge over the taps, TM at its right edge           |
+#     49  +-----------------------------+   |   bottom edge over the taps, TM at its right edge           |
 #         ^ EN, VBN (metal2 pair)           +-----------------------------------------------------------+
 #         |                         |VDD|      corridor (L = 4.5): T10   T9    T8    T7    T6  (T9, T7 on to XAHDD)
-#     44  |        XENB+tap      strap| [XD11 ][ D10 ][ D9  ][ D8  ][ D7  ][ D6  ]  row B, turned  <--+
-#     26  |  +-------------+                  channel: G1, VN, VP, G2 (metal4), metal5 VSS over them     |T5
+#     45  |        XENB+tap      strap| [XD11 ][ D10 ][ D9  ][ D8  ][ D7  ][ D6  ]  row B, turned  <--+
+#     27  |  +-------------+                  channel: G1, VN, GM, VP, G2 (metal4), metal5 VSS over them |T5
 #         |  |  ord_vcvt   |==VN,VP==(metal3)=>=======================================================  |
 #     18  |  +-------------+  T  T  bus [ XDFI ]  [  XHC  ]  [ D1  ][ D2  ][ D3  ][ D4  ][ D5  ] row A --+
 #      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5 (T1,T3,T5 on to XAHDD)
@@ -54,9 +54,10 @@
 #   input (FI too), the stand-in for T0's route to ord_dsm. FM rises from XDMF's OUT in the gap between XDFI and
 #   XHC into XHC's IN; F leaves XHC's right edge and ends in the gap right of it. XDMF's D is tied to VSS.
 # - VN and VP: ord_vcvt (left column, its VN at the channel's VN height) feeds the channel between the rows at its
-#   left end on metal3; the channel, 7.4 um from row A's top edge to row B's, holds from bottom to top G1 (VSS,
-#   metal4 1.2 um), VN and VP (metal4 0.6 um), G2 (VSS, 1.2 um), with metal5 over G1 .. G2 on VSS (via4 every
-#   10 um), G1 and G2 on to the VSS trunk; every slice (and XHC, XDFI, XD11) takes VN and VP by a metal4 stub from
+#   left end on metal3; the channel, 8.1 um from row A's top edge to row B's, holds from bottom to top G1 (VSS,
+#   metal4 1.2 um), VN (metal4 0.6 um), GM (VSS, 0.4 um, joined to G1 past VN's right end: VN and VP move in
+#   opposite directions with VC, so a capacitance between them would load each twice over), VP (0.6 um), G2 (VSS,
+#   1.2 um), with metal5 over G1 .. G2 on VSS (via4 every 10 um), G1 and G2 on to the VSS trunk; every slice (and XHC, XDFI, XD11) takes VN and VP by a metal4 stub from
 #   its port, via3, a metal3 stub across the guard, via3 (row B's stubs jog 1.2 um outwards first, so that they
 #   stand apart from row A's at the same slice). No tap crosses the channel.
 # - ord_bias sits over ord_vcvt (not turned: turned by 90 degrees it would stand 106 um tall beside ord_vcvt),

@@ -908,6 +908,21 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
 - **The channel's VSS shield floated**: G1, G2 and the metal5 over them were drawn with no path to VSS; LVS passed
   (a net with no device) and the extraction showed the shield as a net of its own, 51 fF to VN and to VP. Fix: G1
   and G2 run on to the VSS trunk (via3, via2); VN's capacitance to VSS went from 57.5 to 108.8 fF with it.
+- **VN and VP coupled by 63.0 fF** in the first channel (the two side by side on metal4, 0.3 um apart, about 270
+  um; extraction at commit 8b22c53): the two move in opposite directions when VC moves, so the coupling loads each
+  about twice over. Fix: GM, a VSS wire (metal4 0.4 um) between them, joined to G1 past VN's right end: 33.9 fF
+  left (commit 971c912), most of it in the slices' own adjacent VN and VP tracks.
+- **The drawn line is about twice as slow as its schematic at its fast end** (a trial: bench line on the
+  extraction of commit 8b22c53 through a scratch configuration, `signoff sim build/xline.toml line --corner tt`
+  and `--corner ss`, 2026-12-20; docs/layout.md has the table): band 0 at VC = 1.3 V gives 239.2 ps a stage at tt
+  and 304.6 ps at ss, against 116.8 ps on the schematic at tt (same date) and the drawn line's row
+  drawn_stage_fast, at most 200 ps; the slower bands lose less (1.34 to 1.75 times at tt). Causes: the slices' own
+  wiring (ord_dcell's X 19.8 fF and OUT 15.1 fF in its own extraction), which no schematic estimate carried, in
+  every stage; and the odd taps' routes to XAHDD (5 to 20 fF over the even taps), which make the two-stage
+  segments rise along the line, 461.9 to 506.0 ps from T2 -> T4 to T8 -> T10, about 3 ps a fF (the schematic's
+  agree within 0.4 ps). Not fixed: the stage is to be sized again for its drawn nodes, or its slice's nets
+  shortened, and XAHDD's inputs replaced by single-input dummies at the corridors' ends (a change to
+  cells/ord_line.spice); the line bench's window does not hold band 3's slow end on the drawn line (no figure).
 
 ## The benches' cost (bench model's decks, bench line)
 

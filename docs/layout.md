@@ -269,13 +269,13 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 draw_ord_line (at the end of layout/ord_line.tcl) places the nine leaves, XENB (the kit's inv_1, with a kit tap
 cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
 header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
-build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 8b22c53 (a scratch configuration of kind
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 971c912 (a scratch configuration of kind
 analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
 build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
 | Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_line | 379.7 x 109.9 | 41715 | 3974.0 | 0 errors | match (947 devices, 27 ports) |
+| ord_line | 379.7 x 110.6 | 41981 | 4006.0 | 0 errors | match (947 devices, 27 ports) |
 
 The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
 ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
@@ -289,18 +289,18 @@ Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each 
 | Leaf | x | y | Placed |
 |---|---|---|---|
 | XD1 .. XD5 (row A) | 0 .. 190, 38 each | 0 .. 18.07 | as drawn, abutting |
-| XD6 .. XD10 (row B), XD11 | 152 .. 190 (XD6) down to 0 .. 38 (XD10); XD11 -38 .. 0 | 25.82 .. 43.88 | turned by 180 degrees, abutting |
+| XD6 .. XD10 (row B), XD11 | 152 .. 190 (XD6) down to 0 .. 38 (XD10); XD11 -38 .. 0 | 26.52 .. 44.58 | turned by 180 degrees, abutting |
 | XDFI, XHC (row A) | -81.60 .. -43.60; -40.60 .. -4.00 | 0 .. 18.07; 0 .. 18.42 | as drawn, gaps of 3.0 and 4.0 |
 | XIB, XDM (strip) | -7.07 .. 0.06; 7.10 .. 37.60 | -24.27 .. -4.50; -19.85 .. -4.50 | top edges on y = -4.5 |
 | XIBF, XDMF (strip) | -88.67 .. -81.55; -74.51 .. -44.01 | as XIB, XDM | XIB and XDM moved by -81.6 |
 | XLT2 .. XLT5 (strip) | 55.53 + 38 k .. 64.88 + 38 k (k = 0 .. 3) | -19.85 .. -4.50 | IN under T2 .. T5 |
-| XTM (ord_tmux5) | -19.72 .. 227.78 | 48.38 .. 71.35 | inputs over T10 .. T6 |
+| XTM (ord_tmux5) | -19.72 .. 227.78 | 49.08 .. 72.05 | inputs over T10 .. T6 |
 | XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 44.8 + 38 k |
 | XVC (ord_vcvt) | -147.20 .. -95.97 | 8.37 .. 34.56 | its VN at the channel's VN |
-| XBI (ord_bias) | -149.20 .. -43.38 | 50.22 .. 68.20 | between ord_tmux5's rails |
-| XENB, its tap | -60.65 .. -58.43 | 27.59 .. 30.79 | turned over (v) |
+| XBI (ord_bias) | -149.20 .. -43.38 | 50.92 .. 68.90 | between ord_tmux5's rails |
+| XENB, its tap | -60.65 .. -58.43 | 28.29 .. 31.49 | turned over (v) |
 
-The channel between the rows is 7.4 um (18.42 to 25.82: XHC's top edge is row A's highest); the corridors
+The channel between the rows is 8.1 um (18.42 to 26.52: XHC's top edge is row A's highest); the corridors
 between each row and its muxes are 4.5 um; the supply trunks (metal2, 2.0 um each) stand at x = -94.5 (VSS) and
 -91.5 (VDD), the bus of B0, B1 and ENB at x = -86.0, -85.0 and -84.0, EN at -89.5.
 
@@ -316,11 +316,11 @@ signoff's build/signoff/scratch/netlists/ord_line.spice of the run above; the od
 | T2 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
 | T3 | 26.00 | XLT3, XAHDD's T4 | XAHDD: 12 um metal3, 24.8 um metal4 |
 | T4 | 20.88 | XLT4 | none (port) |
-| T5 | 32.87 | XLT5, XAHDD's T6 | round the right end to D6 (about 40 um); XAHDD: 50 um metal3, 24.8 um metal4 |
+| T5 | 32.95 | XLT5, XAHDD's T6 | round the right end to D6 (about 40 um); XAHDD: 50 um metal3, 24.8 um metal4 |
 | T6 | 21.08 | ord_tmux5's T6 | none (port) |
-| T7 | 39.82 | ord_tmux5's T7, XAHDD's T8 | XAHDD: about 188 um (over row B, down the right end, under row A) |
+| T7 | 39.87 | ord_tmux5's T7, XAHDD's T8 | XAHDD: about 188 um (over row B, down the right end, under row A) |
 | T8 | 20.97 | ord_tmux5's T8 | none (port) |
-| T9 | 41.05 | ord_tmux5's T9, XAHDD's T10 | XAHDD: about 211 um (over row B, down the right end) |
+| T9 | 41.10 | ord_tmux5's T9, XAHDD's T10 | XAHDD: about 211 um (over row B, down the right end) |
 | T10 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
 | FI | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
 
@@ -328,14 +328,14 @@ What is equal: the even taps, 20.88 to 21.08 fF (a spread of 0.20 fF, 1%): each 
 slice's IN by abutment (17.38 fF of the two in ord_dcell's own extraction), one mux input (ord_tload's IN 3.12,
 ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. T1's mux input is ord_dmux2's
 (3.29 fF in its own). What differs, and why: every odd tap carries its route to XAHDD, 37 to 211 um against the
-schematic's 20 um (CW_T1A .. CW_T9A, 1.7 fF): 5.1 to 20.1 fF over the even taps. The odd taps alternate between the
+schematic's 20 um (CW_T1A .. CW_T9A, 1.7 fF): 5.1 to 20.2 fF over the even taps. The odd taps alternate between the
 rows (T1, T3, T5 under row A; T7, T9 over row B) and ord_ahd's five inputs stand in one row at the stage pitch in
 port order, so no place of XAHDD reaches all five short; T7 and T9 go round the right end. T5 also carries the
 loop to D6 round the rows' end (the other taps meet their next stage at a shared edge). The even taps' routes to
 ord_core's ord_ahd are ord_core's and will add to them in turn (the same split: T2, T4 under row A, T6, T8, T10
-over row B). Coupling between taps: T7 to T9 3.18 fF (their runs over row B, 2.5 um apart over about 64 um, and
-down the right end 6 um apart), T5 to T7 0.93, T5 to T9 0.70, T8 to T9 0.47, T6 to T9 0.46, T4 to T5 0.43 fF, every
-other pair of taps 0.11 fF or less. T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
+over row B). Coupling between taps: T7 to T9 3.19 fF (their runs over row B, 2.5 um apart over about 64 um, and
+down the right end 6 um apart), T5 to T7 0.93, T5 to T9 0.71, T8 to T9 0.47, T6 to T9 0.46, T4 to T5 0.43 fF, every
+other pair of taps 0.10 fF or less. T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
 T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's. Not
 simulated: what these loads do to the stages' delays (no ngspice run on the extraction in this step).
 
@@ -344,12 +344,52 @@ single-input dummies, each a copy of ord_ahd's input (the kit flop's D pin), pla
 corridor beside the mux input, as ord_tload stands for a mux input; the even taps' inputs of ord_ahd in ord_core
 would want the same form.
 
-Other nets (same run): VN 232.6 and VP 244.3 fF in all (the leaves' own VN and VP wiring with the channel's: VN to
-VSS 108.8, VP to VSS 84.3, VN to VP 63.0, VP to VDD 38.9, VP to ENB 20.9, VN to EN 16.3 fF) against the schematic's
-17 fF of wire on each (CW_VN, CW_VP); the converter's lags on this load were not simulated. EN 147.5, ENB 119.2, B0
-155.4 and B1 154.2 fF (static in use; each crosses fourteen cells and the bus); VBN 56.7 fF (ord_bias's own 45.8
-and the 40 um pair to ord_vcvt); R 4.35 and F 15.75 fF (ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT
-14.95 fF in its leaf extraction: the half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
+Other nets (same run): VN 233.3 and VP 245.2 fF in all (the leaves' own VN and VP wiring with the channel's: VN to
+VSS 138.7, VP to VSS 114.4, VN to VP 33.9, VP to VDD 38.9, VP to ENB 20.9, VN to EN 16.3 fF) against the schematic's
+17 fF of wire on each (CW_VN, CW_VP). VN and VP move in opposite directions when VC moves, so a capacitance between
+them loads each twice over: the channel first had VN and VP side by side, 63.0 fF between them (commit 8b22c53), and
+GM, the VSS wire between them, took it to 33.9 fF, most of the rest in the slices' own adjacent VN and VP tracks;
+the converter's lags on this load were not simulated. EN 147.6, ENB 119.3, B0 155.5 and B1 154.3 fF (static in
+use; each crosses fourteen cells and the bus); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord_vcvt); R
+4.35 and F 15.75 fF (ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT 14.95 fF in its leaf extraction: the
+half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
+
+### The line bench on the extraction (a trial)
+
+`signoff sim build/xline.toml line --corner tt` and `--corner ss` (2026-12-20), a scratch configuration under
+build/ (not committed): a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that
+.includes the extraction of the run above at commit 8b22c53 (build/signoff/scratch/netlists/ord_line.spice,
+capacitance only, before GM: its taps' figures are those of the table) in place of cells/ord_line.spice; every
+other cell of the deck (the loads of ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd, the input stage copies, the
+tree's first part) is schematic. Against `signoff sim signoff/ordith.toml line --corner tt` (same date, schematic
+netlists). Stage delay (t(T10) - t(T0))/10 in ps, and the five two-stage segments T0 -> T2 .. T8 -> T10:
+
+| Band, end | tt extraction | tt schematic | ratio | ss extraction | segments, tt extraction | segments, tt schematic |
+|---|---|---|---|---|---|---|
+| 0, fast (VC 1.3 V) | 239.2 | 116.8 | 2.05 | 304.6 | 437.4 461.9 483.2 503.8 506.0 | 226.0 235.7 235.5 235.3 235.7 |
+| 0, slow (VC 0.5 V) | 634.9 | 274.7 | 2.31 | 603.7 | 1184.6 1235.2 1275.0 1336.2 1318.1 | 529.4 554.6 555.7 556.3 551.4 |
+| 1, fast | 315.4 | 186.7 | 1.69 | 410.9 | 575.6 616.3 639.0 660.7 662.3 | 354.0 378.1 378.3 378.3 378.2 |
+| 1, slow | 907.7 | 519.1 | 1.75 | 861.1 | 1735.4 1782.5 1834.9 1847.1 1877.0 | 1009.0 1057.4 1042.4 1037.7 1044.1 |
+| 2, fast | 429.7 | 293.9 | 1.46 | 567.9 | 783.0 848.7 871.9 895.2 897.8 | 550.2 597.4 597.6 597.4 596.7 |
+| 2, slow | 1332.3 | 904.1 | 1.47 | 1254.5 | 2591.2 2652.5 2631.5 2731.7 2716.1 | 1781.2 1836.5 1824.8 1793.7 1804.7 |
+| 3, fast | 525.1 | 391.2 | 1.34 | 708.6 | 955.2 1043.7 1066.1 1091.5 1094.7 | 726.2 797.1 797.0 795.6 796.2 |
+| 3, slow | not measured | 1216.2 | | not measured | | |
+
+The drawn line is 1.3 to 2.3 times slower than its schematic at tt, the most in the fastest band, where the
+switched loads are off and the stage's own nodes' wiring weighs most: the least stage delay is 239.2 ps at tt and
+304.6 ps at ss against the drawn line's row drawn_stage_fast (at most 200 ps, signoff/ord_line.limits.toml) and
+the schematic's 116.8 ps (tt, above) and 149.6 ps (ss, the clean-clone CI run of fedf5a1, README). Band 3 at the slow end gave no figure: T10's first crossing falls after the
+deck's last REF edge (the line is longer than the deck's window; rows stage_slow and band_overlap not measured in
+either run). Two parts, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8 and OUT 15.1 fF in
+its own extraction, against the schematic's gate loads) sets the doubling in every segment; the odd taps' routes
+to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7, T9 with 46.9,
+54.0, 60.8 and 62.0 fF on their two nodes) read 461.9, 483.2, 503.8 and 506.0 ps at band 0's fast end, about 3 ps
+a fF of tap load at tt (the schematic's segments agree within 0.4 ps). The matched path's centring at K = 16
+(c<b>_<e>_ps) reads -81.0 .. 15.2 ps at tt against -13.8 .. 34.5 on the schematic over the seven points measured
+in both (its F side is ord_hcell's extracted node; R's side runs through the extracted T0 .. T1). The line's standby current reads 806 nA at tt and
+2088 nA at ss (standby_lo_0_na) against 230 nA on the schematic at tt; the cause was not separated (the
+extraction's junction areas, which Magic lumps on the supply diffusions, are one place to look). Not run: ff, bench loop or any row
+of ordith on the extraction. docs/failures.md has the failure.
 
 Ports: REF and FB on the input stages' IN (their bottom edges, metal4), VC on ord_vcvt's (metal3, left edge), EN
 on its run over ord_vcvt (metal3), B0 and B1 at the bus's top (metal2), SEL0 .. SEL4 and TM on ord_tmux5's (metal3),
@@ -371,8 +411,10 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
    loads come out of the schematics then (`make lvs-netlists` leaves them out meanwhile). Not made in this step.
 2. **The odd taps' loads** (above): XAHDD's routes are 37 to 211 um; the schematic's form of the dummy is to be
    decided (five single-input dummies at the corridors' ends), then redrawn.
-3. **No simulation on the extraction**: the stages' delays with these tap loads, the converter's lags with VN and
-   VP at 233 and 244 fF, and ord_tmux5 (which fails on its own extraction, docs/failures.md) are to be run.
+3. **The drawn line is too slow** (the trial above: 239.2 ps a stage at tt and 304.6 at ss at the fastest end,
+   against 200): the stage is to be sized again for its drawn nodes (or its slice's wiring cut), and the odd
+   taps' loads equalled (2.); then the line bench, the converter's lags (VN and VP at 233 and 245 fF) and ord_tmux5
+   (which fails on its own extraction, docs/failures.md) are to be run on the extraction at every corner.
 4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
