@@ -356,40 +356,45 @@ half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
 
 ### The line bench on the extraction (a trial)
 
-`signoff sim build/xline.toml line --corner tt` and `--corner ss` (2026-12-20), a scratch configuration under
-build/ (not committed): a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that
-.includes the extraction of the run above at commit 8b22c53 (build/signoff/scratch/netlists/ord_line.spice,
-capacitance only, before GM: its taps' figures are those of the table) in place of cells/ord_line.spice; every
-other cell of the deck (the loads of ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd, the input stage copies, the
-tree's first part) is schematic. Against `signoff sim signoff/ordith.toml line --corner tt` (same date, schematic
-netlists). Stage delay (t(T10) - t(T0))/10 in ps, and the five two-stage segments T0 -> T2 .. T8 -> T10:
+`signoff sim build/xline.toml line --corner C` (2026-12-20), a scratch configuration under build/ (not committed):
+a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the extraction of
+the run above (build/signoff/scratch/netlists/ord_line.spice, capacitance only) in place of
+cells/ord_line.spice; every other cell of the deck (the loads of ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd,
+the input stage copies, the tree's first part) is schematic. tt and ff on the extraction of commit 971c912, ss on
+that of commit 8b22c53 (before GM: at tt the two extractions' stage delays agree within 0.8 ps, their segments
+within 2.6 ps). Against `signoff sim signoff/ordith.toml line --corner tt` (same date, schematic netlists). Stage
+delay (t(T10) - t(T0))/10 in ps, and at tt the five two-stage segments T0 -> T2 .. T8 -> T10:
 
-| Band, end | tt extraction | tt schematic | ratio | ss extraction | segments, tt extraction | segments, tt schematic |
-|---|---|---|---|---|---|---|
-| 0, fast (VC 1.3 V) | 239.2 | 116.8 | 2.05 | 304.6 | 437.4 461.9 483.2 503.8 506.0 | 226.0 235.7 235.5 235.3 235.7 |
-| 0, slow (VC 0.5 V) | 634.9 | 274.7 | 2.31 | 603.7 | 1184.6 1235.2 1275.0 1336.2 1318.1 | 529.4 554.6 555.7 556.3 551.4 |
-| 1, fast | 315.4 | 186.7 | 1.69 | 410.9 | 575.6 616.3 639.0 660.7 662.3 | 354.0 378.1 378.3 378.3 378.2 |
-| 1, slow | 907.7 | 519.1 | 1.75 | 861.1 | 1735.4 1782.5 1834.9 1847.1 1877.0 | 1009.0 1057.4 1042.4 1037.7 1044.1 |
-| 2, fast | 429.7 | 293.9 | 1.46 | 567.9 | 783.0 848.7 871.9 895.2 897.8 | 550.2 597.4 597.6 597.4 596.7 |
-| 2, slow | 1332.3 | 904.1 | 1.47 | 1254.5 | 2591.2 2652.5 2631.5 2731.7 2716.1 | 1781.2 1836.5 1824.8 1793.7 1804.7 |
-| 3, fast | 525.1 | 391.2 | 1.34 | 708.6 | 955.2 1043.7 1066.1 1091.5 1094.7 | 726.2 797.1 797.0 795.6 796.2 |
-| 3, slow | not measured | 1216.2 | | not measured | | |
+| Band, end | tt extraction | tt schematic | ratio | ss extraction | ff extraction | segments, tt extraction | segments, tt schematic |
+|---|---|---|---|---|---|---|---|
+| 0, fast (VC 1.3 V) | 239.2 | 116.8 | 2.05 | 304.6 | 184.2 | 436.8 461.9 483.5 503.9 506.4 | 226.0 235.7 235.5 235.3 235.7 |
+| 0, slow (VC 0.5 V) | 634.7 | 274.7 | 2.31 | 603.7 | 615.4 | 1183.9 1234.9 1274.7 1336.3 1317.5 | 529.4 554.6 555.7 556.3 551.4 |
+| 1, fast | 315.5 | 186.7 | 1.69 | 410.9 | 236.9 | 576.2 616.2 639.2 660.9 662.5 | 354.0 378.1 378.3 378.3 378.2 |
+| 1, slow | 907.3 | 519.1 | 1.75 | 861.1 | 867.5 | 1735.7 1780.9 1834.8 1847.1 1874.4 | 1009.0 1057.4 1042.4 1037.7 1044.1 |
+| 2, fast | 429.7 | 293.9 | 1.46 | 567.9 | 316.5 | 783.0 848.6 872.2 895.3 898.1 | 550.2 597.4 597.6 597.4 596.7 |
+| 2, slow | 1331.5 | 904.1 | 1.47 | 1254.5 | 1270.9 | 2589.5 2650.3 2630.5 2731.2 2714.0 | 1781.2 1836.5 1824.8 1793.7 1804.7 |
+| 3, fast | 525.2 | 391.2 | 1.34 | 708.6 | 380.7 | 955.2 1043.6 1066.4 1091.3 1095.2 | 726.2 797.1 797.0 795.6 796.2 |
+| 3, slow | not measured | 1216.2 | | not measured | 1576.4 (pulse lost) | | 2409.1 2481.4 2413.0 2455.3 2403.5 |
 
 The drawn line is 1.3 to 2.3 times slower than its schematic at tt, the most in the fastest band, where the
-switched loads are off and the stage's own nodes' wiring weighs most: the least stage delay is 239.2 ps at tt and
-304.6 ps at ss against the drawn line's row drawn_stage_fast (at most 200 ps, signoff/ord_line.limits.toml) and
-the schematic's 116.8 ps (tt, above) and 149.6 ps (ss, the clean-clone CI run of fedf5a1, README). Band 3 at the slow end gave no figure: T10's first crossing falls after the
-deck's last REF edge (the line is longer than the deck's window; rows stage_slow and band_overlap not measured in
-either run). Two parts, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8 and OUT 15.1 fF in
-its own extraction, against the schematic's gate loads) sets the doubling in every segment; the odd taps' routes
-to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7, T9 with 46.9,
-54.0, 60.8 and 62.0 fF on their two nodes) read 461.9, 483.2, 503.8 and 506.0 ps at band 0's fast end, about 3 ps
-a fF of tap load at tt (the schematic's segments agree within 0.4 ps). The matched path's centring at K = 16
-(c<b>_<e>_ps) reads -81.0 .. 15.2 ps at tt against -13.8 .. 34.5 on the schematic over the seven points measured
-in both (its F side is ord_hcell's extracted node; R's side runs through the extracted T0 .. T1). The line's standby current reads 806 nA at tt and
-2088 nA at ss (standby_lo_0_na) against 230 nA on the schematic at tt; the cause was not separated (the
-extraction's junction areas, which Magic lumps on the supply diffusions, are one place to look). Not run: ff, bench loop or any row
-of ordith on the extraction. docs/failures.md has the failure.
+switched loads are off and the stage's own nodes' wiring weighs most: the least stage delay is 239.2 ps at tt,
+304.6 ps at ss and 184.2 ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
+signoff/ord_line.limits.toml) and the schematic's 116.8 ps (tt, above) and 149.6 ps (ss, the clean-clone CI run of
+fedf5a1, README): met at ff only. Band 3 at the slow end gave no figure at tt and ss: T10's first crossing falls
+after the deck's last REF edge (the drawn line is longer than the deck's window; rows stage_slow and band_overlap
+not measured). At ff it gave 1576.4 ps, but T10's first high pulse lasted 71 ps against 2.51 ns at T0 (w3_slow_ratio
+0.028), so the deck's guard (benches/line_post.py) failed the run: the pulse is lost on the way or cut at T10; which
+was not examined. Two parts of the slowing, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8
+and OUT 15.1 fF in its own extraction, against the schematic's gate loads) sets the doubling in every segment; the
+odd taps' routes to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7,
+T9 with 46.9, 54.0, 60.8 and 62.0 fF on their two nodes) read 461.9, 483.5, 503.9 and 506.4 ps at band 0's fast end
+at tt, about 3 ps a fF of tap load (the schematic's agree within 0.4 ps). The matched path's centring at K = 16
+(c<b>_<e>_ps) reads -81.3 .. 15.3 ps at tt against -13.8 .. 34.5 on the schematic over the seven points measured
+in both (its F side is ord_hcell's extracted node; R's side runs through the extracted T0 .. T1). The line's
+standby current (standby_lo_0_na) reads 772 nA at tt, 2088 nA at ss (8b22c53) and 354 nA at ff against 230 nA on
+the schematic at tt; the cause was not separated (the extraction's junction areas, which Magic lumps on the supply
+diffusions, are one place to look). Not run: bench loop or any row of ordith on the extraction. docs/failures.md
+has the failure.
 
 Ports: REF and FB on the input stages' IN (their bottom edges, metal4), VC on ord_vcvt's (metal3, left edge), EN
 on its run over ord_vcvt (metal3), B0 and B1 at the bus's top (metal2), SEL0 .. SEL4 and TM on ord_tmux5's (metal3),
@@ -412,7 +417,7 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
 2. **The odd taps' loads** (above): XAHDD's routes are 37 to 211 um; the schematic's form of the dummy is to be
    decided (five single-input dummies at the corridors' ends), then redrawn.
 3. **The drawn line is too slow** (the trial above: 239.2 ps a stage at tt and 304.6 at ss at the fastest end,
-   against 200): the stage is to be sized again for its drawn nodes (or its slice's wiring cut), and the odd
+   against 200; at ff band 3's slow end loses its pulse): the stage is to be sized again for its drawn nodes (or its slice's wiring cut), and the odd
    taps' loads equalled (2.); then the line bench, the converter's lags (VN and VP at 233 and 245 fF) and ord_tmux5
    (which fails on its own extraction, docs/failures.md) are to be run on the extraction at every corner.
 4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
