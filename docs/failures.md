@@ -918,8 +918,8 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   band 0 at VC = 1.3 V gives 239.2 ps a stage at tt, 304.6 ps at ss and 184.2 ps at ff, against 116.8 ps on the
   schematic at tt (same date) and the drawn line's row drawn_stage_fast, at most 200 ps; the slower bands lose less
   (1.34 to 1.75 times at tt); at ff band 3's slow end kept 71 ps of T0's 2.51 ns pulse at T10, the pulse eroding
-  fastest in the stages after the heaviest taps, T7 and T9 (1.76 ns at T8, 1.27 at T9: a one-off ngspice run on
-  the deck's copy). Causes: the slices' own
+  fastest in D9, which drives T9, the heaviest tap, and in D10 after it (1.76 ns at T8, 1.27 at T9: a one-off
+  ngspice run on the deck's copy). Causes: the slices' own
   wiring (ord_dcell's X 19.8 fF and OUT 15.1 fF in its own extraction), which no schematic estimate carried, in
   every stage; and the odd taps' routes to XAHDD (5 to 20 fF over the even taps), which make the two-stage
   segments rise along the line, 461.9 to 506.0 ps from T2 -> T4 to T8 -> T10, about 3 ps a fF (the schematic's

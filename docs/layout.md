@@ -385,8 +385,8 @@ after the deck's last REF edge (the drawn line is longer than the deck's window;
 not measured). At ff it gave 1576.4 ps, but T10's first high pulse lasted 71 ps against 2.51 ns at T0 (w3_slow_ratio
 0.028), so the deck's guard (benches/line_post.py) failed the run. The pulse erodes on the way (ngspice on a copy
 of that run's deck with band 3's slow end alone and T8, T9, T10 measured, a one-off, 2026-12-20): 2.51 ns at T0,
-1.76 at T8, 1.27 at T9 and 0.07 at T10, half a nanosecond lost in the stage into T9 and 1.2 ns in the stage into
-T10, the two after the heaviest taps (T7 39.9 and T9 41.1 fF); the schematic kept the pulse there (bench line at
+1.76 at T8, 1.27 at T9 and 0.07 at T10, half a nanosecond lost in D9, the stage that drives T9, the heaviest tap
+(41.1 fF), and 1.2 ns in D10, which takes T9's slow edges; the schematic kept the pulse there (bench line at
 ff in the clean-clone CI run of fedf5a1, stage_max_ps 1130 at ff). Two parts of the slowing, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8
 and OUT 15.1 fF in its own extraction, against the schematic's gate loads) sets the doubling in every segment; the
 odd taps' routes to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7,
