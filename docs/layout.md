@@ -295,7 +295,7 @@ Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each 
 | XIBF, XDMF (strip) | -88.67 .. -81.55; -74.51 .. -44.01 | as XIB, XDM | XIB and XDM moved by -81.6 |
 | XLT2 .. XLT5 (strip) | 55.53 + 38 k .. 64.88 + 38 k (k = 0 .. 3) | -19.85 .. -4.50 | IN under T2 .. T5 |
 | XTM (ord_tmux5) | -19.72 .. 227.78 | 49.08 .. 72.05 | inputs over T10 .. T6 |
-| XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 44.8 + 38 k |
+| XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 45.0 + 38 k |
 | XVC (ord_vcvt) | -147.20 .. -95.97 | 8.37 .. 34.56 | its VN at the channel's VN |
 | XBI (ord_bias) | -149.20 .. -43.38 | 50.92 .. 68.90 | between ord_tmux5's rails |
 | XENB, its tap | -60.65 .. -58.43 | 28.29 .. 31.49 | turned over (v) |
