@@ -42,7 +42,8 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * ord_core that the line's clocks reach (ord_dsm, ord_ahd, ord_pfd, ord_bbpd's two ord_ibuf copies): with the input
 * stages gated by EN, nothing of them toggles. (An operating point alone is not used: it may
 * settle a flop of the muxes or of the dummy ord_ahd at its metastable point and read a crowbar current.)
-.include cells/ord_line.spice
+* ord_line comes from signoff ([[cell]] ord_line of signoff/ordith.toml): its schematic, cells/ord_line.spice
+* over the leaves' netlists, or its extraction once the cell has its layout key.
 .include benches/fixtures/tree.spice
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Bench `loop`: the whole transistor IP (ord_core, every analog block) closing the loop at {fref_mhz}.
 
-A signoff command bench. It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and the leaf
-netlists ($SIGNOFF_NETLIST), the hand-written levels (ord_line, ord_core) and the replica tree fixture, runs it
+A signoff command bench. It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER), the cells' netlists
+($SIGNOFF_NETLIST: the leaves and ord_line, the drawn block, as signoff hands them), the hand-written level ord_core
+and the replica tree fixture, runs it
 for SETTLE_CYCLES (or the preset's own settle count) + HOLD_CYCLES reference cycles (and a tail), and prints, as
 docs/blocks.md defines them:
 
@@ -53,7 +54,10 @@ import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE_SPICE = ROOT / "cells" / "ord_core.spice"
-LINE_SPICE = ROOT / "cells" / "ord_line.spice"
+# ord_line, the drawn block, is a [[cell]] of signoff/ordith.toml: signoff puts its netlist in $SIGNOFF_NETLIST, the
+# schematic (cells/ord_line.spice over the leaves' netlists, with its wire estimates) until the cell has its layout
+# key, then the extraction (one flat subcircuit of the same name and ports). No bench includes cells/ord_line.spice.
+LINE_CELL = "ord_line"
 TREE_SPICE = ROOT / "benches" / "fixtures" / "tree.spice"
 
 # ord_core's ports (docs/blocks.md); the deck connects each to the bench net of the same name in lower case
@@ -201,9 +205,8 @@ x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
 """, t_first
 
 
-def subckt_ports(path, name):
-    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), in upper case; fails unless
-    the file defines it exactly once. model/blocks.py uses it too."""
+def _joined_lines(path):
+    """The lines of a SPICE file with continuation lines joined; fails (MeasureError) when it cannot be read."""
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
@@ -214,10 +217,51 @@ def subckt_ports(path, name):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    heads = [line.split() for line in lines if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
-    if len(heads) != 1:
-        raise edges.MeasureError(f"{path} defines subckt {name} {len(heads)} times, once needed")
-    return [word.upper() for word in heads[0][2:] if "=" not in word]
+    return lines
+
+
+def subckt_ports(path, name):
+    """The port list of subcircuit `name` in a SPICE file (continuation lines joined), in upper case. ngspice keeps
+    a subcircuit's first definition and ignores the others, and signoff's $SIGNOFF_NETLIST may define a leaf twice
+    (its own netlist, and again under ord_line's schematic), so the first definition is taken; fails when there is
+    none, or when two definitions differ in their ports. model/blocks.py uses it too."""
+    heads = [line.split() for line in _joined_lines(path)
+             if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if not heads:
+        raise edges.MeasureError(f"{path} does not define subckt {name}")
+    ports = [[word.upper() for word in head[2:] if "=" not in word] for head in heads]
+    if any(other != ports[0] for other in ports[1:]):
+        raise edges.MeasureError(f"{path} defines subckt {name} {len(heads)} times with different ports")
+    return ports[0]
+
+
+def line_view(path, name=LINE_CELL):
+    """Which netlist of the drawn block signoff handed the bench in the SPICE file `path` ($SIGNOFF_NETLIST):
+    "extracted" when the first definition of subckt `name` (the one ngspice keeps) is flat, every instance in it a
+    kit device (sky130_fd_pr__...), as signoff's extraction is (Magic's devices and wiring capacitors, flat, the
+    schematic's ports); "schematic" when it instantiates other subcircuits (ord_line's leaves). Fails
+    (MeasureError) when the file does not define it, when the definition has no .ends, or when it holds no device
+    at all."""
+    lines = _joined_lines(path)
+    starts = [i for i, line in enumerate(lines) if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if not starts:
+        raise edges.MeasureError(f"{path} does not define subckt {name}: list {name} in the bench's cells")
+    models = []
+    for line in lines[starts[0] + 1:]:
+        words = re.split(r"\s+(?:params:|\S+\s*=)", line.strip())[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith(".ends"):
+            break
+        if words[0].lower().startswith(".subckt"):
+            raise edges.MeasureError(f"{path}: subckt {name} has no .ends before the next .subckt")
+        if words[0][0] in "xX" and len(words) > 1:
+            models.append(words[-1])
+    else:
+        raise edges.MeasureError(f"{path}: subckt {name} has no .ends")
+    if not models:
+        raise edges.MeasureError(f"{path}: subckt {name} holds no device")
+    return "extracted" if all(re.match(r"^sky130_fd_pr__", m, re.I) for m in models) else "schematic"
 
 
 def core_instance(path=None):
@@ -317,10 +361,11 @@ def deck_text(env, preset, fref_hz):
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
     except OSError as error:
         raise edges.MeasureError(f"cannot read the leaf netlists: {error}") from None
+    view = line_view(env["SIGNOFF_NETLIST"])
     return f"""* Ordith closed loop at {fref_hz / 1e6:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}
+* {LINE_CELL}: its {view} netlist, from $SIGNOFF_NETLIST
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
-.include "{LINE_SPICE}"
 .include "{CORE_SPICE}"
 {tree_text(netlist)}
 {frame}{core_instance()}

@@ -451,10 +451,11 @@ def deck_text(env, preset, period, n_cycles, step_cycle, start, chain, merged=Tr
         tree = loop.tree_text(netlist)
     else:
         tree = f'* The replica tree on the kit\'s own clkbuf_16 cells.\n.include "{loop.TREE_SPICE}"'
+    view = loop.line_view(env["SIGNOFF_NETLIST"])
     return f"""* Ordith closed loop at {1e-6 / period:g} MHz, corner {env.get('SIGNOFF_CORNER', '?')}: {codes}, a step in FB's phase
+* {loop.LINE_CELL}: its {view} netlist, from $SIGNOFF_NETLIST
 .include "{env['SIGNOFF_HEADER']}"
 .include "{env['SIGNOFF_NETLIST']}"
-.include "{loop.LINE_SPICE}"
 .include "{loop.CORE_SPICE}"
 {tree}
 {frame}{loop.core_instance()}

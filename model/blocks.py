@@ -36,7 +36,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import edges  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
-LINE_SPICE = ROOT / "cells" / "ord_line.spice"
 TREE_SPICE = ROOT / "benches" / "fixtures" / "tree.spice"
 
 VC_GRID = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)  # V: the control range, where the model's tables lie.
@@ -102,8 +101,9 @@ EDGE_S = 50e-12  # 10-90% edge of the bench's sources before the kit drivers
 T_FIRST = 1e-9  # the first REF edge (50% of the source)
 
 
-from loop import subckt_ports, tree_text  # noqa: E402  (benches/loop.py: one reader of a subcircuit's ports, and
-# the replica tree on the merged clkbuf_16)
+from loop import LINE_CELL, line_view, subckt_ports, tree_text  # noqa: E402  (benches/loop.py: the drawn block's
+# name and which of its netlists signoff handed, one reader of a subcircuit's ports, and the replica tree on the
+# merged clkbuf_16)
 from loop_model import PUMP_FIXED  # noqa: E402  (ord_cp's always-on segments)
 
 
@@ -207,14 +207,17 @@ def _line_text(env, title, period, rises, d_switch):
     """The line deck's circuit: one ord_line loaded as in ord_core, SEL at tap LINE_TAP, VC and the band from
     sources that the control block alters. The replica tree is the fixture on the kit's clkbuf_16 with its parallel
     fingers merged (benches/loop.py's tree_text, as bench loop has it: the same transistors on the same nodes, 24
-    devices in place of 240), since each MOSFET costs a model evaluation at every iteration whatever its m."""
+    devices in place of 240), since each MOSFET costs a model evaluation at every iteration whatever its m.
+    ord_line is the one of $SIGNOFF_NETLIST (signoff's [[cell]] ord_line: its schematic, or its extraction once
+    it has its layout key), instantiated by its ports there."""
     vdd = float(env["SIGNOFF_VDD"])
     try:
         netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"cannot read the leaf netlists: {error}") from None
+    view = line_view(env["SIGNOFF_NETLIST"])
     lines = [_head(title, env),
-             f'.include "{LINE_SPICE}"', tree_text(netlist_text, TREE_SPICE),
+             f"* {LINE_CELL}: its {view} netlist, from $SIGNOFF_NETLIST", tree_text(netlist_text, TREE_SPICE),
              f"vdd vdd 0 {vdd}", f"vddt vddt 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vddl vddl 0 {vdd}",
              f"vrefsrc refs 0 PWL({_pulse_train(rises, period, vdd)})",
              f"vdsrc dsrc 0 PWL(0 0 {d_switch:.6e} 0 {d_switch + 50e-12:.6e} {vdd})",
@@ -229,7 +232,7 @@ def _line_text(env, title, period, rises, d_switch):
 vvc vcs 0 {VC_MID} ac 1
 rvc vcs vc 1k
 xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-{inst(LINE_SPICE, "ord_line", "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
+{inst(net, LINE_CELL, "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
 * the line's loads in ord_core: ord_obuf and the tree after TM, the three input-stage copies on REF and FB with
 * their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in for ord_dsm's clock input on T0 (a kit
 * clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line

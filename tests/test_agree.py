@@ -22,6 +22,7 @@ from edges import MeasureError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
 from test_model_bench import T, VDD, clock  # noqa: E402
+from line_netlists import LINE_SCHEMATIC  # noqa: E402
 
 
 
@@ -355,7 +356,7 @@ X4 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 
 def deck_env(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(KIT_CLKBUF_16)
+    path.write_text(KIT_CLKBUF_16 + LINE_SCHEMATIC)
     return {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(path), "SIGNOFF_CORNER": "tt"}
 
 

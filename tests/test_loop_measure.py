@@ -18,6 +18,9 @@ import edges  # noqa: E402
 import loop  # noqa: E402
 import rawfile  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from line_netlists import LINE_EXTRACTED, LINE_SCHEMATIC  # noqa: E402
+
 T = 2.5e-9
 VDD = 1.8
 CASE_END = 120  # the case deck's hold window ends before its REF edge 120 (cycles 56 .. 119)
@@ -254,9 +257,10 @@ def write_core(path, ports):
 
 @pytest.fixture(autouse=True)
 def kit_netlist(tmp_path, monkeypatch):
-    """The deck reads the kit's clkbuf_16 from $SIGNOFF_NETLIST: a stand-in netlist that defines it."""
+    """The deck reads the kit's clkbuf_16 and ord_line from $SIGNOFF_NETLIST: a stand-in netlist that defines
+    them (ord_line's schematic)."""
     path = tmp_path / "cells.spice"
-    path.write_text(KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16"))
+    path.write_text(KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16") + LINE_SCHEMATIC)
     monkeypatch.setitem(ENV, "SIGNOFF_NETLIST", str(path))
     return path
 
@@ -281,6 +285,20 @@ def test_deck_connects_ord_core_by_name(core_file):
     assert core[0][1:-1] == ["0" if port == "VSS" else port.lower() for port in ports]
     assert end_cycle == loop.SETTLE_CYCLES + loop.HOLD_CYCLES
     assert period == pytest.approx(2.5e-9)
+
+
+def test_deck_takes_the_line_from_the_netlist(core_file, kit_netlist):
+    # ord_line is signoff's (the netlist's), never the hand-written file; the deck names the view it was handed
+    deck, *_ = loop.deck_text(ENV, loop.PRESET["tt"], 400e6)
+    includes = re.findall(r'(?m)^\.include "([^"]+)"', deck)
+    assert includes == [ENV["SIGNOFF_HEADER"], str(kit_netlist), str(loop.CORE_SPICE)]
+    assert "* ord_line: its schematic netlist, from $SIGNOFF_NETLIST" in deck
+    kit_netlist.write_text(KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16") + LINE_EXTRACTED)
+    deck, *_ = loop.deck_text(ENV, loop.PRESET["tt"], 400e6)
+    assert "* ord_line: its extracted netlist, from $SIGNOFF_NETLIST" in deck
+    kit_netlist.write_text(KIT_CELL.replace("kitbuf", "sky130_fd_sc_hd__clkbuf_16"))  # ord_line not listed
+    with pytest.raises(edges.MeasureError, match="ord_line"):
+        loop.deck_text(ENV, loop.PRESET["tt"], 400e6)
 
 
 def test_deck_feeds_only_the_ip_from_vdd(core_file):

@@ -17,6 +17,9 @@ import gen_table  # noqa: E402
 import loop_model as lm  # noqa: E402
 from edges import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from line_netlists import LINE_EXTRACTED, LINE_SCHEMATIC  # noqa: E402
+
 VDD = 1.8
 T = 2.5e-9
 
@@ -475,9 +478,9 @@ X5 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 """
 
 
-def netlist(tmp_path, ports=PORTS):
+def netlist(tmp_path, ports=PORTS, line=LINE_SCHEMATIC):
     path = tmp_path / "cells.spice"
-    path.write_text("".join(f".subckt {c} {p}\n.ends {c}\n" for c, p in ports.items()) + KIT_CLKBUF_16)
+    path.write_text("".join(f".subckt {c} {p}\n.ends {c}\n" for c, p in ports.items()) + KIT_CLKBUF_16 + line)
     return path
 
 
@@ -492,6 +495,26 @@ def test_inst_by_port_name(tmp_path):
         blocks.inst(path, "ord_ibuf", "xb", blocks._ports("IN=a OUT=b EN=e DLY=d VDD=v VSS=0"))
     with pytest.raises(MeasureError):  # no such cell
         blocks.inst(path, "ord_nothing", "xc", {})
+
+
+def test_line_deck_takes_the_line_from_the_netlist(tmp_path):
+    # ord_line is signoff's ($SIGNOFF_NETLIST), instantiated by the ports it has there, in either view
+    for line, view in ((LINE_SCHEMATIC, "schematic"), (LINE_EXTRACTED, "extracted")):
+        env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(netlist(tmp_path, line=line))}
+        text = blocks.line_deck(env)
+        assert f"* ord_line: its {view} netlist, from $SIGNOFF_NETLIST" in text
+        assert "ord_line.spice" not in text
+        assert [inc for inc in text.splitlines() if inc.startswith(".include")] == \
+            ['.include "h.spice"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+        assert "xl ref fb vc en b0 b1 sel0 sel1 sel2 sel3 sel4 dd t0 t2 t4 t6 t8 t10 tm r f vn vp vbnl vbpl vdd 0 ord_line" \
+            in text
+    # the ports as the netlist has them: a line with another port order is wired by name all the same
+    moved = LINE_SCHEMATIC.replace("REF FB VC", "VC FB REF", 1)
+    env["SIGNOFF_NETLIST"] = str(netlist(tmp_path, line=moved))
+    assert "xl vc fb ref en b0" in blocks.line_deck(env)
+    env["SIGNOFF_NETLIST"] = str(netlist(tmp_path, line=""))  # ord_line not listed in the bench's cells
+    with pytest.raises(MeasureError, match="ord_line"):
+        blocks.line_deck(env)
 
 
 def test_deck_texts_use_the_new_ports(tmp_path):

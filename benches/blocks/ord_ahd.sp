@@ -44,7 +44,8 @@ ord_ahd block deck: the anti-harmonic detector on the real line, near one- and t
 * Expected: rule = 1 and lock_margin > 0 in every case at every corner; harm = 0 for a and d and 1 for b, c and e
 * wherever side_X > 0 (the settings sit near a lock at tt; elsewhere the span may fall on the other side of T).
 
-.include cells/ord_line.spice
+* ord_line comes from signoff ([[cell]] ord_line of signoff/ordith.toml): its schematic, cells/ord_line.spice
+* over the leaves' netlists, or its extraction once the cell has its layout key.
 .include benches/fixtures/tree.spice
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
