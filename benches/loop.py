@@ -235,6 +235,75 @@ def subckt_ports(path, name):
     return ports[0]
 
 
+FIRST_NETLIST = "cells_first.spice"  # the bench's copy of $SIGNOFF_NETLIST, each subcircuit defined once
+
+
+def first_definitions(text):
+    """The SPICE text with every repeated definition of a subcircuit taken out, the first of each kept: the circuit
+    that ngspice builds from the text, since it keeps a subcircuit's first definition and ignores the later ones.
+    Returns (text, the names whose repeats were taken out, in order). With ord_line listed, $SIGNOFF_NETLIST
+    defines each of the line's leaves twice (under the line's schematic, and in its own netlist), and ngspice 45
+    then fails on a subcircuit instance with a multiplier (bench model's pump deck: docs/failures.md). Fails
+    (MeasureError) when a repeat has other ports than the first (ngspice would wire the first's), or on a .subckt
+    with no .ends, or an .ends with no .subckt."""
+    lines = text.split("\n")
+    kept, dropped, ports, depth, skipping = [], [], {}, 0, False
+    j = 0
+    while j < len(lines):
+        line = lines[j]
+        head = line
+        k = j + 1
+        while k < len(lines) and lines[k].startswith("+"):
+            head += " " + lines[k][1:]
+            k += 1
+        words = head.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            if len(words) < 2:
+                raise edges.MeasureError(f"a .subckt line with no name: {line!r}")
+            if depth == 0:
+                name = words[1].lower()
+                these = [w.upper() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+                if name in ports:
+                    if these != ports[name]:
+                        raise edges.MeasureError(f"the netlist defines subckt {words[1]} twice with different ports")
+                    skipping = True
+                    dropped.append(words[1])
+                else:
+                    ports[name] = these
+            depth += 1
+        elif first.startswith(".ends"):
+            if depth == 0:
+                raise edges.MeasureError(f"an .ends with no .subckt: {line!r}")
+            depth -= 1
+            if depth == 0 and skipping:
+                skipping = False
+                j = k
+                continue
+        if not skipping:
+            kept.extend(lines[j:k])
+        j = k
+    if depth:
+        raise edges.MeasureError("a .subckt with no .ends")
+    return "\n".join(kept), dropped
+
+
+def with_first_definitions(env):
+    """A copy of the environment whose SIGNOFF_NETLIST is FIRST_NETLIST in $SIGNOFF_DIR: signoff's netlist as
+    first_definitions leaves it, written there with a header that says so. Every deck of the bench includes that
+    copy; it is signoff's netlist, less the definitions that ngspice would ignore."""
+    source = Path(env["SIGNOFF_NETLIST"])
+    try:
+        text = source.read_text(errors="replace")
+    except OSError as error:
+        raise edges.MeasureError(f"cannot read the cells' netlists: {error}") from None
+    body, dropped = first_definitions(text)
+    path = Path(env["SIGNOFF_DIR"]) / FIRST_NETLIST
+    path.write_text(f"* {source} with each subcircuit's repeated definitions taken out, the first kept (as ngspice"
+                    f"\n* keeps it): {len(dropped)} taken out, by benches/loop.py's first_definitions\n{body}\n")
+    return dict(env) | {"SIGNOFF_NETLIST": str(path)}
+
+
 def line_view(path, name=LINE_CELL):
     """Which netlist of the drawn block signoff handed the bench in the SPICE file `path` ($SIGNOFF_NETLIST):
     "extracted" when the first definition of subckt `name` (the one ngspice keeps) is flat, every instance in it a
@@ -242,7 +311,20 @@ def line_view(path, name=LINE_CELL):
     schematic's ports); "schematic" when it instantiates other subcircuits (ord_line's leaves). Fails
     (MeasureError) when the file does not define it, when the definition has no .ends, or when it holds no device
     at all."""
-    lines = _joined_lines(path)
+    return line_view_text(_joined_lines(path), name, path)
+
+
+def line_view_text(lines, name=LINE_CELL, where="the netlist"):
+    """line_view on SPICE text (a string, or its lines with continuation lines joined)."""
+    if isinstance(lines, str):
+        joined = []
+        for line in lines.splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        lines = joined
+    path = where
     starts = [i for i, line in enumerate(lines) if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
     if not starts:
         raise edges.MeasureError(f"{path} does not define subckt {name}: list {name} in the bench's cells")
@@ -457,6 +539,7 @@ def main():
         fail(f"the preset codes are for {PRESET_FREF_MHZ} MHz, not {fref_mhz:g} MHz")
     folder = Path(env["SIGNOFF_DIR"])
     try:
+        env = with_first_definitions(env)
         text, period, end_cycle, _ = deck_text(env, PRESET[corner], fref_mhz * 1e6)
     except (edges.MeasureError, ValueError) as error:
         fail(str(error))

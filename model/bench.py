@@ -49,6 +49,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
+import loop  # noqa: E402  (benches/loop.py: with_first_definitions)
 import loop_model as lm  # noqa: E402
 import rawfile  # noqa: E402
 from edges import MeasureError  # noqa: E402
@@ -711,6 +712,7 @@ def main(argv=None):
     folder = Path(env["SIGNOFF_DIR"])
     period = 1e-6 / fref_mhz
     try:
+        env = loop.with_first_definitions(env)
         params, extra = measure_blocks(env, folder, period)
         params.to_json(folder / "params.json")
         print_blocks(params, extra)

@@ -87,3 +87,53 @@ def test_configuration_gives_the_line_from_signoff():
     for name in ("line", "blk_ord_ahd"):
         deck = (ROOT / benches[name]["deck"]).read_text()
         assert re.search(r"(?im)^x\S*\s.*\sord_line\s*$", deck), name
+
+
+KIT_A = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n"
+
+
+def test_first_definitions_known():
+    # the line's schematic repeats a leaf and a kit cell that come again in their own netlists: the repeats go,
+    # every line outside them stays, and the first definition is kept whole (continuation lines included)
+    text = "* head\n" + LINE_SCHEMATIC + LEAF + KIT_A + "* between\n" + LEAF + KIT_A + LINE_EXTRACTED + "* tail"
+    body, dropped = loop.first_definitions(text)
+    assert dropped == ["ord_dcell", "sky130_fd_sc_hd__inv_1", "ord_line"]
+    assert body == "* head\n" + LINE_SCHEMATIC + LEAF + KIT_A + "* between\n" + "* ord_line, extracted by Magic\n* tail"
+    # either order: the first is kept, as ngspice keeps it
+    body, dropped = loop.first_definitions(LINE_EXTRACTED + LINE_SCHEMATIC)
+    assert body == LINE_EXTRACTED + "* ord_line\n" and dropped == ["ord_line"]  # the comment before it stays
+    assert "+ l=0.15" in body and loop.line_view_text(body) == "extracted"
+    body, _ = loop.first_definitions(LINE_SCHEMATIC + LINE_EXTRACTED)
+    assert loop.line_view_text(body) == "schematic" and "Cw0" not in body
+    # nothing repeated: the text as it is
+    assert loop.first_definitions(LEAF + KIT_A) == (LEAF + KIT_A, [])
+    # a name's case does not make it another subcircuit (ngspice folds case)
+    assert loop.first_definitions(LEAF + LEAF.replace("ord_dcell", "ORD_DCELL"))[1] == ["ORD_DCELL"]
+
+
+@pytest.mark.parametrize("text", [
+    LINE_SCHEMATIC + LINE_EXTRACTED.replace("REF FB VC", "FB REF VC", 1),   # a repeat with other ports
+    LINE_EXTRACTED.replace("REF FB VC", "FB REF VC", 1) + LINE_SCHEMATIC,   # the same, the other order
+    LEAF.replace(".ends\n", ""),                                             # no .ends
+    ".ends\n" + LEAF,                                                        # an .ends with no .subckt
+    ".subckt\n.ends\n",                                                      # no name
+])
+def test_first_definitions_garbled(text):
+    with pytest.raises(edges.MeasureError):
+        loop.first_definitions(text)
+
+
+def test_with_first_definitions_writes_the_copy(tmp_path):
+    source = write(tmp_path, LINE_SCHEMATIC + LEAF + LEAF)
+    run = tmp_path / "run"
+    run.mkdir()
+    env = {"SIGNOFF_NETLIST": str(source), "SIGNOFF_DIR": str(run), "SIGNOFF_VDD": "1.8"}
+    got = loop.with_first_definitions(env)
+    assert got["SIGNOFF_NETLIST"] == str(run / loop.FIRST_NETLIST) and got["SIGNOFF_VDD"] == "1.8"
+    assert env["SIGNOFF_NETLIST"] == str(source)  # the caller's mapping is left as it was
+    text = (run / loop.FIRST_NETLIST).read_text()
+    assert text.startswith(f"* {source} with each subcircuit's repeated definitions taken out")
+    assert text.count(".subckt ord_dcell") == 1 and "1 taken out" in text
+    assert loop.line_view(run / loop.FIRST_NETLIST) == "schematic"
+    with pytest.raises(edges.MeasureError):
+        loop.with_first_definitions(dict(env, SIGNOFF_NETLIST=str(tmp_path / "none.spice")))

@@ -133,3 +133,49 @@ at ff, in bench agree's runs; model/agree.py, STEP_CHAIN; a chain of buf_1 slowe
 stages, docs/failures.md); the
 step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
 moves from the tree's output to the chain's end.
+
+### The drawn line in the benches
+
+ord_line, the one drawn block, is a cell of its own in signoff/ordith.toml (`[[cell]] ord_line`, schematic
+cells/ord_line.spice), and every bench that holds the line takes its netlist from signoff, never from the file:
+
+- How signoff hands a bench a cell. A cell with no layout key is its schematic: signoff writes the cell's subcircuit
+  and every subcircuit under it (found in the cell's own file, then in the other listed cells' netlists, then in the
+  kit's) into the run's `cells.spice`. For ord_line that is the hand-written level over the leaves'
+  build/netlists/LEAF.spice, with every wire and junction estimate (CW_*, CJ_*) of the level and of its leaves: the
+  circuit that the benches simulated when they included cells/ord_line.spice. In this configuration's kind
+  (models), a cell is simulated from its layout only when its entry has a layout key (or extracted, parasitics or
+  netlist); then `cells.spice` holds its extraction first (signoff's build/extracted/CELL.spice, written again in
+  the run's netlists/ folder): one flat `.subckt CELL` with the schematic's ports in their order, Magic's devices
+  with their junctions and the drawn wiring as capacitors `Cw*`, inner nets named `x1_n` for the schematic's
+  `x1/n`, and none of the schematic's ideal elements. ngspice keeps a subcircuit's first definition and ignores a
+  later one (with a warning). `signoff sim ... --schematic` makes every cell its schematic.
+- A deck bench (bench line, blk_ord_ahd) gets the cells it instantiates: signoff reads the deck with the project's
+  .include files read in, drops every definition of a listed cell from it, finds the listed cells that the deck
+  instantiates from its top (not those inside a listed cell), and includes their netlists ahead of the deck. Under
+  an extraction it rewrites a probe `xl.x1.n` as `xl.x1_n`. The decks now instantiate ord_line with no include.
+- A command bench (loop, model, agree) gets, in $SIGNOFF_NETLIST, the netlists of the cells of its `cell` list
+  (the extracted ones first), and in $SIGNOFF_HEADER the corner's models; $SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP,
+  _SEED, _DIR and the point's parameters (_FREF_MHZ) are set, and it is given no argument. No variable says
+  whether a cell is its schematic or its extraction, and probes are not rewritten: the netlist's text alone tells.
+  benches/loop.py's `line_view` reads it (ord_line's first definition flat, every instance a kit device: the
+  extraction; instances of leaves: the schematic), each deck names the view it ran in a comment, and the line's
+  ports come from $SIGNOFF_NETLIST (`subckt_ports`, the first definition). The line's schematic netlist repeats
+  the leaves and kit cells under it, so the three benches list ord_line last (the first definition of each leaf is
+  then its own netlist's, as before) and their decks include a copy of $SIGNOFF_NETLIST with every repeat taken out
+  (`first_definitions`, the circuit ngspice builds from it; cells_first.spice in the run folder): ngspice 45 failed
+  on the repeats in bench model's pump deck (docs/failures.md, "The drawn line in the benches").
+- The switch to the drawn line is one key, `layout = "build/gds/ord_line.gds"` on `[[cell]] ord_line`. The cell's
+  schematic keeps its estimates: signoff's extraction sets a schematic's ideal elements aside when it matches the
+  layout and names the nets, so it is the same file with or without them (build/extracted/CELL.spice of
+  ord_tload, ord_dmux2 and ord_tmux5 from `signoff extract` against their netlists with and against them without
+  their CW_* and CJ_* lines: byte for byte the same, a scratch configuration under build/, 2026-12-20). With the
+  key, every estimate inside the line goes (the extraction carries the drawn wiring), and the estimates outside it
+  stay (ord_core's, the benches'). The LVS netlist without ideal elements (build/lvs/ord_line.spice) is for the
+  line's own configuration of kind analog, whose LVS refuses ideal elements.
+- What the switch does not reach: the decks that build the line's part from its leaves, not from ord_line (bench
+  model's pump deck, whose VN and VP come from ord_vcvt, twelve ord_dcell and ord_hcell with ord_line's 17 fF
+  estimates; its filter deck's converter; bench tuning's stage chains; the leaves' block decks), and the leaves
+  used outside the line (ord_core's ord_ibuf copies, ord_ahd, which are not drawn). While ord_line is listed, a
+  leaf's own layout key does not reach the copies inside the line in a deck bench (signoff does not look inside a
+  listed cell); a trial of the line on its leaves' extractions gives ord_line a netlist of its own instead.

@@ -949,3 +949,23 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   every transistor-loop bench); and the faster fixed path alone (ord_tmux5, ord_ibuf, ord_obuf) gave reach_ps 320
   at ss and 400 MHz (README). Open: the plan with the hold level or the slow bands redrawn so that the 200 MHz
   locks stay above it, and the table remade on it.
+
+## The drawn line in the benches (ord_line a cell of signoff's)
+
+- **Bench model stopped in its pump deck on a netlist that defines the line's leaves twice.** With ord_line a cell of
+  its own, $SIGNOFF_NETLIST holds the line's schematic (ord_line with every leaf and kit cell under it) and each
+  leaf's own netlist, so every leaf of the line is defined twice; ngspice keeps the first definition and ignores
+  the second with a warning. In bench model at tt and 400 MHz (signoff sim, 2026-12-20, schematic netlists) the
+  line decks ran on that netlist and printed the same figures as before, but the pump deck's first ngspice run
+  stopped: with ord_line first in the bench's cell list, "unknown subckt: xpd.xfu ... xpd.sky130_fd_sc_hd__dfrtp_1"
+  (the kit flop inside ord_pfd, defined once); with ord_line last, "Mismatch: 0 formal but 1 actual params" on the
+  deck's kit buffers and "Undefined parameter [m]". Cause, from that deck rerun in ngspice 45 with parts taken out:
+  a repeated definition together with a subcircuit instance that has a multiplier, the deck's twelve starved cells
+  as one ord_dcell with m = 12 (no such error with m or that instance taken out, nor on the netlist before the line
+  was listed, whose only repeats were kit cells with no multiplied instance). Fix: each command bench (loop, model,
+  agree) includes a copy of the netlist with every repeated definition taken out and the first kept
+  (benches/loop.py's first_definitions: the circuit that ngspice builds from the netlist as it is), written in its
+  run folder as cells_first.spice; the pump deck then ran (same date). The benches list ord_line last, so the first
+  definition of each leaf is its own netlist's, as before the line was listed. The deck benches (line,
+  blk_ord_ahd) take signoff's netlist as it is: bench line ran on it with the same figures (no multiplied
+  subcircuit instance in either deck).
