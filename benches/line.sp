@@ -102,7 +102,15 @@ destroy all
 * timed at rise=1 and fall=1, has fallen; every tap's first rising edge comes before T10's). A run cut short of a
 * crossing cannot change a measure (each is the n-th crossing from the start), only leave it unread, and an unread
 * measure fails the bench (line_post: a missing figure). The breakpoint holds for every run until it is deleted
-* before the standby runs, which read currents over 30 .. 40 ns.
+* before the standby runs, which read currents over 30 .. 40 ns. A slow end's run also waits until tstop<b>, set
+* by the same band's fast run: its T0 crossing plus five times its T0-to-T10 time plus 3 ns (T10's first pulse,
+* 2.44 ns wide, and a margin), so that a line whose slow end takes up to five times its fast end's stage (3.1 times
+* at most on the schematic at tt) has passed T10's first pulse before the stop, whatever the 16 ns allow: a line
+* slower than that fails on an unread measure, never on a later edge. On the schematic at tt only bands 2 and 3's
+* slow runs go past 16 ns for it (18.9 and 23.8 ns): the 188 figures the deck prints stayed the same to their last
+* digit, at 6% more Newton iterations (43,647 against 41,171; 10,740 time points against 10,158), signoff sim,
+* line, tt, 2026-12-20, schematic netlists. The drawn line's leaves alone slowed band 3's slow end past the 16 ns
+* stop (a trial on their extractions, docs/failures.md).
 stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 * band 0, fast end (VC = 1.3 V)
 alter vb0 dc = 0
@@ -132,8 +140,12 @@ let s0_fast_4_ps = (p80_fast - p60_fast)*1e12
 let s0_fast_5_ps = (h0_fast - p80_fast)*1e12
 let w0_fast_ratio = (hf0_fast - h0_fast)/(gf0_fast - g0_fast)
 print d0_fast_ps s0_fast_ps c0_fast_ps s0_fast_1_ps s0_fast_2_ps s0_fast_3_ps s0_fast_4_ps s0_fast_5_ps w0_fast_ratio
+let tst0 = g0_fast + 5*(h0_fast - g0_fast) + 3n
+set tstop0 = $&tst0
 destroy all
-* band 0, slow end (VC = 0.5 V)
+* band 0, slow end (VC = 0.5 V): the stop no earlier than tstop0 too
+delete all
+stop when time > 16n when time > $tstop0 when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vc dc = 0.5
@@ -162,6 +174,8 @@ let s0_slow_5_ps = (h0_slow - p80_slow)*1e12
 let w0_slow_ratio = (hf0_slow - h0_slow)/(gf0_slow - g0_slow)
 print d0_slow_ps s0_slow_ps c0_slow_ps s0_slow_1_ps s0_slow_2_ps s0_slow_3_ps s0_slow_4_ps s0_slow_5_ps w0_slow_ratio
 destroy all
+delete all
+stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 * band 1, fast end (VC = 1.3 V)
 alter vb0 dc = $vddv
 alter vb1 dc = 0
@@ -190,8 +204,12 @@ let s1_fast_4_ps = (p81_fast - p61_fast)*1e12
 let s1_fast_5_ps = (h1_fast - p81_fast)*1e12
 let w1_fast_ratio = (hf1_fast - h1_fast)/(gf1_fast - g1_fast)
 print d1_fast_ps s1_fast_ps c1_fast_ps s1_fast_1_ps s1_fast_2_ps s1_fast_3_ps s1_fast_4_ps s1_fast_5_ps w1_fast_ratio
+let tst1 = g1_fast + 5*(h1_fast - g1_fast) + 3n
+set tstop1 = $&tst1
 destroy all
-* band 1, slow end (VC = 0.5 V)
+* band 1, slow end (VC = 0.5 V): the stop no earlier than tstop1 too
+delete all
+stop when time > 16n when time > $tstop1 when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 alter vb0 dc = $vddv
 alter vb1 dc = 0
 alter vc dc = 0.5
@@ -220,6 +238,8 @@ let s1_slow_5_ps = (h1_slow - p81_slow)*1e12
 let w1_slow_ratio = (hf1_slow - h1_slow)/(gf1_slow - g1_slow)
 print d1_slow_ps s1_slow_ps c1_slow_ps s1_slow_1_ps s1_slow_2_ps s1_slow_3_ps s1_slow_4_ps s1_slow_5_ps w1_slow_ratio
 destroy all
+delete all
+stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 * band 2, fast end (VC = 1.3 V)
 alter vb0 dc = 0
 alter vb1 dc = $vddv
@@ -248,8 +268,12 @@ let s2_fast_4_ps = (p82_fast - p62_fast)*1e12
 let s2_fast_5_ps = (h2_fast - p82_fast)*1e12
 let w2_fast_ratio = (hf2_fast - h2_fast)/(gf2_fast - g2_fast)
 print d2_fast_ps s2_fast_ps c2_fast_ps s2_fast_1_ps s2_fast_2_ps s2_fast_3_ps s2_fast_4_ps s2_fast_5_ps w2_fast_ratio
+let tst2 = g2_fast + 5*(h2_fast - g2_fast) + 3n
+set tstop2 = $&tst2
 destroy all
-* band 2, slow end (VC = 0.5 V)
+* band 2, slow end (VC = 0.5 V): the stop no earlier than tstop2 too
+delete all
+stop when time > 16n when time > $tstop2 when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 alter vb0 dc = 0
 alter vb1 dc = $vddv
 alter vc dc = 0.5
@@ -278,6 +302,8 @@ let s2_slow_5_ps = (h2_slow - p82_slow)*1e12
 let w2_slow_ratio = (hf2_slow - h2_slow)/(gf2_slow - g2_slow)
 print d2_slow_ps s2_slow_ps c2_slow_ps s2_slow_1_ps s2_slow_2_ps s2_slow_3_ps s2_slow_4_ps s2_slow_5_ps w2_slow_ratio
 destroy all
+delete all
+stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 * band 3, fast end (VC = 1.3 V)
 alter vb0 dc = $vddv
 alter vb1 dc = $vddv
@@ -306,8 +332,12 @@ let s3_fast_4_ps = (p83_fast - p63_fast)*1e12
 let s3_fast_5_ps = (h3_fast - p83_fast)*1e12
 let w3_fast_ratio = (hf3_fast - h3_fast)/(gf3_fast - g3_fast)
 print d3_fast_ps s3_fast_ps c3_fast_ps s3_fast_1_ps s3_fast_2_ps s3_fast_3_ps s3_fast_4_ps s3_fast_5_ps w3_fast_ratio
+let tst3 = g3_fast + 5*(h3_fast - g3_fast) + 3n
+set tstop3 = $&tst3
 destroy all
-* band 3, slow end (VC = 0.5 V)
+* band 3, slow end (VC = 0.5 V): the stop no earlier than tstop3 too
+delete all
+stop when time > 16n when time > $tstop3 when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv
 alter vb0 dc = $vddv
 alter vb1 dc = $vddv
 alter vc dc = 0.5

@@ -288,16 +288,41 @@ def first_definitions(text):
     return "\n".join(kept), dropped
 
 
-def with_first_definitions(env):
-    """A copy of the environment whose SIGNOFF_NETLIST is FIRST_NETLIST in $SIGNOFF_DIR: signoff's netlist as
-    first_definitions leaves it, written there with a header that says so. Every deck of the bench includes that
-    copy; it is signoff's netlist, less the definitions that ngspice would ignore."""
-    source = Path(env["SIGNOFF_NETLIST"])
+INCLUDE = re.compile(r"""^\s*\.inc\w*\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
+
+
+def with_includes(path, depth=0):
+    """The text of a SPICE file with its .include lines replaced by the files they name (a path relative to the
+    including file's folder, else as it is), read in the same way. signoff includes a cell's netlist that the
+    project gives (its netlist key) by such a line, and writes every other cell's text into the file. Fails
+    (MeasureError) on a file that cannot be read, or includes nested more than eight deep."""
+    path = Path(path)
+    if depth > 8:
+        raise edges.MeasureError(f"{path}: includes nested more than eight deep")
     try:
-        text = source.read_text(errors="replace")
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise edges.MeasureError(f"cannot read the cells' netlists: {error}") from None
-    body, dropped = first_definitions(text)
+    out = []
+    for line in text.split("\n"):
+        match = INCLUDE.match(line)
+        if match:
+            name = Path(match[1])
+            other = name if name.is_absolute() or not (path.parent / name).exists() else path.parent / name
+            out.append(f"* {line.strip()}, read in")
+            out.append(with_includes(other, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def with_first_definitions(env):
+    """A copy of the environment whose SIGNOFF_NETLIST is FIRST_NETLIST in $SIGNOFF_DIR: signoff's netlist with
+    its includes read in (with_includes) as first_definitions leaves it, written there with a header that says so.
+    Every deck of the bench includes that copy; it is signoff's netlist, less the definitions that ngspice would
+    ignore."""
+    source = Path(env["SIGNOFF_NETLIST"])
+    body, dropped = first_definitions(with_includes(source))
     path = Path(env["SIGNOFF_DIR"]) / FIRST_NETLIST
     path.write_text(f"* {source} with each subcircuit's repeated definitions taken out, the first kept (as ngspice"
                     f"\n* keeps it): {len(dropped)} taken out, by benches/loop.py's first_definitions\n{body}\n")

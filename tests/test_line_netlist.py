@@ -137,3 +137,23 @@ def test_with_first_definitions_writes_the_copy(tmp_path):
     assert loop.line_view(run / loop.FIRST_NETLIST) == "schematic"
     with pytest.raises(edges.MeasureError):
         loop.with_first_definitions(dict(env, SIGNOFF_NETLIST=str(tmp_path / "none.spice")))
+
+
+def test_with_first_definitions_reads_includes_in(tmp_path):
+    # a cell given by its netlist key comes as an .include line: its text is read in, then the repeats go
+    given = write(tmp_path, LINE_EXTRACTED + KIT_A, "given.spice")
+    source = write(tmp_path, f'* The cells of bench x\n.include "{given}"\n' + KIT_A + LEAF)
+    run = tmp_path / "run"
+    run.mkdir()
+    got = loop.with_first_definitions({"SIGNOFF_NETLIST": str(source), "SIGNOFF_DIR": str(run)})
+    text = Path(got["SIGNOFF_NETLIST"]).read_text()
+    assert ".include" not in text.replace(f'* .include "{given}", read in', "")
+    assert text.count(".subckt sky130_fd_sc_hd__inv_1") == 1 and text.count(".subckt ord_dcell") == 1
+    assert loop.line_view(got["SIGNOFF_NETLIST"]) == "extracted"
+    # a relative include is read from the including file's folder
+    write(tmp_path, f".include given.spice\n{LEAF}", "relative.spice")
+    assert ".subckt ord_line" in loop.with_includes(tmp_path / "relative.spice")
+    with pytest.raises(edges.MeasureError):  # an include that is not there
+        loop.with_includes(write(tmp_path, ".include missing.spice\n", "broken.spice"))
+    with pytest.raises(edges.MeasureError):  # a file that includes itself
+        loop.with_includes(write(tmp_path, ".include self.spice\n", "self.spice"))

@@ -303,18 +303,29 @@ def test_least_slope_of_a_band_that_turns_back_is_printed_negative():
 
 
 def test_line_deck_stops_at_its_last_measure():
-    """benches/line.sp: the eight runs' breakpoint (after the fourth REF edge, R and F high, T10 low) is set after the
-    first operating point and before the first run, and deleted before the standby runs, which run to 40 ns."""
+    """benches/line.sp: each of the eight runs has a breakpoint (after the fourth REF edge, R and F high, T10 low),
+    set after the first operating point; a slow end's run also waits for tstop<b>, set from the same band's fast run
+    (its T0 crossing plus five times its T0-to-T10 time plus 3 ns) between the two runs; every breakpoint is
+    deleted before the next is set and before the standby runs, which run to 40 ns."""
     lines = (Path(__file__).resolve().parents[1] / "benches" / "line.sp").read_text().splitlines()
     control = lines[lines.index(".control") + 1:]
-    stops = [k for k, c in enumerate(control) if c.startswith("stop ")]
-    assert len(stops) == 1
-    assert control[stops[0]] == ("stop when time > 16n when v(r) > $halfv when v(f) > $halfv "
-                                 "when v(t10) < $halfv")
+    default = "stop when time > 16n when v(r) > $halfv when v(f) > $halfv when v(t10) < $halfv"
     runs = [k for k, c in enumerate(control) if c == "tran 20p 32n"]
     standby = [k for k, c in enumerate(control) if c == "tran 100p 40n"]
-    deletes = [k for k, c in enumerate(control) if c == "delete all"]
-    assert len(runs) == 8 and len(standby) == 5 and len(deletes) == 1
-    assert control.index("op") < stops[0] < runs[0] and runs[-1] < deletes[0] < standby[0]
+    assert len(runs) == 8 and len(standby) == 5
+    stops = [k for k, c in enumerate(control) if c.startswith("stop ")]
+    assert control.index("op") < stops[0] < runs[0]
+    for n, run in enumerate(runs):
+        band, slow = divmod(n, 2)
+        last = max(k for k in stops if k < run)
+        want = default if not slow else default.replace("16n when", f"16n when time > $tstop{band} when", 1)
+        assert control[last] == want, n
+        if n:  # the breakpoint before it was deleted, after the run before
+            assert control[last - 1] == "delete all" and runs[n - 1] < last, n
+        if slow:  # tstop<b> from the fast run of the same band, between the two runs
+            let = control.index(f"let tst{band} = g{band}_fast + 5*(h{band}_fast - g{band}_fast) + 3n")
+            assert runs[n - 1] < let < control.index(f"set tstop{band} = $&tst{band}") < run
+    assert [k for k in stops if k > runs[-1]] == []
+    assert runs[-1] < max(k for k, c in enumerate(control) if c == "delete all") < standby[0]
     # the fourth REF edge is at 16 ns: REF's pulse starts at 1 ns with a 5 ns period
     assert "vref refs 0 pulse(0 {vdd} 1n 60p 60p 2.44n 5n)" in lines
