@@ -179,3 +179,29 @@ cells/ord_line.spice), and every bench that holds the line takes its netlist fro
   used outside the line (ord_core's ord_ibuf copies, ord_ahd, which are not drawn). While ord_line is listed, a
   leaf's own layout key does not reach the copies inside the line in a deck bench (signoff does not look inside a
   listed cell); a trial of the line on its leaves' extractions gives ord_line a netlist of its own instead.
+
+What an extracted line would cost (an estimate, from trials on the drawn leaves, 2026-12-20; the top cell is not
+drawn). A line of the nine leaves' extractions (build/extracted/LEAF.spice, `signoff extract` on a scratch
+configuration under build/, capacitance only) holds 1,347 devices and 4,820 capacitors against the schematic's 894
+devices and 118 capacitors, each instance counted once whatever its m. The twelve ord_dcell give 696 of those
+devices (26 each in the schematic, whose starving NMOS are one device with mult = 8; 58 in the drawing, whose
+strips are one device a finger with a dummy at each end) and 1,932 of the 4,743 wiring capacitors. The top cell's
+own wiring will add capacitors, not devices. Runs through scratch configurations that give ord_line a netlist of
+the level over those extractions (`signoff sim`, tt; the machine was shared with other runs, so each pair below ran
+side by side):
+
+| Bench | Schematic line | Line on its leaves' extractions | Ratio |
+|---|---|---|---|
+| line (the deck before commit a5de573) | 275.6 and 299.2 CPU-s (41,171 iterations, 7,706 equations) | 520.9 CPU-s (40,281, 9,971), band 3's slow run cut at 16 ns | 1.74 to 1.89 |
+| line (the deck of commit a5de573) | 361.0 CPU-s (43,647 iterations) | 568.0 CPU-s (45,376), band 3's slow end lost its pulse | 1.57 |
+| loop's deck cut to 32 cycles (a scratch script) | 227.0 CPU-s, 7.09 a cycle | 336.8 CPU-s, 10.52 a cycle (not locked) | 1.48 |
+
+On the CI budget of the clean-clone run of fedf5a1 (README, 198.2 CPU-minutes, 33 minutes on 8 cores), with bench
+line x 1.75 and 6% more for its new slow-end stop, bench loop and agree's transistor run x 1.48, and bench model and
+agree's block decks x 1.48 (their line decks, 65% of bench model's CPU at tt, x 1.75; the pump, filter and bang-bang
+decks, which do not hold ord_line, unchanged): line 17.1 -> 31.7, loop 57.4 -> 85.0, model 48.1 -> 71.2, agree 74.6
+-> 110.4, logic and reset 1.0: about 300 CPU-minutes, and about 150 minutes on 2 cores, past CI's 120. On 8 cores the
+run is as long as its longest bench plus the unit tests (33 minutes against agree at ss, 29.3): agree at ss would
+take about 43.4 CPU-minutes (its block decks, taken as bench model's at ss, 6.4, and the rest, its 243-cycle
+transistor run, 22.9, each x 1.48), so the whole run about 48 minutes, past the 45; loop at ff would take about 30. Not counted: the top cell's wiring, and any
+change in the cycles that the loop benches need once their presets follow the drawn line.

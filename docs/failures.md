@@ -969,3 +969,21 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   definition of each leaf is its own netlist's, as before the line was listed. The deck benches (line,
   blk_ord_ahd) take signoff's netlist as it is: bench line ran on it with the same figures (no multiplied
   subcircuit instance in either deck).
+- **The line on its drawn leaves' extractions misses the fast end at tt and loses the pulse at band 3's slow end.**
+  A trial, not a sign-off: bench line at tt (`signoff sim build/scratch/xline.toml line --corner tt`, 2026-12-20,
+  commit a5de573) through a scratch configuration under build/ (not committed) in which ord_line's netlist key names
+  the hand-written level over its nine drawn leaves' extractions (build/extracted/LEAF.spice from `make layout` and
+  `signoff extract`, capacitance only, each renamed so that the leaves' copies outside the line stay schematics),
+  the level's own wire estimates and its kit inv_1 kept (the top cell is not drawn). Against the schematic (same
+  date and deck): band 0's stage at the fast end 230.4 ps against 116.8 (stage_fast asks at most 200), at the slow
+  end 608.7 against 274.7; band 1 306.1 and 880.9 against 186.7 and 519.1; band 2 419.6 and 1300.7 against 293.9
+  and 904.1; band 3's fast end 514.9 against 391.2; the matched path's error at band 0's slow end -87.6 ps against
+  -13.8; the line's standby current 387 nA against 230 (band 00, REF low). At band 3's slow end the REF pulse (2.44
+  ns high, 200 MHz) shrank stage by stage and was lost between T6 and T8 (segments of 3216 to 3319 ps, then 8058;
+  w3_slow_ratio 0.40), so line_post refused the band: the stage there is about 1.6 ns against 1216 ps. Cause: the
+  drawn wiring inside the stage slice (X 19.8 fF, the tap node 17.4 fF before its route, docs/layout.md) against a
+  band-0 load of a few fF of gates and 1.7 fF of estimated wire; the extra is fixed, so the slowdown is largest in
+  band 0 (x 2.0) and least in band 3 (x 1.3). Not fixed here: the stage slice's X and OUT wiring and the band plan
+  are the stage's owner's to redo for the drawn load, and bench line's slow-end stop now waits for a line this slow
+  (benches/line.sp); the loop's presets and the logic's table assume the schematic's line (bench loop's deck cut to
+  32 cycles on the same netlists started 845 ps from lock and was still 833 ps from it at cycle 30).
