@@ -259,15 +259,20 @@ def test_any_named_corner_reaches_the_measurements(tmp_path, monkeypatch, capsys
 
     def stub(env, folder, period):
         reached["corner"] = env["SIGNOFF_CORNER"]
+        reached["netlist"] = env["SIGNOFF_NETLIST"]
         raise MeasureError("stub measurement")
 
     monkeypatch.setattr(bench, "measure_blocks", stub)
-    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path)),
+    (tmp_path / "n.spice").write_text("* the cells\n")  # bench.py writes its copy of the netlist first
+    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", str(tmp_path / "n.spice")),
+                       ("SIGNOFF_DIR", str(tmp_path)),
                        ("SIGNOFF_VDD", "1.62"), ("SIGNOFF_CORNER", "slow_hot"), ("SIGNOFF_FREF_MHZ", "200")):
         monkeypatch.setenv(key, value)
     with pytest.raises(SystemExit) as out:
         bench.main(["model"])
     assert out.value.code != 0 and reached["corner"] == "slow_hot"
+    # the decks get the bench's copy of the netlist, each subcircuit defined once (benches/loop.py)
+    assert reached["netlist"] == str(tmp_path / "cells_first.spice") and (tmp_path / "cells_first.spice").is_file()
     printed = capsys.readouterr().out
     assert "stub measurement" in printed
     assert len(re.findall(r"^cpu_s = [0-9.]+$", printed, re.M)) == 1  # a failed run's cost is printed, once
@@ -278,7 +283,9 @@ def test_a_failed_agree_run_prints_its_cost_once(tmp_path, monkeypatch, capsys):
     once; stopped after it (agree printed cpu_s itself), bench.py adds none."""
     import agree  # noqa: PLC0415
 
-    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path)),
+    (tmp_path / "n.spice").write_text("* the cells\n")  # bench.py writes its copy of the netlist first
+    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", str(tmp_path / "n.spice")),
+                       ("SIGNOFF_DIR", str(tmp_path)),
                        ("SIGNOFF_VDD", "1.71"), ("SIGNOFF_CORNER", "ss"), ("SIGNOFF_FREF_MHZ", "400")):
         monkeypatch.setenv(key, value)
     class Blocks:
