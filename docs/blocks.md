@@ -172,7 +172,11 @@ cells/ord_line.spice), and every bench that holds the line takes its netlist fro
   their CW_* and CJ_* lines: byte for byte the same, a scratch configuration under build/, 2026-12-20). With the
   key, every estimate inside the line goes (the extraction carries the drawn wiring), and the estimates outside it
   stay (ord_core's, the benches'). The LVS netlist without ideal elements (build/lvs/ord_line.spice) is for the
-  line's own configuration of kind analog, whose LVS refuses ideal elements.
+  line's own configuration of kind analog, whose LVS refuses ideal elements; as this cell's schematic it would
+  move the schematic rows before any extraction replaced the estimates: bench line at tt on a stand-in of it (the
+  level and its nine leaves with every CW_* and CJ_* line taken out, under build/, through a scratch configuration;
+  `signoff sim`, 2026-12-20) read stage_fast 108.7 ps against 116.8, stage_slow 1193 against 1216 and band_overlap
+  53.13 against 55.75% (its copies of ord_ibuf and ord_ahd stood for the bench's loads outside the line too).
 - What the switch does not reach: the decks that build the line's part from its leaves, not from ord_line (bench
   model's pump deck, whose VN and VP come from ord_vcvt, twelve ord_dcell and ord_hcell with ord_line's 17 fF
   estimates; its filter deck's converter; bench tuning's stage chains; the leaves' block decks), and the leaves
