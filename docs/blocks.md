@@ -196,7 +196,7 @@ side by side):
 
 | Bench | Schematic line | Line on its leaves' extractions | Ratio |
 |---|---|---|---|
-| line (the deck before commit a5de573) | 275.6 and 299.2 CPU-s (41,171 iterations, 7,706 equations) | 520.9 CPU-s (40,281, 9,971), band 3's slow run cut at 16 ns | 1.74 to 1.89 |
+| line (the deck before commit a5de573) | 275.6 and 299.2 CPU-s (41,171 iterations, 7,706 equations) | 521.0 CPU-s (40,281, 9,971), band 3's slow run cut at 16 ns | 1.74 to 1.89 |
 | line (the deck of commit a5de573) | 361.0 CPU-s (43,647 iterations) | 568.0 CPU-s (45,376), band 3's slow end lost its pulse | 1.57 |
 | loop's deck cut to 32 cycles (a scratch script) | 227.0 CPU-s, 7.09 a cycle | 336.8 CPU-s, 10.52 a cycle (not locked) | 1.48 |
 
