@@ -192,7 +192,8 @@ devices (26 each in the schematic, whose starving NMOS are one device with mult 
 strips are one device a finger with a dummy at each end) and 1,932 of the 4,743 wiring capacitors. The top cell's
 own wiring will add capacitors, not devices. Runs through scratch configurations that give ord_line a netlist of
 the level over those extractions (`signoff sim`, tt; the machine was shared with other runs, so each pair below ran
-side by side):
+side by side; CPU-s are user plus system time, of the whole `signoff sim` for bench line, of the ngspice run for
+loop's deck):
 
 | Bench | Schematic line | Line on its leaves' extractions | Ratio |
 |---|---|---|---|
