@@ -133,3 +133,80 @@ at ff, in bench agree's runs; model/agree.py, STEP_CHAIN; a chain of buf_1 slowe
 stages, docs/failures.md); the
 step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
 moves from the tree's output to the chain's end.
+
+### The drawn line in the benches
+
+ord_line, the one drawn block, is a cell of its own in signoff/ordith.toml (`[[cell]] ord_line`, schematic
+cells/ord_line.spice), and every bench that holds the line takes its netlist from signoff, never from the file:
+
+- How signoff hands a bench a cell. A cell with no layout key is its schematic: signoff writes the cell's subcircuit
+  and every subcircuit under it (found in the cell's own file, then in the other listed cells' netlists, then in the
+  kit's) into the run's `cells.spice`. For ord_line that is the hand-written level over the leaves'
+  build/netlists/LEAF.spice, with every wire and junction estimate (CW_*, CJ_*) of the level and of its leaves: the
+  circuit that the benches simulated when they included cells/ord_line.spice. In this configuration's kind
+  (models), a cell is simulated from its layout only when its entry has a layout key (or extracted, parasitics or
+  netlist); then `cells.spice` holds its extraction first (signoff's build/extracted/CELL.spice, written again in
+  the run's netlists/ folder): one flat `.subckt CELL` with the schematic's ports in their order, Magic's devices
+  with their junctions and the drawn wiring as capacitors `Cw*`, inner nets named `x1_n` for the schematic's
+  `x1/n`, and none of the schematic's ideal elements. ngspice keeps a subcircuit's first definition and ignores a
+  later one (with a warning). `signoff sim ... --schematic` makes every cell its schematic.
+- A deck bench (bench line, blk_ord_ahd) gets the cells it instantiates: signoff reads the deck with the project's
+  .include files read in, drops every definition of a listed cell from it, finds the listed cells that the deck
+  instantiates from its top (not those inside a listed cell), and includes their netlists ahead of the deck. Under
+  an extraction it rewrites a probe `xl.x1.n` as `xl.x1_n`. The decks now instantiate ord_line with no include.
+- A command bench (loop, model, agree) gets, in $SIGNOFF_NETLIST, the netlists of the cells of its `cell` list
+  (the extracted ones first), and in $SIGNOFF_HEADER the corner's models; $SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP,
+  _SEED, _DIR and the point's parameters (_FREF_MHZ) are set, and it is given no argument. No variable says
+  whether a cell is its schematic or its extraction, and probes are not rewritten: the netlist's text alone tells.
+  benches/loop.py's `line_view` reads it (ord_line's first definition flat, every instance a kit device: the
+  extraction; instances of leaves: the schematic), each deck names the view it ran in a comment, and the line's
+  ports come from $SIGNOFF_NETLIST (`subckt_ports`, the first definition). The line's schematic netlist repeats
+  the leaves and kit cells under it, so the three benches list ord_line last (the first definition of each leaf is
+  then its own netlist's, as before) and their decks include a copy of $SIGNOFF_NETLIST with every repeat taken out
+  (`first_definitions`, the circuit ngspice builds from it; cells_first.spice in the run folder): ngspice 45 failed
+  on the repeats in bench model's pump deck (docs/failures.md, "The drawn line in the benches").
+- The switch to the drawn line is one key, `layout = "build/gds/ord_line.gds"` on `[[cell]] ord_line`. The cell's
+  schematic keeps its estimates: signoff's extraction sets a schematic's ideal elements aside when it matches the
+  layout and names the nets, so it is the same file with or without them (build/extracted/CELL.spice of
+  ord_tload, ord_dmux2 and ord_tmux5 from `signoff extract` against their netlists with and against them without
+  their CW_* and CJ_* lines: byte for byte the same, a scratch configuration under build/, 2026-12-20). With the
+  key, every estimate inside the line goes (the extraction carries the drawn wiring), and the estimates outside it
+  stay (ord_core's, the benches'). The LVS netlist without ideal elements (build/lvs/ord_line.spice) is for the
+  line's own configuration of kind analog, whose LVS refuses ideal elements; as this cell's schematic it would
+  move the schematic rows before any extraction replaced the estimates: bench line at tt on a stand-in of it (the
+  level and its nine leaves with every CW_* and CJ_* line taken out, under build/, through a scratch configuration;
+  `signoff sim`, 2026-12-20) read stage_fast 108.7 ps against 116.8, stage_slow 1193 against 1216 and band_overlap
+  53.13 against 55.75% (its copies of ord_ibuf and ord_ahd stood for the bench's loads outside the line too).
+- What the switch does not reach: the decks that build the line's part from its leaves, not from ord_line (bench
+  model's pump deck, whose VN and VP come from ord_vcvt, twelve ord_dcell and ord_hcell with ord_line's 17 fF
+  estimates; its filter deck's converter; bench tuning's stage chains; the leaves' block decks), and the leaves
+  used outside the line (ord_core's ord_ibuf copies, ord_ahd, which are not drawn). While ord_line is listed, a
+  leaf's own layout key does not reach the copies inside the line in a deck bench (signoff does not look inside a
+  listed cell); a trial of the line on its leaves' extractions gives ord_line a netlist of its own instead.
+
+What an extracted line would cost (an estimate, from trials on the drawn leaves, 2026-12-20; the top cell is not
+drawn). A line of the nine leaves' extractions (build/extracted/LEAF.spice, `signoff extract` on a scratch
+configuration under build/, capacitance only) holds 1,347 devices and 4,820 capacitors against the schematic's 894
+devices and 118 capacitors, each instance counted once whatever its m. The twelve ord_dcell give 696 of those
+devices (26 each in the schematic, whose starving NMOS are one device with mult = 8; 58 in the drawing, whose
+strips are one device a finger with a dummy at each end) and 1,932 of the 4,743 wiring capacitors. The top cell's
+own wiring will add capacitors, not devices. Runs through scratch configurations that give ord_line a netlist of
+the level over those extractions (`signoff sim`, tt; the machine was shared with other runs, so each pair below ran
+side by side; CPU-s are user plus system time, of the whole `signoff sim` for bench line, of the ngspice run for
+loop's deck):
+
+| Bench | Schematic line | Line on its leaves' extractions | Ratio |
+|---|---|---|---|
+| line (the deck before commit a5de573) | 275.6 and 299.2 CPU-s (41,171 iterations, 7,706 equations) | 521.0 CPU-s (40,281, 9,971), band 3's slow run cut at 16 ns | 1.74 to 1.89 |
+| line (the deck of commit a5de573) | 361.0 CPU-s (43,647 iterations) | 568.0 CPU-s (45,376), band 3's slow end lost its pulse | 1.57 |
+| loop's deck cut to 32 cycles (a scratch script) | 227.0 CPU-s, 7.09 a cycle | 336.8 CPU-s, 10.52 a cycle (not locked) | 1.48 |
+
+On the CI budget of the clean-clone run of fedf5a1 (README, 198.2 CPU-minutes, 33 minutes on 8 cores), with bench
+line x 1.75 and 6% more for its new slow-end stop, bench loop and agree's transistor run x 1.48, and bench model and
+agree's block decks x 1.48 (their line decks, 65% of bench model's CPU at tt, x 1.75; the pump, filter and bang-bang
+decks, which do not hold ord_line, unchanged): line 17.1 -> 31.7, loop 57.4 -> 85.0, model 48.1 -> 71.2, agree 74.6
+-> 110.4, logic and reset 1.0: about 300 CPU-minutes, and about 150 minutes on 2 cores, past CI's 120. On 8 cores the
+run is as long as its longest bench plus the unit tests (33 minutes against agree at ss, 29.3): agree at ss would
+take about 43.4 CPU-minutes (its block decks, taken as bench model's at ss, 6.4, and the rest, its 243-cycle
+transistor run, 22.9, each x 1.48), so the whole run about 48 minutes, past the 45; loop at ff would take about 30. Not counted: the top cell's wiring, and any
+change in the cycles that the loop benches need once their presets follow the drawn line.

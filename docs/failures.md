@@ -991,3 +991,41 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   every transistor-loop bench); and the faster fixed path alone (ord_tmux5, ord_ibuf, ord_obuf) gave reach_ps 320
   at ss and 400 MHz (README). Open: the plan with the hold level or the slow bands redrawn so that the 200 MHz
   locks stay above it, and the table remade on it.
+
+## The drawn line in the benches (ord_line a cell of signoff's)
+
+- **Bench model stopped in its pump deck on a netlist that defines the line's leaves twice.** With ord_line a cell of
+  its own, $SIGNOFF_NETLIST holds the line's schematic (ord_line with every leaf and kit cell under it) and each
+  leaf's own netlist, so every leaf of the line is defined twice; ngspice keeps the first definition and ignores
+  the second with a warning. In bench model at tt and 400 MHz (signoff sim, 2026-12-20, schematic netlists) the
+  line decks ran on that netlist and printed the same figures as before, but the pump deck's first ngspice run
+  stopped: with ord_line first in the bench's cell list, "unknown subckt: xpd.xfu ... xpd.sky130_fd_sc_hd__dfrtp_1"
+  (the kit flop inside ord_pfd, defined once); with ord_line last, "Mismatch: 0 formal but 1 actual params" on the
+  deck's kit buffers and "Undefined parameter [m]". Cause, from that deck rerun in ngspice 45 with parts taken out:
+  a repeated definition together with a subcircuit instance that has a multiplier, the deck's twelve starved cells
+  as one ord_dcell with m = 12 (no such error with m or that instance taken out, nor on the netlist before the line
+  was listed, whose only repeats were kit cells with no multiplied instance). Fix: each command bench (loop, model,
+  agree) includes a copy of the netlist with every repeated definition taken out and the first kept
+  (benches/loop.py's first_definitions: the circuit that ngspice builds from the netlist as it is), written in its
+  run folder as cells_first.spice; the pump deck then ran (same date). The benches list ord_line last, so the first
+  definition of each leaf is its own netlist's, as before the line was listed. The deck benches (line,
+  blk_ord_ahd) take signoff's netlist as it is: bench line ran on it with the same figures (no multiplied
+  subcircuit instance in either deck).
+- **The line on its drawn leaves' extractions misses the fast end at tt and loses the pulse at band 3's slow end.**
+  A trial, not a sign-off: bench line at tt (`signoff sim build/scratch/xline.toml line --corner tt`, 2026-12-20,
+  commit a5de573) through a scratch configuration under build/ (not committed) in which ord_line's netlist key names
+  the hand-written level over its nine drawn leaves' extractions (build/extracted/LEAF.spice from `make layout` and
+  `signoff extract`, capacitance only, each renamed so that the leaves' copies outside the line stay schematics),
+  the level's own wire estimates and its kit inv_1 kept (the top cell is not drawn). Against the schematic (same
+  date and deck): band 0's stage at the fast end 230.4 ps against 116.8 (stage_fast asks at most 200), at the slow
+  end 608.7 against 274.7; band 1 306.1 and 880.9 against 186.7 and 519.1; band 2 419.6 and 1300.7 against 293.9
+  and 904.1; band 3's fast end 514.9 against 391.2; the matched path's error at band 0's slow end -87.6 ps against
+  -13.8; the line's standby current 387 nA against 230 (band 00, REF low). At band 3's slow end the REF pulse (2.44
+  ns high, 200 MHz) shrank stage by stage and was lost between T6 and T8 (segments of 3216 to 3319 ps, then 8058;
+  w3_slow_ratio 0.40), so line_post refused the band: the stage there is about 1.6 ns against 1216 ps. Cause: the
+  drawn wiring inside the stage slice (X 19.8 fF, the tap node 17.4 fF before its route, docs/layout.md) against a
+  band-0 load of a few fF of gates and 1.7 fF of estimated wire; the extra is fixed, so the slowdown is largest in
+  band 0 (x 2.0) and least in band 3 (x 1.3). Not fixed here: the stage slice's X and OUT wiring and the band plan
+  are the stage's owner's to redo for the drawn load, and bench line's slow-end stop now waits for a line this slow
+  (benches/line.sp); the loop's presets and the logic's table assume the schematic's line (bench loop's deck cut to
+  32 cycles on the same netlists started 845 ps from lock and was still 833 ps from it at cycle 30).
