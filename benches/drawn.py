@@ -1,0 +1,554 @@
+"""Bench line of signoff/ord_line.toml: the drawn line alone, its least stage delay and its tree mux's steps.
+
+A signoff command bench (cell ord_line). It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and
+the netlist signoff gives ($SIGNOFF_NETLIST: ord_line extracted from its layout, or its schematic under
+--schematic), runs it once, and prints its figures as `name = value`. The line is the device under test; what it
+drives is the bench's, as benches/line.sp has it (the schematic line bench, whose stage_fast row is this row's
+twin), on the leaves' schematic netlists (build/netlists, from `make netlists`), each copied into the deck under the
+name ld_CELL so that it never clashes with a cell of the line's own netlist:
+  TM by ord_obuf (EN high) driving the IP's 200 um met2 output route (pi: 20 fF, 40 ohm, 20 fF) into the tree's
+  root buffer, a sky130_fd_sc_hd__clkbuf_16 with its output junction estimate (3.5 fF), which drives the tree's
+  125 um met3 trunk (pi: 5.36 fF, 19.58 ohm, 5.36 fF) and the next buffer's input pin (7.40 fF);
+  T2, T4, T6, T8, T10 by a real ord_ahd clocked by REF through its own ord_ibuf copy, RST_B high;
+  T0 by the clock input of a real ord_dsm (fine code 16, RST_B high);
+  R and F by a real ord_pfd; REF and FB each also by the ord_ibuf copy that feeds ord_bbpd in ord_core;
+  ord_core's wire estimates on the taps that leave the line (3.4 fF on T0, 1.7 fF on each even tap).
+REF and FB: pulse sources of 60 ps edges at 400 MHz (from 1 ns), each through a sky130_fd_sc_hd__clkbuf_2, at the
+same instants. VC: an ideal source through 2 kohm (the loop filter's resistor), at the fast end of the control
+range, 1.3 V, as benches/line.sp defines it. B1 B0 = 00, the fastest band (docs/blocks.md, benches/line.sp). EN high,
+D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of its own, vddl.
+
+(a) stage_min_ps, one transient (tran 1) of TRAN1_NS: the first REF edge enters a line at rest and
+    stage_min_ps = (t(T10) - t(T0))/10 at 50% rising crossings, as benches/line.sp times d0_fast_ps. The same
+    guard against a swallowed pulse as benches/line_post.py: the edge's five two-stage segments T0 -> T2 .. T8 ->
+    T10 must each lie within 0.6 .. 1.6 of their median and the pulse at T10 must keep 0.5 .. 1.5 of its width at
+    T0 (line_post.check_edge), or the script exits 1.
+(b) the tree mux stepped T6 -> T7 -> T8 -> T9 -> T10 -> T9 -> T8 -> T7 -> T6 at 400 MHz in a second transient
+    (tran 2) of the same circuit in the same ngspice process, same band and VC. SEL is one-hot: at each step the
+    old bit falls and the new one rises at the same instant, each through a sky130_fd_sc_hd__clkbuf_1 (as the
+    logic's flops would drive it), 80 ps source edges. The first step comes SETTLE_CYCLES reference cycles after
+    the first REF edge, then one every STEP_CYCLES cycles. Each step is placed inside its cycle midway between two
+    adjacent crossings of the taps T6 .. T10 (their first-edge crossings in tran 1, less the SEL buffer's delay,
+    measured in tran 1 on a copy of that buffer), so that no select change lines up with a tap edge, and the
+    steps visit different parts of the cycle (STEP_GAPS): old tap high and new low, the reverse, all taps high,
+    all taps low, both high, both low. Printed from tran 2 (REF, the taps, SEL and TM from a raw file):
+      sel_gap_ps          the least distance from a SEL pin change (50%) to a crossing (50%) of any of T6 .. T10
+      tm_high_min_ps, tm_low_min_ps    the narrowest high and low pulses on TM (50% crossings) over the count
+                          window below
+      tm_high_ps, tm_low_ps            the mux's settled pulse widths: the median high and low widths over the
+                          settled cycles of every setting
+      tm_edges_expected   K, the count window's length in cycles; the window runs from a quarter period after a
+                          settled TM rise on T6 before the first step to K periods later, a quarter period after a
+                          settled TM rise on T6 after the last step (the same phase), so it holds K rising and K
+                          falling edges if the mux adds or drops none
+      tm_rises            TM's rising 50% crossings in the window
+      tm_edge_errors      the sum over 10%, 50% and 90% of VDD, rising and falling, of |crossings - K|: 0 when no
+                          edge is missing or extra and no runt crosses one level without the others
+      tm_delay_ps         the mux's settled delay: the median over the nine settings of TM's rise less the
+                          latest rise of the tap asked for
+      tm_delay_spread_ps  the largest less the least of those nine delays: about zero when every setting selects
+                          the tap asked for, a stage or more when one does not
+      steps_done, steps   the steps across which the delay moves by less than half a stage (stage_min_ps), of
+                          the 8: a step that the mux did not take moves it by a stage or more (TM stays on the old
+                          tap, timed against the new one)
+    (b)'s figures are printed, not judged by a row. A waveform that lacks a vector or holds no edge where one must
+    be makes the script exit 1.
+Also printed: the (a) guard's figures seg_min_ps, seg_max_ps, width_ratio, and cpu_s, the CPU seconds of the
+ngspice process (user and system, the kit's model files' loading included), the bench's cost.
+"""
+
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line_post  # noqa: E402
+import rawfile  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLISTS = ROOT / "build" / "netlists"
+LOAD_CELLS = ("ord_obuf", "ord_ahd", "ord_dsm", "ord_pfd", "ord_ibuf")
+LOAD_PREFIX = "ld_"
+
+PERIOD_NS = 2.5             # 400 MHz
+REF_START_NS = 1.0          # the REF and FB sources' first rising edge
+REF_EDGE_PS = 60
+VC_FAST = 1.3               # the fast end of the control range (benches/line.sp)
+TSTEP_PS = 20               # benches/line.sp's step
+TRAN1_NS = 6.0              # the first edge's crossings of every tap, T10's fall included, for a stage of up to 250 ps
+SEL_EDGE_PS = 80
+SETTLE_CYCLES = 4
+STEP_CYCLES = 5
+SEQUENCE = (6, 7, 8, 9, 10, 9, 8, 7, 6)
+TAPS = (6, 7, 8, 9, 10)
+# Where each step's select change sits in its cycle: midway between two adjacent tap crossings of the first edge,
+# (kind, tap) with kind r (rising) or f (falling); ("r", 6, 1) is T6's rise one period later.
+STEP_GAPS = (
+    (("r", 6), ("r", 7)),        # 6 -> 7: old tap high, new low
+    (("f", 7), ("f", 8)),        # 7 -> 8: old low, new high
+    (("r", 10), ("f", 6)),       # 8 -> 9: every tap high
+    (("f", 10), ("r", 6, 1)),    # 9 -> 10: every tap low
+    (("r", 9), ("r", 10)),       # 10 -> 9: new high, old low
+    (("f", 8), ("f", 9)),        # 9 -> 8: new low, old high
+    (("r", 8), ("r", 9)),        # 8 -> 7: both high
+    (("f", 9), ("f", 10)),       # 7 -> 6: both low
+)
+END_CYCLES = SETTLE_CYCLES + STEP_CYCLES * (len(SEQUENCE) - 1) + 2
+LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|no such vector"
+
+# The line's tap nets as the deck names them: ports on bench nets, the odd taps inside the line.
+TAP_NETS = {0: "t0", 2: "t2", 4: "t4", 6: "t6", 7: "xl.t7", 8: "t8", 9: "xl.t9", 10: "t10"}
+LINE_PORTS = ("REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VBN VBP VDD VSS"
+              .split())
+LINE_NETS = {"VDD": "vddl", "VSS": "0", "SEL0": "sel0", "SEL1": "sel1", "SEL2": "sel2", "SEL3": "sel3",
+             "SEL4": "sel4"}
+
+
+class DrawnError(Exception):
+    """A netlist, log or waveform that cannot give this bench's figures."""
+
+
+# ---------------------------------------------------------------- the deck
+
+def joined_lines(text):
+    """SPICE lines with continuation lines (+) joined to the line before."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name):
+    """The port list (upper case) of subcircuit `name` in SPICE text; fails unless it is defined exactly once."""
+    heads = [line.split() for line in joined_lines(text)
+             if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if len(heads) != 1:
+        raise DrawnError(f"the netlist defines subckt {name} {len(heads)} times, once needed")
+    return [word.upper() for word in heads[0][2:] if "=" not in word]
+
+
+def load_cell(text, cell, prefix=LOAD_PREFIX):
+    """A leaf's xschem netlist (its .subckt and .ends written as comments, `**.subckt`) as a subcircuit named
+    prefix + cell; fails unless it holds that cell's subckt line and its end once each."""
+    lines = text.splitlines()
+    heads = [i for i, line in enumerate(lines) if re.match(rf"^\*\*\.subckt\s+{re.escape(cell)}\s", line)]
+    ends = [i for i, line in enumerate(lines) if re.match(r"^\*\*\.ends\b", line)]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise DrawnError(f"the netlist of {cell} is not one xschem subcircuit")
+    body = lines[heads[0] + 1:ends[0]]
+    if any(re.match(r"^\s*\.(subckt|ends|include|lib)\b", line, re.I) for line in body):
+        raise DrawnError(f"the netlist of {cell} holds a .subckt, .ends, .include or .lib of its own")
+    head = lines[heads[0]][2:].split()
+    head[1] = prefix + cell
+    return "\n".join([" ".join(head)] + body + [f".ends {prefix + cell}"])
+
+
+def line_instance(ports):
+    """ord_line's instance line, each port on the bench net of its name; fails unless the ports are LINE_PORTS."""
+    if sorted(ports) != sorted(LINE_PORTS) or len(set(ports)) != len(ports):
+        raise DrawnError(f"ord_line's ports are not the bench's: {ports}")
+    return "xl " + " ".join(LINE_NETS.get(p, p.lower()) for p in ports) + " ord_line"
+
+
+def sel_levels(sequence=SEQUENCE):
+    """For each SEL bit (0 .. 4 for taps 6 .. 10): its level before the first step and the steps (1-based) at which
+    it changes, from the one-hot sequence of taps."""
+    out = {}
+    for bit, tap in enumerate(TAPS):
+        on = [t == tap for t in sequence]
+        out[bit] = (on[0], [k for k in range(1, len(on)) if on[k] != on[k - 1]])
+    return out
+
+
+def sel_pwl(bit, start_high, changes, times=None):
+    """A SEL bit's PWL point list as ngspice text: its level at 0, then for each change at step k a ramp from
+    $tsk to $tek (variables that the control block sets), or at the given nominal times (ns) if times is given."""
+    high = start_high
+    points = ["0", "{vdd}" if high else "0"]
+    for k in changes:
+        old, new = ("$vddv", "0") if high else ("0", "$vddv")
+        if times is None:
+            points += [f"$ts{k}", old, f"$te{k}", new]
+        else:
+            t = times[k]
+            points += [f"{t:.4f}n", "{vdd}" if high else "0", f"{t + SEL_EDGE_PS / 1000:.4f}n",
+                       "0" if high else "{vdd}"]
+        high = not high
+    return " ".join(points)
+
+
+def edge_meas_name(edge):
+    kind, tap = edge[0], edge[1]
+    return f"{kind}{tap}"
+
+
+def control_steps():
+    """The control block's lines that place each step's SEL change: from tran 1's crossings of T6 .. T10 and the
+    SEL buffer copy's delay, ts<k> (source ramp start) and te<k> (its end) for k = 1 .. 8."""
+    out = []
+    for k, gap in enumerate(STEP_GAPS, start=1):
+        parts = []
+        for edge in gap:
+            extra = edge[2] if len(edge) > 2 else 0
+            parts.append(f"({edge_meas_name(edge)} + {extra}*{PERIOD_NS}e-9)")
+        cycle = SETTLE_CYCLES + STEP_CYCLES * (k - 1)
+        out += [f"let m{k} = ({parts[0]} + {parts[1]})/2 - rref",
+                f"let m{k} = m{k} - {PERIOD_NS}e-9*floor(m{k}/{PERIOD_NS}e-9)",
+                f"let ts{k}v = rref + {cycle}*{PERIOD_NS}e-9 + m{k} - bdel - {SEL_EDGE_PS / 2}e-12",
+                f"let te{k}v = ts{k}v + {SEL_EDGE_PS}e-12",
+                f"set ts{k} = $&ts{k}v",
+                f"set te{k} = $&te{k}v"]
+    return out
+
+
+def deck_text(header, netlist_path, netlist_text, load_texts, vdd):
+    """The whole deck: header, the line's netlist, the load cells, the bench and its control block."""
+    ports = subckt_ports(netlist_text, "ord_line")
+    loads = "\n".join(load_cell(load_texts[cell], cell) for cell in LOAD_CELLS)
+    levels = sel_levels()
+    nominal = {k: REF_START_NS + PERIOD_NS * (SETTLE_CYCLES + STEP_CYCLES * (k - 1)) + 0.5
+               for k in range(1, len(SEQUENCE))}
+    sel_sources = "\n".join(
+        f"vs{bit} ss{bit} 0 pwl({sel_pwl(bit, high, changes, nominal)})\n"
+        f"xsb{bit} ss{bit} 0 0 vdd vdd sel{bit} sky130_fd_sc_hd__clkbuf_1"
+        for bit, (high, changes) in levels.items())
+    sel_alters = "\n".join(f"alter @vs{bit}[pwl] = [ {sel_pwl(bit, high, changes)} ]"
+                           for bit, (high, changes) in levels.items())
+    period = PERIOD_NS
+    width = period / 2 - REF_EDGE_PS / 1000
+    taps = " ".join(f"v({TAP_NETS[n]})" for n in sorted(TAP_NETS))
+    tap_meas = "\n".join(
+        f"meas tran {kind}{n} when v({TAP_NETS[n]})=$halfv {'rise' if kind == 'r' else 'fall'}=1"
+        for n in TAPS for kind in ("r", "f"))
+    return f"""* drawn line bench: ord_line alone, fastest band at the fast end of the control range, tree mux steps
+.include "{header}"
+.include "{netlist_path}"
+* The line's loads, as benches/line.sp has them: leaf schematics copied under the name {LOAD_PREFIX}CELL
+{loads}
+vdd vdd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+vref refs 0 pulse(0 {{vdd}} {REF_START_NS}n {REF_EDGE_PS}p {REF_EDGE_PS}p {width:.4f}n {period}n)
+vfb fbs 0 pulse(0 {{vdd}} {REF_START_NS}n {REF_EDGE_PS}p {REF_EDGE_PS}p {width:.4f}n {period}n)
+xbr refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+xbf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
+vd ds 0 0
+xdd ds 0 0 vdd vdd d sky130_fd_sc_hd__clkbuf_1
+vb0 b0 0 0
+vb1 b1 0 0
+ven en 0 {{vdd}}
+vc vcs 0 {VC_FAST}
+rc vcs vc 2k
+* SEL: one-hot, each bit through a kit clkbuf_1; the step times are set in the control block
+{sel_sources}
+* a copy of the SEL buffer, its delay measured in tran 1 (its load: 2 fF, about a SEL input and its wire)
+vsp ssp 0 pwl(0 0 1n 0 {1 + SEL_EDGE_PS / 1000}n {{vdd}} 3n {{vdd}} {3 + SEL_EDGE_PS / 1000}n 0)
+xsp ssp 0 0 vdd vdd selp sky130_fd_sc_hd__clkbuf_1
+csp selp 0 2f
+{line_instance(ports)}
+* TM: ord_obuf, the IP's output route, the tree's root buffer and its trunk
+xo tm vdd tr vdd 0 {LOAD_PREFIX}ord_obuf
+cw_tra tr 0 20f
+rw_tr tr tri 40
+cw_trb tri 0 20f
+xroot tri 0 0 vdd vdd n1 sky130_fd_sc_hd__clkbuf_16
+cw_t1a n1 0 5.36f
+rw_t1 n1 n2 19.58
+cw_t1b n2 0 5.36f
+cw_b2 n2 0 7.40f
+cj_n1 n1 0 3.5f
+* the even taps: ord_ahd, clocked by REF's ord_ibuf copy; REF and FB: the ord_ibuf copies of ord_bbpd's inputs
+xbref ref en refb vdd 0 {LOAD_PREFIX}ord_ibuf
+xbfb fb en fbb vdd 0 {LOAD_PREFIX}ord_ibuf
+cw_refb refb 0 5f
+xahd refb vdd t2 t4 t6 t8 t10 vdd 0 0 harm vdd 0 {LOAD_PREFIX}ord_ahd
+* T0: ord_dsm's clock input (fine code 16)
+xdsm t0 vdd 0 0 0 0 vdd dsmd vdd 0 {LOAD_PREFIX}ord_dsm
+* ord_core's wires on the taps that leave ord_line
+cw_t0 t0 0 3.4f
+cw_t2 t2 0 1.7f
+cw_t4 t4 0 1.7f
+cw_t6 t6 0 1.7f
+cw_t8 t8 0 1.7f
+cw_t10 t10 0 1.7f
+* R, F: ord_pfd
+xp r f up upb dn dnb vdd 0 {LOAD_PREFIX}ord_pfd
+.save v(vdd) v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(ssp) v(selp)
+.options klu
+.control
+set num_threads=1
+op
+let vdv = v(vdd)
+let hv = vdv/2
+set vddv = $&vdv
+set halfv = $&hv
+destroy all
+* tran 1: (a), the first REF edge into a line at rest; the taps' first crossings and the SEL buffer's delay
+tran {TSTEP_PS}p {TRAN1_NS}n
+write drawn_a.raw v(ref) {taps}
+meas tran rref when v(ref)=$halfv rise=1
+{tap_meas}
+meas tran bsr when v(ssp)=$halfv rise=1
+meas tran bpr when v(selp)=$halfv rise=1
+meas tran bsf when v(ssp)=$halfv fall=1
+meas tran bpf when v(selp)=$halfv fall=1
+let bdel = ((bpr - bsr) + (bpf - bsf))/2
+print bdel
+{chr(10).join(control_steps())}
+{sel_alters}
+destroy all
+* tran 2: (b), the tree mux stepped through every tap and back
+tran {TSTEP_PS}p {REF_START_NS + PERIOD_NS * END_CYCLES:.3f}n
+write drawn_b.raw v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
+rusage all
+quit
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- measurements
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise DrawnError("time and voltage must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DrawnError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise DrawnError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level upwards (rising) or downwards, linearly interpolated between samples."""
+    t, v = _checked(t, v)
+    if rising:
+        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def _first(times, what):
+    if len(times) == 0:
+        raise DrawnError(f"no {what}")
+    return float(times[0])
+
+
+def stage_figures(t, taps, vdd):
+    """(a) from tran 1: {tap: waveform} of taps 0, 2, 4, 6, 8, 10. Returns stage_min_ps, the five two-stage
+    segments (ps) and T10's width over T0's; raises line_post.LineFigureError through check_edge when the edge
+    guard fails, DrawnError when a crossing is missing."""
+    half = vdd / 2
+    rise = {n: _first(crossings(t, taps[n], half), f"rising crossing of T{n}") for n in (0, 2, 4, 6, 8, 10)}
+    fall0 = [x for x in crossings(t, taps[0], half, rising=False) if x > rise[0]]
+    fall10 = [x for x in crossings(t, taps[10], half, rising=False) if x > rise[10]]
+    width = (_first(fall10, "falling crossing of T10 after its rise") - rise[10]) / (
+        _first(fall0, "falling crossing of T0 after its rise") - rise[0])
+    segments = [(rise[2 * k] - rise[2 * k - 2]) * 1e12 for k in (1, 2, 3, 4, 5)]
+    line_post.check_edge(0, "fast", segments, width)
+    return (rise[10] - rise[0]) / 10 * 1e12, segments, width
+
+
+def sel_changes(t, sels, vdd):
+    """The SEL pin changes as [(time, bit, rising)], in time order, at 50% of vdd."""
+    out = []
+    for bit, v in sels.items():
+        out += [(x, bit, True) for x in crossings(t, v, vdd / 2)]
+        out += [(x, bit, False) for x in crossings(t, v, vdd / 2, rising=False)]
+    return sorted(out)
+
+
+def step_times(changes, sequence=SEQUENCE):
+    """The time of each step from the SEL pin changes: each step is one falling bit (the old tap's) and one rising
+    bit (the new tap's); returns [time of step k] for k = 1 .. len(sequence) - 1, the later of its two changes.
+    Fails unless the changes are exactly those of the sequence, in order."""
+    want = []
+    for a, b in zip(sequence, sequence[1:]):
+        want.append({(TAPS.index(a), False), (TAPS.index(b), True)})
+    if len(changes) != 2 * len(want):
+        raise DrawnError(f"{len(changes)} SEL changes, {2 * len(want)} expected")
+    out = []
+    for k, pair in enumerate(want):
+        got = changes[2 * k:2 * k + 2]
+        if {(bit, rising) for _, bit, rising in got} != pair:
+            raise DrawnError(f"step {k + 1}: SEL changes {got} are not the sequence's")
+        out.append(max(x for x, _, _ in got))
+    return out
+
+
+def least_gap(changes, tap_edges):
+    """The least distance (s) from any SEL change to any tap crossing."""
+    edges = np.sort(np.asarray(tap_edges, dtype=float))
+    if edges.size == 0 or not changes:
+        raise DrawnError("no tap crossings or no SEL changes")
+    return min(float(np.min(np.abs(edges - x))) for x, _, _ in changes)
+
+
+def latest_before(edges, x):
+    """The latest of the sorted edges before x, or None."""
+    i = np.searchsorted(edges, x) - 1
+    return float(edges[i]) if i >= 0 else None
+
+
+def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
+    """(b) from tran 2. waves: {'tm': v, 'sel0'..'sel4': v, 6..10: tap waveforms}. Returns a dict of figures."""
+    half = vdd / 2
+    taps_up = {n: crossings(t, waves[n], half) for n in TAPS}
+    taps_all = np.concatenate([taps_up[n] for n in TAPS] +
+                              [crossings(t, waves[n], half, rising=False) for n in TAPS])
+    changes = sel_changes(t, {b: waves[f"sel{b}"] for b in range(len(TAPS))}, vdd)
+    steps = step_times(changes, sequence)
+    tm_up = crossings(t, waves["tm"], half)
+    tm_dn = crossings(t, waves["tm"], half, rising=False)
+    # settled TM rises of each setting s: the last 2.5 periods before the next step; after the last step, from two
+    # periods after it to 2.5 periods later
+    bounds = [(steps[s] - 2.5 * period, steps[s]) for s in range(len(steps))]
+    bounds.append((steps[-1] + 2.0 * period, steps[-1] + 4.5 * period))
+    delays, settled = [], []
+    for s, (lo, hi) in enumerate(bounds):
+        rises = [x for x in tm_up if lo <= x < hi]
+        if not rises:
+            raise DrawnError(f"no TM rise in the settled cycles of setting {s} (T{sequence[s]})")
+        lags = []
+        for x in rises:
+            tap = latest_before(taps_up[sequence[s]], x)
+            if tap is None:
+                raise DrawnError(f"no rise of T{sequence[s]} before TM's rise at {x:.4e} s")
+            lags.append(x - tap)
+        delays.append(statistics.median(lags))
+        settled.append(rises)
+    # the count window: a quarter period after the first settled rise on T6 before the first step, K periods long,
+    # K such that it ends a quarter period after a settled rise on T6 after the last step
+    t_a = settled[0][0] + period / 4
+    k_cycles = int(round((settled[-1][0] - settled[0][0]) / period))
+    t_b = t_a + k_cycles * period
+    if t_b > t[-1]:
+        raise DrawnError("the count window ends after the run")
+    def in_window(c):
+        return c[(c > t_a) & (c <= t_b)]
+
+    errors = 0
+    for level in (0.1, 0.5, 0.9):
+        for rising in (True, False):
+            errors += abs(in_window(crossings(t, waves["tm"], level * vdd, rising)).size - k_cycles)
+    up, dn = in_window(tm_up), in_window(tm_dn)
+    highs = [float(d - latest_before(up, d)) for d in dn if latest_before(up, d) is not None]
+    lows = [float(u - latest_before(dn, u)) for u in up if latest_before(dn, u) is not None]
+    if not highs or not lows:
+        raise DrawnError("TM has no whole pulse in the count window")
+    settled_high, settled_low = [], []
+    for rises in settled:
+        for x in rises:
+            d = tm_dn[tm_dn > x]
+            if d.size:
+                settled_high.append(float(d[0] - x))
+            u = tm_up[tm_up > x]
+            if d.size and u.size and u[0] > d[0]:
+                settled_low.append(float(u[0] - d[0]))
+    half_stage = stage_ps * 1e-12 / 2
+    return {
+        "sel_gap_ps": least_gap(changes, taps_all) * 1e12,
+        "tm_high_min_ps": min(highs) * 1e12,
+        "tm_low_min_ps": min(lows) * 1e12,
+        "tm_high_ps": statistics.median(settled_high) * 1e12,
+        "tm_low_ps": statistics.median(settled_low) * 1e12,
+        "tm_edges_expected": k_cycles,
+        "tm_rises": int(up.size),
+        "tm_edge_errors": errors,
+        "tm_delay_ps": statistics.median(delays) * 1e12,
+        "tm_delay_spread_ps": (max(delays) - min(delays)) * 1e12,
+        "steps_done": sum(1 for a, b in zip(delays, delays[1:]) if abs(b - a) < half_stage),
+        "steps": len(sequence) - 1,
+    }
+
+
+# ---------------------------------------------------------------- running
+
+def check_log(text, returncode):
+    bad = [line for line in text.splitlines() if re.search(LOG_FAILURES, line)]
+    if returncode != 0 or bad:
+        raise DrawnError(f"ngspice failed (exit {returncode}): {bad[:2]}")
+
+
+def run_ngspice(deck, log):
+    """Runs ngspice on the deck in its folder, its output into log; returns (exit code, CPU seconds of the
+    process, user and system)."""
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def vectors(raw, names):
+    missing = [n for n in names if n not in raw]
+    if missing:
+        raise DrawnError(f"the raw file lacks {missing}")
+    return [raw[n] for n in names]
+
+
+def measure(folder, vdd):
+    """All figures from the run's two raw files, as [(name, value)]."""
+    raw_a = rawfile.read(folder / "drawn_a.raw")
+    t = vectors(raw_a, ["time"])[0]
+    taps = dict(zip((0, 2, 4, 6, 8, 10), vectors(raw_a, [f"v({TAP_NETS[n]})" for n in (0, 2, 4, 6, 8, 10)])))
+    stage_ps, segments, width = stage_figures(t, taps, vdd)
+    raw_b = rawfile.read(folder / "drawn_b.raw")
+    t = vectors(raw_b, ["time"])[0]
+    names = ["v(tm)"] + [f"v(sel{b})" for b in range(5)] + [f"v({TAP_NETS[n]})" for n in TAPS]
+    values = vectors(raw_b, names)
+    waves = dict(zip(["tm"] + [f"sel{b}" for b in range(5)] + list(TAPS), values))
+    out = [("stage_min_ps", stage_ps), ("seg_min_ps", min(segments)), ("seg_max_ps", max(segments)),
+           ("width_ratio", width)]
+    out += list(mux_figures(t, waves, vdd, PERIOD_NS * 1e-9, stage_ps).items())
+    return out
+
+
+def fail(message):
+    print(f"drawn: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            fail(f"{key} is not set: run this as signoff's command bench")
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    try:
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+        loads = {cell: (NETLISTS / f"{cell}.spice").read_text(errors="replace") for cell in LOAD_CELLS}
+    except OSError as error:
+        fail(f"{error} (the loads' netlists come from `make netlists`)")
+    try:
+        text = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], netlist, loads, vdd)
+    except DrawnError as error:
+        fail(str(error))
+    deck = folder / "drawn.sp"
+    deck.write_text(text)
+    log = folder / "drawn.log"
+    returncode, cpu_s = run_ngspice(deck, log)
+    try:
+        check_log(log.read_text(errors="replace"), returncode)
+        figures = measure(folder, vdd)
+    except (DrawnError, rawfile.RawError, line_post.LineFigureError) as error:
+        fail(f"{error}; see {log}")
+    for name, value in figures + [("cpu_s", cpu_s)]:
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
