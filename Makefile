@@ -37,12 +37,14 @@ lock: deps netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The README's test command: the project's own unit tests, then signoff run whole on each configuration.
+# signoff/ord_line.toml reads the drawn line's GDS (make layout) and its LVS netlist, build/lvs/ord_line.spice (the
+# leaves' netlists and cells/ord_line.spice less their ideal wire and junction estimates): both are made first.
 test: deps unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout build/lvs/ord_line.spice
 	@set -o pipefail; status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -210,9 +210,12 @@ def control_steps():
     return out
 
 
-def deck_text(header, netlist_path, netlist_text, load_texts, vdd):
-    """The whole deck: header, the line's netlist, the load cells, the bench and its control block."""
-    ports = subckt_ports(netlist_text, "ord_line")
+def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=None, line_text=""):
+    """The whole deck: header, the line's netlist, the load cells, the bench and its control block. line_path:
+    a file that defines ord_line over the netlist's leaves (cells/ord_line.spice, for a run on the leaves'
+    schematic netlists with the level's wire estimates), included after the netlist."""
+    ports = subckt_ports(netlist_text + "\n" + line_text, "ord_line")
+    line_include = f'.include "{line_path}"' if line_path else "* ord_line is in the netlist"
     loads = "\n".join(load_cell(load_texts[cell], cell) for cell in LOAD_CELLS)
     levels = sel_levels()
     nominal = {k: REF_START_NS + PERIOD_NS * (SETTLE_CYCLES + STEP_CYCLES * (k - 1)) + 0.5
@@ -232,6 +235,7 @@ def deck_text(header, netlist_path, netlist_text, load_texts, vdd):
     return f"""* drawn line bench: ord_line alone, fastest band at the fast end of the control range, tree mux steps
 .include "{header}"
 .include "{netlist_path}"
+{line_include}
 * The line's loads, as benches/line.sp has them: leaf schematics copied under the name {LOAD_PREFIX}CELL
 {loads}
 vdd vdd 0 {{vdd}}
@@ -526,15 +530,22 @@ def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not env.get(key):
             fail(f"{key} is not set: run this as signoff's command bench")
+    args = sys.argv[1:]
+    line_path = None
+    if args[:1] == ["--line"] and len(args) == 2:
+        line_path = Path(args[1]).resolve()
+    elif args:
+        fail("usage: drawn.py [--line FILE] (FILE defines ord_line over the netlist's leaves)")
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     try:
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+        line_text = line_path.read_text(errors="replace") if line_path else ""
         loads = {cell: (NETLISTS / f"{cell}.spice").read_text(errors="replace") for cell in LOAD_CELLS}
     except OSError as error:
         fail(f"{error} (the loads' netlists come from `make netlists`)")
     try:
-        text = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], netlist, loads, vdd)
+        text = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], netlist, loads, vdd, line_path, line_text)
     except DrawnError as error:
         fail(str(error))
     deck = folder / "drawn.sp"
