@@ -29,9 +29,10 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     logic's flops would drive it), 80 ps source edges. The first step comes SETTLE_CYCLES reference cycles after
     the first REF edge, then one every STEP_CYCLES cycles. Each step is placed inside its cycle midway between two
     adjacent crossings of the taps T6 .. T10 (their first-edge crossings in tran 1, less the SEL buffer's delay,
-    measured in tran 1 on a copy of that buffer), so that no select change lines up with a tap edge, and the
-    steps visit different parts of the cycle (STEP_GAPS): old tap high and new low, the reverse, all taps high,
-    all taps low, both high, both low. Printed from tran 2 (REF, the taps, SEL and TM from a raw file):
+    measured in tran 1 on a copy of that buffer), in one of the gaps between those crossings round the cycle that
+    are wider than MIN_GAP_PS, so that no select change lines up with a tap edge whatever the stage delay, taken in
+    an order (STEP_ORDER) that puts successive steps in different parts of the cycle. Printed from tran 2 (REF, the taps,
+    SEL and TM from a raw file):
       sel_gap_ps          the least distance from a SEL pin change (50%) to a crossing (50%) of any of T6 .. T10
       tm_high_min_ps, tm_low_min_ps    the narrowest high and low pulses on TM (50% crossings) over the count
                           window below
@@ -51,8 +52,10 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
       steps_done, steps   the steps across which the delay moves by less than half a stage (stage_min_ps), of
                           the 8: a step that the mux did not take moves it by a stage or more (TM stays on the old
                           tap, timed against the new one)
-    (b)'s figures are printed, not judged by a row. A waveform that lacks a vector or holds no edge where one must
-    be makes the script exit 1.
+    (b)'s figures are printed, not judged by a row. A mux that stops toggling leaves out the figures that TM cannot
+    give (widths, delays; a note on stderr names them) and still prints (a), the counts and steps_done. A waveform
+    that lacks a vector, a first edge that (a) cannot time, or SEL changes that are not the sequence's make the
+    script exit 1.
 Also printed: the (a) guard's figures seg_min_ps, seg_max_ps, width_ratio, and cpu_s, the CPU seconds of the
 ngspice process (user and system, the kit's model files' loading included), the bench's cost.
 """
@@ -87,18 +90,11 @@ SETTLE_CYCLES = 4
 STEP_CYCLES = 5
 SEQUENCE = (6, 7, 8, 9, 10, 9, 8, 7, 6)
 TAPS = (6, 7, 8, 9, 10)
-# Where each step's select change sits in its cycle: midway between two adjacent tap crossings of the first edge,
-# (kind, tap) with kind r (rising) or f (falling); ("r", 6, 1) is T6's rise one period later.
-STEP_GAPS = (
-    (("r", 6), ("r", 7)),        # 6 -> 7: old tap high, new low
-    (("f", 7), ("f", 8)),        # 7 -> 8: old low, new high
-    (("r", 10), ("f", 6)),       # 8 -> 9: every tap high
-    (("f", 10), ("r", 6, 1)),    # 9 -> 10: every tap low
-    (("r", 9), ("r", 10)),       # 10 -> 9: new high, old low
-    (("f", 8), ("f", 9)),        # 9 -> 8: new low, old high
-    (("r", 8), ("r", 9)),        # 8 -> 7: both high
-    (("f", 9), ("f", 10)),       # 7 -> 6: both low
-)
+# Where each step's select change sits in its cycle: midway between two adjacent crossings of T6 .. T10 (rising
+# and falling, the first edge's, modulo a period), in one of the gaps wider than MIN_GAP_PS, sorted by their place
+# in the cycle and taken in this order (scaled to their count), so that successive steps fall in different parts.
+STEP_ORDER = (0, 3, 6, 1, 4, 7, 2, 5)
+MIN_GAP_PS = 62.5           # a quarter of the ten crossings' mean spacing (a period over ten)
 END_CYCLES = SETTLE_CYCLES + STEP_CYCLES * (len(SEQUENCE) - 1) + 2
 LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|no such vector"
 
@@ -108,6 +104,10 @@ LINE_PORTS = ("REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 
               .split())
 LINE_NETS = {"VDD": "vddl", "VSS": "0", "SEL0": "sel0", "SEL1": "sel1", "SEL2": "sel2", "SEL3": "sel3",
              "SEL4": "sel4"}
+
+
+MUX_FIGURES = ("sel_gap_ps", "tm_high_min_ps", "tm_low_min_ps", "tm_high_ps", "tm_low_ps", "tm_edges_expected",
+               "tm_rises", "tm_edge_errors", "tm_delay_ps", "tm_delay_spread_ps", "steps_done", "steps")
 
 
 class DrawnError(Exception):
@@ -186,24 +186,32 @@ def sel_pwl(bit, start_high, changes, times=None):
     return " ".join(points)
 
 
-def edge_meas_name(edge):
-    kind, tap = edge[0], edge[1]
-    return f"{kind}{tap}"
-
-
 def control_steps():
-    """The control block's lines that place each step's SEL change: from tran 1's crossings of T6 .. T10 and the
-    SEL buffer copy's delay, ts<k> (source ramp start) and te<k> (its end) for k = 1 .. 8."""
-    out = []
-    for k, gap in enumerate(STEP_GAPS, start=1):
-        parts = []
-        for edge in gap:
-            extra = edge[2] if len(edge) > 2 else 0
-            parts.append(f"({edge_meas_name(edge)} + {extra}*{PERIOD_NS}e-9)")
+    """The control block's lines that place each step's SEL change, from tran 1's crossings of T6 .. T10 (r6 .. r10,
+    f6 .. f10), REF's first rise (rref) and the SEL buffer copy's delay (bdel): for k = 1 .. 8, ts<k> (the source's
+    ramp start) and te<k> (its end). In nutmeg: the ten crossings' offsets from rref modulo a period (e), the gap
+    from each to the next one round the cycle (g) and its midpoint (mid); the gaps wider than MIN_GAP (a rise and a
+    fall that nearly meet leave a gap of a few ps, which is no place for a step), nv of them, sorted by their place
+    in the cycle (order); step k takes the one at floor(STEP_ORDER[k-1] * nv / 8)."""
+    n = 2 * len(TAPS)
+    names = [f"r{tap}" for tap in TAPS] + [f"f{tap}" for tap in TAPS]
+    out = [f"let per = {PERIOD_NS}e-9", f"let e = vector({n})"]
+    out += [f"let e[{i}] = {name} - rref" for i, name in enumerate(names)]
+    out += ["let e = e - per*floor(e/per)",
+            f"let g = vector({n})", f"let mid = vector({n})", f"let used = vector({n})*0",
+            "let i = 0", f"while i < {n}", "  let dd = e - e[i]", "  let dd = dd + per*(dd le 0)",
+            "  let g[i] = vecmin(dd)", "  let mid[i] = e[i] + g[i]/2", "  let i = i + 1", "end",
+            f"let order = vector({n})", "let nv = 0", "let more = 1", "while more > 0",
+            "  let best = -1", "  let bm = 3*per", "  let i = 0", f"  while i < {n}", "    if used[i] = 0",
+            f"      if g[i] > {MIN_GAP_PS}e-12", "        if mid[i] < bm", "          let bm = mid[i]",
+            "          let best = i", "        end", "      end", "    end", "    let i = i + 1", "  end",
+            "  if best < 0", "    let more = 0", "  else", "    let order[nv] = best", "    let used[best] = 1",
+            "    let nv = nv + 1", "  end", "end"]
+    for k, place in enumerate(STEP_ORDER, start=1):
         cycle = SETTLE_CYCLES + STEP_CYCLES * (k - 1)
-        out += [f"let m{k} = ({parts[0]} + {parts[1]})/2 - rref",
-                f"let m{k} = m{k} - {PERIOD_NS}e-9*floor(m{k}/{PERIOD_NS}e-9)",
-                f"let ts{k}v = rref + {cycle}*{PERIOD_NS}e-9 + m{k} - bdel - {SEL_EDGE_PS / 2}e-12",
+        out += [f"let j = order[floor({place}*nv/{len(STEP_ORDER)})]",
+                f"let m{k} = mid[j] - per*floor(mid[j]/per)",
+                f"let ts{k}v = rref + {cycle}*per + m{k} - bdel - {SEL_EDGE_PS / 2}e-12",
                 f"let te{k}v = ts{k}v + {SEL_EDGE_PS}e-12",
                 f"set ts{k} = $&ts{k}v",
                 f"set te{k} = $&te{k}v"]
@@ -407,7 +415,12 @@ def latest_before(edges, x):
 
 
 def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
-    """(b) from tran 2. waves: {'tm': v, 'sel0'..'sel4': v, 6..10: tap waveforms}. Returns a dict of figures."""
+    """(b) from tran 2. waves: {'tm': v, 'sel0'..'sel4': v, 6..10: tap waveforms}. Returns a dict of figures.
+
+    A mux that stops toggling is a result, not an error: a setting whose settled cycles hold no TM rise gets no
+    delay (its steps are not done), the count window then runs over REF's cycles from 2.5 periods before the first
+    step to 4.5 periods after the last, and the pulse widths that TM does not give are left out of the dict.
+    Fails (DrawnError) on a waveform that is not one (crossings), or on SEL changes that are not the sequence's."""
     half = vdd / 2
     taps_up = {n: crossings(t, waves[n], half) for n in TAPS}
     taps_all = np.concatenate([taps_up[n] for n in TAPS] +
@@ -420,26 +433,24 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
     # periods after it to 2.5 periods later
     bounds = [(steps[s] - 2.5 * period, steps[s]) for s in range(len(steps))]
     bounds.append((steps[-1] + 2.0 * period, steps[-1] + 4.5 * period))
+    if bounds[-1][1] > t[-1]:
+        raise DrawnError("the last setting's settled cycles end after the run")
     delays, settled = [], []
     for s, (lo, hi) in enumerate(bounds):
         rises = [x for x in tm_up if lo <= x < hi]
-        if not rises:
-            raise DrawnError(f"no TM rise in the settled cycles of setting {s} (T{sequence[s]})")
-        lags = []
-        for x in rises:
-            tap = latest_before(taps_up[sequence[s]], x)
-            if tap is None:
-                raise DrawnError(f"no rise of T{sequence[s]} before TM's rise at {x:.4e} s")
-            lags.append(x - tap)
-        delays.append(statistics.median(lags))
+        lags = [x - tap for x in rises for tap in [latest_before(taps_up[sequence[s]], x)] if tap is not None]
+        delays.append(statistics.median(lags) if lags else None)
         settled.append(rises)
-    # the count window: a quarter period after the first settled rise on T6 before the first step, K periods long,
-    # K such that it ends a quarter period after a settled rise on T6 after the last step
-    t_a = settled[0][0] + period / 4
-    k_cycles = int(round((settled[-1][0] - settled[0][0]) / period))
+    if settled[0] and settled[-1]:
+        # a quarter period after the first settled rise on T6 before the first step, K periods long, K such that
+        # it ends a quarter period after a settled rise on T6 after the last step (the same phase)
+        t_a = settled[0][0] + period / 4
+        k_cycles = int(round((settled[-1][0] - settled[0][0]) / period))
+    else:
+        t_a = bounds[0][0]
+        k_cycles = int(round((bounds[-1][1] - t_a) / period))
     t_b = t_a + k_cycles * period
-    if t_b > t[-1]:
-        raise DrawnError("the count window ends after the run")
+
     def in_window(c):
         return c[(c > t_a) & (c <= t_b)]
 
@@ -450,8 +461,6 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
     up, dn = in_window(tm_up), in_window(tm_dn)
     highs = [float(d - latest_before(up, d)) for d in dn if latest_before(up, d) is not None]
     lows = [float(u - latest_before(dn, u)) for u in up if latest_before(dn, u) is not None]
-    if not highs or not lows:
-        raise DrawnError("TM has no whole pulse in the count window")
     settled_high, settled_low = [], []
     for rises in settled:
         for x in rises:
@@ -462,20 +471,23 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
             if d.size and u.size and u[0] > d[0]:
                 settled_low.append(float(u[0] - d[0]))
     half_stage = stage_ps * 1e-12 / 2
-    return {
-        "sel_gap_ps": least_gap(changes, taps_all) * 1e12,
-        "tm_high_min_ps": min(highs) * 1e12,
-        "tm_low_min_ps": min(lows) * 1e12,
-        "tm_high_ps": statistics.median(settled_high) * 1e12,
-        "tm_low_ps": statistics.median(settled_low) * 1e12,
-        "tm_edges_expected": k_cycles,
-        "tm_rises": int(up.size),
-        "tm_edge_errors": errors,
-        "tm_delay_ps": statistics.median(delays) * 1e12,
-        "tm_delay_spread_ps": (max(delays) - min(delays)) * 1e12,
-        "steps_done": sum(1 for a, b in zip(delays, delays[1:]) if abs(b - a) < half_stage),
-        "steps": len(sequence) - 1,
-    }
+    out = {"sel_gap_ps": least_gap(changes, taps_all) * 1e12}
+    if highs:
+        out["tm_high_min_ps"] = min(highs) * 1e12
+    if lows:
+        out["tm_low_min_ps"] = min(lows) * 1e12
+    if settled_high:
+        out["tm_high_ps"] = statistics.median(settled_high) * 1e12
+    if settled_low:
+        out["tm_low_ps"] = statistics.median(settled_low) * 1e12
+    out.update({"tm_edges_expected": k_cycles, "tm_rises": int(up.size), "tm_edge_errors": errors})
+    if all(d is not None for d in delays):
+        out["tm_delay_ps"] = statistics.median(delays) * 1e12
+        out["tm_delay_spread_ps"] = (max(delays) - min(delays)) * 1e12
+    out["steps_done"] = sum(1 for a, b in zip(delays, delays[1:])
+                            if a is not None and b is not None and abs(b - a) < half_stage)
+    out["steps"] = len(sequence) - 1
+    return out
 
 
 # ---------------------------------------------------------------- running
@@ -557,6 +569,9 @@ def main():
         figures = measure(folder, vdd)
     except (DrawnError, rawfile.RawError, line_post.LineFigureError) as error:
         fail(f"{error}; see {log}")
+    left_out = [n for n in MUX_FIGURES if n not in dict(figures)]
+    if left_out:
+        print(f"drawn: TM gave no value for {', '.join(left_out)} (the mux stopped toggling)", file=sys.stderr)
     for name, value in figures + [("cpu_s", cpu_s)]:
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -187,9 +187,30 @@ def test_mux_runt_found_either_place(which):
     assert got["tm_edge_errors"] == 4  # crosses 10% and 50% both ways, never 90%
 
 
-def test_mux_no_tm_fails():
+def test_mux_dead_tm_still_counts():
     t, waves = mux_case()
     waves["tm"] = np.zeros_like(t)
+    got = drawn.mux_figures(t, waves, VDD, T, 100.0)
+    k = got["tm_edges_expected"]
+    assert k == pytest.approx(42, abs=1)  # 2.5 periods before the first step to 4.5 after the last
+    assert got["tm_rises"] == 0 and got["tm_edge_errors"] == 6 * k
+    assert got["steps_done"] == 0
+    for name in ("tm_high_min_ps", "tm_low_min_ps", "tm_high_ps", "tm_low_ps", "tm_delay_ps"):
+        assert name not in got
+
+
+def test_mux_stuck_high_after_one_pulse():
+    t, waves = mux_case()
+    waves["tm"] = pulses(t, [(5e-9, t[-1] + 1e-9)])
+    got = drawn.mux_figures(t, waves, VDD, T, 100.0)
+    assert got["tm_rises"] == 0 and got["steps_done"] == 0
+    assert got["tm_edge_errors"] == 6 * got["tm_edges_expected"]
+
+
+def test_mux_garbled_tm_fails():
+    t, waves = mux_case()
+    waves["tm"] = waves["tm"].copy()
+    waves["tm"][100] = np.nan
     with pytest.raises(drawn.DrawnError):
         drawn.mux_figures(t, waves, VDD, T, 100.0)
 
@@ -280,3 +301,44 @@ def test_check_log():
         drawn.check_log("Error: no such vector v(xl.t7)\n", 0)
     with pytest.raises(drawn.DrawnError):
         drawn.check_log("", 1)
+
+
+def placed_steps(stage, tmp_path):
+    """ts1 .. ts8 (s) as the control block sets them in ngspice, from the crossings of a line of this stage delay
+    (REF's first rise at 1 ns, T0 0.1 ns later, half-period pulses) and a SEL buffer of 50 ps."""
+    rref = 1.0e-9
+    lets = [f"let rref = {rref}", "let bdel = 50e-12"]
+    for tap in drawn.TAPS:
+        rise = rref + 0.1e-9 + tap * stage
+        lets += [f"let r{tap} = {rise}", f"let f{tap} = {rise + T / 2}"]
+    lines = lets + drawn.control_steps() + [f"echo ts{k} = $ts{k}" for k in range(1, 9)]
+    deck = tmp_path / "steps.sp"
+    deck.write_text("steps\nr1 a 0 1k\nv1 a 0 1\n.control\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n")
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    got = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].startswith("ts") and words[1] == "=":
+            got[int(words[0][2:])] = float(words[2])
+    assert sorted(got) == list(range(1, 9)), done.stdout + done.stderr
+    return rref, [got[k] for k in range(1, 9)]
+
+
+@pytest.mark.parametrize("stage", [83e-12, 100e-12, 240e-12, 306e-12, 417e-12])
+def test_control_steps_clear_of_tap_edges(stage, tmp_path):
+    rref, ts = placed_steps(stage, tmp_path)
+    edges = []
+    for tap in drawn.TAPS:
+        rise = rref + 0.1e-9 + tap * stage
+        edges += [rise + i * T for i in range(-1, 60)] + [rise + T / 2 + i * T for i in range(-1, 60)]
+    edges = np.array(edges)
+    offsets = []
+    for k, x in enumerate(ts, start=1):
+        pin = x + drawn.SEL_EDGE_PS * 1e-12 / 2 + 50e-12  # the source's mid-ramp plus the buffer
+        cycle = drawn.SETTLE_CYCLES + drawn.STEP_CYCLES * (k - 1)
+        assert rref + cycle * T <= pin < rref + (cycle + 1) * T  # inside its own cycle
+        offsets.append(pin - rref - cycle * T)
+        # every step midway in a gap wider than MIN_GAP_PS: at least half of that from every tap edge
+        assert np.min(np.abs(edges - pin)) > drawn.MIN_GAP_PS * 1e-12 / 2
+    assert len(set(round(o * 1e12) for o in offsets)) >= 5  # different places in the cycle
