@@ -94,6 +94,7 @@ TAPS = (6, 7, 8, 9, 10)
 # and falling, the first edge's, modulo a period), in one of the gaps wider than MIN_GAP_PS, sorted by their place
 # in the cycle and taken in this order (scaled to their count), so that successive steps fall in different parts.
 STEP_ORDER = (0, 3, 6, 1, 4, 7, 2, 5)
+SEL_LATE_S = 0.6e-9         # a SEL pin change comes within this of its source's ramp (the kit buffer's delay)
 MIN_GAP_PS = 62.5           # a quarter of the ten crossings' mean spacing (a period over ten)
 END_CYCLES = SETTLE_CYCLES + STEP_CYCLES * (len(SEQUENCE) - 1) + 2
 LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|no such vector"
@@ -173,7 +174,7 @@ def sel_pwl(bit, start_high, changes, times=None):
     """A SEL bit's PWL point list as ngspice text: its level at 0, then for each change at step k a ramp from
     $tsk to $tek (variables that the control block sets), or at the given nominal times (ns) if times is given."""
     high = start_high
-    points = ["0", "{vdd}" if high else "0"]
+    points = ["0", ("{vdd}" if times else "$vddv") if high else "0"]
     for k in changes:
         old, new = ("$vddv", "0") if high else ("0", "$vddv")
         if times is None:
@@ -214,7 +215,8 @@ def control_steps():
                 f"let ts{k}v = rref + {cycle}*per + m{k} - bdel - {SEL_EDGE_PS / 2}e-12",
                 f"let te{k}v = ts{k}v + {SEL_EDGE_PS}e-12",
                 f"set ts{k} = $&ts{k}v",
-                f"set te{k} = $&te{k}v"]
+                f"set te{k} = $&te{k}v",
+                f"echo step{k}_source_s = $ts{k}"]
     return out
 
 
@@ -515,6 +517,31 @@ def vectors(raw, names):
     return [raw[n] for n in names]
 
 
+def planned_steps(log_text, count=len(SEQUENCE) - 1):
+    """The steps' source times (s) that the control block placed, step<k>_source_s in the log, k = 1 .. count."""
+    found = {}
+    for m in re.finditer(r"^step(\d+)_source_s = (\S+)\s*$", log_text, re.M):
+        try:
+            found[int(m.group(1))] = float(m.group(2))
+        except ValueError:
+            raise DrawnError(f"step {m.group(1)}'s source time is not a number: {m.group(2)!r}") from None
+    if sorted(found) != list(range(1, count + 1)):
+        raise DrawnError(f"the log gives the source times of steps {sorted(found)}, not 1 .. {count}")
+    return [found[k] for k in range(1, count + 1)]
+
+
+def check_steps(changes, planned, sequence=SEQUENCE, late=SEL_LATE_S):
+    """Fails unless both SEL changes of each step (its old bit's fall and its new bit's rise at the pins) come
+    within `late` after the source time that the control block planned for it: a PWL that ngspice did not alter
+    keeps the deck's nominal times and shows here."""
+    step_times(changes, sequence)  # the sequence's changes, in order
+    for k, when in enumerate(planned):
+        for x, bit, rising in changes[2 * k:2 * k + 2]:
+            if not when <= x <= when + late:
+                raise DrawnError(f"step {k + 1}: SEL{bit} {'rises' if rising else 'falls'} at {x * 1e9:.3f} ns, "
+                                 f"its source at {when * 1e9:.3f} ns")
+
+
 def measure(folder, vdd):
     """All figures from the run's two raw files, as [(name, value)]."""
     raw_a = rawfile.read(folder / "drawn_a.raw")
@@ -526,6 +553,8 @@ def measure(folder, vdd):
     names = ["v(tm)"] + [f"v(sel{b})" for b in range(5)] + [f"v({TAP_NETS[n]})" for n in TAPS]
     values = vectors(raw_b, names)
     waves = dict(zip(["tm"] + [f"sel{b}" for b in range(5)] + list(TAPS), values))
+    changes = sel_changes(t, {b: waves[f"sel{b}"] for b in range(len(TAPS))}, vdd)
+    check_steps(changes, planned_steps((folder / "drawn.log").read_text(errors="replace")))
     out = [("stage_min_ps", stage_ps), ("seg_min_ps", min(segments)), ("seg_max_ps", max(segments)),
            ("width_ratio", width)]
     out += list(mux_figures(t, waves, vdd, PERIOD_NS * 1e-9, stage_ps).items())

@@ -342,3 +342,29 @@ def test_control_steps_clear_of_tap_edges(stage, tmp_path):
         # every step midway in a gap wider than MIN_GAP_PS: at least half of that from every tap edge
         assert np.min(np.abs(edges - pin)) > drawn.MIN_GAP_PS * 1e-12 / 2
     assert len(set(round(o * 1e12) for o in offsets)) >= 5  # different places in the cycle
+
+
+def test_planned_steps_and_check():
+    log = "\n".join(f"step{k}_source_s = {k * 1e-8:.6e}" for k in range(1, 9)) + "\n"
+    planned = drawn.planned_steps(log)
+    assert planned == pytest.approx([k * 1e-8 for k in range(1, 9)])
+    changes = []
+    for k, (a, b) in enumerate(zip(drawn.SEQUENCE, drawn.SEQUENCE[1:]), start=1):
+        changes += [(k * 1e-8 + 0.10e-9, drawn.TAPS.index(a), False), (k * 1e-8 + 0.12e-9, drawn.TAPS.index(b), True)]
+    drawn.check_steps(changes, planned)
+    late = list(changes)
+    late[0] = (planned[0] + 1.5e-9, late[0][1], late[0][2])  # SEL0's fall an alter never moved
+    with pytest.raises(drawn.DrawnError):
+        drawn.check_steps(sorted(late), planned)
+    with pytest.raises(drawn.DrawnError):
+        drawn.planned_steps(log.replace("step3_source_s", "step3_other"))
+    with pytest.raises(drawn.DrawnError):
+        drawn.planned_steps(log.replace("3.000000e-08", "3.0e-08x"))
+
+
+def test_alter_lines_have_no_deck_parameter():
+    loads = {cell: LEAF.replace("ord_obuf", cell) for cell in drawn.LOAD_CELLS}
+    deck = drawn.deck_text("h.spice", "n.spice", NETLIST, loads, VDD)
+    alters = [line for line in deck.splitlines() if line.startswith("alter @vs")]
+    assert len(alters) == 5 and not any("{" in line for line in alters)
+    assert alters[0].startswith("alter @vs0[pwl] = [ 0 $vddv $ts1 $vddv $te1 0 ")
