@@ -29,7 +29,7 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     logic's flops would drive it), 80 ps source edges. The first step comes SETTLE_CYCLES reference cycles after
     the first REF edge, then one every STEP_CYCLES cycles. Each step is placed inside its cycle midway between two
     adjacent crossings of the taps T6 .. T10 (their first-edge crossings in tran 1, less the SEL buffer's delay,
-    measured in tran 1 on a copy of that buffer), in one of the gaps between those crossings round the cycle that
+    measured in tran 1 on each bit's own load by a toggle and back after the first edge), in one of the gaps between those crossings round the cycle that
     are wider than MIN_GAP_PS, so that no select change lines up with a tap edge whatever the stage delay, taken in
     an order (STEP_ORDER) that puts successive steps in different parts of the cycle. Printed from tran 2 (REF, the taps,
     SEL and TM from a raw file):
@@ -84,7 +84,8 @@ REF_START_NS = 1.0          # the REF and FB sources' first rising edge
 REF_EDGE_PS = 60
 VC_FAST = 1.3               # the fast end of the control range (benches/line.sp)
 TSTEP_PS = 20               # benches/line.sp's step
-TRAN1_NS = 6.0              # the first edge's crossings of every tap, T10's fall included, for a stage of up to 250 ps
+TRAN1_NS = 10.0             # the first edge's crossings of every tap (by SEL_TEST_NS[0]), then SEL's test toggles
+SEL_TEST_NS = (7.0, 8.5)    # tran 1: each SEL bit's source toggles here and back, to time its buffer on its real load
 SEL_EDGE_PS = 80
 SETTLE_CYCLES = 4
 STEP_CYCLES = 5
@@ -172,9 +173,15 @@ def sel_levels(sequence=SEQUENCE):
 
 def sel_pwl(bit, start_high, changes, times=None):
     """A SEL bit's PWL point list as ngspice text: its level at 0, then for each change at step k a ramp from
-    $tsk to $tek (variables that the control block sets), or at the given nominal times (ns) if times is given."""
+    $tsk to $tek (variables that the control block sets), or, if times is given, tran 1's test toggles at
+    SEL_TEST_NS and then each change at its nominal time (ns), which tran 1 does not reach."""
     high = start_high
     points = ["0", ("{vdd}" if times else "$vddv") if high else "0"]
+    if times is not None:  # tran 1's test toggles: to the other level and back
+        for t in SEL_TEST_NS:
+            points += [f"{t:.4f}n", "{vdd}" if high else "0", f"{t + SEL_EDGE_PS / 1000:.4f}n",
+                       "0" if high else "{vdd}"]
+            high = not high
     for k in changes:
         old, new = ("$vddv", "0") if high else ("0", "$vddv")
         if times is None:
@@ -187,10 +194,23 @@ def sel_pwl(bit, start_high, changes, times=None):
     return " ".join(points)
 
 
+def sel_delay_meas(bit, start_high):
+    """tran 1's lines that time SEL bit's buffer on its load from its test toggles: bdr<bit> (rising) and bdf<bit>
+    (falling), pin at 50% less the source ramp's midpoint."""
+    first, second = (t + SEL_EDGE_PS / 2000 for t in SEL_TEST_NS)
+    rise_src, fall_src = (second, first) if start_high else (first, second)
+    return "\n".join([f"meas tran pr{bit} when v(sel{bit})=$halfv rise=1",
+                      f"meas tran pf{bit} when v(sel{bit})=$halfv fall=1",
+                      f"let bdr{bit} = pr{bit} - {rise_src:.4f}e-9",
+                      f"let bdf{bit} = pf{bit} - {fall_src:.4f}e-9",
+                      f"print bdr{bit} bdf{bit}"])
+
+
 def control_steps():
     """The control block's lines that place each step's SEL change, from tran 1's crossings of T6 .. T10 (r6 .. r10,
-    f6 .. f10), REF's first rise (rref) and the SEL buffer copy's delay (bdel): for k = 1 .. 8, ts<k> (the source's
-    ramp start) and te<k> (its end). In nutmeg: the ten crossings' offsets from rref modulo a period (e), the gap
+    f6 .. f10), REF's first rise (rref) and the SEL buffers' delays on their loads (bdr<b> rising, bdf<b> falling,
+    from tran 1's test toggles): for k = 1 .. 8, ts<k> (the source's ramp start) and te<k> (its end), placed so
+    that the mean of the old bit's fall and the new bit's rise at the pins falls on the gap's midpoint. In nutmeg: the ten crossings' offsets from rref modulo a period (e), the gap
     from each to the next one round the cycle (g) and its midpoint (mid); the gaps wider than MIN_GAP (a rise and a
     fall that nearly meet leave a gap of a few ps, which is no place for a step), nv of them, sorted by their place
     in the cycle (order); step k takes the one at floor(STEP_ORDER[k-1] * nv / 8)."""
@@ -210,9 +230,10 @@ def control_steps():
             "    let nv = nv + 1", "  end", "end"]
     for k, place in enumerate(STEP_ORDER, start=1):
         cycle = SETTLE_CYCLES + STEP_CYCLES * (k - 1)
+        old, new = TAPS.index(SEQUENCE[k - 1]), TAPS.index(SEQUENCE[k])
         out += [f"let j = order[floor({place}*nv/{len(STEP_ORDER)})]",
                 f"let m{k} = mid[j] - per*floor(mid[j]/per)",
-                f"let ts{k}v = rref + {cycle}*per + m{k} - bdel - {SEL_EDGE_PS / 2}e-12",
+                f"let ts{k}v = rref + {cycle}*per + m{k} - (bdf{old} + bdr{new})/2 - {SEL_EDGE_PS / 2}e-12",
                 f"let te{k}v = ts{k}v + {SEL_EDGE_PS}e-12",
                 f"set ts{k} = $&ts{k}v",
                 f"set te{k} = $&te{k}v",
@@ -239,6 +260,7 @@ def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=Non
     period = PERIOD_NS
     width = period / 2 - REF_EDGE_PS / 1000
     taps = " ".join(f"v({TAP_NETS[n]})" for n in sorted(TAP_NETS))
+    sel_meas = "\n".join(sel_delay_meas(bit, high) for bit, (high, _) in levels.items())
     tap_meas = "\n".join(
         f"meas tran {kind}{n} when v({TAP_NETS[n]})=$halfv {'rise' if kind == 'r' else 'fall'}=1"
         for n in TAPS for kind in ("r", "f"))
@@ -263,10 +285,6 @@ vc vcs 0 {VC_FAST}
 rc vcs vc 2k
 * SEL: one-hot, each bit through a kit clkbuf_1; the step times are set in the control block
 {sel_sources}
-* a copy of the SEL buffer, its delay measured in tran 1 (its load: 2 fF, about a SEL input and its wire)
-vsp ssp 0 pwl(0 0 1n 0 {1 + SEL_EDGE_PS / 1000}n {{vdd}} 3n {{vdd}} {3 + SEL_EDGE_PS / 1000}n 0)
-xsp ssp 0 0 vdd vdd selp sky130_fd_sc_hd__clkbuf_1
-csp selp 0 2f
 {line_instance(ports)}
 * TM: ord_obuf, the IP's output route, the tree's root buffer and its trunk
 xo tm vdd tr vdd 0 {LOAD_PREFIX}ord_obuf
@@ -295,7 +313,7 @@ cw_t8 t8 0 1.7f
 cw_t10 t10 0 1.7f
 * R, F: ord_pfd
 xp r f up upb dn dnb vdd 0 {LOAD_PREFIX}ord_pfd
-.save v(vdd) v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(ssp) v(selp)
+.save v(vdd) v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 .options klu
 .control
 set num_threads=1
@@ -305,17 +323,13 @@ let hv = vdv/2
 set vddv = $&vdv
 set halfv = $&hv
 destroy all
-* tran 1: (a), the first REF edge into a line at rest; the taps' first crossings and the SEL buffer's delay
+* tran 1: (a), the first REF edge into a line at rest, the taps' first crossings; then each SEL bit toggled and
+* back, its buffer's delays on its real load
 tran {TSTEP_PS}p {TRAN1_NS}n
 write drawn_a.raw v(ref) {taps}
 meas tran rref when v(ref)=$halfv rise=1
 {tap_meas}
-meas tran bsr when v(ssp)=$halfv rise=1
-meas tran bpr when v(selp)=$halfv rise=1
-meas tran bsf when v(ssp)=$halfv fall=1
-meas tran bpf when v(selp)=$halfv fall=1
-let bdel = ((bpr - bsr) + (bpf - bsf))/2
-print bdel
+{sel_meas}
 {chr(10).join(control_steps())}
 {sel_alters}
 destroy all
@@ -548,6 +562,9 @@ def measure(folder, vdd):
     t = vectors(raw_a, ["time"])[0]
     taps = dict(zip((0, 2, 4, 6, 8, 10), vectors(raw_a, [f"v({TAP_NETS[n]})" for n in (0, 2, 4, 6, 8, 10)])))
     stage_ps, segments, width = stage_figures(t, taps, vdd)
+    late = [x for x in crossings(t, taps[10], vdd / 2, rising=False) if x < SEL_TEST_NS[0] * 1e-9]
+    if not late:
+        raise DrawnError(f"T10's first pulse has not fallen by {SEL_TEST_NS[0]} ns, where tran 1 toggles SEL")
     raw_b = rawfile.read(folder / "drawn_b.raw")
     t = vectors(raw_b, ["time"])[0]
     names = ["v(tm)"] + [f"v(sel{b})" for b in range(5)] + [f"v({TAP_NETS[n]})" for n in TAPS]

@@ -307,7 +307,7 @@ def placed_steps(stage, tmp_path):
     """ts1 .. ts8 (s) as the control block sets them in ngspice, from the crossings of a line of this stage delay
     (REF's first rise at 1 ns, T0 0.1 ns later, half-period pulses) and a SEL buffer of 50 ps."""
     rref = 1.0e-9
-    lets = [f"let rref = {rref}", "let bdel = 50e-12"]
+    lets = [f"let rref = {rref}"] + [f"let bd{x}{b} = 50e-12" for b in range(5) for x in "rf"]
     for tap in drawn.TAPS:
         rise = rref + 0.1e-9 + tap * stage
         lets += [f"let r{tap} = {rise}", f"let f{tap} = {rise + T / 2}"]
