@@ -949,3 +949,32 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   every transistor-loop bench); and the faster fixed path alone (ord_tmux5, ord_ibuf, ord_obuf) gave reach_ps 320
   at ss and 400 MHz (README). Open: the plan with the hold level or the slow bands redrawn so that the 200 MHz
   locks stay above it, and the table remade on it.
+
+## The drawn line on its extraction (bench line of signoff/ord_line.toml)
+
+From `signoff run signoff/ord_line.toml -j 1` on 2026-12-20 (bench code of commit ec6b1f0 and later; the GDS of
+ord_line that `make layout` wrote at commit 50c540b of the top cell's drawing, copied into build/gds; the LVS
+schematic build/lvs/ord_line.spice by the same rule as `make lvs-netlists`): DRC 0, LVS match (947 devices, 27
+ports), 3974 fF of wiring, area 41715 um2; the schematic figures from the same bench on the leaves' netlists and
+cells/ord_line.spice with its wire estimates (a scratch configuration of kind models, `signoff sim ... line
+--corner CORNER`, same date).
+
+- **The drawn line's least stage delay misses its row at tt and ss** (drawn_stage_fast, at most 200 ps): 240.1 ps
+  at tt, 306.1 at ss, 185.0 at ff, against 116.8, 149.6 and 89.8 ps on the schematic (the schematic line bench's
+  d0_fast_ps, 149.6 at ss and 89.81 at ff, within 0.01 ps). Cause: the drawn wiring of every stage, which the
+  schematic's estimates (1.7 fF on each tap, none inside a stage) leave out. By net of stage XD6 in the tt
+  extraction (each net's share of every capacitor it touches): X 19.9 fF, P1 10.5, P2 9.7, N1 8.1, N2 7.5; each
+  even tap 20.9 to 21.1 fF, the odd taps 26.0 to 41.1 fF (T7 39.8 and T9 41.1, of which 17.5 and more to VSS on
+  their runs to the dummy ord_ahd XAHDD); VN 232.6 and VP 244.3 fF. Fix: not made (the layout and the stage's
+  sizes are outside this configuration's part); the stage's inner nets (ord_dcell's own drawing, 139 fF in the
+  leaf alone) and the odd taps' runs carry the most.
+- **The drawn tree mux does not step in the line**: at tt it takes none of the eight steps (TM stays at one phase,
+  1931 ps after REF, all run), at ss TM rises once at 5.0 ns and stays high, at ff it takes the seven steps after
+  the first but starts on T7 with SEL0 (T6) held from the start, and leaves T7 only at the step to T8; no runt
+  and no extra edge where it toggles (tm_edge_errors 0 at tt and ff). On the schematic it takes all eight at
+  every corner, within 2.7 to 4.7 ps of one delay. Cause: ord_tmux5's drawn wiring (signoff/pending, key
+  ord_line_layout: its window gates and latches are to be sized for the drawn load). Fix: not made.
+- **A bench's SEL PWL altered with a deck parameter kept its old times, silently** (bench line's first form):
+  `alter @vs0[pwl] = [ 0 {vdd} ... ]` in the control block left vs0 at the deck's nominal times with no message in
+  the log, so SEL0's steps came up to 1.9 ns away from SEL1's. Fix: control-block values only ($vddv), and the
+  script checks each SEL pin change against the step time that the control block echoes (check_steps).
