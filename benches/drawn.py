@@ -58,6 +58,17 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     script exit 1.
 Also printed: the (a) guard's figures seg_min_ps, seg_max_ps, width_ratio, and cpu_s, the CPU seconds of the
 ngspice process (user and system, the kit's model files' loading included), the bench's cost.
+
+On the schematic (`--line cells/ord_line.spice` in a scratch configuration of kind models listing the leaves'
+netlists, `signoff sim CONFIG line --corner CORNER`, 2026-12-20, this script at commit 0bc5902): stage_min_ps
+116.79 / 149.59 / 89.81 at tt / ss / ff (the schematic line bench's d0_fast_ps: 149.6 at ss, 89.81 at ff); the mux
+takes all eight steps at each corner, tm_edge_errors 0, tm_delay_spread_ps 3.3 / 4.7 / 2.7, tm_high_ps 1364.0 /
+1425.0 / 1330.8 against tm_high_min_ps 1354.5 / 1418.5 / 1323.4, tm_low_ps 1135.5 / 1075.0 / 1168.2 against
+tm_low_min_ps 1008.9 / 913.1 / 1069.7 (a step to an earlier tap shortens one low by about a stage), sel_gap_ps
+43.7 / 65.8 / 31.5; 229 / 201 / 277 CPU-s. On the extraction (`signoff run signoff/ord_line.toml -j 1`, same date
+and commit, the GDS of ord_line from `make layout` at commit 50c540b of its drawing): stage_min_ps 240.13 /
+306.12 / 184.99, the row missed at tt and ss; the mux takes 0 / 0 / 7 steps (docs/failures.md); 302 / 330 / 432
+CPU-s (5.0 / 5.5 / 7.2 CPU-minutes).
 """
 
 import math
