@@ -952,7 +952,7 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
 
 ## The drawn line on its extraction (bench line of signoff/ord_line.toml)
 
-From `signoff run signoff/ord_line.toml -j 1` on 2026-12-20 (bench code of commit ec6b1f0 and later; the GDS of
+From `signoff run signoff/ord_line.toml -j 1` on 2026-12-20 (the bench of commit 0bc5902; the GDS of
 ord_line that `make layout` wrote at commit 50c540b of the top cell's drawing, copied into build/gds; the LVS
 schematic build/lvs/ord_line.spice by the same rule as `make lvs-netlists`): DRC 0, LVS match (947 devices, 27
 ports), 3974 fF of wiring, area 41715 um2; the schematic figures from the same bench on the leaves' netlists and
@@ -964,8 +964,8 @@ cells/ord_line.spice with its wire estimates (a scratch configuration of kind mo
   d0_fast_ps, 149.6 at ss and 89.81 at ff, within 0.01 ps). Cause: the drawn wiring of every stage, which the
   schematic's estimates (1.7 fF on each tap, none inside a stage) leave out. By net of stage XD6 in the tt
   extraction (each net's share of every capacitor it touches): X 19.9 fF, P1 10.5, P2 9.7, N1 8.1, N2 7.5; each
-  even tap 20.9 to 21.1 fF, the odd taps 26.0 to 41.1 fF (T7 39.8 and T9 41.1, of which 17.5 and more to VSS on
-  their runs to the dummy ord_ahd XAHDD); VN 232.6 and VP 244.3 fF. Fix: not made (the layout and the stage's
+  even tap 20.9 to 21.1 fF, the odd taps 26.0 to 41.1 fF (T7 39.8 and T9 41.1; T7 has 17.5 fF to VSS on
+  its run to the dummy ord_ahd XAHDD); VN 232.6 and VP 244.3 fF. Fix: not made (the layout and the stage's
   sizes are outside this configuration's part); the stage's inner nets (ord_dcell's own drawing, 139 fF in the
   leaf alone) and the odd taps' runs carry the most.
 - **The drawn tree mux does not step in the line**: at tt it takes none of the eight steps (TM stays at one phase,
