@@ -1284,43 +1284,117 @@ proc dc_finish {name W xm H out} {
 }
 
 # ---- ord_dcell ------------------------------------------------------------------------------------------------------
-# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row
-# B the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
-# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2, then
-# MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its drains
-# in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part, from the
-# slice's centre xm, the switched loads and their four MIM loads (the shared parts above). IN enters at the left
-# edge and OUT leaves at the right edge on one track row, so that slices abut; OUT (the tap) also leaves at the
-# bottom edge on metal4 at the slice's centre, VN and VP at the top edge on metal4 0.6 um either side of it; B0, B1,
-# EN and ENB run the whole width on tracks, as the rails do. Every single device sits on the channel side of its row
-# (Y_NT, Y_PB), so that X, OUT and the loads' nodes take short risers.
+# The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
+# drawn, left to right; row B the slice turned by 180 degrees). Nine columns at a pitch of 1.95 um from the left
+# edge, each an NMOS under a PMOS (ds_cols): the first inverter MN1/MP1 (gate IN, at the left edge, where IN
+# enters), X's two transmission gates (MB0X, MB1X), MPK (X's standby park, over MIB0's NMOS), the second inverter
+# MN2/MP2 (gate X), OUT's two transmission gates (MB0Y, MB1Y), MNK (OUT's park, under MIB0's PMOS) and MIB1; so X
+# joins five adjacent columns (its track about 7 um) and OUT's devices four more. The four MIM loads stand in one
+# row over these columns, each over its own switch (CB0X, CB1X, CB0Y, CB1Y), on one metal3 bottom plate tied to VSS
+# at its right end, 1.4 um over the channel's last track (capm.11). The starving strips (the NMOS strip of MNS1 and
+# MNS2 under the PMOS strip of MPS1 and MPS2, sixteen unit fingers and two dummies each, drains in the order 1 2 2
+# 1 1 2 2 1) stand at the right, where only N1, N2, P1, P2 (the stacks' inner nodes) and VN, VP reach them. OUT
+# leaves the second inverter's column on metal4 over the NMOS row's channel side (y = the first track row, which
+# carries nothing else there) to the right edge, where a via3 brings it to the first track row's metal3 for the
+# next slice's IN; the tap leaves that metal4 at the slice's centre, straight down to the bottom edge. VN and VP
+# leave at the top edge on metal4 0.6 um either side of the centre; B0, B1, EN and ENB run the whole width on their
+# tracks, as the rails do.
 proc draw_ord_dcell {} {
-    global Y_NB Y_NT track STAGE_P
+    global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend STAGE_P
     dc_begin ord_dcell
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set P $STAGE_P
     set xm [expr {$P / 2.0}]
-    set H [dc_rows 4.0 4.0 {{IN OUT} {} X {} N1 N2 P1 P2 {} VN VP {}}]
+    # twelve track rows from y = 4.0 at 0.7 um; B0, B1, EN and ENB on rows 1, 3, 8 and 11 (their heights at the
+    # edges are the slice's ports); the rest as the column order needs: an NMOS riser and a PMOS riser of two nets
+    # that share a column ask the NMOS net's row under the PMOS net's (N1 under P1, N2 under P2, B0B under X at
+    # MIB0 and MPK, VN under VP at the strips' centre)
+    set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} {B0B VN} {X C0Y C1Y} {B1B VP} {N2 C0X C1X} {} P1 P2 {}}]
+    foreach net {B0B B1B C0X C0Y C1X C1Y VN VP} k {4 6 7 5 7 5 4 6} { set track($net) [expr {4.0 + 0.7 * $k}] }
     set Y_NT [expr {$Y_NB + 2.0}]
-    # the stage
-    set xa 1.275
-    mos n $nf 2 0.15 $xa N1 X IN -1
-    mos p $pf 4 0.15 $xa P1 X IN -1
+    # the columns
+    lassign [lmap i {0 1 2 3 4 5 6 7 8} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7 c8
+    mos n $nf 2 0.15 $c0 N1 X IN -1
+    mos p $pf 4 0.15 $c0 P1 X IN -1
+    mos n $nf 1 0.15 $c1 X C0X B0 -1
+    mos p $pf 0.84 0.15 $c1 X C0X B0B -1
+    mos n $nf 1.5 0.15 $c2 X C1X B1 -1
+    mos p $pf 1.25 0.15 $c2 X C1X B1B -1
+    mos n $nf 0.42 0.15 $c3 VSS B0B B0 -1
+    mos p $pf 0.42 0.15 $c3 VDD X EN 1
+    mos n $nf 2 0.15 $c4 N2 OUT X -1
+    mos p $pf 4 0.15 $c4 P2 OUT X -1
+    mos n $nf 1 0.15 $c5 OUT C0Y B0 -1
+    mos p $pf 0.84 0.15 $c5 OUT C0Y B0B -1
+    mos n $nf 1.5 0.15 $c6 OUT C1Y B1 -1
+    mos p $pf 1.25 0.15 $c6 OUT C1Y B1B -1
+    mos n $nf 0.42 0.15 $c7 OUT VSS ENB -1
+    mos p $pf 0.42 0.15 $c7 VDD B0B B0 1
+    mos n $nf 0.42 0.15 $c8 VSS B1B B1 -1
+    mos p $pf 0.42 0.15 $c8 VDD B1B B1 -1
+    # the starving strips at the right
     set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
-    set xe [dc_strips [expr {$xa + 0.95 + 5.425}] $sn {N1 P1 N2 P2}]
-    set xb [expr {$xe + 1.15}]
-    mos n $nf 2 0.15 $xb N2 OUT X -1
-    mos p $pf 4 0.15 $xb P2 OUT X -1
-    set xk [expr {$xb + 1.95}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    if {$xk + 1.0 > $xm - 0.6} { error "ord_dcell: the stage reaches the slice's centre" }
-    set xpe [dc_loads $xm {1 0.84 1.5 1.25} 2.6 5 3.9]
-    if {$xpe > $P - 0.15} { error "ord_dcell: the loads' plate reaches the slice's edge" }
-    # the tap: OUT straight down to the bottom edge at the centre
-    via3_at $xm $track(OUT)
-    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $track(OUT)
-    dc_finish ord_dcell $P $xm $H [list metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3]
+    set xs 28.0
+    set xe [dc_strips $xs $sn {N1 P1 N2 P2}]
+    if {$xe > $P - 0.6} { error "ord_dcell: the strips reach the slice's right edge" }
+    # the MIM loads over the columns, each over its switch; their plate on VSS by a metal2 riser at its right end
+    set yc [expr {$track(ENB) + 0.2 + 1.4}]
+    set x1 0.3
+    set xc {}
+    foreach w {2.6 5 2.6 5} l {2.6 3.9 2.6 3.9} {
+        dc_mim $x1 $yc $w $l
+        lappend xc $x1
+        set x1 [expr {$x1 + $w + 0.84}]
+    }
+    set xce [expr {$x1 - 0.84}]
+    # the last top plate's metal4 (0.195 um inside its capm, over 3 um wide) at least metal4's wide spacing (0.4)
+    # from VN's riser; the plate's via2 0.1 um beyond the capm (capm.8)
+    if {$xce - 0.195 > $xm - 0.75 - 0.4} { error "ord_dcell: the loads' top plates reach VN's riser" }
+    set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
+    set xpe [expr {$xv + 0.2}]
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
+    set track(VSS) [expr {$yc + 0.2}]
+    riser metal2 $xv $Y_VSS VSS
+    via1_at $xv $Y_VSS
+    # each top plate down to its track beside its switch's contact
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 + 0.72}] [expr {$c6 + 0.72}]] {
+        dc_mim_drop $x $yc $net
+    }
+    # rails, n-well, tracks, routes
+    rails 0 $P 0.3 [expr {$P - 0.3}]
+    rect nwell 0.0 [expr {$Y_PB - 0.9}] $P $H
+    set trackend(IN) 0.2
+    set trackend(VN) [expr {$xm - 0.6}]
+    set trackend(VP) [expr {$xm + 0.6}]
+    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
+    dc_check_pads
+    leaf_route
+    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $P [expr {$track($net) + 0.2}] }
+    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
+    }
+    # OUT: from its track (the second inverter's and the OUT switches' risers) on metal4 to the right edge, via3
+    # down to the first track row there; the tap straight down from it at the centre
+    set yo $track(OUT)
+    set xo1 [expr {$c5 + 0.72}]
+    via3_at $xo1 $yo
+    set xo2 [expr {$P - 0.45}]
+    rect metal4 [expr {$xo1 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
+    via3_at $xo2 $yo
+    rect metal3 [expr {$xo2 - 0.2}] [expr {$yo - 0.2}] $P [expr {$yo + 0.2}]
+    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $yo
+    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
+    port_label OUT 2 metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3
+    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
+    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
+    set n 5
+    foreach net {B0 B1 EN ENB} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    supply_ports 9
+    leaf_end ord_dcell
 }
 
 # ---- ord_hcell ------------------------------------------------------------------------------------------------------
