@@ -1283,6 +1283,22 @@ proc dc_finish {name W xm H out} {
     leaf_end $name
 }
 
+# move every riser that starts at contact x (both rows) by dx, with a metal1 jog from the contact and a via1 there
+proc ds_jog {x dx} {
+    global risers
+    set out {}
+    foreach r $risers {
+        lassign $r layer xr y net
+        if {$layer eq "metal2" && abs($xr - $x) < 1e-6} {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + $dx + 0.13}] [expr {$y + 0.16}]
+            via1_at [expr {$x + $dx}] $y
+            set r [list $layer [expr {$x + $dx}] $y $net]
+        }
+        lappend out $r
+    }
+    set risers $out
+}
+
 # ---- ord_dcell ------------------------------------------------------------------------------------------------------
 # The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
 # drawn, left to right; row B the slice turned by 180 degrees). Nine columns at a pitch of 1.95 um from the left
@@ -1332,6 +1348,10 @@ proc draw_ord_dcell {} {
     mos p $pf 0.42 0.15 $c7 VDD B0B B0 1
     mos n $nf 0.42 0.15 $c8 VSS B1B B1 -1
     mos p $pf 0.42 0.15 $c8 VDD B1B B1 -1
+    # the risers that would run beside another net's over the channel's height (a device's two contacts are 0.44 um
+    # apart) leave their contact east by a metal1 jog first, to 0.735 um from the device's gate: X's from MN1 and
+    # MP1, OUT's from MN2 and MP2, and each switch's load side
+    foreach c [list $c0 $c1 $c2 $c4 $c5 $c6] { ds_jog [expr {$c + 0.22}] 0.515 }
     # the starving strips at the right
     set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
     set xs 28.0
@@ -1357,7 +1377,7 @@ proc draw_ord_dcell {} {
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
     # each top plate down to its track beside its switch's contact
-    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 + 0.72}] [expr {$c6 + 0.72}]] {
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 1.235}] [expr {$c5 + 0.235}] [expr {$c6 + 1.235}]] {
         dc_mim_drop $x $yc $net
     }
     # rails, n-well, tracks, routes
