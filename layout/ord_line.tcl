@@ -1283,80 +1283,221 @@ proc dc_finish {name W xm H out} {
     leaf_end $name
 }
 
-# move every riser that starts at contact x (both rows) by dx, with a metal1 jog from the contact and a via1 there
-proc ds_jog {x dx} {
-    global risers
-    set out {}
-    foreach r $risers {
-        lassign $r layer xr y net
-        if {$layer eq "metal2" && abs($xr - $x) < 1e-6} {
-            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + $dx + 0.13}] [expr {$y + 0.16}]
-            via1_at [expr {$x + $dx}] $y
-            set r [list $layer [expr {$x + $dx}] $y $net]
-        }
-        lappend out $r
-    }
-    set risers $out
-}
-
 # ---- ord_dcell ------------------------------------------------------------------------------------------------------
 # The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
-# drawn, left to right; row B the slice turned by 180 degrees). Nine columns at a pitch of 1.95 um from the left
-# edge, each an NMOS under a PMOS (ds_cols): the first inverter MN1/MP1 (gate IN, at the left edge, where IN
-# enters), X's two transmission gates (MB0X, MB1X), MPK (X's standby park, over MIB0's NMOS), the second inverter
-# MN2/MP2 (gate X), OUT's two transmission gates (MB0Y, MB1Y), MNK (OUT's park, under MIB0's PMOS) and MIB1; so X
-# joins five adjacent columns (its track about 7 um) and OUT's devices four more. The four MIM loads stand in one
-# row over these columns, each over its own switch (CB0X, CB1X, CB0Y, CB1Y), on one metal3 bottom plate tied to VSS
-# at its right end, 1.4 um over the channel's last track (capm.11). The starving strips (the NMOS strip of MNS1 and
-# MNS2 under the PMOS strip of MPS1 and MPS2, sixteen unit fingers and two dummies each, drains in the order 1 2 2
-# 1 1 2 2 1) stand at the right, where only N1, N2, P1, P2 (the stacks' inner nodes) and VN, VP reach them. OUT
-# leaves the second inverter's column on metal4 over the NMOS row's channel side (y = the first track row, which
-# carries nothing else there) to the right edge, where a via3 brings it to the first track row's metal3 for the
-# next slice's IN; the tap leaves that metal4 at the slice's centre, straight down to the bottom edge. VN and VP
-# leave at the top edge on metal4 0.6 um either side of the centre; B0, B1, EN and ENB run the whole width on their
-# tracks, as the rails do.
+# drawn, left to right; row B the slice turned by 180 degrees). The stage's devices stand in columns at a pitch of
+# 1.95 um from the left edge, each column an NMOS right under a PMOS: the NMOS (ds_place) with its diffusion's top
+# 0.34 um under the n-well, the PMOS on the PMOS row's bottom, so that the two diffusions of a column face each
+# other across 1.24 um, with the NMOS gate contact over its diffusion and the PMOS gate contact under its own. The
+# columns, left to right: the first inverter MN1/MP1 (gate IN; its two gate contacts joined by metal1 between the
+# rows), X's switches MB0X and MB1X, MPK (PMOS only), the second inverter MN2/MP2 (gate X), OUT's switches MB0Y and
+# MB1Y, MNK (NMOS only). X is one metal2 run at y = 8.6 um under the NMOS diffusions, from MN1/MP1 to MN2's gate,
+# with a metal2 drop in each column from the PMOS's X contact through the NMOS's; OUT likewise from MN2/MP2 to MNK,
+# then by via2/via3 on metal4 down to y = 3.0, along it to the right edge (via3 to the first track row there, for
+# the next slice's IN) with the tap straight down from it at the slice's centre. Each switch's load side drops on
+# metal2 from its PMOS contact to its NMOS contact and its metal3 stub, where the MIM load's top plate comes down on
+# metal4. The MIM loads stand in one row over the columns, each over its switch, on one metal3 bottom plate tied to
+# VSS at its right end. MIB0 and MIB1 (B0B, B1B: static) stand right of the slice's centre, the starving strips
+# (NMOS strip of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, sixteen unit fingers and two
+# dummies each, drains in the order 1 2 2 1 1 2 2 1) at the right: N1 and N2 reach them on metal3 tracks, P1 and P2
+# on metal2 runs over the PMOS row (y = 16.0 and 16.5), B0B and B1B likewise (14.8 and 15.4). B0, B1, EN and ENB run
+# the whole width on their tracks (metal3 over the devices), VN and VP leave at the top edge on metal4 0.6 um either
+# side of the centre.
+
+# place a kit device (single finger) with its diffusion's channel-side edge at ye (an NMOS's top, a PMOS's bottom);
+# returns its absolute geometry: west and east contact x, the diffusion's y range and centre, and the gate
+# contact's metal1 box
+proc ds_place {row model w l x ye} {
+    if {$row eq "n"} { set gp top } else { set gp bottom }
+    lassign [device $model $w $l $gp] cell geo
+    array set g $geo
+    if {$row eq "n"} { set y0 [expr {$ye - $g(dy2)}] } else { set y0 [expr {$ye - $g(dy1)}] }
+    box [u $x] [u $y0] [u $x] [u $y0]
+    getcell $cell child 0 0 parent [u $x] [u $y0]
+    lassign $g(W) a - b -; set xw [expr {$x + ($a + $b) / 2.0}]
+    lassign $g(E) a - b -; set xe [expr {$x + ($a + $b) / 2.0}]
+    set d1 [expr {$y0 + $g(dy1)}]; set d2 [expr {$y0 + $g(dy2)}]
+    lassign $g(G) a b c d
+    return [list xw $xw xe $xe d1 $d1 d2 $d2 yc [expr {($d1 + $d2) / 2.0}] \
+        G [list [expr {$x + $a}] [expr {$y0 + $b}] [expr {$x + $c}] [expr {$y0 + $d}]]]
+}
+
+# a device's supply contact (at xs, of the device whose diffusion spans d1 .. d2) straight to its rail on metal1
+proc ds_supply {xs d1 d2 yr} {
+    rect metal1 [expr {$xs - 0.115}] [expr {min($yr, $d1)}] [expr {$xs + 0.115}] [expr {max($yr, $d2)}]
+}
+
+# a gate contact's metal1 jog to a riser at xg (the riser itself goes to the leaf's list, or is drawn by the caller)
+proc ds_gate_jog {gbox xg} {
+    lassign $gbox x1 y1 x2 y2
+    rect metal1 [expr {min($x1, $xg - 0.13)}] $y1 [expr {max($x2, $xg + 0.13)}] $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
 proc draw_ord_dcell {} {
     global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend STAGE_P
     dc_begin ord_dcell
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set P $STAGE_P
     set xm [expr {$P / 2.0}]
-    # twelve track rows from y = 4.0 at 0.7 um; B0, B1, EN and ENB on rows 1, 3, 8 and 11 (their heights at the
-    # edges are the slice's ports); the rest as the column order needs: an NMOS riser and a PMOS riser of two nets
-    # that share a column ask the NMOS net's row under the PMOS net's (N1 under P1, N2 under P2, B0B under X at
-    # MIB0 and MPK, VN under VP at the strips' centre)
-    set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} {B0B VN} {X C0Y C1Y} {B1B VP} {N2 C0X C1X} {} P1 P2 {}}]
-    foreach net {B0B B1B C0X C0Y C1X C1Y VN VP} k {4 6 7 5 7 5 4 6} { set track($net) [expr {4.0 + 0.7 * $k}] }
+    # twelve track rows from y = 4.0 at 0.7 um (the slice's edges fix IN/OUT, B0, B1, EN and ENB on rows 0, 1, 3, 8
+    # and 11); N1 and N2 on rows 2 and 4, VN and VP on 5 and 6 (VN under VP: their risers share the strips' centre
+    # column), the loads' stubs on row 10
+    set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} N2 VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
+    foreach net {N1 N2 VN VP C0X C1X C0Y C1Y} k {2 4 5 6 10 10 10 10} { set track($net) [expr {4.0 + 0.7 * $k}] }
+    # the n-well from 0.9 um under the PMOS row (as dc_finish draws it); the stage's NMOS tops 0.34 um under it
+    set ynw [expr {$Y_PB - 0.9}]
+    set ynt [expr {$ynw - 0.34}]
+    # X's and OUT's metal2 runs; the PMOS contacts' via1 0.165 um over the PMOS row's bottom
+    set yx 8.6
+    set ypv [expr {$Y_PB + 0.165}]
+    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
+    # columns: {x NMOS-W PMOS-W west-net east-net kind}; kind inv: one gate net on both; tg: NMOS gate gn, PMOS gp
+    set cols [list \
+        [list $c0 2 4 N1 X inv IN] \
+        [list $c1 1 0.84 X C0X tg B0 B0B] \
+        [list $c2 1.5 1.25 X C1X tg B1 B1B] \
+        [list $c3 {} 0.42 VDD X pk EN] \
+        [list $c4 2 4 N2 OUT inv X] \
+        [list $c5 1 0.84 OUT C0Y tg B0 B0B] \
+        [list $c6 1.5 1.25 OUT C1Y tg B1 B1B] \
+        [list $c7 0.42 {} OUT VSS nk ENB]]
+    set xrun(X) {}; set xrun(OUT) {}
+    foreach col $cols {
+        lassign $col x wn wp wnet enet kind g1 g2
+        set n {}; set p {}
+        if {$wn ne ""} { set n [ds_place n $nf $wn 0.15 $x $ynt] }
+        if {$wp ne ""} { set p [ds_place p $pf $wp 0.15 $x $Y_PB] }
+        foreach side {w e} net [list $wnet $enet] {
+            if {$n ne ""} { set xs [dict get $n x$side] } else { set xs [dict get $p x$side] }
+            if {$p ne "" && $net ne "N1" && $net ne "N2" && $net ne "VSS"} {
+                if {$net eq "VDD"} {
+                    ds_supply $xs [dict get $p d1] [dict get $p d2] $Y_VDD
+                    continue
+                }
+                via1_at $xs $ypv
+            }
+            if {$n ne ""} {
+                if {$net eq "VSS"} { ds_supply $xs [dict get $n d1] [dict get $n d2] $Y_VSS; continue }
+                via1_at $xs [dict get $n yc]
+            }
+            switch -- $net {
+                X - OUT {
+                    # the drop from the PMOS contact (or the NMOS's) down to the run
+                    if {$p ne ""} { set yt $ypv } else { set yt [dict get $n yc] }
+                    wire metal2 0.26 $xs $yt $xs $yx
+                    lappend xrun($net) $xs
+                }
+                N1 - N2 {
+                    riser metal2 $xs [dict get $n yc] $net
+                }
+                P1 - P2 { }
+                default {
+                    # a load's side: PMOS contact down to the NMOS contact, then the riser to its stub
+                    wire metal2 0.26 $xs $ypv $xs [dict get $n yc]
+                    riser metal2 $xs [dict get $n yc] $net
+                }
+            }
+        }
+        # P1, P2: the inverters' PMOS sources (west) on metal2 runs over the PMOS row
+        if {$kind eq "inv"} {
+            set net [expr {$wnet eq "N1" ? "P1" : "P2"}]
+            set yp [expr {$net eq "P1" ? 16.0 : 16.5}]
+            set xs [dict get $p xw]
+            via1_at $xs $yp
+            lappend prun($net) $xs
+        }
+        # gates
+        switch -- $kind {
+            inv {
+                # the two gate contacts joined between the rows; the net's riser west of the column
+                lassign [dict get $n G] a b - -
+                lassign [dict get $p G] - - c d
+                rect metal1 $a $b $c $d
+                set xg [expr {$x - 0.705}]
+                set yg [ds_gate_jog [dict get $n G] $xg]
+                if {$g1 eq "IN"} {
+                    riser metal1 $xg $yg IN
+                } else {
+                    # X: up from its run at xg
+                    wire metal1 0.26 $xg $yx $xg $yg
+                    via1_at $xg $yx
+                    lappend xrun(X) $xg
+                }
+            }
+            tg {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg $g1
+                set yg [ds_gate_jog [dict get $p G] [expr {$x + 0.705}]]
+                set yb [expr {$g2 eq "B0B" ? 14.8 : 15.4}]
+                wire metal1 0.26 [expr {$x + 0.705}] $yg [expr {$x + 0.705}] $yb
+                via1_at [expr {$x + 0.705}] $yb
+                lappend brun($g2) [expr {$x + 0.705}]
+            }
+            pk {
+                set yg [ds_gate_jog [dict get $p G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg EN
+            }
+            nk {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg ENB
+            }
+        }
+    }
+    # OUT's run on to its via stack at xo, 0.9 um left of the loads' plate riser
+    set xo [expr {$c7 + 2.45}]
+    lappend xrun(OUT) $xo
+    foreach net {X OUT} {
+        set v [lsort -real $xrun($net)]
+        wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
+    }
+    # MIB0 and MIB1 right of the centre: inverters of B0 and B1, NMOS under PMOS as the stage's columns
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
+        set n [ds_place n $nf 0.42 0.15 $x $ynt]
+        set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
+        ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
+        ds_supply [dict get $p xw] [dict get $p d1] [dict get $p d2] $Y_VDD
+        set xs [dict get $n xe]
+        set yb [expr {$bb eq "B0B" ? 14.8 : 15.4}]
+        via1_at $xs [dict get $n yc]
+        via1_at $xs $ypv
+        wire metal2 0.26 $xs [dict get $n yc] $xs $yb
+        lappend brun($bb) $xs
+        lassign [dict get $n G] a b - -
+        lassign [dict get $p G] - - c d
+        rect metal1 $a $b $c $d
+        set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+        riser metal1 [expr {$x - 0.705}] $yg $bn
+    }
+    # the starving strips at the right, the NMOS strip on the bottom row
     set Y_NT [expr {$Y_NB + 2.0}]
-    # the columns
-    lassign [lmap i {0 1 2 3 4 5 6 7 8} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7 c8
-    mos n $nf 2 0.15 $c0 N1 X IN -1
-    mos p $pf 4 0.15 $c0 P1 X IN -1
-    mos n $nf 1 0.15 $c1 X C0X B0 -1
-    mos p $pf 0.84 0.15 $c1 X C0X B0B -1
-    mos n $nf 1.5 0.15 $c2 X C1X B1 -1
-    mos p $pf 1.25 0.15 $c2 X C1X B1B -1
-    mos n $nf 0.42 0.15 $c3 VSS B0B B0 -1
-    mos p $pf 0.42 0.15 $c3 VDD X EN 1
-    mos n $nf 2 0.15 $c4 N2 OUT X -1
-    mos p $pf 4 0.15 $c4 P2 OUT X -1
-    mos n $nf 1 0.15 $c5 OUT C0Y B0 -1
-    mos p $pf 0.84 0.15 $c5 OUT C0Y B0B -1
-    mos n $nf 1.5 0.15 $c6 OUT C1Y B1 -1
-    mos p $pf 1.25 0.15 $c6 OUT C1Y B1B -1
-    mos n $nf 0.42 0.15 $c7 OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $c7 VDD B0B B0 1
-    mos n $nf 0.42 0.15 $c8 VSS B1B B1 -1
-    mos p $pf 0.42 0.15 $c8 VDD B1B B1 -1
-    # the risers that would run beside another net's over the channel's height (a device's two contacts are 0.44 um
-    # apart) leave their contact east by a metal1 jog first, to 0.735 um from the device's gate: X's from MN1 and
-    # MP1, OUT's from MN2 and MP2, and each switch's load side
-    foreach c [list $c0 $c1 $c2 $c4 $c5 $c6] { ds_jog [expr {$c + 0.22}] 0.515 }
-    # the starving strips at the right
     set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
-    set xs 28.0
+    set xs 31.5
+    set nrisers [llength $::risers]
     set xe [dc_strips $xs $sn {N1 P1 N2 P2}]
-    if {$xe > $P - 0.6} { error "ord_dcell: the strips reach the slice's right edge" }
+    if {$xe > $P - 1.0} { error "ord_dcell: the strips reach the slice's right edge" }
+    # the PMOS strip's P1 and P2 contacts: no track; each contact's metal1 up to its net's metal2 run
+    set keep {}
+    foreach r $::risers {
+        lassign $r layer x y net
+        if {$net eq "P1" || $net eq "P2"} {
+            set yp [expr {$net eq "P1" ? 16.0 : 16.5}]
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yp + 0.16}]
+            via1_at $x $yp
+            lappend prun($net) $x
+        } else {
+            lappend keep $r
+        }
+    }
+    set ::risers $keep
+    foreach net {P1 P2} yp {16.0 16.5} {
+        set v [lsort -real $prun($net)]
+        wire metal2 0.26 [lindex $v 0] $yp [lindex $v end] $yp
+    }
+    foreach net {B0B B1B} yb {14.8 15.4} {
+        set v [lsort -real $brun($net)]
+        wire metal2 0.26 [lindex $v 0] $yb [lindex $v end] $yb
+    }
     # the MIM loads over the columns, each over its switch; their plate on VSS by a metal2 riser at its right end
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
     set x1 0.3
@@ -1372,17 +1513,18 @@ proc draw_ord_dcell {} {
     if {$xce - 0.195 > $xm - 0.75 - 0.4} { error "ord_dcell: the loads' top plates reach VN's riser" }
     set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
     set xpe [expr {$xv + 0.2}]
+    if {$xv - $xo < 0.7} { error "ord_dcell: OUT's via stack meets the plate's riser" }
     rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
-    # each top plate down to its track beside its switch's contact
-    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 1.235}] [expr {$c5 + 0.235}] [expr {$c6 + 1.235}]] {
+    # each top plate down to its stub beside its switch's contact
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 + 0.72}] [expr {$c6 + 0.72}]] {
         dc_mim_drop $x $yc $net
     }
     # rails, n-well, tracks, routes
     rails 0 $P 0.3 [expr {$P - 0.3}]
-    rect nwell 0.0 [expr {$Y_PB - 0.9}] $P $H
+    rect nwell 0.0 $ynw $P $H
     set trackend(IN) 0.2
     set trackend(VN) [expr {$xm - 0.6}]
     set trackend(VP) [expr {$xm + 0.6}]
@@ -1394,15 +1536,19 @@ proc draw_ord_dcell {} {
         via3_at $x $track($net)
         rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
     }
-    # OUT: from its track (the second inverter's and the OUT switches' risers) on metal4 to the right edge, via3
-    # down to the first track row there; the tap straight down from it at the centre
-    set yo $track(OUT)
-    set xo1 [expr {$c5 + 0.72}]
-    via3_at $xo1 $yo
+    # OUT: via2 and via3 at the run's end, metal4 down to y = 3.0, along to the right edge, up to the first track
+    # row and via3 to its metal3 there; the tap straight down from it at the centre
+    via2_at $xo $yx
+    via3_at $xo $yx
+    # the stack's metal3 to met3's least area (0.24 um2)
+    rect metal3 [expr {$xo - 0.2}] [expr {$yx - 0.3}] [expr {$xo + 0.2}] [expr {$yx + 0.3}]
+    set yo 3.0
     set xo2 [expr {$P - 0.45}]
-    rect metal4 [expr {$xo1 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
-    via3_at $xo2 $yo
-    rect metal3 [expr {$xo2 - 0.2}] [expr {$yo - 0.2}] $P [expr {$yo + 0.2}]
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo + 0.15}] $yx
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
+    rect metal4 [expr {$xo2 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] $track(OUT)
+    via3_at $xo2 $track(OUT)
+    rect metal3 [expr {$xo2 - 0.2}] [expr {$track(OUT) - 0.2}] $P [expr {$track(OUT) + 0.2}]
     rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $yo
     port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
     port_label OUT 2 metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3
