@@ -29,11 +29,14 @@
 *   the mux's own input at ss, blk_ord_tload, 2026-12-20). T1's inverter has the same gate area in another split;
 *   the line bench's two-stage segments give the stages' balance.
 *   Next stage: T10 drives a dummy ord_dcell (output open) in place of an eleventh stage.
-*   ord_ahd inputs: the IP's ord_ahd (in ord_core) samples T2, T4, T6, T8, T10 (kit flop D inputs on T2 .. T8,
-*   an inverter of 0.42/0.42 on T10). The odd taps get the same inputs from a dummy ord_ahd inside the line,
-*   XAHDD, with T1, T3, T5, T7, T9 on its T2, T4, T6, T8, T10 inputs (so each odd tap carries the very input its
-*   even neighbour does), its clock and reset tied to VSS: its flops hold, its output stays reset, and its inputs
-*   are the only part of it that acts.
+*   ord_ahd inputs: the IP's ord_ahd (in ord_core) samples T2, T4, T6, T8, T10 on kit flops' D pins (XS2 a
+*   sky130_fd_sc_hd__dfxtp_1 on T2, XS4 .. XS10 a sky130_fd_sc_hd__dfxbp_1 each on T4 .. T10). The odd taps get the
+*   same inputs from one kit flop each, XAH1 .. XAH9: a dfxtp_1 on T1 (as T2's) and a dfxbp_1 on T3, T5, T7, T9 (as
+*   T4 .. T10's), so each odd tap carries the very input its even neighbour does. A flop's D pin is all the load it
+*   puts on its tap (in the kit's netlist D reaches the gates of one inverter, a pfet_01v8_hvt and an nfet_01v8 of
+*   W = 0.42, and nothing else), so the kit cell itself is the dummy: its clock tied to VSS, its outputs open. In
+*   the drawn line each stands at the end of its tap's own short route (layout/ord_line.tcl, docs/layout.md), in
+*   place of the one dummy ord_ahd (XAHDD) whose five inputs in one row were 37 to 211 um from the odd taps.
 * The matched path repeats T0's load on FI: the dummy ord_dcell XDFI stands for the first stage's input, the
 * mux copy's T0 input for ord_dmux2's, and the mux copy's T1 input (tied to FI) for ord_dsm's clock input, with
 * the same wire. ord_dsm's clock input is a pfet_01v8_hvt of W = 0.79 and an nfet of 0.52 (1.31 um of gate,
@@ -50,7 +53,7 @@
 * beside it (1.7 fF); each tap T0 .. T10 and FI runs about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
 * not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's (about
 * 20 um to ord_ahd, 1.7 fF, and 40 um to ord_dsm, 3.4 fF, estimates there); this level repeats them where the
-* matching needs them: CW_T1A .. CW_T9A, 1.7 fF on each odd tap, the same 20 um to the dummy ord_ahd's inputs,
+* matching needs them: CW_T1A .. CW_T9A, 1.7 fF on each odd tap, the same 20 um to its dummy flop's D pin,
 * so that every stage drives the same load; CW_FIDSM, 3.4 fF on FI, the 40 um that T0 runs to ord_dsm, so that
 * FI keeps T0's load.
 * Junction capacitance of the kit cell of this level: XENB (sky130_fd_sc_hd__inv_1) drives ENB from one
@@ -114,13 +117,17 @@ CW_T9A T9 VSS 1.7f
 * tree mux and dither mux
 XTM T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 TM VDD VSS ord_tmux5
 XDM T0 T1 D R VDD VSS ord_dmux2
-* dummy loads: a mux input on T2 .. T5, an eleventh stage's input on T10, ord_ahd's inputs on the odd taps
+* dummy loads: a mux input on T2 .. T5, an eleventh stage's input on T10, a kit flop's D pin (ord_ahd's input) on each odd tap
 XLT2 T2 VDD VSS ord_tload
 XLT3 T3 VDD VSS ord_tload
 XLT4 T4 VDD VSS ord_tload
 XLT5 T5 VDD VSS ord_tload
 XD11 T10 LT11 VN VP B0 B1 EN ENB VDD VSS ord_dcell
-XAHDD VSS VSS T1 T3 T5 T7 T9 VSS VSS VSS LHARM VDD VSS ord_ahd
+XAH1 VSS T1 VSS VSS VDD VDD AQ1 sky130_fd_sc_hd__dfxtp_1
+XAH3 VSS T3 VSS VSS VDD VDD AQ3 AQN3 sky130_fd_sc_hd__dfxbp_1
+XAH5 VSS T5 VSS VSS VDD VDD AQ5 AQN5 sky130_fd_sc_hd__dfxbp_1
+XAH7 VSS T7 VSS VSS VDD VDD AQ7 AQN7 sky130_fd_sc_hd__dfxbp_1
+XAH9 VSS T9 VSS VSS VDD VDD AQ9 AQN9 sky130_fd_sc_hd__dfxbp_1
 * matched feedback path: FB -> input stage copy -> dither mux copy -> half stage -> F
 XIBF FB EN FI VDD VSS ord_ibuf
 CW_FI FI VSS 1.7f

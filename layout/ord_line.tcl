@@ -2375,26 +2375,39 @@ proc draw_ord_line {} {
         if {abs([tly XTM T$k] - [expr {$yM + 0.15}]) > 0.2} { error "ord_tmux5's input T$k is not on its bottom edge" }
     }
 
-    # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) in the columns between the
-    # strip's cells, its first input the least distance right of T1 (from 20 um, by 0.5 um) at which every input's
-    # column down from the corridor is clear of the strip's cells and the last lies 7 um right of the rows (T9's run
-    # down the right end 5 um from T5's loop) ----
-    set gah [tgeom ord_ahd 0]
-    set yahd [expr {$ybotS - 2.0}]
-    set yc_try [expr {$yS + 3.0}]
-    set x2rows [tbx2 XD5]
-    set dah ""
-    for {set d 20.0} {$d <= 40.0} {set d [expr {$d + 0.5}]} {
-        set ok 1
-        set xa0 [expr {[tlx XD1 OUT] + $d}]
-        foreach pin {T2 T4 T6 T8 T10} {
-            set xp [expr {$xa0 + [lindex [tgc $gah $pin] 0] - [lindex [tgc $gah T2] 0]}]
-            if {[tclear_hit [expr {$xp - 0.6}] $yc_try [expr {$xp + 0.6}] $yahd] ne ""} { set ok 0; break }
-        }
-        if {$ok && $xp >= $x2rows + 7.0 - 1e-6} { set dah $d; break }
+    # ---- the odd taps' dummy inputs XAH1 .. XAH9: the kit flop that ord_ahd's input is (T1 on a dfxtp_1, as T2 in
+    # ord_ahd; T3 .. T9 on a dfxbp_1, as T4 .. T10), each with a kit tap cell on its left and its D pin D_AH um
+    # right of its tap. T1, T3, T5: upright in the strip under row A, their VPWR rail on the strip's VDD rail; T7,
+    # T9: upright in the corridor over row B, 0.45 um over row B's top edge, their VPWR rail on a VDD rail along the
+    # corridor. The least D_AH at which T1's flop clears ord_dmux2 by the n-well spacing (1.3 um) is taken for all
+    # five, so that each odd tap runs one length to its flop's D ----
+    set gtap [tgeom sky130_fd_sc_hd__tapvpwrvgnd_1 0]
+    set wtapf 0.0
+    foreach l [dict get $gtap labels] {
+        lassign $l name layer x1 y1 x2 y2
+        if {$name eq "VPWR" && $layer eq "metal1"} { set wtapf [expr {max($wtapf, $x2 - $x1)}] }
     }
-    if {$dah eq ""} { error "no place under the strip where XAHDD's inputs find clear columns" }
-    tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + $dah - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
+    set gff(dfxtp_1) [tgeom sky130_fd_sc_hd__dfxtp_1 0]
+    set gff(dfxbp_1) [tgeom sky130_fd_sc_hd__dfxbp_1 0]
+    set xd_off [expr {$wtapf + [lindex [tgc $gff(dfxtp_1) D] 0]}]
+    if {abs([lindex [tgc $gff(dfxbp_1) D] 0] - [lindex [tgc $gff(dfxtp_1) D] 0]) > 0.003} { error "the two flops' D pins differ in x" }
+    set D_AH [expr {[tbx2 XDM] + 1.3 + 0.19 + $xd_off - [tlx XD1 OUT]}]
+    set D_AH [expr {ceil($D_AH * 20.0) / 20.0}]
+    set yvddS [tly XDM VDD]
+    set yff(A) [expr {$yvddS - 2.72}]
+    set yff(B) [expr {$ytopB + 0.45}]
+    foreach k {1 3 5 7 9} {
+        if {$k == 1} { set c dfxtp_1 } else { set c dfxbp_1 }
+        set r [expr {$k <= 5 ? "A" : "B"}]
+        set x0 [expr {[tlx XD$k OUT] + $D_AH - $xd_off}]
+        set x0 [expr {round($x0 * 200.0) / 200.0}]
+        tput XAHT$k sky130_fd_sc_hd__tapvpwrvgnd_1 0 $x0 $yff($r)
+        tput XAH$k sky130_fd_sc_hd__$c 0 [expr {$x0 + $wtapf}] $yff($r)
+        foreach i [list XAHT$k XAH$k] {
+            set hit [tclear_hit {*}[tb $i] [list XAHT$k XAH$k]]
+            if {$hit ne ""} { error "$i ([tb $i]) overlaps $hit" }
+        }
+    }
 
     # ---- the left column: trunks, ord_vcvt (its VN at the channel's VN height), ord_bias over it ----
     # Supply trunks: metal2, 2.0 um wide each, VSS left of VDD, left of XIBF and the bus of B0, B1, EN, ENB.
@@ -2436,7 +2449,7 @@ proc draw_ord_line {} {
     }
     tput XENBT sky130_fd_sc_hd__tapvpwrvgnd_1 v [expr {$xe - $wtap}] $ye
 
-    tcheck_overlaps {{XENB XENBT}}
+    tcheck_overlaps {{XENB XENBT} {XAH1 XAHT1} {XAH3 XAHT3} {XAH5 XAHT5} {XAH7 XAHT7} {XAH9 XAHT9}}
 
     # ---- taps to their mux inputs: metal4, 0.3 wide (the ports' width), one length L on every tap ----
     foreach k {1 2 3 4 5} m {XDM XLT2 XLT3 XLT4 XLT5} pin {T1 IN IN IN IN} {
@@ -2670,67 +2683,53 @@ proc draw_ord_line {} {
         via2_at $xbus($net) $ym
     }
 
-    # ---- odd taps to XAHDD: T1, T3, T5 along the corridor under row A (metal3 at yc), T7 and T9 along the
-    # corridor over row B (metal3), T9 down the right end to XAHDD, T7 down the right end and along the corridor
-    # under row A (metal3 at yc3); metal4 down to each input ----
-    # the two runs over row B 2.5 um apart, as far apart as the corridor allows (they run side by side for four
-    # stage pitches less two taps)
-    set ytu1 [expr {$ytopB + 1.0}]
-    set ytu2 [expr {$ytopB + 3.5}]
-    foreach k {1 3 5} pin {T2 T4 T6} {
+    # ---- odd taps to their dummy inputs: a via3 on the tap's metal4 in its corridor, metal3 along the corridor to
+    # over the flop's D pin, via2 and metal2 down to it, via1 and mcon on the pin; each flop's CLK to its VGND rail
+    # (mcon, metal1); row A's flops' VGND to the strip's VSS rail, row B's to row B's VSS rail (metal1 straps) ----
+    set ybr(A) $yc
+    set ybr(B) [expr {$ytopB + 3.8}]
+    foreach k {1 3 5 7 9} {
+        set r [expr {$k <= 5 ? "A" : "B"}]
         set xt [tlx XD$k OUT]
-        lassign [tl XAHDD $pin] la a1 b1 a2 b2
-        set xp [expr {($a1 + $a2) / 2.0}]
-        tclear "T$k to XAHDD" $xp $yc $xp $b2 {XAHDD}
-        via3_at $xt $yc
-        wire metal3 0.4 $xt $yc $xp $yc
-        via3_at $xp $yc
-        rect metal4 $a1 $b1 $a2 $yc
+        # the contact 0.26 um under D's label, in the lower part of the pin's local interconnect (1.37 .. 1.65 x
+        # 0.715 .. 1.415 um in the kit cell), clear of the cell's own metal1 over it (from 1.415 um)
+        lassign [tlc XAH$k D] px py
+        set px [expr {round($px * 200.0) / 200.0}]
+        set py [expr {round(($py - 0.26) * 200.0) / 200.0}]
+        via3_at $xt $ybr($r)
+        wire metal3 0.4 $xt $ybr($r) $px $ybr($r)
+        via2_at $px $ybr($r)
+        wire metal2 0.26 $px $ybr($r) $px $py
+        mcon_at $px $py
+        via1_at $px $py
+        lassign [tlc XAH$k CLK] cx cy
+        set cx [expr {round($cx * 200.0) / 200.0}]
+        set cy [expr {round($cy * 200.0) / 200.0}]
+        mcon_at $cx $cy
+        rect metal1 [expr {$cx - 0.13}] [tly XAH$k VGND] [expr {$cx + 0.13}] $cy
+        set yg [tly XAH$k VGND]
+        if {$r eq "A"} { set ys [tly XDM VSS] } else { set ys [tly XD$k VSS] }
+        set xg1 [expr {[tbx1 XAHT$k] + 0.4}]
+        set xg2 [expr {[tbx2 XAH$k] - 0.6}]
+        foreach xg [list $xg1 $xg2] { rect metal1 [expr {$xg - 0.24}] $ys [expr {$xg + 0.24}] $yg }
     }
-    lassign [tl XAHDD T10] la a1 b1 a2 b2
-    set x9 [expr {($a1 + $a2) / 2.0}]
-    set xt [tlx XD9 OUT]
-    if {$x9 < $xR1 + 2.0} { error "XAHDD's last input is not right of T5's loop" }
-    tclear "T9 to XAHDD" $x9 $ytu1 $x9 $b2 {XAHDD}
-    via3_at $xt $ytu1
-    wire metal3 0.4 $xt $ytu1 $x9 $ytu1
-    via3_at $x9 $ytu1
-    rect metal4 $a1 $b1 $a2 $ytu1
-    lassign [tl XAHDD T8] la a1 b1 a2 b2
-    set x7 [expr {($a1 + $a2) / 2.0}]
-    # T7's way down the right end 6 um from T9's, so that the two odd taps' long runs couple little
-    set xR3 [expr {$x9 + 6.0}]
-    set xt [tlx XD7 OUT]
-    tclear "T7 to XAHDD" $xR3 $ytu2 $xR3 $yc3
-    tclear "T7 to XAHDD" $x7 $yc3 $x7 $b2 {XAHDD}
-    via3_at $xt $ytu2
-    wire metal3 0.4 $xt $ytu2 $xR3 $ytu2
-    via3_at $xR3 $ytu2
-    wire metal4 0.3 $xR3 $ytu2 $xR3 $yc3
-    via3_at $xR3 $yc3
-    wire metal3 0.4 $xR3 $yc3 $x7 $yc3
-    via3_at $x7 $yc3
-    rect metal4 $a1 $b1 $a2 $yc3
-    # XAHDD's CK, RST_B and SEL2 .. SEL4 to VSS: metal3 from each (left edge) to a bar, via2 and via1 to its VSS
-    # rail's extension
-    set xk [expr {[tbx1 XAHDD] - 1.0}]
-    set ylo 1e9; set yhi -1e9
-    foreach pin {CK RST_B SEL2 SEL3 SEL4} {
-        lassign [tl_at_edge XAHDD $pin left] xq yq
-        wire metal3 0.4 $xk $yq $xq $yq
-        set ylo [expr {min($ylo, $yq)}]; set yhi [expr {max($yhi, $yq)}]
+    # T5's flop stands right of the strip's last cell: the strip's rails extended to it
+    foreach net {VDD VSS} {
+        set y [tly XLT5 $net]
+        wire metal1 0.48 [expr {[tbx2 XLT5] - 0.3}] $y [expr {[tbx2 XAH5] - 0.3}] $y
     }
-    set yas [tly XAHDD VSS]
-    wire metal3 0.4 $xk $yas $xk $yhi
-    via2_at $xk $yas
-    via1_at $xk $yas
+    # row B's flops' VPWR: a metal1 rail along the corridor from ord_tmux5's VDD strap (xv2) to T7's flop
+    set yvB [tly XAH7 VPWR]
+    if {abs($yvB - [tly XAH9 VPWR]) > 0.003} { error "row B's flops' VPWR rails differ in height" }
+    wire metal1 0.48 $xv2 $yvB [expr {[tbx2 XAH7] - 0.3}] $yvB
+    foreach d {-0.6 0.0 0.6} { via1_at [expr {$xv2 + $d}] $yvB }
 
     # ---- supplies: trunks, each leaf's rails to them (metal1), the strip's and the rows' bridges ----
     # The VSS trunk runs up to ord_tmux5's VSS rail extension (under ord_bias), the VDD trunk over ord_vcvt;
     # ord_tmux5's VDD rail (over ord_bias) reaches row B's VDD rail extension by a metal2 strap right of ord_bias
     # (1.8 um wide), and the VDD trunk by that extension (metal1 0.48 um, about 50 um: 13 ohm, a few mV at
     # ord_tmux5's current, 0.07 to 0.22 mA idle on schematic and extraction, docs/layout.md)
-    set ybot [expr {[tby1 XAHDD] - 1.0}]
+    set ybot [expr {$ybotS - 1.0}]
     set ytopS [expr {[tly XTM VSS] + 0.3}]
     set ytopD [expr {$y_en_top + 1.5}]
     foreach xt [list $xVSS $xVDD] yt [list $ytopS $ytopD] {
@@ -2751,7 +2750,7 @@ proc draw_ord_line {} {
     foreach y [list $yvddB $yvt] { foreach d {-0.6 0.0 0.6} { via1_at [expr {$xv2 + $d}] $y } }
     set xT(VSS) $xVSS; set xT(VDD) $xVDD
     foreach net {VSS VDD} {
-        foreach i {XDFI XIBF XAHDD} { trail_to_trunk $i $net $xT($net) }
+        foreach i {XDFI XIBF} { trail_to_trunk $i $net $xT($net) }
         trail_to_trunk XD11 $net $xT($net) 1
     }
     # the strip's rails across its gaps (left to right)
