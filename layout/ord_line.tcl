@@ -19,15 +19,14 @@
 #         | ord_bias (XBI)              |   | ord_tmux5 (XTM): SEL0..4 at its left edge, T10 .. T6 on its  | TM
 #     49  +-----------------------------+   |   bottom edge over the taps, TM at its right edge           |
 #         ^ EN, VBN (metal2 pair)           +-----------------------------------------------------------+
-#         |                         |VDD|      corridor (L = 4.5): T10   T9    T8    T7    T6  (T9, T7 on to XAHDD)
+#         |                         |VDD|      corridor (L = 4.5): T10   T9 [XAH9]T8    T7 [XAH7]T6   (flops)
 #     45  |        XENB+tap      strap| [XD11 ][ D10 ][ D9  ][ D8  ][ D7  ][ D6  ]  row B, turned  <--+
 #     27  |  +-------------+                  channel: G1, VN, GM, VP, G2 (metal4), metal5 VSS over them |T5
 #         |  |  ord_vcvt   |==VN,VP==(metal3)=>=======================================================  |
 #     18  |  +-------------+  T  T  bus [ XDFI ]  [  XHC  ]  [ D1  ][ D2  ][ D3  ][ D4  ][ D5  ] row A --+
-#      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5 (T1,T3,T5 on to XAHDD)
-#     -5  |                   u  u  B1 [XIBF][ XDMF ]      [XIB][ XDM ] [XLT2] [XLT3] [XLT4] [XLT5]   strip
-#    -24  |                   n  n  EN                                                        T9 T7
-#    -38  |                   k  k  ENB                  [  XAHDD (T1 T3 T5 T7 T9 on its T2 .. T10)   ]
+#      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5
+#     -5  |                   u  u  B1 [XIBF][ XDMF ]      [XIB][ XDM ][XAH1][XLT2] [XLT3][XAH3][XLT4] [XLT5][XAH5]
+#    -24  |                   n  n  EN                                                          strip
 #                             s  s
 #
 # - Row A holds XDFI (the dummy stage on FI), XHC (the matched path's half stage), D1 .. D5, left to right; row B
@@ -41,13 +40,13 @@
 #   its mux input on metal4, 0.3 um wide, across a corridor of one length L = 4.5 um: T6 .. T10 up to ord_tmux5's
 #   inputs, T1 down to ord_dmux2's T1 input (XDM, placed with that input under T1), T2 .. T5 down to the dummy mux
 #   inputs XLT2 .. XLT5 (ord_tload, each placed with its IN under its tap and its top edge on XDM's).
-# - The odd taps' dummy ord_ahd, XAHDD, sits under the strip, its five inputs at the stage pitch from 26 um right
-#   of T1, in the columns between the strip's cells: T1, T3 and T5 reach it along the corridor under row A (metal3)
-#   and down (metal4); T7 and T9 along the corridor over row B, down the right end and (T7) back along the corridor
-#   under row A. Departure from the first plan's "one more wire of one length on every tap": the odd taps alternate
-#   between the rows (T1, T3, T5 under row A, T7, T9 over row B) while ord_ahd's inputs stand in one row in port
-#   order, so no place of XAHDD gives the five one length; T7's and T9's routes are the long ones (docs/layout.md
-#   gives each tap's wiring from the extraction).
+# - The odd taps' dummy inputs: one kit flop on each (XAH1 .. XAH9: ord_ahd's own input, the D pin of a dfxtp_1 on
+#   T1 and of a dfxbp_1 on T3 .. T9, cells/ord_line.spice), each with a kit tap cell, its D pin 22.1 um right of its
+#   tap: XAH1, XAH3, XAH5 upright in the strip (VPWR on the strip's VDD rail, VGND strapped to its VSS rail), XAH7
+#   and XAH9 upright in the corridor over row B (VGND strapped to row B's VSS rail, VPWR on a metal1 rail along the
+#   corridor from ord_tmux5's VDD strap). Each odd tap leaves its metal4 by a via3 in its corridor, runs on metal3
+#   along the corridor to over its flop's D pin and down on metal2: one length and one form on each row
+#   (docs/layout.md gives each tap's wiring from the extraction). Each flop's CLK is tied to its VGND rail.
 # - The input stages: XIB and XDM under D1 (XIB's OUT, T0, rises in the gap left of D1 into D1's IN on row A's
 #   track, and branches along the corridor to XDM's T0 input); XIBF and XDMF under XDFI, the same two cells at the
 #   same offsets from XDFI as XIB and XDM from D1, so that FI's route is T0's; FI's branch goes on to XDMF's T1
@@ -67,7 +66,7 @@
 #   ord_bias's EN, and from row A's bridge by XHC down to XIB; XENB (the kit's inv_1 with a kit tap cell, turned
 #   over) sits in row B's level left of XD11, between the bus and the slices.
 # - Supplies: a VSS and a VDD trunk (metal2, 2.0 um each, the width argued in draw_ord_line) left of XIBF; each
-#   row's, the strip's, XAHDD's, ord_vcvt's and ord_tmux5's rails join them on metal1; ord_tmux5's VDD reaches
+#   row's, the strip's, ord_vcvt's and ord_tmux5's rails join them on metal1; ord_tmux5's VDD reaches
 #   row B's VDD extension by a metal2 strap right of ord_bias.
 # - Ports (cells/ord_line.spice's order) are labelled on the metal of their net in the top cell: REF and FB on the
 #   input stages' IN (bottom edges), VC on ord_vcvt's, EN on its run over ord_vcvt, B0 and B1 at the bus's top,
@@ -76,14 +75,15 @@
 #   end, VBN and VBP on ord_bias's, VDD and VSS at the trunks' bottom ends. Several lie inside the outline: the
 #   level above reaches them from metal5 (T0 .. T10, F) or along the open strips beside them.
 #
-# Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs on
-# its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
+# Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (drawn for ord_core: its five tap inputs on its
+# top edge at the stage pitch STAGE_P; the line no longer places it), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
 # EN across it), ord_tload (XLT2 .. XLT5: IN at its top edge, the cell at ord_dmux2's heights so that each tap over
-# it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its left and
-# right edges on one track row, so that slices abut, row B turned by 180 degrees; the tap OUT also at the bottom
-# edge at the slice's centre, VN and VP at the top edge beside it; B0, B1, EN, ENB across it), ord_hcell (the
-# matched path's half stage in the same form, OUT at its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge
+# it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide, drawn in columns for short
+# X and OUT: IN and OUT at its left and right edges on one track row, so that slices abut, row B turned by 180
+# degrees; the tap OUT also at the bottom edge at the slice's centre, VN and VP at the top edge beside it; B0, B1,
+# EN, ENB across it), ord_hcell (the matched path's half stage in ord_dcell's first, row-and-channel form, OUT at
+# its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge
 # at the stage pitch STAGE_P from left to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its
 # own Magic cell, DRC-clean and LVS-matched on its own; and the top cell ord_line that places and wires them
 # (draw_ord_line, at the end), DRC-clean and LVS-matched whole (docs/layout.md).
@@ -1169,7 +1169,8 @@ proc dc_check_pads {} {
 # MB0Y, MB1Y), with the four MIM loads in one row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their
 # switches) on one metal3 bottom plate tied to VSS, 1.4 um over the channel's last track (capm.11); then the rails,
 # the n-well, the tracks, B0, B1, EN and ENB across the slice, VN and VP up to the top edge on metal4 0.6 um either
-# side of xm, and the ports.
+# side of xm, and the ports. That is ord_hcell's form (and ord_dcell's first); ord_dcell, drawn in columns now
+# (below), takes dc_begin, dc_rows, dc_strips, dc_mim, dc_mim_drop and dc_check_pads from here.
 
 # leaf_begin, with the VSS rail's centre and the NMOS row's bottom that both slices share
 proc dc_begin {name} {
@@ -2310,7 +2311,7 @@ proc draw_ord_line {} {
     set g1 3.0
     set g2 4.0
     # the corridors between each row and its muxes: every tap's route to its mux input is this long (L), and the
-    # branches to XAHDD run along them
+    # odd taps' branches to their flops run along them
     set L 4.5
 
     # ---- row A: XDFI, XHC, D1 .. D5 (left to right); row B: XD11, D10 .. D6 (turned by 180 degrees) ----

@@ -926,6 +926,23 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   agree within 0.4 ps). Not fixed: the stage is to be sized again for its drawn nodes, or its slice's nets
   shortened, and XAHDD's inputs replaced by single-input dummies at the corridors' ends (a change to
   cells/ord_line.spice); the line bench's window does not hold band 3's slow end on the drawn line (no figure).
+  Fixed in part since (docs/layout.md, "The line bench on the extraction"): ord_dcell drawn in columns (X 8.2, OUT
+  10.2 fF in its own extraction) and a kit flop on each odd tap in place of XAHDD (odd taps 19.0 to 22.2 fF, even
+  15.7 to 15.8): band 0 at VC = 1.3 V reads 228.1 ps at ss on the extraction of commit e04fa13, still over 200.
+- **ord_dcell drawn again in its row-and-channel form, its columns reordered, cut X only to 14.6 fF** (commit
+  df8a058: the stage's columns at the left edge, each switch beside its inverter, the strips at the right, the
+  rows and the channel of tracks between them kept; `signoff run build/scratch_dc.toml --only drc,lvs,pex`, a
+  scratch configuration of the two slices, 2026-12-20): X 19.8 to 14.6 fF, OUT 15.1 to 14.7 fF, band 0 at VC = 1.3 V
+  239.2 to 221.6 ps at tt and 304.6 to 281.7 ps at ss (bench line on the line's extraction, build/xline.toml).
+  Cause: with the NMOS at the bottom and the PMOS at the top, every device on X reaches X's track across the channel
+  (about 10 um) on a riser of its own, beside the riser of its other contact 0.44 um away: X to C0X 2.09, to C1X
+  1.92, to P1 1.38 fF; metal1 jogs that moved those risers 0.5 um apart (7dd9752) gained 1 fF. Fix: the column form
+  (97e3f22): each NMOS right under its PMOS, 1.24 um apart between the rows, X and OUT on metal2 runs under the NMOS
+  row: X 8.2, OUT 10.2 fF, band 0 at VC = 1.3 V 191.2 ps at tt and 243.1 at ss with XAHDD still in place.
+- **A contact on the kit flop's D label met the cell's own metal1** (DRC met1.2, five errors, the first draw of
+  XAH1 .. XAH9, 2026-12-20): the mcon's metal1 pad (0.26 x 0.4 um) at the label's centre lay 0.025 um from the
+  cell's metal1 strap over D (from 1.415 um). Fix: the contact 0.26 um lower, in the lower part of D's local
+  interconnect (0.715 .. 1.415 um), clear of it.
 
 ## The benches' cost (bench model's decks, bench line)
 

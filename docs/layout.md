@@ -15,7 +15,7 @@ the floorplan of the whole line. Each leaf is its own Magic cell, placed and wir
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
-| ord_dcell | 38.0 x 18.2 | 691.2 | 139.0 | 0 errors | match (36 devices, 21 nets) |
+| ord_dcell | 38.0 x 18.2 | 691.2 | 135.1 | 0 errors | match (26 devices, 10 ports: signoff's count) |
 | ord_hcell | 36.6 x 18.5 | 678.6 | 127.4 | 0 errors | match (34 devices, 19 nets) |
 | ord_tmux5 | 247.5 x 23.1 | 5714.8 | 1080.7 | 0 errors | match (253 devices, 132 nets) |
 
@@ -173,14 +173,15 @@ written nets at 25 ps steps). OUT keeps its edges (edge_count_errors 0 in both, 
 switch that shows no glitch. The extracted taps slow the line's stage to 278.0 ps (260.7); the cell's idle current is
 214.7 uA (66.8) and its standby 289 nA (161). Not run at tt or ff, nor on blk_ord_tmux5_200.
 
-ord_dcell and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
+ord_dcell (its first form) and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
 (a scratch configuration of kind analog under build/, not committed, listing the two cells with layout
 build/gds/{cell}.gds from `make layout` and schematic build/netlists/{cell}.spice from `make netlists`). Neither
 schematic holds an ideal element, so both were matched against their netlists as they are. Signoff counts 26 and 24
 devices; netgen's counts in the table merge each strip's fingers and count the ports. The wiring by net below is
 each net's share of the extracted capacitors in signoff's netlists/CELL.spice of that run, summed.
 
-ord_dcell, the stage slice: STAGE_P = 38.0 um wide, so the taps lie at the pitch of ord_ahd's D pins, and 18.065 um
+ord_dcell's first form (commit 6a0e50f; replaced by the column form below; ord_hcell keeps this form), the stage
+slice: STAGE_P = 38.0 um wide, so the taps lie at the pitch of ord_ahd's D pins, and 18.065 um
 from the bottom edge of its VSS tap to the top edge of its n-well (18.19 um in the GDS, whose p+ implant reaches
 0.125 um under the bottom edge). The stage is on the left: MN1 under MP1 (gate IN) at the left edge, the NMOS strip
 under the PMOS strip, MN2 under MP2 (gate X), then MNK under MPK. The switched loads are on the right: six columns,
@@ -231,7 +232,58 @@ its rail.
   X's 19.82. Of X's wiring, 2.95 fF is to B1 and 2.88 to B0, the static tracks on either side of X's; 2.91 fF is to
   VSS, much of it the loads' plate over the switches. X to OUT is 0.53 fF.
 
-ord_hcell, the matched path's half stage, in ord_dcell's form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
+ord_dcell, the stage slice, as drawn now (the column form, commit 97e3f22; the first form above was replaced,
+docs/failures.md): from `make layout` and `signoff run build/scratch_dc.toml --only
+drc,lvs,pex -v` on 2026-12-20 (a scratch configuration of kind analog under build/, not committed, listing
+ord_dcell and ord_hcell with layout build/gds/{cell}.gds and schematic build/netlists/{cell}.spice): DRC 0 errors
+(KLayout deck and Magic), LVS match (signoff: 26 devices and 10 ports), 135.1 fF of wiring. STAGE_P = 38.0 um wide
+and 18.065 um high, as before, with every point the top cell reads where it was: IN at the left edge and OUT at the
+right edge on metal3 on the first track row (y = 4.0 um), the tap OUT at the bottom edge on metal4 at the centre
+(x = 19.0 um), VN and VP at the top edge on metal4 at x = 18.4 and 19.6 um, B0, B1, EN and ENB across the whole
+slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um, the rails on metal1 at y = 0.635 and 17.25 um, the n-well from y
+= 11.935 um to the top edge.
+- The stage in columns: eight columns at a pitch of 1.95 um from x = 1.275 um, each an NMOS right under a PMOS: the
+  NMOS with its diffusion's top 0.34 um under the n-well (y = 11.595 um), the PMOS on the PMOS row's bottom (12.835
+  um), so that the two diffusions of a column face each other across 1.24 um, the NMOS's gate contact over its
+  diffusion and the PMOS's under its own. Left to right: MN1/MP1 (gate IN; the two gate contacts joined by metal1
+  between the rows, IN's riser west of the column down to the first track row), MB0X and MB1X (X's transmission
+  gates), MPK (PMOS only), MN2/MP2 (gate X), MB0Y and MB1Y (OUT's), MNK (NMOS only).
+- X is one metal2 run at y = 8.6 um, under the NMOS diffusions, from MN1/MP1's drains to MN2's gate (6.9 um), with a
+  metal2 drop in each column from the PMOS's X contact through the NMOS's; MN2/MP2's gate rises from the run on
+  metal1 west of the column. OUT's run continues at the same height from MN2/MP2 to MNK and on to x = 17.4 um, where
+  via2 and via3 take it to metal4: down to y = 3.0 um, along to the right edge, up to the first track row and by
+  via3 to its metal3 there (the next slice's IN); the tap leaves that metal4 at the centre, straight down to the
+  bottom edge.
+- The loads: each transmission gate's load side drops on metal2 from its PMOS contact to its NMOS contact and its
+  metal3 stub (y = 11.0 um), where its MIM load's top plate comes down on metal4. The four MIM loads stand in one row
+  over the columns, each over its own switch (CB0X, CB1X, CB0Y, CB1Y from x = 0.3 um, 0.84 um apart), on one metal3
+  bottom plate tied to VSS by a metal2 riser at its right end (x = 18.27 um; the last capm ends 0.25 um before it,
+  capm.8, and its top plate 0.43 um before VN's metal4, met4.5b); capm from y = 13.3 um, 1.4 um over ENB's track
+  (capm.11).
+- Right of the centre: MIB0 and MIB1 (B0B, B1B; static), NMOS under PMOS as the stage's columns, at x = 21.0 and
+  22.95 um; B0B and B1B reach the switches' PMOS gates on metal2 runs over the PMOS row (y = 14.8 and 15.4 um). The
+  starving strips at the right, centred at x = 31.5 um: the NMOS strip of MNS1 and MNS2 on the bottom row (top at y =
+  3.06 um) and the PMOS strip of MPS1 and MPS2 on the PMOS row, each sixteen unit fingers between two dummies with
+  the drains in the order 1 2 2 1 1 2 2 1 (the matching as in the first form: each strip is one kit multi-finger
+  device, the two inverters' units sharing one centre). N1 and N2 reach them on metal3 tracks (y = 5.4 and 6.8 um),
+  VN and VP on theirs (7.5 and 8.2 um, to x = 18.4 and 19.6 um), P1 and P2 on metal2 runs over the PMOS row (y = 16.0
+  and 16.5 um), each strip contact's metal1 carried up to its run.
+- Wiring by net (fF, total capacitance on each net, the slice's own as it stands in the line's extraction of commit
+  e04fa13, `signoff run build/scratch.toml --only drc,lvs,pex -v`, same date): X 8.20, N1 12.94, P1 12.16, P2 11.08,
+  N2 10.02, B1B 6.55, B0B 5.88, C1Y 4.79, C1X 4.70, C0X 2.98, C0Y 2.96; in the leaf's own extraction OUT 10.19, IN
+  2.02, VN 9.81, VP 8.78 (the first form: X 19.82, OUT 15.12, IN 2.26). The tap node, OUT with the next slice's IN,
+  the corridor and ord_tload's input, carries 15.70 fF in the line (T2, T4) against 20.88 before. Of X's 8.20 fF,
+  1.41 is to VSS, 0.88 to VDD, 0.86 and 0.77 to C1X and C0X (the switches' two metal2 drops, 0.44 um apart over the
+  1.24 um between the rows and down to the run), 0.75 to P1 and 0.60 to N1 (MN1/MP1's other contacts), 0.54 to EN
+  (its track over the NMOS row), 0.50 and 0.43 to B0 and B1 (the switches' gate risers that cross X's run). Of OUT's
+  10.19 fF, 3.64 is to VSS; moving its metal4 run from y = 3.0 um to 2.2 or 3.7 um changed OUT by -0.03 and +0.14
+  fF (leaf trials, same date, not kept). N1, N2, P1 and P2 carry more than in the first form (8.0 to 10.5 fF): the
+  strips stand 20 to 30 um from the inverters; these nodes sit at a supply's level between edges and share charge
+  with X or OUT when the switch turns on, so their capacitance does not lengthen the edge as X's and OUT's do.
+- Abutment: the whole line's DRC (0 errors) and LVS (match) above hold ten slices and the two dummies abutting in
+  both rows, row B turned by 180 degrees.
+
+ord_hcell, the matched path's half stage, in ord_dcell's first form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
 MN1 (W = 3.7 as two fingers of 1.85, X in the middle) under MPW1, both gate IN; the NMOS strip of MNS1 under the
 PMOS strip of MPS2; MNW2 under MP2 (W = 7.4 as two fingers of 3.7, OUT in the middle), both gate X; MNK under MPK.
 Each strip is twelve unit fingers with a dummy at each end. LVS merges the two fingers of MN1 and of MP2 into the
@@ -266,23 +318,26 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 ## The top cell ord_line
 
-draw_ord_line (at the end of layout/ord_line.tcl) places the nine leaves, XENB (the kit's inv_1, with a kit tap
-cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
+draw_ord_line (at the end of layout/ord_line.tcl) places the leaves, XENB (the kit's inv_1, with a kit tap
+cell) and the odd taps' five kit flops XAH1 .. XAH9 (each with a kit tap cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
 header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
-build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 971c912 (a scratch configuration of kind
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit e04fa13 (the column form of ord_dcell and the
+odd taps' flops; before them, at commit 971c912, 379.7 x 110.6 um, 41981 um2, 4006.0 fF, 947 devices; at 97e3f22,
+the column form with XAHDD still in place, 3960 fF, the same 947 devices; a scratch configuration of kind
 analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
 build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
 | Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_line | 379.7 x 110.6 | 41981 | 4006.0 | 0 errors | match (947 devices, 27 ports) |
+| ord_line | 379.7 x 97.3 | 36946 | 3814.2 | 0 errors | match (885 devices, 27 ports) |
 
 The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
 ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
 cell's). The LVS schematic, build/lvs/ord_line.spice, is written by `make lvs-netlists` from cells/ord_line.spice
 and the nine leaves' netlists with their 59 ideal wire and junction estimates left out (CW_* and CJ_*: 24 in
 cells/ord_line.spice, 18 in ord_tmux5, 13 in ord_ahd, 3 in ord_dmux2, 1 in ord_tload; the target prints the
-counts); XENB and the kit cells inside the leaves are the kit's own subcircuits.
+counts; ord_ahd's netlist stays in the file, which no longer instantiates it); XENB, XAH1 .. XAH9 and the kit cells
+inside the leaves are the kit's own subcircuits.
 
 Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each leaf's box, in um):
 
@@ -295,7 +350,8 @@ Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each 
 | XIBF, XDMF (strip) | -88.67 .. -81.55; -74.51 .. -44.01 | as XIB, XDM | XIB and XDM moved by -81.6 |
 | XLT2 .. XLT5 (strip) | 55.53 + 38 k .. 64.88 + 38 k (k = 0 .. 3) | -19.85 .. -4.50 | IN under T2 .. T5 |
 | XTM (ord_tmux5) | -19.72 .. 227.78 | 49.08 .. 72.05 | inputs over T10 .. T6 |
-| XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 45.0 + 38 k |
+| XAH1, XAH3, XAH5 (kit flops, strip) | 39.38 + 76 k .. 47.12 (XAH1), 124.50, 200.50 (k = 0 .. 2) | -8.28 .. -5.08 | upright, VPWR on the strip's VDD rail; D 22.1 um right of T1, T3, T5 |
+| XAH7, XAH9 (kit flops, corridor over row B) | 153.38 .. 162.50; 77.38 .. 86.50 | 44.79 .. 47.99 | upright, 0.45 um over row B; D 22.1 um right of T7, T9 |
 | XVC (ord_vcvt) | -147.20 .. -95.97 | 8.37 .. 34.56 | its VN at the channel's VN |
 | XBI (ord_bias) | -149.20 .. -43.38 | 50.92 .. 68.90 | between ord_tmux5's rails |
 | XENB, its tap | -60.65 .. -58.43 | 28.29 .. 31.49 | turned over (v) |
@@ -307,52 +363,49 @@ between each row and its muxes are 4.5 um; the supply trunks (metal2, 2.0 um eac
 ### The taps' wiring, by net
 
 Total capacitance of the extraction on each net (each net's share of every capacitor it touches, summed, from
-signoff's build/signoff/scratch/netlists/ord_line.spice of the run above; the odd taps are inner nets, t1 .. t9):
+signoff's build/signoff/scratch/netlists/ord_line.spice of the run above, commit e04fa13; the odd taps are inner
+nets, t1 .. t9), against the first top cell's (commit 971c912: ord_dcell's first form, the dummy ord_ahd XAHDD):
 
-| Net | Wiring (fF) | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
-|---|---|---|---|
-| T0 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
-| T1 | 26.80 | XDM's T1, XAHDD's T2 | XAHDD: 26 um metal3 along the corridor, 24.8 um metal4 down |
-| T2 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
-| T3 | 26.00 | XLT3, XAHDD's T4 | XAHDD: 12 um metal3, 24.8 um metal4 |
-| T4 | 20.88 | XLT4 | none (port) |
-| T5 | 32.95 | XLT5, XAHDD's T6 | round the right end to D6 (about 40 um); XAHDD: 50 um metal3, 24.8 um metal4 |
-| T6 | 21.08 | ord_tmux5's T6 | none (port) |
-| T7 | 39.87 | ord_tmux5's T7, XAHDD's T8 | XAHDD: about 188 um (over row B, down the right end, under row A) |
-| T8 | 20.97 | ord_tmux5's T8 | none (port) |
-| T9 | 41.10 | ord_tmux5's T9, XAHDD's T10 | XAHDD: about 211 um (over row B, down the right end) |
-| T10 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
-| FI | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
+| Net | Wiring (fF) | At 971c912 | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
+|---|---|---|---|---|
+| T0 | 10.31 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
+| T1 | 19.10 | 26.80 | XDM's T1, XAH1's D | 22.1 um of metal3 along the corridor, about 5 um of metal2 down to D |
+| T2 | 15.70 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
+| T3 | 19.04 | 26.00 | XLT3, XAH3's D | as T1's |
+| T4 | 15.70 | 20.88 | XLT4 | none (port) |
+| T5 | 22.22 | 32.95 | XLT5, XAH5's D | round the right end to D6 (about 40 um); to XAH5 as T1's |
+| T6 | 15.84 | 21.08 | ord_tmux5's T6 | none (port) |
+| T7 | 19.39 | 39.87 | ord_tmux5's T7, XAH7's D | 22.1 um of metal3 along the corridor over row B, about 2 um of metal2 down to D |
+| T8 | 15.81 | 20.97 | ord_tmux5's T8 | none (port) |
+| T9 | 19.30 | 41.10 | ord_tmux5's T9, XAH9's D | as T7's |
+| T10 | 15.78 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
+| FI | 14.82 | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
 
-What is equal: the even taps, 20.88 to 21.08 fF (a spread of 0.20 fF, 1%): each is one slice's OUT, the next
-slice's IN by abutment (17.38 fF of the two in ord_dcell's own extraction), one mux input (ord_tload's IN 3.12,
-ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. T1's mux input is ord_dmux2's
-(3.29 fF in its own). What differs, and why: every odd tap carries its route to XAHDD, 37 to 211 um against the
-schematic's 20 um (CW_T1A .. CW_T9A, 1.7 fF): 5.1 to 20.2 fF over the even taps. The odd taps alternate between the
-rows (T1, T3, T5 under row A; T7, T9 over row B) and ord_ahd's five inputs stand in one row at the stage pitch in
-port order, so no place of XAHDD reaches all five short; T7 and T9 go round the right end. T5 also carries the
-loop to D6 round the rows' end (the other taps meet their next stage at a shared edge). The even taps' routes to
-ord_core's ord_ahd are ord_core's and will add to them in turn (the same split: T2, T4 under row A, T6, T8, T10
-over row B). Coupling between taps: T7 to T9 3.19 fF (their runs over row B, 2.5 um apart over about 64 um, and
-down the right end 6 um apart), T5 to T7 0.93, T5 to T9 0.71, T8 to T9 0.47, T6 to T9 0.46, T4 to T5 0.43 fF, every
-other pair of taps 0.10 fF or less. T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
-T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's. Not
-simulated: what these loads do to the stages' delays (no ngspice run on the extraction in this step).
+What is equal: the even taps, 15.70 to 15.84 fF (a spread of 0.14 fF): each is one slice's OUT, the next slice's
+IN by abutment (12.21 fF of the two in ord_dcell's own extraction, against 17.38 in its first form), one mux input
+(ord_tload's IN 3.12, ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. The odd
+taps T1, T3, T7, T9: 19.04 to 19.39 fF (a spread of 0.35 fF), each 3.3 to 3.6 fF over the even taps: its flop's D
+pin with the kit cell's own wiring of that pin, and its 22.1 um route. That part stands for what ord_core adds to
+each even tap (its route to ord_core's ord_ahd and that ord_ahd's own D-pin wiring: 20 um, 1.7 fF, in the
+schematic's estimate, and 1.99 to 2.31 fF of each tap input in ord_ahd's own extraction), which this extraction
+does not hold; whether each odd tap then lies within 1 fF of each even tap is for the extraction of ord_core. The
+route to each flop is one length (22.1 um, the least at which T1's flop clears ord_dmux2 by the n-well spacing) and
+one form on each row. T5 carries 3.2 fF more than the other odd taps: its loop to D6 round the rows' end (the other
+taps meet their next stage at a shared edge), as before. Coupling between taps: 0.02 fF or less on every pair (T7 to
+T9 was 3.19 fF over their runs to XAHDD). T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
+T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's.
 
-The fix for the odd taps lies in the schematic (cells/ord_line.spice, not changed here): XAHDD's five inputs as five
-single-input dummies, each a copy of ord_ahd's input (the kit flop's D pin), placed at the end of its tap's
-corridor beside the mux input, as ord_tload stands for a mux input; the even taps' inputs of ord_ahd in ord_core
-would want the same form.
-
-Other nets (same run): VN 233.3 and VP 245.2 fF in all (the leaves' own VN and VP wiring with the channel's: VN to
-VSS 138.7, VP to VSS 114.4, VN to VP 33.9, VP to VDD 38.9, VP to ENB 20.9, VN to EN 16.3 fF) against the schematic's
-17 fF of wire on each (CW_VN, CW_VP). VN and VP move in opposite directions when VC moves, so a capacitance between
-them loads each twice over: the channel first had VN and VP side by side, 63.0 fF between them (commit 8b22c53), and
-GM, the VSS wire between them, took it to 33.9 fF, most of the rest in the slices' own adjacent VN and VP tracks;
-the converter's lags on this load were not simulated. EN 147.6, ENB 119.3, B0 155.5 and B1 154.3 fF (static in
-use; each crosses fourteen cells and the bus); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord_vcvt); R
-4.35 and F 15.75 fF (ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT 14.95 fF in its leaf extraction: the
-half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
+Other nets (same run, commit e04fa13): VN 239.6 and VP 230.9 fF in all (the leaves' own VN and VP wiring with the
+channel's: VN to VSS 141.1, VP to VSS 116.0, VN to VP 36.8, VP to VDD 40.2 fF) against the schematic's 17 fF of wire
+on each (CW_VN, CW_VP); at 971c912 233.3 and 245.2 fF (VN to VP 33.9). VN and VP move in opposite directions when VC
+moves, so a capacitance between them loads each twice over: the channel first had VN and VP side by side, 63.0 fF
+between them (commit 8b22c53), and GM, the VSS wire between them, took it to 33.9 fF; in the column form each slice's
+VN and VP tracks run side by side from the strips to their ports (y = 7.5 and 8.2 um, about 12 um), 2.0 fF of the
+36.8. The converter's lags on this load were not simulated. EN 128.3, ENB 94.6, B0 158.6 and B1 168.1 fF (static in
+use; each crosses fourteen cells and the bus; B0 and B1 each carry 3.8 to 4.0 fF to every slice's N1, whose track
+runs between theirs); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord_vcvt); R 4.35 and F 15.75 fF
+(ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT 14.95 fF in its leaf extraction: the half stage's output
+node; the top cell adds under 1 fF to each); FM 9.15 fF.
 
 ### The line bench on the extraction (a trial)
 
