@@ -271,7 +271,8 @@ slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um, the rails on metal1 at y = 0.6
 - Wiring by net (fF, total capacitance on each net, the slice's own as it stands in the line's extraction of commit
   e04fa13, `signoff run build/scratch.toml --only drc,lvs,pex -v`, same date): X 8.20, N1 12.94, P1 12.16, P2 11.08,
   N2 10.02, B1B 6.55, B0B 5.88, C1Y 4.79, C1X 4.70, C0X 2.98, C0Y 2.96; in the leaf's own extraction OUT 10.19, IN
-  2.02, VN 9.81, VP 8.78 (the first form: X 19.82, OUT 15.12, IN 2.26). The tap node, OUT with the next slice's IN,
+  2.02, B1 12.22, B0 11.42, VN 9.81, VP 8.78, ENB 6.15, EN 5.84; VSS 71.1, VDD 50.9 (the first form: X 19.82, OUT
+  15.12, IN 2.26, B0 11.15, B1 11.07). The tap node, OUT with the next slice's IN,
   the corridor and ord_tload's input, carries 15.70 fF in the line (T2, T4) against 20.88 before. Of X's 8.20 fF,
   1.41 is to VSS, 0.88 to VDD, 0.86 and 0.77 to C1X and C0X (the switches' two metal2 drops, 0.44 um apart over the
   1.24 um between the rows and down to the run), 0.75 to P1 and 0.60 to N1 (MN1/MP1's other contacts), 0.54 to EN
@@ -409,48 +410,61 @@ node; the top cell adds under 1 fF to each); FM 9.15 fF.
 
 ### The line bench on the extraction (a trial)
 
-`signoff sim build/xline.toml line --corner C` (2026-12-20), a scratch configuration under build/ (not committed):
-a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the extraction of
-the run above (build/signoff/scratch/netlists/ord_line.spice, capacitance only) in place of
-cells/ord_line.spice; every other cell of the deck (the loads of ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd,
-the input stage copies, the tree's first part) is schematic. tt and ff on the extraction of commit 971c912, ss on
-that of commit 8b22c53 (before GM: at tt the two extractions' stage delays agree within 0.8 ps, their segments
-within 2.6 ps). Against `signoff sim signoff/ordith.toml line --corner tt` (same date, schematic netlists). Stage
-delay (t(T10) - t(T0))/10 in ps, and at tt the five two-stage segments T0 -> T2 .. T8 -> T10:
+`signoff sim build/xline.toml line --corner C --out DIR` (2026-12-20), a scratch configuration under build/ (not
+committed): a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the
+extraction of the top cell (signoff's build/signoff/scratch/netlists/ord_line.spice of the run above, capacitance
+only, copied under build/xline/) in place of cells/ord_line.spice; every other cell of the deck (the loads of
+ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd, the input stage copies, the tree's first part) is schematic. signoff
+prints the rows as "met on the schematic": the configuration is of kind models and cannot tell an extraction from a
+schematic netlist. Against `signoff sim signoff/ordith.toml line --corner C` (same date, schematic netlists of
+commit e04fa13, whose odd taps carry the kit flops: every figure within 0.1 ps of the schematic of 971c912 at tt,
+and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage delay (t(T10) - t(T0))/10 in ps:
 
-| Band, end | tt extraction | tt schematic | ratio | ss extraction | ff extraction | segments, tt extraction | segments, tt schematic |
+| Band, end | tt extraction | tt schematic | ss extraction | ss schematic | ff extraction | tt extr. at 971c912 | ss extr. at 8b22c53 |
 |---|---|---|---|---|---|---|---|
-| 0, fast (VC 1.3 V) | 239.2 | 116.8 | 2.05 | 304.6 | 184.2 | 436.8 461.9 483.5 503.9 506.4 | 226.0 235.7 235.5 235.3 235.7 |
-| 0, slow (VC 0.5 V) | 634.7 | 274.7 | 2.31 | 603.7 | 615.4 | 1183.9 1234.9 1274.7 1336.3 1317.5 | 529.4 554.6 555.7 556.3 551.4 |
-| 1, fast | 315.5 | 186.7 | 1.69 | 410.9 | 236.9 | 576.2 616.2 639.2 660.9 662.5 | 354.0 378.1 378.3 378.3 378.2 |
-| 1, slow | 907.3 | 519.1 | 1.75 | 861.1 | 867.5 | 1735.7 1780.9 1834.8 1847.1 1874.4 | 1009.0 1057.4 1042.4 1037.7 1044.1 |
-| 2, fast | 429.7 | 293.9 | 1.46 | 567.9 | 316.5 | 783.0 848.6 872.2 895.3 898.1 | 550.2 597.4 597.6 597.4 596.7 |
-| 2, slow | 1331.5 | 904.1 | 1.47 | 1254.5 | 1270.9 | 2589.5 2650.3 2630.5 2731.2 2714.0 | 1781.2 1836.5 1824.8 1793.7 1804.7 |
-| 3, fast | 525.2 | 391.2 | 1.34 | 708.6 | 380.7 | 955.2 1043.6 1066.4 1091.3 1095.2 | 726.2 797.1 797.0 795.6 796.2 |
-| 3, slow | not measured | 1216.2 | | not measured | 1576.4 (pulse lost) | | 2409.1 2481.4 2413.0 2455.3 2403.5 |
+| 0, fast (VC 1.3 V) | 178.9 | 116.8 | 228.1 | 149.6 | FF0F | 239.2 | 304.6 |
+| 0, slow (VC 0.5 V) | 431.0 | 274.7 | 424.2 | 270.1 | FF0S | 634.7 | 603.7 |
+| 1, fast | 254.1 | 186.7 | 331.7 | 243.2 | FF1F | 315.5 | 410.9 |
+| 1, slow | 693.5 | 519.1 | 672.3 | 496.8 | FF1S | 907.3 | 861.1 |
+| 2, fast | 365.3 | 293.9 | 483.7 | 387.4 | FF2F | 429.7 | 567.9 |
+| 2, slow | 1095.8 | 904.1 | 1047.1 | 850.4 | FF2S | 1331.5 | 1254.5 |
+| 3, fast | 462.4 | 391.2 | 627.2 | 532.3 | FF3F | 525.2 | 708.6 |
+| 3, slow | 1419.2 | 1216.2 | not measured | 1170.6 | FF3S | not measured | not measured |
+| rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | FFROWS | | |
 
-The drawn line is 1.3 to 2.3 times slower than its schematic at tt, the most in the fastest band, where the
-switched loads are off and the stage's own nodes' wiring weighs most: the least stage delay is 239.2 ps at tt,
-304.6 ps at ss and 184.2 ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
-signoff/ord_line.limits.toml) and the schematic's 116.8 ps (tt, above) and 149.6 ps (ss, the clean-clone CI run of
-fedf5a1, README): met at ff only. Band 3 at the slow end gave no figure at tt and ss: T10's first crossing falls
-after the deck's last REF edge (the drawn line is longer than the deck's window; rows stage_slow and band_overlap
-not measured). At ff it gave 1576.4 ps, but T10's first high pulse lasted 71 ps against 2.51 ns at T0 (w3_slow_ratio
-0.028), so the deck's guard (benches/line_post.py) failed the run. The pulse erodes on the way (ngspice on a copy
-of that run's deck with band 3's slow end alone and T8, T9, T10 measured, a one-off, 2026-12-20): 2.51 ns at T0,
-1.76 at T8, 1.27 at T9 and 0.07 at T10, half a nanosecond lost in D9, the stage that drives T9, the heaviest tap
-(41.1 fF), and 1.2 ns in D10, which takes T9's slow edges; the schematic kept the pulse there (bench line at
-ff in the clean-clone CI run of fedf5a1, stage_max_ps 1130 at ff). Two parts of the slowing, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8
-and OUT 15.1 fF in its own extraction, against the schematic's gate loads) sets the doubling in every segment; the
-odd taps' routes to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7,
-T9 with 46.9, 54.0, 60.8 and 62.0 fF on their two nodes) read 461.9, 483.5, 503.9 and 506.4 ps at band 0's fast end
-at tt, about 3 ps a fF of tap load (the schematic's agree within 0.4 ps). The matched path's centring at K = 16
-(c<b>_<e>_ps) reads -81.3 .. 15.3 ps at tt against -13.8 .. 34.5 on the schematic over the seven points measured
-in both (its F side is ord_hcell's extracted node; R's side runs through the extracted T0 .. T1). The line's
-standby current (standby_lo_0_na) reads 772 nA at tt, 2088 nA at ss (8b22c53) and 354 nA at ff against 230 nA on
-the schematic at tt; the cause was not separated (the extraction's junction areas, which Magic lumps on the supply
-diffusions, are one place to look). Not run: bench loop or any row of ordith on the extraction. docs/failures.md
-has the failure.
+Extraction of commit e04fa13 (ord_dcell in columns, a kit flop on each odd tap); the last two columns are the first
+top cell's (docs/failures.md). The least stage delay on the drawn line is 178.9 ps at tt and 228.1 ps at ss, against
+the drawn line's row drawn_stage_fast (at most 200 ps at every corner, signoff/ord_line.limits.toml): met at tt, not
+at ss, by 28.1 ps. At ss band 3's slow end gave no figure: T10's first crossing falls after the deck's last REF edge
+(the deck's window), so signoff gives none of the three rows there. The two-stage segments T0 -> T2 .. T8 -> T10 at
+band 0's fast end read 340.7, 359.1, 368.7, 360.3, 359.8 ps at tt (436.8 .. 506.4 on the first top cell, rising
+along the line with the odd taps' loads; 226.0 .. 235.7 on the schematic) and 432.7, 458.6, 470.7, 460.2, 459.1 ps
+at ss: the odd taps' loads no longer make them rise. The pulse keeps its width on the way at tt (w<b>_<end>_ratio
+0.93 to 1.09, band 3's slow end 0.56) and at ss (0.92 to 1.05 where measured). The matched path's centring at K = 16
+(c<b>_<end>_ps) reads 19.9 .. 128.6 ps at tt against -13.8 .. 89.8 on the schematic, and 6.6 .. 67.4 ps at ss against
+-4.8 .. 44.8 (its F side is ord_hcell's, still in the first form: F carries 15.75 fF). The line's standby current
+(standby_lo_0_na) reads 773.5 nA at tt and 2048 nA at ss against 233.0 and 801.5 nA on the schematic (cause not
+separated, as before).
+
+The steps, band 0 at VC = 1.3 V (the same bench and configuration on each commit's extraction): the first top cell
+239.2 ps at tt, 304.6 at ss; ord_dcell's first redraw, the row-and-channel form reordered (df8a058: X 14.6 fF),
+221.6 and 281.7; the column form with XAHDD (97e3f22: X 8.2, OUT 10.2 fF), 191.2 and 243.1; with the kit flops on
+the odd taps (e04fa13), 178.9 and 228.1. At ss that is about 3.5 ps a stage for each fF taken off a stage's two
+nodes: df8a058 to 97e3f22 took 6.4 fF off X and 4.7 fF off each even tap for 38.6 ps, and e04fa13 took 42.9 fF off
+the five odd taps (4.3 fF a stage on average) for 15.0 ps.
+
+What would take the rest, trials on the extraction of e04fa13 at ss (one-off, not design changes: the extracted
+netlist's devices in the twelve slices scaled by an instance multiplier, m, which scales their junctions too;
+build/scale_ext.py, not committed; the converter's units unchanged, so the stage's current scales with m): ten
+starving units a device in place of eight (m = 1.25 on MNS1, MNS2, MPS1, MPS2) gave band 0 213.2 .. 358.2 ps, band
+1 307.5 .. 558.2, band 2 445.3 .. 856.0, band 3 577.7 .. 1126.1 ps (every band measured, overlap 34.97%); the
+switches 1.5 times as wide (m = 1.5 on MN1, MP1, MN2, MP2: 6/3 in place of 4/2) gave band 0 214.0 .. 474.5 ps, band 1
+290.4 .. 707.2, band 2 398.0 .. 1050.3, band 3 fast 505.4 ps (band 3's slow end outside the window); both together
+(ten units and 6/3) gave band 0 195.8 .. 391.7 ps, band 1 262.9 .. 575.8, band 2 356.5 .. 840.2, band 3 453.1 ..
+1086.5 (rows 195.8 ps, 1087 ps, 65.78%: stage_fast met at ss by 4.2 ps). Neither alone brings ss under 200 ps; no schematic change was made in this step (a change to ord_dcell
+must first keep bench tuning's least slope above zero and the schematic line bench's band overlap at ss and ff,
+and the table of the logic and bench model's figures rest on the stage as it is). Not run: bench loop or any row of
+ordith on the extraction.
 
 Ports: REF and FB on the input stages' IN (their bottom edges, metal4), VC on ord_vcvt's (metal3, left edge), EN
 on its run over ord_vcvt (metal3), B0 and B1 at the bus's top (metal2), SEL0 .. SEL4 and TM on ord_tmux5's (metal3),
@@ -470,12 +484,15 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
    build/gds/ord_line.gds and schematic build/lvs/ord_line.spice) with its bench for the line's own row
    (drawn_stage_fast on the extracted line), and the layout key in signoff/ordith.toml; the leaves' estimated wire
    loads come out of the schematics then (`make lvs-netlists` leaves them out meanwhile). Not made in this step.
-2. **The odd taps' loads** (above): XAHDD's routes are 37 to 211 um; the schematic's form of the dummy is to be
-   decided (five single-input dummies at the corridors' ends), then redrawn.
-3. **The drawn line is too slow** (the trial above: 239.2 ps a stage at tt and 304.6 at ss at the fastest end,
-   against 200; at ff band 3's slow end loses its pulse): the stage is to be sized again for its drawn nodes (or its slice's wiring cut), and the odd
-   taps' loads equalled (2.); then the line bench, the converter's lags (VN and VP at 233 and 245 fF) and ord_tmux5
-   (which fails on its own extraction, docs/failures.md) are to be run on the extraction at every corner.
+2. **The odd taps' loads**: done (a kit flop on each odd tap, above); whether each odd tap lies within 1 fF of each
+   even tap once ord_core adds the even taps' routes to its ord_ahd is for ord_core's extraction.
+3. **The drawn line is too slow at ss** (the trial above, commit e04fa13: 178.9 ps a stage at tt, 228.1 at ss at the
+   fastest end, against 200): drawing alone took it from 304.6 to 228.1 ps at ss; the rest lies in the schematic
+   (ten starving units and switches of 6/3 took the extraction to 195.8 ps at ss in a trial), a change that is
+   to be checked on the schematic's tuning and line benches at ss and ff first and then redrawn (the strips two
+   fingers wider each, MP1 and MP2 at 6 um as two fingers in the PMOS row's 4 um). ord_hcell is still in the first
+   form (F 15.75 fF), to be drawn in columns as ord_dcell is. Then the converter's lags (VN and VP at 240 and 231
+   fF), ff on the extraction, and ord_tmux5 (which fails on its own extraction, docs/failures.md) are to be run.
 4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
