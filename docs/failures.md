@@ -928,7 +928,9 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   cells/ord_line.spice); the line bench's window does not hold band 3's slow end on the drawn line (no figure).
   Fixed in part since (docs/layout.md, "The line bench on the extraction"): ord_dcell drawn in columns (X 8.2, OUT
   10.2 fF in its own extraction) and a kit flop on each odd tap in place of XAHDD (odd taps 19.0 to 22.2 fF, even
-  15.7 to 15.8): band 0 at VC = 1.3 V reads 228.1 ps at ss on the extraction of commit e04fa13, still over 200.
+  15.7 to 15.8): band 0 at VC = 1.3 V reads 178.9 ps at tt, 228.1 ps at ss and 137.5 ps at ff on the extraction of
+  commit e04fa13, still over 200 at ss; band 3's slow end keeps its pulse at ff (w3_slow_ratio 0.95) and is
+  measured at tt and ff (1419.2 and 1321.2 ps), not at ss (the deck's window).
 - **ord_dcell drawn again in its row-and-channel form, its columns reordered, cut X only to 14.6 fF** (commit
   df8a058: the stage's columns at the left edge, each switch beside its inverter, the strips at the right, the
   rows and the channel of tracks between them kept; `signoff run build/scratch_dc.toml --only drc,lvs,pex`, a

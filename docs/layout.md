@@ -420,31 +420,33 @@ schematic netlist. Against `signoff sim signoff/ordith.toml line --corner C` (sa
 commit e04fa13, whose odd taps carry the kit flops: every figure within 0.1 ps of the schematic of 971c912 at tt,
 and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage delay (t(T10) - t(T0))/10 in ps:
 
-| Band, end | tt extraction | tt schematic | ss extraction | ss schematic | ff extraction | tt extr. at 971c912 | ss extr. at 8b22c53 |
-|---|---|---|---|---|---|---|---|
-| 0, fast (VC 1.3 V) | 178.9 | 116.8 | 228.1 | 149.6 | FF0F | 239.2 | 304.6 |
-| 0, slow (VC 0.5 V) | 431.0 | 274.7 | 424.2 | 270.1 | FF0S | 634.7 | 603.7 |
-| 1, fast | 254.1 | 186.7 | 331.7 | 243.2 | FF1F | 315.5 | 410.9 |
-| 1, slow | 693.5 | 519.1 | 672.3 | 496.8 | FF1S | 907.3 | 861.1 |
-| 2, fast | 365.3 | 293.9 | 483.7 | 387.4 | FF2F | 429.7 | 567.9 |
-| 2, slow | 1095.8 | 904.1 | 1047.1 | 850.4 | FF2S | 1331.5 | 1254.5 |
-| 3, fast | 462.4 | 391.2 | 627.2 | 532.3 | FF3F | 525.2 | 708.6 |
-| 3, slow | 1419.2 | 1216.2 | not measured | 1170.6 | FF3S | not measured | not measured |
-| rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | FFROWS | | |
+| Band, end | tt extraction | tt schematic | ss extraction | ss schematic | ff extraction | ff schematic | tt extr. at 971c912 | ss extr. at 8b22c53 |
+|---|---|---|---|---|---|---|---|---|
+| 0, fast (VC 1.3 V) | 178.9 | 116.8 | 228.1 | 149.6 | 137.5 | 89.8 | 239.2 | 304.6 |
+| 0, slow (VC 0.5 V) | 431.0 | 274.7 | 424.2 | 270.1 | 407.2 | 262.3 | 634.7 | 603.7 |
+| 1, fast | 254.1 | 186.7 | 331.7 | 243.2 | 189.7 | 138.7 | 315.5 | 410.9 |
+| 1, slow | 693.5 | 519.1 | 672.3 | 496.8 | 654.0 | 491.1 | 907.3 | 861.1 |
+| 2, fast | 365.3 | 293.9 | 483.7 | 387.4 | 267.2 | 214.3 | 429.7 | 567.9 |
+| 2, slow | 1095.8 | 904.1 | 1047.1 | 850.4 | 1034.5 | 857.8 | 1331.5 | 1254.5 |
+| 3, fast | 462.4 | 391.2 | 627.2 | 532.3 | 332.6 | 279.5 | 525.2 | 708.6 |
+| 3, slow | 1419.2 | 1216.2 | not measured | 1170.6 | 1321.2 | 1129.9 | not measured | not measured |
+| rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | 137.5, 1321, 80.66% | 89.8, 1130, 71.63% | | |
 
 Extraction of commit e04fa13 (ord_dcell in columns, a kit flop on each odd tap); the last two columns are the first
-top cell's (docs/failures.md). The least stage delay on the drawn line is 178.9 ps at tt and 228.1 ps at ss, against
-the drawn line's row drawn_stage_fast (at most 200 ps at every corner, signoff/ord_line.limits.toml): met at tt, not
-at ss, by 28.1 ps. At ss band 3's slow end gave no figure: T10's first crossing falls after the deck's last REF edge
+top cell's (docs/failures.md). The least stage delay on the drawn line is 178.9 ps at tt, 228.1 ps at ss and 137.5
+ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
+signoff/ord_line.limits.toml): met at tt and ff, missed at ss by 28.1 ps. At ss band 3's slow end gave no figure: T10's first crossing falls after the deck's last REF edge
 (the deck's window), so signoff gives none of the three rows there. The two-stage segments T0 -> T2 .. T8 -> T10 at
 band 0's fast end read 340.7, 359.1, 368.7, 360.3, 359.8 ps at tt (436.8 .. 506.4 on the first top cell, rising
 along the line with the odd taps' loads; 226.0 .. 235.7 on the schematic) and 432.7, 458.6, 470.7, 460.2, 459.1 ps
 at ss: the odd taps' loads no longer make them rise. The pulse keeps its width on the way at tt (w<b>_<end>_ratio
-0.93 to 1.09, band 3's slow end 0.56) and at ss (0.92 to 1.05 where measured). The matched path's centring at K = 16
+0.93 to 1.09, band 3's slow end 0.56), at ss (0.92 to 1.05 where measured) and at ff (0.94 to 1.09: band 3's slow
+end 0.95, where the first top cell kept 0.028 and the deck's guard failed the run). The matched path's centring at K = 16
 (c<b>_<end>_ps) reads 19.9 .. 128.6 ps at tt against -13.8 .. 89.8 on the schematic, and 6.6 .. 67.4 ps at ss against
--4.8 .. 44.8 (its F side is ord_hcell's, still in the first form: F carries 15.75 fF). The line's standby current
-(standby_lo_0_na) reads 773.5 nA at tt and 2048 nA at ss against 233.0 and 801.5 nA on the schematic (cause not
-separated, as before).
+-4.8 .. 44.8, and 23.9 .. 149.2 ps at ff against -18.4 .. 89.8 (its F side is ord_hcell's, still in the first
+form: F carries 15.75 fF). The line's standby current
+(standby_lo_0_na) reads 773.5 nA at tt, 2048 nA at ss and 337.5 nA at ff against 233.0, 801.5 and 157.0 nA on the
+schematic (cause not separated, as before).
 
 The steps, band 0 at VC = 1.3 V (the same bench and configuration on each commit's extraction): the first top cell
 239.2 ps at tt, 304.6 at ss; ord_dcell's first redraw, the row-and-channel form reordered (df8a058: X 14.6 fF),
