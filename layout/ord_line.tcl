@@ -1565,36 +1565,212 @@ proc draw_ord_dcell {} {
 }
 
 # ---- ord_hcell ------------------------------------------------------------------------------------------------------
-# The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
-# under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
-# MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
-# same six columns as ord_dcell's, sizes of this cell) with the four MIM loads in one row over the PMOS row on one
-# VSS plate. IN enters at the left edge and OUT leaves at the right edge, both on the first track row (F goes out of
-# the line there); VN and VP leave at the top edge on metal4, 0.6 um either side of the point xm between the stage
-# and the loads; B0, B1, EN and ENB run the whole width on tracks.
+# The matched path's half stage, drawn in columns as ord_dcell is (its rows, n-well and tracks 0.25 um higher, as
+# the cell's taller first inverter set them in its first form; its ports where they were: IN and OUT on the first
+# track row at the left and right edges, B0, B1, EN, ENB across, VN and VP at the top edge, 0.6 um either side of
+# xm). Eight columns at 1.95 um from the left edge, each NMOS right under its PMOS between the rows: MN1 (one
+# finger of 3.7 um) under MPW1, X's switches MB0X and MB1X, MPK (PMOS only), MNW2 under MP2 (MP2 as two single
+# fingers of 3.7 um, the second over MNK; LVS merges the two, their gate contacts joined by a metal1 bar between the
+# rows), OUT's switches MB0Y and MB1Y. X's and OUT's metal2 runs 0.245 um under MN1's diffusion, OUT on to
+# via2/via3 and on metal4 down to y = 3.25 um and along to the right edge, up to the first track row (F). The MIM loads over the columns on one VSS plate, MIB0 and MIB1 and the starving strips (MNS1, MPS2:
+# twelve unit fingers between two dummies each) at the right, N1 on a metal3 track, P2 on a metal2 run over the PMOS
+# row (y = 16.5 um), B0B and B1B likewise (15.05 and 15.65 um).
 proc draw_ord_hcell {} {
-    global Y_NB Y_NT track
+    global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend
     dc_begin ord_hcell
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    # MN1's fingers (1.85) 0.4 um off the rail's side, under the channel-side edge of the NMOS row; MP2's fingers
-    # (3.7) likewise 0.4 um off the VDD rail's side
+    set W 36.6
+    set y0 4.25
+    set H [dc_rows $y0 4.1 {{IN OUT} {} N1 {} {} VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
+    foreach net {N1 VN VP C0X C1X C0Y C1Y} k {2 5 6 10 10 10 10} { set track($net) [expr {$y0 + 0.7 * $k}] }
+    set ynw [expr {$Y_PB - 0.9}]
+    set ynt [expr {$ynw - 0.34}]
+    # X's and OUT's runs 0.245 um under MN1's diffusion (W = 3.7, the tallest NMOS)
+    set yx [expr {$ynt - 3.7 - 0.245}]
+    set ypv [expr {$Y_PB + 0.165}]
+    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
+    # columns: {x NMOS: W west east, PMOS: W west east, gates: NMOS net, PMOS net, join}
+    set cols [list \
+        [list $c0 {3.7 N1 X} {1.05 VDD X} IN IN col] \
+        [list $c1 {1.4 X C0X} {0.84 X C0X} B0 B0B tg] \
+        [list $c2 {2.1 X C1X} {1.25 X C1X} B1 B1B tg] \
+        [list $c3 {} {0.42 VDD X} {} EN pk] \
+        [list $c4 {0.75 VSS OUT} {3.7 P2 OUT} X X col] \
+        [list $c5 {0.42 VSS OUT} {3.7 P2 OUT} ENB X barp] \
+        [list $c6 {1.4 OUT C0Y} {0.84 OUT C0Y} B0 B0B tg] \
+        [list $c7 {2.1 OUT C1Y} {1.25 OUT C1Y} B1 B1B tg]]
+    set xrun(X) {}; set xrun(OUT) {}
+    set byb(B0B) [expr {14.8 + 0.25}]; set byb(B1B) [expr {15.4 + 0.25}]
+    set yp2 16.5
+    foreach col $cols {
+        lassign $col x ns ps gn gp kind
+        set n {}; set p {}
+        if {$ns ne ""} { set n [ds_place n $nf [lindex $ns 0] 0.15 $x $ynt] }
+        if {$ps ne ""} { set p [ds_place p $pf [lindex $ps 0] 0.15 $x $Y_PB] }
+        set dropped {}
+        foreach side {w e} i {1 2} {
+            set nn [expr {$n ne "" ? [lindex $ns $i] : ""}]
+            set pn [expr {$p ne "" ? [lindex $ps $i] : ""}]
+            if {$n ne ""} { set xs [dict get $n x$side] } else { set xs [dict get $p x$side] }
+            if {$pn eq "VDD"} { ds_supply $xs [dict get $p d1] [dict get $p d2] $Y_VDD }
+            if {$nn eq "VSS"} { ds_supply $xs [dict get $n d1] [dict get $n d2] $Y_VSS }
+            if {$pn eq "P2"} { via1_at $xs $yp2; lappend prun(P2) $xs }
+            if {$nn eq "N1"} { via1_at $xs [dict get $n yc]; riser metal2 $xs [dict get $n yc] N1 }
+            set net [expr {$nn in {X OUT C0X C1X C0Y C1Y} ? $nn : ($pn in {X OUT C0X C1X C0Y C1Y} ? $pn : "")}]
+            if {$net eq ""} { continue }
+            if {$pn eq $net} { via1_at $xs $ypv; set yt $ypv } else { set yt [dict get $n yc] }
+            if {$nn eq $net} { via1_at $xs [dict get $n yc] }
+            if {$net in {X OUT}} {
+                wire metal2 0.26 $xs $yt $xs $yx
+                lappend xrun($net) $xs
+            } else {
+                wire metal2 0.26 $xs $yt $xs [dict get $n yc]
+                riser metal2 $xs [dict get $n yc] $net
+            }
+        }
+        switch -- $kind {
+            col {
+                # NMOS and PMOS gate contacts joined between the rows; the net's riser west of the column
+                lassign [dict get $n G] a b - -
+                lassign [dict get $p G] - - c d
+                rect metal1 $a $b $c $d
+                set xg [expr {$x - 0.705}]
+                set yg [ds_gate_jog [dict get $n G] $xg]
+                if {$gn eq "IN"} {
+                    riser metal1 $xg $yg IN
+                } else {
+                    wire metal1 0.26 $xg $yx $xg $yg
+                    via1_at $xg $yx
+                    lappend xrun(X) $xg
+                }
+                set gcol($x) [list [dict get $n G] [dict get $p G]]
+            }
+            barp {
+                # MP2's second finger: its gate contact joined to the first's; MNK's gate (ENB) west to its riser
+                lassign [dict get $p G] a b c d
+                lassign [lindex $gcol($c4) 1] a0 - - -
+                rect metal1 $a0 $b $c $d
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg ENB
+            }
+            tg {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg $gn
+                set yg [ds_gate_jog [dict get $p G] [expr {$x + 0.705}]]
+                wire metal1 0.26 [expr {$x + 0.705}] $yg [expr {$x + 0.705}] $byb($gp)
+                via1_at [expr {$x + 0.705}] $byb($gp)
+                lappend brun($gp) [expr {$x + 0.705}]
+            }
+            pk {
+                set yg [ds_gate_jog [dict get $p G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg EN
+            }
+        }
+    }
+    set xo [expr {$c7 + 0.925}]
+    lappend xrun(OUT) $xo
+    foreach net {X OUT} {
+        set v [lsort -real $xrun($net)]
+        wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
+    }
+    # MIB0 and MIB1 right of the loads, as in ord_dcell
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
+        set n [ds_place n $nf 0.42 0.15 $x $ynt]
+        set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
+        ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
+        ds_supply [dict get $p xw] [dict get $p d1] [dict get $p d2] $Y_VDD
+        set xs [dict get $n xe]
+        via1_at $xs [dict get $n yc]
+        via1_at $xs $ypv
+        wire metal2 0.26 $xs [dict get $n yc] $xs $byb($bb)
+        lappend brun($bb) $xs
+        lassign [dict get $n G] a b - -
+        lassign [dict get $p G] - - c d
+        rect metal1 $a $b $c $d
+        set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+        riser metal1 [expr {$x - 0.705}] $yg $bn
+    }
+    # the starving strips (MNS1 on N1, MPS2 on P2) at the right, the NMOS strip on the bottom row
     set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
-    set H [dc_rows [expr {$Y_NT + 0.94}] 4.1 {{IN OUT} {} X {} N1 {} P2 {} {} VN VP {}}]
-    # the stage
-    set xa 1.5
-    mos2 n $nf 1.85 0.15 $xa {N1 X N1} IN 1
-    mos p $pf 1.05 0.15 [expr {$xa + 0.24}] X VDD IN 1
     set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
-    set xe [dc_strips [expr {$xa + 1.45 + 7 * 0.59 + 0.115}] $sn {N1 P2}]
-    set xb [expr {$xe + 1.36}]
-    mos2 p $pf 3.7 0.15 $xb {P2 OUT P2} X -1
-    mos n $nf 0.75 0.15 $xb VSS OUT X -1
-    set xk [expr {$xb + 2.0}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    set xm [expr {$xk + 2.2}]
-    set W [expr {[dc_loads $xm {1.4 0.84 2.1 1.25} 2.7 5.2 4.0] + 0.18}]
-    dc_finish ord_hcell $W $xm $H [list metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]]
+    set xe [dc_strips 30.5 $sn {N1 P2}]
+    if {$xe > $W - 1.0} { error "ord_hcell: the strips reach the cell's right edge" }
+    set keep {}
+    foreach r $::risers {
+        lassign $r layer x y net
+        if {$net eq "P2"} {
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yp2 + 0.16}]
+            via1_at $x $yp2
+            lappend prun(P2) $x
+        } else {
+            lappend keep $r
+        }
+    }
+    set ::risers $keep
+    set v [lsort -real $prun(P2)]
+    wire metal2 0.26 [lindex $v 0] $yp2 [lindex $v end] $yp2
+    foreach net {B0B B1B} {
+        set v [lsort -real $brun($net)]
+        wire metal2 0.26 [lindex $v 0] $byb($net) [lindex $v end] $byb($net)
+    }
+    # the MIM loads over the columns on one VSS plate, its riser at its right end
+    set yc [expr {$track(ENB) + 0.2 + 1.4}]
+    set x1 0.3
+    set xc {}
+    foreach w {2.7 5.2 2.7 5.2} l {2.7 4.0 2.7 4.0} {
+        dc_mim $x1 $yc $w $l
+        lappend xc $x1
+        set x1 [expr {$x1 + $w + 0.84}]
+    }
+    set xce [expr {$x1 - 0.84}]
+    set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
+    set xpe [expr {$xv + 0.2}]
+    # VN and VP 0.6 um either side of xm, VN's metal4 0.4 um (met4.5b) beyond the last top plate's
+    set xm [expr {ceil(($xce - 0.195 + 0.4 + 0.75) * 20.0) / 20.0}]
+    if {$xv - $xo < 0.7} { error "ord_hcell: OUT's via stack meets the plate's riser" }
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 4.0 + 0.2}]
+    set track(VSS) [expr {$yc + 0.2}]
+    riser metal2 $xv $Y_VSS VSS
+    via1_at $xv $Y_VSS
+    # each top plate down to its stub: CB0X's and CB0Y's left of their switches, CB1X's and CB1Y's beside theirs
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {[lindex $xc 2] + 2.3}] [expr {$c7 + 0.72}]] {
+        dc_mim_drop $x $yc $net
+    }
+    rails 0 $W 0.3 [expr {$W - 0.3}]
+    rect nwell 0.0 $ynw $W $H
+    set trackend(IN) 0.2
+    set trackend(VN) [expr {$xm - 0.6}]
+    set trackend(VP) [expr {$xm + 0.6}]
+    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
+    dc_check_pads
+    leaf_route
+    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $W [expr {$track($net) + 0.2}] }
+    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
+    }
+    # OUT (F): via2 and via3 at the run's end, metal4 down and along to the right edge, up to the first track row
+    via2_at $xo $yx
+    via3_at $xo $yx
+    rect metal3 [expr {$xo - 0.2}] [expr {$yx - 0.3}] [expr {$xo + 0.2}] [expr {$yx + 0.3}]
+    set yo [expr {$y0 - 1.0}]
+    set xo2 [expr {$W - 0.45}]
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo + 0.15}] $yx
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
+    rect metal4 [expr {$xo2 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] $track(OUT)
+    via3_at $xo2 $track(OUT)
+    rect metal3 [expr {$xo2 - 0.2}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
+    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
+    port_label OUT 2 metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
+    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
+    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
+    set n 5
+    foreach net {B0 B1 EN ENB} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    supply_ports 9
+    leaf_end ord_hcell
 }
 
 # ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
