@@ -82,8 +82,8 @@
 # it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide, drawn in columns for short
 # X and OUT: IN and OUT at its left and right edges on one track row, so that slices abut, row B turned by 180
 # degrees; the tap OUT also at the bottom edge at the slice's centre, VN and VP at the top edge beside it; B0, B1,
-# EN, ENB across it), ord_hcell (the matched path's half stage in ord_dcell's first, row-and-channel form, OUT at
-# its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge
+# EN, ENB across it), ord_hcell (the matched path's half stage, drawn in columns as ord_dcell is, OUT at its right
+# edge) and ord_tmux5 (T10 .. T6 on its bottom edge
 # at the stage pitch STAGE_P from left to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its
 # own Magic cell, DRC-clean and LVS-matched on its own; and the top cell ord_line that places and wires them
 # (draw_ord_line, at the end), DRC-clean and LVS-matched whole (docs/layout.md).
@@ -1164,13 +1164,10 @@ proc dc_check_pads {} {
 }
 
 # ---- A stage slice's shared parts (ord_dcell, ord_hcell) -----------------------------------------------------------
-# Both slices are drawn in one form, each with its own stage and sizes: twelve track rows at a 0.7 um pitch; the
-# starving strips; from xm the six load columns at a 1.95 um pitch, each NMOS under its PMOS (MB0X, MIB0, MB1X, MIB1,
-# MB0Y, MB1Y), with the four MIM loads in one row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their
-# switches) on one metal3 bottom plate tied to VSS, 1.4 um over the channel's last track (capm.11); then the rails,
-# the n-well, the tracks, B0, B1, EN and ENB across the slice, VN and VP up to the top edge on metal4 0.6 um either
-# side of xm, and the ports. That is ord_hcell's form (and ord_dcell's first); ord_dcell, drawn in columns now
-# (below), takes dc_begin, dc_rows, dc_strips, dc_mim, dc_mim_drop and dc_check_pads from here.
+# Both slices are drawn in columns (each NMOS right under its PMOS between the rows, below) on twelve track rows at a
+# 0.7 um pitch (dc_rows), with the starving strips (dc_strips) and the MIM loads (dc_mim, dc_mim_drop) from here.
+# (Their first form, two rows with a channel of tracks between them and the loads beside the stage, is in the
+# project's history: docs/layout.md describes it.)
 
 # leaf_begin, with the VSS rail's centre and the NMOS row's bottom that both slices share
 proc dc_begin {name} {
@@ -1211,78 +1208,6 @@ proc dc_strips {xs sn map} {
     return $xe
 }
 
-# the switched loads from xm: sw the W of MB0X's and MB0Y's NMOS and PMOS, then MB1X's and MB1Y's (MIB0, MIB1 at
-# 0.42); the MIM loads from xm + 0.9, 0.84 um apart, CB0X and CB0Y a x a, CB1X and CB1Y b wide and h high, each top
-# plate down to its track on metal4; their metal3 bottom plate, from xm + 0.2 to 0.2 um beyond them, on VSS by a
-# metal2 riser at its left end down to the VSS rail. Returns the plate's east end.
-proc dc_loads {xm sw a b h} {
-    global track Y_VSS
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    lassign $sw n0 p0 n1 p1
-    lassign [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}] s1 s2 s3 s4 s5 s6
-    mos n $nf $n0 0.15 $s1 X C0X B0 -1
-    mos p $pf $p0 0.15 $s1 X C0X B0B -1
-    mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
-    mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
-    mos n $nf $n1 0.15 $s3 X C1X B1 -1
-    mos p $pf $p1 0.15 $s3 X C1X B1B -1
-    mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
-    mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
-    mos n $nf $n0 0.15 $s5 OUT C0Y B0 -1
-    mos p $pf $p0 0.15 $s5 OUT C0Y B0B -1
-    mos n $nf $n1 0.15 $s6 OUT C1Y B1 -1
-    mos p $pf $p1 0.15 $s6 OUT C1Y B1B -1
-    set yc [expr {$track(ENB) + 0.2 + 1.4}]
-    set x1 [expr {$xm + 0.9}]
-    set xc {}
-    foreach w [list $a $b $a $b] l [list $a $h $a $h] {
-        dc_mim $x1 $yc $w $l
-        lappend xc $x1
-        set x1 [expr {$x1 + $w + 0.84}]
-    }
-    set xpe [expr {$x1 - 0.84 + 0.2}]
-    set xv [expr {$xm + 0.45}]
-    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + $h + 0.2}]
-    set track(VSS) [expr {$yc + 0.2}]
-    riser metal2 $xv $Y_VSS VSS
-    via1_at $xv $Y_VSS
-    foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
-        dc_mim_drop [expr {$x0 + $dx}] $yc $net
-    }
-    return $xpe
-}
-
-# the rest of a slice W wide and H high: rails and n-well; IN's and OUT's tracks to the left and right edges, VN's
-# and VP's to xm -+ 0.6; the routes; B0, B1, EN and ENB across; VN and VP up to the top edge; the ports, OUT's
-# on the layer and box that out gives ({layer x1 y1 x2 y2}). Ends the leaf.
-proc dc_finish {name W xm H out} {
-    global Y_VSS Y_VDD Y_PB track trackend
-    rails 0 $W 0.3 [expr {$W - 0.3}]
-    rect nwell 0.0 [expr {$Y_PB - 0.9}] $W $H
-    set trackend(IN) 0.2
-    set trackend(OUT) [expr {$W - 0.2}]
-    set trackend(VN) [expr {$xm - 0.6}]
-    set trackend(VP) [expr {$xm + 0.6}]
-    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
-    dc_check_pads
-    leaf_route
-    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $W [expr {$track($net) + 0.2}] }
-    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
-        via3_at $x $track($net)
-        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
-    }
-    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
-    port_label OUT 2 {*}$out
-    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
-    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
-    set n 5
-    foreach net {B0 B1 EN ENB} {
-        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
-        incr n
-    }
-    supply_ports 9
-    leaf_end $name
-}
 
 # ---- ord_dcell ------------------------------------------------------------------------------------------------------
 # The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
@@ -1346,7 +1271,7 @@ proc draw_ord_dcell {} {
     # column), the loads' stubs on row 10
     set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} N2 VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
     foreach net {N1 N2 VN VP C0X C1X C0Y C1Y} k {2 4 5 6 10 10 10 10} { set track($net) [expr {4.0 + 0.7 * $k}] }
-    # the n-well from 0.9 um under the PMOS row (as dc_finish draws it); the stage's NMOS tops 0.34 um under it
+    # the n-well from 0.9 um under the PMOS row (as in the first form); the stage's NMOS tops 0.34 um under it
     set ynw [expr {$Y_PB - 0.9}]
     set ynt [expr {$ynw - 0.34}]
     # X's and OUT's metal2 runs; the PMOS contacts' via1 0.165 um over the PMOS row's bottom

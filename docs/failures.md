@@ -941,6 +941,10 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   1.92, to P1 1.38 fF; metal1 jogs that moved those risers 0.5 um apart (7dd9752) gained 1 fF. Fix: the column form
   (97e3f22): each NMOS right under its PMOS, 1.24 um apart between the rows, X and OUT on metal2 runs under the NMOS
   row: X 8.2, OUT 10.2 fF, band 0 at VC = 1.3 V 191.2 ps at tt and 243.1 at ss with XAHDD still in place.
+- **ord_hcell's first draw in columns failed LVS** (2026-12-20, not committed: 18 nets in the layout against 19):
+  MN1 as two fingers of 1.85 um in two columns put the second finger's N1 riser across X's metal2 run (X and N1 one
+  net), and CB0Y's top plate dropped at x = 15.6 um, inside CB1Y. Fix: MN1 as one finger of 3.7 um in one column,
+  X's and OUT's runs 0.245 um under its diffusion, CB0Y's drop inside CB0Y (commit f63149d: DRC 0, LVS match).
 - **A contact on the kit flop's D label met the cell's own metal1** (DRC met1.2, five errors, the first draw of
   XAH1 .. XAH9, 2026-12-20): the mcon's metal1 pad (0.26 x 0.4 um) at the label's centre lay 0.025 um from the
   cell's metal1 strap over D (from 1.415 um). Fix: the contact 0.26 um lower, in the lower part of D's local

@@ -16,7 +16,7 @@ the floorplan of the whole line. Each leaf is its own Magic cell, placed and wir
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
 | ord_dcell | 38.0 x 18.2 | 691.2 | 135.1 | 0 errors | match (26 devices, 10 ports: signoff's count) |
-| ord_hcell | 36.6 x 18.5 | 678.6 | 127.4 | 0 errors | match (34 devices, 19 nets) |
+| ord_hcell | 36.6 x 18.5 | 678.6 | 120.6 | 0 errors | match (24 devices, 10 ports: signoff's count) |
 | ord_tmux5 | 247.5 x 23.1 | 5714.8 | 1080.7 | 0 errors | match (253 devices, 132 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
@@ -284,7 +284,8 @@ slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um, the rails on metal1 at y = 0.6
 - Abutment: the whole line's DRC (0 errors) and LVS (match) above hold ten slices and the two dummies abutting in
   both rows, row B turned by 180 degrees.
 
-ord_hcell, the matched path's half stage, in ord_dcell's first form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
+ord_hcell, the matched path's half stage, as first drawn (commit 6a0e50f; replaced by the column form below), in
+ord_dcell's first form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
 MN1 (W = 3.7 as two fingers of 1.85, X in the middle) under MPW1, both gate IN; the NMOS strip of MNS1 under the
 PMOS strip of MPS2; MNW2 under MP2 (W = 7.4 as two fingers of 3.7, OUT in the middle), both gate X; MNK under MPK.
 Each strip is twelve unit fingers with a dummy at each end. LVS merges the two fingers of MN1 and of MP2 into the
@@ -301,7 +302,25 @@ For the top cell: XHC's IN (y = 4.25 um at its left edge) does not line up with 
 edge, 0.25 um of metal3 from XHC's ENB track if the two cells abutted. So the two sit apart, and FM takes a jog
 between them.
 
-Neither cell was simulated on its extraction (no ngspice run in this step).
+Neither cell was simulated on its extraction in that step.
+
+ord_hcell as drawn now, in columns as ord_dcell is (commit f63149d; `signoff run build/scratch_dc.toml --only
+drc,lvs,pex -v`, 2026-12-20): DRC 0 errors, LVS match (signoff: 24 devices and 10 ports), 120.6 fF of wiring; 36.6 x
+18.415 um as before, with its rows, n-well and tracks 0.25 um over ord_dcell's as in its first form, and every port
+where it was but VN and VP, now at x = 19.0 and 20.2 um (the top cell reads them from the labels). Eight columns at
+1.95 um from x = 1.275 um, each NMOS right under its PMOS between the rows (NMOS tops 0.34 um under the n-well at
+12.185 um, PMOS on the PMOS row's bottom at 13.085 um): MN1 (one finger of 3.7 um) under MPW1, gate IN; MB0X; MB1X;
+MPK; MNW2 under MP2's first finger (gate X); MNK under MP2's second finger (MP2 as two single fingers of 3.7 um in
+two columns, their gate contacts joined by a metal1 bar between the rows; LVS merges them); MB0Y; MB1Y. X's and
+OUT's metal2 runs lie 0.245 um under MN1's diffusion (y = 7.9 um); OUT goes on by via2/via3 to metal4 at x = 15.85
+um, down to y = 3.25 um, along to the right edge and up to the first track row (F). The MIM loads (2.7 x 2.7 and 5.2
+x 4.0 um) in one row over the columns, CB0X's and CB0Y's top plates dropping left of their switches; MIB0 and MIB1
+at x = 21.0 and 22.95 um; the strips (twelve unit fingers and two dummies each) centred at x = 30.5 um, N1 on its
+metal3 track, P2 on a metal2 run over the PMOS row (y = 16.5 um), B0B and B1B at 15.05 and 15.65 um. Wiring by net
+(fF, total capacitance on each net): X 8.94, OUT 11.02, IN 2.04, N1 13.35, P2 12.13, B0 11.21, B1 10.47, VN 7.73,
+VP 7.34, B1B 6.37, ENB 6.11, B0B 6.00, EN 5.53, C1Y 5.06, C1X 5.03, C0Y 3.26, C0X 3.15; VSS 69.0, VDD 47.5 (first
+form: X 18.75, OUT 14.95, IN 2.80). In the line (f63149d) F carries 11.73 fF and FM 8.45 fF (15.75 and 9.15 at
+e04fa13).
 The six leaves drawn before draw the same GDS as at commit a43b974, before these two procs (KLayout's LayoutDiff of
 `make layout`'s GDS at a43b974 and at 4e42da5, 2026-12-20).
 
@@ -322,15 +341,16 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 draw_ord_line (at the end of layout/ord_line.tcl) places the leaves, XENB (the kit's inv_1, with a kit tap
 cell) and the odd taps' five kit flops XAH1 .. XAH9 (each with a kit tap cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
 header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
-build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit e04fa13 (the column form of ord_dcell and the
-odd taps' flops; before them, at commit 971c912, 379.7 x 110.6 um, 41981 um2, 4006.0 fF, 947 devices; at 97e3f22,
-the column form with XAHDD still in place, 3960 fF, the same 947 devices; a scratch configuration of kind
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit f63149d (ord_dcell and ord_hcell in columns,
+the odd taps' flops; at e04fa13, ord_hcell still in its first form, the same but 3814.2 fF; at 97e3f22, the
+column form with XAHDD still in place, 3960 fF, 947 devices; at 971c912, the first top cell, 379.7 x 110.6 um,
+41981 um2, 4006.0 fF, 947 devices; a scratch configuration of kind
 analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
 build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
 | Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_line | 379.7 x 97.3 | 36946 | 3814.2 | 0 errors | match (885 devices, 27 ports) |
+| ord_line | 379.7 x 97.3 | 36946 | 3807.6 | 0 errors | match (885 devices, 27 ports) |
 
 The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
 ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
@@ -492,9 +512,9 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
    fastest end, against 200): drawing alone took it from 304.6 to 228.1 ps at ss; the rest lies in the schematic
    (ten starving units and switches of 6/3 took the extraction to 195.8 ps at ss in a trial), a change that is
    to be checked on the schematic's tuning and line benches at ss and ff first and then redrawn (the strips two
-   fingers wider each, MP1 and MP2 at 6 um as two fingers in the PMOS row's 4 um). ord_hcell is still in the first
-   form (F 15.75 fF), to be drawn in columns as ord_dcell is. Then the converter's lags (VN and VP at 240 and 231
-   fF), ff on the extraction, and ord_tmux5 (which fails on its own extraction, docs/failures.md) are to be run.
+   fingers wider each, MP1 and MP2 at 6 um as two single fingers in two columns, as ord_hcell's MP2 is; ord_hcell
+   to follow). Then the converter's lags (VN and VP at 240 and 231 fF) and ord_tmux5 (which fails on its own
+   extraction, docs/failures.md) are to be run on the extraction.
 4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
