@@ -453,7 +453,9 @@ and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage 
 | rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | 137.5, 1321, 80.66% | 89.8, 1130, 71.63% | | |
 
 Extraction of commit e04fa13 (ord_dcell in columns, a kit flop on each odd tap); the last two columns are the first
-top cell's (docs/failures.md). The least stage delay on the drawn line is 178.9 ps at tt, 228.1 ps at ss and 137.5
+top cell's (docs/failures.md). On the extraction of f63149d (ord_hcell in columns too, which is not on the path from
+T0 to T10) at tt and ss every stage delay is within 1.0 ps of e04fa13's (178.9 and 228.1 ps at band 0's fast end,
+stage_max 1418 ps and overlap 70.13% at tt); only the matched path's centring moves (below). The least stage delay on the drawn line is 178.9 ps at tt, 228.1 ps at ss and 137.5
 ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
 signoff/ord_line.limits.toml): met at tt and ff, missed at ss by 28.1 ps. At ss band 3's slow end gave no figure: T10's first crossing falls after the deck's last REF edge
 (the deck's window), so signoff gives none of the three rows there. The two-stage segments T0 -> T2 .. T8 -> T10 at
@@ -463,8 +465,10 @@ at ss: the odd taps' loads no longer make them rise. The pulse keeps its width o
 0.93 to 1.09, band 3's slow end 0.56), at ss (0.92 to 1.05 where measured) and at ff (0.94 to 1.09: band 3's slow
 end 0.95, where the first top cell kept 0.028 and the deck's guard failed the run). The matched path's centring at K = 16
 (c<b>_<end>_ps) reads 19.9 .. 128.6 ps at tt against -13.8 .. 89.8 on the schematic, and 6.6 .. 67.4 ps at ss against
--4.8 .. 44.8, and 23.9 .. 149.2 ps at ff against -18.4 .. 89.8 (its F side is ord_hcell's, still in the first
-form: F carries 15.75 fF). The line's standby current
+-4.8 .. 44.8, and 23.9 .. 149.2 ps at ff against -18.4 .. 89.8, with ord_hcell in its first form (F 15.75 fF); with
+ord_hcell in columns (f63149d, F 11.73 fF) -57.2 .. 46.4 ps at tt and -41.7 .. 37.0 ps at ss (not run at ff): the
+half stage is now the faster side at the slow ends, where the line's extracted stages still lag (the matched
+path is to be balanced for the drawn line: not done). The line's standby current
 (standby_lo_0_na) reads 773.5 nA at tt, 2048 nA at ss and 337.5 nA at ff against 233.0, 801.5 and 157.0 nA on the
 schematic (cause not separated, as before).
 
