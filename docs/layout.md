@@ -437,7 +437,7 @@ only, copied under build/xline/) in place of cells/ord_line.spice; every other c
 ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd, the input stage copies, the tree's first part) is schematic. signoff
 prints the rows as "met on the schematic": the configuration is of kind models and cannot tell an extraction from a
 schematic netlist. Against `signoff sim signoff/ordith.toml line --corner C` (same date, schematic netlists of
-commit e04fa13, whose odd taps carry the kit flops: every figure within 0.1 ps of the schematic of 971c912 at tt,
+commit e04fa13, whose odd taps carry the kit flops: every stage delay within 0.1 ps of the schematic of 971c912 at tt,
 and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage delay (t(T10) - t(T0))/10 in ps:
 
 | Band, end | tt extraction | tt schematic | ss extraction | ss schematic | ff extraction | ff schematic | tt extr. at 971c912 | ss extr. at 8b22c53 |
