@@ -19,15 +19,14 @@
 #         | ord_bias (XBI)              |   | ord_tmux5 (XTM): SEL0..4 at its left edge, T10 .. T6 on its  | TM
 #     49  +-----------------------------+   |   bottom edge over the taps, TM at its right edge           |
 #         ^ EN, VBN (metal2 pair)           +-----------------------------------------------------------+
-#         |                         |VDD|      corridor (L = 4.5): T10   T9    T8    T7    T6  (T9, T7 on to XAHDD)
+#         |                         |VDD|      corridor (L = 4.5): T10   T9 [XAH9]T8    T7 [XAH7]T6   (flops)
 #     45  |        XENB+tap      strap| [XD11 ][ D10 ][ D9  ][ D8  ][ D7  ][ D6  ]  row B, turned  <--+
 #     27  |  +-------------+                  channel: G1, VN, GM, VP, G2 (metal4), metal5 VSS over them |T5
 #         |  |  ord_vcvt   |==VN,VP==(metal3)=>=======================================================  |
 #     18  |  +-------------+  T  T  bus [ XDFI ]  [  XHC  ]  [ D1  ][ D2  ][ D3  ][ D4  ][ D5  ] row A --+
-#      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5 (T1,T3,T5 on to XAHDD)
-#     -5  |                   u  u  B1 [XIBF][ XDMF ]      [XIB][ XDM ] [XLT2] [XLT3] [XLT4] [XLT5]   strip
-#    -24  |                   n  n  EN                                                        T9 T7
-#    -38  |                   k  k  ENB                  [  XAHDD (T1 T3 T5 T7 T9 on its T2 .. T10)   ]
+#      0  |                   r  r  B0      corridor (L = 4.5): T0 T1  T2    T3    T4    T5
+#     -5  |                   u  u  B1 [XIBF][ XDMF ]      [XIB][ XDM ][XAH1][XLT2] [XLT3][XAH3][XLT4] [XLT5][XAH5]
+#    -24  |                   n  n  EN                                                          strip
 #                             s  s
 #
 # - Row A holds XDFI (the dummy stage on FI), XHC (the matched path's half stage), D1 .. D5, left to right; row B
@@ -41,13 +40,13 @@
 #   its mux input on metal4, 0.3 um wide, across a corridor of one length L = 4.5 um: T6 .. T10 up to ord_tmux5's
 #   inputs, T1 down to ord_dmux2's T1 input (XDM, placed with that input under T1), T2 .. T5 down to the dummy mux
 #   inputs XLT2 .. XLT5 (ord_tload, each placed with its IN under its tap and its top edge on XDM's).
-# - The odd taps' dummy ord_ahd, XAHDD, sits under the strip, its five inputs at the stage pitch from 26 um right
-#   of T1, in the columns between the strip's cells: T1, T3 and T5 reach it along the corridor under row A (metal3)
-#   and down (metal4); T7 and T9 along the corridor over row B, down the right end and (T7) back along the corridor
-#   under row A. Departure from the first plan's "one more wire of one length on every tap": the odd taps alternate
-#   between the rows (T1, T3, T5 under row A, T7, T9 over row B) while ord_ahd's inputs stand in one row in port
-#   order, so no place of XAHDD gives the five one length; T7's and T9's routes are the long ones (docs/layout.md
-#   gives each tap's wiring from the extraction).
+# - The odd taps' dummy inputs: one kit flop on each (XAH1 .. XAH9: ord_ahd's own input, the D pin of a dfxtp_1 on
+#   T1 and of a dfxbp_1 on T3 .. T9, cells/ord_line.spice), each with a kit tap cell, its D pin 22.1 um right of its
+#   tap: XAH1, XAH3, XAH5 upright in the strip (VPWR on the strip's VDD rail, VGND strapped to its VSS rail), XAH7
+#   and XAH9 upright in the corridor over row B (VGND strapped to row B's VSS rail, VPWR on a metal1 rail along the
+#   corridor from ord_tmux5's VDD strap). Each odd tap leaves its metal4 by a via3 in its corridor, runs on metal3
+#   along the corridor to over its flop's D pin and down on metal2: one length and one form on each row
+#   (docs/layout.md gives each tap's wiring from the extraction). Each flop's CLK is tied to its VGND rail.
 # - The input stages: XIB and XDM under D1 (XIB's OUT, T0, rises in the gap left of D1 into D1's IN on row A's
 #   track, and branches along the corridor to XDM's T0 input); XIBF and XDMF under XDFI, the same two cells at the
 #   same offsets from XDFI as XIB and XDM from D1, so that FI's route is T0's; FI's branch goes on to XDMF's T1
@@ -67,7 +66,7 @@
 #   ord_bias's EN, and from row A's bridge by XHC down to XIB; XENB (the kit's inv_1 with a kit tap cell, turned
 #   over) sits in row B's level left of XD11, between the bus and the slices.
 # - Supplies: a VSS and a VDD trunk (metal2, 2.0 um each, the width argued in draw_ord_line) left of XIBF; each
-#   row's, the strip's, XAHDD's, ord_vcvt's and ord_tmux5's rails join them on metal1; ord_tmux5's VDD reaches
+#   row's, the strip's, ord_vcvt's and ord_tmux5's rails join them on metal1; ord_tmux5's VDD reaches
 #   row B's VDD extension by a metal2 strap right of ord_bias.
 # - Ports (cells/ord_line.spice's order) are labelled on the metal of their net in the top cell: REF and FB on the
 #   input stages' IN (bottom edges), VC on ord_vcvt's, EN on its run over ord_vcvt, B0 and B1 at the bus's top,
@@ -76,14 +75,15 @@
 #   end, VBN and VBP on ord_bias's, VDD and VSS at the trunks' bottom ends. Several lie inside the outline: the
 #   level above reaches them from metal5 (T0 .. T10, F) or along the open strips beside them.
 #
-# Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (the line's dummy XAHDD: its five tap inputs on
-# its top edge at the stage pitch STAGE_P), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
+# Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (drawn for ord_core: its five tap inputs on its
+# top edge at the stage pitch STAGE_P; the line no longer places it), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
 # (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
 # EN across it), ord_tload (XLT2 .. XLT5: IN at its top edge, the cell at ord_dmux2's heights so that each tap over
-# it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide: IN and OUT at its left and
-# right edges on one track row, so that slices abut, row B turned by 180 degrees; the tap OUT also at the bottom
-# edge at the slice's centre, VN and VP at the top edge beside it; B0, B1, EN, ENB across it), ord_hcell (the
-# matched path's half stage in the same form, OUT at its right edge) and ord_tmux5 (T10 .. T6 on its bottom edge
+# it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide, drawn in columns for short
+# X and OUT: IN and OUT at its left and right edges on one track row, so that slices abut, row B turned by 180
+# degrees; the tap OUT also at the bottom edge at the slice's centre, VN and VP at the top edge beside it; B0, B1,
+# EN, ENB across it), ord_hcell (the matched path's half stage, drawn in columns as ord_dcell is, OUT at its right
+# edge) and ord_tmux5 (T10 .. T6 on its bottom edge
 # at the stage pitch STAGE_P from left to right, SEL0 .. SEL4 at its left edge, OUT at its right edge), each its
 # own Magic cell, DRC-clean and LVS-matched on its own; and the top cell ord_line that places and wires them
 # (draw_ord_line, at the end), DRC-clean and LVS-matched whole (docs/layout.md).
@@ -1164,12 +1164,10 @@ proc dc_check_pads {} {
 }
 
 # ---- A stage slice's shared parts (ord_dcell, ord_hcell) -----------------------------------------------------------
-# Both slices are drawn in one form, each with its own stage and sizes: twelve track rows at a 0.7 um pitch; the
-# starving strips; from xm the six load columns at a 1.95 um pitch, each NMOS under its PMOS (MB0X, MIB0, MB1X, MIB1,
-# MB0Y, MB1Y), with the four MIM loads in one row over the PMOS row (CB0X, CB1X, CB0Y, CB1Y, in the order of their
-# switches) on one metal3 bottom plate tied to VSS, 1.4 um over the channel's last track (capm.11); then the rails,
-# the n-well, the tracks, B0, B1, EN and ENB across the slice, VN and VP up to the top edge on metal4 0.6 um either
-# side of xm, and the ports.
+# Both slices are drawn in columns (each NMOS right under its PMOS between the rows, below) on twelve track rows at a
+# 0.7 um pitch (dc_rows), with the starving strips (dc_strips) and the MIM loads (dc_mim, dc_mim_drop) from here.
+# (Their first form, two rows with a channel of tracks between them and the loads beside the stage, is in the
+# project's history: docs/layout.md describes it.)
 
 # leaf_begin, with the VSS rail's centre and the NMOS row's bottom that both slices share
 proc dc_begin {name} {
@@ -1210,56 +1208,462 @@ proc dc_strips {xs sn map} {
     return $xe
 }
 
-# the switched loads from xm: sw the W of MB0X's and MB0Y's NMOS and PMOS, then MB1X's and MB1Y's (MIB0, MIB1 at
-# 0.42); the MIM loads from xm + 0.9, 0.84 um apart, CB0X and CB0Y a x a, CB1X and CB1Y b wide and h high, each top
-# plate down to its track on metal4; their metal3 bottom plate, from xm + 0.2 to 0.2 um beyond them, on VSS by a
-# metal2 riser at its left end down to the VSS rail. Returns the plate's east end.
-proc dc_loads {xm sw a b h} {
-    global track Y_VSS
+
+# ---- ord_dcell ------------------------------------------------------------------------------------------------------
+# The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
+# drawn, left to right; row B the slice turned by 180 degrees). The stage's devices stand in columns at a pitch of
+# 1.95 um from the left edge, each column an NMOS right under a PMOS: the NMOS (ds_place) with its diffusion's top
+# 0.34 um under the n-well, the PMOS on the PMOS row's bottom, so that the two diffusions of a column face each
+# other across 1.24 um, with the NMOS gate contact over its diffusion and the PMOS gate contact under its own. The
+# columns, left to right: the first inverter MN1/MP1 (gate IN; its two gate contacts joined by metal1 between the
+# rows), X's switches MB0X and MB1X, MPK (PMOS only), the second inverter MN2/MP2 (gate X), OUT's switches MB0Y and
+# MB1Y, MNK (NMOS only). X is one metal2 run at y = 8.6 um under the NMOS diffusions, from MN1/MP1 to MN2's gate,
+# with a metal2 drop in each column from the PMOS's X contact through the NMOS's; OUT likewise from MN2/MP2 to MNK,
+# then by via2/via3 on metal4 down to y = 3.0, along it to the right edge (via3 to the first track row there, for
+# the next slice's IN) with the tap straight down from it at the slice's centre. Each switch's load side drops on
+# metal2 from its PMOS contact to its NMOS contact and its metal3 stub, where the MIM load's top plate comes down on
+# metal4. The MIM loads stand in one row over the columns, each over its switch, on one metal3 bottom plate tied to
+# VSS at its right end. MIB0 and MIB1 (B0B, B1B: static) stand right of the slice's centre, the starving strips
+# (NMOS strip of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, sixteen unit fingers and two
+# dummies each, drains in the order 1 2 2 1 1 2 2 1) at the right: N1 and N2 reach them on metal3 tracks, P1 and P2
+# on metal2 runs over the PMOS row (y = 16.0 and 16.5), B0B and B1B likewise (14.8 and 15.4). B0, B1, EN and ENB run
+# the whole width on their tracks (metal3 over the devices), VN and VP leave at the top edge on metal4 0.6 um either
+# side of the centre.
+
+# place a kit device (single finger) with its diffusion's channel-side edge at ye (an NMOS's top, a PMOS's bottom);
+# returns its absolute geometry: west and east contact x, the diffusion's y range and centre, and the gate
+# contact's metal1 box
+proc ds_place {row model w l x ye} {
+    if {$row eq "n"} { set gp top } else { set gp bottom }
+    lassign [device $model $w $l $gp] cell geo
+    array set g $geo
+    if {$row eq "n"} { set y0 [expr {$ye - $g(dy2)}] } else { set y0 [expr {$ye - $g(dy1)}] }
+    box [u $x] [u $y0] [u $x] [u $y0]
+    getcell $cell child 0 0 parent [u $x] [u $y0]
+    lassign $g(W) a - b -; set xw [expr {$x + ($a + $b) / 2.0}]
+    lassign $g(E) a - b -; set xe [expr {$x + ($a + $b) / 2.0}]
+    set d1 [expr {$y0 + $g(dy1)}]; set d2 [expr {$y0 + $g(dy2)}]
+    lassign $g(G) a b c d
+    return [list xw $xw xe $xe d1 $d1 d2 $d2 yc [expr {($d1 + $d2) / 2.0}] \
+        G [list [expr {$x + $a}] [expr {$y0 + $b}] [expr {$x + $c}] [expr {$y0 + $d}]]]
+}
+
+# a device's supply contact (at xs, of the device whose diffusion spans d1 .. d2) straight to its rail on metal1
+proc ds_supply {xs d1 d2 yr} {
+    rect metal1 [expr {$xs - 0.115}] [expr {min($yr, $d1)}] [expr {$xs + 0.115}] [expr {max($yr, $d2)}]
+}
+
+# a gate contact's metal1 jog to a riser at xg (the riser itself goes to the leaf's list, or is drawn by the caller)
+proc ds_gate_jog {gbox xg} {
+    lassign $gbox x1 y1 x2 y2
+    rect metal1 [expr {min($x1, $xg - 0.13)}] $y1 [expr {max($x2, $xg + 0.13)}] $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+proc draw_ord_dcell {} {
+    global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend STAGE_P
+    dc_begin ord_dcell
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    lassign $sw n0 p0 n1 p1
-    lassign [lmap i {0 1 2 3 4 5} {expr {$xm + 2.275 + 1.95 * $i}}] s1 s2 s3 s4 s5 s6
-    mos n $nf $n0 0.15 $s1 X C0X B0 -1
-    mos p $pf $p0 0.15 $s1 X C0X B0B -1
-    mos n $nf 0.42 0.15 $s2 VSS B0B B0 -1
-    mos p $pf 0.42 0.15 $s2 VDD B0B B0 -1
-    mos n $nf $n1 0.15 $s3 X C1X B1 -1
-    mos p $pf $p1 0.15 $s3 X C1X B1B -1
-    mos n $nf 0.42 0.15 $s4 VSS B1B B1 -1
-    mos p $pf 0.42 0.15 $s4 VDD B1B B1 -1
-    mos n $nf $n0 0.15 $s5 OUT C0Y B0 -1
-    mos p $pf $p0 0.15 $s5 OUT C0Y B0B -1
-    mos n $nf $n1 0.15 $s6 OUT C1Y B1 -1
-    mos p $pf $p1 0.15 $s6 OUT C1Y B1B -1
+    set P $STAGE_P
+    set xm [expr {$P / 2.0}]
+    # twelve track rows from y = 4.0 at 0.7 um (the slice's edges fix IN/OUT, B0, B1, EN and ENB on rows 0, 1, 3, 8
+    # and 11); N1 and N2 on rows 2 and 4, VN and VP on 5 and 6 (VN under VP: their risers share the strips' centre
+    # column), the loads' stubs on row 10
+    set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} N2 VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
+    foreach net {N1 N2 VN VP C0X C1X C0Y C1Y} k {2 4 5 6 10 10 10 10} { set track($net) [expr {4.0 + 0.7 * $k}] }
+    # the n-well from 0.9 um under the PMOS row (as in the first form); the stage's NMOS tops 0.34 um under it
+    set ynw [expr {$Y_PB - 0.9}]
+    set ynt [expr {$ynw - 0.34}]
+    # X's and OUT's metal2 runs; the PMOS contacts' via1 0.165 um over the PMOS row's bottom
+    set yx 8.6
+    set ypv [expr {$Y_PB + 0.165}]
+    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
+    # columns: {x NMOS-W PMOS-W west-net east-net kind}; kind inv: one gate net on both; tg: NMOS gate gn, PMOS gp
+    set cols [list \
+        [list $c0 2 4 N1 X inv IN] \
+        [list $c1 1 0.84 X C0X tg B0 B0B] \
+        [list $c2 1.5 1.25 X C1X tg B1 B1B] \
+        [list $c3 {} 0.42 VDD X pk EN] \
+        [list $c4 2 4 N2 OUT inv X] \
+        [list $c5 1 0.84 OUT C0Y tg B0 B0B] \
+        [list $c6 1.5 1.25 OUT C1Y tg B1 B1B] \
+        [list $c7 0.42 {} OUT VSS nk ENB]]
+    set xrun(X) {}; set xrun(OUT) {}
+    foreach col $cols {
+        lassign $col x wn wp wnet enet kind g1 g2
+        set n {}; set p {}
+        if {$wn ne ""} { set n [ds_place n $nf $wn 0.15 $x $ynt] }
+        if {$wp ne ""} { set p [ds_place p $pf $wp 0.15 $x $Y_PB] }
+        foreach side {w e} net [list $wnet $enet] {
+            if {$n ne ""} { set xs [dict get $n x$side] } else { set xs [dict get $p x$side] }
+            if {$p ne "" && $net ne "N1" && $net ne "N2" && $net ne "VSS"} {
+                if {$net eq "VDD"} {
+                    ds_supply $xs [dict get $p d1] [dict get $p d2] $Y_VDD
+                    continue
+                }
+                via1_at $xs $ypv
+            }
+            if {$n ne ""} {
+                if {$net eq "VSS"} { ds_supply $xs [dict get $n d1] [dict get $n d2] $Y_VSS; continue }
+                via1_at $xs [dict get $n yc]
+            }
+            switch -- $net {
+                X - OUT {
+                    # the drop from the PMOS contact (or the NMOS's) down to the run
+                    if {$p ne ""} { set yt $ypv } else { set yt [dict get $n yc] }
+                    wire metal2 0.26 $xs $yt $xs $yx
+                    lappend xrun($net) $xs
+                }
+                N1 - N2 {
+                    riser metal2 $xs [dict get $n yc] $net
+                }
+                P1 - P2 { }
+                default {
+                    # a load's side: PMOS contact down to the NMOS contact, then the riser to its stub
+                    wire metal2 0.26 $xs $ypv $xs [dict get $n yc]
+                    riser metal2 $xs [dict get $n yc] $net
+                }
+            }
+        }
+        # P1, P2: the inverters' PMOS sources (west) on metal2 runs over the PMOS row
+        if {$kind eq "inv"} {
+            set net [expr {$wnet eq "N1" ? "P1" : "P2"}]
+            set yp [expr {$net eq "P1" ? 16.0 : 16.5}]
+            set xs [dict get $p xw]
+            via1_at $xs $yp
+            lappend prun($net) $xs
+        }
+        # gates
+        switch -- $kind {
+            inv {
+                # the two gate contacts joined between the rows; the net's riser west of the column
+                lassign [dict get $n G] a b - -
+                lassign [dict get $p G] - - c d
+                rect metal1 $a $b $c $d
+                set xg [expr {$x - 0.705}]
+                set yg [ds_gate_jog [dict get $n G] $xg]
+                if {$g1 eq "IN"} {
+                    riser metal1 $xg $yg IN
+                } else {
+                    # X: up from its run at xg
+                    wire metal1 0.26 $xg $yx $xg $yg
+                    via1_at $xg $yx
+                    lappend xrun(X) $xg
+                }
+            }
+            tg {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg $g1
+                set yg [ds_gate_jog [dict get $p G] [expr {$x + 0.705}]]
+                set yb [expr {$g2 eq "B0B" ? 14.8 : 15.4}]
+                wire metal1 0.26 [expr {$x + 0.705}] $yg [expr {$x + 0.705}] $yb
+                via1_at [expr {$x + 0.705}] $yb
+                lappend brun($g2) [expr {$x + 0.705}]
+            }
+            pk {
+                set yg [ds_gate_jog [dict get $p G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg EN
+            }
+            nk {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg ENB
+            }
+        }
+    }
+    # OUT's run on to its via stack at xo, 0.9 um left of the loads' plate riser
+    set xo [expr {$c7 + 2.45}]
+    lappend xrun(OUT) $xo
+    foreach net {X OUT} {
+        set v [lsort -real $xrun($net)]
+        wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
+    }
+    # MIB0 and MIB1 right of the centre: inverters of B0 and B1, NMOS under PMOS as the stage's columns
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
+        set n [ds_place n $nf 0.42 0.15 $x $ynt]
+        set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
+        ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
+        ds_supply [dict get $p xw] [dict get $p d1] [dict get $p d2] $Y_VDD
+        set xs [dict get $n xe]
+        set yb [expr {$bb eq "B0B" ? 14.8 : 15.4}]
+        via1_at $xs [dict get $n yc]
+        via1_at $xs $ypv
+        wire metal2 0.26 $xs [dict get $n yc] $xs $yb
+        lappend brun($bb) $xs
+        lassign [dict get $n G] a b - -
+        lassign [dict get $p G] - - c d
+        rect metal1 $a $b $c $d
+        set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+        riser metal1 [expr {$x - 0.705}] $yg $bn
+    }
+    # the starving strips at the right, the NMOS strip on the bottom row
+    set Y_NT [expr {$Y_NB + 2.0}]
+    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
+    set xs 31.5
+    set nrisers [llength $::risers]
+    set xe [dc_strips $xs $sn {N1 P1 N2 P2}]
+    if {$xe > $P - 1.0} { error "ord_dcell: the strips reach the slice's right edge" }
+    # the PMOS strip's P1 and P2 contacts: no track; each contact's metal1 up to its net's metal2 run
+    set keep {}
+    foreach r $::risers {
+        lassign $r layer x y net
+        if {$net eq "P1" || $net eq "P2"} {
+            set yp [expr {$net eq "P1" ? 16.0 : 16.5}]
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yp + 0.16}]
+            via1_at $x $yp
+            lappend prun($net) $x
+        } else {
+            lappend keep $r
+        }
+    }
+    set ::risers $keep
+    foreach net {P1 P2} yp {16.0 16.5} {
+        set v [lsort -real $prun($net)]
+        wire metal2 0.26 [lindex $v 0] $yp [lindex $v end] $yp
+    }
+    foreach net {B0B B1B} yb {14.8 15.4} {
+        set v [lsort -real $brun($net)]
+        wire metal2 0.26 [lindex $v 0] $yb [lindex $v end] $yb
+    }
+    # the MIM loads over the columns, each over its switch; their plate on VSS by a metal2 riser at its right end
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
-    set x1 [expr {$xm + 0.9}]
+    set x1 0.3
     set xc {}
-    foreach w [list $a $b $a $b] l [list $a $h $a $h] {
+    foreach w {2.6 5 2.6 5} l {2.6 3.9 2.6 3.9} {
         dc_mim $x1 $yc $w $l
         lappend xc $x1
         set x1 [expr {$x1 + $w + 0.84}]
     }
-    set xpe [expr {$x1 - 0.84 + 0.2}]
-    set xv [expr {$xm + 0.45}]
-    rect metal3 [expr {$xv - 0.25}] [expr {$yc - 0.2}] $xpe [expr {$yc + $h + 0.2}]
+    set xce [expr {$x1 - 0.84}]
+    # the last top plate's metal4 (0.195 um inside its capm, over 3 um wide) at least metal4's wide spacing (0.4)
+    # from VN's riser; the plate's via2 0.1 um beyond the capm (capm.8)
+    if {$xce - 0.195 > $xm - 0.75 - 0.4} { error "ord_dcell: the loads' top plates reach VN's riser" }
+    set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
+    set xpe [expr {$xv + 0.2}]
+    if {$xv - $xo < 0.7} { error "ord_dcell: OUT's via stack meets the plate's riser" }
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
-    foreach net {C0X C1X C0Y C1Y} x0 $xc dx {2.0 2.26 0.42 0.38} {
-        dc_mim_drop [expr {$x0 + $dx}] $yc $net
+    # each top plate down to its stub beside its switch's contact
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 + 0.72}] [expr {$c6 + 0.72}]] {
+        dc_mim_drop $x $yc $net
     }
-    return $xpe
+    # rails, n-well, tracks, routes
+    rails 0 $P 0.3 [expr {$P - 0.3}]
+    rect nwell 0.0 $ynw $P $H
+    set trackend(IN) 0.2
+    set trackend(VN) [expr {$xm - 0.6}]
+    set trackend(VP) [expr {$xm + 0.6}]
+    foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
+    dc_check_pads
+    leaf_route
+    foreach net {B0 B1 EN ENB} { rect metal3 0.0 [expr {$track($net) - 0.2}] $P [expr {$track($net) + 0.2}] }
+    foreach net {VN VP} x [list [expr {$xm - 0.6}] [expr {$xm + 0.6}]] {
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
+    }
+    # OUT: via2 and via3 at the run's end, metal4 down to y = 3.0, along to the right edge, up to the first track
+    # row and via3 to its metal3 there; the tap straight down from it at the centre
+    via2_at $xo $yx
+    via3_at $xo $yx
+    # the stack's metal3 to met3's least area (0.24 um2)
+    rect metal3 [expr {$xo - 0.2}] [expr {$yx - 0.3}] [expr {$xo + 0.2}] [expr {$yx + 0.3}]
+    set yo 3.0
+    set xo2 [expr {$P - 0.45}]
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo + 0.15}] $yx
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
+    rect metal4 [expr {$xo2 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] $track(OUT)
+    via3_at $xo2 $track(OUT)
+    rect metal3 [expr {$xo2 - 0.2}] [expr {$track(OUT) - 0.2}] $P [expr {$track(OUT) + 0.2}]
+    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $yo
+    port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
+    port_label OUT 2 metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3
+    port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
+    port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
+    set n 5
+    foreach net {B0 B1 EN ENB} {
+        port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
+        incr n
+    }
+    supply_ports 9
+    leaf_end ord_dcell
 }
 
-# the rest of a slice W wide and H high: rails and n-well; IN's and OUT's tracks to the left and right edges, VN's
-# and VP's to xm -+ 0.6; the routes; B0, B1, EN and ENB across; VN and VP up to the top edge; the ports, OUT's
-# on the layer and box that out gives ({layer x1 y1 x2 y2}). Ends the leaf.
-proc dc_finish {name W xm H out} {
-    global Y_VSS Y_VDD Y_PB track trackend
+# ---- ord_hcell ------------------------------------------------------------------------------------------------------
+# The matched path's half stage, drawn in columns as ord_dcell is (its rows, n-well and tracks 0.25 um higher, as
+# the cell's taller first inverter set them in its first form; its ports where they were: IN and OUT on the first
+# track row at the left and right edges, B0, B1, EN, ENB across, VN and VP at the top edge, 0.6 um either side of
+# xm). Eight columns at 1.95 um from the left edge, each NMOS right under its PMOS between the rows: MN1 (one
+# finger of 3.7 um) under MPW1, X's switches MB0X and MB1X, MPK (PMOS only), MNW2 under MP2 (MP2 as two single
+# fingers of 3.7 um, the second over MNK; LVS merges the two, their gate contacts joined by a metal1 bar between the
+# rows), OUT's switches MB0Y and MB1Y. X's and OUT's metal2 runs 0.245 um under MN1's diffusion, OUT on to
+# via2/via3 and on metal4 down to y = 3.25 um and along to the right edge, up to the first track row (F). The MIM loads over the columns on one VSS plate, MIB0 and MIB1 and the starving strips (MNS1, MPS2:
+# twelve unit fingers between two dummies each) at the right, N1 on a metal3 track, P2 on a metal2 run over the PMOS
+# row (y = 16.5 um), B0B and B1B likewise (15.05 and 15.65 um).
+proc draw_ord_hcell {} {
+    global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend
+    dc_begin ord_hcell
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
+    set W 36.6
+    set y0 4.25
+    set H [dc_rows $y0 4.1 {{IN OUT} {} N1 {} {} VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
+    foreach net {N1 VN VP C0X C1X C0Y C1Y} k {2 5 6 10 10 10 10} { set track($net) [expr {$y0 + 0.7 * $k}] }
+    set ynw [expr {$Y_PB - 0.9}]
+    set ynt [expr {$ynw - 0.34}]
+    # X's and OUT's runs 0.245 um under MN1's diffusion (W = 3.7, the tallest NMOS)
+    set yx [expr {$ynt - 3.7 - 0.245}]
+    set ypv [expr {$Y_PB + 0.165}]
+    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
+    # columns: {x NMOS: W west east, PMOS: W west east, gates: NMOS net, PMOS net, join}
+    set cols [list \
+        [list $c0 {3.7 N1 X} {1.05 VDD X} IN IN col] \
+        [list $c1 {1.4 X C0X} {0.84 X C0X} B0 B0B tg] \
+        [list $c2 {2.1 X C1X} {1.25 X C1X} B1 B1B tg] \
+        [list $c3 {} {0.42 VDD X} {} EN pk] \
+        [list $c4 {0.75 VSS OUT} {3.7 P2 OUT} X X col] \
+        [list $c5 {0.42 VSS OUT} {3.7 P2 OUT} ENB X barp] \
+        [list $c6 {1.4 OUT C0Y} {0.84 OUT C0Y} B0 B0B tg] \
+        [list $c7 {2.1 OUT C1Y} {1.25 OUT C1Y} B1 B1B tg]]
+    set xrun(X) {}; set xrun(OUT) {}
+    set byb(B0B) [expr {14.8 + 0.25}]; set byb(B1B) [expr {15.4 + 0.25}]
+    set yp2 16.5
+    foreach col $cols {
+        lassign $col x ns ps gn gp kind
+        set n {}; set p {}
+        if {$ns ne ""} { set n [ds_place n $nf [lindex $ns 0] 0.15 $x $ynt] }
+        if {$ps ne ""} { set p [ds_place p $pf [lindex $ps 0] 0.15 $x $Y_PB] }
+        set dropped {}
+        foreach side {w e} i {1 2} {
+            set nn [expr {$n ne "" ? [lindex $ns $i] : ""}]
+            set pn [expr {$p ne "" ? [lindex $ps $i] : ""}]
+            if {$n ne ""} { set xs [dict get $n x$side] } else { set xs [dict get $p x$side] }
+            if {$pn eq "VDD"} { ds_supply $xs [dict get $p d1] [dict get $p d2] $Y_VDD }
+            if {$nn eq "VSS"} { ds_supply $xs [dict get $n d1] [dict get $n d2] $Y_VSS }
+            if {$pn eq "P2"} { via1_at $xs $yp2; lappend prun(P2) $xs }
+            if {$nn eq "N1"} { via1_at $xs [dict get $n yc]; riser metal2 $xs [dict get $n yc] N1 }
+            set net [expr {$nn in {X OUT C0X C1X C0Y C1Y} ? $nn : ($pn in {X OUT C0X C1X C0Y C1Y} ? $pn : "")}]
+            if {$net eq ""} { continue }
+            if {$pn eq $net} { via1_at $xs $ypv; set yt $ypv } else { set yt [dict get $n yc] }
+            if {$nn eq $net} { via1_at $xs [dict get $n yc] }
+            if {$net in {X OUT}} {
+                wire metal2 0.26 $xs $yt $xs $yx
+                lappend xrun($net) $xs
+            } else {
+                wire metal2 0.26 $xs $yt $xs [dict get $n yc]
+                riser metal2 $xs [dict get $n yc] $net
+            }
+        }
+        switch -- $kind {
+            col {
+                # NMOS and PMOS gate contacts joined between the rows; the net's riser west of the column
+                lassign [dict get $n G] a b - -
+                lassign [dict get $p G] - - c d
+                rect metal1 $a $b $c $d
+                set xg [expr {$x - 0.705}]
+                set yg [ds_gate_jog [dict get $n G] $xg]
+                if {$gn eq "IN"} {
+                    riser metal1 $xg $yg IN
+                } else {
+                    wire metal1 0.26 $xg $yx $xg $yg
+                    via1_at $xg $yx
+                    lappend xrun(X) $xg
+                }
+                set gcol($x) [list [dict get $n G] [dict get $p G]]
+            }
+            barp {
+                # MP2's second finger: its gate contact joined to the first's; MNK's gate (ENB) west to its riser
+                lassign [dict get $p G] a b c d
+                lassign [lindex $gcol($c4) 1] a0 - - -
+                rect metal1 $a0 $b $c $d
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg ENB
+            }
+            tg {
+                set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg $gn
+                set yg [ds_gate_jog [dict get $p G] [expr {$x + 0.705}]]
+                wire metal1 0.26 [expr {$x + 0.705}] $yg [expr {$x + 0.705}] $byb($gp)
+                via1_at [expr {$x + 0.705}] $byb($gp)
+                lappend brun($gp) [expr {$x + 0.705}]
+            }
+            pk {
+                set yg [ds_gate_jog [dict get $p G] [expr {$x - 0.705}]]
+                riser metal1 [expr {$x - 0.705}] $yg EN
+            }
+        }
+    }
+    set xo [expr {$c7 + 0.925}]
+    lappend xrun(OUT) $xo
+    foreach net {X OUT} {
+        set v [lsort -real $xrun($net)]
+        wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
+    }
+    # MIB0 and MIB1 right of the loads, as in ord_dcell
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
+        set n [ds_place n $nf 0.42 0.15 $x $ynt]
+        set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
+        ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
+        ds_supply [dict get $p xw] [dict get $p d1] [dict get $p d2] $Y_VDD
+        set xs [dict get $n xe]
+        via1_at $xs [dict get $n yc]
+        via1_at $xs $ypv
+        wire metal2 0.26 $xs [dict get $n yc] $xs $byb($bb)
+        lappend brun($bb) $xs
+        lassign [dict get $n G] a b - -
+        lassign [dict get $p G] - - c d
+        rect metal1 $a $b $c $d
+        set yg [ds_gate_jog [dict get $n G] [expr {$x - 0.705}]]
+        riser metal1 [expr {$x - 0.705}] $yg $bn
+    }
+    # the starving strips (MNS1 on N1, MPS2 on P2) at the right, the NMOS strip on the bottom row
+    set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
+    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
+    set xe [dc_strips 30.5 $sn {N1 P2}]
+    if {$xe > $W - 1.0} { error "ord_hcell: the strips reach the cell's right edge" }
+    set keep {}
+    foreach r $::risers {
+        lassign $r layer x y net
+        if {$net eq "P2"} {
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$yp2 + 0.16}]
+            via1_at $x $yp2
+            lappend prun(P2) $x
+        } else {
+            lappend keep $r
+        }
+    }
+    set ::risers $keep
+    set v [lsort -real $prun(P2)]
+    wire metal2 0.26 [lindex $v 0] $yp2 [lindex $v end] $yp2
+    foreach net {B0B B1B} {
+        set v [lsort -real $brun($net)]
+        wire metal2 0.26 [lindex $v 0] $byb($net) [lindex $v end] $byb($net)
+    }
+    # the MIM loads over the columns on one VSS plate, its riser at its right end
+    set yc [expr {$track(ENB) + 0.2 + 1.4}]
+    set x1 0.3
+    set xc {}
+    foreach w {2.7 5.2 2.7 5.2} l {2.7 4.0 2.7 4.0} {
+        dc_mim $x1 $yc $w $l
+        lappend xc $x1
+        set x1 [expr {$x1 + $w + 0.84}]
+    }
+    set xce [expr {$x1 - 0.84}]
+    set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
+    set xpe [expr {$xv + 0.2}]
+    # VN and VP 0.6 um either side of xm, VN's metal4 0.4 um (met4.5b) beyond the last top plate's
+    set xm [expr {ceil(($xce - 0.195 + 0.4 + 0.75) * 20.0) / 20.0}]
+    if {$xv - $xo < 0.7} { error "ord_hcell: OUT's via stack meets the plate's riser" }
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 4.0 + 0.2}]
+    set track(VSS) [expr {$yc + 0.2}]
+    riser metal2 $xv $Y_VSS VSS
+    via1_at $xv $Y_VSS
+    # each top plate down to its stub: CB0X's and CB0Y's left of their switches, CB1X's and CB1Y's beside theirs
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {[lindex $xc 2] + 2.3}] [expr {$c7 + 0.72}]] {
+        dc_mim_drop $x $yc $net
+    }
     rails 0 $W 0.3 [expr {$W - 0.3}]
-    rect nwell 0.0 [expr {$Y_PB - 0.9}] $W $H
+    rect nwell 0.0 $ynw $W $H
     set trackend(IN) 0.2
-    set trackend(OUT) [expr {$W - 0.2}]
     set trackend(VN) [expr {$xm - 0.6}]
     set trackend(VP) [expr {$xm + 0.6}]
     foreach net {B0 B1 EN ENB} { set trackend($net) 0.2 }
@@ -1270,8 +1674,19 @@ proc dc_finish {name W xm H out} {
         via3_at $x $track($net)
         rect metal4 [expr {$x - 0.15}] $track($net) [expr {$x + 0.15}] $H
     }
+    # OUT (F): via2 and via3 at the run's end, metal4 down and along to the right edge, up to the first track row
+    via2_at $xo $yx
+    via3_at $xo $yx
+    rect metal3 [expr {$xo - 0.2}] [expr {$yx - 0.3}] [expr {$xo + 0.2}] [expr {$yx + 0.3}]
+    set yo [expr {$y0 - 1.0}]
+    set xo2 [expr {$W - 0.45}]
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo + 0.15}] $yx
+    rect metal4 [expr {$xo - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo + 0.15}]
+    rect metal4 [expr {$xo2 - 0.15}] [expr {$yo - 0.15}] [expr {$xo2 + 0.15}] $track(OUT)
+    via3_at $xo2 $track(OUT)
+    rect metal3 [expr {$xo2 - 0.2}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
     port_label IN 1 metal3 0.0 [expr {$track(IN) - 0.2}] 0.4 [expr {$track(IN) + 0.2}]
-    port_label OUT 2 {*}$out
+    port_label OUT 2 metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]
     port_label VN 3 metal4 [expr {$xm - 0.75}] [expr {$H - 0.3}] [expr {$xm - 0.45}] $H
     port_label VP 4 metal4 [expr {$xm + 0.45}] [expr {$H - 0.3}] [expr {$xm + 0.75}] $H
     set n 5
@@ -1280,80 +1695,7 @@ proc dc_finish {name W xm H out} {
         incr n
     }
     supply_ports 9
-    leaf_end $name
-}
-
-# ---- ord_dcell ------------------------------------------------------------------------------------------------------
-# The line's stage slice: STAGE_P wide, so that the ten stages abut in two rows (row A as drawn, left to right; row
-# B the slice turned by 180 degrees, right to left, its VDD rail on the channel side too). Left part, the stage: MN1
-# under MP1 (gate IN, at the left edge), the NMOS strip of MNS1 and MNS2 under the PMOS strip of MPS1 and MPS2, then
-# MN2 under MP2 (gate X) and MNK under MPK (standby). Each strip is sixteen unit fingers and two dummies, its drains
-# in the order 1 2 2 1 1 2 2 1 (each drain two fingers: one common centre for both inverters). Right part, from the
-# slice's centre xm, the switched loads and their four MIM loads (the shared parts above). IN enters at the left
-# edge and OUT leaves at the right edge on one track row, so that slices abut; OUT (the tap) also leaves at the
-# bottom edge on metal4 at the slice's centre, VN and VP at the top edge on metal4 0.6 um either side of it; B0, B1,
-# EN and ENB run the whole width on tracks, as the rails do. Every single device sits on the channel side of its row
-# (Y_NT, Y_PB), so that X, OUT and the loads' nodes take short risers.
-proc draw_ord_dcell {} {
-    global Y_NB Y_NT track STAGE_P
-    dc_begin ord_dcell
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    set P $STAGE_P
-    set xm [expr {$P / 2.0}]
-    set H [dc_rows 4.0 4.0 {{IN OUT} {} X {} N1 N2 P1 P2 {} VN VP {}}]
-    set Y_NT [expr {$Y_NB + 2.0}]
-    # the stage
-    set xa 1.275
-    mos n $nf 2 0.15 $xa N1 X IN -1
-    mos p $pf 4 0.15 $xa P1 X IN -1
-    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
-    set xe [dc_strips [expr {$xa + 0.95 + 5.425}] $sn {N1 P1 N2 P2}]
-    set xb [expr {$xe + 1.15}]
-    mos n $nf 2 0.15 $xb N2 OUT X -1
-    mos p $pf 4 0.15 $xb P2 OUT X -1
-    set xk [expr {$xb + 1.95}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    if {$xk + 1.0 > $xm - 0.6} { error "ord_dcell: the stage reaches the slice's centre" }
-    set xpe [dc_loads $xm {1 0.84 1.5 1.25} 2.6 5 3.9]
-    if {$xpe > $P - 0.15} { error "ord_dcell: the loads' plate reaches the slice's edge" }
-    # the tap: OUT straight down to the bottom edge at the centre
-    via3_at $xm $track(OUT)
-    rect metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] $track(OUT)
-    dc_finish ord_dcell $P $xm $H [list metal4 [expr {$xm - 0.15}] 0.0 [expr {$xm + 0.15}] 0.3]
-}
-
-# ---- ord_hcell ------------------------------------------------------------------------------------------------------
-# The matched path's half stage, in ord_dcell's form: the stage at the left (MN1, two fingers with X in the middle,
-# under MPW1, gate IN; the NMOS strip of MNS1 under the PMOS strip of MPS2, twelve unit fingers and two dummies each;
-# MNW2 under MP2, two fingers with OUT in the middle, gate X; MNK under MPK), the switched loads at the right (the
-# same six columns as ord_dcell's, sizes of this cell) with the four MIM loads in one row over the PMOS row on one
-# VSS plate. IN enters at the left edge and OUT leaves at the right edge, both on the first track row (F goes out of
-# the line there); VN and VP leave at the top edge on metal4, 0.6 um either side of the point xm between the stage
-# and the loads; B0, B1, EN and ENB run the whole width on tracks.
-proc draw_ord_hcell {} {
-    global Y_NB Y_NT track
-    dc_begin ord_hcell
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    # MN1's fingers (1.85) 0.4 um off the rail's side, under the channel-side edge of the NMOS row; MP2's fingers
-    # (3.7) likewise 0.4 um off the VDD rail's side
-    set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
-    set H [dc_rows [expr {$Y_NT + 0.94}] 4.1 {{IN OUT} {} X {} N1 {} P2 {} {} VN VP {}}]
-    # the stage
-    set xa 1.5
-    mos2 n $nf 1.85 0.15 $xa {N1 X N1} IN 1
-    mos p $pf 1.05 0.15 [expr {$xa + 0.24}] X VDD IN 1
-    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
-    set xe [dc_strips [expr {$xa + 1.45 + 7 * 0.59 + 0.115}] $sn {N1 P2}]
-    set xb [expr {$xe + 1.36}]
-    mos2 p $pf 3.7 0.15 $xb {P2 OUT P2} X -1
-    mos n $nf 0.75 0.15 $xb VSS OUT X -1
-    set xk [expr {$xb + 2.0}]
-    mos n $nf 0.42 0.15 $xk OUT VSS ENB -1
-    mos p $pf 0.42 0.15 $xk VDD X EN 1
-    set xm [expr {$xk + 2.2}]
-    set W [expr {[dc_loads $xm {1.4 0.84 2.1 1.25} 2.7 5.2 4.0] + 0.18}]
-    dc_finish ord_hcell $W $xm $H [list metal3 [expr {$W - 0.4}] [expr {$track(OUT) - 0.2}] $W [expr {$track(OUT) + 0.2}]]
+    leaf_end ord_hcell
 }
 
 # ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
@@ -2070,7 +2412,7 @@ proc draw_ord_line {} {
     set g1 3.0
     set g2 4.0
     # the corridors between each row and its muxes: every tap's route to its mux input is this long (L), and the
-    # branches to XAHDD run along them
+    # odd taps' branches to their flops run along them
     set L 4.5
 
     # ---- row A: XDFI, XHC, D1 .. D5 (left to right); row B: XD11, D10 .. D6 (turned by 180 degrees) ----
@@ -2135,26 +2477,39 @@ proc draw_ord_line {} {
         if {abs([tly XTM T$k] - [expr {$yM + 0.15}]) > 0.2} { error "ord_tmux5's input T$k is not on its bottom edge" }
     }
 
-    # ---- XAHDD under the strip: its inputs (T1, T3, T5, T7, T9 on its ports T2 .. T10) in the columns between the
-    # strip's cells, its first input the least distance right of T1 (from 20 um, by 0.5 um) at which every input's
-    # column down from the corridor is clear of the strip's cells and the last lies 7 um right of the rows (T9's run
-    # down the right end 5 um from T5's loop) ----
-    set gah [tgeom ord_ahd 0]
-    set yahd [expr {$ybotS - 2.0}]
-    set yc_try [expr {$yS + 3.0}]
-    set x2rows [tbx2 XD5]
-    set dah ""
-    for {set d 20.0} {$d <= 40.0} {set d [expr {$d + 0.5}]} {
-        set ok 1
-        set xa0 [expr {[tlx XD1 OUT] + $d}]
-        foreach pin {T2 T4 T6 T8 T10} {
-            set xp [expr {$xa0 + [lindex [tgc $gah $pin] 0] - [lindex [tgc $gah T2] 0]}]
-            if {[tclear_hit [expr {$xp - 0.6}] $yc_try [expr {$xp + 0.6}] $yahd] ne ""} { set ok 0; break }
-        }
-        if {$ok && $xp >= $x2rows + 7.0 - 1e-6} { set dah $d; break }
+    # ---- the odd taps' dummy inputs XAH1 .. XAH9: the kit flop that ord_ahd's input is (T1 on a dfxtp_1, as T2 in
+    # ord_ahd; T3 .. T9 on a dfxbp_1, as T4 .. T10), each with a kit tap cell on its left and its D pin D_AH um
+    # right of its tap. T1, T3, T5: upright in the strip under row A, their VPWR rail on the strip's VDD rail; T7,
+    # T9: upright in the corridor over row B, 0.45 um over row B's top edge, their VPWR rail on a VDD rail along the
+    # corridor. The least D_AH at which T1's flop clears ord_dmux2 by the n-well spacing (1.3 um) is taken for all
+    # five, so that each odd tap runs one length to its flop's D ----
+    set gtap [tgeom sky130_fd_sc_hd__tapvpwrvgnd_1 0]
+    set wtapf 0.0
+    foreach l [dict get $gtap labels] {
+        lassign $l name layer x1 y1 x2 y2
+        if {$name eq "VPWR" && $layer eq "metal1"} { set wtapf [expr {max($wtapf, $x2 - $x1)}] }
     }
-    if {$dah eq ""} { error "no place under the strip where XAHDD's inputs find clear columns" }
-    tput XAHDD ord_ahd 0 [expr {[tlx XD1 OUT] + $dah - [lindex [tgc $gah T2] 0]}] [expr {$yahd - [lindex [tgb $gah] 3]}]
+    set gff(dfxtp_1) [tgeom sky130_fd_sc_hd__dfxtp_1 0]
+    set gff(dfxbp_1) [tgeom sky130_fd_sc_hd__dfxbp_1 0]
+    set xd_off [expr {$wtapf + [lindex [tgc $gff(dfxtp_1) D] 0]}]
+    if {abs([lindex [tgc $gff(dfxbp_1) D] 0] - [lindex [tgc $gff(dfxtp_1) D] 0]) > 0.003} { error "the two flops' D pins differ in x" }
+    set D_AH [expr {[tbx2 XDM] + 1.3 + 0.19 + $xd_off - [tlx XD1 OUT]}]
+    set D_AH [expr {ceil($D_AH * 20.0) / 20.0}]
+    set yvddS [tly XDM VDD]
+    set yff(A) [expr {$yvddS - 2.72}]
+    set yff(B) [expr {$ytopB + 0.45}]
+    foreach k {1 3 5 7 9} {
+        if {$k == 1} { set c dfxtp_1 } else { set c dfxbp_1 }
+        set r [expr {$k <= 5 ? "A" : "B"}]
+        set x0 [expr {[tlx XD$k OUT] + $D_AH - $xd_off}]
+        set x0 [expr {round($x0 * 200.0) / 200.0}]
+        tput XAHT$k sky130_fd_sc_hd__tapvpwrvgnd_1 0 $x0 $yff($r)
+        tput XAH$k sky130_fd_sc_hd__$c 0 [expr {$x0 + $wtapf}] $yff($r)
+        foreach i [list XAHT$k XAH$k] {
+            set hit [tclear_hit {*}[tb $i] [list XAHT$k XAH$k]]
+            if {$hit ne ""} { error "$i ([tb $i]) overlaps $hit" }
+        }
+    }
 
     # ---- the left column: trunks, ord_vcvt (its VN at the channel's VN height), ord_bias over it ----
     # Supply trunks: metal2, 2.0 um wide each, VSS left of VDD, left of XIBF and the bus of B0, B1, EN, ENB.
@@ -2196,7 +2551,7 @@ proc draw_ord_line {} {
     }
     tput XENBT sky130_fd_sc_hd__tapvpwrvgnd_1 v [expr {$xe - $wtap}] $ye
 
-    tcheck_overlaps {{XENB XENBT}}
+    tcheck_overlaps {{XENB XENBT} {XAH1 XAHT1} {XAH3 XAHT3} {XAH5 XAHT5} {XAH7 XAHT7} {XAH9 XAHT9}}
 
     # ---- taps to their mux inputs: metal4, 0.3 wide (the ports' width), one length L on every tap ----
     foreach k {1 2 3 4 5} m {XDM XLT2 XLT3 XLT4 XLT5} pin {T1 IN IN IN IN} {
@@ -2430,67 +2785,53 @@ proc draw_ord_line {} {
         via2_at $xbus($net) $ym
     }
 
-    # ---- odd taps to XAHDD: T1, T3, T5 along the corridor under row A (metal3 at yc), T7 and T9 along the
-    # corridor over row B (metal3), T9 down the right end to XAHDD, T7 down the right end and along the corridor
-    # under row A (metal3 at yc3); metal4 down to each input ----
-    # the two runs over row B 2.5 um apart, as far apart as the corridor allows (they run side by side for four
-    # stage pitches less two taps)
-    set ytu1 [expr {$ytopB + 1.0}]
-    set ytu2 [expr {$ytopB + 3.5}]
-    foreach k {1 3 5} pin {T2 T4 T6} {
+    # ---- odd taps to their dummy inputs: a via3 on the tap's metal4 in its corridor, metal3 along the corridor to
+    # over the flop's D pin, via2 and metal2 down to it, via1 and mcon on the pin; each flop's CLK to its VGND rail
+    # (mcon, metal1); row A's flops' VGND to the strip's VSS rail, row B's to row B's VSS rail (metal1 straps) ----
+    set ybr(A) $yc
+    set ybr(B) [expr {$ytopB + 3.8}]
+    foreach k {1 3 5 7 9} {
+        set r [expr {$k <= 5 ? "A" : "B"}]
         set xt [tlx XD$k OUT]
-        lassign [tl XAHDD $pin] la a1 b1 a2 b2
-        set xp [expr {($a1 + $a2) / 2.0}]
-        tclear "T$k to XAHDD" $xp $yc $xp $b2 {XAHDD}
-        via3_at $xt $yc
-        wire metal3 0.4 $xt $yc $xp $yc
-        via3_at $xp $yc
-        rect metal4 $a1 $b1 $a2 $yc
+        # the contact 0.26 um under D's label, in the lower part of the pin's local interconnect (1.37 .. 1.65 x
+        # 0.715 .. 1.415 um in the kit cell), clear of the cell's own metal1 over it (from 1.415 um)
+        lassign [tlc XAH$k D] px py
+        set px [expr {round($px * 200.0) / 200.0}]
+        set py [expr {round(($py - 0.26) * 200.0) / 200.0}]
+        via3_at $xt $ybr($r)
+        wire metal3 0.4 $xt $ybr($r) $px $ybr($r)
+        via2_at $px $ybr($r)
+        wire metal2 0.26 $px $ybr($r) $px $py
+        mcon_at $px $py
+        via1_at $px $py
+        lassign [tlc XAH$k CLK] cx cy
+        set cx [expr {round($cx * 200.0) / 200.0}]
+        set cy [expr {round($cy * 200.0) / 200.0}]
+        mcon_at $cx $cy
+        rect metal1 [expr {$cx - 0.13}] [tly XAH$k VGND] [expr {$cx + 0.13}] $cy
+        set yg [tly XAH$k VGND]
+        if {$r eq "A"} { set ys [tly XDM VSS] } else { set ys [tly XD$k VSS] }
+        set xg1 [expr {[tbx1 XAHT$k] + 0.4}]
+        set xg2 [expr {[tbx2 XAH$k] - 0.6}]
+        foreach xg [list $xg1 $xg2] { rect metal1 [expr {$xg - 0.24}] $ys [expr {$xg + 0.24}] $yg }
     }
-    lassign [tl XAHDD T10] la a1 b1 a2 b2
-    set x9 [expr {($a1 + $a2) / 2.0}]
-    set xt [tlx XD9 OUT]
-    if {$x9 < $xR1 + 2.0} { error "XAHDD's last input is not right of T5's loop" }
-    tclear "T9 to XAHDD" $x9 $ytu1 $x9 $b2 {XAHDD}
-    via3_at $xt $ytu1
-    wire metal3 0.4 $xt $ytu1 $x9 $ytu1
-    via3_at $x9 $ytu1
-    rect metal4 $a1 $b1 $a2 $ytu1
-    lassign [tl XAHDD T8] la a1 b1 a2 b2
-    set x7 [expr {($a1 + $a2) / 2.0}]
-    # T7's way down the right end 6 um from T9's, so that the two odd taps' long runs couple little
-    set xR3 [expr {$x9 + 6.0}]
-    set xt [tlx XD7 OUT]
-    tclear "T7 to XAHDD" $xR3 $ytu2 $xR3 $yc3
-    tclear "T7 to XAHDD" $x7 $yc3 $x7 $b2 {XAHDD}
-    via3_at $xt $ytu2
-    wire metal3 0.4 $xt $ytu2 $xR3 $ytu2
-    via3_at $xR3 $ytu2
-    wire metal4 0.3 $xR3 $ytu2 $xR3 $yc3
-    via3_at $xR3 $yc3
-    wire metal3 0.4 $xR3 $yc3 $x7 $yc3
-    via3_at $x7 $yc3
-    rect metal4 $a1 $b1 $a2 $yc3
-    # XAHDD's CK, RST_B and SEL2 .. SEL4 to VSS: metal3 from each (left edge) to a bar, via2 and via1 to its VSS
-    # rail's extension
-    set xk [expr {[tbx1 XAHDD] - 1.0}]
-    set ylo 1e9; set yhi -1e9
-    foreach pin {CK RST_B SEL2 SEL3 SEL4} {
-        lassign [tl_at_edge XAHDD $pin left] xq yq
-        wire metal3 0.4 $xk $yq $xq $yq
-        set ylo [expr {min($ylo, $yq)}]; set yhi [expr {max($yhi, $yq)}]
+    # T5's flop stands right of the strip's last cell: the strip's rails extended to it
+    foreach net {VDD VSS} {
+        set y [tly XLT5 $net]
+        wire metal1 0.48 [expr {[tbx2 XLT5] - 0.3}] $y [expr {[tbx2 XAH5] - 0.3}] $y
     }
-    set yas [tly XAHDD VSS]
-    wire metal3 0.4 $xk $yas $xk $yhi
-    via2_at $xk $yas
-    via1_at $xk $yas
+    # row B's flops' VPWR: a metal1 rail along the corridor from ord_tmux5's VDD strap (xv2) to T7's flop
+    set yvB [tly XAH7 VPWR]
+    if {abs($yvB - [tly XAH9 VPWR]) > 0.003} { error "row B's flops' VPWR rails differ in height" }
+    wire metal1 0.48 $xv2 $yvB [expr {[tbx2 XAH7] - 0.3}] $yvB
+    foreach d {-0.6 0.0 0.6} { via1_at [expr {$xv2 + $d}] $yvB }
 
     # ---- supplies: trunks, each leaf's rails to them (metal1), the strip's and the rows' bridges ----
     # The VSS trunk runs up to ord_tmux5's VSS rail extension (under ord_bias), the VDD trunk over ord_vcvt;
     # ord_tmux5's VDD rail (over ord_bias) reaches row B's VDD rail extension by a metal2 strap right of ord_bias
     # (1.8 um wide), and the VDD trunk by that extension (metal1 0.48 um, about 50 um: 13 ohm, a few mV at
     # ord_tmux5's current, 0.07 to 0.22 mA idle on schematic and extraction, docs/layout.md)
-    set ybot [expr {[tby1 XAHDD] - 1.0}]
+    set ybot [expr {$ybotS - 1.0}]
     set ytopS [expr {[tly XTM VSS] + 0.3}]
     set ytopD [expr {$y_en_top + 1.5}]
     foreach xt [list $xVSS $xVDD] yt [list $ytopS $ytopD] {
@@ -2511,7 +2852,7 @@ proc draw_ord_line {} {
     foreach y [list $yvddB $yvt] { foreach d {-0.6 0.0 0.6} { via1_at [expr {$xv2 + $d}] $y } }
     set xT(VSS) $xVSS; set xT(VDD) $xVDD
     foreach net {VSS VDD} {
-        foreach i {XDFI XIBF XAHDD} { trail_to_trunk $i $net $xT($net) }
+        foreach i {XDFI XIBF} { trail_to_trunk $i $net $xT($net) }
         trail_to_trunk XD11 $net $xT($net) 1
     }
     # the strip's rails across its gaps (left to right)

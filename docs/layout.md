@@ -15,8 +15,8 @@ the floorplan of the whole line. Each leaf is its own Magic cell, placed and wir
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
-| ord_dcell | 38.0 x 18.2 | 691.2 | 139.0 | 0 errors | match (36 devices, 21 nets) |
-| ord_hcell | 36.6 x 18.5 | 678.6 | 127.4 | 0 errors | match (34 devices, 19 nets) |
+| ord_dcell | 38.0 x 18.2 | 691.2 | 135.1 | 0 errors | match (26 devices, 10 ports: signoff's count) |
+| ord_hcell | 36.6 x 18.5 | 678.6 | 120.6 | 0 errors | match (24 devices, 10 ports: signoff's count) |
 | ord_tmux5 | 247.5 x 23.1 | 5714.8 | 1080.7 | 0 errors | match (253 devices, 132 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
@@ -173,14 +173,15 @@ written nets at 25 ps steps). OUT keeps its edges (edge_count_errors 0 in both, 
 switch that shows no glitch. The extracted taps slow the line's stage to 278.0 ps (260.7); the cell's idle current is
 214.7 uA (66.8) and its standby 289 nA (161). Not run at tt or ff, nor on blk_ord_tmux5_200.
 
-ord_dcell and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
+ord_dcell (its first form) and ord_hcell: from `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 6a0e50f
 (a scratch configuration of kind analog under build/, not committed, listing the two cells with layout
 build/gds/{cell}.gds from `make layout` and schematic build/netlists/{cell}.spice from `make netlists`). Neither
 schematic holds an ideal element, so both were matched against their netlists as they are. Signoff counts 26 and 24
 devices; netgen's counts in the table merge each strip's fingers and count the ports. The wiring by net below is
 each net's share of the extracted capacitors in signoff's netlists/CELL.spice of that run, summed.
 
-ord_dcell, the stage slice: STAGE_P = 38.0 um wide, so the taps lie at the pitch of ord_ahd's D pins, and 18.065 um
+ord_dcell's first form (commit 6a0e50f; replaced by the column form below; ord_hcell keeps this form), the stage
+slice: STAGE_P = 38.0 um wide, so the taps lie at the pitch of ord_ahd's D pins, and 18.065 um
 from the bottom edge of its VSS tap to the top edge of its n-well (18.19 um in the GDS, whose p+ implant reaches
 0.125 um under the bottom edge). The stage is on the left: MN1 under MP1 (gate IN) at the left edge, the NMOS strip
 under the PMOS strip, MN2 under MP2 (gate X), then MNK under MPK. The switched loads are on the right: six columns,
@@ -231,7 +232,60 @@ its rail.
   X's 19.82. Of X's wiring, 2.95 fF is to B1 and 2.88 to B0, the static tracks on either side of X's; 2.91 fF is to
   VSS, much of it the loads' plate over the switches. X to OUT is 0.53 fF.
 
-ord_hcell, the matched path's half stage, in ord_dcell's form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
+ord_dcell, the stage slice, as drawn now (the column form, commit 97e3f22; the first form above was replaced,
+docs/failures.md): from `make layout` and `signoff run build/scratch_dc.toml --only
+drc,lvs,pex -v` on 2026-12-20 (a scratch configuration of kind analog under build/, not committed, listing
+ord_dcell and ord_hcell with layout build/gds/{cell}.gds and schematic build/netlists/{cell}.spice): DRC 0 errors
+(KLayout deck and Magic), LVS match (signoff: 26 devices and 10 ports), 135.1 fF of wiring. STAGE_P = 38.0 um wide
+and 18.065 um high, as before, with every point the top cell reads where it was: IN at the left edge and OUT at the
+right edge on metal3 on the first track row (y = 4.0 um), the tap OUT at the bottom edge on metal4 at the centre
+(x = 19.0 um), VN and VP at the top edge on metal4 at x = 18.4 and 19.6 um, B0, B1, EN and ENB across the whole
+slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um, the rails on metal1 at y = 0.635 and 17.25 um, the n-well from y
+= 11.935 um to the top edge.
+- The stage in columns: eight columns at a pitch of 1.95 um from x = 1.275 um, each an NMOS right under a PMOS: the
+  NMOS with its diffusion's top 0.34 um under the n-well (y = 11.595 um), the PMOS on the PMOS row's bottom (12.835
+  um), so that the two diffusions of a column face each other across 1.24 um, the NMOS's gate contact over its
+  diffusion and the PMOS's under its own. Left to right: MN1/MP1 (gate IN; the two gate contacts joined by metal1
+  between the rows, IN's riser west of the column down to the first track row), MB0X and MB1X (X's transmission
+  gates), MPK (PMOS only), MN2/MP2 (gate X), MB0Y and MB1Y (OUT's), MNK (NMOS only).
+- X is one metal2 run at y = 8.6 um, under the NMOS diffusions, from MN1/MP1's drains to MN2's gate (6.9 um), with a
+  metal2 drop in each column from the PMOS's X contact through the NMOS's; MN2/MP2's gate rises from the run on
+  metal1 west of the column. OUT's run continues at the same height from MN2/MP2 to MNK and on to x = 17.4 um, where
+  via2 and via3 take it to metal4: down to y = 3.0 um, along to the right edge, up to the first track row and by
+  via3 to its metal3 there (the next slice's IN); the tap leaves that metal4 at the centre, straight down to the
+  bottom edge.
+- The loads: each transmission gate's load side drops on metal2 from its PMOS contact to its NMOS contact and its
+  metal3 stub (y = 11.0 um), where its MIM load's top plate comes down on metal4. The four MIM loads stand in one row
+  over the columns, each over its own switch (CB0X, CB1X, CB0Y, CB1Y from x = 0.3 um, 0.84 um apart), on one metal3
+  bottom plate tied to VSS by a metal2 riser at its right end (x = 18.27 um; the last capm ends 0.25 um before it,
+  capm.8, and its top plate 0.43 um before VN's metal4, met4.5b); capm from y = 13.3 um, 1.4 um over ENB's track
+  (capm.11).
+- Right of the centre: MIB0 and MIB1 (B0B, B1B; static), NMOS under PMOS as the stage's columns, at x = 21.0 and
+  22.95 um; B0B and B1B reach the switches' PMOS gates on metal2 runs over the PMOS row (y = 14.8 and 15.4 um). The
+  starving strips at the right, centred at x = 31.5 um: the NMOS strip of MNS1 and MNS2 on the bottom row (top at y =
+  3.06 um) and the PMOS strip of MPS1 and MPS2 on the PMOS row, each sixteen unit fingers between two dummies with
+  the drains in the order 1 2 2 1 1 2 2 1 (the matching as in the first form: each strip is one kit multi-finger
+  device, the two inverters' units sharing one centre). N1 and N2 reach them on metal3 tracks (y = 5.4 and 6.8 um),
+  VN and VP on theirs (7.5 and 8.2 um, to x = 18.4 and 19.6 um), P1 and P2 on metal2 runs over the PMOS row (y = 16.0
+  and 16.5 um), each strip contact's metal1 carried up to its run.
+- Wiring by net (fF, total capacitance on each net, the slice's own as it stands in the line's extraction of commit
+  e04fa13, `signoff run build/scratch.toml --only drc,lvs,pex -v`, same date): X 8.20, N1 12.94, P1 12.16, P2 11.08,
+  N2 10.02, B1B 6.55, B0B 5.88, C1Y 4.79, C1X 4.70, C0X 2.98, C0Y 2.96; in the leaf's own extraction OUT 10.19, IN
+  2.02, B1 12.22, B0 11.42, VN 9.81, VP 8.78, ENB 6.15, EN 5.84; VSS 71.1, VDD 50.9 (the first form: X 19.82, OUT
+  15.12, IN 2.26, B0 11.15, B1 11.07). The tap node, OUT with the next slice's IN,
+  the corridor and ord_tload's input, carries 15.70 fF in the line (T2, T4) against 20.88 before. Of X's 8.20 fF,
+  1.41 is to VSS, 0.88 to VDD, 0.86 and 0.77 to C1X and C0X (the switches' two metal2 drops, 0.44 um apart over the
+  1.24 um between the rows and down to the run), 0.75 to P1 and 0.60 to N1 (MN1/MP1's other contacts), 0.54 to EN
+  (its track over the NMOS row), 0.50 and 0.43 to B0 and B1 (the switches' gate risers that cross X's run). Of OUT's
+  10.19 fF, 3.64 is to VSS; moving its metal4 run from y = 3.0 um to 2.2 or 3.7 um changed OUT by -0.03 and +0.14
+  fF (leaf trials, same date, not kept). N1, N2, P1 and P2 carry more than in the first form (8.0 to 10.5 fF): the
+  strips stand 20 to 30 um from the inverters; these nodes sit at a supply's level between edges and share charge
+  with X or OUT when the switch turns on, so their capacitance does not lengthen the edge as X's and OUT's do.
+- Abutment: the whole line's DRC (0 errors) and LVS (match) above hold ten slices and the two dummies abutting in
+  both rows, row B turned by 180 degrees.
+
+ord_hcell, the matched path's half stage, as first drawn (commit 6a0e50f; replaced by the column form below), in
+ord_dcell's first form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
 MN1 (W = 3.7 as two fingers of 1.85, X in the middle) under MPW1, both gate IN; the NMOS strip of MNS1 under the
 PMOS strip of MPS2; MNW2 under MP2 (W = 7.4 as two fingers of 3.7, OUT in the middle), both gate X; MNK under MPK.
 Each strip is twelve unit fingers with a dummy at each end. LVS merges the two fingers of MN1 and of MP2 into the
@@ -248,7 +302,25 @@ For the top cell: XHC's IN (y = 4.25 um at its left edge) does not line up with 
 edge, 0.25 um of metal3 from XHC's ENB track if the two cells abutted. So the two sit apart, and FM takes a jog
 between them.
 
-Neither cell was simulated on its extraction (no ngspice run in this step).
+Neither cell was simulated on its extraction in that step.
+
+ord_hcell as drawn now, in columns as ord_dcell is (commit f63149d; `signoff run build/scratch_dc.toml --only
+drc,lvs,pex -v`, 2026-12-20): DRC 0 errors, LVS match (signoff: 24 devices and 10 ports), 120.6 fF of wiring; 36.6 x
+18.415 um as before, with its rows, n-well and tracks 0.25 um over ord_dcell's as in its first form, and every port
+where it was but VN and VP, now at x = 19.0 and 20.2 um (the top cell reads them from the labels). Eight columns at
+1.95 um from x = 1.275 um, each NMOS right under its PMOS between the rows (NMOS tops 0.34 um under the n-well at
+12.185 um, PMOS on the PMOS row's bottom at 13.085 um): MN1 (one finger of 3.7 um) under MPW1, gate IN; MB0X; MB1X;
+MPK; MNW2 under MP2's first finger (gate X); MNK under MP2's second finger (MP2 as two single fingers of 3.7 um in
+two columns, their gate contacts joined by a metal1 bar between the rows; LVS merges them); MB0Y; MB1Y. X's and
+OUT's metal2 runs lie 0.245 um under MN1's diffusion (y = 7.9 um); OUT goes on by via2/via3 to metal4 at x = 15.85
+um, down to y = 3.25 um, along to the right edge and up to the first track row (F). The MIM loads (2.7 x 2.7 and 5.2
+x 4.0 um) in one row over the columns, CB0X's and CB0Y's top plates dropping left of their switches; MIB0 and MIB1
+at x = 21.0 and 22.95 um; the strips (twelve unit fingers and two dummies each) centred at x = 30.5 um, N1 on its
+metal3 track, P2 on a metal2 run over the PMOS row (y = 16.5 um), B0B and B1B at 15.05 and 15.65 um. Wiring by net
+(fF, total capacitance on each net): X 8.94, OUT 11.02, IN 2.04, N1 13.35, P2 12.13, B0 11.21, B1 10.47, VN 7.73,
+VP 7.34, B1B 6.37, ENB 6.11, B0B 6.00, EN 5.53, C1Y 5.06, C1X 5.03, C0Y 3.26, C0X 3.15; VSS 69.0, VDD 47.5 (first
+form: X 18.75, OUT 14.95, IN 2.80). In the line (f63149d) F carries 11.73 fF and FM 8.45 fF (15.75 and 9.15 at
+e04fa13).
 The six leaves drawn before draw the same GDS as at commit a43b974, before these two procs (KLayout's LayoutDiff of
 `make layout`'s GDS at a43b974 and at 4e42da5, 2026-12-20).
 
@@ -266,23 +338,27 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 ## The top cell ord_line
 
-draw_ord_line (at the end of layout/ord_line.tcl) places the nine leaves, XENB (the kit's inv_1, with a kit tap
-cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
+draw_ord_line (at the end of layout/ord_line.tcl) places the leaves, XENB (the kit's inv_1, with a kit tap
+cell) and the odd taps' five kit flops XAH1 .. XAH9 (each with a kit tap cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
 header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
-build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 971c912 (a scratch configuration of kind
+build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit f63149d (ord_dcell and ord_hcell in columns,
+the odd taps' flops; at e04fa13, ord_hcell still in its first form, the same but 3814.2 fF; at 97e3f22, the
+column form with XAHDD still in place, 3960 fF, 947 devices; at 971c912, the first top cell, 379.7 x 110.6 um,
+41981 um2, 4006.0 fF, 947 devices; a scratch configuration of kind
 analog under build/, not committed: the locked file's three corners, one [[cell]] ord_line with layout
 build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
 | Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_line | 379.7 x 110.6 | 41981 | 4006.0 | 0 errors | match (947 devices, 27 ports) |
+| ord_line | 379.7 x 97.3 | 36946 | 3807.6 | 0 errors | match (885 devices, 27 ports) |
 
 The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
 ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
 cell's). The LVS schematic, build/lvs/ord_line.spice, is written by `make lvs-netlists` from cells/ord_line.spice
 and the nine leaves' netlists with their 59 ideal wire and junction estimates left out (CW_* and CJ_*: 24 in
 cells/ord_line.spice, 18 in ord_tmux5, 13 in ord_ahd, 3 in ord_dmux2, 1 in ord_tload; the target prints the
-counts); XENB and the kit cells inside the leaves are the kit's own subcircuits.
+counts; ord_ahd's netlist stays in the file, which no longer instantiates it); XENB, XAH1 .. XAH9 and the kit cells
+inside the leaves are the kit's own subcircuits.
 
 Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each leaf's box, in um):
 
@@ -295,7 +371,8 @@ Floorplan as drawn (x = 0 at D1's left edge, y = 0 at row A's bottom edge; each 
 | XIBF, XDMF (strip) | -88.67 .. -81.55; -74.51 .. -44.01 | as XIB, XDM | XIB and XDM moved by -81.6 |
 | XLT2 .. XLT5 (strip) | 55.53 + 38 k .. 64.88 + 38 k (k = 0 .. 3) | -19.85 .. -4.50 | IN under T2 .. T5 |
 | XTM (ord_tmux5) | -19.72 .. 227.78 | 49.08 .. 72.05 | inputs over T10 .. T6 |
-| XAHDD (ord_ahd) | 42.63 .. 205.09 | -37.53 .. -26.27 | inputs at x = 45.0 + 38 k |
+| XAH1, XAH3, XAH5 (kit flops, strip) | 39.38 + 76 k .. 47.12 (XAH1), 124.50, 200.50 (k = 0 .. 2) | -8.28 .. -5.08 | upright, VPWR on the strip's VDD rail; D 22.1 um right of T1, T3, T5 |
+| XAH7, XAH9 (kit flops, corridor over row B) | 153.38 .. 162.50; 77.38 .. 86.50 | 44.79 .. 47.99 | upright, 0.45 um over row B; D 22.1 um right of T7, T9 |
 | XVC (ord_vcvt) | -147.20 .. -95.97 | 8.37 .. 34.56 | its VN at the channel's VN |
 | XBI (ord_bias) | -149.20 .. -43.38 | 50.92 .. 68.90 | between ord_tmux5's rails |
 | XENB, its tap | -60.65 .. -58.43 | 28.29 .. 31.49 | turned over (v) |
@@ -307,97 +384,113 @@ between each row and its muxes are 4.5 um; the supply trunks (metal2, 2.0 um eac
 ### The taps' wiring, by net
 
 Total capacitance of the extraction on each net (each net's share of every capacitor it touches, summed, from
-signoff's build/signoff/scratch/netlists/ord_line.spice of the run above; the odd taps are inner nets, t1 .. t9):
+signoff's build/signoff/scratch/netlists/ord_line.spice of the run above, commit e04fa13; the odd taps are inner
+nets, t1 .. t9), against the first top cell's (commit 971c912: ord_dcell's first form, the dummy ord_ahd XAHDD):
 
-| Net | Wiring (fF) | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
-|---|---|---|---|
-| T0 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
-| T1 | 26.80 | XDM's T1, XAHDD's T2 | XAHDD: 26 um metal3 along the corridor, 24.8 um metal4 down |
-| T2 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
-| T3 | 26.00 | XLT3, XAHDD's T4 | XAHDD: 12 um metal3, 24.8 um metal4 |
-| T4 | 20.88 | XLT4 | none (port) |
-| T5 | 32.95 | XLT5, XAHDD's T6 | round the right end to D6 (about 40 um); XAHDD: 50 um metal3, 24.8 um metal4 |
-| T6 | 21.08 | ord_tmux5's T6 | none (port) |
-| T7 | 39.87 | ord_tmux5's T7, XAHDD's T8 | XAHDD: about 188 um (over row B, down the right end, under row A) |
-| T8 | 20.97 | ord_tmux5's T8 | none (port) |
-| T9 | 41.10 | ord_tmux5's T9, XAHDD's T10 | XAHDD: about 211 um (over row B, down the right end) |
-| T10 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
-| FI | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
+| Net | Wiring (fF) | At 971c912 | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
+|---|---|---|---|---|
+| T0 | 10.31 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
+| T1 | 19.10 | 26.80 | XDM's T1, XAH1's D | 22.1 um of metal3 along the corridor, about 5 um of metal2 down to D |
+| T2 | 15.70 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
+| T3 | 19.04 | 26.00 | XLT3, XAH3's D | as T1's |
+| T4 | 15.70 | 20.88 | XLT4 | none (port) |
+| T5 | 22.22 | 32.95 | XLT5, XAH5's D | round the right end to D6 (about 40 um); to XAH5 as T1's |
+| T6 | 15.84 | 21.08 | ord_tmux5's T6 | none (port) |
+| T7 | 19.39 | 39.87 | ord_tmux5's T7, XAH7's D | 22.1 um of metal3 along the corridor over row B, about 2 um of metal2 down to D |
+| T8 | 15.81 | 20.97 | ord_tmux5's T8 | none (port) |
+| T9 | 19.30 | 41.10 | ord_tmux5's T9, XAH9's D | as T7's |
+| T10 | 15.78 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
+| FI | 14.82 | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
 
-What is equal: the even taps, 20.88 to 21.08 fF (a spread of 0.20 fF, 1%): each is one slice's OUT, the next
-slice's IN by abutment (17.38 fF of the two in ord_dcell's own extraction), one mux input (ord_tload's IN 3.12,
-ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. T1's mux input is ord_dmux2's
-(3.29 fF in its own). What differs, and why: every odd tap carries its route to XAHDD, 37 to 211 um against the
-schematic's 20 um (CW_T1A .. CW_T9A, 1.7 fF): 5.1 to 20.2 fF over the even taps. The odd taps alternate between the
-rows (T1, T3, T5 under row A; T7, T9 over row B) and ord_ahd's five inputs stand in one row at the stage pitch in
-port order, so no place of XAHDD reaches all five short; T7 and T9 go round the right end. T5 also carries the
-loop to D6 round the rows' end (the other taps meet their next stage at a shared edge). The even taps' routes to
-ord_core's ord_ahd are ord_core's and will add to them in turn (the same split: T2, T4 under row A, T6, T8, T10
-over row B). Coupling between taps: T7 to T9 3.19 fF (their runs over row B, 2.5 um apart over about 64 um, and
-down the right end 6 um apart), T5 to T7 0.93, T5 to T9 0.71, T8 to T9 0.47, T6 to T9 0.46, T4 to T5 0.43 fF, every
-other pair of taps 0.10 fF or less. T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
-T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's. Not
-simulated: what these loads do to the stages' delays (no ngspice run on the extraction in this step).
+What is equal: the even taps, 15.70 to 15.84 fF (a spread of 0.14 fF): each is one slice's OUT, the next slice's
+IN by abutment (12.21 fF of the two in ord_dcell's own extraction, against 17.38 in its first form), one mux input
+(ord_tload's IN 3.12, ord_tmux5's T6 .. T10 3.23 to 3.33 fF in their own) and the same 4.5 um of metal4. The odd
+taps T1, T3, T7, T9: 19.04 to 19.39 fF (a spread of 0.35 fF), each 3.3 to 3.6 fF over the even taps: its flop's D
+pin with the kit cell's own wiring of that pin, and its 22.1 um route. That part stands for what ord_core adds to
+each even tap (its route to ord_core's ord_ahd and that ord_ahd's own D-pin wiring: 20 um, 1.7 fF, in the
+schematic's estimate, and 1.99 to 2.31 fF of each tap input in ord_ahd's own extraction), which this extraction
+does not hold; whether each odd tap then lies within 1 fF of each even tap is for the extraction of ord_core. The
+route to each flop is one length (22.1 um, the least at which T1's flop clears ord_dmux2 by the n-well spacing) and
+one form on each row. T5 carries 3.2 fF more than the other odd taps: its loop to D6 round the rows' end (the other
+taps meet their next stage at a shared edge), as before. Coupling between taps: 0.02 fF or less on every pair (T7 to
+T9 was 3.19 fF over their runs to XAHDD). T0 against FI: FI carries XDMF's T1 input and its branch, the stand-in for
+T0's route to ord_dsm in ord_core (3.4 fF in the schematic, CW_FIDSM); T0's own route there is ord_core's.
 
-The fix for the odd taps lies in the schematic (cells/ord_line.spice, not changed here): XAHDD's five inputs as five
-single-input dummies, each a copy of ord_ahd's input (the kit flop's D pin), placed at the end of its tap's
-corridor beside the mux input, as ord_tload stands for a mux input; the even taps' inputs of ord_ahd in ord_core
-would want the same form.
-
-Other nets (same run): VN 233.3 and VP 245.2 fF in all (the leaves' own VN and VP wiring with the channel's: VN to
-VSS 138.7, VP to VSS 114.4, VN to VP 33.9, VP to VDD 38.9, VP to ENB 20.9, VN to EN 16.3 fF) against the schematic's
-17 fF of wire on each (CW_VN, CW_VP). VN and VP move in opposite directions when VC moves, so a capacitance between
-them loads each twice over: the channel first had VN and VP side by side, 63.0 fF between them (commit 8b22c53), and
-GM, the VSS wire between them, took it to 33.9 fF, most of the rest in the slices' own adjacent VN and VP tracks;
-the converter's lags on this load were not simulated. EN 147.6, ENB 119.3, B0 155.5 and B1 154.3 fF (static in
-use; each crosses fourteen cells and the bus); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord_vcvt); R
-4.35 and F 15.75 fF (ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT 14.95 fF in its leaf extraction: the
-half stage's output node; the top cell adds under 1 fF to each); FM 9.13 fF.
+Other nets (same run, commit e04fa13): VN 239.6 and VP 230.9 fF in all (the leaves' own VN and VP wiring with the
+channel's: VN to VSS 141.1, VP to VSS 116.0, VN to VP 36.8, VP to VDD 40.2 fF) against the schematic's 17 fF of wire
+on each (CW_VN, CW_VP); at 971c912 233.3 and 245.2 fF (VN to VP 33.9). VN and VP move in opposite directions when VC
+moves, so a capacitance between them loads each twice over: the channel first had VN and VP side by side, 63.0 fF
+between them (commit 8b22c53), and GM, the VSS wire between them, took it to 33.9 fF; in the column form each slice's
+VN and VP tracks run side by side from the strips to their ports (y = 7.5 and 8.2 um, about 12 um), 2.0 fF of the
+36.8. The converter's lags on this load were not simulated. EN 128.3, ENB 94.6, B0 158.6 and B1 168.1 fF (static in
+use; each crosses fourteen cells and the bus; B0 and B1 each carry 3.8 to 4.0 fF to every slice's N1, whose track
+runs between theirs); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord_vcvt); R 4.35 and F 15.75 fF
+(ord_dmux2's and ord_hcell's outputs, ord_hcell's own OUT 14.95 fF in its leaf extraction: the half stage's output
+node; the top cell adds under 1 fF to each); FM 9.15 fF.
 
 ### The line bench on the extraction (a trial)
 
-`signoff sim build/xline.toml line --corner C` (2026-12-20), a scratch configuration under build/ (not committed):
-a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the extraction of
-the run above (build/signoff/scratch/netlists/ord_line.spice, capacitance only) in place of
-cells/ord_line.spice; every other cell of the deck (the loads of ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd,
-the input stage copies, the tree's first part) is schematic. tt and ff on the extraction of commit 971c912, ss on
-that of commit 8b22c53 (before GM: at tt the two extractions' stage delays agree within 0.8 ps, their segments
-within 2.6 ps). Against `signoff sim signoff/ordith.toml line --corner tt` (same date, schematic netlists). Stage
-delay (t(T10) - t(T0))/10 in ps, and at tt the five two-stage segments T0 -> T2 .. T8 -> T10:
+`signoff sim build/xline.toml line --corner C --out DIR` (2026-12-20), a scratch configuration under build/ (not
+committed): a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the
+extraction of the top cell (signoff's build/signoff/scratch/netlists/ord_line.spice of the run above, capacitance
+only, copied under build/xline/) in place of cells/ord_line.spice; every other cell of the deck (the loads of
+ord_core: ord_obuf, ord_ahd, ord_dsm, ord_pfd, the input stage copies, the tree's first part) is schematic. signoff
+prints the rows as "met on the schematic": the configuration is of kind models and cannot tell an extraction from a
+schematic netlist. Against `signoff sim signoff/ordith.toml line --corner C` (same date, schematic netlists of
+commit e04fa13, whose odd taps carry the kit flops: every stage delay within 0.1 ps of the schematic of 971c912 at tt,
+and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage delay (t(T10) - t(T0))/10 in ps:
 
-| Band, end | tt extraction | tt schematic | ratio | ss extraction | ff extraction | segments, tt extraction | segments, tt schematic |
-|---|---|---|---|---|---|---|---|
-| 0, fast (VC 1.3 V) | 239.2 | 116.8 | 2.05 | 304.6 | 184.2 | 436.8 461.9 483.5 503.9 506.4 | 226.0 235.7 235.5 235.3 235.7 |
-| 0, slow (VC 0.5 V) | 634.7 | 274.7 | 2.31 | 603.7 | 615.4 | 1183.9 1234.9 1274.7 1336.3 1317.5 | 529.4 554.6 555.7 556.3 551.4 |
-| 1, fast | 315.5 | 186.7 | 1.69 | 410.9 | 236.9 | 576.2 616.2 639.2 660.9 662.5 | 354.0 378.1 378.3 378.3 378.2 |
-| 1, slow | 907.3 | 519.1 | 1.75 | 861.1 | 867.5 | 1735.7 1780.9 1834.8 1847.1 1874.4 | 1009.0 1057.4 1042.4 1037.7 1044.1 |
-| 2, fast | 429.7 | 293.9 | 1.46 | 567.9 | 316.5 | 783.0 848.6 872.2 895.3 898.1 | 550.2 597.4 597.6 597.4 596.7 |
-| 2, slow | 1331.5 | 904.1 | 1.47 | 1254.5 | 1270.9 | 2589.5 2650.3 2630.5 2731.2 2714.0 | 1781.2 1836.5 1824.8 1793.7 1804.7 |
-| 3, fast | 525.2 | 391.2 | 1.34 | 708.6 | 380.7 | 955.2 1043.6 1066.4 1091.3 1095.2 | 726.2 797.1 797.0 795.6 796.2 |
-| 3, slow | not measured | 1216.2 | | not measured | 1576.4 (pulse lost) | | 2409.1 2481.4 2413.0 2455.3 2403.5 |
+| Band, end | tt extraction | tt schematic | ss extraction | ss schematic | ff extraction | ff schematic | tt extr. at 971c912 | ss extr. at 8b22c53 |
+|---|---|---|---|---|---|---|---|---|
+| 0, fast (VC 1.3 V) | 178.9 | 116.8 | 228.1 | 149.6 | 137.5 | 89.8 | 239.2 | 304.6 |
+| 0, slow (VC 0.5 V) | 431.0 | 274.7 | 424.2 | 270.1 | 407.2 | 262.3 | 634.7 | 603.7 |
+| 1, fast | 254.1 | 186.7 | 331.7 | 243.2 | 189.7 | 138.7 | 315.5 | 410.9 |
+| 1, slow | 693.5 | 519.1 | 672.3 | 496.8 | 654.0 | 491.1 | 907.3 | 861.1 |
+| 2, fast | 365.3 | 293.9 | 483.7 | 387.4 | 267.2 | 214.3 | 429.7 | 567.9 |
+| 2, slow | 1095.8 | 904.1 | 1047.1 | 850.4 | 1034.5 | 857.8 | 1331.5 | 1254.5 |
+| 3, fast | 462.4 | 391.2 | 627.2 | 532.3 | 332.6 | 279.5 | 525.2 | 708.6 |
+| 3, slow | 1419.2 | 1216.2 | not measured | 1170.6 | 1321.2 | 1129.9 | not measured | not measured |
+| rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | 137.5, 1321, 80.66% | 89.8, 1130, 71.63% | | |
 
-The drawn line is 1.3 to 2.3 times slower than its schematic at tt, the most in the fastest band, where the
-switched loads are off and the stage's own nodes' wiring weighs most: the least stage delay is 239.2 ps at tt,
-304.6 ps at ss and 184.2 ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
-signoff/ord_line.limits.toml) and the schematic's 116.8 ps (tt, above) and 149.6 ps (ss, the clean-clone CI run of
-fedf5a1, README): met at ff only. Band 3 at the slow end gave no figure at tt and ss: T10's first crossing falls
-after the deck's last REF edge (the drawn line is longer than the deck's window; rows stage_slow and band_overlap
-not measured). At ff it gave 1576.4 ps, but T10's first high pulse lasted 71 ps against 2.51 ns at T0 (w3_slow_ratio
-0.028), so the deck's guard (benches/line_post.py) failed the run. The pulse erodes on the way (ngspice on a copy
-of that run's deck with band 3's slow end alone and T8, T9, T10 measured, a one-off, 2026-12-20): 2.51 ns at T0,
-1.76 at T8, 1.27 at T9 and 0.07 at T10, half a nanosecond lost in D9, the stage that drives T9, the heaviest tap
-(41.1 fF), and 1.2 ns in D10, which takes T9's slow edges; the schematic kept the pulse there (bench line at
-ff in the clean-clone CI run of fedf5a1, stage_max_ps 1130 at ff). Two parts of the slowing, told apart by the segments: the slices' own wiring (ord_dcell's X 19.8
-and OUT 15.1 fF in its own extraction, against the schematic's gate loads) sets the doubling in every segment; the
-odd taps' routes to XAHDD set the rise along the line: segments 2 .. 5 (T2 -> T4 .. T8 -> T10, holding T3, T5, T7,
-T9 with 46.9, 54.0, 60.8 and 62.0 fF on their two nodes) read 461.9, 483.5, 503.9 and 506.4 ps at band 0's fast end
-at tt, about 3 ps a fF of tap load (the schematic's agree within 0.4 ps). The matched path's centring at K = 16
-(c<b>_<e>_ps) reads -81.3 .. 15.3 ps at tt against -13.8 .. 34.5 on the schematic over the seven points measured
-in both (its F side is ord_hcell's extracted node; R's side runs through the extracted T0 .. T1). The line's
-standby current (standby_lo_0_na) reads 772 nA at tt, 2088 nA at ss (8b22c53) and 354 nA at ff against 230 nA on
-the schematic at tt; the cause was not separated (the extraction's junction areas, which Magic lumps on the supply
-diffusions, are one place to look). Not run: bench loop or any row of ordith on the extraction. docs/failures.md
-has the failure.
+Extraction of commit e04fa13 (ord_dcell in columns, a kit flop on each odd tap); the last two columns are the first
+top cell's (docs/failures.md). On the extraction of f63149d (ord_hcell in columns too, which is not on the path from
+T0 to T10) at tt and ss every stage delay is within 1.0 ps of e04fa13's (178.9 and 228.1 ps at band 0's fast end,
+stage_max 1418 ps and overlap 70.13% at tt); only the matched path's centring moves (below). The least stage delay on the drawn line is 178.9 ps at tt, 228.1 ps at ss and 137.5
+ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
+signoff/ord_line.limits.toml): met at tt and ff, missed at ss by 28.1 ps. At ss band 3's slow end gave no figure: T10's first crossing falls after the deck's last REF edge
+(the deck's window), so signoff gives none of the three rows there. The two-stage segments T0 -> T2 .. T8 -> T10 at
+band 0's fast end read 340.7, 359.1, 368.7, 360.3, 359.8 ps at tt (436.8 .. 506.4 on the first top cell, rising
+along the line with the odd taps' loads; 226.0 .. 235.7 on the schematic) and 432.7, 458.6, 470.7, 460.2, 459.1 ps
+at ss: the odd taps' loads no longer make them rise. The pulse keeps its width on the way at tt (w<b>_<end>_ratio
+0.93 to 1.09, band 3's slow end 0.56), at ss (0.92 to 1.05 where measured) and at ff (0.94 to 1.09: band 3's slow
+end 0.95, where the first top cell kept 0.028 and the deck's guard failed the run). The matched path's centring at K = 16
+(c<b>_<end>_ps) reads 19.9 .. 128.6 ps at tt against -13.8 .. 89.8 on the schematic, and 6.6 .. 67.4 ps at ss against
+-4.8 .. 44.8, and 23.9 .. 149.2 ps at ff against -18.4 .. 89.8, with ord_hcell in its first form (F 15.75 fF); with
+ord_hcell in columns (f63149d, F 11.73 fF) -57.2 .. 46.4 ps at tt and -41.7 .. 37.0 ps at ss (not run at ff): the
+half stage is now the faster side at the slow ends, where the line's extracted stages still lag (the matched
+path is to be balanced for the drawn line: not done). The line's standby current
+(standby_lo_0_na) reads 773.5 nA at tt, 2048 nA at ss and 337.5 nA at ff against 233.0, 801.5 and 157.0 nA on the
+schematic (cause not separated, as before).
+
+The steps, band 0 at VC = 1.3 V (the same bench and configuration on each commit's extraction): the first top cell
+239.2 ps at tt, 304.6 at ss; ord_dcell's first redraw, the row-and-channel form reordered (df8a058: X 14.6 fF),
+221.6 and 281.7; the column form with XAHDD (97e3f22: X 8.2, OUT 10.2 fF), 191.2 and 243.1; with the kit flops on
+the odd taps (e04fa13), 178.9 and 228.1. At ss that is about 3.5 ps a stage for each fF taken off a stage's two
+nodes: df8a058 to 97e3f22 took 6.4 fF off X and 4.7 fF off each even tap for 38.6 ps, and e04fa13 took 42.9 fF off
+the five odd taps (4.3 fF a stage on average) for 15.0 ps.
+
+What would take the rest, trials on the extraction of e04fa13 at ss (one-off, not design changes: the extracted
+netlist's devices in the twelve slices scaled by an instance multiplier, m, which scales their junctions too;
+build/scale_ext.py, not committed; the converter's units unchanged, so the stage's current scales with m): ten
+starving units a device in place of eight (m = 1.25 on MNS1, MNS2, MPS1, MPS2) gave band 0 213.2 .. 358.2 ps, band
+1 307.5 .. 558.2, band 2 445.3 .. 856.0, band 3 577.7 .. 1126.1 ps (every band measured, overlap 34.97%); the
+switches 1.5 times as wide (m = 1.5 on MN1, MP1, MN2, MP2: 6/3 in place of 4/2) gave band 0 214.0 .. 474.5 ps, band 1
+290.4 .. 707.2, band 2 398.0 .. 1050.3, band 3 fast 505.4 ps (band 3's slow end outside the window); both together
+(ten units and 6/3) gave band 0 195.8 .. 391.7 ps, band 1 262.9 .. 575.8, band 2 356.5 .. 840.2, band 3 453.1 ..
+1086.5 (rows 195.8 ps, 1087 ps, 65.78%: stage_fast met at ss by 4.2 ps). Neither alone brings ss under 200 ps; no schematic change was made in this step (a change to ord_dcell
+must first keep bench tuning's least slope above zero and the schematic line bench's band overlap at ss and ff,
+and the table of the logic and bench model's figures rest on the stage as it is). Not run: bench loop or any row of
+ordith on the extraction.
 
 Ports: REF and FB on the input stages' IN (their bottom edges, metal4), VC on ord_vcvt's (metal3, left edge), EN
 on its run over ord_vcvt (metal3), B0 and B1 at the bus's top (metal2), SEL0 .. SEL4 and TM on ord_tmux5's (metal3),
@@ -417,12 +510,15 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
    build/gds/ord_line.gds and schematic build/lvs/ord_line.spice) with its bench for the line's own row
    (drawn_stage_fast on the extracted line), and the layout key in signoff/ordith.toml; the leaves' estimated wire
    loads come out of the schematics then (`make lvs-netlists` leaves them out meanwhile). Not made in this step.
-2. **The odd taps' loads** (above): XAHDD's routes are 37 to 211 um; the schematic's form of the dummy is to be
-   decided (five single-input dummies at the corridors' ends), then redrawn.
-3. **The drawn line is too slow** (the trial above: 239.2 ps a stage at tt and 304.6 at ss at the fastest end,
-   against 200; at ff band 3's slow end loses its pulse): the stage is to be sized again for its drawn nodes (or its slice's wiring cut), and the odd
-   taps' loads equalled (2.); then the line bench, the converter's lags (VN and VP at 233 and 245 fF) and ord_tmux5
-   (which fails on its own extraction, docs/failures.md) are to be run on the extraction at every corner.
+2. **The odd taps' loads**: done (a kit flop on each odd tap, above); whether each odd tap lies within 1 fF of each
+   even tap once ord_core adds the even taps' routes to its ord_ahd is for ord_core's extraction.
+3. **The drawn line is too slow at ss** (the trial above, commit e04fa13: 178.9 ps a stage at tt, 228.1 at ss at the
+   fastest end, against 200): drawing alone took it from 304.6 to 228.1 ps at ss; the rest lies in the schematic
+   (ten starving units and switches of 6/3 took the extraction to 195.8 ps at ss in a trial), a change that is
+   to be checked on the schematic's tuning and line benches at ss and ff first and then redrawn (the strips two
+   fingers wider each, MP1 and MP2 at 6 um as two single fingers in two columns, as ord_hcell's MP2 is; ord_hcell
+   to follow). Then the converter's lags (VN and VP at 240 and 231 fF) and ord_tmux5 (which fails on its own
+   extraction, docs/failures.md) are to be run on the extraction.
 4. **Ports at the outline** for the level above: the taps', F's, R's and D's labels sit inside the cell.
 
 Before drawing each leaf, its owner's schematic must be final: ord_dcell, ord_hcell, ord_ibuf, ord_tmux5 and
