@@ -950,6 +950,114 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   cell's metal1 strap over D (from 1.415 um). Fix: the contact 0.26 um lower, in the lower part of D's local
   interconnect (0.715 .. 1.415 um), clear of it.
 
+## The switch chain sized for the drawn load (ord_tmux5), kept apart from the line
+
+The resized cell below lives on commits 16ea155 .. 1473f21 (a side branch, not merged): the line keeps the former
+240-transistor ord_tmux5 and its drawing, which is LVS-clean against it but does not switch taps on its extraction
+(bench line of signoff/ord_line.toml). Not merged because the resized cell costs the reach at ss (bench model at ss,
+400 MHz: reach_ps 190 against 320, below the 260 kept for the drawn line), its mean current is 5.5 times the
+former's, and its compact drawing still misses windows at ss on its extraction. In the text below, "the cell" and
+cells/ord_tmux5.sch mean that commit's cell. Open: a tree mux whose switch chain is short enough for drawn wiring
+without loading the taps (the chain tap -> window -> state latch -> decode -> select inside one both-low window is
+the cost), or a redrawing that brings the former cell's nets to about a sixth of what either drawing gave.
+
+Trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), the deck's circuit rerun in ngspice through the header of
+a signoff sim run of blk_ord_tmux5, 2026-12-20, schematic netlists with wire estimates from the compact redraw's
+extraction (X 17.5, M 26, the window gate's output 42, the logic rails 47 fF; cells/ord_tmux5.sch gives every
+estimate and its source); figures are T6 to OUT / the least margin of a switch before the earlier tap's rise. The
+deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt, ff,
+blk_ord_tmux5_200).
+- **The former cell did not switch with the drawn-load estimates**: sized for 0.85 to 1.7 fF on its chain's nets,
+  with the estimates above it found no switch in the deck (one edge count error). Cause: each gate of the chain
+  (window gates 1.3/0.84, W inverters 0.65/1.3, state stacks 1.3/3.0, output inverters 1.0/2.0) drove 20 to 50 times
+  the load it was sized for. Fix: the chain below, every switch in its window at ss with 167 ps of margin
+  (cells/ord_tmux5.sch at commit 1473f21).
+- **The window gates on X made X too slow to open the window**: with the window gates' inputs and X's wire on the
+  data inverter's output, X7 rose 511 ps after T7's fall and reached only 1.52 V (trial A: the former topology
+  with its window and state gates twice as wide). Cause: the data inverter is NMOS-heavy for the timed edge, and its
+  0.95 um PMOS carried X's wire and four um of window gates. Fix: a sense inverter of its own on each tap
+  (0.65/2.0, PMOS-heavy) driving only the window gates: XS rises 163 ps after the tap's fall. Cost: 5.65 um of gate
+  on each tap against 1.95; the deck's stage delay 284.2 against 260.7 ps at ss, and ord_tload follows.
+- **Buffered window and state nets skewed the latches' clocks**: W and WB each one inverter apart (trial B) left
+  the request latches' input and feedback on together for up to 200 ps, LN stopped at 1.18 to 1.26 V and the state
+  latch flipped back within 90 ps. Fix: the state latch no longer takes W and WB as a pair (below); W and WB clock
+  the request latches only.
+- **The request reached the state latch after the window had opened**: with 6 to 10 fF on each request net, the
+  request latches and request code at 0.42 um took 1.2 ns from W's fall to the state latch's input (trial D1).
+  Fix: those devices at 1.5 times their former widths, and the state latch's inputs SET and RST formed while the
+  taps are high, out of the window: 0.69 ns, 0.37 ns before the next window.
+- **The state latch's second node crossed late**: a cross-coupled pair set by NMOS on one node only, or with its
+  PMOS stacks clocked by W's inverse, crossed its second node 138 ps after the first (trials Q2, R2: 55 and 91 ps of
+  margin). Fix: PMOS stacks clocked by the window gate's own output WBL, which falls before W: both nodes cross
+  within 20 ps.
+- **A gate and an inverter per select took two long levels**: 263 and 215 ps at ss (trial E1, 20 fF a select
+  net). Fix: a NAND for S_kB and a NOR of the complementary rails for S_k, both fed from decode rails (strong
+  inverters of the latch nodes), the decode placed beside the transmission gates (8 fF a select net).
+- **M did not reach the rail with the former transmission gates**: 0.84/0.42 gates and a 1.0/2.6 output inverter
+  on 26 fF let M reach only 1.36 V between edges, and OUT missed 8 edges (trial F1). Fix: gates 2.6/1.0, MK 2.6/6.5,
+  data inverters 2.0/1.0: T6 to OUT 232.5 ps at ss (230.1 for the former cell with its own estimates), before the
+  duty fix below.
+- **The state latches stayed at their metastable point in bench model's line deck**: with a plain cross-coupled
+  pair the deck's operating point put GL = GBL = 0.84 V in all three bits at ss, 400 MHz (signoff sim of bench
+  model, 2026-12-20), the rails at 1.19 V and every select low, and nothing moved them: the request logic compares
+  the rails, so it held no request, and the pair's loop has no clocked element. The mux passed no tap and the bench
+  stopped (mid-VC run, TREE: no rising edge). Fix: the inverter of the pair that drives GBL clocked off in the window
+  (W, WB), so the window's edges push the pair off its metastable point, with a weak keeper (0.42/0.42, L = 0.5)
+  that holds GBL at an operating point while that inverter is off (without it the nodeset run after the settling
+  run re-solved GBL and moved a bit). Tried: one pair inverter wider (0.55 or 1.0 against 0.42): the operating point
+  of the cell alone found some bits resolved and others still metastable, and bench model's found all three at an
+  unbalanced metastable point (0.84 / 0.87 V). Cost: 12 transistors, 17 ps of margin at ss (the keeper on GL).
+- **Bench model's settling run ended one step short of SEL's tap** (T9 for T8, ss, 400 MHz): from a metastable start
+  the latches resolve in the first windows and then walk one tap each one or two edges. Fix: LINE_SETTLE_EDGES 12
+  (model/blocks.py; 6 before).
+- **OUT stayed high most of each period in the slow bands**: band 2 at VC 0.9 V, ss, 400 MHz (the line's stage
+  441 ps; a copy of the 400 MHz block deck with band 10 on every stage, ngspice through the ss run's header,
+  2026-12-20) held OUT high 2193 ps of 2.5 ns, its low pulse down to 25 ps, and bench model's band-2 mid-VC run
+  lost an edge of F. Cause: the data path sized for its timed edge alone (data inverter 2.0/1.0, MK 2.6/6.5): in
+  the slow bands the taps' falling edges are slow, and the NMOS-heavy inverter and MK's small NMOS delay OUT's fall
+  by far more than its rise. Fix: MK's NMOS 4.0 and the data inverter's PMOS 1.6: OUT high 1626 ps in band 2 (the
+  former cell 1491), T6 to OUT 277.7 ps at ss in the block deck (232.5 before this fix); PMOS 1.3, 1.45 and 2.0 gave
+  1740, 1677 and 1531 ps against 262.3, 270.8 and 289.9 ps; MK's NMOS alone 2143 ps. ord_tload follows.
+- Costs kept (signoff sim, 2026-12-20): 336 transistors against 240; the cell's mean current 367.2 uA at ss,
+  400 MHz (66.8 before), standby with the taps low 536.8 nA at ss (161.0); the taps' stage delay 288.0 against
+  260.7 ps at ss in the deck; T6 to OUT 277.7 against 230.1 ps at ss. Bench model at ss, 400 MHz with this cell
+  (signoff sim, 2026-12-20): reach_ps 190.0, t_fix_ps 1311.4, td_b0_fast_ps 168.6, f_ref/BW 113.3, phase margin
+  75.2 deg, against 320.0, 1264.0, 155.4, 159.0 and 78.7 for the former cell in the same bench the same day (a
+  scratch configuration under build/ pointing at its netlists): the reach at ss falls below the 260 ps kept for
+  the drawn line. Bench line at ss with this cell: stage_min_ps 166.3 (149.6 in the CI run of fedf5a1). Bench model at ff,
+  400 MHz: reach_ps 1090.0, t_fix_ps 746.7, f_ref/BW 99.2, phase margin 77.5 deg (CI run of fedf5a1: 1180
+  bounded, 699, 83.3, 75.3). Not run: the loop and agree benches with this cell, bench model at tt and at 200 MHz.
+
+- **The first compact drawing of this cell does not hold its windows at ss on its extraction** (a trial, not
+  committed, of the cell before its latch and duty fixes above, 324 transistors: layout/ord_line.tcl's ord_tmux5 proc drawn again as two strips of device rows, 175.5 x 50.8 um, the
+  request code, the decode, the front end and the transmission gates in the bottom strip, the three bits' latch
+  groups in the top one, 25 metal4 verticals between the strips, T10 .. T6 on metal4 from ports at the stage pitch
+  on the bottom edge to the inverters' cluster, each brought to one length, 31.1 um; DRC 0 in Magic's full rules
+  and the kit's KLayout deck and LVS match, 324 devices and 13 ports, in `signoff run build/scratch.toml --only
+  drc,lvs,pex` on a scratch configuration of kind analog, against the netlist less its CW_ lines, 2026-12-20).
+  Its wiring (each net's total capacitance in the extraction) against the estimates: the taps 9.3 to 9.9 fF (none
+  estimated: the old drawing's taps carried 3.2 to 3.3), X 11.3 to 20.2 (17.5), M 36.2 (26), OUT 19.1 (6), XS 10.6
+  to 26.7 (8), WBL 29.0 to 54.7 (42), W 24.9 to 27.1 (12), the logic rails 13.5 to 55.5 (47), the decode rails
+  20.4 to 42.4 (30), the latch nodes 17 to 18 (8), the selects 8.7 to 16.9 (8), the request nets up to 51 (6),
+  1590 fF in all. On its extraction (`signoff sim` of a scratch copy of signoff/ordith.toml giving ord_tmux5 that
+  layout, parasitics "c", the rest of the deck schematic, 2026-12-20): at ss, 400 MHz the stage delay reads 337.1 ps
+  (284.2 on the schematic), 4 of the 8 switches (bit 0's) fall out of their windows and OUT shows 6 edge count
+  errors; at tt and ff (400 MHz) and at all three corners at 200 MHz every switch lands in its window with no edge
+  count error (least margins 173.4, 474.8, 794.7, 1188.1, 1500.2 ps), T6 .. T10 to OUT 192.6 to 248.8 ps at tt
+  (spread 56.9 ps from the unequal X and M coupling). Cause: the drawing's wiring exceeds the estimates on most of
+  the chain's nets, and the taps' own wire (no estimate) slows the stage by 53 ps at ss, which shortens the window
+  by as much. Tried (one-off trials, same date): the schematic re-sized for that drawing's extraction plus 10%
+  (window gates 5.0/3.3, W inverters 4.0/8.0, state stacks 4.0/7.0, decode 1.4 times, decode rails 4.5/9.0,
+  request logic 2.5 times the former widths, XNORs 1.3, tap estimates 11 fF) and drawn again: on its extraction at
+  ss every switch in its window (least 103.0 ps) but 2 edge count errors, OUT's low pulse down to 225 ps at VDD/2
+  after a step to the earlier tap (OUT's falling edge, M's rise through 36 fF, is slow: the duty failure above), T6 .. T10 to OUT 281.5 to
+  347.3 ps; on the schematic with those estimates a data-inverter PMOS of 1.6 left OUT low for at least 475 ps
+  but put T6 to OUT at 352.8 ps. Not kept: the resized schematic (commit 1473f21) is sized for the compact redraw's
+  figures; layout/ord_line.tcl draws the former 240-transistor cell, which the line keeps. What a drawing
+  needs: the taps' runs lighter (each carried 4.3 to 4.7 fF to VSS over the NMOS row), M and OUT near their estimates (OUT's
+  port beside MK, not at the far edge), the window gate's output of bit 0 short (its two halves sat 78 um apart
+  across the decode), and the request logic beside the latch groups.
+
 ## The benches' cost (bench model's decks, bench line)
 
 - **A nodeset of bench line's own first operating point did not make its runs at ff cheaper** (signoff sim, line,
