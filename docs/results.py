@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from a signoff run's spec/table.md.
+"""Writes the results tables of README.md from signoff runs' spec/table.md.
 
-Usage: python3 docs/results.py RUN_FOLDER "WHAT RAN"
-RUN_FOLDER is the run's out folder (build/signoff/ordith after `signoff run signoff/ordith.toml`); WHAT RAN names
-the run (command, date, commit) and is printed above the table. The table replaces what stands between the
-README's markers <!-- results:begin --> and <!-- results:end -->. This script is the table's generator: edit it,
-not the table.
+Usage: python3 docs/results.py "WHAT RAN" FOLDER "SOURCE" [FOLDER "SOURCE" ...]
+WHAT RAN names the run (command, date, commit) and is printed above the tables. Each FOLDER is a configuration's
+out folder (build/signoff/ordith after `signoff run signoff/ordith.toml`, build/signoff/ord_line after
+`signoff run signoff/ord_line.toml`); its table is printed under the configuration's name with SOURCE, the words
+that say what its figures come from (the model, the schematic or the extracted layout). The tables replace what
+stands between the README's markers <!-- results:begin --> and <!-- results:end -->. This script is the tables'
+generator: edit it, not the tables.
 """
 
 import re
@@ -15,25 +17,42 @@ from pathlib import Path
 README = Path(__file__).resolve().parents[1] / "README.md"
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    table = Path(sys.argv[1]) / "spec" / "table.md"
+def table_of(folder):
+    """The signoff table of one run folder, checked to be one."""
+    table = Path(folder) / "spec" / "table.md"
     if not table.is_file():
-        sys.exit(f"no {table}: run signoff first")
+        raise SystemExit(f"no {table}: run signoff first")
     rows = table.read_text().strip()
-    if not rows.startswith("| Row |"):
-        sys.exit(f"{table} is not a signoff table")
-    text = README.read_text()
-    block = (f"<!-- results:begin -->\nFrom {sys.argv[2]}. Written by docs/results.py from the run's spec/table.md; "
-             "every transistor figure is from the schematic netlists (no layout is extracted yet).\n\n"
-             f"{rows}\n<!-- results:end -->")
-    new, count = re.subn(r"<!-- results:begin -->.*?<!-- results:end -->", lambda _: block, text, flags=re.S)
+    lines = rows.splitlines()
+    if not rows.startswith("| Row |") or len(lines) < 3 or not lines[1].startswith("|---"):
+        raise SystemExit(f"{table} is not a signoff table")
+    return rows
+
+
+def block(what_ran, pairs):
+    """The README's results block: one table for each (folder, source) pair."""
+    parts = [f"<!-- results:begin -->\nFrom {what_ran}. Written by docs/results.py from each configuration's "
+             "spec/table.md."]
+    for folder, source in pairs:
+        name = Path(folder).name
+        parts.append(f"**signoff/{name}.toml**: {source}\n\n{table_of(folder)}")
+    return "\n\n".join(parts) + "\n<!-- results:end -->"
+
+
+def replace(text, new_block):
+    new, count = re.subn(r"<!-- results:begin -->.*?<!-- results:end -->", lambda _: new_block, text, flags=re.S)
     if count != 1:
-        sys.exit("README.md has no results markers")
-    README.write_text(new)
-    print(f"wrote the results table into {README}")
+        raise SystemExit("README.md has no results markers")
+    return new
+
+
+def main(argv):
+    if len(argv) < 4 or len(argv) % 2 != 0:
+        raise SystemExit(__doc__)
+    pairs = list(zip(argv[2::2], argv[3::2]))
+    README.write_text(replace(README.read_text(), block(argv[1], pairs)))
+    print(f"wrote {len(pairs)} results table(s) into {README}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -112,7 +112,9 @@ folder: the table under "CI budget" below).
 
 ## What the schematic figures leave out
 
-Every transistor figure here is from the schematic netlists: no layout is extracted yet (the line is to be drawn).
+The rows of signoff/ordith.toml are judged on the schematic netlists: the drawn line (layout/ord_line.tcl) is
+extracted and signed off in its own configuration, signoff/ord_line.toml, but its extraction is not yet in the IP's
+benches (signoff/pending, key ord_line_layout). On the schematic:
 The project's own devices carry junction areas and perimeters and the long nets carry estimated wire loads at the
 kit's figure (met1 0.085 fF/um, met2 0.080 fF/um). The kit's standard-cell SPICE (sky130_fd_sc_hd.spice) carries
 no junction areas, so each kit cell inside the IP and the tree fixture has an estimated junction capacitance on its
@@ -155,15 +157,21 @@ junction estimates on the kit cells); the input stages gated by EN, so that a re
 toggles nothing inside the IP. Since the step "The line fast enough to draw" began: the fixed path made faster for
 the reach at ss (ord_tmux5 with one transmission-gate level, ord_ibuf sized for speed alone, ord_obuf an inverter
 pair), the taps' dummy mux inputs a leaf of their own (ord_tload, ord_tmux5's input with its load), and every leaf of
-the line drawn in layout/ord_line.tcl (DRC and LVS on each leaf alone; the top cell is not drawn; the drawn
-ord_tmux5 did not switch taps on its extraction in a trial of its block deck at ss, nor did a compact redraw: its
-window gates and latches are to be sized for the drawn load, docs/failures.md). The logic's table
-and the loop presets were made again on these cells (see Results).
+the whole line drawn in layout/ord_line.tcl, its leaves and the top cell ord_line, with its own configuration
+signoff/ord_line.toml (DRC 0 in the kit's KLayout deck and Magic's full rules, LVS match, capacitance-only
+extraction, and bench line on the extracted line alone: its least stage delay, and the tree mux stepped through every
+tap at 400 MHz), which CI runs, with a planted layout fault (a via left off one stage's VN stub) that its LVS
+catches. The stage slice was drawn again in columns and the odd taps' dummy ord_ahd became a kit flop on each odd
+tap, which took the extracted line's fast-end stage at ss from 304.6 to about 229 ps: still over the row's 200
+(signoff/pending, docs/failures.md). The drawn ord_tmux5 does not switch taps on its extraction; a version sized
+for the drawn load switches on the schematic but costs the reach at ss (190 against 320 ps) and its drawing still
+misses windows at ss, so it is kept apart (docs/failures.md, "The switch chain sized for the drawn load"). The
+IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key,
+not yet given. The logic's table and the loop presets were made again on these cells (see Results).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
-bench, the logic's OpenROAD flow, the drawn line's top cell with its extraction and its own configuration
-(signoff/ord_line.limits.toml is kept, byte-equal, for it), the IP level `ordith` with the logic, the random jitter
-estimate, and the last two faults.
+bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the
+logic, the random jitter estimate, and the second circuit fault.
 
 ## Plots
 
