@@ -1188,3 +1188,35 @@ cells/ord_line.spice with its wire estimates (a scratch configuration of kind mo
   `alter @vs0[pwl] = [ 0 {vdd} ... ]` in the control block left vs0 at the deck's nominal times with no message in
   the log, so SEL0's steps came up to 1.9 ns away from SEL1's. Fix: control-block values only ($vddv), and the
   script checks each SEL pin change against the step time that the control block echoes (check_steps).
+
+## The drawn line's standby current (bench line's standby case, standby_lo_0_na)
+
+From runs of 2026-12-20 on the extraction of the GDS that `make netlists layout lvs-netlists` wrote at commit 2996b31
+(`signoff run signoff/ord_line.toml --only drc,lvs,pex`: DRC 0, LVS match; its extracted netlist is the same, line
+for line, as that of f63149d in docs/layout.md) and on the schematic (cells/ord_line.spice over the leaves'
+netlists, its wire estimates included): bench line's standby case alone (band 00, REF and FB low, EN falling at
+1 ns, the same fixture around the line), `signoff sim CONFIG BENCH --corner CORNER` on a scratch configuration (a
+copy of signoff/ordith.toml whose decks read one netlist or the other), with ngspice's `show` of every MOSFET at
+the run's last point (40 ns, then 400 ns) and the mean current from vddl over later windows of a 400 ns run.
+
+- **The drawn line's standby figure reads three times its schematic's** (the mean from vddl over 30 .. 40 ns):
+  770.7 nA at tt against 233.0 nA on the schematic; 2058.7 against 802.7 nA at ss and 336.4 against 157.2 nA at ff
+  (the 400 ns runs). Cause: not a leakage of the drawing but the line still parking, in both netlists. At 40 ns
+  the current is that which charges VP to VDD through ord_vcvt's pull-up XMPU2 (W 0.42, L 0.15; X383 in the
+  extraction): 836 nA with VP 7.6 mV under VDD (144 nA and 1.1 mV on the schematic), while no device takes a DC
+  current out of VP (its pull-downs XMNY 0.24 pA each, no gate current in the kit's models), so it is VP's
+  capacitance charging. The drawn VP carries 230 fF of wiring (116 fF to VSS, 40 to VDD, 37 to VN) where
+  cells/ord_line.spice estimates 17 fF (CW_VP), and VN 240 fF against the same 17 fF: VP parks with a time
+  constant of about 6.0 ns against 3.7 ns on the schematic (its gap to VDD, 17.5 mV at 35 ns and 7.6 at 40 drawn,
+  4.2 and 1.1 mV on the schematic), and 29 to 39 ns after EN the drawn tail is the larger by that exponent. Later
+  windows, drawn against schematic: at tt 60 .. 70 ns 115.8 / 132.4 nA, 90 .. 100 ns 88.9 / 100.9, 190 .. 200 ns
+  57.6 / 59.7, 390 .. 400 ns 37.4 / 36.5 nA; at 390 .. 400 ns 280.8 / 274.0 nA at ss and 21.5 / 22.3 nA at ff. Once
+  parked the drawn line's standby current is within 2.5% of its schematic's at every corner (VP and VN within
+  0.02 mV of their rails by 395 ns, XMPU2 down to 2.2 nA): a gate left floating or on a wrong net, a well or tap
+  difference, a device of another size or the missing nrd/nrs would each stay once the line has parked, and none
+  shows. Fix: none in the layout (none is needed). Open: the
+  bench's standby window reads the settling tail of both netlists, not a standby current (the schematic's own
+  30 .. 40 ns figure is 6.4 times its 390 .. 400 ns one at tt, and both still fall at 400 ns, ord_bias's XMXO and
+  XMSP2 carrying 5.3 and 3.2 nA of it); a window after the line has parked, or one checked flat against a later
+  one, is what would give the standby current. CW_VP and CW_VN in cells/ord_line.spice are 13 to 14 times short
+  of the drawn nets. Neither is changed here.

@@ -470,7 +470,11 @@ ord_hcell in columns (f63149d, F 11.73 fF) -57.2 .. 46.4 ps at tt and -41.7 .. 3
 half stage is now the faster side at the slow ends, where the line's extracted stages still lag (the matched
 path is to be balanced for the drawn line: not done). The line's standby current
 (standby_lo_0_na) reads 773.5 nA at tt, 2048 nA at ss and 337.5 nA at ff against 233.0, 801.5 and 157.0 nA on the
-schematic (cause not separated, as before).
+schematic: the settling tail of VP, which the drawn line's 230 fF of wiring on it (17 fF estimated) makes slower,
+not a leakage. Once parked, over 390 .. 400 ns of the run (EN falls at 1 ns), the drawn line draws 37.4 nA at tt, 280.8 at ss and 21.5 at
+ff against 36.5, 274.0 and 22.3 nA on the schematic (the extraction of 2996b31, the same netlist as f63149d's,
+and the schematic, bench line's standby case alone in a 400 ns run, `signoff sim` on a scratch configuration,
+2026-12-20; docs/failures.md, "The drawn line's standby current").
 
 The steps, band 0 at VC = 1.3 V (the same bench and configuration on each commit's extraction): the first top cell
 239.2 ps at tt, 304.6 at ss; ord_dcell's first redraw, the row-and-channel form reordered (df8a058: X 14.6 fF),
