@@ -184,16 +184,16 @@ and ff (same date and cells): the least fall of the stage delay with VC over any
 20.6 ps/V (above zero in every band at every corner), the coarse grid's largest gap 16.67% and its top 4.65, 6.20 and
 3.39 ns at VC 0.9 V.
 
-docs/plots/layout.png: the drawn leaves of the line, ord_dmux2, ord_bias, ord_ahd, ord_vcvt, ord_ibuf, ord_tload,
-ord_dcell, ord_hcell and ord_tmux5, from the GDS that `make layout` writes (layout/ord_line.tcl in Magic; drawn by
-docs/plots/layout.py with KLayout's view, `make layout-plot`, commit 3806724, 2026-12-20). Each is DRC-clean in the kit's
-KLayout deck and Magic's full rules and LVS-matched on its own, in a scratch configuration outside the project
-(docs/layout.md, with the plan for the top cell); CI does not check them until the whole line and its configuration
-exist (signoff/pending, key ord_line_layout).
+docs/plots/layout.png: the drawn line ord_line whole (379.7 x 97.3 um), from the GDS that `make layout` writes
+(layout/ord_line.tcl in Magic) at commit 54f5359, drawn by docs/plots/layout.py with KLayout's view (`make
+layout-plot`, 2026-12-20): the left column (ord_bias, ord_vcvt, the trunks and the code bus), row A (the half
+stage, its dummy and D1 .. D5) and row B (D6 .. D10 and the dummy stage on T10) turned about the VN/VP channel,
+ord_tmux5 over row B, the input stages with their dither muxes, the dummy mux inputs and the odd taps' flops in the
+bottom strip (docs/layout.md). It is DRC-clean and LVS-matched in signoff/ord_line.toml, which CI runs.
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
-![drawn leaves](docs/plots/layout.png)
+![drawn line](docs/plots/layout.png)
 
 ## CI budget
 
