@@ -29,15 +29,24 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: unit tests, 392 passed; signoff run signoff/ordith.toml, verdict SIGNOFF OPEN, exit 0: every failure is in signoff/pending) on 2026-12-20 at commit fedf5a1, 33 min on 8 cores. Written by docs/results.py from the run's spec/table.md; every transistor figure is from the schematic netlists (no layout is extracted yet).
+From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-20 at commit 9a108f5, 40 min on 8 cores. Written by docs/results.py from each configuration's spec/table.md.
+
+**signoff/ord_line.toml**: the drawn line alone, on its capacitance-only extraction (layout/ord_line.tcl); its area is the layout's.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit | 36946 | um2 | the bounding box of ord_line | 36946 | 36946 | measured (stretch) |
+| Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 229.23 | ps | ss | 138.16 | 229.23 | missed |
+
+**signoff/ordith.toml**: every transistor figure is from the schematic netlists, with the wire estimates (the drawn line's extraction is not yet in these benches); the model's rows take their block figures from those netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 149.6 | ps | ss | 89.81 | 149.6 | met on the schematic |
 | Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1130 | ps | ff | 1130 | 1216 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.29 | % | ss | 22.29 | 71.63 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.927 | ps | tt fref_mhz=400 | 17.927 | 17.927 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.927 | ps | tt fref_mhz=400 | -20.545 | 17.927 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | 17.925 | 17.925 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | -20.545 | 17.925 | met on the schematic |
 | Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.1857 | mW | tt fref_mhz=400 | 2.1857 | 2.1857 | met on the schematic |
 | Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 | 44.253 | % | ss fref_mhz=400 | 3.107 | 44.253 | missed on the schematic |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
@@ -55,7 +64,7 @@ From the clean-clone run of .ci/run (make test: unit tests, 392 passed; signoff 
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.7772 | ps | ff fref_mhz=400 | -1.7772 | 0.674 | met on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.7772 | ps | ff fref_mhz=400 | -1.7772 | 0.7377 | met on the schematic |
 <!-- results:end -->
 
 Every failure above is in signoff/pending, with its reason: the agreement row at ss, and the rows whose benches are
@@ -197,44 +206,51 @@ bottom strip (docs/layout.md). It is DRC-clean and LVS-matched in signoff/ord_li
 
 ## CI budget
 
-From the clean-clone CI run named under Results (fedf5a1, 2026-12-20), printed by `make cost FOLDER=...`
-(benches/cost.py) from that run's folder. Line, logic, reset and the logic fault's rerun print no CPU figure: their
-time is the clock's, an upper bound.
+From the clean-clone CI run named under Results (9a108f5, 2026-12-20), printed by `make cost FOLDER=...`
+(benches/cost.py) from that run's folders, build/signoff/ord_line and build/signoff/ordith. Ordith's line, logic,
+reset and the logic fault's rerun print no CPU figure: their time is the clock's, an upper bound. The layout fault
+(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 11 s and runs no bench.
 
-| Bench | Corner / point | CPU-minutes | Source |
-|---|---|---|---|
-| faults/logic_sar_polarity/run: logic | tt | 0.7 | wall |
-| agree | ff fref_mhz=400 | 23.9 | cpu |
-| agree | ss fref_mhz=400 | 29.3 | cpu |
-| agree | tt fref_mhz=400 | 21.4 | cpu |
-| line | ff | 7.4 | wall |
-| line | ss | 4.7 | wall |
-| line | tt | 5.0 | wall |
-| logic | tt | 0.3 | wall |
-| loop | ff fref_mhz=400 | 20.5 | cpu |
-| loop | ss fref_mhz=400 | 19.2 | cpu |
-| loop | tt fref_mhz=400 | 17.7 | cpu |
-| model | ff fref_mhz=200 | 10.2 | cpu |
-| model | ff fref_mhz=400 | 8.8 | cpu |
-| model | ss fref_mhz=200 | 7.1 | cpu |
-| model | ss fref_mhz=400 | 6.4 | cpu |
-| model | tt fref_mhz=200 | 8.2 | cpu |
-| model | tt fref_mhz=400 | 7.4 | cpu |
-| reset | tt | 0.0 | wall |
-| **total** | 18 runs | **198.2** | |
+| Configuration | Bench | Corner / point | CPU-minutes | Source |
+|---|---|---|---|---|
+| ord_line | line | ff | 7.0 | cpu |
+| ord_line | line | ss | 5.1 | cpu |
+| ord_line | line | tt | 5.3 | cpu |
+| ord_line | **total** | 3 runs | **17.5** | |
+| ordith | faults/logic_sar_polarity/run: logic | tt | 1.0 | wall |
+| ordith | agree | ff fref_mhz=400 | 23.7 | cpu |
+| ordith | agree | ss fref_mhz=400 | 28.3 | cpu |
+| ordith | agree | tt fref_mhz=400 | 19.4 | cpu |
+| ordith | line | ff | 5.7 | wall |
+| ordith | line | ss | 4.1 | wall |
+| ordith | line | tt | 4.5 | wall |
+| ordith | logic | tt | 0.4 | wall |
+| ordith | loop | ff fref_mhz=400 | 18.6 | cpu |
+| ordith | loop | ss fref_mhz=400 | 17.4 | cpu |
+| ordith | loop | tt fref_mhz=400 | 15.2 | cpu |
+| ordith | model | ff fref_mhz=200 | 11.4 | cpu |
+| ordith | model | ff fref_mhz=400 | 10.4 | cpu |
+| ordith | model | ss fref_mhz=200 | 7.5 | cpu |
+| ordith | model | ss fref_mhz=400 | 6.9 | cpu |
+| ordith | model | tt fref_mhz=200 | 7.2 | cpu |
+| ordith | model | tt fref_mhz=400 | 6.6 | cpu |
+| ordith | reset | tt | 0.0 | wall |
+| ordith | **total** | 18 runs | **188.1** | |
+| both | **total** | 21 runs | **205.6** | |
 
-198.2 CPU-minutes against the budget of 120, and 33 minutes on 8 cores (the whole .ci/run, 2003 s, unit tests
-included) against the aim of 30 and the 45 asked of this step: a 2-core machine would need about 99 minutes, within
-CI's 120 (an estimate from the CPU-minutes; not run on 2 cores). Against the CI run of 9bd543e (313.1 CPU-minutes,
-58 minutes on 8 cores) the same figures cost less: bench model's line decks carry the replica tree on the merged
-clkbuf_16 and its pump deck ord_line's twelve starved cells as one instance with m = 12 (docs/model.md, "Devices"),
-bench line stops each of its eight runs at its last measure (by 17.6 ns of 32), and bench agree's deck carries the
-merged tree as bench loop's does; each was checked to leave the figures the same (to the last printed digit for
-bench model and bench line, within 0.05 ps of FB - REF for bench agree's tree: docs/model.md, docs/failures.md). Bench agree at ss now runs whole (243 cycles) where it stopped before its
-transistor run. The loop benches read 17.7 to 20.5 CPU-minutes against 25.2 to 30.2 in the run of 9bd543e, on the
-same count of cycles; a quieter machine is one cause, not separated from the cells' changes. The two transistor-loop
-benches are still the largest part (132.0 of the 198.2); the 120 is out of reach at the step that the loop needs
-(T/150; coarser steps moved its edges: docs/failures.md) without measuring less. Tried and not kept: bench line's
-operating points at ff from a nodeset of its own first one (2% less CPU: docs/failures.md), the pump deck at T/50
-(its currents moved by up to 19%). The circuit fault's entry, which would rerun bench model at its six points, runs
-only with --release. signoff/pending, key ci_budget, holds this.
+205.6 CPU-minutes against the budget of 120, and 40 minutes on 8 cores (the whole .ci/run, 2396 s, unit tests and
+both configurations included: ord_line's run about 8 minutes, its DRC, LVS and extraction under half a minute)
+against the aim of 30 and the 45 asked of this step: a 2-core machine would need about 103 minutes, within CI's
+120 (an estimate from the CPU-minutes; not run on 2 cores). Against the run of fedf5a1 (198.2 CPU-minutes, 33
+minutes) the new part is ord_line's configuration (17.5 CPU-minutes: its bench runs the extracted line, 1.3 to
+1.6 times the CPU of the same bench on the schematic netlists at the same corner, from the runs of its
+writing, 2026-12-20); ordith's own benches read 188.1 against 198.2 on the same decks,
+a quieter machine being the likely cause (not separated). The two transistor-loop benches are still the largest
+part (122.6 of the 205.6); the 120 is out of reach at the step that the loop needs (T/150; coarser steps moved its
+edges: docs/failures.md) without measuring less. With the drawn line's extraction in ordith's benches the whole
+would be about 300 CPU-minutes and about 48 minutes on 8 cores (an estimate from a line of the leaves'
+extractions: bench line 1.57 to 1.89 times the schematic's CPU, a loop cycle 1.48 times; docs/failures.md, "The
+drawn line in the benches"). Tried and not kept (the step before): bench line's operating points at ff from a
+nodeset of its own (2% less CPU), the pump deck at T/50 (its currents moved by up to 19%). The circuit fault's
+entry, which would rerun bench model at its six points, runs only with --release. signoff/pending, key ci_budget,
+holds this.
