@@ -68,7 +68,9 @@ tm_low_min_ps 1008.9 / 913.1 / 1069.7 (a step to an earlier tap shortens one low
 43.7 / 65.8 / 31.5; 229 / 201 / 277 CPU-s. On the extraction (`signoff run signoff/ord_line.toml -j 1`, same date
 and commit, the GDS of ord_line from `make layout` at commit 50c540b of its drawing): stage_min_ps 240.13 /
 306.12 / 184.99, the row missed at tt and ss; the mux takes 0 / 0 / 7 steps (docs/failures.md); 302 / 330 / 432
-CPU-s (5.0 / 5.5 / 7.2 CPU-minutes).
+CPU-s (5.0 / 5.5 / 7.2 CPU-minutes). In the clean-clone CI run of 9a108f5 (2026-12-20, ord_dcell and ord_hcell in
+columns, a kit flop on each odd tap): stage_min_ps 179.81 / 229.23 / 138.16, the row missed at ss; the mux takes
+2 / 0 / 6 steps, tm_edge_errors 0 / 172 / 0; 5.3 / 5.1 / 7.0 CPU-minutes (make cost).
 """
 
 import math
