@@ -85,6 +85,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line_post  # noqa: E402
+from loop import spice_lines  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -131,20 +132,9 @@ class DrawnError(Exception):
 
 # ---------------------------------------------------------------- the deck
 
-def joined_lines(text):
-    """SPICE lines with continuation lines (+) joined to the line before."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt_ports(text, name):
     """The port list (upper case) of subcircuit `name` in SPICE text; fails unless it is defined exactly once."""
-    heads = [line.split() for line in joined_lines(text)
+    heads = [line.split() for line in spice_lines(text)
              if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
     if len(heads) != 1:
         raise DrawnError(f"the netlist defines subckt {name} {len(heads)} times, once needed")

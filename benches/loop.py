@@ -211,6 +211,11 @@ def _joined_lines(path):
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise edges.MeasureError(f"cannot read {path}: {error}") from None
+    return spice_lines(text)
+
+
+def spice_lines(text):
+    """SPICE lines with continuation lines (+) joined to the line before (benches/drawn.py uses it too)."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -342,13 +347,7 @@ def line_view(path, name=LINE_CELL):
 def line_view_text(lines, name=LINE_CELL, where="the netlist"):
     """line_view on SPICE text (a string, or its lines with continuation lines joined)."""
     if isinstance(lines, str):
-        joined = []
-        for line in lines.splitlines():
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        lines = joined
+        lines = spice_lines(lines)
     path = where
     starts = [i for i, line in enumerate(lines) if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)]
     if not starts:
