@@ -44,12 +44,22 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (each signoff run schedules its own benches over the cores): ord_line's three
+# bench runs end within ordith's longest, so the wall time is about ordith's alone. Each run's output goes to its
+# own log, printed whole in turn when both have ended; a run whose last line is not SIGNOFF PASS or OPEN fails.
 signoff: netlists layout build/lvs/ord_line.spice
-	@set -o pipefail; status=0; for config in signoff/*.toml; do \
+	@status=0; configs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/signoff-run.log || status=$$?; \
-	  last=$$(grep -E '^SIGNOFF ' build/signoff-run.log | tail -n 1); \
+	  name=$$(basename $$config .toml); configs="$$configs $$name"; \
+	  signoff run $$config > build/signoff-run-$$name.log 2>&1 & echo $$! > build/signoff-run-$$name.pid; \
+	done; \
+	for name in $$configs; do \
+	  wait $$(cat build/signoff-run-$$name.pid) || status=$$?; \
+	done; \
+	for name in $$configs; do \
+	  echo "== signoff run signoff/$$name.toml"; cat build/signoff-run-$$name.log; \
+	  last=$$(grep -E '^SIGNOFF ' build/signoff-run-$$name.log | tail -n 1); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $${last:-no verdict}"; status=1;; esac; \
 	done; \
 	echo "== signoff/pending (what is not met or not built)"; cat signoff/pending; \
