@@ -71,14 +71,14 @@ corner, as the loop filter's capacitors do.
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS1
 L=0.3
-W=2
+W=2.5
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+nrd=0.116
+nrs=0.116
 sa=0 sb=0 sd=0
 mult=8
 model=pfet_01v8
@@ -147,14 +147,14 @@ C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPS2
 L=0.3
-W=2
+W=2.5
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.725
+as=0.725
+pd=5.58
+ps=5.58
+nrd=0.116
+nrs=0.116
 sa=0 sb=0 sd=0
 mult=8
 model=pfet_01v8

@@ -1195,8 +1195,11 @@ proc dc_rows {y0 dp stage} {
 
 # the starving strips centred at xs: the NMOS strip on Y_NT with the diffusion nets sn (west to east), the PMOS
 # strip on Y_PB with sn's nets renamed by map ({NMOS net PMOS net ...}; VSS to VDD); in each, the unit fingers
-# (gate VN, VP) between two dummies, their gate riser over the centre diffusion column. Returns the NMOS strip's east
-# end.
+# (gate VN, VP) between two dummies, their gate riser over the centre diffusion column. The NMOS fingers are
+# ord_vcvt's NMOS unit (W = 1, L = 0.3); the PMOS fingers are DC_PS_W wide at L = 0.3, 1.25 of ord_vcvt's PMOS unit
+# (W = 2), the stages' MPS1 and MPS2 (cells/ord_dcell.sch and cells/ord_hcell.sch give why). Returns the NMOS strip's
+# east end.
+set DC_PS_W 2.5
 proc dc_strips {xs sn map} {
     global Y_NT Y_PB
     set sp [lmap n $sn {string map [concat VSS VDD $map] $n}]
@@ -1204,7 +1207,7 @@ proc dc_strips {xs sn map} {
     set gcol(VN) [expr {$m / 2 + 1}]
     set gcol(VP) $gcol(VN)
     lassign [dc_strip n sky130_fd_pr__nfet_01v8 1 0.3 $xs $Y_NT $sn [concat VSS [lrepeat $m VN] VSS] gcol] - xe
-    dc_strip p sky130_fd_pr__pfet_01v8 2 0.3 $xs $Y_PB $sp [concat VDD [lrepeat $m VP] VDD] gcol
+    dc_strip p sky130_fd_pr__pfet_01v8 $::DC_PS_W 0.3 $xs $Y_PB $sp [concat VDD [lrepeat $m VP] VDD] gcol
     return $xe
 }
 
