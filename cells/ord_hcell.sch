@@ -108,14 +108,14 @@ C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPS2
 L=0.3
-W=2.5
+W=2
 nf=1
-ad=0.725
-as=0.725
-pd=5.58
-ps=5.58
-nrd=0.116
-nrs=0.116
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=12
 model=pfet_01v8
