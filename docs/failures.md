@@ -1220,3 +1220,39 @@ the run's last point (40 ns, then 400 ns) and the mean current from vddl over la
   XMSP2 carrying 5.3 and 3.2 nA of it); a window after the line has parked, or one checked flat against a later
   one, is what would give the standby current. CW_VP and CW_VN in cells/ord_line.spice are 13 to 14 times short
   of the drawn nets. Neither is changed here.
+
+## The drawn line's first pulse at band 3's slow end (ord_dcell)
+
+Runs on the extraction of the drawn line (capacitance only): `signoff sim build/x/xline.toml BENCH --corner CORNER`
+on a scratch configuration under build/ (not committed: a copy of signoff/ordith.toml whose [[cell]] ord_line also
+has layout = "build/gds/ord_line.gds" and parasitics = "c", the GDS from `make netlists layout`), 2026-12-21. BENCH
+line is benches/line.sp; the cause was read on a cut copy of it under build/ (band 11's slow end alone, VC = 0.5 V,
+a 30 ns transient, the nodes of every stage written out: X, OUT, P1, P2, N1, N2, VN, VP). Trials: the same cut deck
+run by ngspice on signoff's run folder with one change made in the extracted netlist.
+
+- **The first pulse was lost in XD9 at ss** (commit 6af6e3c's drawing; the segments T0 -> T2 .. T6 -> T8 2683 to
+  2792 ps, T8 -> T10 7519 ps, so stage_fast, stage_slow and band_overlap gave no value at ss; w3_slow_ratio 0.577
+  at tt, 0.818 on the schematic at ss). Its width fell along the line, slowly, then fast: 2520 ps at T0, 2327 at T1,
+  2071 at T4, 1511 at T7, 944 at T8, and XD9's X stayed low for 449 ps only, too short for T9 to rise. In XD2 to XD7
+  the rising edge took 1377 to 1401 ps a stage and the falling edge 1098 to 1339 (812 in XD8). Cause: at this setting every
+  edge is as long as the pulse is wide (20 to 80% in 0.77 to 1.12 ns, against REF's 2.44 ns high; the taps reached
+  only 1.52 to 1.66 V in the first pulse), and the PMOS-charged edges are the later ones in both inverters: X fell
+  540 ps and rose 740 ps after its input, OUT rose 855 ps and fell 550 ps after X (the eight-unit starving devices'
+  DC currents at VP and VN there: 126 uA PMOS, 116 uA NMOS, one-off DC check on the ss header). The first edge
+  starts from the rails, the falling one from a high that it has not reached, so the high shrinks, and the shorter it
+  is, the lower it gets and the faster it shrinks. OUT's rise, with the tap's load (15.7 fF of wiring on the even taps,
+  19.0 to 22.2 on the odd, the mux or dummy input and the odd taps' flop, against X's 8.2 fF), was the slowest edge,
+  855 ps against 725 on the schematic (X's rise 740 against 680). VN and VP moved by under 10 mV during the pulse
+  (0.852 .. 0.868 V and 0.643 .. 0.658 V): not the cause. Trials on the same extraction (width ratio T10 / T0, stage
+  delay): 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x 3.9 um): the pulse still lost (the band
+  loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in mid-edge, so the move changed
+  each edge by under 20 ps); the NMOS starving fingers at 1.15x: 0.358; the PMOS fingers of both inverters at 1.15x:
+  0.577, 1317 ps; MPS2's alone at 1.125x: the first high kept its width (2509 ps at T7) but the low after it was lost
+  at T8; every starving finger at 1.125x (nine units a side): 0.729, 1239 ps; the PMOS fingers of both inverters at
+  1.25x: 0.776, 1284 ps. Fix: ord_dcell's MPS1 and MPS2 fingers W = 2.5 (1.25 of ord_vcvt's PMOS unit; its text
+  gives the sizes), drawn in the same strip 0.5 um taller (layout/ord_line.tcl, dc_strips); ord_hcell keeps its unit
+  fingers (with them too its rising F came 94 ps earlier at that setting, against 38 ps for R's mean, and c3_slow_ps
+  read -68.9 ps at ss). DRC 0 and LVS match (`signoff run signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as
+  before. After, same cut deck at ss: segments 2505 to 2588 ps, the width 2520 ps at T0, 2219 at T4, 2004 at T10
+  (ratio 0.795), each stage's rising edge 14 to 52 ps later than its falling one, 1275 ps a stage, OUT's first high
+  at 1.667 to 1.680 V.
