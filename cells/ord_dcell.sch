@@ -25,29 +25,15 @@ so that both inverters see the same step and the stage's rising and falling dela
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low: with VN at VSS and VP at
 VDD the stack is off, so the parked levels are held without a fight, and since a low OUT is a low IN for the next
 stage (whose X is parked high as its own inverter would drive it) the whole line rests in one consistent state.
-Figures from before MPS1 and MPS2 went to W=2.5 (W=2 then; not rerun on the schematic since, the drawn line's are in
-docs/failures.md): tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line, stage delay at VC = 0.5, 0.9,
+Figures (tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line), stage delay at VC = 0.5, 0.9,
 1.3 V: tt band 00 260 / 127 / 112 ps, band 11 1258 / 461 / 392 ps; ss band 00 273 / 160 / 145 ps (six stages at
 0.9 V 0.96 ns, the 400 MHz lock at ss); ff band 11 975 / 333 / 278 ps. The fit td = t0 + Q/I (I the stage's
 starving current) gives t0 = 87 ps at tt in band 00 (64 at ff, 119 at ss), 235 ps in band 11.
 Line bench (benches/line.sp, ss): band 00 from 144 ps (VC = 1.3 V) to 277 ps (0.5 V).
 
-MPS1, MPS2 W=2.5 L=0.3 mult=8 (20 um): PMOS starving devices, eight fingers each 1.25x ord_vcvt's PMOS diode unit
-(W=2 L=0.3), so the PMOS side carries about 10 units against the NMOS side's 8. L twice the minimum against flicker
-noise. Why 1.25x: at band 11's slow end (VC = 0.5 V) at ss each inverter's edges take 0.8 to 1.1 ns (20 to 80%)
-against REF's 2.44 ns high, and the PMOS-charged edges are the later ones (first pulse on the drawn line's
-extraction: X falls 540 ps and rises 740 ps after its input, OUT rises 855 ps and falls 550 ps after X, although the
-eight-unit devices' DC currents were 126 uA PMOS and 116 uA NMOS at VP and VN there): the first pulse's rising
-edge then lost about 100 ps a stage on its falling edge, faster as the high got shorter (2520 ps at T0, 944 at T8),
-and the pulse was lost in XD9 (docs/failures.md). Trials on that extraction (one ngspice run each, band 11 at
-VC = 0.5 V, ss, 2026-12-21; the starving fingers' W changed in the extracted netlist; width ratio T10 over T0, stage
-delay): PMOS fingers of both inverters at 2.3: 0.577, 1317 ps; 2.5: 0.776, 1284 ps; every starving finger 1.125x
-(9 units each side): 0.729, 1239 ps; NMOS fingers 1.15x alone: 0.358; MPS2 alone at 2.25: the first high kept its
-width but the low after it was lost at T8 (the first edge and the steady state then parted); 9.4 fF of CB1 moved
-from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x 3.9): the pulse still lost. Width, not more fingers: the same strip
-of sixteen fingers and two dummies, drawn 0.5 um taller (the row has room); the kit's continuous model scales
-with W (its threshold term 0.028*7/W moves by 0.7% from W = 2 to 2.5). The fast end gains from it too (the PMOS
-side's rising edges); ord_cp mirrors ord_vcvt's units, not the stage's, so the pump is unchanged. Eight, not four: with four units the current a unit carries for band 00 at ss (about 150 uA a stage)
+MPS1, MPS2 W=2 L=0.3 mult=8 (16 um): PMOS starving devices, eight copies of ord_vcvt's PMOS diode unit (W=2 L=0.3),
+so the mirror ratio is exact (same W, same L: the kit's models are binned by W and L). L twice the minimum against
+flicker noise. Eight, not four: with four units the current a unit carries for band 00 at ss (about 150 uA a stage)
 put the PMOS unit at VSG 1.6 V, nearly a switch, and band 00 read 195 ps at VC = 0.9 V and 171 ps at 1.3 V at ss
 (tried); eight halve the density and give 160 and 145 ps.
 Not twelve: twelve units (and eighteen in ord_hcell) made the fastest band at ss faster (fixed-path trial, band 00,
@@ -85,14 +71,14 @@ corner, as the loop filter's capacitors do.
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS1
 L=0.3
-W=2.5
+W=2
 nf=1
-ad=0.725
-as=0.725
-pd=5.58
-ps=5.58
-nrd=0.116
-nrs=0.116
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=8
 model=pfet_01v8
@@ -161,14 +147,14 @@ C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPS2
 L=0.3
-W=2.5
+W=2
 nf=1
-ad=0.725
-as=0.725
-pd=5.58
-ps=5.58
-nrd=0.116
-nrs=0.116
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=8
 model=pfet_01v8
@@ -390,7 +376,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 400 0 0 {name=l64 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 20 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB1X model=cap_mim_m3_1 W=5 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB1X model=cap_mim_m3_1 W=5 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l67 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 200 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MB0Y
@@ -472,7 +458,7 @@ C {lab_pin.sym} 1220 430 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 400 0 0 {name=l84 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 1220 370 0 0 {name=l85 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 1220 400 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l87 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 1400 430 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPK

@@ -318,7 +318,7 @@ C {lab_pin.sym} 1220 230 0 0 {name=l55 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l56 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 1220 170 0 0 {name=l57 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CB1X model=cap_mim_m3_1 W=5.2 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CB1X model=cap_mim_m3_1 W=5.2 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l59 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 1400 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0Y
@@ -400,7 +400,7 @@ C {lab_pin.sym} 820 430 0 0 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 400 0 0 {name=l76 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 820 370 0 0 {name=l77 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 820 400 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5.2 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5.2 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l79 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 1000 430 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPK

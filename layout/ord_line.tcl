@@ -1195,17 +1195,16 @@ proc dc_rows {y0 dp stage} {
 
 # the starving strips centred at xs: the NMOS strip on Y_NT with the diffusion nets sn (west to east), the PMOS
 # strip on Y_PB with sn's nets renamed by map ({NMOS net PMOS net ...}; VSS to VDD); in each, the unit fingers
-# (gate VN, VP) between two dummies, their gate riser over the centre diffusion column. The NMOS fingers are
-# ord_vcvt's NMOS unit (W = 1, L = 0.3); the PMOS fingers are pw wide at L = 0.3: 2.5 in ord_dcell (1.25 of
-# ord_vcvt's PMOS unit, cells/ord_dcell.sch gives why), the unit's 2 in ord_hcell. Returns the NMOS strip's east end.
-proc dc_strips {xs sn map pw} {
+# (gate VN, VP) between two dummies, their gate riser over the centre diffusion column. Returns the NMOS strip's east
+# end.
+proc dc_strips {xs sn map} {
     global Y_NT Y_PB
     set sp [lmap n $sn {string map [concat VSS VDD $map] $n}]
     set m [expr {[llength $sn] - 3}]
     set gcol(VN) [expr {$m / 2 + 1}]
     set gcol(VP) $gcol(VN)
     lassign [dc_strip n sky130_fd_pr__nfet_01v8 1 0.3 $xs $Y_NT $sn [concat VSS [lrepeat $m VN] VSS] gcol] - xe
-    dc_strip p sky130_fd_pr__pfet_01v8 $pw 0.3 $xs $Y_PB $sp [concat VDD [lrepeat $m VP] VDD] gcol
+    dc_strip p sky130_fd_pr__pfet_01v8 2 0.3 $xs $Y_PB $sp [concat VDD [lrepeat $m VP] VDD] gcol
     return $xe
 }
 
@@ -1225,7 +1224,7 @@ proc dc_strips {xs sn map pw} {
 # metal2 from its PMOS contact to its NMOS contact and its metal3 stub, where the MIM load's top plate comes down on
 # metal4. The MIM loads stand in one row over the columns, each over its switch, on one metal3 bottom plate tied to
 # VSS at its right end. MIB0 and MIB1 (B0B, B1B: static) stand right of the slice's centre, the starving strips
-# (NMOS strip of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, sixteen fingers and two
+# (NMOS strip of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, sixteen unit fingers and two
 # dummies each, drains in the order 1 2 2 1 1 2 2 1) at the right: N1 and N2 reach them on metal3 tracks, P1 and P2
 # on metal2 runs over the PMOS row (y = 16.0 and 16.5), B0B and B1B likewise (14.8 and 15.4). B0, B1, EN and ENB run
 # the whole width on their tracks (metal3 over the devices), VN and VP leave at the top edge on metal4 0.6 um either
@@ -1401,7 +1400,7 @@ proc draw_ord_dcell {} {
     set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
     set xs 31.5
     set nrisers [llength $::risers]
-    set xe [dc_strips $xs $sn {N1 P1 N2 P2} 2.5]
+    set xe [dc_strips $xs $sn {N1 P1 N2 P2}]
     if {$xe > $P - 1.0} { error "ord_dcell: the strips reach the slice's right edge" }
     # the PMOS strip's P1 and P2 contacts: no track; each contact's metal1 up to its net's metal2 run
     set keep {}
@@ -1429,7 +1428,7 @@ proc draw_ord_dcell {} {
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
     set x1 0.3
     set xc {}
-    foreach w {2.6 5 2.6 5} l {2.6 3.9 2.6 3.9} {
+    foreach w {2.6 5 2.6 5} l {2.6 3.3 2.6 3.3} {
         dc_mim $x1 $yc $w $l
         lappend xc $x1
         set x1 [expr {$x1 + $w + 0.84}]
@@ -1441,7 +1440,7 @@ proc draw_ord_dcell {} {
     set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
     set xpe [expr {$xv + 0.2}]
     if {$xv - $xo < 0.7} { error "ord_dcell: OUT's via stack meets the plate's riser" }
-    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.9 + 0.2}]
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.3 + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
@@ -1619,7 +1618,7 @@ proc draw_ord_hcell {} {
     # the starving strips (MNS1 on N1, MPS2 on P2) at the right, the NMOS strip on the bottom row
     set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
     set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
-    set xe [dc_strips 30.5 $sn {N1 P2} 2]
+    set xe [dc_strips 30.5 $sn {N1 P2}]
     if {$xe > $W - 1.0} { error "ord_hcell: the strips reach the cell's right edge" }
     set keep {}
     foreach r $::risers {
@@ -1643,7 +1642,7 @@ proc draw_ord_hcell {} {
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
     set x1 0.3
     set xc {}
-    foreach w {2.7 5.2 2.7 5.2} l {2.7 4.0 2.7 4.0} {
+    foreach w {2.7 5.2 2.7 5.2} l {2.7 3.4 2.7 3.4} {
         dc_mim $x1 $yc $w $l
         lappend xc $x1
         set x1 [expr {$x1 + $w + 0.84}]
@@ -1654,7 +1653,7 @@ proc draw_ord_hcell {} {
     # VN and VP 0.6 um either side of xm, VN's metal4 0.4 um (met4.5b) beyond the last top plate's
     set xm [expr {ceil(($xce - 0.195 + 0.4 + 0.75) * 20.0) / 20.0}]
     if {$xv - $xo < 0.7} { error "ord_hcell: OUT's via stack meets the plate's riser" }
-    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 4.0 + 0.2}]
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.4 + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
