@@ -25,8 +25,9 @@ so that both inverters see the same step and the stage's rising and falling dela
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low: with VN at VSS and VP at
 VDD the stack is off, so the parked levels are held without a fight, and since a low OUT is a low IN for the next
 stage (whose X is parked high as its own inverter would drive it) the whole line rests in one consistent state.
-Figures (tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line), stage delay at VC = 0.5, 0.9,
-1.3 V: tt band 00 260 / 127 / 112 ps, band 11 1258 / 461 / 392 ps; ss band 00 273 / 160 / 145 ps (six stages at
+Figures with CB1 at 5 x 3.9 (bands 10 and 11 are faster since, bands 00 and 01 as they were; not rerun on the
+schematic's tuning bench): tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line, stage delay at
+VC = 0.5, 0.9, 1.3 V: tt band 00 260 / 127 / 112 ps, band 11 1258 / 461 / 392 ps; ss band 00 273 / 160 / 145 ps (six stages at
 0.9 V 0.96 ns, the 400 MHz lock at ss); ff band 11 975 / 333 / 278 ps. The fit td = t0 + Q/I (I the stage's
 starving current) gives t0 = 87 ps at tt in band 00 (64 at ff, 119 at ss), 235 ps in band 11.
 Line bench (benches/line.sp, ss): band 00 from 144 ps (VC = 1.3 V) to 277 ps (0.5 V).
@@ -55,8 +56,25 @@ a part that does not tune (t0 179 and 235 ps at tt), which the pump code's table
 MIB0P, MIB1P W=0.42, MIB0N, MIB1N W=0.42 (L=0.15): inverters for B0B, B1B, static, minimum size.
 MPK W=0.42, MNK W=0.42 (L=0.15): standby parking of X and OUT, minimum size; off in operation, where their
 junctions add under 1 fF to each node.
-CB0X, CB0Y cap_mim_m3_1 W=L=2.6 (about 15.5 fF with the model's edge term); CB1X, CB1Y W=5 L=3.9 (about 42 fF).
-The steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
+CB0X, CB0Y cap_mim_m3_1 W=L=2.6 (about 15.5 fF with the model's edge term); CB1X, CB1Y W=5 L=3.3 (about 36 fF).
+Why CB1 at 5 x 3.3 and not the former 5 x 3.9 (about 42 fF): the drawn line lost its first pulse at band 11's slow
+end (VC = 0.5 V) at ss. There every edge takes 0.77 to 1.12 ns (20 to 80%) against REF's 2.44 ns high and the taps
+reached only 1.52 to 1.66 V, and the PMOS-charged edges are the later ones (X rose 740 ps and fell 540 ps after its
+input, OUT rose 855 and fell 550 ps after X, on the drawn line's extraction): the first rising edge, from the rails,
+outlasted the falling one by about 100 ps a stage, the high shrank faster the shorter it got (2520 ps at T0, 944 ps
+at T8) and was lost in XD9 (docs/failures.md). CB1 is what makes that setting slow, and the drawn wiring (X 8.2 fF,
+the taps 15.7 to 22.2 fF, P1, P2, N1, N2 10 to 13 fF) had slowed it from 1170 ps a stage on the schematic to about
+1390 ps: 15% less CB1 brings band 11's slow end back to 1305 ps and keeps the pulse (width ratio T10 over T0 0.688
+at ss in a trial on that extraction), without touching bands 00 and 01 (no B1 there), whose overlap is the worst.
+Tried on the same extraction (one ngspice run each, band 11 at VC = 0.5 V, ss, 2026-12-21, the change made in the
+extracted netlist; ratio, stage delay): PMOS starving fingers of both inverters at W = 2.3 and 2.5: 0.577, 1317 ps
+and 0.776, 1284 ps, but at 2.5 bands 00 and 01 overlapped by 15.4% at ss on the schematic (line bench, against
+22.3%: the extra PMOS current speeds the slow ends most) and VP carried 25% more starving gate; W = 2.4: 0.702;
+every starving finger at 1.125x: 0.729; the NMOS fingers at 1.15x alone: 0.358; MPS2 alone at W = 2.25: the first
+high kept its width but the low after it was lost at T8; 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x
+3.9): the pulse still lost (the loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in
+mid-edge, so each edge moved by under 20 ps).
+The steps below are from CB1 at 5 x 3.9 (not rerun on the schematic's tuning bench since): the steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
 leave no gap over 16.7% when band 01 sits near 1.65x band 00, band 10 near 2.7x and band 11 near 3.6x (tuning
 bench: 1.67, 2.70, 3.64 at tt; 1.69, 2.78, 3.85 at ss; 1.61, 2.58, 3.42 at ff). Larger steps would stretch the
 grid towards the 4.1 ns of a 200 MHz lock at ff (steps of 1.87x, 3.5x, 4.6x with CB0 W=L=3.2 and CB1 5 x 6.3 reached

@@ -46,8 +46,8 @@ not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
 transmission gates and control inverters of ord_dcell's kind (L=0.15), the NMOS 1.4x ord_dcell's as before.
 MPK W=0.42, MNK W=0.42 (L=0.15): standby parking, minimum size.
-CB0X, CB0Y cap_mim_m3_1 W=L=2.7 (about 16.6 fF); CB1X, CB1Y W=5.2 L=4.0 (about 45 fF): 6 to 7% more than ord_dcell's
-CB0 and CB1, because this cell's current per unit of load is higher (the former units were 1.55 against 1.5 um).
+CB0X, CB0Y cap_mim_m3_1 W=L=2.7 (about 16.6 fF); CB1X, CB1Y W=5.2 L=3.4 (about 38 fF; 5.2 x 4.0 until ord_dcell's CB1
+went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): 6 to 7% more than ord_dcell's CB0 and CB1, because this cell's current per unit of load is higher (the former units were 1.55 against 1.5 um).
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW1
 L=0.15
