@@ -1243,16 +1243,21 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   is, the lower it gets and the faster it shrinks. OUT's rise, with the tap's load (15.7 fF of wiring on the even taps,
   19.0 to 22.2 on the odd, the mux or dummy input and the odd taps' flop, against X's 8.2 fF), was the slowest edge,
   855 ps against 725 on the schematic (X's rise 740 against 680). VN and VP moved by under 10 mV during the pulse
-  (0.852 .. 0.868 V and 0.643 .. 0.658 V): not the cause. Trials on the same extraction (width ratio T10 / T0, stage
+  (0.852 .. 0.868 V and 0.643 .. 0.658 V): not the cause. CB1 is what makes that setting slow, and the drawn wiring
+  (X 8.2 fF, the taps 15.7 to 22.2, P1, P2, N1, N2 10.0 to 12.9 fF, none on the schematic inside a stage) had slowed
+  it from 1170 ps a stage (schematic, ss) to about 1390. Trials on the same extraction (width ratio T10 / T0, stage
   delay): 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x 3.9 um): the pulse still lost (the band
   loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in mid-edge, so the move changed
-  each edge by under 20 ps); the NMOS starving fingers at 1.15x: 0.358; the PMOS fingers of both inverters at 1.15x:
-  0.577, 1317 ps; MPS2's alone at 1.125x: the first high kept its width (2509 ps at T7) but the low after it was lost
-  at T8; every starving finger at 1.125x (nine units a side): 0.729, 1239 ps; the PMOS fingers of both inverters at
-  1.25x: 0.776, 1284 ps. Fix: ord_dcell's MPS1 and MPS2 fingers W = 2.5 (1.25 of ord_vcvt's PMOS unit; its text
-  gives the sizes), drawn in the same strip 0.5 um taller (layout/ord_line.tcl, dc_strips); ord_hcell keeps its unit
-  fingers (with them too its rising F came 94 ps earlier at that setting, against 38 ps for R's mean, and c3_slow_ps
-  read -68.9 ps at ss). DRC 0 and LVS match (`signoff run signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as
-  before. After, same cut deck at ss: segments 2505 to 2588 ps, the width 2520 ps at T0, 2219 at T4, 2004 at T10
-  (ratio 0.795), each stage's rising edge 14 to 52 ps later than its falling one, 1275 ps a stage, OUT's first high
-  at 1.667 to 1.680 V.
+  each edge by under 20 ps); the NMOS starving fingers at 1.15x: 0.358; the PMOS fingers of both inverters at W =
+  2.3, 2.4 and 2.5 (1.15x to 1.25x): 0.577, 0.702 and 0.776 (1317 to 1284 ps); MPS2's alone at 1.125x: the first high
+  kept its width (2509 ps at T7) but the low after it was lost at T8; every starving finger at 1.125x (nine units a
+  side): 0.729, 1239 ps; CB1X and CB1Y at 5 x 3.3 (15% less): 0.688, 1305 ps. The PMOS fingers at W = 2.5 were drawn
+  and run through the line bench (commits 6eb5b91, 3095523): on the extraction every figure came (w3_slow_ratio 0.794
+  at ss, 1.004 at tt, 1.070 at ff; stage_min 218.8, 171.4, 132.0 ps; bench line of signoff/ord_line.toml 219.8 ps at
+  ss), but on the schematic at ss bands 00 and 01 overlapped by 15.36% against 22.29% (the CI run of 9a108f5, README; the extra
+  current speeds the slow ends most: band 00's slow end 248.2 ps against 277 in ord_dcell's text), VP carried 25% more starving gate (the line bench's
+  standby figures, VP's parking tail, 1296 against 771 nA at tt) and, with ord_hcell's fingers at 2.5 too (6eb5b91), its
+  rising F moved 94 ps against R's 38 at that setting; dropped. Fix: CB1X and CB1Y at W = 5, L = 3.3 (about 36 fF, 42 before; cells/ord_dcell.sch gives
+  the sizes), ord_hcell's CB1 at 5.2 x 3.4 to keep its 7% over the stage's, both drawn with the plates 0.6 um shorter
+  (layout/ord_line.tcl): bands 00 and 01 have no B1 and do not change. DRC 0 and LVS match (`signoff run
+  signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as before.
