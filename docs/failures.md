@@ -1261,3 +1261,15 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   the sizes), ord_hcell's CB1 at 5.2 x 3.4 to keep its 7% over the stage's, both drawn with the plates 0.6 um shorter
   (layout/ord_line.tcl): bands 00 and 01 have no B1 and do not change. DRC 0 and LVS match (`signoff run
   signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as before.
+  After (bench line on the extraction of commit 615b05f's drawing, the same scratch configuration, 2026-12-21; before:
+  the same bench on commit 6af6e3c's drawing, 2026-12-21): every figure comes at every corner. Band 11's slow end:
+  w3_slow_ratio 0.726 at ss (the pulse lost before), 0.896 at tt (0.577), 1.003 at ff (0.954); its segments 2526 to
+  2632 ps at ss (2683 to 2792, then 7519), 2625 to 2712 at tt, 2423 to 2514 at ff; d3_slow_ps 1293.9, 1331.7 and
+  1237.7 ps at ss, tt and ff (1417.9 at tt and 1320.3 at ff before). Band 10: d2_fast_ps 455.3 / 343.4 / 251.6 (483.6
+  / 365.3 / 267.2), d2_slow_ps 970.6 / 1013.5 / 953.4 (1045.8 / 1094.7 / 1033.2); band 11's fast end 594.9 / 438.3 /
+  315.8 (627.0 / 462.3 / 332.6). Bands 00 and 01 within 0.5 ps of before at every corner (d0_fast_ps 228.06, 178.79,
+  137.52). stage_min_ps 228.1, 178.8, 137.5; stage_max_ps 1294, 1332, 1238; band_overlap_pct 47.19, 70.18, 80.69
+  (70.13 and 80.65 at tt and ff before), the worst pair bands 00 and 01 at each. The matched path's c<b>_<e>_ps moved
+  by 13 ps at most (ord_hcell's CB1 with it). The schematic line bench at ss (`signoff sim signoff/ordith.toml line
+  --corner ss`, same date): stage_min_ps 149.6, stage_max_ps 1095, band_overlap_pct 22.29, w3_slow_ratio 0.917
+  (0.818 before).
