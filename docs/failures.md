@@ -1231,45 +1231,50 @@ a 30 ns transient, the nodes of every stage written out: X, OUT, P1, P2, N1, N2,
 run by ngspice on signoff's run folder with one change made in the extracted netlist.
 
 - **The first pulse was lost in XD9 at ss** (commit 6af6e3c's drawing; the segments T0 -> T2 .. T6 -> T8 2683 to
-  2792 ps, T8 -> T10 7519 ps, so stage_fast, stage_slow and band_overlap gave no value at ss; w3_slow_ratio 0.577
-  at tt, 0.818 on the schematic at ss). Its width fell along the line, slowly, then fast: 2520 ps at T0, 2327 at T1,
+  2792 ps, T8 -> T10 7519 ps, so stage_fast, stage_slow and band_overlap gave no value at ss; w3_slow_ratio 0.577 at
+  tt, 0.818 on the schematic at ss). Its width fell along the line, slowly, then fast: 2520 ps at T0, 2327 at T1,
   2071 at T4, 1511 at T7, 944 at T8, and XD9's X stayed low for 449 ps only, too short for T9 to rise. In XD2 to XD7
-  the rising edge took 1377 to 1401 ps a stage and the falling edge 1098 to 1339 (812 in XD8). Cause: at this setting every
-  edge is as long as the pulse is wide (20 to 80% in 0.77 to 1.12 ns, against REF's 2.44 ns high; the taps reached
-  only 1.52 to 1.66 V in the first pulse), and the PMOS-charged edges are the later ones in both inverters: X fell
-  540 ps and rose 740 ps after its input, OUT rose 855 ps and fell 550 ps after X (the eight-unit starving devices'
-  DC currents at VP and VN there: 126 uA PMOS, 116 uA NMOS, one-off DC check on the ss header). The first edge
-  starts from the rails, the falling one from a high that it has not reached, so the high shrinks, and the shorter it
-  is, the lower it gets and the faster it shrinks. OUT's rise, with the tap's load (15.7 fF of wiring on the even taps,
-  19.0 to 22.2 on the odd, the mux or dummy input and the odd taps' flop, against X's 8.2 fF), was the slowest edge,
-  855 ps against 725 on the schematic (X's rise 740 against 680). VN and VP moved by under 10 mV during the pulse
-  (0.852 .. 0.868 V and 0.643 .. 0.658 V): not the cause. CB1 is what makes that setting slow, and the drawn wiring
-  (X 8.2 fF, the taps 15.7 to 22.2, P1, P2, N1, N2 10.0 to 12.9 fF, none on the schematic inside a stage) had slowed
-  it from 1170 ps a stage (schematic, ss) to about 1390. Trials on the same extraction (width ratio T10 / T0, stage
-  delay): 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x 3.9 um): the pulse still lost (the band
-  loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in mid-edge, so the move changed
-  each edge by under 20 ps); the NMOS starving fingers at 1.15x: 0.358; the PMOS fingers of both inverters at W =
-  2.3, 2.4 and 2.5 (1.15x to 1.25x): 0.577, 0.702 and 0.776 (1317 to 1284 ps); MPS2's alone at 1.125x: the first high
-  kept its width (2509 ps at T7) but the low after it was lost at T8; every starving finger at 1.125x (nine units a
-  side): 0.729, 1239 ps; CB1X and CB1Y at 5 x 3.3 (15% less): 0.688, 1305 ps. The PMOS fingers at W = 2.5 were drawn
-  and run through the line bench (commits 6eb5b91, 3095523): on the extraction every figure came (w3_slow_ratio 0.794
-  at ss, 1.004 at tt, 1.070 at ff; stage_min 218.8, 171.4, 132.0 ps; bench line of signoff/ord_line.toml 219.8 ps at
-  ss), but on the schematic at ss bands 00 and 01 overlapped by 15.36% against 22.29% (the CI run of 9a108f5, README; the extra
-  current speeds the slow ends most: band 00's slow end 248.2 ps against 277 in ord_dcell's text), VP carried 25% more starving gate (the line bench's
-  standby figures, VP's parking tail, 1296 against 771 nA at tt) and, with ord_hcell's fingers at 2.5 too (6eb5b91), its
-  rising F moved 94 ps against R's 38 at that setting; dropped. Fix: CB1X and CB1Y at W = 5, L = 3.3 (about 36 fF, 42 before; cells/ord_dcell.sch gives
-  the sizes), ord_hcell's CB1 at 5.2 x 3.4 to keep its 7% over the stage's, both drawn with the plates 0.6 um shorter
-  (layout/ord_line.tcl): bands 00 and 01 have no B1 and do not change. DRC 0 and LVS match (`signoff run
-  signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as before.
-  After (bench line on the extraction of commit 615b05f's drawing, the same scratch configuration, 2026-12-21; before:
-  the same bench on commit 6af6e3c's drawing, 2026-12-21): every figure comes at every corner. Band 11's slow end:
-  w3_slow_ratio 0.726 at ss (the pulse lost before), 0.896 at tt (0.577), 1.003 at ff (0.954); its segments 2526 to
-  2632 ps at ss (2683 to 2792, then 7519), 2625 to 2712 at tt, 2423 to 2514 at ff; d3_slow_ps 1293.9, 1331.7 and
-  1237.7 ps at ss, tt and ff (1417.9 at tt and 1320.3 at ff before). Band 10: d2_fast_ps 455.3 / 343.4 / 251.6 (483.6
-  / 365.3 / 267.2), d2_slow_ps 970.6 / 1013.5 / 953.4 (1045.8 / 1094.7 / 1033.2); band 11's fast end 594.9 / 438.3 /
-  315.8 (627.0 / 462.3 / 332.6). Bands 00 and 01 within 0.5 ps of before at every corner (d0_fast_ps 228.06, 178.79,
+  the rising edge took 1377 to 1401 ps a stage and the falling edge 1098 to 1339 (812 in XD8). Cause: at this
+  setting every edge is as long as the pulse is wide (20 to 80% in 0.77 to 1.12 ns, against REF's 2.44 ns high; the
+  taps reached only 1.52 to 1.66 V in the first pulse), and the PMOS-charged edges are the later ones in both
+  inverters: X fell 540 ps and rose 740 ps after its input, OUT rose 855 ps and fell 550 ps after X (the eight-unit
+  starving devices' DC currents at VP and VN there: 126 uA PMOS, 116 uA NMOS, one-off DC check on the ss header).
+  The first edge starts from the rails, the falling one from a high that it has not reached, so the high shrinks,
+  and the shorter it is, the lower it gets and the faster it shrinks. OUT's rise, with the tap's load (15.7 fF of
+  wiring on the even taps, 19.0 to 22.2 on the odd, the mux or dummy input and the odd taps' flop, against X's 8.2
+  fF), was the slowest edge, 855 ps against 725 on the schematic (X's rise 740 against 680). VN and VP moved by
+  under 10 mV during the pulse (0.852 .. 0.868 V and 0.643 .. 0.658 V): not the cause. CB1 is what makes that
+  setting slow, and the drawn wiring (X 8.2 fF, the taps 15.7 to 22.2, P1, P2, N1, N2 10.0 to 12.9 fF, none on the
+  schematic inside a stage) had slowed it from 1170 ps a stage (schematic, ss) to about 1390. Trials on the same
+  extraction (width ratio T10 / T0, stage delay): 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x 3.9
+  um): the pulse still lost (the band loads hang behind their transmission gates, whose far plates lag X by about
+  0.4 V in mid-edge, so the move changed each edge by under 20 ps); the NMOS starving fingers at 1.15x: 0.358; the
+  PMOS fingers of both inverters at W = 2.3, 2.4 and 2.5 (1.15x to 1.25x): 0.577, 0.702 and 0.776 (1317 to 1284 ps);
+  MPS2's alone at 1.125x: the first high kept its width (2509 ps at T7) but the low after it was lost at T8; every
+  starving finger at 1.125x (nine units a side): 0.729, 1239 ps; CB1X and CB1Y at 5 x 3.3 (15% less): 0.688, 1305
+  ps. The PMOS fingers at W = 2.5 were drawn and run through the line bench (commits 6eb5b91, 3095523): on the
+  extraction every figure came (w3_slow_ratio 0.794 at ss, 1.004 at tt, 1.070 at ff; stage_min 218.8, 171.4, 132.0
+  ps; bench line of signoff/ord_line.toml 219.8 ps at ss), but on the schematic at ss bands 00 and 01 overlapped by
+  15.36% against 22.29% (the CI run of 9a108f5, README; the extra current speeds the slow ends most: band 00's slow
+  end 248.2 ps against 277 in ord_dcell's text), VP carried 25% more starving gate (the line bench's standby
+  figures, VP's parking tail, 1296 against 771 nA at tt) and, with ord_hcell's fingers at 2.5 too (6eb5b91), its
+  rising F moved 94 ps against R's 38 at that setting; dropped. Fix: CB1X and CB1Y at W = 5, L = 3.3 (about 36 fF,
+  42 before; cells/ord_dcell.sch gives the sizes), ord_hcell's CB1 at 5.2 x 3.4 to keep its 7% over the stage's,
+  both drawn with the plates 0.6 um shorter (layout/ord_line.tcl): bands 00 and 01 have no B1 and do not change. DRC
+  0 and LVS match (`signoff run signoff/ord_line.toml --only drc,lvs`), area 36946 um2 as before. After (bench line
+  on the extraction of commit 615b05f's drawing, the same scratch configuration, 2026-12-21; before: the same bench
+  on commit 6af6e3c's drawing, 2026-12-21): every figure comes at every corner. Band 11's slow end: w3_slow_ratio
+  0.726 at ss (the pulse lost before), 0.896 at tt (0.577), 1.003 at ff (0.954); its segments 2526 to 2632 ps at ss
+  (2683 to 2792, then 7519), 2625 to 2712 at tt, 2423 to 2514 at ff; d3_slow_ps 1293.9, 1331.7 and 1237.7 ps at ss,
+  tt and ff (1417.9 at tt and 1320.3 at ff before). Band 10: d2_fast_ps 455.3 / 343.4 / 251.6 (483.6 / 365.3 /
+  267.2), d2_slow_ps 970.6 / 1013.5 / 953.4 (1045.8 / 1094.7 / 1033.2); band 11's fast end 594.9 / 438.3 / 315.8
+  (627.0 / 462.3 / 332.6). Bands 00 and 01 within 0.5 ps of before at every corner (d0_fast_ps 228.06, 178.79,
   137.52). stage_min_ps 228.1, 178.8, 137.5; stage_max_ps 1294, 1332, 1238; band_overlap_pct 47.19, 70.18, 80.69
-  (70.13 and 80.65 at tt and ff before), the worst pair bands 00 and 01 at each. The matched path's c<b>_<e>_ps moved
-  by 13 ps at most (ord_hcell's CB1 with it). The schematic line bench at ss (`signoff sim signoff/ordith.toml line
-  --corner ss`, same date): stage_min_ps 149.6, stage_max_ps 1095, band_overlap_pct 22.29, w3_slow_ratio 0.917
-  (0.818 before).
+  (70.13 and 80.65 at tt and ff before), the worst pair bands 00 and 01 at each. The matched path's c<b>_<e>_ps
+  moved by 13 ps at most (ord_hcell's CB1 with it). The schematic line bench at ss (`signoff sim signoff/ordith.toml
+  line --corner ss`, same date): stage_min_ps 149.6, stage_max_ps 1095, band_overlap_pct 22.29, w3_slow_ratio 0.917
+  (0.818 before). Bench line of signoff/ord_line.toml at ss (`signoff sim signoff/ord_line.toml line --corner ss`,
+  same date): stage_min_ps 229.21, against 229.23 on 6af6e3c's drawing (a scratch copy of that configuration reading
+  its GDS); the tree mux's figures the same in both (tm_rises 0, tm_edge_errors 172, steps_done 0 of 8: ord_tmux5's
+  drawn switch chain, above). The schematic line bench at ff: stage_min_ps 89.81, stage_max_ps 1053 (1130 in the CI
+  run of 9a108f5), band_overlap_pct 71.63.
