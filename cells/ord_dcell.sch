@@ -74,7 +74,11 @@ every starving finger at 1.125x: 0.729; the NMOS fingers at 1.15x alone: 0.358; 
 high kept its width but the low after it was lost at T8; 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x
 3.9): the pulse still lost (the loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in
 mid-edge, so each edge moved by under 20 ps).
-The steps below are from CB1 at 5 x 3.9 (not rerun on the schematic's tuning bench since): the steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
+With CB1 at 5 x 3.3 the tuning bench at ss (signoff sim signoff/ordith.toml tuning --corner ss, schematic netlists,
+2026-12-21) gives the steps 1.67, 2.52, 3.51 at VC = 0.9 V, grid_gap_pct 16.67, the grid 1.00 to 5.83 ns and the least
+slope 27.3 ps/V (band 00); the schematic line bench, bands 00 and 01 overlapping by 22.29% at ss, 55.75% at tt and
+71.63% at ff (the worst pair at each; tt and ff not rerun on the tuning bench). The figures that follow are from CB1 at
+5 x 3.9: the steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
 leave no gap over 16.7% when band 01 sits near 1.65x band 00, band 10 near 2.7x and band 11 near 3.6x (tuning
 bench: 1.67, 2.70, 3.64 at tt; 1.69, 2.78, 3.85 at ss; 1.61, 2.58, 3.42 at ff). Larger steps would stretch the
 grid towards the 4.1 ns of a 200 MHz lock at ff (steps of 1.87x, 3.5x, 4.6x with CB0 W=L=3.2 and CB1 5 x 6.3 reached
