@@ -1277,4 +1277,4 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   same date): stage_min_ps 229.21, against 229.23 on 6af6e3c's drawing (a scratch copy of that configuration reading
   its GDS); the tree mux's figures the same in both (tm_rises 0, tm_edge_errors 172, steps_done 0 of 8: ord_tmux5's
   drawn switch chain, above). The schematic line bench at ff: stage_min_ps 89.81, stage_max_ps 1053 (1130 in the CI
-  run of 9a108f5), band_overlap_pct 71.63.
+  run of 9a108f5), band_overlap_pct 71.63; at tt: 116.8 ps, 1132 ps (1216 there), 55.75%, w3_slow_ratio 0.970.
