@@ -18,14 +18,14 @@ supply, and the same wire (CW_X 18 fF: ord_tmux5's 6 fF inside a slice and two 6
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=0.15
-W=1.3
+W=2.6
 nf=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0.2231
-nrs=0.2231
+ad=0.754
+as=0.754
+pd=5.78
+ps=5.78
+nrd=0.1115
+nrs=0.1115
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -37,14 +37,14 @@ C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1
 L=0.15
-W=1.3
+W=2
 nf=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0.2231
-nrs=0.2231
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -56,14 +56,14 @@ C {lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNT
 L=0.15
-W=1.3
+W=2
 nf=1
-ad=0.377
-as=0.377
-pd=3.18
-ps=3.18
-nrd=0.2231
-nrs=0.2231
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -75,14 +75,14 @@ C {lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPT
 L=0.15
-W=1
+W=1.5
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.435
+as=0.435
+pd=3.58
+ps=3.58
+nrd=0.1933
+nrs=0.1933
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
