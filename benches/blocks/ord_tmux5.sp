@@ -70,19 +70,19 @@ cw_w1a tree 0 20f
 rw_w1 tree w1 40
 cw_w1b w1 0 20f
 xroot w1 vss vss vddt vddt fb sky130_fd_sc_hd__clkbuf_16
-vs6 ss6 0 pwl(0 {vdd} 9.784n {vdd} 9.864n 0 78.916n 0 78.996n {vdd})
+vs6 ss6 0 pwl(0 {vdd} 9.673n {vdd} 9.753n 0 78.859n 0 78.939n {vdd})
 xsb6 ss6 vss vss vdd vdd sel0 sky130_fd_sc_hd__clkbuf_1
-vs7 ss7 0 pwl(0 0 9.834n 0 9.914n {vdd} 17.586n {vdd} 17.666n 0 67.836n 0 67.916n {vdd} 78.966n {vdd} 79.046n 0)
+vs7 ss7 0 pwl(0 0 9.723n 0 9.803n {vdd} 17.438n {vdd} 17.518n 0 67.836n 0 67.916n {vdd} 78.909n {vdd} 78.989n 0)
 xsb7 ss7 vss vss vdd vdd sel1 sky130_fd_sc_hd__clkbuf_1
-vs8 ss8 0 pwl(0 0 17.536n 0 17.616n {vdd} 29.608n {vdd} 29.688n 0 59.633n 0 59.713n {vdd} 67.836n {vdd} 67.916n 0)
+vs8 ss8 0 pwl(0 0 17.388n 0 17.468n {vdd} 29.522n {vdd} 29.602n 0 59.547n 0 59.627n {vdd} 67.836n {vdd} 67.916n 0)
 xsb8 ss8 vss vss vdd vdd sel2 sky130_fd_sc_hd__clkbuf_1
-vs9 ss9 0 pwl(0 0 29.608n 0 29.688n {vdd} 37.536n {vdd} 37.616n 0 49.784n 0 49.864n {vdd} 59.583n {vdd} 59.663n 0)
+vs9 ss9 0 pwl(0 0 29.522n 0 29.602n {vdd} 37.388n {vdd} 37.468n 0 49.673n 0 49.753n {vdd} 59.497n {vdd} 59.577n 0)
 xsb9 ss9 vss vss vdd vdd sel3 sky130_fd_sc_hd__clkbuf_1
-vs10 ss10 0 pwl(0 0 37.586n 0 37.666n {vdd} 49.834n {vdd} 49.914n 0)
+vs10 ss10 0 pwl(0 0 37.438n 0 37.518n {vdd} 49.723n {vdd} 49.803n 0)
 xsb10 ss10 vss vss vdd vdd sel4 sky130_fd_sc_hd__clkbuf_1
 xdut t6 t7 t8 t9 t10 sel0 sel1 sel2 sel3 sel4 out vddm vss ord_tmux5
-* power-up: EN6..EN10 = 0 1 1 0 1 (three on, T6 off) and the master MS6..MS10 = 0 0 0 1 1 (two set), SEL on T6
-.ic v(xdut.en6)=0 v(xdut.enb6)={vdd} v(xdut.en7)={vdd} v(xdut.enb7)=0 v(xdut.en8)={vdd} v(xdut.enb8)=0 v(xdut.en9)=0 v(xdut.enb9)={vdd} v(xdut.en10)={vdd} v(xdut.enb10)=0 v(xdut.ms6)=0 v(xdut.msb6)={vdd} v(xdut.ms7)=0 v(xdut.msb7)={vdd} v(xdut.ms8)=0 v(xdut.msb8)={vdd} v(xdut.ms9)={vdd} v(xdut.msb9)=0 v(xdut.ms10)={vdd} v(xdut.msb10)=0
+* power-up: EN6..EN10 = 0 1 1 0 1 (three on, T6 off) and the master MS6..MS10 (its pairs QB, Q) = 0 0 0 1 1 (two set), SEL on T6
+.ic v(xdut.en6)=0 v(xdut.enb6)={vdd} v(xdut.en7)={vdd} v(xdut.enb7)=0 v(xdut.en8)={vdd} v(xdut.enb8)=0 v(xdut.en9)=0 v(xdut.enb9)={vdd} v(xdut.en10)={vdd} v(xdut.enb10)=0 v(xdut.qb6)={vdd} v(xdut.q6)=0 v(xdut.qb7)={vdd} v(xdut.q7)=0 v(xdut.qb8)={vdd} v(xdut.q8)=0 v(xdut.qb9)=0 v(xdut.q9)={vdd} v(xdut.qb10)=0 v(xdut.q10)={vdd}
 .control
 set num_threads=1
 tran 25p 110n
@@ -92,6 +92,21 @@ meas tran a6 when v(t6)=$&vh rise=2
 meas tran a10 when v(t10)=$&vh rise=2
 let stage_ps = (a10-a6)/4*1e12
 echo stage_ps = $&stage_ps
+let tm0 = 90.000e-9
+meas tran mf8 when v(t8)=$&vh fall=1 td=$&tm0
+meas tran mcf when v(xdut.mck)=$&vh fall=1 td=$&mf8
+meas tran mr6 when v(t6)=$&vh rise=1 td=$&mcf
+meas tran mr10 when v(t10)=$&vh rise=1 td=$&mcf
+meas tran mcr when v(xdut.mck)=$&vh rise=1 td=$&mr10
+meas tran mw10 when v(xdut.w3_10)=$&vh fall=1 td=$&mcf
+let master_shut_ps = (mcf-mf8)*1e12
+let master_open_ps = (mcr-mr10)*1e12
+let shut_to_t6_rise_ps = (mr6-mcf)*1e12
+let w3_10_shut_to_open_ps = (mcr-mw10)*1e12
+echo master_shut_ps = $&master_shut_ps
+echo master_open_ps = $&master_open_ps
+echo shut_to_t6_rise_ps = $&shut_to_t6_rise_ps
+echo w3_10_shut_to_open_ps = $&w3_10_shut_to_open_ps
 let lo_min = 1e6
 let hi_min = 1e6
 let tap_min = 1e6
@@ -102,8 +117,8 @@ let tlast = 0
 let m_hi_least = 10
 let m_lo_most = -10
 let en_code_errors = 0
-* step 1: tap 6 to 7, SEL0 falls at 9.784 ns, SEL1 rises at 9.834 ns (sources; none set for 50 ps, D changes centred on the master's closing at tt)
-let tsel = 9.784e-9
+* step 1: tap 6 to 7, SEL0 falls at 9.673 ns, SEL1 rises at 9.723 ns (sources; none set for 50 ps, D changes centred on the master's closing at tt)
+let tsel = 9.673e-9
 let tsel = max(tsel, tlast)
 meas tran sp1f when v(sel0)=$&vh fall=1 td=$&tsel
 meas tran sp1r when v(sel1)=$&vh rise=1 td=$&tsel
@@ -172,8 +187,8 @@ let m_lo_most = max(m_lo_most, mlo1)
 let dly_6_7_ps = dr1*1e12
 let dmax = max(dmax, dr1)
 let dmin = min(dmin, dr1)
-* step 2: tap 7 to 8, SEL1 falls at 17.586 ns, SEL2 rises at 17.536 ns (sources; two set for 50 ps, D changes centred on the master's closing at ss)
-let tsel = 17.536e-9
+* step 2: tap 7 to 8, SEL1 falls at 17.438 ns, SEL2 rises at 17.388 ns (sources; two set for 50 ps, D changes centred on the master's closing at ss)
+let tsel = 17.388e-9
 let tsel = max(tsel, tlast)
 meas tran sp2f when v(sel1)=$&vh fall=1 td=$&tsel
 meas tran sp2r when v(sel2)=$&vh rise=1 td=$&tsel
@@ -242,8 +257,8 @@ let m_lo_most = max(m_lo_most, mlo2)
 let dly_7_8_ps = dr2*1e12
 let dmax = max(dmax, dr2)
 let dmin = min(dmin, dr2)
-* step 3: tap 8 to 9, SEL2 falls at 29.608 ns, SEL3 rises at 29.608 ns (sources; old and new together, D changes centred on the master's closing at ff)
-let tsel = 29.608e-9
+* step 3: tap 8 to 9, SEL2 falls at 29.522 ns, SEL3 rises at 29.522 ns (sources; old and new together, D changes centred on the master's closing at ff)
+let tsel = 29.522e-9
 let tsel = max(tsel, tlast)
 meas tran sp3f when v(sel2)=$&vh fall=1 td=$&tsel
 meas tran sp3r when v(sel3)=$&vh rise=1 td=$&tsel
@@ -312,8 +327,8 @@ let m_lo_most = max(m_lo_most, mlo3)
 let dly_8_9_ps = dr3*1e12
 let dmax = max(dmax, dr3)
 let dmin = min(dmin, dr3)
-* step 4: tap 9 to 10, SEL3 falls at 37.536 ns, SEL4 rises at 37.586 ns (sources; none set for 50 ps, D changes centred on the master's closing at ss)
-let tsel = 37.536e-9
+* step 4: tap 9 to 10, SEL3 falls at 37.388 ns, SEL4 rises at 37.438 ns (sources; none set for 50 ps, D changes centred on the master's closing at ss)
+let tsel = 37.388e-9
 let tsel = max(tsel, tlast)
 meas tran sp4f when v(sel3)=$&vh fall=1 td=$&tsel
 meas tran sp4r when v(sel4)=$&vh rise=1 td=$&tsel
@@ -382,8 +397,8 @@ let m_lo_most = max(m_lo_most, mlo4)
 let dly_9_10_ps = dr4*1e12
 let dmax = max(dmax, dr4)
 let dmin = min(dmin, dr4)
-* step 5: tap 10 to 9, SEL4 falls at 49.834 ns, SEL3 rises at 49.784 ns (sources; two set for 50 ps, D changes centred on the master's closing at tt)
-let tsel = 49.784e-9
+* step 5: tap 10 to 9, SEL4 falls at 49.723 ns, SEL3 rises at 49.673 ns (sources; two set for 50 ps, D changes centred on the master's closing at tt)
+let tsel = 49.673e-9
 let tsel = max(tsel, tlast)
 meas tran sp5f when v(sel4)=$&vh fall=1 td=$&tsel
 meas tran sp5r when v(sel3)=$&vh rise=1 td=$&tsel
@@ -452,8 +467,8 @@ let m_lo_most = max(m_lo_most, mlo5)
 let dly_10_9_ps = dr5*1e12
 let dmax = max(dmax, dr5)
 let dmin = min(dmin, dr5)
-* step 6: tap 9 to 8, SEL3 falls at 59.583 ns, SEL2 rises at 59.633 ns (sources; none set for 50 ps, D changes centred on the master's closing at ff)
-let tsel = 59.583e-9
+* step 6: tap 9 to 8, SEL3 falls at 59.497 ns, SEL2 rises at 59.547 ns (sources; none set for 50 ps, D changes centred on the master's closing at ff)
+let tsel = 59.497e-9
 let tsel = max(tsel, tlast)
 meas tran sp6f when v(sel3)=$&vh fall=1 td=$&tsel
 meas tran sp6r when v(sel2)=$&vh rise=1 td=$&tsel
@@ -592,8 +607,8 @@ let m_lo_most = max(m_lo_most, mlo7)
 let dly_8_7_ps = dr7*1e12
 let dmax = max(dmax, dr7)
 let dmin = min(dmin, dr7)
-* step 8: tap 7 to 6, SEL1 falls at 78.966 ns, SEL0 rises at 78.916 ns (sources; two set for 50 ps, D changes at the master's opening at tt)
-let tsel = 78.916e-9
+* step 8: tap 7 to 6, SEL1 falls at 78.909 ns, SEL0 rises at 78.859 ns (sources; two set for 50 ps, D changes at the master's opening at tt)
+let tsel = 78.859e-9
 let tsel = max(tsel, tlast)
 meas tran sp8f when v(sel1)=$&vh fall=1 td=$&tsel
 meas tran sp8r when v(sel0)=$&vh rise=1 td=$&tsel
@@ -662,140 +677,140 @@ let m_lo_most = max(m_lo_most, mlo8)
 let dly_7_6_ps = dr8*1e12
 let dmax = max(dmax, dr8)
 let dmin = min(dmin, dr8)
-* one-hot check at 9.484 ns: EN6 alone on
+* one-hot check at 9.373 ns: EN6 alone on
 let nbad = 0
-meas tran c0_6 find v(xdut.en6) at=9.484n
+meas tran c0_6 find v(xdut.en6) at=9.373n
 if c0_6 < vh
 let nbad = nbad + 1
 end
-meas tran c0_7 find v(xdut.en7) at=9.484n
+meas tran c0_7 find v(xdut.en7) at=9.373n
 if c0_7 > vh
 let nbad = nbad + 1
 end
-meas tran c0_8 find v(xdut.en8) at=9.484n
+meas tran c0_8 find v(xdut.en8) at=9.373n
 if c0_8 > vh
 let nbad = nbad + 1
 end
-meas tran c0_9 find v(xdut.en9) at=9.484n
+meas tran c0_9 find v(xdut.en9) at=9.373n
 if c0_9 > vh
 let nbad = nbad + 1
 end
-meas tran c0_10 find v(xdut.en10) at=9.484n
+meas tran c0_10 find v(xdut.en10) at=9.373n
 if c0_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 17.236 ns: EN7 alone on
+* one-hot check at 17.088 ns: EN7 alone on
 let nbad = 0
-meas tran c1_6 find v(xdut.en6) at=17.236n
+meas tran c1_6 find v(xdut.en6) at=17.088n
 if c1_6 > vh
 let nbad = nbad + 1
 end
-meas tran c1_7 find v(xdut.en7) at=17.236n
+meas tran c1_7 find v(xdut.en7) at=17.088n
 if c1_7 < vh
 let nbad = nbad + 1
 end
-meas tran c1_8 find v(xdut.en8) at=17.236n
+meas tran c1_8 find v(xdut.en8) at=17.088n
 if c1_8 > vh
 let nbad = nbad + 1
 end
-meas tran c1_9 find v(xdut.en9) at=17.236n
+meas tran c1_9 find v(xdut.en9) at=17.088n
 if c1_9 > vh
 let nbad = nbad + 1
 end
-meas tran c1_10 find v(xdut.en10) at=17.236n
+meas tran c1_10 find v(xdut.en10) at=17.088n
 if c1_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 29.308 ns: EN8 alone on
+* one-hot check at 29.222 ns: EN8 alone on
 let nbad = 0
-meas tran c2_6 find v(xdut.en6) at=29.308n
+meas tran c2_6 find v(xdut.en6) at=29.222n
 if c2_6 > vh
 let nbad = nbad + 1
 end
-meas tran c2_7 find v(xdut.en7) at=29.308n
+meas tran c2_7 find v(xdut.en7) at=29.222n
 if c2_7 > vh
 let nbad = nbad + 1
 end
-meas tran c2_8 find v(xdut.en8) at=29.308n
+meas tran c2_8 find v(xdut.en8) at=29.222n
 if c2_8 < vh
 let nbad = nbad + 1
 end
-meas tran c2_9 find v(xdut.en9) at=29.308n
+meas tran c2_9 find v(xdut.en9) at=29.222n
 if c2_9 > vh
 let nbad = nbad + 1
 end
-meas tran c2_10 find v(xdut.en10) at=29.308n
+meas tran c2_10 find v(xdut.en10) at=29.222n
 if c2_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 37.236 ns: EN9 alone on
+* one-hot check at 37.088 ns: EN9 alone on
 let nbad = 0
-meas tran c3_6 find v(xdut.en6) at=37.236n
+meas tran c3_6 find v(xdut.en6) at=37.088n
 if c3_6 > vh
 let nbad = nbad + 1
 end
-meas tran c3_7 find v(xdut.en7) at=37.236n
+meas tran c3_7 find v(xdut.en7) at=37.088n
 if c3_7 > vh
 let nbad = nbad + 1
 end
-meas tran c3_8 find v(xdut.en8) at=37.236n
+meas tran c3_8 find v(xdut.en8) at=37.088n
 if c3_8 > vh
 let nbad = nbad + 1
 end
-meas tran c3_9 find v(xdut.en9) at=37.236n
+meas tran c3_9 find v(xdut.en9) at=37.088n
 if c3_9 < vh
 let nbad = nbad + 1
 end
-meas tran c3_10 find v(xdut.en10) at=37.236n
+meas tran c3_10 find v(xdut.en10) at=37.088n
 if c3_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 49.484 ns: EN10 alone on
+* one-hot check at 49.373 ns: EN10 alone on
 let nbad = 0
-meas tran c4_6 find v(xdut.en6) at=49.484n
+meas tran c4_6 find v(xdut.en6) at=49.373n
 if c4_6 > vh
 let nbad = nbad + 1
 end
-meas tran c4_7 find v(xdut.en7) at=49.484n
+meas tran c4_7 find v(xdut.en7) at=49.373n
 if c4_7 > vh
 let nbad = nbad + 1
 end
-meas tran c4_8 find v(xdut.en8) at=49.484n
+meas tran c4_8 find v(xdut.en8) at=49.373n
 if c4_8 > vh
 let nbad = nbad + 1
 end
-meas tran c4_9 find v(xdut.en9) at=49.484n
+meas tran c4_9 find v(xdut.en9) at=49.373n
 if c4_9 > vh
 let nbad = nbad + 1
 end
-meas tran c4_10 find v(xdut.en10) at=49.484n
+meas tran c4_10 find v(xdut.en10) at=49.373n
 if c4_10 < vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 59.283 ns: EN9 alone on
+* one-hot check at 59.197 ns: EN9 alone on
 let nbad = 0
-meas tran c5_6 find v(xdut.en6) at=59.283n
+meas tran c5_6 find v(xdut.en6) at=59.197n
 if c5_6 > vh
 let nbad = nbad + 1
 end
-meas tran c5_7 find v(xdut.en7) at=59.283n
+meas tran c5_7 find v(xdut.en7) at=59.197n
 if c5_7 > vh
 let nbad = nbad + 1
 end
-meas tran c5_8 find v(xdut.en8) at=59.283n
+meas tran c5_8 find v(xdut.en8) at=59.197n
 if c5_8 > vh
 let nbad = nbad + 1
 end
-meas tran c5_9 find v(xdut.en9) at=59.283n
+meas tran c5_9 find v(xdut.en9) at=59.197n
 if c5_9 < vh
 let nbad = nbad + 1
 end
-meas tran c5_10 find v(xdut.en10) at=59.283n
+meas tran c5_10 find v(xdut.en10) at=59.197n
 if c5_10 > vh
 let nbad = nbad + 1
 end
@@ -823,25 +838,25 @@ if c6_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 78.616 ns: EN7 alone on
+* one-hot check at 78.559 ns: EN7 alone on
 let nbad = 0
-meas tran c7_6 find v(xdut.en6) at=78.616n
+meas tran c7_6 find v(xdut.en6) at=78.559n
 if c7_6 > vh
 let nbad = nbad + 1
 end
-meas tran c7_7 find v(xdut.en7) at=78.616n
+meas tran c7_7 find v(xdut.en7) at=78.559n
 if c7_7 < vh
 let nbad = nbad + 1
 end
-meas tran c7_8 find v(xdut.en8) at=78.616n
+meas tran c7_8 find v(xdut.en8) at=78.559n
 if c7_8 > vh
 let nbad = nbad + 1
 end
-meas tran c7_9 find v(xdut.en9) at=78.616n
+meas tran c7_9 find v(xdut.en9) at=78.559n
 if c7_9 > vh
 let nbad = nbad + 1
 end
-meas tran c7_10 find v(xdut.en10) at=78.616n
+meas tran c7_10 find v(xdut.en10) at=78.559n
 if c7_10 > vh
 let nbad = nbad + 1
 end
@@ -876,23 +891,23 @@ let nm1 = nn - 1
 let tpu = 0
 let bb = v(xdut.en6) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.484e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.373e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en7) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.484e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.373e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en8) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.484e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.373e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en9) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.484e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.373e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en10) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.484e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 9.373e-9)
 let tpu = max(tpu, vecmax(tpx))
 meas tran f6a when v(t6)=$&vh fall=1
 let poweron_en_onehot_ns = tpu*1e9
@@ -908,7 +923,7 @@ echo win_tap_min_ps = $&win_tap_min_ps
 echo switches_out_of_window = $&outwin
 echo m_hi_least_v = $&m_hi_least
 echo m_lo_most_v = $&m_lo_most
-let tq = 4.484e-9
+let tq = 4.373e-9
 meas tran d6a trig v(t6) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
 let dmax = max(dmax, d6a)
 let dmin = min(dmin, d6a)
@@ -919,7 +934,7 @@ echo dly_t9_ps = $&dly_10_9_ps
 echo dly_t10_ps = $&dly_9_10_ps
 let dly_spread_ps = (dmax-dmin)*1e12
 echo dly_spread_ps = $&dly_spread_ps
-let tcx = 6.984e-9
+let tcx = 6.873e-9
 meas tran rc1 when v(out)=$&vh rise=1 td=$&tcx
 let tc1 = rc1 + per/4
 let tc2 = tc1 + floor((96.000e-9 - tc1)/per)*per

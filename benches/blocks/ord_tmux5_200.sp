@@ -70,19 +70,19 @@ cw_w1a tree 0 20f
 rw_w1 tree w1 40
 cw_w1b w1 0 20f
 xroot w1 vss vss vddt vddt fb sky130_fd_sc_hd__clkbuf_16
-vs6 ss6 0 pwl(0 {vdd} 17.102n {vdd} 17.182n 0 155.503n 0 155.583n {vdd})
+vs6 ss6 0 pwl(0 {vdd} 16.991n {vdd} 17.071n 0 155.437n 0 155.517n {vdd})
 xsb6 ss6 vss vss vdd vdd sel0 sky130_fd_sc_hd__clkbuf_1
-vs7 ss7 0 pwl(0 0 17.152n 0 17.232n {vdd} 37.757n {vdd} 37.837n 0 138.336n 0 138.416n {vdd} 155.553n {vdd} 155.633n 0)
+vs7 ss7 0 pwl(0 0 17.041n 0 17.121n {vdd} 37.608n {vdd} 37.688n 0 138.336n 0 138.416n {vdd} 155.487n {vdd} 155.567n 0)
 xsb7 ss7 vss vss vdd vdd sel1 sky130_fd_sc_hd__clkbuf_1
-vs8 ss8 0 pwl(0 0 37.707n 0 37.787n {vdd} 56.644n {vdd} 56.724n 0 116.669n 0 116.749n {vdd} 138.336n {vdd} 138.416n 0)
+vs8 ss8 0 pwl(0 0 37.558n 0 37.638n {vdd} 56.557n {vdd} 56.637n 0 116.582n 0 116.662n {vdd} 138.336n {vdd} 138.416n 0)
 xsb8 ss8 vss vss vdd vdd sel2 sky130_fd_sc_hd__clkbuf_1
-vs9 ss9 0 pwl(0 0 56.644n 0 56.724n {vdd} 77.707n {vdd} 77.787n 0 97.102n 0 97.182n {vdd} 116.619n {vdd} 116.699n 0)
+vs9 ss9 0 pwl(0 0 56.557n 0 56.637n {vdd} 77.558n {vdd} 77.638n 0 96.991n 0 97.071n {vdd} 116.532n {vdd} 116.612n 0)
 xsb9 ss9 vss vss vdd vdd sel3 sky130_fd_sc_hd__clkbuf_1
-vs10 ss10 0 pwl(0 0 77.757n 0 77.837n {vdd} 97.152n {vdd} 97.232n 0)
+vs10 ss10 0 pwl(0 0 77.608n 0 77.688n {vdd} 97.041n {vdd} 97.121n 0)
 xsb10 ss10 vss vss vdd vdd sel4 sky130_fd_sc_hd__clkbuf_1
 xdut t6 t7 t8 t9 t10 sel0 sel1 sel2 sel3 sel4 out vddm vss ord_tmux5
-* power-up: EN6..EN10 all off and the master MS6..MS10 all clear, SEL on T6
-.ic v(xdut.en6)=0 v(xdut.enb6)={vdd} v(xdut.en7)=0 v(xdut.enb7)={vdd} v(xdut.en8)=0 v(xdut.enb8)={vdd} v(xdut.en9)=0 v(xdut.enb9)={vdd} v(xdut.en10)=0 v(xdut.enb10)={vdd} v(xdut.ms6)=0 v(xdut.msb6)={vdd} v(xdut.ms7)=0 v(xdut.msb7)={vdd} v(xdut.ms8)=0 v(xdut.msb8)={vdd} v(xdut.ms9)=0 v(xdut.msb9)={vdd} v(xdut.ms10)=0 v(xdut.msb10)={vdd}
+* power-up: EN6..EN10 all off and the master MS6..MS10 (its pairs QB, Q) all clear, SEL on T6
+.ic v(xdut.en6)=0 v(xdut.enb6)={vdd} v(xdut.en7)=0 v(xdut.enb7)={vdd} v(xdut.en8)=0 v(xdut.enb8)={vdd} v(xdut.en9)=0 v(xdut.enb9)={vdd} v(xdut.en10)=0 v(xdut.enb10)={vdd} v(xdut.qb6)={vdd} v(xdut.q6)=0 v(xdut.qb7)={vdd} v(xdut.q7)=0 v(xdut.qb8)={vdd} v(xdut.q8)=0 v(xdut.qb9)={vdd} v(xdut.q9)=0 v(xdut.qb10)={vdd} v(xdut.q10)=0
 .control
 set num_threads=1
 tran 25p 205n
@@ -92,6 +92,21 @@ meas tran a6 when v(t6)=$&vh rise=2
 meas tran a10 when v(t10)=$&vh rise=2
 let stage_ps = (a10-a6)/4*1e12
 echo stage_ps = $&stage_ps
+let tm0 = 172.000e-9
+meas tran mf8 when v(t8)=$&vh fall=1 td=$&tm0
+meas tran mcf when v(xdut.mck)=$&vh fall=1 td=$&mf8
+meas tran mr6 when v(t6)=$&vh rise=1 td=$&mcf
+meas tran mr10 when v(t10)=$&vh rise=1 td=$&mcf
+meas tran mcr when v(xdut.mck)=$&vh rise=1 td=$&mr10
+meas tran mw10 when v(xdut.w3_10)=$&vh fall=1 td=$&mcf
+let master_shut_ps = (mcf-mf8)*1e12
+let master_open_ps = (mcr-mr10)*1e12
+let shut_to_t6_rise_ps = (mr6-mcf)*1e12
+let w3_10_shut_to_open_ps = (mcr-mw10)*1e12
+echo master_shut_ps = $&master_shut_ps
+echo master_open_ps = $&master_open_ps
+echo shut_to_t6_rise_ps = $&shut_to_t6_rise_ps
+echo w3_10_shut_to_open_ps = $&w3_10_shut_to_open_ps
 let lo_min = 1e6
 let hi_min = 1e6
 let tap_min = 1e6
@@ -102,8 +117,8 @@ let tlast = 0
 let m_hi_least = 10
 let m_lo_most = -10
 let en_code_errors = 0
-* step 1: tap 6 to 7, SEL0 falls at 17.102 ns, SEL1 rises at 17.152 ns (sources; none set for 50 ps, D changes centred on the master's closing at tt)
-let tsel = 17.102e-9
+* step 1: tap 6 to 7, SEL0 falls at 16.991 ns, SEL1 rises at 17.041 ns (sources; none set for 50 ps, D changes centred on the master's closing at tt)
+let tsel = 16.991e-9
 let tsel = max(tsel, tlast)
 meas tran sp1f when v(sel0)=$&vh fall=1 td=$&tsel
 meas tran sp1r when v(sel1)=$&vh rise=1 td=$&tsel
@@ -172,8 +187,8 @@ let m_lo_most = max(m_lo_most, mlo1)
 let dly_6_7_ps = dr1*1e12
 let dmax = max(dmax, dr1)
 let dmin = min(dmin, dr1)
-* step 2: tap 7 to 8, SEL1 falls at 37.757 ns, SEL2 rises at 37.707 ns (sources; two set for 50 ps, D changes centred on the master's closing at ss)
-let tsel = 37.707e-9
+* step 2: tap 7 to 8, SEL1 falls at 37.608 ns, SEL2 rises at 37.558 ns (sources; two set for 50 ps, D changes centred on the master's closing at ss)
+let tsel = 37.558e-9
 let tsel = max(tsel, tlast)
 meas tran sp2f when v(sel1)=$&vh fall=1 td=$&tsel
 meas tran sp2r when v(sel2)=$&vh rise=1 td=$&tsel
@@ -242,8 +257,8 @@ let m_lo_most = max(m_lo_most, mlo2)
 let dly_7_8_ps = dr2*1e12
 let dmax = max(dmax, dr2)
 let dmin = min(dmin, dr2)
-* step 3: tap 8 to 9, SEL2 falls at 56.644 ns, SEL3 rises at 56.644 ns (sources; old and new together, D changes centred on the master's closing at ff)
-let tsel = 56.644e-9
+* step 3: tap 8 to 9, SEL2 falls at 56.557 ns, SEL3 rises at 56.557 ns (sources; old and new together, D changes centred on the master's closing at ff)
+let tsel = 56.557e-9
 let tsel = max(tsel, tlast)
 meas tran sp3f when v(sel2)=$&vh fall=1 td=$&tsel
 meas tran sp3r when v(sel3)=$&vh rise=1 td=$&tsel
@@ -312,8 +327,8 @@ let m_lo_most = max(m_lo_most, mlo3)
 let dly_8_9_ps = dr3*1e12
 let dmax = max(dmax, dr3)
 let dmin = min(dmin, dr3)
-* step 4: tap 9 to 10, SEL3 falls at 77.707 ns, SEL4 rises at 77.757 ns (sources; none set for 50 ps, D changes centred on the master's closing at ss)
-let tsel = 77.707e-9
+* step 4: tap 9 to 10, SEL3 falls at 77.558 ns, SEL4 rises at 77.608 ns (sources; none set for 50 ps, D changes centred on the master's closing at ss)
+let tsel = 77.558e-9
 let tsel = max(tsel, tlast)
 meas tran sp4f when v(sel3)=$&vh fall=1 td=$&tsel
 meas tran sp4r when v(sel4)=$&vh rise=1 td=$&tsel
@@ -382,8 +397,8 @@ let m_lo_most = max(m_lo_most, mlo4)
 let dly_9_10_ps = dr4*1e12
 let dmax = max(dmax, dr4)
 let dmin = min(dmin, dr4)
-* step 5: tap 10 to 9, SEL4 falls at 97.152 ns, SEL3 rises at 97.102 ns (sources; two set for 50 ps, D changes centred on the master's closing at tt)
-let tsel = 97.102e-9
+* step 5: tap 10 to 9, SEL4 falls at 97.041 ns, SEL3 rises at 96.991 ns (sources; two set for 50 ps, D changes centred on the master's closing at tt)
+let tsel = 96.991e-9
 let tsel = max(tsel, tlast)
 meas tran sp5f when v(sel4)=$&vh fall=1 td=$&tsel
 meas tran sp5r when v(sel3)=$&vh rise=1 td=$&tsel
@@ -452,8 +467,8 @@ let m_lo_most = max(m_lo_most, mlo5)
 let dly_10_9_ps = dr5*1e12
 let dmax = max(dmax, dr5)
 let dmin = min(dmin, dr5)
-* step 6: tap 9 to 8, SEL3 falls at 116.619 ns, SEL2 rises at 116.669 ns (sources; none set for 50 ps, D changes centred on the master's closing at ff)
-let tsel = 116.619e-9
+* step 6: tap 9 to 8, SEL3 falls at 116.532 ns, SEL2 rises at 116.582 ns (sources; none set for 50 ps, D changes centred on the master's closing at ff)
+let tsel = 116.532e-9
 let tsel = max(tsel, tlast)
 meas tran sp6f when v(sel3)=$&vh fall=1 td=$&tsel
 meas tran sp6r when v(sel2)=$&vh rise=1 td=$&tsel
@@ -592,8 +607,8 @@ let m_lo_most = max(m_lo_most, mlo7)
 let dly_8_7_ps = dr7*1e12
 let dmax = max(dmax, dr7)
 let dmin = min(dmin, dr7)
-* step 8: tap 7 to 6, SEL1 falls at 155.553 ns, SEL0 rises at 155.503 ns (sources; two set for 50 ps, D changes at the master's opening at tt)
-let tsel = 155.503e-9
+* step 8: tap 7 to 6, SEL1 falls at 155.487 ns, SEL0 rises at 155.437 ns (sources; two set for 50 ps, D changes at the master's opening at tt)
+let tsel = 155.437e-9
 let tsel = max(tsel, tlast)
 meas tran sp8f when v(sel1)=$&vh fall=1 td=$&tsel
 meas tran sp8r when v(sel0)=$&vh rise=1 td=$&tsel
@@ -662,140 +677,140 @@ let m_lo_most = max(m_lo_most, mlo8)
 let dly_7_6_ps = dr8*1e12
 let dmax = max(dmax, dr8)
 let dmin = min(dmin, dr8)
-* one-hot check at 16.802 ns: EN6 alone on
+* one-hot check at 16.691 ns: EN6 alone on
 let nbad = 0
-meas tran c0_6 find v(xdut.en6) at=16.802n
+meas tran c0_6 find v(xdut.en6) at=16.691n
 if c0_6 < vh
 let nbad = nbad + 1
 end
-meas tran c0_7 find v(xdut.en7) at=16.802n
+meas tran c0_7 find v(xdut.en7) at=16.691n
 if c0_7 > vh
 let nbad = nbad + 1
 end
-meas tran c0_8 find v(xdut.en8) at=16.802n
+meas tran c0_8 find v(xdut.en8) at=16.691n
 if c0_8 > vh
 let nbad = nbad + 1
 end
-meas tran c0_9 find v(xdut.en9) at=16.802n
+meas tran c0_9 find v(xdut.en9) at=16.691n
 if c0_9 > vh
 let nbad = nbad + 1
 end
-meas tran c0_10 find v(xdut.en10) at=16.802n
+meas tran c0_10 find v(xdut.en10) at=16.691n
 if c0_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 37.407 ns: EN7 alone on
+* one-hot check at 37.258 ns: EN7 alone on
 let nbad = 0
-meas tran c1_6 find v(xdut.en6) at=37.407n
+meas tran c1_6 find v(xdut.en6) at=37.258n
 if c1_6 > vh
 let nbad = nbad + 1
 end
-meas tran c1_7 find v(xdut.en7) at=37.407n
+meas tran c1_7 find v(xdut.en7) at=37.258n
 if c1_7 < vh
 let nbad = nbad + 1
 end
-meas tran c1_8 find v(xdut.en8) at=37.407n
+meas tran c1_8 find v(xdut.en8) at=37.258n
 if c1_8 > vh
 let nbad = nbad + 1
 end
-meas tran c1_9 find v(xdut.en9) at=37.407n
+meas tran c1_9 find v(xdut.en9) at=37.258n
 if c1_9 > vh
 let nbad = nbad + 1
 end
-meas tran c1_10 find v(xdut.en10) at=37.407n
+meas tran c1_10 find v(xdut.en10) at=37.258n
 if c1_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 56.344 ns: EN8 alone on
+* one-hot check at 56.257 ns: EN8 alone on
 let nbad = 0
-meas tran c2_6 find v(xdut.en6) at=56.344n
+meas tran c2_6 find v(xdut.en6) at=56.257n
 if c2_6 > vh
 let nbad = nbad + 1
 end
-meas tran c2_7 find v(xdut.en7) at=56.344n
+meas tran c2_7 find v(xdut.en7) at=56.257n
 if c2_7 > vh
 let nbad = nbad + 1
 end
-meas tran c2_8 find v(xdut.en8) at=56.344n
+meas tran c2_8 find v(xdut.en8) at=56.257n
 if c2_8 < vh
 let nbad = nbad + 1
 end
-meas tran c2_9 find v(xdut.en9) at=56.344n
+meas tran c2_9 find v(xdut.en9) at=56.257n
 if c2_9 > vh
 let nbad = nbad + 1
 end
-meas tran c2_10 find v(xdut.en10) at=56.344n
+meas tran c2_10 find v(xdut.en10) at=56.257n
 if c2_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 77.407 ns: EN9 alone on
+* one-hot check at 77.258 ns: EN9 alone on
 let nbad = 0
-meas tran c3_6 find v(xdut.en6) at=77.407n
+meas tran c3_6 find v(xdut.en6) at=77.258n
 if c3_6 > vh
 let nbad = nbad + 1
 end
-meas tran c3_7 find v(xdut.en7) at=77.407n
+meas tran c3_7 find v(xdut.en7) at=77.258n
 if c3_7 > vh
 let nbad = nbad + 1
 end
-meas tran c3_8 find v(xdut.en8) at=77.407n
+meas tran c3_8 find v(xdut.en8) at=77.258n
 if c3_8 > vh
 let nbad = nbad + 1
 end
-meas tran c3_9 find v(xdut.en9) at=77.407n
+meas tran c3_9 find v(xdut.en9) at=77.258n
 if c3_9 < vh
 let nbad = nbad + 1
 end
-meas tran c3_10 find v(xdut.en10) at=77.407n
+meas tran c3_10 find v(xdut.en10) at=77.258n
 if c3_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 96.802 ns: EN10 alone on
+* one-hot check at 96.691 ns: EN10 alone on
 let nbad = 0
-meas tran c4_6 find v(xdut.en6) at=96.802n
+meas tran c4_6 find v(xdut.en6) at=96.691n
 if c4_6 > vh
 let nbad = nbad + 1
 end
-meas tran c4_7 find v(xdut.en7) at=96.802n
+meas tran c4_7 find v(xdut.en7) at=96.691n
 if c4_7 > vh
 let nbad = nbad + 1
 end
-meas tran c4_8 find v(xdut.en8) at=96.802n
+meas tran c4_8 find v(xdut.en8) at=96.691n
 if c4_8 > vh
 let nbad = nbad + 1
 end
-meas tran c4_9 find v(xdut.en9) at=96.802n
+meas tran c4_9 find v(xdut.en9) at=96.691n
 if c4_9 > vh
 let nbad = nbad + 1
 end
-meas tran c4_10 find v(xdut.en10) at=96.802n
+meas tran c4_10 find v(xdut.en10) at=96.691n
 if c4_10 < vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 116.319 ns: EN9 alone on
+* one-hot check at 116.232 ns: EN9 alone on
 let nbad = 0
-meas tran c5_6 find v(xdut.en6) at=116.319n
+meas tran c5_6 find v(xdut.en6) at=116.232n
 if c5_6 > vh
 let nbad = nbad + 1
 end
-meas tran c5_7 find v(xdut.en7) at=116.319n
+meas tran c5_7 find v(xdut.en7) at=116.232n
 if c5_7 > vh
 let nbad = nbad + 1
 end
-meas tran c5_8 find v(xdut.en8) at=116.319n
+meas tran c5_8 find v(xdut.en8) at=116.232n
 if c5_8 > vh
 let nbad = nbad + 1
 end
-meas tran c5_9 find v(xdut.en9) at=116.319n
+meas tran c5_9 find v(xdut.en9) at=116.232n
 if c5_9 < vh
 let nbad = nbad + 1
 end
-meas tran c5_10 find v(xdut.en10) at=116.319n
+meas tran c5_10 find v(xdut.en10) at=116.232n
 if c5_10 > vh
 let nbad = nbad + 1
 end
@@ -823,25 +838,25 @@ if c6_10 > vh
 let nbad = nbad + 1
 end
 let en_code_errors = en_code_errors + nbad
-* one-hot check at 155.203 ns: EN7 alone on
+* one-hot check at 155.137 ns: EN7 alone on
 let nbad = 0
-meas tran c7_6 find v(xdut.en6) at=155.203n
+meas tran c7_6 find v(xdut.en6) at=155.137n
 if c7_6 > vh
 let nbad = nbad + 1
 end
-meas tran c7_7 find v(xdut.en7) at=155.203n
+meas tran c7_7 find v(xdut.en7) at=155.137n
 if c7_7 < vh
 let nbad = nbad + 1
 end
-meas tran c7_8 find v(xdut.en8) at=155.203n
+meas tran c7_8 find v(xdut.en8) at=155.137n
 if c7_8 > vh
 let nbad = nbad + 1
 end
-meas tran c7_9 find v(xdut.en9) at=155.203n
+meas tran c7_9 find v(xdut.en9) at=155.137n
 if c7_9 > vh
 let nbad = nbad + 1
 end
-meas tran c7_10 find v(xdut.en10) at=155.203n
+meas tran c7_10 find v(xdut.en10) at=155.137n
 if c7_10 > vh
 let nbad = nbad + 1
 end
@@ -876,23 +891,23 @@ let nm1 = nn - 1
 let tpu = 0
 let bb = v(xdut.en6) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.802e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.691e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en7) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.802e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.691e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en8) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.802e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.691e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en9) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.802e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.691e-9)
 let tpu = max(tpu, vecmax(tpx))
 let bb = v(xdut.en10) gt vh
 let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
-let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.802e-9)
+let tpx = dd * t[1,$&nn] * (t[1,$&nn] lt 16.691e-9)
 let tpu = max(tpu, vecmax(tpx))
 meas tran f6a when v(t6)=$&vh fall=1
 let poweron_en_onehot_ns = tpu*1e9
@@ -908,7 +923,7 @@ echo win_tap_min_ps = $&win_tap_min_ps
 echo switches_out_of_window = $&outwin
 echo m_hi_least_v = $&m_hi_least
 echo m_lo_most_v = $&m_lo_most
-let tq = 6.802e-9
+let tq = 6.691e-9
 meas tran d6a trig v(t6) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
 let dmax = max(dmax, d6a)
 let dmin = min(dmin, d6a)
@@ -919,7 +934,7 @@ echo dly_t9_ps = $&dly_10_9_ps
 echo dly_t10_ps = $&dly_9_10_ps
 let dly_spread_ps = (dmax-dmin)*1e12
 echo dly_spread_ps = $&dly_spread_ps
-let tcx = 11.802e-9
+let tcx = 11.691e-9
 meas tran rc1 when v(out)=$&vh rise=1 td=$&tcx
 let tc1 = rc1 + per/4
 let tc2 = tc1 + floor((180.000e-9 - tc1)/per)*per

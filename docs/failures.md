@@ -1220,3 +1220,44 @@ the run's last point (40 ns, then 400 ns) and the mean current from vddl over la
   XMSP2 carrying 5.3 and 3.2 nA of it); a window after the line has parked, or one checked flat against a later
   one, is what would give the standby current. CW_VP and CW_VN in cells/ord_line.spice are 13 to 14 times short
   of the drawn nets. Neither is changed here.
+
+## ord_tmux5 in bit slices (five slices, a master and an enable latch a slice)
+The cell's trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), `signoff sim` of each version of the cell in a
+scratch configuration under build/ (a copy of signoff/ordith.toml with its own netlist folder), 2026-12-21,
+schematic netlists with the drawn-slice wire estimates of cells/ord_tmux5.sch (X 18 fF, M 25 to 30 fF, MCK and the
+D nets 15 fF); the deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt,
+ff, blk_ord_tmux5_200).
+- **A master clock gated by "some SEL set" races the data** (the first topology, commit 0aa8cde, found in analysis):
+  the none-set detector (NOR3, NOR2, NAND2) and the clock gate took three to four stages to shut the master, the
+  old bit's D two, so a gap that straddled the closing could leave the master with no bit set for a cycle. Fix: a
+  master whose bits are written by set and reset stacks, the reset of a bit by any other D: with no D set nothing
+  is written, and no detector races the data; the D path orders the old D's fall before the new one's rise.
+- **The first master clock shut the master late**: MCK = NAND2(NOR2(X8, X10), ANY) and an inverter shut the master
+  730 ps after T8's fall at tt (X8's rise 206, the NOR 154, the NAND 229, the inverter 144). Fix: in the set/reset
+  master MCK is NOR2(X10, X8) alone.
+- **MCK never reached the rail**: the NOR2 of 1.0/1.0 driving the ten writers' clock devices and 15 fF directly
+  peaked at 1.09 V in the 710 ps that T8 and T10 are both high at ss, and the master never wrote (no enable moved,
+  en_code_errors 16). Fix: first a NOR2 of 0.65/1.3 and two inverters (the master shut 492 ps after T8's fall, 212
+  ps before T6's rise, too little for a code taken at the closing to reach EN6 in W3_6), then the NOR2 at 2.0/2.6
+  driving MCK directly: 353 ps after T8's fall and 347 before T6's rise.
+- **A reset that did not hold**: writers of 1.3 (set) and 1.3/0.65 (reset) against keepers of 0.42/0.84 pulled MS9
+  to 0.8 V in 435 ps and the pair flipped back when MCK fell (two bits set for a cycle, the enables on the later
+  one). Cause: MS and MSB carry 15 fF each (the enable latches of two slices and 8 fF of wire) and the node that the
+  writer does not pull rises through the keeper. Fix: writers 2.0, then 1.3 with the keepers 0.65/1.3.
+- **D arrived late**: SB, SD at 0.42/0.84 and D a NOR3 (a stack of three 1.3 PMOS on 15 fF) put the D's 500 to 700 ps
+  after SEL at ss; a step at the master's opening was written late in the master's phase, while W3_6 was open, and
+  EN6 switched 82 ps before T6's rise. Fix: DB = NAND3 and an inverter, the inverters at 0.65/1.3: 307 to 331 ps.
+- **M did not reach the rail and the data path was slow**: with the tap inverter at 1.3/1.3 and the gate at
+  1.3/1.0 X rose 600 ps after its tap's fall at ss and M peaked at 1.42 V; with 1.5/2.0 M reached 1.63 V but T6 to
+  OUT read 400.8 ps (T6 to X6 152, X6 to M 154, M to OUT 95). Cause: the selected X carries about 85 fF (18 fF of
+  wire, its gates and M) and the taps' edges are slow (300 ps 10-90%), so the inverter's NMOS sets where X starts
+  to fall. Fix: 2.6/2.0, the gate 2.0/1.5, MK 2.6/3.0, M's estimate 25 fF: 300.2 ps; the cost is the taps' stage
+  delay, 277.7 against 260.8 ps for the former cell in the same deck.
+- **The master opened soon after W3_10 had closed**: with the window PMOS at 0.42, W3_10 fell 428 ps after T9's rise
+  and the master opened 301 ps after T10's, 140 ps apart at d = 278 ps: a lower bound on d of about 140 ps at ss,
+  below which a code written at the master's opening could reach EN10 as W3_10 shuts, after T10's rise. Fix: the
+  window PMOS 0.84: 274 ps apart.
+- **The deck's first edge count read one extra fall**: its window started at a fixed time, not a set phase of OUT,
+  and cut an edge. Fix: the window starts a quarter period after an OUT rise on T6 and runs whole periods, ending
+  on T6 again. **The 200 MHz deck's delay of one step read the next step's tap** (steps two cycles apart): fix,
+  steps four cycles apart in both decks.
