@@ -1257,6 +1257,26 @@ ff, blk_ord_tmux5_200).
   and the master opened 301 ps after T10's, 140 ps apart at d = 278 ps: a lower bound on d of about 140 ps at ss,
   below which a code written at the master's opening could reach EN10 as W3_10 shuts, after T10's rise. Fix: the
   window PMOS 0.84: 274 ps apart.
+- **A step at the master's write limit left no bit set for a cycle** (the unbuffered pair of commit 82b2b0c with
+  writers 1.3 / 1.3 and 1.0, keepers 0.65/1.3): a sweep of a 6-7 step across the master's closing at ss (twelve
+  copies of the deck's fixture, each with its own line and converter and one step, in one ngspice process through
+  `signoff sim` of a scratch configuration, 2026-12-21; the SEL pins' mean crossing from 872 to 704 ps before
+  MCK's fall in 15 ps steps) took the step in that master phase for the earliest three copies (EN6's last edge
+  208 to 175 ps before T6's rise) and in the next one for the last six, but for the three between (827 to 796 ps)
+  EN6 fell in that cycle and EN7 rose only in the next: both bits cleared, M held for a cycle and OUT one rising
+  edge short. Cause: a write cut short leaves each pair to resolve on its own, and with the set barely stronger
+  than the reset (1.3 and 1.3 in series against 1.3 and 1.0) and the pairs' nodes loaded unequally, the old bit's
+  reset could finish while the new bit's set fell back. Fix: the set about 2.3 times the reset (2.6/2.6 against
+  1.3/1.0), the pair's nodes unloaded by output inverters (MOAk, MOBk).
+- **The buffered pair's second node was slow**: with keepers 0.42/0.42, Q7 rose through the keeper's PMOS and
+  MSB7 fell 358 ps after MCK's fall, so ENB6 (NAND of MS6 and MSB7) rose after W3_6 had shut and 523 ps after
+  T6's rise (the deck at ss: two switches out of their windows). Fix: keepers 0.42/0.84.
+- **ENB6 came after T6's rise for a step at the master's write limit** (commit f859716, the 6-7 sweep at ss as
+  above): with ENB6 = NAND(MS6, MSB7), the set of bit 7 reached MSB7 through the pair's keeper and MOB7, and for
+  the SEL pins 730 to 714 ps before MCK's fall ENB6 rose 9 to 30 ps after T6's rise (EN6 had fallen 240 ps before;
+  OUT's edge counts unchanged). Fix: ENB6 from QB7, the node that the set pulls: 220 ps before T6's rise at 707 ps
+  and 93 ps at 628 ps (the copies nearer the limit not run); it costs the 7-6 step at the master's opening 65 ps
+  (229.4 against 294.9 ps before T6's rise), QB7 rising through the keeper.
 - **The deck's first edge count read one extra fall**: its window started at a fixed time, not a set phase of OUT,
   and cut an edge. Fix: the window starts a quarter period after an OUT rise on T6 and runs whole periods, ending
   on T6 again. **The 200 MHz deck's delay of one step read the next step's tap** (steps two cycles apart): fix,
