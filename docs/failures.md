@@ -1278,3 +1278,63 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   its GDS); the tree mux's figures the same in both (tm_rises 0, tm_edge_errors 172, steps_done 0 of 8: ord_tmux5's
   drawn switch chain, above). The schematic line bench at ff: stage_min_ps 89.81, stage_max_ps 1053 (1130 in the CI
   run of 9a108f5), band_overlap_pct 71.63; at tt: 116.8 ps, 1132 ps (1216 there), 55.75%, w3_slow_ratio 0.970.
+## ord_tmux5 in bit slices (five slices, a master and an enable latch a slice)
+The cell's trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), `signoff sim` of each version of the cell in a
+scratch configuration under build/ (a copy of signoff/ordith.toml with its own netlist folder), 2026-12-21,
+schematic netlists with the drawn-slice wire estimates of cells/ord_tmux5.sch (X 18 fF, M 25 to 30 fF, MCK and the
+D nets 15 fF); the deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt,
+ff, blk_ord_tmux5_200).
+- **A master clock gated by "some SEL set" races the data** (the first topology, commit 0aa8cde, found in analysis):
+  the none-set detector (NOR3, NOR2, NAND2) and the clock gate took three to four stages to shut the master, the
+  old bit's D two, so a gap that straddled the closing could leave the master with no bit set for a cycle. Fix: a
+  master whose bits are written by set and reset stacks, the reset of a bit by any other D: with no D set nothing
+  is written, and no detector races the data; the D path orders the old D's fall before the new one's rise.
+- **The first master clock shut the master late**: MCK = NAND2(NOR2(X8, X10), ANY) and an inverter shut the master
+  730 ps after T8's fall at tt (X8's rise 206, the NOR 154, the NAND 229, the inverter 144). Fix: in the set/reset
+  master MCK is NOR2(X10, X8) alone.
+- **MCK never reached the rail**: the NOR2 of 1.0/1.0 driving the ten writers' clock devices and 15 fF directly
+  peaked at 1.09 V in the 710 ps that T8 and T10 are both high at ss, and the master never wrote (no enable moved,
+  en_code_errors 16). Fix: first a NOR2 of 0.65/1.3 and two inverters (the master shut 492 ps after T8's fall, 212
+  ps before T6's rise, too little for a code taken at the closing to reach EN6 in W3_6), then the NOR2 at 2.0/2.6
+  driving MCK directly: 353 ps after T8's fall and 347 before T6's rise.
+- **A reset that did not hold**: writers of 1.3 (set) and 1.3/0.65 (reset) against keepers of 0.42/0.84 pulled MS9
+  to 0.8 V in 435 ps and the pair flipped back when MCK fell (two bits set for a cycle, the enables on the later
+  one). Cause: MS and MSB carry 15 fF each (the enable latches of two slices and 8 fF of wire) and the node that the
+  writer does not pull rises through the keeper. Fix: writers 2.0, then 1.3 with the keepers 0.65/1.3.
+- **D arrived late**: SB, SD at 0.42/0.84 and D a NOR3 (a stack of three 1.3 PMOS on 15 fF) put the D's 500 to 700 ps
+  after SEL at ss; a step at the master's opening was written late in the master's phase, while W3_6 was open, and
+  EN6 switched 82 ps before T6's rise. Fix: DB = NAND3 and an inverter, the inverters at 0.65/1.3: 307 to 331 ps.
+- **M did not reach the rail and the data path was slow**: with the tap inverter at 1.3/1.3 and the gate at
+  1.3/1.0 X rose 600 ps after its tap's fall at ss and M peaked at 1.42 V; with 1.5/2.0 M reached 1.63 V but T6 to
+  OUT read 400.8 ps (T6 to X6 152, X6 to M 154, M to OUT 95). Cause: the selected X carries about 85 fF (18 fF of
+  wire, its gates and M) and the taps' edges are slow (300 ps 10-90%), so the inverter's NMOS sets where X starts
+  to fall. Fix: 2.6/2.0, the gate 2.0/1.5, MK 2.6/3.0, M's estimate 25 fF: 300.2 ps; the cost is the taps' stage
+  delay, 277.7 against 260.8 ps for the former cell in the same deck.
+- **The master opened soon after W3_10 had closed**: with the window PMOS at 0.42, W3_10 fell 428 ps after T9's rise
+  and the master opened 301 ps after T10's, 140 ps apart at d = 278 ps: a lower bound on d of about 140 ps at ss,
+  below which a code written at the master's opening could reach EN10 as W3_10 shuts, after T10's rise. Fix: the
+  window PMOS 0.84: 274 ps apart.
+- **A step at the master's write limit left no bit set for a cycle** (the unbuffered pair of commit 82b2b0c with
+  writers 1.3 / 1.3 and 1.0, keepers 0.65/1.3): a sweep of a 6-7 step across the master's closing at ss (twelve
+  copies of the deck's fixture, each with its own line and converter and one step, in one ngspice process through
+  `signoff sim` of a scratch configuration, 2026-12-21; the SEL pins' mean crossing from 872 to 704 ps before
+  MCK's fall in 15 ps steps) took the step in that master phase for the earliest three copies (EN6's last edge
+  208 to 175 ps before T6's rise) and in the next one for the last six, but for the three between (827 to 796 ps)
+  EN6 fell in that cycle and EN7 rose only in the next: both bits cleared, M held for a cycle and OUT one rising
+  edge short. Cause: a write cut short leaves each pair to resolve on its own, and with the set barely stronger
+  than the reset (1.3 and 1.3 in series against 1.3 and 1.0) and the pairs' nodes loaded unequally, the old bit's
+  reset could finish while the new bit's set fell back. Fix: the set about 2.3 times the reset (2.6/2.6 against
+  1.3/1.0), the pair's nodes unloaded by output inverters (MOAk, MOBk).
+- **The buffered pair's second node was slow**: with keepers 0.42/0.42, Q7 rose through the keeper's PMOS and
+  MSB7 fell 358 ps after MCK's fall, so ENB6 (NAND of MS6 and MSB7) rose after W3_6 had shut and 523 ps after
+  T6's rise (the deck at ss: two switches out of their windows). Fix: keepers 0.42/0.84.
+- **ENB6 came after T6's rise for a step at the master's write limit** (commit f859716, the 6-7 sweep at ss as
+  above): with ENB6 = NAND(MS6, MSB7), the set of bit 7 reached MSB7 through the pair's keeper and MOB7, and for
+  the SEL pins 730 to 714 ps before MCK's fall ENB6 rose 9 to 30 ps after T6's rise (EN6 had fallen 240 ps before;
+  OUT's edge counts unchanged). Fix: ENB6 from QB7, the node that the set pulls: 220 ps before T6's rise at 707 ps
+  and 93 ps at 628 ps (the copies nearer the limit not run); it costs the 7-6 step at the master's opening 65 ps
+  (229.4 against 294.9 ps before T6's rise), QB7 rising through the keeper.
+- **The deck's first edge count read one extra fall**: its window started at a fixed time, not a set phase of OUT,
+  and cut an edge. Fix: the window starts a quarter period after an OUT rise on T6 and runs whole periods, ending
+  on T6 again. **The 200 MHz deck's delay of one step read the next step's tap** (steps two cycles apart): fix,
+  steps four cycles apart in both decks.
