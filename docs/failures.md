@@ -1278,3 +1278,45 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   its GDS); the tree mux's figures the same in both (tm_rises 0, tm_edge_errors 172, steps_done 0 of 8: ord_tmux5's
   drawn switch chain, above). The schematic line bench at ff: stage_min_ps 89.81, stage_max_ps 1053 (1130 in the CI
   run of 9a108f5), band_overlap_pct 71.63; at tt: 116.8 ps, 1132 ps (1216 there), 55.75%, w3_slow_ratio 0.970.
+
+## ord_tmux5 in five bit slices, kept apart from the line
+
+A second redesign of the tree mux, on two side branches not merged: the schematic on commits 0aa8cde .. 8a7d7d8
+(branch h_ts), its drawing in layout/ord_line.tcl on d10d888 .. 9ea280f (branch h_tl), each branch's
+docs/failures.md and docs/layout.md giving every trial. In the text below, "the cell" means those commits' cell.
+The line keeps the former ord_tmux5 (the one-level tree with request and state latches), which does not switch taps
+on its extraction (signoff/pending, key ord_line_layout).
+
+The cell: five slices, one a tap, each drawn inside its stage pitch over its tap. Slice k holds the tap inverter
+(T_k -> X_k), one transmission gate X_k -> M, a window W3_k high while T(k-1), T_k and T(k+1) are all low (a NAND3
+of the three X and an inverter; NAND2 at the end slices), an enable latch open only while W3_k is high whose two
+nodes EN_k and ENB_k drive the gate, and a master bit of SEL_k, written by set and reset stacks while MCK =
+NOR2(X8, X10) is high (T8 and T10 both high), so that every slice takes one code in one cycle, outside every
+enable window. Nearly every net is local to its slice; M, MCK, the D nets and SEL cross the slices.
+
+What it did (runs of 2026-12-21):
+- **On its schematic** (the block decks at 400 and 200 MHz, `signoff sim signoff/ordith.toml blk_ord_tmux5` and
+  blk_ord_tmux5_200 at tt, ss and ff on the branch's netlists): every step in its window at every corner and both
+  frequencies, no switch out of window, 0 edge count errors; the least margin before the deadline tap's rise 229.4
+  ps at ss and 400 MHz. Costs: T6..T10 -> OUT 300.3 to 311.0 ps at ss and 400 MHz (234.3 for the former cell on
+  its own, smaller wire estimates), the deck's stage delay 277.7 ps against 260.8 (a tap inverter of 2.6/2.0 against
+  1.0/0.95, for M's drawn load), a mean current of 263.4 uA against 67.
+- **On the drawn line's extraction** (bench line of signoff/ord_line.toml, `signoff sim signoff/ord_line.toml line
+  --corner C` on the branch's GDS): with the schematic of 82b2b0c and the drawing of 8a48202 / d16c438, 8 of 8
+  steps at tt, ss and ff, tm_edge_errors 0, the mux's delay 251.4 / 322.9 / 196.6 ps with a spread of 2.8 / 7.4 /
+  1.9 ps over the nine settings, stage_min_ps 187.6 / 238.7 / 144.4 (179.8 / 229.2 / 138.2 with the former cell).
+  With the schematic of b0d63ee (drawing a5774dd, 2bf3ded): 8 of 8 at tt and ff but none at ss: MCK, one NOR2 on
+  43 fF of drawn wiring (15 fF estimated) and ten clock gates, peaks at 1.40 V for about 0.4 ns, and bit 10's reset
+  stack then pulls its node only to 0.97 V before the keeper restores it.
+- **In bench model on the schematic** (`make table-runs` on main with the cell merged, 2026-12-21): at tt, 400 MHz,
+  the deck's mid-VC run of band 3 (VC 0.9 V, SEL2 static) stopped: "FB: no rising edge". Cause, from that run's
+  deck cut to band 3 alone and rerun in ngspice with the cell's nets written out: the operating point before the
+  transient left three master bits set (MS6, MS8, MS10 at 1.80 V; the master is shut with the taps at rest), the
+  enable latches, open at rest, took them, and EN6, EN8 and EN10 rose together; the first MCK pulse then wrote the
+  master one-hot (MS6 and MS10 at 0 V by 7.5 ns), but the three gates on M tied X6, X8 and X10 together, which then
+  swung 0.07 to 0.74 V only, so no window W3_6 .. W3_10 opened again and the three enables stayed on: M 0.15 to
+  0.51 V, TM high from the first edge on. At this point d is about 460 ps (P/2 - 2d about 330 ps); in the 400 MHz
+  block deck (d about 260 ps) the same kind of start cleared within a cycle. The windows are taken from the nodes
+  that the gates join, so a start with two gates on can lock itself; the cell was taken out of the line for this.
+Open: windows that no gate on M can hold shut (from the taps, or from inverters of their own), MCK driven for its
+drawn load, then the table and bench model on the cell (its 70 ps on the fixed path at ss moves the reach).
