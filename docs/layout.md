@@ -453,7 +453,11 @@ and stage_min_ps 149.6 ps at ss as in the clean-clone CI run of fedf5a1). Stage 
 | rows: stage_min, stage_max, overlap | 178.9, 1419, 70.15% | 116.8, 1216, 55.75% | not given | 149.6, 1171, 22.29% | 137.5, 1321, 80.66% | 89.8, 1130, 71.63% | | |
 
 Extraction of commit e04fa13 (ord_dcell in columns, a kit flop on each odd tap); the last two columns are the first
-top cell's (docs/failures.md). On the extraction of f63149d (ord_hcell in columns too, which is not on the path from
+top cell's (docs/failures.md). Bands 2 and 3 of this table are from before ord_dcell's band-3 load CB1 went from 5 x 3.9 to
+5 x 3.3 um (commit 615b05f, 2026-12-21): after it, on the extraction, the rows read stage_min 228.1 / 178.8 / 137.5 ps,
+stage_max 1294 / 1332 / 1238 ps and band overlap 47.19 / 70.18 / 80.69% at ss / tt / ff, band 3's slow end measured
+at every corner (w3_slow_ratio 0.726 / 0.896 / 1.003), bands 0 and 1 within 0.5 ps of the table (docs/failures.md,
+"The drawn line's first pulse at band 3's slow end"). On the extraction of f63149d (ord_hcell in columns too, which is not on the path from
 T0 to T10) at tt and ss every stage delay is within 1.0 ps of e04fa13's (178.9 and 228.1 ps at band 0's fast end,
 stage_max 1418 ps and overlap 70.13% at tt); only the matched path's centring moves (below). The least stage delay on the drawn line is 178.9 ps at tt, 228.1 ps at ss and 137.5
 ps at ff, against the drawn line's row drawn_stage_fast (at most 200 ps at every corner,
