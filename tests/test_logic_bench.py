@@ -115,11 +115,12 @@ def nominal_table(params):
 
 
 def test_expected_search_known_answers(monkeypatch):
-    """With the tt figures of tests/cases/params_tt.json (t_fix 0.914 ns, hold level 0.677 V, bench model at tt,
-    2026-12-20, on the one-level tree mux) at 400 MHz the total delay at the hold level, t_fix + N*td, is 1.918 to
-    2.420 ns on the first four pairs (band 0, taps 6 to 9: under a period, they lead) and 2.587 ns on the fifth,
-    band 0 tap 10, which lags. At 200 MHz the first four pairs (totals under 2.5 ns, half a period) lag, the next
-    ten (2.587 to 4.699 ns) lead, and band 2 tap 9 (5.132 ns), the fifteenth, is the first lag after a lead."""
+    """With the tt figures of tests/cases/params_tt.json (t_fix 0.913 ns, hold level 0.677 V, bench model at tt,
+    2026-12-21, ord_dcell's band-3 load CB1 at 5 x 3.3 um) at 400 MHz the total delay at the hold level, t_fix +
+    N*td, is 1.917 to 2.418 ns on the first four pairs (band 0, taps 6 to 9: under a period, they lead) and 2.586 ns
+    on the fifth, band 0 tap 10, which lags. At 200 MHz the first four pairs (totals under 2.5 ns, half a period)
+    lag, the next eleven (2.586 to 4.804 ns) lead, and band 3 tap 7 (5.050 ns), the sixteenth, is the first lag
+    after a lead (on the figures of 2026-12-20, CB1 at 5 x 3.9 um, band 2 tap 9 at 5.132 ns, the fifteenth)."""
     h = FakeHarness(400)
     table = nominal_table(h.p)
     monkeypatch.setattr(tb_cases, "TABLE", table)
@@ -127,9 +128,9 @@ def test_expected_search_known_answers(monkeypatch):
     assert table[i][:2] == (0, 4) and i == 4
     h = FakeHarness(200)
     i = tb_cases.expected_search(h, 0.0)
-    assert table[i][:2] == (2, 3) and i == 14
+    assert table[i][:2] == (3, 1) and i == 15
     # half a period more delay at 200 MHz: the crossing moves, a different pair is found
-    assert tb_cases.expected_search(h, 2.5e-9) != 14
+    assert tb_cases.expected_search(h, 2.5e-9) != 15
 
 
 # ---- the bench itself ----

@@ -732,7 +732,8 @@ def test_reach_side_bounded_or_without_an_edge():
 
 def test_reach_rule_and_shift():
     """The rule on the committed tt set at 200 MHz: the shifted set's delay moves by the extra delay, the rule
-    locks at 0 and not at its first transition's failing point, on both sides."""
+    locks at 0 and not at its first transition's failing point above; below, it locks down to the scan's limit on
+    the tt set, and on the ff set it stops locking at its first transition."""
     bench = _bench()
     import gen_table  # noqa: PLC0415
     p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_tt.json")
@@ -744,8 +745,16 @@ def test_reach_rule_and_shift():
     ok, bad = tr[0]
     assert ok > 0 and bad == pytest.approx(ok + 10e-12) and not bench.rule_locks(p, 200e6, table, bad)
     assert bench.rule_locks(p, 200e6, table, ok)
-    tr_n, _ = bench.rule_transitions(p, 200e6, table, -1.0)
-    assert tr_n[0][0] < 0 and tr_n[0][1] == pytest.approx(tr_n[0][0] - 10e-12)
+    # on the tt set (bench model at tt, 2026-12-21) the rule locks down to the negative scan's limit: no change
+    tr_n, last_n = bench.rule_transitions(p, 200e6, table, -1.0)
+    limit_n = bench.reach_limit(p, 200e6, -1.0)
+    assert tr_n == [] and last_n < 0 and abs(last_n - limit_n) < bench.REACH_STEP_S
+    assert bench.rule_locks(p, 200e6, table, last_n)
+    # on the ff set it changes on the negative side, once, from a lock to none a step further
+    f = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ff.json")
+    tr_f, last_f = bench.rule_transitions(f, 200e6, table, -1.0)
+    assert tr_f[0][0] < 0 and tr_f[0][1] == pytest.approx(tr_f[0][0] - 10e-12) and last_f is None
+    assert bench.rule_locks(f, 200e6, table, tr_f[0][0]) and not bench.rule_locks(f, 200e6, table, tr_f[0][1])
 
 
 def test_reach_limit_below_keeps_every_band_valid():
