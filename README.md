@@ -29,33 +29,33 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-20 at commit 9a108f5, 40 min on 8 cores. Written by docs/results.py from each configuration's spec/table.md.
+From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit f526efe, 44.7 min on 8 cores (two other simulations ran beside it for most of that time). Written by docs/results.py from each configuration's spec/table.md.
 
 **signoff/ord_line.toml**: the drawn line alone, on its capacitance-only extraction (layout/ord_line.tcl); its area is the layout's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit | 36946 | um2 | the bounding box of ord_line | 36946 | 36946 | measured (stretch) |
-| Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 229.23 | ps | ss | 138.16 | 229.23 | missed |
+| Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 229.21 | ps | ss | 138.14 | 229.21 | missed |
 
 **signoff/ordith.toml**: every transistor figure is from the schematic netlists, with the wire estimates (the drawn line's extraction is not yet in these benches); the model's rows take their block figures from those netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 149.6 | ps | ss | 89.81 | 149.6 | met on the schematic |
-| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1130 | ps | ff | 1130 | 1216 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1053 | ps | ff | 1053 | 1132 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.29 | % | ss | 22.29 | 71.63 | met on the schematic |
 | Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | 17.925 | 17.925 | met on the schematic |
 | Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | -20.545 | 17.925 | met on the schematic |
 | Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.1857 | mW | tt fref_mhz=400 | 2.1857 | 2.1857 | met on the schematic |
-| Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 | 44.253 | % | ss fref_mhz=400 | 3.107 | 44.253 | missed on the schematic |
+| Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 | 44.844 | % | ss fref_mhz=400 | 2.987 | 44.844 | missed on the schematic |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 83.349 |  | ff fref_mhz=400 | 83.349 | 177.89 | met on the schematic |
-| Phase margin of the loop (model) | at least 55 | 75.34 | deg | ff fref_mhz=400 | 75.34 | 84.483 | met on the schematic |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 16.508 | ps | tt fref_mhz=200 | 13.542 | 16.508 | met on the schematic |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 6.9 | us | ff fref_mhz=200 | 6.08 | 6.9 | met on the schematic |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.26 | us | tt fref_mhz=200 | 2.06 | 2.26 | met on the schematic |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 82.946 |  | ff fref_mhz=400 | 82.946 | 159.16 | met on the schematic |
+| Phase margin of the loop (model) | at least 55 | 75.29 | deg | ff fref_mhz=400 | 75.29 | 84.745 | met on the schematic |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 22.442 | ps | tt fref_mhz=200 | 11.86 | 22.442 | met on the schematic |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 7.06 | us | ff fref_mhz=200 | 5.92 | 7.06 | met on the schematic |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.28 | us | tt fref_mhz=200 | 2.02 | 2.28 | met on the schematic |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -174,9 +174,15 @@ catches. The stage slice was drawn again in columns and the odd taps' dummy ord_
 tap, which took the extracted line's fast-end stage at ss from 304.6 to about 229 ps: still over the row's 200
 (signoff/pending, docs/failures.md). The drawn ord_tmux5 does not switch taps on its extraction; a version sized
 for the drawn load switches on the schematic but costs the reach at ss (190 against 320 ps) and its drawing still
-misses windows at ss, so it is kept apart (docs/failures.md, "The switch chain sized for the drawn load"). The
-IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key,
-not yet given. The logic's table and the loop presets were made again on these cells (see Results).
+misses windows at ss, so it is kept apart (docs/failures.md, "The switch chain sized for the drawn load"); a third
+form in five bit slices, each drawn over its tap, took every step at tt, ss and ff on the drawn line's extraction,
+but on the schematic its start can lock itself with several gates on its output node, so it is kept apart too, on
+side branches (docs/failures.md, "ord_tmux5 in five bit slices"). ord_dcell's band-3 load was made smaller, since
+the drawn line lost its first pulse at band 3's slow end at ss (docs/failures.md), and the logic's table was made
+again from bench model's figures of those cells (2026-12-21; the loop presets kept their pairs and codes). The
+IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key, not yet
+given: trials of bench model and bench loop on the extraction (docs/failures.md, signoff/pending) show that the
+tree mux and the table, both made for the schematic line, come first.
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the
@@ -187,11 +193,11 @@ logic, the random jitter estimate, and the second circuit fault.
 docs/plots/lock.png: the lock transient of bench `loop` at tt and 400 MHz, schematic netlists, from the clean-clone
 CI run of commit fedf5a1 on 2026-12-20 (drawn by docs/plots/lock.py from that run's errors_ps.txt).
 docs/plots/tuning.png: the line's stage delay against VC for each band, schematic netlists, from a run of bench
-`tuning` at tt on the cells of commit cdd0f39, the cells of fedf5a1 (`signoff sim signoff/ordith.toml tuning
---corner tt`, 2026-12-20; drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed). The same bench at tt, ss
-and ff (same date and cells): the least fall of the stage delay with VC over any band's 0.2 V step 23.2, 27.3 and
-20.6 ps/V (above zero in every band at every corner), the coarse grid's largest gap 16.67% and its top 4.65, 6.20 and
-3.39 ns at VC 0.9 V.
+`tuning` at tt on the cells of commit f526efe (`signoff sim signoff/ordith.toml tuning --corner tt,ss,ff`,
+2026-12-21; drawn by docs/plots/tuning.py, with the fit td = t0 + Q/I dashed). The same run at tt, ss and ff: the
+least fall of the stage delay with VC over any band's 0.2 V step 23.2, 27.3 and 20.6 ps/V (above zero in every band
+at every corner), the coarse grid's largest gap 16.67% and its top 4.37, 5.83 and 3.18 ns at VC 0.9 V (4.65, 6.20 and
+3.39 ns on the cells of fedf5a1, before ord_dcell's band-3 load was made smaller).
 
 docs/plots/layout.png: the drawn line ord_line whole (379.7 x 97.3 um), from the GDS that `make layout` writes
 (layout/ord_line.tcl in Magic) at commit 54f5359, drawn by docs/plots/layout.py with KLayout's view (`make
@@ -206,51 +212,51 @@ bottom strip (docs/layout.md). It is DRC-clean and LVS-matched in signoff/ord_li
 
 ## CI budget
 
-From the clean-clone CI run named under Results (9a108f5, 2026-12-20), printed by `make cost FOLDER=...`
+From the clean-clone CI run named under Results (f526efe, 2026-12-21), printed by `make cost FOLDER=...`
 (benches/cost.py) from that run's folders, build/signoff/ord_line and build/signoff/ordith. Ordith's line, logic,
 reset and the logic fault's rerun print no CPU figure: their time is the clock's, an upper bound. The layout fault
-(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 11 s and runs no bench.
+(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 18 s and runs no bench.
 
 | Configuration | Bench | Corner / point | CPU-minutes | Source |
 |---|---|---|---|---|
-| ord_line | line | ff | 7.0 | cpu |
-| ord_line | line | ss | 5.1 | cpu |
-| ord_line | line | tt | 5.3 | cpu |
-| ord_line | **total** | 3 runs | **17.5** | |
-| ordith | faults/logic_sar_polarity/run: logic | tt | 1.0 | wall |
-| ordith | agree | ff fref_mhz=400 | 23.7 | cpu |
-| ordith | agree | ss fref_mhz=400 | 28.3 | cpu |
-| ordith | agree | tt fref_mhz=400 | 19.4 | cpu |
-| ordith | line | ff | 5.7 | wall |
-| ordith | line | ss | 4.1 | wall |
-| ordith | line | tt | 4.5 | wall |
+| ord_line | line | ff | 8.1 | cpu |
+| ord_line | line | ss | 5.6 | cpu |
+| ord_line | line | tt | 6.0 | cpu |
+| ord_line | **total** | 3 runs | **19.7** | |
+| ordith | faults/logic_sar_polarity/run: logic | tt | 0.9 | wall |
+| ordith | agree | ff fref_mhz=400 | 26.9 | cpu |
+| ordith | agree | ss fref_mhz=400 | 31.9 | cpu |
+| ordith | agree | tt fref_mhz=400 | 22.9 | cpu |
+| ordith | line | ff | 11.9 | wall |
+| ordith | line | ss | 9.0 | wall |
+| ordith | line | tt | 8.6 | wall |
 | ordith | logic | tt | 0.4 | wall |
-| ordith | loop | ff fref_mhz=400 | 18.6 | cpu |
-| ordith | loop | ss fref_mhz=400 | 17.4 | cpu |
-| ordith | loop | tt fref_mhz=400 | 15.2 | cpu |
-| ordith | model | ff fref_mhz=200 | 11.4 | cpu |
-| ordith | model | ff fref_mhz=400 | 10.4 | cpu |
-| ordith | model | ss fref_mhz=200 | 7.5 | cpu |
-| ordith | model | ss fref_mhz=400 | 6.9 | cpu |
-| ordith | model | tt fref_mhz=200 | 7.2 | cpu |
-| ordith | model | tt fref_mhz=400 | 6.6 | cpu |
+| ordith | loop | ff fref_mhz=400 | 21.2 | cpu |
+| ordith | loop | ss fref_mhz=400 | 20.3 | cpu |
+| ordith | loop | tt fref_mhz=400 | 17.7 | cpu |
+| ordith | model | ff fref_mhz=200 | 13.2 | cpu |
+| ordith | model | ff fref_mhz=400 | 11.4 | cpu |
+| ordith | model | ss fref_mhz=200 | 8.3 | cpu |
+| ordith | model | ss fref_mhz=400 | 7.1 | cpu |
+| ordith | model | tt fref_mhz=200 | 8.5 | cpu |
+| ordith | model | tt fref_mhz=400 | 7.7 | cpu |
 | ordith | reset | tt | 0.0 | wall |
-| ordith | **total** | 18 runs | **188.1** | |
-| both | **total** | 21 runs | **205.6** | |
+| ordith | **total** | 18 runs | **227.9** | |
+| both | **total** | 21 runs | **247.6** | |
 
-205.6 CPU-minutes against the budget of 120, and 40 minutes on 8 cores (the whole .ci/run, 2396 s, unit tests and
-both configurations included: ord_line's run about 8 minutes, its DRC, LVS and extraction under half a minute)
-against the aim of 30 and the 45 asked of this step: a 2-core machine would need about 103 minutes, within CI's
-120 (an estimate from the CPU-minutes; not run on 2 cores). Against the run of fedf5a1 (198.2 CPU-minutes, 33
-minutes) the new part is ord_line's configuration (17.5 CPU-minutes: its bench runs the extracted line, 1.3 to
-1.6 times the CPU of the same bench on the schematic netlists at the same corner, from the runs of its
-writing, 2026-12-20); ordith's own benches read 188.1 against 198.2 on the same decks,
-a quieter machine being the likely cause (not separated). The two transistor-loop benches are still the largest
-part (122.6 of the 205.6); the 120 is out of reach at the step that the loop needs (T/150; coarser steps moved its
+247.6 CPU-minutes against the budget of 120, and 44.7 minutes on 8 cores (the whole .ci/run, 2683 s, unit
+tests and both configurations included; the two configurations now run side by side, ord_line's in 13 minutes of
+ordith's 40) against the aim of 30 and the 45 asked of this step: a 2-core machine would need about 124 minutes,
+over CI's 120 (an estimate from the CPU-minutes; not run on 2 cores). The machine was not quiet: design
+simulations (up to two ngspice processes) ran beside most of the run, and a three-corner bench for the plots beside
+its last five minutes. The same decks read 205.6 CPU-minutes and 40 minutes in the run of 9a108f5 on a quieter machine; this
+run's cells differ from those only in ord_dcell's and ord_hcell's band-3 load, and the load beside it
+is the likely cause of the 20% more (not separated: a quiet rerun was not made). The two transistor-loop benches are still the largest part
+(140.9 of the 247.6); the 120 is out of reach at the step that the loop needs (T/150; coarser steps moved its
 edges: docs/failures.md) without measuring less. With the drawn line's extraction in ordith's benches the whole
-would be about 300 CPU-minutes and about 48 minutes on 8 cores (an estimate from a line of the leaves'
-extractions: bench line 1.57 to 1.89 times the schematic's CPU, a loop cycle 1.48 times; docs/failures.md, "The
-drawn line in the benches"). Tried and not kept (the step before): bench line's operating points at ff from a
+would be about 300 CPU-minutes (an estimate from a line of the leaves' extractions, docs/failures.md, "The drawn
+line in the benches"; bench loop at tt on the whole line's extraction took 22.2 CPU-minutes against 15.2 on the
+schematic in a trial, 2026-12-21). Tried and not kept (the step before): bench line's operating points at ff from a
 nodeset of its own (2% less CPU), the pump deck at T/50 (its currents moved by up to 19%). The circuit fault's
 entry, which would rerun bench model at its six points, runs only with --release. signoff/pending, key ci_budget,
 holds this.
