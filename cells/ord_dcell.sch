@@ -25,8 +25,12 @@ so that both inverters see the same step and the stage's rising and falling dela
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low: with VN at VSS and VP at
 VDD the stack is off, so the parked levels are held without a fight, and since a low OUT is a low IN for the next
 stage (whose X is parked high as its own inverter would drive it) the whole line rests in one consistent state.
-Figures with CB1 at 5 x 3.9 (bands 10 and 11 are faster since, bands 00 and 01 as they were; not rerun on the
-schematic's tuning bench): tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line, stage delay at
+Figures with CB1 at 5 x 3.3 (tuning bench, benches/tuning.sp, schematic, `signoff sim signoff/ordith.toml tuning
+--corner tt,ss,ff`, 2026-12-21, the cells of commit f526efe), stage delay at VC = 0.5, 0.9, 1.3 V: tt band 00 269 /
+132 / 118 ps, band 11 1156 / 437 / 374 ps; ss band 00 267 / 166 / 151 ps, band 11 1118 / 583 / 512 ps; ff band 11
+1071 / 318 / 267 ps; steps at VC = 0.9 V 1.64, 2.44, 3.31 at tt, 1.67, 2.52, 3.51 at ss, 1.60, 2.34, 3.12 at ff;
+grid gap 16.67% and grid top 4.37, 5.83, 3.18 ns; least slope 23.2, 27.3, 20.6 ps/V. Figures with CB1 at 5 x 3.9
+(bands 10 and 11 were slower, bands 00 and 01 as now): tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line, stage delay at
 VC = 0.5, 0.9, 1.3 V: tt band 00 260 / 127 / 112 ps, band 11 1258 / 461 / 392 ps; ss band 00 273 / 160 / 145 ps (six stages at
 0.9 V 0.96 ns, the 400 MHz lock at ss); ff band 11 975 / 333 / 278 ps. The fit td = t0 + Q/I (I the stage's
 starving current) gives t0 = 87 ps at tt in band 00 (64 at ff, 119 at ss), 235 ps in band 11.
@@ -77,7 +81,7 @@ mid-edge, so each edge moved by under 20 ps).
 With CB1 at 5 x 3.3 the tuning bench at ss (signoff sim signoff/ordith.toml tuning --corner ss, schematic netlists,
 2026-12-21) gives the steps 1.67, 2.52, 3.51 at VC = 0.9 V, grid_gap_pct 16.67, the grid 1.00 to 5.83 ns and the least
 slope 27.3 ps/V (band 00); the schematic line bench, bands 00 and 01 overlapping by 22.29% at ss, 55.75% at tt and
-71.63% at ff (the worst pair at each; tt and ff not rerun on the tuning bench). The figures that follow are from CB1 at
+71.63% at ff (the worst pair at each; tt and ff on the tuning bench above). The figures that follow are from CB1 at
 5 x 3.9: the steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
 leave no gap over 16.7% when band 01 sits near 1.65x band 00, band 10 near 2.7x and band 11 near 3.6x (tuning
 bench: 1.67, 2.70, 3.64 at tt; 1.69, 2.78, 3.85 at ss; 1.61, 2.58, 3.42 at ff). Larger steps would stretch the

@@ -1318,5 +1318,16 @@ What it did (runs of 2026-12-21):
   0.51 V, TM high from the first edge on. At this point d is about 460 ps (P/2 - 2d about 330 ps); in the 400 MHz
   block deck (d about 260 ps) the same kind of start cleared within a cycle. The windows are taken from the nodes
   that the gates join, so a start with two gates on can lock itself; the cell was taken out of the line for this.
-Open: windows that no gate on M can hold shut (from the taps, or from inverters of their own), MCK driven for its
-drawn load, then the table and bench model on the cell (its 70 ps on the fixed path at ss moves the reach).
+- **Its start and clock mended, and what that cost** (branch h_tm3, schematic commits ebfb309 .. c1ae410, drawing
+  f99b4f4 .. 560993d; branch h_tm3m, commit 0cfc88a; runs of 2026-12-21): a sense inverter a slice (T_k -> XS_k,
+  2.0/3.0) feeds the windows and the master clock, so no gate on M can hold a window shut; MCK = NOR2(XS9, XS8), open
+  P/2 - d; every device sized for the drawing's wire figures. A start deck from three set enables reached one within
+  two periods at tt and ff at 400 MHz and at every corner at 200 MHz, but not at ss at 400 MHz in band 3 (d 590 ps,
+  interior windows about 69 ps). Drawn (DRC 0, LVS match, the line 389.3 x 130.4 um), the mux took 8 of 8 steps at
+  ss, tt and ff on the extraction (tm_edge_errors 0, delay 324.7 / 253.7 / 196.0 ps, spread 21.8 / 14.7 / 10.2 ps),
+  but each tap now carries 8.5 um of gate and 8.4 to 8.6 fF of wiring: stage_min_ps 270.7 / 214.3 / 165.9 on the
+  extraction (the drawn row missed at tt too), and on the schematic bench model at ss read reach_ps 90 against 320
+  (t_fix 1347.6 against 1264 ps) and at tt f_ref/BW 46.3 on the table made for the former cell; bench line at ss
+  stage_min 175.4 ps against 149.6.
+Open: a form that switches on its extraction with far less load on each tap (the line's cell puts 1.95 um of gate
+on a tap), or the speed won back in the line; then the table and bench model on it.
