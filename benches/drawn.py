@@ -1,4 +1,5 @@
-"""Bench line of signoff/ord_line.toml: the drawn line alone, its least stage delay and its tree mux's steps.
+"""Bench line of signoff/ord_line.toml: the drawn line alone, its least stage delay, its fixed path REF -> FB and its
+tree mux's steps at 400 and 200 MHz.
 
 A signoff command bench (cell ord_line). It writes one ngspice deck with the corner's header ($SIGNOFF_HEADER) and
 the netlist signoff gives ($SIGNOFF_NETLIST: ord_line extracted from its layout, or its schematic under
@@ -6,15 +7,18 @@ the netlist signoff gives ($SIGNOFF_NETLIST: ord_line extracted from its layout,
 drives is the bench's, as benches/line.sp has it (the schematic line bench, whose stage_fast row is this row's
 twin), on the leaves' schematic netlists (build/netlists, from `make netlists`), each copied into the deck under the
 name ld_CELL so that it never clashes with a cell of the line's own netlist:
-  TM by ord_obuf (EN high) driving the IP's 200 um met2 output route (pi: 20 fF, 40 ohm, 20 fF) into the tree's
-  root buffer, a sky130_fd_sc_hd__clkbuf_16 with its output junction estimate (3.5 fF), which drives the tree's
-  125 um met3 trunk (pi: 5.36 fF, 19.58 ohm, 5.36 fF) and the next buffer's input pin (7.40 fF);
+  TM, the IP's TREE pin (ord_core: ord_tmux5's output inverter drives it, no buffer between), by the replica tree
+  fixture (benches/fixtures/tree.spice) whole: the IP's 200 um met2 output route (pi: 20 fF, 40 ohm, 20 fF), the
+  root clkbuf_16, the trunk, four splits and the leaf net with their junction and wire estimates, on the kit's own
+  netlist of clkbuf_16 ($PDK_ROOT's sky130_fd_sc_hd.spice, not signoff's extraction of the kit cell) with its
+  parallel fingers merged, as bench loop and bench model have the tree (their t_fix is this bench's t_fix_ps); the
+  tree's return, OUT, is FB: it drives the line's FB pin and ord_bbpd's ord_ibuf copy, as in ord_core;
   T2, T4, T6, T8, T10 by a real ord_ahd clocked by REF through its own ord_ibuf copy, RST_B high;
   T0 by the clock input of a real ord_dsm (fine code 16, RST_B high);
   R and F by a real ord_pfd; REF and FB each also by the ord_ibuf copy that feeds ord_bbpd in ord_core;
   ord_core's wire estimates on the taps that leave the line (3.4 fF on T0, 1.7 fF on each even tap).
-REF and FB: pulse sources of 60 ps edges at 400 MHz (from 1 ns), each through a sky130_fd_sc_hd__clkbuf_2, at the
-same instants. VC: an ideal source through 2 kohm (the loop filter's resistor), at the fast end of the control
+REF: a pulse source of 60 ps edges at 400 MHz (from 1 ns) through a sky130_fd_sc_hd__clkbuf_2; FB is the tree's
+return (until 2026-12-21 a source of its own at REF's instants). VC: an ideal source through 2 kohm (the loop filter's resistor), at the fast end of the control
 range, 1.3 V, as benches/line.sp defines it. B1 B0 = 00, the fastest band (docs/blocks.md, benches/line.sp). EN high,
 D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of its own, vddl.
 
@@ -56,6 +60,30 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     give (widths, delays; a note on stderr names them) and still prints (a), the counts and steps_done. A waveform
     that lacks a vector, a first edge that (a) cannot time, or SEL changes that are not the sequence's make the
     script exit 1.
+(c) the fixed path on T6, from tran 2 (no run of its own): the last TM rise in the settled cycles before the first
+    step (the 2.5 periods before it, as (b) times setting T6) and the rising edges round it (fixed_path): T6 the
+    latest rise before TM's, T0 and REF the rises of the same count (the line starts at rest and passes every
+    edge), TREE the first rise from TM's on, FB the first after TREE's; all 50% crossings at the corner's header,
+    band 00, VC 1.3 V, 400 MHz:
+      ref_fb_ps           REF -> FB through the line, its mux and the tree: the loop needs a period of at least
+                          ref_fb_ps at the fast end of band 00 (T6 is the least tap the logic takes), so at 400 MHz
+                          it is to stay under 2,400 ps at ss (the period less 100 ps of reach)
+      ref_t0_ps, t0_t6_ps, t6_tm_ps, tm_tree_ps, tree_fb_ps    its parts (tm_tree_ps is zero: TM is TREE)
+      t_fix_ps            ref_fb_ps less t0_t6_ps (the six stages): bench model's t_fix on this line
+    A mux that passes no edge in those cycles leaves the seven out (a note on stderr); an edge missing from the
+    chain round a TM rise makes the script exit 1.
+(d) the tree mux stepped through the same sequence at 200 MHz (SWEEP_200): band 11, VC 0.85 V, the block deck
+    blk_ord_tmux5_200's point, where the schematic line's stage is 455 / 595 / 340 ps at tt / ss / ff against the
+    200 MHz locks' 454 / 534 / 477 ps (band 2 tap 9, band 2 tap 7, band 3 tap 9: the logic's table, on bench
+    model's figures of 2026-12-21). tran 3 (SWEEP_200.first_ns) times the first REF edge into the line at rest with
+    SEL held on T6 (the SEL buffers' delays are tran 1's, kept as variables), tran 4 takes the steps, placed as in
+    (b) from tran 3's crossings; SWEEP_200.settle cycles before the first step, then one every 4 cycles, the
+    settled TM rises of each setting the 1.5 periods before the next step (settled_window: from 2.5 periods after
+    the step before, as (b)'s, since a request may wait two cycles for its window), and the largest time step 40 ps
+    (125 points a period, as tran 2's 20 ps at 400 MHz). Printed with the suffix _200: stage_ps_200, seg_min_ps_200,
+    seg_max_ps_200, width_ratio_200 (tran 3's first edge, line_post's guard) and every figure of (b). A first edge
+    that fails the guard is a note on stderr, steps_done_200 = 0 and the rest of (d) left out (the row's figure, (b)
+    and (c) still print).
 Also printed: the (a) guard's figures seg_min_ps, seg_max_ps, width_ratio, and cpu_s, the CPU seconds of the
 ngspice process (user and system, the kit's model files' loading included), the bench's cost.
 
@@ -80,17 +108,19 @@ import statistics
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line_post  # noqa: E402
-from loop import spice_lines  # noqa: E402
+from edges import MeasureError  # noqa: E402
+from loop import TREE_SPICE, merged_cell, spice_lines  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "netlists"
-LOAD_CELLS = ("ord_obuf", "ord_ahd", "ord_dsm", "ord_pfd", "ord_ibuf")
+LOAD_CELLS = ("ord_ahd", "ord_dsm", "ord_pfd", "ord_ibuf")
 LOAD_PREFIX = "ld_"
 
 PERIOD_NS = 2.5             # 400 MHz
@@ -112,6 +142,34 @@ STEP_ORDER = (0, 3, 6, 1, 4, 7, 2, 5)
 SEL_LATE_S = 0.6e-9         # a SEL pin change comes within this of its source's ramp (the kit buffer's delay)
 MIN_GAP_PS = 62.5           # a quarter of the ten crossings' mean spacing (a period over ten)
 END_CYCLES = SETTLE_CYCLES + STEP_CYCLES * (len(SEQUENCE) - 1) + 2
+
+
+class Sweep(NamedTuple):
+    """One tap sweep's point: its figures' suffix (name), the suffix of its nutmeg names (var), REF's period, the
+    band (B1 B0) and VC, the transient's largest step, the cycles before the first step and between steps, and the
+    first-edge transient's length (tran 1 or tran 3)."""
+    name: str
+    var: str
+    period_ns: float
+    band: int
+    vc: float
+    tstep_ps: float
+    settle: int
+    step_cycles: int
+    first_ns: float
+
+    @property
+    def end_cycles(self):
+        return self.settle + self.step_cycles * (len(SEQUENCE) - 1) + 2
+
+    @property
+    def min_gap_ps(self):
+        return self.period_ns * 1000 / 40  # a quarter of the ten crossings' mean spacing
+
+
+# (b) at 400 MHz, band 00, VC 1.3 V; (d) at 200 MHz, band 11, VC 0.85 V (the module's docstring gives the reasons).
+SWEEP_400 = Sweep("", "", PERIOD_NS, 0, VC_FAST, TSTEP_PS, SETTLE_CYCLES, STEP_CYCLES, TRAN1_NS)
+SWEEP_200 = Sweep("_200", "w", 5.0, 3, 0.85, 40, 6, 4, 16.0)
 LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|no such vector"
 
 # The line's tap nets as the deck names them: ports on bench nets, the odd taps inside the line.
@@ -121,6 +179,10 @@ LINE_PORTS = ("REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 
 LINE_NETS = {"VDD": "vddl", "VSS": "0", "SEL0": "sel0", "SEL1": "sel1", "SEL2": "sel2", "SEL3": "sel3",
              "SEL4": "sel4"}
 
+
+# TM is the IP's TREE pin (ord_core): ord_tmux5's output inverter drives the tree fixture's input, the IP's output
+# route, directly; a 0 V source gives the node the name tr (TREE) that the fixed path's figures read.
+TM_TO_TREE = "vtree tm tr 0"
 
 MUX_FIGURES = ("sel_gap_ps", "tm_high_min_ps", "tm_low_min_ps", "tm_high_ps", "tm_low_ps", "tm_edges_expected",
                "tm_rises", "tm_edge_errors", "tm_delay_ps", "tm_delay_spread_ps", "steps_done", "steps")
@@ -174,10 +236,11 @@ def sel_levels(sequence=SEQUENCE):
     return out
 
 
-def sel_pwl(bit, start_high, changes, times=None):
+def sel_pwl(bit, start_high, changes, times=None, var=""):
     """A SEL bit's PWL point list as ngspice text: its level at 0, then for each change at step k a ramp from
-    $tsk to $tek (variables that the control block sets), or, if times is given, tran 1's test toggles at
-    SEL_TEST_NS and then each change at its nominal time (ns), which tran 1 does not reach."""
+    $tsk to $tek (variables that the control block sets; $tsk<var>, $tek<var> for a sweep whose nutmeg names carry
+    the suffix var), or, if times is given, tran 1's test toggles at SEL_TEST_NS and then each change at its
+    nominal time (ns), which tran 1 does not reach."""
     high = start_high
     points = ["0", ("{vdd}" if times else "$vddv") if high else "0"]
     if times is not None:  # tran 1's test toggles: to the other level and back
@@ -188,7 +251,7 @@ def sel_pwl(bit, start_high, changes, times=None):
     for k in changes:
         old, new = ("$vddv", "0") if high else ("0", "$vddv")
         if times is None:
-            points += [f"$ts{k}", old, f"$te{k}", new]
+            points += [f"$ts{k}{var}", old, f"$te{k}{var}", new]
         else:
             t = times[k]
             points += [f"{t:.4f}n", "{vdd}" if high else "0", f"{t + SEL_EDGE_PS / 1000:.4f}n",
@@ -209,45 +272,56 @@ def sel_delay_meas(bit, start_high):
                       f"print bdr{bit} bdf{bit}"])
 
 
-def control_steps():
-    """The control block's lines that place each step's SEL change, from tran 1's crossings of T6 .. T10 (r6 .. r10,
-    f6 .. f10), REF's first rise (rref) and the SEL buffers' delays on their loads (bdr<b> rising, bdf<b> falling,
-    from tran 1's test toggles): for k = 1 .. 8, ts<k> (the source's ramp start) and te<k> (its end), placed so
-    that the mean of the old bit's fall and the new bit's rise at the pins falls on the gap's midpoint. In nutmeg: the ten crossings' offsets from rref modulo a period (e), the gap
-    from each to the next one round the cycle (g) and its midpoint (mid); the gaps wider than MIN_GAP (a rise and a
-    fall that nearly meet leave a gap of a few ps, which is no place for a step), nv of them, sorted by their place
-    in the cycle (order); step k takes the one at floor(STEP_ORDER[k-1] * nv / 8)."""
+def control_steps(sweep=SWEEP_400):
+    """The control block's lines that place each step's SEL change, from the first edge's crossings of T6 .. T10
+    (r6 .. r10, f6 .. f10), REF's first rise (rref) and the SEL buffers' delays on their loads (bdr<b> rising,
+    bdf<b> falling, from tran 1's test toggles): for k = 1 .. 8, ts<k> (the source's ramp start) and te<k> (its
+    end), placed so that the mean of the old bit's fall and the new bit's rise at the pins falls on the gap's
+    midpoint. The crossings' and the step times' names carry the sweep's var suffix (r6w, rrefw, ts1w for the
+    200 MHz sweep), and each step's source time is echoed as step<k><name>_source_s. In nutmeg: the ten crossings'
+    offsets from rref modulo a period (e), the gap from each to the next one round the cycle (g) and its midpoint
+    (mid); the gaps wider than the sweep's min_gap_ps (a rise and a fall that nearly meet leave a gap of a few ps,
+    which is no place for a step), nv of them, sorted by their place in the cycle (order); step k takes the one at
+    floor(STEP_ORDER[k-1] * nv / 8)."""
+    v = sweep.var
     n = 2 * len(TAPS)
-    names = [f"r{tap}" for tap in TAPS] + [f"f{tap}" for tap in TAPS]
-    out = [f"let per = {PERIOD_NS}e-9", f"let e = vector({n})"]
-    out += [f"let e[{i}] = {name} - rref" for i, name in enumerate(names)]
+    names = [f"r{tap}{v}" for tap in TAPS] + [f"f{tap}{v}" for tap in TAPS]
+    out = [f"let per = {sweep.period_ns}e-9", f"let e = vector({n})"]
+    out += [f"let e[{i}] = {name} - rref{v}" for i, name in enumerate(names)]
     out += ["let e = e - per*floor(e/per)",
             f"let g = vector({n})", f"let mid = vector({n})", f"let used = vector({n})*0",
             "let i = 0", f"while i < {n}", "  let dd = e - e[i]", "  let dd = dd + per*(dd le 0)",
             "  let g[i] = vecmin(dd)", "  let mid[i] = e[i] + g[i]/2", "  let i = i + 1", "end",
             f"let order = vector({n})", "let nv = 0", "let more = 1", "while more > 0",
             "  let best = -1", "  let bm = 3*per", "  let i = 0", f"  while i < {n}", "    if used[i] = 0",
-            f"      if g[i] > {MIN_GAP_PS}e-12", "        if mid[i] < bm", "          let bm = mid[i]",
+            f"      if g[i] > {sweep.min_gap_ps}e-12", "        if mid[i] < bm", "          let bm = mid[i]",
             "          let best = i", "        end", "      end", "    end", "    let i = i + 1", "  end",
             "  if best < 0", "    let more = 0", "  else", "    let order[nv] = best", "    let used[best] = 1",
             "    let nv = nv + 1", "  end", "end"]
     for k, place in enumerate(STEP_ORDER, start=1):
-        cycle = SETTLE_CYCLES + STEP_CYCLES * (k - 1)
+        cycle = sweep.settle + sweep.step_cycles * (k - 1)
         old, new = TAPS.index(SEQUENCE[k - 1]), TAPS.index(SEQUENCE[k])
         out += [f"let j = order[floor({place}*nv/{len(STEP_ORDER)})]",
                 f"let m{k} = mid[j] - per*floor(mid[j]/per)",
-                f"let ts{k}v = rref + {cycle}*per + m{k} - (bdf{old} + bdr{new})/2 - {SEL_EDGE_PS / 2}e-12",
-                f"let te{k}v = ts{k}v + {SEL_EDGE_PS}e-12",
-                f"set ts{k} = $&ts{k}v",
-                f"set te{k} = $&te{k}v",
-                f"echo step{k}_source_s = $ts{k}"]
+                f"let ts{k}{v}v = rref{v} + {cycle}*per + m{k} - (bdf{old} + bdr{new})/2 - {SEL_EDGE_PS / 2}e-12",
+                f"let te{k}{v}v = ts{k}{v}v + {SEL_EDGE_PS}e-12",
+                f"set ts{k}{v} = $&ts{k}{v}v",
+                f"set te{k}{v} = $&te{k}{v}v",
+                f"echo step{k}{sweep.name}_source_s = $ts{k}{v}"]
     return out
 
 
-def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=None, line_text=""):
-    """The whole deck: header, the line's netlist, the load cells, the bench and its control block. line_path:
-    a file that defines ord_line over the netlist's leaves (cells/ord_line.spice, for a run on the leaves'
-    schematic netlists with the level's wire estimates), included after the netlist."""
+def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=None, line_text="", tree_fixture=None,
+              tree_kit=None):
+    """The whole deck: header, the line's netlist, the load cells, the replica tree (tree_fixture: its text, by
+    default benches/fixtures/tree.spice; tree_kit: SPICE text that defines the kit's clkbuf_16 as the kit's netlist
+    has it, by default the netlist's own), the bench and its control block. line_path: a file that defines ord_line
+    over the netlist's leaves (cells/ord_line.spice, for a run on the leaves' schematic netlists with the level's
+    wire estimates), included after the netlist."""
+    if tree_fixture is None:
+        tree_fixture = TREE_SPICE.read_text()
+    if tree_kit is None:
+        tree_kit = netlist_text
     ports = subckt_ports(netlist_text + "\n" + line_text, "ord_line")
     line_include = f'.include "{line_path}"' if line_path else "* ord_line is in the netlist"
     loads = "\n".join(load_cell(load_texts[cell], cell) for cell in LOAD_CELLS)
@@ -260,13 +334,26 @@ def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=Non
         for bit, (high, changes) in levels.items())
     sel_alters = "\n".join(f"alter @vs{bit}[pwl] = [ {sel_pwl(bit, high, changes)} ]"
                            for bit, (high, changes) in levels.items())
+    slow = SWEEP_200
+    sel_alters_200 = "\n".join(f"alter @vs{bit}[pwl] = [ {sel_pwl(bit, high, changes, var=slow.var)} ]"
+                               for bit, (high, changes) in levels.items())
+    sel_static = "\n".join(f"alter @vs{bit}[pwl] = [ 0 {'$vddv' if high else '0'} 1e-6 {'$vddv' if high else '0'} ]"
+                           for bit, (high, _) in levels.items())
     period = PERIOD_NS
     width = period / 2 - REF_EDGE_PS / 1000
+    width_200 = slow.period_ns / 2 - REF_EDGE_PS / 1000
     taps = " ".join(f"v({TAP_NETS[n]})" for n in sorted(TAP_NETS))
     sel_meas = "\n".join(sel_delay_meas(bit, high) for bit, (high, _) in levels.items())
-    tap_meas = "\n".join(
-        f"meas tran {kind}{n} when v({TAP_NETS[n]})=$halfv {'rise' if kind == 'r' else 'fall'}=1"
-        for n in TAPS for kind in ("r", "f"))
+    # the SEL buffers' delays outlive tran 1's plot as variables, for the 200 MHz sweep's placement
+    sel_keep = "\n".join(f"set {x}{bit}k = $&{x}{bit}" for bit in levels for x in ("bdr", "bdf"))
+    sel_back = "\n".join(f"let {x}{bit} = ${x}{bit}k" for bit in levels for x in ("bdr", "bdf"))
+
+    def tap_meas(var=""):
+        return "\n".join(
+            f"meas tran {kind}{n}{var} when v({TAP_NETS[n]})=$halfv {'rise' if kind == 'r' else 'fall'}=1"
+            for n in TAPS for kind in ("r", "f"))
+    tree = tree_fixture_text(tree_kit, tree_fixture)
+    saved_b = f"v(ref) {taps} v(tm) v(tr) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)"
     return f"""* drawn line bench: ord_line alone, fastest band at the fast end of the control range, tree mux steps
 .include "{header}"
 .include "{netlist_path}"
@@ -276,9 +363,7 @@ def deck_text(header, netlist_path, netlist_text, load_texts, vdd, line_path=Non
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vdd}}
 vref refs 0 pulse(0 {{vdd}} {REF_START_NS}n {REF_EDGE_PS}p {REF_EDGE_PS}p {width:.4f}n {period}n)
-vfb fbs 0 pulse(0 {{vdd}} {REF_START_NS}n {REF_EDGE_PS}p {REF_EDGE_PS}p {width:.4f}n {period}n)
 xbr refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-xbf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
 vd ds 0 0
 xdd ds 0 0 vdd vdd d sky130_fd_sc_hd__clkbuf_1
 vb0 b0 0 0
@@ -289,17 +374,12 @@ rc vcs vc 2k
 * SEL: one-hot, each bit through a kit clkbuf_1; the step times are set in the control block
 {sel_sources}
 {line_instance(ports)}
-* TM: ord_obuf, the IP's output route, the tree's root buffer and its trunk
-xo tm vdd tr vdd 0 {LOAD_PREFIX}ord_obuf
-cw_tra tr 0 20f
-rw_tr tr tri 40
-cw_trb tri 0 20f
-xroot tri 0 0 vdd vdd n1 sky130_fd_sc_hd__clkbuf_16
-cw_t1a n1 0 5.36f
-rw_t1 n1 n2 19.58
-cw_t1b n2 0 5.36f
-cw_b2 n2 0 7.40f
-cj_n1 n1 0 3.5f
+* TM, the IP's TREE pin, into the replica tree (benches/fixtures/tree.spice: the IP's 200 um met2 output route, the
+* root clkbuf_16, trunk, splits, leaf net), whose return FB drives the line's FB pin and ord_bbpd's ord_ibuf copy, as
+* in ord_core; the tree's clkbuf_16 with its parallel fingers merged
+{TM_TO_TREE}
+{tree}
+xtree tr fb vdd 0 ord_tree
 * the even taps: ord_ahd, clocked by REF's ord_ibuf copy; REF and FB: the ord_ibuf copies of ord_bbpd's inputs
 xbref ref en refb vdd 0 {LOAD_PREFIX}ord_ibuf
 xbfb fb en fbb vdd 0 {LOAD_PREFIX}ord_ibuf
@@ -316,7 +396,7 @@ cw_t8 t8 0 1.7f
 cw_t10 t10 0 1.7f
 * R, F: ord_pfd
 xp r f up upb dn dnb vdd 0 {LOAD_PREFIX}ord_pfd
-.save v(vdd) v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
+.save v(vdd) v(ref) {taps} v(tm) v(tr) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 .options klu
 .control
 set num_threads=1
@@ -331,19 +411,78 @@ destroy all
 tran {TSTEP_PS}p {TRAN1_NS}n
 write drawn_a.raw v(ref) {taps}
 meas tran rref when v(ref)=$halfv rise=1
-{tap_meas}
+{tap_meas()}
 {sel_meas}
+{sel_keep}
 {chr(10).join(control_steps())}
 {sel_alters}
 destroy all
-* tran 2: (b), the tree mux stepped through every tap and back
+* tran 2: (b), the tree mux stepped through every tap and back; the fixed path REF -> FB before the first step
 tran {TSTEP_PS}p {REF_START_NS + PERIOD_NS * END_CYCLES:.3f}n
-write drawn_b.raw v(ref) {taps} v(tm) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
+write drawn_b.raw {saved_b}
+destroy all
+* tran 3: (d) at {1000 / slow.period_ns:g} MHz, band {slow.band:02b}, VC {slow.vc} V: the first REF edge into the line at rest, SEL held on T6
+alter @vref[pulse] = [ 0 $vddv {REF_START_NS}e-9 {REF_EDGE_PS}e-12 {REF_EDGE_PS}e-12 {width_200:.4f}e-9 {slow.period_ns}e-9 ]
+alter @vb0[dc] = {'$vddv' if slow.band & 1 else '0'}
+alter @vb1[dc] = {'$vddv' if slow.band & 2 else '0'}
+alter @vc[dc] = {slow.vc}
+{sel_static}
+tran {slow.tstep_ps}p {slow.first_ns}n
+write drawn_c.raw v(ref) {taps}
+meas tran rref{slow.var} when v(ref)=$halfv rise=1
+{tap_meas(slow.var)}
+{sel_back}
+{chr(10).join(control_steps(slow))}
+{sel_alters_200}
+destroy all
+* tran 4: (d), the tree mux stepped through every tap and back at {1000 / slow.period_ns:g} MHz
+tran {slow.tstep_ps}p {REF_START_NS + slow.period_ns * slow.end_cycles:.3f}n
+write drawn_d.raw {saved_b}
 rusage all
 quit
 .endc
 .end
 """
+
+
+TREE_KIT_CELL = "sky130_fd_sc_hd__clkbuf_16"  # every buffer of the replica tree (benches/fixtures/tree.spice)
+TREE_MERGED_CELL = "bench_clkbuf_16_merged"
+
+
+def kit_spice():
+    """The kit's standard-cell SPICE ($PDK_ROOT's sky130_fd_sc_hd.spice): the replica tree's cells as the IP's
+    benches have them (the kit's netlist, no wiring and no junctions, the fixture's junction estimates instead),
+    not as signoff extracts them for this configuration."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrawnError("PDK_ROOT is not set: the replica tree's kit cells come from the kit's SPICE")
+    return Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def kit_cell_text(kit_text, cell=TREE_KIT_CELL):
+    """The one subcircuit `cell` out of the kit's SPICE text; fails unless it is there once, with its .ends."""
+    found = re.findall(rf"(?ms)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", kit_text)
+    if len(found) != 1:
+        raise DrawnError(f"the kit's SPICE defines {cell} {len(found)} times, once needed")
+    return found[0]
+
+
+def tree_fixture_text(kit_text, fixture_text):
+    """The replica tree fixture on the kit's clkbuf_16 (kit_text: SPICE that defines it, as the kit's netlist has it)
+    with its parallel fingers merged (benches/loop.py's merged_cell, as bench loop and bench model have the tree:
+    the same devices on the same nodes): the merged cell, then the fixture with its instances renamed. Fails
+    (DrawnError) on a kit cell that merged_cell refuses, or on a fixture with no clkbuf_16."""
+    kit, mine = TREE_KIT_CELL, TREE_MERGED_CELL
+    try:
+        cell, before, after = merged_cell(kit_text, kit, mine)
+    except MeasureError as error:
+        raise DrawnError(f"the replica tree's kit cell: {error}") from None
+    instances = re.findall(rf"^x\S*\s.*\s{kit}\s*$", fixture_text, re.M | re.I)
+    if not instances:
+        raise DrawnError(f"the tree fixture has no {kit}")
+    body = re.sub(rf"(?im)^(x\S*\s.*\s){kit}(\s*)$", rf"\g<1>{mine}\g<2>", fixture_text)
+    return (f"* The kit's {kit} (its own netlist) with its parallel fingers merged ({before} devices as {after},\n"
+            f"* benches/loop.py's merged_cell), for the replica tree's {len(instances)} buffers.\n{cell}\n{body}")
 
 
 # ---------------------------------------------------------------- measurements
@@ -433,13 +572,23 @@ def latest_before(edges, x):
     return float(edges[i]) if i >= 0 else None
 
 
-def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
-    """(b) from tran 2. waves: {'tm': v, 'sel0'..'sel4': v, 6..10: tap waveforms}. Returns a dict of figures.
+def settled_window(step_cycles=STEP_CYCLES):
+    """How long before each step (in periods) a setting's settled TM rises are taken: from 2.5 periods after the
+    step before it to the next step (a request may wait up to two cycles for its window, ord_tmux5's text)."""
+    if step_cycles < 3.5:
+        raise DrawnError(f"{step_cycles} cycles between steps leave no settled cycle")
+    return step_cycles - 2.5
+
+
+def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE, step_cycles=STEP_CYCLES):
+    """(b) from tran 2 (or (d) from tran 4). waves: {'tm': v, 'sel0'..'sel4': v, 6..10: tap waveforms}. Returns a
+    dict of figures.
 
     A mux that stops toggling is a result, not an error: a setting whose settled cycles hold no TM rise gets no
-    delay (its steps are not done), the count window then runs over REF's cycles from 2.5 periods before the first
-    step to 4.5 periods after the last, and the pulse widths that TM does not give are left out of the dict.
-    Fails (DrawnError) on a waveform that is not one (crossings), or on SEL changes that are not the sequence's."""
+    delay (its steps are not done), the count window then runs over REF's cycles from settled_window periods
+    before the first step (2.5 at STEP_CYCLES) to 4.5 periods after the last, and the pulse widths that TM does not
+    give are left out of the dict. Fails (DrawnError) on a waveform that is not one (crossings), or on SEL changes
+    that are not the sequence's."""
     half = vdd / 2
     taps_up = {n: crossings(t, waves[n], half) for n in TAPS}
     taps_all = np.concatenate([taps_up[n] for n in TAPS] +
@@ -448,9 +597,10 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
     steps = step_times(changes, sequence)
     tm_up = crossings(t, waves["tm"], half)
     tm_dn = crossings(t, waves["tm"], half, rising=False)
-    # settled TM rises of each setting s: the last 2.5 periods before the next step; after the last step, from two
-    # periods after it to 2.5 periods later
-    bounds = [(steps[s] - 2.5 * period, steps[s]) for s in range(len(steps))]
+    # settled TM rises of each setting s: the last settled_window periods before the next step (2.5 at
+    # STEP_CYCLES); after the last step, from two periods after it to 2.5 periods later
+    window = settled_window(step_cycles) * period
+    bounds = [(steps[s] - window, steps[s]) for s in range(len(steps))]
     bounds.append((steps[-1] + 2.0 * period, steps[-1] + 4.5 * period))
     if bounds[-1][1] > t[-1]:
         raise DrawnError("the last setting's settled cycles end after the run")
@@ -509,6 +659,52 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE):
     return out
 
 
+FIXED_NETS = ("ref", "t0", "t6", "tm", "tr", "fb")
+FIXED_FIGURES = ("ref_fb_ps", "ref_t0_ps", "t0_t6_ps", "t6_tm_ps", "tm_tree_ps", "tree_fb_ps", "t_fix_ps")
+
+
+def fixed_path(t, waves, vdd, window):
+    """The fixed path on T6, from tran 2: waves {'ref', 't0', 't6', 'tm', 'tr' (TREE), 'fb': waveform}, window
+    (lo, hi) the settled cycles before the first step. The last TM rise in the window and the edges round it, every
+    one rising at 50% of vdd: T6 the latest rise before it (the tap the mux passes, as mux_figures times it), T0
+    and REF the rises of the same count as T6's (tran 2 starts at rest); TREE the first rise from TM's on, FB the
+    first after TREE's (the output stage and the tree take less than a period). Returns {name: ps} of
+    FIXED_FIGURES (t_fix_ps: REF -> FB less T0 -> T6, the six stages), or None when TM has no rise in the window (a
+    mux that passes no edge). Fails (DrawnError) on a garbled waveform or on an edge of the chain that is missing."""
+    half = vdd / 2
+    missing = [n for n in FIXED_NETS if n not in waves]
+    if missing:
+        raise DrawnError(f"the fixed path lacks {missing}")
+    up = {n: crossings(t, waves[n], half) for n in FIXED_NETS}
+    lo, hi = window
+    in_window = up["tm"][(up["tm"] >= lo) & (up["tm"] < hi)]
+    if in_window.size == 0:
+        return None
+    at = {"tm": float(in_window[-1])}
+    at["t6"] = latest_before(up["t6"], at["tm"])
+    if at["t6"] is None:
+        raise DrawnError(f"no rise of T6 before TM's at {at['tm'] * 1e9:.3f} ns")
+    # REF and T0 by count: the line starts at rest and passes every edge (the first-edge guard), so T6's k-th rise
+    # comes from T0's and REF's k-th, however many periods the six stages take
+    k = int(np.searchsorted(up["t6"], at["t6"]))
+    for net in ("t0", "ref"):
+        if up[net].size <= k:
+            raise DrawnError(f"{up[net].size} rises of {net.upper()}, fewer than T6's {k + 1}")
+        at[net] = float(up[net][k])
+    if not at["ref"] < at["t0"] < at["t6"]:
+        raise DrawnError(f"the {k + 1}th rises of REF, T0 and T6 are not in order")
+    for net, after, strict in (("tr", "tm", False), ("fb", "tr", True)):
+        later = up[net][up[net] > at[after]] if strict else up[net][up[net] >= at[after]]
+        if later.size == 0:
+            name = "TREE" if net == "tr" else net.upper()
+            raise DrawnError(f"no rise of {name} after {after.upper()}'s at {at[after] * 1e9:.3f} ns")
+        at[net] = float(later[0])
+    ps = {"ref_fb_ps": at["fb"] - at["ref"], "ref_t0_ps": at["t0"] - at["ref"], "t0_t6_ps": at["t6"] - at["t0"],
+          "t6_tm_ps": at["tm"] - at["t6"], "tm_tree_ps": at["tr"] - at["tm"], "tree_fb_ps": at["fb"] - at["tr"]}
+    ps["t_fix_ps"] = ps["ref_fb_ps"] - ps["t0_t6_ps"]
+    return {name: value * 1e12 for name, value in ps.items()}
+
+
 # ---------------------------------------------------------------- running
 
 def check_log(text, returncode):
@@ -534,10 +730,11 @@ def vectors(raw, names):
     return [raw[n] for n in names]
 
 
-def planned_steps(log_text, count=len(SEQUENCE) - 1):
-    """The steps' source times (s) that the control block placed, step<k>_source_s in the log, k = 1 .. count."""
+def planned_steps(log_text, count=len(SEQUENCE) - 1, name=""):
+    """The steps' source times (s) that the control block placed, step<k><name>_source_s in the log (name the
+    sweep's suffix), k = 1 .. count."""
     found = {}
-    for m in re.finditer(r"^step(\d+)_source_s = (\S+)\s*$", log_text, re.M):
+    for m in re.finditer(rf"^step(\d+){re.escape(name)}_source_s = (\S+)\s*$", log_text, re.M):
         try:
             found[int(m.group(1))] = float(m.group(2))
         except ValueError:
@@ -559,26 +756,67 @@ def check_steps(changes, planned, sequence=SEQUENCE, late=SEL_LATE_S):
                                  f"its source at {when * 1e9:.3f} ns")
 
 
-def measure(folder, vdd):
-    """All figures from the run's two raw files, as [(name, value)]."""
-    raw_a = rawfile.read(folder / "drawn_a.raw")
-    t = vectors(raw_a, ["time"])[0]
-    taps = dict(zip((0, 2, 4, 6, 8, 10), vectors(raw_a, [f"v({TAP_NETS[n]})" for n in (0, 2, 4, 6, 8, 10)])))
+def sweep_waves(raw):
+    """tran 2's or tran 4's waveforms: (time, {'tm', 'tr', 'fb', 'ref', 't0', 'sel0'..'sel4', 6..10})."""
+    t = vectors(raw, ["time"])[0]
+    names = (["v(tm)", "v(tr)", "v(fb)", "v(ref)", f"v({TAP_NETS[0]})"] + [f"v(sel{b})" for b in range(5)] +
+             [f"v({TAP_NETS[n]})" for n in TAPS])
+    keys = ["tm", "tr", "fb", "ref", "t0"] + [f"sel{b}" for b in range(5)] + list(TAPS)
+    waves = dict(zip(keys, vectors(raw, names)))
+    waves["t6"] = waves[6]
+    return t, waves
+
+
+def first_edge(raw, vdd, sweep):
+    """(a) from tran 1 (or tran 3): stage_ps, the segments and the width ratio (stage_figures), on a run that has
+    T10's first pulse fallen by SEL_TEST_NS[0] (tran 1's first SEL toggle; tran 3 has none)."""
+    t = vectors(raw, ["time"])[0]
+    taps = dict(zip((0, 2, 4, 6, 8, 10), vectors(raw, [f"v({TAP_NETS[n]})" for n in (0, 2, 4, 6, 8, 10)])))
     stage_ps, segments, width = stage_figures(t, taps, vdd)
-    late = [x for x in crossings(t, taps[10], vdd / 2, rising=False) if x < SEL_TEST_NS[0] * 1e-9]
+    by = SEL_TEST_NS[0] if sweep is SWEEP_400 else sweep.first_ns
+    late = [x for x in crossings(t, taps[10], vdd / 2, rising=False) if x < by * 1e-9]
     if not late:
-        raise DrawnError(f"T10's first pulse has not fallen by {SEL_TEST_NS[0]} ns, where tran 1 toggles SEL")
-    raw_b = rawfile.read(folder / "drawn_b.raw")
-    t = vectors(raw_b, ["time"])[0]
-    names = ["v(tm)"] + [f"v(sel{b})" for b in range(5)] + [f"v({TAP_NETS[n]})" for n in TAPS]
-    values = vectors(raw_b, names)
-    waves = dict(zip(["tm"] + [f"sel{b}" for b in range(5)] + list(TAPS), values))
+        raise DrawnError(f"T10's first pulse has not fallen by {by} ns"
+                         + (", where tran 1 toggles SEL" if sweep is SWEEP_400 else ""))
+    return stage_ps, segments, width
+
+
+def sweep_figures(raw, log_text, vdd, stage_ps, sweep):
+    """(b) or (d): the mux's figures of one sweep, named with its suffix; and, at 400 MHz, (c), the fixed path's."""
+    t, waves = sweep_waves(raw)
     changes = sel_changes(t, {b: waves[f"sel{b}"] for b in range(len(TAPS))}, vdd)
-    check_steps(changes, planned_steps((folder / "drawn.log").read_text(errors="replace")))
+    check_steps(changes, planned_steps(log_text, name=sweep.name))
+    period = sweep.period_ns * 1e-9
+    out = [(name + sweep.name, value) for name, value in
+           mux_figures(t, waves, vdd, period, stage_ps, step_cycles=sweep.step_cycles).items()]
+    if sweep is SWEEP_400:
+        first_step = step_times(changes)[0]
+        window = (first_step - settled_window(sweep.step_cycles) * period, min(x for x, _, _ in changes[:2]))
+        fixed = fixed_path(t, waves, vdd, window)
+        if fixed is not None:
+            out += list(fixed.items())
+    return out
+
+
+def measure(folder, vdd):
+    """All figures from the run's raw files, as [(name, value)], and the notes for stderr: (a), (b) and (c) from
+    tran 1 and tran 2 (a failure there is the bench's), (d) from tran 3 and tran 4, whose first edge failing its
+    guard is a note and steps_done_200 = 0 (the row's figure still stands)."""
+    log_text = (folder / "drawn.log").read_text(errors="replace")
+    stage_ps, segments, width = first_edge(rawfile.read(folder / "drawn_a.raw"), vdd, SWEEP_400)
     out = [("stage_min_ps", stage_ps), ("seg_min_ps", min(segments)), ("seg_max_ps", max(segments)),
            ("width_ratio", width)]
-    out += list(mux_figures(t, waves, vdd, PERIOD_NS * 1e-9, stage_ps).items())
-    return out
+    out += sweep_figures(rawfile.read(folder / "drawn_b.raw"), log_text, vdd, stage_ps, SWEEP_400)
+    slow, notes = SWEEP_200, []
+    try:
+        stage_200, segments, width = first_edge(rawfile.read(folder / "drawn_c.raw"), vdd, slow)
+    except line_post.LineFigureError as error:
+        notes.append(f"the {1000 / slow.period_ns:g} MHz sweep's first edge: {error}; its mux figures left out")
+        return out + [("steps_done" + slow.name, 0), ("steps" + slow.name, len(SEQUENCE) - 1)], notes
+    out += [("stage_ps" + slow.name, stage_200), ("seg_min_ps" + slow.name, min(segments)),
+            ("seg_max_ps" + slow.name, max(segments)), ("width_ratio" + slow.name, width)]
+    out += sweep_figures(rawfile.read(folder / "drawn_d.raw"), log_text, vdd, stage_200, slow)
+    return out, notes
 
 
 def fail(message):
@@ -603,10 +841,15 @@ def main():
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
         line_text = line_path.read_text(errors="replace") if line_path else ""
         loads = {cell: (NETLISTS / f"{cell}.spice").read_text(errors="replace") for cell in LOAD_CELLS}
+        tree = TREE_SPICE.read_text()
+        tree_kit = kit_cell_text(kit_spice().read_text(errors="replace"))
     except OSError as error:
         fail(f"{error} (the loads' netlists come from `make netlists`)")
+    except DrawnError as error:
+        fail(str(error))
     try:
-        text = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], netlist, loads, vdd, line_path, line_text)
+        text = deck_text(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], netlist, loads, vdd, line_path, line_text,
+                         tree, tree_kit)
     except DrawnError as error:
         fail(str(error))
     deck = folder / "drawn.sp"
@@ -615,12 +858,20 @@ def main():
     returncode, cpu_s = run_ngspice(deck, log)
     try:
         check_log(log.read_text(errors="replace"), returncode)
-        figures = measure(folder, vdd)
+        figures, notes = measure(folder, vdd)
     except (DrawnError, rawfile.RawError, line_post.LineFigureError) as error:
         fail(f"{error}; see {log}")
-    left_out = [n for n in MUX_FIGURES if n not in dict(figures)]
-    if left_out:
-        print(f"drawn: TM gave no value for {', '.join(left_out)} (the mux stopped toggling)", file=sys.stderr)
+    got = dict(figures)
+    for sweep in (SWEEP_400, SWEEP_200):
+        left_out = [n + sweep.name for n in MUX_FIGURES if n + sweep.name not in got]
+        ran = sweep is SWEEP_400 or "stage_ps" + sweep.name in got  # (d) left out whole has its own note
+        if left_out and ran:
+            print(f"drawn: TM gave no value for {', '.join(left_out)} (the mux stopped toggling)", file=sys.stderr)
+    if "ref_fb_ps" not in got:
+        print("drawn: TM gave no rise on T6 before the first step: the fixed path's figures "
+              f"({', '.join(FIXED_FIGURES)}) are left out", file=sys.stderr)
+    for note in notes:
+        print(f"drawn: {note}", file=sys.stderr)
     for name, value in figures + [("cpu_s", cpu_s)]:
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

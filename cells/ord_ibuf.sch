@@ -32,16 +32,27 @@ MP1 and MN2 buys rising delay with falling delay; the falling delay sets T0's hi
 (ord_tmux5's and ord_dmux2's windows are the time both of their taps are low), so the split below is moderate: the
 falling delay exceeds the rising one by 13.2 ps at ss (-5.3 ps before), and is still shorter than before at every
 corner.
-MP1 W=2.6 L=0.15, MN1 W=1.8 L=0.15: IN's devices, 4.4 um of gate (1.95 before, when they had the mux inputs'
-sizes). Trials (below) at ss, output inverter 3.4/1.7: 1.3/0.65 130.3 ps, 2.0/1.0 114.3, 2.6/1.3 108.1 (REF's
+MP1 W=3.6 L=0.15, MN1 W=3.6 L=0.15: IN's devices, 7.2 um of gate, sized for the drawn load (2026-12-21): the
+drawn cell puts about 5 fF of wiring on X (none on the schematic, 4.59 fF in its first drawing) and the drawn line
+9.4 fF on T0 (5.1 estimated), and on the line's extraction at ss (a cut deck of bench line's circuit through its
+ss header, 400 MHz, band 00, VC 1.3 V; REF from a clkbuf_2 carrying XIB and ord_bbpd's copy) X's wiring alone was
+worth 22.3 ps of REF to T0 and T0's 16.3 ps (each taken out in turn), REF's 7.0: the NAND's pull-down was the
+part to widen. On that extraction, with the cell redrawn (docs/layout.md), REF to T0 rising / falling:
+2.6/1.8 (the schematic's sizes before) 132.3 / 148.1 ps, 2.6/3.0 118.9 / 162.2, 3.6/3.6 120.6 / 154.3 (the drawing
+at each size); on the 3.0 drawing with only the widths changed, 3.2/3.0 120.7 / 149.9, 3.0/3.6 114.2 / 157.6,
+3.4/4.2 111.4 / 154.3, 3.6/3.6 115.9 / 147.5. 3.6/3.6 is kept: 14.2 ps off the drawn line's REF to T0 (134.8 in
+its former drawing and sizes) with its falling delay 3.4 ps longer (T0's high time 17.7 ps longer than before).
+Before 2026-12-21, for the schematic alone: 2.6/1.8, 4.4 um of gate (1.95 before that, when they had the mux
+inputs' sizes). Trials (below) at ss, output inverter 3.4/1.7: 1.3/0.65 130.3 ps, 2.0/1.0 114.3, 2.6/1.3 108.1 (REF's
 edge 63, 80, 97 ps); larger first stages gain little more and slow REF's edge (3.4/1.7 with 4.2/2.1: 103.0 ps,
 REF's edge 124 ps; 4.2/2.1 with 5.2/2.6: 100.8 ps, 146 ps). With the output at 4.2/2.1, more of the 4.4 um in
 MN1: 3.0/1.5 104.7 rising / 102.6 falling, 2.8/1.6 101.5/105.3, 2.6/1.8 (4.6/2.3 out) 96.8/109.9, 2.6/2.0
 (4.6/2.3) 94.1/111.7, 2.2/2.0 (5.2/1.7) 86.9/130.4 ps. 2.6/1.8 is kept: 33.5 ps off the rising delay at ss for
 18.4 ps of tap high time. MN1 sits next to X, so the node X1 between it and MNE rests at VSS and a rising IN
 discharges X alone.
-MNE W=14.4 (2 fingers) L=0.15: EN's series NMOS, eight times MN1, so that the stack's resistance is near MN1's
-alone; EN does not switch in use, so its width costs area and X1's junction but no load on IN (four times MN1
+MNE W=14.4 (2 fingers; drawn as four of 3.6 um) L=0.15: EN's series NMOS, four times MN1 (eight times the 1.8
+before), so that the stack's resistance is near MN1's alone; EN does not switch in use, so its width costs area
+and X1's junction but no load on IN (four times MN1
 was 3.0 ps slower at ss in the trials, with a 2.6/1.3 first stage).
 MPE W=0.42 (the minimum): it only holds X high while EN is low; in use it is off and its drain loads X.
 MP2 W=4.6 L=0.15, MN2 W=2.3 L=0.15: output inverter, about 1.6 times the first stage's gate, into T0's about
@@ -50,8 +61,9 @@ edges, 74 / 56 ps at ss (101 / 74 before), also speed the first ord_dcell (blk_o
 All at minimum length: this stage is not starved and its delay is common to REF and FB paths.
 
 Figures of blk_ord_ibuf (benches/blocks/ord_ibuf.sp: REF from a clkbuf_4 carrying three copies, T0's loads as in
-the line; signoff sim, schematic netlists, 2026-12-20), this cell against the former one (NAND 1.3/0.65, MNE 5.2,
-inverter 3.4/1.7) in the same deck: REF to T0 rising / falling (50%), T0's edges (10-90%) rising / falling, REF's
+the line; signoff sim, schematic netlists, 2026-12-20), of the first stage at 2.6/1.8 (before 2026-12-21), against
+the former one (NAND 1.3/0.65, MNE 5.2, inverter 3.4/1.7) in the same deck: REF to T0 rising / falling (50%), T0's
+edges (10-90%) rising / falling, REF's
 own edge, and the EN-low copy (REF running): its highest OUT and its supply current once settled (off_ua):
   ss: 96.8 / 110.0 ps (old 130.3 / 125.0), 73.6 / 56.3 ps (old 101.0 / 73.9), REF 115.1 ps (old 62.9),
       3.8 mV (old 3.6), 19.6 nA (old 14.3).
@@ -82,14 +94,14 @@ and REF net, in ngspice through the deck's ss header (2026-12-20); not a bench o
 Junction areas: one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29); MNE's two fingers share its drain (X1).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=2.6
+W=3.6
 nf=1
-ad=0.754
-as=0.754
-pd=5.78
-ps=5.78
-nrd=0.111538
-nrs=0.111538
+ad=1.044
+as=1.044
+pd=7.78
+ps=7.78
+nrd=0.0805556
+nrs=0.0805556
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -101,14 +113,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1
 L=0.15
-W=1.8
+W=3.6
 nf=1
-ad=0.522
-as=0.522
-pd=4.18
-ps=4.18
-nrd=0.161111
-nrs=0.161111
+ad=1.044
+as=1.044
+pd=7.78
+ps=7.78
+nrd=0.0805556
+nrs=0.0805556
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8

@@ -908,39 +908,50 @@ proc draw_ord_vcvt {} {
 }
 
 # ---- ord_ibuf -------------------------------------------------------------------------------------------------------
-# Three columns, each an NMOS under a PMOS: the enable's MNE (two fingers of 7.2 um, X1 their shared middle
-# diffusion, VSS the outer two) under MPE; the NAND's input pair MN1 (X1 to X) under MP1; the output inverter MN2
-# under MP2. IN leaves at the bottom edge on metal4 straight down from the input pair's gate risers (REF and FB come
-# from under the line's bottom strip), OUT at the top edge on metal4 straight up from the output's drains (T0, or FI
-# in the matched path, goes up to D1 and the dither mux beside it), EN on a metal3 track across the whole cell with
-# its port at the left edge, so that two copies side by side, or abutting, take EN through.
+# Four columns, short rows: the enable's MNE as two two-finger devices of 3.6 um fingers (14.4 um in all, X1 the
+# middle diffusion of each, VSS the outer ones), the second under MPE; the NAND's input pair MN1 (X1 to X) under
+# MP1; the output inverter MN2 (two fingers of 1.15 um) under MP2 (two of 2.3 um), OUT the middle diffusion of
+# each. With MNE in four fingers the NMOS row is 3.6 um tall (7.2 before) and the PMOS row 2.7 (4.6), both rows
+# aligned on the channel, and X1 runs over the NMOS row on a track of its own, so that the channel holds four
+# tracks and every riser to them is short: X (MN1's, MP1's and MPE's drains, the output's gates) and OUT (two
+# drains on the output column) carry less wiring, and OUT's metal4 to the top edge crosses a row 2.7 um tall. IN leaves at the bottom edge on metal4 straight down from the input pair's gate
+# risers (REF and FB come from under the line's bottom strip), OUT at the top edge on metal4 straight up from the
+# output's drains at the cell's right end (T0, or FI in the matched path, goes up to D1 and along the strip's top
+# edge to the dither mux beside it), EN on a metal3 track across the whole cell with its port at the left edge, so
+# that two copies side by side, or abutting, take EN through.
 proc draw_ord_ibuf {} {
     global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
     leaf_begin ord_ibuf
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set Y_VSS 0.635
     set Y_NB 1.06
-    # tracks, bottom to top: X1 under X, as MNE's X1 riser and MPE's X riser share a column
+    # the NMOS tops on MNE's (a two-finger device's diffusion stands 0.4 um off the rail's side)
+    set Y_NT [expr {$Y_NB + 0.4 + 3.6}]
+    # X1 (MNE's middle diffusions and MN1's source, NMOS only) on a track of its own over the NMOS row, at MN1's
+    # contacts' height; the channel's tracks, bottom to top: IN nearest the NMOS row (its metal4 down to the bottom
+    # edge), X, EN (static, between X and OUT: the output's input and output kept apart), OUT nearest the PMOS row
+    # (its metal4 up to the top edge)
+    set track(X1) [expr {$Y_NT - 1.8}]
     set k 0
-    foreach net {IN X1 EN X OUT} { set track($net) [expr {10.0 + 0.7 * $k}]; incr k }
-    set Y_PT [expr {$track(OUT) + 0.6 + 0.435 + 4.6 + 0.1}]
+    foreach net {IN X EN OUT} { set track($net) [expr {$Y_NT + 1.34 + 0.7 * $k}]; incr k }
+    set Y_PB [expr {$track(OUT) + 1.135}]
+    set Y_PT [expr {$Y_PB + 4.6}]
     set Y_VDD [expr {$Y_PT + 0.415}]
-    # both rows aligned on the channel: the NMOS tops on MNE's, the PMOS bottoms on MP2's
-    set Y_NT [expr {$Y_NB + 0.4 + 7.2}]
-    set Y_PB [expr {$Y_PT - 4.6}]
     set xa 1.5
-    set xb [expr {$xa + 2.2}]
-    set xc [expr {$xb + 1.95}]
-    mos2 n $nf 7.2 0.15 $xa {VSS X1 VSS} EN -1
-    mos p $pf 0.42 0.15 $xa X VDD EN -1
-    mos n $nf 1.8 0.15 $xb X1 X IN -1
-    mos p $pf 2.6 0.15 $xb VDD X IN -1
+    set xa2 [expr {$xa + 2.2}]
+    set xb [expr {$xa2 + 2.2}]
+    set xc [expr {$xb + 2.2}]
+    mos2 n $nf 3.6 0.15 $xa {VSS X1 VSS} EN -1
+    mos2 n $nf 3.6 0.15 $xa2 {VSS X1 VSS} EN -1
+    mos p $pf 0.42 0.15 $xa2 VDD X EN -1
+    mos n $nf 3.6 0.15 $xb X1 X IN -1
+    mos p $pf 3.6 0.15 $xb VDD X IN -1
     mos n $nf 2.3 0.15 $xc VSS OUT X -1
     mos p $pf 4.6 0.15 $xc VDD OUT X -1
     set xe [expr {$xc + 0.975 + 0.3}]
     rails 0 $xe 0.3 [expr {$xe - 0.3}]
     set ytop [expr {$Y_VDD + 0.635 + 0.18}]
-    rect nwell 0.0 [expr {$Y_PT - 4.6 - 0.9}] $xe $ytop
+    rect nwell 0.0 [expr {$Y_PB - 0.9}] $xe $ytop
     set vport(IN) [list 1 0.0]
     set vport(OUT) [list 3 $ytop]
     set trackend(EN) 0.0
@@ -2451,7 +2462,9 @@ proc draw_ord_line {} {
     # ---- the strip under row A: XIB and XDM under D1 (XDM's T1 input under T1), the same two under XDFI (XIBF,
     # XDMF), the dummy mux inputs XLT2 .. XLT5 under T2 .. T5; every strip cell's top edge on one line yS ----
     set yS [expr {-$L}]
-    set x_t0 [expr {$x0 - 1.0}]
+    # the input stage's OUT straight under D1's IN (its port at D1's left edge), so that T0 rises on metal4 onto
+    # it and branches to XDM's T0 input along the strip's top edge
+    set x_t0 [expr {$x0 + [lindex [tgc [tgeom ord_dcell 0] IN] 0]}]
     set gdm [tgeom ord_dmux2 0]
     lassign [tgc $gdm T1] t1x
     set pdm [list [expr {[tlx XD1 OUT] - $t1x}] [expr {$yS - [lindex [tgb $gdm] 3]}]]
@@ -2577,26 +2590,28 @@ proc draw_ord_line {} {
     via3_at $xR1 $y6
     wire metal3 0.4 $xR1 $y6 $x6 $y6
 
-    # ---- T0 and FI: from the input stage's OUT up to the stage's IN (metal4, then metal3 into the slice), and a
-    # branch along the corridor (metal3 at yc) to the dither mux's T0 input (and for FI on to its T1 input) ----
+    # ---- T0 and FI: from the input stage's OUT (top edge, straight under the stage's IN) up on metal4 to the
+    # stage's IN, via3 onto its metal3; and a branch along the strip's top edge (metal3 at yb, 0.45 um over it) to
+    # the dither mux's T0 input (and for FI on to its T1 input), each reached by a via3 on its own metal4 pin ----
     set yc [expr {$yS + 3.0}]
     set yc3 [expr {$yS + 1.5}]
+    set yb [expr {$yS + 0.45}]
     foreach ib {XIB XIBF} st {XD1 XDFI} dm {XDM XDMF} {
         lassign [tl $ib OUT] la x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
         lassign [tlc $st IN] xi yi
+        if {abs($x - $xi) > 0.003} { error "$ib's OUT is not under $st's IN ($x against $xi)" }
         rect metal4 $x1 $y1 $x2 $yi
         via3_at $x $yi
-        wire metal3 0.4 $x $yi $xi $yi
-        via3_at $x $yc
+        via3_at $x $yb
         if {$dm eq "XDMF"} { set pins {T0 T1} } else { set pins {T0} }
         set xe2 [tlx $dm [lindex $pins end]]
-        wire metal3 0.4 $x $yc $xe2 $yc
+        wire metal3 0.4 $x $yb $xe2 $yb
         foreach p $pins {
             lassign [tl $dm $p] lb a1 b1 a2 b2
             set xp [expr {($a1 + $a2) / 2.0}]
-            via3_at $xp $yc
-            rect metal4 $a1 $b1 $a2 $yc
+            via3_at $xp $yb
+            rect metal4 $a1 $b1 $a2 $yb
         }
     }
     # FM: XDMF's OUT (right edge) along metal3, up on metal4 in gap g1, into XHC's IN

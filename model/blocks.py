@@ -6,7 +6,7 @@ readers are plain functions of arrays and text, so that tests can hand them sign
 raises MeasureError when a figure cannot be had (a missing vector, too few edges, a sign that is wrong).
 
 Decks (docs/model.md gives the figures' definitions):
-  line    ord_line at each band and control voltage, loaded as in ord_core (ord_obuf and the replica tree after TM,
+  line    ord_line at each band and control voltage, loaded as in ord_core (the replica tree on TM, the TREE pin,
           the bang-bang flop's input stage on REF and FB, ord_pfd on R and F, stand-ins for ord_dsm's clock input
           and ord_ahd's flop inputs): the stage delay td(band, VC), the fixed delay t_fix, the tree's delay, the
           matched path's half stage and the dither mux's T1 step
@@ -232,11 +232,10 @@ def _line_text(env, title, period, rises, d_switch):
 vvc vcs 0 {VC_MID} ac 1
 rvc vcs vc 1k
 xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-{inst(net, LINE_CELL, "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
-* the line's loads in ord_core: ord_obuf and the tree after TM, the three input-stage copies on REF and FB with
-* their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in for ord_dsm's clock input on T0 (a kit
-* clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line
-{inst(net, "ord_obuf", "xob", _ports("IN=tm EN=en OUT=tree VDD=vdd VSS=0"))}
+{inst(net, LINE_CELL, "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tree R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
+* the line's loads in ord_core: the tree on TM (the IP's TREE pin, driven by ord_tmux5's output inverter), the
+* three input-stage copies on REF and FB with their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in
+* for ord_dsm's clock input on T0 (a kit clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line
 xtr tree fb vddt 0 ord_tree
 * REF and FB each through an ord_ibuf copy to ord_bbpd alone (REFB, FBB, 3.2 fF of wire each); a third copy, REFA,
 * clocks ord_ahd (on the even taps, with the tap selects) and ord_div4 (9.6 fF of wire), as in ord_core

@@ -8,7 +8,7 @@ Every block's enable (EN, or EN_B active low) turns its static current off for s
 ## Signal path
 
     REF pin -> ord_line: T0 .. T10 (ten ord_dcell; B0,B1 set the band; VN,VP from ord_vcvt)
-       T6..T10 -> ord_tmux5 (SEL4..0, one-hot) -> ord_obuf -> TREE pin -> [replica tree] -> FB pin
+       T6..T10 -> ord_tmux5 (SEL4..0, one-hot) -> TREE pin -> [replica tree] -> FB pin
        T0, T1  -> ord_dmux2 (D from ord_dsm) -> R input of ord_pfd
        FB pin  -> matched path (copies of the line's input stage and of ord_dmux2, plus half a stage) -> F input
                   of ord_pfd, so that the span T0..T1 is centred on REF: K = 16 aligns FB with REF at zero offset
@@ -98,6 +98,13 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 | ord_obuf | IN EN OUT VDD VSS | the ports are the table's; EN drives nothing inside: OUT = IN, and OUT is low in standby because the line parks TM low (EN low parks every stage with its output low, and ord_tmux5's OUT is low with every tap low) |
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside; an ord_bias of its own inside, for the converter's floor (no port for it) |
 | ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
+
+ord_obuf is out of the signal path (since 2026-12-21): ord_tmux5's output inverter drives the TREE pin, the IP's
+200 um output route and the tree's root, itself (ord_line's TM is ord_core's TREE), sized for that load in place of
+ord_obuf's input (1.5/7.8 against 1.0/2.6 on the schematic line at ss, band 00, VC 1.3 V: T6 to the root buffer's
+output 424.5 ps rising at 400 MHz against 456.5 with ord_obuf; Design failures, "The fixed path's output stage").
+TREE is low in standby as before: the line parks every tap low, so the mux's output is low. The cell and its block
+deck stay in the project, outside ord_core.
 
 ord_tmux5 keeps its ports and its function; it is no longer a tree: each tap's inverter drives one transmission gate
 straight onto the output node, the five gates' selects decoded one-hot from the Gray-coded state that its latches

@@ -1331,3 +1331,51 @@ What it did (runs of 2026-12-21):
   stage_min 175.4 ps against 149.6.
 Open: a form that switches on its extraction with far less load on each tap (the line's cell puts 1.95 um of gate
 on a tap), or the speed won back in the line; then the table and bench model on it.
+
+## The fixed path's output stage
+
+- **ord_tmux5's output inverter and ord_obuf were slower together than a larger inverter alone.** At ss, band 00,
+  VC 1.3 V, SEL on T6, the schematic line (cells/ord_line.spice over the leaves' netlists, one whole line per
+  variant in scratch decks through bench line's ss header, 2026-12-21, not benches of the project; FB the tree's
+  return) took T6 to the tree's root buffer's output in 456.5 ps rising at 400 MHz (457.1 at 200 MHz) through the
+  mux's 1.0/2.6 inverter and ord_obuf; without ord_obuf that 1.0/2.6 inverter is 63 ps slower. Cause: two inverting
+  stages where one can drive the 47 fF of the IP's route and the root's pin, and ord_obuf's input (5.2 um of gate)
+  on the mux. Fix: ord_obuf taken out of ord_core (TM is TREE), the mux's output inverter to be 1.5/7.8 in the
+  redesigned ord_tmux5 (N light: its gate is M's load, and the N side carries only the falling edge): 424.5 ps at
+  400 MHz, 430.4 at 200 MHz. Larger inverters read faster at 400 MHz only because M, pulled up through the gates'
+  0.42 um PMOS, no longer gets back to VDD within a cycle (its high level 1.613 V at 3/7.8, 1.48 at 4/10.4, 1.12 at
+  8/20.8, against 1.713 with ord_obuf): at 200 MHz 4/10.4 saved nothing (457.2) and 3/7.8 6 ps. 1.5/7.8 leaves M at
+  1.651 V. Cost: the falling edge 904.5 against 707.2 ps, so the tree clock is high about 230 ps longer at ss (about
+  1.73 of 2.5 ns at the root at 400 MHz). With today's cell (1.0/2.6) the branch without ord_obuf is the slower one
+  until the new mux carries 1.5/7.8.
+
+## The drawn input stage on its drawn load
+
+- **REF to T0 on the drawn line was 135 ps at ss against 104 on the schematic**: 134.8 ps rising, 150.9 falling on
+  the line's extraction (a cut deck of bench line's circuit, 6.5 ns at 400 MHz, band 00, VC 1.3 V, through bench
+  line's ss header, `signoff extract signoff/ord_line.toml ord_line`, 2026-12-21). Cause, from the same deck with
+  one net's wiring taken out at a time (the cell redrawn compactly first: 132.6 ps): X's 5.1 fF was worth 22.3 ps,
+  T0's 8.8 fF 16.3 ps, REF's 2.0 fF 7.0 ps, X1's 4.0 fF 1.4 ps. The NAND's pull-down, MN1 at 1.8 um, was sized
+  with no wire on X. What the drawing alone gave: MNE in four fingers, rows 3.6 and 2.7 (or 4.6) um tall, X1 on a
+  track of its own, T0 straight up into D1's IN and along the strip's top edge to the dither mux: T0 10.31 -> 9.44 fF,
+  REF to T0 132.3 to 133.0 ps in three forms of the drawing (two-finger or single output devices, X's and EN's tracks
+  either way round). Fix: MN1 and MP1 3.6/3.6 (widths tried on the extraction, cells/ord_ibuf.sch) in that drawing:
+  120.6 ps rising, 154.3 falling (T0's high time 17.7 ps longer), DRC 0 and LVS match. Left: X still carries
+  5.2 fF, and T0's wiring is mostly inside its loads (ord_dmux2's T0 input, D1's IN), which are not this cell's.
+
+## The drawn line's fixed path and its tree mux at 200 MHz (bench line)
+
+- **REF -> FB cannot be read at ss on the drawn line**: bench line's new figure ref_fb_ps (REF through the extracted
+  line, its mux and the replica tree to FB, 400 MHz, band 00, VC 1.3 V, SEL on T6) is left out at ss, since the
+  drawn ord_tmux5 passes no edge there (one TM rise, then TM high: tm_rises 0, tm_edge_errors 174; `signoff sim
+  signoff/ord_line.toml line --corner ss`, 2026-12-21, this branch's drawing). Its parts that the line gives:
+  REF -> T0 121.1 ps, T0 -> T6 1374.7 ps (six stages of 229.1). At tt the same run reads ref_fb_ps 2671.4 (T6 -> TM
+  729.4 on the drawn mux, whose settings differ by 787.8 ps). With a schematic ord_tmux5 (output inverter 1.5/7.8)
+  on the extracted line's taps and the replica tree (a cut deck, ss, same date): see the report figures in
+  benches/drawn.py's text. The aim at ss is 2,400 ps; six drawn stages alone take 1,375 of it (867 on the
+  schematic).
+- **The drawn ord_tmux5 at 200 MHz** (bench line's second sweep, band 11, VC 0.85 V, same runs): at ss every step
+  taken (steps_done_200 8, tm_edge_errors_200 0) but the mux's delay is 871.6 ps (tm_delay_ps_200, without ord_obuf,
+  the drawn 1.0/2.6 inverter on the IP's route; 743.5 with ord_obuf in an earlier run of the same day, 7 of 8 steps
+  there with 4 cycles before the first step) and its settings differ by 395.3 ps; the stage there is 705.9 ps (595
+  on the schematic). Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.

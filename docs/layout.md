@@ -13,7 +13,7 @@ the floorplan of the whole line. Each leaf is its own Magic cell, placed and wir
 | ord_bias | 105.8 x 18.1 | 1910.1 | 198.7 | 0 errors | match (26 devices, 11 nets) |
 | ord_ahd | 162.5 x 11.3 | 1829.3 | 237.5 | 0 errors | match (211 devices, 111 nets) |
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
-| ord_ibuf | 7.1 x 19.9 | 141.7 | 21.1 | 0 errors | match (11 devices, 7 nets) |
+| ord_ibuf | 9.6 x 15.5 | 149.3 | 23.9 | 0 errors | match |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
 | ord_dcell | 38.0 x 18.2 | 691.2 | 135.1 | 0 errors | match (26 devices, 10 ports: signoff's count) |
 | ord_hcell | 36.6 x 18.5 | 678.6 | 120.6 | 0 errors | match (24 devices, 10 ports: signoff's count) |
@@ -89,19 +89,29 @@ tau_vp 6.15 against 5.76 ns (+6.7%), and the exit from standby, VN at 0.7 V 51.0
 37.4 against 31.5 at ss, 65.4 against 52.7 at ff, those two against the schematic with nrd and nrs); which net
 slows it (NA, NX and VN carry the most) was not separated. Standby current unchanged (1.70 nA at tt).
 
-ord_ibuf: three columns, each an NMOS under a PMOS: MNE (two fingers of 7.2 um, X1 their shared middle diffusion)
-under MPE, the NAND's input pair MN1 under MP1, the output inverter MN2 under MP2. MNE's 7.2 um fingers set the
-NMOS row's height, so both rows are aligned on the channel (NMOS tops on MNE's, PMOS bottoms on MP2's): MN1's and
-MN2's risers stay short and their VSS contacts take the long straps to the rail. IN leaves at the bottom edge on
-metal4, straight down from the input pair's gate risers (REF and FB come from under the bottom strip); OUT leaves
-at the top edge on metal4, straight up from the output's drains at the cell's right end (T0 up to D1, and to the
-dither mux's T0 input beside it: ord_dmux2's T0 sits at its top edge 0.5 um from its left edge); EN runs on a
-metal3 track across the whole cell, its port at the left edge. XIB and XIBF are this one cell twice, so the REF
-path and the matched path are one layout; two copies abutting (a trial cell of two instances at the cell's pitch
-of 6.925 um, DRC in a second scratch configuration, same date: 0 errors) join their rails, wells and EN track. Its
-wiring by net (total capacitance on each net): X1 4.65 fF, X 4.59, OUT 3.53, EN 3.18, IN 2.43. X's 4.59 fF adds
-to what X drives (MP2 and MN2, 6.9 um of gate, and the drains of MP1, MN1 and MPE): how much it slows REF to T0
-is for the line's extraction (not simulated here). A first form with both rows on their rails
+ord_ibuf (redrawn 2026-12-21, with its first stage widened for its drawn load, cells/ord_ibuf.sch): four columns,
+each an NMOS under a PMOS or alone: MNE as two two-finger devices of 3.6 um fingers (X1 the middle diffusion of
+each), the second under MPE; the NAND's input pair MN1 (3.6) under MP1 (3.6); the output inverter MN2 under MP2.
+With MNE in four fingers the NMOS row is 3.6 um tall (7.2 before) and X1 runs on a metal3 track of its own over the
+NMOS row at the contacts' height, so the channel holds four tracks (IN, X, EN, OUT from the bottom: EN, static,
+between X and OUT); the rows are aligned on the channel as before. IN leaves at the bottom edge on metal4 straight
+down from the input pair's gate risers, OUT at the top edge on metal4 straight up from the output's drains at the
+cell's right end, EN on a metal3 track across the whole cell with its port at the left edge. XIB and XIBF are this
+one cell twice. In the top cell each stands with its OUT straight under its stage's IN (D1's, XDFI's: the stage's
+IN port at its left edge, 0.2 um in), so T0 (FI) rises on metal4 onto the stage's IN by one via3, and branches to
+the dither mux's T0 input (XDMF's T0 and T1 for FI) on metal3 0.45 um over the strip's top edge, each mux input
+reached by a via3 on its own metal4 pin (before: T0 rose 1 um left of D1 into a metal3 stub, and its branch ran 3 um
+higher in the corridor, with 3 um of metal4 down to the mux). The cell alone (`signoff run build/ibuf/scratch.toml
+--only drc,lvs,pex` and `signoff extract`, 2026-12-21, a scratch configuration of kind analog listing ord_ibuf
+against its schematic netlist): DRC 0, LVS match, wiring by net X 5.16 fF, X1 4.28, EN 3.81, OUT 3.50, IN 2.09
+(23.9 in all; the former drawing X 4.59, X1 4.65, OUT 3.53, EN 3.18, IN 2.43, 21.1 in all: X carries more with MN1
+and MP1 3.6 um tall, and the stage is faster all the same). In the line's extraction (`signoff extract
+signoff/ord_line.toml ord_line`, same date) T0 carries 9.44 fF (10.31 before) and FI 13.87 (14.82); REF to T0 at
+ss on that extraction (a cut deck of bench line's circuit, 6.5 ns at 400 MHz, band 00, VC 1.3 V, through bench
+line's ss header) 120.6 ps rising and 154.3 falling against 134.8 and 150.9 in the former drawing and sizes (the
+trials between are in cells/ord_ibuf.sch and Design failures, "The drawn input stage on its drawn load").
+The former drawing: three columns, MNE (two fingers of 7.2 um) under MPE, MN1 under MP1, MN2 under MP2, both rows
+aligned on the channel. A first form with both rows on their rails
 gave X 6.6 fF (docs/failures.md). X1's junction is 2.38 um2 in the extraction (the generator's middle diffusion
 is 0.33 um wide) against the schematic's 2.09 (0.29 um).
 
@@ -352,6 +362,11 @@ build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 |---|---|---|---|---|---|
 | ord_line | 379.7 x 97.3 | 36946 | 3807.6 | 0 errors | match (885 devices, 27 ports) |
 
+On 2026-12-21, with ord_ibuf redrawn and its first stage widened (XIB and XIBF each straight under its stage's IN):
+380.9 x 93.0 um (the bottom strip's lowest edge is now ord_dmux2's), 35430 um2, DRC 0 and LVS match (`signoff run
+signoff/ord_line.toml --only drc,lvs`), 3796.8 fF of capacitors in `signoff extract signoff/ord_line.toml ord_line`
+(3792.6 in the same command's extraction of the former drawing).
+
 The size is Magic's box of the top cell (draw_ord_line prints it); the area and wiring are signoff's
 ord_line.area_um2 and ord_line.wiring_fF (every capacitor of the extraction, the leaves' own wiring with the top
 cell's). The LVS schematic, build/lvs/ord_line.spice, is written by `make lvs-netlists` from cells/ord_line.spice
@@ -389,7 +404,7 @@ nets, t1 .. t9), against the first top cell's (commit 971c912: ord_dcell's first
 
 | Net | Wiring (fF) | At 971c912 | What it drives besides the next stage's IN | Route beyond its 4.5 um corridor |
 |---|---|---|---|---|
-| T0 | 10.31 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 |
+| T0 | 10.31 | 10.57 | D1's IN, XDM's T0 | up the gap left of D1 into row A's track; along the corridor to XDM's T0 (since 2026-12-21 straight up into D1's IN and along the strip's edge: 9.44 fF) |
 | T1 | 19.10 | 26.80 | XDM's T1, XAH1's D | 22.1 um of metal3 along the corridor, about 5 um of metal2 down to D |
 | T2 | 15.70 | 20.89 | XLT2 | none (its port, to ord_core's ord_ahd, in the corridor) |
 | T3 | 19.04 | 26.00 | XLT3, XAH3's D | as T1's |
@@ -400,7 +415,7 @@ nets, t1 .. t9), against the first top cell's (commit 971c912: ord_dcell's first
 | T8 | 15.81 | 20.97 | ord_tmux5's T8 | none (port) |
 | T9 | 19.30 | 41.10 | ord_tmux5's T9, XAH9's D | as T7's |
 | T10 | 15.78 | 20.96 | ord_tmux5's T10 (next stage: XD11) | none (port) |
-| FI | 14.82 | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 |
+| FI | 14.82 | 15.08 | XDFI's IN, XDMF's T0 and T1 | FI's copy of T0's route, on to XDMF's T1 (13.87 fF since 2026-12-21) |
 
 What is equal: the even taps, 15.70 to 15.84 fF (a spread of 0.14 fF): each is one slice's OUT, the next slice's
 IN by abutment (12.21 fF of the two in ord_dcell's own extraction, against 17.38 in its first form), one mux input
