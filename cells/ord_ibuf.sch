@@ -42,6 +42,9 @@ part to widen. On that extraction, with the cell redrawn (docs/layout.md), REF t
 at each size); on the 3.0 drawing with only the widths changed, 3.2/3.0 120.7 / 149.9, 3.0/3.6 114.2 / 157.6,
 3.4/4.2 111.4 / 154.3, 3.6/3.6 115.9 / 147.5. 3.6/3.6 is kept: 14.2 ps off the drawn line's REF to T0 (134.8 in
 its former drawing and sizes) with its falling delay 3.4 ps longer (T0's high time 17.7 ps longer than before).
+On the schematic (blk_ord_ibuf, `signoff sim signoff/ordith.toml blk_ord_ibuf --corner ss`, 2026-12-21): 88.7 ps
+rising, 114.2 falling (96.8 / 110.0 at 2.6/1.8), REF's own edge 166.8 ps (115.1: three copies of the wider input on
+REF's clkbuf_4), T0's edges 72.1 / 55.1 ps, the EN-low copy 3.7 mV and 21.8 nA (19.6).
 Before 2026-12-21, for the schematic alone: 2.6/1.8, 4.4 um of gate (1.95 before that, when they had the mux
 inputs' sizes). Trials (below) at ss, output inverter 3.4/1.7: 1.3/0.65 130.3 ps, 2.0/1.0 114.3, 2.6/1.3 108.1 (REF's
 edge 63, 80, 97 ps); larger first stages gain little more and slow REF's edge (3.4/1.7 with 4.2/2.1: 103.0 ps,

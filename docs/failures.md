@@ -1368,14 +1368,16 @@ on a tap), or the speed won back in the line; then the table and bench model on 
 - **REF -> FB cannot be read at ss on the drawn line**: bench line's new figure ref_fb_ps (REF through the extracted
   line, its mux and the replica tree to FB, 400 MHz, band 00, VC 1.3 V, SEL on T6) is left out at ss, since the
   drawn ord_tmux5 passes no edge there (one TM rise, then TM high: tm_rises 0, tm_edge_errors 174; `signoff sim
-  signoff/ord_line.toml line --corner ss`, 2026-12-21, this branch's drawing). Its parts that the line gives:
-  REF -> T0 121.1 ps, T0 -> T6 1374.7 ps (six stages of 229.1). At tt the same run reads ref_fb_ps 2671.4 (T6 -> TM
-  729.4 on the drawn mux, whose settings differ by 787.8 ps). With a schematic ord_tmux5 (output inverter 1.5/7.8)
-  on the extracted line's taps and the replica tree (a cut deck, ss, same date): see the report figures in
-  benches/drawn.py's text. The aim at ss is 2,400 ps; six drawn stages alone take 1,375 of it (867 on the
-  schematic).
+  signoff/ord_line.toml line --corner ss`, 2026-12-21, this branch's drawing; REF -> T0 there 121.1 ps on tran 1's
+  first edge, read from the run's waveform, stage_min_ps 229.1). At tt the same bench reads ref_fb_ps 2535.2 (T6 -> TM
+  725.2 on the drawn mux, whose settings differ by 786.8 ps; the tree 641.7). With a schematic ord_tmux5 on the
+  extracted line's taps instead (today's netlist, its output inverter at 1.5/7.8, SEL on T6, driving the replica
+  tree on the kit's own clkbuf_16; a cut deck of bench line's circuit through its ss header, same date, the mux
+  settled on T6 from the fifth edge): REF -> FB 2629.9 ps at ss (REF -> T0 121.1, T0 -> T6 1373.4, T6 -> TM 289.7,
+  TM -> FB 845.7), 2728.0 with the inverter at 1.0/2.6 (T6 -> TM 344.9, TM -> FB 888.7). The aim at ss is 2,400 ps;
+  six drawn stages take 1,373 of it (867 on the schematic).
 - **The drawn ord_tmux5 at 200 MHz** (bench line's second sweep, band 11, VC 0.85 V, same runs): at ss every step
-  taken (steps_done_200 8, tm_edge_errors_200 0) but the mux's delay is 871.6 ps (tm_delay_ps_200, without ord_obuf,
+  taken (steps_done_200 8, tm_edge_errors_200 0) but the mux's delay is 868.6 ps (tm_delay_ps_200, without ord_obuf,
   the drawn 1.0/2.6 inverter on the IP's route; 743.5 with ord_obuf in an earlier run of the same day, 7 of 8 steps
-  there with 4 cycles before the first step) and its settings differ by 395.3 ps; the stage there is 705.9 ps (595
-  on the schematic). Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.
+  there with 4 cycles before the first step) and its settings differ by 392.8 ps; the stage there is 705.9 ps (595
+  on the schematic). At tt: 8 of 8, delay 634.7 ps, spread 42.6 ps, stage 541.8 ps. Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.
