@@ -47,10 +47,10 @@
 #   corridor from ord_tmux5's VDD strap). Each odd tap leaves its metal4 by a via3 in its corridor, runs on metal3
 #   along the corridor to over its flop's D pin and down on metal2: one length and one form on each row
 #   (docs/layout.md gives each tap's wiring from the extraction). Each flop's CLK is tied to its VGND rail.
-# - The input stages: XIB and XDM under D1 (XIB's OUT, T0, rises in the gap left of D1 into D1's IN on row A's
-#   track, and branches along the corridor to XDM's T0 input); XIBF and XDMF under XDFI, the same two cells at the
-#   same offsets from XDFI as XIB and XDM from D1, so that FI's route is T0's; FI's branch goes on to XDMF's T1
-#   input (FI too), the stand-in for T0's route to ord_dsm. FM rises from XDMF's OUT in the gap between XDFI and
+# - The input stages: XIB and XDM under D1 (XIB's OUT, T0, straight under D1's IN port at D1's left edge, rises on
+#   metal4 onto it by one via3, and branches on metal3 0.45 um over the strip's top edge to XDM's T0 input); XIBF
+#   and XDMF under XDFI, the same two cells at the same offsets from XDFI as XIB and XDM from D1, so that FI's route
+#   is T0's; FI's branch goes on to XDMF's T1 input (FI too), the stand-in for T0's route to ord_dsm. FM rises from XDMF's OUT in the gap between XDFI and
 #   XHC into XHC's IN; F leaves XHC's right edge and ends in the gap right of it. XDMF's D is tied to VSS.
 # - VN and VP: ord_vcvt (left column, its VN at the channel's VN height) feeds the channel between the rows at its
 #   left end on metal3; the channel, 8.1 um from row A's top edge to row B's, holds from bottom to top G1 (VSS,
@@ -77,7 +77,7 @@
 #
 # Drawn by this script: the leaves ord_dmux2, ord_bias, ord_ahd (drawn for ord_core: its five tap inputs on its
 # top edge at the stage pitch STAGE_P; the line no longer places it), ord_vcvt (VN and VP at its right edge, for the channel), ord_ibuf
-# (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, beside its mux copy;
+# (XIB and XIBF, one cell twice: IN at its bottom edge, OUT at its top edge at the right end, under its stage's IN;
 # EN across it), ord_tload (XLT2 .. XLT5: IN at its top edge, the cell at ord_dmux2's heights so that each tap over
 # it carries what T1 carries over ord_dmux2), ord_dcell (the stage slice, STAGE_P wide, drawn in columns for short
 # X and OUT: IN and OUT at its left and right edges on one track row, so that slices abut, row B turned by 180
