@@ -18,7 +18,8 @@ name ld_CELL so that it never clashes with a cell of the line's own netlist:
   R and F by a real ord_pfd; REF and FB each also by the ord_ibuf copy that feeds ord_bbpd in ord_core;
   ord_core's wire estimates on the taps that leave the line (3.4 fF on T0, 1.7 fF on each even tap).
 REF: a pulse source of 60 ps edges at 400 MHz (from 1 ns) through a sky130_fd_sc_hd__clkbuf_2; FB is the tree's
-return (until 2026-12-21 a source of its own at REF's instants). VC: an ideal source through 2 kohm (the loop filter's resistor), at the fast end of the control
+return (until 2026-12-21 a source of its own at REF's instants). VC: an ideal source through 2 kohm (the loop
+filter's resistor), at the fast end of the control
 range, 1.3 V, as benches/line.sp defines it. B1 B0 = 00, the fastest band (docs/blocks.md, benches/line.sp). EN high,
 D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of its own, vddl.
 
@@ -433,8 +434,10 @@ destroy all
 tran {TSTEP_PS}p {REF_START_NS + PERIOD_NS * END_CYCLES:.3f}n
 write drawn_b.raw {saved_b}
 destroy all
-* tran 3: (d) at {1000 / slow.period_ns:g} MHz, band {slow.band:02b}, VC {slow.vc} V: the first REF edge into the line at rest, SEL held on T6
-alter @vref[pulse] = [ 0 $vddv {REF_START_NS}e-9 {REF_EDGE_PS}e-12 {REF_EDGE_PS}e-12 {width_200:.4f}e-9 {slow.period_ns}e-9 ]
+* tran 3: (d) at {1000 / slow.period_ns:g} MHz, band {slow.band:02b}, VC {slow.vc} V: the first REF edge into the line
+* at rest, SEL held on T6
+alter @vref[pulse] = [ 0 $vddv {REF_START_NS}e-9 {REF_EDGE_PS}e-12 {REF_EDGE_PS}e-12 {width_200:.4f}e-9 \
+{slow.period_ns}e-9 ]
 alter @vb0[dc] = {'$vddv' if slow.band & 1 else '0'}
 alter @vb1[dc] = {'$vddv' if slow.band & 2 else '0'}
 alter @vc[dc] = {slow.vc}
