@@ -100,14 +100,15 @@ and commit, the GDS of ord_line from `make layout` at commit 50c540b of its draw
 CPU-s (5.0 / 5.5 / 7.2 CPU-minutes). In the clean-clone CI run of 9a108f5 (2026-12-20, ord_dcell and ord_hcell in
 columns, a kit flop on each odd tap): stage_min_ps 179.81 / 229.23 / 138.16, the row missed at ss; the mux takes
 2 / 0 / 6 steps, tm_edge_errors 0 / 172 / 0; 5.3 / 5.1 / 7.0 CPU-minutes (make cost).
-On 2026-12-21 (`signoff sim signoff/ord_line.toml line --corner ss`, and tt with --out, extraction of this script's
-commit's drawing: ord_ibuf redrawn with its first stage at 3.6/3.6, TM the IP's TREE pin with no ord_obuf, the
-drawn ord_tmux5 as before with its 1.0/2.6 output inverter): ss / tt stage_min_ps 229.11 / 179.77; at 400 MHz the
-mux takes 0 / 2 steps (tm_edge_errors 174 / 0); ref_fb_ps left out at ss (TM passes no edge), 2535.2 at tt
-(ref_t0_ps 94.5, t0_t6_ps 1073.9, t6_tm_ps 725.2 on the drawn mux, tree_fb_ps 641.7; t_fix_ps 1461.4); at 200 MHz
-stage_ps_200 705.87 / 541.81, steps_done_200 8 / 8, tm_edge_errors_200 0 / 0, tm_delay_ps_200 868.6 / 634.7,
-tm_delay_spread_ps_200 392.8 / 42.6; cpu_s 687.2 / 826.5, the 200 MHz part (tran 3 and 4) 336 of the 688 s at ss
-(the files' times), on a machine running six or seven other simulations. The same deck before the 200 MHz sweep
+On 2026-12-21 (`signoff sim signoff/ord_line.toml line --corner ss`, and tt and ff with --out, extraction of this
+script's commit's drawing: ord_ibuf redrawn with its first stage at 3.6/3.6, TM the IP's TREE pin with no ord_obuf,
+the drawn ord_tmux5 as before with its 1.0/2.6 output inverter): ss / tt / ff stage_min_ps 229.11 / 179.77 /
+138.25; at 400 MHz the mux takes 0 / 2 / 6 steps (tm_edge_errors 174 / 0 / 0); ref_fb_ps left out at ss (TM passes
+no edge), 2535.2 / 1908.2 at tt / ff (ref_t0_ps 94.5 / 71.6, t0_t6_ps 1073.9 / 827.1, t6_tm_ps 725.2 / 530.5 on the
+drawn mux, tree_fb_ps 641.7 / 479.0; t_fix_ps 1461.4 / 1081.1); at 200 MHz stage_ps_200 705.87 / 541.81 / 407.31,
+steps_done_200 8 / 8 / 8, tm_edge_errors_200 0 / 0 / 0, tm_delay_ps_200 868.6 / 634.7 / 477.0,
+tm_delay_spread_ps_200 392.8 / 42.6 / 22.2; cpu_s 687.2 / 826.5 / 871.6, the 200 MHz part (tran 3 and 4) 336 of
+the 688 s at ss (the files' times), on a machine running six or seven other simulations. The same deck before the 200 MHz sweep
 and the tree (the script of commit 880e95a on that commit's drawing) took 250.4 CPU-s at ss on a quieter machine
 (stage_min_ps 229.21); on that drawing, with ord_obuf, an earlier form of this script (4 cycles before the 200 MHz
 sweep's first step, the tree on signoff's extraction of the kit cell) read stage_min_ps 229.25 and 696.9 CPU-s at

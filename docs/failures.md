@@ -1380,4 +1380,5 @@ on a tap), or the speed won back in the line; then the table and bench model on 
   taken (steps_done_200 8, tm_edge_errors_200 0) but the mux's delay is 868.6 ps (tm_delay_ps_200, without ord_obuf,
   the drawn 1.0/2.6 inverter on the IP's route; 743.5 with ord_obuf in an earlier run of the same day, 7 of 8 steps
   there with 4 cycles before the first step) and its settings differ by 392.8 ps; the stage there is 705.9 ps (595
-  on the schematic). At tt: 8 of 8, delay 634.7 ps, spread 42.6 ps, stage 541.8 ps. Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.
+  on the schematic). At tt and ff: 8 of 8, delay 634.7 / 477.0 ps, spread 42.6 / 22.2 ps, stage 541.8 / 407.3 ps
+  (at 400 MHz 2 and 6 of 8). Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.
