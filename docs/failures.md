@@ -1331,3 +1331,48 @@ What it did (runs of 2026-12-21):
   stage_min 175.4 ps against 149.6.
 Open: a form that switches on its extraction with far less load on each tap (the line's cell puts 1.95 um of gate
 on a tap), or the speed won back in the line; then the table and bench model on it.
+
+## The drawn stage made fast on its drawing (ord_dcell, ord_hcell)
+
+Runs of 2026-12-21 on this step's cells: `signoff sim signoff/ord_line.toml line --corner C` (the drawn line's own
+bench, on its extraction), `signoff sim signoff/ordith.toml line|tuning --corner C` (schematic, the drawn wiring as
+CW_* estimates in the cells), and the IP's line bench on the extraction through a scratch copy of
+signoff/ordith.toml under build/ (not committed) whose [[cell]] ord_line has layout = "build/gds/ord_line.gds" and
+parasitics = "c". The attempts at the drawn row are docs/attempts/drawn_stage_fast-1.md .. -3.md.
+
+- **Twelve units, switches 6/3 and both band loads on X missed the 180 ps aim on the first draw**: 181.9 ps at ss on
+  the extraction (229.2 before), where the design review's what-if (the devices scaled in the extracted netlist, the
+  switches moved to X without their wiring) read about 170. Cause: the drawn X carried 10.6 fF against 8.2 (the
+  switches' load-side drops beside X's), the strips, a third wider, added 1.5 to 2 fF to N1, N2, P1, P2, and the
+  switches' junction on X doubled. Fix: attempts 2 and 3.
+- **The inverters on a shared drain gained 0.6 ps** (181.3 ps at ss), though their drains' junction on X and OUT fell
+  by 40 to 45%: at the fast end the stage is mostly t0 (152 of 199 ps at VC = 0.9 V at ss, tuning bench, switches
+  6/3), the switches' and starving devices' resistance against the fixed load (the next gate, the wiring). Fix:
+  switches 8/4 (174.9 ps) and the switches' NMOS on a shared drain (169.3 ps with the loads on X only).
+- **With both band loads on X the first pulse was lost at band 11's slow end at tt** (schematic line bench:
+  w3_slow_ratio 0.164, allowed 0.5 .. 1.5, so stage_slow and band_overlap gave no value; 0.844 at ss, 0.872 on the
+  extraction at ss). Cause: a rising OUT is X falling through the NMOS and a falling OUT X rising through the PMOS, so
+  with the band's load on X alone a difference between the NMOS and PMOS starving currents parts the two edges by
+  that load times the difference of 1/I (about 200 ps a stage there); with equal loads on X and OUT it cancels, which
+  is why the former cell had them. Fix: the loads back on both nodes (ord_dcell's text): 174.9 ps at ss on the
+  extraction, w3_slow_ratio 1.030 at tt on the schematic.
+- **ord_hcell lagged the faster stage at the fast ends** (the matched path's centring at K = 16, schematic line bench
+  at ss, the stage's loads on X only): with eighteen units and its former switches c<b>_fast_ps read +42.7, +54.8,
+  +77.3, +108.0 ps over bands 00 .. 11. Cause: the stage's switches doubled (4/2 to 8/4), the half stage's did not.
+  Fix: its switches at 1.85x the stage's again (MN1 7.4, MP2 14.8, two-finger devices): +46.3 to +50.6 at the fast
+  ends, -41.7 .. +10.1 at the slow ends (smaller loads in it, CB0 2.3 x 2.3 and CB1 5.2 x 2.4, tried: -36.5 .. +90.3
+  with the former switches, -69.9 .. +46.4 with the new). With the stage's loads back on both nodes: -9.2 .. +40.1 ps at tt,
+  -14.0 .. +45.9 at ss, -18.6 .. +35.9 at ff.
+- **The band steps shrank** (not a row): with twelve units the switched part of each band is a smaller share of the
+  stage (bands 01, 10, 11 at 1.28, 1.59, 1.98 times band 00 at VC = 1.3 V at ss, schematic line bench), so the coarse grid at
+  the hold level reaches less: 1.14 to 3.98 ns at ss (1.00 to 5.83 before), its largest gap 16.67%. Not fixed: larger
+  loads would restore the reach at the cost of band 11's slow end, where the first pulse is the narrowest margin; the
+  logic's table and bench model's figures are to be made on these cells.
+- Drawing (each found by `signoff run signoff/ord_line.toml --only drc,lvs`, fixed before the runs above): the kit's
+  two-finger device at L = 0.15 alternates its gate contacts (one over the diffusion, one under it), so an outer
+  contact carried past the rail-side gate contact meets it (met1.2): the outer contacts go round it (metal1 on the
+  side away from it, metal2 inside the diffusion); 4 um PMOS fingers in a 4.0 um row put the rail-side gate contact's
+  mcon by the rail's (mcon.2): the row is 4.7 um; two fingers of 0.42 um leave no room for a PMOS switch's load-side
+  joint over its middle contact: the switches' PMOS stay single; ord_hcell's wider strips came within 0.27 um of its
+  MIB1 (diff/tap.3): MIB0 and MIB1 moved 0.3 um left; a 6.0 um PMOS row (attempt 1) put row B's EN track over the
+  bus's top (LVS: six MPK gates open): the bus was reached up to it, and taken back with the lower rows.
