@@ -87,7 +87,10 @@ devices as above.
 Figures (2026-12-21, this cell and ord_hcell as in this text): bench line of signoff/ord_line.toml on the
 extraction (`signoff sim signoff/ord_line.toml line --corner C`): stage_min_ps 174.9 at ss, 137.5 at tt, 106.2 at
 ff. The schematic line bench (`signoff sim signoff/ordith.toml line --corner C`, the wire estimates above):
-at ss stage_min 171.5 ps, stage_max 822.3 ps, band overlap 71.25% (bands 00 and 01, the worst pair), w3_slow_ratio 1.007; at tt 136.9 ps, 866.1 ps, 82.6%, 1.030; at ff 103.6 ps, 817.5 ps, 88.79%, 1.041. Tuning bench at ss (`signoff sim signoff/ordith.toml tuning --corner ss`): stage delay at VC = 0.9 V 190.6 / 249.1 / 315.7 / 397.9 ps over bands 00 .. 11 (steps 1.31, 1.66, 2.09), t0 134.6 ps in band 00, grid_gap_pct 16.67, the grid 1.14 to 3.98 ns, least slope 36.9 ps/V (band 00). The IP's line bench
+at ss stage_min 171.5 ps, stage_max 822.3 ps, band overlap 71.25% (bands 00 and 01, the worst pair), w3_slow_ratio 1.007; at tt 136.9 ps, 866.1 ps, 82.6%, 1.030; at ff 103.6 ps, 817.5 ps, 88.79%, 1.041. Tuning bench at ss (`signoff sim signoff/ordith.toml tuning --corner ss`): stage delay at VC = 0.9 V 190.6 / 249.1 / 315.7 / 397.9 ps over bands 00 .. 11 (steps 1.31, 1.66, 2.09), t0 134.6 ps in band 00, grid_gap_pct 16.67, the grid 1.14 to 3.98 ns, least slope 36.9 ps/V (band 00); at tt (`--corner tt`) 155.1 / 201.7 / 255.4 / 315.1 ps at 0.9 V, the grid 0.93 to
+3.15 ns (4.37 ns at the top before), gap 16.67%, least slope 34.8 ps/V; at ff 119.8 / 153.6 / 193.0 / 235.4 ps, the grid
+0.72 to 2.35 ns (3.18 before), gap 16.67%, least slope 29.8 ps/V. The lower grid tops are this step's cost: a lock
+needing more line delay than the grid's top at the hold level lies at a VC under it, in band 11. The IP's line bench
 on the extraction (`signoff sim` of a scratch copy of signoff/ordith.toml whose [[cell]] ord_line has layout =
 "build/gds/ord_line.gds" and parasitics = "c", under build/, not committed), ss: stage_min 174.4 ps, stage_max 846.9 ps, band overlap 74.59% (bands 00 and 01), w3_slow_ratio 0.986, the matched path's centring c<b>_<end>_ps -62.9 .. +67.8 ps.} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS1

@@ -60,7 +60,8 @@ MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25)
 transmission gates and control inverters of ord_dcell's former kind (L=0.15), one gate a load.
 MPK W=0.42, MNK W=0.42 (L=0.15): standby parking, minimum size.
 CB0X, CB0Y cap_mim_m3_1 W=L=2.7 (about 16.6 fF); CB1X, CB1Y W=5.2 L=3.4 (about 38 fF; 5.2 x 4.0 until ord_dcell's CB1
-went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): on both X and OUT, against ord_dcell's two of each on X.
+went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): on X and on OUT, as ord_dcell's are (its CB1 now 4.5 x 3.7,
+the same area within 1%), 6 to 7% more than ord_dcell's.
 Junction areas: single-finger devices ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (per copy for mult); the two-finger
 devices as the extraction gives them (0.165 um2 and W + 0.66 um a device at the middle, 0.31 W and 2W + 1.24 at the
 outer ones).} -3000 -1000 0 0 0.3 0.3 {}

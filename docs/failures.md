@@ -1365,7 +1365,8 @@ parasitics = "c". The attempts at the drawn row are docs/attempts/drawn_stage_fa
   -14.0 .. +45.9 at ss, -18.6 .. +35.9 at ff.
 - **The band steps shrank** (not a row): with twelve units the switched part of each band is a smaller share of the
   stage (bands 01, 10, 11 at 1.28, 1.59, 1.98 times band 00 at VC = 1.3 V at ss, schematic line bench), so the coarse grid at
-  the hold level reaches less: 1.14 to 3.98 ns at ss (1.00 to 5.83 before), its largest gap 16.67%. Not fixed: larger
+  the hold level reaches less: 1.14 to 3.98 ns at ss (1.00 to 5.83 before), 0.93 to 3.15 at tt (top 4.37), 0.72 to
+  2.35 at ff (top 3.18), its largest gap 16.67% at each (tuning bench, `signoff sim signoff/ordith.toml tuning --corner C`). Not fixed: larger
   loads would restore the reach at the cost of band 11's slow end, where the first pulse is the narrowest margin; the
   logic's table and bench model's figures are to be made on these cells.
 - Drawing (each found by `signoff run signoff/ord_line.toml --only drc,lvs`, fixed before the runs above): the kit's
