@@ -25,8 +25,8 @@
 *   Mux inputs: T1 drives ord_dmux2's T1 input (an inverter of 1.3/0.65); T6 .. T10 drive ord_tmux5's inputs (1.0/0.95,
 *   NMOS-heavier for the one-level mux's speed: ord_tmux5's text); T2 .. T5 drive a dummy mux input each, ord_tload:
 *   ord_tmux5's input inverter (1.0/0.95) with its output loaded as that inverter's is (the junctions of one of the
-*   mux's gate pairs, the gates of two window-gate pairs, the same wire), switching nothing else (within 0.1 ps of
-*   the mux's own input at ss, blk_ord_tload, 2026-12-20). T1's inverter has the same gate area in another split;
+*   mux's gate pairs, the mux's clock inverter (a kit inv_1) and a flop clock input's gate pair, the same wire),
+*   switching nothing else (blk_ord_tload not rerun with this form). T1's inverter has the same gate area in another split;
 *   the line bench's two-stage segments give the stages' balance.
 *   Next stage: T10 drives a dummy ord_dcell (output open) in place of an eleventh stage.
 *   ord_ahd inputs: the IP's ord_ahd (in ord_core) samples T2, T4, T6, T8, T10 on kit flops' D pins (XS2 a

@@ -952,16 +952,18 @@ proc draw_ord_ibuf {} {
 }
 
 # ---- ord_tload ------------------------------------------------------------------------------------------------------
-# Three columns: the input inverter MN1 under MP1; the tree gate's pair, held off, MNT (its far side on VDD by a
-# metal2 riser to the VDD track) under MPT; the window gates MNW and MPW (two fingers each, every diffusion on its
-# row's rail). MNT's gate takes VSS and MPT's VDD from tracks tied to their rails at the left edge. IN leaves at the
+# Three columns and a kit group: the input inverter MN1 under MP1; the tree gate's pair, held off, MNT (its far side
+# on VDD by a metal2 riser to the VDD track) under MPT; the clock input's gate pair MND under MPD (every diffusion on
+# its row's rail); the clock inverter XC (the kit's inv_1) between two tap cells on the VSS rail, its VPWR rail
+# strapped to the VDD rail, its output on a track of its own. MNT's gate takes VSS and MPT's VDD from tracks tied to
+# their rails at the left edge. IN leaves at the
 # top edge on metal4 straight up from the input's gate risers. The cell stands where ord_dmux2's T1 input does: its
 # rails, its rows (NMOS tops at the height of ord_dmux2's, PMOS on ord_dmux2's rail) and its top edge at
 # ord_dmux2's heights, and IN's track on the height of ord_dmux2's T0 and T1 track, so that the tap's wire inside
 # the cell (metal4 from the top edge to the track, the gates' risers) is as long as T1's in ord_dmux2 and a tap
 # T2 .. T5 over this cell carries what T1 carries over ord_dmux2 (both cells with their top edges on one line).
 proc draw_ord_tload {} {
-    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport
+    global Y_NB Y_PT Y_VSS Y_VDD Y_NT Y_PB track trackend vport risers
     leaf_begin ord_tload
     set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     # ord_dmux2's rails and rows: VSS at 0.635, its NMOS tops at 1.06 + 1.3, its PMOS row under its VDD rail,
@@ -971,29 +973,35 @@ proc draw_ord_tload {} {
     set Y_NT [expr {$Y_NB + 1.3}]
     set Y_PT [expr {4.3 + 0.7 * 10 + 0.6 + 0.435 + 1.68 + 0.1}]
     set Y_VDD [expr {$Y_PT + 0.415}]
-    # tracks, bottom to top: IN on ord_dmux2's T1 track; VSS under VDD, as MNT's and MPT's gate risers share a column
+    # tracks, bottom to top: IN on ord_dmux2's T1 track; VSS under VDD, as MNT's and MPT's gate risers share a
+    # column; XB (the clock inverter's open output) over them
     set k 0
-    foreach net {IN VSS X VDD} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
+    foreach net {IN VSS X VDD XB} { set track($net) [expr {4.3 + 0.7 * $k}]; incr k }
     set x1 2.175
     set x2 [expr {$x1 + 1.95}]
-    set x3 [expr {$x2 + 2.3}]
+    set x3 [expr {$x2 + 1.95}]
     riser metal1 0.6 $Y_VSS VSS
     riser metal1 0.6 $Y_VDD VDD
     mos n $nf 1.0 0.15 $x1 VSS X IN -1
     mos p $pf 0.95 0.15 $x1 VDD X IN -1
-    mos n $nf 0.84 0.15 $x2 VDD X VSS -1
-    mos p $pf 0.42 0.15 $x2 VDD X VDD -1
-    # MNW (W = 2.6 in two fingers in the schematic) as two two-finger devices of 0.65 a finger in parallel: a
-    # finger of 1.3 would come within 0.4 um of the VSS rail at ord_dmux2's row heights; the same gate area
-    set x4 [expr {$x3 + 1.6}]
-    mos2 n $nf 0.65 0.15 $x3 {VSS VSS VSS} X -1
-    mos2 n $nf 0.65 0.15 $x4 {VSS VSS VSS} X -1
-    mos2 p $pf 0.84 0.15 $x3 {VDD VDD VDD} X 1
-    set xe [expr {$x4 + 0.465 + 0.13 + 0.725}]
-    rails 0 $xe 0.3 [expr {$xe - 0.3}]
+    # the transmission-gate pair (ord_tmux5's MNT/MPT), held off
+    mos n $nf $::tm_w(nt) 0.15 $x2 VDD X VSS -1
+    mos p $pf $::tm_w(pt) 0.15 $x2 VDD X VDD -1
+    # a kit flop's clock input (ord_tmux5's MND6/MPD6), and the clock inverter, the kit's inv_1 with its tap cells
+    mos n $nf 0.42 0.15 $x3 VSS VSS X 1
+    mos p $pf 0.64 0.15 $x3 VDD VDD X 1
+    set xg [expr {$x3 + 1.0}]
+    set xe [tm_kit_group [expr {$xg + 1.5}] {
+        {tapvpwrvgnd_1 XT1 {}}
+        {inv_1 XC {A X Y XB}}
+        {tapvpwrvgnd_1 XT2 {}}
+    }]
+    set xe [expr {$xe + 0.3}]
+    rails 0 $xe 0.3 $xg
     set ytop [expr {$Y_VDD + 0.635 + 0.18}]
-    rect nwell 0.0 [expr {$Y_PT - 1.3 - 0.9}] $xe $ytop
+    rect nwell 0.0 [expr {$Y_PT - 1.3 - 0.9}] [expr {$xg + 0.2}] $ytop
     set vport(IN) [list 1 $ytop]
+    tm_min_tracks
     leaf_route
     supply_ports 2
     leaf_end ord_tload
@@ -1699,495 +1707,440 @@ proc draw_ord_hcell {} {
 }
 
 # ---- ord_tmux5 ------------------------------------------------------------------------------------------------------
-# One NMOS row under one PMOS row, 120 columns, each an NMOS under a PMOS (the schematic's pairs: a gate's series
-# device under its parallel one, a transmission gate's two sides), and one channel of metal3 tracks between them.
-# The five input inverters I10 .. I6 stand at the stage pitch STAGE_P from left to right, each tap's port at the
-# bottom edge on metal4 straight down from its gate risers (the taps come up from row B under the cell), so that
-# every tap's route into the mux is the same: its inverter's gates alone, on the lowest track row. Each window gate
-# stands between the two taps whose inverters drive it: W2 (X10, X9) with its inverter between T10 and T9, W0B (X9,
-# X8) between T9 and T8, W1 (X8, X7) with its inverter between T8 and T7, W0A (X7, X6) with W0's inverter between T7
-# and T6. The five transmission gates stand side by side about I8 (those of T10 and T9 just before it, those of T8,
-# T7 and T6 just after it, with the output inverter MK), each PMOS 1.0 um right of its NMOS, so that X's and M's
-# risers in one column stand apart; M spans them and MK. The rest, in the order that gave the switch chain's nets
-# the shortest spans (a one-off estimate of their lengths and of the channel's height, not kept): left of T10 the
-# request code (E1B with E1, E0B, DEB) and bit 2's request latches R2 and L2, where SEL0 .. SEL4 leave at the left
-# edge; between T10 and T9 X10's balance gate, the state latch G2, the comparison X2 with D2, and D2B; between T9
-# and T8 the decode of T9, T10 and T6; between T8 and T7 the decode of T8 and T7 and the comparison X1; between T7
-# and T6 the state latch G1, the latch L1 and the comparison X0; right of T6 X6's balance gate, the state latch G0,
-# the latches R1, R0 and L0, and D0 with D0B. OUT leaves at the right edge. Each X track is drawn to one length,
-# that of the longest, each lengthened on its inverter's side, so that every X carries the same metal3.
-# A net that joins two diffusions of one row in adjacent columns and nothing else (a stack's inner node, 59 of
-# them) is a metal1 strap between the two contacts, with no track; the other tracks are packed by tmux_pack: where
-# an NMOS riser and a PMOS riser of two nets meet in one column, the NMOS net's track lies under the PMOS net's; the
-# nets that only PMOS devices reach take rows of their own under the PMOS row. Each column's devices are turned
-# (source and drain) by tmux_col to leave the fewest such meetings, the strapped nets facing each other.
+# Two leaves, one over the other (cells/ord_tmux5.sch gives the circuit): ord_tmux5_dp, the data path, at the bottom:
+# each tap's inverter (the tap's port on the bottom edge on metal4 straight down from its gate risers) and
+# transmission gate at the stage pitch STAGE_P, T10 .. T6 from left to right, X6's dummy clock-input pair and the output
+# inverter MK after T6's gate, one NMOS row, one channel of metal3 tracks (M on a row of its own, a row's space under
+# it) and one PMOS row; ord_tmux5_sl, the select path, over it: the kit cells on its VSS rail (their VPWR rail is its
+# VDD rail), from the left the request register XA0 .. XA4 and the request code by the SEL ports at the left edge,
+# then over each tap its clock inverter XC, state flop XTH, next-state flop XN, next-state gate XD and the tap's select
+# gates XS, XSB, a tap cell (tapvpwrvgnd_1) at each group's ends and within 10 um of every kit cell; its channel over
+# the kit cells. Each tap's X and its two gate rails cross between the leaves on metal4, in one column each beside the
+# tap's gate; the leaves' VSS rails and VDD rails are joined by metal2 straps at both ends. Each leaf's tracks are
+# packed by left end (as few rows as the densest place needs). OUT leaves at the right edge.
 
-# one column: an NMOS and a PMOS at x. spec {wn a b gn wp c d gp ?dp?}: widths, the two diffusion nets and the
-# gate of each, and the PMOS's offset to the right (0 unless given; the column is that much wider). The pair whose
-# diffusions share a net is turned to meet on it, supplies go where the other device has a net of its own; the
-# gates' risers sit on one side when both take one net, on opposite sides otherwise.
-proc tmux_col {x spec {force {}}} {
-    lassign $spec wn a b gn wp c d gp dp
-    if {$dp eq ""} { set dp 0.0 }
-    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
-    # force: {row side net ...}, a net that must sit on the west (W) or east (E) contact of that row's device
-    set best ""
-    foreach nn [list [list $a $b] [list $b $a]] {
-        foreach pp [list [list $c $d] [list $d $c]] {
-            set cost 0
-            foreach n $nn p $pp {
-                if {$n ne "VSS" && $p ne "VDD" && $n ne $p} { incr cost }
-            }
-            foreach {r side net} $force {
-                if {$r eq "n"} { set dv $nn } else { set dv $pp }
-                if {[lindex $dv [expr {$side eq "W" ? 0 : 1}]] ne $net} { incr cost 100 }
-            }
-            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $nn $pp] }
-        }
-    }
-    if {[lindex $best 0] >= 100} { error "tmux_col at x $x: $force cannot all be met" }
-    lassign $best - nn pp
-    if {$gn eq $gp} { set sn -1; set sp -1 } else { set sn -1; set sp 1 }
-    mos n $nf $wn 0.15 $x {*}$nn $gn $sn
-    mos p $pf $wp 0.15 [expr {$x + $dp}] {*}$pp $gp $sp
-    tmux_cont n $nf $wn $x $nn
-    tmux_cont p $pf $wp [expr {$x + $dp}] $pp
+# a kit cell's pins: {pin dx dy} in um from the cell's origin, on its local interconnect (the kit's LEF)
+array set tm_pins {
+    tapvpwrvgnd_1 {}
+    inv_1    {{A 0.485 1.195} {Y 0.935 1.185}}
+    clkinv_2 {{A 0.5 1.175} {Y 1.615 1.18}}
+    clkbuf_2 {{A 0.605 1.035} {X 1.555 1.34}}
+    clkbuf_4 {{A 0.6 1.04} {X 2.455 1.16}}
+    or2_2    {{B 0.25 1.045} {A 1.07 1.045} {X 2.0 1.33}}
+    dfxbp_2  {{CLK 0.265 1.3} {D 1.51 1.0} {Q 7.055 2.0} {Q_N 9.04 1.19}}
+    nor2_2   {{A 0.45 1.175} {B 1.365 1.175} {Y 2.03 1.175}}
+    nand2_2  {{B 0.465 1.2} {A 1.39 1.2} {Y 2.075 1.2}}
+    dfxtp_1  {{CLK 0.265 1.3} {D 1.51 1.0} {Q 7.05 2.0}}
+    dfxbp_1  {{CLK 0.265 1.3} {D 1.51 1.0} {Q 7.055 2.0} {Q_N 8.53 1.2}}
+    or2_1    {{B 0.32 1.045} {A 1.14 1.045} {X 2.02 1.3}}
+    nor2_1   {{B 0.26 1.2} {Y 0.69 1.2} {A 1.12 1.2}}
+    nand2_1  {{B 0.26 1.19} {Y 0.685 1.185} {A 1.105 1.2}}
+    a211o_1  {{X 0.255 1.0} {A2 1.165 1.16} {A1 1.77 1.16} {B1 2.455 1.16} {C1 2.99 1.16}}
+    a221o_1  {{C1 0.265 1.18} {B2 0.83 1.175} {B1 1.46 1.175} {A1 2.135 1.175} {A2 2.65 1.175} {X 3.49 1.2}}
+    a22o_1   {{B2 0.33 1.175} {B1 1.0 1.18} {A1 1.65 1.18} {A2 2.19 1.19} {X 3.05 1.2}}
+}
+array set tm_width {
+    tapvpwrvgnd_1 0.46 inv_1 1.38 clkinv_2 1.84 clkbuf_2 1.84 dfxbp_2 9.66 nor2_2 2.3 nand2_2 2.3 clkbuf_4 2.76 or2_2 2.3 dfxtp_1 7.36 dfxbp_1 8.74 or2_1 2.3 nor2_1 1.38 nand2_1 1.38
+    a211o_1 3.22 a221o_1 3.68 a22o_1 3.22
 }
 
-# the contacts' metal1 boxes (absolute) of a device placed by mos, for the local nets among its two
-proc tmux_cont {row model w x nets} {
-    global Y_NB Y_PT tm_local tm_cont
-    if {$row eq "n"} { set gp top } else { set gp bottom }
-    lassign [device $model $w 0.15 $gp] cell geo
-    array set g $geo
-    if {$row eq "n"} { set y0 [expr {$Y_NB - $g(dy1)}] } else { set y0 [expr {$Y_PT - $g(dy2)}] }
-    foreach c {W E} net $nets {
-        if {![info exists tm_local($net)]} { continue }
-        lassign $g($c) x1 y1 x2 y2
-        lappend tm_cont($net) [list [expr {$x + $x1}] [expr {$y0 + $y1}] [expr {$x + $x2}] [expr {$y0 + $y2}]]
-    }
-}
-
-# a run of columns at the pitch of 1.95 um from x (the first column's gate at x); returns the next column's x
-proc tmux_cols {x specs} {
-    global tm_local tm_joined
-    set n [llength $specs]
-    for {set i 0} {$i < $n} {incr i} {
-        set sp [lindex $specs $i]
-        set dp [lindex $sp 8]
-        if {$dp eq ""} { set dp 0.0 }
-        # a net local to this column and the next (or the last) in one row faces it
-        set force {}
-        foreach {j side} [list [expr {$i - 1}] W [expr {$i + 1}] E] {
-            if {$j < 0 || $j >= $n} { continue }
-            set other [lindex $specs $j]
-            foreach r {n p} ia {{1 2} {5 6}} {
-                foreach k $ia {
-                    set net [lindex $sp $k]
-                    if {[info exists tm_local($net)] && $net in [lmap m $ia {lindex $other $m}]} {
-                        lappend force $r $side $net
-                        set tm_joined($net) 1
-                    }
-                }
-            }
+# a group of kit cells from x: each {cell inst {pin net ...}}; returns the group's end. The group's VPWR rail to
+# the leaf's VDD rail: a metal1 strap over the last cell (a tap cell).
+proc tm_kit_group {x cells} {
+    global tm_pins tm_width Y_VSS Y_VDD
+    foreach c $cells {
+        lassign $c cell inst nets
+        stdcell sky130_fd_sc_hd__$cell $inst $x
+        array unset pn
+        array set pn $nets
+        foreach p $tm_pins($cell) {
+            lassign $p pin dx dy
+            if {![info exists pn($pin)]} { error "$inst: pin $pin has no net" }
+            pin_riser [expr {$x + $dx}] [expr {$Y_VSS + $dy}] $pn($pin)
         }
-        tmux_col $x $sp $force
-        set x [expr {$x + 1.95 + $dp}]
+        set x [expr {$x + $tm_width($cell)}]
     }
+    if {[lindex $cells end 0] ne "tapvpwrvgnd_1"} { error "a kit group must end on a tap cell" }
+    rect metal1 [expr {$x - 0.46}] [expr {$Y_VSS + 2.48}] $x $Y_VDD
     return $x
 }
 
-# the nets that join two diffusions of one row in adjacent columns and nothing else: drawn as a metal1 strap
-# between the two contacts, with no track
-proc tmux_local_nets {specs} {
-    global tm_local
-    array unset tm_local
-    foreach sp $specs {
-        foreach k {1 2 5 6} { incr nd([lindex $sp $k]) }
-        foreach k {3 7} { incr ng([lindex $sp $k]) }
-    }
-    foreach net [array names nd] {
-        if {$net in {VSS VDD OUT} || $nd($net) != 2 || [info exists ng($net)]} { continue }
-        set tm_local($net) 1
-    }
+# the substrate and n-well taps of a group of devices, from t1 to t2 (the rails' own are drawn by rails)
+proc tm_taps {t1 t2} {
+    global Y_VSS Y_VDD
+    set b [expr {$Y_VSS - 0.635}]
+    rect psubdiff $t1 $b $t2 [expr {$b + 0.41}]
+    rect psubdiffcont [expr {$t1 + 0.12}] [expr {$b + 0.12}] [expr {$t2 - 0.12}] [expr {$b + 0.29}]
+    rect locali [expr {$t1 + 0.04}] [expr {$b + 0.04}] [expr {$t2 - 0.04}] [expr {$b + 0.8}]
+    rect mcon [expr {$t1 + 0.12}] [expr {$b + 0.55}] [expr {$t2 - 0.12}] [expr {$b + 0.72}]
+    set t [expr {$Y_VDD + 0.635}]
+    rect nsubdiff $t1 [expr {$t - 0.41}] $t2 $t
+    rect nsubdiffcont [expr {$t1 + 0.12}] [expr {$t - 0.29}] [expr {$t2 - 0.12}] [expr {$t - 0.12}]
+    rect locali [expr {$t1 + 0.04}] [expr {$t - 0.8}] [expr {$t2 - 0.04}] [expr {$t - 0.04}]
+    rect mcon [expr {$t1 + 0.12}] [expr {$t - 0.72}] [expr {$t2 - 0.12}] [expr {$t - 0.55}]
 }
 
-# the straps of the local nets: each joins the east contact of one device to the west contact of the next in its
-# row, on metal1 over the overlap of the two contacts' heights; the local nets' risers are taken off the list (the
-# via1 pad on each contact stays, a stub of its own net)
-proc tmux_join {} {
-    global risers tm_joined tm_cont
-    set keep {}
-    foreach r $risers {
-        if {![info exists tm_joined([lindex $r 3])]} { lappend keep $r }
-    }
-    set risers $keep
-    foreach net [array names tm_joined] {
-        if {[llength $tm_cont($net)] != 2} { error "tmux_join: $net has [llength $tm_cont($net)] contacts" }
-        lassign [lsort -real -index 0 $tm_cont($net)] a b
-        lassign $a ax1 ay1 ax2 ay2
-        lassign $b bx1 by1 bx2 by2
-        set y1 [expr {max($ay1, $by1)}]; set y2 [expr {min($ay2, $by2)}]
-        if {$y2 - $y1 < 0.23} { error "tmux_join: $net's contacts overlap by [expr {$y2 - $y1}] um only" }
-        rect metal1 $ax1 $y1 $bx2 $y2
-    }
-}
-
-# pack every riser's net onto track rows from y0 at the given pitch: a net's track spans its risers (and trackend,
-# and tspan, a span of its own); nets in fixed take row 0; where a riser from under the channel (y under ymid) and
-# one from over it, of two nets, lie within 0.415 um on one layer, the lower one's net takes a lower row. Rows are
-# filled from the bottom, each with the nets whose lower neighbours are placed, nets in first before the rest, then
-# by left edge; a net does not take a row whose lower neighbour holds, over its span, a net that pairs (a list of
-# net pairs) keeps apart from it. The nets reached from the PMOS row only take a block of rows of their own under
-# it. Returns the next free row's y.
-proc tmux_pack {y0 pitch ymid fixed first pairs} {
-    global risers track trackend tspan
-    foreach pr $pairs {
-        lassign $pr p q
-        lappend apart($p) $q
-        lappend apart($q) $p
-    }
-    array unset xs
-    foreach r $risers {
-        lassign $r layer x y net
-        lappend xs($net) $x
-    }
+# every track at least 0.3 um long between its end risers (metal3's least area, 0.24 um2, at 0.4 um wide with its
+# 0.2 um end extensions): a net whose risers span less is given a trackend 0.3 um beyond its first riser
+proc tm_min_tracks {} {
+    global risers trackend vport
+    foreach r $risers { lappend xs([lindex $r 3]) [lindex $r 1] }
     foreach net [array names xs] {
-        set v $xs($net)
+        if {[info exists vport($net)]} { continue }
+        set a [tcl::mathfunc::min {*}$xs($net)]; set b [tcl::mathfunc::max {*}$xs($net)]
+        if {[info exists trackend($net)]} { set a [expr {min($a, $trackend($net))}]; set b [expr {max($b, $trackend($net))}] }
+        if {$b - $a < 0.3} { set trackend($net) [expr {$a + 0.3}] }
+    }
+}
+
+# a metal4 link of net from its track at x up (or down) to y: via3 on the track (the track made to reach x)
+proc tm_link {net x y} {
+    global tm_links
+    lappend tm_links [list $net $x $y]
+}
+proc tm_draw_links {} {
+    global tm_links track
+    foreach l $tm_links {
+        lassign $l net x y
+        via3_at $x $track($net)
+        rect metal4 [expr {$x - 0.15}] [expr {min($y, $track($net))}] [expr {$x + 0.15}] [expr {max($y, $track($net))}]
+    }
+}
+
+# pack a leaf's tracks in a trial pass (nets by span, longest first; M on a row of its own over the rest, a row's
+# space left under it); returns {tracks ytop}
+proc tm_pack {y0 pitch} {
+    global risers trackend track tm_links
+    foreach l $tm_links { lappend lx([lindex $l 0]) [lindex $l 1] }
+    foreach net [array names lx] {
+        set v $lx($net)
         if {[info exists trackend($net)]} { lappend v $trackend($net) }
-        if {[info exists tspan($net)]} { lappend v {*}$tspan($net) }
-        set lo($net) [expr {[tcl::mathfunc::min {*}$v] - 0.2}]
-        set hi($net) [expr {[tcl::mathfunc::max {*}$v] + 0.2}]
-        set below($net) {}
+        foreach r $risers { if {[lindex $r 3] eq $net} { lappend v [lindex $r 1] } }
+        set a [tcl::mathfunc::min {*}$v]; set b [tcl::mathfunc::max {*}$v]
+        # the link's via3 (0.5 wide on metal4, 0.4 on metal3) inside the track
+        set trackend($net) [expr {[lsearch -exact $v $a] >= 0 && $a in $lx($net) ? $a - 0.05 : $a}]
+        if {$b in $lx($net)} { set trackend($net) [expr {$b + 0.05}] }
+        foreach x $lx($net) { lappend extra($net) $x }
     }
-    set n [llength $risers]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $risers $i] la xa ya na
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $risers $j] lb xb yb nb
-            if {$la ne $lb || $na eq $nb || abs($xa - $xb) >= 0.415} { continue }
-            if {$ya < $ymid && $yb > $ymid} {
-                lappend below($nb) $na
-            } elseif {$yb < $ymid && $ya > $ymid} {
-                lappend below($na) $nb
-            } else {
-                error "tmux_pack: risers of $na and $nb at x $xa, $xb come from one side"
-            }
-        }
+    tm_min_tracks
+    set nets {}
+    foreach r $risers { lappend nets [lindex $r 3] }
+    set nets [lsort -unique $nets]
+    foreach net $nets { set spn($net) {} }
+    foreach r $risers { lappend spn([lindex $r 3]) [lindex $r 1] }
+    foreach net [array names extra] { lappend spn($net) {*}$extra($net) }
+    # nets in order of their left ends: each takes the lowest row that is free from its left end on (interval
+    # colouring, as few rows as the densest place needs)
+    set ord {}
+    foreach net $nets {
+        set v $spn($net)
+        if {[info exists trackend($net)]} { lappend v $trackend($net) }
+        lappend ord [list $net [tcl::mathfunc::min {*}$v]]
     }
-    # taken(k): the spans on row k
-    array unset taken
-    foreach net $fixed {
-        set row($net) 0
-        lappend taken(0) [list $lo($net) $hi($net)]
+    set ord [lmap e [lsort -real -increasing -index 1 $ord] {lindex $e 0}]
+    set hasm [expr {"M" in $ord}]
+    set ord [lsearch -all -inline -not -exact $ord M]
+    # links: each linked net's span must reach its link's x
+    foreach net [array names lx] {
+        lappend ::risers_x($net) {*}$lx($net)
     }
-    # the nets whose risers all come from over the channel (the PMOS row)
-    foreach r $risers {
-        lassign $r layer x y net
-        if {$y < $ymid} { set fromn($net) 1 }
+    set ytop [tm_pack_rows $y0 $pitch $ord [array get spn]]
+    if {$hasm} {
+        set track(M) [expr {$ytop + $pitch - 0.3}]
+        set ytop [expr {$track(M) + $pitch}]
     }
-    set ponly {}
-    foreach net [lsort [array names xs]] {
-        if {![info exists fromn($net)] && $net ni $fixed} { lappend ponly $net }
-    }
-    set left {}
-    foreach net $first { if {![info exists row($net)]} { lappend left $net } }
-    foreach net [lsort [array names xs]] {
-        if {![info exists row($net)] && $net ni $first && $net ni $ponly} { lappend left $net }
-    }
-    set k 0
-    while {[llength $left] > 0} {
-        # the nets whose lower neighbours all lie in rows under k, in the order of left (first, then by name)
-        set ready {}
-        foreach net $left {
-            set ok 1
-            foreach m $below($net) {
-                if {![info exists row($m)] || $row($m) >= $k} { set ok 0; break }
-            }
-            if {$ok} { lappend ready $net }
-        }
-        # first's nets in their order, then the rest by left edge
-        set rf {}; set rr {}
-        foreach net $ready { if {$net in $first} { lappend rf $net } else { lappend rr [list $lo($net) $net] } }
-        set order $rf
-        foreach it [lsort -real -index 0 $rr] { lappend order [lindex $it 1] }
-        foreach net $order {
-            set a $lo($net); set b $hi($net)
-            set free 1
-            if {[info exists taken($k)]} {
-                foreach t $taken($k) {
-                    lassign $t ta tb
-                    if {$a < $tb + 0.31 && $b + 0.31 > $ta} { set free 0; break }
-                }
-            }
-            # no track of a net kept apart from this one on the row under it, where their spans overlap
-            if {$free && [info exists apart($net)] && [info exists onrow([expr {$k - 1}])]} {
-                foreach m $onrow([expr {$k - 1}]) {
-                    if {$m in $apart($net) && $a < $hi($m) && $b > $lo($m)} { set free 0; break }
-                }
-            }
-            if {$free} {
-                set row($net) $k
-                lappend taken($k) [list $a $b]
-                lappend onrow($k) $net
-            }
-        }
-        set rest {}
-        foreach net $left { if {![info exists row($net)]} { lappend rest $net } }
-        # every net left waits for another: a cycle
-        if {[llength $ready] == 0 && [llength $left] > 0} {
-            set why {}
-            foreach net $left { foreach m $below($net) { if {$m in $left} { lappend why "$m<$net" } } }
-            error "tmux_pack: the order of the tracks has a cycle among [join $left { }]: [lsort -unique $why]"
-        }
-        set left $rest
-        incr k
-    }
-    set rows 0
-    foreach net [array names row] { set rows [expr {max($rows, $row($net) + 1)}] }
-    # the nets reached from the PMOS row only: a block of rows of their own over all others, packed from the top
-    # down, left edge first, so that their risers stay short (no such net meets another from its side)
-    set ptop {}
-    foreach net $ponly { lappend ptop [list $lo($net) $net] }
-    set prow {}
-    foreach it [lsort -real -index 0 $ptop] {
-        lassign $it a net
+    return $ytop
+}
+
+# pack_tracks with spans given: nets in order, each its span from spn (and trackend)
+proc tm_pack_rows {y0 pitch nets spans} {
+    global track trackend
+    array set spn $spans
+    set rows {}
+    foreach net $nets {
+        set v $spn($net)
+        if {[info exists trackend($net)]} { lappend v $trackend($net) }
+        set a [expr {[tcl::mathfunc::min {*}$v] - 0.25}]
+        set b [expr {[tcl::mathfunc::max {*}$v] + 0.25}]
         set k 0
-        foreach e $prow {
-            if {$e + 0.31 <= $a} { break }
+        foreach e $rows {
+            if {$e + 0.3 <= $a - 0.01} { break }
             incr k
         }
-        if {$k == [llength $prow]} { lappend prow $hi($net) } else { lset prow $k $hi($net) }
-        set pk($net) $k
+        if {$k == [llength $rows]} { lappend rows $b } else { lset rows $k $b }
+        set track($net) [expr {$y0 + $pitch * $k}]
     }
-    set np [llength $prow]
-    foreach net $ponly { set row($net) [expr {$rows + $np - 1 - $pk($net)}] }
-    set rows [expr {$rows + $np}]
-    foreach net [array names row] { set track($net) [expr {$y0 + $pitch * $row($net)}] }
-    return [expr {$y0 + $pitch * $rows}]
+    return [expr {$y0 + $pitch * [llength $rows]}]
 }
 
-proc draw_ord_tmux5 {} {
-    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport tspan risers STAGE_P
-    set P $STAGE_P
+# the tap x's of ord_tmux5 (T10 at the left) and each slice's link x's: {X S SB} nets and their x
+proc tm_geom {} {
+    global STAGE_P
+    set x10 49.92
+    set out {}
+    foreach k {10 9 8 7 6} {
+        set xk [expr {$x10 + (10 - $k) * $STAGE_P}]
+        if {$k == 6} { set sn QN1; set sp Q1 } elseif {$k == 10} { set sn Q4; set sp QN4 } else { set sn S$k; set sp SB$k }
+        set xg2 [expr {$xk + 2.95}]
+        if {$k == 6} { set xg2 [expr {$xk + 6.85}] }
+        lappend out [list $k $xk $sn $sp $xg2 [list X$k [expr {$xg2 + 0.6}] $sn [expr {$xg2 + 2.1}] $sp [expr {$xg2 + 3.6}]]]
+    }
+    return $out
+}
+
+# ---- the data path (ord_tmux5_dp): each tap's inverter and transmission gate, X6's dummy clock-input pair, MK ----
+proc draw_ord_tmux5_dp {xe} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport risers tm_links
+    set nf sky130_fd_pr__nfet_01v8; set pf sky130_fd_pr__pfet_01v8
     set Y_VSS 0.635
     set Y_NB 1.06
-    # the widest devices: NMOS 1.3 (windows, state latches' stacks), PMOS 3.0 (state latches' stacks)
-    set y0 3.6
-    # columns: {wn a b gn wp c d gp}
-    set left {
-        {0.42 E1B VSS SEL4   0.84 E1B E1B_1 SEL4}
-        {0.42 E1B VSS SEL3   0.84 E1B_1 E1B_2 SEL3}
-        {0.42 E1B VSS SEL2   0.84 E1B_2 VDD SEL2}
-        {0.42 E1 VSS E1B     0.84 E1 VDD E1B}
-        {0.42 E0B VSS SEL2   0.84 E0B E0B_1 SEL2}
-        {0.42 E0B VSS SEL1   0.84 E0B_1 VDD SEL1}
-        {0.42 DEB VSS E1     0.84 DEB DEB_1 E1}
-        {0.42 DEB VSS SEL1   0.84 DEB_1 DEB_2 SEL1}
-        {0.42 DEB VSS SEL0   0.84 DEB_2 VDD SEL0}
-        {0.42 RN2 R2I_n W2   0.84 RN2 R2I_p WB2}
-        {0.42 R2I_n VSS X2B  0.84 R2I_p VDD X2B}
-        {0.42 R2 VSS RN2     0.84 R2 VDD RN2}
-        {0.42 RN2 R2F_n WB2  0.42 RN2 R2F_p W2}
-        {0.42 R2F_n VSS R2   0.42 R2F_p VDD R2}
-        {0.42 LN2 L2I_n WB2  0.42 LN2 L2I_p W2}
-        {0.42 L2I_n VSS R2   0.42 L2I_p VDD R2}
-        {0.42 L2 VSS LN2     0.84 L2 VDD LN2}
-        {0.42 LN2 L2F_n W2   0.42 LN2 L2F_p WB2}
-        {0.42 L2F_n VSS L2   0.42 L2F_p VDD L2}
-    }
-    set gap1 {
-        {1.3 VSS VSS X10     0.84 VDD VDD X10}
-        {1.3 WB2 W2B_1 X10   0.84 WB2 VDD X10}
-        {1.3 W2B_1 W2B_2 X9  0.84 WB2 VDD X9}
-        {1.3 W2B_2 VSS G1    0.84 WB2 VDD G1}
-        {0.65 W2 VSS WB2     1.3 W2 VDD WB2}
-        {1.3 G2B G2_n1 W2    3 G2B G2_p1 WB2}
-        {1.3 G2_n1 G2_n2 LN2 3 G2_p1 G2_p2 L2}
-        {1.3 G2_n2 VSS D2    3 G2_p2 VDD D2}
-        {1 G2 VSS G2B        2 G2 VDD G2B}
-        {0.42 G2B G2_f1 WB2  0.84 G2B G2_f2 W2}
-        {0.42 G2B G2_f1 L2   0.84 G2B G2_f2 LN2}
-        {0.42 G2_f1 VSS G2   0.84 G2_f2 VDD G2}
-        {0.42 G2 X2B D2      0.42 G2 X2B D2B}
-        {0.42 G2B X2B D2B    0.42 G2B X2B D2}
-        {0.42 D2 VSS D2B     0.84 D2 VDD D2B}
-        {0.42 D2B D2B_1 G0B  0.42 D2B VDD G0B}
-        {0.42 D2B_1 D2B_2 G1 0.42 D2B VDD G1}
-        {0.42 D2B_2 VSS SEL4 0.42 D2B VDD SEL4}
-    }
-    set gap2 {
-        {1.3 WB0 W0_b1 X9    0.84 W0_p VDD X9}
-        {1.3 W0_b1 W0_b2 X8  0.84 W0_p VDD X8}
-        {1.3 W0_b2 VSS G1    0.84 W0_p VDD G1}
-        {1 S9B S9B_n1 G0B    0.84 S9B VDD G0B}
-        {1 S9B_n1 S9B_n2 G2B 0.84 S9B VDD G2B}
-        {1 S9B_n2 VSS G1     0.84 S9B VDD G1}
-        {0.65 S9 VSS S9B     1.3 S9 VDD S9B}
-        {0.42 S10 VSS G2B    1.68 S10 S10_p1 G2B}
-        {0.42 S10 VSS G0     1.68 S10_p1 S10_p2 G0}
-        {0.42 S10 VSS G1B    1.68 S10_p2 VDD G1B}
-        {0.65 S10B VSS S10   1.3 S10B VDD S10}
-        {0.84 S6B S6B_n1 G0B 0.84 S6B VDD G0B}
-        {0.84 S6B_n1 VSS G1B 0.84 S6B VDD G1B}
-        {0.65 S6 VSS S6B     1.3 S6 VDD S6B}
-        {0.84 X10 M S10      0.42 X10 M S10B 1.0}
-        {0.84 X9 M S9        0.42 X9 M S9B 1.0}
-    }
-    set gap3 {
-        {0.84 X8 M S8        0.42 X8 M S8B 1.0}
-        {0.84 X7 M S7        0.42 X7 M S7B 1.0}
-        {0.84 X6 M S6        0.42 X6 M S6B 1.0}
-        {1 OUT VSS M         2.6 OUT VDD M}
-        {0.42 S8 VSS G1B     1.3 S8 S8_p1 G1B}
-        {0.42 S8 VSS G0B     1.3 S8_p1 VDD G0B}
-        {0.65 S8B VSS S8     1.3 S8B VDD S8}
-        {0.84 S7B S7B_n1 G0  0.84 S7B VDD G0}
-        {0.84 S7B_n1 VSS G1B 0.84 S7B VDD G1B}
-        {0.65 S7 VSS S7B     1.3 S7 VDD S7B}
-        {0.42 G1 X1B E1      0.42 G1 X1B E1B}
-        {0.42 G1B X1B E1B    0.42 G1B X1B E1}
-        {1.3 WB1 W1B_1 X8    0.84 WB1 VDD X8}
-        {1.3 W1B_1 W1B_2 X7  0.84 WB1 VDD X7}
-        {1.3 W1B_2 VSS G0    0.84 WB1 VDD G0}
-        {0.65 W1 VSS WB1     1.3 W1 VDD WB1}
-    }
-    set gap4 {
-        {1.3 G1B G1_n1 W1    3 G1B G1_p1 WB1}
-        {1.3 G1_n1 G1_n2 LN1 3 G1_p1 G1_p2 L1}
-        {1.3 G1_n2 VSS E1    3 G1_p2 VDD E1}
-        {1 G1 VSS G1B        2 G1 VDD G1B}
-        {0.42 G1B G1_f1 WB1  0.84 G1B G1_f2 W1}
-        {0.42 G1B G1_f1 L1   0.84 G1B G1_f2 LN1}
-        {0.42 G1_f1 VSS G1   0.84 G1_f2 VDD G1}
-        {1.3 WB0 W0_a1 X7    0.84 WB0 W0_p X7}
-        {1.3 W0_a1 W0_a2 X6  0.84 WB0 W0_p X6}
-        {1.3 W0_a2 VSS G1B   0.84 WB0 W0_p G1B}
-        {0.65 W0 VSS WB0     1.3 W0 VDD WB0}
-        {0.42 LN1 L1I_n WB1  0.42 LN1 L1I_p W1}
-        {0.42 L1I_n VSS R1   0.42 L1I_p VDD R1}
-        {0.42 L1 VSS LN1     0.84 L1 VDD LN1}
-        {0.42 LN1 L1F_n W1   0.42 LN1 L1F_p WB1}
-        {0.42 L1F_n VSS L1   0.42 L1F_p VDD L1}
-        {0.42 G0 X0B D0      0.42 G0 X0B D0B}
-        {0.42 G0B X0B D0B    0.42 G0B X0B D0}
-    }
-    set right {
-        {1.3 VSS VSS X6      0.84 VDD VDD X6}
-        {1.3 G0B G0_n1 W0    3 G0B G0_p1 WB0}
-        {1.3 G0_n1 G0_n2 LN0 3 G0_p1 G0_p2 L0}
-        {1.3 G0_n2 VSS D0    3 G0_p2 VDD D0}
-        {1 G0 VSS G0B        2 G0 VDD G0B}
-        {0.42 G0B G0_f1 WB0  0.84 G0B G0_f2 W0}
-        {0.42 G0B G0_f1 L0   0.84 G0B G0_f2 LN0}
-        {0.42 G0_f1 VSS G0   0.84 G0_f2 VDD G0}
-        {0.42 RN1 R1_n1 W1   0.84 RN1 R1_p1 WB1}
-        {0.42 R1_n1 VSS X1B  0.84 R1_p1 R1_p2 X1B}
-        {0.42 R1_n1 VSS DEB  0.84 R1_p2 VDD DEB}
-        {0.42 R1 VSS RN1     0.84 R1 VDD RN1}
-        {0.42 RN1 R1F_n WB1  0.42 RN1 R1F_p W1}
-        {0.42 R1F_n VSS R1   0.42 R1F_p VDD R1}
-        {0.42 RN0 R0_n1 W0   0.84 RN0 R0_p1 WB0}
-        {0.42 R0_n1 VSS X0B  0.84 R0_p1 R0_p2 X0B}
-        {0.42 R0_n1 VSS DEB  0.84 R0_p2 VDD DEB}
-        {0.42 R0 VSS RN0     0.84 R0 VDD RN0}
-        {0.42 RN0 R0F_n WB0  0.42 RN0 R0F_p W0}
-        {0.42 R0F_n VSS R0   0.42 R0F_p VDD R0}
-        {0.42 LN0 L0I_n WB0  0.42 LN0 L0I_p W0}
-        {0.42 L0I_n VSS R0   0.42 L0I_p VDD R0}
-        {0.42 L0 VSS LN0     0.84 L0 VDD LN0}
-        {0.42 LN0 L0F_n W0   0.42 LN0 L0F_p WB0}
-        {0.42 L0F_n VSS L0   0.42 L0F_p VDD L0}
-        {0.42 D0 D0_1 X1B    0.42 D0 VDD X1B}
-        {0.42 D0_1 VSS E0B   0.42 D0 VDD E0B}
-        {0.42 D0B VSS D0     0.84 D0B VDD D0}
-    }
-    set gaps [list $gap1 $gap2 $gap3 $gap4 $right]
-    set nl [llength $left]
-    set x0 2.175
-    set xa [expr {$x0 + $nl * 1.95}]
-    # the local nets, from every column and the five input inverters
-    set all [concat $left {*}$gaps]
-    foreach xn {X10 X9 X8 X7 X6} t {T10 T9 T8 T7 T6} { lappend all [list 1.0 VSS $xn $t 0.95 VDD $xn $t] }
-    tmux_local_nets $all
-    # a trial cell first, with the PMOS row far up, to pack the tracks (their order depends on the columns
-    # only); then the cell itself with its PMOS row over the packed channel
+    set y0 4.3
+    set pitch 0.7
     foreach pass {trial real} {
         if {$pass eq "trial"} {
-            leaf_begin ord_tmux5_trial
+            leaf_begin ord_tmux5_dp_trial
             set Y_PT 100.0
         } else {
-            leaf_begin ord_tmux5
-            array unset tspan
-            set Y_PT [expr {$ytop_ch + 0.6 + 0.435 + 3.0 + 0.1}]
+            leaf_begin ord_tmux5_dp
+            array set track $packed
+            array set trackend $ends
+            set Y_PT [expr {$ytop_ch + 0.6 + 0.435 + $::tm_w(pmax) + 0.1}]
         }
         set Y_VDD [expr {$Y_PT + 0.415}]
-        array unset ::tm_cont
-        array unset ::tm_joined
-        tmux_cols $x0 $left
-        set k 0
-        foreach t {T10 T9 T8 T7 T6} x {X10 X9 X8 X7 X6} {
-            set xi [expr {$xa + $k * $P}]
-            set xin($t) $xi
-            mos n sky130_fd_pr__nfet_01v8 1.0 0.15 $xi VSS $x $t -1
-            mos p sky130_fd_pr__pfet_01v8 0.95 0.15 $xi VDD $x $t -1
-            set xe [tmux_cols [expr {$xi + 1.95}] [lindex $gaps $k]]
-            if {$k < 4 && $xe > $xi + $P + 1e-6} { error "ord_tmux5: the columns after $t run past the next input" }
-            incr k
+        set tm_links {}
+        set ytop [expr {$Y_VDD + 0.635 + 0.18}]
+        set groups {}
+        foreach g [tm_geom] {
+            lassign $g k xk sn sp xg2 links
+            mos n $nf 1.0 0.15 $xk VSS X$k T$k -1
+            mos p $pf 0.95 0.15 $xk VDD X$k T$k -1
+            set xt [expr {$xk + 1.95}]
+            mos n $nf $::tm_w(nt) 0.15 $xt X$k M $sn 1
+            mos p $pf $::tm_w(pt) 0.15 $xt X$k M $sp -1
+            if {$k == 6} {
+                set xd [expr {$xt + 1.95}]
+                mos n $nf 0.42 0.15 $xd VSS VSS X6 1
+                mos p $pf 0.64 0.15 $xd VDD VDD X6 1
+                set xm [expr {$xd + 1.95}]
+                mos n $nf $::tm_w(nk) 0.15 $xm VSS OUT M -1
+                mos p $pf $::tm_w(pk) 0.15 $xm VDD OUT M -1
+            }
+            lappend groups [list [expr {$xk - 1.0}] $xg2]
+            foreach {net x} $links { tm_link $net $x $ytop }
         }
-        set xe [expr {$xe - 1.95 + 0.975 + 0.3}]
-        tmux_join
-        # every X track to the length of X10's (I10 to its gate by M), each lengthened on its inverter's side
-        foreach r $risers {
-            lassign $r layer x y net
-            lappend rx($net) $x
-        }
-        set len 0
-        foreach xn {X10 X9 X8 X7 X6} {
-            set span($xn) [list [tcl::mathfunc::min {*}$rx($xn)] [tcl::mathfunc::max {*}$rx($xn)]]
-            set len [expr {max($len, [lindex $span($xn) 1] - [lindex $span($xn) 0])}]
-        }
-        foreach xn {X10 X9 X8} {
-            lassign $span($xn) a b
-            set tspan($xn) [list [expr {$b - $len}] $b]
-        }
-        foreach xn {X7 X6} {
-            lassign $span($xn) a b
-            set tspan($xn) [list $a [expr {$a + $len}]]
-        }
-        array unset rx
-        foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
         set trackend(OUT) $xe
-        # nets whose tracks are not to run side by side: each rail and its complement (edges of opposite sign),
-        # the five X (each tap's edge on another's bus), OUT with M and with WB0
-        set apart {{G0 G0B} {G1 G1B} {G2 G2B} {W0 WB0} {W1 WB1} {W2 WB2} {S6 S6B} {S7 S7B} {S8 S8B} {S9 S9B}
-            {S10 S10B} {OUT M} {OUT WB0}}
-        foreach a {X10 X9 X8 X7 X6} {
-            foreach b {X10 X9 X8 X7 X6} { if {$a < $b} { lappend apart [list $a $b] } }
+        foreach k {6 7 8 9 10} n {1 2 3 4 5} { set vport(T$k) [list $n 0.0] }
+        if {$pass eq "trial"} {
+            set ytop_ch [tm_pack $y0 $pitch]
+            set packed [array get track]
+            set ends [array get trackend]
+            continue
         }
-        set ytop_ch [tmux_pack $y0 0.7 $y0 {T10 T9 T8 T7 T6} \
-            {X10 X9 X8 X7 X6} $apart]
-        # the channel's top track
-        set ytop_ch [expr {$ytop_ch - 0.7}]
+        lassign [lindex $groups 0] a b
+        rails 0 $xe $a $b
+        foreach g [lrange $groups 1 end] {
+            lassign $g a b
+            tm_taps $a $b
+        }
+        foreach g $groups {
+            lassign $g a b
+            rect nwell [expr {$a - 0.2}] [expr {$Y_PT - $::tm_w(pmax) - 0.9}] [expr {$b + 0.2}] $ytop
+        }
+        leaf_route
+        tm_draw_links
     }
-    foreach t {T6 T7 T8 T9 T10} n {1 2 3 4 5} { set vport($t) [list $n 0.0] }
-    rails 0 $xe 0.3 [expr {$xe - 0.3}]
-    set ytop [expr {$Y_VDD + 0.635 + 0.18}]
-    rect nwell 0.0 [expr {$Y_PT - 3.0 - 0.9}] $xe $ytop
-    leaf_route
-    # the X tracks' own lengths (tspan) beyond their risers
-    foreach xn {X10 X9 X8 X7 X6} {
-        lassign $tspan($xn) a b
-        wire metal3 0.4 $a $track($xn) $b $track($xn)
+    tm_labels
+    port_label OUT 1 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
+    puts "ord_tmux5_dp: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch]"
+    leaf_end ord_tmux5_dp
+    return [list $ytop $Y_VDD $track(OUT)]
+}
+
+# a label (no port) on each inner net's track at its first riser, so that the extraction names the net
+proc tm_labels {} {
+    global risers track
+    foreach r $risers { lappend xs([lindex $r 3]) [lindex $r 1] }
+    foreach net [lsort [array names xs]] {
+        if {$net in {T6 T7 T8 T9 T10 SEL0 SEL1 SEL2 SEL3 SEL4 OUT VDD VSS}} { continue }
+        set x [tcl::mathfunc::min {*}$xs($net)]
+        box [u [expr {$x - 0.1}]] [u [expr {$track($net) - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$track($net) + 0.1}]]
+        label $net c metal3
     }
-    set n 6
+}
+
+# ---- the select path (ord_tmux5_sl): kit cells on its VSS rail, whose VPWR rail is its VDD rail; the channel over
+# them; the links to the data path come up from its bottom edge on metal4 ----
+proc draw_ord_tmux5_sl {} {
+    global Y_NB Y_PT Y_VSS Y_VDD track trackend vport risers tm_links
+    set Y_VSS 0.635
+    set Y_VDD [expr {$Y_VSS + 2.72}]
+    set y0 4.3
+    set pitch 0.7
+    set selg {
+        {tapvpwrvgnd_1 XTA0 {}}
+        {dfxtp_1 XA0 {CLK CK6 D SEL0 Q A0}}
+        {dfxtp_1 XA1 {CLK CK6 D SEL1 Q A1}}
+        {tapvpwrvgnd_1 XTA1 {}}
+        {dfxtp_1 XA2 {CLK CK6 D SEL2 Q A2}}
+        {dfxtp_1 XA3 {CLK CK6 D SEL3 Q A3}}
+        {tapvpwrvgnd_1 XTA2 {}}
+        {dfxtp_1 XA4 {CLK CK6 D SEL4 Q A4}}
+        {or2_1 XU3 {A A3 B A4 X U3}}
+        {or2_1 XU12 {A A1 B A2 X U12}}
+        {or2_2 XU2 {A A2 B U3 X U2}}
+        {or2_2 XU1 {A U12 B U3 X U1}}
+        {nor2_2 XNV {A A0 B U1 Y NV}}
+        {tapvpwrvgnd_1 XTA3 {}}
+    }
+    set dcell(1) {a211o_1 XD1 {A1 Q1 A2 NV B1 U1 C1 Q2 X DN1}}
+    set dcell(2) {a221o_1 XD2 {A1 Q2 A2 NV B1 U2 B2 Q1 C1 Q3 X DN2}}
+    set dcell(3) {a221o_1 XD3 {A1 Q3 A2 NV B1 U3 B2 Q2 C1 Q4 X DN3}}
+    set dcell(4) {a22o_1 XD4 {A1 Q4 A2 NV B1 A4 B2 Q3 X DN4}}
+    foreach pass {trial real} {
+        if {$pass eq "trial"} {
+            leaf_begin ord_tmux5_sl_trial
+        } else {
+            leaf_begin ord_tmux5_sl
+            array set track $packed
+            array set trackend $ends
+        }
+        set tm_links {}
+        set x [tm_kit_group0 0.5 $selg]
+        foreach g [tm_geom] {
+            lassign $g k xk sn sp xg2 links
+            foreach {net xl} $links { tm_link $net $xl 0.0 }
+            set xc [expr {$xg2 + 4.3}]
+            if {$k == 6} {
+                set cells {
+                    {tapvpwrvgnd_1 XT6A {}}
+                    {inv_1 XC6 {A X6 Y XB6}}
+                    {clkbuf_4 XCK6 {A XB6 X CK6}}
+                    {tapvpwrvgnd_1 XT6B {}}
+                }
+            } else {
+                set b [expr {$k - 6}]
+                set cells [list \
+                    [list tapvpwrvgnd_1 XT${k}A {}] \
+                    [list inv_1 XC$k [list A X$k Y XB$k]] \
+                    [list $::tm_thcell XTH$b [list CLK XB$k D N$b Q Q$b Q_N QN$b]] \
+                    [list tapvpwrvgnd_1 XT${k}B {}] \
+                    [list dfxtp_1 XN$b [list CLK X$k D DN$b Q N$b]] \
+                    $dcell($b)]
+                if {$k != 10} {
+                    set bh [expr {$b + 1}]
+                    lappend cells [list $::tm_norcell XS$k [list A QN$b B Q$bh Y S$k]]
+                    lappend cells [list $::tm_nandcell XSB$k [list A Q$b B QN$bh Y SB$k]]
+                }
+                lappend cells [list tapvpwrvgnd_1 XT${k}C {}]
+            }
+            set xe [tm_kit_group0 $xc $cells]
+            if {$k != 6 && $xe > $xk + $::STAGE_P - 0.5} { error "ord_tmux5: T$k's slice runs into the next tap's" }
+        }
+        set xe [expr {$xe + 0.5}]
+        foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} { set trackend($net) 0.0 }
+        if {$pass eq "trial"} {
+            set ytop_ch [tm_pack $y0 $pitch]
+            set packed [array get track]
+            set ends [array get trackend]
+            continue
+        }
+        # the VSS and VDD rails over the whole width (the kit cells' own, joined between the groups)
+        rect metal1 0 [expr {$Y_VSS - 0.24}] $xe [expr {$Y_VSS + 0.24}]
+        rect metal1 0 [expr {$Y_VDD - 0.24}] $xe [expr {$Y_VDD + 0.24}]
+        leaf_route
+        tm_draw_links
+    }
+    tm_labels
+    set n 1
     foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} {
         port_label $net $n metal3 0.0 [expr {$track($net) - 0.2}] 0.4 [expr {$track($net) + 0.2}]
         incr n
     }
-    port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$track(OUT) - 0.2}] $xe [expr {$track(OUT) + 0.2}]
-    supply_ports 12
-    puts "ord_tmux5: [format %.3f $xe] x [format %.3f $ytop] um, tracks to [format %.2f $ytop_ch], X tracks [format %.2f $len] um, [array size ::tm_joined] nets strapped"
+    puts "ord_tmux5_sl: [format %.3f $xe] x [format %.3f $ytop_ch] um"
+    leaf_end ord_tmux5_sl
+    return [list $xe $ytop_ch $Y_VDD [array get track]]
+}
+
+# the state flop and the select gates' kit cells (cells/ord_tmux5.sch)
+set tm_thcell dfxbp_2
+# the data path's widths (cells/ord_tmux5.sch): the transmission gates, the output inverter MK; the tallest PMOS
+array set tm_w {nt 1.3 pt 0.42 nk 1.0 pk 2.6 pmax 2.6}
+set tm_norcell nor2_2
+set tm_nandcell nand2_2
+
+# a group of kit cells from x, as tm_kit_group, with no strap (the leaf's VDD rail is the kit cells' own)
+proc tm_kit_group0 {x cells} {
+    global tm_pins tm_width Y_VSS
+    foreach c $cells {
+        lassign $c cell inst nets
+        stdcell sky130_fd_sc_hd__$cell $inst $x
+        array unset pn
+        array set pn $nets
+        foreach p $tm_pins($cell) {
+            lassign $p pin dx dy
+            if {![info exists pn($pin)]} { error "$inst: pin $pin has no net" }
+            pin_riser [expr {$x + $dx}] [expr {$Y_VSS + $dy}] $pn($pin)
+        }
+        set x [expr {$x + $tm_width($cell)}]
+    }
+    return $x
+}
+
+# ---- ord_tmux5: the data path at the bottom (the taps' ports on its bottom edge), the select path over it ----
+proc draw_ord_tmux5 {} {
+    global STAGE_P
+    lassign [draw_ord_tmux5_sl] xe ytsl yvsl trsl
+    array set trs $trsl
+    lassign [draw_ord_tmux5_dp $xe] ytdp yvdp ytrout
+    leaf_begin ord_tmux5
+    # the select path 1.5 um over the data path, or higher, so that ord_bias fits between the rails (VDD 20.2 um
+    # over VSS at least: draw_ord_line)
+    set ysl [expr {max($ytdp + 1.5, 0.635 + 20.2 - 3.355)}]
+    box 0 0 0 0
+    getcell ord_tmux5_dp child 0 0 parent 0 0
+    box 0 [u $ysl] 0 [u $ysl]
+    getcell ord_tmux5_sl child 0 0 parent 0 [u $ysl]
+    # the links: metal4 from the data path's top edge to the select path's bottom edge
+    foreach g [tm_geom] {
+        lassign $g k xk sn sp xg2 links
+        foreach {net x} $links { rect metal4 [expr {$x - 0.15}] [expr {$ytdp - 0.3}] [expr {$x + 0.15}] [expr {$ysl + 0.3}] }
+    }
+    # supplies: the data path's VSS rail (the port) up to the select path's VSS rail, and the select path's VDD rail
+    # (the port) down to the data path's VDD rail, on metal2 at the left edge and at the right edge
+    set yv1 0.635
+    set yv2 [expr {$ysl + 0.635}]
+    set yd1 $yvdp
+    set yd2 [expr {$ysl + $yvsl}]
+    foreach xs [list 0.25 [expr {$xe - 0.25}]] {
+        via1_at $xs $yv1; via1_at $xs $yv2
+        wire metal2 0.26 $xs $yv1 $xs $yv2
+    }
+    foreach xs [list 0.75 [expr {$xe - 0.75}]] {
+        via1_at $xs $yd1; via1_at $xs $yd2
+        wire metal2 0.26 $xs $yd1 $xs $yd2
+    }
+    # ports, on metal of this cell over the children's
+    foreach g [tm_geom] n {5 4 3 2 1} {
+        lassign $g k xk
+        set x [expr {$xk - 0.705}]
+        port_label T$k $n metal4 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 0.3
+        rect metal4 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 0.3
+        port_label T$k $n metal4 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 0.3
+    }
+    set n 6
+    foreach net {SEL0 SEL1 SEL2 SEL3 SEL4} {
+        set y [expr {$ysl + $trs($net)}]
+        rect metal3 0.0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]
+        port_label $net $n metal3 0.0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]
+        incr n
+    }
+    rect metal3 [expr {$xe - 0.4}] [expr {$ytrout - 0.2}] $xe [expr {$ytrout + 0.2}]
+    port_label OUT 11 metal3 [expr {$xe - 0.4}] [expr {$ytrout - 0.2}] $xe [expr {$ytrout + 0.2}]
+    rect metal1 0.0 [expr {$yd2 - 0.24}] 0.5 [expr {$yd2 + 0.24}]
+    port_label VDD 12 metal1 0.0 [expr {$yd2 - 0.24}] 0.5 [expr {$yd2 + 0.24}]
+    rect metal1 0.0 [expr {$yv1 - 0.24}] 0.5 [expr {$yv1 + 0.24}]
+    port_label VSS 13 metal1 0.0 [expr {$yv1 - 0.24}] 0.5 [expr {$yv1 + 0.24}]
+    puts "ord_tmux5: [format %.3f $xe] x [format %.3f [expr {$ysl + $ytsl}]] um"
     leaf_end ord_tmux5
 }
 

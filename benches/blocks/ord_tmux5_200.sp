@@ -1,33 +1,36 @@
-ord_tmux5 block deck, 200 MHz: taps from the real line (stage about 500 ps at tt), SEL stepping at awkward times; windows, delays, edge counts, standby with the taps stopped high
+ord_tmux5 block deck, 200 MHz: taps from the real line, SEL stepping one tap each four cycles at eight phases, a three-tap request each way, SEL with no bit set; windows, delays, edge counts, standby with the taps stopped high
 * Taps from the real line's cells: REF (60 ps edges, a set number of pulses, then stopped) ->
 * sky130_fd_sc_hd__clkinv_2 -> ord_ibuf -> T4 -> six ord_dcell -> T5..T10 (one stage before T6, so that T6 has a
 * stage's edge), a dummy ord_dcell on T10 and 1 fF of wire on each tap, as in ord_line; VN, VP from ord_vcvt at
 * VC through 2 kohm.
-* SEL: one PWL per bit (80 ps edges) through sky130_fd_sc_hd__clkbuf_1, as the logic's flops would drive it,
-* stepping 6-7-8-9-10 and back, 2 or 3 cycles apart; each step's old bit falls and the new one rises up to 50 ps
-* apart either way (none set, or two set, for a moment), at times placed at tt well before, at and just after
-* the instant where the cell's sampling latch shuts (a both-low window's end); other corners shift the taps
-* against these fixed times.
-* The cell starts from the state code in .ic with SEL on T6 and must be on T6 by the first check.
+* SEL: one PWL per bit (80 ps edges) through sky130_fd_sc_hd__clkbuf_1, as the logic's flops would drive it.
+* Steps 1 .. 8: 6-7-8-9-10-9-8-7-6, one every four cycles (the logic steps the select one tap a logic cycle,
+* LCLK = REF/4), each at another eighth of the cycle, the new bit rising 50 ps before (overlap), 50 ps after (no
+* bit set) or with the old bit's fall. Step 9: SEL0 -> SEL3 at once (the cell walks 6-7-8-9, one tap a cycle);
+* step 10: SEL3 -> SEL0 (9-8-7-6). Then SEL0 falls for 0.6 ns twice, no bit set (the cell must hold: no move).
+* The cell starts from the state its flops take in the operating point, with SEL on T6, and must be on T6 by the
+* first check: start_moves counts the state bits' changes in the four cycles before the first step (must be 0).
 * OUT is loaded by ord_obuf (its real next stage), enabled. The cell has its own supply VDDM.
-* Each step's search for its rails' crossings starts at its SEL change or just after the previous step's last
-* rail, whichever is later (a switch may still be settling when the next SEL change comes).
-* Printed: stage_ps; for each step a-b win_lo_a_b_ps (the switch: the first crossing of VDD/2 by a gate rail that
-* the step moves, the state bit's two and the select pairs S, SB of the old and the new tap's gates, after the
-* later of the two taps' fall) and win_hi_a_b_ps (the last such crossing before the earlier tap's rise), their minima and
-* switches_out_of_window (must be 0); dly_t6_ps .. dly_t10_ps (tap to OUT, 50% rising, in the second cycle after
-* the switch to the tap; T6 after the last step) and dly_spread_ps over all nine samples (T6 also before the
-* first step); edges_asked (cycles between two checks on T6), out_rises, out_falls and edge_count_errors (OUT's
-* rising and falling edges at 20%, 50% and 80% of VDD against edges_asked: must be 0; a runt, a missing or an
-* extra edge shows); idle_ua (the cell's mean current over one cycle with no step) and the standby current.
-* Here: 200 MHz, band B1 B0 = 11, VC = 0.85 V; REF stops high after 24 cycles (all taps high), and
-* standby_high_na is the cell's mean current from 123 to 128 ns; idle_ua over the cycle after the last step.
-.param per=5n
+* A move is one state bit's change: the bit's flop outputs Q and Q_N, and the transmission-gate rails (NMOS gate
+* and PMOS gate) of the old and the new tap, six rails. Each move's search for its rails' crossings starts at its
+* SEL change or just after the previous move's last rail, whichever is later.
+* Printed: stage_ps; for each move a-b win_lo_a_b_ps (the first crossing of VDD/2 by one of its six rails after
+* the later tap's rise: the cell switches while both taps are high) and win_hi_a_b_ps (the last crossing before the
+* earlier tap's fall), suffixed _w for the walked moves of steps 9 and 10; their minima win_lo_min_ps and win_hi_min_ps, and switches_out_of_window (must
+* be 0); lat_<k>_cyc, each step's latency from its SEL change to its last move's last rail, in periods;
+* dly_t6_ps .. dly_t10_ps (tap to OUT, 50% rising, in the second cycle after the switch to the tap; T6 after
+* step 8) and dly_spread_ps over all nine samples (T6 also before the first step); hold_moves (rail crossings of
+* Q1 .. Q4 from the first no-bit SEL to the run's end: must be 0); edges_asked (cycles between two checks on T6),
+* out_rises, out_falls and edge_count_errors (OUT's rising and falling edges at 20%, 50% and 80% of VDD against
+* edges_asked: must be 0; a runt, a missing or an extra edge shows); idle_ua (the cell's mean current over one
+* cycle with no step) and the standby current after REF stops.
+* Here: 200 MHz, band B1 B0 = 11, VC = 0.85 V; REF stops high after 67 cycles.
+.param per=5.0n
 vdd vdd 0 {vdd}
 vss vss 0 0
 * the cell alone on VDDM, so that its current can be read
 vdut vddm 0 {vdd}
-vref refb 0 pulse(0 {vdd} 201p 60p 60p 2440p 5000p 24)
+vref refb 0 pulse(0 {vdd} 201p 60p 60p 2440p 5000p 67)
 xrb refb vss vss vdd vdd ref sky130_fd_sc_hd__clkinv_2
 xib ref vdd t4 vdd vss ord_ibuf
 cw_t4 t4 0 1f
@@ -51,15 +54,15 @@ cw_t9 t9 0 1f
 xd10 t9 t10 vn vp vdd vdd vdd vss vdd vss ord_dcell
 cw_t10 t10 0 1f
 xd11 t10 t11 vn vp vdd vdd vdd vss vdd vss ord_dcell
-vs6 ss6 0 pwl(0 {vdd} 17.269n {vdd} 17.349n 0 98.919n 0 98.999n {vdd})
+vs6 ss6 0 pwl(0.000n {vdd} 50.000n {vdd} 50.080n 0 193.175n 0 193.255n {vdd} 211.500n {vdd} 211.580n 0 253.550n 0 253.630n {vdd} 290.500n {vdd} 290.580n 0 291.100n 0 291.180n {vdd} 302.750n {vdd} 302.830n 0 303.350n 0 303.430n {vdd})
 xsb6 ss6 vss vss vdd vdd sel0 sky130_fd_sc_hd__clkbuf_1
-vs7 ss7 0 pwl(0 0 17.219n 0 17.299n {vdd} 28.960n {vdd} 29.040n 0 88.940n 0 89.020n {vdd} 98.869n {vdd} 98.949n 0)
+vs7 ss7 0 pwl(0.000n 0 49.950n 0 50.030n {vdd} 71.875n {vdd} 71.955n 0 171.200n 0 171.280n {vdd} 193.125n {vdd} 193.205n 0)
 xsb7 ss7 vss vss vdd vdd sel1 sky130_fd_sc_hd__clkbuf_1
-vs8 ss8 0 pwl(0 0 29.010n 0 29.090n {vdd} 40.071n {vdd} 40.151n 0 78.221n 0 78.301n {vdd} 88.940n {vdd} 89.020n 0)
+vs8 ss8 0 pwl(0.000n 0 71.925n 0 72.005n {vdd} 93.750n {vdd} 93.830n 0 154.375n 0 154.455n {vdd} 171.250n {vdd} 171.330n 0)
 xsb8 ss8 vss vss vdd vdd sel2 sky130_fd_sc_hd__clkbuf_1
-vs9 ss9 0 pwl(0 0 40.071n 0 40.151n {vdd} 52.272n {vdd} 52.352n 0 65.032n 0 65.112n {vdd} 78.271n {vdd} 78.351n 0)
+vs9 ss9 0 pwl(0.000n 0 93.750n 0 93.830n {vdd} 110.625n {vdd} 110.705n 0 132.550n 0 132.630n {vdd} 154.375n {vdd} 154.455n 0 211.500n 0 211.580n {vdd} 253.500n {vdd} 253.580n 0)
 xsb9 ss9 vss vss vdd vdd sel3 sky130_fd_sc_hd__clkbuf_1
-vs10 ss10 0 pwl(0 0 52.222n 0 52.302n {vdd} 64.982n {vdd} 65.062n 0)
+vs10 ss10 0 pwl(0.000n 0 110.575n 0 110.655n {vdd} 132.500n {vdd} 132.580n 0)
 xsb10 ss10 vss vss vdd vdd sel4 sky130_fd_sc_hd__clkbuf_1
 xdut t6 t7 t8 t9 t10 sel0 sel1 sel2 sel3 sel4 out vddm vss ord_tmux5
 xob out vdd tree vdd vss ord_obuf
@@ -70,13 +73,11 @@ cw_w1a tree 0 20f
 rw_w1 tree w1 40
 cw_w1b w1 0 20f
 xroot w1 vss vss vddt vddt fb sky130_fd_sc_hd__clkbuf_16
-* power-up: the state latches start at G2 G1 G0 = 001 (T7)
-.ic v(xdut.g0)={vdd} v(xdut.g0b)=0 v(xdut.g1)=0 v(xdut.g1b)={vdd} v(xdut.g2)=0 v(xdut.g2b)={vdd}
 .control
 set num_threads=1
-tran 25p 128n
+tran 25p 351.0n
 let vh = v(vdd)[0]/2
-let per = 5e-9
+let per = 5.0e-9
 meas tran a6 when v(t6)=$&vh rise=2
 meas tran a10 when v(t10)=$&vh rise=2
 let stage_ps = (a10-a6)/4*1e12
@@ -87,285 +88,548 @@ let outwin = 0
 let dmax = 0
 let dmin = 1
 let tlast = 0
-* step 1: tap 6 to 7 (bit 0), old SEL falls at 17.269 ns, new rises -50 ps later
-let tsel = 17.269e-9
+* step 1: 6 to 7, SEL change at 49.950 ns
+let tsel = 4.9950e-08
 let tsel = max(tsel, tlast)
-meas tran ga1 when v(xdut.g0)=$&vh cross=1 td=$&tsel
-meas tran gb1 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-meas tran gc1 when v(xdut.s6)=$&vh cross=1 td=$&tsel
-meas tran gd1 when v(xdut.s6b)=$&vh cross=1 td=$&tsel
-meas tran ge1 when v(xdut.s7)=$&vh cross=1 td=$&tsel
-meas tran gf1 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga1,gb1),min(gc1,gd1)),min(ge1,gf1))
-let ts2 = max(max(max(ga1,gb1),max(gc1,gd1)),max(ge1,gf1))
+meas tran g1_0 when v(xdut.q1)=$&vh cross=1 td=$&tsel
+meas tran g1_1 when v(xdut.qn1)=$&vh cross=1 td=$&tsel
+meas tran g1_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g1_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g1_0
+let ts2 = g1_0
+let ts1 = min(ts1, g1_1)
+let ts2 = max(ts2, g1_1)
+let ts1 = min(ts1, g1_2)
+let ts2 = max(ts2, g1_2)
+let ts1 = min(ts1, g1_3)
+let ts2 = max(ts2, g1_3)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf1 when v(t7)=$&vh fall=1 td=$&tx
-meas tran tr1 when v(t6)=$&vh rise=1 td=$&ts2
-let tf = tf1
-let tr = tr1
-let win_lo_6_7_ps = (ts1-tf)*1e12
-let win_hi_6_7_ps = (tr-ts2)*1e12
+meas tran tf1 when v(t7)=$&vh rise=1 td=$&tx
+meas tran tr1 when v(t6)=$&vh fall=1 td=$&ts2
+let win_lo_6_7_ps = (ts1-tf1)*1e12
+let win_hi_6_7_ps = (tr1-ts2)*1e12
 echo win_lo_6_7_ps = $&win_lo_6_7_ps
 echo win_hi_6_7_ps = $&win_hi_6_7_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf1)
+let hi_min = min(hi_min, tr1-ts2)
+if tr1-tf1 > per/2
 let outwin = outwin + 1
 end
+let lat_1_cyc = (ts2 - 4.9950e-08)/per
+echo lat_1_cyc = $&lat_1_cyc
 let tq = ts2 + per
 meas tran dr1 trig v(t7) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr1
-let dly_6_7_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 2: tap 7 to 8 (bit 1), old SEL falls at 28.960 ns, new rises +50 ps later
-let tsel = 28.960e-9
+let dmax = max(dmax, dr1)
+let dmin = min(dmin, dr1)
+* step 2: 7 to 8, SEL change at 71.875 ns
+let tsel = 7.1875e-08
 let tsel = max(tsel, tlast)
-meas tran ga2 when v(xdut.g1)=$&vh cross=1 td=$&tsel
-meas tran gb2 when v(xdut.g1b)=$&vh cross=1 td=$&tsel
-meas tran gc2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
-meas tran gd2 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
-meas tran ge2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
-meas tran gf2 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga2,gb2),min(gc2,gd2)),min(ge2,gf2))
-let ts2 = max(max(max(ga2,gb2),max(gc2,gd2)),max(ge2,gf2))
+meas tran g2_0 when v(xdut.q2)=$&vh cross=1 td=$&tsel
+meas tran g2_1 when v(xdut.qn2)=$&vh cross=1 td=$&tsel
+meas tran g2_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g2_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+meas tran g2_4 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g2_5 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+let ts1 = g2_0
+let ts2 = g2_0
+let ts1 = min(ts1, g2_1)
+let ts2 = max(ts2, g2_1)
+let ts1 = min(ts1, g2_2)
+let ts2 = max(ts2, g2_2)
+let ts1 = min(ts1, g2_3)
+let ts2 = max(ts2, g2_3)
+let ts1 = min(ts1, g2_4)
+let ts2 = max(ts2, g2_4)
+let ts1 = min(ts1, g2_5)
+let ts2 = max(ts2, g2_5)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf2 when v(t8)=$&vh fall=1 td=$&tx
-meas tran tr2 when v(t7)=$&vh rise=1 td=$&ts2
-let tf = tf2
-let tr = tr2
-let win_lo_7_8_ps = (ts1-tf)*1e12
-let win_hi_7_8_ps = (tr-ts2)*1e12
+meas tran tf2 when v(t8)=$&vh rise=1 td=$&tx
+meas tran tr2 when v(t7)=$&vh fall=1 td=$&ts2
+let win_lo_7_8_ps = (ts1-tf2)*1e12
+let win_hi_7_8_ps = (tr2-ts2)*1e12
 echo win_lo_7_8_ps = $&win_lo_7_8_ps
 echo win_hi_7_8_ps = $&win_hi_7_8_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf2)
+let hi_min = min(hi_min, tr2-ts2)
+if tr2-tf2 > per/2
 let outwin = outwin + 1
 end
+let lat_2_cyc = (ts2 - 7.1875e-08)/per
+echo lat_2_cyc = $&lat_2_cyc
 let tq = ts2 + per
 meas tran dr2 trig v(t8) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr2
-let dly_7_8_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 3: tap 8 to 9 (bit 0), old SEL falls at 40.071 ns, new rises +0 ps later
-let tsel = 40.071e-9
+let dmax = max(dmax, dr2)
+let dmin = min(dmin, dr2)
+* step 3: 8 to 9, SEL change at 93.750 ns
+let tsel = 9.3750e-08
 let tsel = max(tsel, tlast)
-meas tran ga3 when v(xdut.g0)=$&vh cross=1 td=$&tsel
-meas tran gb3 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-meas tran gc3 when v(xdut.s8)=$&vh cross=1 td=$&tsel
-meas tran gd3 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
-meas tran ge3 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gf3 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga3,gb3),min(gc3,gd3)),min(ge3,gf3))
-let ts2 = max(max(max(ga3,gb3),max(gc3,gd3)),max(ge3,gf3))
+meas tran g3_0 when v(xdut.q3)=$&vh cross=1 td=$&tsel
+meas tran g3_1 when v(xdut.qn3)=$&vh cross=1 td=$&tsel
+meas tran g3_2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g3_3 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+meas tran g3_4 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g3_5 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+let ts1 = g3_0
+let ts2 = g3_0
+let ts1 = min(ts1, g3_1)
+let ts2 = max(ts2, g3_1)
+let ts1 = min(ts1, g3_2)
+let ts2 = max(ts2, g3_2)
+let ts1 = min(ts1, g3_3)
+let ts2 = max(ts2, g3_3)
+let ts1 = min(ts1, g3_4)
+let ts2 = max(ts2, g3_4)
+let ts1 = min(ts1, g3_5)
+let ts2 = max(ts2, g3_5)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf3 when v(t9)=$&vh fall=1 td=$&tx
-meas tran tr3 when v(t8)=$&vh rise=1 td=$&ts2
-let tf = tf3
-let tr = tr3
-let win_lo_8_9_ps = (ts1-tf)*1e12
-let win_hi_8_9_ps = (tr-ts2)*1e12
+meas tran tf3 when v(t9)=$&vh rise=1 td=$&tx
+meas tran tr3 when v(t8)=$&vh fall=1 td=$&ts2
+let win_lo_8_9_ps = (ts1-tf3)*1e12
+let win_hi_8_9_ps = (tr3-ts2)*1e12
 echo win_lo_8_9_ps = $&win_lo_8_9_ps
 echo win_hi_8_9_ps = $&win_hi_8_9_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf3)
+let hi_min = min(hi_min, tr3-ts2)
+if tr3-tf3 > per/2
 let outwin = outwin + 1
 end
+let lat_3_cyc = (ts2 - 9.3750e-08)/per
+echo lat_3_cyc = $&lat_3_cyc
 let tq = ts2 + per
 meas tran dr3 trig v(t9) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr3
-let dly_8_9_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 4: tap 9 to 10 (bit 2), old SEL falls at 52.272 ns, new rises -50 ps later
-let tsel = 52.272e-9
+let dmax = max(dmax, dr3)
+let dmin = min(dmin, dr3)
+* step 4: 9 to 10, SEL change at 110.575 ns
+let tsel = 1.1058e-07
 let tsel = max(tsel, tlast)
-meas tran ga4 when v(xdut.g2)=$&vh cross=1 td=$&tsel
-meas tran gb4 when v(xdut.g2b)=$&vh cross=1 td=$&tsel
-meas tran gc4 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gd4 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-meas tran ge4 when v(xdut.s10)=$&vh cross=1 td=$&tsel
-meas tran gf4 when v(xdut.s10b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga4,gb4),min(gc4,gd4)),min(ge4,gf4))
-let ts2 = max(max(max(ga4,gb4),max(gc4,gd4)),max(ge4,gf4))
+meas tran g4_0 when v(xdut.q4)=$&vh cross=1 td=$&tsel
+meas tran g4_1 when v(xdut.qn4)=$&vh cross=1 td=$&tsel
+meas tran g4_2 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g4_3 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+let ts1 = g4_0
+let ts2 = g4_0
+let ts1 = min(ts1, g4_1)
+let ts2 = max(ts2, g4_1)
+let ts1 = min(ts1, g4_2)
+let ts2 = max(ts2, g4_2)
+let ts1 = min(ts1, g4_3)
+let ts2 = max(ts2, g4_3)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf4 when v(t10)=$&vh fall=1 td=$&tx
-meas tran tr4 when v(t9)=$&vh rise=1 td=$&ts2
-let tf = tf4
-let tr = tr4
-let win_lo_9_10_ps = (ts1-tf)*1e12
-let win_hi_9_10_ps = (tr-ts2)*1e12
+meas tran tf4 when v(t10)=$&vh rise=1 td=$&tx
+meas tran tr4 when v(t9)=$&vh fall=1 td=$&ts2
+let win_lo_9_10_ps = (ts1-tf4)*1e12
+let win_hi_9_10_ps = (tr4-ts2)*1e12
 echo win_lo_9_10_ps = $&win_lo_9_10_ps
 echo win_hi_9_10_ps = $&win_hi_9_10_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf4)
+let hi_min = min(hi_min, tr4-ts2)
+if tr4-tf4 > per/2
 let outwin = outwin + 1
 end
+let lat_4_cyc = (ts2 - 1.1058e-07)/per
+echo lat_4_cyc = $&lat_4_cyc
 let tq = ts2 + per
 meas tran dr4 trig v(t10) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr4
-let dly_9_10_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 5: tap 10 to 9 (bit 2), old SEL falls at 64.982 ns, new rises +50 ps later
-let tsel = 64.982e-9
+let dmax = max(dmax, dr4)
+let dmin = min(dmin, dr4)
+* step 5: 10 to 9, SEL change at 132.500 ns
+let tsel = 1.3250e-07
 let tsel = max(tsel, tlast)
-meas tran ga5 when v(xdut.g2)=$&vh cross=1 td=$&tsel
-meas tran gb5 when v(xdut.g2b)=$&vh cross=1 td=$&tsel
-meas tran gc5 when v(xdut.s10)=$&vh cross=1 td=$&tsel
-meas tran gd5 when v(xdut.s10b)=$&vh cross=1 td=$&tsel
-meas tran ge5 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gf5 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga5,gb5),min(gc5,gd5)),min(ge5,gf5))
-let ts2 = max(max(max(ga5,gb5),max(gc5,gd5)),max(ge5,gf5))
+meas tran g5_0 when v(xdut.q4)=$&vh cross=1 td=$&tsel
+meas tran g5_1 when v(xdut.qn4)=$&vh cross=1 td=$&tsel
+meas tran g5_2 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g5_3 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+let ts1 = g5_0
+let ts2 = g5_0
+let ts1 = min(ts1, g5_1)
+let ts2 = max(ts2, g5_1)
+let ts1 = min(ts1, g5_2)
+let ts2 = max(ts2, g5_2)
+let ts1 = min(ts1, g5_3)
+let ts2 = max(ts2, g5_3)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf5 when v(t10)=$&vh fall=1 td=$&tx
-meas tran tr5 when v(t9)=$&vh rise=1 td=$&ts2
-let tf = tf5
-let tr = tr5
-let win_lo_10_9_ps = (ts1-tf)*1e12
-let win_hi_10_9_ps = (tr-ts2)*1e12
+meas tran tf5 when v(t10)=$&vh rise=1 td=$&tx
+meas tran tr5 when v(t9)=$&vh fall=1 td=$&ts2
+let win_lo_10_9_ps = (ts1-tf5)*1e12
+let win_hi_10_9_ps = (tr5-ts2)*1e12
 echo win_lo_10_9_ps = $&win_lo_10_9_ps
 echo win_hi_10_9_ps = $&win_hi_10_9_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf5)
+let hi_min = min(hi_min, tr5-ts2)
+if tr5-tf5 > per/2
 let outwin = outwin + 1
 end
+let lat_5_cyc = (ts2 - 1.3250e-07)/per
+echo lat_5_cyc = $&lat_5_cyc
 let tq = ts2 + per
 meas tran dr5 trig v(t9) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr5
-let dly_10_9_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 6: tap 9 to 8 (bit 0), old SEL falls at 78.271 ns, new rises -50 ps later
-let tsel = 78.271e-9
+let dmax = max(dmax, dr5)
+let dmin = min(dmin, dr5)
+* step 6: 9 to 8, SEL change at 154.375 ns
+let tsel = 1.5438e-07
 let tsel = max(tsel, tlast)
-meas tran ga6 when v(xdut.g0)=$&vh cross=1 td=$&tsel
-meas tran gb6 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-meas tran gc6 when v(xdut.s9)=$&vh cross=1 td=$&tsel
-meas tran gd6 when v(xdut.s9b)=$&vh cross=1 td=$&tsel
-meas tran ge6 when v(xdut.s8)=$&vh cross=1 td=$&tsel
-meas tran gf6 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga6,gb6),min(gc6,gd6)),min(ge6,gf6))
-let ts2 = max(max(max(ga6,gb6),max(gc6,gd6)),max(ge6,gf6))
+meas tran g6_0 when v(xdut.q3)=$&vh cross=1 td=$&tsel
+meas tran g6_1 when v(xdut.qn3)=$&vh cross=1 td=$&tsel
+meas tran g6_2 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g6_3 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+meas tran g6_4 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g6_5 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+let ts1 = g6_0
+let ts2 = g6_0
+let ts1 = min(ts1, g6_1)
+let ts2 = max(ts2, g6_1)
+let ts1 = min(ts1, g6_2)
+let ts2 = max(ts2, g6_2)
+let ts1 = min(ts1, g6_3)
+let ts2 = max(ts2, g6_3)
+let ts1 = min(ts1, g6_4)
+let ts2 = max(ts2, g6_4)
+let ts1 = min(ts1, g6_5)
+let ts2 = max(ts2, g6_5)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf6 when v(t9)=$&vh fall=1 td=$&tx
-meas tran tr6 when v(t8)=$&vh rise=1 td=$&ts2
-let tf = tf6
-let tr = tr6
-let win_lo_9_8_ps = (ts1-tf)*1e12
-let win_hi_9_8_ps = (tr-ts2)*1e12
+meas tran tf6 when v(t9)=$&vh rise=1 td=$&tx
+meas tran tr6 when v(t8)=$&vh fall=1 td=$&ts2
+let win_lo_9_8_ps = (ts1-tf6)*1e12
+let win_hi_9_8_ps = (tr6-ts2)*1e12
 echo win_lo_9_8_ps = $&win_lo_9_8_ps
 echo win_hi_9_8_ps = $&win_hi_9_8_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf6)
+let hi_min = min(hi_min, tr6-ts2)
+if tr6-tf6 > per/2
 let outwin = outwin + 1
 end
+let lat_6_cyc = (ts2 - 1.5438e-07)/per
+echo lat_6_cyc = $&lat_6_cyc
 let tq = ts2 + per
 meas tran dr6 trig v(t8) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr6
-let dly_9_8_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 7: tap 8 to 7 (bit 1), old SEL falls at 88.940 ns, new rises +0 ps later
-let tsel = 88.940e-9
+let dmax = max(dmax, dr6)
+let dmin = min(dmin, dr6)
+* step 7: 8 to 7, SEL change at 171.200 ns
+let tsel = 1.7120e-07
 let tsel = max(tsel, tlast)
-meas tran ga7 when v(xdut.g1)=$&vh cross=1 td=$&tsel
-meas tran gb7 when v(xdut.g1b)=$&vh cross=1 td=$&tsel
-meas tran gc7 when v(xdut.s8)=$&vh cross=1 td=$&tsel
-meas tran gd7 when v(xdut.s8b)=$&vh cross=1 td=$&tsel
-meas tran ge7 when v(xdut.s7)=$&vh cross=1 td=$&tsel
-meas tran gf7 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga7,gb7),min(gc7,gd7)),min(ge7,gf7))
-let ts2 = max(max(max(ga7,gb7),max(gc7,gd7)),max(ge7,gf7))
+meas tran g7_0 when v(xdut.q2)=$&vh cross=1 td=$&tsel
+meas tran g7_1 when v(xdut.qn2)=$&vh cross=1 td=$&tsel
+meas tran g7_2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g7_3 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+meas tran g7_4 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g7_5 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g7_0
+let ts2 = g7_0
+let ts1 = min(ts1, g7_1)
+let ts2 = max(ts2, g7_1)
+let ts1 = min(ts1, g7_2)
+let ts2 = max(ts2, g7_2)
+let ts1 = min(ts1, g7_3)
+let ts2 = max(ts2, g7_3)
+let ts1 = min(ts1, g7_4)
+let ts2 = max(ts2, g7_4)
+let ts1 = min(ts1, g7_5)
+let ts2 = max(ts2, g7_5)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf7 when v(t8)=$&vh fall=1 td=$&tx
-meas tran tr7 when v(t7)=$&vh rise=1 td=$&ts2
-let tf = tf7
-let tr = tr7
-let win_lo_8_7_ps = (ts1-tf)*1e12
-let win_hi_8_7_ps = (tr-ts2)*1e12
+meas tran tf7 when v(t8)=$&vh rise=1 td=$&tx
+meas tran tr7 when v(t7)=$&vh fall=1 td=$&ts2
+let win_lo_8_7_ps = (ts1-tf7)*1e12
+let win_hi_8_7_ps = (tr7-ts2)*1e12
 echo win_lo_8_7_ps = $&win_lo_8_7_ps
 echo win_hi_8_7_ps = $&win_hi_8_7_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf7)
+let hi_min = min(hi_min, tr7-ts2)
+if tr7-tf7 > per/2
 let outwin = outwin + 1
 end
+let lat_7_cyc = (ts2 - 1.7120e-07)/per
+echo lat_7_cyc = $&lat_7_cyc
 let tq = ts2 + per
 meas tran dr7 trig v(t7) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr7
-let dly_8_7_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
-* step 8: tap 7 to 6 (bit 0), old SEL falls at 98.869 ns, new rises +50 ps later
-let tsel = 98.869e-9
+let dmax = max(dmax, dr7)
+let dmin = min(dmin, dr7)
+* step 8: 7 to 6, SEL change at 193.125 ns
+let tsel = 1.9313e-07
 let tsel = max(tsel, tlast)
-meas tran ga8 when v(xdut.g0)=$&vh cross=1 td=$&tsel
-meas tran gb8 when v(xdut.g0b)=$&vh cross=1 td=$&tsel
-meas tran gc8 when v(xdut.s7)=$&vh cross=1 td=$&tsel
-meas tran gd8 when v(xdut.s7b)=$&vh cross=1 td=$&tsel
-meas tran ge8 when v(xdut.s6)=$&vh cross=1 td=$&tsel
-meas tran gf8 when v(xdut.s6b)=$&vh cross=1 td=$&tsel
-let ts1 = min(min(min(ga8,gb8),min(gc8,gd8)),min(ge8,gf8))
-let ts2 = max(max(max(ga8,gb8),max(gc8,gd8)),max(ge8,gf8))
+meas tran g8_0 when v(xdut.q1)=$&vh cross=1 td=$&tsel
+meas tran g8_1 when v(xdut.qn1)=$&vh cross=1 td=$&tsel
+meas tran g8_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g8_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g8_0
+let ts2 = g8_0
+let ts1 = min(ts1, g8_1)
+let ts2 = max(ts2, g8_1)
+let ts1 = min(ts1, g8_2)
+let ts2 = max(ts2, g8_2)
+let ts1 = min(ts1, g8_3)
+let ts2 = max(ts2, g8_3)
 let tlast = ts2 + 1e-12
 let tx = ts1 - per
-meas tran tf8 when v(t7)=$&vh fall=1 td=$&tx
-meas tran tr8 when v(t6)=$&vh rise=1 td=$&ts2
-let tf = tf8
-let tr = tr8
-let win_lo_7_6_ps = (ts1-tf)*1e12
-let win_hi_7_6_ps = (tr-ts2)*1e12
+meas tran tf8 when v(t7)=$&vh rise=1 td=$&tx
+meas tran tr8 when v(t6)=$&vh fall=1 td=$&ts2
+let win_lo_7_6_ps = (ts1-tf8)*1e12
+let win_hi_7_6_ps = (tr8-ts2)*1e12
 echo win_lo_7_6_ps = $&win_lo_7_6_ps
 echo win_hi_7_6_ps = $&win_hi_7_6_ps
-let lo_min = min(lo_min, ts1-tf)
-let hi_min = min(hi_min, tr-ts2)
-if tr-tf > per/2
+let lo_min = min(lo_min, ts1-tf8)
+let hi_min = min(hi_min, tr8-ts2)
+if tr8-tf8 > per/2
 let outwin = outwin + 1
 end
+let lat_8_cyc = (ts2 - 1.9313e-07)/per
+echo lat_8_cyc = $&lat_8_cyc
 let tq = ts2 + per
 meas tran dr8 trig v(t6) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
-let dr = dr8
-let dly_7_6_ps = dr*1e12
-let dmax = max(dmax, dr)
-let dmin = min(dmin, dr)
+let dmax = max(dmax, dr8)
+let dmin = min(dmin, dr8)
+* step 9: 6 to 9, SEL change at 211.500 ns
+let tsel = 2.1150e-07
+let tsel = max(tsel, tlast)
+meas tran g9_0 when v(xdut.q1)=$&vh cross=1 td=$&tsel
+meas tran g9_1 when v(xdut.qn1)=$&vh cross=1 td=$&tsel
+meas tran g9_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g9_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g9_0
+let ts2 = g9_0
+let ts1 = min(ts1, g9_1)
+let ts2 = max(ts2, g9_1)
+let ts1 = min(ts1, g9_2)
+let ts2 = max(ts2, g9_2)
+let ts1 = min(ts1, g9_3)
+let ts2 = max(ts2, g9_3)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf9 when v(t7)=$&vh rise=1 td=$&tx
+meas tran tr9 when v(t6)=$&vh fall=1 td=$&ts2
+let win_lo_6_7_w_ps = (ts1-tf9)*1e12
+let win_hi_6_7_w_ps = (tr9-ts2)*1e12
+echo win_lo_6_7_w_ps = $&win_lo_6_7_w_ps
+echo win_hi_6_7_w_ps = $&win_hi_6_7_w_ps
+let lo_min = min(lo_min, ts1-tf9)
+let hi_min = min(hi_min, tr9-ts2)
+if tr9-tf9 > per/2
+let outwin = outwin + 1
+end
+let tsel = max(tsel, tlast)
+meas tran g10_0 when v(xdut.q2)=$&vh cross=1 td=$&tsel
+meas tran g10_1 when v(xdut.qn2)=$&vh cross=1 td=$&tsel
+meas tran g10_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g10_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+meas tran g10_4 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g10_5 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+let ts1 = g10_0
+let ts2 = g10_0
+let ts1 = min(ts1, g10_1)
+let ts2 = max(ts2, g10_1)
+let ts1 = min(ts1, g10_2)
+let ts2 = max(ts2, g10_2)
+let ts1 = min(ts1, g10_3)
+let ts2 = max(ts2, g10_3)
+let ts1 = min(ts1, g10_4)
+let ts2 = max(ts2, g10_4)
+let ts1 = min(ts1, g10_5)
+let ts2 = max(ts2, g10_5)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf10 when v(t8)=$&vh rise=1 td=$&tx
+meas tran tr10 when v(t7)=$&vh fall=1 td=$&ts2
+let win_lo_7_8_w_ps = (ts1-tf10)*1e12
+let win_hi_7_8_w_ps = (tr10-ts2)*1e12
+echo win_lo_7_8_w_ps = $&win_lo_7_8_w_ps
+echo win_hi_7_8_w_ps = $&win_hi_7_8_w_ps
+let lo_min = min(lo_min, ts1-tf10)
+let hi_min = min(hi_min, tr10-ts2)
+if tr10-tf10 > per/2
+let outwin = outwin + 1
+end
+let tsel = max(tsel, tlast)
+meas tran g11_0 when v(xdut.q3)=$&vh cross=1 td=$&tsel
+meas tran g11_1 when v(xdut.qn3)=$&vh cross=1 td=$&tsel
+meas tran g11_2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g11_3 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+meas tran g11_4 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g11_5 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+let ts1 = g11_0
+let ts2 = g11_0
+let ts1 = min(ts1, g11_1)
+let ts2 = max(ts2, g11_1)
+let ts1 = min(ts1, g11_2)
+let ts2 = max(ts2, g11_2)
+let ts1 = min(ts1, g11_3)
+let ts2 = max(ts2, g11_3)
+let ts1 = min(ts1, g11_4)
+let ts2 = max(ts2, g11_4)
+let ts1 = min(ts1, g11_5)
+let ts2 = max(ts2, g11_5)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf11 when v(t9)=$&vh rise=1 td=$&tx
+meas tran tr11 when v(t8)=$&vh fall=1 td=$&ts2
+let win_lo_8_9_w_ps = (ts1-tf11)*1e12
+let win_hi_8_9_w_ps = (tr11-ts2)*1e12
+echo win_lo_8_9_w_ps = $&win_lo_8_9_w_ps
+echo win_hi_8_9_w_ps = $&win_hi_8_9_w_ps
+let lo_min = min(lo_min, ts1-tf11)
+let hi_min = min(hi_min, tr11-ts2)
+if tr11-tf11 > per/2
+let outwin = outwin + 1
+end
+let lat_9_cyc = (ts2 - 2.1150e-07)/per
+echo lat_9_cyc = $&lat_9_cyc
+* step 10: 9 to 6, SEL change at 253.500 ns
+let tsel = 2.5350e-07
+let tsel = max(tsel, tlast)
+meas tran g12_0 when v(xdut.q3)=$&vh cross=1 td=$&tsel
+meas tran g12_1 when v(xdut.qn3)=$&vh cross=1 td=$&tsel
+meas tran g12_2 when v(xdut.s9)=$&vh cross=1 td=$&tsel
+meas tran g12_3 when v(xdut.sb9)=$&vh cross=1 td=$&tsel
+meas tran g12_4 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g12_5 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+let ts1 = g12_0
+let ts2 = g12_0
+let ts1 = min(ts1, g12_1)
+let ts2 = max(ts2, g12_1)
+let ts1 = min(ts1, g12_2)
+let ts2 = max(ts2, g12_2)
+let ts1 = min(ts1, g12_3)
+let ts2 = max(ts2, g12_3)
+let ts1 = min(ts1, g12_4)
+let ts2 = max(ts2, g12_4)
+let ts1 = min(ts1, g12_5)
+let ts2 = max(ts2, g12_5)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf12 when v(t9)=$&vh rise=1 td=$&tx
+meas tran tr12 when v(t8)=$&vh fall=1 td=$&ts2
+let win_lo_9_8_w_ps = (ts1-tf12)*1e12
+let win_hi_9_8_w_ps = (tr12-ts2)*1e12
+echo win_lo_9_8_w_ps = $&win_lo_9_8_w_ps
+echo win_hi_9_8_w_ps = $&win_hi_9_8_w_ps
+let lo_min = min(lo_min, ts1-tf12)
+let hi_min = min(hi_min, tr12-ts2)
+if tr12-tf12 > per/2
+let outwin = outwin + 1
+end
+let tsel = max(tsel, tlast)
+meas tran g13_0 when v(xdut.q2)=$&vh cross=1 td=$&tsel
+meas tran g13_1 when v(xdut.qn2)=$&vh cross=1 td=$&tsel
+meas tran g13_2 when v(xdut.s8)=$&vh cross=1 td=$&tsel
+meas tran g13_3 when v(xdut.sb8)=$&vh cross=1 td=$&tsel
+meas tran g13_4 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g13_5 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g13_0
+let ts2 = g13_0
+let ts1 = min(ts1, g13_1)
+let ts2 = max(ts2, g13_1)
+let ts1 = min(ts1, g13_2)
+let ts2 = max(ts2, g13_2)
+let ts1 = min(ts1, g13_3)
+let ts2 = max(ts2, g13_3)
+let ts1 = min(ts1, g13_4)
+let ts2 = max(ts2, g13_4)
+let ts1 = min(ts1, g13_5)
+let ts2 = max(ts2, g13_5)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf13 when v(t8)=$&vh rise=1 td=$&tx
+meas tran tr13 when v(t7)=$&vh fall=1 td=$&ts2
+let win_lo_8_7_w_ps = (ts1-tf13)*1e12
+let win_hi_8_7_w_ps = (tr13-ts2)*1e12
+echo win_lo_8_7_w_ps = $&win_lo_8_7_w_ps
+echo win_hi_8_7_w_ps = $&win_hi_8_7_w_ps
+let lo_min = min(lo_min, ts1-tf13)
+let hi_min = min(hi_min, tr13-ts2)
+if tr13-tf13 > per/2
+let outwin = outwin + 1
+end
+let tsel = max(tsel, tlast)
+meas tran g14_0 when v(xdut.q1)=$&vh cross=1 td=$&tsel
+meas tran g14_1 when v(xdut.qn1)=$&vh cross=1 td=$&tsel
+meas tran g14_2 when v(xdut.s7)=$&vh cross=1 td=$&tsel
+meas tran g14_3 when v(xdut.sb7)=$&vh cross=1 td=$&tsel
+let ts1 = g14_0
+let ts2 = g14_0
+let ts1 = min(ts1, g14_1)
+let ts2 = max(ts2, g14_1)
+let ts1 = min(ts1, g14_2)
+let ts2 = max(ts2, g14_2)
+let ts1 = min(ts1, g14_3)
+let ts2 = max(ts2, g14_3)
+let tlast = ts2 + 1e-12
+let tx = ts1 - per
+meas tran tf14 when v(t7)=$&vh rise=1 td=$&tx
+meas tran tr14 when v(t6)=$&vh fall=1 td=$&ts2
+let win_lo_7_6_w_ps = (ts1-tf14)*1e12
+let win_hi_7_6_w_ps = (tr14-ts2)*1e12
+echo win_lo_7_6_w_ps = $&win_lo_7_6_w_ps
+echo win_hi_7_6_w_ps = $&win_hi_7_6_w_ps
+let lo_min = min(lo_min, ts1-tf14)
+let hi_min = min(hi_min, tr14-ts2)
+if tr14-tf14 > per/2
+let outwin = outwin + 1
+end
+let lat_10_cyc = (ts2 - 2.5350e-07)/per
+echo lat_10_cyc = $&lat_10_cyc
 let win_lo_min_ps = lo_min*1e12
 let win_hi_min_ps = hi_min*1e12
 echo win_lo_min_ps = $&win_lo_min_ps
 echo win_hi_min_ps = $&win_hi_min_ps
 echo switches_out_of_window = $&outwin
-let tq = 16.500e-9
+let tq = 4.0000e-08
 meas tran d6a trig v(t6) val=$&vh rise=1 td=$&tq targ v(out) val=$&vh rise=1 td=$&tq
 let dmax = max(dmax, d6a)
 let dmin = min(dmin, d6a)
-echo dly_t6_ps = $&dly_7_6_ps
-echo dly_t7_ps = $&dly_6_7_ps
-echo dly_t8_ps = $&dly_7_8_ps
-echo dly_t9_ps = $&dly_8_9_ps
-echo dly_t10_ps = $&dly_9_10_ps
+let dly_t6_ps = dr8*1e12
+echo dly_t6_ps = $&dly_t6_ps
+let dly_t7_ps = dr1*1e12
+echo dly_t7_ps = $&dly_t7_ps
+let dly_t8_ps = dr2*1e12
+echo dly_t8_ps = $&dly_t8_ps
+let dly_t9_ps = dr3*1e12
+echo dly_t9_ps = $&dly_t9_ps
+let dly_t10_ps = dr4*1e12
+echo dly_t10_ps = $&dly_t10_ps
 let dly_spread_ps = (dmax-dmin)*1e12
 echo dly_spread_ps = $&dly_spread_ps
-meas tran f6c when v(t6)=$&vh fall=4
-let tc1 = f6c + d6a + per/4
-let tc2 = tc1 + 19*per
-let edges_asked = floor((tc2-tc1)/per+0.5)
 let t = time
 let nn = length(t) - 1
 let nm1 = nn - 1
+let mh = (t[1,$&nn] gt 2.9050e-07) and (t[1,$&nn] lt 3.2000e-07)
+let hold_moves = 0
+let bb = v(xdut.q1) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let hold_moves = hold_moves + floor(mean(dd and mh)*length(dd)+0.5)
+let bb = v(xdut.q2) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let hold_moves = hold_moves + floor(mean(dd and mh)*length(dd)+0.5)
+let bb = v(xdut.q3) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let hold_moves = hold_moves + floor(mean(dd and mh)*length(dd)+0.5)
+let bb = v(xdut.q4) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let hold_moves = hold_moves + floor(mean(dd and mh)*length(dd)+0.5)
+echo hold_moves = $&hold_moves
+let ms = (t[1,$&nn] gt 3.0000e-08) and (t[1,$&nn] lt 4.9800e-08)
+let start_moves = 0
+let bb = v(xdut.q1) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let start_moves = start_moves + floor(mean(dd and ms)*length(dd)+0.5)
+let bb = v(xdut.q2) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let start_moves = start_moves + floor(mean(dd and ms)*length(dd)+0.5)
+let bb = v(xdut.q3) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let start_moves = start_moves + floor(mean(dd and ms)*length(dd)+0.5)
+let bb = v(xdut.q4) gt vh
+let dd = abs(bb[1,$&nn] - bb[0,$&nm1])
+let start_moves = start_moves + floor(mean(dd and ms)*length(dd)+0.5)
+echo start_moves = $&start_moves
+meas tran f6c when v(t6)=$&vh fall=1 td=3.0000e-08
+let tc1 = f6c + d6a + per/4
+let tc2 = tc1 + 54*per
+let edges_asked = floor((tc2-tc1)/per+0.5)
 let m = (t[1,$&nn] gt tc1) and (t[1,$&nn] lt tc2)
 let edge_err = 0
 let bb = v(out) gt 0.2*2*vh
@@ -393,10 +657,10 @@ echo edges_asked = $&edges_asked
 echo out_rises = $&rises_50
 echo out_falls = $&falls_50
 echo edge_count_errors = $&edge_err
-meas tran iidle avg i(vdut) from=108.800n to=113.800n
+meas tran iidle avg i(vdut) from=3.1000e-07 to=3.1500e-07
 let idle_ua = -iidle*1e6
 echo idle_ua = $&idle_ua
-meas tran istb avg i(vdut) from=123.000n to=128.000n
+meas tran istb avg i(vdut) from=3.4700e-07 to=3.5100e-07
 let standby_high_na = -istb*1e9
 echo standby_high_na = $&standby_high_na
 .endc

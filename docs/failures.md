@@ -1331,3 +1331,34 @@ What it did (runs of 2026-12-21):
   stage_min 175.4 ps against 149.6.
 Open: a form that switches on its extraction with far less load on each tap (the line's cell puts 1.95 um of gate
 on a tap), or the speed won back in the line; then the table and bench model on it.
+
+## ord_tmux5 of kit cells, drawn (the select path of standard cells)
+
+The cell of cells/ord_tmux5.sch at this commit: a state thermometer of four kit flops, a next-state register and
+a request register, its data path one transmission-gate level as before (the cell's text gives the design). Runs:
+the 400 MHz block deck at ss (`signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss`, schematic netlists, the
+deck of this commit), bench line of signoff/ord_line.toml at ss on the extraction (`signoff sim signoff/ord_line.toml
+line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), all 2026-12-21.
+- **The first estimates of the drawn nets were a third to a fifth of the drawing**: sized with X 3, M 13 and OUT
+  3 fF (every step in its window at tt, ss and ff at 400 and 200 MHz, least margin 181 ps at ss, T6 to OUT 290 ps),
+  the first drawing (one leaf, kit cells and devices under one channel of 22 track rows) extracted X 12.5, M 62.8,
+  Q1 .. Q4 20 to 28, CK6 37.6 fF, and the line on it passed 25 of 43 TM rises at ss (117 edge errors, no step,
+  TM's low pulse down to 352 ps). Cause: the channel's tracks were packed in order of span, not of left end (22
+  rows where 9 do), so every riser crossed a tall channel, and M ran beside other tracks. Fix: two leaves (the data
+  path with its own short channel under the select path), tracks packed by left end, M on a row of its own: X 10.4
+  to 11.3, M 28.0 fF; the schematic carries these (CW_*).
+- **State flops clocked by the later tap's fall missed the window on the selected tap**: with the drawn figures at
+  ss, a step down (whose later tap is the selected one) switched 925 to 945 ps after that tap's fall against a
+  both-low window of about 990 ps, and missed it (up steps 717 to 746 ps, 39 to 112 ps left), even with dfxbp_2,
+  nor2_2 and nand2_2 (all eight steps missed with the _1 cells). Cause: the window opens with X's rise, and the
+  selected tap's X also charges M through its gate: 475 ps at ss against about 250 ps unselected. Fix: the state
+  flops clocked at the later tap's rise (X falls: the timed edge, as fast on the selected tap), the switch inside
+  the both-high window: every step in its window at ss, 34 ps least (step 10-9), T6 to OUT 339 to 341 ps.
+- **A buffer between X and the gate**, so that M loads no X (X -> inverter -> gate -> M -> two inverters -> OUT):
+  every step in its window at ss (63 ps least) but T6 to OUT 583 ps (M's timed edge now rising through the gate's
+  PMOS into 28 fF, and two stages more); with PMOS-heavier gates 528 ps. Dropped.
+- **Bench line's first setting is the start from the operating point**: on the extraction at ss the mux took every
+  step (settings 1 .. 8 each on its tap), but the first setting's TM rises lagged T6 by 1204, 768 and 989 ps, so
+  step 1 counts as not done (steps_done 7 of 8, tm_delay_spread_ps 692.6): the operating point left the flops far
+  from T6, and from an illegal code the state needs up to about six cycles to reach T6, while the bench's first
+  settled window begins 1.5 periods after its first reference edge. Open (benches/drawn.py is not this cell's).

@@ -540,3 +540,21 @@ sky130_fd_pr__res_high_po_1p41 and so on (ord_bias's RB matched that way). ord_v
 the kit's res_high_po_0p35 in the schematic (L = 20, extracted as drawn): blk_ord_vcvt at tt printed the same 94
 figures to every digit before and after the swap (signoff sim, schematic netlists, 2026-12-20). ord_lpf's RR, the
 filter's copy of RS, is still the generic res_high_po at W = 0.35 (ord_lpf is outside the drawn line).
+
+## ord_tmux5 of kit cells (two leaves)
+
+The tree mux of cells/ord_tmux5.sch (a select path of 31 kit cells, 13 of them flops) is drawn by draw_ord_tmux5 as
+two leaves in one cell, the data path (ord_tmux5_dp: each tap's inverter and transmission gate at the stage pitch,
+X6's dummy pair, the output inverter) under the select path (ord_tmux5_sl: the kit cells, placed with getcell, on
+their own rails, the request register at the left by the SEL ports, each tap's kit cells over its gate), each leaf
+with its own channel of metal3 tracks, each tap's X and gate rails crossing between the leaves on metal4 (the layout
+script's header of the cell says more). Its ports stand where the former cell's did (T10 .. T6 on the bottom edge
+over the taps, SEL0 .. SEL4 at the left edge, OUT at the right edge), so draw_ord_line places it unchanged, and its
+VDD port sits 20.2 um over its VSS rail so that ord_bias still fits between its rails. Figures (2026-12-21, this
+commit): 218.6 x 30.9 um; `signoff run signoff/ord_line.toml --only drc,lvs`: DRC 0 (KLayout deck and Magic), LVS
+match, area 36,905 um2 (the line with the former cell: 36,946); the
+leaf extracted alone in Magic (capacitance only, every coupling counted on each of its nets): 599 fF of wiring, X6
+.. X10 10.4 to 14.1 fF, M 28.0, OUT 3.5, the state rails Q1 .. Q4 23.7 to 26.7 and the select rails 11.9 to 13.8 fF
+(cells/ord_tmux5.sch takes these as its CW_* estimates). ord_tload, redrawn to the new mux input (MND/MPD and the
+kit inv_1 in place of the window gates), carries 7.2 fF on its X against the mux's 10.4 to 14.1: the dummies' taps
+see a little less Miller load than the mux's (not measured separately).
