@@ -61,6 +61,7 @@ drawn M against about 250 unselected (docs/failures.md).
 XN_k samples at T(6+k)'s fall + X's rise (250 to 475 ps) + the flop's clock path: TH(k+1) changed at T(7+k)'s rise
 + about 700 ps of the previous cycle, P/2 - d + (X's rise) earlier; TH(k-1) changes next at T(5+k)'s rise + 700,
 P/2 - d later; N_k reaches TH_k by T(6+k)'s next rise, P/2 after its clock.
+(The delays in this paragraph are estimates from the decks' stage delays and the kit cells' delays, not measured.)
 A (CK6, T6's rise + about 350 ps, A settled about 750 ps after T6's rise) is steady from the N flops' first edge of a
 cycle (T7's fall + X's rise) to their last (T10's fall + X's rise, T6's rise + P/2 + 4d + about 500 ps), so every
 XN_k of a cycle takes one A; at 400 MHz, ss, d = 260: A settles 1.0 ns before the first and changes 0.4 ns after the
@@ -90,8 +91,9 @@ _1), dfxtp_1 for A and N (not timed by the window), inv_1 for XB (a flop clock a
 (five clock pins and 47 fF of drawn wire to the request register at the cell's left end); the request code as a
 tree (U1 two gates deep, NV three) with or2_2 and nor2_2 on U1, U2 and NV (28 to 37 fF of drawn wire each to the
 four next-state gates): A's path to the first next-state flop (A's clock, CLK -> Q, the code, DN) must settle before
-T7's fall + X's rise; with a chain of or2_1 (NV five gates deep) and clkbuf_2 it did not at tt in the drawn line
-(the last step of bench line taken a cycle late), so this was the last change (Figures).
+T7's fall + X's rise; a chain of or2_1 (NV five gates deep) and clkbuf_2 were replaced by these to shorten it, as the
+last change, after bench line at tt had taken its last step a cycle late (it still does: Figures; the cause there
+is the SEL change's place against the request register's edge).
 What each flop buys: TH1 .. TH4 the state (one per tap step); XN1 .. XN4 the next state taken outside TH's window
 from one request value and the neighbours' settled bits (without them a bit could see its neighbour change in the
 same cycle, tcq against d, and two bits could move at once), and the synchroniser's second stage; XA0 .. XA4 the
@@ -128,22 +130,25 @@ no state move while SEL has no bit set (hold_moves 0) nor in the four cycles bef
   periods for one tap (ss), 3.4 to 4.0 for three; 109.0 / 104.7 / 115.0 uA with no step, standby with the taps
   parked high 5.3 / 33.5 / 3.3 nA.
 On the drawn line's extraction (bench line of signoff/ord_line.toml, `signoff sim signoff/ord_line.toml line --corner
-C`, 2026-12-21, the GDS of this commit; 400 MHz, band 00, VC 1.3 V): stage_min_ps 227.23 / 178.12 / @FFS@ at ss / tt / ff
+C`, 2026-12-21, the GDS of this commit; 400 MHz, band 00, VC 1.3 V): stage_min_ps 227.23 / 178.12 / 136.80 at ss / tt / ff
 (the line with the former cell: 229.2 / 179.8 / 138.1); the mux takes every step: after each of the eight steps TM
 runs on the tap asked for (the settled delays, ss: T7 356.1, T8 330.8, T9 322.7, T10 314.1, T9 321.7, T8 330.8, T7
-356.1, T6 357.0 ps; tt: 279.1, 264.7, 262.4, 256.9, 262.3, 264.7, 279.1, 275.4 ps @FFD@), but steps_done reads 7 / 6 /
-@FFN@ of 8 and tm_delay_spread_ps 690.2 / 202.0 / @FFP@: the first setting (before step 1) is read while the cell still
-walks from the state of its operating point (ss: lags of 1222, 774 and 1004 ps behind T6; the one edge count error at
-ss lies there), and at tt the last step's first two TM rises in the bench's last settled window (two periods after
+356.1, T6 357.0 ps; tt: 279.1, 264.7, 262.4, 256.9, 262.3, 264.7, 279.1, 275.4 ps ; ff: 214.4, 206.1, 205.7, 202.8, 205.7, 206.1, 214.4, 209.9 ps), but steps_done reads 7 / 6 /
+7 of 8 and tm_delay_spread_ps 690.2 / 202.0 / 411.4: the first setting (before step 1) is read while the cell still
+walks from the state of its operating point (ss: lags of 1222, 774 and 1004 ps behind T6; ff: 747, 614, 477; the one
+edge count error at ss lies there), and at tt the last step's first two TM rises in the bench's last settled window (two periods after
 the SEL change) still came from T7 (456 and 458 ps behind T6): that step's SEL change fell just after the request
 register's edge and waited a period (3.9 periods from the SEL change to the first rise on T6). tm_edge_errors 1 / 0
-/ @FFE@; tm_delay_ps 330.8 / 265.5 / @FFT@. On the extraction the settled delay depends on the tap by up to 43 ps at ss
-(17 at tt: T10 fastest, T6 and T7 slowest), against under 3 ps on the schematic: the drawn X rails couple 2 to 3 fF
+/ 0; tm_delay_ps 330.8 / 265.5 / 206.2. On the extraction the settled delay depends on the tap by up to 43 ps at ss
+(22 at tt, 12 at ff: T10 fastest, T6 and T7 slowest), against under 3 ps on the schematic: the drawn X rails couple 2 to 3 fF
 each into M (the leaf's extraction), so the other taps' X edges, before or after the selected one's, speed or slow
 M (an inference from the coupling figures, not separated by a run). The narrowest TM pulses: high 1510.6 / 1311.8
 ps against settled 1663.9 / 1497.8 (a step to an earlier tap shortens a high by a stage), low 508.3 / 943.6 against
 785.3 / 1002.3 (at ss the low on T10 is 602 ps, against 785 over all settings: TM's fall on T10 is the late one).
-The schematic line bench at ss (`signoff sim signoff/ordith.toml line --corner ss`, same date): @L@
+The schematic line bench at ss (`signoff sim signoff/ordith.toml line --corner ss`, same date): stage_min_ps 149.4 (149.6 with the former cell),
+stage_max_ps 1094 (1095), band_overlap_pct 22.24 (22.29); band 00's fast two-stage segments T0-T2 287.41, T2-T4
+301.58 (both taps on ord_tload), T4-T6 301.72, T6-T8 301.72, T8-T10 301.97 ps (the mux's inputs): the dummies load
+their taps as the mux's inputs do, within 0.4 ps a segment.
 Against the former cell (its schematic at ss, 400 MHz, with 1.0 to 1.7 fF estimates): T6 to OUT 338 against 234 ps;
 the same cell with those estimates (a run of this deck with CW_X 1.3, CW_M 1.0, CW_OUT 0, the earlier both-low form
 with 1.3/0.42 gates and MK 1.0/2.6) read 218 to 220 ps. The drawn nets cost the difference: M carries 28 fF where

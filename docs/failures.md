@@ -1357,8 +1357,16 @@ line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), a
 - **A buffer between X and the gate**, so that M loads no X (X -> inverter -> gate -> M -> two inverters -> OUT):
   every step in its window at ss (63 ps least) but T6 to OUT 583 ps (M's timed edge now rising through the gate's
   PMOS into 28 fF, and two stages more); with PMOS-heavier gates 528 ps. Dropped.
-- **Bench line's first setting is the start from the operating point**: on the extraction at ss the mux took every
-  step (settings 1 .. 8 each on its tap), but the first setting's TM rises lagged T6 by 1204, 768 and 989 ps, so
-  step 1 counts as not done (steps_done 7 of 8, tm_delay_spread_ps 692.6): the operating point left the flops far
-  from T6, and from an illegal code the state needs up to about six cycles to reach T6, while the bench's first
-  settled window begins 1.5 periods after its first reference edge. Open (benches/drawn.py is not this cell's).
+- **The A path to the first next-state flop was too slow for the drawing**: with the request code a chain of or2_1
+  (NV five gates deep, 41 fF of drawn wire) and CK6 from a clkbuf_2 (49 fF), bench line at tt on the extraction took
+  the last step a cycle later than its SEL change placed it. Fix: the code as a tree, or2_2/nor2_2 on the long nets,
+  clkbuf_4 on CK6. It did not change that figure (below).
+- **Bench line counts 7 / 6 / 7 steps of 8 at ss / tt / ff on the extraction** (this commit's GDS): after every
+  step TM runs on the tap asked for, but (1) the first setting, before step 1, is read while the cell still walks
+  from its operating point's state (TM lagging T6 by 1222, 774, 1004 ps at ss; 747, 614, 477 at ff): the operating
+  point leaves the flops in any state, from which the state needs up to about six cycles to reach T6, and the
+  bench's first settled window opens 1.5 periods after its first reference edge; (2) at tt the last step's SEL
+  change fell just after the request register's edge, so the first TM rise on T6 came 3.9 periods after it, and the
+  bench's last window opens 2 periods after the change (two of its three rises on T7). The cell's latency, SEL to
+  the new tap, is 1.5 to 4 periods (a synchroniser of two flops and the tap's window). Open: benches/drawn.py is
+  not this cell's (its SETTLE_CYCLES and last window would need about 8 cycles and 4 periods).
