@@ -1428,3 +1428,42 @@ parasitics = "c". The attempts at the drawn row are docs/attempts/drawn_stage_fa
   joint over its middle contact: the switches' PMOS stay single; ord_hcell's wider strips came within 0.27 um of its
   MIB1 (diff/tap.3): MIB0 and MIB1 moved 0.3 um left; a 6.0 um PMOS row (attempt 1) put row B's EN track over the
   bus's top (LVS: six MPK gates open): the bus was reached up to it, and taken back with the lower rows.
+
+## ord_tmux5 of kit cells, drawn (the select path of standard cells)
+
+The cell of cells/ord_tmux5.sch at this commit: a state thermometer of four kit flops, a next-state register and
+a request register, its data path one transmission-gate level as before (the cell's text gives the design). Runs:
+the 400 MHz block deck at ss (`signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss`, schematic netlists, the
+deck of this commit), bench line of signoff/ord_line.toml at ss on the extraction (`signoff sim signoff/ord_line.toml
+line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), all 2026-12-21.
+- **The first estimates of the drawn nets were a third to a fifth of the drawing**: sized with X 3, M 13 and OUT
+  3 fF (every step in its window at tt, ss and ff at 400 and 200 MHz, least margin 181 ps at ss, T6 to OUT 290 ps),
+  the first drawing (one leaf, kit cells and devices under one channel of 22 track rows) extracted X 12.5, M 62.8,
+  Q1 .. Q4 20 to 28, CK6 37.6 fF, and the line on it passed 25 of 43 TM rises at ss (117 edge errors, no step,
+  TM's low pulse down to 352 ps). Cause: the channel's tracks were packed in order of span, not of left end (22
+  rows where 9 do), so every riser crossed a tall channel, and M ran beside other tracks. Fix: two leaves (the data
+  path with its own short channel under the select path), tracks packed by left end, M on a row of its own: X 10.4
+  to 11.3, M 28.0 fF; the schematic carries these (CW_*).
+- **State flops clocked by the later tap's fall missed the window on the selected tap**: with the drawn figures at
+  ss, a step down (whose later tap is the selected one) switched 925 to 945 ps after that tap's fall against a
+  both-low window of about 990 ps, and missed it (up steps 717 to 746 ps, 39 to 112 ps left), even with dfxbp_2,
+  nor2_2 and nand2_2 (all eight steps missed with the _1 cells). Cause: the window opens with X's rise, and the
+  selected tap's X also charges M through its gate: 475 ps at ss against about 250 ps unselected. Fix: the state
+  flops clocked at the later tap's rise (X falls: the timed edge, as fast on the selected tap), the switch inside
+  the both-high window: every step in its window at ss, 34 ps least (step 10-9), T6 to OUT 339 to 341 ps.
+- **A buffer between X and the gate**, so that M loads no X (X -> inverter -> gate -> M -> two inverters -> OUT):
+  every step in its window at ss (63 ps least) but T6 to OUT 583 ps (M's timed edge now rising through the gate's
+  PMOS into 28 fF, and two stages more); with PMOS-heavier gates 528 ps. Dropped.
+- **The A path to the first next-state flop was too slow for the drawing**: with the request code a chain of or2_1
+  (NV five gates deep, 41 fF of drawn wire) and CK6 from a clkbuf_2 (49 fF), bench line at tt on the extraction took
+  the last step a cycle later than its SEL change placed it. Fix: the code as a tree, or2_2/nor2_2 on the long nets,
+  clkbuf_4 on CK6. It did not change that figure (below).
+- **Bench line counts 7 / 6 / 7 steps of 8 at ss / tt / ff on the extraction** (this commit's GDS): after every
+  step TM runs on the tap asked for, but (1) the first setting, before step 1, is read while the cell still walks
+  from its operating point's state (TM lagging T6 by 1222, 774, 1004 ps at ss; 747, 614, 477 at ff): the operating
+  point leaves the flops in any state, from which the state needs up to about six cycles to reach T6, and the
+  bench's first settled window opens 1.5 periods after its first reference edge; (2) at tt the last step's SEL
+  change fell just after the request register's edge, so the first TM rise on T6 came 3.9 periods after it, and the
+  bench's last window opens 2 periods after the change (two of its three rises on T7). The cell's latency, SEL to
+  the new tap, is 1.5 to 4 periods (a synchroniser of two flops and the tap's window). Open: benches/drawn.py is
+  not this cell's (its SETTLE_CYCLES and last window would need about 8 cycles and 4 periods).
