@@ -7,7 +7,7 @@ the netlist signoff gives ($SIGNOFF_NETLIST: ord_line extracted from its layout,
 drives is the bench's, as benches/line.sp has it (the schematic line bench, whose stage_fast row is this row's
 twin), on the leaves' schematic netlists (build/netlists, from `make netlists`), each copied into the deck under the
 name ld_CELL so that it never clashes with a cell of the line's own netlist:
-  TM, the IP's TREE pin (ord_core: ord_tmux5's output inverter drives it, no buffer between), by the replica tree
+  TM by ord_obuf (EN high), as in ord_core, whose output TREE (the IP's TREE pin) drives the replica tree
   fixture (benches/fixtures/tree.spice) whole: the IP's 200 um met2 output route (pi: 20 fF, 40 ohm, 20 fF), the
   root clkbuf_16, the trunk, four splits and the leaf net with their junction and wire estimates, on the kit's own
   netlist of clkbuf_16 ($PDK_ROOT's sky130_fd_sc_hd.spice, not signoff's extraction of the kit cell) with its
@@ -62,14 +62,14 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     that lacks a vector, a first edge that (a) cannot time, or SEL changes that are not the sequence's make the
     script exit 1.
 (c) the fixed path on T6, from tran 2 (no run of its own): the last TM rise in the settled cycles before the first
-    step (the 2.5 periods before it, as (b) times setting T6) and the rising edges round it (fixed_path): T6 the
+    step (the settled window before it, as (b) times setting T6) and the rising edges round it (fixed_path): T6 the
     latest rise before TM's, T0 and REF the rises of the same count (the line starts at rest and passes every
     edge), TREE the first rise from TM's on, FB the first after TREE's; all 50% crossings at the corner's header,
     band 00, VC 1.3 V, 400 MHz:
       ref_fb_ps           REF -> FB through the line, its mux and the tree: the loop needs a period of at least
                           ref_fb_ps at the fast end of band 00 (T6 is the least tap the logic takes), so at 400 MHz
                           it is to stay under 2,400 ps at ss (the period less 100 ps of reach)
-      ref_t0_ps, t0_t6_ps, t6_tm_ps, tm_tree_ps, tree_fb_ps    its parts (tm_tree_ps is zero: TM is TREE)
+      ref_t0_ps, t0_t6_ps, t6_tm_ps, tm_tree_ps, tree_fb_ps    its parts (tm_tree_ps: ord_obuf)
       t_fix_ps            ref_fb_ps less t0_t6_ps (the six stages): bench model's t_fix on this line
     A mux that passes no edge in those cycles leaves the seven out (a note on stderr); an edge missing from the
     chain round a TM rise makes the script exit 1.
@@ -78,9 +78,9 @@ D low (R from T0) through a sky130_fd_sc_hd__clkbuf_1. The line has a supply of 
     200 MHz locks' 454 / 534 / 477 ps (band 2 tap 9, band 2 tap 7, band 3 tap 9: the logic's table, on bench
     model's figures of 2026-12-21). tran 3 (SWEEP_200.first_ns) times the first REF edge into the line at rest with
     SEL held on T6 (the SEL buffers' delays are tran 1's, kept as variables), tran 4 takes the steps, placed as in
-    (b) from tran 3's crossings; SWEEP_200.settle cycles before the first step, then one every 4 cycles, the
-    settled TM rises of each setting the 1.5 periods before the next step (settled_window: from 2.5 periods after
-    the step before, as (b)'s, since a request may wait two cycles for its window), and the largest time step 40 ps
+    (b) from tran 3's crossings; SETTLE_CYCLES cycles before the first step, then one every STEP_CYCLES, the
+    settled TM rises of each setting from MUX_LATENCY_CYCLES after the step before it to the next step
+    (settled_window), as (b)'s, and the largest time step 40 ps
     (125 points a period, as tran 2's 20 ps at 400 MHz). Printed with the suffix _200: stage_ps_200, seg_min_ps_200,
     seg_max_ps_200, width_ratio_200 (tran 3's first edge, line_post's guard) and every figure of (b). A first edge
     that fails the guard is a note on stderr, steps_done_200 = 0 and the rest of (d) left out (the row's figure, (b)
@@ -134,7 +134,7 @@ import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = ROOT / "build" / "netlists"
-LOAD_CELLS = ("ord_ahd", "ord_dsm", "ord_pfd", "ord_ibuf")
+LOAD_CELLS = ("ord_obuf", "ord_ahd", "ord_dsm", "ord_pfd", "ord_ibuf")
 LOAD_PREFIX = "ld_"
 
 PERIOD_NS = 2.5             # 400 MHz
@@ -145,8 +145,13 @@ TSTEP_PS = 20               # benches/line.sp's step
 TRAN1_NS = 10.0             # the first edge's crossings of every tap (by SEL_TEST_NS[0]), then SEL's test toggles
 SEL_TEST_NS = (7.0, 8.5)    # tran 1: each SEL bit's source toggles here and back, to time its buffer on its real load
 SEL_EDGE_PS = 80
-SETTLE_CYCLES = 4
-STEP_CYCLES = 5
+# ord_tmux5 takes a select change after up to about four periods (its request register samples SEL at T6's rise,
+# its next-state and state flops follow at the taps' next falls and rises: 1.5 to 3.9 periods in the block decks
+# and on the extraction, cells/ord_tmux5.sch), and from the operating point's state it walks to SEL's tap within
+# about six: each setting's settled TM rises are taken from MUX_LATENCY_CYCLES after the step that made it.
+MUX_LATENCY_CYCLES = 4.5
+SETTLE_CYCLES = 9
+STEP_CYCLES = 7
 SEQUENCE = (6, 7, 8, 9, 10, 9, 8, 7, 6)
 TAPS = (6, 7, 8, 9, 10)
 # Where each step's select change sits in its cycle: midway between two adjacent crossings of T6 .. T10 (rising
@@ -183,7 +188,7 @@ class Sweep(NamedTuple):
 
 # (b) at 400 MHz, band 00, VC 1.3 V; (d) at 200 MHz, band 11, VC 0.85 V (the module's docstring gives the reasons).
 SWEEP_400 = Sweep("", "", PERIOD_NS, 0, VC_FAST, TSTEP_PS, SETTLE_CYCLES, STEP_CYCLES, TRAN1_NS)
-SWEEP_200 = Sweep("_200", "w", 5.0, 3, 0.85, 40, 6, 4, 16.0)
+SWEEP_200 = Sweep("_200", "w", 5.0, 3, 0.85, 40, SETTLE_CYCLES, STEP_CYCLES, 16.0)
 LOG_FAILURES = r"^\s*(Error|ERROR)\b|Timestep too small|aborted|IC on non-existent node|no such vector"
 
 # The line's tap nets as the deck names them: ports on bench nets, the odd taps inside the line.
@@ -194,9 +199,8 @@ LINE_NETS = {"VDD": "vddl", "VSS": "0", "SEL0": "sel0", "SEL1": "sel1", "SEL2": 
              "SEL4": "sel4"}
 
 
-# TM is the IP's TREE pin (ord_core): ord_tmux5's output inverter drives the tree fixture's input, the IP's output
-# route, directly; a 0 V source gives the node the name tr (TREE) that the fixed path's figures read.
-TM_TO_TREE = "vtree tm tr 0"
+# TM drives ord_obuf (EN high), whose output tr is the IP's TREE pin, the tree fixture's input, as in ord_core.
+TM_TO_TREE = f"xob tm en tr vdd 0 {LOAD_PREFIX}ord_obuf"
 
 MUX_FIGURES = ("sel_gap_ps", "tm_high_min_ps", "tm_low_min_ps", "tm_high_ps", "tm_low_ps", "tm_edges_expected",
                "tm_rises", "tm_edge_errors", "tm_delay_ps", "tm_delay_spread_ps", "steps_done", "steps")
@@ -388,7 +392,7 @@ rc vcs vc 2k
 * SEL: one-hot, each bit through a kit clkbuf_1; the step times are set in the control block
 {sel_sources}
 {line_instance(ports)}
-* TM, the IP's TREE pin, into the replica tree (benches/fixtures/tree.spice: the IP's 200 um met2 output route, the
+* TM by ord_obuf, whose output is the IP's TREE pin, into the replica tree (benches/fixtures/tree.spice: the IP's 200 um met2 output route, the
 * root clkbuf_16, trunk, splits, leaf net), whose return FB drives the line's FB pin and ord_bbpd's ord_ibuf copy, as
 * in ord_core; the tree's clkbuf_16 with its parallel fingers merged
 {TM_TO_TREE}
@@ -589,11 +593,11 @@ def latest_before(edges, x):
 
 
 def settled_window(step_cycles=STEP_CYCLES):
-    """How long before each step (in periods) a setting's settled TM rises are taken: from 2.5 periods after the
-    step before it to the next step (a request may wait up to two cycles for its window, ord_tmux5's text)."""
-    if step_cycles < 3.5:
+    """How long before each step (in periods) a setting's settled TM rises are taken: from MUX_LATENCY_CYCLES
+    after the step before it to the next step (ord_tmux5 takes a select change after up to about four periods)."""
+    if step_cycles < MUX_LATENCY_CYCLES + 1.0:
         raise DrawnError(f"{step_cycles} cycles between steps leave no settled cycle")
-    return step_cycles - 2.5
+    return step_cycles - MUX_LATENCY_CYCLES
 
 
 def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE, step_cycles=STEP_CYCLES):
@@ -602,7 +606,7 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE, step_cycles=
 
     A mux that stops toggling is a result, not an error: a setting whose settled cycles hold no TM rise gets no
     delay (its steps are not done), the count window then runs over REF's cycles from settled_window periods
-    before the first step (2.5 at STEP_CYCLES) to 4.5 periods after the last, and the pulse widths that TM does not
+    before the first step (2.5 at STEP_CYCLES) to MUX_LATENCY_CYCLES + 2.5 periods after the last, and the pulse widths that TM does not
     give are left out of the dict. Fails (DrawnError) on a waveform that is not one (crossings), or on SEL changes
     that are not the sequence's."""
     half = vdd / 2
@@ -614,10 +618,10 @@ def mux_figures(t, waves, vdd, period, stage_ps, sequence=SEQUENCE, step_cycles=
     tm_up = crossings(t, waves["tm"], half)
     tm_dn = crossings(t, waves["tm"], half, rising=False)
     # settled TM rises of each setting s: the last settled_window periods before the next step (2.5 at
-    # STEP_CYCLES); after the last step, from two periods after it to 2.5 periods later
+    # STEP_CYCLES); after the last step, from MUX_LATENCY_CYCLES after it to 2.5 periods later
     window = settled_window(step_cycles) * period
     bounds = [(steps[s] - window, steps[s]) for s in range(len(steps))]
-    bounds.append((steps[-1] + 2.0 * period, steps[-1] + 4.5 * period))
+    bounds.append((steps[-1] + MUX_LATENCY_CYCLES * period, steps[-1] + (MUX_LATENCY_CYCLES + 2.5) * period))
     if bounds[-1][1] > t[-1]:
         raise DrawnError("the last setting's settled cycles end after the run")
     delays, settled = [], []

@@ -4,8 +4,7 @@ line bench: stage delay of ord_line in each band at both ends of the control ran
 * match. One copy run eight times, not eight copies in one transient: the kit's models cost about 1 MB of memory a
 * transistor, and eight copies took 5.5 GB, too much for corners run side by side.
 * The line is loaded as ord_core loads it (ord_core, the IP's analog level):
-*   TM (the IP's TREE pin, ord_tmux5's output inverter) driving the IP's 200 um met2 output route (one pi segment,
-*   20 fF, 40 ohm, 20 fF) into
+*   TM by ord_obuf (EN high) driving the IP's 200 um met2 output route (one pi segment, 20 fF, 40 ohm, 20 fF) into
 *   the tree's root buffer, a sky130_fd_sc_hd__clkbuf_16 with its output junction estimate (3.5 fF), which drives
 *   the tree's 125 um met3 trunk (pi: 5.36 fF, 19.58 ohm, 5.36 fF) and the next buffer's input pin (7.40 fF): the
 *   first part of the replica tree fixture (benches/fixtures/tree.spice), written out here so that the rest of
@@ -61,8 +60,8 @@ rc vcs vc 2k
 xbr refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xbf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkbuf_2
 xl ref fb vc en b0 b1 0 0 vdd 0 0 d t0 t2 t4 t6 t8 t10 tm r f vn vp vbn vbp vddl 0 ord_line
-* TM (the IP's TREE pin): the IP's output route, the tree's root buffer and its trunk
-vtree tm tr 0
+* TM: ord_obuf, the IP's output route, the tree's root buffer and its trunk
+xo tm vdd tr vdd 0 ord_obuf
 cw_tra tr 0 20f
 rw_tr tr tri 40
 cw_trb tri 0 20f

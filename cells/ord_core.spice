@@ -1,14 +1,7 @@
 * ord_core: every analog block of Ordith, hand-written SPICE that instantiates leaves and ord_line only.
 *
 * Topology (docs/blocks.md, "Signal path"):
-*   REF -> ord_line (input stage, ten stages, tree mux, dither mux, matched feedback path) -> TM = TREE: ord_tmux5's
-*   output inverter drives the IP's TREE pin (the IP's output route and the tree's root) with no buffer between.
-*   ord_obuf, the inverter pair that stood there, was taken out on 2026-12-21: at ss, band 00, VC 1.3 V, SEL on T6,
-*   the schematic line with ord_tmux5's output inverter at 1.5/7.8 in place of 1.0/2.6 took T6 to the tree's root
-*   buffer's output in 424.5 ps rising at 400 MHz against 456.5 with ord_obuf (430.4 against 457.1 at 200 MHz),
-*   its falling edge about 200 ps later (scratch decks of the schematic line through the drawn line bench's ss
-*   header, 2026-12-21; Design failures, "The fixed path's output stage"). That inverter size is for ord_tmux5's
-*   redesign; with the cell's 1.0/2.6 of 2026-12-21 the same path is about 63 ps slower without ord_obuf than with it.
+*   REF -> ord_line (input stage, ten stages, tree mux, dither mux, matched feedback path) -> TM -> ord_obuf -> TREE
 *   ord_line's R (dithered T0/T1) and F (FB through the matched path) -> ord_pfd -> ord_cp -> VC
 *   VC = ord_lpf's node -> ord_line's ord_vcvt
 *   ord_dsm, clocked by T0 (the reference after the line's input stage), gives the dither bit D from the fine code K
@@ -33,8 +26,6 @@
 *   ord_ibuf gated by EN, so that with EN low a reference still running stops at the input stages: T0, REFA, REFB,
 *   FBB rest low and ord_dsm, ord_ahd, ord_div4, ord_bbpd and the line see no edge (before the gate, ord_dsm alone drew
 *   about 56 uA in standby with REF running). All copies are gated alike, so REF's and FB's paths stay equal.
-*   TREE is low in standby: the line parks every tap low, so ord_tmux5's M is high and its output (TREE) low. (ord_obuf,
-*   when it stood between, had an EN port that drove nothing: it relied on the same parking.)
 * The logic's signals (B0 B1 SEL0..4 K0..4 IP0..4 HOLD EN RST_B in; BBQ HARM LCLK out) are ports: the logic ord_ctrl drives
 * and reads them in ordith; a bench drives them through kit buffers as its registers would.
 *
@@ -43,8 +34,8 @@
 *   VCP: pump to filter, about 40 um: 3.2 fF. VC: filter to the line's converter, about 40 um: 3.2 fF.
 *   VBN: the line's bias to the pump, about 40 um: 3.2 fF. VBP: the line's bias to the filter, about 40 um: 3.2 fF.
 *   REFA: to ord_ahd and ord_div4, about 120 um: 9.6 fF. REFB and FBB: each to ord_bbpd, about 40 um: 3.2 fF each.
-*   TREE (= the line's TM) is the IP's output pin; its load is the tree's (the replica tree fixture carries the IP's
-*   200 um output route to the tree's root buffer).
+*   TREE is the IP's output pin; its load is the tree's (the replica tree fixture carries the IP's 200 um output
+*   route to the tree's root buffer).
 * Wire-load estimates on the line's taps that leave ord_line (met1 at the kit's 0.085 fF/um, area and both edges
 * over field, sky130_fd_sc_hd__nom.tlef):
 *   T0 to ord_dsm's clock input: ord_dsm sits beside the line's input end, about 40 um: CW_t0 3.4 fF. ord_line
@@ -60,12 +51,13 @@
 * (a one-off ngspice trial at tt, 2026-12-19): CJ_pen 0.5 fF. PEN is static in use (it moves with HOLD and EN only).
 
 .subckt ord_core REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS
-xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TREE R F VN VP VBN VBP VDD VSS ord_line
+xline REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VBN VBP VDD VSS ord_line
 xdsm T0 RST_B K0 K1 K2 K3 K4 D VDD VSS ord_dsm
 xpfd R F UP UP_B DN DN_B VDD VSS ord_pfd
 xpen HOLD EN VSS VSS VDD VDD PEN sky130_fd_sc_hd__and2b_1
 xcp UP UP_B DN DN_B VCP PEN VN VP IP0 IP1 IP2 IP3 IP4 VBNC VBPC VBN VDD VSS ord_cp
 xlpf VCP VC HOLD EN VBP VDD VSS ord_lpf
+xobuf TM EN TREE VDD VSS ord_obuf
 xbref REF EN REFB VDD VSS ord_ibuf
 xbfb FB EN FBB VDD VSS ord_ibuf
 xbra REF EN REFA VDD VSS ord_ibuf

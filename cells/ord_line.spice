@@ -11,8 +11,7 @@
 *   block is self-contained; ord_core had a second ord_bias for those loads, and this one's VBP branch (about 12 uA,
 *   ord_bias's text) drove nothing: one bias now serves both, and every output branch it has drives a load.
 *   EN -> XENB (sky130_fd_sc_hd__inv_1, plain logic) -> ENB: with EN, the standby parking of every stage
-*   T6 .. T10 -> ord_tmux5 (SEL4..0, one-hot) -> TM, the tree drive: ord_core's TREE pin, the IP's output route and
-*   the tree's root driven by ord_tmux5's output inverter (no buffer between since 2026-12-21, ord_core's text)
+*   T6 .. T10 -> ord_tmux5 (SEL4..0, one-hot) -> TM, the tree drive (to ord_obuf outside)
 *   T0, T1 -> ord_dmux2 (D from ord_dsm; D=1 picks T1) -> R, the detector's reference input
 *   FB -> ord_ibuf copy -> FI -> ord_dmux2 copy (passes FI) -> FM -> ord_hcell (half a stage) -> F, the detector's
 *   other input. R's mean over the dither is T0 plus K/32 of a stage, F is FB through the same buffer and mux plus
@@ -67,9 +66,8 @@
 *
 * Reach (the largest extra delay of the returned clock after the tree with which calibration still locks): the
 * fastest the IP's path from REF to FB can be is t_fix + 6 d_min, with t_fix = REF to T0 (ord_ibuf) + T6 to TM
-* (ord_tmux5) + TM to FB (the tree; TM is the TREE pin, and ord_obuf stood between them until 2026-12-21) and
-* d_min band 00's stage at the top of the control range (VC = 1.3 V); a lock at one period then leaves
-* P - (t_fix + 6 d_min) for the extra delay. bench model
+* (ord_tmux5) + TM to TREE (ord_obuf) + TREE to FB (the tree) and d_min band 00's stage at the top of the control
+* range (VC = 1.3 V); a lock at one period then leaves P - (t_fix + 6 d_min) for the extra delay. bench model
 * measures t_fix from its own line deck and works reach_ps on the model with the logic's calibration. With
 * ord_tmux5's one transmission-gate level, ord_ibuf sized for speed and ord_obuf an inverter pair (each measured in
 * its block deck at ss: T6 to OUT 378.9 -> 234.3 ps, REF to T0 130.3 -> 96.8 ps, TM to TREE 142.0 -> 117.8 ps, rising;

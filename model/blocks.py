@@ -6,7 +6,7 @@ readers are plain functions of arrays and text, so that tests can hand them sign
 raises MeasureError when a figure cannot be had (a missing vector, too few edges, a sign that is wrong).
 
 Decks (docs/model.md gives the figures' definitions):
-  line    ord_line at each band and control voltage, loaded as in ord_core (the replica tree on TM, the TREE pin,
+  line    ord_line at each band and control voltage, loaded as in ord_core (ord_obuf and the replica tree after TM,
           the bang-bang flop's input stage on REF and FB, ord_pfd on R and F, stand-ins for ord_dsm's clock input
           and ord_ahd's flop inputs): the stage delay td(band, VC), the fixed delay t_fix, the tree's delay, the
           matched path's half stage and the dither mux's T1 step
@@ -232,10 +232,11 @@ def _line_text(env, title, period, rises, d_switch):
 vvc vcs 0 {VC_MID} ac 1
 rvc vcs vc 1k
 xrd refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-{inst(net, LINE_CELL, "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tree R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
-* the line's loads in ord_core: the tree on TM (the IP's TREE pin, driven by ord_tmux5's output inverter), the
-* three input-stage copies on REF and FB with their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in
-* for ord_dsm's clock input on T0 (a kit clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line
+{inst(net, LINE_CELL, "xl", _ports("REF=ref FB=fb VC=vc EN=en B0=b0 B1=b1 SEL0=sel0 SEL1=sel1 SEL2=sel2 SEL3=sel3 SEL4=sel4 D=dd T0=t0 T2=t2 T4=t4 T6=t6 T8=t8 T10=t10 TM=tm R=r F=f VN=vn VP=vp VBN=vbnl VBP=vbpl VDD=vdd VSS=0"))}
+* the line's loads in ord_core: ord_obuf and the tree after TM, the three input-stage copies on REF and FB with
+* their loads, ord_ahd on the even taps, ord_pfd on R and F; a stand-in for ord_dsm's clock input on T0 (a kit
+* clkbuf_1); the odd taps carry ord_ahd's inputs inside ord_line
+{inst(net, "ord_obuf", "xob", _ports("IN=tm EN=en OUT=tree VDD=vdd VSS=0"))}
 xtr tree fb vddt 0 ord_tree
 * REF and FB each through an ord_ibuf copy to ord_bbpd alone (REFB, FBB, 3.2 fF of wire each); a third copy, REFA,
 * clocks ord_ahd (on the even taps, with the tap selects) and ord_div4 (9.6 fF of wire), as in ord_core
@@ -400,9 +401,10 @@ def converter_figures(texts, vcs=CV_VC, fit_hz=CV_FIT_HZ):
     return taus["n"], taus["p"]
 
 
-LINE_SETTLE_EDGES = 6  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5
-                       # steps one code a window towards SEL (two edges from its first state at tt, 400 MHz),
-                       # ord_dmux2 takes D and ord_pfd resets on the first. Four edges and 4 ns after the last
+LINE_SETTLE_EDGES = 10  # REF edges of the run that sets the line's latches before its deck (line_settle): ord_tmux5
+                       # registers SEL at T6's rise and walks one tap a cycle towards it, from the operating point's
+                       # state within about six edges (its block decks' start, cells/ord_tmux5.sch); ten leave
+                       # margin; ord_dmux2 takes D and ord_pfd resets on the first. Four edges and 4 ns after the last
                        # left ord_ahd's HARM and ord_dmux2's flop in other states at ff (a trial on bench model's
                        # ff 400 MHz run, 2026-12-20); at tt they gave the same operating point within 0.2 uV
 LINE_SETTLE_PERIOD = 2.5e-9  # s: their period (400 MHz; the first condition, band 0 at the fastest VC, is the

@@ -148,7 +148,8 @@ def test_mux_known_answer():
     assert got["steps_done"] == 8 and got["steps"] == 8
     assert got["tm_edge_errors"] == 0
     assert got["tm_rises"] == got["tm_edges_expected"]
-    assert got["tm_edges_expected"] == pytest.approx(40, abs=1)
+    # the count window spans the eight steps' cycles, STEP_CYCLES each
+    assert got["tm_edges_expected"] == pytest.approx(8 * drawn.STEP_CYCLES, abs=1)
     assert got["tm_high_ps"] == pytest.approx(1250.0, abs=0.5)
     assert got["tm_low_ps"] == pytest.approx(1250.0, abs=0.5)
     assert got["tm_high_min_ps"] == pytest.approx(1250.0, abs=0.5)
@@ -166,20 +167,31 @@ def test_mux_known_answer_200():
     assert got["steps_done"] == 8 and got["tm_edge_errors"] == 0
     assert got["tm_high_ps"] == pytest.approx(2500.0, abs=0.5)
     assert got["tm_low_min_ps"] == pytest.approx(2100.0, abs=0.5)  # a step to an earlier tap: a stage less
-    # the 400 MHz settled window (2.5 periods) on the 200 MHz sweep's four cycles a step would reach back into the
-    # cycles before a mux that waits two cycles takes its step; the sweep's own window (1.5 periods) does not
-    t, waves = mux_case(sweep=sweep, stage=400e-12, latency=2)
+    # a mux four cycles late takes every step in the sweep's own window; a window of nine cycles' steps (4.5
+    # periods) on its seven would reach back into the cycles before such a mux takes its step
+    t, waves = mux_case(sweep=sweep, stage=400e-12, latency=4)
     assert drawn.mux_figures(t, waves, VDD, 5e-9, 400.0, step_cycles=sweep.step_cycles)["steps_done"] == 8
-    assert drawn.mux_figures(t, waves, VDD, 5e-9, 400.0, step_cycles=5)["steps_done"] < 8
+    assert drawn.mux_figures(t, waves, VDD, 5e-9, 400.0, step_cycles=9)["steps_done"] < 8
     t, waves = mux_case(sweep=sweep, stage=400e-12, skip_step=4)
     assert drawn.mux_figures(t, waves, VDD, 5e-9, 400.0, step_cycles=sweep.step_cycles)["steps_done"] == 6
 
 
 def test_settled_window():
     assert drawn.settled_window(drawn.STEP_CYCLES) == pytest.approx(2.5)
-    assert drawn.settled_window(drawn.SWEEP_200.step_cycles) == pytest.approx(1.5)
+    assert drawn.settled_window(drawn.SWEEP_200.step_cycles) == pytest.approx(2.5)
     with pytest.raises(drawn.DrawnError):
-        drawn.settled_window(3)
+        drawn.settled_window(5)
+
+
+def test_mux_latency_of_four_cycles_takes_every_step():
+    """ord_tmux5 takes a step after up to about four periods: a mux four cycles late still counts all eight, one
+    six cycles late (past MUX_LATENCY_CYCLES) is read as not taking them."""
+    t, waves = mux_case(latency=4)
+    got = drawn.mux_figures(t, waves, VDD, T, 100.0)
+    assert got["steps_done"] == 8 and got["tm_delay_spread_ps"] == pytest.approx(0.0, abs=0.5)
+    t, waves = mux_case(latency=6)
+    got = drawn.mux_figures(t, waves, VDD, T, 100.0)
+    assert got["steps_done"] < 8
 
 
 def test_sweeps():
@@ -232,7 +244,9 @@ def test_mux_dead_tm_still_counts():
     waves["tm"] = np.zeros_like(t)
     got = drawn.mux_figures(t, waves, VDD, T, 100.0)
     k = got["tm_edges_expected"]
-    assert k == pytest.approx(42, abs=1)  # 2.5 periods before the first step to 4.5 after the last
+    # 2.5 periods before the first step to MUX_LATENCY_CYCLES + 2.5 after the last
+    span = 2.5 + drawn.STEP_CYCLES * (len(drawn.SEQUENCE) - 2) + drawn.MUX_LATENCY_CYCLES + 2.5
+    assert k == pytest.approx(span, abs=1) and k == pytest.approx(59, abs=1)
     assert got["tm_rises"] == 0 and got["tm_edge_errors"] == 6 * k
     assert got["steps_done"] == 0
     for name in ("tm_high_min_ps", "tm_low_min_ps", "tm_high_ps", "tm_low_ps", "tm_delay_ps"):
@@ -435,8 +449,8 @@ def test_deck_tree_and_sweep_200():
     # TM drives the tree fixture; its return is FB, the line's FB pin and ord_bbpd's ord_ibuf copy
     assert "xtree tr fb vdd 0 ord_tree" in deck and ".subckt ord_tree IN OUT VDDT VSS" in deck
     assert "bench_clkbuf_16_merged" in deck and "2 devices as 1" in deck
-    # TM is the IP's TREE pin: no output buffer between the line's mux and the tree's route
-    assert "vtree tm tr 0" in deck and "ld_ord_obuf" not in deck
+    # TM drives ord_obuf (EN high), whose output is the IP's TREE pin, the tree's route
+    assert "xob tm en tr vdd 0 ld_ord_obuf" in deck and ".subckt ld_ord_obuf" in deck
     assert "vfb " not in deck and "xbf " not in deck
     assert "xbfb fb en fbb vdd 0 ld_ord_ibuf" in deck
     # the 200 MHz sweep: band 11, VC 0.85 V, REF at 5 ns, its own step times, its first-edge and step transients

@@ -506,11 +506,8 @@ def test_line_deck_takes_the_line_from_the_netlist(tmp_path):
         assert "ord_line.spice" not in text
         assert [inc for inc in text.splitlines() if inc.startswith(".include")] == \
             ['.include "h.spice"', f'.include "{env["SIGNOFF_NETLIST"]}"']
-        assert "xl ref fb vc en b0 b1 sel0 sel1 sel2 sel3 sel4 dd t0 t2 t4 t6 t8 t10 tree r f vn vp vbnl vbpl vdd 0 ord_line" \
+        assert "xl ref fb vc en b0 b1 sel0 sel1 sel2 sel3 sel4 dd t0 t2 t4 t6 t8 t10 tm r f vn vp vbnl vbpl vdd 0 ord_line" \
             in text
-        # TM is the IP's TREE pin: the tree's input, with no output buffer between
-        assert "xtr tree fb vddt 0 ord_tree" in text
-        assert not any(x.split()[-1:] == ["ord_obuf"] for x in text.splitlines())
     # the ports as the netlist has them: a line with another port order is wired by name all the same
     moved = LINE_SCHEMATIC.replace("REF FB VC", "VC FB REF", 1)
     env["SIGNOFF_NETLIST"] = str(netlist(tmp_path, line=moved))

@@ -99,12 +99,12 @@ Ports changed from the table above, so that the loop gain holds over bands, taps
 | ord_line | REF FB VC EN B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 D T0 T2 T4 T6 T8 T10 TM R F VN VP VDD VSS | VN and VP out, for the pump's mirror; ENB made inside; an ord_bias of its own inside, for the converter's floor (no port for it) |
 | ord_core | REF FB B0 B1 SEL0 SEL1 SEL2 SEL3 SEL4 K0 K1 K2 K3 K4 IP0 IP1 IP2 IP3 IP4 HOLD EN RST_B TREE BBQ HARM LCLK VDD VSS | the pump code IP4..IP0; the pump is off while HOLD is high (its EN is EN and not HOLD) |
 
-ord_obuf is out of the signal path (since 2026-12-21): ord_tmux5's output inverter drives the TREE pin, the IP's
-200 um output route and the tree's root, itself (ord_line's TM is ord_core's TREE), sized for that load in place of
-ord_obuf's input (1.5/7.8 against 1.0/2.6 on the schematic line at ss, band 00, VC 1.3 V: T6 to the root buffer's
-output 424.5 ps rising at 400 MHz against 456.5 with ord_obuf; Design failures, "The fixed path's output stage").
-TREE is low in standby as before: the line parks every tap low, so the mux's output is low. The cell and its block
-deck stay in the project, outside ord_core.
+ord_obuf stays between ord_tmux5 and the TREE pin. Driving the tree's root from the mux's own output inverter was
+measured (1.5/7.8 in place of 1.0/2.6 on the schematic line at ss, band 00, VC 1.3 V: T6 to the root buffer's
+output 424.5 ps rising at 400 MHz against 456.5 with ord_obuf; Design failures, "The fixed path's output stage")
+and not taken: the saving was measured with the former mux's light M, the mux of kit cells carries 28 fF of drawn
+wiring on M, which the larger inverter's gate (9.3 um against 3.6) would load further, the tree clock's falling
+edge came about 200 ps later, and the specification names an output buffer among the IP's blocks.
 
 ord_tmux5 keeps its ports and its function; it is no longer a tree: each tap's inverter drives one transmission gate
 straight onto the output node, the five gates' selects decoded one-hot from the Gray-coded state that its latches

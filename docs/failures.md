@@ -1340,14 +1340,16 @@ on a tap), or the speed won back in the line; then the table and bench model on 
   return) took T6 to the tree's root buffer's output in 456.5 ps rising at 400 MHz (457.1 at 200 MHz) through the
   mux's 1.0/2.6 inverter and ord_obuf; without ord_obuf that 1.0/2.6 inverter is 63 ps slower. Cause: two inverting
   stages where one can drive the 47 fF of the IP's route and the root's pin, and ord_obuf's input (5.2 um of gate)
-  on the mux. Fix: ord_obuf taken out of ord_core (TM is TREE), the mux's output inverter to be 1.5/7.8 in the
+  on the mux. Tried: ord_obuf taken out of ord_core (TM is TREE), the mux's output inverter to be 1.5/7.8 in the
   redesigned ord_tmux5 (N light: its gate is M's load, and the N side carries only the falling edge): 424.5 ps at
   400 MHz, 430.4 at 200 MHz. Larger inverters read faster at 400 MHz only because M, pulled up through the gates'
   0.42 um PMOS, no longer gets back to VDD within a cycle (its high level 1.613 V at 3/7.8, 1.48 at 4/10.4, 1.12 at
   8/20.8, against 1.713 with ord_obuf): at 200 MHz 4/10.4 saved nothing (457.2) and 3/7.8 6 ps. 1.5/7.8 leaves M at
   1.651 V. Cost: the falling edge 904.5 against 707.2 ps, so the tree clock is high about 230 ps longer at ss (about
-  1.73 of 2.5 ns at the root at 400 MHz). With today's cell (1.0/2.6) the branch without ord_obuf is the slower one
-  until the new mux carries 1.5/7.8.
+  1.73 of 2.5 ns at the root at 400 MHz). Not kept: the mux of kit cells, drawn, carries 28 fF on M (the former
+  cell's schematic about 1 fF of wire), which the 1.5/7.8 inverter's gate would load further, so the 32 ps were
+  measured on an M that the line no longer has, against 200 ps on the falling edge and a block the specification
+  names; ord_obuf stays, and the mux's 1.0/2.6 output inverter drives it (docs/blocks.md).
 
 ## The drawn input stage on its drawn load
 
