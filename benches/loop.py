@@ -75,7 +75,7 @@ IC_NETS = ("vcp", "vc")
 # tt band 0, tap 10 (model lock at VC 0.692 V); ss band 0, tap 7 (VC 0.788 V); ff band 1, tap 8 (VC 0.693 V), the
 # same pairs and pump codes as on the figures of 2026-12-20 (CB1 at 5 x 3.9 um), whose locks were 0.709, 0.802 and
 # 0.692 V.
-# Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
+# Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has twelve). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
 # pair; a test holds the two together: 7, 15 and 3 (the model's f_ref/BW at those locks 106.9, 159.9 and 83.1).
 # Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
