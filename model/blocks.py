@@ -59,10 +59,12 @@ LINE_TD_PERIOD = 10e-9  # s: REF's period in the stage-delay runs of two edges (
 LINE_TD_EDGES = 1  # REF edges in a stage-delay run: td is read on the first, which leaves the operating point
                    # (the line is static before it, as between edges at any period longer than the line's delay;
                    # the full grid reads a second edge 10 ns later, and prints the largest difference)
-LINE_MID_EDGES = 5  # REF edges in a mid-VC run at the bench's frequency: D = 0 for edges 0..3, D = 1 for edge 4
-LINE_D0_EDGE, LINE_D1_EDGE = 3, 4  # the edges read with D = 0 and with D = 1: ord_tmux5 passes the selected tap
-                                   # from the third edge on (its retiming starts from rest: the first two FB edges
-                                   # came 500 ps early in a 12-edge run), so the fourth and fifth are read
+LINE_MID_EDGES = 9  # REF edges in a mid-VC run at the bench's frequency: D = 0 for edges 0..7, D = 1 for edge 8
+LINE_D0_EDGE, LINE_D1_EDGE = 7, 8  # the edges read with D = 0 and with D = 1: ord_tmux5 of kit cells walks from the
+                                   # operating point's state to SEL's tap one tap a cycle (up to about six edges,
+                                   # cells/ord_tmux5.sch), and with five edges the fourth FB edge was still the walk's
+                                   # at tt, ss and ff (F found no edge after it: bench model, 2026-12-21), so the
+                                   # eighth and ninth are read
 MID_BANDS_LEAST = 2  # bands of the mid-VC runs that must carry every edge
 LINE_MID_STEP = 100  # the mid-VC runs' largest time step, a period over this, and at most LINE_MID_STEP_MAX
 LINE_MID_STEP_MAX = 25e-12  # s (at 50 ps, a period over 100 at 200 MHz, R - T0 scattered by 8 ps from edge to edge
