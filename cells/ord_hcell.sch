@@ -53,7 +53,12 @@ slow at the fast ends, the more so in the slower bands); with CB0 2.3 x 2.3 and 
 switches were redrawn): +46.2 / +6.9, +44.3 / -13.7, +45.1 / -29.2, +49.2 / (not read). What is left, +31 to +46 ps at
 the fast ends with ord_dcell as it is, is the cell's fixed part against the faster stage; twenty-four units would
 need a wider cell (not done).
-MPW1 W=1.05, MNW2 W=0.75 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
+MPW1 W=3.15, MNW2 W=2.25 (L=0.15; 1.05 and 0.75 before the switches grew to 7.4/14.8): unstarved devices for the
+unused edges. At 1.05/0.75, with MP2's gate at 14.8 um and MN1's drain on X, X rose only to 1.2 V in a 400 MHz cycle
+in bands 10 and 11 and F fell only to 1.48 V, so bench model's mid-VC runs found no F edge (bench model at tt, ss, ff,
+400 MHz, 2026-12-21); on a cut copy of its band-10 run at tt, 2.1/1.5 brought F to 0.15 V and X to 1.62 V, 3.15/2.25
+F rail to rail and X to 1.71 V, F 30 ps later after FB (463 against 432 ps): 3.15/2.25 kept for the slower
+corners. Earlier figures: (a falling F is ignored by the detector),
 but F must be back low well within half a period (at W=0.42 the falling F once took 1.3 ns at ss in band 11 and did
 not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads.
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
@@ -67,14 +72,14 @@ devices as the extraction gives them (0.165 um2 and W + 0.66 um a device at the 
 outer ones).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW1
 L=0.15
-W=1.05
+W=3.15
 nf=1
-ad=0.3045
-as=0.3045
-pd=2.68
-ps=2.68
-nrd=0.2762
-nrs=0.2762
+ad=0.9135
+as=0.9135
+pd=6.88
+ps=6.88
+nrd=0.09206
+nrs=0.09206
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -162,14 +167,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNW2
 L=0.15
-W=0.75
+W=2.25
 nf=1
-ad=0.2175
-as=0.2175
-pd=2.08
-ps=2.08
-nrd=0.3867
-nrs=0.3867
+ad=0.6525
+as=0.6525
+pd=5.08
+ps=5.08
+nrd=0.1289
+nrs=0.1289
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
