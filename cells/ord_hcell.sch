@@ -58,7 +58,7 @@ unused edges. At 1.05/0.75, with MP2's gate at 14.8 um and MN1's drain on X, X r
 in bands 10 and 11 and F fell only to 1.48 V, so bench model's mid-VC runs found no F edge (bench model at tt, ss, ff,
 400 MHz, 2026-12-21); on a cut copy of its band-10 run at tt, 2.1/1.5 brought F to 0.15 V and X to 1.62 V, 3.15/2.25
 F rail to rail and X to 1.71 V, F 30 ps later after FB (463 against 432 ps): 3.15/2.25 kept for the slower
-corners. Earlier figures: (a falling F is ignored by the detector),
+corners. Why these devices at all: a falling F is ignored by the detector,
 but F must be back low well within half a period (at W=0.42 the falling F once took 1.3 ns at ss in band 11 and did
 not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads.
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
