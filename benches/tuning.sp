@@ -9,7 +9,7 @@ tuning curves: stage delay of ord_dcell against VC, 0.5 to 1.3 V in 0.2 V steps,
 * (t(T4) - t(T1))/3 at 50% rising crossings, first REF edge (the chains start from rest), printed as
 * d<band>_<vc>_ps with vc = 05 .. 13 (tenths of a volt).
 * The line's starving current at each VC is read on a probe of a stage inverter's own starving devices
-* (12 x nfet_01v8 W=1 L=0.3 with its gate on VN and |VDS| = 0.9 V): i_<vc>_ua, in uA (the I of td = t0 + Q/I).
+* (8 x nfet_01v8 W=1 L=0.3 with its gate on VN and |VDS| = 0.9 V): i_<vc>_ua, in uA (the I of td = t0 + Q/I).
 * benches/line_post.py --tuning fits t0 and Q for each band and prints the 20-point coarse grid's figures;
 * docs/plots/tuning.py draws docs/plots/tuning.png from the printed figures.
 vdd vdd 0 {vdd}
@@ -21,7 +21,7 @@ rc05 vcs05 vc05 2k
 xbias_vbn_on vdd vbn_on vbp_on vdd 0 ord_bias
 xv05 vc05 vdd vbn_on vn05 vp05 vdd 0 ord_vcvt
 vpn05 dn05 0 0.9
-xpn05 dn05 vn05 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=12
+xpn05 dn05 vn05 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 .meas tran i_05_ua find par('-i(vpn05)*1e6') at=100p
 xr0_05 a 0 0 vdd vdd ref0_05 sky130_fd_sc_hd__clkbuf_1
 xi0_05 ref0_05 vdd t0_0_05 vdd 0 ord_ibuf
@@ -112,7 +112,7 @@ vc07 vcs07 0 0.7
 rc07 vcs07 vc07 2k
 xv07 vc07 vdd vbn_on vn07 vp07 vdd 0 ord_vcvt
 vpn07 dn07 0 0.9
-xpn07 dn07 vn07 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=12
+xpn07 dn07 vn07 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 .meas tran i_07_ua find par('-i(vpn07)*1e6') at=100p
 xr0_07 a 0 0 vdd vdd ref0_07 sky130_fd_sc_hd__clkbuf_1
 xi0_07 ref0_07 vdd t0_0_07 vdd 0 ord_ibuf
@@ -203,7 +203,7 @@ vc09 vcs09 0 0.9
 rc09 vcs09 vc09 2k
 xv09 vc09 vdd vbn_on vn09 vp09 vdd 0 ord_vcvt
 vpn09 dn09 0 0.9
-xpn09 dn09 vn09 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=12
+xpn09 dn09 vn09 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 .meas tran i_09_ua find par('-i(vpn09)*1e6') at=100p
 xr0_09 a 0 0 vdd vdd ref0_09 sky130_fd_sc_hd__clkbuf_1
 xi0_09 ref0_09 vdd t0_0_09 vdd 0 ord_ibuf
@@ -294,7 +294,7 @@ vc11 vcs11 0 1.1
 rc11 vcs11 vc11 2k
 xv11 vc11 vdd vbn_on vn11 vp11 vdd 0 ord_vcvt
 vpn11 dn11 0 0.9
-xpn11 dn11 vn11 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=12
+xpn11 dn11 vn11 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 .meas tran i_11_ua find par('-i(vpn11)*1e6') at=100p
 xr0_11 a 0 0 vdd vdd ref0_11 sky130_fd_sc_hd__clkbuf_1
 xi0_11 ref0_11 vdd t0_0_11 vdd 0 ord_ibuf
@@ -385,7 +385,7 @@ vc13 vcs13 0 1.3
 rc13 vcs13 vc13 2k
 xv13 vc13 vdd vbn_on vn13 vp13 vdd 0 ord_vcvt
 vpn13 dn13 0 0.9
-xpn13 dn13 vn13 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=12
+xpn13 dn13 vn13 0 0 sky130_fd_pr__nfet_01v8 l=0.3 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 .meas tran i_13_ua find par('-i(vpn13)*1e6') at=100p
 xr0_13 a 0 0 vdd vdd ref0_13 sky130_fd_sc_hd__clkbuf_1
 xi0_13 ref0_13 vdd t0_0_13 vdd 0 ord_ibuf

@@ -17,82 +17,84 @@ C {iopin.sym} -600 -680 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -600 -640 0 0 {name=p10 lab=VSS}
 T {ord_dcell: one non-inverting delay stage, two current-starved inverters IN -> X -> OUT.
 Each inverter is a stack MPS (gate VP) - MP (gate in) - MN (gate in) - MNS (gate VN): the starving pair sets the
-charging current, copied from ord_vcvt's diode units (twelve unit devices here for each one there), so the NMOS and
+charging current, copied from ord_vcvt's diode units (eight unit devices here for each one there), so the NMOS and
 PMOS currents match and follow VC; ord_cp mirrors the same units. Each of X and OUT carries a 2-bit switched load:
 B0 connects CB0, B1 connects CB1, each through a transmission gate (NMOS gate Bn, PMOS gate BnB) to a cap_mim_m3_1
-to VSS; MIB0P/N and MIB1P/N make B0B and B1B. Four bands, 00 fastest (band = 2*B1 + B0). Loads sit on both nodes so
-that both inverters see the same step and the stage's rising and falling delays stay equal: a rising OUT is X
-falling (NMOS) then OUT rising (PMOS), a falling OUT the reverse, so with equal loads a difference between the NMOS
-and PMOS currents lengthens both edges alike. With both loads on X only (tried, docs/attempts/drawn_stage_fast-2.md)
-it does not cancel: the schematic line bench at tt lost the first pulse at band 11's slow end (w3_slow_ratio 0.164
-against 0.5 allowed), though the drawn stage was 169.3 ps at ss.
+to VSS; MIB0P/N and MIB1P/N make B0B and B1B. Four bands, 00 fastest (band = 2*B1 + B0). Loads sit on both nodes
+so that both inverters see the same step and the stage's rising and falling delays stay equal.
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low: with VN at VSS and VP at
 VDD the stack is off, so the parked levels are held without a fight, and since a low OUT is a low IN for the next
 stage (whose X is parked high as its own inverter would drive it) the whole line rests in one consistent state.
+Figures with CB1 at 5 x 3.3 (tuning bench, benches/tuning.sp, schematic, `signoff sim signoff/ordith.toml tuning
+--corner tt,ss,ff`, 2026-12-21, the cells of commit f526efe), stage delay at VC = 0.5, 0.9, 1.3 V: tt band 00 269 /
+132 / 118 ps, band 11 1156 / 437 / 374 ps; ss band 00 267 / 166 / 151 ps, band 11 1118 / 583 / 512 ps; ff band 11
+1071 / 318 / 267 ps; steps at VC = 0.9 V 1.64, 2.44, 3.31 at tt, 1.67, 2.52, 3.51 at ss, 1.60, 2.34, 3.12 at ff;
+grid gap 16.67% and grid top 4.37, 5.83, 3.18 ns; least slope 23.2, 27.3, 20.6 ps/V. Figures with CB1 at 5 x 3.9
+(bands 10 and 11 were slower, bands 00 and 01 as now): tuning bench, benches/tuning.sp, schematic, every tap loaded as in ord_line, stage delay at
+VC = 0.5, 0.9, 1.3 V: tt band 00 260 / 127 / 112 ps, band 11 1258 / 461 / 392 ps; ss band 00 273 / 160 / 145 ps (six stages at
+0.9 V 0.96 ns, the 400 MHz lock at ss); ff band 11 975 / 333 / 278 ps. The fit td = t0 + Q/I (I the stage's
+starving current) gives t0 = 87 ps at tt in band 00 (64 at ff, 119 at ss), 235 ps in band 11.
+Line bench (benches/line.sp, ss): band 00 from 144 ps (VC = 1.3 V) to 277 ps (0.5 V).
 
-Design for the drawn load: CW_X 9.6 fF, CW_OUT 13.6, CW_N1 15.6, CW_N2 12.7, CW_P1 15.3, CW_P2 14.3 fF (ideal
-capacitors to VSS, left out of the LVS netlist by the Makefile's lvs-netlists rule) are the drawn slice's wiring,
-each net's share of every capacitor it touches in the extraction of the whole drawn line (`signoff extract
-signoff/ord_line.toml ord_line`, 2026-12-21, this cell as drawn by layout/ord_line.tcl). CW_OUT is the tap's wiring
-inside the slices (this slice's OUT and the next slice's IN: 17.06 fF on an even tap less the 3.5 fF of its
-corridor and mux input, which cells/ord_line.spice's CW_T1 .. CW_T10 carry). Device junctions are not in these
-figures (the devices carry their own ad, pd).
-
-Why these sizes (the drawn line's least stage delay, drawn_stage_fast, at most 200 ps: bench line of
-signoff/ord_line.toml on the extraction, band 00 at VC = 1.3 V; docs/attempts/drawn_stage_fast-1.md .. -3.md): with
-eight units, switches 4/2 and single-finger devices the drawn stage read 229.2 ps at ss (179.8 tt, 138.1 ff, the
-clean-clone CI run of f526efe). At the fast end the stage is mostly t0, the part that does not tune (152 of 199 ps
-at VC = 0.9 V at ss with switches 6/3, tuning bench): the switch's and starving device's resistance against the
-stage's fixed load (the next stage's gate, the wiring). So more current and stronger switches: this cell reads
-174.9 ps at ss.
-
-MPS1, MPS2 W=2 L=0.3 mult=12 (24 um), MNS1, MNS2 W=1 L=0.3 mult=12 (12 um): starving devices, twelve copies of
-ord_vcvt's diode units (same W, same L: the kit's models are binned by W and L), L twice the minimum against
-flicker noise. Twelve, not eight: eight gave 229 ps at ss on the drawn line, ten 213 ps (a trial scaling the
-extracted devices). Not more: a slice is the stage pitch wide (38 um, ord_tmux5's and ord_ahd's inputs), and each
-strip of 24 unit fingers and two dummies fills the slice's right part (x = 21.3 to 37.0 um). Twelve units once made
-each band's span too short for the bands to overlap on the schematic without wiring (docs/failures.md, "The band
-plan by starving units"); with the drawn wiring in the schematic the bands overlap by 71.25% at ss (line bench
-below).
-MP1, MP2 W=8, MN1, MN2 W=4 (L=0.15): switching devices at minimum length, P = 2N, each drawn as two fingers with X
-(MN1/MP1) or OUT (MN2/MP2) on the shared middle diffusion (ad, pd as the extraction gives them: 0.165 W um2 and
-W + 0.66 um at the middle, 0.31 W and 2W + 1.24 at the two outer ones). 8/4, not 6/3: 174.9 against 181.3 ps at ss
-on the extraction (with the loads on X only); not larger: the next stage's gate is the stage's own load. The shared
-drain itself gained 0.6 ps (181.9 to 181.3 at 6/3). lvt switches (pfet_01v8_lvt, kit bins from L = 0.35) were slower
-(tried with the eight-unit cell).
-MB0X, MB0Y NMOS W=1 with MB0XP, MB0YP PMOS W=0.84, MB1X, MB1Y W=1.5 with MB1XP, MB1YP W=1.25 (L=0.15): the
-transmission gates, small since their junctions load band 00 when off; each NMOS drawn as two fingers with X or OUT
-on the shared middle diffusion (a trial halving the four switches' junction on X in the extracted netlist, loads on
-X only: 176.6 against 181.3 ps at ss), each PMOS single (two fingers of 0.42 leave no room for the load side's joint
-over the middle contact). B1's gates at 3/2.5 slowed band 00 by 10% at ss (eight-unit cell, tried). Their
-on-resistance with the loads is a part of bands 01 .. 11 that does not tune, which the pump code's table takes per
-band.
+MPS1, MPS2 W=2 L=0.3 mult=8 (16 um): PMOS starving devices, eight copies of ord_vcvt's PMOS diode unit (W=2 L=0.3),
+so the mirror ratio is exact (same W, same L: the kit's models are binned by W and L). L twice the minimum against
+flicker noise. Eight, not four: with four units the current a unit carries for band 00 at ss (about 150 uA a stage)
+put the PMOS unit at VSG 1.6 V, nearly a switch, and band 00 read 195 ps at VC = 0.9 V and 171 ps at 1.3 V at ss
+(tried); eight halve the density and give 160 and 145 ps.
+Not twelve: twelve units (and eighteen in ord_hcell) made the fastest band at ss faster (fixed-path trial, band 00,
+VC = 1.3 V, the whole ord_line with ord_core's loads, ngspice through the deck's header, 2026-12-19: 134.2 ps a
+stage against about 150 with eight; ten gave 143.5 against 153.4 with 2.55 fF a tap), but the extra current
+shortens the slow end far more than the fast one, so each band spans less: in the line bench at ss (2026-12-19)
+band 00 ran 134.3 to 207.6 ps and band 01 213.4 to 373.0 ps, no overlap at all (the row asks 10%). The reach that
+twelve units gave (270 ps at ss) would need the bands redrawn as well; not done.
+MNS1, MNS2 W=1 L=0.3 mult=8 (8 um): NMOS starving devices, eight copies of ord_vcvt's NMOS diode unit (W=1 L=0.3).
+MP1, MP2 W=4 L=0.15, MN1, MN2 W=2 L=0.15: switching devices at minimum length, P = 2N for equal drive, twice the
+former 2/1 so that the switches stay stronger than the starving devices. lvt switches (pfet_01v8_lvt,
+whose kit bins start at L = 0.35) were slower (217 against 174 ps in band 00 at ss, VC = 0.9 V, tried); 5/2.5 moved
+band 00 by less than 3% (tried), and in the fixed-path trials above (eight units, 2.55 fF a tap) 6/3 read 158.9 ps
+and 3/1.5 157.2 against 153.4 for 4/2.
+MB0X, MB0Y NMOS W=1 with MB0XP, MB0YP PMOS W=0.84 (L=0.15): B0's transmission gates. MB1X, MB1Y W=1.5 with MB1XP,
+MB1YP W=1.25: B1's. Small, since their junctions load band 00 when off: B1's gates at 3/2.5 slowed band 00 by 10%
+at ss (165.6 against 150.1 ps at VC = 0.9 V, tried); their on resistance with the large CB1 adds to bands 10 and 11
+a part that does not tune (t0 179 and 235 ps at tt), which the pump code's table takes per band.
 MIB0P, MIB1P W=0.42, MIB0N, MIB1N W=0.42 (L=0.15): inverters for B0B, B1B, static, minimum size.
-MPK W=0.42, MNK W=0.42 (L=0.15): standby parking of X and OUT, minimum size; off in operation.
-CB0X, CB0Y cap_mim_m3_1 W=L=2.6 (about 15.5 fF); CB1X, CB1Y W=4.5 L=3.7 (about 36 fF: the former 5 x 3.3 at the same
-area within 1%, narrower so that the MIM row ends before the plate's VSS riser and MIB0). Why CB1 at about 36 fF and
-not 42 (5 x 3.9): the drawn line once lost its first pulse at band 11's slow end at ss (docs/failures.md, "The drawn
-line's first pulse at band 3's slow end"); here it keeps 0.986 of its width over ten stages at ss on the extraction
-(w3_slow_ratio, below). With twelve units and the loads unchanged each band step is a smaller share of the stage
-(bands 01, 10, 11 at 1.28, 1.59, 1.98 times band 00 at VC = 1.3 V at ss, schematic line bench; 1.63, 2.59, 3.56 in the former
-cell without wiring), so the coarse grid at the hold level reaches less: 1.14 to 3.98 ns at ss (tuning bench; 1.00 to 5.83
-ns before), its largest gap 16.67% as before. Larger loads would restore the reach at the cost of band 11's slow end, where
-the first pulse is the narrowest margin; not done in this step.
-Why MIM and not a MOS gate: over the 0 to 1.8 V swing a MOS gate goes from depletion to inversion (its capacitance
-changes by about 2x near threshold), so the band step would depend on the edge and on VC; the MIM cap is linear,
-sits in metal 3/4 above the switches (no device area of its own), and follows the kit's capacitor corner.
-Junction areas: single-finger devices ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (per copy for mult); the two-finger
-devices as above.
-
-Figures (2026-12-21, this cell and ord_hcell as in this text): bench line of signoff/ord_line.toml on the
-extraction (`signoff sim signoff/ord_line.toml line --corner C`): stage_min_ps 174.9 at ss, 137.5 at tt, 106.2 at
-ff. The schematic line bench (`signoff sim signoff/ordith.toml line --corner C`, the wire estimates above):
-at ss stage_min 171.5 ps, stage_max 822.3 ps, band overlap 71.25% (bands 00 and 01, the worst pair), w3_slow_ratio 1.007; at tt 136.9 ps, 866.1 ps, 82.6%, 1.030; at ff 103.6 ps, 817.5 ps, 88.79%, 1.041. Tuning bench at ss (`signoff sim signoff/ordith.toml tuning --corner ss`): stage delay at VC = 0.9 V 190.6 / 249.1 / 315.7 / 397.9 ps over bands 00 .. 11 (steps 1.31, 1.66, 2.09), t0 134.6 ps in band 00, grid_gap_pct 16.67, the grid 1.14 to 3.98 ns, least slope 36.9 ps/V (band 00); at tt (`--corner tt`) 155.1 / 201.7 / 255.4 / 315.1 ps at 0.9 V, the grid 0.93 to
-3.15 ns (4.37 ns at the top before), gap 16.67%, least slope 34.8 ps/V; at ff 119.8 / 153.6 / 193.0 / 235.4 ps, the grid
-0.72 to 2.35 ns (3.18 before), gap 16.67%, least slope 29.8 ps/V. The lower grid tops are this step's cost: a lock
-needing more line delay than the grid's top at the hold level lies at a VC under it, in band 11. The IP's line bench
-on the extraction (`signoff sim` of a scratch copy of signoff/ordith.toml whose [[cell]] ord_line has layout =
-"build/gds/ord_line.gds" and parasitics = "c", under build/, not committed), ss: stage_min 174.4 ps, stage_max 846.9 ps, band overlap 74.59% (bands 00 and 01), w3_slow_ratio 0.986, the matched path's centring c<b>_<end>_ps -62.9 .. +67.8 ps.} -3000 -1000 0 0 0.3 0.3 {}
+MPK W=0.42, MNK W=0.42 (L=0.15): standby parking of X and OUT, minimum size; off in operation, where their
+junctions add under 1 fF to each node.
+CB0X, CB0Y cap_mim_m3_1 W=L=2.6 (about 15.5 fF with the model's edge term); CB1X, CB1Y W=5 L=3.3 (about 36 fF).
+Why CB1 at 5 x 3.3 and not the former 5 x 3.9 (about 42 fF): the drawn line lost its first pulse at band 11's slow
+end (VC = 0.5 V) at ss. There every edge takes 0.77 to 1.12 ns (20 to 80%) against REF's 2.44 ns high and the taps
+reached only 1.52 to 1.66 V, and the PMOS-charged edges are the later ones (X rose 740 ps and fell 540 ps after its
+input, OUT rose 855 and fell 550 ps after X, on the drawn line's extraction): the first rising edge, from the rails,
+outlasted the falling one by about 100 ps a stage, the high shrank faster the shorter it got (2520 ps at T0, 944 ps
+at T8) and was lost in XD9 (docs/failures.md). CB1 is what makes that setting slow, and the drawn wiring (X 8.2 fF,
+the taps 15.7 to 22.2 fF, P1, P2, N1, N2 10 to 13 fF) had slowed it from 1170 ps a stage on the schematic to about
+1390 ps: 15% less CB1 brings band 11's slow end back to 1305 ps and keeps the pulse (width ratio T10 over T0 0.688
+at ss in a trial on that extraction), without touching bands 00 and 01 (no B1 there), whose overlap is the worst.
+Tried on the same extraction (one ngspice run each, band 11 at VC = 0.5 V, ss, 2026-12-21, the change made in the
+extracted netlist; ratio, stage delay): PMOS starving fingers of both inverters at W = 2.3 and 2.5: 0.577, 1317 ps
+and 0.776, 1284 ps, but at 2.5 bands 00 and 01 overlapped by 15.4% at ss on the schematic (line bench, against
+22.3%: the extra PMOS current speeds the slow ends most) and VP carried 25% more starving gate; W = 2.4: 0.702;
+every starving finger at 1.125x: 0.729; the NMOS fingers at 1.15x alone: 0.358; MPS2 alone at W = 2.25: the first
+high kept its width but the low after it was lost at T8; 9.4 fF of CB1 moved from OUT to X (CB1X 6.2 x 3.9, CB1Y 3.8 x
+3.9): the pulse still lost (the loads hang behind their transmission gates, whose far plates lag X by about 0.4 V in
+mid-edge, so each edge moved by under 20 ps).
+With CB1 at 5 x 3.3 the tuning bench at ss (signoff sim signoff/ordith.toml tuning --corner ss, schematic netlists,
+2026-12-21) gives the steps 1.67, 2.52, 3.51 at VC = 0.9 V, grid_gap_pct 16.67, the grid 1.00 to 5.83 ns and the least
+slope 27.3 ps/V (band 00); the schematic line bench, bands 00 and 01 overlapping by 22.29% at ss, 55.75% at tt and
+71.63% at ff (the worst pair at each; tt and ff on the tuning bench above). The figures that follow are from CB1 at
+5 x 3.9: the steps are not binary (B1 near 2.7x B0): the coarse search's 20 points N*td(band, VC = 0.9 V), N = 6 .. 10,
+leave no gap over 16.7% when band 01 sits near 1.65x band 00, band 10 near 2.7x and band 11 near 3.6x (tuning
+bench: 1.67, 2.70, 3.64 at tt; 1.69, 2.78, 3.85 at ss; 1.61, 2.58, 3.42 at ff). Larger steps would stretch the
+grid towards the 4.1 ns of a 200 MHz lock at ff (steps of 1.87x, 3.5x, 4.6x with CB0 W=L=3.2 and CB1 5 x 6.3 reached
+4.42 ns there, tried), but with t0 near 120 ps at ss a band spans only about 1.9x from VC = 1.3 to 0.5 V, so
+bands 00 and 01 then overlapped by 12% at ss, under the 20% kept as margin over the specification's 10% (and a
+stiffer converter, which makes band 11's slow end safe, left no overlap at all, tried). Here the overlap holds (bands 00 and 01
+at ss, the worst: 27% in the tuning bench, 30% in the line bench) and the grid reaches 3.3 ns at ff, 4.6 ns at tt.
+Why MIM and not a MOS gate: over the 0 to 1.8 V swing a MOS gate goes from depletion to inversion (its
+capacitance changes by about 2x near threshold), so the band step would depend on the edge and on VC; the MIM cap
+is linear, sits in metal 3/4 above the switches (no device area of its own), and follows the kit's capacitor
+corner, as the loop filter's capacitors do.
+Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPS1
 L=0.3
 W=2
@@ -104,7 +106,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=12
+mult=8
 model=pfet_01v8
 spiceprefix=X
 }
@@ -114,14 +116,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1
 L=0.15
-W=8
+W=4
 nf=1
-ad=1.32
-as=2.48
-pd=8.66
-ps=17.24
-nrd=0.0363
-nrs=0.0363
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -133,14 +135,14 @@ C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1
 L=0.15
-W=4
+W=2
 nf=1
-ad=0.66
-as=1.24
-pd=4.66
-ps=9.24
-nrd=0.0725
-nrs=0.0725
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -161,7 +163,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=12
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }
@@ -180,7 +182,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=12
+mult=8
 model=pfet_01v8
 spiceprefix=X
 }
@@ -190,14 +192,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP2
 L=0.15
-W=8
+W=4
 nf=1
-ad=1.32
-as=2.48
-pd=8.66
-ps=17.24
-nrd=0.0363
-nrs=0.0363
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -209,14 +211,14 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN2
 L=0.15
-W=4
+W=2
 nf=1
-ad=0.66
-as=1.24
-pd=4.66
-ps=9.24
-nrd=0.0725
-nrs=0.0725
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -237,7 +239,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=12
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }
@@ -325,10 +327,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB0X
 L=0.15
 W=1
 nf=1
-ad=0.165
-as=0.31
-pd=1.66
-ps=3.24
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
@@ -366,10 +368,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MB1X
 L=0.15
 W=1.5
 nf=1
-ad=0.2475
-as=0.465
-pd=2.16
-ps=4.24
+ad=0.435
+as=0.435
+pd=3.58
+ps=3.58
 nrd=0.1933
 nrs=0.1933
 sa=0 sb=0 sd=0
@@ -400,17 +402,17 @@ C {lab_pin.sym} 20 430 0 0 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 400 0 0 {name=l64 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 20 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB1X model=cap_mim_m3_1 W=4.5 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CB1X model=cap_mim_m3_1 W=5 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l67 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} 200 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MB0Y
 L=0.15
 W=1
 nf=1
-ad=0.165
-as=0.31
-pd=1.66
-ps=3.24
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
@@ -448,10 +450,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MB1Y
 L=0.15
 W=1.5
 nf=1
-ad=0.2475
-as=0.465
-pd=2.16
-ps=4.24
+ad=0.435
+as=0.435
+pd=3.58
+ps=3.58
 nrd=0.1933
 nrs=0.1933
 sa=0 sb=0 sd=0
@@ -482,7 +484,7 @@ C {lab_pin.sym} 1220 430 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 400 0 0 {name=l84 sig_type=std_logic lab=B1B}
 C {lab_pin.sym} 1220 370 0 0 {name=l85 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 1220 400 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=4.5 L=3.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CB1Y model=cap_mim_m3_1 W=5 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l87 sig_type=std_logic lab=C1Y}
 C {lab_pin.sym} 1400 430 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPK
@@ -523,45 +525,3 @@ C {lab_pin.sym} 220 570 0 0 {name=l205 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 600 0 0 {name=l206 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 220 630 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 600 0 0 {name=CW_X
-m=1
-value=9.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 570 0 0 {name=lw0a sig_type=std_logic lab=X}
-C {lab_pin.sym} 400 630 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {capa.sym} 600 600 0 0 {name=CW_OUT
-m=1
-value=13.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 570 0 0 {name=lw1a sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 600 630 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {capa.sym} 800 600 0 0 {name=CW_N1
-m=1
-value=15.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 570 0 0 {name=lw2a sig_type=std_logic lab=N1}
-C {lab_pin.sym} 800 630 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 600 0 0 {name=CW_N2
-m=1
-value=12.7f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 570 0 0 {name=lw3a sig_type=std_logic lab=N2}
-C {lab_pin.sym} 1000 630 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 600 0 0 {name=CW_P1
-m=1
-value=15.3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 570 0 0 {name=lw4a sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1200 630 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 600 0 0 {name=CW_P2
-m=1
-value=14.3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 570 0 0 {name=lw5a sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1400 630 0 0 {name=lw5b sig_type=std_logic lab=VSS}

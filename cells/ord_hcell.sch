@@ -17,11 +17,10 @@ C {iopin.sym} -600 -680 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -600 -640 0 0 {name=p10 lab=VSS}
 T {ord_hcell: half a stage, non-inverting, IN -> X -> OUT, closing the matched feedback path to ord_pfd's F input.
 It stands for half of the dither's step (T0 to T1, one ord_dcell fed by the input stage) at every band and VC, so
-that with the fine code at 16 the detector's F input lines up with R's mean. The matched path's error at code 16
-(c<b>_<end>_ps of the line bench, F less R's mean): on the schematic (line bench, `signoff sim signoff/ordith.toml line --corner C`, 2026-12-21, this cell and ord_dcell
-as in their texts) +45.9 / +6.6, +41.9 / -0.1, +34.7 / -7.7, +30.7 / -14.0 ps at ss (fast / slow end, bands 00 .. 11)
-and +39.2 / -9.2, +37.3 / -4.5, +33.9 / +7.1, +40.1 / +18.4 ps at tt; on the drawn line's extraction at ss (the IP's line bench through a scratch copy of signoff/ordith.toml with ord_line's layout key, 2026-12-21) +67.8 / -14.6, +56.4 / -36.6, +41.1 / -53.8, +27.7 / -62.9 ps (-41.7 .. +37.0 before this step). The fine code's trim takes what is left (16 codes
-either way are half a stage: 83 ps at band 00's fast end at ss, the least).
+that with the fine code at 16 the detector's F input lines up with R's mean. Block deck ord_hcell.sp (schematic):
+at tt 0.41 to 0.59 of the T0-T1 stage over the four bands at VC = 0.5 and 1.3 V, and the matched path's error at
+code 16 between +7 and +109 ps (at most 0.13 of a stage, band 11 at VC = 0.5 V); line bench: -26 to +59 ps at tt,
+-26 to +28 ps at ss. The fine code's trim takes what is left (16 codes either way are half a stage).
 Topology: two inverters, each starved on one side only. Only the rising edge at OUT reaches the detector (ord_pfd
 acts on rising edges), and a rising OUT is a falling X (the NMOS path of the first inverter) then a rising OUT (the
 PMOS path of the second). So the first inverter is MN1 over the NMOS starving device MNS1, with an unstarved PMOS
@@ -33,53 +32,33 @@ scales with the devices, so a plain copy at 2x current stays near 0.8 to 0.9 of 
 of current to about half.
 Standby: EN low (ENB high) turns MPK on, which parks X high, and MNK, which parks OUT low (a high X also turns MNW2
 on): the cell rests as ord_dcell does, with no static current.
-Design for the drawn load: CW_X 10.3 fF, CW_OUT 12.4 (F's whole wiring in the line: this cell's OUT and its stub to
-ord_pfd's pin), CW_N1 16.8, CW_P2 17.2 fF (ideal capacitors to VSS, left out of the LVS netlist) are the drawn cell's
-wiring, each net's share of every capacitor it touches in the extraction of the whole drawn line (`signoff extract
-signoff/ord_line.toml ord_line`, 2026-12-21, this cell as drawn).
 
-MNS1 W=1 L=0.3 mult=18, MPS2 W=2 L=0.3 mult=18: starving devices, eighteen copies of ord_vcvt's diode units
-(ord_dcell has twelve), so their current is 1.5x a stage inverter's and matches by construction; L twice the
-minimum as in ord_dcell. Eighteen fill the cell's strips (x = 23.4 to 35.6 um); more would widen the cell.
-MN1 W=7.4 L=0.15, MP2 W=14.8 L=0.15: switching devices, 1.85x ord_dcell's (4/8), as before ord_dcell's switches went
-from 4/2 to 8/4; drawn as two-finger devices (MN1 one device of two 3.7 um fingers, X on the middle diffusion; MP2
-two such devices side by side, OUT on their middles), so the drain junction is about half a single finger's (ad, pd
-as the extraction gives them). Tried on the line bench at ss on the schematic (signoff sim signoff/ordith.toml line --corner ss,
-2026-12-21, ord_dcell at twelve units and 8/4 with its band loads on X only, a form since dropped; this cell at
-eighteen units), c<b>_<end>_ps fast / slow per band 00 .. 11: the former switches 3.7/7.4 and loads +42.7 / -5.1, +54.8 / -10.2, +77.3 / -1.7, +108.0 / +12.6 (this cell too
-slow at the fast ends, the more so in the slower bands); with CB0 2.3 x 2.3 and CB1 5.2 x 2.4: +42.7 / -5.1, +51.5 /
--21.4, +67.6 / -34.2, +90.3 / -36.5; switches 7.4/14.8 with those smaller loads: +46.2 / +6.9, +43.2 / -22.2, +42.7 /
--51.3, +46.4 / -69.9; switches 7.4/14.8 with the loads below (this cell, the wire estimates of the cell before its
-switches were redrawn): +46.2 / +6.9, +44.3 / -13.7, +45.1 / -29.2, +49.2 / (not read). What is left, +31 to +46 ps at
-the fast ends with ord_dcell as it is, is the cell's fixed part against the faster stage; twenty-four units would
-need a wider cell (not done).
-MPW1 W=3.15, MNW2 W=2.25 (L=0.15; 1.05 and 0.75 before the switches grew to 7.4/14.8): unstarved devices for the
-unused edges. At 1.05/0.75, with MP2's gate at 14.8 um and MN1's drain on X, X rose only to 1.2 V in a 400 MHz cycle
-in bands 10 and 11 and F fell only to 1.48 V, so bench model's mid-VC runs found no F edge (bench model at tt, ss, ff,
-400 MHz, 2026-12-21); on a cut copy of its band-10 run at tt, 2.1/1.5 brought F to 0.15 V and X to 1.62 V, 3.15/2.25
-F rail to rail and X to 1.71 V, F 30 ps later after FB (463 against 432 ps): 3.15/2.25 kept for the slower
-corners. Why these devices at all: a falling F is ignored by the detector,
+MNS1 W=1 L=0.3 mult=12, MPS2 W=2 L=0.3 mult=12: starving devices, twelve copies of ord_vcvt's diode units (ord_dcell
+has eight), so their current is 1.5x a stage inverter's and matches by construction; L twice the minimum as in
+ord_dcell.
+MN1 W=3.7 L=0.15, MP2 W=7.4 L=0.15: switching devices, 1.85x ord_dcell's (4/2). The ratios come from the former
+sizing in the real context (1.5x the starved current and 2.3x the switches of a stage of four units, 2/1), scaled
+with ord_dcell's move to eight units and 4/2 switches; the steep edge from the mux makes this cell faster than a
+stage fed by a starved stage, so 1.5x the starved current, not 2x, gives about half the delay.
+MPW1 W=1.05, MNW2 W=0.75 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
 but F must be back low well within half a period (at W=0.42 the falling F once took 1.3 ns at ss in band 11 and did
 not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads.
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
-transmission gates and control inverters of ord_dcell's former kind (L=0.15), one gate a load.
+transmission gates and control inverters of ord_dcell's kind (L=0.15), the NMOS 1.4x ord_dcell's as before.
 MPK W=0.42, MNK W=0.42 (L=0.15): standby parking, minimum size.
 CB0X, CB0Y cap_mim_m3_1 W=L=2.7 (about 16.6 fF); CB1X, CB1Y W=5.2 L=3.4 (about 38 fF; 5.2 x 4.0 until ord_dcell's CB1
-went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): on X and on OUT, as ord_dcell's are (its CB1 now 4.5 x 3.7,
-the same area within 1%), 6 to 7% more than ord_dcell's.
-Junction areas: single-finger devices ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (per copy for mult); the two-finger
-devices as the extraction gives them (0.165 um2 and W + 0.66 um a device at the middle, 0.31 W and 2W + 1.24 at the
-outer ones).} -3000 -1000 0 0 0.3 0.3 {}
+went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): 6 to 7% more than ord_dcell's CB0 and CB1, because this cell's current per unit of load is higher (the former units were 1.55 against 1.5 um).
+Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW1
 L=0.15
-W=3.15
+W=1.05
 nf=1
-ad=0.9135
-as=0.9135
-pd=6.88
-ps=6.88
-nrd=0.09206
-nrs=0.09206
+ad=0.3045
+as=0.3045
+pd=2.68
+ps=2.68
+nrd=0.2762
+nrs=0.2762
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -91,14 +70,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1
 L=0.15
-W=7.4
+W=3.7
 nf=1
-ad=1.221
-as=2.294
-pd=8.06
-ps=16.04
-nrd=0.0392
-nrs=0.0392
+ad=1.073
+as=1.073
+pd=7.98
+ps=7.98
+nrd=0.0784
+nrs=0.0784
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -119,7 +98,7 @@ ps=2.58
 nrd=0.29
 nrs=0.29
 sa=0 sb=0 sd=0
-mult=18
+mult=12
 model=nfet_01v8
 spiceprefix=X
 }
@@ -138,7 +117,7 @@ ps=4.58
 nrd=0.145
 nrs=0.145
 sa=0 sb=0 sd=0
-mult=18
+mult=12
 model=pfet_01v8
 spiceprefix=X
 }
@@ -148,14 +127,14 @@ C {lab_pin.sym} 620 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2
 L=0.15
-W=14.8
+W=7.4
 nf=1
-ad=2.442
-as=4.588
-pd=16.12
-ps=32.08
-nrd=0.0196
-nrs=0.0196
+ad=2.146
+as=2.146
+pd=15.38
+ps=15.38
+nrd=0.0392
+nrs=0.0392
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -167,14 +146,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNW2
 L=0.15
-W=2.25
+W=0.75
 nf=1
-ad=0.6525
-as=0.6525
-pd=5.08
-ps=5.08
-nrd=0.1289
-nrs=0.1289
+ad=0.2175
+as=0.2175
+pd=2.08
+ps=2.08
+nrd=0.3867
+nrs=0.3867
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -462,31 +441,3 @@ C {lab_pin.sym} 220 570 0 0 {name=l205 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 600 0 0 {name=l206 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 220 630 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 800 0 0 {name=CW_X
-m=1
-value=10.3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 770 0 0 {name=lw0a sig_type=std_logic lab=X}
-C {lab_pin.sym} 400 830 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {capa.sym} 600 800 0 0 {name=CW_OUT
-m=1
-value=12.4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 770 0 0 {name=lw1a sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 600 830 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {capa.sym} 800 800 0 0 {name=CW_N1
-m=1
-value=16.8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 770 0 0 {name=lw2a sig_type=std_logic lab=N1}
-C {lab_pin.sym} 800 830 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 800 0 0 {name=CW_P2
-m=1
-value=17.2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 770 0 0 {name=lw3a sig_type=std_logic lab=P2}
-C {lab_pin.sym} 1000 830 0 0 {name=lw3b sig_type=std_logic lab=VSS}

@@ -50,11 +50,8 @@
 * Wire loads (estimates at the kit's figure for an isolated met1 wire over field, area and both edges,
 * 0.085 fF/um, from its technology LEF): VN, VP, EN and ENB each run the length of the line, about 200 um
 * (17 fF each; VN and VP are small next to the starving gates' hundreds of fF); VBN runs about 20 um from the bias to the converter
-* beside it (1.7 fF); T0 and FI each run about 20 um to the next stage, their mux input and ord_ahd input (1.7 fF
-* each). The stages' taps T1 .. T10 carry 3.5 fF each (CW_T1 .. CW_T10): the drawn line's corridor and mux input's own
-* wiring on an even tap (14.21 fF of wiring on T2 .. T10 in the extraction of the drawn line, `signoff extract
-* signoff/ord_line.toml ord_line`, 2026-12-21, less ord_dcell's CW_OUT, 10.7 fF, the wiring inside the two slices),
-* the same on every tap so as not to unbalance the stages. The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's (about
+* beside it (1.7 fF); each tap T0 .. T10 and FI runs about 20 um to the next stage, its mux input and its ord_ahd input (1.7 fF each, the same on every tap so as
+* not to unbalance the stages). The even taps' and T0's routes out to ord_ahd and ord_dsm are ord_core's (about
 * 20 um to ord_ahd, 1.7 fF, and 40 um to ord_dsm, 3.4 fF, estimates there); this level repeats them where the
 * matching needs them: CW_T1A .. CW_T9A, 1.7 fF on each odd tap, the same 20 um to its dummy flop's D pin,
 * so that every stage drives the same load; CW_FIDSM, 3.4 fF on FI, the 40 um that T0 runs to ord_dsm, so that
@@ -102,16 +99,16 @@ XD8 T7 T8 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD9 T8 T9 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 XD10 T9 T10 VN VP B0 B1 EN ENB VDD VSS ord_dcell
 CW_T0 T0 VSS 1.7f
-CW_T1 T1 VSS 3.5f
-CW_T2 T2 VSS 3.5f
-CW_T3 T3 VSS 3.5f
-CW_T4 T4 VSS 3.5f
-CW_T5 T5 VSS 3.5f
-CW_T6 T6 VSS 3.5f
-CW_T7 T7 VSS 3.5f
-CW_T8 T8 VSS 3.5f
-CW_T9 T9 VSS 3.5f
-CW_T10 T10 VSS 3.5f
+CW_T1 T1 VSS 1.7f
+CW_T2 T2 VSS 1.7f
+CW_T3 T3 VSS 1.7f
+CW_T4 T4 VSS 1.7f
+CW_T5 T5 VSS 1.7f
+CW_T6 T6 VSS 1.7f
+CW_T7 T7 VSS 1.7f
+CW_T8 T8 VSS 1.7f
+CW_T9 T9 VSS 1.7f
+CW_T10 T10 VSS 1.7f
 CW_T1A T1 VSS 1.7f
 CW_T3A T3 VSS 1.7f
 CW_T5A T5 VSS 1.7f

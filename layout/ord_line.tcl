@@ -1230,28 +1230,24 @@ proc dc_strips {xs sn map} {
 
 # ---- ord_dcell ------------------------------------------------------------------------------------------------------
 # The line's stage slice, drawn for short X and OUT: STAGE_P wide, so that the ten stages abut in two rows (row A as
-# drawn, left to right; row B the slice turned by 180 degrees). The stage's devices stand in columns from the left
-# edge, each column an NMOS right under a PMOS: the NMOS with its diffusion's top 0.34 um under the n-well, the PMOS on
-# the PMOS row's bottom, so that the two diffusions of a column face each other across 1.24 um. The columns, left to
-# right (1.95 um apart, MPK's and those after it 0.3 um further): the first inverter MN1/MP1 (gate IN), X's switches
-# MB0X and MB1X, MPK (PMOS only), the second inverter MN2/MP2 (gate X), OUT's switches MB0Y and MB1Y, MNK (NMOS only).
-# The inverters are the kit's two-finger devices (gate contacts alternating, the fingers joined by a poly strap on the
-# channel side, as in mos2), X or OUT on the shared middle diffusion: their outer contacts are N1/N2 (the west one's
-# riser to its track, the east one down on metal1 under X's run to a riser of its own) and P1/P2 (the west one up on
-# metal1 to its run, the east one joined to it on metal2 inside the diffusion). Each switch's NMOS is such a
-# two-finger device too (ds_col2), X or OUT on the middle, its load side on both outer contacts (each by a riser to
-# its stub); its PMOS is a single finger placed with its X or OUT contact over the middle one, its load contact
-# dropping onto the NMOS's east one. X is one metal2 run at y = 8.6 um under the NMOS diffusions, from MN1/MP1 to
-# MN2's gate, with a metal2 drop in each column from the PMOS's contact through the NMOS's; OUT likewise from MN2/MP2
-# to MNK and OUT's via stack just past it, then on metal4 down to y = 3.0, along it to the right edge (via3 to the
-# first track row there, for the next slice's IN) with the tap straight down from it at the slice's centre. The MIM
-# loads stand in one row over the columns, each over its switch, on one metal3 bottom plate tied to VSS by a metal2
-# riser at its right end. MIB0 and MIB1 (B0B, B1B: static) stand right of that riser, the starving strips (NMOS strip
-# of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, 24 unit fingers and two dummies each, drains
-# in the order 1 2 2 1 1 2 2 1 1 2 2 1) at the right: N1 and N2 reach them on metal3 tracks, P1 and P2 on metal2 runs
-# over the PMOS row (y = 16.0 and 16.5), B0B and B1B likewise (14.8 and 15.4). B0, B1, EN and ENB run the whole width
-# on their tracks (metal3 over the devices), VN and VP leave at the top edge on metal4 0.6 um either side of the
-# centre. The PMOS row is 4.7 um high (MP1 and MP2 at 4 um a finger), so the slice is 18.765 um high.
+# drawn, left to right; row B the slice turned by 180 degrees). The stage's devices stand in columns at a pitch of
+# 1.95 um from the left edge, each column an NMOS right under a PMOS: the NMOS (ds_place) with its diffusion's top
+# 0.34 um under the n-well, the PMOS on the PMOS row's bottom, so that the two diffusions of a column face each
+# other across 1.24 um, with the NMOS gate contact over its diffusion and the PMOS gate contact under its own. The
+# columns, left to right: the first inverter MN1/MP1 (gate IN; its two gate contacts joined by metal1 between the
+# rows), X's switches MB0X and MB1X, MPK (PMOS only), the second inverter MN2/MP2 (gate X), OUT's switches MB0Y and
+# MB1Y, MNK (NMOS only). X is one metal2 run at y = 8.6 um under the NMOS diffusions, from MN1/MP1 to MN2's gate,
+# with a metal2 drop in each column from the PMOS's X contact through the NMOS's; OUT likewise from MN2/MP2 to MNK,
+# then by via2/via3 on metal4 down to y = 3.0, along it to the right edge (via3 to the first track row there, for
+# the next slice's IN) with the tap straight down from it at the slice's centre. Each switch's load side drops on
+# metal2 from its PMOS contact to its NMOS contact and its metal3 stub, where the MIM load's top plate comes down on
+# metal4. The MIM loads stand in one row over the columns, each over its switch, on one metal3 bottom plate tied to
+# VSS at its right end. MIB0 and MIB1 (B0B, B1B: static) stand right of the slice's centre, the starving strips
+# (NMOS strip of MNS1 and MNS2 at the bottom, PMOS strip of MPS1 and MPS2 at the top, sixteen unit fingers and two
+# dummies each, drains in the order 1 2 2 1 1 2 2 1) at the right: N1 and N2 reach them on metal3 tracks, P1 and P2
+# on metal2 runs over the PMOS row (y = 16.0 and 16.5), B0B and B1B likewise (14.8 and 15.4). B0, B1, EN and ENB run
+# the whole width on their tracks (metal3 over the devices), VN and VP leave at the top edge on metal4 0.6 um either
+# side of the centre.
 
 # place a kit device (single finger) with its diffusion's channel-side edge at ye (an NMOS's top, a PMOS's bottom);
 # returns its absolute geometry: west and east contact x, the diffusion's y range and centre, and the gate
@@ -1269,35 +1265,6 @@ proc ds_place {row model w l x ye} {
     lassign $g(G) a b c d
     return [list xw $xw xe $xe d1 $d1 d2 $d2 yc [expr {($d1 + $d2) / 2.0}] \
         G [list [expr {$x + $a}] [expr {$y0 + $b}] [expr {$x + $c}] [expr {$y0 + $d}]]]
-}
-
-# place a kit two-finger device (device2: gate contacts alternating) centred at x with its diffusion's channel-side
-# edge at ye (an NMOS's top, a PMOS's bottom): the fingers joined by a poly strap on the channel side and the
-# rail-side gate contact's metal1 lengthened to met1's least area, as in mos2; returns the three contacts' x (west,
-# middle, east), the diffusion's y range and centre, the channel-side gate contact's metal1 box and the side (w or
-# e) of the rail-side one
-proc ds_col2 {row model w x ye} {
-    lassign [device2 $model $w 0.15] cell geo
-    array set g $geo
-    if {$row eq "n"} { set y0 [expr {$ye - $g(dy2)}] } else { set y0 [expr {$ye - $g(dy1)}] }
-    box [u $x] [u $y0] [u $x] [u $y0]
-    getcell $cell child 0 0 parent [u $x] [u $y0]
-    set d1 [expr {$y0 + $g(dy1)}]; set d2 [expr {$y0 + $g(dy2)}]
-    set cxs {}
-    foreach c $g(C) { lassign $c x1 - x2 -; lappend cxs [expr {$x + ($x1 + $x2) / 2.0}] }
-    if {$row eq "n"} {
-        set chan $g(T); set pad $g(B)
-        rect poly [expr {$x + $g(fx1)}] [expr {$d2 + 0.11}] [expr {$x + $g(fx2)}] [expr {$d2 + 0.44}]
-    } else {
-        set chan $g(B); set pad $g(T)
-        rect poly [expr {$x + $g(fx1)}] [expr {$d1 - 0.44}] [expr {$x + $g(fx2)}] [expr {$d1 - 0.11}]
-    }
-    lassign $pad px1 py1 px2 py2
-    if {($px1 + $px2) < 0} { set px2 [expr {$px1 + 0.37}]; set side w } else { set px1 [expr {$px2 - 0.37}]; set side e }
-    rect metal1 [expr {$x + $px1}] [expr {$y0 + $py1}] [expr {$x + $px2}] [expr {$y0 + $py2}]
-    lassign $chan a1 b1 a2 b2
-    return [list cx $cxs d1 $d1 d2 $d2 yc [expr {($d1 + $d2) / 2.0}] \
-        chan [list [expr {$x + $a1}] [expr {$y0 + $b1}] [expr {$x + $a2}] [expr {$y0 + $b2}]] padside $side]
 }
 
 # a device's supply contact (at xs, of the device whose diffusion spans d1 .. d2) straight to its rail on metal1
@@ -1321,7 +1288,7 @@ proc draw_ord_dcell {} {
     # twelve track rows from y = 4.0 at 0.7 um (the slice's edges fix IN/OUT, B0, B1, EN and ENB on rows 0, 1, 3, 8
     # and 11); N1 and N2 on rows 2 and 4, VN and VP on 5 and 6 (VN under VP: their risers share the strips' centre
     # column), the loads' stubs on row 10
-    set H [dc_rows 4.0 4.7 {{IN OUT} {} N1 {} N2 VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
+    set H [dc_rows 4.0 4.0 {{IN OUT} {} N1 {} N2 VN VP {} {} {} {C0X C1X C0Y C1Y} {}}]
     foreach net {N1 N2 VN VP C0X C1X C0Y C1Y} k {2 4 5 6 10 10 10 10} { set track($net) [expr {4.0 + 0.7 * $k}] }
     # the n-well from 0.9 um under the PMOS row (as in the first form); the stage's NMOS tops 0.34 um under it
     set ynw [expr {$Y_PB - 0.9}]
@@ -1329,135 +1296,20 @@ proc draw_ord_dcell {} {
     # X's and OUT's metal2 runs; the PMOS contacts' via1 0.165 um over the PMOS row's bottom
     set yx 8.6
     set ypv [expr {$Y_PB + 0.165}]
-    # columns at 1.95 um, MPK's 0.3 um further from MB1X (its gate riser west of it, MB1X's PMOS gate riser east)
-    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.525 + 1.95 * $i + ($i >= 3 ? 0.3 : 0.0)}}] c0 c1 c2 c3 c4 c5 c6 c7
-    # columns: {x NMOS-W PMOS-W west-net east-net kind}; kind inv: one gate net on both; tg: NMOS gate gn, PMOS gp.
-    # The inverters and the switches are two-finger devices with X or OUT on the shared middle diffusion (below)
+    lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
+    # columns: {x NMOS-W PMOS-W west-net east-net kind}; kind inv: one gate net on both; tg: NMOS gate gn, PMOS gp
     set cols [list \
-        [list $c0 4 8 N1 X inv IN] \
+        [list $c0 2 4 N1 X inv IN] \
         [list $c1 1 0.84 X C0X tg B0 B0B] \
         [list $c2 1.5 1.25 X C1X tg B1 B1B] \
         [list $c3 {} 0.42 VDD X pk EN] \
-        [list $c4 4 8 N2 OUT inv X] \
+        [list $c4 2 4 N2 OUT inv X] \
         [list $c5 1 0.84 OUT C0Y tg B0 B0B] \
         [list $c6 1.5 1.25 OUT C1Y tg B1 B1B] \
         [list $c7 0.42 {} OUT VSS nk ENB]]
     set xrun(X) {}; set xrun(OUT) {}
     foreach col $cols {
         lassign $col x wn wp wnet enet kind g1 g2
-        if {$kind eq "inv"} {
-            # two fingers a device (the kit's, gate contacts alternating, fingers joined by a poly strap on the
-            # channel side as in mos2): NMOS N | mid | N, PMOS P | mid | P, mid = X (first inverter) or OUT
-            set pnet [expr {$wnet eq "N1" ? "P1" : "P2"}]
-            set yp [expr {$pnet eq "P1" ? 16.0 : 16.5}]
-            foreach row {n p} w [list [expr {$wn / 2.0}] [expr {$wp / 2.0}]] model [list $nf $pf] {
-                lassign [device2 $model $w 0.15] cell geo
-                array unset g; array set g $geo
-                if {$row eq "n"} { set y0 [expr {$ynt - $g(dy2)}] } else { set y0 [expr {$Y_PB - $g(dy1)}] }
-                box [u $x] [u $y0] [u $x] [u $y0]
-                getcell $cell child 0 0 parent [u $x] [u $y0]
-                set d1 [expr {$y0 + $g(dy1)}]; set d2 [expr {$y0 + $g(dy2)}]
-                set cxs {}
-                foreach c $g(C) { lassign $c x1 - x2 -; lappend cxs [expr {$x + ($x1 + $x2) / 2.0}] }
-                lassign $cxs xw xmid xe
-                if {$row eq "n"} {
-                    set chan $g(T); set pad $g(B)
-                    rect poly [expr {$x + $g(fx1)}] [expr {$d2 + 0.11}] [expr {$x + $g(fx2)}] [expr {$d2 + 0.44}]
-                } else {
-                    set chan $g(B); set pad $g(T)
-                    rect poly [expr {$x + $g(fx1)}] [expr {$d1 - 0.44}] [expr {$x + $g(fx2)}] [expr {$d1 - 0.11}]
-                }
-                # the rail-side gate contact's metal1 lengthened to met1's least area, towards the centre
-                lassign $pad px1 py1 px2 py2
-                if {($px1 + $px2) < 0} { set px2 [expr {$px1 + 0.37}] } else { set px1 [expr {$px2 - 0.37}] }
-                rect metal1 [expr {$x + $px1}] [expr {$y0 + $py1}] [expr {$x + $px2}] [expr {$y0 + $py2}]
-                lassign $chan a1 b1 a2 b2
-                set ch($row) [list [expr {$x + $a1}] [expr {$y0 + $b1}] [expr {$x + $a2}] [expr {$y0 + $b2}]]
-                if {($px1 + $px2) < 0} { set padside w } else { set padside e }
-                if {$row eq "n"} {
-                    set yc [expr {($d1 + $d2) / 2.0}]
-                    # N: the west contact's riser to N's track; the east contact (clear of the rail-side pad on
-                    # the west) down on metal1 under X's or OUT's run, then its own riser
-                    if {$padside ne "w"} { error "ord_dcell: the NMOS's rail-side gate contact is not on its west" }
-                    via1_at $xw $yc
-                    riser metal2 $xw $yc $wnet
-                    set ylow [expr {$yx - 0.7}]
-                    lassign [lindex $g(C) 2] x1 y1 x2 y2
-                    rect metal1 [expr {$x + $x1}] [expr {$ylow - 0.16}] [expr {$x + $x2}] [expr {$y0 + $y2}]
-                    via1_at $xe $ylow
-                    riser metal2 $xe $ylow $wnet
-                    via1_at $xmid $yc
-                } else {
-                    # P: the west contact (clear of the rail-side pad on the east) up on metal1 to P's run; the
-                    # east one joined to it by metal2 inside the diffusion, under B0B's run
-                    if {$padside ne "e"} { error "ord_dcell: the PMOS's rail-side gate contact is not on its east" }
-                    lassign [lindex $g(C) 0] x1 y1 x2 y2
-                    rect metal1 [expr {$x + $x1}] [expr {$y0 + $y1}] [expr {$x + $x2}] [expr {$yp + 0.16}]
-                    via1_at $xw $yp
-                    lappend prun($pnet) $xw
-                    set yj [expr {$Y_PB + 1.25}]
-                    via1_at $xw $yj
-                    via1_at $xe $yj
-                    wire metal2 0.26 $xw $yj $xe $yj
-                    via1_at $xmid $ypv
-                }
-            }
-            # the middle: metal2 from the PMOS's contact down through the NMOS's to the run
-            wire metal2 0.26 $xmid $ypv $xmid $yx
-            lappend xrun($enet) $xmid
-            # gates: the two channel-side gate contacts joined by metal1 between the rows; the riser west of the device
-            lassign $ch(n) a b c d
-            lassign $ch(p) e f pg2 h
-            rect metal1 [expr {min($a, $e)}] $b [expr {max($c, $pg2)}] $h
-            set xg [expr {$xw - 0.45}]
-            set yg [ds_gate_jog $ch(n) $xg]
-            if {$g1 eq "IN"} {
-                riser metal1 $xg $yg IN
-            } else {
-                wire metal1 0.26 $xg $yx $xg $yg
-                via1_at $xg $yx
-                lappend xrun(X) $xg
-            }
-            continue
-        }
-        if {$kind eq "tg"} {
-            # the switches: the NMOS a two-finger device, X or OUT on its shared middle diffusion (half the junction
-            # there), the load side on both outer ones; the PMOS single, placed with its X (OUT) contact over the
-            # middle one and its load contact over the NMOS's east one
-            set n [ds_col2 n $nf [expr {$wn / 2.0}] $x $ynt]
-            lassign [dict get $n cx] xw xmid xe
-            lassign [device $pf $wp 0.15 bottom] - pgeo
-            array unset pg; array set pg $pgeo
-            lassign $pg(W) a - b -
-            set p [ds_place p $pf $wp 0.15 [expr {$xmid - ($a + $b) / 2.0}] $Y_PB]
-            if {abs([dict get $p xw] - $xmid) > 0.003} { error "ord_dcell: the switch PMOS's contact is off the middle one at $x" }
-            set yn [dict get $n yc]
-            # the load side: each NMOS contact by a riser up to the stub; the PMOS's down onto the NMOS's east one
-            foreach xs [list $xw $xe] {
-                via1_at $xs $yn
-                riser metal2 $xs $yn $enet
-            }
-            set xpl [dict get $p xe]
-            via1_at $xpl $ypv
-            wire metal2 0.26 $xpl $ypv $xpl $yn
-            rect metal2 [expr {min($xpl, $xe) - 0.13}] [expr {$yn - 0.16}] [expr {max($xpl, $xe) + 0.13}] [expr {$yn + 0.16}]
-            # X or OUT: via1 on both middle contacts, metal2 down to the run
-            via1_at $xmid $yn
-            via1_at $xmid $ypv
-            wire metal2 0.26 $xmid $ypv $xmid $yx
-            lappend xrun($wnet) $xmid
-            # gates: the NMOS's (Bn) west to its riser, the PMOS's (BnB) east and up to its metal2 run
-            set xg [expr {$xw - 0.45}]
-            set yg [ds_gate_jog [dict get $n chan] $xg]
-            riser metal1 $xg $yg $g1
-            set xg [expr {$xe + 0.45}]
-            set yg [ds_gate_jog [dict get $p G] $xg]
-            set yb [expr {$g2 eq "B0B" ? 14.8 : 15.4}]
-            wire metal1 0.26 $xg $yg $xg $yb
-            via1_at $xg $yb
-            lappend brun($g2) $xg
-            continue
-        }
         set n {}; set p {}
         if {$wn ne ""} { set n [ds_place n $nf $wn 0.15 $x $ynt] }
         if {$wp ne ""} { set p [ds_place p $pf $wp 0.15 $x $Y_PB] }
@@ -1537,15 +1389,15 @@ proc draw_ord_dcell {} {
             }
         }
     }
-    # OUT's run on to its via stack at xo, just past MNK (0.7 um or more before the loads' plate riser)
-    set xo [expr {$c7 + 1.05}]
+    # OUT's run on to its via stack at xo, 0.9 um left of the loads' plate riser
+    set xo [expr {$c7 + 2.45}]
     lappend xrun(OUT) $xo
     foreach net {X OUT} {
         set v [lsort -real $xrun($net)]
         wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
     }
-    # MIB0 and MIB1 right of the loads' plate riser: inverters of B0 and B1, NMOS under PMOS as the stage's columns
-    foreach x [list [expr {$c7 + 2.975}] [expr {$c7 + 4.925}]] bn {B0 B1} bb {B0B B1B} {
+    # MIB0 and MIB1 right of the centre: inverters of B0 and B1, NMOS under PMOS as the stage's columns
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
         set n [ds_place n $nf 0.42 0.15 $x $ynt]
         set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
         ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
@@ -1564,11 +1416,8 @@ proc draw_ord_dcell {} {
     }
     # the starving strips at the right, the NMOS strip on the bottom row
     set Y_NT [expr {$Y_NB + 2.0}]
-    # twelve units a side: the drains in the order 1 2 2 1 1 2 2 1 1 2 2 1, each serving two fingers
-    set sn {VSS VSS}
-    foreach d {N1 N2 N2 N1 N1 N2 N2 N1 N1 N2 N2 N1} { lappend sn $d VSS }
-    lappend sn VSS
-    set xs 29.1
+    set sn {VSS VSS N1 VSS N2 VSS N2 VSS N1 VSS N1 VSS N2 VSS N2 VSS N1 VSS VSS}
+    set xs 31.5
     set nrisers [llength $::risers]
     set xe [dc_strips $xs $sn {N1 P1 N2 P2}]
     if {$xe > $P - 1.0} { error "ord_dcell: the strips reach the slice's right edge" }
@@ -1598,9 +1447,7 @@ proc draw_ord_dcell {} {
     set yc [expr {$track(ENB) + 0.2 + 1.4}]
     set x1 0.3
     set xc {}
-    # CB0X, CB1X, CB0Y, CB1Y, each over its switch (CB1 4.5 x 3.7, so that the row ends before the plate riser and
-    # MIB0)
-    foreach w {2.6 4.5 2.6 4.5} l {2.6 3.7 2.6 3.7} {
+    foreach w {2.6 5 2.6 5} l {2.6 3.3 2.6 3.3} {
         dc_mim $x1 $yc $w $l
         lappend xc $x1
         set x1 [expr {$x1 + $w + 0.84}]
@@ -1612,12 +1459,12 @@ proc draw_ord_dcell {} {
     set xv [expr {$xce + 0.1 + 0.14 + 0.01}]
     set xpe [expr {$xv + 0.2}]
     if {$xv - $xo < 0.7} { error "ord_dcell: OUT's via stack meets the plate's riser" }
-    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.7 + 0.2}]
+    rect metal3 [expr {[lindex $xc 0] - 0.2}] [expr {$yc - 0.2}] $xpe [expr {$yc + 3.3 + 0.2}]
     set track(VSS) [expr {$yc + 0.2}]
     riser metal2 $xv $Y_VSS VSS
     via1_at $xv $Y_VSS
-    # each top plate down to its stub, beside its switch's outer contact
-    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 - 0.375}] [expr {$c6 + 0.875}]] {
+    # each top plate down to its stub beside its switch's contact
+    foreach net {C0X C1X C0Y C1Y} x [list 2.6 [expr {$c2 + 0.72}] [expr {$c5 + 0.72}] [expr {$c6 + 0.72}]] {
         dc_mim_drop $x $yc $net
     }
     # rails, n-well, tracks, routes
@@ -1665,15 +1512,13 @@ proc draw_ord_dcell {} {
 # The matched path's half stage, drawn in columns as ord_dcell is (its rows, n-well and tracks 0.25 um higher, as
 # the cell's taller first inverter set them in its first form; its ports where they were: IN and OUT on the first
 # track row at the left and right edges, B0, B1, EN, ENB across, VN and VP at the top edge, 0.6 um either side of
-# xm). Eight columns at 1.95 um from the left edge, each NMOS right under its PMOS between the rows: MN1 (the kit's
-# two-finger device, 3.7 um a finger, X on its middle diffusion) under MPW1, X's switches MB0X and MB1X, MPK (PMOS
-# only), MNW2 under MP2's first device, MNK under its second (MP2 as two two-finger devices of 3.7 um a finger, OUT on
-# their middles; LVS merges the four fingers, their channel-side gate contacts joined by a metal1 bar between the
-# rows), OUT's switches MB0Y and MB1Y. Each single device under or over a two-finger one stands with its contact on
-# the shared net over the middle diffusion, so that one metal2 drop takes both. X's and OUT's metal2 runs 0.245 um under MN1's diffusion, OUT on to
+# xm). Eight columns at 1.95 um from the left edge, each NMOS right under its PMOS between the rows: MN1 (one
+# finger of 3.7 um) under MPW1, X's switches MB0X and MB1X, MPK (PMOS only), MNW2 under MP2 (MP2 as two single
+# fingers of 3.7 um, the second over MNK; LVS merges the two, their gate contacts joined by a metal1 bar between the
+# rows), OUT's switches MB0Y and MB1Y. X's and OUT's metal2 runs 0.245 um under MN1's diffusion, OUT on to
 # via2/via3 and on metal4 down to y = 3.25 um and along to the right edge, up to the first track row (F). The MIM loads over the columns on one VSS plate, MIB0 and MIB1 and the starving strips (MNS1, MPS2:
-# eighteen unit fingers between two dummies each) at the right, N1 on a metal3 track, P2 on a metal2 run inside the
-# PMOS row (y = 16.5 um, MP2's outer contacts on it), B0B and B1B likewise (15.05 and 15.65 um).
+# twelve unit fingers between two dummies each) at the right, N1 on a metal3 track, P2 on a metal2 run over the PMOS
+# row (y = 16.5 um), B0B and B1B likewise (15.05 and 15.65 um).
 proc draw_ord_hcell {} {
     global Y_NB Y_NT Y_VSS Y_VDD Y_PB track trackend
     dc_begin ord_hcell
@@ -1684,18 +1529,18 @@ proc draw_ord_hcell {} {
     foreach net {N1 VN VP C0X C1X C0Y C1Y} k {2 5 6 10 10 10 10} { set track($net) [expr {$y0 + 0.7 * $k}] }
     set ynw [expr {$Y_PB - 0.9}]
     set ynt [expr {$ynw - 0.34}]
-    # X's and OUT's runs 0.245 um under MN1's diffusion (3.7 um a finger, the tallest NMOS)
+    # X's and OUT's runs 0.245 um under MN1's diffusion (W = 3.7, the tallest NMOS)
     set yx [expr {$ynt - 3.7 - 0.245}]
     set ypv [expr {$Y_PB + 0.165}]
     lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
     # columns: {x NMOS: W west east, PMOS: W west east, gates: NMOS net, PMOS net, join}
     set cols [list \
-        [list $c0 {7.4 N1 X} {3.15 VDD X} IN IN col2n] \
+        [list $c0 {3.7 N1 X} {1.05 VDD X} IN IN col] \
         [list $c1 {1.4 X C0X} {0.84 X C0X} B0 B0B tg] \
         [list $c2 {2.1 X C1X} {1.25 X C1X} B1 B1B tg] \
         [list $c3 {} {0.42 VDD X} {} EN pk] \
-        [list $c4 {2.25 VSS OUT} {7.4 P2 OUT} X X col2p] \
-        [list $c5 {0.42 VSS OUT} {7.4 P2 OUT} ENB X barp2] \
+        [list $c4 {0.75 VSS OUT} {3.7 P2 OUT} X X col] \
+        [list $c5 {0.42 VSS OUT} {3.7 P2 OUT} ENB X barp] \
         [list $c6 {1.4 OUT C0Y} {0.84 OUT C0Y} B0 B0B tg] \
         [list $c7 {2.1 OUT C1Y} {1.25 OUT C1Y} B1 B1B tg]]
     set xrun(X) {}; set xrun(OUT) {}
@@ -1703,72 +1548,6 @@ proc draw_ord_hcell {} {
     set yp2 16.5
     foreach col $cols {
         lassign $col x ns ps gn gp kind
-        if {$kind in {col2n col2p barp2}} {
-            # a two-finger device (half its W a finger) with X or OUT on its middle diffusion, under or over a
-            # single device placed so that its contact on that net lies on the middle one
-            if {$kind eq "col2n"} {
-                set d2 [ds_col2 n $nf [expr {[lindex $ns 0] / 2.0}] $x $ynt]
-                set srow p; set smodel $pf; set sspec $ps; set spec2 $ns
-            } else {
-                set d2 [ds_col2 p $pf [expr {[lindex $ps 0] / 2.0}] $x $Y_PB]
-                set srow n; set smodel $nf; set sspec $ns; set spec2 $ps
-            }
-            set mnet [lindex $spec2 2]; set onet [lindex $spec2 1]
-            lassign [device $smodel [lindex $sspec 0] 0.15 [expr {$srow eq "n" ? "top" : "bottom"}]] - sgeo
-            array unset sg; array set sg $sgeo
-            lassign $sg(E) a - b -
-            set xsd [expr {$x - ($a + $b) / 2.0}]
-            if {$srow eq "n"} { set s [ds_place n $nf [lindex $sspec 0] 0.15 $xsd $ynt] } else { set s [ds_place p $pf [lindex $sspec 0] 0.15 $xsd $Y_PB] }
-            if {abs([dict get $s xe] - $x) > 0.003} { error "ord_hcell: the single device's contact is off the middle one at $x" }
-            # the single device's other contact: a supply, straight to its rail
-            if {$srow eq "n"} { ds_supply [dict get $s xw] [dict get $s d1] [dict get $s d2] $Y_VSS } else { ds_supply [dict get $s xw] [dict get $s d1] [dict get $s d2] $Y_VDD }
-            lassign [dict get $d2 cx] xw xmid xe
-            if {$kind eq "col2n"} {
-                # N1 on the outer contacts: the west one's riser, the east one down on metal1 under X's run
-                if {[dict get $d2 padside] ne "w"} { error "ord_hcell: the NMOS's rail-side gate contact is not on its west" }
-                set yc [dict get $d2 yc]
-                via1_at $xw $yc
-                riser metal2 $xw $yc N1
-                set ylow [expr {$yx - 0.7}]
-                rect metal1 [expr {$xe - 0.115}] [expr {$ylow - 0.16}] [expr {$xe + 0.115}] [dict get $d2 d2]
-                via1_at $xe $ylow
-                riser metal2 $xe $ylow N1
-                via1_at $xmid $yc
-                via1_at $xmid $ypv
-            } else {
-                # P2 on the outer contacts, both on P2's run inside the diffusion
-                foreach xs [list $xw $xe] { via1_at $xs $yp2; lappend prun(P2) $xs }
-                via1_at $xmid $ypv
-                via1_at $xmid [dict get $s yc]
-            }
-            wire metal2 0.26 $xmid $ypv $xmid $yx
-            lappend xrun($mnet) $xmid
-            # gates
-            if {$kind eq "col2n"} { set gn_box [dict get $d2 chan]; set gp_box [dict get $s G] } else { set gn_box [dict get $s G]; set gp_box [dict get $d2 chan] }
-            if {$kind in {col2n col2p}} {
-                lassign $gn_box a b c d
-                lassign $gp_box e f g3 h
-                rect metal1 [expr {min($a, $e)}] $b [expr {max($c, $g3)}] $h
-                set xg [expr {$xw - 0.45}]
-                set yg [ds_gate_jog $gn_box $xg]
-                if {$gn eq "IN"} {
-                    riser metal1 $xg $yg IN
-                } else {
-                    wire metal1 0.26 $xg $yx $xg $yg
-                    via1_at $xg $yx
-                    lappend xrun(X) $xg
-                }
-                set gcol($x) [list $gn_box $gp_box]
-            } else {
-                # MP2's second device: its gate contact joined to the first's by a bar; MNK's gate (ENB) west to its riser
-                lassign $gp_box a b c d
-                lassign [lindex $gcol($c4) 1] a0 - - -
-                rect metal1 $a0 $b $c $d
-                set yg [ds_gate_jog $gn_box [expr {$xw - 0.45}]]
-                riser metal1 [expr {$xw - 0.45}] $yg ENB
-            }
-            continue
-        }
         set n {}; set p {}
         if {$ns ne ""} { set n [ds_place n $nf [lindex $ns 0] 0.15 $x $ynt] }
         if {$ps ne ""} { set p [ds_place p $pf [lindex $ps 0] 0.15 $x $Y_PB] }
@@ -1839,7 +1618,7 @@ proc draw_ord_hcell {} {
         wire metal2 0.26 [lindex $v 0] $yx [lindex $v end] $yx
     }
     # MIB0 and MIB1 right of the loads, as in ord_dcell
-    foreach x {20.7 22.65} bn {B0 B1} bb {B0B B1B} {
+    foreach x {21.0 22.95} bn {B0 B1} bb {B0B B1B} {
         set n [ds_place n $nf 0.42 0.15 $x $ynt]
         set p [ds_place p $pf 0.42 0.15 $x $Y_PB]
         ds_supply [dict get $n xw] [dict get $n d1] [dict get $n d2] $Y_VSS
@@ -1857,8 +1636,8 @@ proc draw_ord_hcell {} {
     }
     # the starving strips (MNS1 on N1, MPS2 on P2) at the right, the NMOS strip on the bottom row
     set Y_NT [expr {$Y_NB + 0.4 + 1.85}]
-    set sn [concat VSS VSS [lrepeat 9 N1 VSS] VSS]
-    set xe [dc_strips 29.5 $sn {N1 P2}]
+    set sn {VSS VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS N1 VSS VSS}
+    set xe [dc_strips 30.5 $sn {N1 P2}]
     if {$xe > $W - 1.0} { error "ord_hcell: the strips reach the cell's right edge" }
     set keep {}
     foreach r $::risers {

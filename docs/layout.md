@@ -15,8 +15,8 @@ the floorplan of the whole line. Each leaf is its own Magic cell, placed and wir
 | ord_vcvt | 51.2 x 26.3 | 1345.2 | 129.6 | 0 errors | match (25 devices, 13 nets) |
 | ord_ibuf | 9.6 x 15.5 | 149.3 | 23.9 | 0 errors | match |
 | ord_tload | 9.3 x 15.5 | 144.6 | 16.1 | 0 errors | match |
-| ord_dcell | 38.0 x 18.9 | 713.1 | not rerun | 0 errors (in the line) | match in the line (26 devices, 10 ports: signoff's count) |
-| ord_hcell | 36.6 x 18.5 | 678.6 | not rerun | 0 errors (in the line) | match in the line (24 devices, 10 ports: signoff's count) |
+| ord_dcell | 38.0 x 18.2 | 691.2 | 135.1 | 0 errors | match (26 devices, 10 ports: signoff's count) |
+| ord_hcell | 36.6 x 18.5 | 678.6 | 120.6 | 0 errors | match (24 devices, 10 ports: signoff's count) |
 | ord_tmux5 | 247.5 x 23.1 | 5714.8 | 1080.7 | 0 errors | match (253 devices, 132 nets) |
 
 From `signoff run build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit 87182f0 (a configuration of
@@ -294,27 +294,6 @@ slice on metal3 at y = 4.7, 6.1, 9.6 and 11.7 um, the rails on metal1 at y = 0.6
 - Abutment: the whole line's DRC (0 errors) and LVS (match) above hold ten slices and the two dummies abutting in
   both rows, row B turned by 180 degrees.
 
-ord_dcell and ord_hcell as drawn now (twelve and eighteen starving units; 2026-12-21, `make netlists layout
-build/lvs/ord_line.spice` and `signoff run signoff/ord_line.toml --only drc,lvs,pex`: DRC 0 and LVS match in the
-whole line; the leaves were not extracted alone, so the wiring below is each net's share of the line's extraction,
-`signoff extract signoff/ord_line.toml ord_line`). The paragraphs after this one give the former forms, whose
-columns, tracks and ports these keep. ord_dcell: 38.0 x 18.765 um (the PMOS row 4.7 um high for MP1 and MP2's 4 um
-fingers). Eight columns from x = 1.525 um at 1.95 um (MPK's and those after it 0.3 um further): MN1/MP1, MB0X, MB1X,
-MPK, MN2/MP2, MB0Y, MB1Y, MNK. The inverters and the switches' NMOS are the kit's two-finger devices with X or OUT
-on the shared middle diffusion (layout/ord_line.tcl, ds_col2); each switch's PMOS is single, its X or OUT contact
-over the middle one, so one metal2 drop a column reaches X's or OUT's run at y = 8.6 um. OUT's via stack stands at x
-= 16.525 um, the loads' plate riser at 17.27, MIB0 and MIB1 at 18.45 and 20.4 um; CB1X and CB1Y are 4.5 x 3.7 um (5 x
-3.3 before, the same area within 1%), so that the MIM row ends at 17.02 um. The starving strips hold 24 unit fingers
-and two dummies each, centred at x = 29.1 um (21.3 to 37.0 um). Wiring (fF): X 9.61, N1 15.57, N2 12.73, P1 15.28,
-P2 14.26, C0X 3.38, C1X 4.73, C0Y 3.36, C1Y 4.73; the tap 17.06 on T2 and T4 (15.70 before this step), 17.14 to
-17.20 on T6 .. T10; the odd taps 20.40 to 20.75 (19.04 to 19.39), T5 23.66 (22.22); VN 256.8, VP 254.5 (239.6 and
-230.9). ord_hcell: 36.6 x 18.415 um as before; MN1 a two-finger device of 3.7 um a finger (X on its middle) under
-MPW1, MP2 two such devices in two columns over MNW2 and MNK (OUT on their middles, both outer contacts on P2's run
-inside the PMOS row), the strips eighteen unit fingers and two dummies each, centred at x = 29.5 um, MIB0 and MIB1
-at x = 20.7 and 22.65 um. Wiring (fF): X 10.33, F 12.37, N1 16.79, P2 17.15. These figures are the wire estimates
-(CW_*) in cells/ord_dcell.sch and cells/ord_hcell.sch. A form with both band loads on X only (OUT without switches:
-X 10.37 fF, the even taps 14.21) was drawn and dropped (docs/attempts/drawn_stage_fast-2.md).
-
 ord_hcell, the matched path's half stage, as first drawn (commit 6a0e50f; replaced by the column form below), in
 ord_dcell's first form: 36.6 x 18.415 um (18.54 in the GDS). On the left:
 MN1 (W = 3.7 as two fingers of 1.85, X in the middle) under MPW1, both gate IN; the NMOS strip of MNS1 under the
@@ -371,9 +350,7 @@ the leaf aligns its rows on the channel (Y_NT, Y_PB).
 
 draw_ord_line (at the end of layout/ord_line.tcl) places the leaves, XENB (the kit's inv_1, with a kit tap
 cell) and the odd taps' five kit flops XAH1 .. XAH9 (each with a kit tap cell) and wires them, every point it connects to read from a placed leaf's own port labels or box; the script's
-header draws the floorplan as drawn. The table's row is this step's (twelve-unit stages, 2026-12-21, `signoff run
-signoff/ord_line.toml --only drc,lvs,pex`; the floorplan table below keeps the heights of f63149d, every slice now
-0.7 um higher: row A 0 .. 18.765, row B 26.865 .. 45.63, XTM 50.13 .. 73.10 um). Before it: from `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
+header draws the floorplan as drawn. From `make netlists`, `make layout`, `make lvs-netlists` and `signoff run
 build/scratch.toml --only drc,lvs,pex -v` on 2026-12-20 at commit f63149d (ord_dcell and ord_hcell in columns,
 the odd taps' flops; at e04fa13, ord_hcell still in its first form, the same but 3814.2 fF; at 97e3f22, the
 column form with XAHDD still in place, 3960 fF, 947 devices; at 971c912, the first top cell, 379.7 x 110.6 um,
@@ -383,8 +360,7 @@ build/gds/ord_line.gds and schematic build/lvs/ord_line.spice):
 
 | Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout deck and Magic full rules) | LVS |
 |---|---|---|---|---|---|
-| ord_line | 379.7 x 98.4 | 37345 | 4017.5 | 0 errors | match (885 devices, 27 ports) |
-| ord_line at f63149d | 379.7 x 97.3 | 36946 | 3807.6 | 0 errors | match (885 devices, 27 ports) |
+| ord_line | 379.7 x 97.3 | 36946 | 3807.6 | 0 errors | match (885 devices, 27 ports) |
 
 On 2026-12-21, with ord_ibuf redrawn and its first stage widened (XIB and XIBF each straight under its stage's IN):
 380.9 x 93.0 um (the bottom strip's lowest edge is now ord_dmux2's), 35430 um2, DRC 0 and LVS match (`signoff run
@@ -421,9 +397,6 @@ between each row and its muxes are 4.5 um; the supply trunks (metal2, 2.0 um eac
 -91.5 (VDD), the bus of B0, B1 and ENB at x = -86.0, -85.0 and -84.0, EN at -89.5.
 
 ### The taps' wiring, by net
-
-(The table is of commit e04fa13. With this step's twelve-unit stages, 2026-12-21, the even taps carry 17.06 to 17.20
-fF, the odd taps 20.40 to 20.75, T5 23.66, VN 256.8 and VP 254.5 fF: "ord_dcell and ord_hcell as drawn now" above.)
 
 Total capacitance of the extraction on each net (each net's share of every capacitor it touches, summed, from
 signoff's build/signoff/scratch/netlists/ord_line.spice of the run above, commit e04fa13; the odd taps are inner
@@ -471,10 +444,6 @@ runs between theirs); VBN 56.7 fF (ord_bias's own 45.8 and the 40 um pair to ord
 node; the top cell adds under 1 fF to each); FM 9.15 fF.
 
 ### The line bench on the extraction (a trial)
-
-(With this step's twelve-unit stages, 2026-12-21, `signoff sim` of the same kind of scratch configuration, the
-extraction of the GDS itself: band 0 at VC = 1.3 V 174.4 ps at ss, stage_max 846.9 ps, band overlap 74.59%, w3_slow_ratio 0.986; cells/ord_dcell.sch's text has the figures. The table
-below is of the cells before it.)
 
 `signoff sim build/xline.toml line --corner C --out DIR` (2026-12-20), a scratch configuration under build/ (not
 committed): a copy of signoff/ordith.toml whose bench line runs a copy of benches/line.sp that .includes the
@@ -566,9 +535,7 @@ through a metal2 strap right of ord_bias and row B's VDD extension.
    loads come out of the schematics then (`make lvs-netlists` leaves them out meanwhile). Not made in this step.
 2. **The odd taps' loads**: done (a kit flop on each odd tap, above); whether each odd tap lies within 1 fF of each
    even tap once ord_core adds the even taps' routes to its ord_ahd is for ord_core's extraction.
-3. **The drawn line was too slow at ss**: met since (twelve starving units, switches 8/4, two-finger devices on
-   shared drains: bench line of signoff/ord_line.toml on the extraction 174.9 ps at ss, 2026-12-21;
-   docs/attempts/drawn_stage_fast-3.md). Before: (the trial above, commit e04fa13: 178.9 ps a stage at tt, 228.1 at ss at the
+3. **The drawn line is too slow at ss** (the trial above, commit e04fa13: 178.9 ps a stage at tt, 228.1 at ss at the
    fastest end, against 200): drawing alone took it from 304.6 to 228.1 ps at ss; the rest lies in the schematic
    (ten starving units and switches of 6/3 took the extraction to 195.8 ps at ss in a trial), a change that is
    to be checked on the schematic's tuning and line benches at ss and ff first and then redrawn (the strips two
