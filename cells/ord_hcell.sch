@@ -40,7 +40,12 @@ MN1 W=3.7 L=0.15, MP2 W=7.4 L=0.15: switching devices, 1.85x ord_dcell's (4/2). 
 sizing in the real context (1.5x the starved current and 2.3x the switches of a stage of four units, 2/1), scaled
 with ord_dcell's move to eight units and 4/2 switches; the steep edge from the mux makes this cell faster than a
 stage fed by a starved stage, so 1.5x the starved current, not 2x, gives about half the delay.
-MPW1 W=1.05, MNW2 W=0.75 (L=0.15): unstarved devices for the unused edges (a falling F is ignored by the detector),
+MPW1 W=3.15, MNW2 W=2.25 (L=0.15; 1.05 and 0.75 before): unstarved devices for the unused edges. With the tree mux
+of kit cells in front of it (FB's low time shorter: the mux's OUT high about 1.7 of 2.5 ns at ss) and bench model's
+mid-VC runs reading the eighth and ninth edges, at 1.05/0.75 F stopped falling in the slow bands at 400 MHz (no F
+edge: band 11 at tt, band 10 at ss, bench model, 2026-12-21); 3.15/2.25 took X and F rail to rail in the same run of
+a twelve-unit form of this cell (a cut copy of bench model's band-10 run at tt, 2.1/1.5 leaving F at 0.15 V). A
+falling F is ignored by the detector,
 but F must be back low well within half a period (at W=0.42 the falling F once took 1.3 ns at ss in band 11 and did
 not return low at 333 MHz, tried); 1.5x the former 0.7/0.5, for the larger loads.
 MB0X/MB0XP, MB0Y/MB0YP (NMOS 1.4, PMOS 0.84), MB1X/MB1XP, MB1Y/MB1YP (2.1, 1.25), MIB0P/N, MIB1P/N (0.42): the
@@ -51,14 +56,14 @@ went from 5 x 3.9 to 5 x 3.3, ord_dcell's text gives why): 6 to 7% more than ord
 Junction areas: one finger each (per copy for mult), ad = as = 0.29*W, pd = ps = 2*(W + 0.29).} -3000 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPW1
 L=0.15
-W=1.05
+W=3.15
 nf=1
-ad=0.3045
-as=0.3045
-pd=2.68
-ps=2.68
-nrd=0.2762
-nrs=0.2762
+ad=0.9135
+as=0.9135
+pd=6.88
+ps=6.88
+nrd=0.09206
+nrs=0.09206
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -146,14 +151,14 @@ C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNW2
 L=0.15
-W=0.75
+W=2.25
 nf=1
-ad=0.2175
-as=0.2175
-pd=2.08
-ps=2.08
-nrd=0.3867
-nrs=0.3867
+ad=0.6525
+as=0.6525
+pd=5.08
+ps=5.08
+nrd=0.1289
+nrs=0.1289
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8

@@ -1535,11 +1535,11 @@ proc draw_ord_hcell {} {
     lassign [lmap i {0 1 2 3 4 5 6 7} {expr {1.275 + 1.95 * $i}}] c0 c1 c2 c3 c4 c5 c6 c7
     # columns: {x NMOS: W west east, PMOS: W west east, gates: NMOS net, PMOS net, join}
     set cols [list \
-        [list $c0 {3.7 N1 X} {1.05 VDD X} IN IN col] \
+        [list $c0 {3.7 N1 X} {3.15 VDD X} IN IN col] \
         [list $c1 {1.4 X C0X} {0.84 X C0X} B0 B0B tg] \
         [list $c2 {2.1 X C1X} {1.25 X C1X} B1 B1B tg] \
         [list $c3 {} {0.42 VDD X} {} EN pk] \
-        [list $c4 {0.75 VSS OUT} {3.7 P2 OUT} X X col] \
+        [list $c4 {2.25 VSS OUT} {3.7 P2 OUT} X X col] \
         [list $c5 {0.42 VSS OUT} {3.7 P2 OUT} ENB X barp] \
         [list $c6 {1.4 OUT C0Y} {0.84 OUT C0Y} B0 B0B tg] \
         [list $c7 {2.1 OUT C1Y} {1.25 OUT C1Y} B1 B1B tg]]
