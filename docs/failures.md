@@ -174,38 +174,35 @@ Each design failure met while building Ordith: what failed, its cause, its fix. 
 - **Standard-threshold PMOS leaked 150 times more than the kit cells in standby at ss** (67 nA a stopped modulator
   at 125 C against 0.42 nA). Fix: pfet_01v8_hvt, as the kit cells use: 1.6 nA; D at ss went from 452 to 500 ps.
 
-## The tree mux made one gate level (ord_tmux5)
-Trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), ngspice through the header of a signoff sim run of
-blk_ord_tmux5, 2026-12-20, schematic netlists; figures are T6 to OUT / the least margin of a switch before the
-earlier tap's rise. The deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt,
-ff, blk_ord_tmux5_200).
-- **The two-level tree was too slow for the reach at ss**: T6 to OUT 378.9 ps in the deck (T6 to X6 133, X6 to M 161
-  through TA then TM, M to OUT 85), and about 339 ps in the line's fixed-path trial at band 00, VC 1.3 V, which left
-  the loop about 110 ps of reach at ss and 400 MHz. Fix: X6..X10 each through one transmission gate onto M, the
-  selects decoded one-hot from the Gray state, NMOS-heavier tap inverters (1.0/0.95), the gates 0.84/0.42, MK
-  1.0/2.6, the window gates' X inputs 1.3: 234.3 ps (169.9 at tt, 126.1 at ff), the least margin 231 ps at ss
-  against 317 (signoff sim runs, 2026-12-20); 204.9 against 343.1 ps at band 00, VC 1.3 V (a copy of the deck).
-- **Every select decoded as a NAND and inverter from the true state rails** cut the least margin from 317 to 211 ps
-  (step 9-8). Cause: the true rail G is GB through the latch's output inverter, 120 to 160 ps later at ss, and two
-  more gates followed it. Fix: S8 and S10 from NOR gates of the GB rails that flip at those taps: 259.8 ps. Dropped:
-  T7 by a NAND and a NOR in parallel, no inverter (235.0 ps, the NOR's slow rise from G1; 221.4 with its PMOS wider),
-  T10 by a NAND3 (225.3 ps), NOR and inverters smaller (232.8 against 230.7 ps, 1 ps slower on T6).
-- **Wider transmission gates were slower**: five gates' junctions sit on M; 0.65/1.0 and 0.84/1.3 gave 307.6 and
-  316.9 ps against 307.2 at 0.5/0.84, and the PMOS-light 0.84/0.42 290.0 ps (NMOS 1.0: 0.4 ps faster, 10 ps less
-  margin; dropped).
-- **The NMOS-heaviest tap inverter lost most of the window**: 1.3/0.65 (ord_dmux2's split) gave 198.0 ps but a
-  least margin of 93.9 ps (step 7-6); with the window gates' X inputs at 1.3, 203.9 ps and 128.9 ps (both rerun on
-  the deck with the fix of the last entry). Cause: X rises through the small PMOS, so each window opens later.
-  Dropped for 1.0/0.95 (with 0.84 X inputs 226.0 / 196.5 ps; with 1.3 233.6 / 230.7, kept).
-- **Lighter window-gate inputs on X** (0.5/0.5, inputs 0.65/1.3) took 15 ps off T6 to OUT (268.8 against 283.7) but
-  left 140 ps of margin against 211. Dropped.
-- **Output inverters of the state latches at 1.5/3.0** gave 2.8 ps more margin (199.3 against 196.5, inputs 1.0/0.95,
-  X inputs 0.84): GB, which drives them, slowed by 14 ps. Dropped. MK at 1.0/3.0: 231.7 / 226.9 ps against
-  233.6 / 230.7; dropped for M's load.
-- **The deck's step 8 caught step 7's last rail**: with the NOR gates wider, step 8-7's last select crossed 0.7 ps
-  after step 7-6's SEL change, so the 7-6 search read it as its first rail (1050 ps after the later tap's fall, and
-  a switch counted out of its window); the runs of 1.3/0.65 inputs above read the same before the fix. Fix: each step's search starts at its SEL change or just after the previous step's last rail,
-  whichever is later.
+## Earlier forms of the tree mux (ord_tmux5), cut to cause and fix
+
+Each form's full trials are in the history of this file (commits up to 880e95a) and on its side branches.
+
+- **The two-level transmission-gate tree was too slow for the reach at ss** (blk_ord_tmux5 at ss, 400 MHz,
+  2026-12-20: T6 to OUT 378.9 ps; about 110 ps of reach left at ss). Cause: two gate levels and a decode behind
+  them. Fix: one transmission-gate level onto M, selects decoded one-hot from a Gray state held in latches, tap
+  inverters 1.0/0.95 (234.3 ps at ss, least window margin 231 ps on the schematic).
+- **That one-level latch chain passed no edge on its drawing** (bench line of signoff/ord_line.toml, clean-clone CI
+  run of 9a108f5, 2026-12-20: 0 of 8 steps at ss, tm_rises 0, 172 edge errors; 2 of 8 at tt, 6 of 8 at ff). Cause:
+  the chain tap -> window gate -> request and state latches -> decode -> select, sized for 1 to 2 fF a net and drawn
+  as one 200 um row pair, carried 27 to 30 fF on each X, 30 fF on M and 24 to 60 fF on the window and state nets, so
+  its gates could not swing their nets inside one both-low window (W0 reached 1.27 V, TM never fell below 1.04 V at
+  ss). Two compact redrawings still missed windows at ss; a one-off scaling of the extracted capacitors switched
+  only at 0.15 of them. Fix: none kept in that form (below).
+- **The same chain sized for the drawn load cost the line's reach** (commits 16ea155 .. 1473f21, 336 devices): every
+  switch in its window on the schematic with the drawing's wire figures (least margin 167 ps at ss), but bench model
+  at ss, 400 MHz read reach_ps 190 against 320 (sense inverters put 6.25 um of gate on each tap), its mean current
+  was 5.5 times the former's, and its compact drawing still put 4 of 8 switches out of window at ss on its
+  extraction. Cause: the chain itself (five gate levels inside one window) grows with its nets. Dropped.
+- **Five bit slices, one over each tap** (branches h_ts, h_tl, h_tm3, 2026-12-21): 8 of 8 steps at tt, ss and ff on
+  the drawn line's extraction, but on the schematic the start could lock itself (three enables set at the operating
+  point, their gates on M tied the X nodes, no window opened again: bench model at tt stopped with TM stuck high),
+  and with the start mended by a sense inverter on every tap each tap carried 8.5 um of gate: reach_ps 90 at ss
+  (bench model, schematic) and the drawn stage 214.3 ps at tt. Cause: windows taken from nodes the gates join, then
+  a tap load four times the line's budget. Dropped.
+- What they teach, and what the present cell does: no custom latch chain timed by drawn wiring; the select path of
+  the kit's own flops and gates, whose layout and timing the kit gives, each state bit flipped by one tap edge, and
+  each tap loaded by little more than one small inverter (cells/ord_tmux5.sch).
 
 ## Estimates
 - **The first wire-load estimates are half the kit's figure.** The leaf guide first gave 0.045 fF/um for met1 (area
@@ -822,69 +819,6 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   CPU-minutes) reads reach_ps 170.0 (110 in the CI run of 9bd543e), t_fix_ps 1412.1, d_min (td_b0_fast_ps) 155.5,
   lock at band 0, tap 6, VC 0.758 V, f_ref/BW 113.7, phase margin 75.1 deg: short of the 260 ps wanted. The logic's
   table and the loop presets were made on the former cells and were not remade here.
-- **ord_tmux5's schematic holds eighteen ideal capacitors** (CW_X6 .. CW_X10, CW_M, CW_G0, CW_G0B, CW_G1, CW_G1B,
-  CW_G2, CW_G2B, CW_WB0, CW_W0, CW_WB1, CW_W1, CW_WB2, CW_W2: its wire estimates), which signoff's LVS refuses, as
-  ord_dmux2's three. The drawn leaf carries its wiring itself (1080.7 fF in its extraction). The scratch check
-  matched the layout against the schematic netlist with those eighteen lines taken out (build/scratch/, not
-  committed); they come out of cells/ord_tmux5.sch when the line gets its layout key.
-- **ord_tmux5 as drawn carries many times its wire estimates on the switch chain and the data path** (signoff run
-  build/scratch.toml --only drc,lvs,pex, 2026-12-20, commit 4d264ba: each X 27.2 to 30.4 fF against 1.3, M 30.1
-  against 1.0, the state rails 12.4 to 60.4 against 1.7, the window nets 24.2 to 59.6 against 0.85; docs/layout.md).
-  Cause: the five inputs at the stage pitch stretch the 120 columns of one row pair over 247 um; every X runs 70 um
-  (X10's and X6's spans to the gates by M, the others drawn as long for equal wiring), the state rails reach the
-  window gates' legality inputs between T10 and T9 and between T7 and T6 and the decode by I8 (60 to 150 um), every
-  connection climbs the 14 um channel between the rows, and each long track has neighbours 0.3 um away on both sides.
-  Tried, each extracted in the same way on 2026-12-20: the first form (commit e967078, the columns grouped by bit,
-  every track packed from the bottom): 253.0 x 25.1 um, 1296.9 fF in all, X 28.8 to 34.8, M 29.8, G0B 77.5, G1B 78.8
-  fF; the PMOS-only nets in rows of their own under the PMOS row and each transmission gate's PMOS 1 um off its NMOS
-  (commit 472b45f): 1286.8 fF, X 31.3 to 36.0, M 33.6, G0B 68.9, G1B 66.4 (M's coupling to the five X 18.3 fF in all,
-  against 19.5 with each PMOS in line with its NMOS); a free row kept beside the five X tracks: X 25.1 to 29.4 but the
-  channel 3.5 um taller, M 34.0 and the taps 4.2 to 4.3 fF (against 3.8 to 3.9); a free row beside every net of the
-  chain: the cell 46.1 um tall, M 53.8, G0B 78.7 fF; track pitches of 0.8 and 0.9 um: 1304.1 and 1329.8 fF in all, no
-  group of the chain's nets lighter by more than 0.2 fF on average, M 2.7 and 5.5 fF heavier; the columns in an order
-  chosen by a one-off estimate (the chain's spans, the weak three-stack GB rails counted twice, and the channel's
-  height from the most tracks over one x; not kept), the transmission gates about I8, and a rail and its complement
-  (and the five X) never on adjacent rows (commit 710a6bf): 23.8 um tall, 1146.7 fF, X 28.2 to 30.9, M 31.0, G0B 62.5,
-  G1B 54.9 fF; a local search from that order judged by the extraction itself (one-off, not kept): orders at most 0.5%
-  lighter on its weighted sum of the chain's nets, not taken. After the straps: the long static nets (request code,
-  targets, comparisons, request latches' outputs) on metal4 over the channel with only their via pads on metal3 (a
-  one-off trial of the script): 22 rows against 21, 1048.7 fF in all but the state rails 43.4 fF on average against
-  41.8, and its first form broke metal3's least area at the pads; dropped. Kept: that order with the stacks' 59 inner
-  nodes as metal1 straps between adjacent contacts, with no track (commit 4d264ba): 23.1 um tall, 1080.7 fF, X 27.2 to
-  30.4, M 30.1, G0B 60.4, G1B 50.2 fF, the taps 3.23 to 3.33 fF. Not fixed in this step, and not simulated: how much
-  of the schematic's window margin (231 ps at ss, 400 MHz) and T6 to OUT delay (234.3 ps at ss) is left on the
-  extraction. A smaller load would need gates with shared poly and local wiring inside each gate, or the logic in rows
-  of its own behind the inputs.
-
-- **The drawn ord_tmux5 does not switch on its extraction** (a trial: blk_ord_tmux5 at ss, 400 MHz, signoff sim on a
-  scratch configuration outside the project in which ord_tmux5 alone takes its layout, capacitance-only extraction,
-  the rest of the deck schematic, 2026-12-20, commit a6a5c03; docs/layout.md, ord_tmux5). The mux stays on T6
-  through all eight SEL steps: its window nets never swing (WB0 falls only to 0.65 .. 0.71 V, W0 rises only to 0.45
-  .. 0.71 V, rail to rail on the schematic), so the state latches never open; T6 to OUT reads 545.1 ps against 230.0
-  on the schematic (T6 to X6 163, X6 to M 187, M to OUT 195 ps, against 94, 76 and 60), the line's stage 278.0
-  against 260.7 ps with the extracted taps' load, and the idle current 214.7 against 66.8 uA. Cause: the drawn cell's
-  wiring, 27 to 30 fF on each X (1.3 fF estimated), 30 fF on M (1.0), 24 to 60 fF on the window nets (0.85) and up
-  to 60 fF on the state rails (1.7): one row of 120 columns stretched over 247 um by the input pitch, every
-  connection climbing a 14 um channel, so the window gates and the inverters sized for the estimates cannot drive
-  their nets within the both-low window. Not fixed: the cell is to be drawn again compact (the logic in a block of
-  its own beside the inputs rather than spread along them, M's five gates at one point) and its window gates sized
-  for the drawn load, then rerun on its extraction at every corner before the line's top cell is made.
-  Drawn again compact (2026-12-20, on commit d99f343, not committed): three strips of device rows stacked, 155.7 x
-  52.0 um, the front end (the five inverters, the transmission gates and MK about I8, each window gate between its
-  two tap inverters) in the bottom strip, the state latches with the decode over it, the request logic on top, nets
-  between strips on metal4 verticals, each tap on 56.15 um of metal4 from its port at the stage pitch. DRC 0 and LVS
-  match (240 devices, 13 ports) in `signoff run` on a scratch configuration; wiring 886.6 fF against 1080.7: X6 ..
-  X10 14.0 to 16.0 fF, M 23.5, the window nets 22.8 to 38.4, the state rails 11.1 to 43.0. It still fails at ss on
-  its extraction (`signoff sim` of the scratch configuration above, blk_ord_tmux5): the deck's measures find no
-  first switch, the run's log reads 5 switches out of window, 2 edge count errors and T6 to OUT 380.4 ps; in the
-  nets written out (the same deck, 30 ns), WB0 falls only to 0.30 .. 0.42 V and G0B rises only to 0.72 V, so the
-  mux leaves the initial T8 for T7 but never reaches T6. The same deck with every extracted capacitor of the cell
-  multiplied by a factor (a one-off trial, ngspice on signoff's run.sp): 0.25 and 0.2 still put 4 and 2 switches out
-  of window; 0.15 switches all eight in window (least margins 523.7 / 43.1 ps, T6 .. T10 to OUT 248.5 .. 252.3 ps);
-  0.1 gives 476.8 / 132.1 ps and 234.9 .. 238.0 ps. Cause: the switch chain's gates (window gates, state latches'
-  stacks) are sized for the wire estimates; a drawing in metal3 tracks at 0.7 um pitch cannot bring its nets to
-  about a sixth of this one's. Not fixed: the chain is to be sized for the drawn load in the schematic.
-
 ## The drawn top cell (ord_line, layout/ord_line.tcl)
 
 Each from `make layout`, then `signoff run build/scratch.toml --only drc,lvs,pex -v` (a scratch configuration of
@@ -949,114 +883,6 @@ build/lvs/ord_line.spice from `make lvs-netlists`), 2026-12-20.
   XAH1 .. XAH9, 2026-12-20): the mcon's metal1 pad (0.26 x 0.4 um) at the label's centre lay 0.025 um from the
   cell's metal1 strap over D (from 1.415 um). Fix: the contact 0.26 um lower, in the lower part of D's local
   interconnect (0.715 .. 1.415 um), clear of it.
-
-## The switch chain sized for the drawn load (ord_tmux5), kept apart from the line
-
-The resized cell below lives on commits 16ea155 .. 1473f21 (a side branch, not merged): the line keeps the former
-240-transistor ord_tmux5 and its drawing, which is LVS-clean against it but does not switch taps on its extraction
-(bench line of signoff/ord_line.toml). Not merged because the resized cell costs the reach at ss (bench model at ss,
-400 MHz: reach_ps 190 against 320, below the 260 kept for the drawn line), its mean current is 5.5 times the
-former's, and its compact drawing still misses windows at ss on its extraction. In the text below, "the cell" and
-cells/ord_tmux5.sch mean that commit's cell. Open: a tree mux whose switch chain is short enough for drawn wiring
-without loading the taps (the chain tap -> window -> state latch -> decode -> select inside one both-low window is
-the cost), or a redrawing that brings the former cell's nets to about a sixth of what either drawing gave.
-
-Trials: the 400 MHz block deck at ss (band 01, VC 0.9 V), the deck's circuit rerun in ngspice through the header of
-a signoff sim run of blk_ord_tmux5, 2026-12-20, schematic netlists with wire estimates from the compact redraw's
-extraction (X 17.5, M 26, the window gate's output 42, the logic rails 47 fF; cells/ord_tmux5.sch gives every
-estimate and its source); figures are T6 to OUT / the least margin of a switch before the earlier tap's rise. The
-deck runs at the end are `signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss` (and tt, ff,
-blk_ord_tmux5_200).
-- **The former cell did not switch with the drawn-load estimates**: sized for 0.85 to 1.7 fF on its chain's nets,
-  with the estimates above it found no switch in the deck (one edge count error). Cause: each gate of the chain
-  (window gates 1.3/0.84, W inverters 0.65/1.3, state stacks 1.3/3.0, output inverters 1.0/2.0) drove 20 to 50 times
-  the load it was sized for. Fix: the chain below, every switch in its window at ss with 167 ps of margin
-  (cells/ord_tmux5.sch at commit 1473f21).
-- **The window gates on X made X too slow to open the window**: with the window gates' inputs and X's wire on the
-  data inverter's output, X7 rose 511 ps after T7's fall and reached only 1.52 V (trial A: the former topology
-  with its window and state gates twice as wide). Cause: the data inverter is NMOS-heavy for the timed edge, and its
-  0.95 um PMOS carried X's wire and four um of window gates. Fix: a sense inverter of its own on each tap
-  (0.65/2.0, PMOS-heavy) driving only the window gates: XS rises 163 ps after the tap's fall. Cost: 5.65 um of gate
-  on each tap against 1.95; the deck's stage delay 284.2 against 260.7 ps at ss, and ord_tload follows.
-- **Buffered window and state nets skewed the latches' clocks**: W and WB each one inverter apart (trial B) left
-  the request latches' input and feedback on together for up to 200 ps, LN stopped at 1.18 to 1.26 V and the state
-  latch flipped back within 90 ps. Fix: the state latch no longer takes W and WB as a pair (below); W and WB clock
-  the request latches only.
-- **The request reached the state latch after the window had opened**: with 6 to 10 fF on each request net, the
-  request latches and request code at 0.42 um took 1.2 ns from W's fall to the state latch's input (trial D1).
-  Fix: those devices at 1.5 times their former widths, and the state latch's inputs SET and RST formed while the
-  taps are high, out of the window: 0.69 ns, 0.37 ns before the next window.
-- **The state latch's second node crossed late**: a cross-coupled pair set by NMOS on one node only, or with its
-  PMOS stacks clocked by W's inverse, crossed its second node 138 ps after the first (trials Q2, R2: 55 and 91 ps of
-  margin). Fix: PMOS stacks clocked by the window gate's own output WBL, which falls before W: both nodes cross
-  within 20 ps.
-- **A gate and an inverter per select took two long levels**: 263 and 215 ps at ss (trial E1, 20 fF a select
-  net). Fix: a NAND for S_kB and a NOR of the complementary rails for S_k, both fed from decode rails (strong
-  inverters of the latch nodes), the decode placed beside the transmission gates (8 fF a select net).
-- **M did not reach the rail with the former transmission gates**: 0.84/0.42 gates and a 1.0/2.6 output inverter
-  on 26 fF let M reach only 1.36 V between edges, and OUT missed 8 edges (trial F1). Fix: gates 2.6/1.0, MK 2.6/6.5,
-  data inverters 2.0/1.0: T6 to OUT 232.5 ps at ss (230.1 for the former cell with its own estimates), before the
-  duty fix below.
-- **The state latches stayed at their metastable point in bench model's line deck**: with a plain cross-coupled
-  pair the deck's operating point put GL = GBL = 0.84 V in all three bits at ss, 400 MHz (signoff sim of bench
-  model, 2026-12-20), the rails at 1.19 V and every select low, and nothing moved them: the request logic compares
-  the rails, so it held no request, and the pair's loop has no clocked element. The mux passed no tap and the bench
-  stopped (mid-VC run, TREE: no rising edge). Fix: the inverter of the pair that drives GBL clocked off in the window
-  (W, WB), so the window's edges push the pair off its metastable point, with a weak keeper (0.42/0.42, L = 0.5)
-  that holds GBL at an operating point while that inverter is off (without it the nodeset run after the settling
-  run re-solved GBL and moved a bit). Tried: one pair inverter wider (0.55 or 1.0 against 0.42): the operating point
-  of the cell alone found some bits resolved and others still metastable, and bench model's found all three at an
-  unbalanced metastable point (0.84 / 0.87 V). Cost: 12 transistors, 17 ps of margin at ss (the keeper on GL).
-- **Bench model's settling run ended one step short of SEL's tap** (T9 for T8, ss, 400 MHz): from a metastable start
-  the latches resolve in the first windows and then walk one tap each one or two edges. Fix: LINE_SETTLE_EDGES 12
-  (model/blocks.py; 6 before).
-- **OUT stayed high most of each period in the slow bands**: band 2 at VC 0.9 V, ss, 400 MHz (the line's stage
-  441 ps; a copy of the 400 MHz block deck with band 10 on every stage, ngspice through the ss run's header,
-  2026-12-20) held OUT high 2193 ps of 2.5 ns, its low pulse down to 25 ps, and bench model's band-2 mid-VC run
-  lost an edge of F. Cause: the data path sized for its timed edge alone (data inverter 2.0/1.0, MK 2.6/6.5): in
-  the slow bands the taps' falling edges are slow, and the NMOS-heavy inverter and MK's small NMOS delay OUT's fall
-  by far more than its rise. Fix: MK's NMOS 4.0 and the data inverter's PMOS 1.6: OUT high 1626 ps in band 2 (the
-  former cell 1491), T6 to OUT 277.7 ps at ss in the block deck (232.5 before this fix); PMOS 1.3, 1.45 and 2.0 gave
-  1740, 1677 and 1531 ps against 262.3, 270.8 and 289.9 ps; MK's NMOS alone 2143 ps. ord_tload follows.
-- Costs kept (signoff sim, 2026-12-20): 336 transistors against 240; the cell's mean current 367.2 uA at ss,
-  400 MHz (66.8 before), standby with the taps low 536.8 nA at ss (161.0); the taps' stage delay 288.0 against
-  260.7 ps at ss in the deck; T6 to OUT 277.7 against 230.1 ps at ss. Bench model at ss, 400 MHz with this cell
-  (signoff sim, 2026-12-20): reach_ps 190.0, t_fix_ps 1311.4, td_b0_fast_ps 168.6, f_ref/BW 113.3, phase margin
-  75.2 deg, against 320.0, 1264.0, 155.4, 159.0 and 78.7 for the former cell in the same bench the same day (a
-  scratch configuration under build/ pointing at its netlists): the reach at ss falls below the 260 ps kept for
-  the drawn line. Bench line at ss with this cell: stage_min_ps 166.3 (149.6 in the CI run of fedf5a1). Bench model at ff,
-  400 MHz: reach_ps 1090.0, t_fix_ps 746.7, f_ref/BW 99.2, phase margin 77.5 deg (CI run of fedf5a1: 1180
-  bounded, 699, 83.3, 75.3). Not run: the loop and agree benches with this cell, bench model at tt and at 200 MHz.
-
-- **The first compact drawing of this cell does not hold its windows at ss on its extraction** (a trial, not
-  committed, of the cell before its latch and duty fixes above, 324 transistors: layout/ord_line.tcl's ord_tmux5 proc drawn again as two strips of device rows, 175.5 x 50.8 um, the
-  request code, the decode, the front end and the transmission gates in the bottom strip, the three bits' latch
-  groups in the top one, 25 metal4 verticals between the strips, T10 .. T6 on metal4 from ports at the stage pitch
-  on the bottom edge to the inverters' cluster, each brought to one length, 31.1 um; DRC 0 in Magic's full rules
-  and the kit's KLayout deck and LVS match, 324 devices and 13 ports, in `signoff run build/scratch.toml --only
-  drc,lvs,pex` on a scratch configuration of kind analog, against the netlist less its CW_ lines, 2026-12-20).
-  Its wiring (each net's total capacitance in the extraction) against the estimates: the taps 9.3 to 9.9 fF (none
-  estimated: the old drawing's taps carried 3.2 to 3.3), X 11.3 to 20.2 (17.5), M 36.2 (26), OUT 19.1 (6), XS 10.6
-  to 26.7 (8), WBL 29.0 to 54.7 (42), W 24.9 to 27.1 (12), the logic rails 13.5 to 55.5 (47), the decode rails
-  20.4 to 42.4 (30), the latch nodes 17 to 18 (8), the selects 8.7 to 16.9 (8), the request nets up to 51 (6),
-  1590 fF in all. On its extraction (`signoff sim` of a scratch copy of signoff/ordith.toml giving ord_tmux5 that
-  layout, parasitics "c", the rest of the deck schematic, 2026-12-20): at ss, 400 MHz the stage delay reads 337.1 ps
-  (284.2 on the schematic), 4 of the 8 switches (bit 0's) fall out of their windows and OUT shows 6 edge count
-  errors; at tt and ff (400 MHz) and at all three corners at 200 MHz every switch lands in its window with no edge
-  count error (least margins 173.4, 474.8, 794.7, 1188.1, 1500.2 ps), T6 .. T10 to OUT 192.6 to 248.8 ps at tt
-  (spread 56.9 ps from the unequal X and M coupling). Cause: the drawing's wiring exceeds the estimates on most of
-  the chain's nets, and the taps' own wire (no estimate) slows the stage by 53 ps at ss, which shortens the window
-  by as much. Tried (one-off trials, same date): the schematic re-sized for that drawing's extraction plus 10%
-  (window gates 5.0/3.3, W inverters 4.0/8.0, state stacks 4.0/7.0, decode 1.4 times, decode rails 4.5/9.0,
-  request logic 2.5 times the former widths, XNORs 1.3, tap estimates 11 fF) and drawn again: on its extraction at
-  ss every switch in its window (least 103.0 ps) but 2 edge count errors, OUT's low pulse down to 225 ps at VDD/2
-  after a step to the earlier tap (OUT's falling edge, M's rise through 36 fF, is slow: the duty failure above), T6 .. T10 to OUT 281.5 to
-  347.3 ps; on the schematic with those estimates a data-inverter PMOS of 1.6 left OUT low for at least 475 ps
-  but put T6 to OUT at 352.8 ps. Not kept: the resized schematic (commit 1473f21) is sized for the compact redraw's
-  figures; layout/ord_line.tcl draws the former 240-transistor cell, which the line keeps. What a drawing
-  needs: the taps' runs lighter (each carried 4.3 to 4.7 fF to VSS over the NMOS row), M and OUT near their estimates (OUT's
-  port beside MK, not at the far edge), the window gate's output of bit 0 short (its two halves sat 78 um apart
-  across the decode), and the request logic beside the latch groups.
 
 ## The benches' cost (bench model's decks, bench line)
 
@@ -1178,12 +1004,6 @@ cells/ord_line.spice with its wire estimates (a scratch configuration of kind mo
   its run to the dummy ord_ahd XAHDD); VN 232.6 and VP 244.3 fF. Fix: not made (the layout and the stage's
   sizes are outside this configuration's part); the stage's inner nets (ord_dcell's own drawing, 139 fF in the
   leaf alone) and the odd taps' runs carry the most.
-- **The drawn tree mux does not step in the line**: at tt it takes none of the eight steps (TM stays at one phase,
-  1931 ps after REF, all run), at ss TM rises once at 5.0 ns and stays high, at ff it takes the seven steps after
-  the first but starts on T7 with SEL0 (T6) held from the start, and leaves T7 only at the step to T8; no runt
-  and no extra edge where it toggles (tm_edge_errors 0 at tt and ff). On the schematic it takes all eight at
-  every corner, within 2.7 to 4.7 ps of one delay. Cause: ord_tmux5's drawn wiring (signoff/pending, key
-  ord_line_layout: its window gates and latches are to be sized for the drawn load). Fix: not made.
 - **A bench's SEL PWL altered with a deck parameter kept its old times, silently** (bench line's first form):
   `alter @vs0[pwl] = [ 0 {vdd} ... ]` in the control block left vs0 at the deck's nominal times with no message in
   the log, so SEL0's steps came up to 1.9 ns away from SEL1's. Fix: control-block values only ($vddv), and the
@@ -1279,59 +1099,6 @@ run by ngspice on signoff's run folder with one change made in the extracted net
   drawn switch chain, above). The schematic line bench at ff: stage_min_ps 89.81, stage_max_ps 1053 (1130 in the CI
   run of 9a108f5), band_overlap_pct 71.63; at tt: 116.8 ps, 1132 ps (1216 there), 55.75%, w3_slow_ratio 0.970.
 
-## ord_tmux5 in five bit slices, kept apart from the line
-
-A second redesign of the tree mux, on two side branches not merged: the schematic on commits 0aa8cde .. 8a7d7d8
-(branch h_ts), its drawing in layout/ord_line.tcl on d10d888 .. 9ea280f (branch h_tl), each branch's
-docs/failures.md and docs/layout.md giving every trial. In the text below, "the cell" means those commits' cell.
-The line keeps the former ord_tmux5 (the one-level tree with request and state latches), which does not switch taps
-on its extraction (signoff/pending, key ord_line_layout).
-
-The cell: five slices, one a tap, each drawn inside its stage pitch over its tap. Slice k holds the tap inverter
-(T_k -> X_k), one transmission gate X_k -> M, a window W3_k high while T(k-1), T_k and T(k+1) are all low (a NAND3
-of the three X and an inverter; NAND2 at the end slices), an enable latch open only while W3_k is high whose two
-nodes EN_k and ENB_k drive the gate, and a master bit of SEL_k, written by set and reset stacks while MCK =
-NOR2(X8, X10) is high (T8 and T10 both high), so that every slice takes one code in one cycle, outside every
-enable window. Nearly every net is local to its slice; M, MCK, the D nets and SEL cross the slices.
-
-What it did (runs of 2026-12-21):
-- **On its schematic** (the block decks at 400 and 200 MHz, `signoff sim signoff/ordith.toml blk_ord_tmux5` and
-  blk_ord_tmux5_200 at tt, ss and ff on the branch's netlists): every step in its window at every corner and both
-  frequencies, no switch out of window, 0 edge count errors; the least margin before the deadline tap's rise 229.4
-  ps at ss and 400 MHz. Costs: T6..T10 -> OUT 300.3 to 311.0 ps at ss and 400 MHz (234.3 for the former cell on
-  its own, smaller wire estimates), the deck's stage delay 277.7 ps against 260.8 (a tap inverter of 2.6/2.0 against
-  1.0/0.95, for M's drawn load), a mean current of 263.4 uA against 67.
-- **On the drawn line's extraction** (bench line of signoff/ord_line.toml, `signoff sim signoff/ord_line.toml line
-  --corner C` on the branch's GDS): with the schematic of 82b2b0c and the drawing of 8a48202 / d16c438, 8 of 8
-  steps at tt, ss and ff, tm_edge_errors 0, the mux's delay 251.4 / 322.9 / 196.6 ps with a spread of 2.8 / 7.4 /
-  1.9 ps over the nine settings, stage_min_ps 187.6 / 238.7 / 144.4 (179.8 / 229.2 / 138.2 with the former cell).
-  With the schematic of b0d63ee (drawing a5774dd, 2bf3ded): 8 of 8 at tt and ff but none at ss: MCK, one NOR2 on
-  43 fF of drawn wiring (15 fF estimated) and ten clock gates, peaks at 1.40 V for about 0.4 ns, and bit 10's reset
-  stack then pulls its node only to 0.97 V before the keeper restores it.
-- **In bench model on the schematic** (`make table-runs` on main with the cell merged, 2026-12-21): at tt, 400 MHz,
-  the deck's mid-VC run of band 3 (VC 0.9 V, SEL2 static) stopped: "FB: no rising edge". Cause, from that run's
-  deck cut to band 3 alone and rerun in ngspice with the cell's nets written out: the operating point before the
-  transient left three master bits set (MS6, MS8, MS10 at 1.80 V; the master is shut with the taps at rest), the
-  enable latches, open at rest, took them, and EN6, EN8 and EN10 rose together; the first MCK pulse then wrote the
-  master one-hot (MS6 and MS10 at 0 V by 7.5 ns), but the three gates on M tied X6, X8 and X10 together, which then
-  swung 0.07 to 0.74 V only, so no window W3_6 .. W3_10 opened again and the three enables stayed on: M 0.15 to
-  0.51 V, TM high from the first edge on. At this point d is about 460 ps (P/2 - 2d about 330 ps); in the 400 MHz
-  block deck (d about 260 ps) the same kind of start cleared within a cycle. The windows are taken from the nodes
-  that the gates join, so a start with two gates on can lock itself; the cell was taken out of the line for this.
-- **Its start and clock mended, and what that cost** (branch h_tm3, schematic commits ebfb309 .. c1ae410, drawing
-  f99b4f4 .. 560993d; branch h_tm3m, commit 0cfc88a; runs of 2026-12-21): a sense inverter a slice (T_k -> XS_k,
-  2.0/3.0) feeds the windows and the master clock, so no gate on M can hold a window shut; MCK = NOR2(XS9, XS8), open
-  P/2 - d; every device sized for the drawing's wire figures. A start deck from three set enables reached one within
-  two periods at tt and ff at 400 MHz and at every corner at 200 MHz, but not at ss at 400 MHz in band 3 (d 590 ps,
-  interior windows about 69 ps). Drawn (DRC 0, LVS match, the line 389.3 x 130.4 um), the mux took 8 of 8 steps at
-  ss, tt and ff on the extraction (tm_edge_errors 0, delay 324.7 / 253.7 / 196.0 ps, spread 21.8 / 14.7 / 10.2 ps),
-  but each tap now carries 8.5 um of gate and 8.4 to 8.6 fF of wiring: stage_min_ps 270.7 / 214.3 / 165.9 on the
-  extraction (the drawn row missed at tt too), and on the schematic bench model at ss read reach_ps 90 against 320
-  (t_fix 1347.6 against 1264 ps) and at tt f_ref/BW 46.3 on the table made for the former cell; bench line at ss
-  stage_min 175.4 ps against 149.6.
-Open: a form that switches on its extraction with far less load on each tap (the line's cell puts 1.95 um of gate
-on a tap), or the speed won back in the line; then the table and bench model on it.
-
 ## The fixed path's output stage
 
 - **ord_tmux5's output inverter and ord_obuf were slower together than a larger inverter alone.** At ss, band 00,
@@ -1340,14 +1107,16 @@ on a tap), or the speed won back in the line; then the table and bench model on 
   return) took T6 to the tree's root buffer's output in 456.5 ps rising at 400 MHz (457.1 at 200 MHz) through the
   mux's 1.0/2.6 inverter and ord_obuf; without ord_obuf that 1.0/2.6 inverter is 63 ps slower. Cause: two inverting
   stages where one can drive the 47 fF of the IP's route and the root's pin, and ord_obuf's input (5.2 um of gate)
-  on the mux. Fix: ord_obuf taken out of ord_core (TM is TREE), the mux's output inverter to be 1.5/7.8 in the
+  on the mux. Tried: ord_obuf taken out of ord_core (TM is TREE), the mux's output inverter to be 1.5/7.8 in the
   redesigned ord_tmux5 (N light: its gate is M's load, and the N side carries only the falling edge): 424.5 ps at
   400 MHz, 430.4 at 200 MHz. Larger inverters read faster at 400 MHz only because M, pulled up through the gates'
   0.42 um PMOS, no longer gets back to VDD within a cycle (its high level 1.613 V at 3/7.8, 1.48 at 4/10.4, 1.12 at
   8/20.8, against 1.713 with ord_obuf): at 200 MHz 4/10.4 saved nothing (457.2) and 3/7.8 6 ps. 1.5/7.8 leaves M at
   1.651 V. Cost: the falling edge 904.5 against 707.2 ps, so the tree clock is high about 230 ps longer at ss (about
-  1.73 of 2.5 ns at the root at 400 MHz). With today's cell (1.0/2.6) the branch without ord_obuf is the slower one
-  until the new mux carries 1.5/7.8.
+  1.73 of 2.5 ns at the root at 400 MHz). Not kept: the mux of kit cells, drawn, carries 28 fF on M (the former
+  cell's schematic about 1 fF of wire), which the 1.5/7.8 inverter's gate would load further, so the 32 ps were
+  measured on an M that the line no longer has, against 200 ps on the falling edge and a block the specification
+  names; ord_obuf stays, and the mux's 1.0/2.6 output inverter drives it (docs/blocks.md).
 
 ## The drawn input stage on its drawn load
 
@@ -1382,3 +1151,100 @@ on a tap), or the speed won back in the line; then the table and bench model on 
   there with 4 cycles before the first step) and its settings differ by 392.8 ps; the stage there is 705.9 ps (595
   on the schematic). At tt and ff: 8 of 8, delay 634.7 / 477.0 ps, spread 42.6 / 22.2 ps, stage 541.8 / 407.3 ps
   (at 400 MHz 2 and 6 of 8). Cause: the drawn mux's nets (docs/layout.md), for ord_tmux5's redesign.
+
+## The drawn stage made fast on its drawing (ord_dcell, ord_hcell)
+
+Runs of 2026-12-21 on this step's cells: `signoff sim signoff/ord_line.toml line --corner C` (the drawn line's own
+bench, on its extraction), `signoff sim signoff/ordith.toml line|tuning --corner C` (schematic, the drawn wiring as
+CW_* estimates in the cells), and the IP's line bench on the extraction through a scratch copy of
+signoff/ordith.toml under build/ (not committed) whose [[cell]] ord_line has layout = "build/gds/ord_line.gds" and
+parasitics = "c". The attempts at the drawn row are docs/attempts/drawn_stage_fast-1.md .. -3.md.
+
+- **Twelve units, switches 6/3 and both band loads on X missed the 180 ps aim on the first draw**: 181.9 ps at ss on
+  the extraction (229.2 before), where the design review's what-if (the devices scaled in the extracted netlist, the
+  switches moved to X without their wiring) read about 170. Cause: the drawn X carried 10.6 fF against 8.2 (the
+  switches' load-side drops beside X's), the strips, a third wider, added 1.5 to 2 fF to N1, N2, P1, P2, and the
+  switches' junction on X doubled. Fix: attempts 2 and 3.
+- **The inverters on a shared drain gained 0.6 ps** (181.3 ps at ss), though their drains' junction on X and OUT fell
+  by 40 to 45%: at the fast end the stage is mostly t0 (152 of 199 ps at VC = 0.9 V at ss, tuning bench, switches
+  6/3), the switches' and starving devices' resistance against the fixed load (the next gate, the wiring). Fix:
+  switches 8/4 (174.9 ps) and the switches' NMOS on a shared drain (169.3 ps with the loads on X only).
+- **With both band loads on X the first pulse was lost at band 11's slow end at tt** (schematic line bench:
+  w3_slow_ratio 0.164, allowed 0.5 .. 1.5, so stage_slow and band_overlap gave no value; 0.844 at ss, 0.872 on the
+  extraction at ss). Cause: a rising OUT is X falling through the NMOS and a falling OUT X rising through the PMOS, so
+  with the band's load on X alone a difference between the NMOS and PMOS starving currents parts the two edges by
+  that load times the difference of 1/I (about 200 ps a stage there); with equal loads on X and OUT it cancels, which
+  is why the former cell had them. Fix: the loads back on both nodes (ord_dcell's text): 174.9 ps at ss on the
+  extraction, w3_slow_ratio 1.030 at tt on the schematic.
+- **ord_hcell lagged the faster stage at the fast ends** (the matched path's centring at K = 16, schematic line bench
+  at ss, the stage's loads on X only): with eighteen units and its former switches c<b>_fast_ps read +42.7, +54.8,
+  +77.3, +108.0 ps over bands 00 .. 11. Cause: the stage's switches doubled (4/2 to 8/4), the half stage's did not.
+  Fix: its switches at 1.85x the stage's again (MN1 7.4, MP2 14.8, two-finger devices): +46.3 to +50.6 at the fast
+  ends, -41.7 .. +10.1 at the slow ends (smaller loads in it, CB0 2.3 x 2.3 and CB1 5.2 x 2.4, tried: -36.5 .. +90.3
+  with the former switches, -69.9 .. +46.4 with the new). With the stage's loads back on both nodes: -9.2 .. +40.1 ps at tt,
+  -14.0 .. +45.9 at ss, -18.6 .. +35.9 at ff.
+- **The band steps shrank** (not a row): with twelve units the switched part of each band is a smaller share of the
+  stage (bands 01, 10, 11 at 1.28, 1.59, 1.98 times band 00 at VC = 1.3 V at ss, schematic line bench), so the coarse grid at
+  the hold level reaches less: 1.14 to 3.98 ns at ss (1.00 to 5.83 before), 0.93 to 3.15 at tt (top 4.37), 0.72 to
+  2.35 at ff (top 3.18), its largest gap 16.67% at each (tuning bench, `signoff sim signoff/ordith.toml tuning --corner C`). Not fixed: larger
+  loads would restore the reach at the cost of band 11's slow end, where the first pulse is the narrowest margin; the
+  logic's table and bench model's figures are to be made on these cells.
+- Drawing (each found by `signoff run signoff/ord_line.toml --only drc,lvs`, fixed before the runs above): the kit's
+  two-finger device at L = 0.15 alternates its gate contacts (one over the diffusion, one under it), so an outer
+  contact carried past the rail-side gate contact meets it (met1.2): the outer contacts go round it (metal1 on the
+  side away from it, metal2 inside the diffusion); 4 um PMOS fingers in a 4.0 um row put the rail-side gate contact's
+  mcon by the rail's (mcon.2): the row is 4.7 um; two fingers of 0.42 um leave no room for a PMOS switch's load-side
+  joint over its middle contact: the switches' PMOS stay single; ord_hcell's wider strips came within 0.27 um of its
+  MIB1 (diff/tap.3): MIB0 and MIB1 moved 0.3 um left; a 6.0 um PMOS row (attempt 1) put row B's EN track over the
+  bus's top (LVS: six MPK gates open): the bus was reached up to it, and taken back with the lower rows.
+- **The twelve-unit stage did not stay in the line**: with the tree mux of kit cells it cost the 200 MHz range at ff
+  (gen_table on bench model's figures at tt, ss, ff, 400 MHz: ff at 200 to 220 MHz out of reach, band 11's stage at
+  the hold level 241 ps) and power (bench loop at tt from the former presets: 3.60 mW against the row's 3). Cause:
+  1.5 times the starving current at every VC shortens the slow bands most, and the wider switches and their
+  junctions add charge each edge. Fix: none in this step; the line keeps the eight-unit stage, and ord_hcell its
+  twelve units with only its unstarved devices widened (docs/attempts, drawn_stage_fast-3.md).
+
+## ord_tmux5 of kit cells, drawn (the select path of standard cells)
+
+The cell of cells/ord_tmux5.sch at this commit: a state thermometer of four kit flops, a next-state register and
+a request register, its data path one transmission-gate level as before (the cell's text gives the design). Runs:
+the 400 MHz block deck at ss (`signoff sim signoff/ordith.toml blk_ord_tmux5 --corner ss`, schematic netlists, the
+deck of this commit), bench line of signoff/ord_line.toml at ss on the extraction (`signoff sim signoff/ord_line.toml
+line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), all 2026-12-21.
+- **The first estimates of the drawn nets were a third to a fifth of the drawing**: sized with X 3, M 13 and OUT
+  3 fF (every step in its window at tt, ss and ff at 400 and 200 MHz, least margin 181 ps at ss, T6 to OUT 290 ps),
+  the first drawing (one leaf, kit cells and devices under one channel of 22 track rows) extracted X 12.5, M 62.8,
+  Q1 .. Q4 20 to 28, CK6 37.6 fF, and the line on it passed 25 of 43 TM rises at ss (117 edge errors, no step,
+  TM's low pulse down to 352 ps). Cause: the channel's tracks were packed in order of span, not of left end (22
+  rows where 9 do), so every riser crossed a tall channel, and M ran beside other tracks. Fix: two leaves (the data
+  path with its own short channel under the select path), tracks packed by left end, M on a row of its own: X 10.4
+  to 11.3, M 28.0 fF; the schematic carries these (CW_*).
+- **State flops clocked by the later tap's fall missed the window on the selected tap**: with the drawn figures at
+  ss, a step down (whose later tap is the selected one) switched 925 to 945 ps after that tap's fall against a
+  both-low window of about 990 ps, and missed it (up steps 717 to 746 ps, 39 to 112 ps left), even with dfxbp_2,
+  nor2_2 and nand2_2 (all eight steps missed with the _1 cells). Cause: the window opens with X's rise, and the
+  selected tap's X also charges M through its gate: 475 ps at ss against about 250 ps unselected. Fix: the state
+  flops clocked at the later tap's rise (X falls: the timed edge, as fast on the selected tap), the switch inside
+  the both-high window: every step in its window at ss, 34 ps least (step 10-9), T6 to OUT 339 to 341 ps.
+- **A buffer between X and the gate**, so that M loads no X (X -> inverter -> gate -> M -> two inverters -> OUT):
+  every step in its window at ss (63 ps least) but T6 to OUT 583 ps (M's timed edge now rising through the gate's
+  PMOS into 28 fF, and two stages more); with PMOS-heavier gates 528 ps. Dropped.
+- **The A path to the first next-state flop was too slow for the drawing**: with the request code a chain of or2_1
+  (NV five gates deep, 41 fF of drawn wire) and CK6 from a clkbuf_2 (49 fF), bench line at tt on the extraction took
+  the last step a cycle later than its SEL change placed it. Fix: the code as a tree, or2_2/nor2_2 on the long nets,
+  clkbuf_4 on CK6. It did not change that figure (below).
+- **Bench line counts 7 / 6 / 7 steps of 8 at ss / tt / ff on the extraction** (this commit's GDS): after every
+  step TM runs on the tap asked for, but (1) the first setting, before step 1, is read while the cell still walks
+  from its operating point's state (TM lagging T6 by 1222, 774, 1004 ps at ss; 747, 614, 477 at ff): the operating
+  point leaves the flops in any state, from which the state needs up to about six cycles to reach T6, and the
+  bench's first settled window opens 1.5 periods after its first reference edge; (2) at tt the last step's SEL
+  change fell just after the request register's edge, so the first TM rise on T6 came 3.9 periods after it, and the
+  bench's last window opens 2 periods after the change (two of its three rises on T7). The cell's latency, SEL to
+  the new tap, is 1.5 to 4 periods (a synchroniser of two flops and the tap's window). Open: benches/drawn.py is
+  not this cell's (its SETTLE_CYCLES and last window would need about 8 cycles and 4 periods).
+- **Bench model's mid-VC runs found no F edge behind the mux of kit cells** (bench model at tt, ss and ff, 400 MHz,
+  2026-12-21): with five edges the fourth was still the mux's walk from its operating-point state; with nine edges
+  (the eighth and ninth read) F stopped falling in the slow bands (down to 1.48 V only), X of ord_hcell reaching 1.2
+  V (a cut copy of the band-10 run at tt). Cause: ord_hcell's unstarved devices for the unused edges (MPW1 1.05,
+  MNW2 0.75) against FB's shorter low time and the slow bands' loads. Fix: LINE_MID_EDGES 9 (model/blocks.py) and
+  MPW1/MNW2 at 3.15/2.25, drawn likewise (cells/ord_hcell.sch).
