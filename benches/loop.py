@@ -71,27 +71,26 @@ IC_NETS = ("vcp", "vc")
 # (IP4..IP0, 0..31) and the starting VC (V). Plain data: change a corner's line to move its start.
 # Band and tap: the pair on which the logic's coarse search ends at 400 MHz at that corner, worked on the model with
 # bench model's block figures (tests/cases/params_{tt,ss,ff}.json, from bench model at tt, ss and ff, 400 MHz,
-# schematic netlists, 2026-12-21, ord_dcell's band-3 load CB1 at 5 x 3.3 um, by model/gen_table.py's search rule):
-# tt band 0, tap 10 (model lock at VC 0.692 V); ss band 0, tap 7 (VC 0.788 V); ff band 1, tap 8 (VC 0.693 V), the
-# same pairs and pump codes as on the figures of 2026-12-20 (CB1 at 5 x 3.9 um), whose locks were 0.709, 0.802 and
-# 0.692 V.
-# Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has twelve). Each
+# schematic netlists, 2026-12-21, the tree mux of kit cells, ord_ibuf widened, ord_hcell's unstarved devices
+# widened, by model/gen_table.py's search rule): tt band 0, tap 9 (model lock at VC 0.679 V); ss band 0, tap 6, the
+# first pair's trial (VC 0.713 V); ff band 1, tap 8 (VC 0.708 V). On the figures before the mux of kit cells the
+# pairs were band 0 tap 10, band 0 tap 7 and band 1 tap 8, with pump codes 7, 15 and 3.
+# Pump code: the pump current is (1 + IP)/80 of four starving units' current (a stage's inverter has eight). Each
 # preset carries the code of the logic's table (rtl/ord_ctrl_table.svh, generated from the same figures) for its
-# pair; a test holds the two together: 7, 15 and 3 (the model's f_ref/BW at those locks 106.9, 159.9 and 83.1).
+# pair; a test holds the two together: 7, 18 and 3 (the model's a at those locks 0.0484, 0.0371 and 0.0504).
 # Starting VC: so that the error the run starts from (init_err_ps, the mean over cycles 2..5, by which the loop has
 # already taken 15 to 40% off) is 150 ps or more. On earlier cells, runs of this bench gave init_err_ps of 0.65 to
 # 2 times the model's start error (2026-12-19 and 2026-12-20). tt and ff start where the model's FB - REF at the
-# preset pair is about +330 ps (gen_table's model, VC below the lock): 0.61 V (+329 ps) and 0.64 V (+302 ps; on the
-# figures of 2026-12-21 +331 and +304 ps); ss from 0.665 V, about +155 ps on the model (+162 ps on those of
-# 2026-12-21), the start error that before this change (from 0.67 V, +154 ps on the
+# preset pair is about +330 ps (gen_table's model, VC below the lock): 0.59 V and 0.645 V (+330 ps each on the figures
+# above); ss from 0.61 V, +155 ps on the model, the start error that on earlier cells (from 0.67 V, +154 ps on the
 # model then) read 311.8 ps on transistors, undershot to -17.8 ps by cycle 66 and came back with a time constant of
 # about 25 cycles (the model's 1/a at ss is about 30), so ss settles for 140 cycles ("settle"), over four of the
 # model's time constants; the other corners keep SETTLE_CYCLES (1/a of 18 to 23 cycles).
 PRESET_FREF_MHZ = 400
 PRESET = {
-    "tt": {"band": 0, "tap": 10, "k": 16, "ip": 7, "vc0": 0.61},
-    "ss": {"band": 0, "tap": 7, "k": 16, "ip": 15, "vc0": 0.665, "settle": 140},
-    "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.64},
+    "tt": {"band": 0, "tap": 9, "k": 16, "ip": 7, "vc0": 0.59},
+    "ss": {"band": 0, "tap": 6, "k": 16, "ip": 18, "vc0": 0.61, "settle": 140},
+    "ff": {"band": 1, "tap": 8, "k": 16, "ip": 3, "vc0": 0.645},
 }
 
 SETTLE_CYCLES = 100   # from the preset start to the hold window. The hold window's first 32-cycle mean (cycles

@@ -20,8 +20,8 @@ I_c rises about linearly with VC. MPA's low VSG (lvt, wide) leaves NA high, so M
 control range (at VC = 1.3 V its VDS is 0.51 V against a VGS of 0.73 V, tt; 0.47 and 0.72 V at ss). Two lvt
 mirrors copy I_c: MPB (4x) into the NMOS diode unit MND, whose gate is VN; MPB2 (1x) into the wide NMOS diode MNX,
 and MNY (4x MNX) sinks the copy from the PMOS diode unit MPD, whose gate is VP. So both diode units carry
-I_unit = 4*I_c, and the line's starving devices, twelve copies of each unit per inverter (ord_dcell; eighteen in
-ord_hcell), carry 12*I_unit while saturated; ord_cp mirrors the same units.
+I_unit = 4*I_c, and the line's starving devices, eight copies of each unit per inverter (ord_dcell; twelve in
+ord_hcell), carry 8*I_unit while saturated; ord_cp mirrors the same units.
 Why not MNC straight into the PMOS diode unit: the unit's VSG is 1.5 to 1.6 V at the top of the range, so its drain
 sits near 0.3 V, below MNC's source; MNC went into triode and the current flattened from VC = 1.1 V (tried: the
 slope fell more than fivefold). Why MNY and not a PMOS mirror into MND: a PMOS unit mirror at that VSG with VN = 1.2 V on its

@@ -160,15 +160,16 @@ def test_fixture_locks_follow_the_step():
 
 
 def test_fixture_locks_fail_past_the_range_at_ss():
-    # at ss the logic's pair (band 0, tap 7, pump code 15: the preset) absorbs one buffer (110 ps) and two (143
-    # ps), but not 200 ps: its lock then leaves the control range (the model on tests/cases/params_ss.json)
+    # at ss the logic's pair (band 0, tap 6, pump code 18: the preset) absorbs one buffer (124 ps, the guess) and
+    # 200 ps, but not 250 ps: its lock then leaves the control range (the model on tests/cases/params_ss.json of
+    # 2026-12-21, the tree mux of kit cells); on the former figures the pair band 0 tap 7 took 143 ps but not 200
     p = lm.Params.from_json(ROOT / "tests" / "cases" / "params_ss.json")
     m = lm.LoopModel(p, 400e6)
-    codes = (0, 1, 16, 15)
-    agree.fixture_locks(m, codes, agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer (110 ps): inside
-    agree.fixture_locks(m, codes, 143e-12, p.vc_grid, "test")
+    codes = (0, 0, 16, 18)
+    agree.fixture_locks(m, codes, agree.CHAIN_GUESS["ss"], p.vc_grid, "test")  # one buffer: inside
+    agree.fixture_locks(m, codes, 200e-12, p.vc_grid, "test")
     with pytest.raises(MeasureError, match="outside the control range"):
-        agree.fixture_locks(m, codes, 200e-12, p.vc_grid, "test")
+        agree.fixture_locks(m, codes, 250e-12, p.vc_grid, "test")
 
 
 # ---- measurements on the transistor run's waveforms ----
@@ -297,7 +298,9 @@ def test_model_run_from_state_applies_the_step_once():
     assert abs(e[agree.MODEL_START:101] - pre).max() < 4e-12  # started at lock: no kick of its own
     jump = e[101:103].mean() - pre
     assert jump == pytest.approx(-100e-12, abs=12e-12)  # the step, less one cycle's correction
-    assert abs(e[-8:].mean() - pre) < 2e-12  # and the loop takes it out again
+    # and the loop takes it out again, to the static error of its new lock: the pump's charge at zero error moves with
+    # VC, by -2.47 ps from the first lock's on the tt figures of 2026-12-21 (the same after 300 and 400 cycles)
+    assert abs(e[-8:].mean() - pre) < 3e-12
 
 
 def test_run_code():

@@ -115,17 +115,17 @@ def nominal_table(params):
 
 
 def test_expected_search_known_answers(monkeypatch):
-    """With the tt figures of tests/cases/params_tt.json (t_fix 0.913 ns, hold level 0.677 V, bench model at tt,
-    2026-12-21, ord_dcell's band-3 load CB1 at 5 x 3.3 um) at 400 MHz the total delay at the hold level, t_fix +
-    N*td, is 1.917 to 2.418 ns on the first four pairs (band 0, taps 6 to 9: under a period, they lead) and 2.586 ns
-    on the fifth, band 0 tap 10, which lags. At 200 MHz the first four pairs (totals under 2.5 ns, half a period)
-    lag, the next eleven (2.586 to 4.804 ns) lead, and band 3 tap 7 (5.050 ns), the sixteenth, is the first lag
-    after a lead (on the figures of 2026-12-20, CB1 at 5 x 3.9 um, band 2 tap 9 at 5.132 ns, the fifteenth)."""
+    """With the tt figures of tests/cases/params_tt.json (t_fix 1.033 ns, hold level 0.677 V, bench model at tt,
+    2026-12-21, the tree mux of kit cells) at 400 MHz the total delay at the hold level, t_fix + N*td, is 2.013 to
+    2.345 ns on the first three pairs (band 0, taps 6 to 8: under a period, they lead) and 2.511 ns on the fourth,
+    band 0 tap 9, which lags (on the figures before the mux of kit cells, t_fix 0.913 ns, the fifth, band 0 tap 10).
+    At 200 MHz the first three pairs (totals under 2.5 ns, half a period) lag, the next twelve (2.511 to 4.916 ns)
+    lead, and band 3 tap 7 (5.171 ns), the sixteenth, is the first lag after a lead."""
     h = FakeHarness(400)
     table = nominal_table(h.p)
     monkeypatch.setattr(tb_cases, "TABLE", table)
     i = tb_cases.expected_search(h, 0.0)
-    assert table[i][:2] == (0, 4) and i == 4
+    assert table[i][:2] == (0, 3) and i == 3
     h = FakeHarness(200)
     i = tb_cases.expected_search(h, 0.0)
     assert table[i][:2] == (3, 1) and i == 15
