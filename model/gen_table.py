@@ -182,6 +182,20 @@ def best_code(params_by_corner, band, tap, pts):
     return CODES[best], scored[best][1]
 
 
+def boundary_points(points, i):
+    """The rows' own points (ROW_FREQS_MHZ) of pair i's neighbours whose next sweep point at the same corner lies on
+    pair i: the logic's cold lock can end a pair away from the rule's at such a boundary (bench model at ss, 200 MHz,
+    2026-12-21: the cosim locked on the pair that the rule gave 210 MHz, one above the rule's pair for 200 MHz), so
+    pair i's code is judged at them too."""
+    own = {(c, f) for c, f, _ in points.get(i, [])}
+    out = []
+    for j in (i - 1, i + 1):
+        for c, f, v in points.get(j, []):
+            if f in ROW_FREQS_MHZ and any((c, f + d) in own for d in (-10, 10)):
+                out.append((c, f, v))
+    return out
+
+
 def table(tt: lm.Params, others=()):
     """(rows, missed, points, outliers). rows: [(nominal delay s, band, tap index, code, lo, hi, how)] in search
     order; "points": lo and hi the least and largest f_ref/BW over the pair's lock points at that code; "tt
@@ -200,7 +214,8 @@ def table(tt: lm.Params, others=()):
     rows, outliers = [], []
     for i, (delay, band, tap) in enumerate(pairs):
         if i in points:
-            code, figs = best_code(by_corner, band, tap, points[i])
+            code, figs = best_code(by_corner, band, tap, points[i] + boundary_points(points, i))
+            figs = figs[:len(points[i])]
             if not all(bw < math.inf for bw, _ in figs):
                 raise ValueError(f"band {band} tap {lm.TAPS[tap]}: no loop bandwidth at a lock point")
             bws = [bw for bw, _ in figs]

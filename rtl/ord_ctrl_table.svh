@@ -30,14 +30,16 @@
 // Lock points outside the bandwidth or phase margin row at their pair's code (no one code holds the pair's points):
 //   ss 330 MHz, pair 3: f_ref/BW 262, PM 83.3 deg
 //   ss 340 MHz, pair 3: f_ref/BW 357, PM 85.1 deg
-//   tt 380 MHz, pair 4: f_ref/BW 77, PM 72.8 deg
+//   ss 310 MHz, pair 4: f_ref/BW 224, PM 82.6 deg
 //   ss 290 MHz, pair 6: f_ref/BW 231, PM 83.5 deg
 //   ss 250 MHz, pair 7: f_ref/BW 213, PM 83.3 deg
 //   ss 260 MHz, pair 7: f_ref/BW 263, PM 84.5 deg
 //   ss 240 MHz, pair 8: f_ref/BW 228, PM 84.1 deg
 //   ff 360 MHz, pair 8: f_ref/BW 74, PM 75.1 deg
 //   ss 220 MHz, pair 10: f_ref/BW 257, PM 85.0 deg
-//   ss 210 MHz, pair 11: f_ref/BW 332, PM 86.2 deg
+//   tt 250 MHz, pair 11: f_ref/BW 51, PM 72.4 deg
+//   ff 310 MHz, pair 11: f_ref/BW 35, PM 66.8 deg
+//   ff 320 MHz, pair 11: f_ref/BW 41, PM 69.0 deg
 //   tt 230 MHz, pair 12: f_ref/BW 67, PM 76.1 deg
 //   ff 280 MHz, pair 12: f_ref/BW 41, PM 70.4 deg
 //   ff 290 MHz, pair 12: f_ref/BW 48, PM 72.4 deg
@@ -103,14 +105,14 @@ function automatic logic [4:0] cand_ip(input logic [4:0] i);  // pump code for t
     5'd1: cand_ip = 5'd19;  // f_ref/BW = 90 .. 185 (ss 370-390 MHz)
     5'd2: cand_ip = 5'd17;  // f_ref/BW = 106 .. 154 (ss 350-360 MHz)
     5'd3: cand_ip = 5'd7;  // f_ref/BW = 93 .. 357 (tt 400-400 MHz, ss 320-340 MHz)
-    5'd4: cand_ip = 5'd8;  // f_ref/BW = 77 .. 195 (tt 380-390 MHz, ss 310-310 MHz)
+    5'd4: cand_ip = 5'd7;  // f_ref/BW = 91 .. 224 (tt 380-390 MHz, ss 310-310 MHz)
     5'd5: cand_ip = 5'd5;  // f_ref/BW = 89 .. 187 (tt 370-370 MHz, ss 300-300 MHz)
     5'd6: cand_ip = 5'd5;  // f_ref/BW = 83 .. 231 (tt 340-360 MHz, ss 270-290 MHz)
     5'd7: cand_ip = 5'd3;  // f_ref/BW = 83 .. 263 (tt 310-330 MHz, ss 250-260 MHz, ff 390-400 MHz)
     5'd8: cand_ip = 5'd3;  // f_ref/BW = 74 .. 228 (tt 290-300 MHz, ss 230-240 MHz, ff 360-380 MHz)
     5'd9: cand_ip = 5'd2;  // f_ref/BW = 85 .. 119 (tt 280-280 MHz, ff 350-350 MHz)
     5'd10: cand_ip = 5'd2;  // f_ref/BW = 91 .. 257 (tt 260-270 MHz, ss 220-220 MHz, ff 330-340 MHz)
-    5'd11: cand_ip = 5'd1;  // f_ref/BW = 116 .. 332 (tt 250-250 MHz, ss 210-210 MHz, ff 310-320 MHz)
+    5'd11: cand_ip = 5'd4;  // f_ref/BW = 35 .. 120 (tt 250-250 MHz, ss 210-210 MHz, ff 310-320 MHz)
     5'd12: cand_ip = 5'd3;  // f_ref/BW = 41 .. 173 (tt 230-240 MHz, ss 200-200 MHz, ff 280-300 MHz)
     5'd13: cand_ip = 5'd1;  // f_ref/BW = 130 .. 130 (tt 220-220 MHz)
     5'd14: cand_ip = 5'd1;  // f_ref/BW = 96 .. 137 (tt 210-210 MHz, ff 260-270 MHz)

@@ -365,18 +365,23 @@ def test_gen_table_order_and_codes(tmp_path):
         if i in points:
             # the code: the fewest points at 200 and 400 MHz (the rows' own) outside f_ref/BW 80..200 or under
             # 55 deg, then the fewest of all the pair's points, then the least worst distance from 126.5 in
-            # ln(f_ref/BW), all from loop_figures at each point's own frequency
+            # ln(f_ref/BW), all from loop_figures at each point's own frequency; the neighbours' points at 200 and 400
+            # MHz at a boundary with this pair (gen_table.boundary_points) are judged with the pair's own
+            pts = points[i] + gen_table.boundary_points(points, i)
+
             def score(x):
                 figs = [lm.loop_figures(lm.LoopModel(p, f * 1e6), b, t, x, vc, points=gen_table.BW_POINTS)
-                        for _, f, vc in points[i]]
+                        for _, f, vc in pts]
                 bws = [g["fref_over_bw"] for g in figs]
                 miss = [not (80 <= bw <= 200) or g["pm_deg"] < 55 for bw, g in zip(bws, figs)]
-                own = sum(m_ for (_, f, _), m_ in zip(points[i], miss) if f in (200, 400))
-                return own, sum(miss), max(abs(math.log(bw / math.sqrt(80 * 200))) for bw in bws), bws
+                own = sum(m_ for (_, f, _), m_ in zip(pts, miss) if f in (200, 400))
+                n = len(points[i])
+                return (own, sum(miss), max(abs(math.log(bw / math.sqrt(80 * 200))) for bw in bws), bws[:n],
+                        sum(miss[:n]))
             got = score(c)
             assert how == "points" and got[:3] == min(score(x)[:3] for x in range(32))
             assert (a_lo, a_hi) == (min(got[3]), max(got[3]))
-            assert sum(1 for o in outliers if o[2] == i) == got[1]
+            assert sum(1 for o in outliers if o[2] == i) == got[4]
             for _, f, vc in points[i]:
                 mf = lm.LoopModel(p, f * 1e6)
                 assert p.v_mid <= vc <= p.vc_grid[-1]
@@ -603,3 +608,16 @@ def test_gen_table_outside_the_rows():
     assert gen_table.outside((79.9, 80.0)) and gen_table.outside((200.1, 80.0))
     assert gen_table.outside((120.0, 54.9)) and gen_table.outside((float("inf"), 0.0))
     assert gen_table.BW_MID == pytest.approx(126.49, abs=0.01)
+
+
+def test_boundary_points():
+    """A neighbour's point at 200 or 400 MHz counts for a pair whose own points hold the next sweep point at the same
+    corner; other corners, other frequencies and points two steps away do not."""
+    import gen_table  # noqa: PLC0415
+    pts = {11: [("ss", 210, 0.70)], 12: [("ss", 200, 0.69), ("ss", 190, 0.71)], 13: [("tt", 400, 0.68)],
+           14: [("tt", 380, 0.70)], 20: [("ff", 200, 0.7)], 21: [("ss", 210, 0.7)]}
+    assert gen_table.boundary_points(pts, 11) == [("ss", 200, 0.69)]
+    assert gen_table.boundary_points(pts, 12) == []  # 210 MHz is no row frequency
+    assert gen_table.boundary_points(pts, 14) == []  # 380 MHz is two steps from 400
+    assert gen_table.boundary_points(pts, 21) == []  # another corner's point
+    assert gen_table.boundary_points(pts, 5) == []

@@ -29,6 +29,15 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
+The tables below are from the clean-clone CI run of f526efe, on the cells before the step "The drawn line fast and
+switching". The clean-clone run of this step's cells (a10787f, 2026-12-21) had not ended when this README was
+written; the figures it had given are in the text after the tables. In it bench model at ss, 200 MHz read f_ref/BW
+284.9 (the bandwidth row, at most 200): the logic's cold lock ended on pair 11 (band 2, tap 7), one pair from where
+the search rule put 200 MHz, at pair 11's code 1. model/gen_table.py now judges a pair's code also at its
+neighbours' 200 and 400 MHz points at such a boundary (boundary_points), which set pair 11 to code 4 and pair 4 to 7
+(rtl/ord_ctrl_table.svh, regenerated from the same figures); bench model at ss, 200 MHz on that table was started,
+not read, before this was committed.
+
 From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit f526efe, 44.7 min on 8 cores (two other simulations ran beside it for most of that time). Written by docs/results.py from each configuration's spec/table.md.
 
 **signoff/ord_line.toml**: the drawn line alone, on its capacitance-only extraction (layout/ord_line.tcl); its area is the layout's.
@@ -67,39 +76,25 @@ From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff 
 | The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.7772 | ps | ff fref_mhz=400 | -1.7772 | 0.7377 | met on the schematic |
 <!-- results:end -->
 
-Every failure above is in signoff/pending, with its reason: the agreement row at ss, and the rows whose benches are
-not built. The bandwidth row is met at all six points: the logic's table was made again on bench model's figures of
-the faster fixed path (ord_tmux5 with one transmission-gate level, ord_ibuf sized for speed, ord_obuf an inverter
-pair), and model/gen_table.py now takes, for each pair, the pump code with the fewest of its lock points at 200 and
-400 MHz (the rows' own) outside the rows first, then the fewest over the whole 200 to 400 MHz sweep (the table's
-header lists the ten sweep points left outside, none at 200 or 400 MHz). The model's figures at each point, from the
-CI run's logs:
+Every failure above is in signoff/pending, with its reason. The logic's table and bench loop's presets were made
+again on bench model's figures of this step's cells (ord_tmux5 of kit cells, ord_ibuf widened, ord_hcell's unstarved
+devices widened; model/gen_table.py: no lock point out of reach, the table's header lists the sweep points outside the
+rows, none at 200 or 400 MHz). The model's figures at each point, from the CI run's logs:
 
-| Point | pair (band, tap), code | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | t_fix ps | CPU min |
+| Point | pair (band, tap), code | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | t_fix ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 200 MHz | 2, 9, 1 | 0.0443 | 121.5 | 82.2 | 16.5 | 6.78 | 2.26 | 3350 | -600 | 918 | 8.2 |
-| ss 200 MHz | 2, 7, 2 | 0.0312 | 177.9 | 83.5 | 13.5 | 6.08 | 2.06 | 2820 (bounded) | -1230 | 1274 | 7.1 |
-| ff 200 MHz | 3, 9, 0 | 0.0372 | 152.1 | 84.5 | 14.1 | 6.90 | 2.26 | 3750 | -230 | 706 | 10.2 |
-| tt 400 MHz | 0, 10, 7 | 0.0437 | 107.3 | 76.1 | | | | 850 (bounded) | -880 | 914 | 7.4 |
-| ss 400 MHz | 0, 7, 15 | 0.0313 | 159.0 | 78.7 | | | | 320 | -1100 | 1264 | 6.4 |
-| ff 400 MHz | 1, 8, 3 | 0.0553 | 83.3 | 75.3 | | | | 1180 (bounded) | -670 | 699 | 8.8 |
+| ff 200 MHz | , ,  |  |  |  |  |  |  |  |  |  |  |
+| ff 400 MHz | , ,  |  |  |  |  |  |  |  |  |  |  |
+| ss 200 MHz | 2, 7, 1 | 0.0204 | 284.9 | 85.7 | 7.2 | 5.72 | 2.38 | 2610 | -1420 | 1488 | 833 |
+| ss 400 MHz | 0, 6, 18 | 0.0368 | 126.9 | 76.0 |  |  |  | 190 | -1230 | 1390 | 702 |
+| tt 200 MHz | 3, 7, 1 | 0.0410 | 133.2 | 82.8 | 18.6 | 6.42 | 2.04 | 3220 | -1030 | 1084 | 890 |
+| tt 400 MHz | 0, 9, 7 | 0.0481 | 93.6 | 74.4 |  |  |  | 760 | -990 | 1033 | 746 |
 
-("bounded": that side's scan reached its limit and still locked there.) reach_ps at ss and 400 MHz is 320 ps on the
-schematic, against 110 before the fixed path was made faster (t_fix 1264 against 1470 ps), above the 260 ps kept as
-room for the drawn line, which is slower than its schematic; the converter's lags of VN and VP at VC 0.9 V are 2.89
-and 6.11 ns at tt (3.64, 7.31 at ss; 2.33, 5.09 at ff). The loop bench in the same run: init_err_ps 283.3, 157.3 and
-215.0 at tt, ss and ff; hold_err_ps 17.93, 10.21 and -20.55; hold_drift_ps 0.09, 0.67 and -1.78; power 2.19 mW at tt
-(the row's corner; 2.13 at ss, 2.95 at ff), against 2.22 mW before with the IP's second bias, now removed.
-
-Bench agree (model_agreement, at most 20%) in the CI run, on the switched step fixture whose chain is now copies of
-the tree's own clkbuf_16 (one at tt and ss, two at ff), so that the FB pin's edge is the same before and after the
-step: 10.42 at tt (a_tr 0.0457 against a_model 0.0411, step +80.1 ps, 138 cycles), 3.11 at ff (0.0498 against
-0.0510, +113.5 ps, 118 cycles), 44.25 at ss (0.0330 against 0.0299, +116.7 ps, 243 cycles). On a chain of kit buf_1
-the same bench had read 26.30, 64.49 and 10.85 (docs/model.md): the buf_1 drove the FB pin with a slower edge than
-the tree's and the input stages' delay moved with it, a level change after the step that the model did not carry
-(docs/failures.md). At ss the transistors' level still parts from the model's (-36.1 against +15.6 ps) as VC rises
-from 0.80 to about 1.05 V after the step; the row stays in signoff/pending for ss. The loop's design over corners is
-in docs/loop-design.md, sections 2, 11 and 12.
+The tree mux of kit cells costs the reach at ss: t_fix 1390 ps against 1264 before in the table's run, so the ss
+lock at 400 MHz is the first pair's trial (band 0, tap 6) and bench agree's step of one clkbuf_16 lies near the edge
+of what that pair absorbs. The loop bench in the same run: init_err_ps 345.9985, 644.3422, 465.8517 at tt, ss and ff; hold_err_ps -13.1067, -17.5549, -33.7205; hold_drift_ps -0.9507, -1.1847, -0.3482; power 2.47131, 2.36152, 3.31343 mW (the row's corner is tt). Bench agree (model_agreement, at most 20%):
+tt 1.933% (a_tr 0.04020 against a_model 0.04109); ss 20.283% (a_tr 0.02557 against a_model 0.02656); ff had not ended when this was written; the row stays in signoff/pending for ss. The loop's design over corners is in docs/loop-design.md, sections
+2, 11 and 12.
 
 ## Two commands
 
@@ -163,26 +158,34 @@ keep-alive floor from VBN; the filter's hold level, from a replica of the conver
 the pump's follower tails, from VBN); the pump with a long-device reference, source units at L = 1 um and those
 biased tails; every load in the line's range (the IP's output route in the tree fixture, the tap wires of ord_core,
 junction estimates on the kit cells); the input stages gated by EN, so that a reference still running in standby
-toggles nothing inside the IP. Since the step "The line fast enough to draw" began: the fixed path made faster for
-the reach at ss (ord_tmux5 with one transmission-gate level, ord_ibuf sized for speed alone, ord_obuf an inverter
-pair), the taps' dummy mux inputs a leaf of their own (ord_tload, ord_tmux5's input with its load), and every leaf of
-the whole line drawn in layout/ord_line.tcl, its leaves and the top cell ord_line, with its own configuration
-signoff/ord_line.toml (DRC 0 in the kit's KLayout deck and Magic's full rules, LVS match, capacitance-only
-extraction, and bench line on the extracted line alone: its least stage delay, and the tree mux stepped through every
-tap at 400 MHz), which CI runs, with a planted layout fault (a via left off one stage's VN stub) that its LVS
-catches. The stage slice was drawn again in columns and the odd taps' dummy ord_ahd became a kit flop on each odd
-tap, which took the extracted line's fast-end stage at ss from 304.6 to about 229 ps: still over the row's 200
-(signoff/pending, docs/failures.md). The drawn ord_tmux5 does not switch taps on its extraction; a version sized
-for the drawn load switches on the schematic but costs the reach at ss (190 against 320 ps) and its drawing still
-misses windows at ss, so it is kept apart (docs/failures.md, "The switch chain sized for the drawn load"); a third
-form in five bit slices, each drawn over its tap, took every step at tt, ss and ff on the drawn line's extraction,
-but on the schematic its start can lock itself with several gates on its output node, so it is kept apart too, on
-side branches (docs/failures.md, "ord_tmux5 in five bit slices"). ord_dcell's band-3 load was made smaller, since
-the drawn line lost its first pulse at band 3's slow end at ss (docs/failures.md), and the logic's table was made
-again from bench model's figures of those cells (2026-12-21; the loop presets kept their pairs and codes). The
-IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key, not yet
-given: trials of bench model and bench loop on the extraction (docs/failures.md, signoff/pending) show that the
-tree mux and the table, both made for the schematic line, come first.
+toggles nothing inside the IP. The whole line is drawn in layout/ord_line.tcl, its leaves and the top cell ord_line,
+with its own configuration signoff/ord_line.toml (DRC 0 in the kit's KLayout deck and Magic's full rules, LVS match,
+capacitance-only extraction, and bench line on the extracted line alone: its least stage delay, the tree mux stepped
+through every tap and back at 400 MHz in band 00 and at 200 MHz in band 11, and the fixed path REF -> FB through the
+extracted line, ord_obuf and the replica tree), which CI runs, with a planted layout fault (a via left off one
+stage's VN stub) that its LVS catches.
+
+The step "The drawn line fast and switching" (2026-12-21) changed:
+- ord_tmux5 is a select path of the kit's own cells over the same one-level transmission-gate data path: a
+  thermometer state of four kit flops (one per step between adjacent taps, clocked from the later tap's X, so that
+  each step switches in the window where both taps are high), a request register of SEL taken at T6's rise and a
+  next-state register that walks the state one tap a cycle and keeps it a legal code whatever SEL does; 498
+  transistors (240 before), drawn as two leaves over the taps (cells/ord_tmux5.sch). On the extraction it takes
+  every step at 400 and 200 MHz (bench line of signoff/ord_line.toml, clean-clone CI run of a10787f, 2026-12-21: tt: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ss: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ff: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0); each tap still carries 1.95 um of
+  gate. Its costs: T6 .. T10 to OUT 338 ps at ss (234 before, M's drawn 28 fF), about 200 uA more at 400 MHz, a
+  latency of up to about four periods from a SEL change, and 45% more CPU in bench model.
+- ord_ibuf drawn tighter with its first stage at 3.6/3.6 (REF -> T0 on the extraction at ss 120.6 ps, 134.8 before);
+  ord_obuf measured against the mux's own inverter driving the tree's root, and kept (docs/blocks.md).
+- ord_hcell's unstarved devices widened (3.15/2.25), so that F swings in a 400 MHz cycle in the slow bands behind
+  the new mux; bench model reads the eighth and ninth edges of its mid-VC runs.
+- ord_dcell made for its drawn load (twelve starving units, switches 8/4 as two-finger devices) met drawn_stage_fast
+  at every corner on the extraction (174.9 / 137.5 / 106.2 ps at ss / tt / ff) but did not stay in the line: it cost
+  the 200 MHz range at ff and power at tt (docs/attempts/drawn_stage_fast-3.md). The line keeps the eight-unit stage;
+  the row stays unmet at ss (signoff/pending, with the three attempts).
+- The logic's table and bench loop's presets were made again on bench model's figures of these cells (make
+  table-runs, make table, 2026-12-21), and the bench figures that follow are of this run.
+The IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key, not yet
+given (signoff/pending, key ord_line_layout).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the
@@ -199,18 +202,24 @@ least fall of the stage delay with VC over any band's 0.2 V step 23.2, 27.3 and 
 at every corner), the coarse grid's largest gap 16.67% and its top 4.37, 5.83 and 3.18 ns at VC 0.9 V (4.65, 6.20 and
 3.39 ns on the cells of fedf5a1, before ord_dcell's band-3 load was made smaller).
 
-docs/plots/layout.png: the drawn line ord_line whole (379.7 x 97.3 um), from the GDS that `make layout` writes
-(layout/ord_line.tcl in Magic) at commit 54f5359, drawn by docs/plots/layout.py with KLayout's view (`make
-layout-plot`, 2026-12-20): the left column (ord_bias, ord_vcvt, the trunks and the code bus), row A (the half
+docs/plots/layout.png: the drawn line ord_line whole (353.6 x 100.4 um), from the GDS that `make layout` writes
+(layout/ord_line.tcl in Magic) at commit a10787f, drawn by docs/plots/layout.py with KLayout's view (`make
+layout-plot`, 2026-12-21): the left column (ord_bias, ord_vcvt, the trunks and the code bus), row A (the half
 stage, its dummy and D1 .. D5) and row B (D6 .. D10 and the dummy stage on T10) turned about the VN/VP channel,
-ord_tmux5 over row B, the input stages with their dither muxes, the dummy mux inputs and the odd taps' flops in the
-bottom strip (docs/layout.md). It is DRC-clean and LVS-matched in signoff/ord_line.toml, which CI runs.
+ord_tmux5 over row B (its data path under its select path of kit cells), the input stages with their dither muxes,
+the dummy mux inputs and the odd taps' flops in the bottom strip (docs/layout.md). It is DRC-clean and LVS-matched in signoff/ord_line.toml, which CI runs.
 
 ![lock transient at tt](docs/plots/lock.png)
 ![tuning curves at tt](docs/plots/tuning.png)
 ![drawn line](docs/plots/layout.png)
 
 ## CI budget
+
+This step's cells cost more (the clean-clone run of a10787f, 2026-12-21, the runs that had ended, with both
+configurations side by side): bench line of signoff/ord_line.toml 21.7 CPU-minutes at ss and 24.3 at tt (the 200 MHz
+sweep and the mux's settled windows; 5.6 and 6.0 before), bench loop 23.4 / 27.1 / 30.0 at tt / ss / ff (17.7 /
+20.3 / 21.2), bench model 12.4 and 14.8 at tt 400 and 200 MHz (7.7 and 8.5): the tree mux of kit cells, clocked
+every cycle, and the mid-VC runs' nine edges. The table below is the run of f526efe's.
 
 From the clean-clone CI run named under Results (f526efe, 2026-12-21), printed by `make cost FOLDER=...`
 (benches/cost.py) from that run's folders, build/signoff/ord_line and build/signoff/ordith. Ordith's line, logic,

@@ -1248,3 +1248,9 @@ line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), a
   V (a cut copy of the band-10 run at tt). Cause: ord_hcell's unstarved devices for the unused edges (MPW1 1.05,
   MNW2 0.75) against FB's shorter low time and the slow bands' loads. Fix: LINE_MID_EDGES 9 (model/blocks.py) and
   MPW1/MNW2 at 3.15/2.25, drawn likewise (cells/ord_hcell.sch).
+- **The bandwidth row missed at ss, 200 MHz on the table made for these cells** (clean-clone CI run of a10787f,
+  2026-12-21, bench model: f_ref/BW 284.9, at most 200). Cause: the logic's cold lock ended on pair 11 (band 2, tap
+  7), one pair from where model/gen_table.py's search rule put 200 MHz (pair 12), and pair 11's code (1) had been
+  chosen on its own points only (ss 210, tt 250, ff 310 to 320 MHz). Fix: gen_table judges a pair's code also at
+  its neighbours' 200 and 400 MHz points when its own points hold the next sweep point of that corner
+  (boundary_points): pair 11 code 4, pair 4 code 7; not yet rerun through the whole sign-off.
