@@ -216,8 +216,8 @@ the dummy mux inputs and the odd taps' flops in the bottom strip (docs/layout.md
 ## CI budget
 
 This step's cells cost more (the clean-clone run of a10787f, 2026-12-21, the runs that had ended, with both
-configurations side by side): bench line of signoff/ord_line.toml 21.7 CPU-minutes at ss and 24.3 at tt (the 200 MHz
-sweep and the mux's settled windows; 5.6 and 6.0 before), bench loop 23.4 / 27.1 / 30.0 at tt / ss / ff (17.7 /
+configurations side by side): bench line of signoff/ord_line.toml 21.7, 25.1 and 37.1 CPU-minutes at ss, tt and ff (the 200 MHz
+sweep and the mux's settled windows; 5.6, 6.0 and 8.1 before), bench loop 23.4 / 27.1 / 30.0 at tt / ss / ff (17.7 /
 20.3 / 21.2), bench model 12.4 and 14.8 at tt 400 and 200 MHz (7.7 and 8.5): the tree mux of kit cells, clocked
 every cycle, and the mid-VC runs' nine edges. The table below is the run of f526efe's.
 
