@@ -174,6 +174,10 @@ The step "The drawn line fast and switching" (2026-12-21) changed:
   every step at 400 and 200 MHz (bench line of signoff/ord_line.toml, clean-clone CI run of a10787f, 2026-12-21: tt: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ss: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ff: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0); each tap still carries 1.95 um of
   gate. Its costs: T6 .. T10 to OUT 338 ps at ss (234 before, M's drawn 28 fF), about 200 uA more at 400 MHz, a
   latency of up to about four periods from a SEL change, and 45% more CPU in bench model.
+- The deciding figure of the fixed path, REF -> FB at ss, 400 MHz, band 00, VC 1.3 V, SEL on T6 through the extracted
+  line, ord_tmux5, ord_obuf and the replica tree (ref_fb_ps of bench line of signoff/ord_line.toml), reads 2798.8 ps
+  in the clean-clone CI run of a10787f (2026-12-21), against the 2,400 ps that a one-period lock at 400 MHz with 100
+  ps of reach needs: with the eight-unit stage the drawn line cannot hold a 400 MHz lock at ss (signoff/pending).
 - ord_ibuf drawn tighter with its first stage at 3.6/3.6 (REF -> T0 on the extraction at ss 120.6 ps, 134.8 before);
   ord_obuf measured against the mux's own inverter driving the tree's root, and kept (docs/blocks.md).
 - ord_hcell's unstarved devices widened (3.15/2.25), so that F swings in a 400 MHz cycle in the slow bands behind
