@@ -35,8 +35,8 @@ written; the figures it had given are in the text after the tables. In it bench 
 284.9 (the bandwidth row, at most 200): the logic's cold lock ended on pair 11 (band 2, tap 7), one pair from where
 the search rule put 200 MHz, at pair 11's code 1. model/gen_table.py now judges a pair's code also at its
 neighbours' 200 and 400 MHz points at such a boundary (boundary_points), which set pair 11 to code 4 and pair 4 to 7
-(rtl/ord_ctrl_table.svh, regenerated from the same figures); bench model at ss, 200 MHz on that table was started,
-not read, before this was committed.
+(rtl/ord_ctrl_table.svh, regenerated from the same figures); no run of bench model on this table with these cells had
+ended when this was written (one in the working tree ran on stale netlists of another stage and does not count).
 
 From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit f526efe, 44.7 min on 8 cores (two other simulations ran beside it for most of that time). Written by docs/results.py from each configuration's spec/table.md.
 
