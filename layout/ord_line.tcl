@@ -1758,19 +1758,8 @@ array set tm_width {
 # a group of kit cells from x: each {cell inst {pin net ...}}; returns the group's end. The group's VPWR rail to
 # the leaf's VDD rail: a metal1 strap over the last cell (a tap cell).
 proc tm_kit_group {x cells} {
-    global tm_pins tm_width Y_VSS Y_VDD
-    foreach c $cells {
-        lassign $c cell inst nets
-        stdcell sky130_fd_sc_hd__$cell $inst $x
-        array unset pn
-        array set pn $nets
-        foreach p $tm_pins($cell) {
-            lassign $p pin dx dy
-            if {![info exists pn($pin)]} { error "$inst: pin $pin has no net" }
-            pin_riser [expr {$x + $dx}] [expr {$Y_VSS + $dy}] $pn($pin)
-        }
-        set x [expr {$x + $tm_width($cell)}]
-    }
+    global Y_VSS Y_VDD
+    set x [tm_kit_group0 $x $cells]
     if {[lindex $cells end 0] ne "tapvpwrvgnd_1"} { error "a kit group must end on a tap cell" }
     rect metal1 [expr {$x - 0.46}] [expr {$Y_VSS + 2.48}] $x $Y_VDD
     return $x

@@ -16,7 +16,7 @@ three steps, each drawn, checked (`signoff run signoff/ord_line.toml --only drc,
    row put its rail-side gate contact by the rail's contacts, mcon.2);
 3. X's transmission gates (MB0X 2/1.68, MB1X 3/2.5) as two-finger devices with X on the middle diffusion, after a
    trial on step 1's extraction (the X side of MB0X, MB0XP, MB1X, MB1XP given half its junction area and perimeter
-   in the extracted netlist, benches/drawn.py run by hand on it with that run's header: 176.65 ps at ss).
+   in the extracted netlist, benches/drawn.py's deck run in ngspice on it with that run's header: 176.65 ps at ss).
 
 ## The runs
 
