@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -131,6 +132,33 @@ def test_expected_search_known_answers(monkeypatch):
     assert table[i][:2] == (3, 1) and i == 15
     # half a period more delay at 200 MHz: the crossing moves, a different pair is found
     assert tb_cases.expected_search(h, 2.5e-9) != 15
+
+
+def linear_harness(slope_s_per_v=-1e-9):
+    """A stand-in harness: the pair's FB - REF is 2 ns + slope*VC (1.5 ns at 0.5 V, 0.7 ns at 1.3 V with the
+    default slope), the period 2.5 ns, the threshold at zero."""
+    model = types.SimpleNamespace(delay=lambda band, tap, v: 2e-9 + slope_s_per_v * v)
+    p = types.SimpleNamespace(vc_grid=[0.5, 0.9, 1.3], bb_offset=0.0)
+    return types.SimpleNamespace(model=model, p=p, T=2.5e-9)
+
+
+def test_pair_aligns_known_answers():
+    """FB - REF spans [0.7 + s, 1.5 + s] ns over the range: a period (2.5 ns) lies inside, 20 ps from both ends,
+    for s from 1.02 to 1.78 ns."""
+    h = linear_harness()
+    assert tb_cases.pair_aligns(h, 0, 0, 1.4e-9)
+    assert tb_cases.pair_aligns(h, 0, 0, 1.03e-9) and tb_cases.pair_aligns(h, 0, 0, 1.77e-9)
+    # the crossing 10 ps inside an end of the range: short of the guard
+    assert not tb_cases.pair_aligns(h, 0, 0, 1.01e-9)
+    assert not tb_cases.pair_aligns(h, 0, 0, 1.79e-9)
+    # no period inside the span (the nearest 8 ps beyond VC's top: a margin, not a crossing)
+    assert not tb_cases.pair_aligns(h, 0, 0, 0.992e-9)
+    assert not tb_cases.pair_aligns(h, 0, 0, 0.5e-9)
+    # a period later the same answers (the error is taken modulo a period)
+    assert tb_cases.pair_aligns(h, 0, 0, 3.9e-9) and not tb_cases.pair_aligns(h, 0, 0, 3.492e-9)
+    # a delay that rises with VC is refused, not judged
+    with pytest.raises(tb_cases.CaseFailed):
+        tb_cases.pair_aligns(linear_harness(+1e-9), 0, 0, 1.4e-9)
 
 
 # ---- the bench itself ----

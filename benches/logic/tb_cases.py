@@ -344,6 +344,21 @@ def pair_margin(h, band, tap, step):
     return min(abs(m.wrap(m.delay(band, tap, v) + step - h.p.bb_offset)) for v in vcs)
 
 
+def pair_aligns(h, band, tap, step, guard=20e-12):
+    """True when the pair's FB - REF, with a step in the returned clock's delay, crosses the bang-bang threshold
+    (modulo a period) inside the control range, with at least `guard` (s) of error beyond it at both ends of the
+    range: the loop can settle there. The delay falls as VC rises, so FB - REF - bb_offset runs from e(VC min)
+    down to e(VC max), and the pair aligns where that span holds a whole number of periods."""
+    m = h.model
+    g = h.p.vc_grid
+    hi = m.delay(band, tap, g[0]) + step - h.p.bb_offset
+    lo = m.delay(band, tap, g[-1]) + step - h.p.bb_offset
+    if not lo < hi:
+        raise CaseFailed(f"precondition: the delay of band {band} tap {tap} does not fall as VC rises")
+    k = math.ceil((lo + guard) / h.T)
+    return k * h.T <= hi - guard
+
+
 def _beyond_reach_step(h):
     """A step in the returned clock's delay after which the search rule finds no pair and the first pair cannot
     align at any VC of the control range, placed as far as the scan finds from the steps where that fails.
@@ -395,7 +410,7 @@ def _first_pair_step(h):
         late = m.wrap(m.delay(band0, tap0, h.p.v_mid) + s - h.p.bb_offset)
         if not 20e-12 < late < 150e-12 or m.harm_flag(band0, h.p.v_mid, tap0):
             continue
-        if expected_search(h, s) is None and pair_margin(h, band0, tap0, s) < 5e-12:
+        if expected_search(h, s) is None and pair_aligns(h, band0, tap0, s):
             return s
     raise CaseFailed("precondition: no step leaves the lock just below the first pair's delay")
 
@@ -474,7 +489,7 @@ def _unreachable_jump(h):
         if idx is None or margin < 150e-12:
             continue
         band, tap, _ = TABLE[idx]
-        if pair_margin(h, band, tap, s) > 10e-12:
+        if not pair_aligns(h, band, tap, s):
             continue
         if best is None or margin > best[0]:
             best = (margin, s)

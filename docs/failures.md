@@ -299,6 +299,14 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   mid-range must reach the delay (see the line entry above).
 - **Yosys read_slang refused a flop with both an asynchronous set and reset.** Fix: one asynchronous control.
 - **A 96-sample loss-of-lock threshold was one sample from a false LOL** on a 150 ps step at 400 MHz. Fix: 120.
+- **Case phase_jump_400 chose a jump its target pair cannot follow** (clean-clone CI of 3a5d142, 2026-12-21, on
+  the table and tt figures made again for the tree mux of kit cells: FAIL after 605 logic cycles). The case took a
+  jump where the search's pair (here the first pair, tried with the loop closed) came within 10 ps of the
+  threshold somewhere in the control range; at 775 ps the first pair's FB - REF stayed 8.3 ps late at VC's top, so
+  the loop ran VC to the rail and the logic failed, as it should. The RTL was not at fault. Fix: the case (and
+  first_pair's step) asks that the threshold be crossed inside the control range with 20 ps of error beyond it at
+  both ends (tb_cases.pair_aligns, with known-answer tests); the jump is now 725 ps and the case locks again in
+  3.29 us (signoff sim, bench logic at tt).
 
 ## Loop bench (this step)
 - **The loop bench counted the logic's stand-ins in the IP's power** (18 code buffers, RST_B's buffer, two load
