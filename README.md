@@ -29,42 +29,33 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-The tables below are from the clean-clone CI run of f526efe, on the cells before the step "The drawn line fast and
-switching". The clean-clone run of this step's cells (a10787f, 2026-12-21) had not ended when this README was
-written; the figures it had given are in the text after the tables. In it bench model at ss, 200 MHz read f_ref/BW
-284.9 (the bandwidth row, at most 200): the logic's cold lock ended on pair 11 (band 2, tap 7), one pair from where
-the search rule put 200 MHz, at pair 11's code 1. model/gen_table.py now judges a pair's code also at its
-neighbours' 200 and 400 MHz points at such a boundary (boundary_points), which set pair 11 to code 4 and pair 4 to 7
-(rtl/ord_ctrl_table.svh, regenerated from the same figures); no run of bench model on this table with these cells had
-ended when this was written (one in the working tree ran on stale netlists of another stage and does not count).
-
-From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit f526efe, 44.7 min on 8 cores (two other simulations ran beside it for most of that time). Written by docs/results.py from each configuration's spec/table.md.
+From the clean-clone run of .ci/run (make test: unit tests, 473 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit 8952734, 58.4 min on 8 cores (nothing else ran beside it). Written by docs/results.py from each configuration's spec/table.md.
 
 **signoff/ord_line.toml**: the drawn line alone, on its capacitance-only extraction (layout/ord_line.tcl); its area is the layout's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit | 36946 | um2 | the bounding box of ord_line | 36946 | 36946 | measured (stretch) |
-| Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 229.21 | ps | ss | 138.14 | 229.21 | missed |
+| Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit | 35515 | um2 | the bounding box of ord_line | 35515 | 35515 | measured (stretch) |
+| Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 227.14 | ps | ss | 136.87 | 227.14 | missed |
 
 **signoff/ordith.toml**: every transistor figure is from the schematic netlists, with the wire estimates (the drawn line's extraction is not yet in these benches); the model's rows take their block figures from those netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 149.6 | ps | ss | 89.81 | 149.6 | met on the schematic |
-| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1053 | ps | ff | 1053 | 1132 | met on the schematic |
-| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.29 | % | ss | 22.29 | 71.63 | met on the schematic |
-| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | 17.925 | 17.925 | met on the schematic |
-| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | 17.925 | ps | tt fref_mhz=400 | -20.545 | 17.925 | met on the schematic |
-| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.1857 | mW | tt fref_mhz=400 | 2.1857 | 2.1857 | met on the schematic |
-| Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 | 44.844 | % | ss fref_mhz=400 | 2.987 | 44.844 | missed on the schematic |
+| Least stage delay reached, fastest band at the fast end of the control range (transistors, line bench) | at most 200 | 149.4 | ps | ss | 89.71 | 149.4 | met on the schematic |
+| Greatest stage delay reached, slowest band at the slow end of the control range (transistors, line bench) | at least 500 | 1052 | ps | ff | 1052 | 1131 | met on the schematic |
+| Worst overlap of adjacent bands, as a share of the narrower band's range (transistors, line bench) | at least 10 | 22.42 | % | ss | 22.42 | 71.45 | met on the schematic |
+| Loop locks and holds at 400 MHz, typical corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -13.107 | ps | tt fref_mhz=400 | -13.107 | -13.107 | met on the schematic |
+| Loop locks and holds at 400 MHz at every corner: worst 32-cycle mean of returned minus reference edge over the hold window (transistors, every analog block) | at most 40 | -13.107 | ps | tt fref_mhz=400 | -33.721 | -13.107 | met on the schematic |
+| Supply power of the IP at 400 MHz in lock, the clock tree excluded (transistors) | at most 3 | 2.4713 | mW | tt fref_mhz=400 | 2.4713 | 2.4713 | met on the schematic |
+| Model against transistors on the response to a 100 ps step in the returned clock's phase: largest difference as a share of the step | at most 20 | 20.283 | % | ss fref_mhz=400 | 1.933 | 20.283 | missed on the schematic |
 | Static phase error after trim, untrimmed bang-bang offset included, mean +-3 sigma of mismatch (transistors, extracted line) | at least -40, at most 40 |  | ps |  |  |  | not measured |
 | Stretch: static phase error after trim within 20 ps (transistors, extracted line) | at least -20, at most 20 |  | ps |  |  |  | not measured (stretch) |
-| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 82.946 |  | ff fref_mhz=400 | 82.946 | 159.16 | met on the schematic |
-| Phase margin of the loop (model) | at least 55 | 75.29 | deg | ff fref_mhz=400 | 75.29 | 84.745 | met on the schematic |
-| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 22.442 | ps | tt fref_mhz=200 | 11.86 | 22.442 | met on the schematic |
-| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 7.06 | us | ff fref_mhz=200 | 5.92 | 7.06 | met on the schematic |
-| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.28 | us | tt fref_mhz=200 | 2.02 | 2.28 | met on the schematic |
+| Reference frequency over the closed-loop -3 dB bandwidth (model) | at least 80, at most 200 | 93.641 |  | tt fref_mhz=400 | 93.641 | 147.32 | met on the schematic |
+| Phase margin of the loop (model) | at least 55 | 74.433 | deg | tt fref_mhz=400 | 74.433 | 84.255 | met on the schematic |
+| Deterministic jitter of the returned clock from the dither, peak to peak, worst fine code (model) | at most 50 | 20.441 | ps | ss fref_mhz=200 | 12.844 | 20.441 | met on the schematic |
+| Cold lock from reset to the lock flag, band, coarse and fine search included (model with the logic's algorithm) | at most 20 | 7.22 | us | ff fref_mhz=200 | 5.7 | 7.22 | met on the schematic |
+| Relock from standby exit to the lock flag, worst over standby lengths (model with the logic's algorithm) | at most 4 | 2.04 | us | tt fref_mhz=200 | 1.96 | 2.04 | met on the schematic |
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -73,28 +64,33 @@ From the clean-clone run of .ci/run (make test: unit tests, 452 passed; signoff 
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
-| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.7772 | ps | ff fref_mhz=400 | -1.7772 | 0.7377 | met on the schematic |
+| The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.1847 | ps | ss fref_mhz=400 | -1.1847 | -0.3482 | met on the schematic |
 <!-- results:end -->
 
 Every failure above is in signoff/pending, with its reason. The logic's table and bench loop's presets were made
 again on bench model's figures of this step's cells (ord_tmux5 of kit cells, ord_ibuf widened, ord_hcell's unstarved
 devices widened; model/gen_table.py: no lock point out of reach, the table's header lists the sweep points outside the
-rows, none at 200 or 400 MHz). The model's figures at each point, from the CI run's logs:
+rows, none at 200 or 400 MHz), with a pair's code judged also at its neighbours' 200 and 400 MHz points where the
+search rule's boundary lies near them (gen_table's boundary_points: at ss, 200 MHz the cold lock ends on pair 11,
+band 2 tap 7, one pair from the rule's, and read f_ref/BW 284.9 at that pair's former code 1 in the run of a10787f;
+at code 4 it reads 102.0). The model's figures at each point, from the CI run's logs (bench model):
 
 | Point | pair (band, tap), code | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | t_fix ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff 200 MHz | , ,  |  |  |  |  |  |  |  |  |  |  |
-| ff 400 MHz | , ,  |  |  |  |  |  |  |  |  |  |  |
-| ss 200 MHz | 2, 7, 1 | 0.0204 | 284.9 | 85.7 | 7.2 | 5.72 | 2.38 | 2610 | -1420 | 1488 | 833 |
-| ss 400 MHz | 0, 6, 18 | 0.0368 | 126.9 | 76.0 |  |  |  | 190 | -1230 | 1390 | 702 |
-| tt 200 MHz | 3, 7, 1 | 0.0410 | 133.2 | 82.8 | 18.6 | 6.42 | 2.04 | 3220 | -1030 | 1084 | 890 |
-| tt 400 MHz | 0, 9, 7 | 0.0481 | 93.6 | 74.4 |  |  |  | 760 | -990 | 1033 | 746 |
+| ff 200 MHz | 3, 9, 0 | 0.0382 | 147.3 | 84.3 | 12.8 | 7.22 | 1.96 | 3650 | -540 | 825 | 1054 |
+| ff 400 MHz | 1, 8, 3 | 0.0505 | 94.4 | 76.7 |  |  |  | 1100 | -730 | 793 | 912 |
+| ss 200 MHz | 2, 7, 4 | 0.0498 | 102.0 | 79.6 | 20.4 | 5.70 | 2.00 | 2610 | -1420 | 1488 | 717 |
+| ss 400 MHz | 0, 6, 18 | 0.0368 | 126.9 | 76.0 |  |  |  | 190 | -1230 | 1390 | 591 |
+| tt 200 MHz | 3, 7, 1 | 0.0410 | 133.2 | 82.8 | 18.6 | 6.42 | 2.04 | 3220 | -1030 | 1084 | 820 |
+| tt 400 MHz | 0, 9, 7 | 0.0481 | 93.6 | 74.4 |  |  |  | 760 | -990 | 1033 | 690 |
 
-The tree mux of kit cells costs the reach at ss: t_fix 1390 ps against 1264 before in the table's run, so the ss
-lock at 400 MHz is the first pair's trial (band 0, tap 6) and bench agree's step of one clkbuf_16 lies near the edge
-of what that pair absorbs. The loop bench in the same run: init_err_ps 345.9985, 644.3422, 465.8517 at tt, ss and ff; hold_err_ps -13.1067, -17.5549, -33.7205; hold_drift_ps -0.9507, -1.1847, -0.3482; power 2.47131, 2.36152, 3.31343 mW (the row's corner is tt). Bench agree (model_agreement, at most 20%):
-tt 1.933% (a_tr 0.04020 against a_model 0.04109); ss 20.283% (a_tr 0.02557 against a_model 0.02656); ff had not ended when this was written; the row stays in signoff/pending for ss. The loop's design over corners is in docs/loop-design.md, sections
-2, 11 and 12.
+The tree mux of kit cells costs the reach at ss: t_fix 1390 ps at 400 MHz, so the ss lock there is the first pair's
+trial (band 0, tap 6), with 190 ps of reach. Bench loop (transistors, schematic netlists) in the same run:
+init_err_ps 345.9985, 644.3422, 465.8517 at tt, ss and ff; hold_err_ps -13.1067, -17.5549, -33.7205; hold_drift_ps
+-0.9507, -1.1847, -0.3482; power 2.47131, 2.36152, 3.31343 mW (the row's corner is tt). Bench agree
+(model_agreement, at most 20%): tt 1.933% (a_tr 0.04020 against a_model 0.04109, a step of 81.6 ps), ss 20.283%
+(0.02557 against 0.02656, 118.6 ps), ff 4.025% (0.04464 against 0.04657, 115.6 ps); the row stays in signoff/pending
+for ss. The loop's design over corners is in docs/loop-design.md, sections 2, 11 and 12.
 
 ## Two commands
 
@@ -171,12 +167,12 @@ The step "The drawn line fast and switching" (2026-12-21) changed:
   each step switches in the window where both taps are high), a request register of SEL taken at T6's rise and a
   next-state register that walks the state one tap a cycle and keeps it a legal code whatever SEL does; 498
   transistors (240 before), drawn as two leaves over the taps (cells/ord_tmux5.sch). On the extraction it takes
-  every step at 400 and 200 MHz (bench line of signoff/ord_line.toml, clean-clone CI run of a10787f, 2026-12-21: tt: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ss: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ff: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0); each tap still carries 1.95 um of
+  every step at 400 and 200 MHz (bench line of signoff/ord_line.toml, clean-clone CI run of 8952734, 2026-12-21, the same in that of a10787f: tt: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ss: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ff: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0); each tap still carries 1.95 um of
   gate. Its costs: T6 .. T10 to OUT 338 ps at ss (234 before, M's drawn 28 fF), about 200 uA more at 400 MHz, a
   latency of up to about four periods from a SEL change, and 45% more CPU in bench model.
 - The deciding figure of the fixed path, REF -> FB at ss, 400 MHz, band 00, VC 1.3 V, SEL on T6 through the extracted
   line, ord_tmux5, ord_obuf and the replica tree (ref_fb_ps of bench line of signoff/ord_line.toml), reads 2798.8 ps
-  in the clean-clone CI run of a10787f (2026-12-21), against the 2,400 ps that a one-period lock at 400 MHz with 100
+  in the clean-clone CI runs of a10787f and 8952734 (2026-12-21), against the 2,400 ps that a one-period lock at 400 MHz with 100
   ps of reach needs: with the eight-unit stage the drawn line cannot hold a 400 MHz lock at ss (signoff/pending).
 - ord_ibuf drawn tighter with its first stage at 3.6/3.6 (REF -> T0 on the extraction at ss 120.6 ps, 134.8 before);
   ord_obuf measured against the mux's own inverter driving the tree's root, and kept (docs/blocks.md).
@@ -219,57 +215,51 @@ the dummy mux inputs and the odd taps' flops in the bottom strip (docs/layout.md
 
 ## CI budget
 
-This step's cells cost more (the clean-clone run of a10787f, 2026-12-21, the runs that had ended, with both
-configurations side by side): bench line of signoff/ord_line.toml 21.7, 25.1 and 37.1 CPU-minutes at ss, tt and ff (the 200 MHz
-sweep and the mux's settled windows; 5.6, 6.0 and 8.1 before), bench loop 23.4 / 27.1 / 30.0 at tt / ss / ff (17.7 /
-20.3 / 21.2), bench model 12.4 and 14.8 at tt 400 and 200 MHz (7.7 and 8.5): the tree mux of kit cells, clocked
-every cycle, and the mid-VC runs' nine edges. The table below is the run of f526efe's.
-
-From the clean-clone CI run named under Results (f526efe, 2026-12-21), printed by `make cost FOLDER=...`
+From the clean-clone CI run named under Results (8952734, 2026-12-21), printed by `make cost FOLDER=...`
 (benches/cost.py) from that run's folders, build/signoff/ord_line and build/signoff/ordith. Ordith's line, logic,
 reset and the logic fault's rerun print no CPU figure: their time is the clock's, an upper bound. The layout fault
-(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 18 s and runs no bench.
+(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 13 s and runs no bench.
 
 | Configuration | Bench | Corner / point | CPU-minutes | Source |
 |---|---|---|---|---|
-| ord_line | line | ff | 8.1 | cpu |
-| ord_line | line | ss | 5.6 | cpu |
-| ord_line | line | tt | 6.0 | cpu |
-| ord_line | **total** | 3 runs | **19.7** | |
-| ordith | faults/logic_sar_polarity/run: logic | tt | 0.9 | wall |
-| ordith | agree | ff fref_mhz=400 | 26.9 | cpu |
-| ordith | agree | ss fref_mhz=400 | 31.9 | cpu |
-| ordith | agree | tt fref_mhz=400 | 22.9 | cpu |
-| ordith | line | ff | 11.9 | wall |
-| ordith | line | ss | 9.0 | wall |
-| ordith | line | tt | 8.6 | wall |
-| ordith | logic | tt | 0.4 | wall |
-| ordith | loop | ff fref_mhz=400 | 21.2 | cpu |
-| ordith | loop | ss fref_mhz=400 | 20.3 | cpu |
-| ordith | loop | tt fref_mhz=400 | 17.7 | cpu |
-| ordith | model | ff fref_mhz=200 | 13.2 | cpu |
-| ordith | model | ff fref_mhz=400 | 11.4 | cpu |
-| ordith | model | ss fref_mhz=200 | 8.3 | cpu |
-| ordith | model | ss fref_mhz=400 | 7.1 | cpu |
-| ordith | model | tt fref_mhz=200 | 8.5 | cpu |
-| ordith | model | tt fref_mhz=400 | 7.7 | cpu |
+| ord_line | line | ff | 34.9 | cpu |
+| ord_line | line | ss | 21.8 | cpu |
+| ord_line | line | tt | 24.5 | cpu |
+| ord_line | **total** | 3 runs | **81.2** | |
+| ordith | faults/logic_sar_polarity/run: logic | tt | 0.7 | wall |
+| ordith | agree | ff fref_mhz=400 | 36.1 | cpu |
+| ordith | agree | ss fref_mhz=400 | 35.9 | cpu |
+| ordith | agree | tt fref_mhz=400 | 29.0 | cpu |
+| ordith | line | ff | 15.2 | wall |
+| ordith | line | ss | 11.2 | wall |
+| ordith | line | tt | 11.4 | wall |
+| ordith | logic | tt | 0.3 | wall |
+| ordith | loop | ff fref_mhz=400 | 28.9 | cpu |
+| ordith | loop | ss fref_mhz=400 | 26.4 | cpu |
+| ordith | loop | tt fref_mhz=400 | 23.8 | cpu |
+| ordith | model | ff fref_mhz=200 | 17.6 | cpu |
+| ordith | model | ff fref_mhz=400 | 15.2 | cpu |
+| ordith | model | ss fref_mhz=200 | 11.9 | cpu |
+| ordith | model | ss fref_mhz=400 | 9.9 | cpu |
+| ordith | model | tt fref_mhz=200 | 13.7 | cpu |
+| ordith | model | tt fref_mhz=400 | 11.5 | cpu |
 | ordith | reset | tt | 0.0 | wall |
-| ordith | **total** | 18 runs | **227.9** | |
-| both | **total** | 21 runs | **247.6** | |
+| ordith | **total** | 18 runs | **298.8** | |
+| both | **total** | 21 runs | **380.0** | |
 
-247.6 CPU-minutes against the budget of 120, and 44.7 minutes on 8 cores (the whole .ci/run, 2683 s, unit
-tests and both configurations included; the two configurations now run side by side, ord_line's in 13 minutes of
-ordith's 40) against the aim of 30 and the 45 asked of this step: a 2-core machine would need about 124 minutes,
-over CI's 120 (an estimate from the CPU-minutes; not run on 2 cores). The machine was not quiet: design
-simulations (up to two ngspice processes) ran beside most of the run, and a three-corner bench for the plots beside
-its last five minutes. The same decks read 205.6 CPU-minutes and 40 minutes in the run of 9a108f5 on a quieter machine; this
-run's cells differ from those only in ord_dcell's and ord_hcell's band-3 load, and the load beside it
-is the likely cause of the 20% more (not separated: a quiet rerun was not made). The two transistor-loop benches are still the largest part
-(140.9 of the 247.6); the 120 is out of reach at the step that the loop needs (T/150; coarser steps moved its
-edges: docs/failures.md) without measuring less. With the drawn line's extraction in ordith's benches the whole
-would be about 300 CPU-minutes (an estimate from a line of the leaves' extractions, docs/failures.md, "The drawn
-line in the benches"; bench loop at tt on the whole line's extraction took 22.2 CPU-minutes against 15.2 on the
-schematic in a trial, 2026-12-21). Tried and not kept (the step before): bench line's operating points at ff from a
-nodeset of its own (2% less CPU), the pump deck at T/50 (its currents moved by up to 19%). The circuit fault's
-entry, which would rerun bench model at its six points, runs only with --release. signoff/pending, key ci_budget,
-holds this.
+380.0 CPU-minutes against the budget of 120, and 58.4 minutes on 8 cores (the whole .ci/run, 3504 s, unit
+tests and both configurations side by side, nothing else on the machine) against the aim of 30: a 2-core machine
+would need about 190 minutes, over CI's 120 (an estimate from the CPU-minutes; not run on 2 cores). Against the
+clean-clone run of f526efe (247.6 CPU-minutes, 44.7 minutes, on the cells before the step "The drawn line fast and
+switching") the growth is in three places: bench line of signoff/ord_line.toml 81.2 against 19.7 (the second tap
+sweep at 200 MHz and the settled windows after the tree mux's latency, 9 cycles before the first step and 7 a step,
+on the extraction; its time-out is 75 minutes), the transistor-loop benches (bench loop 79.1 against 59.2, bench
+agree 101.0 against 81.7) and bench model (79.8 against 56.2): the tree mux of kit cells is clocked every
+reference cycle (498 transistors against 240) and bench model's mid-VC runs read nine edges. The transistor-loop
+benches are the largest part (180.1 of the 380.0); the 120 is out of reach at the step that the loop needs (T/150;
+coarser steps moved its edges: docs/failures.md) without measuring less. With the drawn line's extraction in
+ordith's benches the whole would grow again (bench loop at tt on the whole line's extraction took 22.2 CPU-minutes
+against 15.2 on the schematic in a trial, 2026-12-21, on the cells before the tree mux of kit cells). Tried and not
+kept (an earlier step): bench line's operating points at ff from a nodeset of its own (2% less CPU), the pump deck at
+T/50 (its currents moved by up to 19%). The circuit fault's entry, which would rerun bench model at its six points,
+runs only with --release. signoff/pending, key ci_budget, holds this.

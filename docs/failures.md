@@ -1261,4 +1261,5 @@ line --corner ss`), and ord_tmux5 extracted alone in Magic (capacitance only), a
   7), one pair from where model/gen_table.py's search rule put 200 MHz (pair 12), and pair 11's code (1) had been
   chosen on its own points only (ss 210, tt 250, ff 310 to 320 MHz). Fix: gen_table judges a pair's code also at
   its neighbours' 200 and 400 MHz points when its own points hold the next sweep point of that corner
-  (boundary_points): pair 11 code 4, pair 4 code 7; not yet rerun through the whole sign-off.
+  (boundary_points): pair 11 code 4, pair 4 code 7; in the clean-clone CI run of 8952734 (2026-12-21) the cold lock
+  at ss, 200 MHz still ends on pair 11 and reads f_ref/BW 102.0 at code 4.
