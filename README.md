@@ -168,13 +168,18 @@ The step "The drawn line fast and switching" (2026-12-21) changed:
   next-state register that walks the state one tap a cycle and keeps it a legal code whatever SEL does; 498
   transistors (240 before), drawn as two leaves over the taps (cells/ord_tmux5.sch). On the extraction it takes
   every step at 400 and 200 MHz (bench line of signoff/ord_line.toml, clean-clone CI run of 8952734, 2026-12-21, the same in that of a10787f: tt: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ss: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0; ff: 8 of 8 at 400 MHz and 8 of 8 at 200 MHz, edge errors 0 and 0); each tap still carries 1.95 um of
-  gate. Its costs: T6 .. T10 to OUT 338 ps at ss (234 before, M's drawn 28 fF), about 200 uA more at 400 MHz, a
-  latency of up to about four periods from a SEL change, and 45% more CPU in bench model.
+  gate. Its costs (blk_ord_tmux5 on the schematic with the drawn nets' estimates, signoff sim at ss, 2026-12-21,
+  cells/ord_tmux5.sch): T6 .. T10 to OUT 338 to 341 ps at ss (the former cell 234, M's drawn 28 fF), its mean
+  current 201.6 uA at ss with no step (the former cell 67.5), a latency of up to 4.7 periods from a SEL change for
+  three taps; and bench model's six points took 79.8 CPU-minutes against 56.2 (the clean-clone runs of 8952734 and
+  f526efe, 42% more).
 - The deciding figure of the fixed path, REF -> FB at ss, 400 MHz, band 00, VC 1.3 V, SEL on T6 through the extracted
   line, ord_tmux5, ord_obuf and the replica tree (ref_fb_ps of bench line of signoff/ord_line.toml), reads 2798.8 ps
   in the clean-clone CI runs of a10787f and 8952734 (2026-12-21), against the 2,400 ps that a one-period lock at 400 MHz with 100
   ps of reach needs: with the eight-unit stage the drawn line cannot hold a 400 MHz lock at ss (signoff/pending).
-- ord_ibuf drawn tighter with its first stage at 3.6/3.6 (REF -> T0 on the extraction at ss 120.6 ps, 134.8 before);
+- ord_ibuf drawn tighter with its first stage at 3.6/3.6: REF -> T0 on the extraction at ss 120.6 ps rising against
+  134.8 in its former drawing (a cut deck of bench line's circuit, 2026-12-21, docs/failures.md "The drawn input
+  stage on its drawn load"), 121.1 ps in bench line's own run in the clean-clone CI run of 8952734 (ref_t0_ps);
   ord_obuf measured against the mux's own inverter driving the tree's root, and kept (docs/blocks.md).
 - ord_hcell's unstarved devices widened (3.15/2.25), so that F swings in a 400 MHz cycle in the slow bands behind
   the new mux; bench model reads the eighth and ninth edges of its mid-VC runs.
