@@ -13,7 +13,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all deps netlists lock line loop plots tree behavioural block test unit signoff clean cycle-cost layout layout-plot
+.PHONY: all deps netlists lock line loop search search-sweep plots tree behavioural block test unit signoff clean cycle-cost layout layout-plot
 all: netlists
 
 netlists: $(NETLISTS)
@@ -116,6 +116,21 @@ line: netlists
 
 loop: netlists
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Bench search (benches/search.py): the logic's coarse search on one corner's transistor readings at the hold level,
+# 200 to 400 MHz; TEMP (and VDD) move the corner's temperature (supply), e.g. make search CORNER=ff TEMP=125, the
+# row search_crossing's point. Without TEMP the row's own temperature (125 C) applies at any corner: TEMP=27 gives
+# tt's own. make search-sweep runs it at every crossing of supply 1.71 and 1.89 V and
+# temperature -40 and 125 C at tt, ss and ff (12 runs, JOBS at once: one core each) into build/search_sweep.
+TEMP ?=
+VDD ?=
+JOBS ?= 2
+SEARCH_SWEEP := build/search_sweep
+search: netlists
+	signoff sim $(CONFIG) search --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
+
+search-sweep: netlists
+	signoff sim $(CONFIG) search -j $(JOBS) --corner tt,ss,ff --at vdd=1.71,1.89 --at temp=-40,125 --out $(SEARCH_SWEEP)
 
 # The committed plots, each from a named run (schematic netlists, typical corner).
 plots: netlists

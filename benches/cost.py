@@ -11,8 +11,8 @@ Runs under other folders of a run folder (a fault's copy) are found the same way
 
 Each run's seconds come from, in this order:
   cpu     the figure `cpu_s = N` that the bench printed: its simulator processes' CPU seconds (their process
-          times). Benches loop, model and agree print it (CPU_BENCHES), and a run of theirs without it, or with it
-          printed twice or not as a number, fails.
+          times). Benches loop, model, agree and search print it (CPU_BENCHES), and a run of theirs without it,
+          or with it printed twice or not as a number, fails.
   wall    a bench that prints no cpu_s (a deck: ngspice's rusage lines time its analyses by the clock, and give
           no CPU time): the time from the log's command line (written as the tool started) to the log's last
           write. For a single-threaded simulator on a core of its own that is its CPU time; on a shared machine it
@@ -33,7 +33,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_FOLDER = ROOT / "build" / "signoff" / "ordith"
-CPU_BENCHES = ("loop", "model", "agree")  # benches that print cpu_s (their ngspice processes' CPU seconds)
+CPU_BENCHES = ("loop", "model", "agree", "search")  # benches that print cpu_s (their simulators' CPU seconds)
 LOGS = ("command.log", "run.log")         # a command bench's log, a deck's log
 CI_MINUTES = 120.0                        # CI's limit on one machine
 CORES = 2                                 # the smallest machine CI runs on

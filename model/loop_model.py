@@ -329,6 +329,23 @@ def _bit(x):
     return 1 if x else 0
 
 
+def harm_decode(td, period, rule, tap=len(TAPS) - 1):
+    """The anti-harmonic decode (cells/ord_ahd.sch) for a stage delay td (s) and a reference period (s), by the
+    harm_rule `rule` (DEFAULT_HARM_RULE's keys), tap the tap index 0..4 (taps 6..10): the even taps T2 .. TM are
+    sampled (M the selected tap rounded down to an even one), and HARM = 1 when a sample reads 1 and the next even
+    tap's reads 0. A tap at delay d after T0 reads 1 when d mod T lies in [(1 - duty)*T, T). A plain function of
+    its figures, so that a bench with measured td (benches/search.py) decodes as the model does."""
+    last = TAPS[tap] // 2 * 2
+    s = {}
+    for k in rule["sample_taps"]:
+        if k > last:
+            break
+        d = k * td - rule["sample_offset_s"]
+        phase = (d % period) / period
+        s[k] = _bit(phase >= 1.0 - rule["duty"])
+    return _bit(any(s[k] and not s[k + 2] for k in s if k + 2 in s))
+
+
 class LoopModel:
     """The loop at one corner and one reference frequency, stepped one reference cycle at a time."""
 
@@ -481,21 +498,9 @@ class LoopModel:
         return float(np.mean(self.stage_times(band, tap, vc))) / self.T
 
     def harm_flag(self, band, vc, tap=len(TAPS) - 1):
-        """The anti-harmonic decode (cells/ord_ahd.sch) at this cycle's stage delay: the even taps T2 .. TM are
-        sampled (M the selected tap rounded down to an even one), and HARM = 1 when a sample reads 1 and the next
-        even tap's reads 0. A tap at delay d after T0 reads 1 when d mod T lies in [(1 - duty)*T, T). With no tap
+        """The anti-harmonic decode (cells/ord_ahd.sch) at this cycle's stage delay (harm_decode). With no tap
         given, the whole line up to T10 is read (tap 10)."""
-        rule = self.p.harm_rule
-        td = self.td(band, vc)
-        last = TAPS[tap] // 2 * 2
-        s = {}
-        for k in rule["sample_taps"]:
-            if k > last:
-                break
-            d = k * td - rule["sample_offset_s"]
-            phase = (d % self.T) / self.T
-            s[k] = _bit(phase >= 1.0 - rule["duty"])
-        return _bit(any(s[k] and not s[k + 2] for k in s if k + 2 in s))
+        return harm_decode(self.td(band, vc), self.T, self.p.harm_rule, tap)
 
     # ---- VC between pulses ----
     def _sync_history(self):

@@ -141,6 +141,38 @@ stages, docs/failures.md); the
 step is read from the IP's TREE pin to the FB pin, so it also holds the tree's own change as the FB pin's load
 moves from the tree's output to the chain's end.
 
+Bench search (benches/search.py, the project's row search_crossing at ff, 125 C) runs the logic's coarse search on
+one corner's transistor readings. One deck: ord_core whole with the replica tree at 200 MHz, HOLD high and VC not
+forced (ord_lpf's hold gives it), SEL at tap 8, K = 16, IP = 0, the band stepped 0, 1, 2, 3 in one transient (band
+0 for 28 cycles, then seven cycles a band, each read four edges after its switch), and a copy of ord_bbpd behind
+its input-stage copies whose input is swept one 15 ps step a cycle. In HOLD the PFD still pulses and each UP pulse
+shares the charge of ord_cp's idle node DUM (200 fF, left near 1.6 V by the operating point) onto VCP: VC rose by
+0.2 V in a trial and took about 50 cycles to come back. In use INIT_HOLD gives it that time; the bench runs the
+operating point first and starts DUM and ord_cp's switch nodes at its VCP (VC itself is free). Then rtl/ord_ctrl.sv
+in Icarus (benches/search_tb.sv) on the flags that the readings give at each frequency, and the judge:
+
+| Figure | Definition |
+|---|---|
+| td_bB_ps, t_fix_bB_ps | band B's (T10 - T0)/10, and (FB - REF) - 8*td at the pins, on its read edge |
+| fbb_shift_bB_ps, fbb_shift_ps | s_f: FBB's high time (ord_bbpd's D after its ord_ibuf) less half a period; their mean |
+| refb_shift_ps | s_r: REFB's high time (ord_bbpd's CK) less half a period, mean over bands |
+| flop_window_ps | w: from the flop copy, REFB's high time less the FBB rise (after REFB's rise) above which the flop's output reads 1: a rise of FBB later than w before REFB's fall no longer clears the output that REFB's rise set |
+| G(b, N) | the detector's view of FB - REF for tap N of band b: t_fix_b + N*td_b + (FBB - FB) - (REFB - REF); x = G mod T |
+| BBQ(b, N, T) | 0 (lag) when x < T/2 + s_r - w; 1 (lead) when also x > T/2 - s_f (FBB high at REFB's rise); between the two (only when s_f < w - s_r) the flop keeps its last output. s_f, s_r and w are fixed offsets in ps at every frequency; the flop's few-ps offset at x = 0 (bench model's bb_offset) is not included |
+| bbq_offset_bB_ps | T/2 less the lead boundary, min(s_f, w - s_r) |
+| HARM(b, N, T) | model/loop_model.py's harm_decode with td_b and T |
+| bbq_checked | bands whose transistor BBQ at 200 MHz, tap 8, was compared with the rule (x more than 30 ps from every boundary); a disagreement fails the bench |
+| missed_crossings | of 801 reference frequencies, 200 to 400 MHz in 0.25 MHz steps, those where some pair with HARM low closes (floor(G/T) = 1 and BBQ not a lead: the loop closes on it by raising VC a little) and the search does not end on such a pair: RELEASE from the search (found) or from the first pair's trial on a pair that does not close, FAIL, or neither within 3000 LCLK cycles |
+| missed_lo_mhz, missed_hi_mhz | the lowest and highest missed point (printed when one is missed) |
+| missed_OUTCOME_points | the missed points by outcome (found, trial, fail, none), each with its lowest and highest point when there is one |
+| unreached_points | the points where no pair with HARM low closes: beyond the line's reach at the hold level, where no search can lock (the logic's lock lies past a period by design: below one the detector pairs each returned edge with the reference edge before it); with unreached_lo_mhz and unreached_hi_mhz when there is one |
+| reach_lo_mhz | 1/G of the slowest pair: below it no pair reaches one period at the hold level |
+| inversions | adjacent pairs of the table's order (rtl/ord_ctrl_table.svh) whose G does not increase |
+| worst_excess_pct | the largest (G - T)/(N*td_b) over the good found and trial outcomes, x100: the share of the pair's line delay that VC must remove |
+| g_pair_I_ps | G of table index I |
+| vc_hold_v | VC at the read edges (mean over bands): where the hold leaves it with the PFD running |
+| cpu_s | CPU seconds of the ngspice, iverilog and vvp processes |
+
 ### The drawn line in the benches
 
 ord_line, the one drawn block, is a cell of its own in signoff/ordith.toml (`[[cell]] ord_line`, schematic
