@@ -58,16 +58,16 @@ held for the operating point only; VC itself is not set): VC then settled within
 about 20 cycles at ff, 125 C. Band 0 runs for 28 cycles and is read on edge 26 (VC_SETTLE_V over the four edges
 before); ord_tmux5's walk to SEL's tap from the operating point (up to about six cycles) is done by then. Each later
 band is switched just after a REF edge S (the B sources switch SWITCH_AFTER of a period after REF's source edge),
-runs for seven cycles, so that a slow corner's read pulse (G and FBB's high time up to about 12 ns) is done before
-the next switch, and is read on edge S + 4: the pulses launched up to S travelled partly in the old band, the
+runs for eight cycles, so that a slow corner's read pulse (G and FBB's high time up to about 12 ns) is done before
+the next switch, and is read on edge S + 5: the pulses launched up to S travelled partly in the old band, the
 converter's VN and VP settle after the switch (SETTLE_PS), and check_clear asks that the FBB of the pulses in flight
 at the switch has fallen before the flop's sample that the bench reads; the read pulse's edges must all come before
 the next switch. BBQ and HARM change at REF's falling edge (the sample of the rising edge goes to a kit flop clocked
 on the inverted clock), so each is read READ_BEFORE_S ahead of the REF rise that opens the next switch, which reads
-the sample of edge S + 6 (band 0: edge 27). A band's FB - REF on the edge before its read edge must agree within
+the sample of edge S + 7 (band 0: edge 27). A band's FB - REF on the edge before its read edge must agree within
 SETTLE_PS.
 
-Cost: the operating point, then 50 reference cycles of the whole IP. The largest time step is MAX_STEP_S, 12.5 ps
+Cost: the operating point, then 53 reference cycles of the whole IP. The largest time step is MAX_STEP_S, 12.5 ps
 (T/400), finer than the 25 to 50 ps that the readings' few ps would suggest: at ff, -40 C (the fast edges of the
 tree's kit buffers, about 50 ps 10-90% at FB) 25 ps steps put FB - T8 5 to 23 ps late and scattered it by 18 ps from
 edge to edge, where 12.5 ps steps agreed within 2 ps with a run at 25 ps and trtol=1 and scattered it by 0.3 ps, in
@@ -110,11 +110,11 @@ N_BANDS = lm.N_BANDS
 # a_r, a_f, h_f, h_r, VC) and the edge before which BBQ and HARM are read (the next band's switch edge, or the end).
 SCHEDULE = (
     {"switch": None, "read": 26, "flags_before": 28},
-    {"switch": 28, "read": 32, "flags_before": 35},
-    {"switch": 35, "read": 39, "flags_before": 42},
-    {"switch": 42, "read": 46, "flags_before": 49},
+    {"switch": 28, "read": 33, "flags_before": 36},
+    {"switch": 36, "read": 41, "flags_before": 44},
+    {"switch": 44, "read": 49, "flags_before": 52},
 )
-LAST_EDGE = 49           # REF's source has edges 0..LAST_EDGE; the run stops STOP_AFTER_S after the last
+LAST_EDGE = 52           # REF's source has edges 0..LAST_EDGE; the run stops STOP_AFTER_S after the last
 STOP_AFTER_S = 0.6e-9    # past the last REF pin edge (the kit clock buffer's delay, 0.1 to 0.3 ns)
 SWITCH_AFTER = 0.1       # the B sources' 50% point, as a share of a period after REF's source edge S
 READ_BEFORE_S = 100e-12  # BBQ and HARM are read this long before a REF pin rise (they settle after REF's fall)
@@ -123,8 +123,9 @@ SETTLE_PS = 8.0          # FB - REF of the edge before the read edge must agree 
                          # moves it by a stage (100 ps or more), the first clean edge after a band switch (S + 1)
                          # lies 6 to 13 ps short of the settled value; after a switch the line's T8 - T0 settled by
                          # about a factor of 3 a cycle at tt (band 3: 12.9, 3.8 and 1.2 ps from S + 1 to S + 4) and
-                         # more slowly at ss, 125 C (band 3: 2.0, 7.4 and 2.8 ps, at 25 ps steps), hence the read on
-                         # S + 4 (the runs of 2026-12-22)
+                         # more slowly at ss, 125 C (band 3: 2.0, 7.4 and 2.8 ps, at 25 ps steps) and at ss, 1.71 V,
+                         # -40 C (band 2: FB - REF moved 53.0, 11.6 and 5.4 ps on edges S + 3, S + 4 and S + 5,
+                         # where a read on S + 4 failed this check), hence the read on S + 5 (the runs of 2026-12-22)
 VC_SETTLE_V = 1.0e-3     # VC may move at most this over the 4 edges before band 0's read (0.18 mV at ff, 125 C
                          # and 0.03 mV at tt, 27 C in the runs of 2026-12-22). With the hold's tail falling with a
                          # time constant of about 7.5 cycles (the trial), about 1.4 times the 4-edge change is
@@ -438,11 +439,15 @@ def pulse_readings(p, k, period):
     return out
 
 
-def check_clear(p, band, row, period, t_first, stop):
+def check_clear(p, band, row, period, t_first, stop, fbb_falls):
     """A band's read is clear of its switches: the read pulse's last edge (FBB's fall) comes before the next
     switch's source time (or the run's end), and the pulses launched up to the switch edge S (S - 2 .. S, those in
     flight at the switch) have let FBB fall before the flop's sample that the bench reads (REFB's rise of edge
-    flags_before - 1), so that the FB pulse this sample sees, if any, was launched after S. Fails otherwise."""
+    flags_before - 1), so that the FB pulse this sample sees, if any, was launched after S. The fall is taken from
+    FBB's own falls (fbb_falls, every falling crossing of the run): the first after the latest FBB rise of those
+    pulses, since a band switch can merge a pulse in flight with the next (at ss, 1.71 V, -40 C FBB stayed high 5.35
+    ns across the switch from band 1 to 2), and a merged pulse has no fall of its own. Fails otherwise, and when no
+    pulse in flight has an FBB rise."""
     r, j = row["read"], row["flags_before"] - 1
     if row["flags_before"] >= p["ref"].size:
         raise edges.MeasureError(f"band {band}: no REF edge {row['flags_before']} to read the flags before")
@@ -457,11 +462,16 @@ def check_clear(p, band, row, period, t_first, stop):
         return
     sample = p["refb"][j]
     s = row["switch"]
-    for k in range(max(s - 2, 0), s + 1):
-        if not p["fbb_fall"][k] < sample:
-            raise edges.MeasureError(f"band {band}: pulse {k}, in flight at the switch, has FBB high until "
-                                     f"{p['fbb_fall'][k] * 1e9:.3f} ns, not before the sample at "
-                                     f"{sample * 1e9:.3f} ns")
+    rises = [x for x in p["fbb"][max(s - 2, 0):s + 1] if math.isfinite(x)]
+    if not rises:
+        raise edges.MeasureError(f"band {band}: no pulse in flight at the switch (edges {max(s - 2, 0)} to {s}) has "
+                                 "an FBB rise")
+    later = np.asarray(fbb_falls)[np.asarray(fbb_falls) > max(rises)]
+    if not (later.size and later[0] < sample):
+        fell = f"{later[0] * 1e9:.3f} ns" if later.size else "never"
+        raise edges.MeasureError(f"band {band}: FBB, high from the last pulse in flight at the switch (its rise at "
+                                 f"{max(rises) * 1e9:.3f} ns), falls {fell}, not before the sample at "
+                                 f"{sample * 1e9:.3f} ns")
 
 
 def flop_window(raw, vdd, period):
@@ -513,6 +523,7 @@ def measure(raw, vdd, period, t_first, stop):
     vec = {"ref": raw["v(ref)"], "fb": raw["v(fb)"], "t0": raw["v(xcore.t0)"], "t8": raw["v(xcore.t8)"],
            "t10": raw["v(xcore.t10)"], "refb": raw["v(xcore.refb)"], "fbb": raw["v(xcore.fbb)"]}
     p = pulse_edges(vec, t, vdd, period)
+    fbb_falls = falling_crossings(t, vec["fbb"], vdd / 2)
     if p["ref"].size < LAST_EDGE + 1:
         raise edges.MeasureError(f"only {p['ref'].size} REF edges in the run, {LAST_EDGE + 1} needed")
     window = flop_window(raw, vdd, period)
@@ -531,7 +542,7 @@ def measure(raw, vdd, period, t_first, stop):
         if abs(got["settle"]) * 1e12 > SETTLE_PS:
             raise edges.MeasureError(f"band {band}: FB - REF moved {got['settle'] * 1e12:.2f} ps from edge {r - 1} "
                                      f"to edge {r}, more than {SETTLE_PS:g} ps: the line has not settled")
-        check_clear(p, band, row, period, t_first, stop)
+        check_clear(p, band, row, period, t_first, stop, fbb_falls)
         when = p["ref"][row["flags_before"]] - READ_BEFORE_S
         got["bbq"] = level_at(t, raw["v(bbq)"], when, vdd, f"band {band}, BBQ")
         got["harm"] = level_at(t, raw["v(harm)"], when, vdd, f"band {band}, HARM")

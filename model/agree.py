@@ -152,7 +152,8 @@ def rtl_counts(path=RTL):
 
 def logic_pair(model, table, extra):
     """(band, tap index, pump code) of the pair on which the logic's coarse search ends (model/gen_table.py's rule:
-    the first lag after a lead at the hold level, else the first pair's trial) when FB runs extra seconds later."""
+    the first lag after a lead in its down-set at the hold level, else the first pair's trial) when FB runs extra
+    seconds later."""
     model.reset()
     model.set_fb_step(extra)
     found = gen_table.search(model, [(0.0, b, t) for b, t, _ in table])

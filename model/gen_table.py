@@ -9,11 +9,14 @@ Usage: python3 model/gen_table.py TT_PARAMS [--corner PARAMS ...] [--out OUT] [-
   (RUN, e.g. "bench model at tt, ss and ff, fref_mhz 400, 2026-12-19").
 
 Order. The 20 (band, tap) pairs sorted by their nominal delay N*td(band, v_mid) at tt, N = 6..10 the tap, v_mid
-the hold level where the coarse search leaves VC; i = 0 the least delay. The logic visits them in this order.
+the hold level where the coarse search leaves VC; i = 0 the least delay. The logic visits them in this order. The
+search does not rest on this order holding at other corners (at fast transistors, 1.89 V, 125 C, band 1's tap 6
+is shorter than band 0's tap 10): it only needs every pair visited after its down-set, the pairs of no larger band
+and no larger tap, which are shorter at any corner; check_order fails a table that breaks this.
 
 Lock points. For each corner given and each reference frequency from 200 to 400 MHz in 10 MHz steps, the coarse
-search's rule (rtl/ord_ctrl.sv) is worked on the model at v_mid: the first pair that lags after one that led,
-HARM low; or, when none does and the first pair lagged, the first pair's trial. The lock then lies on that pair
+search's rule (rtl/ord_ctrl.sv) is worked on the model at v_mid: the first pair that lags after a lead in its
+down-set, HARM low; or, when none does and the first pair lagged, the first pair's trial. The lock then lies on that pair
 at the VC above v_mid where FB - REF reaches the bang-bang threshold (wrapped to a period):
   lock VC    wrap(t_fix + N*td(band, VC) - bb_offset) = 0, VC in [v_mid, top of the control range]
 A point whose crossing lies beyond the top of the range is listed as out of reach.
@@ -80,21 +83,44 @@ def order(params: lm.Params):
     if params.corner != "tt":
         raise ValueError(f"the search order is set from the tt figures, not {params.corner}")
     m = lm.LoopModel(params, 400e6)  # the frequency does not enter the delays
-    return sorted((lm.TAPS[tap] * m.td(band, params.v_mid), band, tap) for band in range(4) for tap in range(5))
+    pairs = sorted((lm.TAPS[tap] * m.td(band, params.v_mid), band, tap) for band in range(4) for tap in range(5))
+    check_order(pairs)
+    return pairs
 
 
-def search(m, pairs):
-    """The coarse search's rule on the model at v_mid: (index, "found" or "trial"), or None."""
+def below(band, tap, other_band, other_tap):
+    """Whether pair (other_band, other_tap) lies in the down-set of (band, tap): no larger band, no larger tap, not
+    the pair itself. Such a pair is shorter at any corner: a pair's delay grows with its tap (more stages) and with
+    its band (more switched load on every stage) at one VC."""
+    return other_band <= band and other_tap <= tap and (other_band, other_tap) != (band, tap)
+
+
+def check_order(pairs):
+    """Fails (ValueError) unless every pair comes after its down-set, as the search needs (rtl/ord_ctrl.sv: a lag
+    ends the search only after a lead read in its down-set)."""
+    seen = set()
+    for _, band, tap in pairs:
+        missing = [(b, t) for b in range(4) for t in range(5) if below(band, tap, b, t) and (b, t) not in seen]
+        if missing:
+            raise ValueError(f"band {band} tap {lm.TAPS[tap]} comes before its shorter pairs {missing}")
+        seen.add((band, tap))
+
+
+def search(m, pairs, step=0.0):
+    """The coarse search's rule (rtl/ord_ctrl.sv) on the model at v_mid, with the returned clock `step` seconds
+    later: the first pair that lags after a lead at a pair of its down-set (below), HARM low: (index, "found"); or,
+    when none does and the first pair lagged with HARM low, (0, "trial"); else None."""
     v = m.p.v_mid
-    lead_seen = first_lagged = False
+    led = set()
+    first_lagged = False
     for i, (_, band, tap) in enumerate(pairs):
-        lead = m.wrap(m.delay(band, tap, v) - m.p.bb_offset) < 0
+        lead = m.wrap(m.delay(band, tap, v) + step - m.p.bb_offset) < 0
         harm = m.harm_flag(band, v, tap)
         if lead:
-            lead_seen = True
+            led.add((band, tap))
         elif i == 0 and not harm:
             first_lagged = True
-        if not lead and lead_seen and not harm:
+        if not lead and not harm and any(below(band, tap, b, t) for b, t in led):
             return i, "found"
     return (0, "trial") if first_lagged else None
 
@@ -250,8 +276,10 @@ def svh_text(rows, missed, points, params_list, paths, outliers=()):
 //
 // Order: the 20 pairs sorted by their nominal delay N*td(band, VC mid) at tt, VC mid = {tt.v_mid:.4f} V (the hold
 // level), N = 6..10 the tap (tap code 0..4), i = 0 the least delay. The coarse search stops at the first pair that
-// lags after one that led, so a lock on pair i sits where its delay lies between pair i - 1's nominal delay and
-// its own (the first pair's trial: below its nominal delay).
+// lags after a lead in its down-set (the pairs of no larger band and no larger tap, shorter at any corner); the
+// order only has to visit every pair after its down-set, which the generator checks, not to hold at every corner.
+// Where it does hold, a lock on pair i sits where its delay lies between pair i - 1's and its own (the first
+// pair's trial: below its nominal delay).
 // Pump code: over the pair's lock points from 200 to 400 MHz in 10 MHz steps at the corners {used} (the model's
 // search rule and lock VC, the model at each point's corner and frequency), the c in 0..31 (Icp = (1 + c)*unit)
 // with the fewest of the points at {" and ".join(map(str, ROW_FREQS_MHZ))} MHz (the rows' own) outside f_ref/BW {BW_ROW[0]:g} to {BW_ROW[1]:g} or under PM {PM_ROW:g} deg,

@@ -30,7 +30,8 @@
 //
 //   reset --> INIT [0] --------> CMOVE [1] <--> CMEAS [2] --(no candidate)--> FAIL [10]
 //   HOLD=1    INIT_HOLD cycles   next candidate  settle, sample BBQ, HARM   (or, once, the first pair's trial)
-//                                                  | the first candidate that lags after one that led, HARM low
+//                                                  | the first candidate that lags after a lead in its
+//                                                  | down-set (shorter at any corner), HARM low
 //                                                  v
 //   FMOVE [11] (forced codes, or the trial) --> RELEASE [3] --> SAR [4] --> VERIFY [5] --(BBQ toggles)--> LOCK [6]
 //                                            HOLD=0, settle   5 bits     track K                      track K
@@ -40,15 +41,22 @@
 //   line swept once to the least-delay pair and back) --> WSETTLE [9] (HOLD=0) --> VERIFY --> LOCK.
 //   Without kept codes (standby before a lock) the exit is INIT. MANUAL [12]: the forced codes drive the line.
 //
-// The coarse search. The 20 (band, tap) pairs are visited in the table's order, least nominal delay first
-// (ord_ctrl_table.svh), with HOLD high so that VC sits at mid-range and the delay is the pair's own. FB - REF at
-// the pins is t_fix + N*td; wrapped to a period, BBQ reads 1 (leads) for a total delay between half a period and
-// a period past an edge, 0 (lags) from there to half a period past the next. So the delay crosses a period where a
-// lead turns into a lag; a lag read before any lead means a total delay under half a period (at 200 MHz the
-// least-delay pairs lie there), not a pair past the lock, and does not end the search. The search ends at the
-// first pair that lags after one that led, with HARM low in its samples and not barred by an earlier HARM restart:
-// its delay at mid-range is the least one past a period, so the loop closes by raising VC a little. The pump code
-// is the table's for that pair.
+// The coarse search. The 20 (band, tap) pairs are visited in the table's order (ord_ctrl_table.svh), with HOLD high
+// so that VC sits at mid-range and the delay is the pair's own. FB - REF at the pins is t_fix + N*td; wrapped to a
+// period, BBQ reads 1 (leads) for a total delay between half a period and a period past an edge, 0 (lags) from
+// there to half a period past the next. A lag alone does not say on which side of that wrap a pair lies: below
+// half a period (at 200 MHz the least-delay pairs lie there) or just past a period. What does not change with the
+// corner is the line's structure: at one VC a pair's delay grows with its tap (more stages) and with its band
+// (more switched load on every stage), so pair (b, n) is certainly shorter than (b', n') when b <= b' and n <= n'.
+// A lag ends the search only after a lead at such a shorter pair (its down-set: same band or faster, same tap or
+// earlier): that pair lay between half a period and a period, so this one, longer and lagging, lies past the
+// period, and the loop closes by raising VC a little. The table's order need not hold at other corners (at fast
+// transistors, 1.89 V, 125 C, six stages of band 1 are shorter than ten of band 0, against the tt order); it must
+// only visit every pair after its down-set, which the order by delay at tt does and model/gen_table.py checks. The
+// search ends at the first such lag, with HARM low in its samples and not barred by an earlier HARM restart. The
+// pump code is the table's for that pair. (A pair just past a period always has one: the pair one tap shorter in
+// its band lies at least 6/7 of its delay, and tap 6 of the next faster band at least 1/r of it, r the band's
+// stage ratio, under 2: both past half a period.)
 // No such pair. If the first pair lagged (HARM low), the lock may lie below every pair's delay at mid-range, where
 // the loop has to raise VC from mid-range (at the slow corner at 400 MHz the lock needs tap 6 near band 0's fast
 // end): the first pair is tried once with the loop closed (FMOVE, RELEASE, SAR, VERIFY). Its total delay lies
@@ -202,7 +210,7 @@ module ord_ctrl (
   state_t      state_q, state_d;
   logic [6:0]  cnt_q, cnt_d;          // cycle counter within a state
   logic [4:0]  ci_q, ci_d;            // candidate index (table order)
-  logic        lead_q, lead_d;        // a lead was read in this search
+  logic [19:0] led_q, led_d;          // the pairs that led in this search, bit 5*band + tap
   logic        look_q, look_d;        // the first pair lagged with HARM low in this search
   logic        tlo_q, tlo_d;          // the first pair was tried with the loop closed (since INIT or a lock)
   logic [1:0]  band_q, band_d;
@@ -349,6 +357,7 @@ module ord_ctrl (
   logic       co_lead;
   logic       bit_keep;
   logic       co_usable;     // the pair's reading may end the search: HARM low, not barred
+  logic       below_led;     // a pair of the present one's down-set (band and tap each no larger) led
   logic       do_search, do_init, do_restart, do_harm, do_fail, do_verify, do_trial;
 
   always_comb begin
@@ -371,13 +380,19 @@ module ord_ctrl (
     k_sar = k_q;
     if (!bit_keep) k_sar[bit_q] = 1'b0;
     if (bit_q != 3'd0) k_sar[bit_q - 3'd1] = 1'b1;
+    // The down-set of the pair under test: every pair at most its band and at most its tap, certainly shorter at
+    // any corner (the pair itself has not led: each pair is read once a search).
+    below_led = 1'b0;
+    for (int b = 0; b < 4; b++)
+      for (int t = 0; t < 5; t++)
+        if (b <= int'(band_q) && t <= int'(tap_q) && led_q[5 * b + t]) below_led = 1'b1;
   end
 
   always_comb begin
     state_d = state_q;
     cnt_d   = cnt_q;
     ci_d    = ci_q;
-    lead_d  = lead_q;
+    led_d   = led_q;
     look_d  = look_q;
     tlo_d   = tlo_q;
     band_d  = band_q;
@@ -473,9 +488,9 @@ module ord_ctrl (
             hany_d = hany_q | HARM;
           end
           if (cnt_q == 7'(CO_SETTLE + CO_SAMPLES - 1)) begin
-            if (co_lead) lead_d = 1'b1;
+            if (co_lead) led_d[5 * band_q + tap_q] = 1'b1;
             if (!co_lead && co_usable && ci_q == 5'd0) look_d = 1'b1;
-            if (!co_lead && lead_q && co_usable) begin
+            if (!co_lead && below_led && co_usable) begin
               state_d = S_RELEASE;          // found: close the loop on this pair
               cnt_d   = 7'd0;
               hold_d  = 1'b0;
@@ -642,7 +657,7 @@ module ord_ctrl (
       hold_d  = 1'b1;
       lock_d  = 1'b0;
       valid_d = 1'b0;
-      lead_d  = 1'b0;
+      led_d   = '0;
       look_d  = 1'b0;
     end
     if (do_trial) begin
@@ -678,7 +693,7 @@ module ord_ctrl (
       state_q <= S_INIT;
       cnt_q   <= 7'd0;
       ci_q    <= 5'd0;
-      lead_q  <= 1'b0;
+      led_q   <= '0;
       look_q  <= 1'b0;
       tlo_q   <= 1'b0;
       band_q  <= cand_band(5'd0);
@@ -707,7 +722,7 @@ module ord_ctrl (
       state_q <= state_d;
       cnt_q   <= cnt_d;
       ci_q    <= ci_d;
-      lead_q  <= lead_d;
+      led_q   <= led_d;
       look_q  <= look_d;
       tlo_q   <= tlo_d;
       band_q  <= band_d;

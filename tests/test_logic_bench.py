@@ -8,6 +8,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,7 +122,8 @@ def test_expected_search_known_answers(monkeypatch):
     2.345 ns on the first three pairs (band 0, taps 6 to 8: under a period, they lead) and 2.511 ns on the fourth,
     band 0 tap 9, which lags (on the figures before the mux of kit cells, t_fix 0.913 ns, the fifth, band 0 tap 10).
     At 200 MHz the first three pairs (totals under 2.5 ns, half a period) lag, the next twelve (2.511 to 4.916 ns)
-    lead, and band 3 tap 7 (5.171 ns), the sixteenth, is the first lag after a lead."""
+    lead, and band 3 tap 7 (5.171 ns), the sixteenth, is the first lag after a lead in its down-set (band 3 tap 6
+    and band 2 tap 7 among those leads)."""
     h = FakeHarness(400)
     table = nominal_table(h.p)
     monkeypatch.setattr(tb_cases, "TABLE", table)
@@ -132,6 +134,32 @@ def test_expected_search_known_answers(monkeypatch):
     assert table[i][:2] == (3, 1) and i == 15
     # half a period more delay at 200 MHz: the crossing moves, a different pair is found
     assert tb_cases.expected_search(h, 2.5e-9) != 15
+
+
+def test_inverted_order_case_known_answers(monkeypatch):
+    """Case inverted_order's figures: band 1's stages scaled so that table pair 5 (band 1 tap 6) is 50 ps shorter
+    than pair 4 (band 0 tap 10) at the hold level, every other band unchanged. At 200 MHz with the boundary at half
+    a period put between them, a rule on the table's order ends on pair 5 (below half a period), the logic's rule
+    on band 3 tap 7 (table index 15 of the nominal order), past a period."""
+    h = FakeHarness(200)
+    table = nominal_table(h.p)
+    monkeypatch.setattr(tb_cases, "TABLE", table)
+    assert table[4][:2] == (0, 4) and table[5][:2] == (1, 0)
+    p = tb_cases._inverted_params(h.p)
+    m = lm.LoopModel(p, 200e6)
+    gap = m.delay(0, 4, p.v_mid) - m.delay(1, 0, p.v_mid)
+    assert gap == pytest.approx(50e-12, abs=1e-15)
+    for band in (0, 2, 3):
+        assert p.td[band] == h.p.td[band]
+    ratio = np.asarray(p.td[1]) / np.asarray(h.p.td[1])
+    assert np.allclose(ratio, ratio[0]) and 0.9 < ratio[0] < 1.0
+    h.p, h.model = p, m
+    step = (h.T / 2 + p.bb_offset - (m.delay(0, 4, p.v_mid) - gap / 2)) % h.T
+    assert tb_cases._any_lead_rule(h, step) == 5
+    assert tb_cases.expected_search(h, step) == 15
+    # pairs of one band cannot be put out of order: the case refuses them
+    with pytest.raises(tb_cases.CaseFailed):
+        tb_cases._inverted_params(h.p, first=0)
 
 
 def linear_harness(slope_s_per_v=-1e-9):

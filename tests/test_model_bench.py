@@ -3,6 +3,7 @@
 
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -406,23 +407,83 @@ def test_gen_table_order_and_codes(tmp_path):
 
 def test_gen_table_search_rule():
     # the rule checked against its definition, recomputed here from the wrapped error at VC mid of each pair in
-    # order: the search ends at the first lag after a lead (or on the first pair's trial)
+    # order: the search ends at the first lag after a lead in the pair's down-set (or on the first pair's trial)
     p = params_tt()
     pairs = gen_table.order(p)
-    m = lm.LoopModel(p, 400e6)
-    found = gen_table.search(m, pairs)
-    assert found is not None
-    i, how = found
-    leads = [m.wrap(m.delay(b, t, p.v_mid) - p.bb_offset) < 0 for _, b, t in pairs]
-    if how == "found":
-        assert not leads[i] and any(leads[:i])
-        assert not any((not leads[j]) and any(leads[:j]) and not m.harm_flag(pairs[j][1], p.v_mid, pairs[j][2])
-                       for j in range(i))
-    else:
-        assert not leads[0] and i == 0
+    for f in (200e6, 400e6):
+        m = lm.LoopModel(p, f)
+        found = gen_table.search(m, pairs)
+        assert found is not None
+        i, how = found
+        leads = [m.wrap(m.delay(b, t, p.v_mid) - p.bb_offset) < 0 for _, b, t in pairs]
+
+        def validated(j):
+            _, b, t = pairs[j]
+            return (not leads[j] and not m.harm_flag(b, p.v_mid, t)
+                    and any(leads[k] and pairs[k][1] <= b and pairs[k][2] <= t for k in range(j)))
+
+        if how == "found":
+            assert validated(i) and not any(validated(j) for j in range(i))
+        else:
+            assert not leads[0] and i == 0
     # a second corner given twice is refused
     with pytest.raises(ValueError):
         gen_table.table(p, [p])
+
+
+class StandInModel:
+    """Pairs' FB - REF given directly (s), a period of 4 ns, the threshold at zero, HARM from a set."""
+
+    def __init__(self, delays, harm=()):
+        self.T = 4e-9
+        self.p = types.SimpleNamespace(v_mid=0.7, bb_offset=0.0)
+        self.delays, self.harm = delays, set(harm)
+
+    def delay(self, band, tap, v):
+        return self.delays[(band, tap)]
+
+    def wrap(self, t):
+        return (t + self.T / 2) % self.T - self.T / 2
+
+    def harm_flag(self, band, v, tap):
+        return int((band, tap) in self.harm)
+
+
+def stand_in_pairs(delays):
+    return [(0.0, b, t) for b, t in delays]
+
+
+def test_gen_table_search_out_of_order_known_answers():
+    # A lead reads 2 to 4 ns mod 4 ns. Band 1's tap 6 (1.95 ns) is shorter than band 0's tap 8 (2.05 ns), against the
+    # table's order, with the half-period boundary between them: it lags below half a period. Its down-set, band 0's
+    # tap 6, lagged, so the search goes on to band 1's tap 8 (4.2 ns: past a period), whose down-set holds leads.
+    d = {(0, 0): 1.2e-9, (0, 1): 1.6e-9, (0, 2): 2.05e-9, (1, 0): 1.95e-9, (1, 1): 2.6e-9, (0, 3): 3.0e-9,
+         (0, 4): 3.6e-9, (1, 2): 4.2e-9}
+    assert gen_table.search(StandInModel(d), stand_in_pairs(d)) == (7, "found")
+    # the same with the later pair's HARM high: not taken, and nothing after it: the first pair lagged, so its trial
+    assert gen_table.search(StandInModel(d, harm={(1, 2)}), stand_in_pairs(d)) == (0, "trial")
+    # band 1's tap 6 just past a period, its down-set (band 0's tap 6) leading: found at once
+    d2 = {(0, 0): 2.2e-9, (0, 1): 2.6e-9, (0, 2): 3.0e-9, (1, 0): 4.1e-9, (1, 1): 4.8e-9}
+    assert gen_table.search(StandInModel(d2), stand_in_pairs(d2)) == (3, "found")
+    # a step moves every pair: 1.9 ns later, band 0's taps 6 and 7 (4.1, 4.5) lag past a period; tap 7's down-set
+    # (tap 6) lagged, and the first pair has no down-set, so nothing is found: the first pair's trial
+    assert gen_table.search(StandInModel(d2), stand_in_pairs(d2), step=1.9e-9) == (0, "trial")
+    # every pair leads: no pair, no trial
+    d3 = {(0, 0): 2.2e-9, (0, 1): 2.6e-9, (1, 0): 3.1e-9}
+    assert gen_table.search(StandInModel(d3), stand_in_pairs(d3)) is None
+
+
+def test_gen_table_order_needs_the_down_set_first():
+    gen_table.check_order(gen_table.order(params_tt()))  # the tt order visits every pair after its down-set
+    every = [(0.0, b, t) for b in range(4) for t in range(5)]
+    gen_table.check_order(every)  # band by band is another such order
+    # a pair moved before a pair of its down-set fails: each (pair, shorter pair) swapped in the band-by-band order
+    for pair, shorter in (((0, 1), (0, 0)), ((1, 0), (0, 0)), ((3, 4), (2, 4))):
+        bad = list(every)
+        i, j = bad.index((0.0, *pair)), bad.index((0.0, *shorter))
+        bad[i], bad[j] = bad[j], bad[i]
+        with pytest.raises(ValueError):
+            gen_table.check_order(bad)
 
 
 def test_gen_table_vc_for_delay_clamps():

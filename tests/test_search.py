@@ -111,10 +111,10 @@ def reading(s_f=100e-12, s_r=30e-12, window=WINDOW, **more):
 
 
 def test_definitions():
-    # band 0 is read once the tap mux has walked and VC has settled, each later band four edges after its switch
+    # band 0 is read once the tap mux has walked and VC has settled, each later band five edges after its switch
     assert search.SCHEDULE[0]["read"] >= 20
     for row in search.SCHEDULE[1:]:
-        assert row["read"] == row["switch"] + 4
+        assert row["read"] == row["switch"] + 5
     for a, b in zip(search.SCHEDULE, search.SCHEDULE[1:]):
         assert a["flags_before"] == b["switch"]
     assert search.SCHEDULE[-1]["flags_before"] == search.LAST_EDGE
@@ -255,6 +255,36 @@ def test_measure_read_pulse_past_next_switch_fails():
     raw, t_first, stop = synthetic_raw(td=(100e-12, 150e-12, 1500e-12, 1550e-12))
     with pytest.raises(edges.MeasureError, match="next switch|in flight"):
         search.measure(raw, VDD, T, t_first, stop)
+
+
+def clear_edges(period=T):
+    """Per-pulse edges as pulse_edges gives them, REF rise k at k periods: REFB 50 ps later, FBB rising 1 ns after
+    REF and high for 0.6 of a period."""
+    k = np.arange(search.LAST_EDGE + 1)
+    ref = 1e-9 + k * period
+    p = {"ref": ref, "refb": ref + 50e-12, "fbb": ref + 1e-9, "fbb_fall": ref + 1e-9 + 0.6 * period}
+    return p, float(ref[0]) - 0.15e-9, float(ref[-1]) + search.STOP_AFTER_S
+
+
+def test_check_clear_merged_pulse_in_flight():
+    # band 2's switch: the pulse in flight at S stays high across the next pulse's rise (merged, no fall of its own);
+    # FBB's stream falls after the merged high, before the sample: clear. Falling late instead: not clear.
+    band, row = 2, search.SCHEDULE[2]
+    p, t_first, stop = clear_edges()
+    s = row["switch"]
+    p["fbb_fall"][s] = np.nan
+    falls = [x for i, x in enumerate(p["fbb_fall"]) if i != s and np.isfinite(x)]
+    search.check_clear(p, band, row, T, t_first, stop, falls)  # the stream has pulse S + 1's fall after S's rise
+    sample = p["refb"][row["flags_before"] - 1]
+    late = [x for x in falls if x < p["fbb"][s]] + [sample + 1e-12]
+    with pytest.raises(edges.MeasureError, match="not before the sample"):
+        search.check_clear(p, band, row, T, t_first, stop, late)
+    with pytest.raises(edges.MeasureError, match="never"):
+        search.check_clear(p, band, row, T, t_first, stop, [x for x in falls if x < p["fbb"][s]])
+    # no pulse in flight with an FBB rise: the check cannot decide, and fails
+    p["fbb"][s - 2:s + 1] = np.nan
+    with pytest.raises(edges.MeasureError, match="no pulse in flight"):
+        search.check_clear(p, band, row, T, t_first, stop, falls)
 
 
 def test_measure_unsettled_fails():

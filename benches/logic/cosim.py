@@ -38,6 +38,8 @@ LOGIC_CASES = [
     ("two_period_start", 400),
     ("beyond_reach", 200),
     ("first_pair", 400),
+    ("inverted_order", 200),
+    ("inverted_order", 250),
     ("standby_1us", 200),
     ("standby_100us", 200),
     ("standby_10ms", 200),

@@ -304,35 +304,19 @@ async def case_two_period_start(h):
 
 
 def expected_search(h, step):
-    """The coarse search's rule worked on the model at VC mid-range with a step in the returned clock's delay:
-    the index (table order) of the first pair that lags after one that led, HARM low; None when there is none."""
-    m = h.model
-    v = h.p.v_mid
-    lead_seen = False
-    for i, (band, tap, _) in enumerate(TABLE):
-        d = m.p.t_fix + m.fb_step + step + lm.TAPS[tap] * m.td(band, v)
-        lead = m.wrap(d - h.p.bb_offset) < 0
-        if lead:
-            lead_seen = True
-        elif lead_seen and not m.harm_flag(band, v, tap):
-            return i
-    return None
+    """The coarse search's rule (rtl/ord_ctrl.sv, worked by model/gen_table.py's search) on the model at VC
+    mid-range with a step in the returned clock's delay: the index (table order) of the first pair that lags after a
+    lead in its down-set, HARM low; None when there is none (the first pair's trial is expected_pair's)."""
+    found = gen_table.search(h.model, [(0.0, band, tap) for band, tap, _ in TABLE], step)
+    return found[0] if found is not None and found[1] == "found" else None
 
 
 def expected_pair(h, step):
     """The pair (table index) the logic closes the loop on after a search with a step in the returned clock's delay:
     the search rule's pair, or, when it finds none and the first pair lagged with HARM low, the first pair (its
     trial with the loop closed, ord_ctrl's FMOVE); None when neither."""
-    idx = expected_search(h, step)
-    if idx is not None:
-        return idx
-    m = h.model
-    v = h.p.v_mid
-    band, tap, _ = TABLE[0]
-    d = m.p.t_fix + m.fb_step + step + lm.TAPS[tap] * m.td(band, v)
-    if m.wrap(d - h.p.bb_offset) >= 0 and not m.harm_flag(band, v, tap):
-        return 0
-    return None
+    found = gen_table.search(h.model, [(0.0, band, tap) for band, tap, _ in TABLE], step)
+    return None if found is None else found[0]
 
 
 def pair_margin(h, band, tap, step):
@@ -425,6 +409,70 @@ async def case_first_pair(h):
     o = h.out
     check((o["BAND"], o["TAP"]) == TABLE[0][:2], f"locked on band {o['BAND']} tap {o['TAP']}, not the first pair")
     check(h.model.vc > h.p.v_mid, f"VC {h.model.vc:.3f} V at lock, not above mid-range")
+    await holds_lock(h)
+
+
+INVERT_GAP_S = 50e-12  # band 1's tap 6 this much shorter than band 0's tap 10 at VC mid in case inverted_order (the
+                       # line at fast transistors, 1.89 V, 125 C, schematic netlists: 49 to 71 ps shorter from 200 to
+                       # 258 MHz, where the tt figures put it 33 ps longer)
+
+
+def _inverted_params(p, first=4, gap=INVERT_GAP_S):
+    """The figures with the stage delays of the band of table pair first + 1 scaled (at every VC) so that that
+    pair, the next in the table's order, is `gap` shorter than pair `first` at VC mid: the two pairs out of the
+    table's order, as six stages of band 1 against ten of band 0 are at fast transistors, 1.89 V and 125 C. Fails
+    unless the two pairs lie in different bands (within a band the order cannot invert)."""
+    (b0, t0, _), (b1, t1, _) = TABLE[first], TABLE[first + 1]
+    check(b0 != b1, f"precondition: table pairs {first} and {first + 1} are of one band")
+    m = lm.LoopModel(p, 400e6)
+    want = (m.t_fix_of(b0) + lm.TAPS[t0] * m.td(b0, p.v_mid) - gap - m.t_fix_of(b1)) / lm.TAPS[t1]
+    scale = want / m.td(b1, p.v_mid)
+    data = {f: getattr(p, f) for f in p.__dataclass_fields__}
+    data["td"] = [[x * scale for x in row] if band == b1 else list(row) for band, row in enumerate(p.td)]
+    data["source"] = f"{p.source}; band {b1}'s stage delays x{scale:.4f} (case inverted_order)"
+    out = lm.Params(**data)
+    out.validate()
+    return out
+
+
+def _any_lead_rule(h, step):
+    """What a rule that rests on the table's order would take: the first pair that lags after any pair that led,
+    HARM low (the case's precondition, not the logic's rule)."""
+    m = h.model
+    v = h.p.v_mid
+    lead_seen = False
+    for i, (band, tap, _) in enumerate(TABLE):
+        lead = m.wrap(m.delay(band, tap, v) + step - h.p.bb_offset) < 0
+        if lead:
+            lead_seen = True
+        elif lead_seen and not m.harm_flag(band, v, tap):
+            return i
+    return None
+
+
+async def case_inverted_order(h, first=4):
+    """Two pairs out of the table's order (table pairs 4 and 5, band 0 tap 10 and band 1 tap 6, with the second
+    made 50 ps shorter) and the returned clock's delay placed so that the lead/lag boundary at half a period falls
+    between them: the later pair lags, below half a period, after the earlier one led. The logic must not close
+    the loop there: it ends on a pair past a period, which locks and holds."""
+    p = _inverted_params(h.p, first)
+    h.p = p
+    h.model = lm.LoopModel(p, h.fref_mhz * 1e6)
+    m = h.model
+    mid = 0.5 * (m.delay(*TABLE[first][:2], p.v_mid) + m.delay(*TABLE[first + 1][:2], p.v_mid))
+    step = (h.T / 2 + p.bb_offset - mid) % h.T
+    h.fig["fb_step_ns"] = step * 1e9
+    check(_any_lead_rule(h, step) == first + 1,
+          f"precondition: a rule on the table's order would end on pair {_any_lead_rule(h, step)}, not {first + 1}")
+    want = expected_pair(h, step)
+    check(want is not None and want != first + 1, f"precondition: the logic's rule gives pair {want}")
+    band, tap, _ = TABLE[want]
+    check(pair_aligns(h, band, tap, step), f"precondition: pair {want} cannot align in the control range")
+    h.fig["expected_pair"] = want
+    m.set_fb_step(step)
+    await cold_lock(h)
+    o = h.out
+    check((o["BAND"], o["TAP"]) == (band, tap), f"locked on band {o['BAND']} tap {o['TAP']}, not pair {want}")
     await holds_lock(h)
 
 
@@ -676,6 +724,7 @@ CASES = {
     "two_period_start": case_two_period_start,
     "beyond_reach": case_beyond_reach,
     "first_pair": case_first_pair,
+    "inverted_order": case_inverted_order,
     "standby_1us": _standby_case(1e-6),
     "standby_100us": _standby_case(1e-4),
     "standby_10ms": _standby_case(1e-2),

@@ -106,6 +106,8 @@ Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that ever
 list, signoff/pending, which CI prints. The corners and rows are the specification's, locked in
 signoff/ordith.limits.toml; bench `loop` also holds a row of the project's own (hold_settled, the drift across the
 hold window within 5 ps). While designing: `make block CELL=ord_dcell`, `make line CORNER=ss`, `make loop CORNER=ff`,
+`make search CORNER=ff TEMP=125` (bench search at one corner and temperature), `make search-sweep` (bench search
+at every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff, into build/search_sweep),
 `make cycle-cost` (CPU seconds a reference cycle of the loop bench runs found in build/), and `make cost` (each
 bench's CPU-minutes at each corner and point from the last `signoff run`, or `make cost FOLDER=...` for another run's
 folder: the table under "CI budget" below).
@@ -135,7 +137,8 @@ Built: every analog leaf as a transistor schematic, each with a block deck; ord_
 fixture; the line bench and the closed-loop bench on transistors (the logic's outputs are static codes there: one kit
 buffer for each logic level on a supply of its own, VDDL, drives every code net of that level through the net's own
 wire, as the logic's registers would drive them); the logic ord_ctrl with its Icarus reset bench and its cocotb bench
-around the model (bench `logic`); the z-domain model (model/) with bench `model` (block figures measured at the
+around the model (bench `logic`), and bench `search` (the logic's coarse search in Icarus on a corner's transistor
+readings at the hold level, 200 to 400 MHz); the z-domain model (model/) with bench `model` (block figures measured at the
 corner: the line's stage delays and t_fix for each band, the pump's currents and its charge at zero error at codes
 1, 8 and 23, the filter with its leakage over VC and HOLD's settling from each rail, the bang-bang offset, the
 converter's lags of VN and VP behind VC from an ac analysis; then bandwidth and phase margin with the loop's
@@ -191,6 +194,23 @@ The step "The drawn line fast and switching" (2026-12-21) changed:
   table-runs, make table, 2026-12-21), and the bench figures that follow are of this run.
 The IP's benches take ord_line from signoff as a cell of its own, so the switch to the extraction is one key, not yet
 given (signoff/pending, key ord_line_layout).
+
+The step "The coarse search at every crossing" (2026-12-22) changed:
+- Bench search (benches/search.py; docs/blocks.md gives its figures): ord_core whole in HOLD at one corner, the four
+  bands read in one transient at 200 MHz with a copy of ord_bbpd for its reset window, then rtl/ord_ctrl.sv in Icarus
+  (benches/search_tb.sv) on the BBQ and HARM that those readings give at 801 reference frequencies from 200 to 400
+  MHz. Its row search_crossing (the project's own, at fast transistors, 1.89 V, 125 C) counts the frequencies with a
+  pair past one period at the hold level where the search ends elsewhere. On the former rule it read 20, from
+  236.25 to 241.00 MHz (signoff sim on commit fff85bd, 2026-12-22): band 1's tap 6 is 44 ps shorter than band 0's tap
+  10 there, against the table's order by delay at tt, and the search closed the loop on it from below half a period.
+- The coarse search's rule (rtl/ord_ctrl.sv, model/gen_table.py's copy): a lag ends the search only after a lead in
+  its down-set, the pairs of no larger band and no larger tap, which are shorter at any corner; the table need only
+  visit each pair after its down-set, which the generator checks. The table (made again from the same figures,
+  tests/cases/params_*.json) keeps its pairs and codes: no pair leaves its order at tt, ss or ff, so the lock points,
+  bench loop's presets and the model's figures stand. Bench logic has the case inverted_order (band 1 made 50 ps
+  short of band 0's tap 10), which failed on the former rule and locks on the new one.
+- Not mended, in signoff/pending: below 227.83 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the
+  hold level (reach_fast_hot), and the charge that ord_cp's idle node shares onto VCP in HOLD (hold_charge).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the

@@ -144,7 +144,7 @@ moves from the tree's output to the chain's end.
 Bench search (benches/search.py, the project's row search_crossing at ff, 125 C) runs the logic's coarse search on
 one corner's transistor readings. One deck: ord_core whole with the replica tree at 200 MHz, HOLD high and VC not
 forced (ord_lpf's hold gives it), SEL at tap 8, K = 16, IP = 0, the band stepped 0, 1, 2, 3 in one transient (band
-0 for 28 cycles, then seven cycles a band, each read four edges after its switch), and a copy of ord_bbpd behind
+0 for 28 cycles, then eight cycles a band, each read five edges after its switch), and a copy of ord_bbpd behind
 its input-stage copies whose input is swept one 15 ps step a cycle. In HOLD the PFD still pulses and each UP pulse
 shares the charge of ord_cp's idle node DUM (200 fF, left near 1.6 V by the operating point) onto VCP: VC rose by
 0.2 V in a trial and took about 50 cycles to come back. In use INIT_HOLD gives it that time; the bench runs the

@@ -307,6 +307,33 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   first_pair's step) asks that the threshold be crossed inside the control range with 20 ps of error beyond it at
   both ends (tb_cases.pair_aligns, with known-answer tests); the jump is now 725 ps and the case locks again in
   3.29 us (signoff sim, bench logic at tt).
+- **The coarse search rested on the table's order by delay at tt** (bench search at ff, 1.89 V, 125 C, signoff sim
+  on commit fff85bd, 2026-12-22, schematic netlists: missed_crossings 20, from 236.25 to 241.00 MHz). There band 1's
+  stage (178.04 ps) is under 10/6 of band 0's (112.55 ps), so band 1's tap 6 (G 1956.5 ps) is 44 ps shorter than
+  band 0's tap 10 (2000.5 ps), the pair before it in the table; where BBQ's lead boundary (T/2 less 117.8 ps) falls
+  between them, tap 10 leads and tap 6 lags from below half a period, and "the first lag after a lead" closed the
+  loop half a period from alignment, where no lock follows and each restart repeats the same search (on the model:
+  case inverted_order below; the closed transistor loop was not run at this crossing). Fix (rtl/ord_ctrl.sv,
+  model/gen_table.py): a lag ends the search only after a lead in its down-set, the pairs of no larger band and no
+  larger tap, which are shorter at any corner; the order only has to visit each pair after its down-set
+  (gen_table.check_order). The table's pairs and codes did not change (no inversion at tt, ss or ff). Case
+  inverted_order (bench logic, tt figures with band 1 made 50 ps short of band 0's tap 10) failed on the former rule
+  (FAIL after 1227 logic cycles at 200 and 250 MHz) and locks with the new one.
+- **Below 228 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the hold level** (the same run:
+  unreached_points 112, the slowest pair's G 4389.2 ps, reach_lo_mhz 227.83). The hot fast line is the fastest: its
+  slowest band's stage is 347.6 ps at VC 0.729 V. Not fixed: the IP does not lock there (signoff/pending,
+  reach_fast_hot).
+
+## The coarse-search bench (bench search)
+- **BBQ's boundary taken from FB's duty alone** (FBB high at REFB's rise) read band 1 at 200 MHz as a lead about 290
+  ps from its boundary where the transistors read a lag (ff, 125 C, 2026-12-22): FBB is high about 460 ps longer
+  than half a period, and a rise of FBB while REFB is high resets ord_bbpd's latch. Fix: the rule with the flop's
+  reset window, measured by a copy of ord_bbpd in the deck (lead boundary T/2 less 117.8 ps there).
+- **VC under HOLD moved 0.2 V in the first cycles**: the PFD's UP pulses share the pump's idle node DUM (200 fF,
+  near 1.6 V at the operating point) onto VCP. Fix: the deck starts DUM and the pump's switch nodes at the
+  operating point's VCP, as INIT_HOLD leaves them in use (signoff/pending, hold_charge).
+- **At 25 ps steps G read about 22 ps high** (ff, 125 C, band 0's tap 10 2024.8 against 2000.5 ps at 12.5 ps) and FB
+  scattered 18 ps from edge to edge at ff, -40 C. Fix: 12.5 ps steps (16.5 against 8.4 CPU-minutes a run).
 
 ## Loop bench (this step)
 - **The loop bench counted the logic's stand-ins in the IP's power** (18 code buffers, RST_B's buffer, two load
