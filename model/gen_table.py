@@ -16,7 +16,7 @@ and no larger tap, which are shorter at any corner; check_order fails a table th
 
 Lock points. For each corner given and each reference frequency from 200 to 400 MHz in 10 MHz steps, the coarse
 search's rule (rtl/ord_ctrl.sv) is worked on the model at v_mid: the first pair that lags after a lead in its
-down-set, HARM low; or, when none does and the first pair lagged, the first pair's trial. The lock then lies on that pair
+down-set, HARM low there and in its down-set; or, when none does and the first pair lagged, the first pair's trial. The lock then lies on that pair
 at the VC above v_mid where FB - REF reaches the bang-bang threshold (wrapped to a period):
   lock VC    wrap(t_fix + N*td(band, VC) - bb_offset) = 0, VC in [v_mid, top of the control range]
 A point whose crossing lies beyond the top of the range is listed as out of reach.
@@ -108,18 +108,21 @@ def check_order(pairs):
 
 def search(m, pairs, step=0.0):
     """The coarse search's rule (rtl/ord_ctrl.sv) on the model at v_mid, with the returned clock `step` seconds
-    later: the first pair that lags after a lead at a pair of its down-set (below), HARM low: (index, "found"); or,
-    when none does and the first pair lagged with HARM low, (0, "trial"); else None."""
+    later: the first pair that lags after a lead at a pair of its down-set (below), with HARM low at it and at every
+    pair of its down-set read before it (a shorter line spanning a period bars the longer ones): (index, "found");
+    or, when none does and the first pair lagged with HARM low, (0, "trial"); else None."""
     v = m.p.v_mid
-    led = set()
+    led, harmed = set(), set()
     first_lagged = False
     for i, (_, band, tap) in enumerate(pairs):
         lead = m.wrap(m.delay(band, tap, v) + step - m.p.bb_offset) < 0
-        harm = m.harm_flag(band, v, tap)
+        harm = m.harm_flag(band, v, tap) or any(below(band, tap, b, t) for b, t in harmed)
         if lead:
             led.add((band, tap))
         elif i == 0 and not harm:
             first_lagged = True
+        if m.harm_flag(band, v, tap):
+            harmed.add((band, tap))
         if not lead and not harm and any(below(band, tap, b, t) for b, t in led):
             return i, "found"
     return (0, "trial") if first_lagged else None

@@ -53,8 +53,10 @@
 // period, and the loop closes by raising VC a little. The table's order need not hold at other corners (at fast
 // transistors, 1.89 V, 125 C, six stages of band 1 are shorter than ten of band 0, against the tt order); it must
 // only visit every pair after its down-set, which the order by delay at tt does and model/gen_table.py checks. The
-// search ends at the first such lag, with HARM low in its samples and not barred by an earlier HARM restart. The
-// pump code is the table's for that pair. (A pair just past a period always has one: the pair one tap shorter in
+// search ends at the first such lag, with HARM low in its samples and in those of every pair of its down-set read
+// so far, and not barred by an earlier HARM restart: a shorter line that spans more than a period bars every longer
+// one, since ord_ahd's samples, two stages apart, can alias on a slow band and read HARM low on a line of several
+// periods. The pump code is the table's for that pair. (A pair just past a period always has one: the pair one tap shorter in
 // its band lies at least 6/7 of its delay, and tap 6 of the next faster band at least 1/r of it, r the band's
 // stage ratio, under 2: both past half a period.)
 // No such pair. If the first pair lagged (HARM low), the lock may lie below every pair's delay at mid-range, where
@@ -211,6 +213,7 @@ module ord_ctrl (
   logic [6:0]  cnt_q, cnt_d;          // cycle counter within a state
   logic [4:0]  ci_q, ci_d;            // candidate index (table order)
   logic [19:0] led_q, led_d;          // the pairs that led in this search, bit 5*band + tap
+  logic [19:0] hrm_q, hrm_d;          // the pairs read with HARM high in this search, bit 5*band + tap
   logic        look_q, look_d;        // the first pair lagged with HARM low in this search
   logic        tlo_q, tlo_d;          // the first pair was tried with the loop closed (since INIT or a lock)
   logic [1:0]  band_q, band_d;
@@ -358,6 +361,7 @@ module ord_ctrl (
   logic       bit_keep;
   logic       co_usable;     // the pair's reading may end the search: HARM low, not barred
   logic       below_led;     // a pair of the present one's down-set (band and tap each no larger) led
+  logic       below_harm;    // a pair of its down-set read HARM high: its line, longer, spans a period too
   logic       do_search, do_init, do_restart, do_harm, do_fail, do_verify, do_trial;
 
   always_comb begin
@@ -381,11 +385,19 @@ module ord_ctrl (
     if (!bit_keep) k_sar[bit_q] = 1'b0;
     if (bit_q != 3'd0) k_sar[bit_q - 3'd1] = 1'b1;
     // The down-set of the pair under test: every pair at most its band and at most its tap, certainly shorter at
-    // any corner (the pair itself has not led: each pair is read once a search).
-    below_led = 1'b0;
+    // any corner (the pair itself has not been recorded yet: each pair is read once a search). A HARM reading there
+    // bars the pair too: its line from T0 to its tap is at least as long, so it spans more than a period as well,
+    // even where ord_ahd's samples, two stages apart, alias (two stages near a period: at ss, 1.71 V, -40 C band 3
+    // reads HARM low at 400 MHz with 2.7 periods from T0 to T6).
+    below_led  = 1'b0;
+    below_harm = 1'b0;
     for (int b = 0; b < 4; b++)
       for (int t = 0; t < 5; t++)
-        if (b <= int'(band_q) && t <= int'(tap_q) && led_q[5 * b + t]) below_led = 1'b1;
+        if (b <= int'(band_q) && t <= int'(tap_q)) begin
+          if (led_q[5 * b + t]) below_led = 1'b1;
+          if (hrm_q[5 * b + t]) below_harm = 1'b1;
+        end
+    if (below_harm) co_usable = 1'b0;
   end
 
   always_comb begin
@@ -393,6 +405,7 @@ module ord_ctrl (
     cnt_d   = cnt_q;
     ci_d    = ci_q;
     led_d   = led_q;
+    hrm_d   = hrm_q;
     look_d  = look_q;
     tlo_d   = tlo_q;
     band_d  = band_q;
@@ -489,6 +502,7 @@ module ord_ctrl (
           end
           if (cnt_q == 7'(CO_SETTLE + CO_SAMPLES - 1)) begin
             if (co_lead) led_d[5 * band_q + tap_q] = 1'b1;
+            if (hany_q | HARM) hrm_d[5 * band_q + tap_q] = 1'b1;
             if (!co_lead && co_usable && ci_q == 5'd0) look_d = 1'b1;
             if (!co_lead && below_led && co_usable) begin
               state_d = S_RELEASE;          // found: close the loop on this pair
@@ -658,6 +672,7 @@ module ord_ctrl (
       lock_d  = 1'b0;
       valid_d = 1'b0;
       led_d   = '0;
+      hrm_d   = '0;
       look_d  = 1'b0;
     end
     if (do_trial) begin
@@ -694,6 +709,7 @@ module ord_ctrl (
       cnt_q   <= 7'd0;
       ci_q    <= 5'd0;
       led_q   <= '0;
+      hrm_q   <= '0;
       look_q  <= 1'b0;
       tlo_q   <= 1'b0;
       band_q  <= cand_band(5'd0);
@@ -723,6 +739,7 @@ module ord_ctrl (
       cnt_q   <= cnt_d;
       ci_q    <= ci_d;
       led_q   <= led_d;
+      hrm_q   <= hrm_d;
       look_q  <= look_d;
       tlo_q   <= tlo_d;
       band_q  <= band_d;

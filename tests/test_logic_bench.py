@@ -162,6 +162,22 @@ def test_inverted_order_case_known_answers(monkeypatch):
         tb_cases._inverted_params(h.p, first=0)
 
 
+def test_harm_alias_case_known_answers(monkeypatch):
+    """Case harm_alias's figures at 400 MHz: band 3's stage made 0.455 of a period (1137.5 ps) at the hold level;
+    its pairs then span 2.7 periods and more from T0 to their tap, and the decode reads HARM low on every one of
+    them, while band 2's tap 6 (2585 ps, 1.03 periods) reads it high. Other bands keep their figures."""
+    h = FakeHarness(400)
+    monkeypatch.setattr(tb_cases, "TABLE", nominal_table(h.p))
+    p = tb_cases._alias_params(h.p, 400e6)
+    m = lm.LoopModel(p, 400e6)
+    assert m.td(3, p.v_mid) == pytest.approx(1137.5e-12, rel=1e-9)
+    for band in (0, 1, 2):
+        assert p.td[band] == h.p.td[band]
+    assert [m.harm_flag(3, p.v_mid, tap) for tap in range(5)] == [0, 0, 0, 0, 0]
+    assert m.harm_flag(2, p.v_mid, 0) == 1
+    assert 6 * m.td(3, p.v_mid) > 2.7 * m.T
+
+
 def linear_harness(slope_s_per_v=-1e-9):
     """A stand-in harness: the pair's FB - REF is 2 ns + slope*VC (1.5 ns at 0.5 V, 0.7 ns at 1.3 V with the
     default slope), the period 2.5 ns, the threshold at zero."""

@@ -473,6 +473,19 @@ def test_gen_table_search_out_of_order_known_answers():
     assert gen_table.search(StandInModel(d3), stand_in_pairs(d3)) is None
 
 
+def test_gen_table_search_harm_bars_the_up_set():
+    # band 1's tap 6 reads HARM high; band 3's tap 6, longer, reads HARM low (the decode aliasing) and lags after a
+    # lead in its down-set: barred all the same, the search goes on to band 0's tap 10, which also lags after a
+    # lead (tap 9) and has no HARM below it
+    d = {(0, 0): 4.1e-9, (1, 0): 2.5e-9, (2, 0): 2.8e-9, (3, 0): 4.3e-9, (0, 3): 3.0e-9, (0, 4): 4.2e-9}
+    pairs = stand_in_pairs(d)
+    assert gen_table.search(StandInModel(d, harm={(1, 0)}), pairs) == (5, "found")
+    # without band 1's HARM, band 3's tap 6 is taken
+    assert gen_table.search(StandInModel(d), pairs) == (3, "found")
+    # HARM on the first pair bars every pair, and its trial
+    assert gen_table.search(StandInModel(d, harm={(0, 0)}), pairs) is None
+
+
 def test_gen_table_order_needs_the_down_set_first():
     gen_table.check_order(gen_table.order(params_tt()))  # the tt order visits every pair after its down-set
     every = [(0.0, b, t) for b in range(4) for t in range(5)]

@@ -40,6 +40,7 @@ LOGIC_CASES = [
     ("first_pair", 400),
     ("inverted_order", 200),
     ("inverted_order", 250),
+    ("harm_alias", 400),
     ("standby_1us", 200),
     ("standby_100us", 200),
     ("standby_10ms", 200),

@@ -476,6 +476,63 @@ async def case_inverted_order(h, first=4):
     await holds_lock(h)
 
 
+ALIAS_SHARE = 0.455  # case harm_alias: band 3's stage at VC mid made this share of a period (two stages 0.91 of a
+                     # period, so that ord_ahd's even-tap samples alias: at ss, 1.71 V, -40 C and 400 MHz the line's
+                     # band 3 reads 1138 ps a stage, 0.455 of a period, schematic netlists)
+
+
+def _alias_params(p, fref_hz, share=ALIAS_SHARE):
+    """The figures with band 3's stage delays scaled (at every VC) to `share` of a period at VC mid: every band 3
+    pair then spans two periods or more from T0 to its tap while the decode of its even taps reads HARM low."""
+    m = lm.LoopModel(p, fref_hz)
+    scale = share / fref_hz / m.td(3, p.v_mid)
+    data = {f: getattr(p, f) for f in p.__dataclass_fields__}
+    data["td"] = [[x * scale for x in row] if band == 3 else list(row) for band, row in enumerate(p.td)]
+    data["source"] = f"{p.source}; band 3's stage delays x{scale:.4f} (case harm_alias)"
+    out = lm.Params(**data)
+    out.validate()
+    return out
+
+
+def _without_harm_bar(h, step):
+    """The search's rule with HARM read at each pair alone, not barred by its down-set's (the case's precondition,
+    not the logic's rule): the index of the first pair that lags after a lead in its down-set with its own HARM low,
+    else None."""
+    m = h.model
+    v = h.p.v_mid
+    led = set()
+    for i, (band, tap, _) in enumerate(TABLE):
+        lead = m.wrap(m.delay(band, tap, v) + step - h.p.bb_offset) < 0
+        if lead:
+            led.add((band, tap))
+        elif not m.harm_flag(band, v, tap) and any(gen_table.below(band, tap, b, t) for b, t in led):
+            return i
+    return None
+
+
+async def case_harm_alias(h):
+    """The lock lies just below the first pair's delay (as in first_pair) and band 3 is so slow that ord_ahd's
+    decode reads HARM low on its pairs, two periods and more long, while shorter pairs of their down-sets read it
+    high. A rule that trusted each pair's own HARM would close the loop on a band 3 pair; the logic must bar them
+    and lock on the first pair's trial."""
+    p = _alias_params(h.p, h.fref_mhz * 1e6)
+    h.p = p
+    h.model = lm.LoopModel(p, h.fref_mhz * 1e6)
+    s = _first_pair_step(h)
+    h.fig["fb_step_ns"] = s * 1e9
+    blind = _without_harm_bar(h, s)
+    check(blind is not None and TABLE[blind][0] == 3,
+          f"precondition: without the down-set's HARM the rule gives pair {blind}, not one of band 3")
+    check(not h.model.harm_flag(3, p.v_mid, TABLE[blind][1]), "precondition: the band 3 pair reads HARM high")
+    h.fig["blind_pair"] = blind
+    h.model.set_fb_step(s)
+    await cold_lock(h)
+    o = h.out
+    check((o["BAND"], o["TAP"]) == TABLE[0][:2], f"locked on band {o['BAND']} tap {o['TAP']}, not the first pair")
+    check(h.model.vc > h.p.v_mid, f"VC {h.model.vc:.3f} V at lock, not above mid-range")
+    await holds_lock(h)
+
+
 async def _standby_relock(h, seconds, clocked_cycles=0):
     before = dict(h.out)
     o = await h.standby(seconds, clocked_cycles)
@@ -725,6 +782,7 @@ CASES = {
     "beyond_reach": case_beyond_reach,
     "first_pair": case_first_pair,
     "inverted_order": case_inverted_order,
+    "harm_alias": case_harm_alias,
     "standby_1us": _standby_case(1e-6),
     "standby_100us": _standby_case(1e-4),
     "standby_10ms": _standby_case(1e-2),

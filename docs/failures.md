@@ -319,6 +319,14 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   (gen_table.check_order). The table's pairs and codes did not change (no inversion at tt, ss or ff). Case
   inverted_order (bench logic, tt figures with band 1 made 50 ps short of band 0's tap 10) failed on the former rule
   (FAIL after 1227 logic cycles at 200 and 250 MHz) and locks with the new one.
+- **The search took a band 3 pair 3.3 periods long at ss, 1.71 V, -40 C** (make search-sweep on commit d73bef3,
+  2026-12-22, schematic netlists: missed_crossings 136, from 366.25 to 400 MHz, every one on band 3's tap 6, G 8303.6
+  ps). There band 3's stage is 1138 ps, two stages 0.91 of a period at 400 MHz, so ord_ahd's even-tap samples alias
+  and read HARM low on every band 3 pair; the lock lay below every pair's delay (band 0's tap 6 already past a
+  period), so the first pair's trial was the answer. Fix (rtl/ord_ctrl.sv, gen_table.search): a HARM reading bars
+  every pair of its up-set for the rest of the search, since their lines from T0 are at least as long (band 1's
+  tap 6, 1.23 periods, read HARM high there). Case harm_alias (bench logic, tt figures with band 3 made 0.455 of a
+  period a stage, 400 MHz) locked on band 3's tap 6 on d73bef3's rule and locks on the first pair's trial now.
 - **Below 228 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the hold level** (the same run:
   unreached_points 112, the slowest pair's G 4389.2 ps, reach_lo_mhz 227.83). The hot fast line is the fastest: its
   slowest band's stage is 347.6 ps at VC 0.729 V. Not fixed: the IP does not lock there (signoff/pending,

@@ -531,3 +531,46 @@ mux. At tt two runs of the bench stopped in the fit (the start's kick, docs/fail
 last deck on the second run's tt block figures gave step_err_pct 68.1 (a_tr 0.128 against a_model 0.080, step
 -109.3 ps, 89 cycles); at ff the bench ran over its 75 minutes.
 
+
+## 13. The coarse search at every crossing of supply and temperature
+
+The coarse search reads each (band, tap) pair with VC held at the hold level and closes the loop on a pair whose
+delay lies just past one period, so that the loop only has to raise VC a little. BBQ alone cannot say which side of
+the wrap a lagging pair lies on: below half a period (the least-delay pairs at 200 MHz) or just past a period. The
+first rule, "the first lag after a lead" in the table's order (the pairs sorted by their delay at tt), rested on
+that order holding at every corner. It does not: at fast transistors, 1.89 V and 125 C band 1's stage is under 10/6
+of band 0's (178.0 against 112.6 ps at the hold level, bench search, commit fff85bd, schematic netlists), so band 1's
+tap 6 is 44 ps shorter than band 0's tap 10, the pair before it in the table. Where BBQ's lead boundary at half a
+period fell between the two (236.25 to 241.00 MHz there), tap 10 led, tap 6 lagged from below half a period, and the
+search closed the loop half a period from alignment.
+
+What holds at any corner is the line's structure: at one VC a pair's delay grows with its tap (more stages) and with
+its band (more switched load on every stage). So a pair is certainly shorter than every pair of no smaller band and
+no smaller tap, and a lead there (a delay between half a period and a period) puts a longer pair that lags past the
+period. The rule is now: a lag ends the search only after a lead in its down-set (rtl/ord_ctrl.sv keeps one lead bit
+a pair). A pair just past a period always has such a lead: one tap less in its band is at least 6/7 of its delay,
+and tap 6 of the next faster band at least 1/r of it, r the stage ratio of adjacent bands (1.35 to 1.71 at tt, ss
+and ff), both past half a period. The table's order only has to visit each pair after its down-set
+(model/gen_table.py checks it); where the order holds, the rule ends on the same pair as before, so the table kept
+its pairs and codes and the lock points at tt, ss and ff did not move.
+
+The same structure serves HARM. ord_ahd samples the even taps up to the selected one and flags a line from T0 that
+spans more than a period; on a slow band two stages can come near a whole period, and the samples alias: at ss,
+1.71 V, -40 C band 3's stage is 1138 ps, and at 400 MHz every band 3 pair read HARM low while spanning 2.7 periods
+or more, so that the search (on the rule above, commit d73bef3) ended on band 3's tap 6 at 3.3 periods from 366.25
+to 400 MHz, where the lock lay below every pair (make search-sweep, 2026-12-22). A pair whose down-set read HARM high
+has a longer line still, so HARM anywhere in the down-set now bars the pair too; band 1's tap 6 (1.23 periods)
+reads HARM high there, and the search goes on to the first pair's trial.
+
+Bench search at every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff (`make search-sweep`, commit
+d73bef3, 2026-12-22, schematic netlists; each point the RTL's search on that crossing's transistor readings at 801
+frequencies from 200 to 400 MHz):
+
+<!-- sweep:begin -->
+<!-- sweep:end -->
+
+A missed crossing is a frequency with a pair past one period at the hold level on which the search does not end; an
+unreached one has no such pair: there no search can lock, since a lock above every pair's delay at the hold level is
+out of the logic's reach by design. At fast transistors and 125 C the slowest pair falls short of 200 MHz
+(signoff/pending, reach_fast_hot): the hot fast line is the fastest, and the table's slowest band at the hold level
+was sized on the ff corner at -40 C.
