@@ -214,8 +214,11 @@ The step "The coarse search at every crossing" (2026-12-22) changed:
   and the search took band 3's tap 6 at 3.3 periods from 366.25 to 400 MHz (make search-sweep on commit d73bef3,
   2026-12-22). Case harm_alias of bench logic locked on band 3's tap 6 on d73bef3's rule and locks on the first
   pair's trial now.
-- Not mended, in signoff/pending: below 227.83 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the
-  hold level (reach_fast_hot), and the charge that ord_cp's idle node shares onto VCP in HOLD (hold_charge).
+- make search-sweep on commit 9d311ed (2026-12-22): no missed crossing at any of the twelve crossings of 1.71 and 1.89
+  V with -40 and 125 C at tt, ss and ff (docs/loop-design.md, section 13, the table).
+- Not mended, in signoff/pending: at fast transistors and 125 C no pair reaches a period at the hold level below
+  227.81 MHz at 1.89 V and below 206.05 MHz at 1.71 V (reach_fast_hot), so the IP does not lock there; and the charge
+  that ord_cp's idle node shares onto VCP in HOLD (hold_charge).
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the

@@ -549,8 +549,9 @@ its band (more switched load on every stage). So a pair is certainly shorter tha
 no smaller tap, and a lead there (a delay between half a period and a period) puts a longer pair that lags past the
 period. The rule is now: a lag ends the search only after a lead in its down-set (rtl/ord_ctrl.sv keeps one lead bit
 a pair). A pair just past a period always has such a lead: one tap less in its band is at least 6/7 of its delay,
-and tap 6 of the next faster band at least 1/r of it, r the stage ratio of adjacent bands (1.35 to 1.71 at tt, ss
-and ff), both past half a period. The table's order only has to visit each pair after its down-set
+and tap 6 of the next faster band at least 1/r of it, r the stage ratio of adjacent bands, under 2 (band 1 over
+band 0 from 1.56 to 1.95 over the crossings of the table below), both past half a period (t_fix adds to the
+margin). The table's order only has to visit each pair after its down-set
 (model/gen_table.py checks it); where the order holds, the rule ends on the same pair as before, so the table kept
 its pairs and codes and the lock points at tt, ss and ff did not move.
 
@@ -562,15 +563,32 @@ to 400 MHz, where the lock lay below every pair (make search-sweep, 2026-12-22).
 has a longer line still, so HARM anywhere in the down-set now bars the pair too; band 1's tap 6 (1.23 periods)
 reads HARM high there, and the search goes on to the first pair's trial.
 
-Bench search at every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff (`make search-sweep`, commit
-d73bef3, 2026-12-22, schematic netlists; each point the RTL's search on that crossing's transistor readings at 801
-frequencies from 200 to 400 MHz):
+Bench search at every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff (`make search-sweep`, the run
+named above the table, schematic netlists; each point the RTL's search on that crossing's transistor readings at 801
+frequencies from 200 to 400 MHz; "td1/td0" is band 1's stage over band 0's at the hold level, which the table's
+order by delay at tt takes above 10/6):
 
 <!-- sweep:begin -->
+From make search-sweep on commit 9d311ed (2026-12-22). Written by docs/sweep.py from the run's logs; each point's 801 frequencies, 200 to 400 MHz.
+
+| Corner | Supply (V) | Temperature (C) | Missed crossings | Unreached points | Reach down to (MHz) | Inversions | td1/td0 | VC at hold (V) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.71 | -40 | 0 | 0 | 110.20 | 0 | 1.767 | 0.6743 | 691 |
+| tt | 1.71 | 125 | 0 | 0 | 154.50 | 1 | 1.643 | 0.6858 | 686 |
+| tt | 1.89 | -40 | 0 | 0 | 124.50 | 0 | 1.828 | 0.6812 | 744 |
+| tt | 1.89 | 125 | 0 | 0 | 170.67 | 0 | 1.672 | 0.6958 | 696 |
+| ss | 1.71 | -40 | 0 | 0 | 77.78 | 0 | 1.880 | 0.6818 | 691 |
+| ss | 1.71 | 125 | 0 | 0 | 116.12 | 0 | 1.723 | 0.6758 | 671 |
+| ss | 1.89 | -40 | 0 | 0 | 88.28 | 0 | 1.953 | 0.6882 | 720 |
+| ss | 1.89 | 125 | 0 | 0 | 128.03 | 0 | 1.760 | 0.6842 | 692 |
+| ff | 1.71 | -40 | 0 | 0 | 160.96 | 0 | 1.658 | 0.6734 | 686 |
+| ff | 1.71 | 125 | 0 | 25 (200.00 to 206.00 MHz) | 206.05 | 2 | 1.561 | 0.7125 | 638 |
+| ff | 1.89 | -40 | 0 | 0 | 178.84 | 0 | 1.705 | 0.6812 | 694 |
+| ff | 1.89 | 125 | 0 | 112 (200.00 to 227.75 MHz) | 227.81 | 2 | 1.582 | 0.7287 | 639 |
 <!-- sweep:end -->
 
 A missed crossing is a frequency with a pair past one period at the hold level on which the search does not end; an
 unreached one has no such pair: there no search can lock, since a lock above every pair's delay at the hold level is
 out of the logic's reach by design. At fast transistors and 125 C the slowest pair falls short of 200 MHz
-(signoff/pending, reach_fast_hot): the hot fast line is the fastest, and the table's slowest band at the hold level
-was sized on the ff corner at -40 C.
+(signoff/pending, reach_fast_hot): the hot fast line is the fastest of all the crossings, and the line's bands and
+the table were made on the three corners of the limits file, whose fastest is ff at -40 C.
