@@ -29,7 +29,7 @@ it, sleeps it in standby with its codes kept, and flags lock and loss of lock.
 ## Results
 
 <!-- results:begin -->
-From the clean-clone run of .ci/run (make test: unit tests, 473 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-21 at commit 8952734, 58.4 min on 8 cores (nothing else ran beside it). Written by docs/results.py from each configuration's spec/table.md.
+From the clean-clone run of .ci/run (make test: unit tests, 548 passed; signoff run on signoff/ord_line.toml and signoff/ordith.toml side by side, verdict SIGNOFF OPEN for each, exit 0: every failure is in signoff/pending) on 2026-12-22 at commit c78774d, 35.6 min on 8 cores (nothing else ran beside it). Written by docs/results.py from each configuration's spec/table.md.
 
 **signoff/ord_line.toml**: the drawn line alone, on its capacitance-only extraction (layout/ord_line.tcl); its area is the layout's.
 
@@ -59,12 +59,13 @@ From the clean-clone run of .ci/run (make test: unit tests, 473 passed; signoff 
 | Stretch: random jitter estimate, 10 kHz to f_ref/2, from simulated sensitivities and device noise (model; an estimate) | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Supply current in standby with codes kept, the larger of the reference running and stopped, the clock tree excluded (transistors) | at most 2 |  | uA |  |  |  | not measured |
 | Failed cases of the logic's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 | 19 |  | tt | 19 | 19 | met |
+| Cases that the logic's bench ran, the calibration that must report failure among them | at least 6 | 22 |  | tt | 22 | 22 | met |
 | Outputs of the logic that are unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic over the slow and fast corners, 5% derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | The loop has settled: change of the 32-cycle mean of returned minus reference edge across the 64-cycle hold window (transistors, every analog block; the project's own row) | at least -5, at most 5 | -1.1847 | ps | ss fref_mhz=400 | -1.1847 | -0.3482 | met on the schematic |
+| Reference frequencies, of 200 to 400 MHz in 0.25 MHz steps, with a pair past one period at the hold level at which the logic's coarse search (RTL in Icarus, on this corner's transistor readings) does not end on such a pair (fast transistors, 1.89 V, 125 C; the project's own row) | at most 0 | 0 |  | ff temp=125 | 0 | 0 | met on the schematic |
 <!-- results:end -->
 
 Every failure above is in signoff/pending, with its reason. The logic's table and bench loop's presets were made
@@ -77,12 +78,12 @@ at code 4 it reads 102.0). The model's figures at each point, from the CI run's 
 
 | Point | pair (band, tap), code | a | f_ref/BW (80..200) | PM deg (>= 55) | dj_pp ps (<= 50) | cold lock us (<= 20) | relock us (<= 4) | reach_ps | reach_min_ps | t_fix ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff 200 MHz | 3, 9, 0 | 0.0382 | 147.3 | 84.3 | 12.8 | 7.22 | 1.96 | 3650 | -540 | 825 | 1054 |
-| ff 400 MHz | 1, 8, 3 | 0.0505 | 94.4 | 76.7 |  |  |  | 1100 | -730 | 793 | 912 |
-| ss 200 MHz | 2, 7, 4 | 0.0498 | 102.0 | 79.6 | 20.4 | 5.70 | 2.00 | 2610 | -1420 | 1488 | 717 |
-| ss 400 MHz | 0, 6, 18 | 0.0368 | 126.9 | 76.0 |  |  |  | 190 | -1230 | 1390 | 591 |
-| tt 200 MHz | 3, 7, 1 | 0.0410 | 133.2 | 82.8 | 18.6 | 6.42 | 2.04 | 3220 | -1030 | 1084 | 820 |
-| tt 400 MHz | 0, 9, 7 | 0.0481 | 93.6 | 74.4 |  |  |  | 760 | -990 | 1033 | 690 |
+| ff 200 MHz | 3, 9, 0 | 0.0382 | 147.3 | 84.3 | 12.8 | 7.22 | 1.96 | 3650 | -540 | 825 | 622 |
+| ff 400 MHz | 1, 8, 3 | 0.0505 | 94.4 | 76.7 |  |  |  | 1100 | -730 | 793 | 564 |
+| ss 200 MHz | 2, 7, 4 | 0.0498 | 102.0 | 79.6 | 20.4 | 5.70 | 2.00 | 2610 | -1420 | 1488 | 454 |
+| ss 400 MHz | 0, 6, 18 | 0.0368 | 126.9 | 76.0 |  |  |  | 190 | -1230 | 1390 | 377 |
+| tt 200 MHz | 3, 7, 1 | 0.0410 | 133.2 | 82.8 | 18.6 | 6.42 | 2.04 | 3220 | -1030 | 1084 | 516 |
+| tt 400 MHz | 0, 9, 7 | 0.0481 | 93.6 | 74.4 |  |  |  | 760 | -990 | 1033 | 425 |
 
 The tree mux of kit cells costs the reach at ss: t_fix 1390 ps at 400 MHz, so the ss lock there is the first pair's
 trial (band 0, tap 6), with 190 ps of reach. Bench loop (transistors, schematic netlists) in the same run:
@@ -248,51 +249,51 @@ the dummy mux inputs and the odd taps' flops in the bottom strip (docs/layout.md
 
 ## CI budget
 
-From the clean-clone CI run named under Results (8952734, 2026-12-21), printed by `make cost FOLDER=...`
+From the clean-clone CI run named under Results (c78774d, 2026-12-22), printed by `make cost FOLDER=...`
 (benches/cost.py) from that run's folders, build/signoff/ord_line and build/signoff/ordith. Ordith's line, logic,
 reset and the logic fault's rerun print no CPU figure: their time is the clock's, an upper bound. The layout fault
-(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 13 s and runs no bench.
+(signoff/ord_line.toml: the layout drawn again from the patched script, then LVS) took 7 s and runs no bench.
 
 | Configuration | Bench | Corner / point | CPU-minutes | Source |
 |---|---|---|---|---|
-| ord_line | line | ff | 34.9 | cpu |
-| ord_line | line | ss | 21.8 | cpu |
-| ord_line | line | tt | 24.5 | cpu |
-| ord_line | **total** | 3 runs | **81.2** | |
-| ordith | faults/logic_sar_polarity/run: logic | tt | 0.7 | wall |
-| ordith | agree | ff fref_mhz=400 | 36.1 | cpu |
-| ordith | agree | ss fref_mhz=400 | 35.9 | cpu |
-| ordith | agree | tt fref_mhz=400 | 29.0 | cpu |
-| ordith | line | ff | 15.2 | wall |
-| ordith | line | ss | 11.2 | wall |
-| ordith | line | tt | 11.4 | wall |
+| ord_line | line | ff | 21.7 | cpu |
+| ord_line | line | ss | 13.1 | cpu |
+| ord_line | line | tt | 15.0 | cpu |
+| ord_line | **total** | 3 runs | **49.8** | |
+| ordith | faults/logic_sar_polarity/run: logic | tt | 0.6 | wall |
+| ordith | agree | ff fref_mhz=400 | 21.9 | cpu |
+| ordith | agree | ss fref_mhz=400 | 22.1 | cpu |
+| ordith | agree | tt fref_mhz=400 | 18.0 | cpu |
+| ordith | line | ff | 7.6 | wall |
+| ordith | line | ss | 5.7 | wall |
+| ordith | line | tt | 5.5 | wall |
 | ordith | logic | tt | 0.3 | wall |
-| ordith | loop | ff fref_mhz=400 | 28.9 | cpu |
-| ordith | loop | ss fref_mhz=400 | 26.4 | cpu |
-| ordith | loop | tt fref_mhz=400 | 23.8 | cpu |
-| ordith | model | ff fref_mhz=200 | 17.6 | cpu |
-| ordith | model | ff fref_mhz=400 | 15.2 | cpu |
-| ordith | model | ss fref_mhz=200 | 11.9 | cpu |
-| ordith | model | ss fref_mhz=400 | 9.9 | cpu |
-| ordith | model | tt fref_mhz=200 | 13.7 | cpu |
-| ordith | model | tt fref_mhz=400 | 11.5 | cpu |
+| ordith | loop | ff fref_mhz=400 | 16.8 | cpu |
+| ordith | loop | ss fref_mhz=400 | 15.2 | cpu |
+| ordith | loop | tt fref_mhz=400 | 13.4 | cpu |
+| ordith | model | ff fref_mhz=200 | 10.4 | cpu |
+| ordith | model | ff fref_mhz=400 | 9.4 | cpu |
+| ordith | model | ss fref_mhz=200 | 7.6 | cpu |
+| ordith | model | ss fref_mhz=400 | 6.3 | cpu |
+| ordith | model | tt fref_mhz=200 | 8.6 | cpu |
+| ordith | model | tt fref_mhz=400 | 7.1 | cpu |
 | ordith | reset | tt | 0.0 | wall |
-| ordith | **total** | 18 runs | **298.8** | |
-| both | **total** | 21 runs | **380.0** | |
+| ordith | search | ff temp=125 | 10.0 | cpu |
+| ordith | **total** | 19 runs | **186.4** | |
+| both | **total** | 22 runs | **236.2** | |
 
-380.0 CPU-minutes against the budget of 120, and 58.4 minutes on 8 cores (the whole .ci/run, 3504 s, unit
-tests and both configurations side by side, nothing else on the machine) against the aim of 30: a 2-core machine
-would need about 190 minutes, over CI's 120 (an estimate from the CPU-minutes; not run on 2 cores). Against the
-clean-clone run of f526efe (247.6 CPU-minutes, 44.7 minutes, on the cells before the step "The drawn line fast and
-switching") the growth is in three places: bench line of signoff/ord_line.toml 81.2 against 19.7 (the second tap
-sweep at 200 MHz and the settled windows after the tree mux's latency, 9 cycles before the first step and 7 a step,
-on the extraction; its time-out is 75 minutes), the transistor-loop benches (bench loop 79.1 against 59.2, bench
-agree 101.0 against 81.7) and bench model (79.8 against 56.2): the tree mux of kit cells is clocked every
-reference cycle (498 transistors against 240) and bench model's mid-VC runs read nine edges. The transistor-loop
-benches are the largest part (180.1 of the 380.0); the 120 is out of reach at the step that the loop needs (T/150;
-coarser steps moved its edges: docs/failures.md) without measuring less. With the drawn line's extraction in
-ordith's benches the whole would grow again (bench loop at tt on the whole line's extraction took 22.2 CPU-minutes
-against 15.2 on the schematic in a trial, 2026-12-21, on the cells before the tree mux of kit cells). Tried and not
-kept (an earlier step): bench line's operating points at ff from a nodeset of its own (2% less CPU), the pump deck at
-T/50 (its currents moved by up to 19%). The circuit fault's entry, which would rerun bench model at its six points,
-runs only with --release. signoff/pending, key ci_budget, holds this.
+236.2 CPU-minutes against the budget of 120, and 35.6 minutes on 8 cores (the whole .ci/run, 2137 s, unit tests and
+both configurations side by side, nothing else on the machine) against the aim of 30: a 2-core machine would need
+about 118 minutes, at CI's 120 with no margin (an estimate from the CPU-minutes; not run on 2 cores). The same
+benches took 226.2 CPU-minutes here against 380.0 in the clean-clone run of 8952734 (2026-12-21, 58.4 minutes): their
+decks did not change but for bench logic's three new cases, seconds, and CPU-minutes differ between machines and
+loads, so the two runs' figures are not compared bench by bench. Bench search, new in this run, takes 10.0 CPU-
+minutes at its one point (ff, 125 C); its sweep over the twelve crossings (make search-sweep on 9d311ed, 2.3 CPU-
+hours, 10.6 to 12.4 CPU-minutes a point) is a make target, not run by CI. The transistor-loop benches are the largest
+part (107.4 of the 236.2); the 120 is out of reach at the step that the loop needs (T/150; coarser steps moved its
+edges: docs/failures.md) without measuring less. With the drawn line's extraction in ordith's benches the whole would
+grow again (bench loop at tt on the whole line's extraction took 22.2 CPU-minutes against 15.2 on the schematic in a
+trial, 2026-12-21, on the cells before the tree mux of kit cells). Tried and not kept (an earlier step): bench line's
+operating points at ff from a nodeset of its own (2% less CPU), the pump deck at T/50 (its currents moved by up to
+19%). The circuit fault's entry, which would rerun bench model at its six points, runs only with --release.
+signoff/pending, key ci_budget, holds this.
