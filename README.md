@@ -210,8 +210,8 @@ The step "The coarse search at every crossing" (2026-12-22) changed:
   tests/cases/params_*.json) keeps its pairs and codes: no pair leaves its order at tt, ss or ff, so the lock points,
   bench loop's presets and the model's figures stand. Bench logic has the case inverted_order (band 1 made 50 ps
   short of band 0's tap 10), which failed on the former rule and locks on the new one.
-- HARM at a pair bars every longer pair of its up-set for the rest of the search: at ss, 1.71 V, -40 C band 3's
-  stage is 0.91 of a 400 MHz period over two stages, ord_ahd's samples alias and read HARM low on band 3's pairs,
+- HARM at a pair bars every longer pair of its up-set for the rest of the search: at ss, 1.71 V, -40 C two of band 3's
+  stages take 0.91 of a 400 MHz period, so ord_ahd's samples alias and read HARM low on band 3's pairs,
   and the search took band 3's tap 6 at 3.3 periods from 366.25 to 400 MHz (make search-sweep on commit d73bef3,
   2026-12-22). Case harm_alias of bench logic locked on band 3's tap 6 on d73bef3's rule and locks on the first
   pair's trial now.
