@@ -180,10 +180,15 @@ def frame_text(env, preset, period, n_cycles):
     kit buffer of its own. VDD is defined here and feeds the IP alone; VDDT is the tree's. Returns the SPICE lines and
     the first REF edge's time (its 50% point).
     """
-    vdd = float(env["SIGNOFF_VDD"])
+    return frame_with_levels(float(env["SIGNOFF_VDD"]), code_bits(preset), period, n_cycles)
+
+
+def frame_with_levels(vdd, levels, period, n_cycles, extra=""):
+    """frame_text's frame with the static levels given ({bench net: 0 or 1}) and `extra` SPICE lines (sources of
+    the logic's outputs that are not static, say) before RST_B's; bench search's deck takes it with its band
+    sources. Returns the SPICE lines and the first REF edge's time (its 50% point)."""
     points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, n_cycles)
     pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    levels = code_bits(preset)
     wires = "\n".join(f"rw_{name} {'code_hi' if value else 'code_lo'} {name} {CODE_WIRE_OHM:g}"
                        for name, value in levels.items())
     return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT), REF's driver (VDRV) and the logic's stand-ins (VDDL)
@@ -201,7 +206,7 @@ xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
 x_codehi vddl 0 0 vddl vddl code_hi sky130_fd_sc_hd__buf_2
 x_codelo 0 0 0 vddl vddl code_lo sky130_fd_sc_hd__buf_2
 {wires}
-vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
+{extra}vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
 x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
 """, t_first
 

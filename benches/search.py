@@ -90,10 +90,10 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 import edges  # noqa: E402
 import rawfile  # noqa: E402
-from loop import (CODE_WIRE_OHM, CORE_SPICE, EDGE_PS, LINE_CELL, RESET_NS, check_log, core_instance,  # noqa: E402
-                  line_view, ref_pwl, run_ngspice, tree_text, with_first_definitions)
+from loop import (CODE_WIRE_OHM, CORE_SPICE, EDGE_PS, LINE_CELL, check_log, core_instance,  # noqa: E402
+                  frame_with_levels, line_view, ref_pwl, run_ngspice, tree_text, with_first_definitions)
 import loop_model as lm  # noqa: E402
-from blocks import inst  # noqa: E402
+from blocks import _pulse_train as pulse_train, inst  # noqa: E402
 from gen_table import read_svh  # noqa: E402
 
 TB = HERE / "search_tb.sv"
@@ -208,23 +208,14 @@ def flop_x(k, period):
     return period / 2 + FLOP_X0_S + FLOP_STEP_S * max(k - FLOP_FIRST, 0)
 
 
-def pulse_pwl(rises, high, vdd):
-    """PWL text of pulses rising (50%) at `rises`, each high for `high`, with EDGE_PS edges."""
-    ramp = EDGE_PS * 1e-12 / 0.8
-    points = [(0.0, 0.0)]
-    for t in rises:
-        points += [(t - ramp / 2, 0), (t + ramp / 2, vdd), (t + high - ramp / 2, vdd), (t + high + ramp / 2, 0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def flop_text(netlist, vdd, period, t_first):
     """The flop copy: ord_bbpd behind two ord_ibuf copies (FL_REFB, FL_FBB), each pin driven by a kit clock buffer
     on VDRV from a source of its own and loaded as ord_core loads REF (three input stages) and FB (two), BBQ's load
     the logic's flop; FL_REF at the deck's period, FL_FB high FLOP_FB_HIGH of a period, rising flop_x(k) after
     FL_REF's source edge k."""
     rises = [t_first + k * period for k in range(LAST_EDGE + 1)]
-    ref = pulse_pwl(rises, period / 2, vdd)
-    fb = pulse_pwl([r + flop_x(k, period) for k, r in enumerate(rises)], FLOP_FB_HIGH * period, vdd)
+    ref = pulse_train(rises, period, vdd)
+    fb = pulse_train([r + flop_x(k, period) for k, r in enumerate(rises)], period, vdd, duty=FLOP_FB_HIGH)
 
     def i(cell, name, spec):
         return inst(netlist, cell, name, dict(item.split("=") for item in spec.split()))
@@ -248,36 +239,16 @@ xflq lclk fl_bbq 0 0 vddl vddl fl_q sky130_fd_sc_hd__dfxtp_1
 
 
 def frame_text(vdd, period):
-    """Supplies, REF's driver, the logic's levels and the band's sources, as benches/loop.py's frame: REF through a
-    kit clock buffer on VDRV; each static level by one kit buffer on VDDL through each net's own route; B0, B1 and
-    RST_B each from a PWL source through a kit buffer of its own. Returns the SPICE text and REF's first source
-    edge (50%)."""
-    points, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, LAST_EDGE + 1)
-    pwl = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-    wires = "\n".join(f"rw_{name} {'code_hi' if value else 'code_lo'} {name} {CODE_WIRE_OHM:g}"
-                      for name, value in static_codes().items())
-    bands = "\n".join(f"vb{bit}src b{bit}s 0 PWL({band_pwl(bit, vdd, t_first, period)})\n"
-                      f"x_b{bit} b{bit}s 0 0 vddl vddl b{bit}d sky130_fd_sc_hd__buf_2\n"
-                      f"rw_b{bit} b{bit}d b{bit} {CODE_WIRE_OHM:g}" for bit in (0, 1))
-    return f"""* Supplies: VDD feeds the IP alone; the tree (VDDT), REF's driver (VDRV) and the logic's stand-ins (VDDL)
-* have their own.
-vdd vdd 0 {vdd}
-vddt vddt 0 {vdd}
-vdrv vdrv 0 {vdd}
-vddl vddl 0 {vdd}
-* REF: a real-edge source through a kit clock buffer.
-vrefsrc refs 0 PWL({pwl})
-xrefdrv refs 0 0 vdrv vdrv ref sky130_fd_sc_hd__clkbuf_4
-* The logic's static levels (HOLD and EN high, SEL at tap {SEL_TAP}, K = {K_CODE}, IP = {IP_CODE}): a kit buffer on
-* VDDL a level, each net through its own {CODE_WIRE_OHM:g} ohm route.
-x_codehi vddl 0 0 vddl vddl code_hi sky130_fd_sc_hd__buf_2
-x_codelo 0 0 0 vddl vddl code_lo sky130_fd_sc_hd__buf_2
-{wires}
-* The band: B0 and B1 each from a PWL source through a kit buffer of its own, stepping 0, 1, 2, 3.
-{bands}
-vrst rsts 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
-x_rst rsts 0 0 vddl vddl rst_b sky130_fd_sc_hd__buf_2
-""", t_first
+    """Supplies, REF's driver, the logic's levels and RST_B as benches/loop.py's frame (frame_with_levels), with the
+    static levels of static_codes and B0 and B1 each from a PWL source through a kit buffer of its own. Returns the
+    SPICE text and REF's first source edge (50%)."""
+    _, t_first = ref_pwl(period, EDGE_PS * 1e-12 / 0.8, LAST_EDGE + 1)
+    bands = "".join(f"vb{bit}src b{bit}s 0 PWL({band_pwl(bit, vdd, t_first, period)})\n"
+                    f"x_b{bit} b{bit}s 0 0 vddl vddl b{bit}d sky130_fd_sc_hd__buf_2\n"
+                    f"rw_b{bit} b{bit}d b{bit} {CODE_WIRE_OHM:g}\n" for bit in (0, 1))
+    extra = (f"* The band: B0 and B1 each from a PWL source through a kit buffer of its own, stepping 0, 1, 2, 3 (HOLD\n"
+             f"* and EN high, SEL at tap {SEL_TAP}, K = {K_CODE}, IP = {IP_CODE} above).\n{bands}")
+    return frame_with_levels(vdd, static_codes(), period, LAST_EDGE + 1, extra)
 
 
 def deck_text(env, dum_v=None):

@@ -412,6 +412,16 @@ async def case_first_pair(h):
     await holds_lock(h)
 
 
+def _band_scaled(p, band, scale, case):
+    """The figures with one band's stage delays times `scale` at every VC, the rest as they are (a case's line)."""
+    data = {f: getattr(p, f) for f in p.__dataclass_fields__}
+    data["td"] = [[x * scale for x in row] if b == band else list(row) for b, row in enumerate(p.td)]
+    data["source"] = f"{p.source}; band {band}'s stage delays x{scale:.4f} (case {case})"
+    out = lm.Params(**data)
+    out.validate()
+    return out
+
+
 INVERT_GAP_S = 50e-12  # band 1's tap 6 this much shorter than band 0's tap 10 at VC mid in case inverted_order (the
                        # line at fast transistors, 1.89 V, 125 C, schematic netlists: 49 to 71 ps shorter from 200 to
                        # 258 MHz, where the tt figures put it 33 ps longer)
@@ -426,13 +436,7 @@ def _inverted_params(p, first=4, gap=INVERT_GAP_S):
     check(b0 != b1, f"precondition: table pairs {first} and {first + 1} are of one band")
     m = lm.LoopModel(p, 400e6)
     want = (m.t_fix_of(b0) + lm.TAPS[t0] * m.td(b0, p.v_mid) - gap - m.t_fix_of(b1)) / lm.TAPS[t1]
-    scale = want / m.td(b1, p.v_mid)
-    data = {f: getattr(p, f) for f in p.__dataclass_fields__}
-    data["td"] = [[x * scale for x in row] if band == b1 else list(row) for band, row in enumerate(p.td)]
-    data["source"] = f"{p.source}; band {b1}'s stage delays x{scale:.4f} (case inverted_order)"
-    out = lm.Params(**data)
-    out.validate()
-    return out
+    return _band_scaled(p, b1, want / m.td(b1, p.v_mid), "inverted_order")
 
 
 def _any_lead_rule(h, step):
@@ -485,13 +489,7 @@ def _alias_params(p, fref_hz, share=ALIAS_SHARE):
     """The figures with band 3's stage delays scaled (at every VC) to `share` of a period at VC mid: every band 3
     pair then spans two periods or more from T0 to its tap while the decode of its even taps reads HARM low."""
     m = lm.LoopModel(p, fref_hz)
-    scale = share / fref_hz / m.td(3, p.v_mid)
-    data = {f: getattr(p, f) for f in p.__dataclass_fields__}
-    data["td"] = [[x * scale for x in row] if band == 3 else list(row) for band, row in enumerate(p.td)]
-    data["source"] = f"{p.source}; band 3's stage delays x{scale:.4f} (case harm_alias)"
-    out = lm.Params(**data)
-    out.validate()
-    return out
+    return _band_scaled(p, 3, share / fref_hz / m.td(3, p.v_mid), "harm_alias")
 
 
 def _without_harm_bar(h, step):

@@ -307,41 +307,29 @@ Runs of this step: block decks, bench line and bench tuning through `signoff sim
   first_pair's step) asks that the threshold be crossed inside the control range with 20 ps of error beyond it at
   both ends (tb_cases.pair_aligns, with known-answer tests); the jump is now 725 ps and the case locks again in
   3.29 us (signoff sim, bench logic at tt).
-- **The coarse search rested on the table's order by delay at tt** (bench search at ff, 1.89 V, 125 C, signoff sim
-  on commit fff85bd, 2026-12-22, schematic netlists: missed_crossings 20, from 236.25 to 241.00 MHz). There band 1's
-  stage (178.04 ps) is under 10/6 of band 0's (112.55 ps), so band 1's tap 6 (G 1956.5 ps) is 44 ps shorter than
-  band 0's tap 10 (2000.5 ps), the pair before it in the table; where BBQ's lead boundary (T/2 less 117.8 ps) falls
-  between them, tap 10 leads and tap 6 lags from below half a period, and "the first lag after a lead" closed the
-  loop half a period from alignment, where no lock follows and each restart repeats the same search (on the model:
-  case inverted_order below; the closed transistor loop was not run at this crossing). Fix (rtl/ord_ctrl.sv,
-  model/gen_table.py): a lag ends the search only after a lead in its down-set, the pairs of no larger band and no
-  larger tap, which are shorter at any corner; the order only has to visit each pair after its down-set
-  (gen_table.check_order). The table's pairs and codes did not change (no inversion at tt, ss or ff). Case
-  inverted_order (bench logic, tt figures with band 1 made 50 ps short of band 0's tap 10) failed on the former rule
-  (FAIL after 1227 logic cycles at 200 and 250 MHz) and locks with the new one.
-- **The search took a band 3 pair 3.3 periods long at ss, 1.71 V, -40 C** (make search-sweep on commit d73bef3,
-  2026-12-22, schematic netlists: missed_crossings 136, from 366.25 to 400 MHz, every one on band 3's tap 6, G 8303.6
-  ps). There band 3's stage is 1138 ps, two stages 0.91 of a period at 400 MHz, so ord_ahd's even-tap samples alias
-  and read HARM low on every band 3 pair; the lock lay below every pair's delay (band 0's tap 6 already past a
-  period), so the first pair's trial was the answer. Fix (rtl/ord_ctrl.sv, gen_table.search): a HARM reading bars
-  every pair of its up-set for the rest of the search, since their lines from T0 are at least as long (band 1's
-  tap 6, 1.23 periods, read HARM high there). Case harm_alias (bench logic, tt figures with band 3 made 0.455 of a
-  period a stage, 400 MHz) locked on band 3's tap 6 on d73bef3's rule and locks on the first pair's trial now.
-- **Below 228 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the hold level** (the same run:
-  unreached_points 112, the slowest pair's G 4389.2 ps, reach_lo_mhz 227.83). The hot fast line is the fastest: its
-  slowest band's stage is 347.6 ps at VC 0.729 V. Not fixed: the IP does not lock there (signoff/pending,
-  reach_fast_hot).
+- **The coarse search rested on the table's order by delay at tt** (bench search at ff, 1.89 V, 125 C on fff85bd,
+  2026-12-22: missed_crossings 20, 236.25 to 241.00 MHz). Band 1's tap 6 (G 1956.5 ps) is 44 ps shorter than band 0's
+  tap 10 (2000.5 ps) there; with BBQ's half-period boundary between them, "the first lag after a lead" closed the loop
+  half a period from alignment. Fix: a lag ends the search only after a lead in its down-set (no larger band, no
+  larger tap: shorter at any corner). Case inverted_order: FAIL after 1227 logic cycles on fff85bd's RTL, locks now.
+- **The search took a band 3 pair 3.3 periods long at ss, 1.71 V, -40 C** (make search-sweep on d73bef3: missed 136,
+  366.25 to 400 MHz, all on band 3's tap 6). Two of band 3's stages (1138 ps each) take 0.91 of a 400 MHz period, so
+  ord_ahd's even-tap samples alias to HARM low. Fix: HARM at a pair bars its whole up-set (longer lines). Case
+  harm_alias: locked on band 3's tap 6 on d73bef3's RTL, on the first pair's trial now.
+- **Below 228 MHz at fast transistors, 1.89 V, 125 C no pair reaches a period at the hold level** (fff85bd's run:
+  unreached_points 112, reach_lo_mhz 227.83; the slowest stage 347.6 ps). Not fixed (signoff/pending, reach_fast_hot).
 
-## The coarse-search bench (bench search)
-- **BBQ's boundary taken from FB's duty alone** (FBB high at REFB's rise) read band 1 at 200 MHz as a lead about 290
-  ps from its boundary where the transistors read a lag (ff, 125 C, 2026-12-22): FBB is high about 460 ps longer
-  than half a period, and a rise of FBB while REFB is high resets ord_bbpd's latch. Fix: the rule with the flop's
-  reset window, measured by a copy of ord_bbpd in the deck (lead boundary T/2 less 117.8 ps there).
-- **VC under HOLD moved 0.2 V in the first cycles**: the PFD's UP pulses share the pump's idle node DUM (200 fF,
-  near 1.6 V at the operating point) onto VCP. Fix: the deck starts DUM and the pump's switch nodes at the
-  operating point's VCP, as INIT_HOLD leaves them in use (signoff/pending, hold_charge).
-- **At 25 ps steps G read about 22 ps high** (ff, 125 C, band 0's tap 10 2024.8 against 2000.5 ps at 12.5 ps) and FB
-  scattered 18 ps from edge to edge at ff, -40 C. Fix: 12.5 ps steps (16.5 against 8.4 CPU-minutes a run).
+## The coarse-search bench (bench search, trials while it was made, 2026-12-22)
+- **BBQ's boundary from FB's duty alone** read band 1 at ff, 125 C, 200 MHz as a lead where the transistors read a lag
+  (about 290 ps from that boundary): a rise of FBB while REFB is high resets ord_bbpd's latch. Fix: the rule with the
+  flop's reset window, measured by a copy of ord_bbpd in the deck.
+- **VC under HOLD rose 0.2 V in the first cycles**: the PFD's UP pulses share ord_cp's idle node DUM (200 fF, near
+  1.6 V at the operating point) onto VCP. Fix: the deck starts DUM at the operating point's VCP, as INIT_HOLD leaves it
+  (signoff/pending, hold_charge).
+- **At 25 ps steps G read about 22 ps high** at ff, 125 C and FB scattered 18 ps from edge to edge at ff, -40 C. Fix:
+  12.5 ps steps, about twice the CPU.
+- **A read four edges after a band switch had not settled** at ss, 1.71 V, -40 C (band 2: 11.6 ps between its last two
+  edges). Fix: five edges, a dwell of eight.
 
 ## Loop bench (this step)
 - **The loop bench counted the logic's stand-ins in the IP's power** (18 code buffers, RST_B's buffer, two load
