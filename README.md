@@ -223,7 +223,7 @@ The step "The coarse search at every crossing" (2026-12-22) changed:
 
 Not built yet, each listed in signoff/pending: the static phase error bench with mismatch and trim, the standby
 bench, the logic's OpenROAD flow, the drawn line's extraction in the IP's benches, the IP level `ordith` with the
-logic, the random jitter estimate, and the second circuit fault.
+logic, the random jitter estimate, the second circuit fault, and the datasheet.
 
 ## Plots
 
