@@ -38,7 +38,7 @@ From the clean-clone run of .ci/run (make test: unit tests, 548 passed; signoff 
 | Area of the drawn line with its muxes and switched loads (layout; reported, no limit) | no limit | 35515 | um2 | the bounding box of ord_line | 35515 | 35515 | measured (stretch) |
 | Least stage delay of the drawn line alone, fastest band at the fast end of the control range (extracted line, its own bench) | at most 200 | 227.14 | ps | ss | 136.87 | 227.14 | missed |
 
-**signoff/ordith.toml**: every transistor figure is from the schematic netlists, with the wire estimates (the drawn line's extraction is not yet in these benches); the model's rows take their block figures from those netlists.
+**signoff/ordith.toml**: every transistor figure is from the schematic netlists, with the wire estimates (the drawn line's extraction is not yet in these benches); the model's rows take their block figures from those netlists. The power row is ord_core's VDD, the logic's own power not included; on the drawn line's extraction the analog part alone fails the row. The bandwidth row is met on the schematic; on the drawn line's extraction the bandwidth row fails at ff, 400 MHz.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,10 +88,11 @@ at code 4 it reads 102.0). The model's figures at each point, from the CI run's 
 The tree mux of kit cells costs the reach at ss: t_fix 1390 ps at 400 MHz, so the ss lock there is the first pair's
 trial (band 0, tap 6), with 190 ps of reach. Bench loop (transistors, schematic netlists) in the same run:
 init_err_ps 345.9985, 644.3422, 465.8517 at tt, ss and ff; hold_err_ps -13.1067, -17.5549, -33.7205; hold_drift_ps
--0.9507, -1.1847, -0.3482; power 2.47131, 2.36152, 3.31343 mW (the row's corner is tt). Bench agree
-(model_agreement, at most 20%): tt 1.933% (a_tr 0.04020 against a_model 0.04109, a step of 81.6 ps), ss 20.283%
-(0.02557 against 0.02656, 118.6 ps), ff 4.025% (0.04464 against 0.04657, 115.6 ps); the row stays in signoff/pending
-for ss. The loop's design over corners is in docs/loop-design.md, sections 2, 11 and 12.
+-0.9507, -1.1847, -0.3482; power 2.47131, 2.36152, 3.31343 mW (the row's corner is tt; the logic's own power not
+included; on the drawn line's extraction the analog part alone fails the row). Bench agree (model_agreement, at most
+20%): tt 1.933% (a_tr 0.04020 against a_model 0.04109, a step of 81.6 ps), ss 20.283% (0.02557 against 0.02656,
+118.6 ps), ff 4.025% (0.04464 against 0.04657, 115.6 ps); the row stays in signoff/pending for ss. The loop's
+design over corners is in docs/loop-design.md, sections 2, 11 and 12.
 
 ## Two commands
 

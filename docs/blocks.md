@@ -56,7 +56,7 @@ with kept codes, the register block, and a FAIL status when the returned clock i
 | line | stage_min_ps, stage_max_ps | (t(T10) - t(T0))/10 at 50% crossings, least over bands at the fast end of the control range, greatest at the slow end; the range is the one over which ord_cp's up and down currents match within 10% |
 | line | band_overlap_pct | for adjacent bands, the delay range that both reach over the narrower band's range, x100; the worst pair |
 | loop | hold_err_ps | FB rising edge minus REF rising edge (pins, 50%), wrapped to one period, as a 32-cycle running mean; the largest magnitude over the 64-cycle hold window at the end of the run |
-| loop | power_mw | mean power from VDD over the same 64 cycles (the tree's VDDT excluded) |
+| loop | power_mw | mean power from VDD over the same 64 cycles (the tree's VDDT excluded; the logic's own power not included; on the drawn line's extraction the analog part alone fails the row) |
 | loop | hold_drift_ps | the 32-cycle running mean at the hold window's end minus at its start: the loop has settled when it is small |
 | agree | step_err_pct | after a 100 ps step in the returned clock's phase (FB switched by ideal switches, ngspice's S element, between the tree's output and the end of a kit buffer chain of about 100 ps that the tree's output also drives: the chain loads the tree alike before and after the step and the switches add no delay, so that nothing but the step enters the loop; the step's size measured in the same run, the model given that size; a copy of a fixture in front of REF does not take a fixture's delay out of the loop, which locks on its own delay from the REF pin to the FB pin), FB minus REF averaged over each period of the modulator's pattern, transistors against the model with this corner's block figures, largest difference over at least three loop time constants after the step, as % of the step. (A step in REF's phase is not used: in a DLL it reaches FB one period later, so its response is one cycle and a tail of a few ps.) |
 | spe | static_err_ps | signed mean FB minus REF after the trim on ord_bbpd, for one mismatch sample |
